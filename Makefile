@@ -1,0 +1,19 @@
+# The two set-up commands of the README. Each installs what it needs, then runs.
+PYTHON ?= python3
+JOBS ?=
+OUT ?= out
+
+.PHONY: install study test bench
+
+install:
+	@command -v ngspice >/dev/null || { echo "ngspice not on PATH"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+study: install
+	$(PYTHON) -m wunoise.cli study --out $(OUT) $(if $(JOBS),--jobs $(JOBS))
+
+test: install
+	$(PYTHON) -m pytest -q -rs
+
+bench: install
+	$(PYTHON) -m wunoise.cli bench --out $(OUT)

@@ -1,0 +1,31 @@
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from wunoise.decks import Setup
+from wunoise.kit import CORNERS, DEFAULT_CELLS, find_kit, read_cells, read_header
+from wunoise.runner import Engine
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return find_kit()
+
+
+@pytest.fixture(scope="session")
+def setup(kit, tmp_path_factory):
+    corner = CORNERS["typ"]
+    cache = tmp_path_factory.mktemp("libcache")
+    return Setup(kit, corner, read_header(kit, corner, cache), read_cells(kit, DEFAULT_CELLS))
+
+
+@pytest.fixture()
+def engine(kit, tmp_path):
+    with Engine(kit, tmp_path / "work", tmp_path / "cache", jobs=2, progress=False) as eng:
+        yield eng

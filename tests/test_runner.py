@@ -1,0 +1,143 @@
+"""Deck rendering, the cache, and failures that must name their deck."""
+from __future__ import annotations
+
+import json
+import os
+import signal
+import subprocess
+import sys
+import textwrap
+import time
+
+import pytest
+
+from wunoise.cache import Cache, deck_key
+from wunoise.decks import pwl, render, template
+from wunoise.glitch import glitch_sim
+from wunoise.runner import Sim, SimError, run_batch
+from wunoise.stimulus import held_states
+
+
+def test_render_fills_every_placeholder(setup):
+    st = held_states("sg13g2_dlhq_1", ("GATE",))[0]
+    sim = glitch_sim(setup, st, 200e-12, 0.9)
+    assert "$" not in sim.deck
+    assert ".subckt sg13g2_dlhq_1" in sim.deck
+    assert f".temp {setup.temp:g}" in sim.deck and ".lib cornerMOSlv.lib mos_tt" in sim.deck
+    # the base differs from the deck only in the altered source's PWL
+    assert sim.base.replace("@ALTER@", sim.alter_pwl).split("\n")[1:] == sim.deck.split("\n")[1:]
+
+
+def test_render_missing_placeholder_is_an_error():
+    with pytest.raises(KeyError, match="glitch.sp needs a value"):
+        render("glitch", title="x")
+    with pytest.raises(FileNotFoundError):
+        template("no_such_deck")
+
+
+def test_pwl_writes_plain_numbers():
+    assert pwl([(0.0, 0.0), (1e-10, 1.2)]) == "0.000000e+00 0.000000 1.000000e-10 1.200000"
+
+
+def test_cache_hit_miss_and_key(tmp_path):
+    c = Cache(tmp_path)
+    k = deck_key("deck A")
+    assert k != deck_key("deck B") and k != deck_key("deck A", salt="kit2")
+    assert c.get(k) is None and c.misses == 1
+    c.put(k, {"measures": {"x": 1.0}})
+    assert c.get(k) == {"measures": {"x": 1.0}} and c.hits == 1
+    assert Cache(None).get(k) is None  # disabled cache never hits
+
+
+def test_cache_write_error_leaves_no_entry(tmp_path, monkeypatch):
+    c = Cache(tmp_path)
+    k = deck_key("deck")
+
+    def boom(*a, **kw):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(json, "dump", boom)
+    with pytest.raises(OSError):
+        c.put(k, {"measures": {}})
+    assert c.get(k) is None
+    assert not [p for p in tmp_path.rglob("*") if p.is_file()]
+
+
+def test_killed_writer_leaves_no_corrupt_entry(tmp_path):
+    """Kill a process that is writing large entries; every entry left must parse whole."""
+    script = textwrap.dedent(f"""
+        from pathlib import Path
+        from wunoise.cache import Cache, deck_key
+        c = Cache(Path({str(tmp_path)!r}))
+        big = {{"measures": {{f"m{{i}}": float(i) for i in range(200000)}}}}
+        i = 0
+        while True:
+            c.put(deck_key(str(i)), big)
+            i += 1
+    """)
+    proc = subprocess.Popen([sys.executable, "-c", script])
+    deadline = time.time() + 30
+    while time.time() < deadline and len(list(tmp_path.rglob("*.json"))) < 3:
+        time.sleep(0.05)
+    proc.send_signal(signal.SIGKILL)
+    proc.wait()
+    entries = list(tmp_path.rglob("*.json"))
+    assert len(entries) >= 3
+    for p in entries:
+        assert len(json.loads(p.read_text())["measures"]) == 200000
+    # a half-written temporary file may remain, but never under an entry's name
+    assert all(p.name.startswith(".tmp-") for p in tmp_path.rglob("*") if p.is_file() and p.suffix != ".json")
+
+
+BAD_DECK = """* bad deck
+.lib cornerMOSlv.lib mos_tt
+VDD vdd 0 1.2
+R1 vdd a 1k
+R2 a 0 1k
+.tran 5p 1n
+.meas tran ok FIND v(a) AT=0.5n
+.meas tran late FIND v(a) AT=2n
+.end
+"""
+
+
+def test_failed_measure_names_the_deck_batch(kit, tmp_path):
+    sim = Sim("bad-deck-batch", BAD_DECK, ("ok", "late"))
+    with pytest.raises(SimError, match="bad-deck-batch.*late"):
+        run_batch(kit, sim, tmp_path / "d")
+    assert (tmp_path / "d" / "deck.sp").read_text() == BAD_DECK
+
+
+def test_failed_measure_names_the_deck_engine(engine):
+    sim = Sim("bad-deck-engine", BAD_DECK, ("ok", "late"))
+    with pytest.raises(SimError, match="bad-deck-engine.*late"):
+        engine.map(lambda s, r: r.run(s), [sim], "bad")
+    assert (engine.workdir / "failed" / "bad-deck-engine.sp").is_file()
+    assert engine.cache.get(sim.key) is None  # nothing cached for a failure
+
+
+def test_engine_matches_batch_and_caches(kit, engine, tmp_path):
+    good = BAD_DECK.replace("AT=2n", "AT=0.9n")
+    sim = Sim("good", good, ("ok", "late"))
+    (m1,) = engine.map(lambda s, r: r.run(s), [sim], "good")
+    m2 = run_batch(kit, sim, tmp_path / "b").measures
+    assert m1 == m2 and m1["ok"] == pytest.approx(0.6, abs=1e-6)
+    before = engine.stats.sims
+    engine.map(lambda s, r: r.run(s), [sim], "again")
+    assert engine.stats.sims == before and engine.stats.hits == 1
+
+
+def test_hung_worker_is_restarted_then_reported(engine, monkeypatch):
+    from wunoise import runner
+    calls = []
+    real = runner.Ngspice.run
+
+    def hang(self, sim, timeout_s=runner.RUN_TIMEOUT_S):
+        calls.append(sim.name)
+        return real(self, sim, timeout_s=1e-4)  # no ngspice answers that fast: a timeout
+
+    monkeypatch.setattr(runner.Ngspice, "run", hang)
+    sim = Sim("slow", BAD_DECK.replace("AT=2n", "AT=0.9n"), ("ok",))
+    with pytest.raises(SimError, match="slow.*worker failed twice"):
+        engine.map(lambda s, r: r.run(s), [sim], "hang")
+    assert calls == ["slow", "slow"]

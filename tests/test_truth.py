@@ -1,0 +1,54 @@
+"""Real ngspice runs of the truth engine on sg13g2_dlhq_1."""
+from __future__ import annotations
+
+import pytest
+
+from wunoise.glitch import TOL_V, bisect_height, run_glitch
+from wunoise.kit import DEFAULT_CELLS
+from wunoise.stimulus import held_states, input_pins
+
+
+def _state(cell, pin, name):
+    return next(s for s in held_states(cell, (pin,)) if s.state == name)
+
+
+@pytest.mark.parametrize("name", ["q0", "q1"])
+def test_dlhq_holds_without_glitch_and_flips_on_full_rail_gate(engine, setup, name):
+    st = _state("sg13g2_dlhq_1", "GATE", name)
+
+    def task(h, sim):
+        return run_glitch(sim, setup, st, 1e-9, h)
+
+    quiet, full = engine.map(task, [0.0, setup.vdd], "dlhq")
+    assert not quiet.crossed and not quiet.state_flip
+    assert full.crossed and full.state_flip
+
+
+def test_bisection_brackets_to_tolerance(engine, setup):
+    st = _state("sg13g2_dlhq_1", "GATE", "q1")
+    w = 0.5e-9
+    (h, outcome, n), = engine.map(lambda _, sim: bisect_height(sim, setup, st, w, None), [0], "bisect")
+    assert h is not None and 0.3 < h < setup.vdd and outcome.crossed
+    below, at = engine.map(lambda hh, sim: run_glitch(sim, setup, st, w, hh), [h - TOL_V, h], "check")
+    assert at.crossed and not below.crossed
+    # bracketing from a neighbour's answer lands on the same threshold in fewer runs
+    (h2, _, n2), = engine.map(lambda _, sim: bisect_height(sim, setup, st, w, h + 0.01), [0], "again")
+    assert abs(h2 - h) <= TOL_V and n2 < n
+
+
+def test_held_state_table_covers_every_input():
+    for cell in DEFAULT_CELLS:
+        states = held_states(cell)
+        assert {s.pin for s in states} == set(input_pins(cell))
+        for s in states:
+            assert set(s.hold) == set(input_pins(cell)), (cell, s.state)
+            assert {s.stored for s in states if s.pin == states[0].pin} == {0, 1}
+    assert len(held_states("sg13g2_dlhq_1")) == 4
+    assert len(held_states("sg13g2_dfrbp_2")) == 12  # 3 pins x 2 clock phases x Q=0/1
+
+
+def test_unknown_cell_or_pin_is_a_clear_error():
+    with pytest.raises(KeyError, match="unknown cell"):
+        held_states("sg13g2_nope_1")
+    with pytest.raises(KeyError, match="no input pin 'CLK'"):
+        held_states("sg13g2_dlhq_1", ("CLK",))

@@ -1,0 +1,69 @@
+"""Deck templates: SPICE files in wunoise/decks/ with $named placeholders, and their setup.
+
+Every deck inlines the cell's subckt, so the deck text alone (plus the kit's model
+fingerprint) identifies a run: a netlist variant (a weaker keeper, a planted fault) is a
+different deck and a different cache entry.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+from pathlib import Path
+from string import Template
+from typing import Mapping
+
+from .kit import Corner, Kit, LibertyHeader, Subckt
+
+DECK_DIR = Path(__file__).parent / "decks"
+
+
+@lru_cache(maxsize=None)
+def template(name: str) -> Template:
+    path = DECK_DIR / f"{name}.sp"
+    if not path.is_file():
+        raise FileNotFoundError(f"no deck template {path}")
+    return Template(path.read_text())
+
+
+def render(name: str, **values: object) -> str:
+    """Fill a template; a placeholder left without a value is an error, not a blank."""
+    try:
+        return template(name).substitute({k: str(v) for k, v in values.items()})
+    except KeyError as exc:
+        raise KeyError(f"deck template {name}.sp needs a value for {exc}") from None
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    """PWL corners as plain numbers (ngspice misreads arithmetic inside an alter list)."""
+    return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+
+
+@dataclass(frozen=True)
+class Setup:
+    """The operating point and netlists every deck of one study is rendered with."""
+    kit: Kit
+    corner: Corner
+    header: LibertyHeader
+    netlists: Mapping[str, Subckt] = field(hash=False)
+    c_load_f: float = 5e-15  # one load on the observed output: a fan-out of two plus a short wire
+    window_s: float = 1.5e-9  # settle window after the glitch (justified in the report)
+    step_s: float = 5e-12  # fixed transient step (NGSPICE_NOTES.md: within 0.5 mV of 1 ps)
+
+    @property
+    def vdd(self) -> float:
+        return self.header.vdd
+
+    @property
+    def temp(self) -> float:
+        return self.header.temperature
+
+    def with_netlist(self, subckt: Subckt) -> "Setup":
+        return replace(self, netlists={**self.netlists, subckt.name: subckt})
+
+    def connections(self, cell: str) -> str:
+        return " ".join(p.lower() for p in self.netlists[cell].pins)
+
+    def common(self, cell: str) -> dict[str, object]:
+        return dict(mos_lib=self.corner.mos_lib, temp=f"{self.temp:g}", vdd=f"{self.vdd:g}",
+                    subckt=self.netlists[cell].text.strip(), cell=cell,
+                    connections=self.connections(cell), options="")

@@ -1,0 +1,375 @@
+"""The ngspice runner: persistent single-threaded ngspice workers and the deck-hash cache.
+
+Measured on this kit (../shared/NGSPICE_NOTES.md and `wunoise bench`): starting ngspice and
+loading the PSP models costs about as much as a short transient, and ngspice's default two
+OpenMP threads make parallel processes fight for the cores. So each worker keeps one
+`ngspice -p` process with `set num_threads=1`, loads a circuit once and reruns it with
+`alter` on the glitch source's PWL. The cache key is still the full effective deck: the
+exact text that `ngspice -b` would run for that job, which is how the bench checks that the
+engine and one-process-per-deck give the same answers.
+"""
+from __future__ import annotations
+
+import os
+import queue
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Iterable, Sequence, TypeVar
+
+from .cache import Cache, deck_key
+from .kit import Kit
+
+ALTER_MARK = "@ALTER@"
+RUN_TIMEOUT_S = 120.0  # the longest deck (2 ns glitch, 1 ps step) runs in under 10 s
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed, did not converge or whose .measure failed."""
+
+    def __init__(self, name: str, deck_path: Path | None, reason: str, log: str = ""):
+        self.name, self.deck_path, self.reason = name, deck_path, reason
+        tail = "\n".join(log.strip().splitlines()[-15:])
+        super().__init__(f"deck {name} ({deck_path}): {reason}" + (f"\n--- ngspice said:\n{tail}" if tail else ""))
+
+
+@dataclass(frozen=True)
+class Sim:
+    """One transient: the full deck, plus how to derive it from an already loaded circuit.
+
+    `base` is the deck with the altered source's PWL replaced by ALTER_MARK; jobs with the
+    same base differ only in that PWL, so a worker that holds the circuit only alters it.
+    """
+    name: str
+    deck: str
+    measures: tuple[str, ...]
+    optional: tuple[str, ...] = ()  # may legitimately fail (e.g. a crossing that did not happen)
+    base: str = ""
+    alter_source: str = ""  # e.g. "vgate"
+    alter_pwl: str = ""  # the numbers of the PWL list, written out literally
+    tables: tuple[str, ...] = ()  # files the deck's own .control block writes (wrdata); batch only
+
+    @property
+    def key(self) -> str:
+        return deck_key(self.deck)
+
+
+_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
+_FATAL = ("Timestep too small", "simulation(s) aborted", "singular matrix", "doAnalyses:",
+          "Error on line", "unknown subckt", "Could not find", "could not find")
+
+
+def parse_measures(name: str, deck_path: Path | None, log: str, wanted: Sequence[str],
+                   optional: Sequence[str] = ()) -> dict[str, float]:
+    for bad in _FATAL:
+        if bad in log:
+            raise SimError(name, deck_path, f"ngspice reported '{bad}'", log)
+    found = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log)}
+    missing = [w for w in wanted if w.lower() not in found]
+    if missing:
+        raise SimError(name, deck_path, f".measure failed or missing: {', '.join(missing)}", log)
+    out = {w: found[w.lower()] for w in wanted}
+    out.update({o: found[o.lower()] for o in optional if o.lower() in found})
+    return out
+
+
+def prepare_folder(kit: Kit, folder: Path) -> None:
+    """A deck folder: the kit's .spiceinit (it loads the OSDI models) with one thread."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = kit.spiceinit.read_text()
+    extra = "\n* wunoise: one OpenMP thread per ngspice (NGSPICE_NOTES.md); no initial-solution dump\n" \
+            "set num_threads=1\nset noinit\n"
+    (folder / ".spiceinit").write_text(text + extra)
+
+
+@dataclass
+class Result:
+    measures: dict[str, float]
+    analysis_s: float
+    tables: dict[str, list[list[float]]] = field(default_factory=dict)
+
+
+def read_table(path: Path) -> list[list[float]]:
+    """A wrdata file: rows of (x, y) pairs, one pair per vector written."""
+    return [[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()]
+
+
+def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float = RUN_TIMEOUT_S) -> Result:
+    """One `ngspice -b` process for one deck: the reference path, the bench's baseline, and
+    the only path for decks with their own .control block (device sweeps, waveforms)."""
+    prepare_folder(kit, folder)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(sim.deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_s, env=_env())
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(sim.name, deck_path, f"timed out after {timeout_s} s") from exc
+    log = proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        raise SimError(sim.name, deck_path, f"ngspice exited with {proc.returncode}", log)
+    measures = parse_measures(sim.name, deck_path, log, sim.measures, sim.optional)
+    tables = {}
+    for name in sim.tables:
+        if not (folder / name).is_file():
+            raise SimError(sim.name, deck_path, f"the deck wrote no {name}", log)
+        tables[name] = read_table(folder / name)
+    m = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    return Result(measures, float(m.group(1)) if m else 0.0, tables)
+
+
+def _env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+class Ngspice:
+    """One long-lived `ngspice -p` process fed commands on stdin."""
+
+    def __init__(self, kit: Kit, folder: Path):
+        self.kit, self.folder = kit, folder
+        prepare_folder(kit, folder)
+        self.proc: subprocess.Popen[str] | None = None
+        self.lines: queue.Queue[str | None] = queue.Queue()
+        self.loaded_base: str | None = None
+        self.tag = 0
+
+    def start(self) -> None:
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     bufsize=1, env=_env())
+        self.lines = queue.Queue()
+        threading.Thread(target=self._pump, args=(self.proc, self.lines), daemon=True).start()
+        self.loaded_base = None
+
+    @staticmethod
+    def _pump(proc: subprocess.Popen[str], lines: queue.Queue[str | None]) -> None:
+        assert proc.stdout is not None
+        for line in proc.stdout:
+            lines.put(line)
+        lines.put(None)  # EOF: the process died
+
+    def stop(self) -> None:
+        if self.proc and self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        self.proc = None
+        self.loaded_base = None
+
+    def command(self, text: str, timeout_s: float) -> str:
+        """Send commands, read until our echo marker; raise TimeoutError or EOFError."""
+        if self.proc is None or self.proc.poll() is not None:
+            self.start()
+        assert self.proc is not None and self.proc.stdin is not None
+        self.tag += 1
+        marker = f"@@wunoise{self.tag}@@"
+        self.proc.stdin.write(f"{text}\necho {marker}\n")
+        self.proc.stdin.flush()
+        out: list[str] = []
+        deadline = time.monotonic() + timeout_s
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                raise TimeoutError(f"no answer in {timeout_s} s") from None
+            if line is None:
+                raise EOFError("ngspice exited:\n" + "".join(out[-20:]))
+            if line.strip() == marker:
+                return "".join(out)
+            out.append(line)
+
+    def run(self, sim: Sim, timeout_s: float = RUN_TIMEOUT_S) -> Result:
+        deck_path = self.folder / "deck.sp"
+        if sim.base and sim.base == self.loaded_base:
+            # Arithmetic inside an alter list is misread silently: the PWL holds plain numbers.
+            log = self.command(f"alter @{sim.alter_source}[pwl] = [ {sim.alter_pwl} ]\nrun\n"
+                               "rusage trantime\ndestroy all", timeout_s)
+        else:
+            deck_path.write_text(sim.deck)
+            prefix = "remcirc\n" if self.loaded_base is not None else ""
+            self.loaded_base = None
+            log = self.command(f"{prefix}source deck.sp\nrun\nrusage trantime\ndestroy all", timeout_s)
+            self.loaded_base = sim.base or None
+            self._trantime = 0.0
+        measures = parse_measures(sim.name, deck_path, log, sim.measures, sim.optional)
+        m = re.search(r"Transient analysis time = ([0-9.eE+-]+)", log)
+        total = float(m.group(1)) if m else 0.0
+        spent, self._trantime = total - getattr(self, "_trantime", 0.0), total
+        return Result(measures, max(spent, 0.0))
+
+
+T = TypeVar("T")
+R = TypeVar("R")
+
+
+class Progress:
+    """A one-line progress bar on stderr for long runs."""
+
+    def __init__(self, total: int, label: str, enabled: bool = True):
+        self.total, self.label, self.done = total, label, 0
+        self.t0 = time.monotonic()
+        self.enabled = enabled and total > 0
+        self.lock = threading.Lock()
+        self.sims = 0
+
+    def step(self, sims: int = 0) -> None:
+        with self.lock:
+            self.done += 1
+            self.sims += sims
+            if not self.enabled:
+                return
+            dt = time.monotonic() - self.t0
+            eta = dt / self.done * (self.total - self.done)
+            bar = "#" * int(30 * self.done / self.total)
+            sys.stderr.write(f"\r{self.label:<18} [{bar:<30}] {self.done}/{self.total}  "
+                             f"{self.sims} sims  {dt:6.0f} s  eta {eta:5.0f} s ")
+            if self.done == self.total:
+                sys.stderr.write("\n")
+            sys.stderr.flush()
+
+
+@dataclass
+class Stats:
+    sims: int = 0
+    hits: int = 0
+    analysis_s: float = 0.0
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
+
+    def add(self, sims: int, hits: int, analysis_s: float) -> None:
+        with self.lock:
+            self.sims += sims
+            self.hits += hits
+            self.analysis_s += analysis_s
+
+
+class Simulator:
+    """What a task sees: run(sim) -> measures, through the cache, on this thread's ngspice."""
+
+    def __init__(self, engine: "Engine", ngspice: Ngspice | None):
+        self.engine, self.ngspice = engine, ngspice
+        self.sims = 0
+
+    def run(self, sim: Sim) -> dict[str, float]:
+        return self.result(sim).measures
+
+    def result(self, sim: Sim) -> Result:
+        cached = self.engine.cache.get(sim.key)
+        if cached is not None:
+            self.engine.stats.add(0, 1, 0.0)
+            return Result(cached["measures"], cached["analysis_s"], cached.get("tables", {}))
+        res = self.engine.simulate(sim, self.ngspice)
+        entry = {"name": sim.name, "measures": res.measures, "analysis_s": res.analysis_s}
+        if res.tables:
+            entry["tables"] = res.tables
+        self.engine.cache.put(sim.key, entry)
+        self.engine.stats.add(1, 0, res.analysis_s)
+        self.sims += 1
+        return res
+
+    def run_all(self, sims: Iterable[Sim]) -> list[dict[str, float]]:
+        return [self.run(s) for s in sims]
+
+
+class Engine:
+    """A pool of workers, each with one persistent ngspice; tasks run whole on one worker.
+
+    A task (one bisection curve, one chunk of shapes) is a function of (item, Simulator); it
+    runs its simulations in order on one worker so consecutive jobs reuse the loaded circuit.
+    mode="batch" runs every deck in its own `ngspice -b` process instead (the baseline).
+    """
+
+    def __init__(self, kit: Kit, workdir: Path, cache_dir: Path | None, jobs: int | None = None,
+                 mode: str = "engine", progress: bool = True, retries: int = 1):
+        self.kit = kit
+        self.workdir = workdir
+        self.cache = Cache(cache_dir)
+        self.jobs = jobs or os.cpu_count() or 1
+        self.mode = mode
+        self.progress = progress
+        self.retries = retries
+        self.stats = Stats()
+        self._local = threading.local()
+        self._workers: list[Ngspice] = []
+        self._lock = threading.Lock()
+        self._pool: ThreadPoolExecutor | None = None
+
+    def _ngspice(self) -> Ngspice | None:
+        if self.mode == "batch":
+            return None
+        ng = getattr(self._local, "ng", None)
+        if ng is None:
+            with self._lock:
+                ng = Ngspice(self.kit, self.workdir / f"worker-{len(self._workers)}")
+                self._workers.append(ng)
+            self._local.ng = ng
+        return ng
+
+    def simulate(self, sim: Sim, ng: Ngspice | None) -> Result:
+        if ng is None or sim.tables:
+            folder = Path(tempfile.mkdtemp(prefix="deck-", dir=self._batch_dir()))
+            result = run_batch(self.kit, sim, folder)  # a failure keeps the folder and its deck
+            shutil.rmtree(folder, ignore_errors=True)
+            return result
+        for attempt in range(self.retries + 1):
+            try:
+                return ng.run(sim)
+            except (TimeoutError, EOFError) as exc:
+                # A crashed or hung ngspice is restarted and the job rerun; twice is an error.
+                ng.stop()
+                if attempt == self.retries:
+                    raise SimError(sim.name, ng.folder / "deck.sp", f"worker failed twice: {exc}") from exc
+            except SimError:
+                self._keep_failed(sim)
+                raise
+        raise AssertionError("unreachable")
+
+    def _batch_dir(self) -> Path:
+        d = self.workdir / "batch"
+        d.mkdir(parents=True, exist_ok=True)
+        return d
+
+    def _keep_failed(self, sim: Sim) -> None:
+        d = self.workdir / "failed"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / f"{sim.name}.sp").write_text(sim.deck)
+
+    def map(self, fn: Callable[[T, Simulator], R], items: Sequence[T], label: str) -> list[R]:
+        """Run fn(item, simulator) for every item on the pool; results in item order."""
+        progress = Progress(len(items), label, self.progress)
+
+        def call(item: T) -> R:
+            sim = Simulator(self, self._ngspice())
+            result = fn(item, sim)
+            progress.step(sim.sims)
+            return result
+
+        if self.jobs == 1:
+            return [call(i) for i in items]
+        if self._pool is None:
+            # One pool for the engine's life, so each thread keeps its ngspice across stages.
+            self._pool = ThreadPoolExecutor(max_workers=self.jobs, thread_name_prefix="ngspice")
+        return list(self._pool.map(call, items))
+
+    def close(self) -> None:
+        if self._pool is not None:
+            self._pool.shutdown(wait=True, cancel_futures=True)
+            self._pool = None
+        for ng in self._workers:
+            ng.stop()
+        self._workers.clear()
+        self._local = threading.local()
+
+    def __enter__(self) -> "Engine":
+        return self
+
+    def __exit__(self, *exc: object) -> None:
+        self.close()

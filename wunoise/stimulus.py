@@ -1,0 +1,147 @@
+"""What each cell holds and how each pin is attacked: the held-state table and the timeline.
+
+A held state fixes the stored value and every input at a level that keeps the cell holding.
+The victim pin sits at its held level and takes one triangular glitch toward the other rail.
+Data-like pins that are not the victim sit at the opposite of the stored value, the worst
+case a real aggressor would expose (a clock glitch then writes the wrong value). The victim
+data pin sits at the stored value, so its glitch pushes toward the opposite one.
+
+`wunoise states` prints the table; the README shows it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+# Timeline of every glitch deck (seconds). The write pulse is long against the cells'
+# clock-to-Q (~0.15 ns in the shipped tables), and the inputs move to their held levels
+# well before the glitch, so the state is settled when the glitch arrives.
+EDGE_S = 30e-12
+T_WRITE_ON = 0.10e-9
+T_WRITE_OFF = 0.45e-9
+T_HOLD = 0.65e-9
+T_GLITCH = 1.00e-9
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    kind: str  # latch | flop | icg
+    output: str  # observed output: Q or GCLK
+    clock: str  # GATE, GATE_N or CLK
+    clock_on: int  # level at which the latch is open (latch, icg) or the edge level (flop)
+    data: str  # D, or GATE for the clock gate
+    asyncs: tuple[str, ...] = ()  # active-low RESET_B / SET_B, held inactive (1)
+    scan: bool = False  # SCD/SCE present
+
+
+CELLS: dict[str, CellSpec] = {s.name: s for s in (
+    CellSpec("sg13g2_dlhq_1", "latch", "Q", "GATE", 1, "D"),
+    CellSpec("sg13g2_dllrq_1", "latch", "Q", "GATE_N", 0, "D", ("RESET_B",)),
+    CellSpec("sg13g2_dfrbp_2", "flop", "Q", "CLK", 1, "D", ("RESET_B",)),
+    CellSpec("sg13g2_sdfrbpq_1", "flop", "Q", "CLK", 1, "D", ("RESET_B",), scan=True),
+    CellSpec("sg13g2_sdfbbp_1", "flop", "Q", "CLK", 1, "D", ("RESET_B", "SET_B"), scan=True),
+    CellSpec("sg13g2_lgcp_1", "icg", "GCLK", "CLK", 0, "GATE"),
+)}
+
+
+@dataclass(frozen=True)
+class HeldState:
+    cell: str
+    pin: str  # the victim
+    state: str  # e.g. q1_clk0
+    stored: int  # stored value (Q, or the latched enable of the clock gate)
+    out_level: int  # expected output while holding
+    hold: dict[str, int] = field(hash=False)  # every input's level during the glitch
+    write: dict[str, int] = field(hash=False)  # every input's level during the write pulse
+    clock_phase: int | None = None  # flops and clock gate: clock level while holding
+
+    @property
+    def victim_level(self) -> int:
+        return self.hold[self.pin]
+
+    @property
+    def polarity(self) -> str:
+        """Liberty sense: 'low' = held low, rising glitch (noise_immunity_low); 'high' the mirror."""
+        return "high" if self.victim_level else "low"
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell}/{self.pin}/{self.state}"
+
+
+def spec(cell: str) -> CellSpec:
+    if cell not in CELLS:
+        raise KeyError(f"unknown cell {cell!r}; wunoise knows {', '.join(CELLS)}")
+    return CELLS[cell]
+
+
+def input_pins(cell: str) -> tuple[str, ...]:
+    s = spec(cell)
+    pins = [s.data, s.clock, *s.asyncs] + (["SCD", "SCE"] if s.scan else [])
+    return tuple(sorted(pins))
+
+
+def held_states(cell: str, pins: tuple[str, ...] | None = None) -> list[HeldState]:
+    """The held states for every (or the named) victim pin of a cell."""
+    s = spec(cell)
+    known = input_pins(cell)
+    for p in pins or ():
+        if p not in known:
+            raise KeyError(f"{cell} has no input pin {p!r}; its inputs are {', '.join(known)}")
+    out = []
+    phases: tuple[int | None, ...] = (None,) if s.kind == "latch" else (0, 1)
+    for victim in pins or known:
+        for phase in phases:
+            for v in (0, 1):
+                out.append(_state(s, victim, v, phase))
+    return out
+
+
+def _state(s: CellSpec, victim: str, v: int, phase: int | None) -> HeldState:
+    nv = 1 - v
+    clk_hold = (1 - s.clock_on) if phase is None else phase
+    # Write: data at v, clock active (latch open / flop rising edge), asyncs inactive.
+    write = {s.data: v, s.clock: s.clock_on if s.kind != "icg" else 1, **{a: 1 for a in s.asyncs}}
+    if s.scan:
+        write |= {"SCD": v, "SCE": 0}
+    hold = {s.clock: clk_hold, **{a: 1 for a in s.asyncs}}
+    if s.kind == "icg":
+        # Clock low: the enable latch is open and follows GATE, so GATE must stay at v to hold.
+        hold[s.data] = v if (victim == s.data or clk_hold == 0) else nv
+    else:
+        hold[s.data] = v if victim == s.data else nv
+    if s.scan:
+        if victim == "SCD":
+            # SCD only reaches the state in scan mode: hold SCE=1 with D at the opposite.
+            hold |= {"SCE": 1, "SCD": v, s.data: nv}
+        elif victim == "SCE":
+            # A glitch on SCE selects SCD, which holds the opposite value; D agrees with Q.
+            hold |= {"SCE": 0, "SCD": nv, s.data: v}
+        else:
+            hold |= {"SCE": 0, "SCD": nv}
+    if s.kind == "icg":
+        out_level = v if clk_hold == 1 else 0
+        name = f"en{v}_clk{clk_hold}"
+    else:
+        out_level = v
+        name = f"q{v}" if phase is None else f"q{v}_clk{phase}"
+    return HeldState(s.name, victim, name, v, out_level, hold, write, phase)
+
+
+def pin_waveform(state: HeldState, pin: str, vdd: float) -> list[tuple[float, float]]:
+    """Write pulse then held levels, as (time, volts) corners; the glitch is added separately."""
+    s = spec(state.cell)
+    w, h = state.write[pin] * vdd, state.hold[pin] * vdd
+    pts = [(0.0, w)]
+    if pin == s.clock:
+        # Flops and the clock gate write on the clock's rising edge; latches open and close.
+        idle = (1 - s.clock_on) * vdd if s.kind == "latch" else 0.0
+        pts = [(0.0, idle), (T_WRITE_ON, idle), (T_WRITE_ON + EDGE_S, w)]
+        if s.kind == "latch":
+            pts += [(T_WRITE_OFF, w), (T_WRITE_OFF + EDGE_S, idle)]
+        elif h != w:
+            pts += [(T_WRITE_OFF, w), (T_WRITE_OFF + EDGE_S, h)]
+        return pts
+    if h != w:
+        pts += [(T_HOLD, w), (T_HOLD + EDGE_S, h)]
+    return pts

@@ -1,0 +1,181 @@
+"""The study pipeline: width grids, immunity curves and evaluation shapes, written to out/.
+
+Each stage is a list of independent tasks handed to the engine; a rerun finds every
+simulation in the cache and runs none.
+"""
+from __future__ import annotations
+
+import json
+import os
+import time
+import zlib
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+import pandas as pd
+
+from . import glitch
+from .decks import Setup
+from .kit import CORNERS, DEFAULT_CELLS, find_kit, read_cells, read_header
+from .runner import Engine, Simulator
+from .stimulus import HeldState, held_states, input_pins
+
+SHAPES_PER_STATE = 400
+SHAPE_CHUNK = 50
+CURVE_COLUMNS = ["cell", "pin", "state", "polarity", "width_ns", "height_v", "immune_within_rail"]
+SHAPE_COLUMNS = ["cell", "pin", "state", "polarity", "width_ns", "height_v", "true_flip"]
+
+
+@dataclass(frozen=True)
+class StudyConfig:
+    out: Path
+    cells: tuple[str, ...] = DEFAULT_CELLS
+    pins: tuple[str, ...] | None = None  # None: every input pin
+    corner: str = "typ"
+    jobs: int | None = None
+    shapes: int = SHAPES_PER_STATE
+    n_widths: int = 10
+    cache: bool = True
+    progress: bool = True
+
+    @property
+    def corner_dir(self) -> Path:
+        """typ writes straight into out/; other corners into out/<corner>/."""
+        return self.out if self.corner == "typ" else self.out / self.corner
+
+    @property
+    def cache_dir(self) -> Path:
+        return self.out / "cache"
+
+
+def make_setup(cfg: StudyConfig) -> Setup:
+    if cfg.corner not in CORNERS:
+        raise KeyError(f"unknown corner {cfg.corner!r}; known: {', '.join(CORNERS)}")
+    kit = find_kit()
+    corner = CORNERS[cfg.corner]
+    return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), read_cells(kit, cfg.cells))
+
+
+def make_engine(cfg: StudyConfig, setup: Setup) -> Engine:
+    return Engine(setup.kit, cfg.out / "work", cfg.cache_dir if cfg.cache else None,
+                  jobs=cfg.jobs, progress=cfg.progress)
+
+
+def all_states(cfg: StudyConfig) -> list[HeldState]:
+    states: list[HeldState] = []
+    for cell in cfg.cells:
+        pins = tuple(p for p in cfg.pins if p in input_pins(cell)) if cfg.pins else None
+        if cfg.pins and not pins:
+            continue
+        states += held_states(cell, pins)
+    if not states:
+        raise KeyError(f"no held state matches cells {cfg.cells} and pins {cfg.pins}")
+    return states
+
+
+def _seed(key: str) -> int:
+    return zlib.crc32(key.encode())
+
+
+# --- tasks (top-level functions so a Dask executor can ship them) ----------------------
+
+def task_widths(setup: Setup, cell: str, sim: Simulator) -> dict:
+    slowest, node = glitch.slowest_transition(cell, setup, sim)
+    return {"cell": cell, "slowest_transition_ns": slowest * 1e9, "node": node}
+
+
+def task_curve(setup: Setup, item: tuple[HeldState, list[float]], sim: Simulator) -> list[glitch.CurvePoint]:
+    st, widths = item
+    return glitch.curve(st, setup, widths, sim)
+
+
+def task_shapes(setup: Setup, item: tuple[HeldState, list[tuple[float, float]]],
+                sim: Simulator) -> list[glitch.Outcome]:
+    st, shapes = item
+    return glitch.shape_outcomes(st, setup, shapes, sim)
+
+
+# --- stages ---------------------------------------------------------------------------
+
+def run_widths(engine: Engine, setup: Setup, cells: tuple[str, ...], n_widths: int) -> pd.DataFrame:
+    rows = engine.map(partial(task_widths, setup), list(cells), "width grids")
+    df = pd.DataFrame(rows)
+    grids = [glitch.width_grid(r.slowest_transition_ns * 1e-9, n_widths) for r in df.itertuples()]
+    df["w_min_ns"] = [g[0] * 1e9 for g in grids]
+    df["w_max_ns"] = [g[-1] * 1e9 for g in grids]
+    df["widths_ns"] = [" ".join(f"{w * 1e9:.4g}" for w in g) for g in grids]
+    return df
+
+
+def grid_of(widths: pd.DataFrame, cell: str) -> list[float]:
+    row = widths[widths.cell == cell].iloc[0]
+    return [float(w) * 1e-9 for w in row.widths_ns.split()]
+
+
+def run_curves(engine: Engine, setup: Setup, states: list[HeldState], widths: pd.DataFrame) -> pd.DataFrame:
+    items = [(st, grid_of(widths, st.cell)) for st in states]
+    results = engine.map(partial(task_curve, setup), items, "immunity curves")
+    return curves_frame([p for pts in results for p in pts])
+
+
+def curves_frame(points: list[glitch.CurvePoint]) -> pd.DataFrame:
+    return pd.DataFrame([{
+        "cell": p.cell, "pin": p.pin, "state": p.state, "polarity": p.polarity,
+        "width_ns": round(p.width_s * 1e9, 6),
+        "height_v": round(p.height_v, 6) if p.height_v is not None else None,
+        "immune_within_rail": p.immune, "state_flip": p.state_flip,
+        "recovery_ns": round(p.recovery_s * 1e9, 4) if p.recovery_s is not None else None,
+        "sims": p.sims} for p in points])
+
+
+def points_of(curves: pd.DataFrame, st: HeldState) -> list[glitch.CurvePoint]:
+    sel = curves[(curves.cell == st.cell) & (curves.pin == st.pin) & (curves.state == st.state)]
+    return [glitch.CurvePoint(st.cell, st.pin, st.state, st.polarity, r.width_ns * 1e-9,
+                              None if r.immune_within_rail else float(r.height_v), None, None, 0)
+            for r in sel.itertuples()]
+
+
+def run_shapes(engine: Engine, setup: Setup, states: list[HeldState], curves: pd.DataFrame,
+               n: int) -> pd.DataFrame:
+    items = []
+    for st in states:
+        shapes = glitch.shape_set(st, points_of(curves, st), setup.vdd, n, _seed(st.key))
+        items += [(st, shapes[k:k + SHAPE_CHUNK]) for k in range(0, len(shapes), SHAPE_CHUNK)]
+    results = engine.map(partial(task_shapes, setup), items, "evaluation shapes")
+    rows = []
+    for (st, shapes), outcomes in zip(items, results):
+        for (w, h), o in zip(shapes, outcomes):
+            rows.append({"cell": st.cell, "pin": st.pin, "state": st.state, "polarity": st.polarity,
+                         "width_ns": round(w * 1e9, 6), "height_v": h, "true_flip": o.crossed,
+                         "state_flip": o.state_flip})
+    return pd.DataFrame(rows)
+
+
+def write_csv(df: pd.DataFrame, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    df.to_csv(tmp, index=False)
+    os.replace(tmp, path)
+
+
+def run_truth(cfg: StudyConfig) -> dict:
+    """Stages of issue 2: width grids, curves and shapes; returns run statistics."""
+    t0 = time.monotonic()
+    setup = make_setup(cfg)
+    states = all_states(cfg)
+    out = cfg.corner_dir
+    with make_engine(cfg, setup) as engine:
+        cells = tuple(dict.fromkeys(st.cell for st in states))
+        widths = run_widths(engine, setup, cells, cfg.n_widths)
+        write_csv(widths, out / "widths.csv")
+        curves = run_curves(engine, setup, states, widths)
+        write_csv(curves, out / "curves.csv")
+        shapes = run_shapes(engine, setup, states, curves, cfg.shapes)
+        write_csv(shapes, out / "shapes.csv")
+        stats = {"corner": cfg.corner, "cells": list(cells), "held_states": len(states),
+                 "sims_run": engine.stats.sims, "cache_hits": engine.stats.hits,
+                 "analysis_s": round(engine.stats.analysis_s, 1), "jobs": engine.jobs,
+                 "cores": os.cpu_count(), "wall_s": round(time.monotonic() - t0, 1)}
+    (out / "run_truth.json").write_text(json.dumps(stats, indent=1))
+    return stats
