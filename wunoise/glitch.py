@@ -19,6 +19,7 @@ from .stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform, spe
 TOL_V = 1e-3  # bisection stops when the bracket is 1 mV wide
 GLITCH_SEGMENTS = 20  # PWL pieces per glitch edge; see glitch_corners
 SPAN_QUANTUM_S = 0.25e-9  # stop times are rounded up to this, so nearby widths share a circuit
+UNDECIDED_RERUN = 4  # an undecided output is rerun with this many times the window
 SETTLE_CHECK_S = 0.3e-9  # the output must agree at the end and this long before it
 GLITCH_MEASURES = ("out_pre", "out_max", "out_min", "out_end", "out_late", "vin_max", "vin_min")
 
@@ -105,12 +106,12 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
 
 def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float) -> Outcome:
     """One glitch; an output still undecided at the end is rerun with a 4x window, then an error."""
-    for window in (setup.window_s, 4 * setup.window_s):
+    for window in (setup.window_s, UNDECIDED_RERUN * setup.window_s):
         sim = glitch_sim(setup, st, width_s, height_v, window)
         outcome, settled = classify(sim, st, width_s, height_v, setup.vdd, sim_runner.run(sim))
         if settled:
             return outcome
-    raise SimError(sim.name, None, f"output undecided after a {4 * setup.window_s * 1e9:.1f} ns window")
+    raise SimError(sim.name, None, f"output undecided after a {UNDECIDED_RERUN * setup.window_s * 1e9:.1f} ns window")
 
 
 # --- immunity curves --------------------------------------------------------------------
