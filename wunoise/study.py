@@ -179,3 +179,92 @@ def run_truth(cfg: StudyConfig) -> dict:
                  "cores": os.cpu_count(), "wall_s": round(time.monotonic() - t0, 1)}
     (out / "run_truth.json").write_text(json.dumps(stats, indent=1))
     return stats
+
+
+# --- Liberty and its playback (issue 4) ---------------------------------------------------
+
+PLAYBACK_RANDOM_WIDTHS = 3  # per cell, besides the geometric midpoints of the grid
+
+
+def liberty_dir(cfg: StudyConfig) -> Path:
+    return cfg.corner_dir / "liberty"
+
+
+def merged_liberty(cfg: StudyConfig) -> Path:
+    return liberty_dir(cfg) / f"wunoise_sg13g2_{cfg.corner}.lib"
+
+
+def run_liberty(cfg: StudyConfig) -> list[Path]:
+    """Per-cell and merged Liberty from curves.csv and timing.py's out/timing/<cell>.json,
+    then the liberty-parser round trip of every file (an unequal table is an error)."""
+    from . import checks
+    from .liberty_writer import LibraryContext, library_name, noise_sources, noise_tables, write_libraries
+    from .timing import load_timing
+
+    setup = make_setup(cfg)
+    out = cfg.corner_dir
+    cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
+    curves = pd.read_csv(out / "curves.csv")
+    missing = [f"{c}/{p}" for c in cells for p in input_pins(c)
+               if curves[(curves.cell == c) & (curves.pin == p)].empty]
+    if missing:
+        raise KeyError(f"{out / 'curves.csv'} has no curve for {', '.join(missing)}: run the study on them")
+    timing = {c: load_timing(out / "timing" / f"{c}.json") for c in cells}
+    tables = noise_tables(curves, setup.vdd, cells)
+    ctx = LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, cfg.corner))
+    paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
+    write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")
+    for path in paths:
+        one = [c for c in cells if path.stem == c] or list(cells)
+        result = checks.check_roundtrip(path, checks.expected_tables(ctx, one, timing, tables))
+        if not result.ok:
+            raise checks.CheckError(result.summary())
+    return paths
+
+
+def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
+                 n_random: int = PLAYBACK_RANDOM_WIDTHS) -> pd.DataFrame:
+    """ngspice playback of lib_path's noise tables (checks.playback) at widths off each cell's
+    grid in widths.csv; `setup` may carry a netlist variant. Writes playback.csv."""
+    from . import checks
+
+    setup = setup or make_setup(cfg)
+    states = all_states(cfg)
+    grids = pd.read_csv(cfg.corner_dir / "widths.csv")
+    cells = dict.fromkeys(st.cell for st in states)
+    widths = {c: checks.playback_widths(grid_of(grids, c), n_random, _seed(f"playback/{c}")) for c in cells}
+    with make_engine(cfg, setup) as engine:
+        df = checks.playback(lib_path, setup, states, widths, engine)
+    write_csv(df, cfg.corner_dir / "playback.csv")
+    return df
+
+
+# --- screening rules (issue 3) ------------------------------------------------------------
+
+def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict]:
+    from .devices import sweep_rows, sweep_state
+    return sweep_rows(sweep_state(setup, st, sim))
+
+
+def run_rules(cfg: StudyConfig) -> dict[str, Path]:
+    """Device sweeps per cell/pin/state (devices.csv), the three rules on shapes.csv
+    (rules.csv, missed.csv, rule_errors.csv) and per-cell error histograms."""
+    from . import report, rules
+
+    setup = make_setup(cfg)
+    states = all_states(cfg)
+    out = cfg.corner_dir
+    with make_engine(cfg, setup) as engine:
+        rows = engine.map(partial(task_sweep, setup), states, "device sweeps")
+    devices = pd.DataFrame([r for rs in rows for r in rs])
+    write_csv(devices, out / "devices.csv")
+    scored, missed, errors = rules.evaluate(rules.pin_rules(devices, setup.vdd),
+                                            pd.read_csv(out / "shapes.csv"), pd.read_csv(out / "curves.csv"))
+    paths = {"devices": out / "devices.csv", "rules": out / "rules.csv", "missed": out / "missed.csv",
+             "rule_errors": out / "rule_errors.csv"}
+    write_csv(scored, paths["rules"])
+    write_csv(missed, paths["missed"])
+    write_csv(errors, paths["rule_errors"])
+    for cell in dict.fromkeys(st.cell for st in states):
+        paths[f"hist_{cell}"] = report.rule_error_figure(errors, cell, out / "figures" / f"rule_errors_{cell}.png")
+    return paths

@@ -1,0 +1,93 @@
+"""HAND-WRITTEN TEST INPUTS, NOT RESULTS: timing data in timing.py's JSON schema and
+curves.csv rows for the six cells, with made-up smooth values.
+
+They exercise the Liberty writer and the tool checks (OpenSTA, Yosys, round trip) without
+ngspice. No value here comes from a simulation or from a shipped library, and none of it is
+ever written to out/ or samples/.
+"""
+from __future__ import annotations
+
+import numpy as np
+import pandas as pd
+
+from wunoise.kit import LibertyHeader
+from wunoise.stimulus import held_states
+
+# (output pin, related pin, timing_type, timing_sense, tables) for each cell; setup/hold
+# entries are (input pin, related pin, type, None, None).
+DELAY = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+FALL_ONLY = ("cell_fall", "fall_transition")
+RISE_ONLY = ("cell_rise", "rise_transition")
+CONSTRAINT = ("rise_constraint", "fall_constraint")
+
+ARCS = {
+    "sg13g2_dlhq_1": [("Q", "D", "combinational", "positive_unate", DELAY),
+                      ("Q", "GATE", "rising_edge", "non_unate", DELAY),
+                      ("D", "GATE", "setup_falling", None, CONSTRAINT),
+                      ("D", "GATE", "hold_falling", None, CONSTRAINT)],
+    "sg13g2_dllrq_1": [("Q", "D", "combinational", "positive_unate", DELAY),
+                       ("Q", "GATE_N", "falling_edge", "non_unate", DELAY),
+                       ("Q", "RESET_B", "clear", "positive_unate", FALL_ONLY),
+                       ("D", "GATE_N", "setup_rising", None, CONSTRAINT),
+                       ("D", "GATE_N", "hold_rising", None, CONSTRAINT)],
+    "sg13g2_dfrbp_2": [("Q", "CLK", "rising_edge", "non_unate", DELAY),
+                       ("Q", "RESET_B", "clear", "positive_unate", FALL_ONLY),
+                       ("Q_N", "CLK", "rising_edge", "non_unate", DELAY),
+                       ("Q_N", "RESET_B", "preset", "negative_unate", RISE_ONLY),
+                       ("D", "CLK", "setup_rising", None, CONSTRAINT),
+                       ("D", "CLK", "hold_rising", None, CONSTRAINT)],
+    "sg13g2_sdfrbpq_1": [("Q", "CLK", "rising_edge", "non_unate", DELAY),
+                         ("Q", "RESET_B", "clear", "positive_unate", FALL_ONLY),
+                         *[(p, "CLK", t, None, CONSTRAINT) for p in ("D", "SCD", "SCE")
+                           for t in ("setup_rising", "hold_rising")]],
+    "sg13g2_sdfbbp_1": [("Q", "CLK", "rising_edge", "non_unate", DELAY),
+                        ("Q", "RESET_B", "clear", "positive_unate", FALL_ONLY),
+                        ("Q", "SET_B", "preset", "negative_unate", RISE_ONLY),
+                        ("Q_N", "CLK", "rising_edge", "non_unate", DELAY),
+                        ("Q_N", "RESET_B", "preset", "negative_unate", RISE_ONLY),
+                        ("Q_N", "SET_B", "clear", "positive_unate", FALL_ONLY),
+                        *[(p, "CLK", t, None, CONSTRAINT) for p in ("D", "SCD", "SCE")
+                          for t in ("setup_rising", "hold_rising")]],
+    "sg13g2_lgcp_1": [("GCLK", "CLK", "combinational", "positive_unate", DELAY),
+                      ("GATE", "CLK", "setup_rising", None, CONSTRAINT),
+                      ("GATE", "CLK", "hold_rising", None, CONSTRAINT)],
+}
+INPUTS = {"sg13g2_dlhq_1": ("D", "GATE"), "sg13g2_dllrq_1": ("D", "GATE_N", "RESET_B"),
+          "sg13g2_dfrbp_2": ("CLK", "D", "RESET_B"), "sg13g2_sdfrbpq_1": ("CLK", "D", "RESET_B", "SCD", "SCE"),
+          "sg13g2_sdfbbp_1": ("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"), "sg13g2_lgcp_1": ("CLK", "GATE")}
+
+
+def timing(cell: str, header: LibertyHeader) -> dict:
+    """Made-up timing in the schema of out/timing/<cell>.json (ns, pF), on the header's grids."""
+    i1, i2 = header.delay_template["index_1"], header.delay_template["index_2"]
+    c1, c2 = header.constraint_template["index_1"], header.constraint_template["index_2"]
+    delay = [[round(0.1 + 0.3 * s + 4.0 * c, 5) for c in i2] for s in i1]
+    constraint = [[round(0.05 + 0.2 * a - 0.1 * b, 5) for b in c2] for a in c1]
+    arcs = []
+    for pin, rel, ttype, sense, kinds in ARCS[cell]:
+        arc = {"pin": pin, "related_pin": rel, "timing_type": ttype}
+        if sense:
+            arc["timing_sense"] = sense
+        for k in kinds:
+            arc[k] = constraint if k.endswith("constraint") else delay
+        arcs.append(arc)
+    return {"cell": cell, "index_1": i1, "index_2": i2, "constraint_index_1": c1, "constraint_index_2": c2,
+            "pins": {p: {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.0021}
+                     for p in INPUTS[cell]},
+            "arcs": arcs}
+
+
+def curves(cells: list[str], vdd: float) -> pd.DataFrame:
+    """Made-up curves.csv rows: heights falling with width, D/SCD of flops immune within rail,
+    and two states per table with different heights so the lowest-over-states rule shows."""
+    widths = [float(f"{w:.4g}") for w in np.geomspace(0.01, 1.0, 10)]
+    rows = []
+    for cell in cells:
+        for st in held_states(cell):
+            immune = st.pin in ("D", "SCD") and "clk" in st.state
+            for k, w in enumerate(widths):
+                h = 0.5 + 0.6 / (1 + 20 * w) + 0.01 * st.stored + 0.001 * k * st.stored
+                rows.append({"cell": cell, "pin": st.pin, "state": st.state, "polarity": st.polarity,
+                             "width_ns": w, "height_v": None if immune or h >= vdd else round(h, 6),
+                             "immune_within_rail": immune or h >= vdd})
+    return pd.DataFrame(rows)

@@ -1,0 +1,217 @@
+"""The Liberty writer: header from the shipped one, cell logic against the shipped logic,
+noise tables in the right timing groups, and a liberty-parser round trip.
+
+Timing and curves here are the hand-written test inputs of tests/cases/synthetic_inputs.py,
+so these tests need no ngspice; tests/test_checks.py plays real tables back.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import sys
+from pathlib import Path
+
+import pandas as pd
+import pytest
+from liberty.boolean_functions import parse_boolean_function
+from liberty.parser import parse_liberty
+
+from wunoise import checks
+from wunoise.kit import CORNERS, DEFAULT_CELLS, shipped_cell
+from wunoise.liberty_writer import (CELL_LOGIC, NOISE_KINDS, LibertyError, LibraryContext, find_host_arc,
+                                    library_name, library_text, noise_sources, noise_tables, write_libraries)
+from wunoise.stimulus import input_pins
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import synthetic_inputs as synthetic  # noqa: E402
+
+CELLS = list(DEFAULT_CELLS)
+
+
+@pytest.fixture(scope="module")
+def written(setup, tmp_path_factory):
+    h = setup.header
+    timing = {c: synthetic.timing(c, h) for c in CELLS}
+    tables = noise_tables(synthetic.curves(CELLS, h.vdd), h.vdd)
+    ctx = LibraryContext(h, setup.c_load_f, library_name(h, "typ"))
+    paths = write_libraries(tmp_path_factory.mktemp("lib"), ctx, CELLS, timing, tables, "wunoise_sg13g2_typ.lib")
+    return {"ctx": ctx, "timing": timing, "tables": tables, "paths": paths,
+            "lib": parse_liberty(paths[-1].read_text())}
+
+
+def _q(x) -> str:
+    return "" if x is None else str(x).strip().strip('"')
+
+
+def test_header_is_read_from_the_shipped_header(setup, written):
+    lib, h = written["lib"], setup.header
+    assert _q(lib.args[0]) == "wunoise_sg13g2_typ_1p20V_25C" != h.library
+    for key, value in h.attributes.items():
+        assert _q(lib[key]) == str(value), key
+    for key in ("input_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                "slew_upper_threshold_pct_fall", "slew_derate_from_library", "nom_voltage", "nom_temperature"):
+        assert key in lib, key
+    oc = lib.get_groups("operating_conditions")[0]
+    assert _q(oc.args[0]) == h.operating_conditions["name"] == _q(lib["default_operating_conditions"])
+    for key in ("process", "voltage", "temperature"):
+        assert float(oc[key]) == h.operating_conditions[key]
+    assert float(lib["nom_voltage"]) == float(oc["voltage"]) and float(lib["nom_temperature"]) == float(oc["temperature"])
+    cap = lib["capacitive_load_unit"]
+    assert (float(cap[0]), str(cap[1])) == tuple(h.capacitive_load_unit)
+    templates = {_q(t.args[0]): t for t in lib.get_groups("lu_table_template")}
+    for tmpl in (h.delay_template, h.constraint_template):
+        got = templates[tmpl["name"]]
+        assert checks._floats(got["index_1"]) == tmpl["index_1"] and checks._floats(got["index_2"]) == tmpl["index_2"]
+        assert str(got["variable_1"]) == tmpl["variable_1"]
+    noise = lib.get_groups("noise_lut_template")[0]
+    assert str(noise["variable_1"]) == "input_noise_width"
+    assert str(noise["variable_2"]) == "total_output_net_capacitance"
+    text = written["paths"][-1].read_text()
+    assert "BASE width" in text and "5 fF output load" in text
+
+
+# --- logic against the shipped library -----------------------------------------------------
+
+def _equivalent(a: str, b: str) -> bool:
+    """Boolean equivalence of two Liberty expressions over every assignment of their names."""
+    fa, fb = parse_boolean_function(a), parse_boolean_function(b)
+    names = sorted(fa.free_symbols | fb.free_symbols, key=str)
+    for bits in itertools.product((False, True), repeat=len(names)):
+        env = dict(zip(names, bits))
+        if bool(fa.subs(env)) != bool(fb.subs(env)):
+            return False
+    return True
+
+
+def _statetable_rows(text: str) -> list[list[str]]:
+    return [r.split() for r in re.sub(r"\\\s*", " ", text).replace('"', "").split(",")]
+
+
+LOGIC_ATTRS = ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
+               "clear_preset_var1", "clear_preset_var2")
+PIN_ATTRS = ("direction", "function", "clock", "state_function", "internal_node",
+             "clock_gate_enable_pin", "clock_gate_clock_pin", "clock_gate_out_pin")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_logic_matches_the_shipped_library(kit, written, cell, tmp_path):
+    ours = written["lib"].get_group("cell", cell)
+    shipped = shipped_cell(kit, CORNERS["typ"], cell, tmp_path)
+    # sequential group: same kind, same state variables, equivalent expressions
+    (kind, ref), = shipped["sequential"].items()
+    group = ours.get_groups(kind)
+    assert len(group) == 1, f"{cell}: no {kind} group"
+    g = group[0]
+    assert [_q(a) for a in g.args] == ref["args"]
+    attrs = {a.name: _q(a.value) for a in g.attributes}
+    if kind == "statetable":
+        assert _statetable_rows(attrs["table"]) == _statetable_rows(ref["table"])
+    else:
+        assert {k for k in attrs if k in LOGIC_ATTRS} == {k for k in ref if k in LOGIC_ATTRS}
+        for key in LOGIC_ATTRS:
+            if key in ref and key.startswith("clear_preset"):
+                assert attrs[key] == ref[key], (cell, key)
+            elif key in ref:
+                assert _equivalent(attrs[key], ref[key]), (cell, key, attrs[key], ref[key])
+    assert _q(ours.get("clock_gating_integrated_cell")) == (shipped["clock_gating_integrated_cell"] or "")
+    # pins: the same set, direction, functions equivalent, flags equal
+    pins = {_q(p.args[0]): p for p in ours.get_groups("pin")}
+    assert set(pins) == set(shipped["pins"])
+    for name, ref_pin in shipped["pins"].items():
+        for key in PIN_ATTRS:
+            got = pins[name].get(key)
+            if key not in ref_pin:
+                assert got is None, (cell, name, key)
+            elif key in ("function", "state_function"):
+                assert _equivalent(_q(got), ref_pin[key]), (cell, name, key)
+            else:
+                assert _q(got) == ref_pin[key], (cell, name, key)
+
+
+def test_logic_comparison_catches_a_mistake():
+    assert _equivalent("(SCE*SCD)+(!SCE*D)", "(SCE & SCD) | (D & !SCE)")
+    assert not _equivalent("(SCE*SCD)+(!SCE*D)", "(SCE*D)+(!SCE*SCD)")
+    assert not _equivalent("!RESET_B", "RESET_B")
+
+
+def test_every_input_pin_of_the_logic_table_is_a_study_pin():
+    for cell, lg in CELL_LOGIC.items():
+        assert {p.name for p in lg.pins if p.direction == "input"} == set(input_pins(cell))
+
+
+# --- noise tables ---------------------------------------------------------------------------
+
+def test_noise_table_holds_the_lowest_height_and_names_its_state(setup):
+    vdd = setup.vdd
+    rows = [("q0", 0.1, 0.9, False), ("q1", 0.1, 0.8, False), ("q0", 0.2, None, True), ("q1", 0.2, 0.7, False),
+            ("q0", 0.4, None, True), ("q1", 0.4, None, True)]
+    df = pd.DataFrame([{"cell": "sg13g2_dlhq_1", "pin": "GATE", "state": s, "polarity": "low", "width_ns": w,
+                        "height_v": h, "immune_within_rail": i} for s, w, h, i in rows])
+    t, = noise_tables(df, vdd)
+    assert t.kind == "noise_immunity_low"
+    assert t.heights_v == (0.8, 0.7, vdd) and t.states == ("q1", "q1", "") and t.immune == (False, False, True)
+    src = noise_sources([t])
+    assert list(src.state) == ["q1", "q1", "all immune within rail"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_noise_tables_sit_in_their_host_arcs(written, cell):
+    ours = written["lib"].get_group("cell", cell)
+    found = {}
+    for pin in ours.get_groups("pin"):
+        for t in pin.get_groups("timing"):
+            kinds = [k for k in NOISE_KINDS.values() if t.get_groups(k)]
+            if kinds:
+                assert any(t.get_groups(k) for k in ("cell_rise", "cell_fall", "rise_constraint")), \
+                    "a timing group with only noise tables"
+                victim = _q(pin.args[0]) if _q(t.get("timing_type")).startswith("setup") else _q(t["related_pin"])
+                for k in kinds:
+                    found[(victim, k)] = (_q(pin.args[0]), _q(t["related_pin"]), _q(t.get("timing_type")) or "combinational")
+    want = {(t.pin, t.kind) for t in written["tables"] if t.cell == cell}
+    assert set(found) == want
+    assert {p for p, _ in want} == set(input_pins(cell))
+    expect_type = {"D": {"sg13g2_dlhq_1": "combinational", "sg13g2_dllrq_1": "combinational"}.get(cell, "setup_rising"),
+                   "SCD": "setup_rising", "SCE": "setup_rising", "GATE": "rising_edge" if cell == "sg13g2_dlhq_1"
+                   else "setup_rising", "GATE_N": "falling_edge", "CLK": "combinational" if cell == "sg13g2_lgcp_1"
+                   else "rising_edge", "RESET_B": "clear", "SET_B": "preset"}
+    for (victim, _), (_, _, ttype) in found.items():
+        assert ttype == expect_type[victim], (cell, victim, ttype)
+
+
+def test_immune_points_are_the_rail_with_a_comment(written, setup):
+    text = written["paths"][-1].read_text()
+    assert "immune within rail at widths" in text and f"rail value {setup.vdd:g}" in text
+    t = next(t for t in written["tables"] if t.cell == "sg13g2_dfrbp_2" and t.pin == "D")
+    assert all(t.immune) and set(t.heights_v) == {setup.vdd}
+
+
+def test_missing_host_arc_or_curve_is_an_error(written):
+    ctx, timing, tables = written["ctx"], written["timing"], written["tables"]
+    cell = "sg13g2_dfrbp_2"
+    no_setup = dict(timing[cell], arcs=[a for a in timing[cell]["arcs"] if a["timing_type"] != "setup_rising"])
+    with pytest.raises(LibertyError, match="setup_rising arc CLK->D"):
+        find_host_arc(cell, no_setup, "D")
+    with pytest.raises(LibertyError, match="no immunity curve for input pins RESET_B"):
+        library_text(ctx, [cell], timing, [t for t in tables if not (t.cell == cell and t.pin == "RESET_B")])
+
+
+def test_roundtrip_reads_back_every_table(written):
+    ctx, timing, tables = written["ctx"], written["timing"], written["tables"]
+    expected = checks.expected_tables(ctx, CELLS, timing, tables)
+    result = checks.check_roundtrip(written["paths"][-1], expected)
+    assert result.ok, result.summary()
+    assert sum(k[-1] in NOISE_KINDS.values() for k in expected) == len(tables)
+    for path, cell in zip(written["paths"], CELLS):
+        assert checks.check_roundtrip(path, checks.expected_tables(ctx, [cell], timing, tables)).ok
+
+
+def test_roundtrip_catches_a_changed_value(written, tmp_path):
+    ctx, timing, tables = written["ctx"], written["timing"], written["tables"]
+    text = written["paths"][0].read_text()
+    k = text.index("noise_immunity_low")
+    k = text.index("values", k)
+    m = re.compile(r'"([0-9.]+)"').search(text, k)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:m.start(1)] + f"{float(m.group(1)) + 0.001:.6g}" + text[m.end(1):])
+    result = checks.check_roundtrip(bad, checks.expected_tables(ctx, [CELLS[0]], timing, tables))
+    assert not result.ok and "differs" in result.problems[0]

@@ -1,0 +1,380 @@
+"""Checks of the written Liberty: OpenSTA reads it clean, Yosys maps a design with it and
+OpenSTA times the result, liberty-parser reads back every table we wrote, and ngspice plays
+the noise tables back at widths off the table grid.
+
+Neither OpenSTA nor Yosys reads noise tables, so the playback is the only check of their
+values; it also takes any Setup (a netlist variant), so a planted fault in a cell must move
+the bisected heights away from the table by more than the tolerance.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+from typing import Iterable, Mapping, Sequence
+
+import numpy as np
+import pandas as pd
+
+from .decks import Setup
+from .glitch import TOL_V, bisect_height
+from .liberty_writer import NOISE_KINDS, TABLE_KINDS, _num
+from .runner import Engine, Simulator
+from .stimulus import HeldState
+
+TCL_DIR = Path(__file__).parent / "tcl"
+PROBLEM = re.compile(r"Warning|Error")
+PLAYBACK_TOL_PCT = 5.0
+PLAYBACK_COLUMNS = ["cell", "pin", "state", "width_ns", "table_v", "direct_v", "err_pct", "status", "governs"]
+
+
+class CheckError(RuntimeError):
+    """A tool is missing or a check could not run (a failed check is a CheckResult, not this)."""
+
+
+@dataclass(frozen=True)
+class CheckResult:
+    name: str
+    ok: bool
+    problems: tuple[str, ...]  # the offending lines, or what was missing
+    log: str
+
+    def summary(self) -> str:
+        head = f"{self.name}: {'ok' if self.ok else 'FAILED'}"
+        return "\n".join([head, *("  " + p for p in self.problems)])
+
+
+def _tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise CheckError(f"{name} not on PATH")
+    return path
+
+
+def _env(**extra: str) -> dict[str, str]:
+    env = dict(os.environ)
+    # Yosys' abc hangs with a long TMPDIR or no TERM (seen on these machines).
+    env.update(TMPDIR="/tmp", TERM=env.get("TERM") or "dumb", **extra)
+    return env
+
+
+def problem_lines(log: str) -> tuple[str, ...]:
+    return tuple(line for line in log.splitlines() if PROBLEM.search(line))
+
+
+def run_sta(script: str, env: Mapping[str, str], timeout_s: float = 300) -> str:
+    proc = subprocess.run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL_DIR / script)],
+                          capture_output=True, text=True, env=_env(**env), timeout=timeout_s)
+    log = proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        log += f"\nError: sta exited with {proc.returncode}"
+    return log
+
+
+def check_liberty(paths: Sequence[Path]) -> CheckResult:
+    """OpenSTA reads every file; any line with "Warning" or "Error" fails the check."""
+    missing = [str(p) for p in paths if not Path(p).is_file()]
+    if missing:
+        raise FileNotFoundError(f"no such Liberty file: {', '.join(missing)}")
+    log = run_sta("read_liberty.tcl", {"WUNOISE_LIBS": "\n".join(str(Path(p).resolve()) for p in paths)})
+    problems = list(problem_lines(log))
+    read = log.count("wunoise: read ")
+    if read != len(paths):
+        problems.append(f"OpenSTA read {read} of {len(paths)} files")
+    return CheckResult("check-liberty", not problems, tuple(problems), log)
+
+
+# --- Yosys mapping and OpenSTA timing of a small design --------------------------------
+
+def _group_end(text: str, start: int) -> int:
+    """Index just past the brace that closes the group whose '{' is at or after start."""
+    depth, k, n = 0, text.index("{", start), len(text)
+    while k < n:
+        if text.startswith("/*", k):
+            k = text.index("*/", k) + 2
+            continue
+        c = text[k]
+        if c == '"':
+            k = text.index('"', k + 1)
+        elif c == "{":
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth == 0:
+                return k + 1
+        k += 1
+    raise ValueError("unbalanced braces")
+
+
+def library_without(lib_path: Path, cells: Iterable[str], out_path: Path) -> Path:
+    """A copy of a Liberty file without the named cell groups (a tool input, never an output).
+
+    OpenSTA treats a cell defined in two libraries as the same cell and warns (1111) about
+    every timing group one has and the other lacks; the kit's library without our cells is
+    the clean way to read both.
+    """
+    text = Path(lib_path).read_text()
+    for cell in cells:
+        m = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text, re.M)
+        if not m:
+            raise ValueError(f"{lib_path} has no cell {cell}")
+        text = text[:m.start()] + text[_group_end(text, m.end()):]
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path
+
+
+def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist: Path) -> str:
+    """dfflibmap with our library, abc with the kit's (combinational) cells; returns the log."""
+    script = "; ".join([
+        f"read_liberty -lib {our_lib}",  # our cells are known (instantiated scan flop, clock gate)
+        f"read_verilog -icells {design}",  # -icells: the design uses Yosys' $_DLATCH_N_ primitive
+        f"synth -top {top} -flatten -noabc",  # one abc run below, with the kit's cells
+        f"dfflibmap -liberty {our_lib}",
+        # Yosys' default abc script less scorr and dretime: both act on latches, and abc gets
+        # only combinational logic here, where scorr prints 'Warning: The network is combinational'.
+        f"abc -liberty {kit_lib} -script +strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put",
+        "opt_clean -purge",
+        "stat",
+        f"write_verilog -noattr -noexpr {out_netlist}",
+    ])
+    log_path = out_netlist.with_suffix(".yosys.log")
+    proc = subprocess.run([_tool("yosys"), "-q", "-l", str(log_path), "-p", script],
+                          capture_output=True, text=True, env=_env(), timeout=600)
+    log = (log_path.read_text() if log_path.is_file() else "") + proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        log += f"\nError: yosys exited with {proc.returncode}"
+    return log
+
+
+def netlist_cells(netlist: Path) -> dict[str, int]:
+    """Instance count per cell type in a flat Yosys Verilog netlist."""
+    counts: dict[str, int] = {}
+    for m in re.finditer(r"^\s*(\w+)\s+(?:\\\S+|\w+)\s*\(", netlist.read_text(), re.M):
+        if m.group(1) not in ("module", "input", "output", "wire", "assign"):
+            counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    return counts
+
+
+def check_mapping(design: Path, top: str, clock: str, our_lib: Path, kit_lib: Path, workdir: Path,
+                  expect_cells: Iterable[str]) -> CheckResult:
+    """Yosys maps the design; OpenSTA links it with our library and the kit's library less our
+    cells (library_without), and report_checks runs clean."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist = workdir / f"{top}.mapped.v"
+    ylog = yosys_map(design, top, our_lib, kit_lib, netlist)
+    problems = [f"yosys: {line}" for line in problem_lines(ylog)]
+    if not netlist.is_file():
+        return CheckResult("yosys+sta", False, tuple(problems + ["yosys wrote no netlist"]), ylog)
+    cells = netlist_cells(netlist)
+    for c in expect_cells:
+        if c not in cells:
+            problems.append(f"mapped netlist has no {c} (cells: {', '.join(sorted(cells))})")
+    ours = [str(_unquote(c.args[0])) for c in _parse(our_lib).get_groups("cell")]
+    kit_rest = library_without(kit_lib, ours, workdir / f"{kit_lib.stem}_without_wunoise_cells.lib")
+    slog = run_sta("link_report.tcl", {"WUNOISE_LIBS": f"{kit_rest.resolve()}\n{our_lib.resolve()}",
+                                       "WUNOISE_NETLIST": str(netlist.resolve()), "WUNOISE_TOP": top,
+                                       "WUNOISE_CLOCK": clock})
+    problems += [f"sta: {line}" for line in problem_lines(slog)]
+    if "Startpoint" not in slog:
+        problems.append("report_checks printed no path")
+    if "wunoise: linked" not in slog:
+        problems.append("OpenSTA did not finish linking")
+    return CheckResult("yosys+sta", not problems, tuple(problems), ylog + "\n" + slog)
+
+
+# --- reading our Liberty back -----------------------------------------------------------
+
+TableKey = tuple[str, str, str, str, str, str]  # cell, pin, related_pin, timing_type, when, kind
+
+
+def _unquote(x: object) -> str:
+    return str(x).strip().strip('"') if x is not None else ""
+
+
+def _floats(value: object) -> list[float]:
+    items = value if isinstance(value, list) else [value]
+    return [float(v) for item in items for v in _unquote(getattr(item, "value", item)).split(",")]
+
+
+def _parse(lib_path: Path):  # -> liberty.types.Group
+    from liberty.parser import parse_liberty
+
+    return parse_liberty(Path(lib_path).read_text())
+
+
+def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
+    """Every table of every timing group of a Liberty file, read by liberty-parser."""
+    lib = _parse(lib_path)
+    out: dict[TableKey, dict[str, list]] = {}
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for t in pin.get_groups("timing"):
+                base = (_unquote(cell.args[0]), _unquote(pin.args[0]), _unquote(t.get("related_pin")),
+                        _unquote(t.get("timing_type")) or "combinational", _unquote(t.get("when")))
+                for kind in (*TABLE_KINDS, *NOISE_KINDS.values()):
+                    for g in t.get_groups(kind):
+                        key = (*base, kind)
+                        if key in out:
+                            raise ValueError(f"{lib_path}: two {kind} tables for {key}")
+                        values = g.get("values")
+                        rows = values if isinstance(values, list) else [values]
+                        out[key] = {"index_1": _floats(g.get("index_1")),
+                                    "index_2": _floats(g.get("index_2")) if g.get("index_2") is not None else [],
+                                    "values": [_floats(r) for r in rows]}
+    return out
+
+
+def expected_tables(lib_ctx, cells: Sequence[str], timing: Mapping[str, Mapping],
+                    noise: Sequence) -> dict[TableKey, dict[str, list]]:
+    """What the writer was given, in library units and at the precision it prints."""
+    from .liberty_writer import find_host_arc
+
+    def r(x: float) -> float:
+        return float(_num(float(x)))
+
+    out: dict[TableKey, dict[str, list]] = {}
+    for cell in cells:
+        tm = timing[cell]
+        keys = {}
+        for arc in tm["arcs"]:
+            base = (cell, arc["pin"], arc["related_pin"], arc.get("timing_type") or "combinational", arc.get("when", ""))
+            keys[id(arc)] = base
+            for kind in TABLE_KINDS:
+                if kind in arc:
+                    c = kind.endswith("constraint")
+                    out[(*base, kind)] = {
+                        "index_1": [r(x) for x in tm["constraint_index_1" if c else "index_1"]],
+                        "index_2": [r(x) for x in tm["constraint_index_2" if c else "index_2"]],
+                        "values": [[r(x) for x in row] for row in arc[kind]]}
+        for t in noise:
+            if t.cell != cell:
+                continue
+            base = keys[id(find_host_arc(cell, tm, t.pin))]
+            out[(*base, t.kind)] = {"index_1": [r(lib_ctx.to_time(w)) for w in t.widths_ns],
+                                    "index_2": [r(lib_ctx.load)],
+                                    "values": [[r(lib_ctx.to_volt(h))] for h in t.heights_v]}
+    return out
+
+
+def check_roundtrip(lib_path: Path, expected: Mapping[TableKey, Mapping[str, list]]) -> CheckResult:
+    """liberty-parser reads back every table we meant to write, with equal values."""
+    got = read_tables(lib_path)
+    problems = [f"missing {k}" for k in expected if k not in got]
+    problems += [f"unexpected {k}" for k in got if k not in expected]
+    problems += [f"differs {k}: wrote {expected[k]} read {got[k]}" for k in expected
+                 if k in got and got[k] != expected[k]]
+    return CheckResult("roundtrip", not problems, tuple(problems), f"{len(got)} tables read from {lib_path}")
+
+
+# --- playback of the noise tables in ngspice --------------------------------------------
+
+@dataclass(frozen=True)
+class NoiseCurve:
+    """A noise table read back from a Liberty file, in SI units."""
+    widths_s: np.ndarray
+    heights_v: np.ndarray
+
+    def at(self, width_s: float) -> float:
+        """Linear in log(width): the curves are smooth on the log width grid they were bisected on."""
+        lw = np.log(self.widths_s)
+        x = math.log(width_s)
+        if not lw[0] - 1e-9 <= x <= lw[-1] + 1e-9:
+            raise ValueError(f"width {width_s:.3e} s outside the table {self.widths_s[0]:.3e}..{self.widths_s[-1]:.3e}")
+        return float(np.interp(x, lw, self.heights_v))
+
+
+def read_noise(lib_path: Path, time_unit_s: float, voltage_unit_v: float) -> dict[tuple[str, str, str], NoiseCurve]:
+    """(cell, pin, polarity) -> its noise table, read back from the Liberty file."""
+    polarity = {v: k for k, v in NOISE_KINDS.items()}
+    out = {}
+    for (cell, pin, related, ttype, when, kind), tab in read_tables(lib_path).items():
+        if kind not in polarity:
+            continue
+        victim = pin if ttype.startswith("setup") else related
+        out[(cell, victim, polarity[kind])] = NoiseCurve(np.array(tab["index_1"]) * time_unit_s,
+                                                         np.array([r[0] for r in tab["values"]]) * voltage_unit_v)
+    return out
+
+
+def playback_widths(grid_s: Sequence[float], n_random: int, seed: int) -> list[float]:
+    """Geometric midpoints of the grid and n_random log-uniform widths inside it, none on the grid."""
+    g = sorted(grid_s)
+    mids = [math.sqrt(a * b) for a, b in zip(g, g[1:])]
+    rng = np.random.default_rng(seed)
+    rand = []
+    while len(rand) < n_random:
+        w = float(f"{math.exp(rng.uniform(math.log(g[0]), math.log(g[-1]))):.4g}")
+        if all(abs(w / x - 1) > 0.02 for x in g):
+            rand.append(w)
+    return sorted({float(f"{w:.4g}") for w in mids + rand})
+
+
+def _bisect(setup: Setup, item: tuple[HeldState, float, float], sim: Simulator) -> float | None:
+    st, w, guess = item
+    h, _, _ = bisect_height(sim, setup, st, w, guess)
+    return h
+
+
+def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s: Mapping[str, Sequence[float]],
+             engine: Engine) -> pd.DataFrame:
+    """Bisect every state at the given widths (per cell) and compare with the table read back.
+
+    The table of a pin/polarity holds the lowest height over its held states, so it is judged
+    against the lowest direct height over those states at each width (`governs` marks that
+    state's row); the other states' rows are listed too, their table value being below theirs.
+    err_pct = 100 (table - direct) / direct; positive means the table is optimistic.
+    status: `flips` (both finite), `both immune` (rail in the table, immune directly: agreement),
+    `table rail, flips` (the table says immune but a glitch within rail flips) and
+    `table finite, immune` (the table is pessimistic); the mixed ones are judged by the error
+    bound below, so one far from the rail fails the verdict.
+    """
+    hdr = setup.header
+    vdd = setup.vdd
+    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"))
+    items = []
+    for st in states:
+        key = (st.cell, st.pin, st.polarity)
+        if key not in tables:
+            raise KeyError(f"{lib_path} has no {NOISE_KINDS[st.polarity]} table for {st.cell}/{st.pin}")
+        for w in widths_s[st.cell]:
+            t = tables[key].at(w)
+            items.append((st, w, t if t < vdd - TOL_V else None))
+    direct = engine.map(partial(_bisect, setup), items, "playback")
+    rows = []
+    for (st, w, _), d in zip(items, direct):
+        t = tables[(st.cell, st.pin, st.polarity)].at(w)
+        rows.append({"cell": st.cell, "pin": st.pin, "polarity": st.polarity, "state": st.state,
+                     "width_ns": round(w * 1e9, 6), "table_v": round(t, 6),
+                     "direct_v": None if d is None else round(d, 6)})
+    df = pd.DataFrame(rows)
+    # The governing state: lowest direct height (immune counts as above the rail).
+    key = df.direct_v.fillna(math.inf)
+    df["governs"] = key == key.groupby([df.cell, df.pin, df.polarity, df.width_ns]).transform("min")
+    rail = (df.table_v >= vdd - TOL_V)
+    immune = df.direct_v.isna()
+    df["status"] = np.select([rail & immune, rail & ~immune, ~rail & immune],
+                             ["both immune", "table rail, flips", "table finite, immune"], "flips")
+    # An immune direct result is taken as "at least the rail": against a finite table value the
+    # error is then a bound, 100 (table - VDD) / VDD; a rail table value counts as VDD.
+    direct = df.direct_v.fillna(vdd)
+    df["err_pct"] = (100 * (df.table_v - direct) / direct).where(~(rail & immune), 0.0).round(3)
+    return df[["cell", "pin", "polarity", "state", "width_ns", "table_v", "direct_v", "err_pct",
+               "status", "governs"]]
+
+
+def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT) -> CheckResult:
+    """Worst |error| of the governing rows within tol_pct, and no table-immune miss."""
+    g = df[df.governs]
+    problems = [f"{r.cell}/{r.pin}/{r.state} at {r.width_ns} ns: table {r.table_v:.4f} V, direct "
+                f"{'immune' if pd.isna(r.direct_v) else f'{r.direct_v:.4f} V'} ({r.status}, {r.err_pct} %)"
+                for r in g.itertuples()
+                if abs(r.err_pct) > tol_pct]
+    worst = g.err_pct.abs().max()
+    return CheckResult("playback", not problems, tuple(problems),
+                       f"worst |error| {worst:.3f} % over {len(g)} governing points")

@@ -1,0 +1,427 @@
+"""Liberty text written by our own code: header, cell logic, NLDM timing and noise tables.
+
+liberty-parser 0.0.29 corrupts wire-load names such as 0_1k when it writes a library, so it
+is used only to read (the round-trip check, the playback); this module writes the text.
+
+What goes in:
+- the header (units, thresholds, nominal PVT, operating conditions, templates) from the
+  shipped Liberty header object (kit.read_header), never retyped;
+- each cell's logic from CELL_LOGIC below, our own description (tests/test_liberty.py
+  compares it with the shipped library so a mistake is caught);
+- timing (pin capacitance, NLDM and constraint arcs) from timing.py's per-cell JSON;
+- noise_immunity_high / noise_immunity_low from curves.csv, in the timing group of the arc
+  that the victim pin's noise acts through (HOST rules below).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Iterable, Mapping, Sequence
+
+import pandas as pd
+
+from .kit import LibertyHeader
+from .stimulus import input_pins, spec
+
+NOISE_TEMPLATE = "wunoise_noise_template"
+NOISE_KINDS = {"high": "noise_immunity_high", "low": "noise_immunity_low"}
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "rise_constraint", "fall_constraint")
+HEADER_ORDER = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "leakage_power_unit", "nom_process", "nom_temperature", "nom_voltage",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "default_max_transition",
+)
+QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"}
+
+
+class LibertyError(ValueError):
+    """Inputs the writer cannot turn into a consistent library (a missing arc, curve or pin)."""
+
+
+# --- our description of each cell's logic -------------------------------------------------
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str  # input | output | internal
+    attrs: tuple[tuple[str, str], ...] = ()  # e.g. ("function", '"IQ"'), ("clock", "true")
+
+
+@dataclass(frozen=True)
+class CellLogic:
+    name: str
+    pins: tuple[Pin, ...]
+    group: str  # ff | latch | statetable
+    group_args: tuple[str, ...]
+    group_attrs: tuple[tuple[str, str], ...]  # values already in Liberty syntax (quoted where needed)
+    cell_attrs: tuple[tuple[str, str], ...] = ()
+
+    def pin(self, name: str) -> Pin:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise LibertyError(f"{self.name} has no pin {name!r}")
+
+
+def _in(name: str, *attrs: tuple[str, str]) -> Pin:
+    return Pin(name, "input", attrs)
+
+
+def _out(name: str, function: str, *attrs: tuple[str, str]) -> Pin:
+    return Pin(name, "output", (("function", f'"{function}"'), *attrs))
+
+
+CLOCK = ("clock", "true")
+SCAN_NEXT = '"(SCE*SCD)+(!SCE*D)"'
+
+CELL_LOGIC: dict[str, CellLogic] = {c.name: c for c in (
+    # Transparent-high D latch: Q follows D while GATE is 1.
+    CellLogic("sg13g2_dlhq_1", (_in("D"), _in("GATE", CLOCK), _out("Q", "IQ")),
+              "latch", ("IQ", "IQN"), (("enable", '"GATE"'), ("data_in", '"D"'))),
+    # Transparent-low latch with active-low reset.
+    CellLogic("sg13g2_dllrq_1", (_in("D"), _in("GATE_N", CLOCK), _in("RESET_B"), _out("Q", "IQ")),
+              "latch", ("IQ", "IQN"), (("enable", '"!GATE_N"'), ("data_in", '"D"'), ("clear", '"!RESET_B"'))),
+    CellLogic("sg13g2_dfrbp_2", (_in("D"), _in("CLK", CLOCK), _in("RESET_B"), _out("Q", "IQ"), _out("Q_N", "IQN")),
+              "ff", ("IQ", "IQN"), (("clocked_on", '"CLK"'), ("next_state", '"D"'), ("clear", '"!RESET_B"'))),
+    # Scan flop: SCE selects SCD over D.
+    CellLogic("sg13g2_sdfrbpq_1", (_in("D"), _in("SCD"), _in("SCE"), _in("CLK", CLOCK), _in("RESET_B"),
+                                   _out("Q", "IQ")),
+              "ff", ("IQ", "IQN"), (("clocked_on", '"CLK"'), ("next_state", SCAN_NEXT), ("clear", '"!RESET_B"'))),
+    # Reset and set both active: Q=1, Q_N=0 (clear_preset_var1/2).
+    CellLogic("sg13g2_sdfbbp_1", (_in("D"), _in("SCD"), _in("SCE"), _in("CLK", CLOCK), _in("RESET_B"), _in("SET_B"),
+                                  _out("Q", "IQ"), _out("Q_N", "IQN")),
+              "ff", ("IQ", "IQN"), (("clocked_on", '"CLK"'), ("next_state", SCAN_NEXT), ("clear", '"!RESET_B"'),
+                                    ("preset", '"!SET_B"'), ("clear_preset_var1", "H"),
+                                    ("clear_preset_var2", "L"))),
+    # Latch-based clock gate: the enable latch is open while CLK is low; GCLK = CLK & latched GATE.
+    CellLogic("sg13g2_lgcp_1", (_in("CLK", CLOCK, ("clock_gate_clock_pin", "true")),
+                                _in("GATE", ("clock_gate_enable_pin", "true")),
+                                Pin("int_GATE", "internal", (("internal_node", '"int_GATE"'),)),
+                                Pin("GCLK", "output", (("state_function", '"CLK * int_GATE"'),
+                                                       ("clock_gate_out_pin", "true")))),
+              "statetable", ("CLK GATE", "int_GATE"),
+              (("table", '"L L : - : L ,\\\n L H : - : H ,\\\n H - : - : N "'),),
+              (("clock_gating_integrated_cell", '"latch_posedge"'),)),
+)}
+
+
+def logic(cell: str) -> CellLogic:
+    if cell not in CELL_LOGIC:
+        raise LibertyError(f"no logic description for {cell!r}; known: {', '.join(CELL_LOGIC)}")
+    return CELL_LOGIC[cell]
+
+
+# --- where each pin's noise tables live -----------------------------------------------
+
+@dataclass(frozen=True)
+class Host:
+    """The timing group that holds a victim pin's noise tables."""
+    pin: str  # the pin group the timing group sits in
+    related_pin: str
+    timing_types: tuple[str, ...]  # accepted timing_type values (first one found wins)
+
+
+def host(cell: str, victim: str) -> Host:
+    """The arc a glitch on `victim` acts through.
+
+    Latch D: the transparent D->Q arc. Flop D/SCD/SCE and the clock gate's GATE: the
+    setup_rising constraint (a timing group with only noise tables makes OpenSTA warn 1311
+    and invent an arc). Clock pins: the clock-to-output arc. RESET_B/SET_B: the clear/preset
+    arc on the observed output.
+    """
+    s = spec(cell)
+    if victim not in input_pins(cell):
+        raise LibertyError(f"{cell} has no input pin {victim!r}")
+    if victim == s.clock:
+        edge = "rising_edge" if s.clock_on == 1 else "falling_edge"
+        return Host(s.output, victim, ("combinational",) if s.kind == "icg" else (edge,))
+    if victim == "RESET_B":
+        return Host(s.output, victim, ("clear",))
+    if victim == "SET_B":
+        return Host(s.output, victim, ("preset",))
+    if s.kind == "latch":
+        return Host(s.output, victim, ("combinational",))
+    return Host(victim, s.clock, ("setup_rising",))
+
+
+def _arc_type(arc: Mapping) -> str:
+    return arc.get("timing_type") or "combinational"
+
+
+def find_host_arc(cell: str, timing: Mapping, victim: str) -> dict:
+    """The timing arc of `timing` that hosts the victim's noise; an arc without `when` first."""
+    h = host(cell, victim)
+    found = [a for a in timing["arcs"] if a["pin"] == h.pin and a["related_pin"] == h.related_pin
+             and _arc_type(a) in h.timing_types]
+    if not found:
+        raise LibertyError(f"{cell}: timing data has no {'/'.join(h.timing_types)} arc "
+                           f"{h.related_pin}->{h.pin} to hold the noise tables of {victim}")
+    return sorted(found, key=lambda a: "when" in a)[0]
+
+
+# --- noise tables from the immunity curves ---------------------------------------------
+
+@dataclass(frozen=True)
+class NoiseTable:
+    """One noise_immunity_high/low table: the lowest height over the held states that share it."""
+    cell: str
+    pin: str
+    polarity: str  # low: pin held low, rising glitch -> noise_immunity_low; high: the mirror
+    widths_ns: tuple[float, ...]
+    heights_v: tuple[float, ...]  # rail value (VDD) where every state was immune within rail
+    states: tuple[str, ...]  # the held state each entry came from ("" where all were immune)
+    immune: tuple[bool, ...]
+
+    @property
+    def kind(self) -> str:
+        return NOISE_KINDS[self.polarity]
+
+
+def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None = None) -> list[NoiseTable]:
+    """Collapse curves.csv into one table per cell/pin/polarity, lowest height over states."""
+    df = curves if cells is None else curves[curves.cell.isin(list(cells))]
+    out = []
+    for (cell, pin, pol), g in df.groupby(["cell", "pin", "polarity"], sort=True):
+        widths, heights, states, immune = [], [], [], []
+        for w, gw in g.groupby("width_ns", sort=True):
+            finite = gw[~gw.immune_within_rail.astype(bool)]
+            if finite.empty:
+                widths.append(float(w)), heights.append(vdd), states.append(""), immune.append(True)
+                continue
+            if finite.height_v.isna().any():
+                raise LibertyError(f"curves: {cell}/{pin} at {w} ns has a flip without a height")
+            best = finite.loc[finite.height_v.idxmin()]
+            widths.append(float(w)), heights.append(float(best.height_v))
+            states.append(str(best.state)), immune.append(False)
+        out.append(NoiseTable(cell, pin, pol, tuple(widths), tuple(heights), tuple(states), tuple(immune)))
+    return out
+
+
+def noise_sources(tables: Sequence[NoiseTable]) -> pd.DataFrame:
+    """Every table entry and the held state it came from (the report names it)."""
+    return pd.DataFrame([{"cell": t.cell, "pin": t.pin, "table": t.kind, "width_ns": w, "height_v": h,
+                          "state": s or "all immune within rail", "immune_within_rail": i}
+                         for t in tables for w, h, s, i in zip(t.widths_ns, t.heights_v, t.states, t.immune)])
+
+
+# --- text -----------------------------------------------------------------------------
+
+def _num(x: float) -> str:
+    if not math.isfinite(x):
+        raise LibertyError(f"non-finite value {x} in a table")
+    return f"{x:.6g}"
+
+
+def _row(xs: Iterable[float]) -> str:
+    return '"' + ", ".join(_num(float(x)) for x in xs) + '"'
+
+
+class Writer:
+    """An indented Liberty text buffer."""
+
+    def __init__(self) -> None:
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def line(self, text: str) -> None:
+        self.lines.append("  " * self.depth + text)
+
+    def attr(self, key: str, value: object) -> None:
+        self.line(f"{key} : {value};")
+
+    def open(self, group: str, *args: str) -> None:
+        self.line(f"{group} ({', '.join(args)}) {{")
+        self.depth += 1
+
+    def close(self) -> None:
+        self.depth -= 1
+        self.line("}")
+
+    def comment(self, text: str) -> None:
+        self.line(f"/* {text} */")
+
+    def table(self, kind: str, template: str, index_1: Sequence[float], index_2: Sequence[float] | None,
+              values: Sequence[Sequence[float]]) -> None:
+        self.open(kind, template)
+        self.line(f"index_1 ({_row(index_1)});")
+        if index_2 is not None:
+            self.line(f"index_2 ({_row(index_2)});")
+        if len(values) == 1:
+            self.line(f"values ({_row(values[0])});")
+        else:
+            self.line("values ( \\")
+            for k, r in enumerate(values):
+                self.line(f"  {_row(r)}{', ' if k < len(values) - 1 else ''}\\")
+            self.line(");")
+        self.close()
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"
+
+
+@dataclass(frozen=True)
+class LibraryContext:
+    """What every cell group needs from the header and the study."""
+    header: LibertyHeader
+    c_load_f: float  # the output load of the truth runs: the noise tables' only load point
+    name: str
+
+    def to_time(self, ns: float) -> float:
+        return ns * 1e-9 / self.header.unit("time_unit")
+
+    def to_volt(self, v: float) -> float:
+        return v / self.header.unit("voltage_unit")
+
+    @property
+    def load(self) -> float:
+        return self.c_load_f / self.header.unit("capacitive_load_unit")
+
+
+def library_name(header: LibertyHeader, corner: str) -> str:
+    """e.g. wunoise_sg13g2_typ_1p20V_25C, from the header's own voltage and temperature."""
+    v = f"{header.vdd:.2f}".replace(".", "p")
+    t = header.temperature
+    return f"wunoise_sg13g2_{corner}_{v}V_{'m' if t < 0 else ''}{abs(t):g}C"
+
+
+def _header(w: Writer, ctx: LibraryContext) -> None:
+    h = ctx.header
+    w.comment(f"Written by wunoise from its own ngspice runs. Units, thresholds and operating "
+              f"conditions read from the header of {h.library}.")
+    for key in HEADER_ORDER:
+        if key in h.attributes:
+            v = h.attributes[key]
+            w.attr(key, f'"{v}"' if key in QUOTED else v)
+    value, unit = h.capacitive_load_unit
+    w.line(f"capacitive_load_unit ({value:g},{unit});")
+    oc = h.operating_conditions
+    w.open("operating_conditions", str(oc["name"]))
+    for key in ("process", "temperature", "voltage"):
+        w.attr(key, f"{float(oc[key]):g}")  # type: ignore[arg-type]
+    w.close()
+    w.attr("default_operating_conditions", oc["name"])
+    for tmpl in (h.delay_template, h.constraint_template):
+        w.open("lu_table_template", str(tmpl["name"]))
+        w.attr("variable_1", tmpl["variable_1"])
+        w.attr("variable_2", tmpl["variable_2"])
+        w.line(f"index_1 ({_row(tmpl['index_1'])});")  # type: ignore[arg-type]
+        w.line(f"index_2 ({_row(tmpl['index_2'])});")  # type: ignore[arg-type]
+        w.close()
+    w.comment(f"Noise immunity: height of a triangular glitch (voltage_unit) that makes the output "
+              f"switch, against input_noise_width = the triangle's BASE width (time_unit). One load "
+              f"point: the {ctx.c_load_f * 1e15:g} fF output load the ngspice truth runs used.")
+    w.open("noise_lut_template", NOISE_TEMPLATE)
+    w.attr("variable_1", "input_noise_width")
+    w.attr("variable_2", "total_output_net_capacitance")
+    w.close()
+
+
+def _noise(w: Writer, ctx: LibraryContext, t: NoiseTable) -> None:
+    rail = ctx.to_volt(ctx.header.vdd)
+    imm = [_num(ctx.to_time(x)) for x, i in zip(t.widths_ns, t.immune) if i]
+    w.comment(f"{t.kind} of {t.pin}: lowest height over the held states, per width: "
+              f"{' '.join(s or '-' for s in t.states)}")
+    if imm:
+        w.comment(f"immune within rail at widths {' '.join(imm)}: written as the rail value {_num(rail)} "
+                  f"(a full-rail glitch does not switch the output)")
+    values = [[ctx.to_volt(h)] for h in t.heights_v]
+    w.table(t.kind, NOISE_TEMPLATE, [ctx.to_time(x) for x in t.widths_ns], [ctx.load], values)
+
+
+def _arc(w: Writer, ctx: LibraryContext, timing: Mapping, arc: Mapping, noise: Sequence[NoiseTable]) -> None:
+    w.open("timing")
+    w.attr("related_pin", f'"{arc["related_pin"]}"')
+    if arc.get("timing_type") and arc["timing_type"] != "combinational":
+        w.attr("timing_type", arc["timing_type"])
+    if arc.get("timing_sense"):
+        w.attr("timing_sense", arc["timing_sense"])
+    if arc.get("when"):
+        w.attr("when", f'"{arc["when"]}"')
+    for kind in TABLE_KINDS:
+        if kind not in arc:
+            continue
+        constraint = kind.endswith("constraint")
+        tmpl = ctx.header.constraint_template if constraint else ctx.header.delay_template
+        i1 = timing["constraint_index_1" if constraint else "index_1"]
+        i2 = timing["constraint_index_2" if constraint else "index_2"]
+        vals = arc[kind]
+        if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
+            raise LibertyError(f"{timing['cell']}: {kind} of {arc['related_pin']}->{arc['pin']} is not "
+                               f"{len(i1)}x{len(i2)}")
+        w.table(kind, str(tmpl["name"]), i1, i2, vals)
+    for t in noise:
+        _noise(w, ctx, t)
+    w.close()
+
+
+def _cell(w: Writer, ctx: LibraryContext, cell: str, timing: Mapping, noise: Sequence[NoiseTable]) -> None:
+    lg = logic(cell)
+    if timing.get("cell") != cell:
+        raise LibertyError(f"timing data is for {timing.get('cell')!r}, not {cell}")
+    missing = sorted(set(input_pins(cell)) - {t.pin for t in noise})
+    if missing:
+        raise LibertyError(f"{cell}: no immunity curve for input pins {', '.join(missing)}")
+    hosted: dict[int, list[NoiseTable]] = {}
+    for t in noise:
+        hosted.setdefault(id(find_host_arc(cell, timing, t.pin)), []).append(t)
+    pins_timing = timing["pins"]
+    w.open("cell", cell)
+    for key, value in lg.cell_attrs:
+        w.attr(key, value)
+    w.open(lg.group, *(f'"{a}"' for a in lg.group_args))
+    for key, value in lg.group_attrs:
+        w.attr(key, value)
+    w.close()
+    for p in lg.pins:
+        w.open("pin", p.name)
+        w.attr("direction", p.direction)
+        for key, value in p.attrs:
+            w.attr(key, value)
+        if p.direction == "input":
+            if p.name not in pins_timing:
+                raise LibertyError(f"{cell}: timing data has no capacitance for input {p.name}")
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                w.attr(key, _num(float(pins_timing[p.name][key])))
+        for arc in timing["arcs"]:
+            if arc["pin"] == p.name:
+                _arc(w, ctx, timing, arc, sorted(hosted.get(id(arc), []), key=lambda t: t.kind))
+        w.close()
+    w.close()
+
+
+def library_text(ctx: LibraryContext, cells: Sequence[str], timing: Mapping[str, Mapping],
+                 noise: Sequence[NoiseTable]) -> str:
+    w = Writer()
+    w.open("library", ctx.name)
+    _header(w, ctx)
+    for cell in cells:
+        if cell not in timing:
+            raise LibertyError(f"no timing data for {cell}")
+        _cell(w, ctx, cell, timing[cell], [t for t in noise if t.cell == cell])
+    w.close()
+    return w.text()
+
+
+def write_libraries(out_dir: Path, ctx: LibraryContext, cells: Sequence[str], timing: Mapping[str, Mapping],
+                    noise: Sequence[NoiseTable], merged_file: str) -> list[Path]:
+    """Per-cell <cell>.lib (library <name>_<cell>, so both can be read together) and the merged one."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for cell in cells:
+        one = LibraryContext(ctx.header, ctx.c_load_f, f"{ctx.name}_{cell}")
+        paths.append(_write(out_dir / f"{cell}.lib", library_text(one, [cell], timing, noise)))
+    paths.append(_write(out_dir / merged_file, library_text(ctx, cells, timing, noise)))
+    return paths
+
+
+def _write(path: Path, text: str) -> Path:
+    tmp = path.with_suffix(".lib.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
