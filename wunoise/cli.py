@@ -14,7 +14,7 @@ def _study(args: argparse.Namespace) -> int:
     import pandas as pd
 
     from . import report
-    from .study import StudyConfig, run_truth
+    from .study import StudyConfig, run_rules, run_truth
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=args.corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
@@ -23,6 +23,7 @@ def _study(args: argparse.Namespace) -> int:
     d = cfg.corner_dir
     sections = [report.truth_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "shapes.csv"),
                                      pd.read_csv(d / "widths.csv"))]
+    sections.append(report.rules_section(d, run_rules(cfg)))
     path = report.write_report(d, sections)
     print(json.dumps(stats))
     print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {path}")

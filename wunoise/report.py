@@ -70,3 +70,109 @@ def write_report(out: Path, sections: list[str]) -> Path:
     path = out / "report.md"
     path.write_text("# wunoise study report\n\n" + "\n\n".join(sections) + "\n")
     return path
+
+
+# --- screening rules (issue 3) ---------------------------------------------------------------
+
+PAPER_TABLE1 = Path(__file__).resolve().parents[1] / "tests" / "fixtures" / "domino_table1.txt"
+
+
+def paper_table1(path: Path = PAPER_TABLE1) -> pd.DataFrame:
+    """The paper's Table 1 as printed (fixture copied by tests/fixtures/fetch.sh), one row per
+    model and quantity; the text holds the table twice, identical rows collapse."""
+    rows: dict[str, list[str]] = {}
+    header: list[str] = []
+    model = ""
+    for line in path.read_text().splitlines():
+        cells = [c.strip() for c in line.split("\t") if c.strip()]
+        if not cells:
+            continue
+        if cells[0] == "keeper size":
+            header = cells[1:]
+        elif cells[0].startswith("No. of true violation"):
+            rows["true violations"] = cells[1:]
+        elif len(cells) >= 2 and cells[1] in ("#viol", "%con"):
+            model = cells[0]
+            rows[f"{model} {cells[1]}"] = cells[2:]
+        elif cells[0] in ("#viol", "%con") and model:
+            rows[f"{model} {cells[0]}"] = cells[1:]
+    if not header or "true violations" not in rows:
+        raise ValueError(f"{path} does not hold the paper's Table 1")
+    return pd.DataFrame([[k, *v] for k, v in rows.items()], columns=["keeper size", *header])
+
+
+def rule_error_figure(errors: pd.DataFrame, cell: str, path: Path) -> Path:
+    """One panel per rule: histogram of predicted critical height minus the bisected height
+    at every width of every pin/state curve of the cell, stacked by pin."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from .rules import RULE_TITLES, RULES
+
+    e = errors[errors.cell == cell]
+    fig, axes = plt.subplots(1, len(RULES), figsize=(5 * len(RULES), 3.6), sharey=True)
+    finite = e.error_v[e.error_v.abs() < float("inf")].dropna()
+    lo, hi = (finite.min(), finite.max()) if len(finite) else (-1.0, 1.0)
+    bins = list(pd.interval_range(lo - 1e-6, hi + 1e-6, periods=30).left) + [hi + 1e-6]
+    for ax, rule in zip(axes, RULES):
+        r = e[e.rule == rule]
+        pins = sorted(r.pin.unique())
+        data = [r[(r.pin == p)].error_v.replace([float("inf")], float("nan")).dropna() for p in pins]
+        ax.hist(data, bins=bins, stacked=True, label=pins)
+        immune = int(r.true_height_v.isna().sum())
+        never = int((r.predicted_v == float("inf")).sum())
+        ax.axvline(0.0, color="k", lw=0.8)
+        ax.set_title(f"{RULE_TITLES[rule]}\n({immune} widths immune in truth, {never} never flagged: not shown)",
+                     fontsize=9)
+        ax.set_xlabel("predicted - true critical height (V)")
+    axes[0].set_ylabel("widths (all pins and states)")
+    axes[-1].legend(title="pin", fontsize=8)
+    fig.suptitle(f"{cell}: rule error, < 0 = conservative at that width")
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return path
+
+
+def rules_section(out: Path, figures: dict[str, Path]) -> str:
+    """Table-1-shaped summary per cell beside the paper's, per-pin tables, histograms, misses;
+    from rules.csv, devices.csv and missed.csv in out/."""
+    from .rules import cell_summary
+
+    scored, devices = pd.read_csv(out / "rules.csv"), pd.read_csv(out / "devices.csv")
+    missed = pd.read_csv(out / "missed.csv")
+    summary = cell_summary(scored)
+    lines = ["## Screening rules against the true violations", "",
+             "Three rules of the DOMINO noise model paper on the same evaluation shapes "
+             "(README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output "
+             "switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag. Where y = 0 "
+             "%con is undefined (empty) and every flag is a false alarm.", "",
+             "### Per cell (Table 1 shape)", "", _md_table(summary), "",
+             "The paper's Table 1 (DOMINO inverter, 180 nm, 4500 shapes per keeper size), for orientation only:",
+             "", _md_table(paper_table1()), ""]
+    for cell in summary.cell:
+        s = scored[scored.cell == cell].copy()
+        s["con_pct"] = s.con_pct.map(lambda v: "" if pd.isna(v) else f"{v:.1f}")
+        wide = s.pivot_table(index=["pin", "state"], columns="rule", values=["viol", "con_pct", "missed"],
+                             aggfunc="first")
+        wide.columns = [f"{r} {q}" for q, r in wide.columns]
+        t = s.groupby(["pin", "state"]).true_viol.first()
+        table = wide.join(t).reset_index()
+        d = devices[devices.cell == cell][["pin", "state", "attack_path", "rule_node", "reader", "keeper",
+                                            "vth_v", "gm_s", "c_d_f", "nm_inv_v", "i_k_max_a", "v_il_v", "v_ih_v"]]
+        lines += [f"### {cell}", "", f"![rule errors]({figures[cell].relative_to(out)})", "",
+                  _md_table(table), "", "Device sweeps (devices.csv):", "",
+                  _md_table(d.round({"vth_v": 3, "nm_inv_v": 3, "v_il_v": 3, "v_ih_v": 3}).map(
+                      lambda v: f"{v:.3g}" if isinstance(v, float) and abs(v) < 1e-3 and v != 0 else v)), ""]
+        m = missed[missed.cell == cell]
+        if len(m):
+            lines += [f"Missed true violations ({len(m)}, all listed in missed.csv):", "",
+                      _md_table(m.groupby(["pin", "state", "rule"]).agg(
+                          n=("width_ns", "size"), width_ns_min=("width_ns", "min"), width_ns_max=("width_ns", "max"),
+                          height_v_min=("height_v", "min"), height_v_max=("height_v", "max")).reset_index()), ""]
+        else:
+            lines += ["No rule missed a true violation of this cell.", ""]
+    return "\n".join(lines)

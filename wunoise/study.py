@@ -248,7 +248,7 @@ def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict]:
 
 def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     """Device sweeps per cell/pin/state (devices.csv), the three rules on shapes.csv
-    (rules.csv, missed.csv, rule_errors.csv) and per-cell error histograms."""
+    (rules.csv, missed.csv, rule_errors.csv); returns each cell's error histogram."""
     from . import report, rules
 
     setup = make_setup(cfg)
@@ -260,11 +260,8 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     write_csv(devices, out / "devices.csv")
     scored, missed, errors = rules.evaluate(rules.pin_rules(devices, setup.vdd),
                                             pd.read_csv(out / "shapes.csv"), pd.read_csv(out / "curves.csv"))
-    paths = {"devices": out / "devices.csv", "rules": out / "rules.csv", "missed": out / "missed.csv",
-             "rule_errors": out / "rule_errors.csv"}
-    write_csv(scored, paths["rules"])
-    write_csv(missed, paths["missed"])
-    write_csv(errors, paths["rule_errors"])
-    for cell in dict.fromkeys(st.cell for st in states):
-        paths[f"hist_{cell}"] = report.rule_error_figure(errors, cell, out / "figures" / f"rule_errors_{cell}.png")
-    return paths
+    write_csv(scored, out / "rules.csv")
+    write_csv(missed, out / "missed.csv")
+    write_csv(errors, out / "rule_errors.csv")
+    return {cell: report.rule_error_figure(errors, cell, out / "figures" / f"rule_errors_{cell}.png")
+            for cell in dict.fromkeys(st.cell for st in states)}

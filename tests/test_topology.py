@@ -1,0 +1,76 @@
+"""Graph analysis of the netlists against what a reader of the netlist finds (tests/cases/)."""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from conftest import CASES
+
+from wunoise.kit import DEFAULT_CELLS
+from wunoise.topology import Topology
+
+EXPECTED = json.loads((CASES / "topology_expected.json").read_text())
+VDD = 1.2
+
+
+def _names(paths) -> list[str]:
+    return sorted({d.name for p in paths for d in p.devices})
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_2"])
+def test_storage_pairs_and_keepers(setup, cell):
+    topo = Topology(setup.netlists[cell])
+    found = sorted(topo.pairs(), key=lambda p: p.storage)
+    want = EXPECTED[cell]["pairs"]
+    assert [p.storage for p in found] == [w["storage"] for w in want]
+    for p, w in zip(found, want):
+        assert p.partner == w["partner"]
+        assert _names(p.keeper) == w["keeper"]
+        assert _names(p.forward) == w["forward"]
+        assert p.keeper_strength < p.forward_strength
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_2"])
+def test_pin_receiving_stages(setup, cell):
+    topo = Topology(setup.netlists[cell])
+    for pin, outs in EXPECTED[cell]["readers"].items():
+        assert [r.out for r in topo.readers(pin)] == outs
+
+
+@pytest.mark.parametrize("cell,k", [("sg13g2_dlhq_1", 0), ("sg13g2_dfrbp_2", 0), ("sg13g2_dfrbp_2", 1),
+                                    ("sg13g2_dfrbp_2", 2), ("sg13g2_dfrbp_2", 3)])
+def test_attack_path_and_targets(setup, cell, k):
+    case = EXPECTED[cell]["states"][k]
+    topo = Topology(setup.netlists[cell])
+    levels = {n: v * VDD for n, v in case["levels"].items()}
+    assert topo.attack_path(case["pin"], levels, VDD) == case["attack_path"], case["name"]
+    targets = topo.targets(case["pin"], case["rising"], levels, VDD)
+    got = [{"node": t.node, "inputs": sorted(d.name for d in t.inputs), "keeper": [p.names() for p in t.keeper]}
+           for t in targets]
+    assert got == case["targets"], case["name"]
+    for t in targets:  # the input devices are of the kind the glitch turns on
+        assert all(d.is_nmos == case["rising"] and d.g == case["pin"] for d in t.inputs)
+
+
+def test_keeper_is_clocked_off_in_the_transparent_phase(setup):
+    """dfrbp_2 with CLK low: the master's keeper (clocked by clkpos/clkneg) conducts no path."""
+    topo = Topology(setup.netlists["sg13g2_dfrbp_2"])
+    case = EXPECTED["sg13g2_dfrbp_2"]["states"][1]
+    levels = {n: v * VDD for n, v in case["levels"].items()}
+    master = next(p for p in topo.pairs() if p.storage == "net6")
+    slave = next(p for p in topo.pairs() if p.storage == "net5")
+    assert not topo.keeper_active(master, levels, VDD)
+    assert topo.keeper_active(slave, levels, VDD)
+
+
+def test_every_default_cell_has_a_keeper_and_readers(setup):
+    for cell in DEFAULT_CELLS:
+        topo = Topology(setup.netlists[cell])
+        pairs = topo.pairs()
+        assert pairs, cell
+        for p in pairs:
+            assert p.keeper_strength < p.forward_strength, (cell, p.storage)
+            assert topo.readers(p.storage), (cell, p.storage)
+        for pin in setup.netlists[cell].inputs:
+            assert topo.readers(pin), (cell, pin)
