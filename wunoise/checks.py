@@ -28,7 +28,7 @@ from .runner import Engine, Simulator
 from .stimulus import HeldState
 
 TCL_DIR = Path(__file__).parent / "tcl"
-PROBLEM = re.compile(r"Warning|Error")
+PROBLEM = re.compile(r"warning|error", re.I)  # Yosys writes ERROR:, OpenSTA Error:
 PLAYBACK_TOL_PCT = 5.0
 PLAYBACK_COLUMNS = ["cell", "pin", "state", "width_ns", "table_v", "direct_v", "err_pct", "status", "governs"]
 

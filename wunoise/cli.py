@@ -42,6 +42,58 @@ def _states(args: argparse.Namespace) -> int:
     return 0
 
 
+def _liberty(args: argparse.Namespace) -> int:
+    from .checks import CheckError, check_liberty
+    from .liberty_writer import LibertyError
+    from .study import StudyConfig, run_liberty
+
+    cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, progress=False)
+    try:
+        paths = run_liberty(cfg)
+    except (LibertyError, CheckError) as exc:
+        print(f"wunoise: error: {exc}", file=sys.stderr)
+        return 2
+    result = check_liberty(paths)
+    print("\n".join(f"wrote {p}" for p in paths))
+    print(result.summary())
+    return 0 if result.ok else 1
+
+
+def _check_liberty(args: argparse.Namespace) -> int:
+    from .checks import check_liberty, check_mapping
+    from .kit import CORNERS, find_kit
+
+    results = [check_liberty([Path(f) for f in args.files])]
+    if args.design:
+        kit_lib = find_kit().liberty(CORNERS[args.corner])
+        results.append(check_mapping(Path(args.design), args.top, args.clock, Path(args.files[0]), kit_lib,
+                                     Path(args.workdir), args.expect or ()))
+    for r in results:
+        print(r.summary())
+        if args.verbose:
+            print(r.log)
+    return 0 if all(r.ok for r in results) else 1
+
+
+def _playback(args: argparse.Namespace) -> int:
+    from .checks import playback_verdict
+    from .kit import parse_subckts
+    from .study import StudyConfig, make_setup, merged_liberty, run_playback
+
+    cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
+                      corner=args.corner, jobs=args.jobs, progress=not args.quiet)
+    setup = make_setup(cfg)
+    if args.netlist:  # a netlist variant (a planted fault) replaces the kit's subckts it defines
+        for sub in parse_subckts(Path(args.netlist).read_text()).values():
+            setup = setup.with_netlist(sub)
+    df = run_playback(cfg, Path(args.lib) if args.lib else merged_liberty(cfg), setup, args.random)
+    verdict = playback_verdict(df)
+    print(verdict.summary())
+    print(verdict.log)
+    print(f"wrote {cfg.corner_dir / 'playback.csv'}")
+    return 0 if verdict.ok else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="wunoise", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -60,6 +112,35 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("states", help="print the held-state table")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     s.set_defaults(fn=_states)
+
+    s = sub.add_parser("liberty", help="write out/liberty/<cell>.lib and the merged library, read them back")
+    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    s.add_argument("--corner", default="typ")
+    s.add_argument("--out", default="out")
+    s.set_defaults(fn=_liberty)
+
+    s = sub.add_parser("check-liberty", help="OpenSTA reads the files clean; optionally map a design with Yosys")
+    s.add_argument("files", nargs="+")
+    s.add_argument("--design", help="Verilog to map with the first file (dfflibmap) and the kit (abc), then time")
+    s.add_argument("--top", default="ring")
+    s.add_argument("--clock", default="clk")
+    s.add_argument("--expect", nargs="+", help="cells the mapped netlist must contain")
+    s.add_argument("--corner", default="typ", help="corner of the kit library for abc")
+    s.add_argument("--workdir", default="out/check")
+    s.add_argument("--verbose", action="store_true", help="print the tools' logs")
+    s.set_defaults(fn=_check_liberty)
+
+    s = sub.add_parser("playback", help="bisect in ngspice off the table grid and compare with the Liberty")
+    s.add_argument("--lib", help="Liberty file (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
+    s.add_argument("--netlist", help="SPICE file whose subckts replace the kit's (a netlist variant)")
+    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    s.add_argument("--pins", nargs="+", help="only these victim pins")
+    s.add_argument("--corner", default="typ")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=int, default=None)
+    s.add_argument("--random", type=int, default=3, help="random widths per cell besides the grid midpoints")
+    s.add_argument("--quiet", action="store_true")
+    s.set_defaults(fn=_playback)
 
     args = p.parse_args(argv)
     try:

@@ -1,0 +1,152 @@
+"""The tool checks and the playback: each passes on what we write and fails on a planted problem."""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from wunoise import checks
+from wunoise.glitch import curve
+from wunoise.kit import DEFAULT_CELLS
+from wunoise.liberty_writer import LibraryContext, library_name, noise_tables, write_libraries
+from wunoise.stimulus import held_states
+from wunoise.study import curves_frame
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import synthetic_inputs as synthetic  # noqa: E402
+
+CELLS = list(DEFAULT_CELLS)
+RING = Path(__file__).parent / "cases" / "ring_design.v"
+RING_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_lgcp_1")
+
+
+@pytest.fixture(scope="module")
+def libs(setup, tmp_path_factory) -> list[Path]:
+    h = setup.header
+    ctx = LibraryContext(h, setup.c_load_f, library_name(h, "typ"))
+    return write_libraries(tmp_path_factory.mktemp("lib"), ctx, CELLS, {c: synthetic.timing(c, h) for c in CELLS},
+                           noise_tables(synthetic.curves(CELLS, h.vdd), h.vdd), "wunoise_sg13g2_typ.lib")
+
+
+def _plant(path: Path, out: Path, after: str, text: str) -> Path:
+    src = path.read_text()
+    k = src.index("\n", src.index(after)) + 1
+    out.write_text(src[:k] + text + src[k:])
+    return out
+
+
+def test_opensta_reads_every_written_library_clean(libs):
+    result = checks.check_liberty(libs)
+    assert result.ok, result.summary()
+    assert result.log.count("wunoise: read ") == len(libs)
+
+
+def test_check_liberty_fails_on_a_timing_group_with_only_noise_tables(libs, tmp_path):
+    bad = _plant(libs[0], tmp_path / "noise_only.lib", "pin (GATE) {",
+                 '      timing () {\n        related_pin : "D";\n'
+                 '        noise_immunity_low (wunoise_noise_template) { index_1 ("0.1, 0.2"); index_2 ("0.005"); '
+                 'values ("1", "0.9"); }\n      }\n')
+    result = checks.check_liberty([bad])
+    assert not result.ok and any("1311" in p for p in result.problems), result.summary()
+
+
+def test_check_liberty_fails_on_an_undefined_template(libs, tmp_path):
+    # (OpenSTA skips noise tables whole, even one naming an undefined template: a delay table here)
+    text = libs[0].read_text().replace("cell_rise (TIMING_DELAY_7x7ds1)", "cell_rise (nope)", 1)
+    bad = tmp_path / "template.lib"
+    bad.write_text(text)
+    result = checks.check_liberty([bad])
+    assert not result.ok, result.log
+
+
+def test_check_liberty_names_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError, match="nope.lib"):
+        checks.check_liberty([tmp_path / "nope.lib"])
+
+
+def test_yosys_maps_the_ring_and_opensta_times_it_clean(libs, kit, tmp_path):
+    kit_lib = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    result = checks.check_mapping(RING, "ring", "clk", libs[-1], kit_lib, tmp_path, RING_CELLS)
+    assert result.ok, result.summary()
+    cells = checks.netlist_cells(tmp_path / "ring.mapped.v")
+    assert all(cells[c] == 1 for c in RING_CELLS)
+    assert any(c not in RING_CELLS for c in cells), "no combinational cell from the kit"
+    assert "library setup time" in result.log and "clock gating" in result.log
+
+
+def test_mapping_check_fails_when_our_flop_has_no_ff_group(libs, kit, tmp_path):
+    text = libs[-1].read_text()
+    m = re.search(r"  cell \(sg13g2_dfrbp_2\) \{\n    ff \([^)]*\) \{.*?\n    \}\n", text, re.S)
+    bad = tmp_path / "no_ff.lib"
+    bad.write_text(text[:m.start()] + "  cell (sg13g2_dfrbp_2) {\n" + text[m.end():])
+    kit_lib = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    result = checks.check_mapping(RING, "ring", "clk", bad, kit_lib, tmp_path / "map", RING_CELLS)
+    assert not result.ok and any("cannot be legalized" in p for p in result.problems), result.summary()
+
+
+def test_library_without_drops_only_the_named_cells(kit, tmp_path):
+    kit_lib = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    out = checks.library_without(kit_lib, ["sg13g2_dlhq_1", "sg13g2_lgcp_1"], tmp_path / "k.lib")
+    names = re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", out.read_text(), re.M)
+    before = re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", kit_lib.read_text(), re.M)
+    assert set(before) - set(names) == {"sg13g2_dlhq_1", "sg13g2_lgcp_1"} and len(names) == len(before) - 2
+    assert checks.check_liberty([out]).ok
+
+
+def test_playback_widths_are_off_the_grid():
+    grid = [0.1e-9, 0.2e-9, 0.4e-9]
+    ws = checks.playback_widths(grid, 3, 1)
+    assert len(ws) == 5 and all(min(abs(w / g - 1) for g in grid) > 0.02 for w in ws)
+    assert ws[0] > grid[0] and ws[-1] < grid[-1]
+
+
+# --- playback in ngspice ----------------------------------------------------------------------
+
+GRID_S = [0.2154e-9, 0.3594e-9, 0.5995e-9, 1.0e-9]  # part of dlhq_1's study grid, where GATE flips
+
+
+@pytest.fixture(scope="module")
+def dlhq_lib(setup, kit, tmp_path_factory):
+    """dlhq_1's noise tables bisected here on GRID_S (real ngspice runs), timing hand-written."""
+    from wunoise.runner import Engine
+
+    cell = "sg13g2_dlhq_1"
+    states = held_states(cell)
+    d = tmp_path_factory.mktemp("playback")
+    with Engine(kit, d / "work", d / "cache", jobs=2, progress=False) as eng:
+        points = eng.map(lambda st, sim: curve(st, setup, GRID_S, sim), states, "curves")
+    h = setup.header
+    ctx = LibraryContext(h, setup.c_load_f, library_name(h, "typ"))
+    tables = noise_tables(curves_frame([p for pts in points for p in pts]), h.vdd)
+    path, _ = write_libraries(d / "lib", ctx, [cell], {cell: synthetic.timing(cell, h)}, tables, "merged.lib")
+    return path, states
+
+
+def test_playback_agrees_with_the_table_off_the_grid(setup, engine, dlhq_lib):
+    path, states = dlhq_lib
+    widths = {"sg13g2_dlhq_1": checks.playback_widths(GRID_S, 1, 7)}
+    df = checks.playback(path, setup, states, widths, engine)
+    assert len(df) == len(states) * 4
+    verdict = checks.playback_verdict(df)
+    assert verdict.ok, verdict.summary()
+    gate = df[(df.pin == "GATE") & df.governs]
+    assert (gate.status == "flips").all() and gate.err_pct.abs().max() <= checks.PLAYBACK_TOL_PCT
+    assert set(df[df.pin == "D"].status) == {"both immune"}  # the closed latch isolates D
+
+
+def test_playback_fails_on_a_table_8_percent_high(setup, engine, dlhq_lib, tmp_path):
+    path, states = dlhq_lib
+    text = path.read_text()
+    start = text.index("values", text.index("noise_immunity_low of GATE"))
+    end = text.index(");", start)
+    values = re.sub(r'"([0-9.]+)"', lambda m: f'"{float(m.group(1)) * 1.08:.6g}"', text[start:end])
+    bad = tmp_path / "high.lib"
+    bad.write_text(text[:start] + values + text[end:])
+    gate = [s for s in states if s.pin == "GATE"]
+    df = checks.playback(bad, setup, gate, {"sg13g2_dlhq_1": checks.playback_widths(GRID_S, 0, 0)}, engine)
+    verdict = checks.playback_verdict(df)
+    assert not verdict.ok
+    assert pd.Series([float(p.split("(flips, ")[1].split(" %")[0]) for p in verdict.problems]).min() > 5
