@@ -77,3 +77,62 @@ circuit once and reruns it with `alter` on the glitch source. Results are cached
 variant is another key), one JSON file per deck written to a temporary name and renamed; a rerun
 runs no simulation. A failed run, a failed `.measure`, a wrong written state or an undecided
 output raises an error naming the deck, and the deck is kept under `out/work/failed/`.
+
+## Screening rules (`out/rules.csv`, `out/missed.csv`, `out/devices.csv`)
+
+The three rules of the DOMINO noise model paper (`../shared/reference/`, eq. 1-5, Table 1) are
+applied to the same evaluation shapes as the truth and scored: x = shapes a rule flags, y = true
+violations, %con = 100(x-y)/y (empty where y = 0: then every flag is a false alarm), and every
+true violation a rule does not flag is listed in `missed.csv`. `out/report.md` gives a
+Table-1-shaped summary per cell beside the paper's table and per-cell histograms
+(`out/figures/rule_errors_<cell>.png`) of each rule's predicted critical height minus the
+bisected one at every width of every curve (`rule_errors.csv`).
+
+**What the netlist says** (`wunoise/topology.py`, no per-cell table). A *logic node* drives a gate
+or is an output. Two logic nodes that gate each other's pull paths are a cross-coupled pair; the
+weaker of the two drives (series W/L summed over its paths, so clocked series devices count) is
+the *keeper*, the node it drives is the *storage node*, the other drive is the stage reading it.
+In the held state (every net's voltage just before the glitch, from `held.sp`) a latch holds when a
+keeper path conducts; the *attack path* is the shortest chain of gate and pass connections from
+the pin to a holding storage node (`D>Db>qint`, `CLK>clkneg>net5`).
+
+**The stage the glitch drives.** Eq. 1 models the current of a device whose gate sees `v_in`.
+Only the devices gated by the pin see the pin's triangle; behind a clock inverter the transmission
+gate sees a waveform the inverter has reshaped and amplified, which the rule does not know. So
+every rule acts on the first stage: the input devices are those gated by the pin that the glitch
+turns on (NMOS for a rising glitch on a low pin, PMOS for a falling one on a high pin), the *rule
+node* is the first logic node their channel reaches (through internal nets and pass devices,
+whether these conduct or not), C_d is that node's capacitance, NM_inv is the margin of the stage
+reading it, and a failure is that node crossing it. Where that node is a storage node (D of
+dfrbp_2 with the master holding, GATE of lgcp_1 with CLK high) this is the paper's mapping
+exactly. Where it is a static stage (CLK, GATE of the latches, D of dlhq_1) it is a necessary
+step toward a flip, not a flip, so the rule is pessimistic by the stages it ignores; and because
+the pass device behind the node is not checked, D of an opaque latch gets only false alarms. A
+node that the glitch cannot push (it already sits at the rail the input device pulls to) is not
+attacked; a pin state without any such node is never flagged by the dynamic rules.
+
+**Device sweeps** (`wunoise/devices.py`, all at the study's corner, VDD and temperature, cached):
+- `vth`: |Vgs| where |Id| = 100 nA W/L at |Vds| = VDD, input device alone with its netlist
+  geometry; `gm`: PSP's operating-point gm at |Vgs| = |Vds| = VDD. At Vds = VDD gm rises all the
+  way to the rail on this process, so a max-gm extrapolation puts its tangent at the rail (0.74 V
+  for a 0.74 um NMOS) and would ignore most of a glitch's charge; with the threshold at VDD bias and
+  the largest gm of the range, gm (v - vth) stays above the measured current (`iv_bound_ratio` <=
+  1), so eq. 1 overestimates the discharge, as a screening rule should.
+- `c_d`: AC admittance of the rule node in the whole flattened cell at the held state
+  (`.nodeset` to the held levels), C = Im(Y)/w at 10 MHz.
+- `nm_inv`: from the unity-gain points of the VTC of each stage reading the node (its shortest
+  complementary paths through the node, side inputs on), the held level minus V_IH (node held
+  high) or V_IL minus it (held low); of several readers the smallest.
+- `v_il_v`, `v_ih_v`: the same points for the pin's own receiving stage: the DC rule.
+- `i_k_max`: the storage pair's keeper paths that conduct in the held state, feedback cut (gates
+  at their held, on, levels), node at NM_inv (PMOS keeper: Vds = NM_inv - VDD, the paper's bias)
+  or VDD - NM_inv (NMOS keeper). A node without a feedback keeper (a static stage, whose opposing
+  device shares the glitching gate, or a latch clocked transparent) has I_k_max = 0, and there the
+  keeper-aware rule is the dynamic rule.
+
+**Rules** (`wunoise/rules.py`; h is the glitch's distance from its held level, so falling glitches
+are the mirror): with T = w (1 - vth/h) and the integral of (v - vth) over T equal to
+0.5 w (h - vth)^2 / h for h > vth: DC flags h > V_IL (rising) or h > VDD - V_IH (falling);
+dynamic flags the integral > NM_inv C_d / g_m; keeper-aware flags it > (NM_inv C_d +
+|0.5 T I_k_max|) / g_m. Their critical heights per width are the closed-form roots written in
+`rules.py`. No constant is fitted to the truth.
