@@ -30,7 +30,6 @@ from .stimulus import HeldState
 TCL_DIR = Path(__file__).parent / "tcl"
 PROBLEM = re.compile(r"warning|error", re.I)  # Yosys writes ERROR:, OpenSTA Error:
 PLAYBACK_TOL_PCT = 5.0
-PLAYBACK_COLUMNS = ["cell", "pin", "state", "width_ns", "table_v", "direct_v", "err_pct", "status", "governs"]
 
 
 class CheckError(RuntimeError):
@@ -353,9 +352,10 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s
                      "width_ns": round(w * 1e9, 6), "table_v": round(t, 6),
                      "direct_v": None if d is None else round(d, 6)})
     df = pd.DataFrame(rows)
-    # The governing state: lowest direct height (immune counts as above the rail).
+    # The governing state: lowest direct height (immune counts as above the rail; one row per
+    # table point, the first state where several tie).
     key = df.direct_v.fillna(math.inf)
-    df["governs"] = key == key.groupby([df.cell, df.pin, df.polarity, df.width_ns]).transform("min")
+    df["governs"] = df.index.isin(key.groupby([df.cell, df.pin, df.polarity, df.width_ns]).idxmin())
     rail = (df.table_v >= vdd - TOL_V)
     immune = df.direct_v.isna()
     df["status"] = np.select([rail & immune, rail & ~immune, ~rail & immune],
@@ -378,3 +378,44 @@ def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT) -> Che
     worst = g.err_pct.abs().max()
     return CheckResult("playback", not problems, tuple(problems),
                        f"worst |error| {worst:.3f} % over {len(g)} governing points")
+
+
+ERR_BINS_PCT = (-np.inf, -5, -3, -2, -1, -0.5, 0.5, 1, 2, 3, 5, np.inf)
+
+
+def playback_summary(df: pd.DataFrame, lib_path: Path, tol_pct: float = PLAYBACK_TOL_PCT) -> str:
+    """Markdown: per cell the error histogram of the governing points, the worst error, and
+    every point whose table and direct result disagree on immunity."""
+    g = df[df.governs]
+    labels = [f"{a:g}..{b:g}" for a, b in zip(ERR_BINS_PCT, ERR_BINS_PCT[1:])]
+    hist = pd.crosstab(g.cell, pd.cut(g.err_pct, ERR_BINS_PCT, labels=labels), dropna=False)
+    lines = [f"## Playback of {Path(lib_path).name} in ngspice",
+             "",
+             "Each held state bisected directly (1 mV) at widths off the table grid (geometric midpoints "
+             "and seeded random widths); the table read back with liberty-parser and interpolated linearly "
+             "in log(width). err = 100 (table - direct) / direct against the lowest direct height over "
+             "the states that share the table (an immune direct result counts as the rail, VDD). "
+             f"Tolerance {tol_pct:g} %.",
+             "",
+             "| cell | points (governing) | both immune | flips | table rail, flips | table finite, immune "
+             "| worst abs err % | median abs err % (flips) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell, c in df.groupby("cell"):
+        gc = c[c.governs]
+        n = gc.status.value_counts()
+        flips = gc[gc.status == "flips"].err_pct.abs()
+        lines.append(f"| {cell} | {len(c)} ({len(gc)}) | {n.get('both immune', 0)} | {n.get('flips', 0)} | "
+                     f"{n.get('table rail, flips', 0)} | {n.get('table finite, immune', 0)} | "
+                     f"{gc.err_pct.abs().max():.2f} | {flips.median() if len(flips) else float('nan'):.2f} |")
+    lines += ["", "Histogram of err % over the governing points (counts):", "",
+              "| cell | " + " | ".join(labels) + " |", "|---|" + "---|" * len(labels)]
+    for cell, row in hist.iterrows():
+        lines.append(f"| {cell} | " + " | ".join(str(int(v)) for v in row) + " |")
+    mixed = g[g.status.isin(["table rail, flips", "table finite, immune"])]
+    if len(mixed):
+        lines += ["", "Points where the table and the direct result disagree on immunity:", "",
+                  "| cell | pin | state | width_ns | table_v | direct_v | err % |", "|---|---|---|---|---|---|---|"]
+        lines += [f"| {r.cell} | {r.pin} | {r.state} | {r.width_ns:g} | {r.table_v:.4f} | "
+                  f"{'immune' if pd.isna(r.direct_v) else f'{r.direct_v:.4f}'} | {r.err_pct:.2f} |"
+                  for r in mixed.itertuples()]
+    return "\n".join(lines) + "\n"

@@ -76,7 +76,7 @@ def _check_liberty(args: argparse.Namespace) -> int:
 
 
 def _playback(args: argparse.Namespace) -> int:
-    from .checks import playback_verdict
+    from .checks import playback_summary, playback_verdict
     from .kit import parse_subckts
     from .study import StudyConfig, make_setup, merged_liberty, run_playback
 
@@ -86,11 +86,13 @@ def _playback(args: argparse.Namespace) -> int:
     if args.netlist:  # a netlist variant (a planted fault) replaces the kit's subckts it defines
         for sub in parse_subckts(Path(args.netlist).read_text()).values():
             setup = setup.with_netlist(sub)
-    df = run_playback(cfg, Path(args.lib) if args.lib else merged_liberty(cfg), setup, args.random)
+    lib = Path(args.lib) if args.lib else merged_liberty(cfg)
+    df = run_playback(cfg, lib, setup, args.random)
     verdict = playback_verdict(df)
+    (cfg.corner_dir / "playback.md").write_text(playback_summary(df, lib))
     print(verdict.summary())
     print(verdict.log)
-    print(f"wrote {cfg.corner_dir / 'playback.csv'}")
+    print(f"wrote {cfg.corner_dir / 'playback.csv'}, {cfg.corner_dir / 'playback.md'}")
     return 0 if verdict.ok else 1
 
 
@@ -138,7 +140,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=int, default=None)
-    s.add_argument("--random", type=int, default=3, help="random widths per cell besides the grid midpoints")
+    s.add_argument("--random", type=int, default=6, help="random widths per cell besides the grid midpoints")
     s.add_argument("--quiet", action="store_true")
     s.set_defaults(fn=_playback)
 

@@ -183,7 +183,7 @@ def run_truth(cfg: StudyConfig) -> dict:
 
 # --- Liberty and its playback (issue 4) ---------------------------------------------------
 
-PLAYBACK_RANDOM_WIDTHS = 3  # per cell, besides the geometric midpoints of the grid
+PLAYBACK_RANDOM_WIDTHS = 6  # per cell, besides the geometric midpoints of the grid
 
 
 def liberty_dir(cfg: StudyConfig) -> Path:
