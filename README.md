@@ -136,3 +136,45 @@ are the mirror): with T = w (1 - vth/h) and the integral of (v - vth) over T equ
 dynamic flags the integral > NM_inv C_d / g_m; keeper-aware flags it > (NM_inv C_d +
 |0.5 T I_k_max|) / g_m. Their critical heights per width are the closed-form roots written in
 `rules.py`. No constant is fitted to the truth.
+
+## Liberty (`out/liberty/`) and its checks
+
+`wunoise liberty` writes `out/liberty/<cell>.lib` (library `wunoise_sg13g2_typ_1p20V_25C_<cell>`)
+and the merged `out/liberty/wunoise_sg13g2_typ.lib` (`wunoise_sg13g2_typ_1p20V_25C`), from
+`curves.csv` and the per-cell timing in `out/timing/<cell>.json`. The text is written by
+`wunoise/liberty_writer.py` (liberty-parser only reads: its writer corrupts names like `0_1k`).
+
+- Header: units, thresholds, `slew_derate_from_library`, nominal PVT, `operating_conditions` and
+  the delay/constraint `lu_table_template`s are read from the shipped typ header, not retyped.
+- Logic: `ff` / `latch` / `statetable` / `clock_gating_integrated_cell` from our own table
+  (`CELL_LOGIC`); `tests/test_liberty.py` proves each cell's functions and sequential group
+  equivalent to the shipped library's.
+- Noise: `noise_immunity_low` (pin held low, rising glitch) and `noise_immunity_high` (held high,
+  falling glitch) against `input_noise_width` = **the triangle's base width**, height in
+  `voltage_unit`, at one load (`total_output_net_capacitance` = the 5 fF the truth runs used).
+  A table holds the lowest height over the held states that share it; `noise_sources.csv` names
+  the state of every entry. A width where every state was immune within rail is written as the
+  rail value (VDD) with a comment saying so. A polarity in which a pin is never held while the
+  cell stores (latch GATE high, RESET_B low) has no table. Tables sit in the timing group of the
+  pin's arc: latch D in D->Q, flop D/SCD/SCE and the clock gate's GATE in `setup_rising`, clocks
+  in the clock-to-output arc, RESET_B/SET_B in the clear/preset arc.
+
+Checks (each also a test, and each shown to fail on a planted problem):
+
+    wunoise check-liberty out/liberty/*.lib               # OpenSTA reads them; any Warning/Error fails
+    wunoise check-liberty out/liberty/wunoise_sg13g2_typ.lib --design tests/cases/ring_design.v \
+        --expect sg13g2_dlhq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_lgcp_1   # Yosys + OpenSTA
+    wunoise playback                                      # ngspice against the tables: out/playback.csv
+
+- The Yosys flow: `dfflibmap -liberty` ours, `abc -liberty` the kit's library (default script less
+  `scorr`/`dretime`, which only print a warning on the purely combinational logic abc gets), then
+  OpenSTA links the netlist with our library and **the kit's library less our six cells**: a cell
+  defined in two libraries makes OpenSTA warn (1111) about every arc one has and the other lacks
+  (min_pulse_width, recovery/removal). Do the same in a flow that reads both.
+- OpenSTA and Yosys do not read noise tables (OpenSTA skips them even with an undefined
+  template), so `wunoise playback` checks their values: for every cell/pin/state it bisects at
+  widths off the grid (geometric midpoints and seeded random widths) and compares with the table
+  read back by liberty-parser, interpolated linearly in log(width), against the lowest direct
+  height over the states sharing the table. A rail value against an immune direct result is
+  agreement; an immune result counts as VDD in the error. Tolerance 5 %. `--netlist FILE`
+  plays a netlist variant back against a given `--lib`.
