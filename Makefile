@@ -7,7 +7,7 @@ OUT ?= out
 
 install:
 	@command -v ngspice >/dev/null || { echo "ngspice not on PATH"; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,dask]'
 
 study: install
 	$(PYTHON) -m wunoise.cli study --out $(OUT) $(if $(JOBS),--jobs $(JOBS))

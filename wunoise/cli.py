@@ -1,4 +1,4 @@
-"""Command line: `wunoise study`, `wunoise states`, and the checks."""
+"""Command line: `wunoise study`, `wunoise states`, `wunoise bench`, and the checks."""
 from __future__ import annotations
 
 import argparse
@@ -18,7 +18,7 @@ def _study(args: argparse.Namespace) -> int:
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=args.corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
-                      progress=not args.quiet)
+                      progress=not args.quiet, executor=args.executor, scheduler=args.scheduler)
     stats = run_truth(cfg)
     d = cfg.corner_dir
     sections = [report.truth_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "shapes.csv"),
@@ -27,6 +27,15 @@ def _study(args: argparse.Namespace) -> int:
     path = report.write_report(d, sections)
     print(json.dumps(stats))
     print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {path}")
+    return 0
+
+
+def _bench(args: argparse.Namespace) -> int:
+    from .bench import run_bench, summary
+
+    figures = run_bench(Path(args.out), jobs=args.jobs, n=args.n, progress=not args.quiet)
+    print(summary(figures))
+    print(f"wrote {Path(args.out) / 'bench.json'}")
     return 0
 
 
@@ -109,7 +118,17 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--shapes", type=int, default=400, help="evaluation shapes per cell/pin/state")
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
+    s.add_argument("--executor", choices=("threads", "dask"), default="threads",
+                   help="threads: the local pool (default); dask: an existing dask.distributed cluster")
+    s.add_argument("--scheduler", help="the Dask scheduler's address, e.g. tcp://host:8786")
     s.set_defaults(fn=_study)
+
+    s = sub.add_parser("bench", help="engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: all cores)")
+    s.add_argument("--n", type=int, default=400, help="glitch shapes in the set")
+    s.add_argument("--quiet", action="store_true", help="no progress bar")
+    s.set_defaults(fn=_bench)
 
     s = sub.add_parser("states", help="print the held-state table")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
@@ -147,7 +166,7 @@ def main(argv: list[str] | None = None) -> int:
     args = p.parse_args(argv)
     try:
         return args.fn(args)
-    except (KitError, SimError, KeyError, FileNotFoundError) as exc:
+    except (KitError, SimError, KeyError, FileNotFoundError, ImportError, OSError) as exc:
         print(f"wunoise: error: {exc}", file=sys.stderr)
         return 2
 

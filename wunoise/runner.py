@@ -21,6 +21,7 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 from typing import Callable, Iterable, Sequence, TypeVar
 
@@ -28,6 +29,7 @@ from .cache import Cache, deck_key
 from .kit import Kit
 
 ALTER_MARK = "@ALTER@"
+MAX_CIRCUITS = 8  # circuits each worker keeps loaded; see Ngspice._load
 RUN_TIMEOUT_S = 120.0  # the longest deck (2 ns glitch, 1 ps step) runs in under 10 s
 
 
@@ -35,9 +37,13 @@ class SimError(RuntimeError):
     """An ngspice run that failed, did not converge or whose .measure failed."""
 
     def __init__(self, name: str, deck_path: Path | None, reason: str, log: str = ""):
-        self.name, self.deck_path, self.reason = name, deck_path, reason
+        self.name, self.deck_path, self.reason, self.log = name, deck_path, reason, log
         tail = "\n".join(log.strip().splitlines()[-15:])
         super().__init__(f"deck {name} ({deck_path}): {reason}" + (f"\n--- ngspice said:\n{tail}" if tail else ""))
+
+    def __reduce__(self) -> tuple:
+        # Dask ships a worker's exception back to the client by pickling it.
+        return SimError, (self.name, self.deck_path, self.reason, self.log)
 
 
 @dataclass(frozen=True)
@@ -140,8 +146,18 @@ class Ngspice:
         prepare_folder(kit, folder)
         self.proc: subprocess.Popen[str] | None = None
         self.lines: queue.Queue[str | None] = queue.Queue()
-        self.loaded_base: str | None = None
+        self._forget()
         self.tag = 0
+        self.loads = 0  # circuits sourced, for the bench
+
+    def _forget(self) -> None:
+        # Loaded circuits in ngspice's `setcirc` order (the newest is 1), the same bases by
+        # last use (the least recent first), the one selected, and each one's cumulative
+        # `rusage time` (ngspice keeps it per circuit).
+        self.circuits: list[str] = []
+        self.recency: dict[str, None] = {}
+        self.current: str | None = None
+        self.analysis_seen: dict[str, float] = {}
 
     def start(self) -> None:
         self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
@@ -149,7 +165,7 @@ class Ngspice:
                                      bufsize=1, env=_env())
         self.lines = queue.Queue()
         threading.Thread(target=self._pump, args=(self.proc, self.lines), daemon=True).start()
-        self.loaded_base = None
+        self._forget()
 
     @staticmethod
     def _pump(proc: subprocess.Popen[str], lines: queue.Queue[str | None]) -> None:
@@ -163,7 +179,7 @@ class Ngspice:
             self.proc.kill()
             self.proc.wait()
         self.proc = None
-        self.loaded_base = None
+        self._forget()
 
     def command(self, text: str, timeout_s: float) -> str:
         """Send commands, read until our echo marker; raise TimeoutError or EOFError."""
@@ -189,22 +205,54 @@ class Ngspice:
 
     def run(self, sim: Sim, timeout_s: float = RUN_TIMEOUT_S) -> Result:
         deck_path = self.folder / "deck.sp"
-        if sim.base and sim.base == self.loaded_base:
-            # Arithmetic inside an alter list is misread silently: the PWL holds plain numbers.
-            log = self.command(f"alter @{sim.alter_source}[pwl] = [ {sim.alter_pwl} ]\nrun\n"
-                               "rusage trantime\ndestroy all", timeout_s)
-        else:
-            deck_path.write_text(sim.deck)
-            prefix = "remcirc\n" if self.loaded_base is not None else ""
-            self.loaded_base = None
-            log = self.command(f"{prefix}source deck.sp\nrun\nrusage trantime\ndestroy all", timeout_s)
-            self.loaded_base = sim.base or None
-            self._trantime = 0.0
-        measures = parse_measures(sim.name, deck_path, log, sim.measures, sim.optional)
-        m = re.search(r"Transient analysis time = ([0-9.eE+-]+)", log)
+        loaded = bool(sim.base) and sim.base in self.recency
+        log = self._alter(sim, timeout_s) if loaded else self._load(sim, deck_path, timeout_s)
+        try:
+            measures = parse_measures(sim.name, deck_path, log, sim.measures, sim.optional)
+        except SimError:
+            if not loaded:
+                self.stop()  # whether a failed deck left a circuit is unknown: setcirc numbers would slip
+            raise
+        m = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
         total = float(m.group(1)) if m else 0.0
-        spent, self._trantime = total - getattr(self, "_trantime", 0.0), total
+        spent = total - self.analysis_seen.get(sim.base, 0.0)
+        if sim.base:
+            self.analysis_seen[sim.base] = total
         return Result(measures, max(spent, 0.0))
+
+    def _alter(self, sim: Sim, timeout_s: float) -> str:
+        select = "" if sim.base == self.current else f"setcirc {self.circuits.index(sim.base) + 1}\n"
+        self.current = sim.base
+        self.recency[sim.base] = self.recency.pop(sim.base)
+        # Arithmetic inside an alter list is misread silently: the PWL holds plain numbers.
+        return self.command(f"{select}alter @{sim.alter_source}[pwl] = [ {sim.alter_pwl} ]\nrun\n"
+                            "rusage time\ndestroy all", timeout_s)
+
+    def _load(self, sim: Sim, deck_path: Path, timeout_s: float) -> str:
+        """Source the full deck and run it; keep it loaded if later jobs may alter it.
+
+        A load costs about one run (model cards, subckt expansion), and the bases a worker
+        sees alternate (stop times, 4x-window reruns, tasks of other held states), so up to
+        MAX_CIRCUITS stay loaded and the least recently used one is removed first.
+        """
+        prefix = ""
+        if sim.base and len(self.circuits) >= MAX_CIRCUITS:
+            victim = next(iter(self.recency))
+            prefix = f"setcirc {self.circuits.index(victim) + 1}\nremcirc\n"
+            self.circuits.remove(victim)
+            del self.recency[victim]
+            self.analysis_seen.pop(victim, None)
+        deck_path.write_text(sim.deck)
+        self.loads += 1
+        # A deck without a base is removed after its run, so only bases are ever numbered.
+        log = self.command(f"{prefix}source deck.sp\nrun\nrusage time\ndestroy all"
+                           + ("" if sim.base else "\nremcirc"), timeout_s)
+        self.current = sim.base or None
+        if sim.base:
+            self.circuits.insert(0, sim.base)
+            self.recency[sim.base] = None
+            self.analysis_seen.pop(sim.base, None)
+        return log
 
 
 T = TypeVar("T")
@@ -256,7 +304,8 @@ class Simulator:
 
     def __init__(self, engine: "Engine", ngspice: Ngspice | None):
         self.engine, self.ngspice = engine, ngspice
-        self.sims = 0
+        self.sims = self.hits = 0
+        self.analysis_s = 0.0
 
     def run(self, sim: Sim) -> dict[str, float]:
         return self.result(sim).measures
@@ -265,6 +314,7 @@ class Simulator:
         cached = self.engine.cache.get(sim.key)
         if cached is not None:
             self.engine.stats.add(0, 1, 0.0)
+            self.hits += 1
             return Result(cached["measures"], cached["analysis_s"], cached.get("tables", {}))
         res = self.engine.simulate(sim, self.ngspice)
         entry = {"name": sim.name, "measures": res.measures, "analysis_s": res.analysis_s}
@@ -273,6 +323,7 @@ class Simulator:
         self.engine.cache.put(sim.key, entry)
         self.engine.stats.add(1, 0, res.analysis_s)
         self.sims += 1
+        self.analysis_s += res.analysis_s
         return res
 
     def run_all(self, sims: Iterable[Sim]) -> list[dict[str, float]]:
@@ -285,10 +336,16 @@ class Engine:
     A task (one bisection curve, one chunk of shapes) is a function of (item, Simulator); it
     runs its simulations in order on one worker so consecutive jobs reuse the loaded circuit.
     mode="batch" runs every deck in its own `ngspice -b` process instead (the baseline).
+
+    executor="dask" sends the tasks to the dask.distributed scheduler at `scheduler`; each
+    Dask worker process keeps its own engine (see worker_engine), so its threads keep their
+    ngspice across tasks and stages. Workers read and write the cache at the same path: on one
+    machine that is simply out/cache, on a farm it must be a folder every host mounts there.
     """
 
     def __init__(self, kit: Kit, workdir: Path, cache_dir: Path | None, jobs: int | None = None,
-                 mode: str = "engine", progress: bool = True, retries: int = 1):
+                 mode: str = "engine", progress: bool = True, retries: int = 1,
+                 executor: str = "threads", scheduler: str | None = None):
         self.kit = kit
         self.workdir = workdir
         self.cache = Cache(cache_dir)
@@ -301,6 +358,17 @@ class Engine:
         self._workers: list[Ngspice] = []
         self._lock = threading.Lock()
         self._pool: ThreadPoolExecutor | None = None
+        self._client = None
+        if executor == "dask":
+            self._client = _dask_client(scheduler)
+            self.jobs = sum(self._client.nthreads().values())
+        elif executor != "threads":
+            raise KeyError(f"unknown executor {executor!r}; known: threads, dask")
+
+    @property
+    def loads(self) -> int:
+        """Circuits sourced by the persistent workers so far (each costs about one run)."""
+        return sum(ng.loads for ng in self._workers)
 
     def _ngspice(self) -> Ngspice | None:
         if self.mode == "batch":
@@ -352,6 +420,8 @@ class Engine:
             progress.step(sim.sims)
             return result
 
+        if self._client is not None:
+            return self._map_dask(fn, items, progress)
         if self.jobs == 1:
             return [call(i) for i in items]
         if self._pool is None:
@@ -359,7 +429,25 @@ class Engine:
             self._pool = ThreadPoolExecutor(max_workers=self.jobs, thread_name_prefix="ngspice")
         return list(self._pool.map(call, items))
 
+    def _map_dask(self, fn: Callable[[T, Simulator], R], items: Sequence[T], progress: Progress) -> list[R]:
+        from distributed import as_completed
+
+        task = partial(_dask_task, self.kit, self.workdir, self.cache.root, self.mode, self.retries, fn)
+        # pure=False: equal items are still separate tasks (and no hashing of the shipped setup)
+        futures = self._client.map(task, list(items), pure=False)
+        try:
+            for future in as_completed(futures):
+                _, sims, hits, analysis_s = future.result()  # re-raises a worker's SimError
+                self.stats.add(sims, hits, analysis_s)
+                progress.step(sims)
+            return [f.result()[0] for f in futures]
+        finally:
+            self._client.cancel(futures)  # after a failure, stop what is still queued
+
     def close(self) -> None:
+        if self._client is not None:
+            self._client.close()
+            self._client = None
         if self._pool is not None:
             self._pool.shutdown(wait=True, cancel_futures=True)
             self._pool = None
@@ -373,3 +461,37 @@ class Engine:
 
     def __exit__(self, *exc: object) -> None:
         self.close()
+
+
+def _dask_client(scheduler: str | None):
+    if not scheduler:
+        raise KeyError("the dask executor needs --scheduler ADDRESS (e.g. tcp://host:8786)")
+    try:
+        from distributed import Client
+    except ImportError as exc:
+        raise ImportError("the dask executor needs the optional extra: pip install 'wunoise[dask]'") from exc
+    return Client(scheduler)
+
+
+# The engines of this process when it is a Dask worker, made by the first task that needs
+# one and kept for the process's life, so its ngspice workers keep their loaded circuits.
+_WORKER_ENGINES: dict[tuple, Engine] = {}
+_WORKER_LOCK = threading.Lock()
+
+
+def worker_engine(kit: Kit, workdir: Path, cache_dir: Path | None, mode: str, retries: int) -> Engine:
+    key = (kit, workdir, cache_dir, mode, retries)
+    with _WORKER_LOCK:
+        if key not in _WORKER_ENGINES:
+            # Worker processes on one host share workdir: each gets its own ngspice folders.
+            _WORKER_ENGINES[key] = Engine(kit, workdir / f"dask-{os.getpid()}", cache_dir, jobs=1,
+                                          mode=mode, progress=False, retries=retries)
+        return _WORKER_ENGINES[key]
+
+
+def _dask_task(kit: Kit, workdir: Path, cache_dir: Path | None, mode: str, retries: int,
+               fn: Callable[[T, Simulator], R], item: T) -> tuple[R, int, int, float]:
+    """One task on a Dask worker thread: the result and what it cost, for the client's stats."""
+    engine = worker_engine(kit, workdir, cache_dir, mode, retries)
+    sim = Simulator(engine, engine._ngspice())
+    return fn(item, sim), sim.sims, sim.hits, sim.analysis_s

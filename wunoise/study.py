@@ -38,6 +38,8 @@ class StudyConfig:
     n_widths: int = 10
     cache: bool = True
     progress: bool = True
+    executor: str = "threads"  # or "dask": the tasks go to the cluster at `scheduler`
+    scheduler: str | None = None
 
     @property
     def corner_dir(self) -> Path:
@@ -59,7 +61,7 @@ def make_setup(cfg: StudyConfig) -> Setup:
 
 def make_engine(cfg: StudyConfig, setup: Setup) -> Engine:
     return Engine(setup.kit, cfg.out / "work", cfg.cache_dir if cfg.cache else None,
-                  jobs=cfg.jobs, progress=cfg.progress)
+                  jobs=cfg.jobs, progress=cfg.progress, executor=cfg.executor, scheduler=cfg.scheduler)
 
 
 def all_states(cfg: StudyConfig) -> list[HeldState]:

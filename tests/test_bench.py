@@ -1,0 +1,70 @@
+"""`wunoise bench` on a small set, its agreement check, and the engine's kept circuits.
+
+Speed is shown by the bench's printed figures, not asserted here (DEVELOPERS.md)."""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from wunoise import runner
+from wunoise.bench import compare, run_bench
+from wunoise.cli import main
+from wunoise.glitch import Outcome, glitch_sim
+from wunoise.runner import Engine, run_batch
+from wunoise.stimulus import held_states
+
+
+def test_bench_small_set_agrees_and_writes_figures(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert main(["bench", "--out", str(out), "--jobs", "2", "--n", "12", "--quiet"]) == 0
+    f = json.loads((out / "bench.json").read_text())
+    printed = capsys.readouterr().out
+    assert "sims/s" in printed and "ratio engine/batch" in printed and "wall/limit" in printed
+    assert f["agree"] and f["disagreements"] == []
+    assert f["shapes"] == 12 and f["bisections"] == 6 and f["jobs"] == 2
+    # both paths ran the same decks (an undecided output is rerun in both)
+    assert f["batch"]["sims"] == f["engine"]["sims"] >= 12
+    for mode in ("batch", "engine"):
+        m = f[mode]
+        assert m["analysis_s"] > 0 and m["sims_per_s"] == pytest.approx(m["sims"] / m["wall_s"], rel=0.01)
+    assert f["ratio"] == pytest.approx(f["engine"]["sims_per_s"] / f["batch"]["sims_per_s"], rel=0.02)
+    assert f["engine_limit_s"] == pytest.approx(f["engine"]["analysis_s"] / 2, rel=0.01)
+    assert f["engine_wall_over_limit"] == pytest.approx(f["engine"]["wall_s"] / f["engine_limit_s"], rel=0.01)
+    assert 0 < f["flips"] < 12  # the set straddles the curve
+    assert f["max_height_diff_mV"] <= 1.0
+
+
+def test_compare_flags_a_planted_flip_and_a_height_beyond_1mv():
+    st = held_states("sg13g2_dlhq_1", ("GATE",))[0]
+    no, yes = Outcome(False, False, None), Outcome(True, True, 1e-10)
+    shapes = [(st, 1e-10, 1.0), (st, 2e-10, 1.1)]
+    bis = [(st, 1e-10), (st, 5e-10)]
+    assert compare(shapes, [no, yes], [no, yes], bis, [1.0, None], [1.0009, None]) == ([], pytest.approx(0.9e-3))
+    differ, _ = compare(shapes, [no, yes], [no, Outcome(True, False, 1e-10)], bis, [1.0, None], [1.0, None])
+    assert len(differ) == 1 and "w=2e-10" in differ[0]
+    differ, dh = compare(shapes, [no, yes], [no, yes], bis, [1.0, None], [1.0015, None])
+    assert dh == pytest.approx(1.5e-3) and "1.50 mV" in differ[0]
+    differ, _ = compare(shapes, [no, yes], [no, yes], bis, [1.0, 1.1], [1.0, None])
+    assert "w=5e-10" in differ[0]
+
+
+def test_kept_circuits_give_the_batch_answer(kit, setup, tmp_path, monkeypatch):
+    """Alternating bases with room for two: reselect, evict the least recently used, reload;
+    every run must equal its own `ngspice -b` run exactly."""
+    monkeypatch.setattr(runner, "MAX_CIRCUITS", 2)
+    q0, q1 = held_states("sg13g2_dlhq_1", ("GATE",))
+    # 100-130 ps share a 0.25 ns stop time, 400-420 ps a 0.5 ns one: bases A, A, A, B, A, C, B, A
+    plan = [(q1, 100e-12, 1.0), (q1, 110e-12, 0.9), (q1, 115e-12, 1.15), (q1, 400e-12, 1.0), (q1, 120e-12, 1.1), (q0, 100e-12, 1.1),
+            (q1, 420e-12, 1.05), (q1, 130e-12, 1.2)]
+    sims = [glitch_sim(setup, st, w, h) for st, w, h in plan]
+    with Engine(kit, tmp_path / "work", None, jobs=1, progress=False) as eng:
+        (got,) = eng.map(lambda ss, r: [r.result(s) for s in ss], [sims], "kept")
+        # A loads and is altered twice; B loads; A reselected; C evicts B; B evicts A; A reloads
+        assert eng.loads == 5
+    for sim, res in zip(sims, got):
+        ref = run_batch(kit, sim, tmp_path / "batch")
+        assert res.measures == ref.measures, sim.name
+        # this run's own analysis time, not its circuit's running total (3x on A's third run);
+        # CPU times of one deck varied by up to 1.3x on the loaded machine
+        assert 0.5 < res.analysis_s / ref.analysis_s < 1.7, sim.name
