@@ -78,6 +78,68 @@ variant is another key), one JSON file per deck written to a temporary name and 
 runs no simulation. A failed run, a failed `.measure`, a wrong written state or an undecided
 output raises an error naming the deck, and the deck is kept under `out/work/failed/`.
 
+## Throughput
+
+A study is tens of thousands of short transients (a 2.75-4 ns run at a 5 ps step, about
+0.2 s of ngspice analysis each). Starting `ngspice -b` and loading the PSP models and the
+netlist costs about as much again per deck, and ngspice's default two OpenMP threads make
+parallel processes fight for the cores. So the engine (`wunoise/runner.py`):
+
+- keeps one `ngspice -p` per worker thread for the whole run, with `set num_threads=1`;
+- sends a job whose circuit is loaded as `alter @vsrc[pwl] = [...]` + `run` in one write (the
+  round trip outside the run is ~0.2 ms); a job's circuit is the deck with the glitch source's PWL
+  left out, so jobs of one held state and stop time share it;
+- keeps up to 8 circuits loaded per worker (`setcirc`, least recently used removed first), so a
+  task that alternates stop times or reruns an undecided output with the long window does not
+  reload (a load costs about one run);
+- counts ngspice's own `Total analysis time` per job, the figure the bench compares against.
+
+The cache key stays the full deck `ngspice -b` would run, and the engine gives bit-identical
+`.measure` values to `ngspice -b` on the same deck (`tests/test_bench.py`).
+
+### `wunoise bench`
+
+    wunoise bench [--jobs N] [--n 400] [--out out]        # or: make bench
+
+runs one fixed set, 400 sg13g2_dlhq_1 GATE glitches (`glitch.shape_set` over the cell's own
+bisected curve, fixed seeds, in tasks of 10 shapes), through (a) one `ngspice -b` process per deck
+and (b) the engine, with the cache off and `--jobs` processes (default all cores). It prints sims/s
+of each, their ratio, and the engine's wall time over its limit, (sum of ngspice's analysis times /
+jobs). It also prints the ratio's ceiling: batch wall time over batch analysis time per core, what
+an engine with no overhead at all could gain while still running every transient in full. Then it
+checks that both give the same flip on every shape and, on 6 bisections, heights within 1 mV, and
+fails naming the shapes if not. Figures go to `out/bench.json` with the load average before and
+after: a loaded machine slows both paths. The curve the set is drawn from is bisected once
+through `out/cache`; only the timed runs go without the cache.
+
+Measured 2026-12-16 on an 8-core Xeon VM (ngspice-45), **while other users' ngspice runs kept
+the load average at 5-9** (figures are indicative; the lead will replace them with quiet ones):
+
+| jobs | batch sims/s | engine sims/s | ratio | ceiling | engine wall / limit | circuit loads |
+|---|---|---|---|---|---|---|
+| 3 | 6.84 | 11.5 | 1.68x | 1.88x | 1.11 | 23 |
+| 8 | 9.5 | 17.6 | 1.85x | 1.86x | 1.14 | 41 |
+
+Both paths: the same 125 flips out of 400, bisected heights equal. The engine is within 1.25x of
+the analysis-time limit. The 3x target is not met and cannot be at this step: a run's analysis is
+now longer than the start-up it saves (0.2 s against ~0.17 s), so even an engine with no overhead
+stays under 2x. The ~2.7x in `../shared/NGSPICE_NOTES.md` (68 against 25 sims/s) was at a 10 ps
+step, where the analysis is shorter; the study's 5 ps step is set by accuracy, not speed.
+
+### Dask
+
+    wunoise study --executor dask --scheduler tcp://HOST:8786 ...
+
+sends the same tasks to an existing dask.distributed cluster (`pip install -e '.[dask]'`; the
+default stays the local thread pool). Each Dask worker process makes one engine the first time
+a task needs it and keeps it for its life, one ngspice per worker thread, so circuits stay loaded
+across tasks and stages; start workers with `--nthreads` at most their cores. Workers run the
+decks in `out/work/dask-PID/` and read and write the cache at the client's `out/cache` path: on
+one machine that is the same folder; **on a farm, `--out` must be a shared folder mounted at the
+same path on every host**, and every host needs ngspice, the kit at `$PDK_ROOT` and wunoise
+installed. A failed deck raises on the client with its name, as locally. `tests/test_dask.py`
+starts a LocalCluster on loopback (2 worker processes) and checks results equal to the local pool.
+
 ## Screening rules (`out/rules.csv`, `out/missed.csv`, `out/devices.csv`)
 
 The three rules of the DOMINO noise model paper (`../shared/reference/`, eq. 1-5, Table 1) are
