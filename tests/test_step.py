@@ -1,4 +1,4 @@
-"""The fixed 5 ps step (with the glitch drawn as 40 PWL pieces) against a 1 ps reference.
+"""The fixed 10 ps step (with the glitch drawn as 40 PWL pieces) against a 1 ps reference.
 
 Both bisections start from the same bracket, so they visit the same heights until the true
 thresholds separate them: a difference above 1 mV is a step error, not bisection noise.
@@ -19,7 +19,7 @@ CASES = [("sg13g2_dlhq_1", "GATE", "q1", 0.36e-9), ("sg13g2_lgcp_1", "CLK", "en1
 def test_step_within_1mv_of_1ps(engine, setup, cell, pin, state, width_s):
     st = next(s for s in held_states(cell, (pin,)) if s.state == state)
     ref = replace(setup, step_s=1e-12)
-    assert setup.step_s == 5e-12
+    assert setup.step_s == 10e-12
 
     def task(s, sim):
         return bisect_height(sim, s, st, width_s, None)[0]

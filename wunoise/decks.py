@@ -15,7 +15,7 @@ from typing import Mapping
 from .kit import Corner, Kit, LibertyHeader, Subckt
 
 DECK_DIR = Path(__file__).parent / "decks"
-WINDOW_S = 1.5e-9  # settle window after the glitch; the report shows the recoveries that justify it
+WINDOW_S = 1.0e-9  # settle window after the glitch; the report shows the recoveries that justify it
 
 
 @lru_cache(maxsize=None)
@@ -48,7 +48,7 @@ class Setup:
     netlists: Mapping[str, Subckt] = field(hash=False)
     c_load_f: float = 5e-15  # one load on the observed output: a fan-out of two plus a short wire
     window_s: float = WINDOW_S
-    step_s: float = 5e-12  # fixed transient step (NGSPICE_NOTES.md: within 0.5 mV of 1 ps)
+    step_s: float = 10e-12  # fixed step; with the glitch's own breakpoints within 0.6 mV of 1 ps
 
     @property
     def vdd(self) -> float:

@@ -29,9 +29,10 @@ def glitch_corners(level_v: float, peak_v: float, width_s: float) -> list[tuple[
 
     Every corner is a breakpoint where ngspice lands a step, so inside the glitch the step
     is at most width/40 (a twentieth of the edge, NGSPICE_NOTES.md) while the rest of the run
-    keeps the fixed 5 ps step. Measured on dlhq_1 GATE, lgcp_1 CLK and dfrbp_2 CLK at
-    160-500 ps: within 0.6 mV of a uniform 1 ps step at the cost of a 5 ps one (a uniform
-    w/40 step cost 4-8x). tests/test_step.py checks 1 mV against 1 ps.
+    keeps the fixed Setup.step_s. Measured with this on 7 pins of 5 cells (dlhq_1 GATE q0/q1,
+    lgcp_1 CLK, dfrbp_2 CLK and RESET_B, sdfbbp_1 SET_B, dllrq_1 GATE_N) at 0.22, 0.36 and
+    1 ns: 5 ps gives the 1 ps thresholds exactly, 10 ps within 0.59 mV (one bisection step),
+    20 ps 1.17 mV; a uniform w/40 step instead cost 4-8x. tests/test_step.py checks 1 mV.
     """
     n = GLITCH_SEGMENTS
     up = [(T_GLITCH + width_s * k / (2 * n), level_v + (peak_v - level_v) * k / n) for k in range(n + 1)]

@@ -12,14 +12,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-# Timeline of every glitch deck (seconds). The write pulse is long against the cells'
-# clock-to-Q (~0.15 ns in the shipped tables), and the inputs move to their held levels
-# well before the glitch, so the state is settled when the glitch arrives.
+# Timeline of every glitch deck (seconds). The 0.3 ns write pulse is twice the cells'
+# clock-to-Q at our load, the inputs move to their held levels 0.3 ns before the glitch,
+# and the output is checked for the written state just before the glitch arrives.
 EDGE_S = 30e-12
-T_WRITE_ON = 0.10e-9
-T_WRITE_OFF = 0.45e-9
-T_HOLD = 0.65e-9
-T_GLITCH = 1.00e-9
+T_WRITE_ON = 0.05e-9
+T_WRITE_OFF = 0.35e-9
+T_HOLD = 0.45e-9
+T_GLITCH = 0.75e-9
 
 
 @dataclass(frozen=True)
