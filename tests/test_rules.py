@@ -104,8 +104,14 @@ def test_evaluate_tables():
                            "true_flip": [True, False, True, False]})
     curves = pd.DataFrame({"cell": "cellA", "pin": "GATE", "state": "q0", "width_ns": [0.1, 1.0],
                            "height_v": [0.7, None], "immune_within_rail": [False, True]})
-    scored, missed, errors = rules.evaluate(pr, shapes, curves)
-    by = scored.set_index("rule")
+    immune = pd.DataFrame({"cell": "cellA", "pin": "D", "state": "q0", "polarity": "low",
+                           "width_ns": [0.1, 0.2, 0.3], "height_v": [0.9, 0.4, 0.7], "true_flip": False})
+    pr[("cellA", "D", "q0")] = PinRule(0.5, ())
+    scored, missed, errors = rules.evaluate(pr, pd.concat([shapes, immune]), curves)
+    d = scored[scored.pin == "D"].set_index("rule")
+    assert d.loc["dc_nm", "viol"] == 2 and d.loc["dc_nm", "true_viol"] == 0
+    assert pd.isna(d.loc["dc_nm", "con_pct"])  # y = 0: undefined, never a division
+    by = scored[scored.pin == "GATE"].set_index("rule")
     # dc (0.5 V): flags 0.85, 0.6, 0.9 -> x = 3, y = 2, missed 0
     # keeper at w = 0.1 ns, h = 0.85: I = 11.9 ps V > margin 10.3 ps V -> flagged
     assert by.loc["dc_nm", ["viol", "true_viol", "missed"]].tolist() == [3, 2, 0]
@@ -118,6 +124,8 @@ def test_evaluate_tables():
     assert e.error_v.iloc[0] == pytest.approx(0.5 - 0.7)
     assert np.isnan(e.error_v.iloc[1])  # immune in truth: no error value
     summary = rules.cell_summary(scored)
-    assert summary.loc[0, "true viol"] == 2 and summary.loc[0, "dc_nm %con"] == 50.0
+    # cell level: x = 3 + 2 over y = 2, of which the 2 on D are false alarms outright
+    assert summary.loc[0, "true viol"] == 2 and summary.loc[0, "dc_nm #viol"] == 5
+    assert summary.loc[0, "dc_nm %con"] == 150.0 and summary.loc[0, "dc_nm x where y=0"] == 2
     with pytest.raises(KeyError, match="no sweep"):
         rules.evaluate({}, shapes, curves)

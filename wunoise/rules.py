@@ -182,8 +182,9 @@ def evaluate(rules: dict[tuple[str, str, str], PinRule], shapes: pd.DataFrame,
 
 
 def cell_summary(rules_df: pd.DataFrame) -> pd.DataFrame:
-    """Table-1 shape per cell: #viol and %con per rule (summed over pins and states), and
-    the number of true violations; %con is empty where a cell has no true violation."""
+    """Table-1 shape per cell: #viol and %con per rule (summed over pins and states), misses,
+    the flags on pin states without any true violation, and the number of true violations;
+    %con is empty where a cell has no true violation."""
     out = []
     for cell, g in rules_df.groupby("cell", sort=False):
         y = int(g[g.rule == RULES[0]].true_viol.sum())
@@ -194,6 +195,8 @@ def cell_summary(rules_df: pd.DataFrame) -> pd.DataFrame:
             row[f"{rule} #viol"] = x
             row[f"{rule} %con"] = None if c is None else round(c, 2)
             row[f"{rule} missed"] = int(g[g.rule == rule].missed.sum())
+            # flags on pin states that never switched the output: false alarms outright
+            row[f"{rule} x where y=0"] = int(g[(g.rule == rule) & (g.true_viol == 0)].viol.sum())
         row["true viol"] = y
         out.append(row)
     return pd.DataFrame(out)
