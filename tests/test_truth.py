@@ -52,3 +52,14 @@ def test_unknown_cell_or_pin_is_a_clear_error():
         held_states("sg13g2_nope_1")
     with pytest.raises(KeyError, match="no input pin 'CLK'"):
         held_states("sg13g2_dlhq_1", ("CLK",))
+
+
+def test_glitch_before_the_cell_settles_is_an_error(engine, setup, monkeypatch):
+    """0.5 ns after the held levels the scan flop's master is still moving: the deck says so."""
+    from wunoise import glitch
+    from wunoise.runner import SimError
+
+    st = _state("sg13g2_sdfrbpq_1", "CLK", "q1_clk0")
+    monkeypatch.setattr(glitch, "T_GLITCH", 0.95e-9)
+    with pytest.raises(SimError, match="not settled before the glitch: net6 moved"):
+        engine.map(lambda _, sim: run_glitch(sim, setup, st, 0.3e-9, 0.0), [0], "early")

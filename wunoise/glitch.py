@@ -22,6 +22,7 @@ SPAN_QUANTUM_S = 0.25e-9  # stop times are rounded up to this, so nearby widths 
 UNDECIDED_RERUN = 4  # an undecided output is rerun with this many times the window
 SETTLE_CHECK_S = 0.3e-9  # the output must agree at the end and this long before it
 GLITCH_MEASURES = ("out_pre", "out_max", "out_min", "out_end", "out_late", "vin_max", "vin_min")
+SETTLED_V = 10e-3  # a logic node that moves more than this in the 0.1 ns before the glitch is still settling
 
 
 def glitch_corners(level_v: float, peak_v: float, width_s: float) -> list[tuple[float, float]]:
@@ -71,7 +72,8 @@ def glitch_sim(setup: Setup, st: HeldState, width_s: float, height_v: float, win
             lines.append(f"{name} {pin.lower()} 0 PWL({pwl(pts)})")
             base_lines.append(lines[-1])
     out = spec(cell).output.lower()
-    values = dict(setup.common(cell), title=f"{st.key} w={width_s:.4e} h={height_v:.4f}",
+    settle, settle_names = _settle_measures(setup, cell)
+    values = dict(setup.common(cell), settle_measures=settle, title=f"{st.key} w={width_s:.4e} h={height_v:.4f}",
                   victim=st.pin, victim_node=st.pin.lower(), out=out, c_load=f"{setup.c_load_f:.4e}",
                   tstep=f"{tmax:.3e}", tmax=f"{tmax:.3e}", tstop=f"{tstop:.4e}",
                   t_check=f"{T_GLITCH - EDGE_S:.4e}", t_glitch=f"{T_GLITCH:.4e}",
@@ -79,8 +81,21 @@ def glitch_sim(setup: Setup, st: HeldState, width_s: float, height_v: float, win
     deck = render("glitch", **values, sources="\n".join(lines))
     base = render("glitch", **values | {"title": st.key}, sources="\n".join(base_lines))
     name = f"{cell}-{st.pin}-{st.state}-w{width_s * 1e12:.1f}ps-h{height_v * 1e3:.1f}mV"
-    return Sim(name, deck, GLITCH_MEASURES, optional=("t_cross",), base=base,
+    return Sim(name, deck, GLITCH_MEASURES + settle_names, optional=("t_cross",), base=base,
                alter_source=f"v{st.pin.lower()}", alter_pwl=pwl(pin_waveform(st, st.pin, vdd) + glitch))
+
+
+def _settle_measures(setup: Setup, cell: str) -> tuple[str, tuple[str, ...]]:
+    """Each logic node's voltage at the pre-glitch check and 0.1 ns before it."""
+    pins = setup.netlists[cell].pins
+    lines, names = [], []
+    for node in _logic_nodes(setup, cell):
+        n = node.lower()
+        ref = f"v({n})" if node in pins else f"v(xdut.{n})"
+        lines.append(f".meas tran sa_{n} FIND {ref} AT={T_GLITCH - EDGE_S - 0.1e-9:.4e}")
+        lines.append(f".meas tran sb_{n} FIND {ref} AT={T_GLITCH - EDGE_S:.4e}")
+        names += [f"sa_{n}", f"sb_{n}"]
+    return "\n".join(lines), tuple(names)
 
 
 def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: float,
@@ -90,6 +105,11 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
     if abs(m["out_pre"] - want) > 0.1 * vdd:
         raise SimError(sim.name, None, f"state not written before the glitch: {m['out_pre']:.3f} V, "
                        f"expected {want:.2f} V")
+    moved = {k[3:]: abs(m[k] - m["sa_" + k[3:]]) for k in m if k.startswith("sb_")}
+    worst = max(moved, key=moved.__getitem__, default=None)
+    if worst is not None and moved[worst] > SETTLED_V:
+        raise SimError(sim.name, None, f"not settled before the glitch: {worst} moved "
+                       f"{moved[worst] * 1e3:.0f} mV in the last 0.1 ns")
     peak = m["vin_min"] if st.victim_level else m["vin_max"]
     expect = st.victim_level * vdd + (-height_v if st.victim_level else height_v)
     if abs(peak - expect) > 2e-3:

@@ -13,13 +13,15 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 # Timeline of every glitch deck (seconds). The 0.3 ns write pulse is twice the cells'
-# clock-to-Q at our load, the inputs move to their held levels 0.3 ns before the glitch,
-# and the output is checked for the written state just before the glitch arrives.
+# clock-to-Q at our load; the inputs move to their held levels 0.65 ns before the glitch.
+# Measured: every logic node of all 74 held states moves < 10 mV in the 0.1 ns before the
+# glitch with 0.6 ns (the scan flops' muxed D path to the master is the slowest; 0.5 ns
+# left sdfrbpq_1 net6 moving 49 mV). Each deck checks this again (glitch.SETTLED_V).
 EDGE_S = 30e-12
 T_WRITE_ON = 0.05e-9
 T_WRITE_OFF = 0.35e-9
 T_HOLD = 0.45e-9
-T_GLITCH = 0.75e-9
+T_GLITCH = 1.10e-9
 
 
 @dataclass(frozen=True)

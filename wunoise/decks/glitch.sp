@@ -12,6 +12,8 @@ $sources
 .tran $tstep $tstop 0 $tmax
 * state written before the glitch
 .meas tran out_pre FIND v($out) AT=$t_check
+* every logic node settled: where it is at the check, and how far it moved in the 0.1 ns before
+$settle_measures
 * extremes of the output from the glitch to the end of the settle window
 .meas tran out_max MAX v($out) FROM=$t_glitch TO=$t_end
 .meas tran out_min MIN v($out) FROM=$t_glitch TO=$t_end

@@ -38,9 +38,11 @@ The supply and temperature come from the shipped Liberty header of the corner
 ### Glitch, held states and the true violation
 
 Each deck (`wunoise/decks/glitch.sp`) writes the state by a real clock/gate pulse
-(0.05-0.35 ns), moves the inputs to their held levels at 0.45 ns, checks the output at 0.72 ns
-(a wrong written state is an error), then applies one triangular glitch of base width `w` and
-height `h` at 0.75 ns on the victim pin, from its held level toward the other rail.
+(0.05-0.35 ns), moves the inputs to their held levels at 0.45 ns, checks at 1.07 ns that the
+output holds the written state and that every logic node of the cell moved less than 10 mV in
+the last 0.1 ns (either failing is an error naming the deck; 0.6 ns is what the scan flops'
+muxed D path needs, measured), then applies one triangular glitch of base width `w` and
+height `h` at 1.1 ns on the victim pin, from its held level toward the other rail.
 `input_noise_width` in our Liberty is this base width.
 
 A **true violation** is an output switch: Q (GCLK for `lgcp_1`) crosses VDD/2 at any time from
