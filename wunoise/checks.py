@@ -23,7 +23,7 @@ import pandas as pd
 
 from .decks import Setup
 from .glitch import TOL_V, bisect_height
-from .liberty_writer import NOISE_KINDS, TABLE_KINDS, _num
+from .liberty_writer import NOISE_KINDS, TABLE_KINDS, LibraryContext, NoiseTable, _num, find_host_arc
 from .runner import Engine, Simulator
 from .stimulus import HeldState
 
@@ -229,11 +229,9 @@ def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
     return out
 
 
-def expected_tables(lib_ctx, cells: Sequence[str], timing: Mapping[str, Mapping],
-                    noise: Sequence) -> dict[TableKey, dict[str, list]]:
+def expected_tables(lib_ctx: LibraryContext, cells: Sequence[str], timing: Mapping[str, Mapping],
+                    noise: Sequence[NoiseTable]) -> dict[TableKey, dict[str, list]]:
     """What the writer was given, in library units and at the precision it prints."""
-    from .liberty_writer import find_host_arc
-
     def r(x: float) -> float:
         return float(_num(float(x)))
 
