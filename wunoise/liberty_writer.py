@@ -326,7 +326,7 @@ def _noise(w: Writer, ctx: LibraryContext, t: NoiseTable) -> None:
     rail = ctx.to_volt(ctx.header.vdd)
     imm = [_num(ctx.to_time(x)) for x, i in zip(t.widths_ns, t.immune) if i]
     w.comment(f"{t.kind} of {t.pin}: lowest height over the held states, per width: "
-              f"{' '.join(s or '-' for s in t.states)}")
+              f"{' '.join(s or 'immune' for s in t.states)}")
     if imm:
         w.comment(f"immune within rail at widths {' '.join(imm)}: written as the rail value {_num(rail)} "
                   f"(a full-rail glitch does not switch the output)")
