@@ -30,6 +30,10 @@ from .kit import Kit
 
 ALTER_MARK = "@ALTER@"
 MAX_CIRCUITS = 8  # circuits each worker keeps loaded; see Ngspice._load
+# A long-lived ngspice slows with every `source`: 0.29 s per run for the first 50 loads,
+# 1.8 s after 300, at a flat 0.11 s of analysis (dlhq_1 arc decks). Restarting the process
+# every 10/25/50 loads ran 300 of them in 109/113/118 s against 275 s.
+RESTART_AFTER_LOADS = 20
 RUN_TIMEOUT_S = 120.0  # the longest deck (2 ns glitch, 1 ps step) runs in under 10 s
 
 
@@ -149,6 +153,7 @@ class Ngspice:
         self._forget()
         self.tag = 0
         self.loads = 0  # circuits sourced, for the bench
+        self.loads_since_start = 0
 
     def _forget(self) -> None:
         # Loaded circuits in ngspice's `setcirc` order (the newest is 1), the same bases by
@@ -166,6 +171,7 @@ class Ngspice:
         self.lines = queue.Queue()
         threading.Thread(target=self._pump, args=(self.proc, self.lines), daemon=True).start()
         self._forget()
+        self.loads_since_start = 0
 
     @staticmethod
     def _pump(proc: subprocess.Popen[str], lines: queue.Queue[str | None]) -> None:
@@ -235,6 +241,8 @@ class Ngspice:
         sees alternate (stop times, 4x-window reruns, tasks of other held states), so up to
         MAX_CIRCUITS stay loaded and the least recently used one is removed first.
         """
+        if self.loads_since_start >= RESTART_AFTER_LOADS:
+            self.stop()  # the next command starts a fresh process with no circuit loaded
         prefix = ""
         if sim.base and len(self.circuits) >= MAX_CIRCUITS:
             victim = next(iter(self.recency))
@@ -244,6 +252,7 @@ class Ngspice:
             self.analysis_seen.pop(victim, None)
         deck_path.write_text(sim.deck)
         self.loads += 1
+        self.loads_since_start += 1
         # A deck without a base is removed after its run, so only bases are ever numbered.
         log = self.command(f"{prefix}source deck.sp\nrun\nrusage time\ndestroy all"
                            + ("" if sim.base else "\nremcirc"), timeout_s)
