@@ -39,6 +39,23 @@ def _bench(args: argparse.Namespace) -> int:
     return 0
 
 
+def _timing(args: argparse.Namespace) -> int:
+    import pandas as pd
+
+    from .study import StudyConfig, run_timing
+
+    cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, jobs=args.jobs,
+                      cache=not args.no_cache, progress=not args.quiet)
+    stats = run_timing(cfg)
+    summary = pd.read_csv(cfg.corner_dir / "timing_summary.csv")
+    delay = summary[summary.table.str.endswith(("rise", "fall", "transition"))]
+    print(delay[["cell", "arc", "table", "median_abs_rel_err", "worst_rel_err", "beyond_25pct"]]
+          .to_string(index=False, float_format=lambda v: f"{v:+.3f}"))
+    print(json.dumps(stats))
+    print(f"wrote {cfg.corner_dir / 'timing'}/<cell>.json, {cfg.corner_dir / 'timing_vs_shipped.csv'}")
+    return 0
+
+
 def _states(args: argparse.Namespace) -> int:
     from .stimulus import held_states
     print("| cell | victim pin | state | stored | glitch | held levels of the inputs |")
@@ -129,6 +146,15 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--n", type=int, default=400, help="glitch shapes in the set")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.set_defaults(fn=_bench)
+
+    s = sub.add_parser("timing", help="NLDM and constraint tables in ngspice, compared with the kit's")
+    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    s.add_argument("--corner", default="typ")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=int, default=None, help="parallel ngspice workers (default: all cores)")
+    s.add_argument("--no-cache", action="store_true")
+    s.add_argument("--quiet", action="store_true", help="no progress bar")
+    s.set_defaults(fn=_timing)
 
     s = sub.add_parser("states", help="print the held-state table")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))

@@ -15,9 +15,9 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import glitch
+from . import glitch, timing
 from .decks import Setup
-from .kit import CORNERS, DEFAULT_CELLS, find_kit, read_cells, read_header
+from .kit import CORNERS, DEFAULT_CELLS, find_kit, read_cells, read_header, shipped_cell
 from .runner import Engine, Simulator
 from .stimulus import HeldState, held_states, input_pins
 
@@ -267,3 +267,28 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     write_csv(errors, out / "rule_errors.csv")
     return {cell: report.rule_error_figure(errors, cell, out / "figures" / f"rule_errors_{cell}.png")
             for cell in dict.fromkeys(st.cell for st in states)}
+
+
+def run_timing(cfg: StudyConfig) -> dict:
+    """Issue 4, timing: NLDM and constraint tables per cell (out/timing/<cell>.json) and their
+    comparison with the kit's shipped tables (timing_vs_shipped.csv, per-cell histograms)."""
+    t0 = time.monotonic()
+    setup = make_setup(cfg)
+    out = cfg.corner_dir
+    shipped = {c: shipped_cell(setup.kit, setup.corner, c, cfg.cache_dir) for c in cfg.cells}
+    with make_engine(cfg, setup) as engine:
+        data = timing.characterise(engine, setup, cfg.cells, shipped)
+        rows = []
+        for cell, d in data.items():
+            timing.write_timing(d, out / "timing" / f"{cell}.json")
+            rows += timing.compare_rows(d, shipped[cell])
+        df = pd.DataFrame(rows)
+        write_csv(df.drop(columns=["kind", "abs_err"]), out / "timing_vs_shipped.csv")
+        write_csv(timing.summarise(df), out / "timing_summary.csv")
+        for cell, g in df.groupby("cell"):
+            timing.error_histograms(g, out / "timing" / f"{cell}_errors.png")
+        stats = {"corner": cfg.corner, "cells": list(cfg.cells), "sims_run": engine.stats.sims,
+                 "cache_hits": engine.stats.hits, "analysis_s": round(engine.stats.analysis_s, 1),
+                 "jobs": engine.jobs, "cores": os.cpu_count(), "wall_s": round(time.monotonic() - t0, 1)}
+    (out / "run_timing.json").write_text(json.dumps(stats, indent=1))
+    return stats
