@@ -14,7 +14,7 @@ def _study(args: argparse.Namespace) -> int:
     import pandas as pd
 
     from . import report
-    from .study import StudyConfig, run_rules, run_truth
+    from .study import StudyConfig, run_liberty, run_rules, run_timing, run_truth
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=args.corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
@@ -27,6 +27,11 @@ def _study(args: argparse.Namespace) -> int:
     path = report.write_report(d, sections)
     print(json.dumps(stats))
     print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {path}")
+    if cfg.pins:  # a table per input pin: a partial set of curves makes no library
+        print("Liberty not written: it needs every input pin's curve (run without --pins)")
+        return 0
+    run_timing(cfg)
+    print("\n".join(f"wrote {p}" for p in run_liberty(cfg)))
     return 0
 
 
