@@ -135,6 +135,12 @@ def test_playback_agrees_with_the_table_off_the_grid(setup, engine, dlhq_lib):
     gate = df[(df.pin == "GATE") & df.governs]
     assert (gate.status == "flips").all() and gate.err_pct.abs().max() <= checks.PLAYBACK_TOL_PCT
     assert set(df[df.pin == "D"].status) == {"both immune"}  # the closed latch isolates D
+    text = checks.playback_summary(df, path)
+    n_gov = int(df.governs.sum())
+    assert f"| sg13g2_dlhq_1 | {len(df)} ({n_gov}) |" in text
+    hist_row = next(line for line in text.splitlines()[text.splitlines().index("| cell | -inf..-5 | -5..-3 | -3..-2 "
+                    "| -2..-1 | -1..-0.5 | -0.5..0.5 | 0.5..1 | 1..2 | 2..3 | 3..5 | 5..inf |"):] if "dlhq" in line)
+    assert sum(int(x) for x in hist_row.strip("| ").split(" | ")[1:]) == n_gov
 
 
 def test_playback_fails_on_a_table_8_percent_high(setup, engine, dlhq_lib, tmp_path):

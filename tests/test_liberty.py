@@ -215,3 +215,34 @@ def test_roundtrip_catches_a_changed_value(written, tmp_path):
     bad.write_text(text[:m.start(1)] + f"{float(m.group(1)) + 0.001:.6g}" + text[m.end(1):])
     result = checks.check_roundtrip(bad, checks.expected_tables(ctx, [CELLS[0]], timing, tables))
     assert not result.ok and "differs" in result.problems[0]
+
+
+def test_run_liberty_writes_every_file_from_an_out_folder(setup, tmp_path):
+    """The study stage on hand-written inputs laid out as the earlier stages write them."""
+    from wunoise.study import StudyConfig, merged_liberty, run_liberty
+    from wunoise.timing import write_timing
+
+    cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1", "sg13g2_lgcp_1"), progress=False)
+    synthetic.curves(list(cfg.cells), setup.vdd).to_csv(tmp_path / "curves.csv", index=False)
+    for c in cfg.cells:
+        write_timing(synthetic.timing(c, setup.header), tmp_path / "timing" / f"{c}.json")
+    pd.DataFrame([{"cell": "sg13g2_lgcp_1", "arc": "CLK->GCLK combinational", "table": "cell_rise", "i": 0,
+                   "j": 0, "ours": 0.11, "shipped": 0.1, "rel_err": 0.1}]).to_csv(
+        tmp_path / "timing_vs_shipped.csv", index=False)
+    paths = run_liberty(cfg)
+    assert [p.name for p in paths] == ["sg13g2_dlhq_1.lib", "sg13g2_lgcp_1.lib", merged_liberty(cfg).name]
+    assert checks.check_liberty(paths).ok
+    src = pd.read_csv(tmp_path / "liberty" / "noise_sources.csv")
+    assert set(src.cell) == set(cfg.cells) and "q1" in set(src.state)
+    assert "| sg13g2_lgcp_1 | CLK->GCLK combinational | cell_rise | 10.0 | +10.0 | 0 |" in \
+        (tmp_path / "liberty" / "clock_to_q.md").read_text()
+
+
+def test_run_liberty_names_a_pin_without_curves(setup, tmp_path):
+    from wunoise.study import StudyConfig, run_liberty
+
+    cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1",), progress=False)
+    df = synthetic.curves(list(cfg.cells), setup.vdd)
+    df[df.pin != "D"].to_csv(tmp_path / "curves.csv", index=False)
+    with pytest.raises(KeyError, match="no curve for sg13g2_dlhq_1/D"):
+        run_liberty(cfg)

@@ -417,3 +417,32 @@ def playback_summary(df: pd.DataFrame, lib_path: Path, tol_pct: float = PLAYBACK
                   f"{'immune' if pd.isna(r.direct_v) else f'{r.direct_v:.4f}'} | {r.err_pct:.2f} |"
                   for r in mixed.itertuples()]
     return "\n".join(lines) + "\n"
+
+
+CLOCK_BINS_PCT = (-np.inf, -25, -10, -5, -2, 2, 5, 10, 25, np.inf)
+CLOCK_ARC_TYPES = ("rising_edge", "falling_edge")
+
+
+def clock_to_q_summary(vs_shipped: pd.DataFrame) -> str:
+    """Markdown: our clock-to-output tables against the kit's shipped ones (timing_vs_shipped.csv),
+    median and worst relative error per arc and table, and a per-cell histogram."""
+    arc_type = vs_shipped.arc.str.split().str[-1]
+    clk = vs_shipped[arc_type.isin(CLOCK_ARC_TYPES) | vs_shipped.arc.str.startswith("CLK->GCLK")].copy()
+    clk["err_pct"] = 100 * clk.rel_err
+    lines = ["## Clock-to-output tables against the kit's shipped typ tables",
+             "",
+             "rel err = (ours - shipped) / shipped over every point of the 7x7 grid (plain netlist, no "
+             "parasitics; ours measured in ngspice with the header's thresholds).",
+             "",
+             "| cell | arc | table | median abs err % | worst err % | points beyond 25 % |",
+             "|---|---|---|---|---|---|"]
+    for (cell, arc, table), g in clk.groupby(["cell", "arc", "table"], sort=False):
+        worst = g.err_pct.iloc[g.err_pct.abs().argmax()]
+        lines.append(f"| {cell} | {arc} | {table} | {g.err_pct.abs().median():.1f} | {worst:+.1f} | "
+                     f"{int((g.err_pct.abs() > 25).sum())} |")
+    labels = [f"{a:g}..{b:g}" for a, b in zip(CLOCK_BINS_PCT, CLOCK_BINS_PCT[1:])]
+    hist = pd.crosstab(clk.cell, pd.cut(clk.err_pct, CLOCK_BINS_PCT, labels=labels), dropna=False)
+    lines += ["", "Histogram of rel err % over all clock-to-output points (counts):", "",
+              "| cell | " + " | ".join(labels) + " |", "|---|" + "---|" * len(labels)]
+    lines += [f"| {cell} | " + " | ".join(str(int(v)) for v in row) + " |" for cell, row in hist.iterrows()]
+    return "\n".join(lines) + "\n"

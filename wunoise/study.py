@@ -198,7 +198,8 @@ def merged_liberty(cfg: StudyConfig) -> Path:
 
 def run_liberty(cfg: StudyConfig) -> list[Path]:
     """Per-cell and merged Liberty from curves.csv and timing.py's out/timing/<cell>.json,
-    then the liberty-parser round trip of every file (an unequal table is an error)."""
+    then the liberty-parser round trip of every file (an unequal table is an error); the
+    sources of the noise entries and the clock-to-output errors beside them."""
     from . import checks
     from .liberty_writer import LibraryContext, library_name, noise_sources, noise_tables, write_libraries
     from .timing import load_timing
@@ -216,6 +217,8 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
     ctx = LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, cfg.corner))
     paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
     write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")
+    (liberty_dir(cfg) / "clock_to_q.md").write_text(
+        checks.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv")))
     for path in paths:
         one = [c for c in cells if path.stem == c] or list(cells)
         result = checks.check_roundtrip(path, checks.expected_tables(ctx, one, timing, tables))
