@@ -348,3 +348,34 @@ def shipped_cell(kit: Kit, corner: Corner, cell: str, cache_dir: Path | None = N
     if cell not in cells:  # type: ignore[operator]
         raise KitError(f"{cell} not in shipped {kit.liberty(corner).name}")
     return cells[cell]  # type: ignore[index]
+
+
+def scale_devices(sub: Subckt, names: set[str] | frozenset[str], w: float = 1.0, l: float = 1.0,
+                  suffix: str = "") -> Subckt:
+    """A netlist variant: the named devices' w (with ad/as/pd/ps, which the kit derives from w)
+    and l scaled, every other character of the subckt unchanged; `suffix` renames the subckt.
+
+    Written by our code for keeper sweeps and planted faults; never edited by hand.
+    """
+    unknown = set(names) - {d.name for d in sub.devices}
+    if unknown:
+        raise KitError(f"{sub.name} has no device {', '.join(sorted(unknown))}")
+    lines = []
+    for line in sub.text.splitlines():
+        f = line.split()
+        if f and f[0] in names:
+            d = next(x for x in sub.devices if x.name == f[0])
+            params = dict(d.params)
+            for key, factor in (("w", w), ("l", l), ("ad", w), ("as", w)):
+                params[key] = f"{spice_number(params[key]) * factor:.6g}"
+            for key in ("pd", "ps"):
+                # perimeter 2*(w + extension): the extension stays, the width part scales
+                p0, w0 = spice_number(params[key]), d.param("w")
+                params[key] = f"{p0 + 2 * w0 * (w - 1):.6g}"
+            line = " ".join(f[:6] + [f"{k}={v}" for k, v in params.items()])
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    name = sub.name + suffix
+    if suffix:
+        text = re.sub(rf"^(\.subckt\s+){re.escape(sub.name)}\b", rf"\g<1>{name}", text, flags=re.M | re.I)
+    return parse_subckts(text)[name]
