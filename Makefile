@@ -2,6 +2,7 @@
 PYTHON ?= python3
 JOBS ?=
 OUT ?= out
+CORNER ?= typ
 
 .PHONY: install study test bench
 
@@ -10,7 +11,7 @@ install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,dask]'
 
 study: install
-	$(PYTHON) -m wunoise.cli study --out $(OUT) $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m wunoise.cli study --out $(OUT) --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
 
 test: install
 	$(PYTHON) -m pytest -q -rs

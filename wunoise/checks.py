@@ -423,13 +423,13 @@ CLOCK_BINS_PCT = (-np.inf, -25, -10, -5, -2, 2, 5, 10, 25, np.inf)
 CLOCK_ARC_TYPES = ("rising_edge", "falling_edge")
 
 
-def clock_to_q_summary(vs_shipped: pd.DataFrame) -> str:
+def clock_to_q_summary(vs_shipped: pd.DataFrame, shipped_library: str) -> str:
     """Markdown: our clock-to-output tables against the kit's shipped ones (timing_vs_shipped.csv),
     median and worst relative error per arc and table, and a per-cell histogram."""
     arc_type = vs_shipped.arc.str.split().str[-1]
     clk = vs_shipped[arc_type.isin(CLOCK_ARC_TYPES) | vs_shipped.arc.str.startswith("CLK->GCLK")].copy()
     clk["err_pct"] = 100 * clk.rel_err
-    lines = ["## Clock-to-output tables against the kit's shipped typ tables",
+    lines = [f"## Clock-to-output tables against the kit's shipped tables ({shipped_library})",
              "",
              "rel err = (ours - shipped) / shipped over every point of the 7x7 grid (plain netlist, no "
              "parasitics; ours measured in ngspice with the header's thresholds).",

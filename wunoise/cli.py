@@ -11,13 +11,39 @@ from .runner import SimError
 
 
 def _study(args: argparse.Namespace) -> int:
+    from .kit import corner_names
+
+    names = corner_names(args.corner)
+    for name in names:
+        _study_corner(args, name)
+    if len(names) > 1 and not args.pins:
+        return _report_corners(Path(args.out), names, args.cells)
+    return 0
+
+
+def _report_corners(out: Path, names: tuple[str, ...], cells: list[str]) -> int:
+    from .corners import report_corners
+
+    path, results = report_corners(out, names, cells)
+    print("\n".join(r.summary() for r in results))
+    print(f"wrote {path}")
+    return 0 if all(r.ok for r in results) else 1
+
+
+def _corners(args: argparse.Namespace) -> int:
+    from .kit import corner_names
+
+    return _report_corners(Path(args.out), tuple(n for a in args.corners for n in corner_names(a)), args.cells)
+
+
+def _study_corner(args: argparse.Namespace, corner: str) -> int:
     import pandas as pd
 
     from . import report
     from .study import StudyConfig, run_liberty, run_rules, run_timing, run_truth
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
-                      corner=args.corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
+                      corner=corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
                       progress=not args.quiet, executor=args.executor, scheduler=args.scheduler)
     stats = run_truth(cfg)
     d = cfg.corner_dir
@@ -134,7 +160,9 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("study", help="glitch truth, rules and Liberty for the cells")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     s.add_argument("--pins", nargs="+", help="only these victim pins")
-    s.add_argument("--corner", default="typ")
+    s.add_argument("--corner", default="typ",
+                   help="typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, "
+                        "then out/corners.md) or all_high (the three higher-supply variants)")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=int, default=None, help="parallel ngspice workers (default: all cores)")
     s.add_argument("--shapes", type=int, default=400, help="evaluation shapes per cell/pin/state")
@@ -144,6 +172,12 @@ def main(argv: list[str] | None = None) -> int:
                    help="threads: the local pool (default); dask: an existing dask.distributed cluster")
     s.add_argument("--scheduler", help="the Dask scheduler's address, e.g. tcp://host:8786")
     s.set_defaults(fn=_study)
+
+    s = sub.add_parser("corners", help="arc-set and define_corners checks of the corner libraries, out/corners.md")
+    s.add_argument("corners", nargs="+", help="corners already studied under --out (or all, all_high)")
+    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    s.add_argument("--out", default="out")
+    s.set_defaults(fn=_corners)
 
     s = sub.add_parser("bench", help="engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set")
     s.add_argument("--out", default="out")

@@ -35,12 +35,36 @@ class Corner:
     mos_lib: str  # section of cornerMOSlv.lib
     liberty: str  # shipped sg13g2_stdcell Liberty whose header gives V and T
 
+    @property
+    def family(self) -> str:
+        """typ, slow or fast: the process part of the name (slow_1p35 -> slow)."""
+        return self.name.split("_")[0]
 
+
+# Supply and temperature are never set here: they are read from each Liberty's header.
 CORNERS: dict[str, Corner] = {
     "typ": Corner("typ", "mos_tt", "sg13g2_stdcell_typ_1p20V_25C.lib"),
     "slow": Corner("slow", "mos_ss", "sg13g2_stdcell_slow_1p08V_125C.lib"),
     "fast": Corner("fast", "mos_ff", "sg13g2_stdcell_fast_1p32V_m40C.lib"),
+    # the kit's higher-supply variants of the same process corners
+    "typ_1p50": Corner("typ_1p50", "mos_tt", "sg13g2_stdcell_typ_1p50V_25C.lib"),
+    "slow_1p35": Corner("slow_1p35", "mos_ss", "sg13g2_stdcell_slow_1p35V_125C.lib"),
+    "fast_1p65": Corner("fast_1p65", "mos_ff", "sg13g2_stdcell_fast_1p65V_m40C.lib"),
 }
+# `--corner all`: the three operating points the kit's default flow signs off, typ first.
+CORNER_SETS: dict[str, tuple[str, ...]] = {
+    "all": ("typ", "slow", "fast"),
+    "all_high": ("typ_1p50", "slow_1p35", "fast_1p65"),
+}
+
+
+def corner_names(arg: str) -> tuple[str, ...]:
+    """A corner name or a set name (all, all_high) as the corners it runs, in order."""
+    if arg in CORNER_SETS:
+        return CORNER_SETS[arg]
+    if arg not in CORNERS:
+        raise KeyError(f"unknown corner {arg!r}; known: {', '.join([*CORNERS, *CORNER_SETS])}")
+    return (arg,)
 
 
 @dataclass(frozen=True)

@@ -17,7 +17,7 @@ import pandas as pd
 
 from . import glitch, timing
 from .decks import Setup
-from .kit import CORNERS, DEFAULT_CELLS, find_kit, read_cells, read_header, shipped_cell
+from .kit import CORNERS, DEFAULT_CELLS, corner_names, find_kit, read_cells, read_header, shipped_cell
 from .runner import Engine, Simulator
 from .stimulus import HeldState, held_states, input_pins
 
@@ -52,8 +52,9 @@ class StudyConfig:
 
 
 def make_setup(cfg: StudyConfig) -> Setup:
+    corner_names(cfg.corner)  # an unknown name raises, naming the known ones
     if cfg.corner not in CORNERS:
-        raise KeyError(f"unknown corner {cfg.corner!r}; known: {', '.join(CORNERS)}")
+        raise KeyError(f"{cfg.corner!r} is a set of corners: run each of {corner_names(cfg.corner)}")
     kit = find_kit()
     corner = CORNERS[cfg.corner]
     return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), read_cells(kit, cfg.cells))
@@ -214,11 +215,11 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
         raise KeyError(f"{out / 'curves.csv'} has no curve for {', '.join(missing)}: run the study on them")
     timing = {c: load_timing(out / "timing" / f"{c}.json") for c in cells}
     tables = noise_tables(curves, setup.vdd, cells)
-    ctx = LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, cfg.corner))
+    ctx = LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, setup.corner.family))
     paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
     write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")
     (liberty_dir(cfg) / "clock_to_q.md").write_text(
-        checks.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv")))
+        checks.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library))
     for path in paths:
         one = [c for c in cells if path.stem == c] or list(cells)
         result = checks.check_roundtrip(path, checks.expected_tables(ctx, one, timing, tables))
@@ -289,7 +290,7 @@ def run_timing(cfg: StudyConfig) -> dict:
         write_csv(df.drop(columns=["kind", "abs_err"]), out / "timing_vs_shipped.csv")
         write_csv(timing.summarise(df), out / "timing_summary.csv")
         for cell, g in df.groupby("cell"):
-            timing.error_histograms(g, out / "timing" / f"{cell}_errors.png")
+            timing.error_histograms(g, out / "timing" / f"{cell}_errors.png", setup.header.library)
         stats = {"corner": cfg.corner, "cells": list(cfg.cells), "sims_run": engine.stats.sims,
                  "cache_hits": engine.stats.hits, "analysis_s": round(engine.stats.analysis_s, 1),
                  "jobs": engine.jobs, "cores": os.cpu_count(), "wall_s": round(time.monotonic() - t0, 1)}

@@ -947,7 +947,7 @@ def compare_rows(ours: dict, shipped: dict) -> list[dict]:
     return rows
 
 
-def error_histograms(df: pd.DataFrame, path: Path) -> None:
+def error_histograms(df: pd.DataFrame, path: Path, shipped_library: str) -> None:
     """Relative errors of the delay and transition tables, one panel per arc type and table."""
     import matplotlib
     matplotlib.use("Agg")
@@ -973,7 +973,7 @@ def error_histograms(df: pd.DataFrame, path: Path) -> None:
         ax.set_xlabel("ours - shipped, ps")
     for ax in list(axes.flat)[n:]:
         ax.axis("off")
-    fig.suptitle(f"{df.cell.iloc[0]}: our ngspice tables against the kit's typ tables")
+    fig.suptitle(f"{df.cell.iloc[0]}: our ngspice tables against {shipped_library}")
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.stem}.tmp{os.getpid()}.png")
