@@ -16,7 +16,7 @@ import subprocess
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
-from typing import Iterable, Mapping, Sequence
+from typing import Callable, Iterable, Mapping, Sequence
 
 import numpy as np
 import pandas as pd
@@ -278,12 +278,13 @@ class NoiseCurve:
     heights_v: np.ndarray
 
     def at(self, width_s: float) -> float:
-        """Linear in log(width): the curves are smooth on the log width grid they were bisected on."""
-        lw = np.log(self.widths_s)
-        x = math.log(width_s)
-        if not lw[0] - 1e-9 <= x <= lw[-1] + 1e-9:
-            raise ValueError(f"width {width_s:.3e} s outside the table {self.widths_s[0]:.3e}..{self.widths_s[-1]:.3e}")
-        return float(np.interp(x, lw, self.heights_v))
+        """Linear in log(width): the curves are smooth on the log width grid they were bisected on.
+
+        Outside the table the end value holds (np.interp), as the curves flatten at both ends
+        (the rail at narrow widths, the DC threshold at wide ones): a table whose widths are in
+        the wrong unit is then read at its end points and fails by value, not by an exception.
+        """
+        return float(np.interp(math.log(width_s), np.log(self.widths_s), self.heights_v))
 
 
 def read_noise(lib_path: Path, time_unit_s: float, voltage_unit_v: float) -> dict[tuple[str, str, str], NoiseCurve]:
@@ -312,15 +313,41 @@ def playback_widths(grid_s: Sequence[float], n_random: int, seed: int) -> list[f
     return sorted({float(f"{w:.4g}") for w in mids + rand})
 
 
-def _bisect(setup: Setup, item: tuple[HeldState, float, float], sim: Simulator) -> float | None:
+def _bisect(setup: Setup, item: tuple[HeldState, float, float | None], sim: Simulator) -> float | None:
     st, w, guess = item
     h, _, _ = bisect_height(sim, setup, st, w, guess)
     return h
 
 
-def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s: Mapping[str, Sequence[float]],
-             engine: Engine) -> pd.DataFrame:
-    """Bisect every state at the given widths (per cell) and compare with the table read back.
+def direct_heights(setup: Setup, states: Sequence[HeldState], widths_s: Mapping[str, Sequence[float]],
+                   engine: Engine, guess: Callable[[HeldState, float], float | None] | None = None) -> pd.DataFrame:
+    """Every state bisected in ngspice at the given widths (per cell); direct_v None = immune.
+
+    `guess` only brackets the bisection (the answer is the same within 1 mV); taking it from
+    the truth curves, not from a Liberty file, lets several files be judged on the same runs.
+    """
+    items = [(st, w, guess(st, w) if guess else None) for st in states for w in widths_s[st.cell]]
+    direct = engine.map(partial(_bisect, setup), items, "playback")
+    return pd.DataFrame([{"cell": st.cell, "pin": st.pin, "polarity": st.polarity, "state": st.state,
+                          "width_ns": round(w * 1e9, 6), "direct_v": None if d is None else round(d, 6)}
+                         for (st, w, _), d in zip(items, direct)])
+
+
+def _judge(df: pd.DataFrame, vdd: float) -> pd.DataFrame:
+    """status and err_pct of rows holding table_v (the model) and direct_v (ngspice)."""
+    rail = (df.table_v >= vdd - TOL_V)
+    immune = df.direct_v.isna()
+    df["status"] = np.select([rail & immune, rail & ~immune, ~rail & immune],
+                             ["both immune", "table rail, flips", "table finite, immune"], "flips")
+    # An immune direct result is taken as "at least the rail": against a finite table value the
+    # error is then a bound, 100 (table - VDD) / VDD; a rail table value counts as VDD.
+    direct = df.direct_v.fillna(vdd)
+    df["err_pct"] = (100 * (df.table_v - direct) / direct).where(~(rail & immune), 0.0).round(3)
+    return df
+
+
+def compare_tables(lib_path: Path, direct: pd.DataFrame, setup: Setup) -> pd.DataFrame:
+    """Direct heights against the noise tables read back from lib_path.
 
     The table of a pin/polarity holds the lowest height over its held states, so it is judged
     against the lowest direct height over those states at each width (`governs` marks that
@@ -332,38 +359,64 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s
     bound below, so one far from the rail fails the verdict.
     """
     hdr = setup.header
-    vdd = setup.vdd
     tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"))
-    items = []
-    for st in states:
-        key = (st.cell, st.pin, st.polarity)
-        if key not in tables:
-            raise KeyError(f"{lib_path} has no {NOISE_KINDS[st.polarity]} table for {st.cell}/{st.pin}")
-        for w in widths_s[st.cell]:
-            t = tables[key].at(w)
-            items.append((st, w, t if t < vdd - TOL_V else None))
-    direct = engine.map(partial(_bisect, setup), items, "playback")
-    rows = []
-    for (st, w, _), d in zip(items, direct):
-        t = tables[(st.cell, st.pin, st.polarity)].at(w)
-        rows.append({"cell": st.cell, "pin": st.pin, "polarity": st.polarity, "state": st.state,
-                     "width_ns": round(w * 1e9, 6), "table_v": round(t, 6),
-                     "direct_v": None if d is None else round(d, 6)})
-    df = pd.DataFrame(rows)
+    df = direct.copy()
+    missing = {k for k in zip(df.cell, df.pin, df.polarity)} - set(tables)
+    if missing:
+        raise KeyError(f"{lib_path} has no noise table for {sorted(missing)}")
+    df["table_v"] = [round(tables[(c, p, pol)].at(w * 1e-9), 6)
+                     for c, p, pol, w in zip(df.cell, df.pin, df.polarity, df.width_ns)]
     # The governing state: lowest direct height (immune counts as above the rail; one row per
     # table point, the first state where several tie).
     key = df.direct_v.fillna(math.inf)
     df["governs"] = df.index.isin(key.groupby([df.cell, df.pin, df.polarity, df.width_ns]).idxmin())
-    rail = (df.table_v >= vdd - TOL_V)
-    immune = df.direct_v.isna()
-    df["status"] = np.select([rail & immune, rail & ~immune, ~rail & immune],
-                             ["both immune", "table rail, flips", "table finite, immune"], "flips")
-    # An immune direct result is taken as "at least the rail": against a finite table value the
-    # error is then a bound, 100 (table - VDD) / VDD; a rail table value counts as VDD.
-    direct = df.direct_v.fillna(vdd)
-    df["err_pct"] = (100 * (df.table_v - direct) / direct).where(~(rail & immune), 0.0).round(3)
+    df = _judge(df, setup.vdd)
     return df[["cell", "pin", "polarity", "state", "width_ns", "table_v", "direct_v", "err_pct",
                "status", "governs"]]
+
+
+def curve_guess(curves: pd.DataFrame, vdd: float) -> Callable[[HeldState, float], float | None]:
+    """A bisection bracket from each state's own truth curve (curves.csv)."""
+    def guess(st: HeldState, w: float) -> float | None:
+        c = state_curve(curves, st.cell, st.pin, st.state, vdd)
+        h = c.at(w)
+        return h if h < vdd - TOL_V else None
+    return guess
+
+
+def state_curve(curves: pd.DataFrame, cell: str, pin: str, state: str, vdd: float) -> NoiseCurve:
+    """One held state's immunity curve from curves.csv; immune points count as the rail."""
+    sel = curves[(curves.cell == cell) & (curves.pin == pin) & (curves.state == state)].sort_values("width_ns")
+    if sel.empty:
+        raise KeyError(f"no curve for {cell}/{pin}/{state}")
+    return NoiseCurve(sel.width_ns.to_numpy() * 1e-9, sel.height_v.fillna(vdd).to_numpy())
+
+
+def compare_curves(curves: pd.DataFrame, direct: pd.DataFrame, vdd: float) -> pd.DataFrame:
+    """Direct heights against each state's own immunity curve (not the table's minimum over
+    states): a change that moves one state is seen even where another state sets the table."""
+    df = direct.copy()
+    df["table_v"] = [round(state_curve(curves, c, p, s, vdd).at(w * 1e-9), 6)
+                     for c, p, s, w in zip(df.cell, df.pin, df.state, df.width_ns)]
+    df["governs"] = True
+    return _judge(df, vdd)
+
+
+def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s: Mapping[str, Sequence[float]],
+             engine: Engine) -> pd.DataFrame:
+    """Bisect every state at the given widths (per cell) and compare with lib_path's tables
+    (compare_tables); the table values bracket the bisections."""
+    hdr = setup.header
+    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"))
+    for st in states:
+        if (st.cell, st.pin, st.polarity) not in tables:
+            raise KeyError(f"{lib_path} has no {NOISE_KINDS[st.polarity]} table for {st.cell}/{st.pin}")
+
+    def guess(st: HeldState, w: float) -> float | None:
+        t = tables[(st.cell, st.pin, st.polarity)].at(w)
+        return t if t < setup.vdd - TOL_V else None
+
+    return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess), setup)
 
 
 def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT) -> CheckResult:
