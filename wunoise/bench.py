@@ -19,7 +19,7 @@ from pathlib import Path
 
 from . import glitch
 from .decks import Setup
-from .runner import Engine, SimError, Simulator
+from .runner import Engine, SimError, Simulator, usable_cores
 from .stimulus import HeldState, held_states
 from .study import StudyConfig, _seed, make_setup, task_shapes, task_widths
 
@@ -97,7 +97,7 @@ def compare(shapes: list[tuple[HeldState, float, float]], batch: list[glitch.Out
 
 def run_bench(out: Path, jobs: int | None = None, n: int = 400,
               bisect_widths: tuple[int, ...] = BISECT_WIDTHS, progress: bool = True) -> dict:
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or usable_cores()
     setup = make_setup(StudyConfig(out=out, cells=(CELL,)))
     shape_items, bisect_items = bench_set(setup, out, jobs, n, bisect_widths, progress)
     load_before = os.getloadavg()
@@ -120,7 +120,7 @@ def run_bench(out: Path, jobs: int | None = None, n: int = 400,
     limit_s = te.analysis_s / jobs  # the wall time if every core did nothing but ngspice's analysis
     figures = {
         "date": datetime.now(timezone.utc).isoformat(timespec="seconds"),
-        "machine": f"{platform.node()} {platform.processor() or platform.machine()}, {os.cpu_count()} cores",
+        "machine": f"{platform.node()} {platform.processor() or platform.machine()}, {usable_cores()} cores",
         "load_avg_before": [round(x, 2) for x in load_before],
         "load_avg_after": [round(x, 2) for x in load_after],
         "jobs": jobs, "shapes": len(shapes), "bisections": len(bisect_items),

@@ -128,9 +128,12 @@ def library_without(lib_path: Path, cells: Iterable[str], out_path: Path) -> Pat
     return out_path
 
 
-def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist: Path) -> str:
-    """dfflibmap with our library, abc with the kit's (combinational) cells; returns the log."""
+def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist: Path,
+              kit_rest: Path | None = None) -> str:
+    """dfflibmap with our library, abc with the kit's (combinational) cells; returns the log.
+    kit_rest (the kit's library less our cells) declares instantiated cells ours lacks."""
     script = "; ".join([
+        *([f"read_liberty -lib {kit_rest}"] if kit_rest else []),
         f"read_liberty -lib {our_lib}",  # our cells are known (instantiated scan flop, clock gate)
         f"read_verilog -icells {design}",  # -icells: the design uses Yosys' $_DLATCH_N_ primitive
         f"synth -top {top} -flatten -noabc",  # one abc run below, with the kit's cells
@@ -166,7 +169,9 @@ def check_mapping(design: Path, top: str, clock: str, our_lib: Path, kit_lib: Pa
     cells (library_without), and report_checks runs clean."""
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = workdir / f"{top}.mapped.v"
-    ylog = yosys_map(design, top, our_lib, kit_lib, netlist)
+    ours = [str(_unquote(c.args[0])) for c in _parse(our_lib).get_groups("cell")]
+    kit_rest = library_without(kit_lib, ours, workdir / f"{kit_lib.stem}_without_wunoise_cells.lib")
+    ylog = yosys_map(design, top, our_lib, kit_lib, netlist, kit_rest)
     problems = [f"yosys: {line}" for line in problem_lines(ylog)]
     if not netlist.is_file():
         return CheckResult("yosys+sta", False, tuple(problems + ["yosys wrote no netlist"]), ylog)
@@ -174,8 +179,6 @@ def check_mapping(design: Path, top: str, clock: str, our_lib: Path, kit_lib: Pa
     for c in expect_cells:
         if c not in cells:
             problems.append(f"mapped netlist has no {c} (cells: {', '.join(sorted(cells))})")
-    ours = [str(_unquote(c.args[0])) for c in _parse(our_lib).get_groups("cell")]
-    kit_rest = library_without(kit_lib, ours, workdir / f"{kit_lib.stem}_without_wunoise_cells.lib")
     slog = run_sta("link_report.tcl", {"WUNOISE_LIBS": f"{kit_rest.resolve()}\n{our_lib.resolve()}",
                                        "WUNOISE_NETLIST": str(netlist.resolve()), "WUNOISE_TOP": top,
                                        "WUNOISE_CLOCK": clock})

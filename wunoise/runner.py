@@ -37,6 +37,11 @@ RESTART_AFTER_LOADS = 20
 RUN_TIMEOUT_S = 120.0  # the longest deck (2 ns glitch, 1 ps step) runs in under 10 s
 
 
+def usable_cores() -> int:
+    """Cores this process may run on (taskset / CI limits), not the machine's count."""
+    return len(os.sched_getaffinity(0))
+
+
 class SimError(RuntimeError):
     """An ngspice run that failed, did not converge or whose .measure failed."""
 
@@ -358,7 +363,7 @@ class Engine:
         self.kit = kit
         self.workdir = workdir
         self.cache = Cache(cache_dir)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or usable_cores()
         self.mode = mode
         self.progress = progress
         self.retries = retries

@@ -18,7 +18,7 @@ import pandas as pd
 from . import glitch, timing
 from .decks import Setup
 from .kit import CORNERS, DEFAULT_CELLS, corner_names, find_kit, read_cells, read_header, shipped_cell
-from .runner import Engine, Simulator
+from .runner import Engine, Simulator, usable_cores
 from .stimulus import HeldState, held_states, input_pins
 
 SHAPES_PER_STATE = 400
@@ -179,7 +179,7 @@ def run_truth(cfg: StudyConfig) -> dict:
         stats = {"corner": cfg.corner, "cells": list(cells), "held_states": len(states),
                  "sims_run": engine.stats.sims, "cache_hits": engine.stats.hits,
                  "analysis_s": round(engine.stats.analysis_s, 1), "jobs": engine.jobs,
-                 "cores": os.cpu_count(), "wall_s": round(time.monotonic() - t0, 1)}
+                 "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1)}
     (out / "run_truth.json").write_text(json.dumps(stats, indent=1))
     return stats
 
@@ -293,6 +293,6 @@ def run_timing(cfg: StudyConfig) -> dict:
             timing.error_histograms(g, out / "timing" / f"{cell}_errors.png", setup.header.library)
         stats = {"corner": cfg.corner, "cells": list(cfg.cells), "sims_run": engine.stats.sims,
                  "cache_hits": engine.stats.hits, "analysis_s": round(engine.stats.analysis_s, 1),
-                 "jobs": engine.jobs, "cores": os.cpu_count(), "wall_s": round(time.monotonic() - t0, 1)}
+                 "jobs": engine.jobs, "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1)}
     (out / "run_timing.json").write_text(json.dumps(stats, indent=1))
     return stats
