@@ -40,8 +40,8 @@ def test_slew_convention_on_a_synthetic_ramp(setup):
         assert ramp[1][0] - ramp[0][0] == pytest.approx(slew * 1e-9 / 0.6, rel=1e-9)  # full swing
         assert _crossing(ramp, conv.v_input(rising)) == pytest.approx(2e-9, abs=1e-18)
         assert start == pytest.approx(2e-9 - slew * 1e-9 / 0.6 / 2)
-    # A library with 30/70 thresholds and derate 0.5: table values are 0-100 % equivalents
-    # halved... the time between thresholds is slew * derate, the full ramp that over 0.4.
+    # A library with 30/70 thresholds and derate 0.5: the time between the thresholds is
+    # slew * derate, the full ramp that over 0.4, and a measured 30-70 time maps back by 1/derate.
     other = replace(conv, slew_lower_rise=0.3, slew_upper_rise=0.7, derate=0.5)
     assert other.ramp_s(0.1, True) == pytest.approx(0.1e-9 * 0.5 / 0.4)
     assert other.lib_transition(0.05e-9) == pytest.approx(0.1)
@@ -51,8 +51,8 @@ def test_dlhq_gate_to_q_point_against_the_shipped_table(setup, engine, kit, tmp_
     """One real ngspice point of GATE->Q (slew index 2, load index 2) against the kit.
 
     Tolerance 10 % (the issue's ambition): over the whole 7x7 GATE->Q tables our values are
-    within -7 %..+1 % of the shipped ones (reports/timing.md), the largest at the smallest slew
-    and load where the kit's 18.6 ps input slew meets our ideal ramp."""
+    within -6.6 %..+1.4 % of the shipped ones (reports/timing.md), ours the faster at the smallest
+    loads. At this point we measured -2.4 % (cell_rise), -4.1 % (cell_fall), -0.7 %, -0.3 %."""
     shipped = shipped_cell(kit, setup.corner, CELL, tmp_path)
     plan = next(p for p in T.plan_arcs(shipped) if p.related_pin == "GATE" and p.timing_type == "rising_edge")
     grid = T.cell_grid(setup.header, shipped, CELL)
@@ -64,16 +64,15 @@ def test_dlhq_gate_to_q_point_against_the_shipped_table(setup, engine, kit, tmp_
     for table, value in ours.items():
         want = ref[table]["values"][i][j]
         assert value == pytest.approx(want, rel=0.10), (table, value, want)
-    # the physics, not only the kit: a rising output from a 39 fF load takes longer than the input's
-    # own threshold crossing and its 20-80 % time grows with the load
-    assert ours["cell_rise"] > 0.1 and ours["rise_transition"] > 0.05
+    # a 39 fF load: the output's 20-80 % time is several times the 18.6 ps of the smallest load
+    assert ours["rise_transition"] > 0.1 and ours["fall_transition"] > 0.08
 
 
 def test_dlhq_setup_point_against_the_shipped_table(setup, engine, kit, tmp_path):
     """setup_falling fall_constraint of D at the fastest slews, bisected to 1 ps.
 
     Tolerance 10 ps: at this point the criteria differ (ours 10 % D->Q push-out, the kit's
-    unstated) and we measured 44.4 ps against the kit's 46.5 ps."""
+    unstated) and we measured 45.0 ps against the kit's 46.5 ps."""
     shipped = shipped_cell(kit, setup.corner, CELL, tmp_path)
     plan = next(p for p in T.plan_arcs(shipped) if p.timing_type == "setup_falling")
     grid = T.cell_grid(setup.header, shipped, CELL)

@@ -422,7 +422,7 @@ def measure_arc(sim_runner: Simulator, setup: Setup, cell: str, plan: ArcPlan, s
 def _measure_arc_once(sim_runner: Simulator, setup: Setup, cell: str, plan: ArcPlan, slew_lib: float,
                       load_lib: float, condition: str) -> dict[str, float]:
     conv = Conventions.from_header(setup.header)
-    sc = arc_sim(setup, plan, slew_lib, load_lib, cell, condition)[1]
+    sc = arc_scenario(spec(cell), conv, plan, slew_lib, load_lib * conv.cap_f, condition)
     sim, m = run_retrying(sim_runner, lambda scale: arc_sim(setup, plan, slew_lib, load_lib, cell, condition, scale)[0])
     out: dict[str, float] = {}
     for k, e in enumerate(sc.edges):
@@ -466,7 +466,6 @@ def run_retrying(sim_runner: Simulator, make: Callable[[float], Sim]) -> tuple[S
 @dataclass(frozen=True)
 class Check:
     """How one constraint run is judged."""
-    out: str
     q_prev: int
     q_expect: int
     ref_related: bool  # delay measured from the related edge (flops, clock gate) or the constrained
@@ -545,8 +544,6 @@ def constraint_run(setup: Setup, cell: str, plan: ArcPlan, variant: dict[str, in
         q_prev = 0
         q_expect = new if setup_like else old
         init_capture = False
-    # Waves: p sits at its pre-test value from t0 on; the set-up capture (flops) uses the value
-    # that stores q_prev.
     # Latches are tested against their closing edge (held open before it); flops and the
     # clock gate against the rising clock edge.
     if rel_rising != (cs.clock_on == 0 if cs.kind == "latch" else True):
@@ -556,6 +553,7 @@ def constraint_run(setup: Setup, cell: str, plan: ArcPlan, variant: dict[str, in
     waves[cs.clock] = Wave(clock_start, conv)
     t0 = T0_S + PREP_S
     if init_capture:
+        # p sits at its pre-test value from t0 on; the set-up capture uses the value that stores q_prev.
         init_p = old if setup_like else new
         waves[p] = Wave(init_p, conv)
         t0 = _capture_pulse(cs, waves, T0_S, settle_s(load_f))
@@ -576,7 +574,7 @@ def constraint_run(setup: Setup, cell: str, plan: ArcPlan, variant: dict[str, in
     waves[p].cross_at(t_p, new, t_d_ramp)
     t_end = max(t_c + (1 - f_c) * t_c_ramp, t_p_last + (1 - f_d) * t_d_ramp) + settle_s(load_f)
     t_win = t0 - 10e-12
-    check = Check(cs.output, q_prev, q_expect, ref_related=cs.kind != "latch")
+    check = Check(q_prev, q_expect, ref_related=cs.kind != "latch")
     out = cs.output.lower()
     tmax = CONSTRAINT_STEP_S * step_scale
     values = dict(setup.common(cell), out=out, c_load=f"{load_f:.6e}", tstep=f"{tmax:.3e}", tmax=f"{tmax:.3e}",

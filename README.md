@@ -204,6 +204,20 @@ dynamic flags the integral > NM_inv C_d / g_m; keeper-aware flags it > (NM_inv C
 |0.5 T I_k_max|) / g_m. Their critical heights per width are the closed-form roots written in
 `rules.py`. No constant is fitted to the truth.
 
+## Timing (`out/timing/`)
+
+`wunoise timing` measures, in ngspice, every NLDM arc (7x7: cell_rise, cell_fall,
+rise_transition, fall_transition) and setup/hold/recovery/removal table (4x4) of the cells, on
+each cell's shipped grid and arc set, and the input pin capacitances; it writes
+`out/timing/<cell>.json` (ns, pF), `out/timing_vs_shipped.csv` (every table point against the
+kit's), `out/timing_summary.csv` and `out/timing/<cell>_errors.png`. Conventions, read from the
+shipped header: delay at the 50 % input/output thresholds; a table slew s is an ideal full-swing
+ramp of s x derate / (0.8 - 0.2), so its 20-80 % time is s; output transition = measured 20-80 %
+time / derate. Constraints: bisected to 1 ps; the output must move within 1.10 x the reference
+delay (or stay within 10 % VDD where it must not move). Clear/preset assertions: the worse of
+clock low and high. Figures and the points beyond 25 %: `reports/timing.md`. dlhq_1 + dfrbp_2
+take 1886 runs, 7 min on 2 cores.
+
 ## Liberty (`out/liberty/`) and its checks
 
 `wunoise liberty` writes `out/liberty/<cell>.lib` (library `wunoise_sg13g2_typ_1p20V_25C_<cell>`)
