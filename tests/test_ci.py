@@ -1,0 +1,257 @@
+"""CI: fresh models of a fixed sample, the tool checks, and planted faults caught by value.
+
+The module fixture characterises sg13g2_dlhq_1 and sg13g2_dfrbp_2 from scratch (no cache):
+every input pin and held state, CI_SHAPES shapes per state, immunity curves, the three rules,
+NLDM timing and Liberty. Every test below reads those results; each planted fault is applied
+to a copy of the Liberty file or the netlist and must be caught by a value beyond its
+tolerance on the arc or pin it touches. Figures are printed (pytest -s shows them) and kept
+in ci_figures.json in the output folder.
+"""
+from __future__ import annotations
+
+import json
+import os
+import time
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from conftest import CASES
+
+from wunoise import arc_playback, checks, faults, paths
+from wunoise.devices import sweep_state
+from wunoise.kit import CORNERS
+from wunoise.stimulus import held_states
+from wunoise.study import (StudyConfig, all_states, grid_of, make_engine, make_setup, merged_liberty,
+                           run_liberty, run_rules, run_timing, run_truth)
+
+CI_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
+CI_SHAPES = 200
+PLAYBACK_RANDOM = 2  # seeded random widths per cell besides the grid's geometric midpoints
+PATH_TOL_PCT = 10.0  # issue 5: a whole timed path against a direct ngspice run
+CLK_TO_Q_MEDIAN_TOL_PCT = 25.0  # issue 5: clock-to-Q against the shipped tables, median
+
+
+class CI:
+    def __init__(self, out: Path):
+        self.cfg = StudyConfig(out=out, cells=CI_CELLS, shapes=CI_SHAPES, progress=False)
+        self.figures: dict[str, object] = {}
+        t0 = time.monotonic()
+        self.figures["truth"] = run_truth(self.cfg)
+        run_rules(self.cfg)
+        self.figures["timing"] = run_timing(self.cfg)
+        self.libs = run_liberty(self.cfg)
+        self.lib = merged_liberty(self.cfg)
+        self.setup = make_setup(self.cfg)
+        self.engine = make_engine(self.cfg, self.setup)
+        self.curves = pd.read_csv(out / "curves.csv")
+        grids = pd.read_csv(out / "widths.csv")
+        self.widths = {c: checks.playback_widths(grid_of(grids, c), PLAYBACK_RANDOM, hash_seed(c)) for c in CI_CELLS}
+        self.states = all_states(self.cfg)
+        self.direct = checks.direct_heights(self.setup, self.states, self.widths, self.engine,
+                                            checks.curve_guess(self.curves, self.setup.vdd))
+        self.arcs = arc_playback.arc_playback(self.lib, self.setup, CI_CELLS, self.engine)
+        self.figures["characterisation_s"] = round(time.monotonic() - t0, 1)
+
+    def save(self) -> None:
+        (self.cfg.out / "ci_figures.json").write_text(json.dumps(self.figures, indent=1, default=str))
+
+
+def hash_seed(text: str) -> int:
+    import zlib
+    return zlib.crc32(f"playback/{text}".encode())
+
+
+@pytest.fixture(scope="module")
+def ci(tmp_path_factory):
+    out = Path(os.environ.get("WUNOISE_CI_OUT") or tmp_path_factory.mktemp("ci"))
+    run = CI(out)
+    yield run
+    run.save()
+    run.engine.close()
+
+
+def record(ci: CI, key: str, value: object) -> None:
+    ci.figures[key] = value
+    print(f"\n{key}: {value}")
+
+
+# --- 1. the fresh characterisation --------------------------------------------------------
+
+def test_every_pin_and_state_has_a_curve_and_shapes(ci):
+    for cell in CI_CELLS:
+        states = held_states(cell)
+        cur = ci.curves[ci.curves.cell == cell]
+        assert {(s.pin, s.state) for s in states} == set(zip(cur.pin, cur.state))
+        assert cur.groupby(["pin", "state"]).size().min() >= 8
+    shapes = pd.read_csv(ci.cfg.out / "shapes.csv")
+    per_state = shapes.groupby(["cell", "pin", "state"]).size()
+    assert len(per_state) == len(ci.states) and (per_state >= 200).all() and (per_state <= 400).all()
+    # the latch's closed gate isolates D; its GATE flips it within the rail
+    dl = ci.curves[ci.curves.cell == "sg13g2_dlhq_1"]
+    assert dl[dl.pin == "D"].immune_within_rail.all()
+    assert (~dl[dl.pin == "GATE"].immune_within_rail).any()
+    record(ci, "truth_sims", ci.figures["truth"]["sims_run"])
+
+
+def test_rules_scored_on_every_state(ci):
+    rules = pd.read_csv(ci.cfg.out / "rules.csv")
+    assert set(rules.rule) == {"dc_nm", "dynamic_nm", "keeper_nm"}
+    assert len(rules) == 3 * len(ci.states)
+    assert (rules[rules.true_viol > 0].missed >= 0).all() and rules.viol.sum() > 0
+    y0 = rules[rules.true_viol == 0]
+    assert y0.con_pct.isna().all()  # undefined without true violations, never a number
+    assert (rules.n_shapes >= 200).all()
+
+
+# --- 2. the tools read and use what we wrote -------------------------------------------------
+
+def test_opensta_reads_every_liberty_clean(ci):
+    result = checks.check_liberty(ci.libs)
+    assert result.ok, result.summary()
+
+
+def test_yosys_maps_and_opensta_times_the_design(ci):
+    result = checks.check_mapping(CASES / "ring_design.v", "ring", "clk", ci.lib, ci.setup.kit.liberty(CORNERS["typ"]),
+                                  ci.cfg.out / "mapping", ["sg13g2_dfrbp_2", "sg13g2_dlhq_1"])
+    assert result.ok, result.summary()
+
+
+# --- 3. the models against ngspice ----------------------------------------------------------
+
+def test_noise_tables_play_back_within_5_percent(ci):
+    df = checks.compare_tables(ci.lib, ci.direct, ci.setup)
+    verdict = checks.playback_verdict(df)
+    worst = df[df.governs].groupby("cell").err_pct.apply(lambda e: e.abs().max()).round(2).to_dict()
+    record(ci, "noise_playback_worst_pct", worst)
+    assert verdict.ok, verdict.summary()
+    assert len(df[df.governs & (df.status == "flips")]) >= 10  # the check compared real heights
+
+
+def test_clock_to_q_median_against_shipped(ci):
+    df = pd.read_csv(ci.cfg.out / "timing_vs_shipped.csv")
+    edge = df[df.arc.str.contains("_edge")]
+    assert len(edge) > 0
+    med = (edge.rel_err.abs() * 100).groupby(edge.table).median().round(2).to_dict()
+    record(ci, "clock_to_q_median_abs_err_pct", med)
+    assert max(med.values()) <= CLK_TO_Q_MEDIAN_TOL_PCT
+
+
+def test_arc_playback_clean(ci):
+    bad = arc_playback.failures(ci.arcs)
+    values = ci.arcs[ci.arcs.table != "timing_sense"]
+    record(ci, "arc_playback_worst_pct", round(values.err_pct.abs().max(), 3))
+    assert bad.empty, bad.to_string()
+    assert len(values) >= 40
+
+
+def test_whole_path_through_the_mapped_design(ci):
+    mapped = ci.cfg.out / "mapping" / "ring.mapped.v"
+    if not mapped.is_file():
+        checks.check_mapping(CASES / "ring_design.v", "ring", "clk", ci.lib, ci.setup.kit.liberty(CORNERS["typ"]),
+                             ci.cfg.out / "mapping", [])
+    netlist = paths.read_verilog(mapped)
+    flop = next(i.name for i in netlist.instances if i.cell == "sg13g2_dfrbp_2")
+    kit_rest = next((ci.cfg.out / "mapping").glob("*_without_wunoise_cells.lib"))
+    levels = {"rst_n": [(0.0, 0), (1e-9, 1)], "en": 1, "scan_en": 0, "scan_in": 0}
+    (result,) = ci.engine.map(lambda _, sim: paths.clocked_path(
+        ci.setup, mapped, [kit_rest, ci.lib], "clk", f"{flop}/Q", "u_scan/D", levels, ci.cfg.out / "mapping", sim),
+        [0], "path")
+    record(ci, "whole_path", [(c.edge, round(c.sta_ns, 4), round(c.spice_ns, 4), round(c.err_pct, 2)) for c in result])
+    assert result and all(abs(c.err_pct) <= PATH_TOL_PCT for c in result)
+
+
+# --- 4. planted faults -----------------------------------------------------------------------
+
+def _caught(df: pd.DataFrame, tol: float) -> pd.DataFrame:
+    return df[df.err_pct.abs() > tol]
+
+
+def test_fault_keeper_length_doubled(ci):
+    """The keeper of the storage node RESET_B attacks with CLK high (master, net6), found by the
+    topology: its I_k_max must fall, and the played-back curve of that pin must move >5 %."""
+    cell, pin = "sg13g2_dfrbp_2", "RESET_B"
+    st = next(s for s in held_states(cell, (pin,)) if s.state == "q1_clk1")
+    (good,) = ci.engine.map(lambda s, sim: sweep_state(ci.setup, s, sim), [st], "sweep")
+    target = next(t for t in good.targets if t.i_k_max > 0)
+    keeper = {name for path in target.keeper.split("|") for name in path.split("+")}
+    faulty = ci.setup.with_netlist(faults.longer_devices(ci.setup.netlists[cell], keeper, 2.0))
+    (bad,) = ci.engine.map(lambda s, sim: sweep_state(faulty, s, sim), [st], "sweep")
+    bad_t = next(t for t in bad.targets if t.node == target.node)
+    record(ci, "fault_keeper", {"node": target.node, "keeper": target.keeper,
+                                "i_k_max_a": [target.i_k_max, bad_t.i_k_max]})
+    # The keeper is weaker. Measured: -11 % for the NMOS stack XN5+XN6+XN7 (130 nm devices near
+    # velocity saturation lose far less than half their current when twice as long).
+    assert bad_t.i_k_max < 0.95 * target.i_k_max
+
+    states = held_states(cell, (pin,))
+    direct = checks.direct_heights(faulty, states, {cell: ci.widths[cell]}, ci.engine,
+                                   checks.curve_guess(ci.curves, ci.setup.vdd))
+    df = checks.compare_curves(ci.curves, direct, ci.setup.vdd)
+    hit = _caught(df, checks.PLAYBACK_TOL_PCT)
+    record(ci, "fault_keeper_caught", hit[["state", "width_ns", "table_v", "direct_v", "err_pct"]].values.tolist())
+    assert not hit.empty and set(hit.pin) == {pin}
+    # the same comparison on the good netlist stays within the tolerance
+    good_df = checks.compare_curves(ci.curves, ci.direct[(ci.direct.cell == cell) & (ci.direct.pin == pin)],
+                                    ci.setup.vdd)
+    assert good_df.err_pct.abs().max() <= checks.PLAYBACK_TOL_PCT
+
+
+def test_fault_noise_width_units_off_by_1000(ci, tmp_path):
+    bad = faults.scale_noise_widths(ci.lib, tmp_path / "widths.lib", 1000.0)
+    df = checks.compare_tables(bad, ci.direct, ci.setup)
+    verdict = checks.playback_verdict(df)
+    hit = _caught(df[df.governs], checks.PLAYBACK_TOL_PCT)
+    record(ci, "fault_width_units_worst_pct", round(hit.err_pct.abs().max(), 2))
+    assert not verdict.ok and not hit.empty
+
+
+def test_fault_noise_high_low_swapped(ci, tmp_path):
+    """On dfrbp_2 CLK, held low (CLK low phase) and held high (CLK high phase) both have tables."""
+    cell, pin = "sg13g2_dfrbp_2", "CLK"
+    tables = checks.read_noise(ci.lib, 1e-9, 1.0)
+    high, low = tables[(cell, pin, "high")], tables[(cell, pin, "low")]
+    assert max(abs(h - l) / l for h, l in zip(high.heights_v, low.heights_v)) > 0.05  # they differ
+    host = {k[1] for k in checks.read_tables(ci.lib)
+            if k[0] == cell and k[2] == pin and k[3] == "rising_edge" and "noise" in k[5]}
+    assert len(host) == 1  # the clock-to-output arc that carries the pin's noise tables
+    bad = faults.swap_noise_high_low(ci.lib, tmp_path / "swap.lib", cell, host.pop(), pin, "rising_edge")
+    df = checks.compare_tables(bad, ci.direct, ci.setup)
+    hit = _caught(df[df.governs], checks.PLAYBACK_TOL_PCT)
+    record(ci, "fault_noise_swap_worst_pct", round(hit.err_pct.abs().max(), 2))
+    assert not hit.empty and set(zip(hit.cell, hit.pin)) == {(cell, pin)}
+
+
+def test_fault_cell_rise_fall_swapped(ci, tmp_path):
+    cell, arc = "sg13g2_dfrbp_2", "CLK->Q rising_edge"
+    good = ci.arcs[(ci.arcs.cell == cell) & (ci.arcs.arc == arc)]
+    rise, fall = good[good.table == "cell_rise"].lib.to_numpy(), good[good.table == "cell_fall"].lib.to_numpy()
+    assert (abs(rise - fall) / fall).min() > arc_playback.ARC_TOL_PCT / 100  # they differ
+    bad = faults.swap_rise_fall(ci.lib, tmp_path / "rf.lib", cell, "Q", "CLK", "rising_edge")
+    df = arc_playback.arc_playback(bad, ci.setup, (cell,), ci.engine)
+    hit = arc_playback.failures(df)
+    record(ci, "fault_rise_fall_swap", hit[["arc", "table", "err_pct"]].values.tolist())
+    assert not hit.empty and set(hit.arc) == {arc} and set(hit.table) == {"cell_rise", "cell_fall"}
+
+
+def test_fault_wrong_timing_sense(ci, tmp_path):
+    cell = "sg13g2_dlhq_1"
+    bad = faults.set_timing_sense(ci.lib, tmp_path / "sense.lib", cell, "Q", "D", "negative_unate")
+    df = arc_playback.arc_playback(bad, ci.setup, (cell,), ci.engine)
+    hit = arc_playback.failures(df)
+    record(ci, "fault_timing_sense", hit[["arc", "table", "sense_gap_v", "sense_tol_v"]].values.tolist())
+    assert not hit.empty and set(hit.arc) == {"D->Q combinational"} and set(hit.table) == {"timing_sense"}
+
+
+def test_fault_transistor_length_in_clock_to_q_path(ci):
+    """The pull-up of dfrbp_2's Q driver (the last stage of CLK->Q) twice as long."""
+    cell = "sg13g2_dfrbp_2"
+    sub = ci.setup.netlists[cell]
+    device = next(d for d in sub.devices if d.d == "Q" and not d.is_nmos)
+    faulty = ci.setup.with_netlist(faults.longer_devices(sub, {device.name}, 2.0))
+    df = arc_playback.arc_playback(ci.lib, faulty, (cell,), ci.engine)
+    hit = arc_playback.failures(df)
+    record(ci, "fault_clk_to_q_device", [device.name] + hit[["arc", "table", "err_pct"]].values.tolist())
+    assert not hit.empty and set(hit.arc) <= {"CLK->Q rising_edge", "RESET_B->Q clear"}
+    assert "CLK->Q rising_edge" in set(hit.arc)
