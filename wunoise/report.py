@@ -176,3 +176,27 @@ def rules_section(out: Path, figures: dict[str, Path]) -> str:
         else:
             lines += ["No rule missed a true violation of this cell.", ""]
     return "\n".join(lines)
+
+
+def liberty_section(out: Path) -> str:
+    """The Liberty checks: tools, noise playback, arc playback, clock-to-output vs the kit."""
+    import json
+
+    verdicts = json.loads((out / "checks.json").read_text())
+    lines = ["## Liberty and its checks", "",
+             f"Libraries in `{out / 'liberty'}`. Each check below ran on them in this study.", "",
+             "| check | verdict | problems |", "|---|---|---|"]
+    for name, v in verdicts.items():
+        lines.append(f"| {name} | {'ok' if v['ok'] else 'FAILED'} | {'; '.join(v['problems'][:5])} |")
+    arcs = pd.read_csv(out / "arc_playback.csv")
+    values = arcs[arcs.table != "timing_sense"]
+    worst = values.groupby(["cell", "arc"]).err_pct.apply(lambda e: e.abs().max()).round(2).reset_index()
+    worst.columns = ["cell", "arc", "worst |err| %"]
+    lines += ["", "### Delay arcs played back off the grid", "",
+              "Each arc re-simulated between grid points and compared with the table's bilinear "
+              "interpolation; the timing_sense checked against the simulated output move.", "",
+              _md_table(worst), ""]
+    for extra in (out / "playback.md", out / "liberty" / "clock_to_q.md"):
+        if extra.is_file():
+            lines += [extra.read_text().replace("\n## ", "\n### ").replace("## ", "### ", 1), ""]
+    return "\n".join(lines)

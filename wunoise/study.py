@@ -245,6 +245,45 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
     return df
 
 
+REPO = Path(__file__).resolve().parents[1]
+RING_DESIGN = REPO / "tests" / "cases" / "ring_design.v"  # latch, resettable flop, scan flop, clock gate
+
+
+def run_checks(cfg: StudyConfig) -> dict:
+    """The checks of what this study wrote: OpenSTA reads every Liberty clean; Yosys maps the
+    ring design with it and OpenSTA times the result; the noise tables and the delay arcs play
+    back in ngspice (playback.csv, arc_playback.csv). Returns the verdicts (checks.json)."""
+    from . import arc_playback, checks
+
+    setup = make_setup(cfg)
+    cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
+    libs = sorted(liberty_dir(cfg).glob("*.lib"))
+    lib = merged_liberty(cfg)
+    results = [checks.check_liberty(libs)]
+    if not RING_DESIGN.is_file():
+        raise FileNotFoundError(f"{RING_DESIGN} (the design Yosys maps) is missing: run from a checkout")
+    results.append(checks.check_mapping(RING_DESIGN, "ring", "clk", lib, setup.kit.liberty(setup.corner),
+                                        cfg.corner_dir / "mapping", [c for c in cells if c in MAPPED_CELLS]))
+    playback = run_playback(cfg, lib, setup)
+    results.append(checks.playback_verdict(playback))
+    (cfg.corner_dir / "playback.md").write_text(checks.playback_summary(playback, lib))
+    with make_engine(cfg, setup) as engine:
+        arcs = arc_playback.arc_playback(lib, setup, cells, engine)
+    write_csv(arcs, cfg.corner_dir / "arc_playback.csv")
+    bad = arc_playback.failures(arcs)
+    results.append(checks.CheckResult("arc playback", bad.empty,
+                                      tuple(f"{r.cell} {r.arc} {r.table}" for r in bad.itertuples()),
+                                      f"worst |error| {arcs.err_pct.abs().max():.2f} % over "
+                                      f"{arcs.err_pct.notna().sum()} points"))
+    verdicts = {r.name: {"ok": r.ok, "problems": list(r.problems)} for r in results}
+    (cfg.corner_dir / "checks.json").write_text(json.dumps(verdicts, indent=1))
+    return verdicts
+
+
+# Cells the ring design's latch and flop map to when they are in our library.
+MAPPED_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
+
+
 # --- screening rules (issue 3) ------------------------------------------------------------
 
 def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict]:
