@@ -153,6 +153,38 @@ def _playback(args: argparse.Namespace) -> int:
     return 0 if verdict.ok else 1
 
 
+def _keeper_sweep(args: argparse.Namespace) -> int:
+    from .keeper import DEFAULT_POINTS, parse_point, run_keeper_sweep
+    from .study import StudyConfig
+
+    cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
+                      corner=args.corner, jobs=args.jobs, shapes=args.shapes, progress=not args.quiet)
+    points = [parse_point(p) for p in args.points] if args.points else list(DEFAULT_POINTS)
+    stats = run_keeper_sweep(cfg, points, all_held=args.all_states)
+    print(json.dumps({k: v for k, v in stats.items() if k != "liberty"}))
+    print(f"wrote {cfg.corner_dir / 'keeper_sweep.csv'}, {cfg.corner_dir / 'keeper_sweep.md'}, "
+          f"{cfg.corner_dir / 'liberty' / 'keeper'}/<point>/")
+    return 0
+
+
+def _ro(args: argparse.Namespace) -> int:
+    from .kit import parse_subckts
+    from .ring import RING_CASES, RoPoint, ro_points, run_ro_study
+    from .study import StudyConfig
+
+    cfg = StudyConfig(out=Path(args.out), corner=args.corner, jobs=args.jobs, progress=not args.quiet)
+    if args.lib:  # one library, with the kit netlists or the subckts of --netlist
+        subs = parse_subckts(Path(args.netlist).read_text()) if args.netlist else {}
+        points = [RoPoint(Path(args.lib).stem, 1.0, 1.0, Path(args.lib), subs)]
+    else:
+        points = ro_points(cfg.corner_dir, cfg.corner)
+    rings = [Path(r) for r in args.rings] if args.rings else list(RING_CASES)
+    stats = run_ro_study(cfg, rings, points)
+    print(json.dumps(stats))
+    print(f"wrote {cfg.corner_dir / 'ro.csv'}, {cfg.corner_dir / 'ro.md'}")
+    return 0 if stats["met"] else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="wunoise", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -227,6 +259,29 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--random", type=int, default=6, help="random widths per cell besides the grid midpoints")
     s.add_argument("--quiet", action="store_true")
     s.set_defaults(fn=_playback)
+
+    s = sub.add_parser("keeper-sweep", help="keeper strength against immunity, the rules and clock-to-Q")
+    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    s.add_argument("--pins", nargs="+", help="only these victim pins")
+    s.add_argument("--points", nargs="+", help="keeper W:L factors (default 0.5:1 1:1 2:1 3:1 1:1.5 1:2)")
+    s.add_argument("--all-states", action="store_true",
+                   help="every held state, not only those whose attack path reaches a holding keeper")
+    s.add_argument("--corner", default="typ")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=int, default=None)
+    s.add_argument("--shapes", type=int, default=100, help="evaluation shapes per cell/pin/state and point")
+    s.add_argument("--quiet", action="store_true")
+    s.set_defaults(fn=_keeper_sweep)
+
+    s = sub.add_parser("ro", help="ring-oscillator periods: OpenSTA on our Liberty against ngspice")
+    s.add_argument("--rings", nargs="+", help="ring netlists (default tests/cases/ring_*.v oscillators)")
+    s.add_argument("--lib", help="one Liberty instead of every keeper point under out/liberty/keeper/")
+    s.add_argument("--netlist", help="with --lib: SPICE subckts the library was characterised from")
+    s.add_argument("--corner", default="typ")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=int, default=None)
+    s.add_argument("--quiet", action="store_true")
+    s.set_defaults(fn=_ro)
 
     args = p.parse_args(argv)
     try:

@@ -108,6 +108,18 @@ class Target:
     keeper: tuple[ChannelPath, ...]
 
 
+STORAGE_MARK = "* wunoise storage nodes:"
+
+
+def declared_storage(sub: Subckt) -> frozenset[str]:
+    """Storage nodes a netlist variant declares in a comment line (keeper.py writes it)."""
+    found: set[str] = set()
+    for line in sub.text.splitlines():
+        if line.startswith(STORAGE_MARK):
+            found |= set(line[len(STORAGE_MARK):].split())
+    return frozenset(found)
+
+
 class Topology:
     def __init__(self, sub: Subckt):
         self.sub = sub
@@ -147,6 +159,7 @@ class Topology:
     def pairs(self) -> list[StoragePair]:
         out = []
         nodes = sorted(self.logic)
+        declared = declared_storage(self.sub)
         for i, a in enumerate(nodes):
             for b in nodes[i + 1:]:
                 a_by_b = [p for p in self.pull_paths(a) if b in p.gates]
@@ -155,9 +168,15 @@ class Topology:
                     continue
                 sa = sum(p.conductance for p in a_by_b)
                 sb = sum(p.conductance for p in b_by_a)
-                if sa == sb:
+                if (a in declared) != (b in declared):
+                    # a keeper variant names the kit netlist's storage node: a keeper scaled
+                    # past its forward stage is still the keeper
+                    a_stores = a in declared
+                elif sa == sb:
                     raise TopologyError(f"{self.sub.name}: pair {a}/{b} has equal drives; no keeper")
-                if sa < sb:  # b drives a weakly: the keeper holds a
+                else:
+                    a_stores = sa < sb  # b drives a weakly: the keeper holds a
+                if a_stores:
                     out.append(StoragePair(a, b, tuple(a_by_b), tuple(b_by_a), sa, sb))
                 else:
                     out.append(StoragePair(b, a, tuple(b_by_a), tuple(a_by_b), sb, sa))

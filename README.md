@@ -259,3 +259,40 @@ Checks (each also a test, and each shown to fail on a planted problem):
   height over the states sharing the table. A rail value against an immune direct result is
   agreement; an immune result counts as VDD in the error. Tolerance 5 %. `--netlist FILE`
   plays a netlist variant back against a given `--lib`.
+
+## Corners (`--corner`, `out/<corner>/`, `out/corners.md`)
+
+    wunoise study --corner all [--cells ...]      # or: make study CORNER=all
+    wunoise playback --corner slow                # per corner, as at typ
+    wunoise corners all                           # checks and out/corners.md again (after playback)
+
+| corner | models | shipped Liberty (header: VDD, temperature) |
+|---|---|---|
+| typ | `mos_tt` | `sg13g2_stdcell_typ_1p20V_25C.lib` |
+| slow | `mos_ss` | `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| fast | `mos_ff` | `sg13g2_stdcell_fast_1p32V_m40C.lib` |
+| typ_1p50, slow_1p35, fast_1p65 | as above | the kit's 1.50 V / 1.35 V / 1.65 V files of the same corner |
+
+`all` runs typ, slow, fast in turn (`all_high` the three higher-supply variants). Every stage
+(widths, curves, shapes, device sweeps and rules, timing against *that corner's* shipped tables,
+Liberty) runs at each corner: `.temp`, the supply and every VDD-relative level come from that
+corner's shipped header, and the Liberty header (units, thresholds, operating conditions, library
+name `wunoise_sg13g2_<typ|slow|fast>_<V>V_<T>C`) from the same file. typ writes into `out/`,
+the others into `out/<corner>/` (the cache `out/cache/` is shared).
+
+After the corners, `out/corners.md` gives per corner the Table-1-shaped rules summary with the
+error histograms, the clock-to-Q errors against that corner's shipped tables and the playback
+worst (where `playback.csv` exists), and across corners:
+- **arc sets**: every cell has the same pins and timing groups (pin, related_pin, timing_type,
+  timing_sense, when, and which tables) in each corner's per-cell and merged library
+  (`corners.check_arc_sets`, liberty-parser; symmetric, where OpenSTA only warns for groups the
+  first corner has and a later one lacks);
+- **OpenSTA with `define_corners`** (`wunoise/tcl/read_corners.tcl`): reads each corner's merged
+  library with `read_liberty -corner`; any Warning/Error line (1111 for a timing group missing in
+  a corner) fails;
+- **clock-to-Q ordering**: slow > typ > fast strictly at every cell_rise/cell_fall point of every
+  clock-to-output arc (`corners.clock_order_violations` lists the points that break it);
+- **immunity ordering**: each curve interpolated (log width) at the typ widths that every corner's
+  grid spans, and the ordering of the heights in volts and as a fraction of each corner's VDD
+  counted per cell/pin, whatever it is; `figures/corners_<cell>.png` overlays the curves.
+Figures measured on dlhq_1 and dfrbp_2: `reports/corners.md`.
