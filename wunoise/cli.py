@@ -14,11 +14,10 @@ def _study(args: argparse.Namespace) -> int:
     from .kit import corner_names
 
     names = corner_names(args.corner)
-    for name in names:
-        _study_corner(args, name)
+    rc = max(_study_corner(args, name) for name in names)
     if len(names) > 1 and not args.pins:
-        return _report_corners(Path(args.out), names, args.cells)
-    return 0
+        rc = max(rc, _report_corners(Path(args.out), names, args.cells))
+    return rc
 
 
 def _report_corners(out: Path, names: tuple[str, ...], cells: list[str]) -> int:
@@ -40,7 +39,7 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
     import pandas as pd
 
     from . import report
-    from .study import StudyConfig, run_liberty, run_rules, run_timing, run_truth
+    from .study import StudyConfig, run_checks, run_liberty, run_rules, run_timing, run_truth
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
@@ -50,15 +49,22 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
     sections = [report.truth_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "shapes.csv"),
                                      pd.read_csv(d / "widths.csv"))]
     sections.append(report.rules_section(d, run_rules(cfg)))
-    path = report.write_report(d, sections)
     print(json.dumps(stats))
-    print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {path}")
     if cfg.pins:  # a table per input pin: a partial set of curves makes no library
+        path = report.write_report(d, sections)
+        print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {path}")
         print("Liberty not written: it needs every input pin's curve (run without --pins)")
         return 0
     run_timing(cfg)
     print("\n".join(f"wrote {p}" for p in run_liberty(cfg)))
-    return 0
+    verdicts = run_checks(cfg)
+    sections.append(report.liberty_section(d))
+    path = report.write_report(d, sections)
+    print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {d / 'checks.json'}, {path}")
+    failed = [name for name, v in verdicts.items() if not v["ok"]]
+    if failed:
+        print(f"checks FAILED: {', '.join(failed)} (see {path})")
+    return 1 if failed else 0
 
 
 def _bench(args: argparse.Namespace) -> int:
