@@ -4,7 +4,7 @@ JOBS ?=
 OUT ?= out
 CORNER ?= typ
 
-.PHONY: install study test bench
+.PHONY: install study test bench keeper
 
 install:
 	@command -v ngspice >/dev/null || { echo "ngspice not on PATH"; exit 1; }
@@ -18,3 +18,8 @@ test: install
 
 bench: install
 	$(PYTHON) -m wunoise.cli bench --out $(OUT)
+
+# Issue 7: the keeper sweep of the six cells, then the ring oscillators at every keeper point.
+keeper: install
+	$(PYTHON) -m wunoise.cli keeper-sweep --out $(OUT) --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m wunoise.cli ro --out $(OUT) --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))

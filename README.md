@@ -296,3 +296,35 @@ worst (where `playback.csv` exists), and across corners:
   grid spans, and the ordering of the heights in volts and as a fraction of each corner's VDD
   counted per cell/pin, whatever it is; `figures/corners_<cell>.png` overlays the curves.
 Figures measured on dlhq_1 and dfrbp_2: `reports/corners.md`.
+
+## Keeper strength and ring oscillators (`make keeper`)
+
+    make keeper                      # = wunoise keeper-sweep, then wunoise ro (six cells, typ)
+    wunoise keeper-sweep [--cells ...] [--points 0.5:1 1:1 2:1 3:1 1:1.5 1:2] [--shapes 100]
+    wunoise ro [--rings tests/cases/ring_*.v] [--lib FILE --netlist FILE]
+
+**Keeper sweep** (`wunoise/keeper.py`). A keeper point scales the width and/or length of every
+device on the keeper paths that `topology.py` finds (the weak feedback drive with its clocked and
+reset-gated series devices); `kit.scale_devices` rewrites w, l, ad/as (with w) and pd/ps (by
+2(w_new - w)), and nothing else in the subckt changes (`tests/test_keeper.py` compares every
+other character). A device that is also on a forward path refuses to scale. Default points: W
+0.5x, 1x, 2x, 3x at the kit's L, and L 1.5x, 2x at the kit's W. At every point, for the held
+states whose attack path ends at a storage node with a holding keeper (`--all-states` for all):
+immunity curves, the same 100 shapes per state (drawn once from the kit curve, as the paper's
+Table 1 judges every keeper on one set), the device sweeps and the three rules, and the full NLDM
+characterisation; a Liberty per point under `out/liberty/keeper/<point>/` (read clean by OpenSTA
+before it is kept). Outputs: `out/keeper_sweep.csv` (cell, keeper_scale_w, keeper_scale_l, rule,
+viol, true_viol, con_pct, missed, clk_to_q_rise_ns, clk_to_q_fall_ns, ...), `out/keeper/`
+(margins, curves, shapes, missed, `figures/keeper_<cell>.png`: the Fig-7 analogue) and
+`out/keeper_sweep.md` (the Table-1 analogue per cell). Clock-to-Q is our arc at the middle slew
+and load of the shipped grid.
+
+**Ring oscillators** (`wunoise/ring.py`, `wunoise/tcl/ring_period.tcl`). The rings in
+`tests/cases/ring_dlhq.v` (transparent latches closed by an inverter), `ring_lgcp.v` (through an
+enabled clock gate) and `ring_mixed.v` are predicted by OpenSTA from our Liberty of each keeper
+point (plus our own characterised `sg13g2_inv_1`, so no shipped number is used): the sum of
+`report_dcalc` arc delays around the loop, with each stage's input slew iterated until the loop
+agrees with itself (OpenSTA does not propagate through the D->Q arc of a latch whose enable is
+tied, so a path report cannot do it). Truth: ngspice on the closed ring at transistor level with
+the same netlists (2 ps step: periods within 0.05 % of 0.5 ps), mean period after 3 start-up
+periods. `out/ro.csv` and `out/ro.md` give the error per ring and keeper point; bound 10 %.
