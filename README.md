@@ -18,6 +18,15 @@ Run the tests:
 
 Both install what they need with pip first. `.ci/run` calls `make test`.
 
+Measured 2026-12-16 on an 8-core VM (ngspice-45), cold cache: `make study` ran 31 592 glitch
+simulations (widths, curves, 29 600 shapes) in 20.3 min, then device sweeps, the NLDM timing of the
+six cells (10 128 runs), Liberty and the checks, 37.7 min in all (the last part shared the machine
+with a CI run on 2 cores). The full study does not meet issue 6's 20-minute target: the shapes alone
+are 0.29 s of ngspice analysis each (9 157 s over 8 cores). `make test` on a clean clone, pinned
+to 2 cores (`taskset -c 0,1 .ci/run`): 164 passed in 22.3 min. The CI sample is sg13g2_dlhq_1
+and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; no third cell fits the 60-minute
+bound on 2 cores with room to spare).
+
 ## What the study does
 
 Cells: `sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1`
@@ -85,8 +94,8 @@ output raises an error naming the deck, and the deck is kept under `out/work/fai
 
 ## Throughput
 
-A study is tens of thousands of short transients (a 2.75-4 ns run at a 5 ps step, about
-0.2 s of ngspice analysis each). Starting `ngspice -b` and loading the PSP models and the
+A study is tens of thousands of short transients (a 2.25-4 ns run at a 10 ps step, about
+0.29 s of ngspice analysis each in the default study). Starting `ngspice -b` and loading the PSP models and the
 netlist costs about as much again per deck, and ngspice's default two OpenMP threads make
 parallel processes fight for the cores. So the engine (`wunoise/runner.py`):
 

@@ -1,0 +1,535 @@
+# wunoise study report
+
+## Immunity curves (true violations from ngspice)
+
+Height (V) of the smallest triangular glitch that makes the output cross VDD/2, per base width (ns); `immune` = no height up to the rail flips it. `viol` = shapes of the evaluation set that switched the output (of `n`), `flip` = of those, how many left the stored state flipped.
+
+### sg13g2_dlhq_1
+
+Width grid 0.01-1 ns: the slowest internal edge is qint at 63 ps (20-80 %).
+
+| pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | q0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| GATE | q0 | low | immune | immune | immune | immune | immune | immune | 1.082 | 0.932 | 0.834 | 0.765 | 400 | 108 | 108 |
+| GATE | q1 | low | immune | immune | immune | immune | immune | 1.168 | 0.989 | 0.873 | 0.792 | 0.735 | 400 | 141 | 141 |
+
+### sg13g2_dllrq_1
+
+Width grid 0.01-1 ns: the slowest internal edge is qint at 56 ps (20-80 %).
+
+| pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | q0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| GATE_N | q0 | high | immune | immune | immune | immune | immune | immune | 1.139 | 0.942 | 0.835 | 0.765 | 400 | 124 | 124 |
+| GATE_N | q1 | high | immune | immune | immune | immune | immune | immune | 1.186 | 0.998 | 0.878 | 0.797 | 400 | 105 | 105 |
+| RESET_B | q0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q1 | high | immune | immune | immune | immune | immune | immune | 1.107 | 0.960 | 0.856 | 0.782 | 400 | 118 | 83 |
+
+### sg13g2_dfrbp_2
+
+Width grid 0.01-1 ns: the slowest internal edge is net5 at 152 ps (20-80 %).
+
+| pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | 1.053 | 0.903 | 0.813 | 400 | 114 | 114 |
+| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.022 | 0.883 | 0.794 | 400 | 103 | 103 |
+| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.089 | 0.933 | 0.834 | 0.768 | 400 | 111 | 111 |
+| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.016 | 0.863 | 0.776 | 400 | 125 | 125 |
+| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 1.046 | 0.912 | 0.821 | 400 | 107 | 107 |
+| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.163 | 1.007 | 0.894 | 400 | 122 | 122 |
+
+### sg13g2_sdfrbpq_1
+
+Width grid 0.01-1 ns: the slowest internal edge is net6 at 132 ps (20-80 %).
+
+| pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | 1.092 | 0.947 | 0.849 | 0.779 | 400 | 122 | 122 |
+| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.014 | 0.879 | 0.792 | 400 | 128 | 128 |
+| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.037 | 0.910 | 0.821 | 0.759 | 400 | 133 | 133 |
+| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.000 | 0.858 | 0.775 | 400 | 117 | 117 |
+| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 1.129 | 0.984 | 0.879 | 400 | 106 | 92 |
+| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.121 | 0.977 | 0.874 | 400 | 114 | 106 |
+| SCD | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCD | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCD | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCD | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCE | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCE | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCE | q1_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCE | q1_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+
+### sg13g2_sdfbbp_1
+
+Width grid 0.01-1.4 ns: the slowest internal edge is DbbTG at 279 ps (20-80 %).
+
+| pin | state | polarity | 0.01 | 0.0173 | 0.03 | 0.0519 | 0.0899 | 0.156 | 0.27 | 0.467 | 0.808 | 1.4 | n | viol | flip |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | 1.004 | 0.874 | 0.790 | 0.733 | 400 | 119 | 119 |
+| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.115 | 0.933 | 0.823 | 0.750 | 400 | 131 | 131 |
+| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.085 | 0.925 | 0.825 | 0.758 | 400 | 127 | 127 |
+| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.147 | 0.905 | 0.794 | 0.729 | 400 | 126 | 126 |
+| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 0.999 | 0.866 | 0.779 | 400 | 127 | 121 |
+| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.004 | 0.870 | 0.782 | 400 | 111 | 107 |
+| SCD | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCD | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCD | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCD | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCE | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCE | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCE | q1_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SCE | q1_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | 1.183 | 1.001 | 0.877 | 0.791 | 400 | 100 | 96 |
+| SET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.074 | 0.924 | 0.820 | 0.748 | 400 | 128 | 128 |
+| SET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| SET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+
+### sg13g2_lgcp_1
+
+Width grid 0.01-1 ns: the slowest internal edge is net1 at 67 ps (20-80 %).
+
+| pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | en0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| CLK | en0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.178 | 0.994 | 0.876 | 0.796 | 400 | 120 | 120 |
+| CLK | en1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.083 | 0.929 | 0.832 | 0.765 | 400 | 114 | 0 |
+| CLK | en1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.082 | 0.937 | 0.833 | 0.765 | 400 | 122 | 119 |
+| GATE | en0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| GATE | en0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| GATE | en1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| GATE | en1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+
+### Monotonicity
+
+Every curve should be non-increasing in width (a wider glitch needs no more height).
+All curves are monotone within 1 mV.
+
+### Settle window
+
+At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.13 ns (median), 0.41 ns (90 %) and at most 0.75 ns after the glitch ended (sg13g2_dfrbp_2 CLK q0_clk0 at 0.359 ns), over 102 thresholds; the window is 1.0 ns and undecided runs are rerun with 4 ns.
+
+
+## Screening rules against the true violations
+
+Three rules of the DOMINO noise model paper on the same evaluation shapes (README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag. Where y = 0 %con is undefined (empty) and every flag is a false alarm.
+
+### Per cell (Table 1 shape)
+
+| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | true viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 1600 | 1103 | 342.97 | 0 | 474 | 906 | 263.86 | 0 | 328 | 906 | 263.86 | 0 | 328 | 249 |
+| sg13g2_dllrq_1 | 2400 | 1639 | 372.33 | 0 | 715 | 1163 | 235.16 | 0 | 348 | 1163 | 235.16 | 0 | 348 | 347 |
+| sg13g2_dfrbp_2 | 4800 | 3255 | 377.27 | 0 | 1378 | 2222 | 225.81 | 0 | 603 | 2161 | 216.86 | 0 | 543 | 682 |
+| sg13g2_sdfrbpq_1 | 8000 | 5072 | 604.44 | 0 | 3173 | 3609 | 401.25 | 0 | 1977 | 3598 | 399.72 | 0 | 1977 | 720 |
+| sg13g2_sdfbbp_1 | 9600 | 6164 | 536.12 | 0 | 3656 | 4424 | 356.55 | 0 | 2260 | 4276 | 341.28 | 0 | 2112 | 969 |
+| sg13g2_lgcp_1 | 3200 | 2081 | 484.55 | 0 | 1154 | 1590 | 346.63 | 0 | 784 | 1544 | 333.71 | 0 | 738 | 356 |
+
+The paper's Table 1 (DOMINO inverter, 180 nm, 4500 shapes per keeper size), for orientation only:
+
+| keeper size | 0.1x | 0.2x | 0.3x | 0.4x | 0.5x | 0.6x |
+|---|---|---|---|---|---|---|
+| DC NM #viol | 4500 | 4500 | 4500 | 4500 | 4500 | 4500 |
+| DC NM %con | 72.67 | 88.52 | 107.0 | 129.9 | 160.1 | 196.2 |
+| Dynamic NM #viol | 3204 | 3168 | 3129 | 3098 | 3066 | 3031 |
+| Dynamic NM %con | 22.94 | 32.72 | 43.93 | 58.30 | 77.23 | 99.54 |
+| DOMINO NM #viol | 3092 | 2949 | 2804 | 2638 | 2464 | 2285 |
+| DOMINO NM %con | 18.64 | 23.54 | 28.98 | 34.80 | 42.43 | 50.43 |
+| true violations | 2606 | 2387 | 2174 | 1957 | 1730 | 1519 |
+
+### sg13g2_dlhq_1
+
+![rule errors](figures/rule_errors_sg13g2_dlhq_1.png)
+
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | q0 |  |  |  | 0 | 0 | 0 | 228 | 162 | 162 | 0 |
+| D | q1 |  |  |  | 0 | 0 | 0 | 246 | 166 | 166 | 0 |
+| GATE | q0 | 190.7 | 163.0 | 163.0 | 0 | 0 | 0 | 314 | 284 | 284 | 108 |
+| GATE | q1 | 123.4 | 108.5 | 108.5 | 0 | 0 | 0 | 315 | 294 | 294 | 141 |
+
+Device sweeps (devices.csv):
+
+| pin | state | attack_path | rule_node | reader | keeper | vth_v | gm_s | c_d_f | nm_inv_v | i_k_max_a | v_il_v | v_ih_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | q0 | D>Db>qint | Db | qint |  | 0.388 | 0.000464 | 3.85e-15 | 0.542 | 0.0 | 0.532 | 0.679 |
+| D | q1 | D>Db>qint | Db | qint |  | 0.385 | 0.000386 | 3.77e-15 | 0.532 | 0.0 | 0.532 | 0.679 |
+| GATE | q0 | GATE>GATE_B>qint | GATE_B | qint |  | 0.384 | 0.000634 | 5.72e-15 | 0.495 | 0.0 | 0.513 | 0.661 |
+| GATE | q1 | GATE>GATE_B>qint | GATE_B | qint |  | 0.384 | 0.000634 | 5.29e-15 | 0.495 | 0.0 | 0.513 | 0.661 |
+
+No rule missed a true violation of this cell.
+
+### sg13g2_dllrq_1
+
+![rule errors](figures/rule_errors_sg13g2_dllrq_1.png)
+
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | q0 |  |  |  | 0 | 0 | 0 | 240 | 173 | 173 | 0 |
+| D | q1 |  |  |  | 0 | 0 | 0 | 251 | 175 | 175 | 0 |
+| GATE_N | q0 | 144.4 | 125.0 | 125.0 | 0 | 0 | 0 | 303 | 279 | 279 | 124 |
+| GATE_N | q1 | 202.9 | 158.1 | 158.1 | 0 | 0 | 0 | 318 | 271 | 271 | 105 |
+| RESET_B | q0 |  |  |  | 0 | 0 | 0 | 224 | 0 | 0 | 0 |
+| RESET_B | q1 | 156.8 | 124.6 | 124.6 | 0 | 0 | 0 | 303 | 265 | 265 | 118 |
+
+Device sweeps (devices.csv):
+
+| pin | state | attack_path | rule_node | reader | keeper | vth_v | gm_s | c_d_f | nm_inv_v | i_k_max_a | v_il_v | v_ih_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | q0 | D>Db>qint | Db | qint |  | 0.388 | 0.000464 | 3.65e-15 | 0.532 | 0.0 | 0.532 | 0.679 |
+| D | q1 | D>Db>qint | Db | qint |  | 0.385 | 0.000386 | 3.66e-15 | 0.543 | 0.0 | 0.532 | 0.679 |
+| GATE_N | q0 | GATE_N>gnb>qint | gnb | qint |  | 0.385 | 0.000386 | 4.93e-15 | 0.472 | 0.0 | 0.513 | 0.661 |
+| GATE_N | q1 | GATE_N>gnb>qint | gnb | qint |  | 0.385 | 0.000386 | 5.3e-15 | 0.472 | 0.0 | 0.513 | 0.661 |
+| RESET_B | q0 | RESET_B>qint_b>qint |  |  |  |  |  |  |  |  | 0.539 | 0.675 |
+| RESET_B | q1 | RESET_B>qint_b>qint | qint_b | qint |  | 0.383 | 0.000455 | 6.78e-15 | 0.518 | 0.0 | 0.539 | 0.675 |
+
+No rule missed a true violation of this cell.
+
+### sg13g2_dfrbp_2
+
+![rule errors](figures/rule_errors_sg13g2_dfrbp_2.png)
+
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | 178.9 | 142.1 | 142.1 | 0 | 0 | 0 | 318 | 276 | 276 | 114 |
+| CLK | q0_clk1 | 192.2 | 155.3 | 155.3 | 0 | 0 | 0 | 301 | 263 | 263 | 103 |
+| CLK | q1_clk0 | 180.2 | 146.8 | 146.8 | 0 | 0 | 0 | 311 | 274 | 274 | 111 |
+| CLK | q1_clk1 | 153.6 | 116.0 | 116.0 | 0 | 0 | 0 | 317 | 270 | 270 | 125 |
+| D | q0_clk0 |  |  |  | 0 | 0 | 0 | 235 | 129 | 129 | 0 |
+| D | q0_clk1 |  |  |  | 0 | 0 | 0 | 225 | 131 | 112 | 0 |
+| D | q1_clk0 |  |  |  | 0 | 0 | 0 | 232 | 104 | 104 | 0 |
+| D | q1_clk1 |  |  |  | 0 | 0 | 0 | 235 | 113 | 72 | 0 |
+| RESET_B | q0_clk0 |  |  |  | 0 | 0 | 0 | 242 | 126 | 126 | 0 |
+| RESET_B | q0_clk1 |  |  |  | 0 | 0 | 0 | 209 | 0 | 0 | 0 |
+| RESET_B | q1_clk0 | 190.7 | 145.8 | 145.8 | 0 | 0 | 0 | 311 | 263 | 263 | 107 |
+| RESET_B | q1_clk1 | 161.5 | 123.8 | 123.0 | 0 | 0 | 0 | 319 | 273 | 272 | 122 |
+
+Device sweeps (devices.csv):
+
+| pin | state | attack_path | rule_node | reader | keeper | vth_v | gm_s | c_d_f | nm_inv_v | i_k_max_a | v_il_v | v_ih_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | CLK>clkneg>net5 | clkneg | clkpos |  | 0.384 | 0.000634 | 7.51e-15 | 0.522 | 0.0 | 0.529 | 0.678 |
+| CLK | q1_clk0 | CLK>clkneg>net5 | clkneg | clkpos |  | 0.384 | 0.000634 | 6.9e-15 | 0.522 | 0.0 | 0.529 | 0.678 |
+| CLK | q0_clk1 | CLK>clkneg>net6 | clkneg | net6 |  | 0.383 | 0.000507 | 7.28e-15 | 0.508 | 0.0 | 0.529 | 0.678 |
+| CLK | q1_clk1 | CLK>clkneg>net6 | clkneg | net6 |  | 0.383 | 0.000507 | 7.46e-15 | 0.508 | 0.0 | 0.529 | 0.678 |
+| D | q0_clk0 | D>net6>net4>net5 | net6 | net4 |  | 0.392 | 0.000351 | 5.02e-15 | 0.529 | 0.0 | 0.515 | 0.659 |
+| D | q1_clk0 | D>net6>net4>net5 | net6 | net4 |  | 0.393 | 0.000201 | 5.59e-15 | 0.523 | 0.0 | 0.515 | 0.659 |
+| D | q0_clk1 | D>net6 | net6 | net4 | XP6+XP5 | 0.392 | 0.000351 | 4.74e-15 | 0.529 | 3.83e-05 | 0.515 | 0.659 |
+| D | q1_clk1 | D>net6 | net6 | net4 | XN5+XN6+XN7 | 0.393 | 0.000201 | 5.19e-15 | 0.523 | 5.31e-05 | 0.515 | 0.659 |
+| RESET_B | q0_clk0 | RESET_B>net2>net5 | net6 | net4 |  | 0.393 | 0.000402 | 5.59e-15 | 0.523 | 0.0 | 0.527 | 0.658 |
+| RESET_B | q1_clk0 | RESET_B>net2>net5 | net2 | net5 |  | 0.393 | 0.000201 | 2.62e-15 | 0.518 | 0.0 | 0.527 | 0.658 |
+| RESET_B | q0_clk1 | RESET_B>net6 |  |  |  |  |  |  |  |  | 0.527 | 0.658 |
+| RESET_B | q1_clk1 | RESET_B>net6 | net2 | net5 |  | 0.393 | 0.000201 | 2.64e-15 | 0.518 | 0.0 | 0.527 | 0.658 |
+| RESET_B | q1_clk1 | RESET_B>net6 | net6 | net4 | XN5+XN6+XN7 | 0.393 | 0.000402 | 5.19e-15 | 0.523 | 5.31e-05 | 0.527 | 0.658 |
+
+No rule missed a true violation of this cell.
+
+### sg13g2_sdfrbpq_1
+
+![rule errors](figures/rule_errors_sg13g2_sdfrbpq_1.png)
+
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | 167.2 | 133.6 | 133.6 | 0 | 0 | 0 | 326 | 285 | 285 | 122 |
+| CLK | q0_clk1 | 146.9 | 107.0 | 107.0 | 0 | 0 | 0 | 316 | 265 | 265 | 128 |
+| CLK | q1_clk0 | 138.3 | 109.0 | 109.0 | 0 | 0 | 0 | 317 | 278 | 278 | 133 |
+| CLK | q1_clk1 | 173.5 | 135.0 | 135.0 | 0 | 0 | 0 | 320 | 275 | 275 | 117 |
+| D | q0_clk0 |  |  |  | 0 | 0 | 0 | 232 | 149 | 149 | 0 |
+| D | q0_clk1 |  |  |  | 0 | 0 | 0 | 225 | 155 | 155 | 0 |
+| D | q1_clk0 |  |  |  | 0 | 0 | 0 | 220 | 131 | 131 | 0 |
+| D | q1_clk1 |  |  |  | 0 | 0 | 0 | 229 | 141 | 141 | 0 |
+| RESET_B | q0_clk0 |  |  |  | 0 | 0 | 0 | 225 | 143 | 143 | 0 |
+| RESET_B | q0_clk1 |  |  |  | 0 | 0 | 0 | 223 | 0 | 0 | 0 |
+| RESET_B | q1_clk0 | 195.3 | 145.3 | 145.3 | 0 | 0 | 0 | 313 | 260 | 260 | 106 |
+| RESET_B | q1_clk1 | 169.3 | 136.0 | 126.3 | 0 | 0 | 0 | 307 | 269 | 258 | 114 |
+| SCD | q0_clk0 |  |  |  | 0 | 0 | 0 | 235 | 170 | 170 | 0 |
+| SCD | q0_clk1 |  |  |  | 0 | 0 | 0 | 234 | 170 | 170 | 0 |
+| SCD | q1_clk0 |  |  |  | 0 | 0 | 0 | 224 | 139 | 139 | 0 |
+| SCD | q1_clk1 |  |  |  | 0 | 0 | 0 | 227 | 123 | 123 | 0 |
+| SCE | q0_clk0 |  |  |  | 0 | 0 | 0 | 222 | 158 | 158 | 0 |
+| SCE | q0_clk1 |  |  |  | 0 | 0 | 0 | 230 | 175 | 175 | 0 |
+| SCE | q1_clk0 |  |  |  | 0 | 0 | 0 | 220 | 155 | 155 | 0 |
+| SCE | q1_clk1 |  |  |  | 0 | 0 | 0 | 227 | 168 | 168 | 0 |
+
+Device sweeps (devices.csv):
+
+| pin | state | attack_path | rule_node | reader | keeper | vth_v | gm_s | c_d_f | nm_inv_v | i_k_max_a | v_il_v | v_ih_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | CLK>clkneg>net5 | clkneg | clkpos |  | 0.384 | 0.000634 | 7.51e-15 | 0.522 | 0.0 | 0.529 | 0.678 |
+| CLK | q1_clk0 | CLK>clkneg>net5 | clkneg | clkpos |  | 0.384 | 0.000634 | 6.9e-15 | 0.522 | 0.0 | 0.529 | 0.678 |
+| CLK | q0_clk1 | CLK>clkneg>net6 | clkneg | net6 |  | 0.383 | 0.000507 | 7.28e-15 | 0.508 | 0.0 | 0.529 | 0.678 |
+| CLK | q1_clk1 | CLK>clkneg>net6 | clkneg | net6 |  | 0.383 | 0.000507 | 7.46e-15 | 0.508 | 0.0 | 0.529 | 0.678 |
+| D | q0_clk0 | D>Db>Dbb>net6>net4>net5 | Db | Dbb |  | 0.384 | 0.000634 | 6.56e-15 | 0.522 | 0.0 | 0.517 | 0.666 |
+| D | q1_clk0 | D>Db>Dbb>net6>net4>net5 | Db | Dbb |  | 0.383 | 0.000455 | 6.5e-15 | 0.529 | 0.0 | 0.517 | 0.666 |
+| D | q0_clk1 | D>Db>Dbb>net6 | Db | Dbb |  | 0.384 | 0.000634 | 6.56e-15 | 0.522 | 0.0 | 0.517 | 0.666 |
+| D | q1_clk1 | D>Db>Dbb>net6 | Db | Dbb |  | 0.383 | 0.000455 | 6.5e-15 | 0.529 | 0.0 | 0.517 | 0.666 |
+| RESET_B | q0_clk0 | RESET_B>net2>net5 | net6 | net4 |  | 0.393 | 0.000402 | 5.59e-15 | 0.523 | 0.0 | 0.527 | 0.658 |
+| RESET_B | q1_clk0 | RESET_B>net2>net5 | net2 | net5 |  | 0.393 | 0.000201 | 5.37e-15 | 0.518 | 0.0 | 0.527 | 0.658 |
+| RESET_B | q0_clk1 | RESET_B>net6 |  |  |  |  |  |  |  |  | 0.527 | 0.658 |
+| RESET_B | q1_clk1 | RESET_B>net6 | net2 | net5 |  | 0.393 | 0.000201 | 5.4e-15 | 0.518 | 0.0 | 0.527 | 0.658 |
+| RESET_B | q1_clk1 | RESET_B>net6 | net6 | net4 | XN11+XN12+XN13 | 0.393 | 0.000402 | 5.19e-15 | 0.523 | 5.31e-05 | 0.527 | 0.658 |
+| SCD | q0_clk0 | SCD>Db>Dbb>net6>net4>net5 | Db | Dbb |  | 0.384 | 0.000634 | 6.56e-15 | 0.522 | 0.0 | 0.517 | 0.666 |
+| SCD | q1_clk0 | SCD>Db>Dbb>net6>net4>net5 | Db | Dbb |  | 0.383 | 0.000455 | 6.5e-15 | 0.529 | 0.0 | 0.517 | 0.666 |
+| SCD | q0_clk1 | SCD>Db>Dbb>net6 | Db | Dbb |  | 0.384 | 0.000634 | 6.56e-15 | 0.522 | 0.0 | 0.517 | 0.666 |
+| SCD | q1_clk1 | SCD>Db>Dbb>net6 | Db | Dbb |  | 0.383 | 0.000455 | 6.5e-15 | 0.529 | 0.0 | 0.517 | 0.666 |
+| SCE | q0_clk0 | SCE>Db>Dbb>net6>net4>net5 | Db | Dbb |  | 0.384 | 0.000634 | 6.56e-15 | 0.522 | 0.0 | 0.532 | 0.658 |
+| SCE | q0_clk0 | SCE>Db>Dbb>net6>net4>net5 | SCEb | Db |  | 0.388 | 0.000464 | 3.85e-15 | 0.542 | 0.0 | 0.532 | 0.658 |
+| SCE | q1_clk0 | SCE>Db>Dbb>net6>net4>net5 | SCEb | Db |  | 0.388 | 0.000464 | 3.79e-15 | 0.542 | 0.0 | 0.532 | 0.658 |
+| SCE | q0_clk1 | SCE>Db>Dbb>net6 | Db | Dbb |  | 0.384 | 0.000634 | 6.56e-15 | 0.522 | 0.0 | 0.532 | 0.658 |
+| SCE | q0_clk1 | SCE>Db>Dbb>net6 | SCEb | Db |  | 0.388 | 0.000464 | 3.85e-15 | 0.542 | 0.0 | 0.532 | 0.658 |
+| SCE | q1_clk1 | SCE>Db>Dbb>net6 | SCEb | Db |  | 0.388 | 0.000464 | 3.79e-15 | 0.542 | 0.0 | 0.532 | 0.658 |
+
+No rule missed a true violation of this cell.
+
+### sg13g2_sdfbbp_1
+
+![rule errors](figures/rule_errors_sg13g2_sdfbbp_1.png)
+
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | 177.3 | 147.1 | 147.1 | 0 | 0 | 0 | 330 | 294 | 294 | 119 |
+| CLK | q0_clk1 | 135.1 | 100.8 | 100.8 | 0 | 0 | 0 | 308 | 263 | 263 | 131 |
+| CLK | q1_clk0 | 148.8 | 131.5 | 131.5 | 0 | 0 | 0 | 316 | 294 | 294 | 127 |
+| CLK | q1_clk1 | 151.6 | 118.3 | 118.3 | 0 | 0 | 0 | 317 | 275 | 275 | 126 |
+| D | q0_clk0 |  |  |  | 0 | 0 | 0 | 236 | 141 | 141 | 0 |
+| D | q0_clk1 |  |  |  | 0 | 0 | 0 | 237 | 152 | 130 | 0 |
+| D | q1_clk0 |  |  |  | 0 | 0 | 0 | 221 | 143 | 143 | 0 |
+| D | q1_clk1 |  |  |  | 0 | 0 | 0 | 230 | 143 | 94 | 0 |
+| RESET_B | q0_clk0 |  |  |  | 0 | 0 | 0 | 227 | 118 | 118 | 0 |
+| RESET_B | q0_clk1 |  |  |  | 0 | 0 | 0 | 235 | 133 | 133 | 0 |
+| RESET_B | q1_clk0 | 140.2 | 109.4 | 109.4 | 0 | 0 | 0 | 305 | 266 | 266 | 127 |
+| RESET_B | q1_clk1 | 176.6 | 133.3 | 133.3 | 0 | 0 | 0 | 307 | 259 | 259 | 111 |
+| SCD | q0_clk0 |  |  |  | 0 | 0 | 0 | 232 | 137 | 137 | 0 |
+| SCD | q0_clk1 |  |  |  | 0 | 0 | 0 | 217 | 142 | 120 | 0 |
+| SCD | q1_clk0 |  |  |  | 0 | 0 | 0 | 225 | 138 | 138 | 0 |
+| SCD | q1_clk1 |  |  |  | 0 | 0 | 0 | 228 | 144 | 89 | 0 |
+| SCE | q0_clk0 |  |  |  | 0 | 0 | 0 | 221 | 182 | 182 | 0 |
+| SCE | q0_clk1 |  |  |  | 0 | 0 | 0 | 222 | 177 | 177 | 0 |
+| SCE | q1_clk0 |  |  |  | 0 | 0 | 0 | 224 | 172 | 172 | 0 |
+| SCE | q1_clk1 |  |  |  | 0 | 0 | 0 | 236 | 190 | 190 | 0 |
+| SET_B | q0_clk0 | 211.0 | 148.0 | 148.0 | 0 | 0 | 0 | 311 | 248 | 248 | 100 |
+| SET_B | q0_clk1 | 145.3 | 107.0 | 107.0 | 0 | 0 | 0 | 314 | 265 | 265 | 128 |
+| SET_B | q1_clk0 |  |  |  | 0 | 0 | 0 | 246 | 148 | 148 | 0 |
+| SET_B | q1_clk1 |  |  |  | 0 | 0 | 0 | 219 | 0 | 0 | 0 |
+
+Device sweeps (devices.csv):
+
+| pin | state | attack_path | rule_node | reader | keeper | vth_v | gm_s | c_d_f | nm_inv_v | i_k_max_a | v_il_v | v_ih_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | CLK>CLKb>DbbLatch2 | CLKb | DbbLatch2 |  | 0.384 | 0.000634 | 6.93e-15 | 0.507 | 0.0 | 0.529 | 0.678 |
+| CLK | q1_clk0 | CLK>CLKb>DbbLatch2 | CLKb | DbbLatch2 |  | 0.384 | 0.000634 | 7.14e-15 | 0.507 | 0.0 | 0.529 | 0.678 |
+| CLK | q0_clk1 | CLK>CLKb>DbbTG | CLKb | DbbTG |  | 0.383 | 0.000507 | 7.5e-15 | 0.508 | 0.0 | 0.529 | 0.678 |
+| CLK | q1_clk1 | CLK>CLKb>DbbTG | CLKb | DbbTG |  | 0.383 | 0.000507 | 6.68e-15 | 0.508 | 0.0 | 0.529 | 0.678 |
+| D | q0_clk0 | D>DbbTG>DbLatchM>DbbLatch2 | DbbTG | DbLatchM |  | 0.392 | 0.000351 | 5.46e-15 | 0.525 | 0.0 | 0.529 | 0.675 |
+| D | q1_clk0 | D>DbbTG>DbLatchM>DbbLatch2 | DbbTG | DbLatchM |  | 0.387 | 0.000298 | 5.36e-15 | 0.528 | 0.0 | 0.529 | 0.675 |
+| D | q0_clk1 | D>DbbTG | DbbTG | DbLatchM | XP13+XP12 | 0.392 | 0.000351 | 4.01e-15 | 0.525 | 3.83e-05 | 0.529 | 0.675 |
+| D | q1_clk1 | D>DbbTG | DbbTG | DbLatchM | XN12+XN13 | 0.387 | 0.000298 | 4.16e-15 | 0.528 | 7.72e-05 | 0.529 | 0.675 |
+| RESET_B | q0_clk0 | RESET_B>resetbb>DbLatchM>DbbLatch2 | resetbb | pre_q |  | 0.387 | 0.000298 | 5.67e-15 | 0.523 | 0.0 | 0.533 | 0.679 |
+| RESET_B | q1_clk0 | RESET_B>resetbb>DbLatchM>DbbLatch2 | resetbb | pre_q |  | 0.387 | 0.000298 | 5.65e-15 | 0.523 | 0.0 | 0.533 | 0.679 |
+| RESET_B | q0_clk1 | RESET_B>resetbb>DbLatchM>DbbTG | resetbb | pre_q |  | 0.387 | 0.000298 | 5.71e-15 | 0.523 | 0.0 | 0.533 | 0.679 |
+| RESET_B | q1_clk1 | RESET_B>resetbb>DbLatchM>DbbTG | resetbb | pre_q |  | 0.387 | 0.000298 | 5.61e-15 | 0.523 | 0.0 | 0.533 | 0.679 |
+| SCD | q0_clk0 | SCD>DbbTG>DbLatchM>DbbLatch2 | DbbTG | DbLatchM |  | 0.392 | 0.000351 | 5.49e-15 | 0.524 | 0.0 | 0.543 | 0.667 |
+| SCD | q1_clk0 | SCD>DbbTG>DbLatchM>DbbLatch2 | DbbTG | DbLatchM |  | 0.387 | 0.000298 | 5.42e-15 | 0.527 | 0.0 | 0.543 | 0.667 |
+| SCD | q0_clk1 | SCD>DbbTG | DbbTG | DbLatchM | XP13+XP12 | 0.392 | 0.000351 | 4.01e-15 | 0.525 | 3.83e-05 | 0.543 | 0.667 |
+| SCD | q1_clk1 | SCD>DbbTG | DbbTG | DbLatchM | XN12+XN13 | 0.387 | 0.000298 | 4.16e-15 | 0.528 | 7.72e-05 | 0.543 | 0.667 |
+| SCE | q0_clk0 | SCE>DbbTG>DbLatchM>DbbLatch2 | DbbTG | DbLatchM |  | 0.392 | 0.000351 | 5.46e-15 | 0.525 | 0.0 | 0.533 | 0.679 |
+| SCE | q0_clk0 | SCE>DbbTG>DbLatchM>DbbLatch2 | SCEb | DbbTG |  | 0.392 | 0.000351 | 2.54e-15 | 0.529 | 0.0 | 0.533 | 0.679 |
+| SCE | q1_clk0 | SCE>DbbTG>DbLatchM>DbbLatch2 | SCEb | DbbTG |  | 0.392 | 0.000351 | 2.56e-15 | 0.529 | 0.0 | 0.533 | 0.679 |
+| SCE | q0_clk1 | SCE>DbbTG | DbbTG | DbLatchM | XP13+XP12 | 0.392 | 0.000351 | 4.01e-15 | 0.525 | 3.83e-05 | 0.533 | 0.679 |
+| SCE | q0_clk1 | SCE>DbbTG | SCEb | DbbTG |  | 0.392 | 0.000351 | 2.54e-15 | 0.529 | 0.0 | 0.533 | 0.679 |
+| SCE | q1_clk1 | SCE>DbbTG | SCEb | DbbTG |  | 0.392 | 0.000351 | 2.56e-15 | 0.529 | 0.0 | 0.533 | 0.679 |
+| SET_B | q0_clk0 | SET_B>DbLatchM>DbbLatch2 | pre_q | DbbLatch2 |  | 0.383 | 0.000455 | 9.79e-15 | 0.518 | 0.0 | 0.548 | 0.683 |
+| SET_B | q1_clk0 | SET_B>DbLatchM>DbbLatch2 | DbLatchM | DbbTG |  | 0.385 | 0.000386 | 6.17e-15 | 0.518 | 0.0 | 0.548 | 0.683 |
+| SET_B | q0_clk1 | SET_B>DbLatchM>DbbTG | DbLatchM | DbbTG |  | 0.385 | 0.000386 | 6.12e-15 | 0.518 | 0.0 | 0.548 | 0.683 |
+| SET_B | q0_clk1 | SET_B>DbLatchM>DbbTG | pre_q | DbbLatch2 |  | 0.383 | 0.000455 | 9.81e-15 | 0.518 | 0.0 | 0.548 | 0.683 |
+| SET_B | q1_clk1 | SET_B>DbLatchM>DbbTG |  |  |  |  |  |  |  |  | 0.548 | 0.683 |
+
+No rule missed a true violation of this cell.
+
+### sg13g2_lgcp_1
+
+![rule errors](figures/rule_errors_sg13g2_lgcp_1.png)
+
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | en0_clk0 |  |  |  | 0 | 0 | 0 | 228 | 156 | 156 | 0 |
+| CLK | en0_clk1 | 157.5 | 124.2 | 124.2 | 0 | 0 | 0 | 309 | 269 | 269 | 120 |
+| CLK | en1_clk0 | 168.4 | 133.3 | 133.3 | 0 | 0 | 0 | 306 | 266 | 266 | 114 |
+| CLK | en1_clk1 | 155.7 | 122.1 | 122.1 | 0 | 0 | 0 | 312 | 271 | 271 | 122 |
+| GATE | en0_clk0 |  |  |  | 0 | 0 | 0 | 231 | 158 | 158 | 0 |
+| GATE | en0_clk1 |  |  |  | 0 | 0 | 0 | 238 | 175 | 163 | 0 |
+| GATE | en1_clk0 |  |  |  | 0 | 0 | 0 | 227 | 139 | 139 | 0 |
+| GATE | en1_clk1 |  |  |  | 0 | 0 | 0 | 230 | 156 | 122 | 0 |
+
+Device sweeps (devices.csv):
+
+| pin | state | attack_path | rule_node | reader | keeper | vth_v | gm_s | c_d_f | nm_inv_v | i_k_max_a | v_il_v | v_ih_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | en0_clk0 |  | CLKB | CLKBB |  | 0.384 | 0.000634 | 5.02e-15 | 0.539 | 0.0 | 0.513 | 0.661 |
+| CLK | en0_clk0 |  | net3 | GCLK |  | 0.386 | 0.000544 | 5.03e-15 | 0.522 | 0.0 | 0.513 | 0.661 |
+| CLK | en1_clk0 |  | CLKB | CLKBB |  | 0.384 | 0.000634 | 5.52e-15 | 0.539 | 0.0 | 0.513 | 0.661 |
+| CLK | en1_clk0 |  | net3 | GCLK |  | 0.386 | 0.000544 | 4.86e-15 | 0.522 | 0.0 | 0.513 | 0.661 |
+| CLK | en0_clk1 | CLK>CLKB>net1 | CLKB | net1 |  | 0.385 | 0.000386 | 5.3e-15 | 0.472 | 0.0 | 0.539 | 0.673 |
+| CLK | en1_clk1 | CLK>CLKB>net1 | CLKB | net1 |  | 0.385 | 0.000386 | 4.93e-15 | 0.472 | 0.0 | 0.539 | 0.673 |
+| CLK | en1_clk1 | CLK>CLKB>net1 | net3 | GCLK |  | 0.385 | 0.000386 | 5.23e-15 | 0.529 | 0.0 | 0.539 | 0.673 |
+| GATE | en0_clk0 |  | net1 | int_GATE |  | 0.386 | 0.000544 | 5.71e-15 | 0.522 | 0.0 | 0.543 | 0.668 |
+| GATE | en1_clk0 |  | net1 | int_GATE |  | 0.383 | 0.000455 | 5.6e-15 | 0.529 | 0.0 | 0.543 | 0.668 |
+| GATE | en0_clk1 | GATE>net1 | net1 | int_GATE | XP6+XP5 | 0.386 | 0.000544 | 5.15e-15 | 0.522 | 3.84e-05 | 0.543 | 0.668 |
+| GATE | en1_clk1 | GATE>net1 | net1 | int_GATE | XN5+XN6 | 0.383 | 0.000455 | 5.31e-15 | 0.529 | 7.72e-05 | 0.543 | 0.668 |
+
+No rule missed a true violation of this cell.
+
+
+## Liberty and its checks
+
+Libraries in `out/liberty`. Each check below ran on them in this study.
+
+| check | verdict | problems |
+|---|---|---|
+| check-liberty | ok |  |
+| yosys+sta | ok |  |
+| playback | ok |  |
+| arc playback | ok |  |
+
+### Delay arcs played back off the grid
+
+Each arc re-simulated between grid points and compared with the table's bilinear interpolation; the timing_sense checked against the simulated output move.
+
+| cell | arc | worst |err| % |
+|---|---|---|
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | 0.52 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | 0.58 |
+| sg13g2_dfrbp_2 | RESET_B->Q clear | 0.7 |
+| sg13g2_dfrbp_2 | RESET_B->Q_N preset | 0.65 |
+| sg13g2_dlhq_1 | D->Q combinational | 0.47 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | 0.53 |
+| sg13g2_dllrq_1 | D->Q combinational | 0.45 |
+| sg13g2_dllrq_1 | GATE_N->Q falling_edge | 0.54 |
+| sg13g2_dllrq_1 | RESET_B->Q clear | 0.75 |
+| sg13g2_dllrq_1 | RESET_B->Q preset | 0.57 |
+| sg13g2_lgcp_1 | CLK->GCLK combinational | 0.75 |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.49 |
+| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge | 0.47 |
+| sg13g2_sdfbbp_1 | RESET_B->Q clear | 0.6 |
+| sg13g2_sdfbbp_1 | RESET_B->Q_N preset | 0.61 |
+| sg13g2_sdfbbp_1 | SET_B->Q preset | 0.75 |
+| sg13g2_sdfbbp_1 | SET_B->Q_N clear | 0.82 |
+| sg13g2_sdfrbpq_1 | CLK->Q rising_edge | 0.52 |
+| sg13g2_sdfrbpq_1 | RESET_B->Q clear | 0.83 |
+
+### Playback of wunoise_sg13g2_typ.lib in ngspice
+
+Each held state bisected directly (1 mV) at widths off the table grid (geometric midpoints and seeded random widths); the table read back with liberty-parser and interpolated linearly in log(width). err = 100 (table - direct) / direct against the lowest direct height over the states that share the table (an immune direct result counts as the rail, VDD). Tolerance 5 %.
+
+| cell | points (governing) | both immune | flips | table rail, flips | table finite, immune | worst abs err % | median abs err % (flips) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | 180 (75) | 57 | 13 | 0 | 5 | 4.64 | 0.68 |
+| sg13g2_dlhq_1 | 60 (45) | 37 | 7 | 0 | 1 | 1.32 | 0.42 |
+| sg13g2_dllrq_1 | 90 (60) | 44 | 12 | 0 | 4 | 3.86 | 0.54 |
+| sg13g2_lgcp_1 | 120 (60) | 46 | 11 | 0 | 3 | 4.88 | 0.51 |
+| sg13g2_sdfbbp_1 | 360 (135) | 112 | 22 | 0 | 1 | 3.54 | 0.52 |
+| sg13g2_sdfrbpq_1 | 300 (120) | 106 | 13 | 0 | 1 | 3.30 | 0.49 |
+
+Histogram of err % over the governing points (counts):
+
+| cell | -inf..-5 | -5..-3 | -3..-2 | -2..-1 | -1..-0.5 | -0.5..0.5 | 0.5..1 | 1..2 | 2..3 | 3..5 | 5..inf |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | 0 | 3 | 0 | 3 | 1 | 61 | 5 | 2 | 0 | 0 | 0 |
+| sg13g2_dlhq_1 | 0 | 0 | 0 | 1 | 0 | 41 | 2 | 1 | 0 | 0 | 0 |
+| sg13g2_dllrq_1 | 0 | 1 | 1 | 0 | 1 | 51 | 4 | 2 | 0 | 0 | 0 |
+| sg13g2_lgcp_1 | 0 | 1 | 3 | 0 | 0 | 51 | 4 | 1 | 0 | 0 | 0 |
+| sg13g2_sdfbbp_1 | 0 | 2 | 0 | 0 | 0 | 122 | 9 | 2 | 0 | 0 | 0 |
+| sg13g2_sdfrbpq_1 | 0 | 1 | 0 | 1 | 1 | 113 | 3 | 1 | 0 | 0 | 0 |
+
+Points where the table and the direct result disagree on immunity:
+
+| cell | pin | state | width_ns | table_v | direct_v | err % |
+|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | GATE | q0 | 0.1 | 1.1841 | immune | -1.32 |
+| sg13g2_dllrq_1 | GATE_N | q0 | 0.1341 | 1.1955 | immune | -0.37 |
+| sg13g2_dllrq_1 | GATE_N | q0 | 0.1668 | 1.1694 | immune | -2.55 |
+| sg13g2_dllrq_1 | RESET_B | q0 | 0.1341 | 1.1933 | immune | -0.56 |
+| sg13g2_dllrq_1 | RESET_B | q0 | 0.1668 | 1.1537 | immune | -3.86 |
+| sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1587 | 1.1552 | immune | -3.74 |
+| sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1641 | 1.1479 | immune | -4.34 |
+| sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1668 | 1.1443 | immune | -4.64 |
+| sg13g2_dfrbp_2 | CLK | q0_clk1 | 0.2237 | 1.1864 | immune | -1.13 |
+| sg13g2_dfrbp_2 | RESET_B | q0_clk0 | 0.2237 | 1.1886 | immune | -0.95 |
+| sg13g2_sdfrbpq_1 | RESET_B | q0_clk0 | 0.2782 | 1.1604 | immune | -3.30 |
+| sg13g2_sdfbbp_1 | CLK | q0_clk1 | 0.2049 | 1.1575 | immune | -3.54 |
+| sg13g2_lgcp_1 | CLK | en0_clk0 | 0.145 | 1.1735 | immune | -2.21 |
+| sg13g2_lgcp_1 | CLK | en0_clk0 | 0.1668 | 1.1414 | immune | -4.88 |
+| sg13g2_lgcp_1 | CLK | en0_clk1 | 0.145 | 1.1734 | immune | -2.22 |
+
+
+### Clock-to-output tables against the kit's shipped tables (sg13g2_stdcell_typ_1p20V_25C)
+
+rel err = (ours - shipped) / shipped over every point of the 7x7 grid (plain netlist, no parasitics; ours measured in ngspice with the header's thresholds).
+
+| cell | arc | table | median abs err % | worst err % | points beyond 25 % |
+|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | GATE->Q rising_edge | cell_rise | 1.3 | -4.3 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | cell_fall | 2.4 | -6.6 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | rise_transition | 0.7 | -5.6 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | fall_transition | 0.4 | -6.2 | 0 |
+| sg13g2_dllrq_1 | GATE_N->Q falling_edge | cell_rise | 3.2 | -6.2 | 0 |
+| sg13g2_dllrq_1 | GATE_N->Q falling_edge | cell_fall | 1.7 | -5.1 | 0 |
+| sg13g2_dllrq_1 | GATE_N->Q falling_edge | rise_transition | 1.2 | -6.7 | 0 |
+| sg13g2_dllrq_1 | GATE_N->Q falling_edge | fall_transition | 1.2 | -8.5 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | cell_rise | 1.2 | -9.5 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | cell_fall | 2.8 | -10.5 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | rise_transition | 1.8 | -12.2 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | fall_transition | 2.4 | -12.8 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | cell_rise | 3.8 | -10.8 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | cell_fall | 4.2 | -9.7 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | rise_transition | 1.6 | -10.8 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | fall_transition | 3.1 | -10.1 | 0 |
+| sg13g2_sdfrbpq_1 | CLK->Q rising_edge | cell_rise | 2.2 | -6.9 | 0 |
+| sg13g2_sdfrbpq_1 | CLK->Q rising_edge | cell_fall | 3.5 | -8.2 | 0 |
+| sg13g2_sdfrbpq_1 | CLK->Q rising_edge | rise_transition | 0.7 | -3.7 | 0 |
+| sg13g2_sdfrbpq_1 | CLK->Q rising_edge | fall_transition | 1.5 | -5.4 | 0 |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | cell_rise | 3.6 | -7.9 | 0 |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | cell_fall | 2.7 | -6.7 | 0 |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | rise_transition | 0.8 | -6.5 | 0 |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | fall_transition | 1.0 | -5.3 | 0 |
+| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge | cell_rise | 3.3 | -7.4 | 0 |
+| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge | cell_fall | 5.5 | -9.2 | 0 |
+| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge | rise_transition | 1.2 | -5.5 | 0 |
+| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge | fall_transition | 1.7 | -3.4 | 0 |
+| sg13g2_lgcp_1 | CLK->GCLK combinational | cell_rise | 1.4 | +6.2 | 0 |
+| sg13g2_lgcp_1 | CLK->GCLK combinational | cell_fall | 1.0 | +4.3 | 0 |
+| sg13g2_lgcp_1 | CLK->GCLK combinational | rise_transition | 0.6 | -7.3 | 0 |
+| sg13g2_lgcp_1 | CLK->GCLK combinational | fall_transition | 1.1 | -10.8 | 0 |
+
+Histogram of rel err % over all clock-to-output points (counts):
+
+| cell | -inf..-25 | -25..-10 | -10..-5 | -5..-2 | -2..2 | 2..5 | 5..10 | 10..25 | 25..inf |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | 0 | 28 | 51 | 192 | 121 | 0 | 0 | 0 | 0 |
+| sg13g2_dlhq_1 | 0 | 0 | 14 | 47 | 135 | 0 | 0 | 0 | 0 |
+| sg13g2_dllrq_1 | 0 | 0 | 18 | 55 | 123 | 0 | 0 | 0 | 0 |
+| sg13g2_lgcp_1 | 0 | 1 | 5 | 20 | 153 | 16 | 1 | 0 | 0 |
+| sg13g2_sdfbbp_1 | 0 | 0 | 61 | 156 | 175 | 0 | 0 | 0 | 0 |
+| sg13g2_sdfrbpq_1 | 0 | 0 | 23 | 65 | 108 | 0 | 0 | 0 | 0 |
+
+
