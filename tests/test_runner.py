@@ -8,13 +8,14 @@ import subprocess
 import sys
 import textwrap
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from wunoise.cache import Cache, deck_key
 from wunoise.decks import pwl, render, template
 from wunoise.glitch import glitch_sim
-from wunoise.runner import Sim, SimError, run_batch
+from wunoise.runner import Engine, Sim, SimError, run_batch
 from wunoise.stimulus import held_states
 
 
@@ -141,3 +142,22 @@ def test_hung_worker_is_restarted_then_reported(engine, monkeypatch):
     with pytest.raises(SimError, match="slow.*worker failed twice"):
         engine.map(lambda s, r: r.run(s), [sim], "hang")
     assert calls == ["slow", "slow"]
+
+
+def test_two_engines_on_one_workdir_keep_their_own_decks(kit, tmp_path):
+    """Two runs sharing out/ (e.g. a corner study beside a keeper sweep) each get their own
+    ngspice folders: every result is its own deck's, and the folders go when an engine closes."""
+    def deck(r_ohm: int) -> str:
+        return BAD_DECK.replace("AT=2n", "AT=0.9n").replace("R2 a 0 1k", f"R2 a 0 {r_ohm}")
+
+    sims = {r: [Sim(f"div-{r}-{i}", deck(r) + f"* {i}\n", ("ok",)) for i in range(12)] for r in (1000, 3000)}
+    with Engine(kit, tmp_path / "work", None, jobs=2, progress=False) as a, \
+            Engine(kit, tmp_path / "work", None, jobs=2, progress=False) as b:
+        with ThreadPoolExecutor(2) as pool:
+            fa = pool.submit(a.map, lambda s, r: r.run(s)["ok"], sims[1000], "a")
+            fb = pool.submit(b.map, lambda s, r: r.run(s)["ok"], sims[3000], "b")
+            got_a, got_b = fa.result(), fb.result()
+        assert len({ng.folder for ng in a._workers + b._workers}) == len(a._workers) + len(b._workers)
+    assert got_a == pytest.approx([0.6] * 12, abs=1e-6)  # 1.2 V * 1k / 2k
+    assert got_b == pytest.approx([0.9] * 12, abs=1e-6)  # 1.2 V * 3k / 4k
+    assert not list((tmp_path / "work").glob("worker-*"))

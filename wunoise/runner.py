@@ -10,6 +10,7 @@ engine and one-process-per-deck give the same answers.
 """
 from __future__ import annotations
 
+import itertools
 import os
 import queue
 import re
@@ -40,6 +41,9 @@ RUN_TIMEOUT_S = 120.0  # the longest deck (2 ns glitch, 1 ps step) runs in under
 def usable_cores() -> int:
     """Cores this process may run on (taskset / CI limits), not the machine's count."""
     return len(os.sched_getaffinity(0))
+
+
+_WORKER_IDS = itertools.count()
 
 
 class SimError(RuntimeError):
@@ -390,7 +394,9 @@ class Engine:
         ng = getattr(self._local, "ng", None)
         if ng is None:
             with self._lock:
-                ng = Ngspice(self.kit, self.workdir / f"worker-{len(self._workers)}")
+                # Unique per process and engine: two runs on one out/ must never source each
+                # other's deck.sp (measured: a slow-corner run read a typ run's results).
+                ng = Ngspice(self.kit, self.workdir / f"worker-{os.getpid()}-{next(_WORKER_IDS)}")
                 self._workers.append(ng)
             self._local.ng = ng
         return ng
@@ -408,10 +414,10 @@ class Engine:
                 # A crashed or hung ngspice is restarted and the job rerun; twice is an error.
                 ng.stop()
                 if attempt == self.retries:
-                    raise SimError(sim.name, ng.folder / "deck.sp", f"worker failed twice: {exc}") from exc
-            except SimError:
-                self._keep_failed(sim)
-                raise
+                    raise SimError(sim.name, self._keep_failed(sim), f"worker failed twice: {exc}") from exc
+            except SimError as exc:
+                # name the kept copy: the worker's folder goes when the engine closes
+                raise SimError(exc.name, self._keep_failed(sim), exc.reason, exc.log) from None
         raise AssertionError("unreachable")
 
     def _batch_dir(self) -> Path:
@@ -419,10 +425,12 @@ class Engine:
         d.mkdir(parents=True, exist_ok=True)
         return d
 
-    def _keep_failed(self, sim: Sim) -> None:
+    def _keep_failed(self, sim: Sim) -> Path:
         d = self.workdir / "failed"
         d.mkdir(parents=True, exist_ok=True)
-        (d / f"{sim.name}.sp").write_text(sim.deck)
+        path = d / f"{sim.name}.sp"
+        path.write_text(sim.deck)
+        return path
 
     def map(self, fn: Callable[[T, Simulator], R], items: Sequence[T], label: str) -> list[R]:
         """Run fn(item, simulator) for every item on the pool; results in item order."""
@@ -467,6 +475,7 @@ class Engine:
             self._pool = None
         for ng in self._workers:
             ng.stop()
+            shutil.rmtree(ng.folder, ignore_errors=True)  # a failed deck is kept in failed/
         self._workers.clear()
         self._local = threading.local()
 
