@@ -90,7 +90,9 @@ circuit once and reruns it with `alter` on the glitch source. Results are cached
 `out/cache/` by the SHA-256 of the full effective deck (the cell subckt is inlined, so a netlist
 variant is another key), one JSON file per deck written to a temporary name and renamed; a rerun
 runs no simulation. A failed run, a failed `.measure`, a wrong written state or an undecided
-output raises an error naming the deck, and the deck is kept under `out/work/failed/`.
+output raises an error naming the deck, and the deck is kept under `out/work/failed/`. Each ngspice
+works in its own folder `out/work/worker-<pid>-<n>/` (removed when the run ends), so two runs may
+share one `out/` and its cache (a corner study beside a keeper sweep).
 
 ## Throughput
 
