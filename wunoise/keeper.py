@@ -327,7 +327,9 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
         all_shapes.append(_with_point(shp, p))
         all_missed.append(_with_point(missed, p))
         for cell in cells:
-            w_ref = grids[cell][len(grids[cell]) // 2] * 1e9
+            # the widest glitch of the grid: at the middle width every dfrbp_2 state was immune
+            # within the rail (measured), so the truth had no height to set the margins against
+            w_ref = grids[cell][-1] * 1e9
             margins += [r | {"keeper_scale_w": p.w, "keeper_scale_l": p.l, "w_ref_ns": w_ref}
                         for r in margin_rows(dev[dev.cell == cell], cur[cur.cell == cell], w_ref, base.vdd)]
             ctq = clock_to_q(cell, timing_data[p.label][cell])
