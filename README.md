@@ -128,19 +128,24 @@ fails naming the shapes if not. Figures go to `out/bench.json` with the load ave
 after: a loaded machine slows both paths. The curve the set is drawn from is bisected once
 through `out/cache`; only the timed runs go without the cache.
 
-Measured 2026-12-16 on an 8-core Xeon VM (ngspice-45), **while other users' ngspice runs kept
-the load average at 5-9** (figures are indicative; the lead will replace them with quiet ones):
+Measured 2026-12-16 on an 8-core Xeon VM (ngspice-45), **while other ngspice runs kept the load
+average at 5-9** (indicative; a loaded machine slows both paths):
 
 | jobs | batch sims/s | engine sims/s | ratio | ceiling | engine wall / limit | circuit loads |
 |---|---|---|---|---|---|---|
 | 3 | 6.84 | 11.5 | 1.68x | 1.88x | 1.11 | 23 |
 | 8 | 9.5 | 17.6 | 1.85x | 1.86x | 1.14 | 41 |
 
-Both paths: the same 125 flips out of 400, bisected heights equal. The engine is within 1.25x of
-the analysis-time limit. The 3x target is not met and cannot be at this step: a run's analysis is
-now longer than the start-up it saves (0.2 s against ~0.17 s), so even an engine with no overhead
-stays under 2x. The ~2.7x in `../shared/NGSPICE_NOTES.md` (68 against 25 sims/s) was at a 10 ps
-step, where the analysis is shorter; the study's 5 ps step is set by accuracy, not speed.
+Both paths: the same 125 flips out of 400, bisected heights equal. In the full default study on a
+quiet machine (cold cache, 8 workers), the truth stages ran 31 592 decks with 9 157 s of ngspice
+analysis in 1 219 s wall: **1.06x the analysis-time limit** (target 1.25x), 25.9 sims/s.
+
+The 3x target is not met and cannot be at this step: the ratio's ceiling (batch wall time over
+batch analysis time per core) is under 2.4x, because a run's analysis (0.2-0.3 s at the 10 ps
+step the accuracy needs) is now as long as the start-up it saves (~0.2 s), so even an engine with
+no overhead at all stays below 3x. The ~2.7x in `../shared/NGSPICE_NOTES.md` (68 against 25 sims/s)
+was on a shorter transient. The 20-minute full-study target is not met either: the truth stages
+alone take 20.3 min on 8 cores, and the NLDM timing of six cells adds ~14 min.
 
 ### Dask
 
