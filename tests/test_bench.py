@@ -65,6 +65,18 @@ def test_kept_circuits_give_the_batch_answer(kit, setup, tmp_path, monkeypatch):
     for sim, res in zip(sims, got):
         ref = run_batch(kit, sim, tmp_path / "batch")
         assert res.measures == ref.measures, sim.name
-        # this run's own analysis time, not its circuit's running total (3x on A's third run);
-        # CPU times of one deck varied by up to 1.3x on the loaded machine
-        assert 0.5 < res.analysis_s / ref.analysis_s < 1.7, sim.name
+
+
+def test_each_run_reports_its_own_analysis_time(kit, setup, tmp_path):
+    """ngspice's `rusage time` is a running total per circuit: three runs of one deck on one
+    loaded circuit must each report about one run's time, not 1x, 2x, 3x. Compared with each
+    other, back to back, because against an `ngspice -b` run at another moment CPU time varied
+    by up to 1.9x on a loaded machine (measured: 0.310 s against 0.165 s)."""
+    (q1,) = held_states("sg13g2_dlhq_1", ("GATE",))[1:]
+    sim = glitch_sim(setup, q1, 100e-12, 1.0)
+    with Engine(kit, tmp_path / "work", None, jobs=1, progress=False) as eng:
+        (got,) = eng.map(lambda s, r: [r.result(s) for _ in range(3)], [sim], "same deck")
+        assert eng.loads == 1
+    t = [g.analysis_s for g in got]
+    assert all(g.measures == got[0].measures for g in got)
+    assert t[2] / t[0] < 2.0 and t[1] / t[0] < 1.5, t  # a running total gives 3x and 2x
