@@ -22,7 +22,8 @@ Measured 2026-12-16 on an 8-core VM (ngspice-45), cold cache: `make study` ran 3
 simulations (widths, curves, 29 600 shapes) in 20.3 min, then device sweeps, the NLDM timing of the
 six cells (10 128 runs), Liberty and the checks, 37.7 min in all (the last part shared the machine
 with a CI run on 2 cores). The full study does not meet issue 6's 20-minute target: the shapes alone
-are 0.29 s of ngspice analysis each (9 157 s over 8 cores). `make test` on a clean clone, pinned
+are 0.29 s of ngspice analysis each (9 157 s over 8 cores). A second `make study` (warm cache) runs no simulation (31 593 truth and 10 160 timing decks from the
+cache) and took 54 s on 6 cores. `make test` on a clean clone, pinned
 to 2 cores (`taskset -c 0,1 .ci/run`): 164 passed in 22.3 min. The CI sample is sg13g2_dlhq_1
 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; no third cell fits the 60-minute
 bound on 2 cores with room to spare).
@@ -344,3 +345,8 @@ agrees with itself (OpenSTA does not propagate through the D->Q arc of a latch w
 tied, so a path report cannot do it). Truth: ngspice on the closed ring at transistor level with
 the same netlists (2 ps step: periods within 0.05 % of 0.5 ps), mean period after 3 start-up
 periods. `out/ro.csv` and `out/ro.md` give the error per ring and keeper point; bound 10 %.
+
+Measured on dlhq_1, dfrbp_2 and lgcp_1 (`--cells`; 11 602 runs, 12 min on 6 workers):
+`reports/keeper_sweep.md` (Table-1 and Fig-7 analogues) and `reports/ro.md` (worst ring error
+2.5 %, ring_lgcp; the latch ring within 0.04 % at every keeper point). The six-cell `make keeper`
+adds ~13 min of timing per keeper point on 8 cores for the other three cells.
