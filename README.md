@@ -312,7 +312,12 @@ worst (where `playback.csv` exists), and across corners:
 - **immunity ordering**: each curve interpolated (log width) at the typ widths that every corner's
   grid spans, and the ordering of the heights in volts and as a fraction of each corner's VDD
   counted per cell/pin, whatever it is; `figures/corners_<cell>.png` overlays the curves.
-Figures measured on dlhq_1 and dfrbp_2: `reports/corners.md`.
+`wunoise corners` compares the corners studied under one `--out` on the same cells. Figures
+measured on dlhq_1 and dfrbp_2: `reports/corners.md`, made in `out/corners_sample/` (its `cache`
+a link to `out/cache`, so the typ runs came from the full study):
+
+    wunoise study --corner slow --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/corners_sample  # and fast, typ
+    wunoise corners all --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/corners_sample
 
 ## Keeper strength and ring oscillators (`make keeper`)
 
