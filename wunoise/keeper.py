@@ -33,8 +33,8 @@ from .decks import Setup
 from .kit import Subckt, parse_subckts, scale_devices, shipped_cell
 from .runner import Simulator
 from .stimulus import HeldState, spec
-from .study import (StudyConfig, _seed, all_states, curves_frame, grid_of, make_engine, make_setup, points_of,
-                    run_widths, write_csv)
+from .study import (StudyConfig, _seed, all_states, curves_frame, grid_of, make_engine, make_setup, merged_name,
+                    points_of, run_widths, write_csv)
 from .topology import STORAGE_MARK, Topology, declared_storage
 
 SHAPES_PER_STATE = 100  # a quarter of the study's 400: six points of every cell stay within ~1 h on 8 cores
@@ -344,9 +344,9 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
                               **ctq, "n_shapes": int(g.n_shapes.sum()),
                               "viol_where_y0": int(g[g.true_viol == 0].viol.sum()), "states": n_states})
             timing.write_timing(timing_data[p.label][cell], kdir / p.label / "timing" / f"{cell}.json")
-        ctx = LibraryContext(base.header, base.c_load_f, f"{library_name(base.header, cfg.corner)}_keeper_{p.label}")
+        ctx = LibraryContext(base.header, base.c_load_f, f"{library_name(base.header, base.corner.family)}_keeper_{p.label}")
         paths = write_libraries(liberty_keeper_dir(cfg, p), ctx, cells, timing_data[p.label],
-                                noise_tables(cur, base.vdd, cells), f"wunoise_sg13g2_{cfg.corner}.lib")
+                                noise_tables(cur, base.vdd, cells), merged_name(cfg.corner))
         check = check_liberty(paths)
         if not check.ok:
             raise CheckError(f"keeper point {p.label}: {check.summary()}")

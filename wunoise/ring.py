@@ -33,7 +33,7 @@ from .kit import Subckt, read_cells
 from .liberty_writer import LibraryContext, Writer, _header, library_name
 from .paths import Netlist, _node, netlist_subckts, read_verilog, spice_body
 from .runner import Engine, Sim, SimError, Simulator
-from .study import StudyConfig, make_engine, make_setup, write_csv
+from .study import StudyConfig, make_engine, make_setup, merged_name, write_csv
 from .timing import (PREP_S, RAIL_FRAC, T0_S, Conventions, Wave, out_edge_s, run_retrying, settle_s, step_s,
                      write_timing)
 
@@ -192,7 +192,7 @@ def inverter_timing(engine: Engine, setup: Setup) -> dict:
 
 def inverter_liberty(path: Path, setup: Setup, corner: str, data: dict) -> Path:
     """Our sg13g2_inv_1 as a one-cell library (header from the shipped one, as for our cells)."""
-    ctx = LibraryContext(setup.header, setup.c_load_f, f"{library_name(setup.header, corner)}_{INVERTER}")
+    ctx = LibraryContext(setup.header, setup.c_load_f, f"{library_name(setup.header, setup.corner.family)}_{INVERTER}")
     w = Writer()
     w.open("library", ctx.name)
     _header(w, ctx)  # liberty_writer's header writer: units, thresholds and templates of the shipped file
@@ -411,7 +411,7 @@ def ro_points(corner_dir: Path, corner: str) -> list[RoPoint]:
     for lib_dir in sorted((corner_dir / "liberty" / "keeper").glob("*/")):
         kp = KeeperPoint.from_label(lib_dir.name)
         netlist = corner_dir / "keeper" / lib_dir.name / "netlist.spice"
-        lib = lib_dir / f"wunoise_sg13g2_{corner}.lib"
+        lib = lib_dir / merged_name(corner)
         if not (lib.is_file() and netlist.is_file()):
             raise FileNotFoundError(f"keeper point {lib_dir.name}: {lib} or {netlist} missing; rerun keeper-sweep")
         points.append(RoPoint(kp.label, kp.w, kp.l, lib, parse_subckts(netlist.read_text())))

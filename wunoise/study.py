@@ -193,8 +193,13 @@ def liberty_dir(cfg: StudyConfig) -> Path:
     return cfg.corner_dir / "liberty"
 
 
+def merged_name(corner: str) -> str:
+    """File name of a corner's merged library (the study's, each keeper point's)."""
+    return f"wunoise_sg13g2_{corner}.lib"
+
+
 def merged_liberty(cfg: StudyConfig) -> Path:
-    return liberty_dir(cfg) / f"wunoise_sg13g2_{cfg.corner}.lib"
+    return liberty_dir(cfg) / merged_name(cfg.corner)
 
 
 def run_liberty(cfg: StudyConfig) -> list[Path]:
