@@ -39,7 +39,7 @@ from .timing import (PREP_S, RAIL_FRAC, T0_S, Conventions, Wave, out_edge_s, run
 
 INVERTER = "sg13g2_inv_1"
 RING_CASES = tuple(Path(__file__).resolve().parents[1] / "tests" / "cases" / f
-                   for f in ("ring_dlhq.v", "ring_lgcp.v", "ring_mixed.v"))
+                   for f in ("ring_dlhq.v", "ring_dllrq.v", "ring_lgcp.v", "ring_mixed.v"))
 START_SLEW_NS = 0.05  # first guess of the loop's slews; the iteration forgets it
 SLEW_TOL_NS = 1e-5  # loop slews agree to 0.01 ps
 MAX_ITER = 30

@@ -342,7 +342,7 @@ viol, true_viol, con_pct, missed, clk_to_q_rise_ns, clk_to_q_fall_ns, ...), `out
 and load of the shipped grid.
 
 **Ring oscillators** (`wunoise/ring.py`, `wunoise/tcl/ring_period.tcl`). The rings in
-`tests/cases/ring_dlhq.v` (transparent latches closed by an inverter), `ring_lgcp.v` (through an
+`tests/cases/ring_dlhq.v` and `ring_dllrq.v` (transparent latches closed by an inverter), `ring_lgcp.v` (through an
 enabled clock gate) and `ring_mixed.v` are predicted by OpenSTA from our Liberty of each keeper
 point (plus our own characterised `sg13g2_inv_1`, so no shipped number is used): the sum of
 `report_dcalc` arc delays around the loop, with each stage's input slew iterated until the loop
@@ -351,7 +351,9 @@ tied, so a path report cannot do it). Truth: ngspice on the closed ring at trans
 the same netlists (2 ps step: periods within 0.05 % of 0.5 ps), mean period after 3 start-up
 periods. `out/ro.csv` and `out/ro.md` give the error per ring and keeper point; bound 10 %.
 
-Measured on dlhq_1, dfrbp_2 and lgcp_1 (`--cells`; 11 602 runs, 12 min on 6 workers):
-`reports/keeper_sweep.md` (Table-1 and Fig-7 analogues) and `reports/ro.md` (worst ring error
-2.5 %, ring_lgcp; the latch ring within 0.04 % at every keeper point). The six-cell `make keeper`
-adds ~13 min of timing per keeper point on 8 cores for the other three cells.
+Measured by `make keeper` on the six cells, cold cache, 8 workers: 115 018 runs, 90 min wall
+(curves 6.5 min, shapes 24 min, NLDM/constraint timing 59 min: ~10 min per keeper point), then
+`wunoise ro` 37 s. `reports/keeper_sweep.md` (Table-1 and Fig-7 analogues of all six cells) and
+`reports/ro.md` (four rings, worst error 2.5 %, ring_lgcp; the all-latch rings within 0.33 % at
+every keeper point). lgcp_1's CLK->GCLK delay moves by 0.1 ps over the sweep: with GATE held,
+the latch's storage node is static and its keeper is off the clock path.

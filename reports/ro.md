@@ -9,27 +9,34 @@ Error per ring and keeper point (%):
 | ring | w0p5_l1 | w1_l1 | w1_l1p5 | w1_l2 | w2_l1 | w3_l1 |
 |---|---|---|---|---|---|---|
 | ring_dlhq | 0.02 | 0.04 | 0.0 | -0.04 | 0.03 | 0.02 |
+| ring_dllrq | -0.23 | -0.22 | -0.27 | -0.32 | -0.2 | -0.2 |
 | ring_lgcp | -2.51 | -2.48 | -2.47 | -2.46 | -2.43 | -2.37 |
 | ring_mixed | -0.6 | -0.59 | -0.62 | -0.66 | -0.59 | -0.6 |
 
 | ring | keeper | keeper_scale_w | keeper_scale_l | stages | sta_period_ns | spice_period_ns | err_pct | spice_period_spread_pct | sta_iterations |
 |---|---|---|---|---|---|---|---|---|---|
 | ring_dlhq | w0p5_l1 | 0.5 | 1.0 | 4 | 0.97994 | 0.97971 | 0.023 | 0.0071 | 2 |
+| ring_dllrq | w0p5_l1 | 0.5 | 1.0 | 4 | 1.05829 | 1.06069 | -0.226 | 0.0057 | 2 |
 | ring_lgcp | w0p5_l1 | 0.5 | 1.0 | 4 | 0.32089 | 0.32916 | -2.513 | 0.0061 | 2 |
 | ring_mixed | w0p5_l1 | 0.5 | 1.0 | 4 | 0.83684 | 0.8419 | -0.602 | 0.0036 | 2 |
 | ring_dlhq | w1_l1 | 1.0 | 1.0 | 4 | 1.01713 | 1.01672 | 0.04 | 0.0128 | 2 |
+| ring_dllrq | w1_l1 | 1.0 | 1.0 | 4 | 1.10162 | 1.10407 | -0.222 | 0.0091 | 2 |
 | ring_lgcp | w1_l1 | 1.0 | 1.0 | 4 | 0.32097 | 0.32914 | -2.484 | 0.0061 | 2 |
 | ring_mixed | w1_l1 | 1.0 | 1.0 | 4 | 0.86178 | 0.86685 | -0.586 | 0.0092 | 2 |
 | ring_dlhq | w2_l1 | 2.0 | 1.0 | 4 | 1.09058 | 1.09025 | 0.03 | 0.0092 | 2 |
+| ring_dllrq | w2_l1 | 2.0 | 1.0 | 4 | 1.18779 | 1.19023 | -0.205 | 0.0084 | 2 |
 | ring_lgcp | w2_l1 | 2.0 | 1.0 | 4 | 0.32112 | 0.32912 | -2.43 | 0.0091 | 2 |
 | ring_mixed | w2_l1 | 2.0 | 1.0 | 4 | 0.91107 | 0.91648 | -0.591 | 0.0022 | 2 |
 | ring_dlhq | w3_l1 | 3.0 | 1.0 | 4 | 1.16321 | 1.16302 | 0.016 | 0.0086 | 2 |
+| ring_dllrq | w3_l1 | 3.0 | 1.0 | 4 | 1.27296 | 1.27546 | -0.196 | 0.0078 | 2 |
 | ring_lgcp | w3_l1 | 3.0 | 1.0 | 4 | 0.32127 | 0.32907 | -2.37 | 0.0061 | 2 |
 | ring_mixed | w3_l1 | 3.0 | 1.0 | 4 | 0.95984 | 0.96563 | -0.599 | 0.0104 | 2 |
 | ring_dlhq | w1_l1p5 | 1.0 | 1.5 | 4 | 1.03122 | 1.03117 | 0.005 | 0.0097 | 2 |
+| ring_dllrq | w1_l1p5 | 1.0 | 1.5 | 4 | 1.11951 | 1.12251 | -0.267 | 0.0125 | 2 |
 | ring_lgcp | w1_l1p5 | 1.0 | 1.5 | 4 | 0.32094 | 0.32908 | -2.473 | 0.0122 | 2 |
 | ring_mixed | w1_l1p5 | 1.0 | 1.5 | 4 | 0.87123 | 0.87667 | -0.62 | 0.0137 | 2 |
 | ring_dlhq | w1_l2 | 1.0 | 2.0 | 4 | 1.04439 | 1.0448 | -0.039 | 0.0029 | 2 |
+| ring_dllrq | w1_l2 | 1.0 | 2.0 | 4 | 1.13637 | 1.14 | -0.319 | 0.0009 | 2 |
 | ring_lgcp | w1_l2 | 1.0 | 2.0 | 4 | 0.3209 | 0.32901 | -2.464 | 0.0122 | 2 |
 | ring_mixed | w1_l2 | 1.0 | 2.0 | 4 | 0.88009 | 0.88598 | -0.665 | 0.0045 | 2 |
 
@@ -45,6 +52,14 @@ Per stage (delay in ns; a stage's rise and fall input):
 | ring_dlhq | w0p5_l1 | u_l3 | fall | fall | 0.019 | 0.1449 | 0.1449 | -0.0069 |
 | ring_dlhq | w0p5_l1 | u_inv | rise | fall | 0.0264 | 0.0243 | 0.025 | -2.9165 |
 | ring_dlhq | w0p5_l1 | u_inv | fall | rise | 0.0217 | 0.0253 | 0.0244 | 3.6431 |
+| ring_dllrq | w0p5_l1 | u_l1 | rise | rise | 0.0191 | 0.1777 | 0.1785 | -0.4337 |
+| ring_dllrq | w0p5_l1 | u_l1 | fall | fall | 0.0158 | 0.1531 | 0.1548 | -1.0848 |
+| ring_dllrq | w0p5_l1 | u_l2 | rise | rise | 0.0266 | 0.1807 | 0.1804 | 0.1591 |
+| ring_dllrq | w0p5_l1 | u_l2 | fall | fall | 0.0203 | 0.1549 | 0.1553 | -0.2871 |
+| ring_dllrq | w0p5_l1 | u_l3 | rise | rise | 0.0266 | 0.1837 | 0.1831 | 0.3354 |
+| ring_dllrq | w0p5_l1 | u_l3 | fall | fall | 0.0203 | 0.1573 | 0.1574 | -0.1061 |
+| ring_dllrq | w0p5_l1 | u_inv | rise | fall | 0.0302 | 0.0253 | 0.0264 | -3.9826 |
+| ring_dllrq | w0p5_l1 | u_inv | fall | rise | 0.023 | 0.0256 | 0.0248 | 3.3007 |
 | ring_lgcp | w0p5_l1 | u_cg | rise | rise | 0.0287 | 0.0838 | 0.0859 | -2.512 |
 | ring_lgcp | w0p5_l1 | u_cg | fall | fall | 0.022 | 0.0683 | 0.0721 | -5.1583 |
 | ring_lgcp | w0p5_l1 | u_i1 | rise | fall | 0.0291 | 0.0272 | 0.0282 | -3.5037 |
@@ -69,6 +84,14 @@ Per stage (delay in ns; a stage's rise and fall input):
 | ring_dlhq | w1_l1 | u_l3 | fall | fall | 0.0196 | 0.1506 | 0.1507 | -0.0119 |
 | ring_dlhq | w1_l1 | u_inv | rise | fall | 0.0269 | 0.0244 | 0.0251 | -2.6296 |
 | ring_dlhq | w1_l1 | u_inv | fall | rise | 0.0222 | 0.0254 | 0.0245 | 3.6181 |
+| ring_dllrq | w1_l1 | u_l1 | rise | rise | 0.0192 | 0.1856 | 0.1863 | -0.387 |
+| ring_dllrq | w1_l1 | u_l1 | fall | fall | 0.0159 | 0.1593 | 0.161 | -1.0789 |
+| ring_dllrq | w1_l1 | u_l2 | rise | rise | 0.0273 | 0.1889 | 0.1885 | 0.2011 |
+| ring_dllrq | w1_l1 | u_l2 | fall | fall | 0.0208 | 0.1612 | 0.1617 | -0.3018 |
+| ring_dllrq | w1_l1 | u_l3 | rise | rise | 0.0273 | 0.1918 | 0.1912 | 0.3295 |
+| ring_dllrq | w1_l1 | u_l3 | fall | fall | 0.0208 | 0.1636 | 0.1639 | -0.1696 |
+| ring_dllrq | w1_l1 | u_inv | rise | fall | 0.0309 | 0.0255 | 0.0265 | -3.8115 |
+| ring_dllrq | w1_l1 | u_inv | fall | rise | 0.0235 | 0.0258 | 0.025 | 3.0961 |
 | ring_lgcp | w1_l1 | u_cg | rise | rise | 0.0287 | 0.0839 | 0.086 | -2.4472 |
 | ring_lgcp | w1_l1 | u_cg | fall | fall | 0.022 | 0.0683 | 0.072 | -5.1072 |
 | ring_lgcp | w1_l1 | u_i1 | rise | fall | 0.0291 | 0.0272 | 0.0282 | -3.4732 |
@@ -93,6 +116,14 @@ Per stage (delay in ns; a stage's rise and fall input):
 | ring_dlhq | w2_l1 | u_l3 | fall | fall | 0.0205 | 0.1619 | 0.1621 | -0.1086 |
 | ring_dlhq | w2_l1 | u_inv | rise | fall | 0.0278 | 0.0246 | 0.0252 | -2.3337 |
 | ring_dlhq | w2_l1 | u_inv | fall | rise | 0.0232 | 0.0257 | 0.0248 | 3.3692 |
+| ring_dllrq | w2_l1 | u_l1 | rise | rise | 0.0194 | 0.2012 | 0.2018 | -0.3092 |
+| ring_dllrq | w2_l1 | u_l1 | fall | fall | 0.0162 | 0.1715 | 0.1733 | -1.0473 |
+| ring_dllrq | w2_l1 | u_l2 | rise | rise | 0.0289 | 0.205 | 0.2044 | 0.2832 |
+| ring_dllrq | w2_l1 | u_l2 | fall | fall | 0.0219 | 0.1737 | 0.1744 | -0.3504 |
+| ring_dllrq | w2_l1 | u_l3 | rise | rise | 0.0289 | 0.2081 | 0.2073 | 0.3555 |
+| ring_dllrq | w2_l1 | u_l3 | fall | fall | 0.0219 | 0.1762 | 0.1767 | -0.2428 |
+| ring_dllrq | w2_l1 | u_inv | rise | fall | 0.0324 | 0.0259 | 0.0269 | -3.6294 |
+| ring_dllrq | w2_l1 | u_inv | fall | rise | 0.0246 | 0.0261 | 0.0254 | 2.76 |
 | ring_lgcp | w2_l1 | u_cg | rise | rise | 0.0287 | 0.084 | 0.086 | -2.3165 |
 | ring_lgcp | w2_l1 | u_cg | fall | fall | 0.022 | 0.0683 | 0.0719 | -5.0084 |
 | ring_lgcp | w2_l1 | u_i1 | rise | fall | 0.0292 | 0.0272 | 0.0282 | -3.4105 |
@@ -117,6 +148,14 @@ Per stage (delay in ns; a stage's rise and fall input):
 | ring_dlhq | w3_l1 | u_l3 | fall | fall | 0.0215 | 0.1731 | 0.1734 | -0.1788 |
 | ring_dlhq | w3_l1 | u_inv | rise | fall | 0.0288 | 0.0249 | 0.0254 | -2.0633 |
 | ring_dlhq | w3_l1 | u_inv | fall | rise | 0.0242 | 0.026 | 0.0252 | 3.1233 |
+| ring_dllrq | w3_l1 | u_l1 | rise | rise | 0.0196 | 0.2166 | 0.2172 | -0.2422 |
+| ring_dllrq | w3_l1 | u_l1 | fall | fall | 0.0165 | 0.1836 | 0.1855 | -1.025 |
+| ring_dllrq | w3_l1 | u_l2 | rise | rise | 0.0305 | 0.221 | 0.2202 | 0.3356 |
+| ring_dllrq | w3_l1 | u_l2 | fall | fall | 0.0231 | 0.1862 | 0.1868 | -0.3516 |
+| ring_dllrq | w3_l1 | u_l3 | rise | rise | 0.0304 | 0.2241 | 0.2233 | 0.3609 |
+| ring_dllrq | w3_l1 | u_l3 | fall | fall | 0.0231 | 0.1888 | 0.1893 | -0.3121 |
+| ring_dllrq | w3_l1 | u_inv | rise | fall | 0.0339 | 0.0264 | 0.0273 | -3.6126 |
+| ring_dllrq | w3_l1 | u_inv | fall | rise | 0.0257 | 0.0264 | 0.0258 | 2.4232 |
 | ring_lgcp | w3_l1 | u_cg | rise | rise | 0.0287 | 0.0842 | 0.0861 | -2.1924 |
 | ring_lgcp | w3_l1 | u_cg | fall | fall | 0.022 | 0.0683 | 0.0718 | -4.9037 |
 | ring_lgcp | w3_l1 | u_i1 | rise | fall | 0.0292 | 0.0273 | 0.0282 | -3.3572 |
@@ -141,6 +180,14 @@ Per stage (delay in ns; a stage's rise and fall input):
 | ring_dlhq | w1_l1p5 | u_l3 | fall | fall | 0.02 | 0.1531 | 0.1532 | -0.0457 |
 | ring_dlhq | w1_l1p5 | u_inv | rise | fall | 0.0272 | 0.0245 | 0.0251 | -2.52 |
 | ring_dlhq | w1_l1p5 | u_inv | fall | rise | 0.0226 | 0.0255 | 0.0247 | 3.5691 |
+| ring_dllrq | w1_l1p5 | u_l1 | rise | rise | 0.0193 | 0.1887 | 0.1895 | -0.4548 |
+| ring_dllrq | w1_l1p5 | u_l1 | fall | fall | 0.016 | 0.1618 | 0.1636 | -1.0894 |
+| ring_dllrq | w1_l1p5 | u_l2 | rise | rise | 0.028 | 0.1921 | 0.1919 | 0.1371 |
+| ring_dllrq | w1_l1p5 | u_l2 | fall | fall | 0.0213 | 0.1639 | 0.1644 | -0.3236 |
+| ring_dllrq | w1_l1p5 | u_l3 | rise | rise | 0.028 | 0.1952 | 0.1947 | 0.2538 |
+| ring_dllrq | w1_l1p5 | u_l3 | fall | fall | 0.0213 | 0.1663 | 0.1666 | -0.1902 |
+| ring_dllrq | w1_l1p5 | u_inv | rise | fall | 0.0315 | 0.0257 | 0.0267 | -3.7044 |
+| ring_dllrq | w1_l1p5 | u_inv | fall | rise | 0.0239 | 0.0259 | 0.0252 | 2.8851 |
 | ring_lgcp | w1_l1p5 | u_cg | rise | rise | 0.0287 | 0.0839 | 0.0859 | -2.4273 |
 | ring_lgcp | w1_l1p5 | u_cg | fall | fall | 0.022 | 0.0683 | 0.072 | -5.0872 |
 | ring_lgcp | w1_l1p5 | u_i1 | rise | fall | 0.0291 | 0.0272 | 0.0282 | -3.46 |
@@ -165,6 +212,14 @@ Per stage (delay in ns; a stage's rise and fall input):
 | ring_dlhq | w1_l2 | u_l3 | fall | fall | 0.0204 | 0.1555 | 0.1556 | -0.0797 |
 | ring_dlhq | w1_l2 | u_inv | rise | fall | 0.0275 | 0.0246 | 0.0252 | -2.5554 |
 | ring_dlhq | w1_l2 | u_inv | fall | rise | 0.0231 | 0.0257 | 0.0248 | 3.423 |
+| ring_dllrq | w1_l2 | u_l1 | rise | rise | 0.0194 | 0.1916 | 0.1926 | -0.5213 |
+| ring_dllrq | w1_l2 | u_l1 | fall | fall | 0.0161 | 0.1642 | 0.166 | -1.0953 |
+| ring_dllrq | w1_l2 | u_l2 | rise | rise | 0.0285 | 0.1952 | 0.1951 | 0.0661 |
+| ring_dllrq | w1_l2 | u_l2 | fall | fall | 0.0218 | 0.1664 | 0.1669 | -0.3205 |
+| ring_dllrq | w1_l2 | u_l3 | rise | rise | 0.0285 | 0.1983 | 0.198 | 0.1495 |
+| ring_dllrq | w1_l2 | u_l3 | fall | fall | 0.0218 | 0.1689 | 0.1693 | -0.244 |
+| ring_dllrq | w1_l2 | u_inv | rise | fall | 0.032 | 0.0258 | 0.0268 | -3.7408 |
+| ring_dllrq | w1_l2 | u_inv | fall | rise | 0.0244 | 0.026 | 0.0253 | 2.825 |
 | ring_lgcp | w1_l2 | u_cg | rise | rise | 0.0287 | 0.0838 | 0.0859 | -2.41 |
 | ring_lgcp | w1_l2 | u_cg | fall | fall | 0.022 | 0.0683 | 0.072 | -5.0688 |
 | ring_lgcp | w1_l2 | u_i1 | rise | fall | 0.0291 | 0.0272 | 0.0282 | -3.4398 |
