@@ -33,8 +33,8 @@ from .decks import Setup
 from .kit import Subckt, parse_subckts, scale_devices, shipped_cell
 from .runner import Simulator
 from .stimulus import HeldState, spec
-from .study import (StudyConfig, _seed, all_states, curves_frame, grid_of, make_engine, make_setup, merged_name,
-                    points_of, run_widths, write_csv)
+from .study import (StudyConfig, _seed, all_states, curves_frame, grid_of, library_context, make_engine,
+                    make_setup, merged_name, points_of, run_widths, write_csv)
 from .topology import STORAGE_MARK, Topology, declared_storage
 
 SHAPES_PER_STATE = 100  # a quarter of the study's 400: six points of every cell stay within ~1 h on 8 cores
@@ -249,7 +249,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
     (a latch clocked transparent or a clock gate passing CLK has no keeper in the way).
     all_held takes every held state. The shapes of a state are drawn once, from its kit (1x)
     curve, and every point is judged on that same set, as in the paper's Table 1."""
-    from .liberty_writer import LibraryContext, library_name, noise_tables, write_libraries
+    from .liberty_writer import noise_tables, write_libraries
     from .checks import CheckError, check_liberty
 
     t0 = time.monotonic()
@@ -344,7 +344,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
                               **ctq, "n_shapes": int(g.n_shapes.sum()),
                               "viol_where_y0": int(g[g.true_viol == 0].viol.sum()), "states": n_states})
             timing.write_timing(timing_data[p.label][cell], kdir / p.label / "timing" / f"{cell}.json")
-        ctx = LibraryContext(base.header, base.c_load_f, f"{library_name(base.header, base.corner.family)}_keeper_{p.label}")
+        ctx = library_context(base, f"_keeper_{p.label}")
         paths = write_libraries(liberty_keeper_dir(cfg, p), ctx, cells, timing_data[p.label],
                                 noise_tables(cur, base.vdd, cells), merged_name(cfg.corner))
         check = check_liberty(paths)

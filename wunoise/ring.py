@@ -30,10 +30,10 @@ import pandas as pd
 from .checks import run_sta
 from .decks import Setup, pwl, render
 from .kit import Subckt, read_cells
-from .liberty_writer import LibraryContext, Writer, _header, library_name
+from .liberty_writer import Writer, _header
 from .paths import Netlist, _node, netlist_subckts, read_verilog, spice_body
 from .runner import Engine, Sim, SimError, Simulator
-from .study import StudyConfig, make_engine, make_setup, merged_name, write_csv
+from .study import StudyConfig, library_context, make_engine, make_setup, merged_name, write_csv
 from .timing import (PREP_S, RAIL_FRAC, T0_S, Conventions, Wave, out_edge_s, run_retrying, settle_s, step_s,
                      write_timing)
 
@@ -190,9 +190,9 @@ def inverter_timing(engine: Engine, setup: Setup) -> dict:
             "arcs": [arc]}
 
 
-def inverter_liberty(path: Path, setup: Setup, corner: str, data: dict) -> Path:
+def inverter_liberty(path: Path, setup: Setup, data: dict) -> Path:
     """Our sg13g2_inv_1 as a one-cell library (header from the shipped one, as for our cells)."""
-    ctx = LibraryContext(setup.header, setup.c_load_f, f"{library_name(setup.header, setup.corner.family)}_{INVERTER}")
+    ctx = library_context(setup, f"_{INVERTER}")
     w = Writer()
     w.open("library", ctx.name)
     _header(w, ctx)  # liberty_writer's header writer: units, thresholds and templates of the shipped file
@@ -434,7 +434,7 @@ def run_ro_study(cfg: StudyConfig, rings: Sequence[Path], points: Sequence[RoPoi
     with make_engine(cfg, setup) as engine:
         inv = inverter_timing(engine, setup)
         write_timing(inv, out / "ring" / f"{INVERTER}.json")
-        inv_lib = inverter_liberty(out / "liberty" / "ring" / f"{INVERTER}.lib", setup, cfg.corner, inv)
+        inv_lib = inverter_liberty(out / "liberty" / "ring" / f"{INVERTER}.lib", setup, inv)
         check = check_liberty([inv_lib])
         if not check.ok:
             raise CheckError(check.summary())

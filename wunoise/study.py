@@ -18,6 +18,7 @@ import pandas as pd
 from . import glitch, timing
 from .decks import Setup
 from .kit import CORNERS, DEFAULT_CELLS, corner_names, find_kit, read_cells, read_header, shipped_cell
+from .liberty_writer import LibraryContext, library_name
 from .runner import Engine, Simulator, usable_cores
 from .stimulus import HeldState, held_states, input_pins
 
@@ -198,6 +199,12 @@ def merged_name(corner: str) -> str:
     return f"wunoise_sg13g2_{corner}.lib"
 
 
+def library_context(setup: Setup, suffix: str = "") -> LibraryContext:
+    """The Liberty context of a setup: shipped header, its load unit, and the library name from
+    the corner family (the study's library; a keeper point's or the ring inverter's with a suffix)."""
+    return LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, setup.corner.family) + suffix)
+
+
 def merged_liberty(cfg: StudyConfig) -> Path:
     return liberty_dir(cfg) / merged_name(cfg.corner)
 
@@ -207,7 +214,7 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
     then the liberty-parser round trip of every file (an unequal table is an error); the
     sources of the noise entries and the clock-to-output errors beside them."""
     from . import checks
-    from .liberty_writer import LibraryContext, library_name, noise_sources, noise_tables, write_libraries
+    from .liberty_writer import noise_sources, noise_tables, write_libraries
     from .timing import load_timing
 
     setup = make_setup(cfg)
@@ -220,7 +227,7 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
         raise KeyError(f"{out / 'curves.csv'} has no curve for {', '.join(missing)}: run the study on them")
     timing = {c: load_timing(out / "timing" / f"{c}.json") for c in cells}
     tables = noise_tables(curves, setup.vdd, cells)
-    ctx = LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, setup.corner.family))
+    ctx = library_context(setup)
     paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
     write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")
     (liberty_dir(cfg) / "clock_to_q.md").write_text(
