@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from wunoise.decks import Setup
-from wunoise.kit import CORNERS, DEFAULT_CELLS, find_kit, read_cells, read_header
-from wunoise.runner import Engine
+from wunoise.kit.netlist import read_cells
+from wunoise.kit.pdk import CORNERS, DEFAULT_CELLS, find_kit
+from wunoise.kit.shipped import read_header
+from wunoise.sim.decks import Setup
+from wunoise.sim.engine import Engine
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -7,12 +7,13 @@ import json
 
 import pytest
 
-from wunoise import runner
-from wunoise.bench import compare, run_bench
 from wunoise.cli import main
-from wunoise.glitch import Outcome, glitch_sim
-from wunoise.runner import Engine, run_batch
-from wunoise.stimulus import held_states
+from wunoise.flows.bench import compare
+from wunoise.kit.stimulus import held_states
+from wunoise.noise.glitch import Outcome, glitch_sim
+from wunoise.sim import ngspice
+from wunoise.sim.engine import Engine
+from wunoise.sim.ngspice import run_batch
 
 
 def test_bench_small_set_agrees_and_writes_figures(tmp_path, capsys):
@@ -52,7 +53,7 @@ def test_compare_flags_a_planted_flip_and_a_height_beyond_1mv():
 def test_kept_circuits_give_the_batch_answer(kit, setup, tmp_path, monkeypatch):
     """Alternating bases with room for two: reselect, evict the least recently used, reload;
     every run must equal its own `ngspice -b` run exactly."""
-    monkeypatch.setattr(runner, "MAX_CIRCUITS", 2)
+    monkeypatch.setattr(ngspice, "MAX_CIRCUITS", 2)
     q0, q1 = held_states("sg13g2_dlhq_1", ("GATE",))
     # 100-130 ps share a 0.25 ns stop time, 400-420 ps a 0.5 ns one: bases A, A, A, B, A, C, B, A
     plan = [(q1, 100e-12, 1.0), (q1, 110e-12, 0.9), (q1, 115e-12, 1.15), (q1, 400e-12, 1.0), (q1, 120e-12, 1.1), (q0, 100e-12, 1.1),
@@ -79,4 +80,6 @@ def test_each_run_reports_its_own_analysis_time(kit, setup, tmp_path):
         assert eng.loads == 1
     t = [g.analysis_s for g in got]
     assert all(g.measures == got[0].measures for g in got)
-    assert t[2] / t[0] < 2.0 and t[1] / t[0] < 1.5, t  # a running total gives 3x and 2x
+    # A running total gives 1x, 2x, 3x; own times agree within load noise (1.58x seen with 16
+    # ngspice processes on 8 cores), so 2.5x still fails a running total.
+    assert max(t) < 2.5 * min(t), t

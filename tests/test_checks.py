@@ -8,12 +8,13 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from wunoise import checks
-from wunoise.glitch import curve
-from wunoise.kit import DEFAULT_CELLS
-from wunoise.liberty_writer import LibraryContext, library_name, noise_tables, write_libraries
-from wunoise.stimulus import held_states
-from wunoise.study import curves_frame
+from wunoise.flows.study import curves_frame
+from wunoise.kit.pdk import DEFAULT_CELLS
+from wunoise.kit.stimulus import held_states
+from wunoise.liberty import checks, noise_playback
+from wunoise.liberty.writer import LibraryContext, library_name, noise_tables, write_libraries
+from wunoise.noise.bisection import curve
+from wunoise.tools import yosys
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import synthetic_inputs as synthetic  # noqa: E402
@@ -71,7 +72,7 @@ def test_yosys_maps_the_ring_and_opensta_times_it_clean(libs, kit, tmp_path):
     kit_lib = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     result = checks.check_mapping(RING, "ring", "clk", libs[-1], kit_lib, tmp_path, RING_CELLS)
     assert result.ok, result.summary()
-    cells = checks.netlist_cells(tmp_path / "ring.mapped.v")
+    cells = yosys.netlist_cells(tmp_path / "ring.mapped.v")
     assert all(cells[c] == 1 for c in RING_CELLS)
     assert any(c not in RING_CELLS for c in cells), "no combinational cell from the kit"
     assert "library setup time" in result.log and "clock gating" in result.log
@@ -89,7 +90,7 @@ def test_mapping_check_fails_when_our_flop_has_no_ff_group(libs, kit, tmp_path):
 
 def test_library_without_drops_only_the_named_cells(kit, tmp_path):
     kit_lib = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-    out = checks.library_without(kit_lib, ["sg13g2_dlhq_1", "sg13g2_lgcp_1"], tmp_path / "k.lib")
+    out = yosys.library_without(kit_lib, ["sg13g2_dlhq_1", "sg13g2_lgcp_1"], tmp_path / "k.lib")
     names = re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", out.read_text(), re.M)
     before = re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", kit_lib.read_text(), re.M)
     assert set(before) - set(names) == {"sg13g2_dlhq_1", "sg13g2_lgcp_1"} and len(names) == len(before) - 2
@@ -98,7 +99,7 @@ def test_library_without_drops_only_the_named_cells(kit, tmp_path):
 
 def test_playback_widths_are_off_the_grid():
     grid = [0.1e-9, 0.2e-9, 0.4e-9]
-    ws = checks.playback_widths(grid, 3, 1)
+    ws = noise_playback.playback_widths(grid, 3, 1)
     assert len(ws) == 5 and all(min(abs(w / g - 1) for g in grid) > 0.02 for w in ws)
     assert ws[0] > grid[0] and ws[-1] < grid[-1]
 
@@ -111,7 +112,7 @@ GRID_S = [0.2154e-9, 0.3594e-9, 0.5995e-9, 1.0e-9]  # part of dlhq_1's study gri
 @pytest.fixture(scope="module")
 def dlhq_lib(setup, kit, tmp_path_factory):
     """dlhq_1's noise tables bisected here on GRID_S (real ngspice runs), timing hand-written."""
-    from wunoise.runner import Engine
+    from wunoise.sim.engine import Engine
 
     cell = "sg13g2_dlhq_1"
     states = held_states(cell)
@@ -127,15 +128,15 @@ def dlhq_lib(setup, kit, tmp_path_factory):
 
 def test_playback_agrees_with_the_table_off_the_grid(setup, engine, dlhq_lib):
     path, states = dlhq_lib
-    widths = {"sg13g2_dlhq_1": checks.playback_widths(GRID_S, 1, 7)}
-    df = checks.playback(path, setup, states, widths, engine)
+    widths = {"sg13g2_dlhq_1": noise_playback.playback_widths(GRID_S, 1, 7)}
+    df = noise_playback.playback(path, setup, states, widths, engine)
     assert len(df) == len(states) * 4
-    verdict = checks.playback_verdict(df)
+    verdict = noise_playback.playback_verdict(df)
     assert verdict.ok, verdict.summary()
     gate = df[(df.pin == "GATE") & df.governs]
-    assert (gate.status == "flips").all() and gate.err_pct.abs().max() <= checks.PLAYBACK_TOL_PCT
+    assert (gate.status == "flips").all() and gate.err_pct.abs().max() <= noise_playback.PLAYBACK_TOL_PCT
     assert set(df[df.pin == "D"].status) == {"both immune"}  # the closed latch isolates D
-    text = checks.playback_summary(df, path)
+    text = noise_playback.playback_summary(df, path)
     n_gov = int(df.governs.sum())
     assert f"| sg13g2_dlhq_1 | {len(df)} ({n_gov}) |" in text
     hist_row = next(line for line in text.splitlines()[text.splitlines().index("| cell | -inf..-5 | -5..-3 | -3..-2 "
@@ -152,7 +153,7 @@ def test_playback_fails_on_a_table_8_percent_high(setup, engine, dlhq_lib, tmp_p
     bad = tmp_path / "high.lib"
     bad.write_text(text[:start] + values + text[end:])
     gate = [s for s in states if s.pin == "GATE"]
-    df = checks.playback(bad, setup, gate, {"sg13g2_dlhq_1": checks.playback_widths(GRID_S, 0, 0)}, engine)
-    verdict = checks.playback_verdict(df)
+    df = noise_playback.playback(bad, setup, gate, {"sg13g2_dlhq_1": noise_playback.playback_widths(GRID_S, 0, 0)}, engine)
+    verdict = noise_playback.playback_verdict(df)
     assert not verdict.ok
     assert pd.Series([float(p.split("(flips, ")[1].split(" %")[0]) for p in verdict.problems]).min() > 5

@@ -19,12 +19,13 @@ import pytest
 
 from conftest import CASES
 
-from wunoise import arc_playback, checks, faults, paths
-from wunoise.devices import sweep_state
-from wunoise.kit import CORNERS
-from wunoise.stimulus import held_states
-from wunoise.study import (StudyConfig, all_states, grid_of, make_engine, make_setup, merged_liberty,
-                           run_liberty, run_rules, run_timing, run_truth)
+from wunoise.flows.study import (StudyConfig, all_states, grid_of, make_engine, make_setup, merged_liberty,
+                                  run_liberty, run_rules, run_timing, run_truth)
+from wunoise.kit.pdk import CORNERS
+from wunoise.kit.stimulus import held_states
+from wunoise.liberty import checks, faults, noise_playback
+from wunoise.noise.devices import sweep_state
+from wunoise.timing import arc_playback, paths
 
 CI_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
 CI_SHAPES = 200
@@ -47,10 +48,10 @@ class CI:
         self.engine = make_engine(self.cfg, self.setup)
         self.curves = pd.read_csv(out / "curves.csv")
         grids = pd.read_csv(out / "widths.csv")
-        self.widths = {c: checks.playback_widths(grid_of(grids, c), PLAYBACK_RANDOM, hash_seed(c)) for c in CI_CELLS}
+        self.widths = {c: noise_playback.playback_widths(grid_of(grids, c), PLAYBACK_RANDOM, hash_seed(c)) for c in CI_CELLS}
         self.states = all_states(self.cfg)
-        self.direct = checks.direct_heights(self.setup, self.states, self.widths, self.engine,
-                                            checks.curve_guess(self.curves, self.setup.vdd))
+        self.direct = noise_playback.direct_heights(self.setup, self.states, self.widths, self.engine,
+                                            noise_playback.curve_guess(self.curves, self.setup.vdd))
         self.arcs = arc_playback.arc_playback(self.lib, self.setup, CI_CELLS, self.engine)
         self.figures["characterisation_s"] = round(time.monotonic() - t0, 1)
 
@@ -121,8 +122,8 @@ def test_yosys_maps_and_opensta_times_the_design(ci):
 # --- 3. the models against ngspice ----------------------------------------------------------
 
 def test_noise_tables_play_back_within_5_percent(ci):
-    df = checks.compare_tables(ci.lib, ci.direct, ci.setup)
-    verdict = checks.playback_verdict(df)
+    df = noise_playback.compare_tables(ci.lib, ci.direct, ci.setup)
+    verdict = noise_playback.playback_verdict(df)
     worst = df[df.governs].groupby("cell").err_pct.apply(lambda e: e.abs().max()).round(2).to_dict()
     record(ci, "noise_playback_worst_pct", worst)
     assert verdict.ok, verdict.summary()
@@ -186,23 +187,23 @@ def test_fault_keeper_length_doubled(ci):
     assert bad_t.i_k_max < 0.95 * target.i_k_max
 
     states = held_states(cell, (pin,))
-    direct = checks.direct_heights(faulty, states, {cell: ci.widths[cell]}, ci.engine,
-                                   checks.curve_guess(ci.curves, ci.setup.vdd))
-    df = checks.compare_curves(ci.curves, direct, ci.setup.vdd)
-    hit = _caught(df, checks.PLAYBACK_TOL_PCT)
+    direct = noise_playback.direct_heights(faulty, states, {cell: ci.widths[cell]}, ci.engine,
+                                   noise_playback.curve_guess(ci.curves, ci.setup.vdd))
+    df = noise_playback.compare_curves(ci.curves, direct, ci.setup.vdd)
+    hit = _caught(df, noise_playback.PLAYBACK_TOL_PCT)
     record(ci, "fault_keeper_caught", hit[["state", "width_ns", "table_v", "direct_v", "err_pct"]].values.tolist())
     assert not hit.empty and set(hit.pin) == {pin}
     # the same comparison on the good netlist stays within the tolerance
-    good_df = checks.compare_curves(ci.curves, ci.direct[(ci.direct.cell == cell) & (ci.direct.pin == pin)],
+    good_df = noise_playback.compare_curves(ci.curves, ci.direct[(ci.direct.cell == cell) & (ci.direct.pin == pin)],
                                     ci.setup.vdd)
-    assert good_df.err_pct.abs().max() <= checks.PLAYBACK_TOL_PCT
+    assert good_df.err_pct.abs().max() <= noise_playback.PLAYBACK_TOL_PCT
 
 
 def test_fault_noise_width_units_off_by_1000(ci, tmp_path):
     bad = faults.scale_noise_widths(ci.lib, tmp_path / "widths.lib", 1000.0)
-    df = checks.compare_tables(bad, ci.direct, ci.setup)
-    verdict = checks.playback_verdict(df)
-    hit = _caught(df[df.governs], checks.PLAYBACK_TOL_PCT)
+    df = noise_playback.compare_tables(bad, ci.direct, ci.setup)
+    verdict = noise_playback.playback_verdict(df)
+    hit = _caught(df[df.governs], noise_playback.PLAYBACK_TOL_PCT)
     record(ci, "fault_width_units_worst_pct", round(hit.err_pct.abs().max(), 2))
     assert not verdict.ok and not hit.empty
 
@@ -210,15 +211,15 @@ def test_fault_noise_width_units_off_by_1000(ci, tmp_path):
 def test_fault_noise_high_low_swapped(ci, tmp_path):
     """On dfrbp_2 CLK, held low (CLK low phase) and held high (CLK high phase) both have tables."""
     cell, pin = "sg13g2_dfrbp_2", "CLK"
-    tables = checks.read_noise(ci.lib, 1e-9, 1.0)
+    tables = noise_playback.read_noise(ci.lib, 1e-9, 1.0)
     high, low = tables[(cell, pin, "high")], tables[(cell, pin, "low")]
     assert max(abs(h - l) / l for h, l in zip(high.heights_v, low.heights_v)) > 0.05  # they differ
     host = {k[1] for k in checks.read_tables(ci.lib)
             if k[0] == cell and k[2] == pin and k[3] == "rising_edge" and "noise" in k[5]}
     assert len(host) == 1  # the clock-to-output arc that carries the pin's noise tables
     bad = faults.swap_noise_high_low(ci.lib, tmp_path / "swap.lib", cell, host.pop(), pin, "rising_edge")
-    df = checks.compare_tables(bad, ci.direct, ci.setup)
-    hit = _caught(df[df.governs], checks.PLAYBACK_TOL_PCT)
+    df = noise_playback.compare_tables(bad, ci.direct, ci.setup)
+    hit = _caught(df[df.governs], noise_playback.PLAYBACK_TOL_PCT)
     record(ci, "fault_noise_swap_worst_pct", round(hit.err_pct.abs().max(), 2))
     assert not hit.empty and set(zip(hit.cell, hit.pin)) == {(cell, pin)}
 

@@ -11,12 +11,14 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from wunoise import corners
-from wunoise.checks import _group_end
-from wunoise.decks import Setup
-from wunoise.kit import CORNERS, corner_names, read_cells, read_header
-from wunoise.liberty_writer import LibraryContext, library_name, noise_tables, write_libraries
-from wunoise.study import StudyConfig, make_setup
+from wunoise.flows import corners
+from wunoise.flows.study import StudyConfig, make_setup
+from wunoise.kit.netlist import read_cells
+from wunoise.kit.pdk import CORNERS, corner_names
+from wunoise.kit.shipped import read_header
+from wunoise.liberty.writer import LibraryContext, library_name, noise_tables, write_libraries
+from wunoise.sim.decks import Setup
+from wunoise.tools.yosys import _group_end
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import synthetic_inputs as synthetic  # noqa: E402

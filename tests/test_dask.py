@@ -10,10 +10,11 @@ import pytest
 distributed = pytest.importorskip(
     "distributed", reason="the dask executor is an optional extra: pip install -e '.[dask]' (make test does)")
 
-from wunoise.bench import task_bisect  # noqa: E402
-from wunoise.runner import Engine, Sim, SimError, Simulator  # noqa: E402
-from wunoise.stimulus import held_states  # noqa: E402
-from wunoise.study import task_shapes  # noqa: E402
+from wunoise.flows.bench import task_bisect  # noqa: E402
+from wunoise.flows.study import task_shapes  # noqa: E402
+from wunoise.kit.stimulus import held_states  # noqa: E402
+from wunoise.sim.engine import Engine, Simulator  # noqa: E402
+from wunoise.sim.ngspice import Sim, SimError  # noqa: E402
 
 BAD_DECK = """* bad deck
 .lib cornerMOSlv.lib mos_tt

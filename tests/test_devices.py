@@ -7,11 +7,10 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from wunoise import devices
-from wunoise.decks import render
-from wunoise.kit import Subckt
-from wunoise.stimulus import held_states
-from wunoise.topology import Topology
+from wunoise.kit.netlist import Subckt
+from wunoise.kit.stimulus import held_states
+from wunoise.kit.topology import Topology
+from wunoise.noise import devices
 
 
 def _tanh_vtc(vdd: float, k: float, vm: float, step: float = 1e-3) -> tuple[np.ndarray, np.ndarray]:

@@ -7,12 +7,12 @@ import math
 import pandas as pd
 import pytest
 
-from wunoise import glitch
-from wunoise.keeper import (DEFAULT_POINTS, KeeperError, KeeperPoint, clock_to_q, keeper_devices, keeper_variant,
-                            parse_point, table1, true_height_at)
-from wunoise.kit import parse_subckts, read_cells
-from wunoise.stimulus import held_states
-from wunoise.topology import Topology
+from wunoise.flows.keeper import clock_to_q, table1, true_height_at
+from wunoise.kit.netlist import parse_subckts, read_cells
+from wunoise.kit.stimulus import held_states
+from wunoise.kit.topology import Topology
+from wunoise.kit.variants import DEFAULT_POINTS, KeeperError, KeeperPoint, keeper_devices, keeper_variant, parse_point
+from wunoise.noise import bisection
 
 CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2", "sg13g2_lgcp_1", "sg13g2_dllrq_1", "sg13g2_sdfrbpq_1",
          "sg13g2_sdfbbp_1")
@@ -137,6 +137,6 @@ def test_stronger_keeper_raises_the_gate_threshold(setup, engine):
     heights = {}
     for p in (KeeperPoint(0.5, 1.0), KeeperPoint(1.0, 1.0), KeeperPoint(3.0, 1.0)):
         var = setup.with_netlist(keeper_variant(setup.netlists[st.cell], p))
-        pts = engine.map(lambda w, sim: glitch.curve(st, var, [w], sim), [0.3594e-9], "curve")[0]
+        pts = engine.map(lambda w, sim: bisection.curve(st, var, [w], sim), [0.3594e-9], "curve")[0]
         heights[p.w] = pts[0].height_v
     assert heights[0.5] + 5e-3 < heights[1.0] < heights[3.0] - 5e-3

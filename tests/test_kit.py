@@ -3,7 +3,8 @@ from __future__ import annotations
 
 import pytest
 
-from wunoise.kit import DEFAULT_CELLS, KitError, find_kit, read_cells, scale_devices
+from wunoise.kit.netlist import read_cells, scale_devices
+from wunoise.kit.pdk import DEFAULT_CELLS, KitError, find_kit
 
 
 def test_six_cells_and_their_pins(kit):

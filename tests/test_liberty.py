@@ -16,11 +16,12 @@ import pytest
 from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
 
-from wunoise import checks
-from wunoise.kit import CORNERS, DEFAULT_CELLS, shipped_cell
-from wunoise.liberty_writer import (CELL_LOGIC, NOISE_KINDS, LibertyError, LibraryContext, find_host_arc,
-                                    library_name, library_text, noise_sources, noise_tables, write_libraries)
-from wunoise.stimulus import input_pins
+from wunoise.kit.pdk import CORNERS, DEFAULT_CELLS
+from wunoise.kit.shipped import shipped_cell
+from wunoise.kit.stimulus import input_pins
+from wunoise.liberty import checks
+from wunoise.liberty.writer import (CELL_LOGIC, NOISE_KINDS, LibertyError, LibraryContext, find_host_arc, library_name,
+                                    library_text, noise_sources, noise_tables, write_libraries)
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import synthetic_inputs as synthetic  # noqa: E402
@@ -219,8 +220,8 @@ def test_roundtrip_catches_a_changed_value(written, tmp_path):
 
 def test_run_liberty_writes_every_file_from_an_out_folder(setup, tmp_path):
     """The study stage on hand-written inputs laid out as the earlier stages write them."""
-    from wunoise.study import StudyConfig, merged_liberty, run_liberty
-    from wunoise.timing import write_timing
+    from wunoise.flows.study import StudyConfig, merged_liberty, run_liberty
+    from wunoise.timing.characterise import write_timing
 
     cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1", "sg13g2_lgcp_1"), progress=False)
     synthetic.curves(list(cfg.cells), setup.vdd).to_csv(tmp_path / "curves.csv", index=False)
@@ -239,7 +240,7 @@ def test_run_liberty_writes_every_file_from_an_out_folder(setup, tmp_path):
 
 
 def test_run_liberty_names_a_pin_without_curves(setup, tmp_path):
-    from wunoise.study import StudyConfig, run_liberty
+    from wunoise.flows.study import StudyConfig, run_liberty
 
     cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1",), progress=False)
     df = synthetic.curves(list(cfg.cells), setup.vdd)

@@ -5,7 +5,7 @@ import math
 
 from conftest import FIXTURES
 
-from wunoise.rules import con_pct
+from wunoise.noise.rules import con_pct
 
 
 def _table() -> tuple[dict[str, list[str]], list[str]]:

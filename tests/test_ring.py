@@ -4,11 +4,11 @@ from __future__ import annotations
 
 import pytest
 
-from wunoise.decks import pwl, render
-from wunoise.paths import netlist_subckts, read_verilog
-from wunoise.ring import (CROSSINGS, START_PERIODS, crossing_measures, crossings, loop_stages, ring_sim, spice_period,
-                          sta_period, steady_period)
-from wunoise.runner import Sim, SimError
+from wunoise.sim.decks import pwl, render
+from wunoise.sim.ngspice import Sim, SimError
+from wunoise.timing.paths import netlist_subckts, read_verilog
+from wunoise.timing.ring import (CROSSINGS, START_PERIODS, crossing_measures, crossings, loop_stages, ring_sim,
+                                 spice_period, sta_period, steady_period)
 
 from conftest import CASES
 

@@ -5,8 +5,8 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from wunoise import rules
-from wunoise.rules import NodeParams, PinRule
+from wunoise.noise import rules
+from wunoise.noise.rules import NodeParams, PinRule
 
 
 def _numeric(w: float, h: float, vth: float, n: int = 200001) -> tuple[float, float]:

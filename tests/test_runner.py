@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import json
-import os
 import signal
 import subprocess
 import sys
@@ -12,11 +11,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from wunoise.cache import Cache, deck_key
-from wunoise.decks import pwl, render, template
-from wunoise.glitch import glitch_sim
-from wunoise.runner import Engine, Sim, SimError, run_batch
-from wunoise.stimulus import held_states
+from wunoise.kit.stimulus import held_states
+from wunoise.noise.glitch import glitch_sim
+from wunoise.sim.cache import Cache, deck_key
+from wunoise.sim.decks import pwl, render, template
+from wunoise.sim.engine import Engine
+from wunoise.sim.ngspice import Sim, SimError, run_batch
 
 
 def test_render_fills_every_placeholder(setup):
@@ -68,7 +68,7 @@ def test_killed_writer_leaves_no_corrupt_entry(tmp_path):
     """Kill a process that is writing large entries; every entry left must parse whole."""
     script = textwrap.dedent(f"""
         from pathlib import Path
-        from wunoise.cache import Cache, deck_key
+        from wunoise.sim.cache import Cache, deck_key
         c = Cache(Path({str(tmp_path)!r}))
         big = {{"measures": {{f"m{{i}}": float(i) for i in range(200000)}}}}
         i = 0
@@ -129,15 +129,15 @@ def test_engine_matches_batch_and_caches(kit, engine, tmp_path):
 
 
 def test_hung_worker_is_restarted_then_reported(engine, monkeypatch):
-    from wunoise import runner
+    from wunoise.sim import ngspice
     calls = []
-    real = runner.Ngspice.run
+    real = ngspice.Ngspice.run
 
-    def hang(self, sim, timeout_s=runner.RUN_TIMEOUT_S):
+    def hang(self, sim, timeout_s=ngspice.RUN_TIMEOUT_S):
         calls.append(sim.name)
         return real(self, sim, timeout_s=1e-4)  # no ngspice answers that fast: a timeout
 
-    monkeypatch.setattr(runner.Ngspice, "run", hang)
+    monkeypatch.setattr(ngspice.Ngspice, "run", hang)
     sim = Sim("slow", BAD_DECK.replace("AT=2n", "AT=0.9n"), ("ok",))
     with pytest.raises(SimError, match="slow.*worker failed twice"):
         engine.map(lambda s, r: r.run(s), [sim], "hang")

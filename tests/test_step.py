@@ -9,8 +9,8 @@ from dataclasses import replace
 
 import pytest
 
-from wunoise.glitch import TOL_V, bisect_height
-from wunoise.stimulus import held_states
+from wunoise.kit.stimulus import held_states
+from wunoise.noise.bisection import TOL_V, bisect_height
 
 CASES = [("sg13g2_dlhq_1", "GATE", "q1", 0.36e-9), ("sg13g2_lgcp_1", "CLK", "en1_clk0", 0.25e-9)]
 

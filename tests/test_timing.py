@@ -5,14 +5,12 @@ from __future__ import annotations
 import copy
 import json
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from wunoise import timing as T
-from wunoise.kit import shipped_cell
-from wunoise.runner import Simulator
+from wunoise.kit.shipped import shipped_cell
+from wunoise.timing import arcs, characterise, constraints, conventions
 
 CELL = "sg13g2_dlhq_1"
 
@@ -26,12 +24,12 @@ def _crossing(points: list[tuple[float, float]], v: float) -> float:
 
 
 def test_slew_convention_on_a_synthetic_ramp(setup):
-    conv = T.Conventions.from_header(setup.header)
+    conv = conventions.Conventions.from_header(setup.header)
     # The typ header: 50 % delay thresholds, 20/80 slew thresholds, derate 1, ns.
     assert (conv.input_rise, conv.slew_lower_rise, conv.slew_upper_rise, conv.derate) == (0.5, 0.2, 0.8, 1.0)
     slew = 0.3294  # ns, a table index
     for rising in (True, False):
-        w = T.Wave(int(not rising), conv)
+        w = conventions.Wave(int(not rising), conv)
         start = w.cross_at(2e-9, int(rising), conv.ramp_s(slew, rising))
         ramp = w.points[1:]
         lo, hi = conv.slew_levels(rising)
@@ -54,10 +52,10 @@ def test_dlhq_gate_to_q_point_against_the_shipped_table(setup, engine, kit, tmp_
     within -6.6 %..+1.4 % of the shipped ones (reports/timing.md), ours the faster at the smallest
     loads. At this point we measured -2.4 % (cell_rise), -4.1 % (cell_fall), -0.7 %, -0.3 %."""
     shipped = shipped_cell(kit, setup.corner, CELL, tmp_path)
-    plan = next(p for p in T.plan_arcs(shipped) if p.related_pin == "GATE" and p.timing_type == "rising_edge")
-    grid = T.cell_grid(setup.header, shipped, CELL)
+    plan = next(p for p in conventions.plan_arcs(shipped) if p.related_pin == "GATE" and p.timing_type == "rising_edge")
+    grid = conventions.cell_grid(setup.header, shipped, CELL)
     i, j = 2, 2
-    ours = engine.map(lambda _, sim: T.measure_arc(sim, setup, CELL, plan, grid.index_1[i], grid.index_2[j]),
+    ours = engine.map(lambda _, sim: arcs.measure_arc(sim, setup, CELL, plan, grid.index_1[i], grid.index_2[j]),
                       [0], "test")[0]
     ref = next(a for a in shipped["pins"]["Q"]["timing"] if a["related_pin"] == "GATE")
     assert set(ours) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
@@ -74,9 +72,9 @@ def test_dlhq_setup_point_against_the_shipped_table(setup, engine, kit, tmp_path
     Tolerance 10 ps: at this point the criteria differ (ours 10 % D->Q push-out, the kit's
     unstated) and we measured 45.0 ps against the kit's 46.5 ps."""
     shipped = shipped_cell(kit, setup.corner, CELL, tmp_path)
-    plan = next(p for p in T.plan_arcs(shipped) if p.timing_type == "setup_falling")
-    grid = T.cell_grid(setup.header, shipped, CELL)
-    x, runs = engine.map(lambda _, sim: T.bisect_constraint(
+    plan = next(p for p in conventions.plan_arcs(shipped) if p.timing_type == "setup_falling")
+    grid = conventions.cell_grid(setup.header, shipped, CELL)
+    x, runs = engine.map(lambda _, sim: constraints.bisect_constraint(
         sim, setup, CELL, plan, {}, "fall_constraint", grid.constraint_index_1[0], grid.constraint_index_2[0],
         None, grid.index_2[0]), [0], "test")[0]
     want = next(a for a in shipped["pins"]["D"]["timing"] if a["timing_type"] == "setup_falling")
@@ -100,8 +98,8 @@ def _sample() -> dict:
 def test_timing_json_round_trip(tmp_path):
     data = _sample()
     path = tmp_path / "timing" / f"{CELL}.json"
-    T.write_timing(data, path)
-    assert T.load_timing(path) == data
+    characterise.write_timing(data, path)
+    assert characterise.load_timing(path) == data
     assert not [p for p in path.parent.iterdir() if p.name != path.name]  # no temporary left
 
 
@@ -121,14 +119,14 @@ def test_timing_json_rejects_malformed(tmp_path, fault):
     path = tmp_path / "bad.json"
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
-        T.load_timing(path)
+        characterise.load_timing(path)
     with pytest.raises(ValueError):
-        T.write_timing(data, tmp_path / "never.json")
+        characterise.write_timing(data, tmp_path / "never.json")
     assert not (tmp_path / "never.json").exists()
 
 
 def test_shipped_grid_override_is_followed(setup, kit, tmp_path):
     """dfrbp_2's shipped tables carry their own index_2 (up to 0.6 pF): we characterise on it."""
-    grid = T.cell_grid(setup.header, shipped_cell(kit, setup.corner, "sg13g2_dfrbp_2", tmp_path), "sg13g2_dfrbp_2")
+    grid = conventions.cell_grid(setup.header, shipped_cell(kit, setup.corner, "sg13g2_dfrbp_2", tmp_path), "sg13g2_dfrbp_2")
     assert grid.index_2[-1] == pytest.approx(2 * setup.header.delay_template["index_2"][-1])
     assert grid.index_1 == tuple(setup.header.delay_template["index_1"])

@@ -7,8 +7,8 @@ import pytest
 
 from conftest import CASES
 
-from wunoise.kit import DEFAULT_CELLS
-from wunoise.topology import Topology
+from wunoise.kit.pdk import DEFAULT_CELLS
+from wunoise.kit.topology import Topology
 
 EXPECTED = json.loads((CASES / "topology_expected.json").read_text())
 VDD = 1.2

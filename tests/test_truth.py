@@ -3,9 +3,10 @@ from __future__ import annotations
 
 import pytest
 
-from wunoise.glitch import TOL_V, bisect_height, run_glitch
-from wunoise.kit import DEFAULT_CELLS
-from wunoise.stimulus import held_states, input_pins
+from wunoise.kit.pdk import DEFAULT_CELLS
+from wunoise.kit.stimulus import held_states, input_pins
+from wunoise.noise.bisection import TOL_V, bisect_height
+from wunoise.noise.glitch import run_glitch
 
 
 def _state(cell, pin, name):
@@ -56,8 +57,8 @@ def test_unknown_cell_or_pin_is_a_clear_error():
 
 def test_glitch_before_the_cell_settles_is_an_error(engine, setup, monkeypatch):
     """0.5 ns after the held levels the scan flop's master is still moving: the deck says so."""
-    from wunoise import glitch
-    from wunoise.runner import SimError
+    from wunoise.noise import glitch
+    from wunoise.sim.ngspice import SimError
 
     st = _state("sg13g2_sdfrbpq_1", "CLK", "q1_clk0")
     monkeypatch.setattr(glitch, "T_GLITCH", 0.95e-9)

@@ -6,13 +6,26 @@ import json
 import sys
 from pathlib import Path
 
-from .kit import DEFAULT_CELLS, KitError
-from .runner import SimError
+from . import report
+from .flows.bench import run_bench, summary
+from .flows.corners import report_corners
+from .flows.keeper import run_keeper_sweep
+from .flows.ro import ro_points, run_ro_study
+from .flows.study import (StudyConfig, make_setup, merged_liberty, run_checks, run_liberty, run_playback, run_rules,
+                          run_timing, run_truth)
+from .kit.netlist import parse_subckts
+from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
+from .kit.stimulus import held_states
+from .kit.variants import DEFAULT_POINTS, parse_point
+from .liberty.checks import check_liberty, check_mapping
+from .liberty.noise_playback import playback_summary, playback_verdict
+from .liberty.writer import LibertyError
+from .sim.ngspice import SimError
+from .timing.ring import RING_CASES, RoPoint
+from .tools.opensta import CheckError
 
 
 def _study(args: argparse.Namespace) -> int:
-    from .kit import corner_names
-
     names = corner_names(args.corner)
     rc = max(_study_corner(args, name) for name in names)
     if len(names) > 1 and not args.pins:
@@ -21,8 +34,6 @@ def _study(args: argparse.Namespace) -> int:
 
 
 def _report_corners(out: Path, names: tuple[str, ...], cells: list[str]) -> int:
-    from .corners import report_corners
-
     path, results = report_corners(out, names, cells)
     print("\n".join(r.summary() for r in results))
     print(f"wrote {path}")
@@ -30,16 +41,12 @@ def _report_corners(out: Path, names: tuple[str, ...], cells: list[str]) -> int:
 
 
 def _corners(args: argparse.Namespace) -> int:
-    from .kit import corner_names
-
     return _report_corners(Path(args.out), tuple(n for a in args.corners for n in corner_names(a)), args.cells)
 
 
 def _study_corner(args: argparse.Namespace, corner: str) -> int:
     import pandas as pd
 
-    from . import report
-    from .study import StudyConfig, run_checks, run_liberty, run_rules, run_timing, run_truth
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
@@ -68,8 +75,6 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
 
 
 def _bench(args: argparse.Namespace) -> int:
-    from .bench import run_bench, summary
-
     figures = run_bench(Path(args.out), jobs=args.jobs, n=args.n, progress=not args.quiet)
     print(summary(figures))
     print(f"wrote {Path(args.out) / 'bench.json'}")
@@ -79,7 +84,6 @@ def _bench(args: argparse.Namespace) -> int:
 def _timing(args: argparse.Namespace) -> int:
     import pandas as pd
 
-    from .study import StudyConfig, run_timing
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, jobs=args.jobs,
                       cache=not args.no_cache, progress=not args.quiet)
@@ -94,7 +98,6 @@ def _timing(args: argparse.Namespace) -> int:
 
 
 def _states(args: argparse.Namespace) -> int:
-    from .stimulus import held_states
     print("| cell | victim pin | state | stored | glitch | held levels of the inputs |")
     print("|---|---|---|---|---|---|")
     for cell in args.cells:
@@ -106,10 +109,6 @@ def _states(args: argparse.Namespace) -> int:
 
 
 def _liberty(args: argparse.Namespace) -> int:
-    from .checks import CheckError, check_liberty
-    from .liberty_writer import LibertyError
-    from .study import StudyConfig, run_liberty
-
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, progress=False)
     try:
         paths = run_liberty(cfg)
@@ -123,9 +122,6 @@ def _liberty(args: argparse.Namespace) -> int:
 
 
 def _check_liberty(args: argparse.Namespace) -> int:
-    from .checks import check_liberty, check_mapping
-    from .kit import CORNERS, find_kit
-
     results = [check_liberty([Path(f) for f in args.files])]
     if args.design:
         kit_lib = find_kit().liberty(CORNERS[args.corner])
@@ -139,10 +135,6 @@ def _check_liberty(args: argparse.Namespace) -> int:
 
 
 def _playback(args: argparse.Namespace) -> int:
-    from .checks import playback_summary, playback_verdict
-    from .kit import parse_subckts
-    from .study import StudyConfig, make_setup, merged_liberty, run_playback
-
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=args.corner, jobs=args.jobs, progress=not args.quiet)
     setup = make_setup(cfg)
@@ -160,9 +152,6 @@ def _playback(args: argparse.Namespace) -> int:
 
 
 def _keeper_sweep(args: argparse.Namespace) -> int:
-    from .keeper import DEFAULT_POINTS, parse_point, run_keeper_sweep
-    from .study import StudyConfig
-
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=args.corner, jobs=args.jobs, shapes=args.shapes, progress=not args.quiet)
     points = [parse_point(p) for p in args.points] if args.points else list(DEFAULT_POINTS)
@@ -174,10 +163,6 @@ def _keeper_sweep(args: argparse.Namespace) -> int:
 
 
 def _ro(args: argparse.Namespace) -> int:
-    from .kit import parse_subckts
-    from .ring import RING_CASES, RoPoint, ro_points, run_ro_study
-    from .study import StudyConfig
-
     cfg = StudyConfig(out=Path(args.out), corner=args.corner, jobs=args.jobs, progress=not args.quiet)
     if args.lib:  # one library, with the kit netlists or the subckts of --netlist
         subs = parse_subckts(Path(args.netlist).read_text()) if args.netlist else {}

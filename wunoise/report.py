@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pandas as pd
 
-from .decks import WINDOW_S
-from .glitch import UNDECIDED_RERUN
+from .noise.glitch import UNDECIDED_RERUN
+from .noise.rules import RULES, RULE_TITLES, cell_summary
+from .sim.decks import WINDOW_S
 
 
-def _md_table(df: pd.DataFrame) -> str:
+def md_table(df: pd.DataFrame) -> str:
     cols = list(df.columns)
     lines = ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
     for row in df.itertuples(index=False):
@@ -33,7 +34,7 @@ def truth_section(curves: pd.DataFrame, shapes: pd.DataFrame, widths: pd.DataFra
         s = shapes[shapes.cell == cell].groupby(["pin", "state", "polarity"]).agg(
             n=("true_flip", "size"), viol=("true_flip", "sum"), flip=("state_flip", "sum"))
         table = wide.join(s).reset_index()
-        out += [_md_table(table), ""]
+        out += [md_table(table), ""]
     out += _monotone(curves) + _settling(curves)
     return "\n".join(out)
 
@@ -109,7 +110,6 @@ def rule_error_figure(errors: pd.DataFrame, cell: str, path: Path) -> Path:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from .rules import RULE_TITLES, RULES
 
     e = errors[errors.cell == cell]
     fig, axes = plt.subplots(1, len(RULES), figsize=(5 * len(RULES), 3.6), sharey=True)
@@ -140,7 +140,6 @@ def rule_error_figure(errors: pd.DataFrame, cell: str, path: Path) -> Path:
 def rules_section(out: Path, figures: dict[str, Path]) -> str:
     """Table-1-shaped summary per cell beside the paper's, per-pin tables, histograms, misses;
     from rules.csv, devices.csv and missed.csv in out/."""
-    from .rules import cell_summary
 
     scored, devices = pd.read_csv(out / "rules.csv"), pd.read_csv(out / "devices.csv")
     missed = pd.read_csv(out / "missed.csv")
@@ -150,9 +149,9 @@ def rules_section(out: Path, figures: dict[str, Path]) -> str:
              "(README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output "
              "switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag. Where y = 0 "
              "%con is undefined (empty) and every flag is a false alarm.", "",
-             "### Per cell (Table 1 shape)", "", _md_table(summary), "",
+             "### Per cell (Table 1 shape)", "", md_table(summary), "",
              "The paper's Table 1 (DOMINO inverter, 180 nm, 4500 shapes per keeper size), for orientation only:",
-             "", _md_table(paper_table1()), ""]
+             "", md_table(paper_table1()), ""]
     for cell in summary.cell:
         s = scored[scored.cell == cell].copy()
         s["con_pct"] = s.con_pct.map(lambda v: "" if pd.isna(v) else f"{v:.1f}")
@@ -164,13 +163,13 @@ def rules_section(out: Path, figures: dict[str, Path]) -> str:
         d = devices[devices.cell == cell][["pin", "state", "attack_path", "rule_node", "reader", "keeper",
                                             "vth_v", "gm_s", "c_d_f", "nm_inv_v", "i_k_max_a", "v_il_v", "v_ih_v"]]
         lines += [f"### {cell}", "", f"![rule errors]({figures[cell].relative_to(out)})", "",
-                  _md_table(table), "", "Device sweeps (devices.csv):", "",
-                  _md_table(d.round({"vth_v": 3, "nm_inv_v": 3, "v_il_v": 3, "v_ih_v": 3}).map(
+                  md_table(table), "", "Device sweeps (devices.csv):", "",
+                  md_table(d.round({"vth_v": 3, "nm_inv_v": 3, "v_il_v": 3, "v_ih_v": 3}).map(
                       lambda v: f"{v:.3g}" if isinstance(v, float) and abs(v) < 1e-3 and v != 0 else v)), ""]
         m = missed[missed.cell == cell]
         if len(m):
             lines += [f"Missed true violations ({len(m)}, all listed in missed.csv):", "",
-                      _md_table(m.groupby(["pin", "state", "rule"]).agg(
+                      md_table(m.groupby(["pin", "state", "rule"]).agg(
                           n=("width_ns", "size"), width_ns_min=("width_ns", "min"), width_ns_max=("width_ns", "max"),
                           height_v_min=("height_v", "min"), height_v_max=("height_v", "max")).reset_index()), ""]
         else:
@@ -195,7 +194,7 @@ def liberty_section(out: Path) -> str:
     lines += ["", "### Delay arcs played back off the grid", "",
               "Each arc re-simulated between grid points and compared with the table's bilinear "
               "interpolation; the timing_sense checked against the simulated output move.", "",
-              _md_table(worst), ""]
+              md_table(worst), ""]
     for extra in (out / "playback.md", out / "liberty" / "clock_to_q.md"):
         if extra.is_file():
             lines += [extra.read_text().replace("\n## ", "\n### ").replace("## ", "### ", 1), ""]

@@ -1,4 +1,4 @@
-"""HAND-WRITTEN TEST INPUTS, NOT RESULTS: timing data in timing.py's JSON schema and
+"""HAND-WRITTEN TEST INPUTS, NOT RESULTS: timing data in timing/characterise.py's JSON schema and
 curves.csv rows for the six cells, with made-up smooth values.
 
 They exercise the Liberty writer and the tool checks (OpenSTA, Yosys, round trip) without
@@ -10,8 +10,8 @@ from __future__ import annotations
 import numpy as np
 import pandas as pd
 
-from wunoise.kit import LibertyHeader
-from wunoise.stimulus import held_states
+from wunoise.kit.shipped import LibertyHeader
+from wunoise.kit.stimulus import held_states
 
 # (output pin, related pin, timing_type, timing_sense, tables) for each cell; setup/hold
 # entries are (input pin, related pin, type, None, None).

@@ -15,12 +15,19 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import glitch, timing
-from .decks import Setup
-from .kit import CORNERS, DEFAULT_CELLS, corner_names, find_kit, read_cells, read_header, shipped_cell
-from .liberty_writer import LibraryContext, library_name
-from .runner import Engine, Simulator, usable_cores
-from .stimulus import HeldState, held_states, input_pins
+from .. import report
+from ..kit.netlist import read_cells
+from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
+from ..kit.shipped import read_header, shipped_cell
+from ..kit.stimulus import HeldState, held_states, input_pins
+from ..liberty import checks, noise_playback
+from ..liberty.writer import library_context, noise_sources, noise_tables, write_libraries
+from ..noise import bisection, glitch, grid, rules, sampling
+from ..noise.devices import sweep_rows, sweep_state
+from ..sim.decks import Setup
+from ..sim.engine import Engine, Simulator, usable_cores
+from ..timing import arc_playback, characterise, compare
+from ..tools import opensta
 
 SHAPES_PER_STATE = 400
 SHAPE_CHUNK = 50
@@ -78,26 +85,26 @@ def all_states(cfg: StudyConfig) -> list[HeldState]:
     return states
 
 
-def _seed(key: str) -> int:
+def seed_of(key: str) -> int:
     return zlib.crc32(key.encode())
 
 
 # --- tasks (top-level functions so a Dask executor can ship them) ----------------------
 
 def task_widths(setup: Setup, cell: str, sim: Simulator) -> dict:
-    slowest, node = glitch.slowest_transition(cell, setup, sim)
+    slowest, node = grid.slowest_transition(cell, setup, sim)
     return {"cell": cell, "slowest_transition_ns": slowest * 1e9, "node": node}
 
 
-def task_curve(setup: Setup, item: tuple[HeldState, list[float]], sim: Simulator) -> list[glitch.CurvePoint]:
+def task_curve(setup: Setup, item: tuple[HeldState, list[float]], sim: Simulator) -> list[bisection.CurvePoint]:
     st, widths = item
-    return glitch.curve(st, setup, widths, sim)
+    return bisection.curve(st, setup, widths, sim)
 
 
 def task_shapes(setup: Setup, item: tuple[HeldState, list[tuple[float, float]]],
                 sim: Simulator) -> list[glitch.Outcome]:
     st, shapes = item
-    return glitch.shape_outcomes(st, setup, shapes, sim)
+    return sampling.shape_outcomes(st, setup, shapes, sim)
 
 
 # --- stages ---------------------------------------------------------------------------
@@ -105,7 +112,7 @@ def task_shapes(setup: Setup, item: tuple[HeldState, list[tuple[float, float]]],
 def run_widths(engine: Engine, setup: Setup, cells: tuple[str, ...], n_widths: int) -> pd.DataFrame:
     rows = engine.map(partial(task_widths, setup), list(cells), "width grids")
     df = pd.DataFrame(rows)
-    grids = [glitch.width_grid(r.slowest_transition_ns * 1e-9, n_widths) for r in df.itertuples()]
+    grids = [grid.width_grid(r.slowest_transition_ns * 1e-9, n_widths) for r in df.itertuples()]
     df["w_min_ns"] = [g[0] * 1e9 for g in grids]
     df["w_max_ns"] = [g[-1] * 1e9 for g in grids]
     df["widths_ns"] = [" ".join(f"{w * 1e9:.4g}" for w in g) for g in grids]
@@ -123,7 +130,7 @@ def run_curves(engine: Engine, setup: Setup, states: list[HeldState], widths: pd
     return curves_frame([p for pts in results for p in pts])
 
 
-def curves_frame(points: list[glitch.CurvePoint]) -> pd.DataFrame:
+def curves_frame(points: list[bisection.CurvePoint]) -> pd.DataFrame:
     return pd.DataFrame([{
         "cell": p.cell, "pin": p.pin, "state": p.state, "polarity": p.polarity,
         "width_ns": round(p.width_s * 1e9, 6),
@@ -133,9 +140,9 @@ def curves_frame(points: list[glitch.CurvePoint]) -> pd.DataFrame:
         "sims": p.sims} for p in points])
 
 
-def points_of(curves: pd.DataFrame, st: HeldState) -> list[glitch.CurvePoint]:
+def points_of(curves: pd.DataFrame, st: HeldState) -> list[bisection.CurvePoint]:
     sel = curves[(curves.cell == st.cell) & (curves.pin == st.pin) & (curves.state == st.state)]
-    return [glitch.CurvePoint(st.cell, st.pin, st.state, st.polarity, r.width_ns * 1e-9,
+    return [bisection.CurvePoint(st.cell, st.pin, st.state, st.polarity, r.width_ns * 1e-9,
                               None if r.immune_within_rail else float(r.height_v), None, None, 0)
             for r in sel.itertuples()]
 
@@ -144,7 +151,7 @@ def run_shapes(engine: Engine, setup: Setup, states: list[HeldState], curves: pd
                n: int) -> pd.DataFrame:
     items = []
     for st in states:
-        shapes = glitch.shape_set(st, points_of(curves, st), setup.vdd, n, _seed(st.key))
+        shapes = sampling.shape_set(st, points_of(curves, st), setup.vdd, n, seed_of(st.key))
         items += [(st, shapes[k:k + SHAPE_CHUNK]) for k in range(0, len(shapes), SHAPE_CHUNK)]
     results = engine.map(partial(task_shapes, setup), items, "evaluation shapes")
     rows = []
@@ -199,23 +206,14 @@ def merged_name(corner: str) -> str:
     return f"wunoise_sg13g2_{corner}.lib"
 
 
-def library_context(setup: Setup, suffix: str = "") -> LibraryContext:
-    """The Liberty context of a setup: shipped header, its load unit, and the library name from
-    the corner family (the study's library; a keeper point's or the ring inverter's with a suffix)."""
-    return LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, setup.corner.family) + suffix)
-
-
 def merged_liberty(cfg: StudyConfig) -> Path:
     return liberty_dir(cfg) / merged_name(cfg.corner)
 
 
 def run_liberty(cfg: StudyConfig) -> list[Path]:
-    """Per-cell and merged Liberty from curves.csv and timing.py's out/timing/<cell>.json,
+    """Per-cell and merged Liberty from curves.csv and timing/characterise.py's out/timing/<cell>.json,
     then the liberty-parser round trip of every file (an unequal table is an error); the
     sources of the noise entries and the clock-to-output errors beside them."""
-    from . import checks
-    from .liberty_writer import noise_sources, noise_tables, write_libraries
-    from .timing import load_timing
 
     setup = make_setup(cfg)
     out = cfg.corner_dir
@@ -225,18 +223,18 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
                if curves[(curves.cell == c) & (curves.pin == p)].empty]
     if missing:
         raise KeyError(f"{out / 'curves.csv'} has no curve for {', '.join(missing)}: run the study on them")
-    timing = {c: load_timing(out / "timing" / f"{c}.json") for c in cells}
+    timing = {c: characterise.load_timing(out / "timing" / f"{c}.json") for c in cells}
     tables = noise_tables(curves, setup.vdd, cells)
     ctx = library_context(setup)
     paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
     write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")
     (liberty_dir(cfg) / "clock_to_q.md").write_text(
-        checks.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library))
+        compare.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library))
     for path in paths:
         one = [c for c in cells if path.stem == c] or list(cells)
         result = checks.check_roundtrip(path, checks.expected_tables(ctx, one, timing, tables))
         if not result.ok:
-            raise checks.CheckError(result.summary())
+            raise opensta.CheckError(result.summary())
     return paths
 
 
@@ -244,20 +242,19 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
                  n_random: int = PLAYBACK_RANDOM_WIDTHS) -> pd.DataFrame:
     """ngspice playback of lib_path's noise tables (checks.playback) at widths off each cell's
     grid in widths.csv; `setup` may carry a netlist variant. Writes playback.csv."""
-    from . import checks
 
     setup = setup or make_setup(cfg)
     states = all_states(cfg)
     grids = pd.read_csv(cfg.corner_dir / "widths.csv")
     cells = dict.fromkeys(st.cell for st in states)
-    widths = {c: checks.playback_widths(grid_of(grids, c), n_random, _seed(f"playback/{c}")) for c in cells}
+    widths = {c: noise_playback.playback_widths(grid_of(grids, c), n_random, seed_of(f"playback/{c}")) for c in cells}
     with make_engine(cfg, setup) as engine:
-        df = checks.playback(lib_path, setup, states, widths, engine)
+        df = noise_playback.playback(lib_path, setup, states, widths, engine)
     write_csv(df, cfg.corner_dir / "playback.csv")
     return df
 
 
-REPO = Path(__file__).resolve().parents[1]
+REPO = Path(__file__).resolve().parents[2]
 RING_DESIGN = REPO / "tests" / "cases" / "ring_design.v"  # latch, resettable flop, scan flop, clock gate
 
 
@@ -265,7 +262,6 @@ def run_checks(cfg: StudyConfig) -> dict:
     """The checks of what this study wrote: OpenSTA reads every Liberty clean; Yosys maps the
     ring design with it and OpenSTA times the result; the noise tables and the delay arcs play
     back in ngspice (playback.csv, arc_playback.csv). Returns the verdicts (checks.json)."""
-    from . import arc_playback, checks
 
     setup = make_setup(cfg)
     cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
@@ -277,8 +273,8 @@ def run_checks(cfg: StudyConfig) -> dict:
     results.append(checks.check_mapping(RING_DESIGN, "ring", "clk", lib, setup.kit.liberty(setup.corner),
                                         cfg.corner_dir / "mapping", [c for c in cells if c in MAPPED_CELLS]))
     playback = run_playback(cfg, lib, setup)
-    results.append(checks.playback_verdict(playback))
-    (cfg.corner_dir / "playback.md").write_text(checks.playback_summary(playback, lib))
+    results.append(noise_playback.playback_verdict(playback))
+    (cfg.corner_dir / "playback.md").write_text(noise_playback.playback_summary(playback, lib))
     with make_engine(cfg, setup) as engine:
         arcs = arc_playback.arc_playback(lib, setup, cells, engine)
     write_csv(arcs, cfg.corner_dir / "arc_playback.csv")
@@ -299,14 +295,12 @@ MAPPED_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
 # --- screening rules (issue 3) ------------------------------------------------------------
 
 def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict]:
-    from .devices import sweep_rows, sweep_state
     return sweep_rows(sweep_state(setup, st, sim))
 
 
 def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     """Device sweeps per cell/pin/state (devices.csv), the three rules on shapes.csv
     (rules.csv, missed.csv, rule_errors.csv); returns each cell's error histogram."""
-    from . import report, rules
 
     setup = make_setup(cfg)
     states = all_states(cfg)
@@ -332,16 +326,16 @@ def run_timing(cfg: StudyConfig) -> dict:
     out = cfg.corner_dir
     shipped = {c: shipped_cell(setup.kit, setup.corner, c, cfg.cache_dir) for c in cfg.cells}
     with make_engine(cfg, setup) as engine:
-        data = timing.characterise(engine, setup, cfg.cells, shipped)
+        data = characterise.characterise(engine, setup, cfg.cells, shipped)
         rows = []
         for cell, d in data.items():
-            timing.write_timing(d, out / "timing" / f"{cell}.json")
-            rows += timing.compare_rows(d, shipped[cell])
+            characterise.write_timing(d, out / "timing" / f"{cell}.json")
+            rows += compare.compare_rows(d, shipped[cell])
         df = pd.DataFrame(rows)
         write_csv(df.drop(columns=["kind", "abs_err"]), out / "timing_vs_shipped.csv")
-        write_csv(timing.summarise(df), out / "timing_summary.csv")
+        write_csv(compare.summarise(df), out / "timing_summary.csv")
         for cell, g in df.groupby("cell"):
-            timing.error_histograms(g, out / "timing" / f"{cell}_errors.png", setup.header.library)
+            compare.error_histograms(g, out / "timing" / f"{cell}_errors.png", setup.header.library)
         stats = {"corner": cfg.corner, "cells": list(cfg.cells), "sims_run": engine.stats.sims,
                  "cache_hits": engine.stats.hits, "analysis_s": round(engine.stats.analysis_s, 1),
                  "jobs": engine.jobs, "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1)}

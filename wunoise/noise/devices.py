@@ -3,7 +3,7 @@
 Per held state (decks in wunoise/decks/):
 - held.sp: the glitch deck's write and hold without a glitch; every net's voltage just
   before the glitch time is the held bias. Which devices conduct, which nodes a glitch can
-  push, and the keeper paths all follow from these levels (topology.py).
+  push, and the keeper paths all follow from these levels (kit/topology.py).
 - node_ac.sp: C_d, the total capacitance on the rule node at the held bias: the whole cell
   flattened, inputs at their held levels, .nodeset to the held levels (the latch is
   bistable), a 1 A AC current into the node at 10 MHz; Y = 1/v = G + jwC, C_d = Im(Y)/w.
@@ -40,17 +40,18 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .decks import Setup, pwl, render
-from .kit import Device, Subckt
-from .runner import Sim, SimError, Simulator
-from .stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform, spec
-from .topology import RAILS, ChannelPath, Reader, Target, Topology
+from ..kit.netlist import Device, Subckt
+from ..kit.stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform, spec
+from ..kit.topology import RAILS, ChannelPath, Reader, Target, Topology
+from ..sim.decks import Setup, pwl, render
+from ..sim.engine import Simulator
+from ..sim.ngspice import Sim, SimError
 
 VTC_STEP_V = 1e-3
 IV_STEP_V = 5e-3
 AC_FREQ_HZ = 10e6
 I_CC_PER_SQUARE_A = 100e-9  # constant-current threshold criterion, per W/L
-HELD_TOL_FRAC = 0.1  # the held output must sit within 10 % VDD of its level (as in glitch.py)
+HELD_TOL_FRAC = 0.1  # the held output must sit within 10 % VDD of its level (as in noise/glitch.py)
 
 
 def _net(name: str) -> str:

@@ -2,7 +2,7 @@
 them together with define_corners, clock-to-Q orders slow > typ > fast, how the immunity
 heights order across corners, and out/corners.md with a cross-corner plot per cell.
 
-Each corner's own study (curves, shapes, rules, timing, Liberty) is study.py run with that
+Each corner's own study (curves, shapes, rules, timing, Liberty) is flows/study.py run with that
 corner; this module only reads what those runs wrote.
 """
 from __future__ import annotations
@@ -14,10 +14,15 @@ from typing import Mapping, Sequence
 import numpy as np
 import pandas as pd
 
-from .checks import CheckResult, _parse, _unquote, problem_lines, run_sta
-from .glitch import TOL_V
-from .kit import CORNERS
-from .timing import DELAY_TABLES, arc_kind
+from ..kit.pdk import CORNERS
+from ..liberty.checks import CheckResult, parse_library, unquote
+from ..noise.bisection import TOL_V
+from ..noise.rules import cell_summary
+from ..timing.characterise import load_timing
+from ..timing.compare import arc_kind
+from ..timing.conventions import DELAY_TABLES
+from ..tools.opensta import problem_lines, run_sta
+from .study import StudyConfig, liberty_dir, make_setup, merged_liberty
 
 # Slowest first: the order clock-to-Q must keep at every table point.
 SPEED_ORDER = ("slow", "typ", "fast")
@@ -34,16 +39,16 @@ def arc_sets(lib_path: Path) -> dict[str, frozenset[ArcKey]]:
     liberty-parser. OpenSTA matches corner cells by from/to/role; the tables are compared too
     so a corner missing, say, the transition of an arc is caught as well."""
     out: dict[str, frozenset[ArcKey]] = {}
-    for cell in _parse(lib_path).get_groups("cell"):
+    for cell in parse_library(lib_path).get_groups("cell"):
         items: set[ArcKey] = set()
         for pin in cell.get_groups("pin"):
-            name = _unquote(pin.args[0])
-            items.add(("pin", name, _unquote(pin.get("direction"))))
+            name = unquote(pin.args[0])
+            items.add(("pin", name, unquote(pin.get("direction"))))
             for t in pin.get_groups("timing"):
-                items.add(("timing", name, *(_unquote(t.get(k)) for k in
+                items.add(("timing", name, *(unquote(t.get(k)) for k in
                                              ("related_pin", "timing_type", "timing_sense", "when")),
                            " ".join(sorted(g.group_name for g in t.groups))))
-        out[_unquote(cell.args[0])] = frozenset(items)
+        out[unquote(cell.args[0])] = frozenset(items)
     return out
 
 
@@ -103,7 +108,7 @@ def _arc_label(arc: dict) -> str:
 
 def clock_order_violations(timing: Mapping[str, Mapping[str, dict]], order: Sequence[str] = SPEED_ORDER,
                            tables: Sequence[str] = CLOCK_TABLES) -> pd.DataFrame:
-    """Every table point of every clock-to-Q arc where the corners (timing.py's per-cell data,
+    """Every table point of every clock-to-Q arc where the corners (timing/characterise.py's per-cell data,
     corner -> cell -> data) do not strictly order as `order` (slowest first): one row per
     point with each corner's value. Empty = the ordering holds everywhere. Raises if an arc or
     the table grid of one corner is missing in another (nothing would be compared there)."""
@@ -250,7 +255,6 @@ def _md(df: pd.DataFrame, floatfmt: str = "{:.3g}") -> str:
 
 def corner_section(name: str, corner_dir: Path, out: Path, library: str) -> list[str]:
     """Table-1-shaped summary, histograms, clock-to-Q errors and playback worst of one corner."""
-    from .rules import cell_summary
 
     lines = [f"## {name} ({library})", ""]
     scored = pd.read_csv(corner_dir / "rules.csv")
@@ -320,8 +324,6 @@ def write_corners_report(out: Path, corner_dirs: Mapping[str, Path], libraries: 
 def report_corners(out: Path, names: Sequence[str], cells: Sequence[str]) -> tuple[Path, list[CheckResult]]:
     """After each corner's study under `out`: the arc-set check on the per-cell and the merged
     libraries, OpenSTA's define_corners read of the merged ones, and out/corners.md."""
-    from .study import StudyConfig, liberty_dir, make_setup, merged_liberty
-    from .timing import load_timing
 
     cfgs = {k: StudyConfig(out=out, cells=tuple(cells), corner=k, progress=False) for k in names}
     setups = {k: make_setup(c) for k, c in cfgs.items()}

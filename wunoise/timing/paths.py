@@ -10,10 +10,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .checks import run_sta
-from .decks import Setup, pwl, render
-from .kit import Subckt, read_cells
-from .runner import Sim
+from ..kit.netlist import Subckt, read_cells
+from ..sim.decks import Setup, pwl, render
+from ..sim.ngspice import Sim
+from ..tools.opensta import run_sta
 
 SUPPLY_PINS = ("VDD", "VSS")
 
@@ -61,7 +61,7 @@ def read_verilog(path: Path) -> Netlist:
     return Netlist(m.group(1), tuple(inputs), tuple(outputs), tuple(instances), assigns)
 
 
-def _node(net: str, vdd: str = "vdd", vss: str = "vss") -> str:
+def spice_node(net: str, vdd: str = "vdd", vss: str = "vss") -> str:
     if net in ("1'b1", "1'h1"):
         return vdd
     if net in ("1'b0", "1'h0"):
@@ -83,12 +83,12 @@ def spice_body(netlist: Netlist, subckts: dict[str, Subckt]) -> str:
             elif pin == "VSS":
                 nodes.append("vss")
             elif pin in inst.pins:
-                nodes.append(_node(inst.pins[pin]))
+                nodes.append(spice_node(inst.pins[pin]))
             else:
-                nodes.append(f"nc_{_node(inst.name)}_{pin.lower()}")  # an unused output
-        lines.append(f"X{_node(inst.name)} {' '.join(nodes)} {inst.cell}")
+                nodes.append(f"nc_{spice_node(inst.name)}_{pin.lower()}")  # an unused output
+        lines.append(f"X{spice_node(inst.name)} {' '.join(nodes)} {inst.cell}")
     for k, (lhs, rhs) in enumerate(netlist.assigns):
-        lines.append(f"VASSIGN{k} {_node(lhs)} {_node(rhs)} 0")
+        lines.append(f"VASSIGN{k} {spice_node(lhs)} {spice_node(rhs)} 0")
     return "\n".join(lines)
 
 
@@ -126,7 +126,7 @@ def path_sim(setup: Setup, netlist: Netlist, stim: Stimulus, tstop_s: float,
         if spec is None:
             raise KeyError(f"{name}: no level or waveform for input {port}")
         pts = spec if isinstance(spec, list) else [(0.0, int(spec))]
-        sources.append(f"V{_node(port)} {_node(port)} 0 PWL({pwl(_ramp(pts, setup.vdd, stim.slew_s))})")
+        sources.append(f"V{spice_node(port)} {spice_node(port)} 0 PWL({pwl(_ramp(pts, setup.vdd, stim.slew_s))})")
     meas = "\n".join(f".meas tran {k} {v}" for k, v in measures.items())
     deck = render("path", mos_lib=setup.corner.mos_lib, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
                   title=name, subckts="\n".join(s.text.strip() for s in subckts.values()),
@@ -178,12 +178,12 @@ def clocked_path(setup: Setup, netlist_path: Path, libs: list[Path], clock: str,
     period, t0 = period_ns * 1e-9, 2e-9
     wave = [(0.0, 0)] + [x for k in range(cycles) for x in ((t0 + k * period, 1), (t0 + (k + 0.5) * period, 0))]
     stim = Stimulus({**levels, clock: wave}, slew_ns * 1e-9)
-    node = _node(to_net(netlist, to))
+    node = spice_node(to_net(netlist, to))
     half = setup.vdd / 2
     meas = {}
     for k in range(cycles):
         t = t0 + k * period
-        meas[f"d{k}"] = (f"TRIG v({_node(clock)}) VAL={half:g} TD={t - period / 4:.4e} RISE=1 "
+        meas[f"d{k}"] = (f"TRIG v({spice_node(clock)}) VAL={half:g} TD={t - period / 4:.4e} RISE=1 "
                          f"TARG v({node}) VAL={half:g} TD={t - period / 4:.4e} CROSS=1")
         meas[f"pre{k}"] = f"FIND v({node}) AT={t - period / 8:.4e}"
         meas[f"post{k}"] = f"FIND v({node}) AT={t + 0.45 * period:.4e}"

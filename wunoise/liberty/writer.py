@@ -8,21 +8,22 @@ What goes in:
   shipped Liberty header object (kit.read_header), never retyped;
 - each cell's logic from CELL_LOGIC below, our own description (tests/test_liberty.py
   compares it with the shipped library so a mistake is caught);
-- timing (pin capacitance, NLDM and constraint arcs) from timing.py's per-cell JSON;
+- timing (pin capacitance, NLDM and constraint arcs) from timing/characterise.py's per-cell JSON;
 - noise_immunity_high / noise_immunity_low from curves.csv, in the timing group of the arc
   that the victim pin's noise acts through (HOST rules below).
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
 import pandas as pd
 
-from .kit import LibertyHeader
-from .stimulus import input_pins, spec
+from ..kit.shipped import LibertyHeader
+from ..kit.stimulus import input_pins, spec
+from ..sim.decks import Setup
 
 NOISE_TEMPLATE = "wunoise_noise_template"
 NOISE_KINDS = {"high": "noise_immunity_high", "low": "noise_immunity_low"}
@@ -212,14 +213,14 @@ def noise_sources(tables: Sequence[NoiseTable]) -> pd.DataFrame:
 
 # --- text -----------------------------------------------------------------------------
 
-def _num(x: float) -> str:
+def lib_number(x: float) -> str:
     if not math.isfinite(x):
         raise LibertyError(f"non-finite value {x} in a table")
     return f"{x:.6g}"
 
 
 def _row(xs: Iterable[float]) -> str:
-    return '"' + ", ".join(_num(float(x)) for x in xs) + '"'
+    return '"' + ", ".join(lib_number(float(x)) for x in xs) + '"'
 
 
 class Writer:
@@ -283,6 +284,12 @@ class LibraryContext:
         return self.c_load_f / self.header.unit("capacitive_load_unit")
 
 
+def library_context(setup: Setup, suffix: str = "") -> LibraryContext:
+    """The Liberty context of a setup: shipped header, its load unit, and the library name from
+    the corner family (the study's library; a keeper point's or the ring inverter's with a suffix)."""
+    return LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, setup.corner.family) + suffix)
+
+
 def library_name(header: LibertyHeader, corner: str) -> str:
     """e.g. wunoise_sg13g2_typ_1p20V_25C, from the header's own voltage and temperature."""
     v = f"{header.vdd:.2f}".replace(".", "p")
@@ -290,7 +297,7 @@ def library_name(header: LibertyHeader, corner: str) -> str:
     return f"wunoise_sg13g2_{corner}_{v}V_{'m' if t < 0 else ''}{abs(t):g}C"
 
 
-def _header(w: Writer, ctx: LibraryContext) -> None:
+def write_header(w: Writer, ctx: LibraryContext) -> None:
     h = ctx.header
     w.comment(f"Written by wunoise from its own ngspice runs. Units, thresholds and operating "
               f"conditions read from the header of {h.library}.")
@@ -324,11 +331,11 @@ def _header(w: Writer, ctx: LibraryContext) -> None:
 
 def _noise(w: Writer, ctx: LibraryContext, t: NoiseTable) -> None:
     rail = ctx.to_volt(ctx.header.vdd)
-    imm = [_num(ctx.to_time(x)) for x, i in zip(t.widths_ns, t.immune) if i]
+    imm = [lib_number(ctx.to_time(x)) for x, i in zip(t.widths_ns, t.immune) if i]
     w.comment(f"{t.kind} of {t.pin}: lowest height over the held states, per width: "
               f"{' '.join(s or 'immune' for s in t.states)}")
     if imm:
-        w.comment(f"immune within rail at widths {' '.join(imm)}: written as the rail value {_num(rail)} "
+        w.comment(f"immune within rail at widths {' '.join(imm)}: written as the rail value {lib_number(rail)} "
                   f"(a full-rail glitch does not switch the output)")
     values = [[ctx.to_volt(h)] for h in t.heights_v]
     w.table(t.kind, NOISE_TEMPLATE, [ctx.to_time(x) for x in t.widths_ns], [ctx.load], values)
@@ -387,7 +394,7 @@ def _cell(w: Writer, ctx: LibraryContext, cell: str, timing: Mapping, noise: Seq
             if p.name not in pins_timing:
                 raise LibertyError(f"{cell}: timing data has no capacitance for input {p.name}")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                w.attr(key, _num(float(pins_timing[p.name][key])))
+                w.attr(key, lib_number(float(pins_timing[p.name][key])))
         for arc in timing["arcs"]:
             if arc["pin"] == p.name:
                 _arc(w, ctx, timing, arc, sorted(hosted.get(id(arc), []), key=lambda t: t.kind))
@@ -399,7 +406,7 @@ def library_text(ctx: LibraryContext, cells: Sequence[str], timing: Mapping[str,
                  noise: Sequence[NoiseTable]) -> str:
     w = Writer()
     w.open("library", ctx.name)
-    _header(w, ctx)
+    write_header(w, ctx)
     for cell in cells:
         if cell not in timing:
             raise LibertyError(f"no timing data for {cell}")

@@ -12,7 +12,9 @@ from pathlib import Path
 from string import Template
 from typing import Mapping
 
-from .kit import Corner, Kit, LibertyHeader, Subckt
+from ..kit.netlist import Subckt
+from ..kit.pdk import Corner, Kit
+from ..kit.shipped import LibertyHeader
 
 DECK_DIR = Path(__file__).parent / "decks"
 WINDOW_S = 1.0e-9  # settle window after the glitch; the report shows the recoveries that justify it

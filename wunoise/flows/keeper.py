@@ -1,6 +1,6 @@
 """Keeper strength against noise immunity and clock-to-Q: netlist variants and the sweep.
 
-The keeper of each storage pair is what topology.py finds in the kit netlist: the weak
+The keeper of each storage pair is what kit/topology.py finds in the kit netlist: the weak
 feedback drive, with its clocked (and reset-gated) series devices. A keeper point scales the
 width and/or the length of exactly those devices (kit.scale_devices: w, l, and ad/as with w,
 pd/ps by 2*(w_new - w), the kit's own single-finger geometry); every other character of the
@@ -18,9 +18,7 @@ from __future__ import annotations
 import json
 import math
 import os
-import re
 import time
-from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 from typing import Mapping, Sequence
@@ -28,110 +26,25 @@ from typing import Mapping, Sequence
 import numpy as np
 import pandas as pd
 
-from . import glitch, rules, timing
-from .decks import Setup
-from .kit import Subckt, parse_subckts, scale_devices, shipped_cell
-from .runner import Simulator
-from .stimulus import HeldState, spec
-from .study import (StudyConfig, _seed, all_states, curves_frame, grid_of, library_context, make_engine,
-                    make_setup, merged_name, points_of, run_widths, write_csv)
-from .topology import STORAGE_MARK, Topology, declared_storage
+from ..kit.shipped import shipped_cell
+from ..kit.stimulus import HeldState, spec
+from ..kit.variants import DEFAULT_POINTS, KeeperError, KeeperPoint, keeper_variant
+from ..liberty.checks import check_liberty
+from ..liberty.writer import library_context, noise_tables, write_libraries
+from ..noise import bisection, glitch, rules, sampling
+from ..noise.devices import sweep_rows, sweep_state
+from ..report import md_table
+from ..sim.decks import Setup
+from ..sim.engine import Simulator
+from ..timing import characterise
+from ..tools.opensta import CheckError
+from .study import (StudyConfig, all_states, curves_frame, grid_of, make_engine, make_setup, merged_name, points_of,
+                    run_widths, seed_of, write_csv)
 
 SHAPES_PER_STATE = 100  # a quarter of the study's 400: six points of every cell stay within ~1 h on 8 cores
-SCALED_PARAMS = ("w", "l", "ad", "as", "pd", "ps")
 SWEEP_COLUMNS = ["cell", "keeper_scale_w", "keeper_scale_l", "keeper_strength", "rule", "viol", "true_viol",
                  "con_pct", "missed", "clk_to_q_rise_ns", "clk_to_q_fall_ns", "n_shapes", "viol_where_y0",
                  "states", "clk_slew_ns", "load_pf"]
-
-
-class KeeperError(RuntimeError):
-    """A cell whose keeper cannot be found or scaled as asked."""
-
-
-@dataclass(frozen=True)
-class KeeperPoint:
-    w: float  # keeper width factor
-    l: float  # keeper length factor
-
-    @property
-    def label(self) -> str:
-        """Directory-safe and a Liberty identifier: w1p5_l1."""
-        return f"w{self.w:g}_l{self.l:g}".replace(".", "p")
-
-    @classmethod
-    def from_label(cls, label: str) -> "KeeperPoint":
-        m = re.fullmatch(r"w([0-9p]+)_l([0-9p]+)", label)
-        if not m:
-            raise KeeperError(f"{label!r} is not a keeper point label such as w1p5_l1")
-        return cls(float(m.group(1).replace("p", ".")), float(m.group(2).replace("p", ".")))
-
-    @property
-    def strength(self) -> float:
-        """W/L factor: the drive of the keeper relative to the kit's."""
-        return self.w / self.l
-
-    @property
-    def is_kit(self) -> bool:
-        return self.w == 1.0 and self.l == 1.0
-
-
-# Widths 0.5x-3x at the kit's length, then lengths 1.5x and 2x at the kit's width.
-DEFAULT_POINTS = (KeeperPoint(0.5, 1.0), KeeperPoint(1.0, 1.0), KeeperPoint(2.0, 1.0), KeeperPoint(3.0, 1.0),
-                  KeeperPoint(1.0, 1.5), KeeperPoint(1.0, 2.0))
-
-
-def parse_point(text: str) -> KeeperPoint:
-    """'W:L' factors, e.g. '2:1'."""
-    try:
-        w, l = (float(x) for x in text.split(":"))
-    except ValueError:
-        raise KeeperError(f"keeper point {text!r} is not W:L (e.g. 2:1)") from None
-    if not (w > 0 and l > 0):
-        raise KeeperError(f"keeper point {text!r}: factors must be positive")
-    return KeeperPoint(w, l)
-
-
-# --- the netlist variant ---------------------------------------------------------------------
-
-def keeper_devices(sub: Subckt) -> dict[str, tuple[str, ...]]:
-    """Storage node -> names of the devices on its keeper paths, from the graph analysis."""
-    topo = Topology(sub)
-    pairs = topo.pairs()
-    if not pairs:
-        raise KeeperError(f"{sub.name}: no cross-coupled pair, so no keeper")
-    keepers = {p.storage: tuple(sorted({d.name for path in p.keeper for d in path.devices})) for p in pairs}
-    mine = {n for names in keepers.values() for n in names}
-    keeper_paths = {path for p in pairs for path in p.keeper}
-    for node in topo.logic:
-        for path in topo.paths(node):
-            shared = mine & {d.name for d in path.devices}
-            if shared and path not in keeper_paths:
-                # scaling it would change a forward stage too: not a keeper-only variant
-                raise KeeperError(f"{sub.name}: keeper device(s) {', '.join(sorted(shared))} also on "
-                                  f"{path.names()} of {node}")
-    for d in sub.devices:
-        if d.name in mine and dict(d.params).get("ng", "1") != "1":
-            raise KeeperError(f"{sub.name}: keeper device {d.name} has ng={dict(d.params)['ng']}; "
-                              "the perimeter rule of kit.scale_devices is for one finger")
-    return keepers
-
-
-def keeper_variant(sub: Subckt, point: KeeperPoint) -> Subckt:
-    """The cell with its keeper devices scaled; the kit subckt itself at 1x/1x (same cache keys)."""
-    if point.is_kit:
-        return sub
-    keepers = keeper_devices(sub)
-    names = sorted({n for ns in keepers.values() for n in ns})
-    scaled = scale_devices(sub, set(names), w=point.w, l=point.l)
-    head, rest = scaled.text.split("\n", 1)
-    text = (f"{head}\n* wunoise keeper variant: w x{point.w:g}, l x{point.l:g} on {' '.join(names)}\n"
-            f"{STORAGE_MARK} {' '.join(sorted(keepers))}\n{rest}")
-    var = parse_subckts(text)[sub.name]
-    found = {p.storage for p in Topology(var).pairs()}
-    if found != set(keepers) or declared_storage(var) != set(keepers):
-        raise KeeperError(f"{sub.name} {point.label}: the variant's storage nodes {sorted(found)} are not "
-                          f"the kit's {sorted(keepers)}")
-    return var
 
 
 def point_setup(base: Setup, point: KeeperPoint, cells: Sequence[str]) -> Setup:
@@ -141,27 +54,22 @@ def point_setup(base: Setup, point: KeeperPoint, cells: Sequence[str]) -> Setup:
     return setup
 
 
-# --- tasks (top-level so a Dask executor can ship them) ----------------------------------------
-
 def task_curve(setups: Mapping[str, Setup], grids: Mapping[str, list[float]],
-               item: tuple[str, HeldState], sim: Simulator) -> list[glitch.CurvePoint]:
+               item: tuple[str, HeldState], sim: Simulator) -> list[bisection.CurvePoint]:
     label, st = item
-    return glitch.curve(st, setups[label], grids[st.cell], sim)
+    return bisection.curve(st, setups[label], grids[st.cell], sim)
 
 
 def task_shapes(setups: Mapping[str, Setup], item: tuple[str, HeldState, list[tuple[float, float]]],
                 sim: Simulator) -> list[glitch.Outcome]:
     label, st, shapes = item
-    return glitch.shape_outcomes(st, setups[label], shapes, sim)
+    return sampling.shape_outcomes(st, setups[label], shapes, sim)
 
 
 def task_sweep(setups: Mapping[str, Setup], item: tuple[str, HeldState], sim: Simulator) -> list[dict]:
-    from .devices import sweep_rows, sweep_state
     label, st = item
     return sweep_rows(sweep_state(setups[label], st, sim))
 
-
-# --- margins ------------------------------------------------------------------------------------
 
 def true_height_at(curve: pd.DataFrame, width_ns: float) -> float:
     """The bisected critical height at width_ns, linear in log(width); inf where immune."""
@@ -204,8 +112,6 @@ def margin_rows(devices: pd.DataFrame, curves: pd.DataFrame, w_ref_ns: float, vd
     return out
 
 
-# --- clock-to-Q ---------------------------------------------------------------------------------
-
 def clock_arc(cell: str, data: dict) -> dict:
     """The clock-to-output arc of our timing data (the functional one where `when` splits it)."""
     s = spec(cell)
@@ -224,8 +130,6 @@ def clock_to_q(cell: str, data: dict) -> dict[str, float]:
     return {"clk_to_q_rise_ns": arc["cell_rise"][i][j], "clk_to_q_fall_ns": arc["cell_fall"][i][j],
             "clk_slew_ns": data["index_1"][i], "load_pf": data["index_2"][j]}
 
-
-# --- the sweep ----------------------------------------------------------------------------------
 
 def keeper_dir(cfg: StudyConfig) -> Path:
     return cfg.corner_dir / "keeper"
@@ -249,8 +153,6 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
     (a latch clocked transparent or a clock gate passing CLK has no keeper in the way).
     all_held takes every held state. The shapes of a state are drawn once, from its kit (1x)
     curve, and every point is judged on that same set, as in the paper's Table 1."""
-    from .liberty_writer import noise_tables, write_libraries
-    from .checks import CheckError, check_liberty
 
     t0 = time.monotonic()
     if not any(p.is_kit for p in points):
@@ -291,7 +193,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
 
         shape_items = []
         for st in states:
-            shapes = glitch.shape_set(st, points_of(curves[kit_label], st), base.vdd, cfg.shapes, _seed(st.key))
+            shapes = sampling.shape_set(st, points_of(curves[kit_label], st), base.vdd, cfg.shapes, seed_of(st.key))
             shape_items += [(p.label, st, shapes) for p in points]
         outcomes = engine.map(partial(task_shapes, setups), shape_items, "keeper shapes")
         shapes_df = {p.label: [] for p in points}
@@ -312,7 +214,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
         t = lap("device_sweeps", t)
 
         shipped = {c: shipped_cell(base.kit, base.corner, c, cfg.cache_dir) for c in cells}
-        timing_data = {p.label: timing.characterise(engine, setups[p.label], cells, shipped) for p in points}
+        timing_data = {p.label: characterise.characterise(engine, setups[p.label], cells, shipped) for p in points}
         t = lap("timing", t)
         sims, hits, analysis = engine.stats.sims, engine.stats.hits, engine.stats.analysis_s
 
@@ -343,7 +245,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
                               "con_pct": rules.con_pct(x, y), "missed": int(g.missed.sum()),
                               **ctq, "n_shapes": int(g.n_shapes.sum()),
                               "viol_where_y0": int(g[g.true_viol == 0].viol.sum()), "states": n_states})
-            timing.write_timing(timing_data[p.label][cell], kdir / p.label / "timing" / f"{cell}.json")
+            characterise.write_timing(timing_data[p.label][cell], kdir / p.label / "timing" / f"{cell}.json")
         ctx = library_context(base, f"_keeper_{p.label}")
         paths = write_libraries(liberty_keeper_dir(cfg, p), ctx, cells, timing_data[p.label],
                                 noise_tables(cur, base.vdd, cells), merged_name(cfg.corner))
@@ -371,8 +273,6 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
     (out / "keeper_sweep.md").write_text(keeper_section(out, sweep_df, pd.DataFrame(margins), figures, stats))
     return stats
 
-
-# --- figure and report ------------------------------------------------------------------------
 
 def _series(df: pd.DataFrame) -> list[tuple[str, pd.DataFrame]]:
     """The width sweep (at the kit's length) and the length sweep (at the kit's width)."""
@@ -468,11 +368,9 @@ def table1(sweep: pd.DataFrame, cell: str) -> pd.DataFrame:
 
 def keeper_section(out: Path, sweep: pd.DataFrame, margins: pd.DataFrame, figures: Mapping[str, Path],
                    stats: dict) -> str:
-    from .report import _md_table
-
     lines = ["## Keeper strength against noise immunity and clock-to-Q (Table 1 / Fig. 7 analogues)", "",
              f"Keeper points {', '.join(stats['points'])} (W and L factors of every keeper device, "
-             f"`wunoise/keeper.py`); {stats['shapes_per_state']} shapes per held state, drawn once from the "
+             f"`wunoise/flows/keeper.py`); {stats['shapes_per_state']} shapes per held state, drawn once from the "
              "kit netlist's curve and judged at every point. States: "
              + ", ".join(stats["states"]) + ". Clock-to-Q: our NLDM arc at the grid's middle slew and load. "
              f"Run: {stats['sims_run']} simulations ({stats['cache_hits']} from the cache) in "
@@ -480,7 +378,7 @@ def keeper_section(out: Path, sweep: pd.DataFrame, margins: pd.DataFrame, figure
     m = margins.copy()
     for cell in dict.fromkeys(sweep.cell):
         lines += [f"### {cell}", "", f"![Fig. 7 analogue]({figures[cell].relative_to(out)})", "",
-                  _md_table(table1(sweep, cell)), ""]
+                  md_table(table1(sweep, cell)), ""]
         mc = m[(m.cell == cell) & (m.rule_node.astype(str) != "") & m.rule_node.notna()]
         if len(mc):
             piv = mc.pivot_table(index=["pin", "state", "rule_node"], columns=["keeper_scale_w", "keeper_scale_l"],
@@ -490,6 +388,6 @@ def keeper_section(out: Path, sweep: pd.DataFrame, margins: pd.DataFrame, figure
                                  values="dnm_v_ps", aggfunc="first")
             dnm.columns = [f"W{w:g}/L{l:g}" for w, l in dnm.columns]
             lines += [f"Keeper-aware margin at w_ref = {mc.w_ref_ns.iloc[0]:.3g} ns (V ps):", "",
-                      _md_table(piv.round(3).reset_index()), "", "Dynamic margin (V ps):", "",
-                      _md_table(dnm.round(3).reset_index()), ""]
+                      md_table(piv.round(3).reset_index()), "", "Dynamic margin (V ps):", "",
+                      md_table(dnm.round(3).reset_index()), ""]
     return "\n".join(lines)

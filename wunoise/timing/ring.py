@@ -27,18 +27,17 @@ from typing import Mapping, Sequence
 
 import pandas as pd
 
-from .checks import run_sta
-from .decks import Setup, pwl, render
-from .kit import Subckt, read_cells
-from .liberty_writer import Writer, _header
-from .paths import Netlist, _node, netlist_subckts, read_verilog, spice_body
-from .runner import Engine, Sim, SimError, Simulator
-from .study import StudyConfig, library_context, make_engine, make_setup, merged_name, write_csv
-from .timing import (PREP_S, RAIL_FRAC, T0_S, Conventions, Wave, out_edge_s, run_retrying, settle_s, step_s,
-                     write_timing)
+from ..kit.netlist import Subckt, read_cells
+from ..sim.decks import Setup, pwl, render
+from ..sim.engine import Engine, Simulator
+from ..sim.ngspice import Sim, SimError
+from ..tools.opensta import run_sta
+from .arcs import run_retrying
+from .conventions import PREP_S, RAIL_FRAC, T0_S, Conventions, Wave, out_edge_s, settle_s, step_s
+from .paths import Netlist, netlist_subckts, read_verilog, spice_body, spice_node
 
 INVERTER = "sg13g2_inv_1"
-RING_CASES = tuple(Path(__file__).resolve().parents[1] / "tests" / "cases" / f
+RING_CASES = tuple(Path(__file__).resolve().parents[2] / "tests" / "cases" / f
                    for f in ("ring_dlhq.v", "ring_dllrq.v", "ring_lgcp.v", "ring_mixed.v"))
 START_SLEW_NS = 0.05  # first guess of the loop's slews; the iteration forgets it
 SLEW_TOL_NS = 1e-5  # loop slews agree to 0.01 ps
@@ -52,8 +51,6 @@ MIN_PERIODS = 6  # steady-state periods needed after the start-up
 PERIOD_SPREAD = 0.005  # steady-state periods must agree within 0.5 % of their mean
 RUN_MARGIN = 2.0  # run length: (CROSSINGS + 1) predicted periods, times this
 
-
-# --- the loop ----------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Stage:
@@ -93,8 +90,6 @@ def loop_stages(netlist: Netlist, subckts: Mapping[str, Subckt]) -> list[Stage]:
         raise ValueError(f"{netlist.top}: {len(netlist.instances) - len(stages)} instances are off the loop")
     return stages
 
-
-# --- our own sg13g2_inv_1 ----------------------------------------------------------------------
 
 def inverter_arc_sim(setup: Setup, slew_lib: float, load_lib: float, step_scale: float = 1.0) -> Sim:
     """A rising then a falling input ramp of Liberty slew slew_lib into load_lib on Y."""
@@ -138,7 +133,7 @@ def inverter_point(setup: Setup, slew_lib: float, load_lib: float, sim_runner: S
 
 def inverter_capacitance_sim(setup: Setup, step_scale: float = 1.0) -> Sim:
     conv = Conventions.from_header(setup.header)
-    slew = setup.header.delay_template["index_1"][3]  # type: ignore[index]  # mid-grid, as timing.py
+    slew = setup.header.delay_template["index_1"][3]  # type: ignore[index]  # mid-grid, as timing/capacitance.py
     a = Wave(0, conv)
     t = T0_S + PREP_S
     windows = []
@@ -190,38 +185,6 @@ def inverter_timing(engine: Engine, setup: Setup) -> dict:
             "arcs": [arc]}
 
 
-def inverter_liberty(path: Path, setup: Setup, data: dict) -> Path:
-    """Our sg13g2_inv_1 as a one-cell library (header from the shipped one, as for our cells)."""
-    ctx = library_context(setup, f"_{INVERTER}")
-    w = Writer()
-    w.open("library", ctx.name)
-    _header(w, ctx)  # liberty_writer's header writer: units, thresholds and templates of the shipped file
-    w.open("cell", INVERTER)
-    w.open("pin", "A")
-    w.attr("direction", "input")
-    for k, v in data["pins"]["A"].items():
-        w.attr(k, f"{v:.6g}")
-    w.close()
-    w.open("pin", "Y")
-    w.attr("direction", "output")
-    w.attr("function", '"!A"')
-    arc = data["arcs"][0]
-    w.open("timing")
-    w.attr("related_pin", '"A"')
-    w.attr("timing_sense", arc["timing_sense"])
-    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        w.table(t, str(setup.header.delay_template["name"]), data["index_1"], data["index_2"], arc[t])
-    w.close()
-    w.close()
-    w.close()
-    w.close()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(w.text())
-    return path
-
-
-# --- OpenSTA's period ----------------------------------------------------------------------------
-
 @dataclass(frozen=True)
 class StaRing:
     period_ns: float
@@ -250,13 +213,11 @@ def sta_period(netlist_path: Path, stages: Sequence[Stage], libs: Sequence[Path]
     return StaRing(float(period[0]), iterations, df)
 
 
-# --- ngspice's period ----------------------------------------------------------------------------
-
 def crossing_measures(nets: Sequence[str], vhalf: float, n: int) -> dict[str, str]:
     """The first n rising and falling VDD/2 crossing times of every net."""
     out = {}
     for net in nets:
-        node = _node(net)
+        node = spice_node(net)
         for k in range(1, n + 1):
             out[f"{node}_r{k}"] = f"WHEN v({node})={vhalf:g} RISE={k}"
             out[f"{node}_f{k}"] = f"WHEN v({node})={vhalf:g} FALL={k}"
@@ -265,7 +226,7 @@ def crossing_measures(nets: Sequence[str], vhalf: float, n: int) -> dict[str, st
 
 def crossings(m: Mapping[str, float], net: str, direction: str) -> list[float]:
     """Crossing times of one net in one direction ('r' or 'f'), in order, as measured."""
-    node = _node(net)
+    node = spice_node(net)
     out, k = [], 1
     while f"{node}_{direction}{k}" in m:
         out.append(m[f"{node}_{direction}{k}"])
@@ -294,7 +255,7 @@ def ring_sim(setup: Setup, netlist: Netlist, stages: Sequence[Stage], period_gue
     tstop = RUN_MARGIN * (CROSSINGS + 1) * period_guess_s
     deck = render("ring", mos_lib=setup.corner.mos_lib, temp=f"{setup.temp:g}", vdd=f"{vdd:g}", title=name,
                   subckts="\n".join(s.text.strip() for s in subckts.values()),
-                  instances=spice_body(netlist, subckts), ic=f"v({_node(stages[0].in_net)})=0",
+                  instances=spice_body(netlist, subckts), ic=f"v({spice_node(stages[0].in_net)})=0",
                   tstep=f"{RING_STEP_S:.3e}", tmax=f"{RING_STEP_S:.3e}", tstop=f"{tstop:.4e}",
                   measures="\n".join(f".meas tran {k} {v}" for k, v in measures.items()))
     return Sim(name, deck, (), optional=tuple(measures))
@@ -334,8 +295,6 @@ def _ring_task(item: tuple[Setup, Path, float, str], sim: Simulator) -> SpiceRin
     return spice_period(sim.run(ring_sim(setup, netlist, stages, guess_s, name)), stages, name)
 
 
-# --- the comparison ------------------------------------------------------------------------------
-
 @dataclass(frozen=True)
 class RoPoint:
     """One Liberty and the netlists it was characterised from (kit or a keeper variant)."""
@@ -372,79 +331,3 @@ def run_ro(engine: Engine, setup: Setup, rings: Sequence[Path], points: Sequence
         st["err_pct"] = 100 * (st.delay_ns_sta - st.delay_ns_spice) / st.delay_ns_spice
         stage_rows += [r | {"ring": netlist.top, "keeper": p.label} for r in st.to_dict("records")]
     return pd.DataFrame(rows), pd.DataFrame(stage_rows)
-
-
-def ro_section(ro: pd.DataFrame, stages: pd.DataFrame, bound_pct: float) -> str:
-    from .report import _md_table
-
-    worst = ro.loc[ro.err_pct.abs().idxmax()]
-    lines = ["## Ring-oscillator periods: OpenSTA on our Liberty against ngspice", "",
-             "Prediction: `wunoise/tcl/ring_period.tcl`, the sum of report_dcalc arc delays around the loop at "
-             "loop-consistent slews (our Liberty of the keeper point plus our own sg13g2_inv_1). Truth: ngspice on "
-             f"the closed ring at transistor level, mean period after {START_PERIODS} start-up periods "
-             f"({RING_STEP_NOTE}). err = (OpenSTA - ngspice) / ngspice.", "",
-             f"Worst |err| {abs(worst.err_pct):.2f} % ({worst.ring}, {worst.keeper}); bound {bound_pct:g} %: "
-             + ("met." if abs(worst.err_pct) <= bound_pct else "NOT met."), ""]
-    piv = ro.pivot_table(index="ring", columns="keeper", values="err_pct", aggfunc="first")
-    lines += ["Error per ring and keeper point (%):", "", _md_table(piv.round(2).reset_index()), "",
-              _md_table(ro.drop(columns=["netlist"])), "", "Per stage (delay in ns; a stage's rise and fall input):",
-              "", _md_table(stages[["ring", "keeper", "inst", "in_dir", "out_dir", "in_slew_ns", "delay_ns_sta",
-                                    "delay_ns_spice", "err_pct"]].round(4)), ""]
-    return "\n".join(lines)
-
-
-def error_bound_met(ro: pd.DataFrame, bound_pct: float) -> bool:
-    return bool((ro.err_pct.abs() <= bound_pct).all())
-
-
-# --- the command ------------------------------------------------------------------------------
-
-RO_BOUND_PCT = 10.0  # the issue's target for whole timed paths
-
-
-def ro_points(corner_dir: Path, corner: str) -> list[RoPoint]:
-    """Every keeper point the sweep wrote: its merged Liberty and the netlists it came from."""
-    from .keeper import KeeperPoint
-    from .kit import parse_subckts
-
-    points = []
-    for lib_dir in sorted((corner_dir / "liberty" / "keeper").glob("*/")):
-        kp = KeeperPoint.from_label(lib_dir.name)
-        netlist = corner_dir / "keeper" / lib_dir.name / "netlist.spice"
-        lib = lib_dir / merged_name(corner)
-        if not (lib.is_file() and netlist.is_file()):
-            raise FileNotFoundError(f"keeper point {lib_dir.name}: {lib} or {netlist} missing; rerun keeper-sweep")
-        points.append(RoPoint(kp.label, kp.w, kp.l, lib, parse_subckts(netlist.read_text())))
-    if not points:
-        raise FileNotFoundError(f"no keeper point under {corner_dir / 'liberty' / 'keeper'}: run `wunoise "
-                                "keeper-sweep` first, or give --lib")
-    return sorted(points, key=lambda p: (p.keeper_scale_l, p.keeper_scale_w))
-
-
-def run_ro_study(cfg: StudyConfig, rings: Sequence[Path], points: Sequence[RoPoint]) -> dict:
-    """Our inverter's Liberty, then every ring at every point; out/ro.csv, ro_stages.csv, ro.md."""
-    import json
-    import time
-
-    from .checks import CheckError, check_liberty
-
-    t0 = time.monotonic()
-    setup = make_setup(cfg)
-    out = cfg.corner_dir
-    with make_engine(cfg, setup) as engine:
-        inv = inverter_timing(engine, setup)
-        write_timing(inv, out / "ring" / f"{INVERTER}.json")
-        inv_lib = inverter_liberty(out / "liberty" / "ring" / f"{INVERTER}.lib", setup, inv)
-        check = check_liberty([inv_lib])
-        if not check.ok:
-            raise CheckError(check.summary())
-        ro, stages = run_ro(engine, setup, rings, points, inv_lib, out / "ring")
-        sims = engine.stats.sims
-    write_csv(ro, out / "ro.csv")
-    write_csv(stages, out / "ro_stages.csv")
-    (out / "ro.md").write_text(ro_section(ro, stages, RO_BOUND_PCT))
-    stats = {"rings": [r.name for r in rings], "points": [p.label for p in points], "sims_run": sims,
-             "worst_abs_err_pct": float(ro.err_pct.abs().max()), "bound_pct": RO_BOUND_PCT,
-             "met": error_bound_met(ro, RO_BOUND_PCT), "wall_s": round(time.monotonic() - t0, 1)}
-    (out / "ring" / "run.json").write_text(json.dumps(stats, indent=1))
-    return stats

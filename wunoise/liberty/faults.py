@@ -9,7 +9,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .kit import Subckt, scale_devices
+from ..kit.netlist import Subckt, scale_devices
 
 
 class FaultError(RuntimeError):

@@ -25,7 +25,7 @@ from collections import deque
 from dataclasses import dataclass
 from typing import Mapping
 
-from .kit import Device, Subckt
+from .netlist import Device, Subckt
 
 RAILS = ("VDD", "VSS")
 
@@ -112,7 +112,7 @@ STORAGE_MARK = "* wunoise storage nodes:"
 
 
 def declared_storage(sub: Subckt) -> frozenset[str]:
-    """Storage nodes a netlist variant declares in a comment line (keeper.py writes it)."""
+    """Storage nodes a netlist variant declares in a comment line (kit/variants.py writes it)."""
     found: set[str] = set()
     for line in sub.text.splitlines():
         if line.startswith(STORAGE_MARK):

@@ -16,10 +16,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import timing
-from .decks import Setup
-from .runner import Engine, Simulator
-from .stimulus import spec
+from ..kit.stimulus import spec
+from ..sim.decks import Setup
+from ..sim.engine import Engine, Simulator
+from . import arcs, conventions
 
 # Measured on the typ libraries of dlhq_1 and dfrbp_2 (tests/test_ci.py prints every point):
 # bilinear interpolation between grid points against a direct run is within 2.5 % on every
@@ -48,10 +48,10 @@ class LibArc:
     def label(self) -> str:
         return f"{self.related_pin}->{self.pin} {self.timing_type}"
 
-    def plan(self, sense: str | None = None) -> timing.ArcPlan:
-        return timing.ArcPlan(self.pin, self.related_pin, self.timing_type,
+    def plan(self, sense: str | None = None) -> conventions.ArcPlan:
+        return conventions.ArcPlan(self.pin, self.related_pin, self.timing_type,
                               sense if sense is not None else self.timing_sense, self.when,
-                              tuple(k for k in timing.DELAY_TABLES if k in self.tables))
+                              tuple(k for k in conventions.DELAY_TABLES if k in self.tables))
 
 
 def _s(x: object) -> str:
@@ -76,7 +76,7 @@ def read_arcs(lib_path: Path, cells: tuple[str, ...] | None = None) -> list[LibA
         for pin in cell.get_groups("pin"):
             for t in pin.get_groups("timing"):
                 tables = {}
-                for kind in timing.DELAY_TABLES:
+                for kind in conventions.DELAY_TABLES:
                     for g in t.get_groups(kind):
                         rows = g.get("values")
                         tables[kind] = {"index_1": _floats(g.get("index_1")), "index_2": _floats(g.get("index_2")),
@@ -130,9 +130,9 @@ def _points(arc: LibArc) -> list[tuple[float, float]]:
 def _task(setup: Setup, item: tuple[LibArc, float, float], sim: Simulator) -> dict[str, object]:
     arc, slew, load = item
     plan = arc.plan(stimulus_sense(arc, setup) or arc.timing_sense)
-    values = timing.measure_arc(sim, setup, arc.cell, plan, slew, load)
+    values = arcs.measure_arc(sim, setup, arc.cell, plan, slew, load)
     # The same deck again (a cache hit): the output's start and end at every input edge.
-    deck, scenario = timing.arc_sim(setup, plan, slew, load, arc.cell)
+    deck, scenario = arcs.arc_sim(setup, plan, slew, load, arc.cell)
     m = sim.run(deck)
     swings = [(e.in_rising, m[f"out_end_{k}"] - m[f"out_start_{k}"]) for k, e in enumerate(scenario.edges)]
     return {"values": values, "swings": swings}

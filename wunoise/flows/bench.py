@@ -17,11 +17,12 @@ from datetime import datetime, timezone
 from functools import partial
 from pathlib import Path
 
-from . import glitch
-from .decks import Setup
-from .runner import Engine, SimError, Simulator, usable_cores
-from .stimulus import HeldState, held_states
-from .study import StudyConfig, _seed, make_setup, task_shapes, task_widths
+from ..kit.stimulus import HeldState, held_states
+from ..noise import bisection, glitch, grid, sampling
+from ..sim.decks import Setup
+from ..sim.engine import Engine, Simulator, usable_cores
+from ..sim.ngspice import SimError
+from .study import StudyConfig, make_setup, seed_of, task_shapes, task_widths
 
 CELL, PIN = "sg13g2_dlhq_1", "GATE"
 BISECT_WIDTHS = (2, 5, 8)  # indices into the width grid: a narrow, a middle and a wide glitch
@@ -45,7 +46,7 @@ class Timed:
 
 def task_bisect(setup: Setup, item: tuple[HeldState, float], sim: Simulator) -> float | None:
     st, width = item
-    return glitch.bisect_height(sim, setup, st, width, None)[0]
+    return bisection.bisect_height(sim, setup, st, width, None)[0]
 
 
 def _timed(engine: Engine, fn, items: list, label: str) -> tuple[list, Timed]:
@@ -65,11 +66,11 @@ def bench_set(setup: Setup, out: Path, jobs: int, n: int, bisect_widths: tuple[i
     states = held_states(CELL, (PIN,))
     with Engine(setup.kit, out / "work", out / "cache", jobs=jobs, progress=progress) as eng:
         (row,) = eng.map(partial(task_widths, setup), [CELL], "bench widths")
-        widths = glitch.width_grid(row["slowest_transition_ns"] * 1e-9)
-        curves = eng.map(lambda st, sim: glitch.curve(st, setup, widths, sim), states, "bench curves")
+        widths = grid.width_grid(row["slowest_transition_ns"] * 1e-9)
+        curves = eng.map(lambda st, sim: bisection.curve(st, setup, widths, sim), states, "bench curves")
     shape_items = []
     for st, points in zip(states, curves):
-        shapes = glitch.shape_set(st, points, setup.vdd, n // len(states), _seed(st.key))
+        shapes = sampling.shape_set(st, points, setup.vdd, n // len(states), seed_of(st.key))
         shape_items += [(st, shapes[k:k + BENCH_CHUNK]) for k in range(0, len(shapes), BENCH_CHUNK)]
     bisect_items = [(st, widths[i]) for st in states for i in bisect_widths]
     return shape_items, bisect_items
@@ -90,7 +91,7 @@ def compare(shapes: list[tuple[HeldState, float, float]], batch: list[glitch.Out
         elif hb is not None:
             diffs.append(abs(hb - he))
     max_dh = max(diffs, default=0.0)
-    if max_dh > glitch.TOL_V:
+    if max_dh > bisection.TOL_V:
         differ.append(f"bisected heights differ by {max_dh * 1e3:.2f} mV")
     return differ, max_dh
 

@@ -1,0 +1,120 @@
+"""The kit's SPICE netlists: subckts, their devices, and variants with devices scaled."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from .pdk import Kit, KitError
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str  # XN3
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str  # sg13_lv_nmos / sg13_lv_pmos
+    params: tuple[tuple[str, str], ...]
+
+    @property
+    def is_nmos(self) -> bool:
+        return "nmos" in self.model
+
+    def param(self, key: str) -> float:
+        return spice_number(dict(self.params)[key])
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    pins: tuple[str, ...]
+    devices: tuple[Device, ...]
+    text: str  # the .subckt ... .ends block as it stands in the netlist
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        """Pins that drive only gates: the cell's inputs (supplies excluded)."""
+        gates = {d.g for d in self.devices}
+        chan = {n for d in self.devices for n in (d.d, d.s)}
+        return tuple(p for p in self.pins if p in gates and p not in chan and p not in ("VDD", "VSS"))
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        chan = {n for d in self.devices for n in (d.d, d.s)}
+        return tuple(p for p in self.pins if p in chan and p not in ("VDD", "VSS"))
+
+
+SI_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text: str) -> float:
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SI_PREFIX.get(m.group(2) or "", 1.0)
+
+
+def parse_subckts(text: str) -> dict[str, Subckt]:
+    """All flat transistor-level subckts of a netlist (the stdcell netlist has no hierarchy)."""
+    out: dict[str, Subckt] = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends[^\n]*", text, re.M | re.S | re.I):
+        name, pins, body = m.group(1), m.group(2).split(), m.group(3)
+        devices = []
+        for line in body.splitlines():
+            f = line.split()
+            if not f or f[0].startswith("*"):
+                continue
+            if not f[0].upper().startswith("X") or len(f) < 6:
+                raise KitError(f"unexpected line in subckt {name}: {line!r}")
+            params = tuple(tuple(p.split("=", 1)) for p in f[6:])
+            devices.append(Device(f[0], f[1], f[2], f[3], f[4], f[5], params))  # type: ignore[arg-type]
+        out[name] = Subckt(name, tuple(pins), tuple(devices), m.group(0) + "\n")
+    return out
+
+
+@lru_cache(maxsize=4)
+def _stdcell_subckts(path: Path) -> dict[str, Subckt]:
+    return parse_subckts(path.read_text())
+
+
+def read_cells(kit: Kit, names: tuple[str, ...] | list[str]) -> dict[str, Subckt]:
+    """The named cells from the kit netlist; every missing name is reported at once."""
+    subckts = _stdcell_subckts(kit.stdcell_spice)
+    missing = [n for n in names if n not in subckts]
+    if missing:
+        raise KitError(f"cells not in {kit.stdcell_spice}: {', '.join(missing)}")
+    return {n: subckts[n] for n in names}
+
+
+def scale_devices(sub: Subckt, names: set[str] | frozenset[str], w: float = 1.0, l: float = 1.0,
+                  suffix: str = "") -> Subckt:
+    """A netlist variant: the named devices' w (with ad/as/pd/ps, which the kit derives from w)
+    and l scaled, every other character of the subckt unchanged; `suffix` renames the subckt.
+
+    Written by our code for keeper sweeps and planted faults; never edited by hand.
+    """
+    unknown = set(names) - {d.name for d in sub.devices}
+    if unknown:
+        raise KitError(f"{sub.name} has no device {', '.join(sorted(unknown))}")
+    lines = []
+    for line in sub.text.splitlines():
+        f = line.split()
+        if f and f[0] in names:
+            d = next(x for x in sub.devices if x.name == f[0])
+            params = dict(d.params)
+            for key, factor in (("w", w), ("l", l), ("ad", w), ("as", w)):
+                params[key] = f"{spice_number(params[key]) * factor:.6g}"
+            for key in ("pd", "ps"):
+                # perimeter 2*(w + extension): the extension stays, the width part scales
+                p0, w0 = spice_number(params[key]), d.param("w")
+                params[key] = f"{p0 + 2 * w0 * (w - 1):.6g}"
+            line = " ".join(f[:6] + [f"{k}={v}" for k, v in params.items()])
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    name = sub.name + suffix
+    if suffix:
+        text = re.sub(rf"^(\.subckt\s+){re.escape(sub.name)}\b", rf"\g<1>{name}", text, flags=re.M | re.I)
+    return parse_subckts(text)[name]

@@ -1,0 +1,1 @@
+"""Liberty: the writer, the checks of what it wrote, and planted faults for those checks."""

@@ -1,0 +1,223 @@
+"""Noise-table playback: ngspice bisects heights at widths off the table grid and
+compares them with the tables (the only check of their values).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+from typing import Callable, Mapping, Sequence
+
+import numpy as np
+import pandas as pd
+
+from ..kit.stimulus import HeldState
+from ..noise.bisection import TOL_V, bisect_height
+from ..sim.decks import Setup
+from ..sim.engine import Engine, Simulator
+from .checks import CheckResult, read_tables
+from .writer import NOISE_KINDS
+
+PLAYBACK_TOL_PCT = 5.0
+
+
+@dataclass(frozen=True)
+class NoiseCurve:
+    """A noise table read back from a Liberty file, in SI units."""
+    widths_s: np.ndarray
+    heights_v: np.ndarray
+
+    def at(self, width_s: float) -> float:
+        """Linear in log(width): the curves are smooth on the log width grid they were bisected on.
+
+        Outside the table the end value holds (np.interp), as the curves flatten at both ends
+        (the rail at narrow widths, the DC threshold at wide ones): a table whose widths are in
+        the wrong unit is then read at its end points and fails by value, not by an exception.
+        """
+        return float(np.interp(math.log(width_s), np.log(self.widths_s), self.heights_v))
+
+
+def read_noise(lib_path: Path, time_unit_s: float, voltage_unit_v: float) -> dict[tuple[str, str, str], NoiseCurve]:
+    """(cell, pin, polarity) -> its noise table, read back from the Liberty file."""
+    polarity = {v: k for k, v in NOISE_KINDS.items()}
+    out = {}
+    for (cell, pin, related, ttype, when, kind), tab in read_tables(lib_path).items():
+        if kind not in polarity:
+            continue
+        victim = pin if ttype.startswith("setup") else related
+        out[(cell, victim, polarity[kind])] = NoiseCurve(np.array(tab["index_1"]) * time_unit_s,
+                                                         np.array([r[0] for r in tab["values"]]) * voltage_unit_v)
+    return out
+
+
+def playback_widths(grid_s: Sequence[float], n_random: int, seed: int) -> list[float]:
+    """Geometric midpoints of the grid and n_random log-uniform widths inside it, none on the grid."""
+    g = sorted(grid_s)
+    mids = [math.sqrt(a * b) for a, b in zip(g, g[1:])]
+    rng = np.random.default_rng(seed)
+    rand = []
+    while len(rand) < n_random:
+        w = float(f"{math.exp(rng.uniform(math.log(g[0]), math.log(g[-1]))):.4g}")
+        if all(abs(w / x - 1) > 0.02 for x in g):
+            rand.append(w)
+    return sorted({float(f"{w:.4g}") for w in mids + rand})
+
+
+def _bisect(setup: Setup, item: tuple[HeldState, float, float | None], sim: Simulator) -> float | None:
+    st, w, guess = item
+    h, _, _ = bisect_height(sim, setup, st, w, guess)
+    return h
+
+
+def direct_heights(setup: Setup, states: Sequence[HeldState], widths_s: Mapping[str, Sequence[float]],
+                   engine: Engine, guess: Callable[[HeldState, float], float | None] | None = None) -> pd.DataFrame:
+    """Every state bisected in ngspice at the given widths (per cell); direct_v None = immune.
+
+    `guess` only brackets the bisection (the answer is the same within 1 mV); taking it from
+    the truth curves, not from a Liberty file, lets several files be judged on the same runs.
+    """
+    items = [(st, w, guess(st, w) if guess else None) for st in states for w in widths_s[st.cell]]
+    direct = engine.map(partial(_bisect, setup), items, "playback")
+    return pd.DataFrame([{"cell": st.cell, "pin": st.pin, "polarity": st.polarity, "state": st.state,
+                          "width_ns": round(w * 1e9, 6), "direct_v": None if d is None else round(d, 6)}
+                         for (st, w, _), d in zip(items, direct)])
+
+
+def _judge(df: pd.DataFrame, vdd: float) -> pd.DataFrame:
+    """status and err_pct of rows holding table_v (the model) and direct_v (ngspice)."""
+    rail = (df.table_v >= vdd - TOL_V)
+    immune = df.direct_v.isna()
+    df["status"] = np.select([rail & immune, rail & ~immune, ~rail & immune],
+                             ["both immune", "table rail, flips", "table finite, immune"], "flips")
+    # An immune direct result is taken as "at least the rail": against a finite table value the
+    # error is then a bound, 100 (table - VDD) / VDD; a rail table value counts as VDD.
+    direct = df.direct_v.fillna(vdd)
+    df["err_pct"] = (100 * (df.table_v - direct) / direct).where(~(rail & immune), 0.0).round(3)
+    return df
+
+
+def compare_tables(lib_path: Path, direct: pd.DataFrame, setup: Setup) -> pd.DataFrame:
+    """Direct heights against the noise tables read back from lib_path.
+
+    The table of a pin/polarity holds the lowest height over its held states, so it is judged
+    against the lowest direct height over those states at each width (`governs` marks that
+    state's row); the other states' rows are listed too, their table value being below theirs.
+    err_pct = 100 (table - direct) / direct; positive means the table is optimistic.
+    status: `flips` (both finite), `both immune` (rail in the table, immune directly: agreement),
+    `table rail, flips` (the table says immune but a glitch within rail flips) and
+    `table finite, immune` (the table is pessimistic); the mixed ones are judged by the error
+    bound below, so one far from the rail fails the verdict.
+    """
+    hdr = setup.header
+    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"))
+    df = direct.copy()
+    missing = {k for k in zip(df.cell, df.pin, df.polarity)} - set(tables)
+    if missing:
+        raise KeyError(f"{lib_path} has no noise table for {sorted(missing)}")
+    df["table_v"] = [round(tables[(c, p, pol)].at(w * 1e-9), 6)
+                     for c, p, pol, w in zip(df.cell, df.pin, df.polarity, df.width_ns)]
+    # The governing state: lowest direct height (immune counts as above the rail; one row per
+    # table point, the first state where several tie).
+    key = df.direct_v.fillna(math.inf)
+    df["governs"] = df.index.isin(key.groupby([df.cell, df.pin, df.polarity, df.width_ns]).idxmin())
+    df = _judge(df, setup.vdd)
+    return df[["cell", "pin", "polarity", "state", "width_ns", "table_v", "direct_v", "err_pct",
+               "status", "governs"]]
+
+
+def curve_guess(curves: pd.DataFrame, vdd: float) -> Callable[[HeldState, float], float | None]:
+    """A bisection bracket from each state's own truth curve (curves.csv)."""
+    def guess(st: HeldState, w: float) -> float | None:
+        c = state_curve(curves, st.cell, st.pin, st.state, vdd)
+        h = c.at(w)
+        return h if h < vdd - TOL_V else None
+    return guess
+
+
+def state_curve(curves: pd.DataFrame, cell: str, pin: str, state: str, vdd: float) -> NoiseCurve:
+    """One held state's immunity curve from curves.csv; immune points count as the rail."""
+    sel = curves[(curves.cell == cell) & (curves.pin == pin) & (curves.state == state)].sort_values("width_ns")
+    if sel.empty:
+        raise KeyError(f"no curve for {cell}/{pin}/{state}")
+    return NoiseCurve(sel.width_ns.to_numpy() * 1e-9, sel.height_v.fillna(vdd).to_numpy())
+
+
+def compare_curves(curves: pd.DataFrame, direct: pd.DataFrame, vdd: float) -> pd.DataFrame:
+    """Direct heights against each state's own immunity curve (not the table's minimum over
+    states): a change that moves one state is seen even where another state sets the table."""
+    df = direct.copy()
+    df["table_v"] = [round(state_curve(curves, c, p, s, vdd).at(w * 1e-9), 6)
+                     for c, p, s, w in zip(df.cell, df.pin, df.state, df.width_ns)]
+    df["governs"] = True
+    return _judge(df, vdd)
+
+
+def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s: Mapping[str, Sequence[float]],
+             engine: Engine) -> pd.DataFrame:
+    """Bisect every state at the given widths (per cell) and compare with lib_path's tables
+    (compare_tables); the table values bracket the bisections."""
+    hdr = setup.header
+    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"))
+    for st in states:
+        if (st.cell, st.pin, st.polarity) not in tables:
+            raise KeyError(f"{lib_path} has no {NOISE_KINDS[st.polarity]} table for {st.cell}/{st.pin}")
+
+    def guess(st: HeldState, w: float) -> float | None:
+        t = tables[(st.cell, st.pin, st.polarity)].at(w)
+        return t if t < setup.vdd - TOL_V else None
+
+    return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess), setup)
+
+
+def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT) -> CheckResult:
+    """Worst |error| of the governing rows within tol_pct, and no table-immune miss."""
+    g = df[df.governs]
+    problems = [f"{r.cell}/{r.pin}/{r.state} at {r.width_ns} ns: table {r.table_v:.4f} V, direct "
+                f"{'immune' if pd.isna(r.direct_v) else f'{r.direct_v:.4f} V'} ({r.status}, {r.err_pct} %)"
+                for r in g.itertuples()
+                if abs(r.err_pct) > tol_pct]
+    worst = g.err_pct.abs().max()
+    return CheckResult("playback", not problems, tuple(problems),
+                       f"worst |error| {worst:.3f} % over {len(g)} governing points")
+
+
+ERR_BINS_PCT = (-np.inf, -5, -3, -2, -1, -0.5, 0.5, 1, 2, 3, 5, np.inf)
+
+
+def playback_summary(df: pd.DataFrame, lib_path: Path, tol_pct: float = PLAYBACK_TOL_PCT) -> str:
+    """Markdown: per cell the error histogram of the governing points, the worst error, and
+    every point whose table and direct result disagree on immunity."""
+    g = df[df.governs]
+    labels = [f"{a:g}..{b:g}" for a, b in zip(ERR_BINS_PCT, ERR_BINS_PCT[1:])]
+    hist = pd.crosstab(g.cell, pd.cut(g.err_pct, ERR_BINS_PCT, labels=labels), dropna=False)
+    lines = [f"## Playback of {Path(lib_path).name} in ngspice",
+             "",
+             "Each held state bisected directly (1 mV) at widths off the table grid (geometric midpoints "
+             "and seeded random widths); the table read back with liberty-parser and interpolated linearly "
+             "in log(width). err = 100 (table - direct) / direct against the lowest direct height over "
+             "the states that share the table (an immune direct result counts as the rail, VDD). "
+             f"Tolerance {tol_pct:g} %.",
+             "",
+             "| cell | points (governing) | both immune | flips | table rail, flips | table finite, immune "
+             "| worst abs err % | median abs err % (flips) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell, c in df.groupby("cell"):
+        gc = c[c.governs]
+        n = gc.status.value_counts()
+        flips = gc[gc.status == "flips"].err_pct.abs()
+        lines.append(f"| {cell} | {len(c)} ({len(gc)}) | {n.get('both immune', 0)} | {n.get('flips', 0)} | "
+                     f"{n.get('table rail, flips', 0)} | {n.get('table finite, immune', 0)} | "
+                     f"{gc.err_pct.abs().max():.2f} | {flips.median() if len(flips) else float('nan'):.2f} |")
+    lines += ["", "Histogram of err % over the governing points (counts):", "",
+              "| cell | " + " | ".join(labels) + " |", "|---|" + "---|" * len(labels)]
+    for cell, row in hist.iterrows():
+        lines.append(f"| {cell} | " + " | ".join(str(int(v)) for v in row) + " |")
+    mixed = g[g.status.isin(["table rail, flips", "table finite, immune"])]
+    if len(mixed):
+        lines += ["", "Points where the table and the direct result disagree on immunity:", "",
+                  "| cell | pin | state | width_ns | table_v | direct_v | err % |", "|---|---|---|---|---|---|---|"]
+        lines += [f"| {r.cell} | {r.pin} | {r.state} | {r.width_ns:g} | {r.table_v:.4f} | "
+                  f"{'immune' if pd.isna(r.direct_v) else f'{r.direct_v:.4f}'} | {r.err_pct:.2f} |"
+                  for r in mixed.itertuples()]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,1 @@
+"""Noise immunity: glitch truth (widths, curves, shapes), device sweeps, the screening rules."""

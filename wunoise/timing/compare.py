@@ -1,0 +1,131 @@
+"""Our timing tables against the kit's shipped tables: per-point errors, histograms, summaries."""
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .characterise import OUTLIER_REL
+from .conventions import CONSTRAINT_TABLES, DELAY_TABLES, TimingError
+
+
+def arc_kind(arc: dict) -> str:
+    """Arc type for the per-type medians."""
+    tt = arc["timing_type"]
+    if tt in ("rising_edge", "falling_edge") or (tt == "combinational" and arc["pin"] == "GCLK"):
+        return "clock-to-Q"
+    if tt == "combinational":
+        return "D-to-Q"
+    if tt in ("clear", "preset"):
+        return "clear/preset"
+    return tt.split("_")[0]
+
+
+def _shipped_arc(shipped: dict, arc: dict) -> dict | None:
+    for a in shipped["pins"].get(arc["pin"], {}).get("timing", []):
+        if (a["related_pin"] == arc["related_pin"] and a.get("timing_type", "combinational") == arc["timing_type"]
+                and a.get("when") == arc.get("when")):
+            return a
+    return None
+
+
+def compare_rows(ours: dict, shipped: dict) -> list[dict]:
+    """One row per table point: ours against the shipped value (for comparison only)."""
+    rows = []
+    for arc in ours["arcs"]:
+        ref = _shipped_arc(shipped, arc)
+        if ref is None:
+            raise TimingError(f"{ours['cell']}: no shipped arc for {arc['related_pin']}->{arc['pin']} {arc['timing_type']}")
+        label = f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}" + (f" when {arc['when']}" if arc.get("when") else "")
+        for t in DELAY_TABLES + CONSTRAINT_TABLES:
+            if t not in arc:
+                continue
+            a, b = np.asarray(arc[t], float), np.asarray(ref[t]["values"], float)
+            if a.shape != b.shape:
+                raise TimingError(f"{ours['cell']} {label} {t}: shape {a.shape} against shipped {b.shape}")
+            for (i, j), v in np.ndenumerate(a):
+                s = float(b[i, j])
+                rows.append({"cell": ours["cell"], "arc": label, "kind": arc_kind(arc), "table": t, "i": i, "j": j,
+                             "ours": float(v), "shipped": s, "rel_err": (float(v) - s) / abs(s) if s else math.nan,
+                             "abs_err": float(v) - s})
+    return rows
+
+
+def error_histograms(df: pd.DataFrame, path: Path, shipped_library: str) -> None:
+    """Relative errors of the delay and transition tables, one panel per arc type and table."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    delay = df[df.table.isin(DELAY_TABLES)]
+    groups = list(delay.groupby(["kind", "table"]))
+    cons = df[df.table.isin(CONSTRAINT_TABLES)]
+    n = len(groups) + (1 if len(cons) else 0)
+    cols = 4
+    rows = max(1, math.ceil(n / cols))
+    fig, axes = plt.subplots(rows, cols, figsize=(4 * cols, 3 * rows), squeeze=False)
+    for ax, ((kind, table), g) in zip(axes.flat, groups):
+        ax.hist(100 * g.rel_err, bins=20, color="tab:blue")
+        ax.axvline(25, color="r", ls="--")
+        ax.axvline(-25, color="r", ls="--")
+        ax.set_title(f"{kind} {table}\nmedian |err| {100 * g.rel_err.abs().median():.1f} %", fontsize=9)
+        ax.set_xlabel("(ours - shipped) / shipped, %")
+    if len(cons):
+        ax = axes.flat[len(groups)]
+        ax.hist(1e3 * cons.abs_err, bins=20, color="tab:green")
+        ax.set_title(f"constraints (all)\nmedian |err| {1e3 * cons.abs_err.abs().median():.1f} ps", fontsize=9)
+        ax.set_xlabel("ours - shipped, ps")
+    for ax in list(axes.flat)[n:]:
+        ax.axis("off")
+    fig.suptitle(f"{df.cell.iloc[0]}: our ngspice tables against {shipped_library}")
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.stem}.tmp{os.getpid()}.png")
+    fig.savefig(tmp, dpi=90)
+    plt.close(fig)
+    os.replace(tmp, path)
+
+
+def summarise(df: pd.DataFrame) -> pd.DataFrame:
+    """Median and worst error per cell, arc and table; relative for delays, absolute (ns) too."""
+    rows = []
+    for (cell, kind, arc, table), g in df.groupby(["cell", "kind", "arc", "table"], sort=False):
+        worst = g.loc[g.rel_err.abs().idxmax()]
+        rows.append({"cell": cell, "kind": kind, "arc": arc, "table": table, "n": len(g),
+                     "median_abs_rel_err": g.rel_err.abs().median(), "worst_rel_err": worst.rel_err,
+                     "worst_i": int(worst.i), "worst_j": int(worst.j),
+                     "beyond_25pct": int((g.rel_err.abs() > OUTLIER_REL).sum()),
+                     "median_abs_err_ns": g.abs_err.abs().median(), "worst_abs_err_ns": g.abs_err.abs().max()})
+    return pd.DataFrame(rows)
+
+
+CLOCK_BINS_PCT = (-np.inf, -25, -10, -5, -2, 2, 5, 10, 25, np.inf)
+CLOCK_ARC_TYPES = ("rising_edge", "falling_edge")
+
+
+def clock_to_q_summary(vs_shipped: pd.DataFrame, shipped_library: str) -> str:
+    """Markdown: our clock-to-output tables against the kit's shipped ones (timing_vs_shipped.csv),
+    median and worst relative error per arc and table, and a per-cell histogram."""
+    arc_type = vs_shipped.arc.str.split().str[-1]
+    clk = vs_shipped[arc_type.isin(CLOCK_ARC_TYPES) | vs_shipped.arc.str.startswith("CLK->GCLK")].copy()
+    clk["err_pct"] = 100 * clk.rel_err
+    lines = [f"## Clock-to-output tables against the kit's shipped tables ({shipped_library})",
+             "",
+             "rel err = (ours - shipped) / shipped over every point of the 7x7 grid (plain netlist, no "
+             "parasitics; ours measured in ngspice with the header's thresholds).",
+             "",
+             "| cell | arc | table | median abs err % | worst err % | points beyond 25 % |",
+             "|---|---|---|---|---|---|"]
+    for (cell, arc, table), g in clk.groupby(["cell", "arc", "table"], sort=False):
+        worst = g.err_pct.iloc[g.err_pct.abs().argmax()]
+        lines.append(f"| {cell} | {arc} | {table} | {g.err_pct.abs().median():.1f} | {worst:+.1f} | "
+                     f"{int((g.err_pct.abs() > 25).sum())} |")
+    labels = [f"{a:g}..{b:g}" for a, b in zip(CLOCK_BINS_PCT, CLOCK_BINS_PCT[1:])]
+    hist = pd.crosstab(clk.cell, pd.cut(clk.err_pct, CLOCK_BINS_PCT, labels=labels), dropna=False)
+    lines += ["", "Histogram of rel err % over all clock-to-output points (counts):", "",
+              "| cell | " + " | ".join(labels) + " |", "|---|" + "---|" * len(labels)]
+    lines += [f"| {cell} | " + " | ".join(str(int(v)) for v in row) + " |" for cell, row in hist.iterrows()]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,82 @@
+"""Yosys runs: mapping a design onto our Liberty (plus the kit's other cells)."""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+from typing import Iterable
+
+from .opensta import tool_env, tool_path
+
+
+def _group_end(text: str, start: int) -> int:
+    """Index just past the brace that closes the group whose '{' is at or after start."""
+    depth, k, n = 0, text.index("{", start), len(text)
+    while k < n:
+        if text.startswith("/*", k):
+            k = text.index("*/", k) + 2
+            continue
+        c = text[k]
+        if c == '"':
+            k = text.index('"', k + 1)
+        elif c == "{":
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth == 0:
+                return k + 1
+        k += 1
+    raise ValueError("unbalanced braces")
+
+
+def library_without(lib_path: Path, cells: Iterable[str], out_path: Path) -> Path:
+    """A copy of a Liberty file without the named cell groups (a tool input, never an output).
+
+    OpenSTA treats a cell defined in two libraries as the same cell and warns (1111) about
+    every timing group one has and the other lacks; the kit's library without our cells is
+    the clean way to read both.
+    """
+    text = Path(lib_path).read_text()
+    for cell in cells:
+        m = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text, re.M)
+        if not m:
+            raise ValueError(f"{lib_path} has no cell {cell}")
+        text = text[:m.start()] + text[_group_end(text, m.end()):]
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path
+
+
+def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist: Path,
+              kit_rest: Path | None = None) -> str:
+    """dfflibmap with our library, abc with the kit's (combinational) cells; returns the log.
+    kit_rest (the kit's library less our cells) declares instantiated cells ours lacks."""
+    script = "; ".join([
+        *([f"read_liberty -lib {kit_rest}"] if kit_rest else []),
+        f"read_liberty -lib {our_lib}",  # our cells are known (instantiated scan flop, clock gate)
+        f"read_verilog -icells {design}",  # -icells: the design uses Yosys' $_DLATCH_N_ primitive
+        f"synth -top {top} -flatten -noabc",  # one abc run below, with the kit's cells
+        f"dfflibmap -liberty {our_lib}",
+        # Yosys' default abc script less scorr and dretime: both act on latches, and abc gets
+        # only combinational logic here, where scorr prints 'Warning: The network is combinational'.
+        f"abc -liberty {kit_lib} -script +strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put",
+        "opt_clean -purge",
+        "stat",
+        f"write_verilog -noattr -noexpr {out_netlist}",
+    ])
+    log_path = out_netlist.with_suffix(".yosys.log")
+    proc = subprocess.run([tool_path("yosys"), "-q", "-l", str(log_path), "-p", script],
+                          capture_output=True, text=True, env=tool_env(), timeout=600)
+    log = (log_path.read_text() if log_path.is_file() else "") + proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        log += f"\nError: yosys exited with {proc.returncode}"
+    return log
+
+
+def netlist_cells(netlist: Path) -> dict[str, int]:
+    """Instance count per cell type in a flat Yosys Verilog netlist."""
+    counts: dict[str, int] = {}
+    for m in re.finditer(r"^\s*(\w+)\s+(?:\\\S+|\w+)\s*\(", netlist.read_text(), re.M):
+        if m.group(1) not in ("module", "input", "output", "wire", "assign"):
+            counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    return counts

@@ -60,11 +60,13 @@ know which input glitches flip a stored state, and how pessimistic each screenin
   simulator error.
 
 ## How the code looks
-- One package, `wunoise/`, whose modules read as the pipeline: kit.py (kit and netlists),
-  decks.py + decks/*.sp (deck templates with $named placeholders), runner.py + cache.py (ngspice
-  engine and cache), stimulus.py (held states), glitch.py (bisection), devices.py (device sweeps),
-  topology.py (graph analysis), rules.py, timing.py, liberty_writer.py, checks.py, report.py,
-  study.py (pipeline), cli.py.
+- One package, `wunoise/`, one folder per concern and one file per stage or measurement (the
+  README's "Code map"): kit/ (kit, netlists, topology, held states), sim/ (decks/*.sp templates
+  with $named placeholders, ngspice workers, engine, cache), noise/ (glitch, grid, bisection,
+  sampling, device sweeps, rules), timing/ (conventions, arcs, constraints, capacitance,
+  characterise, compare, playback, paths, rings), liberty/ (writer, checks, noise playback,
+  faults), tools/ (OpenSTA, Yosys, Tcl), flows/ (study, keeper, ro, corners, bench); cli.py and
+  report.py on top. No module much over 500 lines; imports only point down that order.
 - Names from the field: vth, gm, c_d, nm_inv, i_k_max, noise_immunity_high, cell_rise. Units in
   names where they are not SI (`width_ns`).
 - Short comments that say why. Type hints. No dead code.
