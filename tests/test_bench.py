@@ -10,7 +10,8 @@ import pytest
 from wunoise.cli import main
 from wunoise.flows.bench import compare
 from wunoise.kit.stimulus import held_states
-from wunoise.noise.glitch import Outcome, glitch_sim
+from wunoise.noise.glitch import Outcome, glitch_sim, held_glitch_sim
+from wunoise.noise.held import held_bias
 from wunoise.sim import ngspice
 from wunoise.sim.engine import Engine
 from wunoise.sim.ngspice import run_batch
@@ -21,17 +22,17 @@ def test_bench_small_set_agrees_and_writes_figures(tmp_path, capsys):
     assert main(["bench", "--out", str(out), "--jobs", "2", "--n", "12", "--quiet"]) == 0
     f = json.loads((out / "bench.json").read_text())
     printed = capsys.readouterr().out
-    assert "sims/s" in printed and "ratio engine/batch" in printed and "wall/limit" in printed
+    assert "sims/s" in printed and "analysis per answer:" in printed and "x less" in printed
     assert f["agree"] and f["disagreements"] == []
-    assert f["shapes"] == 12 and f["bisections"] == 6 and f["jobs"] == 2
-    # both paths ran the same decks (an undecided output is rerun in both)
-    assert f["batch"]["sims"] == f["engine"]["sims"] >= 12
-    for mode in ("batch", "engine"):
-        m = f[mode]
-        assert m["analysis_s"] > 0 and m["sims_per_s"] == pytest.approx(m["sims"] / m["wall_s"], rel=0.01)
-    assert f["ratio"] == pytest.approx(f["engine"]["sims_per_s"] / f["batch"]["sims_per_s"], rel=0.02)
-    assert f["engine_limit_s"] == pytest.approx(f["engine"]["analysis_s"] / 2, rel=0.01)
-    assert f["engine_wall_over_limit"] == pytest.approx(f["engine"]["wall_s"] / f["engine_limit_s"], rel=0.01)
+    assert f["shapes"] == 12 and f["bisections"] == 6 and f["jobs"] == 2 and f["answers"] == 18
+    for path in ("reference", "held"):
+        m = f[path]
+        assert m["sims"] >= f["answers"] and m["analysis_s"] > 0
+        assert m["sims_per_s"] == pytest.approx(m["sims"] / m["wall_s"], rel=0.01)
+        assert m["analysis_per_answer_s"] == pytest.approx(m["analysis_s"] / 18, rel=0.01)
+        assert m["wall_over_limit"] == pytest.approx(m["wall_s"] / (m["analysis_s"] / 2), rel=0.01)
+    assert f["analysis_per_answer_ratio"] == pytest.approx(f["reference"]["analysis_s"] / f["held"]["analysis_s"],
+                                                           rel=0.02)
     assert 0 < f["flips"] < 12  # the set straddles the curve
     assert f["max_height_diff_mV"] <= 1.0
 
@@ -83,3 +84,19 @@ def test_each_run_reports_its_own_analysis_time(kit, setup, tmp_path):
     # A running total gives 1x, 2x, 3x; own times agree within load noise (1.58x seen with 16
     # ngspice processes on 8 cores), so 2.5x still fails a running total.
     assert max(t) < 2.5 * min(t), t
+
+
+def test_held_start_decks_give_their_batch_answer(kit, setup, tmp_path):
+    """A held-start deck that stops at the crossing, one that runs its window without a flip
+    and one that decides the state: the engine's answers equal `ngspice -b` on the same deck."""
+    st = held_states("sg13g2_dlhq_1", ("GATE",))[1]
+    with Engine(kit, tmp_path / "work", None, jobs=1, progress=False) as eng:
+        (bias,) = eng.map(lambda _, sim: held_bias(setup, st, sim), [0], "held")
+        sims = [held_glitch_sim(setup, st, bias, 300e-12, h, setup.held_window_s, d)
+                for h, d in ((1.2, "crossing"), (0.5, "crossing"), (1.2, "state"))]
+        (got,) = eng.map(lambda _, r: [r.result(s) for s in sims], [0], "held decks")
+    assert sims[0].stop_when and not sims[2].stop_when
+    assert "t_cross" in got[0].measures and "t_cross" not in got[1].measures
+    for sim, g in zip(sims, got):
+        ref = run_batch(kit, sim, tmp_path / "batch" / sim.name)
+        assert ref.measures == g.measures, sim.name

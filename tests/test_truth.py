@@ -1,6 +1,8 @@
 """Real ngspice runs of the truth engine on sg13g2_dlhq_1."""
 from __future__ import annotations
 
+from dataclasses import replace
+
 import pytest
 
 from wunoise.kit.pdk import DEFAULT_CELLS
@@ -55,12 +57,44 @@ def test_unknown_cell_or_pin_is_a_clear_error():
         held_states("sg13g2_dlhq_1", ("CLK",))
 
 
-def test_glitch_before_the_cell_settles_is_an_error(engine, setup, monkeypatch):
-    """0.5 ns after the held levels the scan flop's master is still moving: the deck says so."""
-    from wunoise.noise import glitch
+@pytest.mark.parametrize("start", ["held", "write"])
+def test_glitch_before_the_cell_settles_is_an_error(engine, setup, monkeypatch, start):
+    """0.5 ns after the held levels the scan flop's master is still moving: the held run (or,
+    on the reference path, the glitch deck itself) says so."""
+    from wunoise.kit.stimulus import EDGE_S
+    from wunoise.noise import glitch, held
     from wunoise.sim.ngspice import SimError
 
     st = _state("sg13g2_sdfrbpq_1", "CLK", "q1_clk0")
     monkeypatch.setattr(glitch, "T_GLITCH", 0.95e-9)
+    monkeypatch.setattr(held, "T_SAVE", 0.95e-9 - EDGE_S)
+    s = replace(setup, glitch_start=start)
     with pytest.raises(SimError, match="not settled before the glitch: net6 moved"):
-        engine.map(lambda _, sim: run_glitch(sim, setup, st, 0.3e-9, 0.0), [0], "early")
+        engine.map(lambda _, sim: run_glitch(sim, s, st, 0.3e-9, 0.0), [0], "early")
+
+
+def test_held_start_stops_at_the_crossing_and_decides_the_state_otherwise(engine, setup):
+    """Deciding a crossing, a flipping run ends at it (state unknown); deciding the state, the
+    same glitch runs on until the flipped state is back at the rails."""
+    st = _state("sg13g2_dlhq_1", "GATE", "q1")
+    crossing, state = engine.map(lambda d, sim: run_glitch(sim, setup, st, 0.3e-9, setup.vdd, d),
+                                 ["crossing", "state"], "decide")
+    assert crossing.crossed and crossing.state_flip is None
+    assert state.crossed and state.state_flip and state.recovery_s is not None
+
+
+def test_held_start_equals_the_reference_on_a_sample(tmp_path):
+    """`wunoise compare-paths` on six held states (the whole run over all 74 is in the README):
+    every threshold within 1 mV, immune where the reference is, the same flips on every shape."""
+    from wunoise.flows.compare_paths import compare_paths
+    from wunoise.flows.study import StudyConfig
+
+    cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1", "sg13g2_dfrbp_2"), pins=("GATE", "CLK"),
+                      shapes=20, jobs=2, progress=False)
+    stats = compare_paths(cfg)
+    assert stats["held_states"] == 6 and stats["thresholds"] == 60 and stats["shapes"] == 120
+    assert stats["finite_thresholds"] >= 20  # the sample has curves, not only immune widths
+    assert stats["max_threshold_diff_mv"] <= 1.0
+    assert stats["immunity_differs"] == 0 and stats["flips_differ"] == 0 and stats["equal"]
+    # the held start spends less ngspice analysis on the same answers
+    assert stats["held"]["analysis_s"] < stats["reference"]["analysis_s"]

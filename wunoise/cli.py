@@ -8,6 +8,8 @@ from pathlib import Path
 
 from . import report
 from .flows.bench import run_bench, summary
+from .flows.compare_paths import compare_paths
+from .flows.compare_paths import summary as paths_summary
 from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
 from .flows.ro import ro_points, run_ro_study
@@ -72,6 +74,15 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
     if failed:
         print(f"checks FAILED: {', '.join(failed)} (see {path})")
     return 1 if failed else 0
+
+
+def _compare_paths(args: argparse.Namespace) -> int:
+    cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
+                      corner=args.corner, jobs=args.jobs, shapes=args.shapes, progress=not args.quiet)
+    stats = compare_paths(cfg)
+    print(paths_summary(stats))
+    print(f"wrote {cfg.corner_dir / 'compare_paths'}/thresholds.csv, shapes.csv")
+    return 0 if stats["equal"] else 1
 
 
 def _bench(args: argparse.Namespace) -> int:
@@ -208,6 +219,17 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--n", type=int, default=400, help="glitch shapes in the set")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.set_defaults(fn=_bench)
+
+    s = sub.add_parser("compare-paths", help="held-start glitch decks against decks that write the state: "
+                                             "thresholds within 1 mV, the same flips")
+    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    s.add_argument("--pins", nargs="+", help="only these victim pins")
+    s.add_argument("--corner", default="typ")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=int, default=None, help="parallel ngspice workers (default: all cores)")
+    s.add_argument("--shapes", type=int, default=400, help="evaluation shapes per cell/pin/state")
+    s.add_argument("--quiet", action="store_true", help="no progress bar")
+    s.set_defaults(fn=_compare_paths)
 
     s = sub.add_parser("timing", help="NLDM and constraint tables in ngspice, compared with the kit's")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))

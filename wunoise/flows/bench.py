@@ -1,10 +1,13 @@
-"""`wunoise bench`: the engine against one `ngspice -b` process per deck, on one fixed glitch set.
+"""`wunoise bench`: the reference glitch path (every deck writes the state and runs its full
+window) against the held start (decks start from the held state's voltages and end when
+decided), on one engine and one fixed glitch set.
 
-Both paths run the same dlhq_1 GATE shapes (glitch.shape_set over the cell's own bisected
-curve, fixed seed) with the cache disabled, one ngspice thread per process and `jobs`
-processes at a time. Printed and written to out/bench.json: sims/s of each, their ratio, and
-the engine's share of the limit, (sum of ngspice's own analysis times / jobs) / wall time.
-Then both must agree: the same flips on every shape, and bisected heights within 1 mV.
+Both paths run the same dlhq_1 GATE shapes (sampling.shape_set over the cell's own bisected
+curve, fixed seed) and the same bisections, with the cache disabled, one ngspice thread per
+process and `jobs` processes at a time. Printed and written to out/bench.json: sims/s of
+each, ngspice's analysis time per answer (a shape's verdict or a bisected height) and its
+ratio, and the engine's wall over its limit (analysis time / jobs). Then both must agree:
+the same flips on every shape, and bisected heights within 1 mV.
 """
 from __future__ import annotations
 
@@ -12,7 +15,7 @@ import json
 import os
 import platform
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from datetime import datetime, timezone
 from functools import partial
 from pathlib import Path
@@ -37,7 +40,7 @@ class Timed:
     sims: int
     wall_s: float
     analysis_s: float
-    loads: int  # circuits sourced by the engine's workers (0 in batch: every deck is a process)
+    loads: int  # circuits sourced by the engine's workers
 
     @property
     def rate(self) -> float:
@@ -47,13 +50,6 @@ class Timed:
 def task_bisect(setup: Setup, item: tuple[HeldState, float], sim: Simulator) -> float | None:
     st, width = item
     return bisection.bisect_height(sim, setup, st, width, None)[0]
-
-
-def _timed(engine: Engine, fn, items: list, label: str) -> tuple[list, Timed]:
-    t0 = time.monotonic()
-    out = engine.map(fn, items, label)
-    wall = time.monotonic() - t0
-    return out, Timed(engine.stats.sims, wall, engine.stats.analysis_s, engine.loads)
 
 
 def bench_set(setup: Setup, out: Path, jobs: int, n: int, bisect_widths: tuple[int, ...],
@@ -76,89 +72,92 @@ def bench_set(setup: Setup, out: Path, jobs: int, n: int, bisect_widths: tuple[i
     return shape_items, bisect_items
 
 
-def compare(shapes: list[tuple[HeldState, float, float]], batch: list[glitch.Outcome],
-            engine: list[glitch.Outcome], bisect_items: list[tuple[HeldState, float]],
-            heights_batch: list[float | None], heights_engine: list[float | None]) -> tuple[list[str], float]:
+def compare(shapes: list[tuple[HeldState, float, float]], ref: list[glitch.Outcome],
+            new: list[glitch.Outcome], bisect_items: list[tuple[HeldState, float]],
+            heights_ref: list[float | None], heights_new: list[float | None]) -> tuple[list[str], float]:
     """Where the two paths disagree (flips, or heights beyond the bisection's 1 mV), and the
     largest height difference."""
-    differ = [f"{st.key} w={w:.4g} h={h:.4f}: batch {ob}, engine {oe}"
-              for (st, w, h), ob, oe in zip(shapes, batch, engine, strict=True)
-              if (ob.crossed, ob.state_flip) != (oe.crossed, oe.state_flip)]
+    differ = [f"{st.key} w={w:.4g} h={h:.4f}: reference {o_ref}, held {o_new}"
+              for (st, w, h), o_ref, o_new in zip(shapes, ref, new, strict=True)
+              if (o_ref.crossed, o_ref.state_flip) != (o_new.crossed, o_new.state_flip)]
     diffs = []
-    for (st, w), hb, he in zip(bisect_items, heights_batch, heights_engine, strict=True):
-        if (hb is None) != (he is None):
-            differ.append(f"bisection {st.key} w={w:.4g}: batch {hb}, engine {he}")
-        elif hb is not None:
-            diffs.append(abs(hb - he))
+    for (st, w), h_ref, h_new in zip(bisect_items, heights_ref, heights_new, strict=True):
+        if (h_ref is None) != (h_new is None):
+            differ.append(f"bisection {st.key} w={w:.4g}: reference {h_ref}, held {h_new}")
+        elif h_ref is not None:
+            diffs.append(abs(h_ref - h_new))
     max_dh = max(diffs, default=0.0)
     if max_dh > bisection.TOL_V:
         differ.append(f"bisected heights differ by {max_dh * 1e3:.2f} mV")
     return differ, max_dh
 
 
+PATHS = ("write", "held")  # Setup.glitch_start of the reference and of the held start
+
+
 def run_bench(out: Path, jobs: int | None = None, n: int = 400,
               bisect_widths: tuple[int, ...] = BISECT_WIDTHS, progress: bool = True) -> dict:
     jobs = jobs or usable_cores()
-    setup = make_setup(StudyConfig(out=out, cells=(CELL,)))
-    shape_items, bisect_items = bench_set(setup, out, jobs, n, bisect_widths, progress)
+    base = make_setup(StudyConfig(out=out, cells=(CELL,)))
+    shape_items, bisect_items = bench_set(base, out, jobs, n, bisect_widths, progress)
+    answers = sum(len(chunk) for _, chunk in shape_items) + len(bisect_items)
     load_before = os.getloadavg()
     results: dict[str, dict] = {}
-    for mode in ("batch", "engine"):
-        with Engine(setup.kit, out / "work" / f"bench-{mode}", None, jobs=jobs, mode=mode,
-                    progress=progress) as eng:
-            outcomes, t = _timed(eng, partial(task_shapes, setup), shape_items, f"bench {mode}")
-            heights = eng.map(partial(task_bisect, setup), bisect_items, f"bisect {mode}")
-        results[mode] = {"outcomes": outcomes, "timed": t, "heights": heights}
+    for start in PATHS:
+        setup = replace(base, glitch_start=start)
+        with Engine(setup.kit, out / "work" / f"bench-{start}", None, jobs=jobs, progress=progress) as eng:
+            t0 = time.monotonic()
+            outcomes = eng.map(partial(task_shapes, setup), shape_items, f"shapes {start}")
+            heights = eng.map(partial(task_bisect, setup), bisect_items, f"bisections {start}")
+            wall = time.monotonic() - t0
+            results[start] = {"outcomes": outcomes, "heights": heights,
+                              "timed": Timed(eng.stats.sims, wall, eng.stats.analysis_s, eng.loads)}
     load_after = os.getloadavg()
 
-    b, e = results["batch"], results["engine"]
-    shapes = [(st, w, h) for st, chunk in shape_items for w, h in chunk]
-    flat_e = [o for chunk in e["outcomes"] for o in chunk]
-    differ, max_dh = compare(shapes, [o for chunk in b["outcomes"] for o in chunk], flat_e,
-                             bisect_items, b["heights"], e["heights"])
+    r, h = results["write"], results["held"]
+    shapes = [(st, w, hh) for st, chunk in shape_items for w, hh in chunk]
+    flat_h = [o for chunk in h["outcomes"] for o in chunk]
+    differ, max_dh = compare(shapes, [o for chunk in r["outcomes"] for o in chunk], flat_h,
+                             bisect_items, r["heights"], h["heights"])
 
-    tb, te = b["timed"], e["timed"]
-    limit_s = te.analysis_s / jobs  # the wall time if every core did nothing but ngspice's analysis
+    def figures_of(t: Timed) -> dict:
+        return {"sims": t.sims, "wall_s": round(t.wall_s, 2), "sims_per_s": round(t.rate, 2),
+                "analysis_s": round(t.analysis_s, 2), "analysis_per_answer_s": round(t.analysis_s / answers, 4),
+                "circuit_loads": t.loads, "wall_over_limit": round(t.wall_s / (t.analysis_s / jobs), 3)}
+
+    tr, th = r["timed"], h["timed"]
     figures = {
         "date": datetime.now(timezone.utc).isoformat(timespec="seconds"),
         "machine": f"{platform.node()} {platform.processor() or platform.machine()}, {usable_cores()} cores",
         "load_avg_before": [round(x, 2) for x in load_before],
         "load_avg_after": [round(x, 2) for x in load_after],
-        "jobs": jobs, "shapes": len(shapes), "bisections": len(bisect_items),
-        "batch": {"sims": tb.sims, "wall_s": round(tb.wall_s, 2), "sims_per_s": round(tb.rate, 2),
-                  "analysis_s": round(tb.analysis_s, 2)},
-        "engine": {"sims": te.sims, "wall_s": round(te.wall_s, 2), "sims_per_s": round(te.rate, 2),
-                   "analysis_s": round(te.analysis_s, 2), "circuit_loads": te.loads},
-        "ratio": round(te.rate / tb.rate, 2),
-        # batch wall over its own analysis limit: what an engine with no overhead at all
-        # could gain while still running every transient in full
-        "ratio_ceiling": round(tb.wall_s / (tb.analysis_s / jobs), 2),
-        "engine_limit_s": round(limit_s, 2),
-        "engine_share_of_limit": round(limit_s / te.wall_s, 3),
-        "engine_wall_over_limit": round(te.wall_s / limit_s, 3),
-        "flips": sum(o.crossed for o in flat_e),
+        "jobs": jobs, "shapes": len(shapes), "bisections": len(bisect_items), "answers": answers,
+        "reference": figures_of(tr), "held": figures_of(th),
+        "analysis_per_answer_ratio": round(tr.analysis_s / th.analysis_s, 2),
+        "wall_ratio": round(tr.wall_s / th.wall_s, 2),
+        "flips": sum(o.crossed for o in flat_h),
         "max_height_diff_mV": round(max_dh * 1e3, 3),
         "agree": not differ, "disagreements": differ,
     }
     out.mkdir(parents=True, exist_ok=True)
     (out / "bench.json").write_text(json.dumps(figures, indent=1))
     if differ:
-        raise SimError("bench", None, "engine and one-process-per-deck disagree: " + "; ".join(differ[:10]))
+        raise SimError("bench", None, "the held start and the reference disagree: " + "; ".join(differ[:10]))
     return figures
 
 
 def summary(f: dict) -> str:
+    def line(name: str, m: dict) -> str:
+        return (f"  {name}: {m['sims']} sims in {m['wall_s']} s = {m['sims_per_s']} sims/s; analysis "
+                f"{m['analysis_s']} s = {m['analysis_per_answer_s'] * 1e3:.1f} ms per answer; "
+                f"{m['circuit_loads']} circuit loads; wall/limit {m['wall_over_limit']}")
     return "\n".join([
-        f"{f['shapes']} {CELL} {PIN} glitches, cache off, {f['jobs']} ngspice processes "
-        f"({f['machine']}; load average {f['load_avg_before'][0]} before, {f['load_avg_after'][0]} after)",
-        f"  one ngspice -b per deck: {f['batch']['sims']} sims in {f['batch']['wall_s']} s = "
-        f"{f['batch']['sims_per_s']} sims/s",
-        f"  engine:                  {f['engine']['sims']} sims in {f['engine']['wall_s']} s = "
-        f"{f['engine']['sims_per_s']} sims/s ({f['engine']['circuit_loads']} circuit loads)",
-        f"  ratio engine/batch:      {f['ratio']}x (target >= 3; ceiling for any engine that runs every "
-        f"transient: {f['ratio_ceiling']}x = batch wall / its own analysis time per core)",
-        f"  engine analysis time {f['engine']['analysis_s']} s / {f['jobs']} cores = {f['engine_limit_s']} s; "
-        f"wall/limit {f['engine_wall_over_limit']} (target <= 1.25), share of limit {f['engine_share_of_limit']}",
+        f"{f['shapes']} {CELL} {PIN} glitches and {f['bisections']} bisections ({f['answers']} answers), cache off, "
+        f"{f['jobs']} ngspice processes ({f['machine']}; load average {f['load_avg_before'][0]} before, "
+        f"{f['load_avg_after'][0]} after)",
+        line("reference (every deck writes the state, full window)", f["reference"]),
+        line("held start (saved state, ends when decided)         ", f["held"]),
+        f"  analysis per answer: {f['analysis_per_answer_ratio']:.2f}x less (target >= 2); wall {f['wall_ratio']:.2f}x less",
         f"  same flips on all {f['shapes']} shapes ({f['flips']} flip); {f['bisections']} bisections, "
         f"heights within {f['max_height_diff_mV']} mV",
     ])

@@ -3,14 +3,17 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from typing import Iterable
+from typing import Callable, Iterable
 
 from ..kit.stimulus import HeldState
 from ..sim.decks import Setup
 from ..sim.engine import Simulator
 from .glitch import Outcome, run_glitch
+from .held import held_bias
 
 TOL_V = 1e-3  # bisection stops when the bracket is 1 mV wide
+STEP_FRAC = 0.25  # first bracket step: this share of the guess's distance above the floor ...
+MIN_STEP_V = 8e-3  # ... and at least this (the held path; the reference path steps 16 mV)
 
 
 @dataclass(frozen=True)
@@ -31,24 +34,44 @@ class CurvePoint:
 
 
 def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float,
-                  guess_v: float | None) -> tuple[float | None, Outcome | None, int]:
-    """Smallest flipping height at one width, bracketed from a neighbour's answer."""
-    vdd = setup.vdd
+                  guess_v: float | None, floor_v: float | None = None) -> tuple[float | None, Outcome | None, int]:
+    """Smallest flipping height at one width, to TOL_V: the reported height flips and TOL_V
+    below it does not, both simulated. guess_v: a neighbour's answer or an extrapolation of
+    the curve; floor_v: a height a wider glitch did not flip at (curves do not rise as the
+    width falls, so the search needs no run below it, but the final bracket is always run).
+    The outcome at the answer has the stored state decided (one more run where the search
+    stopped at crossings)."""
     n = 0
     cache: dict[float, Outcome] = {}
+    bias = held_bias(setup, st, sim_runner) if setup.glitch_start == "held" else None
 
     def flips(h: float) -> bool:
         nonlocal n
         h = round(h, 6)
         if h not in cache:
-            cache[h] = run_glitch(sim_runner, setup, st, width_s, h)
+            cache[h] = run_glitch(sim_runner, setup, st, width_s, h, "crossing", bias)
             n += 1
         return cache[h].crossed
 
+    if setup.glitch_start == "write":
+        hi = _reference_search(flips, setup.vdd, guess_v)
+    else:
+        hi = _bracketed_search(flips, lambda h: round(h, 6) in cache, setup.vdd, guess_v, floor_v or 0.0)
+    if hi is None:
+        return None, None, n
+    outcome = cache[round(hi, 6)]
+    if outcome.state_flip is None:
+        outcome = run_glitch(sim_runner, setup, st, width_s, round(hi, 6), "state", bias)
+        n += 1
+    return hi, outcome, n
+
+
+def _reference_search(flips: Callable[[float], bool], vdd: float, guess_v: float | None) -> float | None:
+    """The reference path's search (its decks are the cache of every study before the held start)."""
     if guess_v is None or guess_v >= vdd:
         # No neighbour answer, or the neighbour was immune: the rail decides first.
         if not flips(vdd):
-            return None, None, n
+            return None
         lo, hi = 0.0, vdd
     else:
         g = min(max(guess_v, TOL_V), vdd)
@@ -60,31 +83,81 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
                 lo = max(g - step, 0.0)
         else:
             if not flips(vdd):
-                return None, None, n
+                return None
             lo, hi = g, min(g + step, vdd)
             while not flips(hi):
                 lo, step = hi, step * 2
                 hi = min(g + step, vdd)
+    return _bisect(flips, lo, hi)[1]
+
+
+def _bracketed_search(flips: Callable[[float], bool], ran: Callable[[float], bool], vdd: float,
+                      guess_v: float | None, floor_v: float) -> float | None:
+    """A bracket around the guess that grows by doubling steps from STEP_FRAC of the guess's
+    distance to the floor, then bisection; a floor never run is run at the end. The rail is
+    only run when the bracket grows to it."""
+    if guess_v is None or guess_v >= vdd:
+        if not flips(vdd):
+            return None
+        return _verified(flips, ran, floor_v, vdd)
+    g = min(max(guess_v, floor_v + TOL_V), vdd)
+    step = max(MIN_STEP_V, STEP_FRAC * (g - floor_v))
+    if flips(g):
+        hi, lo = g, max(g - step, floor_v)
+        while lo > floor_v and flips(lo):
+            hi, step = lo, step * 2
+            lo = max(g - step, floor_v)
+        return _verified(flips, ran, lo, hi)
+    lo, hi = g, min(g + step, vdd)
+    while not flips(hi):
+        if hi >= vdd:
+            return None  # immune within the rail
+        lo, step = hi, step * 2
+        hi = min(g + step, vdd)
+    return _verified(flips, ran, lo, hi)
+
+
+def _bisect(flips: Callable[[float], bool], lo: float, hi: float) -> tuple[float, float]:
     while hi - lo > TOL_V:
         mid = (lo + hi) / 2
         if flips(mid):
             hi = mid
         else:
             lo = mid
-    return hi, cache[round(hi, 6)], n
+    return lo, hi
+
+
+def _verified(flips: Callable[[float], bool], ran: Callable[[float], bool], lo: float, hi: float) -> float:
+    """Bisect; where the final lower end was never run (the floor), run it, and where it flips
+    after all (the curve rose as the width fell), search on down to zero."""
+    lo, hi = _bisect(flips, lo, hi)
+    if lo > 0 and not ran(lo) and flips(lo):
+        return _bisect(flips, 0.0, lo)[1]
+    return hi
 
 
 def curve(st: HeldState, setup: Setup, widths_s: Iterable[float], sim_runner: Simulator) -> list[CurvePoint]:
-    """Bisect every width, widest first: narrower glitches need at least the same height."""
+    """Bisect every width, widest first: narrower glitches need at least the same height, so
+    the wider answer is a floor and, on the held path, the curve so far extrapolates the guess."""
     points: list[CurvePoint] = []
     guess: float | None = None
     for w in sorted(widths_s, reverse=True):
-        h, outcome, n = bisect_height(sim_runner, setup, st, w, guess)
+        floor = points[-1].height_v - TOL_V if points and points[-1].height_v is not None else None
+        if setup.glitch_start == "held" and len(points) >= 2 and None not in (points[-1].height_v, points[-2].height_v):
+            guess = extrapolate(points[-2], points[-1], w)
+        h, outcome, n = bisect_height(sim_runner, setup, st, w, guess, floor)
         points.append(CurvePoint(st.cell, st.pin, st.state, st.polarity, w, h,
                                  outcome.state_flip if outcome else None,
                                  outcome.recovery_s if outcome else None, n))
         guess = h if h is not None else setup.vdd
     return sorted(points, key=lambda p: p.width_s)
+
+
+def extrapolate(wider: CurvePoint, last: CurvePoint, width_s: float) -> float:
+    """The curve's next height, linear in log width through the last two answers, never below the last."""
+    assert wider.height_v is not None and last.height_v is not None
+    slope = (last.height_v - wider.height_v) / math.log(last.width_s / wider.width_s)
+    return max(last.height_v + slope * math.log(width_s / last.width_s), last.height_v)
 
 
 def monotone_violations(points: list[CurvePoint]) -> list[tuple[float, float]]:

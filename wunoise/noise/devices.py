@@ -1,8 +1,8 @@
 """Device sweeps in ngspice for the screening rules, once per cell/pin/state, cached by deck.
 
 Per held state (decks in wunoise/decks/):
-- held.sp: the glitch deck's write and hold without a glitch; every net's voltage just
-  before the glitch time is the held bias. Which devices conduct, which nodes a glitch can
+- held.sp (noise/held.py): the glitch deck's write and hold without a glitch; every net's
+  voltage just before the glitch time is the held bias. Which devices conduct, which nodes a glitch can
   push, and the keeper paths all follow from these levels (kit/topology.py).
 - node_ac.sp: C_d, the total capacitance on the rule node at the held bias: the whole cell
   flattened, inputs at their held levels, .nodeset to the held levels (the latch is
@@ -41,17 +41,17 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..kit.netlist import Device, Subckt
-from ..kit.stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform, spec
-from ..kit.topology import RAILS, ChannelPath, Reader, Target, Topology
-from ..sim.decks import Setup, pwl, render
+from ..kit.stimulus import HeldState, input_pins, spec
+from ..kit.topology import ChannelPath, Reader, Target, Topology
+from ..sim.decks import Setup, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import Sim, SimError
+from .held import cell_nets, held_levels
 
 VTC_STEP_V = 1e-3
 IV_STEP_V = 5e-3
 AC_FREQ_HZ = 10e6
 I_CC_PER_SQUARE_A = 100e-9  # constant-current threshold criterion, per W/L
-HELD_TOL_FRAC = 0.1  # the held output must sit within 10 % VDD of its level (as in noise/glitch.py)
 
 
 def _net(name: str) -> str:
@@ -70,42 +70,6 @@ def _values(setup: Setup) -> dict[str, object]:
 def _pairs(row: list[float]) -> list[float]:
     """wrdata writes (scale, value) pairs: the values."""
     return row[1::2]
-
-
-# --- held state ---------------------------------------------------------------------------
-
-def cell_nets(sub: Subckt) -> list[str]:
-    return sorted({n for d in sub.devices for n in (d.d, d.g, d.s)} - set(RAILS))
-
-
-def held_sim(setup: Setup, st: HeldState) -> Sim:
-    sub = setup.netlists[st.cell]
-    vdd = setup.vdd
-    sources = "\n".join(f"V{p} {p.lower()} 0 PWL({pwl(pin_waveform(st, p, vdd))})" for p in input_pins(st.cell))
-    t_read = T_GLITCH - EDGE_S
-    names = []
-    lines = []
-    for n in cell_nets(sub):
-        probe = f"v({n.lower()})" if n in sub.pins else f"v(xdut.{n.lower()})"
-        names.append(f"lv_{n.lower()}")
-        lines.append(f".meas tran {names[-1]} FIND {probe} AT={t_read:.4e}")
-    deck = render("held", **setup.common(st.cell), title=st.key, out=spec(st.cell).output.lower(),
-                  c_load=f"{setup.c_load_f:.4e}", sources=sources, tstep=f"{setup.step_s:.3e}",
-                  tstop=f"{T_GLITCH:.4e}", measures="\n".join(lines))
-    return Sim(f"{st.cell}-{st.pin}-{st.state}-held", deck, tuple(names))
-
-
-def held_levels(setup: Setup, st: HeldState, sim: Simulator) -> dict[str, float]:
-    """Every net's voltage (V) in the held state, the inputs at their held levels."""
-    s = held_sim(setup, st)
-    m = sim.run(s)
-    sub = setup.netlists[st.cell]
-    levels = {n: m[f"lv_{n.lower()}"] for n in cell_nets(sub)}
-    out = spec(st.cell).output
-    if abs(levels[out] - st.out_level * setup.vdd) > HELD_TOL_FRAC * setup.vdd:
-        raise SimError(s.name, None, f"{out} holds {levels[out]:.3f} V, expected {st.out_level * setup.vdd:.2f} V")
-    levels.update({p: lvl * setup.vdd for p, lvl in st.hold.items()})
-    return levels
 
 
 # --- node capacitance ------------------------------------------------------------------------

@@ -1,8 +1,17 @@
-"""The truth engine: triangular glitches on a held cell, bisected to the height that flips it.
+"""One triangular glitch on a held cell, and its verdict.
 
 A true violation is an output switch: the observed output (Q, or GCLK) crosses VDD/2 at any
 time from the glitch to the end of the settle window. Whether the stored state also ended
 up flipped is recorded beside it (an output that dips and recovers is an edge glitch only).
+
+Two decks give the same verdicts (`wunoise compare-paths` shows it on every held state):
+- from the held state (Setup.glitch_start "held", glitch_held.sp): every net starts at the
+  voltages the state's one held run saved (noise/held.py), the glitch comes LEAD_S later, and
+  the run ends early. Deciding a crossing (bisection), ngspice stops at the first VDD/2
+  crossing; otherwise the run ends after HELD_WINDOW_S once the output and the storage nodes
+  sat within SETTLE_TOL_FRAC * VDD of a rail (or their held level) for the last HOLD_S. Not
+  back by then: rerun with UNDECIDED_RERUN times the window, then an error.
+- writing the state in every deck (Setup.glitch_start "write", glitch.sp): the reference.
 """
 from __future__ import annotations
 
@@ -12,7 +21,8 @@ from dataclasses import dataclass
 from ..kit.stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform, spec
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
-from ..sim.ngspice import ALTER_MARK, Sim, SimError
+from ..sim.ngspice import ALTER_MARK, STOP_MARK, Sim, SimError
+from .held import T_SAVE, HeldBias, held_bias, logic_nodes, probe
 
 GLITCH_SEGMENTS = 20  # PWL pieces per glitch edge; see glitch_corners
 SPAN_QUANTUM_S = 0.25e-9  # stop times are rounded up to this, so nearby widths share a circuit
@@ -20,9 +30,14 @@ UNDECIDED_RERUN = 4  # an undecided output is rerun with this many times the win
 SETTLE_CHECK_S = 0.3e-9  # the output must agree at the end and this long before it
 GLITCH_MEASURES = ("out_pre", "out_max", "out_min", "out_end", "out_late", "vin_max", "vin_min")
 SETTLED_V = 10e-3  # a logic node that moves more than this in the 0.1 ns before the glitch is still settling
+LEAD_S = T_GLITCH - T_SAVE  # a held-start deck's glitch begins this long after its t=0
+SETTLE_TOL_FRAC = 0.1  # a node within 10 % VDD of a rail (or its held level) is back; as the reference's end check
+HOLD_S = 0.1e-9  # ... for the last 0.1 ns of the window
+PEAK_TOL_V = 2e-3  # the pin's voltage against the glitch drawn (ngspice misreads some PWL lists silently)
+DECIDES = ("crossing", "state")
 
 
-def glitch_corners(level_v: float, peak_v: float, width_s: float) -> list[tuple[float, float]]:
+def glitch_corners(level_v: float, peak_v: float, width_s: float, t0_s: float = T_GLITCH) -> list[tuple[float, float]]:
     """The triangle as 2*GLITCH_SEGMENTS collinear PWL pieces.
 
     Every corner is a breakpoint where ngspice lands a step, so inside the glitch the step
@@ -33,8 +48,8 @@ def glitch_corners(level_v: float, peak_v: float, width_s: float) -> list[tuple[
     20 ps 1.17 mV; a uniform w/40 step instead cost 4-8x. tests/test_step.py checks 1 mV.
     """
     n = GLITCH_SEGMENTS
-    up = [(T_GLITCH + width_s * k / (2 * n), level_v + (peak_v - level_v) * k / n) for k in range(n + 1)]
-    down = [(T_GLITCH + width_s / 2 + width_s * k / (2 * n), peak_v + (level_v - peak_v) * k / n)
+    up = [(t0_s + width_s * k / (2 * n), level_v + (peak_v - level_v) * k / n) for k in range(n + 1)]
+    down = [(t0_s + width_s / 2 + width_s * k / (2 * n), peak_v + (level_v - peak_v) * k / n)
             for k in range(1, n + 1)]
     return up + down
 
@@ -43,10 +58,16 @@ def span_for(width_s: float) -> float:
     return math.ceil(width_s / SPAN_QUANTUM_S - 1e-9) * SPAN_QUANTUM_S
 
 
+def triangle_v(level_v: float, peak_v: float, width_s: float, t0_s: float, t_s: float) -> float:
+    """The glitch's voltage at t_s."""
+    frac = 1.0 - abs(t_s - (t0_s + width_s / 2)) / (width_s / 2)
+    return level_v + (peak_v - level_v) * max(frac, 0.0)
+
+
 @dataclass(frozen=True)
 class Outcome:
     crossed: bool  # true violation: the output crossed VDD/2
-    state_flip: bool  # the output ended on the other side: the stored state flipped
+    state_flip: bool | None  # the output ended on the other side (None: the run stopped at the crossing)
     recovery_s: float | None  # last VDD/2 crossing after the glitch ended, where it crossed
 
 
@@ -86,7 +107,7 @@ def _settle_measures(setup: Setup, cell: str) -> tuple[str, tuple[str, ...]]:
     """Each logic node's voltage at the pre-glitch check and 0.1 ns before it."""
     pins = setup.netlists[cell].pins
     lines, names = [], []
-    for node in logic_nodes(setup, cell):
+    for node in logic_nodes(setup.netlists[cell]):
         n = node.lower()
         ref = f"v({n})" if node in pins else f"v(xdut.{n})"
         lines.append(f".meas tran sa_{n} FIND {ref} AT={T_GLITCH - EDGE_S - 0.1e-9:.4e}")
@@ -122,18 +143,108 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
     return Outcome(crossed, end_high != bool(st.out_level), recovery), settled
 
 
-def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float) -> Outcome:
-    """One glitch; an output still undecided at the end is rerun with a 4x window, then an error."""
+def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float, height_v: float,
+                    window_s: float, decide: str) -> Sim:
+    """The glitch from the held state: .ic on every net, the inputs at their held levels."""
+    cell, vdd = st.cell, setup.vdd
+    sub = setup.netlists[cell]
+    level = st.victim_level * vdd
+    peak = level - height_v if st.victim_level else level + height_v
+    victim = [(0.0, level)] + glitch_corners(level, peak, width_s, LEAD_S)
+    tstop = LEAD_S + span_for(width_s) + window_s
+    t_end = tstop - 2e-12
+    lines, base_lines = [], []
+    for pin in input_pins(cell):
+        if pin == st.pin:
+            lines.append(f"V{pin} {pin.lower()} 0 PWL({pwl(victim)})")
+            base_lines.append(f"V{pin} {pin.lower()} 0 PWL({ALTER_MARK})")
+        else:
+            lines.append(f"V{pin} {pin.lower()} 0 {bias.levels[pin]:g}")
+            base_lines.append(lines[-1])
+    out = spec(cell).output.lower()
+    ends = []
+    for n in bias.watched:
+        ends += [f".meas tran hi_{n.lower()} MAX v({probe(sub, n)}) FROM={tstop - HOLD_S:.4e} TO={t_end:.4e}",
+                 f".meas tran lo_{n.lower()} MIN v({probe(sub, n)}) FROM={tstop - HOLD_S:.4e} TO={t_end:.4e}"]
+    if decide == "crossing":
+        stop_when = f"v({out}) {'lt' if st.out_level else 'gt'} {vdd / 2:g}"
+        stop = f"{STOP_MARK} {stop_when}"
+    else:
+        stop_when, stop = "", "* runs to its stop time: the stored state is decided at the end"
+    ic = " ".join(f"v({probe(sub, n)})={v:.6e}" for n, v in bias.levels.items() if n not in st.hold)
+    values = dict(setup.common(cell), title=f"{st.key} w={width_s:.4e} h={height_v:.4f}", held=st.key,
+                  victim=st.pin, victim_node=st.pin.lower(), out=out, c_load=f"{setup.c_load_f:.4e}",
+                  stop=stop, ic=ic, tstep=f"{setup.step_s:.3e}", tmax=f"{setup.step_s:.3e}",
+                  tstop=f"{tstop:.4e}", t_glitch=f"{LEAD_S:.4e}", t_peak=f"{LEAD_S + width_s / 2:.4e}",
+                  vhalf=f"{vdd / 2:g}", hold_ns=f"{HOLD_S * 1e9:g}", end_measures="\n".join(ends))
+    deck = render("glitch_held", **values, sources="\n".join(lines))
+    base = render("glitch_held", **values | {"title": st.key}, sources="\n".join(base_lines))
+    name = f"{cell}-{st.pin}-{st.state}-held-w{width_s * 1e12:.1f}ps-h{height_v * 1e3:.1f}mV-{decide}"
+    measures = ("out_pre",)
+    optional = ("vin_peak", "vin_cross", "t_cross", "t_last",
+                *(f"{side}_{n.lower()}" for n in bias.watched for side in ("hi", "lo")))
+    return Sim(name, deck, measures, optional=optional, base=base, alter_source=f"v{st.pin.lower()}",
+               alter_pwl=pwl(victim), stop_when=stop_when)
+
+
+def classify_held(sim: Sim, st: HeldState, bias: HeldBias, width_s: float, height_v: float, vdd: float,
+                  m: dict[str, float], decide: str) -> tuple[Outcome, bool]:
+    """Outcome of a held-start run and whether it is decided; a glitch not drawn, or an output
+    not at its held level when the glitch starts, is an error."""
+    held_out = st.out_level * vdd
+    if abs(m["out_pre"] - held_out) > SETTLE_TOL_FRAC * vdd:
+        raise SimError(sim.name, None, f"output {m['out_pre']:.3f} V when the glitch starts, held {held_out:.2f} V")
+    level = st.victim_level * vdd
+    peak = level - height_v if st.victim_level else level + height_v
+    crossed = "t_cross" in m
+    drawn = [("vin_peak", peak)] if "vin_peak" in m else []
+    if crossed:
+        drawn.append(("vin_cross", triangle_v(level, peak, width_s, LEAD_S, m["t_cross"])))
+    if not drawn:
+        raise SimError(sim.name, None, "the run ended before the glitch's peak without a crossing")
+    for key, want in drawn:
+        if abs(m[key] - want) > PEAK_TOL_V:
+            raise SimError(sim.name, None, f"{key} {m[key]:.4f} V, the glitch drawn has {want:.4f} V")
+    if crossed and decide == "crossing":
+        return Outcome(True, None, None), True
+    half, tol = vdd / 2, SETTLE_TOL_FRAC * vdd
+    settled = True
+    for n in bias.watched:
+        lo, hi = m.get(f"lo_{n.lower()}"), m.get(f"hi_{n.lower()}")
+        if lo is None or hi is None:
+            raise SimError(sim.name, None, f"no end-of-window range for {n}")
+        # Without a crossing every node must be back at its held level: a storage node already
+        # on the other rail may still flip the output after the window.
+        targets = (bias.levels[n], 0.0, vdd) if crossed else (bias.levels[n],)
+        settled &= any(abs(hi - t) <= tol and abs(lo - t) <= tol for t in targets)
+    out = bias.watched[0]
+    end_high = m[f"lo_{out.lower()}"] > half
+    recovery = max(0.0, m["t_last"] - (LEAD_S + width_s)) if crossed and "t_last" in m else None
+    return Outcome(crossed, end_high != bool(st.out_level), recovery), settled
+
+
+def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float,
+               decide: str = "state", bias: HeldBias | None = None) -> Outcome:
+    """One glitch; decide="crossing" may stop at the output's crossing (state_flip unknown).
+    An output still undecided at the end is rerun with a 4x window, then an error."""
+    if decide not in DECIDES:
+        raise ValueError(f"decide {decide!r}: one of {', '.join(DECIDES)}")
+    if setup.glitch_start == "write":
+        return _run_written(sim_runner, setup, st, width_s, height_v)
+    bias = bias or held_bias(setup, st, sim_runner)
+    for window in (setup.held_window_s, UNDECIDED_RERUN * setup.held_window_s):
+        sim = held_glitch_sim(setup, st, bias, width_s, height_v, window, decide)
+        outcome, settled = classify_held(sim, st, bias, width_s, height_v, setup.vdd, sim_runner.run(sim), decide)
+        if settled:
+            return outcome
+    raise SimError(sim.name, None, f"not back at a rail after a {UNDECIDED_RERUN * setup.held_window_s * 1e9:.1f} ns window")
+
+
+def _run_written(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float) -> Outcome:
+    """The reference: every deck writes the state; always decides the stored state."""
     for window in (setup.window_s, UNDECIDED_RERUN * setup.window_s):
         sim = glitch_sim(setup, st, width_s, height_v, window)
         outcome, settled = classify(sim, st, width_s, height_v, setup.vdd, sim_runner.run(sim))
         if settled:
             return outcome
     raise SimError(sim.name, None, f"output undecided after a {UNDECIDED_RERUN * setup.window_s * 1e9:.1f} ns window")
-
-
-def logic_nodes(setup: Setup, cell: str) -> list[str]:
-    # Nodes that drive a gate, and the outputs: stack nodes between series devices only
-    # drift by leakage when both are off, which is not a transition.
-    sub = setup.netlists[cell]
-    return sorted(({d.g for d in sub.devices} | set(sub.outputs)) - {"VDD", "VSS"} - set(input_pins(cell)))

@@ -9,7 +9,7 @@ from ..kit.stimulus import EDGE_S, input_pins, spec
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import Sim, SimError
-from .glitch import logic_nodes
+from .held import logic_nodes
 
 
 def transitions_sim(setup: Setup, cell: str) -> Sim:
@@ -34,7 +34,7 @@ def transitions_sim(setup: Setup, cell: str) -> Sim:
                 pts.append((0.0, vdd if pin in s.asyncs else 0.0))  # asyncs inactive, SCE low
         lines.append(f"V{pin} {pin.lower()} 0 PWL({pwl(pts)})")
     pins = setup.netlists[cell].pins
-    vectors = [f"v({n.lower()})" if n in pins else f"v(xdut.{n.lower()})" for n in logic_nodes(setup, cell)]
+    vectors = [f"v({n.lower()})" if n in pins else f"v(xdut.{n.lower()})" for n in logic_nodes(setup.netlists[cell])]
     deck = render("transitions", **setup.common(cell), title=cell, out=spec(cell).output.lower(),
                   c_load=f"{setup.c_load_f:.4e}", sources="\n".join(lines), tstep="2e-12",
                   tstop=f"{len(writes) * period:.4e}", vectors=" ".join(vectors))
@@ -73,7 +73,7 @@ def slowest_transition(cell: str, setup: Setup, sim_runner: Simulator) -> tuple[
     data = np.array(sim_runner.result(transitions_sim(setup, cell)).tables["nodes.txt"])
     lo, hi = 0.2 * setup.vdd, 0.8 * setup.vdd
     best = (0.0, "")
-    for k, node in enumerate(logic_nodes(setup, cell)):
+    for k, node in enumerate(logic_nodes(setup.netlists[cell])):
         for e in full_edges(data[:, 2 * k], data[:, 2 * k + 1], lo, hi):
             best = max(best, (e, node))
     if not best[1]:

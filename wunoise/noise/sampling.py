@@ -8,6 +8,7 @@ from ..sim.decks import Setup
 from ..sim.engine import Simulator
 from .bisection import CurvePoint
 from .glitch import Outcome, run_glitch
+from .held import held_bias
 
 
 def shape_set(st: HeldState, points: list[CurvePoint], vdd: float, n: int, seed: int) -> list[tuple[float, float]]:
@@ -34,4 +35,5 @@ def shape_set(st: HeldState, points: list[CurvePoint], vdd: float, n: int, seed:
 
 def shape_outcomes(st: HeldState, setup: Setup, shapes: list[tuple[float, float]],
                    sim_runner: Simulator) -> list[Outcome]:
-    return [run_glitch(sim_runner, setup, st, w, h) for w, h in shapes]
+    bias = held_bias(setup, st, sim_runner) if setup.glitch_start == "held" else None
+    return [run_glitch(sim_runner, setup, st, w, h, "state", bias) for w, h in shapes]

@@ -18,6 +18,10 @@ from ..kit.shipped import LibertyHeader
 
 DECK_DIR = Path(__file__).parent / "decks"
 WINDOW_S = 1.0e-9  # settle window after the glitch; the report shows the recoveries that justify it
+# Window of a deck started from the held state: a run whose nodes are not back at a rail by
+# then is rerun with UNDECIDED_RERUN times it (noise/glitch.py), so it sets cost, not answers.
+HELD_WINDOW_S = 0.4e-9
+GLITCH_STARTS = ("held", "write")
 
 
 @lru_cache(maxsize=None)
@@ -50,7 +54,15 @@ class Setup:
     netlists: Mapping[str, Subckt] = field(hash=False)
     c_load_f: float = 5e-15  # one load on the observed output: a fan-out of two plus a short wire
     window_s: float = WINDOW_S
+    # "held": glitch decks start from the held state's saved voltages (noise/held.py);
+    # "write": each deck writes the state itself (the reference path the bench compares with)
+    glitch_start: str = "held"
+    held_window_s: float = HELD_WINDOW_S
     step_s: float = 10e-12  # fixed step; with the glitch's own breakpoints within 0.6 mV of 1 ps
+
+    def __post_init__(self) -> None:
+        if self.glitch_start not in GLITCH_STARTS:
+            raise ValueError(f"glitch_start {self.glitch_start!r}: one of {', '.join(GLITCH_STARTS)}")
 
     @property
     def vdd(self) -> float:

@@ -24,6 +24,7 @@ from ..kit.pdk import Kit
 from .cache import deck_key
 
 ALTER_MARK = "@ALTER@"
+STOP_MARK = "* stop when"  # a deck's comment naming its ngspice breakpoint, so the cache key holds it
 MAX_CIRCUITS = 8  # circuits each worker keeps loaded; see Ngspice._load
 # A long-lived ngspice slows with every `source`: 0.29 s per run for the first 50 loads,
 # 1.8 s after 300, at a flat 0.11 s of analysis (dlhq_1 arc decks). Restarting the process
@@ -60,6 +61,11 @@ class Sim:
     alter_source: str = ""  # e.g. "vgate"
     alter_pwl: str = ""  # the numbers of the PWL list, written out literally
     tables: tuple[str, ...] = ()  # files the deck's own .control block writes (wrdata); batch only
+    stop_when: str = ""  # an ngspice `stop when` condition ending the run early (e.g. "v(q) lt 0.6")
+
+    def __post_init__(self) -> None:
+        if self.stop_when and f"{STOP_MARK} {self.stop_when}\n" not in self.deck:
+            raise ValueError(f"deck {self.name}: its stop condition must be in the deck as '{STOP_MARK} {self.stop_when}'")
 
     @property
     def key(self) -> str:
@@ -69,12 +75,14 @@ class Sim:
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
 _FATAL = ("Timestep too small", "simulation(s) aborted", "singular matrix", "doAnalyses:",
           "Error on line", "unknown subckt", "Could not find", "could not find")
+_PAUSED = "doAnalyses: pause requested"
 
 
 def parse_measures(name: str, deck_path: Path | None, log: str, wanted: Sequence[str],
                    optional: Sequence[str] = ()) -> dict[str, float]:
+    checked = log.replace(_PAUSED, "")  # a deck's own `stop when` ended the run
     for bad in _FATAL:
-        if bad in log:
+        if bad in checked:
             raise SimError(name, deck_path, f"ngspice reported '{bad}'", log)
     found = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log)}
     missing = [w for w in wanted if w.lower() not in found]
@@ -111,7 +119,7 @@ def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float = RUN_TIMEOUT_S
     the only path for decks with their own .control block (device sweeps, waveforms)."""
     prepare_folder(kit, folder)
     deck_path = folder / "deck.sp"
-    deck_path.write_text(sim.deck)
+    deck_path.write_text(batch_text(sim))
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=timeout_s, env=_env())
@@ -128,6 +136,15 @@ def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float = RUN_TIMEOUT_S
         tables[name] = read_table(folder / name)
     m = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
     return Result(measures, float(m.group(1)) if m else 0.0, tables)
+
+
+def batch_text(sim: Sim) -> str:
+    """The deck as `ngspice -b` runs it: a stop condition becomes a .control block (the worker
+    gives the same commands on its prompt)."""
+    if not sim.stop_when:
+        return sim.deck
+    head, end = sim.deck.rsplit(".end", 1)
+    return f"{head}.control\nstop when {sim.stop_when}\nrun\n.endc\n.end{end}"
 
 
 def _env() -> dict[str, str]:
@@ -226,7 +243,7 @@ class Ngspice:
         self.current = sim.base
         self.recency[sim.base] = self.recency.pop(sim.base)
         # Arithmetic inside an alter list is misread silently: the PWL holds plain numbers.
-        return self.command(f"{select}alter @{sim.alter_source}[pwl] = [ {sim.alter_pwl} ]\nrun\n"
+        return self.command(f"{select}alter @{sim.alter_source}[pwl] = [ {sim.alter_pwl} ]\n{_run(sim)}\n"
                             "rusage time\ndestroy all", timeout_s)
 
     def _load(self, sim: Sim, deck_path: Path, timeout_s: float) -> str:
@@ -249,7 +266,7 @@ class Ngspice:
         self.loads += 1
         self.loads_since_start += 1
         # A deck without a base is removed after its run, so only bases are ever numbered.
-        log = self.command(f"{prefix}source deck.sp\nrun\nrusage time\ndestroy all"
+        log = self.command(f"{prefix}source deck.sp\n{_run(sim)}\nrusage time\ndestroy all"
                            + ("" if sim.base else "\nremcirc"), timeout_s)
         self.current = sim.base or None
         if sim.base:
@@ -257,3 +274,8 @@ class Ngspice:
             self.recency[sim.base] = None
             self.analysis_seen.pop(sim.base, None)
         return log
+
+
+def _run(sim: Sim) -> str:
+    """`run`, under the deck's breakpoint if it has one; `delete all` drops it again."""
+    return f"stop when {sim.stop_when}\nrun\ndelete all" if sim.stop_when else "run"
