@@ -30,8 +30,9 @@ def cell_nets(sub: Subckt) -> list[str]:
 
 def logic_nodes(sub: Subckt) -> list[str]:
     # Nodes that drive a gate, and the outputs: stack nodes between series devices only
-    # drift by leakage when both are off, which is not a transition.
-    return sorted(({d.g for d in sub.devices} | set(sub.outputs)) - set(RAILS) - set(sub.inputs))
+    # drift by leakage when both are off, which is not a transition. The cell's input pins
+    # (a pass gate's D is on a channel too) are driven, not watched.
+    return sorted(({d.g for d in sub.devices} | set(sub.outputs)) - set(RAILS) - set(input_pins(sub.name)))
 
 
 def probe(sub: Subckt, net: str) -> str:
