@@ -161,3 +161,17 @@ def test_two_engines_on_one_workdir_keep_their_own_decks(kit, tmp_path):
     assert got_a == pytest.approx([0.6] * 12, abs=1e-6)  # 1.2 V * 1k / 2k
     assert got_b == pytest.approx([0.9] * 12, abs=1e-6)  # 1.2 V * 3k / 4k
     assert not list((tmp_path / "work").glob("worker-*"))
+
+
+def test_a_breakpoint_stop_is_not_a_failure_but_a_lone_doanalyses_is():
+    """After `stop when` ngspice reports the pause with whatever error text it kept (seen: an
+    earlier circuit's convergence message); without the breakpoint's line that text fails."""
+    from wunoise.sim.ngspice import parse_measures
+
+    stopped = (" Reference value :  8.00000e-111 : condition met: stop  when v(q) < 0.6\n"
+               "doAnalyses: Too many iterations without convergence\nrun simulation interrupted\n"
+               "t_cross             =   5.07942e-10\n")
+    assert parse_measures("d", None, stopped, ["t_cross"]) == {"t_cross": 5.07942e-10}
+    failed = "doAnalyses: Too many iterations without convergence\nt_cross = 5.07942e-10\n"
+    with pytest.raises(SimError, match="doAnalyses"):
+        parse_measures("d", None, failed, ["t_cross"])

@@ -75,12 +75,16 @@ class Sim:
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
 _FATAL = ("Timestep too small", "simulation(s) aborted", "singular matrix", "doAnalyses:",
           "Error on line", "unknown subckt", "Could not find", "could not find")
-_PAUSED = "doAnalyses: pause requested"
+# A deck's own `stop when` ended the run. ngspice then prints a doAnalyses line with the last
+# error message it kept, not always "pause requested" (seen: "Too many iterations without
+# convergence" from an earlier circuit's operating point, with the same answers as a fresh
+# process), so the line right after the breakpoint's is not a failure.
+_PAUSED = re.compile(r"condition met: stop[^\n]*\n(doAnalyses:[^\n]*\n)?")
 
 
 def parse_measures(name: str, deck_path: Path | None, log: str, wanted: Sequence[str],
                    optional: Sequence[str] = ()) -> dict[str, float]:
-    checked = log.replace(_PAUSED, "")  # a deck's own `stop when` ended the run
+    checked = _PAUSED.sub("", log)
     for bad in _FATAL:
         if bad in checked:
             raise SimError(name, deck_path, f"ngspice reported '{bad}'", log)
