@@ -211,7 +211,7 @@ def test_fault_noise_width_units_off_by_1000(ci, tmp_path):
 def test_fault_noise_high_low_swapped(ci, tmp_path):
     """On dfrbp_2 CLK, held low (CLK low phase) and held high (CLK high phase) both have tables."""
     cell, pin = "sg13g2_dfrbp_2", "CLK"
-    tables = noise_playback.read_noise(ci.lib, 1e-9, 1.0)
+    tables = noise_playback.read_noise(ci.lib, 1e-9, 1.0, ci.setup.vdd)
     high, low = tables[(cell, pin, "high")], tables[(cell, pin, "low")]
     assert max(abs(h - l) / l for h, l in zip(high.heights_v, low.heights_v)) > 0.05  # they differ
     host = {k[1] for k in checks.read_tables(ci.lib)

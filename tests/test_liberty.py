@@ -144,15 +144,19 @@ def test_every_input_pin_of_the_logic_table_is_a_study_pin():
 
 def test_noise_table_holds_the_lowest_height_and_names_its_state(setup):
     vdd = setup.vdd
-    rows = [("q0", 0.1, 0.9, False), ("q1", 0.1, 0.8, False), ("q0", 0.2, None, True), ("q1", 0.2, 0.7, False),
-            ("q0", 0.4, None, True), ("q1", 0.4, None, True)]
+    rows = [("q0", 0.1, None, True), ("q1", 0.1, None, True), ("q0", 0.2, 0.9, False), ("q1", 0.2, 0.8, False),
+            ("q0", 0.4, None, True), ("q1", 0.4, 0.7, False)]
     df = pd.DataFrame([{"cell": "sg13g2_dlhq_1", "pin": "GATE", "state": s, "polarity": "low", "width_ns": w,
                         "height_v": h, "immune_within_rail": i} for s, w, h, i in rows])
     t, = noise_tables(df, vdd)
     assert t.kind == "noise_immunity_low"
-    assert t.heights_v == (0.8, 0.7, vdd) and t.states == ("q1", "q1", "") and t.immune == (False, False, True)
+    assert t.heights_v == (vdd, 0.8, 0.7) and t.states == ("", "q1", "q1") and t.immune == (True, False, False)
     src = noise_sources([t])
-    assert list(src.state) == ["q1", "q1", "all immune within rail"]
+    assert list(src.state) == ["all immune within rail", "q1", "q1"]
+    # a table that would rise with width (immune at a wider glitch than one that flips) is not written
+    rising = df.assign(immune_within_rail=df.width_ns != 0.2, height_v=df.height_v.where(df.width_ns == 0.2))
+    with pytest.raises(LibertyError, match="sg13g2_dlhq_1/GATE noise_immunity_low: height rises with width"):
+        noise_tables(rising, vdd)
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -14,7 +14,8 @@ from typing import Iterable, Mapping, Sequence
 
 from ..tools.opensta import problem_lines, run_sta
 from ..tools.yosys import library_without, netlist_cells, yosys_map
-from .writer import NOISE_KINDS, TABLE_KINDS, LibraryContext, NoiseTable, find_host_arc, lib_number
+from .noise_limits import noise_problems
+from .writer import NOISE_KINDS, TABLE_KINDS, LibertyError, LibraryContext, NoiseTable, find_host_arc, lib_number
 
 
 @dataclass(frozen=True)
@@ -39,6 +40,11 @@ def check_liberty(paths: Sequence[Path]) -> CheckResult:
     read = log.count("wunoise: read ")
     if read != len(paths):
         problems.append(f"OpenSTA read {read} of {len(paths)} files")
+    for p in paths:  # OpenSTA skips noise tables: their values are checked here
+        try:
+            problems += library_noise_problems(Path(p))
+        except LibertyError as exc:
+            problems.append(str(exc))
     return CheckResult("check-liberty", not problems, tuple(problems), log)
 
 
@@ -81,10 +87,31 @@ def _floats(value: object) -> list[float]:
     return [float(v) for item in items for v in unquote(getattr(item, "value", item)).split(",")]
 
 
+def _line_of(text: str, token: str) -> str:
+    """' line N' of the first line holding token, or '' (liberty-parser keeps no positions)."""
+    for k, line in enumerate(text.splitlines(), 1):
+        if token and token in line:
+            return f" line {k}"
+    return ""
+
+
 def parse_library(lib_path: Path):  # -> liberty.types.Group
     from liberty.parser import parse_liberty
 
-    return parse_liberty(Path(lib_path).read_text())
+    text = Path(lib_path).read_text()
+    try:
+        return parse_liberty(text)
+    except Exception as exc:  # liberty-parser raises its own and lark's exceptions
+        raise LibertyError(f"{lib_path}: not readable Liberty: {str(exc).splitlines()[0]}") from None
+
+
+def _table_floats(lib_path: Path, value: object, what: str) -> list[float]:
+    try:
+        return _floats(value)
+    except ValueError as exc:
+        token = str(exc).split(": ", 1)[-1].strip("'\" ")
+        line = _line_of(Path(lib_path).read_text(), token)
+        raise LibertyError(f"{lib_path}{line}: {what}: {exc}") from None
 
 
 def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
@@ -103,10 +130,43 @@ def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
                             raise ValueError(f"{lib_path}: two {kind} tables for {key}")
                         values = g.get("values")
                         rows = values if isinstance(values, list) else [values]
-                        out[key] = {"index_1": _floats(g.get("index_1")),
-                                    "index_2": _floats(g.get("index_2")) if g.get("index_2") is not None else [],
-                                    "values": [_floats(r) for r in rows]}
+                        what = "/".join(key[:2]) + f" {kind}"
+                        out[key] = {"index_1": _table_floats(lib_path, g.get("index_1"), what),
+                                    "index_2": (_table_floats(lib_path, g.get("index_2"), what)
+                                                if g.get("index_2") is not None else []),
+                                    "values": [_table_floats(lib_path, r, what) for r in rows]}
     return out
+
+
+def _library_unit(lib, key: str, base: str) -> float:
+    """SI value of a library unit attribute such as voltage_unit : "1V"."""
+    text = unquote(lib.get(key))
+    for prefix, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12)):
+        if text.endswith(prefix + base) and text[:len(text) - len(prefix + base)].replace(".", "", 1).isdigit():
+            return float(text[:len(text) - len(prefix + base)]) * scale
+    raise LibertyError(f"cannot read {key} = {text!r}")
+
+
+def library_noise_problems(lib_path: Path) -> list[str]:
+    """Every noise table of a Liberty file against noise_limits, VDD its nom_voltage."""
+    lib = parse_library(lib_path)
+    try:
+        vdd = float(unquote(lib.get("nom_voltage"))) * _library_unit(lib, "voltage_unit", "V")
+        time_s = _library_unit(lib, "time_unit", "s")
+    except (LibertyError, ValueError) as exc:
+        raise LibertyError(f"{lib_path}: noise tables cannot be judged: {exc}") from None
+    problems = []
+    for key, tab in read_tables(lib_path).items():
+        if key[5] not in NOISE_KINDS.values():
+            continue
+        where = f"{lib_path} {key[0]}/{key[1]} {key[5]} ({key[2]} {key[3]})"
+        if any(len(r) != 1 for r in tab["values"]):
+            problems.append(f"{where}: a row of values holds other than one value (one load point)")
+            continue
+        heights = [r[0] for r in tab["values"]]
+        for p in noise_problems([w * time_s for w in tab["index_1"]], heights, vdd):
+            problems.append(f"{where}: {p}")
+    return problems
 
 
 def expected_tables(lib_ctx: LibraryContext, cells: Sequence[str], timing: Mapping[str, Mapping],

@@ -17,7 +17,8 @@ from ..noise.bisection import TOL_V, bisect_height
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
 from .checks import CheckResult, read_tables
-from .writer import NOISE_KINDS
+from .noise_limits import noise_problems
+from .writer import NOISE_KINDS, LibertyError
 
 PLAYBACK_TOL_PCT = 5.0
 
@@ -38,16 +39,22 @@ class NoiseCurve:
         return float(np.interp(math.log(width_s), np.log(self.widths_s), self.heights_v))
 
 
-def read_noise(lib_path: Path, time_unit_s: float, voltage_unit_v: float) -> dict[tuple[str, str, str], NoiseCurve]:
-    """(cell, pin, polarity) -> its noise table, read back from the Liberty file."""
+def read_noise(lib_path: Path, time_unit_s: float, voltage_unit_v: float,
+               vdd_v: float) -> dict[tuple[str, str, str], NoiseCurve]:
+    """(cell, pin, polarity) -> its noise table, read back from the Liberty file; a table
+    outside noise_limits (NaN, above the rail, rising with width) is an error naming it."""
     polarity = {v: k for k, v in NOISE_KINDS.items()}
     out = {}
     for (cell, pin, related, ttype, when, kind), tab in read_tables(lib_path).items():
         if kind not in polarity:
             continue
         victim = pin if ttype.startswith("setup") else related
-        out[(cell, victim, polarity[kind])] = NoiseCurve(np.array(tab["index_1"]) * time_unit_s,
-                                                         np.array([r[0] for r in tab["values"]]) * voltage_unit_v)
+        curve = NoiseCurve(np.array(tab["index_1"]) * time_unit_s,
+                           np.array([r[0] for r in tab["values"]]) * voltage_unit_v)
+        problems = noise_problems(list(curve.widths_s), list(curve.heights_v), vdd_v)
+        if problems:
+            raise LibertyError(f"{lib_path}: {cell}/{pin} {kind} ({related} {ttype}): {'; '.join(problems)}")
+        out[(cell, victim, polarity[kind])] = curve
     return out
 
 
@@ -110,7 +117,7 @@ def compare_tables(lib_path: Path, direct: pd.DataFrame, setup: Setup) -> pd.Dat
     bound below, so one far from the rail fails the verdict.
     """
     hdr = setup.header
-    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"))
+    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
     df = direct.copy()
     missing = {k for k in zip(df.cell, df.pin, df.polarity)} - set(tables)
     if missing:
@@ -158,7 +165,7 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s
     """Bisect every state at the given widths (per cell) and compare with lib_path's tables
     (compare_tables); the table values bracket the bisections."""
     hdr = setup.header
-    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"))
+    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
     for st in states:
         if (st.cell, st.pin, st.polarity) not in tables:
             raise KeyError(f"{lib_path} has no {NOISE_KINDS[st.polarity]} table for {st.cell}/{st.pin}")
@@ -171,12 +178,15 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s
 
 
 def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT) -> CheckResult:
-    """Worst |error| of the governing rows within tol_pct, and no table-immune miss."""
+    """Worst |error| of the governing rows within tol_pct, and no table-immune miss; a row
+    without an error (no table value, no playback rows at all) cannot be judged and fails."""
     g = df[df.governs]
     problems = [f"{r.cell}/{r.pin}/{r.state} at {r.width_ns} ns: table {r.table_v:.4f} V, direct "
                 f"{'immune' if pd.isna(r.direct_v) else f'{r.direct_v:.4f} V'} ({r.status}, {r.err_pct} %)"
                 for r in g.itertuples()
-                if abs(r.err_pct) > tol_pct]
+                if not abs(r.err_pct) <= tol_pct]  # NaN fails too
+    if g.empty:
+        problems.append("no governing row to judge")
     worst = g.err_pct.abs().max()
     return CheckResult("playback", not problems, tuple(problems),
                        f"worst |error| {worst:.3f} % over {len(g)} governing points")

@@ -24,6 +24,7 @@ import pandas as pd
 from ..kit.shipped import LibertyHeader
 from ..kit.stimulus import input_pins, spec
 from ..sim.decks import Setup
+from .noise_limits import noise_problems
 
 NOISE_TEMPLATE = "wunoise_noise_template"
 NOISE_KINDS = {"high": "noise_immunity_high", "low": "noise_immunity_low"}
@@ -200,6 +201,9 @@ def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None =
             best = finite.loc[finite.height_v.idxmin()]
             widths.append(float(w)), heights.append(float(best.height_v))
             states.append(str(best.state)), immune.append(False)
+        problems = noise_problems([w * 1e-9 for w in widths], heights, vdd)
+        if problems:
+            raise LibertyError(f"curves: {cell}/{pin} {NOISE_KINDS[pol]}: {'; '.join(problems)}")
         out.append(NoiseTable(cell, pin, pol, tuple(widths), tuple(heights), tuple(states), tuple(immune)))
     return out
 
