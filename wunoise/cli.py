@@ -13,7 +13,7 @@ from .flows.keeper import run_keeper_sweep
 from .flows.ro import ro_points, run_ro_study
 from .flows.study import (StudyConfig, make_setup, merged_liberty, run_checks, run_liberty, run_playback, run_rules,
                           run_timing, run_truth)
-from .kit.netlist import parse_subckts
+from .kit.netlist import read_variant
 from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
 from .kit.stimulus import held_states
 from .kit.variants import DEFAULT_POINTS, parse_point
@@ -139,7 +139,7 @@ def _playback(args: argparse.Namespace) -> int:
                       corner=args.corner, jobs=args.jobs, progress=not args.quiet)
     setup = make_setup(cfg)
     if args.netlist:  # a netlist variant (a planted fault) replaces the kit's subckts it defines
-        for sub in parse_subckts(Path(args.netlist).read_text()).values():
+        for sub in read_variant(Path(args.netlist), setup.netlists).values():
             setup = setup.with_netlist(sub)
     lib = Path(args.lib) if args.lib else merged_liberty(cfg)
     df = run_playback(cfg, lib, setup, args.random)
@@ -165,7 +165,7 @@ def _keeper_sweep(args: argparse.Namespace) -> int:
 def _ro(args: argparse.Namespace) -> int:
     cfg = StudyConfig(out=Path(args.out), corner=args.corner, jobs=args.jobs, progress=not args.quiet)
     if args.lib:  # one library, with the kit netlists or the subckts of --netlist
-        subs = parse_subckts(Path(args.netlist).read_text()) if args.netlist else {}
+        subs = read_variant(Path(args.netlist)) if args.netlist else {}
         points = [RoPoint(Path(args.lib).stem, 1.0, 1.0, Path(args.lib), subs)]
     else:
         points = ro_points(cfg.corner_dir, cfg.corner)
@@ -277,8 +277,11 @@ def main(argv: list[str] | None = None) -> int:
     args = p.parse_args(argv)
     try:
         return args.fn(args)
-    except (KitError, SimError, KeyError, FileNotFoundError, ImportError, OSError) as exc:
-        print(f"wunoise: error: {exc}", file=sys.stderr)
+    except (KitError, SimError, LibertyError, CheckError, KeyError, FileNotFoundError, ImportError,
+            OSError) as exc:
+        # a KeyError's str() is the repr of its message
+        text = exc.args[0] if isinstance(exc, KeyError) and exc.args else exc
+        print(f"wunoise: error: {text}", file=sys.stderr)
         return 2
 
 

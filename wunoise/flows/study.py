@@ -120,7 +120,10 @@ def run_widths(engine: Engine, setup: Setup, cells: tuple[str, ...], n_widths: i
 
 
 def grid_of(widths: pd.DataFrame, cell: str) -> list[float]:
-    row = widths[widths.cell == cell].iloc[0]
+    sel = widths[widths.cell == cell]
+    if sel.empty:
+        raise KeyError(f"widths.csv has no width grid for {cell}: run the study on it")
+    row = sel.iloc[0]
     return [float(w) * 1e-9 for w in row.widths_ns.split()]
 
 
@@ -247,6 +250,10 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
     states = all_states(cfg)
     grids = pd.read_csv(cfg.corner_dir / "widths.csv")
     cells = dict.fromkeys(st.cell for st in states)
+    missing = [c for c in cells if c not in set(grids.cell)]
+    if missing:
+        raise KeyError(f"{cfg.corner_dir / 'widths.csv'} has no width grid for {', '.join(missing)}: "
+                       "run the study on them")
     widths = {c: noise_playback.playback_widths(grid_of(grids, c), n_random, seed_of(f"playback/{c}")) for c in cells}
     with make_engine(cfg, setup) as engine:
         df = noise_playback.playback(lib_path, setup, states, widths, engine)

@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+from typing import Mapping
 
 from .pdk import Kit, KitError
 
@@ -118,3 +119,33 @@ def scale_devices(sub: Subckt, names: set[str] | frozenset[str], w: float = 1.0,
     if suffix:
         text = re.sub(rf"^(\.subckt\s+){re.escape(sub.name)}\b", rf"\g<1>{name}", text, flags=re.M | re.I)
     return parse_subckts(text)[name]
+
+
+def read_variant(path: Path, kit_cells: Mapping[str, Subckt] | None = None) -> dict[str, Subckt]:
+    """The subckts of a netlist-variant file (`--netlist`), each replacing the kit's cell of its
+    name. A file that defines none, has a .subckt without .ends, or (given kit_cells) defines a
+    subckt that is not one of them or has other pins, is an error naming the file: a variant
+    silently dropped would play back the kit's netlist instead."""
+    text = path.read_text()
+    try:
+        subs = parse_subckts(text)
+    except KitError as exc:
+        raise KitError(f"{path}: {exc}") from None
+    opened = [m.group(1) for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)]
+    if not opened:
+        raise KitError(f"{path}: no .subckt in the file")
+    unclosed = [n for n in opened if n not in subs]
+    if unclosed:
+        line = next(k for k, t in enumerate(text.splitlines(), 1)
+                    if re.match(rf"\.subckt\s+{re.escape(unclosed[0])}\b", t, re.I))
+        raise KitError(f"{path} line {line}: .subckt {unclosed[0]} has no matching .ends")
+    if kit_cells is not None:
+        other = [n for n in subs if n not in kit_cells]
+        if other:
+            raise KitError(f"{path}: subckt {', '.join(other)} is not one of the cells played back "
+                           f"({', '.join(kit_cells)})")
+        for name, sub in subs.items():
+            if sub.pins != kit_cells[name].pins:
+                raise KitError(f"{path}: {name} has pins {' '.join(sub.pins)}, the kit's has "
+                               f"{' '.join(kit_cells[name].pins)}")
+    return subs
