@@ -113,7 +113,7 @@ def test_failed_measure_names_the_deck_engine(engine):
     sim = Sim("bad-deck-engine", BAD_DECK, ("ok", "late"))
     with pytest.raises(SimError, match="bad-deck-engine.*late"):
         engine.map(lambda s, r: r.run(s), [sim], "bad")
-    assert (engine.workdir / "failed" / "bad-deck-engine.sp").is_file()
+    assert (engine.workdir / "failed" / f"bad-deck-engine-{sim.key[:10]}.sp").is_file()
     assert engine.cache.get(sim.key) is None  # nothing cached for a failure
 
 

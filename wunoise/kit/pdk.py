@@ -10,6 +10,8 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..messages import warn
+
 PDK = "ihp-sg13g2"
 
 DEFAULT_CELLS = (
@@ -102,5 +104,7 @@ def find_kit() -> Kit:
         if not (root / need).is_file():
             raise KitError(f"kit file missing: {root / need} (is {PDK} installed in $PDK_ROOT?)")
     # The kit's .spiceinit resolves model paths through $PDK; the environment may name another kit.
+    if os.environ.get("PDK", PDK) != PDK:
+        warn(f"PDK={os.environ['PDK']} names another kit; this study uses {PDK} from {root}")
     os.environ["PDK"] = PDK
     return Kit(root)

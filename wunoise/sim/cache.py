@@ -1,7 +1,9 @@
 """Simulation results keyed by the SHA-256 of the full effective deck.
 
 One small JSON file per deck, written to a temporary name and renamed into place, so a
-killed run leaves either the whole entry or none, and a rerun resumes where it stopped.
+killed run leaves either the whole entry or none, and a rerun resumes where it stopped. An
+entry that is not a JSON object anyway (truncated by a full disk, emptied by hand) is a miss
+with a warning naming it: the deck is simulated again and the entry replaced.
 """
 from __future__ import annotations
 
@@ -10,6 +12,8 @@ import json
 import os
 import tempfile
 from pathlib import Path
+
+from ..messages import warn
 
 
 def deck_key(deck: str, salt: str = "") -> str:
@@ -31,9 +35,17 @@ class Cache:
         if self.root is None:
             self.misses += 1
             return None
+        path = self._path(key)
         try:
-            value = json.loads(self._path(key).read_text())
+            value = json.loads(path.read_text())
+            why = "" if isinstance(value, dict) else "not a JSON object"
         except FileNotFoundError:
+            self.misses += 1
+            return None
+        except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+            why = str(exc)
+        if why:
+            warn(f"unreadable cache entry {path} ({why}): simulated again and replaced")
             self.misses += 1
             return None
         self.hits += 1

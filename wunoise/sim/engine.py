@@ -19,6 +19,7 @@ from typing import Callable, Iterable, Sequence, TypeVar
 from ..kit.pdk import Kit
 from .cache import Cache
 from .ngspice import Ngspice, Result, Sim, SimError, run_batch
+from .workdirs import remove_stale
 
 
 def usable_cores() -> int:
@@ -122,6 +123,7 @@ class Engine:
                  executor: str = "threads", scheduler: str | None = None):
         self.kit = kit
         self.workdir = workdir
+        remove_stale(workdir)  # worker folders of killed runs
         self.cache = Cache(cache_dir)
         self.jobs = jobs or usable_cores()
         self.mode = mode
@@ -184,7 +186,7 @@ class Engine:
     def _keep_failed(self, sim: Sim) -> Path:
         d = self.workdir / "failed"
         d.mkdir(parents=True, exist_ok=True)
-        path = d / f"{sim.name}.sp"
+        path = d / f"{sim.name}-{sim.key[:10]}.sp"  # netlist variants of one job keep their own
         path.write_text(sim.deck)
         return path
 

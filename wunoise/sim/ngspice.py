@@ -71,6 +71,15 @@ _FATAL = ("Timestep too small", "simulation(s) aborted", "singular matrix", "doA
           "Error on line", "unknown subckt", "Could not find", "could not find")
 
 
+# Lines after which `ngspice -p` runs nothing more of the deck; `ngspice -b` exits on them.
+_STOPS = ("Undefined parameter", "Run Spice anyway", "Error on line", "unknown subckt", "Could not find",
+          "could not find")
+
+
+def _fatal_line(line: str) -> bool:
+    return any(s in line for s in _STOPS)
+
+
 def parse_measures(name: str, deck_path: Path | None, log: str, wanted: Sequence[str],
                    optional: Sequence[str] = ()) -> dict[str, float]:
     for bad in _FATAL:
@@ -203,6 +212,17 @@ class Ngspice:
             if line.strip() == marker:
                 return "".join(out)
             out.append(line)
+            if _fatal_line(line):
+                raise self._fatal(line.strip(), "".join(out))
+
+    def _fatal(self, line: str, log: str) -> SimError:
+        """ngspice stopped reading our deck (an undefined parameter makes `ngspice -p` ask "Run
+        Spice anyway? y/n" and read our next commands as the answer, then wait for the 120 s
+        timeout twice): the process is dropped and the error names the deck it was sourcing."""
+        self.stop()
+        deck_path = self.folder / "deck.sp"
+        title = deck_path.read_text().split("\n", 1)[0].lstrip("* ").strip() if deck_path.is_file() else "?"
+        return SimError(title, deck_path, f"ngspice: {line}", log)
 
     def run(self, sim: Sim, timeout_s: float = RUN_TIMEOUT_S) -> Result:
         deck_path = self.folder / "deck.sp"
