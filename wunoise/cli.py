@@ -5,11 +5,13 @@ import argparse
 import json
 import sys
 from pathlib import Path
+from typing import Callable, NoReturn
 
 from . import report
 from .flows.bench import run_bench, summary
 from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
+from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
 from .flows.study import (StudyConfig, make_setup, merged_liberty, run_checks, run_liberty, run_playback, run_rules,
                           run_timing, run_truth)
@@ -27,7 +29,7 @@ from .tools.opensta import CheckError
 
 def _study(args: argparse.Namespace) -> int:
     names = corner_names(args.corner)
-    rc = max(_study_corner(args, name) for name in names)
+    rc = max(_locked("study", _study_corner)(args, name) for name in names)
     if len(names) > 1 and not args.pins:
         rc = max(rc, _report_corners(Path(args.out), names, args.cells))
     return rc
@@ -176,8 +178,42 @@ def _ro(args: argparse.Namespace) -> int:
     return 0 if stats["met"] else 1
 
 
+def _count(low: int) -> Callable[[str], int]:
+    def parse(text: str) -> int:
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+        if value < low:
+            raise argparse.ArgumentTypeError(f"must be at least {low}, got {value}")
+        return value
+    return parse
+
+
+# Checked while parsing, before any stage runs: `--shapes 0` replaced shapes.csv with an
+# empty file and then crashed, `--jobs 0` silently meant every core.
+at_least_1, at_least_0 = _count(1), _count(0)
+
+
+class Parser(argparse.ArgumentParser):
+    """Bad arguments are one line, `wunoise: error: ...`, like every other error."""
+
+    def error(self, message: str) -> NoReturn:
+        self.exit(2, f"wunoise: error: {self.prog}: {message} (see {self.prog} --help)\n")
+
+
+def _locked(kind: str, fn: Callable[..., int]) -> Callable[..., int]:
+    """fn(args, *more) holding the corner folder's lock of this kind (flows/lock.py); the
+    corner is the first of `more` where given (a study of several corners), else args.corner."""
+    def run(args: argparse.Namespace, *more: str) -> int:
+        corner = more[0] if more else getattr(args, "corner", "typ")
+        with folder_lock(StudyConfig(out=Path(args.out), corner=corner).corner_dir, kind):
+            return fn(args, *more)
+    return run
+
+
 def main(argv: list[str] | None = None) -> int:
-    p = argparse.ArgumentParser(prog="wunoise", description=__doc__)
+    p = Parser(prog="wunoise", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
 
     s = sub.add_parser("study", help="glitch truth, rules and Liberty for the cells")
@@ -187,8 +223,8 @@ def main(argv: list[str] | None = None) -> int:
                    help="typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, "
                         "then out/corners.md) or all_high (the three higher-supply variants)")
     s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=int, default=None, help="parallel ngspice workers (default: all cores)")
-    s.add_argument("--shapes", type=int, default=400, help="evaluation shapes per cell/pin/state")
+    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
+    s.add_argument("--shapes", type=at_least_1, default=400, help="evaluation shapes per cell/pin/state")
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.add_argument("--executor", choices=("threads", "dask"), default="threads",
@@ -204,19 +240,19 @@ def main(argv: list[str] | None = None) -> int:
 
     s = sub.add_parser("bench", help="engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set")
     s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: all cores)")
-    s.add_argument("--n", type=int, default=400, help="glitch shapes in the set")
+    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice processes (default: all cores)")
+    s.add_argument("--n", type=at_least_1, default=400, help="glitch shapes in the set")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
-    s.set_defaults(fn=_bench)
+    s.set_defaults(fn=_locked("bench", _bench))
 
     s = sub.add_parser("timing", help="NLDM and constraint tables in ngspice, compared with the kit's")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=int, default=None, help="parallel ngspice workers (default: all cores)")
+    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
-    s.set_defaults(fn=_timing)
+    s.set_defaults(fn=_locked("study", _timing))
 
     s = sub.add_parser("states", help="print the held-state table")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
@@ -226,7 +262,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
-    s.set_defaults(fn=_liberty)
+    s.set_defaults(fn=_locked("study", _liberty))
 
     s = sub.add_parser("check-liberty", help="OpenSTA reads the files clean; optionally map a design with Yosys")
     s.add_argument("files", nargs="+")
@@ -246,10 +282,10 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--pins", nargs="+", help="only these victim pins")
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=int, default=None)
-    s.add_argument("--random", type=int, default=6, help="random widths per cell besides the grid midpoints")
+    s.add_argument("--jobs", type=at_least_1, default=None)
+    s.add_argument("--random", type=at_least_0, default=6, help="random widths per cell besides the grid midpoints")
     s.add_argument("--quiet", action="store_true")
-    s.set_defaults(fn=_playback)
+    s.set_defaults(fn=_locked("study", _playback))
 
     s = sub.add_parser("keeper-sweep", help="keeper strength against immunity, the rules and clock-to-Q")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
@@ -259,10 +295,10 @@ def main(argv: list[str] | None = None) -> int:
                    help="every held state, not only those whose attack path reaches a holding keeper")
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=int, default=None)
-    s.add_argument("--shapes", type=int, default=100, help="evaluation shapes per cell/pin/state and point")
+    s.add_argument("--jobs", type=at_least_1, default=None)
+    s.add_argument("--shapes", type=at_least_1, default=100, help="evaluation shapes per cell/pin/state and point")
     s.add_argument("--quiet", action="store_true")
-    s.set_defaults(fn=_keeper_sweep)
+    s.set_defaults(fn=_locked("keeper", _keeper_sweep))
 
     s = sub.add_parser("ro", help="ring-oscillator periods: OpenSTA on our Liberty against ngspice")
     s.add_argument("--rings", nargs="+", help="ring netlists (default tests/cases/ring_*.v oscillators)")
@@ -270,14 +306,14 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--netlist", help="with --lib: SPICE subckts the library was characterised from")
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=int, default=None)
+    s.add_argument("--jobs", type=at_least_1, default=None)
     s.add_argument("--quiet", action="store_true")
-    s.set_defaults(fn=_ro)
+    s.set_defaults(fn=_locked("keeper", _ro))
 
     args = p.parse_args(argv)
     try:
         return args.fn(args)
-    except (KitError, SimError, LibertyError, CheckError, KeyError, FileNotFoundError, ImportError,
+    except (KitError, SimError, LibertyError, CheckError, LockError, KeyError, FileNotFoundError, ImportError,
             OSError) as exc:
         # a KeyError's str() is the repr of its message
         text = exc.args[0] if isinstance(exc, KeyError) and exc.args else exc

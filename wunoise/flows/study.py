@@ -6,7 +6,6 @@ simulation in the cache and runs none.
 from __future__ import annotations
 
 import json
-import os
 import time
 import zlib
 from dataclasses import dataclass
@@ -16,6 +15,7 @@ from pathlib import Path
 import pandas as pd
 
 from .. import report
+from ..files import replace_atomically
 from ..kit.netlist import read_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
@@ -48,6 +48,13 @@ class StudyConfig:
     progress: bool = True
     executor: str = "threads"  # or "dask": the tasks go to the cluster at `scheduler`
     scheduler: str | None = None
+
+    def __post_init__(self) -> None:
+        # 0 jobs would silently mean every core; 0 shapes leaves an empty shapes.csv behind
+        if self.jobs is not None and self.jobs < 1:
+            raise ValueError(f"jobs must be at least 1, got {self.jobs}")
+        if self.shapes < 1:
+            raise ValueError(f"shapes must be at least 1, got {self.shapes}")
 
     @property
     def corner_dir(self) -> Path:
@@ -167,10 +174,7 @@ def run_shapes(engine: Engine, setup: Setup, states: list[HeldState], curves: pd
 
 
 def write_csv(df: pd.DataFrame, path: Path) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    df.to_csv(tmp, index=False)
-    os.replace(tmp, path)
+    replace_atomically(path, lambda tmp: df.to_csv(tmp, index=False))
 
 
 def run_truth(cfg: StudyConfig) -> dict:

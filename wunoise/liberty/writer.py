@@ -21,6 +21,7 @@ from typing import Iterable, Mapping, Sequence
 
 import pandas as pd
 
+from ..files import replace_atomically
 from ..kit.shipped import LibertyHeader
 from ..kit.stimulus import input_pins, spec
 from ..sim.decks import Setup
@@ -432,7 +433,5 @@ def write_libraries(out_dir: Path, ctx: LibraryContext, cells: Sequence[str], ti
 
 
 def _write(path: Path, text: str) -> Path:
-    tmp = path.with_suffix(".lib.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
+    replace_atomically(path, lambda tmp: tmp.write_text(text))
     return path
