@@ -100,7 +100,22 @@ def test_rules_scored_on_every_state(ci):
     rules = pd.read_csv(ci.cfg.out / "rules.csv")
     assert set(rules.rule) == {"dc_nm", "dynamic_nm", "keeper_nm"}
     assert len(rules) == 3 * len(ci.states)
-    assert (rules[rules.true_viol > 0].missed >= 0).all() and rules.viol.sum() > 0
+    assert rules.viol.sum() > 0
+    # the counts are those of shapes.csv and missed.csv: y = the state's output switches, and
+    # missed = its rows in missed.csv, each one a true violation, never more than y
+    shapes = pd.read_csv(ci.cfg.out / "shapes.csv")
+    missed = pd.read_csv(ci.cfg.out / "missed.csv")
+    keys = ["cell", "pin", "state"]
+    y = shapes.groupby(keys).true_flip.sum()
+    n_missed = missed.groupby([*keys, "rule"]).size()
+    for r in rules.itertuples():
+        assert r.true_viol == y[(r.cell, r.pin, r.state)]
+        assert r.missed == n_missed.get((r.cell, r.pin, r.state, r.rule), 0) <= r.true_viol
+    flips = set(zip(shapes[shapes.true_flip].cell, shapes[shapes.true_flip].pin, shapes[shapes.true_flip].state,
+                    shapes[shapes.true_flip].width_ns, shapes[shapes.true_flip].height_v))
+    assert set(zip(missed.cell, missed.pin, missed.state, missed.width_ns, missed.height_v)) <= flips
+    y1 = rules[rules.true_viol > 0]
+    assert ((y1.con_pct - 100 * (y1.viol - y1.true_viol) / y1.true_viol).abs() < 1e-6).all()
     y0 = rules[rules.true_viol == 0]
     assert y0.con_pct.isna().all()  # undefined without true violations, never a number
     assert (rules.n_shapes >= 200).all()

@@ -87,9 +87,9 @@ def test_parse_point():
     assert parse_point("1.5:2") == KeeperPoint(1.5, 2.0)
     assert KeeperPoint(1.5, 1.0).label == "w1p5_l1"
     assert KeeperPoint(1.0, 2.0).strength == 0.5
-    with pytest.raises(KeeperError):
+    with pytest.raises(KeeperError, match="'2x' is not W:L"):
         parse_point("2x")
-    with pytest.raises(KeeperError):
+    with pytest.raises(KeeperError, match="'0:1': factors must be positive"):
         parse_point("0:1")
 
 
@@ -99,7 +99,7 @@ def test_true_height_interpolates_in_log_width():
     assert true_height_at(curve, 0.8) == pytest.approx(0.8)  # halfway in log(width)
     assert true_height_at(curve, 0.4) == pytest.approx(1.0)
     assert math.isinf(true_height_at(curve, 0.2))  # next to an immune width
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="width 2.0 ns outside the curve's 0.1-1.6 ns"):
         true_height_at(curve, 2.0)
 
 

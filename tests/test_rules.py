@@ -92,7 +92,7 @@ def test_score_with_known_flags():
     assert s.con_pct == pytest.approx(100 * (5 - 3) / 3)
     none = rules.score(flagged, np.zeros(8, bool))  # y = 0: %con undefined, x are false alarms
     assert (none.viol, none.true_viol, none.con_pct, none.missed) == (5, 0, None, 0)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=r"\(8,\) flags for \(4,\) shapes"):
         rules.score(flagged, truth[:4])
 
 

@@ -32,7 +32,7 @@ def test_render_fills_every_placeholder(setup):
 def test_render_missing_placeholder_is_an_error():
     with pytest.raises(KeyError, match="glitch.sp needs a value"):
         render("glitch", title="x")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(FileNotFoundError, match="no deck template .*no_such_deck.sp"):
         template("no_such_deck")
 
 
@@ -58,7 +58,7 @@ def test_cache_write_error_leaves_no_entry(tmp_path, monkeypatch):
         raise OSError("disk full")
 
     monkeypatch.setattr(json, "dump", boom)
-    with pytest.raises(OSError):
+    with pytest.raises(OSError, match="disk full"):
         c.put(k, {"measures": {}})
     assert c.get(k) is None
     assert not [p for p in tmp_path.rglob("*") if p.is_file()]

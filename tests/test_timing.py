@@ -118,9 +118,12 @@ def test_timing_json_rejects_malformed(tmp_path, fault):
         del data["constraint_index_2"]
     path = tmp_path / "bad.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(ValueError):
+    why = {"short_row": "cell_rise is not a 7x7 table of numbers", "nan": r"constraint has shape \(4, 4\), expected \(4, 4\) finite",
+           "no_table": "has no table", "zero_cap": "pin D capacitance = 0.0",
+           "missing_key": "missing constraint_index_2"}[fault]
+    with pytest.raises(ValueError, match=rf"bad\.json: .*{why}"):
         characterise.load_timing(path)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=why):
         characterise.write_timing(data, tmp_path / "never.json")
     assert not (tmp_path / "never.json").exists()
 

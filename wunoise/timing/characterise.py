@@ -54,7 +54,11 @@ def validate_timing(data: dict, source: str = "timing data") -> None:
             raise ValueError(f"{source}: arc {arc['related_pin']}->{arc['pin']} has no table")
         for t in tables:
             shape = (c1, c2) if t in CONSTRAINT_TABLES else (n1, n2)
-            a = np.asarray(arc[t], dtype=float)
+            try:
+                a = np.asarray(arc[t], dtype=float)
+            except ValueError:  # ragged rows, or a value that is not a number
+                raise ValueError(f"{source}: {arc['related_pin']}->{arc['pin']} {t} is not a "
+                                 f"{shape[0]}x{shape[1]} table of numbers") from None
             if a.shape != shape or not np.all(np.isfinite(a)):
                 raise ValueError(f"{source}: {arc['related_pin']}->{arc['pin']} {t} has shape {a.shape}, "
                                  f"expected {shape} finite values")
