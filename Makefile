@@ -1,25 +1,47 @@
-# The two set-up commands of the README. Each installs what it needs, then runs.
+# The two set-up commands of the README, `make study` and `make test`. Each first checks the
+# prerequisites (one line each), then creates the project's own virtual environment in .venv/
+# (once, again when pyproject.toml changes) and runs from it: nothing is installed into the
+# system Python (Debian refuses that, PEP 668) and two clones never share an install.
 PYTHON ?= python3
+VENV ?= .venv
 JOBS ?=
 OUT ?= out
 CORNER ?= typ
 
-.PHONY: install study test bench keeper
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.wunoise-installed
+JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
-install:
-	@command -v ngspice >/dev/null || { echo "ngspice not on PATH"; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,dask]'
+.PHONY: prereq install study test bench keeper release
+
+prereq:
+	@$(PYTHON) wunoise/tools/prereq.py
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test,dask]'
+	@touch $@
+
+install: prereq $(STAMP)
 
 study: install
-	$(PYTHON) -m wunoise.cli study --out $(OUT) --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
+	$(PY) -m wunoise.cli study --out $(OUT) --corner $(CORNER) $(JOBS_ARG)
 
+# -rs lists every skip with its reason; tests/conftest.py fails the run on a skip that is not
+# a row of UNMET.md. --durations: the slowest tests, for the CI time budget.
 test: install
-	$(PYTHON) -m pytest -q -rs
+	$(PY) -m pytest -q -rs --durations=15
 
 bench: install
-	$(PYTHON) -m wunoise.cli bench --out $(OUT)
+	$(PY) -m wunoise.cli bench --out $(OUT) $(JOBS_ARG)
 
 # Issue 7: the keeper sweep of the six cells, then the ring oscillators at every keeper point.
 keeper: install
-	$(PYTHON) -m wunoise.cli keeper-sweep --out $(OUT) --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
-	$(PYTHON) -m wunoise.cli ro --out $(OUT) --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
+	$(PY) -m wunoise.cli keeper-sweep --out $(OUT) --corner $(CORNER) $(JOBS_ARG)
+	$(PY) -m wunoise.cli ro --out $(OUT) --corner $(CORNER) $(JOBS_ARG)
+
+# A release is a tag; none while UNMET.md lists a figure not met.
+release:
+	@test -n "$(TAG)" || { echo "usage: make release TAG=vX.Y"; exit 2; }
+	@$(PYTHON) wunoise/tools/unmet.py release
+	git tag -a $(TAG) -m "wunoise $(TAG)"

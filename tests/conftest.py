@@ -1,6 +1,8 @@
 from __future__ import annotations
 
+import importlib.util
 from pathlib import Path
+from types import ModuleType
 
 import pytest
 
@@ -31,3 +33,50 @@ def setup(kit, tmp_path_factory):
 def engine(kit, tmp_path):
     with Engine(kit, tmp_path / "work", tmp_path / "cache", jobs=2, progress=False) as eng:
         yield eng
+
+
+# --- nothing is skipped unless UNMET.md says why -------------------------------------------------
+
+_SKIPS: list[tuple[str, str]] = []  # (node id, reason) of every skip this run
+
+
+def unmet_tool() -> ModuleType:
+    """wunoise/tools/unmet.py, a script of the Makefile, loaded by its path."""
+    spec = importlib.util.spec_from_file_location("unmet", ROOT / "wunoise" / "tools" / "unmet.py")
+    assert spec is not None and spec.loader is not None
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _unmet_rows() -> list[dict[str, str]]:
+    return unmet_tool().rows()
+
+
+def _record_skip(report) -> None:
+    if report.skipped and not hasattr(report, "wasxfail"):
+        reason = report.longrepr[2] if isinstance(report.longrepr, tuple) else str(report.longrepr)
+        _SKIPS.append((report.nodeid, reason))
+
+
+def pytest_runtest_logreport(report) -> None:
+    _record_skip(report)
+
+
+def pytest_collectreport(report) -> None:
+    _record_skip(report)  # a module skipped whole (importorskip)
+
+
+def unlisted_skips(skips: list[tuple[str, str]], rows: list[dict[str, str]]) -> list[str]:
+    """Skips whose test file no UNMET.md row names."""
+    named = " ".join(r["figure"] + " " + r["why"] for r in rows)
+    return [f"{node}: {reason}" for node, reason in skips if node.split("::")[0] not in named]
+
+
+def pytest_sessionfinish(session, exitstatus) -> None:
+    bad = unlisted_skips(_SKIPS, _unmet_rows())
+    if bad:
+        session.config.get_terminal_writer().line(
+            "\nSKIPPED without a row in UNMET.md (a skip is an unmet figure; remove it or list it):\n  "
+            + "\n  ".join(bad), red=True)
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED

@@ -55,6 +55,8 @@ know which input glitches flip a stored state, and how pessimistic each screenin
 - `make study` and `make test` work on a fresh machine; `.ci/run` calls `make test`; CI runs on
   a clean clone with maybe 2 cores within 60 minutes.
 - Speed and memory targets are shown by benchmarks that print figures, not by timed tests.
+- A figure not met goes into UNMET.md (target, measured, why, issue), nowhere else; a test is
+  skipped only if a row there names its file; no release is tagged while it holds a row.
 - A test that asserts nothing, a check that cannot fail, a hard-coded result or a stub called
   done is a defect. Planted faults must be caught by a value outside its tolerance, not by a
   simulator error.

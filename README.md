@@ -6,9 +6,21 @@ against three screening rules, and written as Liberty noise tables.
 For library and timing engineers with sg13g2 latches and flip-flops on a shuttle die: which
 triangular input glitches flip a stored state, and how pessimistic each screening rule is.
 
-## Set-up (a fresh machine with ngspice and the ihp-sg13g2 kit in `$PDK_ROOT`)
+## Set-up
 
-Run the default study on the six cells into `out/`:
+Prerequisites (each is checked first, one line each, by `make study` and `make test`; `make prereq`
+runs the check alone):
+
+- Python 3.11 or newer with its `venv` module (Debian/Ubuntu: `python3-venv`);
+- `ngspice` on PATH (measured with ngspice-45), able to load the kit's OSDI models (PSP 103): the
+  check simulates one `sg13_lv_nmos` with the kit's `.spiceinit`;
+- the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2` (`export PDK_ROOT=...`; a `PDK` naming another kit
+  is overridden with ihp-sg13g2, with one warning);
+- `sta` (OpenSTA) and `yosys` on PATH: the study's checks read, map and time the Liberty it writes;
+- network access to the Python package index the first time (numpy, scipy, pandas, matplotlib,
+  liberty-parser, pytest, dask). No flow needs magic or netgen yet.
+
+Run the default study on the six cells into `out/` (`JOBS=N` for N workers, default all cores):
 
     make study
 
@@ -16,16 +28,20 @@ Run the tests:
 
     make test
 
-Both install what they need with pip first. `.ci/run` calls `make test`.
+Both create the project's own virtual environment in `.venv/` in the clone (git-ignored; again
+when `pyproject.toml` changes) and install wunoise there in editable mode: nothing goes into the
+system Python, and two clones keep their own. `.ci/run` prints `UNMET.md` and calls `make test`.
+
+**Figures not met are listed in [`UNMET.md`](UNMET.md)** (target, measured, why, issue); a test may
+be skipped only if it has a row there, and no release is tagged (`make release TAG=...`) while it
+holds one.
 
 Measured 2026-12-16 on an 8-core VM (ngspice-45), cold cache: `make study` ran 31 592 glitch
 simulations (widths, curves, 29 600 shapes) in 20.3 min, then device sweeps, the NLDM timing of the
 six cells (10 128 runs), Liberty and the checks, 37.7 min in all (the last part shared the machine
-with a CI run on 2 cores). The full study does not meet issue 6's 20-minute target: the shapes alone
-are 0.29 s of ngspice analysis each (9 157 s over 8 cores). A second `make study` (warm cache) runs no simulation (31 593 truth and 10 160 timing decks from the
-cache) and took 54 s on 6 cores. `make test` on a clean clone, pinned
-to 2 cores (`taskset -c 0,1 .ci/run`): 164 passed in 22.3 min. The CI sample is sg13g2_dlhq_1
-and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; no third cell fits the 60-minute
+with a CI run on 2 cores). A second `make study` (warm cache) runs no simulation (31 593 truth and
+10 160 timing decks from the cache) and took 54 s on 6 cores. The CI sample is sg13g2_dlhq_1 and
+sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; no third cell fits the 60-minute
 bound on 2 cores with room to spare).
 
 ## Code map
@@ -38,7 +54,8 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
   storage nodes and keepers (`topology.py`), keeper points (`variants.py`), held states (`stimulus.py`).
 - `wunoise/sim/`: deck templates with `$named` placeholders (`decks/*.sp`, rendered by `decks.py`),
   the ngspice workers (`ngspice.py`), the engine that pools them (`engine.py`), the deck-hash cache
-  (`cache.py`).
+  (`cache.py`; an unreadable entry is a miss with a warning), worker folders left by killed runs
+  (`workdirs.py`).
 - `wunoise/noise/`: one glitch deck and its verdict (`glitch.py`), the width grid (`grid.py`),
   immunity curves by bisection (`bisection.py`), evaluation shapes (`sampling.py`), device sweeps
   for the rules (`devices.py`), the three screening rules and their scores (`rules.py`).
@@ -46,12 +63,22 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
   constraints (`constraints.py`), pin capacitance (`capacitance.py`), whole-cell characterisation
   (`characterise.py`), comparison with the kit (`compare.py`), arc playback (`arc_playback.py`),
   whole timed paths (`paths.py`), ring oscillators (`ring.py`).
-- `wunoise/liberty/`: the writer (`writer.py`), the checks of what it wrote (`checks.py`), noise-table
-  playback (`noise_playback.py`), planted faults (`faults.py`).
-- `wunoise/tools/`: OpenSTA (`opensta.py`, Tcl in `tcl/`) and Yosys (`yosys.py`) runs.
+- `wunoise/liberty/`: the writer (`writer.py`), the checks of what it wrote (`checks.py`), what a
+  noise table may hold (`noise_limits.py`: finite, positive, at most VDD, non-increasing in width;
+  checked on every table written or read), noise-table playback (`noise_playback.py`), planted
+  faults (`faults.py`).
+- `wunoise/tools/`: OpenSTA (`opensta.py`, Tcl in `tcl/`) and Yosys (`yosys.py`) runs; the
+  Makefile's standard-library scripts: the prerequisite check (`prereq.py`) and `UNMET.md`'s rows
+  and release guard (`unmet.py`).
 - `wunoise/flows/`: the orchestrators: the study (`study.py`), keeper sweep (`keeper.py`), ring
-  oscillators (`ro.py`), corners (`corners.py`), the bench (`bench.py`).
-- `wunoise/cli.py` (the `wunoise` command) and `wunoise/report.py` (out/report.md and its figures).
+  oscillators (`ro.py`), corners (`corners.py`), the bench (`bench.py`), and the folder lock
+  (`lock.py`): one study (study, timing, liberty, playback), one keeper run (keeper-sweep, ro) and one
+  bench at a time per corner folder; a second is refused naming the first (pid, command, start),
+  a lock of a dead pid is taken over with a warning. Other kinds and corners still share `out/`.
+- `wunoise/cli.py` (the `wunoise` command: every error one line, `wunoise: error: ...`, exit 2),
+  `wunoise/report.py` (out/report.md and its figures), and two leaves everything may use:
+  `wunoise/messages.py` (one-line warnings) and `wunoise/files.py` (result files replaced whole
+  through a temporary name unique to the writer).
 
 ## What the study does
 
@@ -166,12 +193,11 @@ Both paths: the same 125 flips out of 400, bisected heights equal. In the full d
 quiet machine (cold cache, 8 workers), the truth stages ran 31 592 decks with 9 157 s of ngspice
 analysis in 1 219 s wall: **1.06x the analysis-time limit** (target 1.25x), 25.9 sims/s.
 
-The 3x target is not met and cannot be at this step: the ratio's ceiling (batch wall time over
+The 3x target of issue 6 was withdrawn by issue 14 (`UNMET.md`): the ratio's ceiling (batch wall time over
 batch analysis time per core) is under 2.4x, because a run's analysis (0.2-0.3 s at the 10 ps
 step the accuracy needs) is now as long as the start-up it saves (~0.2 s), so even an engine with
 no overhead at all stays below 3x. The ~2.7x in `../shared/NGSPICE_NOTES.md` (68 against 25 sims/s)
-was on a shorter transient. The 20-minute full-study target is not met either: the truth stages
-alone take 20.3 min on 8 cores, and the NLDM timing of six cells adds ~14 min.
+was on a shorter transient. The 20-minute full-study target: `UNMET.md`.
 
 ### Dask
 

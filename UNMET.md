@@ -1,0 +1,17 @@
+# Figures not yet met
+
+Every target of the project that a measurement does not meet yet, one row each: the target, what
+was measured (when, where), why, and the issue that carries it. `.ci/run` prints this file.
+Nothing else may be skipped: a test skipped under `make test` fails the run unless its file
+(`tests/test_x.py`) is named in a row here with the reason. No release is tagged while the table
+holds a row (`make release TAG=...` refuses). A row goes when a measurement meets its target.
+
+| figure | target | measured | why | issue |
+|---|---|---|---|---|
+| full cold `make study` (six cells, 400 shapes per pin-state, timing, Liberty, checks) | <= 20 min on 8 cores | 37.7 min on an 8-core VM, 2026-12-16, ngspice-45 (truth stages 20.3 min; the timing and check stages shared the machine with a 2-core CI run) | the 29 600 evaluation shapes are 0.29 s of ngspice analysis each (9 157 s over 8 cores, engine wall at 1.06x that limit), and the NLDM timing of six cells (10 128 runs) adds ~14 min: the analysis itself, not the engine, is what remains | 14 (target from 6) |
+| clean-clone CI, `taskset -c 0,1 bash .ci/run` | <= 15 min on 2 cores | 18.4 min (1 103 s) | the CI fixture characterises two cells from scratch (truth, rules, timing, Liberty) and plays back planted faults; the ngspice analysis of those runs fills most of the time | 14 |
+| off-grid noise-table playback, worst error per cell | <= 2 % | 4.6-4.9 % on three cells (bound today 5 %) | tables on a fixed 10-point log width grid, interpolated linearly in log(width); at 1.4 ns on dlhq_1 GATE the table's flat extension is ~4 % above direct bisection because the curve still falls at 1 ns | 17 |
+
+Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
+by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a
+run's analysis at the 10 ps step is as long as the start-up the engine saves (README, "Throughput").
