@@ -56,7 +56,8 @@ def test_missing_tools_and_kit_one_line_each(tmp_path):
 
 def test_make_uses_the_project_venv_and_passes_jobs():
     def dry(*args: str) -> str:
-        return subprocess.run(["make", "-n", "-B", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        out = subprocess.run(["make", "-n", "-B", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        return "\n".join(line for line in out.splitlines() if not line.startswith("make["))  # under make test
 
     test = dry("test")
     assert "python3 -m venv .venv" in test and ".venv/bin/python -m pip install" in test
