@@ -32,7 +32,7 @@ def test_render_fills_every_placeholder(setup):
 def test_render_missing_placeholder_is_an_error():
     with pytest.raises(KeyError, match="glitch.sp needs a value"):
         render("glitch", title="x")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(FileNotFoundError, match="no deck template .*no_such_deck.sp"):
         template("no_such_deck")
 
 
@@ -58,7 +58,7 @@ def test_cache_write_error_leaves_no_entry(tmp_path, monkeypatch):
         raise OSError("disk full")
 
     monkeypatch.setattr(json, "dump", boom)
-    with pytest.raises(OSError):
+    with pytest.raises(OSError, match="disk full"):
         c.put(k, {"measures": {}})
     assert c.get(k) is None
     assert not [p for p in tmp_path.rglob("*") if p.is_file()]
@@ -113,7 +113,7 @@ def test_failed_measure_names_the_deck_engine(engine):
     sim = Sim("bad-deck-engine", BAD_DECK, ("ok", "late"))
     with pytest.raises(SimError, match="bad-deck-engine.*late"):
         engine.map(lambda s, r: r.run(s), [sim], "bad")
-    assert (engine.workdir / "failed" / "bad-deck-engine.sp").is_file()
+    assert (engine.workdir / "failed" / f"bad-deck-engine-{sim.key[:10]}.sp").is_file()
     assert engine.cache.get(sim.key) is None  # nothing cached for a failure
 
 
