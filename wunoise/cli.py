@@ -262,10 +262,10 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--pins", nargs="+", help="only these victim pins")
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=int, default=None, help="parallel ngspice workers (default: all cores)")
-    s.add_argument("--shapes", type=int, default=400, help="evaluation shapes per cell/pin/state")
+    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
+    s.add_argument("--shapes", type=at_least_1, default=400, help="evaluation shapes per cell/pin/state")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
-    s.set_defaults(fn=_compare_paths)
+    s.set_defaults(fn=_locked("compare-paths", _compare_paths))
 
     s = sub.add_parser("timing", help="NLDM and constraint tables in ngspice, compared with the kit's")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
