@@ -134,7 +134,9 @@ def _task(setup: Setup, item: tuple[LibArc, float, float], sim: Simulator) -> di
     # The same deck again (a cache hit): the output's start and end at every input edge.
     deck, scenario = arcs.arc_sim(setup, plan, slew, load, arc.cell)
     m = sim.run(deck)
-    swings = [(e.in_rising, m[f"out_end_{k}"] - m[f"out_start_{k}"]) for k, e in enumerate(scenario.edges)]
+    conv = conventions.Conventions.from_header(setup.header)
+    swings = [(e.in_rising, arcs.edge_end(m, k, e, conv, deck.name) - m[f"out_start_{k}"])
+              for k, e in enumerate(scenario.edges)]
     return {"values": values, "swings": swings}
 
 

@@ -8,9 +8,10 @@ from typing import Callable
 from ..kit.stimulus import CellSpec, input_pins, spec
 from ..sim.decks import Setup, render
 from ..sim.engine import Simulator
-from ..sim.ngspice import Sim, SimError
+from ..sim.ngspice import STOP_MARK, Sim, SimError
 from .conventions import (ABORTS, DELAY_TABLES, FAST_EDGE_S, INVERTED_OUTPUTS, PREP_S, RAIL_FRAC, STEP_RETRY_SCALE,
-                          T0_S, ArcPlan, Conventions, TimingError, Wave, out_edge_s, pwl_sources, settle_s, step_s)
+                          STOP_FRAC, T0_S, ArcPlan, Conventions, TimingError, Wave, out_edge_s, pwl_sources, settle_s,
+                          step_s)
 
 
 @dataclass(frozen=True)
@@ -185,7 +186,14 @@ def arc_sim(setup: Setup, plan: ArcPlan, slew_lib: float, load_lib: float, cell:
                              t_to=f"{e.t_to:.6e}", v_in=f"{conv.v_input(e.in_rising):.6g}",
                              v_out=f"{conv.v_output(e.out_rising):.6g}", v_slew_first=f"{first:.6g}",
                              v_slew_second=f"{second:.6g}"))
-        measures += [f"out_start_{k}", f"delay_{k}", f"slew_{k}", f"out_end_{k}"]
+        measures += [f"out_start_{k}", f"delay_{k}", f"slew_{k}"] + ([f"out_end_{k}"] if k < len(sc.edges) - 1 else [])
+    # The run ends once the last edge's output is within STOP_FRAC of its rail (a breakpoint;
+    # every delay and slew crossing comes before it, so their values are those of the full run).
+    last, k_last = sc.edges[-1], len(sc.edges) - 1
+    band = stop_band(conv, last.out_rising)
+    stop_when = f"time gt {last.t_from:.6e} when v({out}) {'gt' if last.out_rising else 'lt'} {band:.6g}"
+    blocks.append(f".meas tran band_{k_last} WHEN v({out})={band:.6g} {'RISE' if last.out_rising else 'FALL'}=1 "
+                  f"TD={last.t_from:.6e}")
     tmax = step_scale * step_s(min(conv.ramp_s(slew_lib, True), conv.ramp_s(slew_lib, False), out_edge_s(load_f)))
     # The title names only the physical condition, so arcs that share one (sdfrbpq's !SCE and
     # default arcs) share decks and cache entries.
@@ -193,9 +201,24 @@ def arc_sim(setup: Setup, plan: ArcPlan, slew_lib: float, load_lib: float, cell:
     title = f"{cell} {plan.related_pin}->{plan.pin} {cond} slew={slew_lib:g} load={load_lib:g}"
     deck = render("timing_arc", **setup.common(cell), title=title, out=out, c_load=f"{load_f:.6e}",
                   sources=pwl_sources(sc.waves), tstep=f"{tmax:.3e}", tmax=f"{tmax:.3e}", tstop=f"{sc.tstop:.6e}",
-                  edges="\n".join(blocks))
+                  edges="\n".join(blocks), stop=f"{STOP_MARK} {stop_when}")
     name = f"{cell}-{plan.related_pin}-{plan.pin}-{cond}-s{slew_lib:g}-c{load_lib:g}"
-    return Sim(name, deck, tuple(measures)), sc
+    return Sim(name, deck, tuple(measures), optional=(f"out_end_{k_last}", f"band_{k_last}"),
+               stop_when=stop_when), sc
+
+
+def stop_band(conv: Conventions, rising: bool) -> float:
+    return conv.vdd * (1 - STOP_FRAC) if rising else conv.vdd * STOP_FRAC
+
+
+def edge_end(m: dict[str, float], k: int, e: Edge, conv: Conventions, name: str) -> float:
+    """The output at the end of edge k's window; for the last edge of a run that stopped at
+    the rail band, the band (its crossing was measured)."""
+    if f"out_end_{k}" in m:
+        return m[f"out_end_{k}"]
+    if f"band_{k}" in m:
+        return stop_band(conv, e.out_rising)
+    raise SimError(name, None, f"edge {k}: neither the output at the window's end nor its rail band crossing")
 
 
 def measure_arc(sim_runner: Simulator, setup: Setup, cell: str, plan: ArcPlan, slew_lib: float,
@@ -216,7 +239,7 @@ def _measure_arc_once(sim_runner: Simulator, setup: Setup, cell: str, plan: ArcP
     sim, m = run_retrying(sim_runner, lambda scale: arc_sim(setup, plan, slew_lib, load_lib, cell, condition, scale)[0])
     out: dict[str, float] = {}
     for k, e in enumerate(sc.edges):
-        start, end = m[f"out_start_{k}"], m[f"out_end_{k}"]
+        start, end = m[f"out_start_{k}"], edge_end(m, k, e, conv, sim.name)
         want_start, want_end = (0.0, conv.vdd) if e.out_rising else (conv.vdd, 0.0)
         tol = RAIL_FRAC * conv.vdd
         if abs(start - want_start) > tol or abs(end - want_end) > tol:

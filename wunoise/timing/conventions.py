@@ -14,6 +14,7 @@ PREP_S = 0.5e-9  # after a set-up edge: the cell has settled (delays at 1 fF are
 SETTLE_S = 0.8e-9  # after a measured edge, plus SETTLE_S_PER_F * load: the output reaches its rail
 SETTLE_S_PER_F = 12e3  # 12 ns/pF: an X1 output into 0.3 pF settles 10 % in < 4 ns
 RAIL_FRAC = 0.1  # an output within 10 % of VDD of a rail is at that rail
+STOP_FRAC = RAIL_FRAC / 2  # a delay run ends once its last output is this close to its rail: inside RAIL_FRAC
 PUSHOUT = 0.10  # constraint criterion: clock-to-Q (latch: D-to-Q) push-out of 10 %
 STAY_FRAC = 0.10  # constraint criterion where the output must hold: no excursion of 10 % VDD
 BISECT_TOL_S = 1e-12

@@ -111,7 +111,8 @@ def inverter_arc_sim(setup: Setup, slew_lib: float, load_lib: float, step_scale:
     tmax = step_scale * step_s(min(conv.ramp_s(slew_lib, True), conv.ramp_s(slew_lib, False), out_edge_s(load_f)))
     deck = render("timing_arc", **setup.common(INVERTER), title=f"{INVERTER} A->Y slew={slew_lib:g} load={load_lib:g}",
                   out="y", c_load=f"{load_f:.6e}", sources=f"VA a 0 PWL({pwl(a.points)})", tstep=f"{tmax:.3e}",
-                  tmax=f"{tmax:.3e}", tstop=f"{t + 10e-12:.6e}", edges="\n".join(blocks))
+                  tmax=f"{tmax:.3e}", tstop=f"{t + 10e-12:.6e}", edges="\n".join(blocks),
+                  stop="* runs to its stop time")
     measures = tuple(f"{q}_{k}" for k in range(2) for q in ("out_start", "delay", "slew", "out_end"))
     return Sim(f"{INVERTER}-A-Y-s{slew_lib:g}-c{load_lib:g}", deck, measures)
 
