@@ -95,7 +95,7 @@ def test_held_start_decks_give_their_batch_answer(kit, setup, tmp_path):
         sims = [held_glitch_sim(setup, st, bias, 300e-12, h, setup.held_window_s, d)
                 for h, d in ((1.2, "crossing"), (0.5, "crossing"), (1.2, "state"))]
         (got,) = eng.map(lambda _, r: [r.result(s) for s in sims], [0], "held decks")
-    assert sims[0].stop_when and not sims[2].stop_when
+    assert len(sims[0].stops) == 2 and len(sims[2].stops) == 2  # crossing or back; flipped or back
     assert "t_cross" in got[0].measures and "t_cross" not in got[1].measures
     for sim, g in zip(sims, got):
         ref = run_batch(kit, sim, tmp_path / "batch" / sim.name)

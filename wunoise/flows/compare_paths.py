@@ -32,9 +32,13 @@ def threshold_diffs(ref: pd.DataFrame, new: pd.DataFrame) -> pd.DataFrame:
 
 
 def flip_diffs(ref: pd.DataFrame, new: pd.DataFrame) -> pd.DataFrame:
+    """Row by row: both frames list the same shapes in the same order (a shape drawn twice, e.g.
+    two heights clipped to the rail, appears twice in both)."""
     keys = ["cell", "pin", "state", "width_ns", "height_v"]
-    m = ref[keys + ["true_flip", "state_flip"]].merge(new[keys + ["true_flip", "state_flip"]], on=keys,
-                                                      suffixes=("_ref", "_new"), how="outer", validate="one_to_one")
+    if len(ref) != len(new) or not ref[keys].reset_index(drop=True).equals(new[keys].reset_index(drop=True)):
+        raise ValueError("the two paths judged different shape lists")
+    m = ref[keys + ["true_flip", "state_flip"]].reset_index(drop=True).join(
+        new[["true_flip", "state_flip"]].reset_index(drop=True), lsuffix="_ref", rsuffix="_new")
     m["differs"] = (m.true_flip_ref != m.true_flip_new) | (m.state_flip_ref != m.state_flip_new)
     return m
 

@@ -33,6 +33,7 @@ SETTLED_V = 10e-3  # a logic node that moves more than this in the 0.1 ns before
 LEAD_S = T_GLITCH - T_SAVE  # a held-start deck's glitch begins this long after its t=0
 SETTLE_TOL_FRAC = 0.1  # a node within 10 % VDD of a rail (or its held level) is back; as the reference's end check
 HOLD_S = 0.1e-9  # ... for the last 0.1 ns of the window
+STOP_TOL_FRAC = 0.05  # a breakpoint ends a run once every watched node is this close to its decided level
 PEAK_TOL_V = 2e-3  # the pin's voltage against the glitch drawn (ngspice misreads some PWL lists silently)
 DECIDES = ("crossing", "state")
 
@@ -166,25 +167,45 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
     for n in bias.watched:
         ends += [f".meas tran hi_{n.lower()} MAX v({probe(sub, n)}) FROM={tstop - HOLD_S:.4e} TO={t_end:.4e}",
                  f".meas tran lo_{n.lower()} MIN v({probe(sub, n)}) FROM={tstop - HOLD_S:.4e} TO={t_end:.4e}"]
-    if decide == "crossing":
-        stop_when = f"v({out}) {'lt' if st.out_level else 'gt'} {vdd / 2:g}"
-        stop = f"{STOP_MARK} {stop_when}"
-    else:
-        stop_when, stop = "", "* runs to its stop time: the stored state is decided at the end"
+    stops = decided_stops(setup, st, bias, LEAD_S + width_s, decide)
     ic = " ".join(f"v({probe(sub, n)})={v:.6e}" for n, v in bias.levels.items() if n not in st.hold)
     values = dict(setup.common(cell), title=f"{st.key} w={width_s:.4e} h={height_v:.4f}", held=st.key,
                   victim=st.pin, victim_node=st.pin.lower(), out=out, c_load=f"{setup.c_load_f:.4e}",
-                  stop=stop, ic=ic, tstep=f"{setup.step_s:.3e}", tmax=f"{setup.step_s:.3e}",
-                  tstop=f"{tstop:.4e}", t_glitch=f"{LEAD_S:.4e}", t_peak=f"{LEAD_S + width_s / 2:.4e}",
-                  vhalf=f"{vdd / 2:g}", hold_ns=f"{HOLD_S * 1e9:g}", end_measures="\n".join(ends))
+                  stop="\n".join(f"{STOP_MARK} {c}" for c in stops), ic=ic, tstep=f"{setup.step_s:.3e}",
+                  tmax=f"{setup.step_s:.3e}", tstop=f"{tstop:.4e}", t_glitch=f"{LEAD_S:.4e}", t_end=f"{t_end:.4e}",
+                  extreme="MIN" if st.victim_level else "MAX", vhalf=f"{vdd / 2:g}", hold_ns=f"{HOLD_S * 1e9:g}",
+                  end_measures="\n".join(ends))
     deck = render("glitch_held", **values, sources="\n".join(lines))
-    base = render("glitch_held", **values | {"title": st.key}, sources="\n".join(base_lines))
+    # The loaded circuit leaves out the width's breakpoints: the worker gives them with each run.
+    base = render("glitch_held", **values | {"title": st.key, "stop": "* breakpoints: see each run"},
+                  sources="\n".join(base_lines))
     name = f"{cell}-{st.pin}-{st.state}-held-w{width_s * 1e12:.1f}ps-h{height_v * 1e3:.1f}mV-{decide}"
-    measures = ("out_pre",)
-    optional = ("vin_peak", "vin_cross", "t_cross", "t_last",
+    optional = ("vin_ext", "vin_cross", "t_cross", "t_fall_last", "t_rise_last", "reached",
                 *(f"{side}_{n.lower()}" for n in bias.watched for side in ("hi", "lo")))
-    return Sim(name, deck, measures, optional=optional, base=base, alter_source=f"v{st.pin.lower()}",
-               alter_pwl=pwl(victim), stop_when=stop_when)
+    return Sim(name, deck, ("out_pre",), optional=optional, base=base, alter_source=f"v{st.pin.lower()}",
+               alter_pwl=pwl(victim), stops=stops)
+
+
+def decided_stops(setup: Setup, st: HeldState, bias: HeldBias, t_glitch_end: float, decide: str) -> tuple[str, ...]:
+    """The breakpoints that end a run once it is decided, after the glitch: the output and every
+    logic node back within STOP_TOL_FRAC * VDD of its held level (no flip, and no pulse still on
+    its way through the cell's clock or data buffers); deciding a crossing, the output at VDD/2;
+    deciding the state, the output and every storage node held at a rail that close to the
+    other rail (flipped)."""
+    vdd, tol = setup.vdd, STOP_TOL_FRAC * setup.vdd
+    sub = setup.netlists[st.cell]
+    after = f"time gt {t_glitch_end:.6e}"
+    back = [after] + [f"v({probe(sub, n)}) gt {bias.levels[n] - tol:.6g} when v({probe(sub, n)}) lt "
+                      f"{bias.levels[n] + tol:.6g}" for n in bias.watched]
+    out = probe(sub, bias.watched[0])
+    if decide == "crossing":
+        return " when ".join(back), f"v({out}) {'lt' if st.out_level else 'gt'} {vdd / 2:g}"
+    flipped = [after]
+    for n in (bias.watched[0], *bias.storage):
+        level = bias.levels[n]
+        if min(level, vdd - level) <= tol:  # held at a rail: flipped is the other one
+            flipped.append(f"v({probe(sub, n)}) lt {tol:.6g}" if level > vdd / 2 else f"v({probe(sub, n)}) gt {vdd - tol:.6g}")
+    return " when ".join(back), " when ".join(flipped)
 
 
 def classify_held(sim: Sim, st: HeldState, bias: HeldBias, width_s: float, height_v: float, vdd: float,
@@ -197,17 +218,24 @@ def classify_held(sim: Sim, st: HeldState, bias: HeldBias, width_s: float, heigh
     level = st.victim_level * vdd
     peak = level - height_v if st.victim_level else level + height_v
     crossed = "t_cross" in m
-    drawn = [("vin_peak", peak)] if "vin_peak" in m else []
+    stopped = crossed and decide == "crossing"  # the run ended at the crossing, maybe before the peak
+    drawn = [] if stopped else [("vin_ext", peak)]
     if crossed:
         drawn.append(("vin_cross", triangle_v(level, peak, width_s, LEAD_S, m["t_cross"])))
-    if not drawn:
-        raise SimError(sim.name, None, "the run ended before the glitch's peak without a crossing")
     for key, want in drawn:
+        if key not in m:
+            raise SimError(sim.name, None, f"no {key}: the glitch on the pin was not measured")
         if abs(m[key] - want) > PEAK_TOL_V:
             raise SimError(sim.name, None, f"{key} {m[key]:.4f} V, the glitch drawn has {want:.4f} V")
-    if crossed and decide == "crossing":
+    if stopped:
         return Outcome(True, None, None), True
     half, tol = vdd / 2, SETTLE_TOL_FRAC * vdd
+    falls, rises = m.get("t_fall_last", -1.0), m.get("t_rise_last", -1.0)
+    end_high = bool(st.out_level) if not crossed else rises > falls
+    recovery = max(0.0, max(falls, rises) - (LEAD_S + width_s)) if crossed else None
+    outcome = Outcome(crossed, end_high != bool(st.out_level), recovery)
+    if "reached" not in m:
+        return outcome, True  # a breakpoint ended it: the nodes were back, or flipped, by STOP_TOL_FRAC
     settled = True
     for n in bias.watched:
         lo, hi = m.get(f"lo_{n.lower()}"), m.get(f"hi_{n.lower()}")
@@ -218,9 +246,8 @@ def classify_held(sim: Sim, st: HeldState, bias: HeldBias, width_s: float, heigh
         targets = (bias.levels[n], 0.0, vdd) if crossed else (bias.levels[n],)
         settled &= any(abs(hi - t) <= tol and abs(lo - t) <= tol for t in targets)
     out = bias.watched[0]
-    end_high = m[f"lo_{out.lower()}"] > half
-    recovery = max(0.0, m["t_last"] - (LEAD_S + width_s)) if crossed and "t_last" in m else None
-    return Outcome(crossed, end_high != bool(st.out_level), recovery), settled
+    settled &= (m[f"lo_{out.lower()}"] > half) == end_high == (m[f"hi_{out.lower()}"] > half)
+    return outcome, settled
 
 
 def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float,

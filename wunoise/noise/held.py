@@ -54,14 +54,15 @@ def held_sim(setup: Setup, st: HeldState) -> Sim:
     deck = render("held", **setup.common(st.cell), title=st.key, out=spec(st.cell).output.lower(),
                   c_load=f"{setup.c_load_f:.4e}", sources=sources, tstep=f"{setup.step_s:.3e}",
                   tstop=f"{T_GLITCH:.4e}", measures="\n".join(lines))
-    return Sim(f"{st.cell}-{st.pin}-{st.state}-held", deck, tuple(names))
+    return Sim(f"{st.cell}-{st.pin}-{st.state}-held", deck, tuple(names), reuse=True)
 
 
 @dataclass(frozen=True)
 class HeldBias:
     """Every net's voltage (V) at T_SAVE, and the nodes whose return decides a glitch's end."""
     levels: dict[str, float]  # cell nets, then the inputs at their held levels
-    watched: tuple[str, ...]  # the output and the storage pairs' nodes
+    watched: tuple[str, ...]  # the output, then every logic node (a pulse still in flight shows on one)
+    storage: tuple[str, ...]  # the storage pairs' nodes: what flips with the state
 
 
 def held_bias(setup: Setup, st: HeldState, sim: Simulator) -> HeldBias:
@@ -82,7 +83,7 @@ def held_bias(setup: Setup, st: HeldState, sim: Simulator) -> HeldBias:
                        f"{moved[worst] * 1e3:.0f} mV in the last {SETTLE_LOOKBACK_S * 1e9:.1f} ns")
     levels.update({p: lvl * setup.vdd for p, lvl in st.hold.items()})
     storage = {n for p in Topology(sub).pairs() for n in (p.storage, p.partner)}
-    return HeldBias(levels, (out, *sorted(storage - {out})))
+    return HeldBias(levels, (out, *(n for n in logic_nodes(sub) if n != out)), tuple(sorted(storage - {out})))
 
 
 def held_levels(setup: Setup, st: HeldState, sim: Simulator) -> dict[str, float]:

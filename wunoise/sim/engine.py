@@ -86,6 +86,17 @@ class Simulator:
         return self.result(sim).measures
 
     def result(self, sim: Sim) -> Result:
+        kept = self.engine.kept.get(sim.key) if sim.reuse else None
+        if kept is not None:
+            self.engine.stats.add(0, 1, 0.0)
+            self.hits += 1
+            return kept
+        res = self._result(sim)
+        if sim.reuse:
+            self.engine.kept[sim.key] = res
+        return res
+
+    def _result(self, sim: Sim) -> Result:
         cached = self.engine.cache.get(sim.key)
         if cached is not None:
             self.engine.stats.add(0, 1, 0.0)
@@ -130,6 +141,7 @@ class Engine:
         self.progress = progress
         self.retries = retries
         self.stats = Stats()
+        self.kept: dict[str, Result] = {}  # answers of Sim.reuse decks (held states), with or without the cache
         self._local = threading.local()
         self._workers: list[Ngspice] = []
         self._lock = threading.Lock()

@@ -61,11 +61,15 @@ class Sim:
     alter_source: str = ""  # e.g. "vgate"
     alter_pwl: str = ""  # the numbers of the PWL list, written out literally
     tables: tuple[str, ...] = ()  # files the deck's own .control block writes (wrdata); batch only
-    stop_when: str = ""  # an ngspice `stop when` condition ending the run early (e.g. "v(q) lt 0.6")
+    # ngspice `stop when` breakpoints, any of which ends the run (e.g. "v(q) lt 0.6"; clauses
+    # joined by " when " must all hold); each is named in the deck, so the cache key holds it
+    stops: tuple[str, ...] = ()
+    reuse: bool = False  # the engine keeps the answer in memory too (read again by every task of a state)
 
     def __post_init__(self) -> None:
-        if self.stop_when and f"{STOP_MARK} {self.stop_when}\n" not in self.deck:
-            raise ValueError(f"deck {self.name}: its stop condition must be in the deck as '{STOP_MARK} {self.stop_when}'")
+        for cond in self.stops:
+            if f"{STOP_MARK} {cond}\n" not in self.deck:
+                raise ValueError(f"deck {self.name}: its stop condition must be in the deck as '{STOP_MARK} {cond}'")
 
     @property
     def key(self) -> str:
@@ -152,12 +156,12 @@ def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float = RUN_TIMEOUT_S
 
 
 def batch_text(sim: Sim) -> str:
-    """The deck as `ngspice -b` runs it: a stop condition becomes a .control block (the worker
+    """The deck as `ngspice -b` runs it: stop conditions become a .control block (the worker
     gives the same commands on its prompt)."""
-    if not sim.stop_when:
+    if not sim.stops:
         return sim.deck
     head, end = sim.deck.rsplit(".end", 1)
-    return f"{head}.control\nstop when {sim.stop_when}\nrun\n.endc\n.end{end}"
+    return f"{head}.control\n{_breakpoints(sim)}run\n.endc\n.end{end}"
 
 
 def _env() -> dict[str, str]:
@@ -301,5 +305,9 @@ class Ngspice:
 
 
 def _run(sim: Sim) -> str:
-    """`run`, under the deck's breakpoint if it has one; `delete all` drops it again."""
-    return f"stop when {sim.stop_when}\nrun\ndelete all" if sim.stop_when else "run"
+    """`run`, under the deck's breakpoints if it has any; `delete all` drops them again."""
+    return f"{_breakpoints(sim)}run\ndelete all" if sim.stops else "run"
+
+
+def _breakpoints(sim: Sim) -> str:
+    return "".join(f"stop when {cond}\n" for cond in sim.stops)

@@ -204,7 +204,7 @@ def arc_sim(setup: Setup, plan: ArcPlan, slew_lib: float, load_lib: float, cell:
                   edges="\n".join(blocks), stop=f"{STOP_MARK} {stop_when}")
     name = f"{cell}-{plan.related_pin}-{plan.pin}-{cond}-s{slew_lib:g}-c{load_lib:g}"
     return Sim(name, deck, tuple(measures), optional=(f"out_end_{k_last}", f"band_{k_last}"),
-               stop_when=stop_when), sc
+               stops=(stop_when,)), sc
 
 
 def stop_band(conv: Conventions, rising: bool) -> float:

@@ -15,12 +15,17 @@ $sources
 .tran $tstep $tstop 0 $tmax
 * the output at its held level when the glitch starts
 .meas tran out_pre FIND v($out) AT=$t_glitch
-* the glitch reached the pin: its peak, and (a run stopped at the crossing) the pin then
-.meas tran vin_peak FIND v($victim_node) AT=$t_peak
+* the glitch reached the pin: its extreme over the run, and the pin at the crossing (no time
+* here depends on the width, so the decks of a state and stop time share one loaded circuit)
+.meas tran vin_ext $extreme v($victim_node) FROM=$t_glitch
 .meas tran vin_cross FIND v($victim_node) WHEN v($out)=$vhalf CROSS=1
-* the output crossed VDD/2 (absent when it never did); the last crossing times the settling
+* the output crossed VDD/2 (absent when it never did); its last crossing each way tells the
+* side it ended on and times the settling
 .meas tran t_cross WHEN v($out)=$vhalf CROSS=1
-.meas tran t_last WHEN v($out)=$vhalf CROSS=LAST
-* where the output and the storage nodes sat over the window's last $hold_ns ns
+.meas tran t_fall_last WHEN v($out)=$vhalf FALL=LAST
+.meas tran t_rise_last WHEN v($out)=$vhalf RISE=LAST
+* a run that reached its stop time (absent where a breakpoint ended it): where the output and
+* the storage nodes sat over the window's last $hold_ns ns
+.meas tran reached FIND v($out) AT=$t_end
 $end_measures
 .end
