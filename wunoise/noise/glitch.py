@@ -172,7 +172,8 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
     values = dict(setup.common(cell), title=f"{st.key} w={width_s:.4e} h={height_v:.4f}", held=st.key,
                   victim=st.pin, victim_node=st.pin.lower(), out=out, c_load=f"{setup.c_load_f:.4e}",
                   stop="\n".join(f"{STOP_MARK} {c}" for c in stops), ic=ic, tstep=f"{setup.step_s:.3e}",
-                  tmax=f"{setup.step_s:.3e}", tstop=f"{tstop:.4e}", t_glitch=f"{LEAD_S:.4e}", t_end=f"{t_end:.4e}",
+                  tmax=f"{setup.step_s:.3e}", tstop=f"{tstop:.4e}", tstop_ns=f"{tstop * 1e9:.4g}",
+                  t_glitch=f"{LEAD_S:.4e}", t_end=f"{t_end:.4e}",
                   extreme="MIN" if st.victim_level else "MAX", vhalf=f"{vdd / 2:g}", hold_ns=f"{HOLD_S * 1e9:g}",
                   end_measures="\n".join(ends))
     deck = render("glitch_held", **values, sources="\n".join(lines))
@@ -194,7 +195,7 @@ def decided_stops(setup: Setup, st: HeldState, bias: HeldBias, t_glitch_end: flo
     other rail (flipped)."""
     vdd, tol = setup.vdd, STOP_TOL_FRAC * setup.vdd
     sub = setup.netlists[st.cell]
-    after = f"time gt {t_glitch_end:.6e}"
+    after = f"v(wunoise_t) gt {t_glitch_end * 1e9:.6g}"  # the deck's clock node (time in ns)
     back = [after] + [f"v({probe(sub, n)}) gt {bias.levels[n] - tol:.6g} when v({probe(sub, n)}) lt "
                       f"{bias.levels[n] + tol:.6g}" for n in bias.watched]
     out = probe(sub, bias.watched[0])

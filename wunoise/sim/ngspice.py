@@ -161,7 +161,8 @@ def batch_text(sim: Sim) -> str:
     if not sim.stops:
         return sim.deck
     head, end = sim.deck.rsplit(".end", 1)
-    return f"{head}.control\n{_breakpoints(sim)}run\n.endc\n.end{end}"
+    # quit: without it ngspice -b resumes the paused run after the block and measures again
+    return f"{head}.control\n{_breakpoints(sim)}run\nrusage time\nquit\n.endc\n.end{end}"
 
 
 def _env() -> dict[str, str]:

@@ -11,6 +11,8 @@ VVSS vss 0 0
 XDUT $connections $cell
 CLOAD $out 0 $c_load
 $sources
+* time in ns as a node: a breakpoint on `time` is dropped when a loaded circuit is rerun
+VCLOCK wunoise_t 0 PWL(0 0 $tstop $tstop_ns)
 .ic $ic
 .tran $tstep $tstop 0 $tmax
 * the output at its held level when the glitch starts
