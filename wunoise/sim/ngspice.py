@@ -208,12 +208,15 @@ class Ngspice:
         assert proc.stdout is not None
         for line in proc.stdout:
             lines.put(line)
+        proc.stdout.close()
         lines.put(None)  # EOF: the process died
 
     def stop(self) -> None:
         if self.proc and self.proc.poll() is None:
             self.proc.kill()
             self.proc.wait()
+        if self.proc and self.proc.stdin:
+            self.proc.stdin.close()  # the pump thread closes stdout at its EOF
         self.proc = None
         self._forget()
 

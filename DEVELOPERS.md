@@ -64,7 +64,7 @@ know which input glitches flip a stored state, and how pessimistic each screenin
 ## How the code looks
 - One package, `wunoise/`, one folder per concern and one file per stage or measurement (the
   README's "Code map"): kit/ (kit, netlists, topology, held states), sim/ (decks/*.sp templates
-  with $named placeholders, ngspice workers, engine, cache), noise/ (glitch, grid, bisection,
+  with $named placeholders, ngspice workers, engine, cache), noise/ (held state, glitch, grid, bisection,
   sampling, device sweeps, rules), timing/ (conventions, arcs, constraints, capacitance,
   characterise, compare, playback, paths, rings), liberty/ (writer, checks, noise playback,
   faults), tools/ (OpenSTA, Yosys, Tcl), flows/ (study, keeper, ro, corners, bench); cli.py and
