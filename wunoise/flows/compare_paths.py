@@ -63,6 +63,7 @@ def compare_paths(cfg: StudyConfig) -> dict:
             frames[name] = (curves, shapes)
             stats[name] = {"sims_run": engine.stats.sims - n0, "analysis_s": round(engine.stats.analysis_s - a0, 1),
                            "wall_s": round(time.monotonic() - t, 1)}
+        stats["worker_restarts"] = engine.stats.restarts
     th = threshold_diffs(frames["reference"][0], frames["held"][0])
     fl = flip_diffs(frames["reference"][1], frames["held"][1])
     write_csv(th, out / "thresholds.csv")
@@ -85,6 +86,7 @@ def summary(stats: dict) -> str:
         lines.append(f"  {name:9s}: {r['sims_run']} runs, {r['analysis_s']} s ngspice analysis, {r['wall_s']} s wall")
     lines += [f"max threshold difference: {stats['max_threshold_diff_mv']} mV (bound {EQUAL_TOL_V * 1e3:g} mV)",
               f"immune in one path only: {stats['immunity_differs']}",
+              f"workers restarted for a breakpoint at a run's first step: {stats['worker_restarts']}",
               f"shapes whose true_flip or state_flip differ: {stats['flips_differ']}",
               "paths equal" if stats["equal"] else "PATHS DIFFER"]
     return "\n".join(lines)

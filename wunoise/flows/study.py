@@ -193,6 +193,7 @@ def run_truth(cfg: StudyConfig) -> dict:
         write_csv(shapes, out / "shapes.csv")
         stats = {"corner": cfg.corner, "cells": list(cells), "held_states": len(states),
                  "sims_run": engine.stats.sims, "cache_hits": engine.stats.hits,
+                 "worker_restarts": engine.stats.restarts,
                  "analysis_s": round(engine.stats.analysis_s, 1), "jobs": engine.jobs,
                  "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1)}
     (out / "run_truth.json").write_text(json.dumps(stats, indent=1))

@@ -200,7 +200,8 @@ def decided_stops(setup: Setup, st: HeldState, bias: HeldBias, t_glitch_end: flo
                       f"{bias.levels[n] + tol:.6g}" for n in bias.watched]
     out = probe(sub, bias.watched[0])
     if decide == "crossing":
-        return " when ".join(back), f"v({out}) {'lt' if st.out_level else 'gt'} {vdd / 2:g}"
+        # guarded by the clock too: measured, a fresh circuit's first check can see a 0 V output
+        return " when ".join(back), f"v(wunoise_t) gt {LEAD_S * 1e9:.6g} when v({out}) {'lt' if st.out_level else 'gt'} {vdd / 2:g}"
     flipped = [after]
     for n in (bias.watched[0], *bias.storage):
         level = bias.levels[n]

@@ -65,7 +65,12 @@ class Stats:
     sims: int = 0
     hits: int = 0
     analysis_s: float = 0.0
+    restarts: int = 0  # workers restarted for a breakpoint that fired at a run's first step
     lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
+
+    def add_restart(self) -> None:
+        with self.lock:
+            self.restarts += 1
 
     def add(self, sims: int, hits: int, analysis_s: float) -> None:
         with self.lock:
@@ -186,6 +191,13 @@ class Engine:
                 if attempt == self.retries:
                     raise SimError(sim.name, self._keep_failed(sim), f"worker failed twice: {exc}") from exc
             except SimError as exc:
+                if sim.stops and attempt < self.retries:
+                    # Measured: after other circuits ran, `ngspice -p` may pause a run with
+                    # breakpoints at its first step, with no breakpoint's "condition met"
+                    # (so the log reads as a failure); a fresh process runs the same deck right.
+                    self.stats.add_restart()
+                    ng.stop()
+                    continue
                 # name the kept copy: the worker's folder goes when the engine closes
                 raise SimError(exc.name, self._keep_failed(sim), exc.reason, exc.log) from None
         raise AssertionError("unreachable")
