@@ -22,7 +22,7 @@ from typing import Iterable, Mapping, Sequence
 import pandas as pd
 
 from ..files import replace_atomically
-from ..kit.shipped import LibertyHeader
+from ..kit.shipped import HEADER_ATTRIBUTES, LibertyHeader
 from ..kit.stimulus import input_pins, spec
 from ..sim.decks import Setup
 from .noise_limits import noise_problems
@@ -31,15 +31,6 @@ NOISE_TEMPLATE = "wunoise_noise_template"
 NOISE_KINDS = {"high": "noise_immunity_high", "low": "noise_immunity_low"}
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint")
-HEADER_ORDER = (
-    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
-    "leakage_power_unit", "nom_process", "nom_temperature", "nom_voltage",
-    "input_threshold_pct_rise", "input_threshold_pct_fall",
-    "output_threshold_pct_rise", "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library", "default_max_transition",
-)
 QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"}
 
 
@@ -306,7 +297,7 @@ def write_header(w: Writer, ctx: LibraryContext) -> None:
     h = ctx.header
     w.comment(f"Written by wunoise from its own ngspice runs. Units, thresholds and operating "
               f"conditions read from the header of {h.library}.")
-    for key in HEADER_ORDER:
+    for key in HEADER_ATTRIBUTES:
         if key in h.attributes:
             v = h.attributes[key]
             w.attr(key, f'"{v}"' if key in QUOTED else v)

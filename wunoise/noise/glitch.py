@@ -17,6 +17,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from typing import Callable
 
 from ..kit.stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform, spec
 from ..sim.decks import Setup, pwl, render
@@ -72,6 +73,20 @@ class Outcome:
     recovery_s: float | None  # last VDD/2 crossing after the glitch ended, where it crossed
 
 
+def source_lines(st: HeldState, victim_pwl: str, other: Callable[[str], str]) -> tuple[str, str]:
+    """The input sources: the victim's PWL (in the loaded circuit, the runner's mark), and
+    other(pin) for every other input."""
+    lines, base_lines = [], []
+    for pin in input_pins(st.cell):
+        if pin == st.pin:
+            lines.append(f"V{pin} {pin.lower()} 0 PWL({victim_pwl})")
+            base_lines.append(f"V{pin} {pin.lower()} 0 PWL({ALTER_MARK})")
+        else:
+            lines.append(f"V{pin} {pin.lower()} 0 {other(pin)}")
+            base_lines.append(lines[-1])
+    return "\n".join(lines), "\n".join(base_lines)
+
+
 def glitch_sim(setup: Setup, st: HeldState, width_s: float, height_v: float, window_s: float | None = None) -> Sim:
     cell, vdd = st.cell, setup.vdd
     window = window_s or setup.window_s
@@ -80,16 +95,8 @@ def glitch_sim(setup: Setup, st: HeldState, width_s: float, height_v: float, win
     glitch = glitch_corners(level, peak, width_s)
     tstop = T_GLITCH + span_for(width_s) + window
     tmax = setup.step_s
-    lines, base_lines = [], []
-    for pin in input_pins(cell):
-        pts = pin_waveform(st, pin, vdd)
-        name = f"V{pin}"
-        if pin == st.pin:
-            lines.append(f"{name} {pin.lower()} 0 PWL({pwl(pts + glitch)})")
-            base_lines.append(f"{name} {pin.lower()} 0 PWL({ALTER_MARK})")
-        else:
-            lines.append(f"{name} {pin.lower()} 0 PWL({pwl(pts)})")
-            base_lines.append(lines[-1])
+    lines, base_lines = source_lines(st, pwl(pin_waveform(st, st.pin, vdd) + glitch),
+                                     lambda pin: f"PWL({pwl(pin_waveform(st, pin, vdd))})")
     out = spec(cell).output.lower()
     settle, settle_names = _settle_measures(setup, cell)
     values = dict(setup.common(cell), settle_measures=settle, title=f"{st.key} w={width_s:.4e} h={height_v:.4f}",
@@ -97,8 +104,8 @@ def glitch_sim(setup: Setup, st: HeldState, width_s: float, height_v: float, win
                   tstep=f"{tmax:.3e}", tmax=f"{tmax:.3e}", tstop=f"{tstop:.4e}",
                   t_check=f"{T_GLITCH - EDGE_S:.4e}", t_glitch=f"{T_GLITCH:.4e}",
                   t_late=f"{tstop - SETTLE_CHECK_S:.4e}", t_end=f"{tstop - 2e-12:.4e}", vhalf=f"{vdd / 2:g}")
-    deck = render("glitch", **values, sources="\n".join(lines))
-    base = render("glitch", **values | {"title": st.key}, sources="\n".join(base_lines))
+    deck = render("glitch", **values, sources=lines)
+    base = render("glitch", **values | {"title": st.key}, sources=base_lines)
     name = f"{cell}-{st.pin}-{st.state}-w{width_s * 1e12:.1f}ps-h{height_v * 1e3:.1f}mV"
     return Sim(name, deck, GLITCH_MEASURES + settle_names, optional=("t_cross",), base=base,
                alter_source=f"v{st.pin.lower()}", alter_pwl=pwl(pin_waveform(st, st.pin, vdd) + glitch))
@@ -154,14 +161,7 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
     victim = [(0.0, level)] + glitch_corners(level, peak, width_s, LEAD_S)
     tstop = LEAD_S + span_for(width_s) + window_s
     t_end = tstop - 2e-12
-    lines, base_lines = [], []
-    for pin in input_pins(cell):
-        if pin == st.pin:
-            lines.append(f"V{pin} {pin.lower()} 0 PWL({pwl(victim)})")
-            base_lines.append(f"V{pin} {pin.lower()} 0 PWL({ALTER_MARK})")
-        else:
-            lines.append(f"V{pin} {pin.lower()} 0 {bias.levels[pin]:g}")
-            base_lines.append(lines[-1])
+    lines, base_lines = source_lines(st, pwl(victim), lambda pin: f"{bias.levels[pin]:g}")
     out = spec(cell).output.lower()
     ends = []
     for n in bias.watched:
@@ -176,10 +176,10 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
                   t_glitch=f"{LEAD_S:.4e}", t_end=f"{t_end:.4e}",
                   extreme="MIN" if st.victim_level else "MAX", vhalf=f"{vdd / 2:g}", hold_ns=f"{HOLD_S * 1e9:g}",
                   end_measures="\n".join(ends))
-    deck = render("glitch_held", **values, sources="\n".join(lines))
+    deck = render("glitch_held", **values, sources=lines)
     # The loaded circuit leaves out the width's breakpoints: the worker gives them with each run.
     base = render("glitch_held", **values | {"title": st.key, "stop": "* breakpoints: see each run"},
-                  sources="\n".join(base_lines))
+                  sources=base_lines)
     name = f"{cell}-{st.pin}-{st.state}-held-w{width_s * 1e12:.1f}ps-h{height_v * 1e3:.1f}mV-{decide}"
     optional = ("vin_ext", "vin_cross", "t_cross", "t_fall_last", "t_rise_last", "reached",
                 *(f"{side}_{n.lower()}" for n in bias.watched for side in ("hi", "lo")))
