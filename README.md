@@ -72,7 +72,8 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
   Makefile's standard-library scripts: the prerequisite check (`prereq.py`) and `UNMET.md`'s rows
   and release guard (`unmet.py`).
 - `wunoise/flows/`: the orchestrators: the study (`study.py`), keeper sweep (`keeper.py`), ring
-  oscillators (`ro.py`), corners (`corners.py`), the bench (`bench.py`), and the folder lock
+  oscillators (`ro.py`), corners (`corners.py`), the bench (`bench.py`), the held start against the
+  reference path (`compare_paths.py`), and the folder lock
   (`lock.py`): one study (study, timing, liberty, playback), one keeper run (keeper-sweep, ro) and one
   bench at a time per corner folder; a second is refused naming the first (pid, command, start),
   a lock of a dead pid is taken over with a warning. Other kinds and corners still share `out/`.
