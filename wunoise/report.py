@@ -7,7 +7,7 @@ import pandas as pd
 
 from .noise.glitch import UNDECIDED_RERUN
 from .noise.rules import RULES, RULE_TITLES, cell_summary
-from .sim.decks import WINDOW_S
+from .sim.decks import HELD_WINDOW_S, WINDOW_S
 
 
 def md_table(df: pd.DataFrame) -> str:
@@ -63,8 +63,9 @@ def _settling(curves: pd.DataFrame) -> list[str]:
             f"At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came "
             f"{q[0]:.2f} ns (median), {q[1]:.2f} ns (90 %) and at most {rec.max():.2f} ns after the "
             f"glitch ended ({worst.cell} {worst.pin} {worst.state} at {worst.width_ns:.3g} ns), over "
-            f"{len(rec)} thresholds; the window is {WINDOW_S * 1e9:.1f} ns and undecided runs are rerun "
-            f"with {UNDECIDED_RERUN * WINDOW_S * 1e9:.0f} ns.", ""]
+            f"{len(rec)} thresholds. A run from the held state ends at a breakpoint once decided, else "
+            f"{HELD_WINDOW_S * 1e9:.1f} ns after the glitch, and an undecided one is rerun with "
+            f"{UNDECIDED_RERUN * HELD_WINDOW_S * 1e9:.1f} ns (the reference path's window: {WINDOW_S * 1e9:.1f} ns).", ""]
 
 
 def write_report(out: Path, sections: list[str]) -> Path:
