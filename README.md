@@ -36,13 +36,14 @@ system Python, and two clones keep their own. `.ci/run` prints `UNMET.md` and ca
 be skipped only if it has a row there, and no release is tagged (`make release TAG=...`) while it
 holds one.
 
-Measured 2026-12-16 on an 8-core VM (ngspice-45), cold cache: `make study` ran 31 592 glitch
-simulations (widths, curves, 29 600 shapes) in 20.3 min, then device sweeps, the NLDM timing of the
-six cells (10 128 runs), Liberty and the checks, 37.7 min in all (the last part shared the machine
-with a CI run on 2 cores). A second `make study` (warm cache) runs no simulation (31 593 truth and
-10 160 timing decks from the cache) and took 54 s on 6 cores. The CI sample is sg13g2_dlhq_1 and
-sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; no third cell fits the 60-minute
-bound on 2 cores with room to spare).
+Measured 2026-12-16 on the 8-core VM (ngspice-45), quiet, cold cache, a clean clone:
+`make study` took 25.6 min in all (its own venv set-up included): the glitch truth (widths,
+curves, 29 600 shapes; 31 574 runs from the held start, 4 170 s of ngspice analysis) 9.9 min,
+then device sweeps, the NLDM and constraint timing of the six cells (10 127 runs) 13.1 min,
+Liberty and the four checks, all ok. The 20-minute target and why it is missed: `UNMET.md`.
+A second `make study` on a warm `out/` runs no simulation in any stage. The CI sample is
+sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state); its 2-core
+wall time is in `UNMET.md` or below.
 
 ## Code map
 
@@ -231,6 +232,14 @@ paths on one engine and cache, writes `out/compare_paths/thresholds.csv` and `sh
 exits 1 unless every threshold is within 1 mV (or immune in both) and every shape's true_flip
 and state_flip agree. On a warm `out/` the reference costs nothing (its decks are the cache of
 every study before the held start). `tests/test_truth.py` runs it on six held states in CI.
+
+Measured 2026-12-16 over all 74 held states of the six cells (8 cores, quiet; the reference from
+the cache of a study run before the held start): 740 thresholds (102 finite), **largest
+difference 0.863 mV** (bound 1 mV), immune in one path only: 0; 29 600 shapes, **true_flip or
+state_flip differing: 0**. The held path ran 31 401 decks with 4 500.7 s of ngspice analysis in
+636 s wall; 2 workers were restarted for a breakpoint that fired at a run's first step (the
+deck then ran right in a fresh process). In the same cold study the reference had taken 9 157 s
+of analysis and 1 219 s wall for the same answers.
 
 ### Dask
 
