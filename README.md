@@ -238,8 +238,9 @@ the cache of a study run before the held start): 740 thresholds (102 finite), **
 difference 0.863 mV** (bound 1 mV), immune in one path only: 0; 29 600 shapes, **true_flip or
 state_flip differing: 0**. The held path ran 31 401 decks with 4 500.7 s of ngspice analysis in
 636 s wall; 2 workers were restarted for a breakpoint that fired at a run's first step (the
-deck then ran right in a fresh process). In the same cold study the reference had taken 9 157 s
-of analysis and 1 219 s wall for the same answers.
+deck then ran right in a fresh process). The reference, in the cold study recorded before the
+held start (an 8-core VM of the same kind, quiet), took 9 157 s of analysis and 1 219 s wall for
+the same answers; the bench compares the two within one run.
 
 ### Dask
 
