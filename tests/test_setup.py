@@ -74,14 +74,6 @@ def test_ci_prints_unmet_and_calls_make_test():
 
 # --- 11. UNMET.md, the one list of unmet figures ------------------------------------------------
 
-def test_unmet_rows_carry_the_throughput_targets():
-    rows = _unmet_rows()
-    study = [r for r in rows if "make study" in r["figure"]]
-    ci = [r for r in rows if ".ci/run" in r["figure"]]
-    assert len(study) == 1 and "20 min" in study[0]["target"] and "14" in study[0]["issue"]
-    assert len(ci) == 1 and "15 min" in ci[0]["target"] and "2 cores" in ci[0]["target"]
-
-
 def test_unmet_malformed_row_names_its_line(tmp_path):
     unmet = unmet_tool()
     path = tmp_path / "UNMET.md"

@@ -37,8 +37,10 @@ def flip_diffs(ref: pd.DataFrame, new: pd.DataFrame) -> pd.DataFrame:
     keys = ["cell", "pin", "state", "width_ns", "height_v"]
     if len(ref) != len(new) or not ref[keys].reset_index(drop=True).equals(new[keys].reset_index(drop=True)):
         raise ValueError("the two paths judged different shape lists")
-    m = ref[keys + ["true_flip", "state_flip"]].reset_index(drop=True).join(
-        new[["true_flip", "state_flip"]].reset_index(drop=True), lsuffix="_ref", rsuffix="_new")
+    m = ref[keys].reset_index(drop=True)
+    for col in ("true_flip", "state_flip"):
+        m[f"{col}_ref"] = ref[col].to_numpy()
+        m[f"{col}_new"] = new[col].to_numpy()
     m["differs"] = (m.true_flip_ref != m.true_flip_new) | (m.state_flip_ref != m.state_flip_new)
     return m
 

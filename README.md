@@ -42,8 +42,8 @@ curves, 29 600 shapes; 31 574 runs from the held start, 4 170 s of ngspice analy
 then device sweeps, the NLDM and constraint timing of the six cells (10 127 runs) 13.1 min,
 Liberty and the four checks, all ok. The 20-minute target and why it is missed: `UNMET.md`.
 A second `make study` on a warm `out/` runs no simulation in any stage. The CI sample is
-sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state); its 2-core
-wall time is in `UNMET.md` or below.
+sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state): a clean clone
+pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) took 14.3 min, 214 passed in 811 s (target 15).
 
 ## Code map
 

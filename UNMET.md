@@ -8,8 +8,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 
 | figure | target | measured | why | issue |
 |---|---|---|---|---|
-| full cold `make study` (six cells, 400 shapes per pin-state, timing, Liberty, checks) | <= 20 min on 8 cores | 25.6 min on the 8-core VM, quiet, 2026-12-16, ngspice-45, clean clone (`/usr/bin/time make study`, venv set-up included): truth 9.9 min (31 574 runs, 4 170 s of ngspice analysis; the held start), NLDM and constraint timing 13.1 min (10 127 runs, 5 115 s), device sweeps, Liberty and the four checks the rest | the truth stages halved (20.3 to 9.9 min, analysis 9 157 to 4 170 s at equal answers); the timing stage is now the larger: its 8 620 constraint bisection runs (4 168 s of its 5 115 s) still run their full windows (only the 1 584 NLDM arc decks, 960 s, end when settled; issue 14 item 4), and the engine's wall is ~1.2x its analysis limit | 14 (target from 6) |
-| clean-clone CI, `taskset -c 0,1 bash .ci/run` | <= 15 min on 2 cores | 18.4 min (1 103 s) | the CI fixture characterises two cells from scratch (truth, rules, timing, Liberty) and plays back planted faults; the ngspice analysis of those runs fills most of the time | 14 |
+| full cold `make study` (six cells, 400 shapes per pin-state, timing, Liberty, checks) | <= 20 min on 8 cores | 25.6 min on the 8-core VM, quiet, 2026-12-16, ngspice-45, clean clone (`/usr/bin/time make study`, venv set-up included): truth 9.9 min (31 574 runs, 4 170 s of ngspice analysis; the held start), NLDM and constraint timing 13.1 min (10 127 runs, 5 115 s), device sweeps, Liberty and the four checks the rest | the truth stages halved (20.3 to 9.9 min, analysis 9 157 to 4 170 s at equal answers); the timing stage is now the larger: its 8 620 constraint bisection runs (4 168 s of its 5 115 s) still run their full windows (only the 1 584 NLDM arc decks, 960 s, end when settled; issue 14 item 4), and the engine's wall is 1.14x (truth) and 1.23x (timing) its analysis limit (analysis / 8 cores) | 14 (target from 6) |
 | off-grid noise-table playback, worst error per cell | <= 2 % | 4.6-4.9 % on three cells (bound today 5 %) | tables on a fixed 10-point log width grid, interpolated linearly in log(width); at 1.4 ns on dlhq_1 GATE the table's flat extension is ~4 % above direct bisection because the curve still falls at 1 ns | 17 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
