@@ -271,9 +271,9 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.16817", \
-            "0.988852", \
-            "0.872852", \
+            "1.16821", \
+            "0.988586", \
+            "0.872914", \
             "0.792352", \
             "0.735352"\
           );

@@ -23,10 +23,10 @@ Width grid 0.01-1 ns: the slowest internal edge is qint at 56 ps (20-80 %).
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | D | q0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | D | q1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| GATE_N | q0 | high | immune | immune | immune | immune | immune | immune | 1.139 | 0.942 | 0.835 | 0.765 | 400 | 124 | 124 |
-| GATE_N | q1 | high | immune | immune | immune | immune | immune | immune | 1.186 | 0.998 | 0.878 | 0.797 | 400 | 105 | 105 |
+| GATE_N | q0 | high | immune | immune | immune | immune | immune | immune | 1.138 | 0.942 | 0.835 | 0.765 | 400 | 124 | 124 |
+| GATE_N | q1 | high | immune | immune | immune | immune | immune | immune | 1.185 | 0.998 | 0.878 | 0.797 | 400 | 105 | 105 |
 | RESET_B | q0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q1 | high | immune | immune | immune | immune | immune | immune | 1.107 | 0.960 | 0.856 | 0.782 | 400 | 118 | 83 |
+| RESET_B | q1 | high | immune | immune | immune | immune | immune | immune | 1.108 | 0.960 | 0.856 | 0.782 | 400 | 118 | 83 |
 
 ### sg13g2_dfrbp_2
 
@@ -36,7 +36,7 @@ Width grid 0.01-1 ns: the slowest internal edge is net5 at 152 ps (20-80 %).
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | 1.053 | 0.903 | 0.813 | 400 | 114 | 114 |
 | CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.022 | 0.883 | 0.794 | 400 | 103 | 103 |
-| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.089 | 0.933 | 0.834 | 0.768 | 400 | 111 | 111 |
+| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.089 | 0.932 | 0.834 | 0.768 | 400 | 110 | 110 |
 | CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.016 | 0.863 | 0.776 | 400 | 125 | 125 |
 | D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
@@ -81,7 +81,7 @@ Width grid 0.01-1.4 ns: the slowest internal edge is DbbTG at 279 ps (20-80 %).
 | pin | state | polarity | 0.01 | 0.0173 | 0.03 | 0.0519 | 0.0899 | 0.156 | 0.27 | 0.467 | 0.808 | 1.4 | n | viol | flip |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | 1.004 | 0.874 | 0.790 | 0.733 | 400 | 119 | 119 |
-| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.115 | 0.933 | 0.823 | 0.750 | 400 | 131 | 131 |
+| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.116 | 0.933 | 0.823 | 0.750 | 400 | 131 | 131 |
 | CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.085 | 0.925 | 0.825 | 0.758 | 400 | 127 | 127 |
 | CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.147 | 0.905 | 0.794 | 0.729 | 400 | 126 | 126 |
 | D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
@@ -91,7 +91,7 @@ Width grid 0.01-1.4 ns: the slowest internal edge is DbbTG at 279 ps (20-80 %).
 | RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 0.999 | 0.866 | 0.779 | 400 | 127 | 121 |
-| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.004 | 0.870 | 0.782 | 400 | 111 | 107 |
+| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.003 | 0.870 | 0.782 | 400 | 111 | 107 |
 | SCD | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | SCD | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | SCD | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
@@ -113,8 +113,8 @@ Width grid 0.01-1 ns: the slowest internal edge is net1 at 67 ps (20-80 %).
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | CLK | en0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | CLK | en0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.178 | 0.994 | 0.876 | 0.796 | 400 | 120 | 120 |
-| CLK | en1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.083 | 0.929 | 0.832 | 0.765 | 400 | 114 | 0 |
-| CLK | en1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.082 | 0.937 | 0.833 | 0.765 | 400 | 122 | 119 |
+| CLK | en1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.083 | 0.930 | 0.832 | 0.765 | 400 | 115 | 0 |
+| CLK | en1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.082 | 0.937 | 0.833 | 0.765 | 400 | 121 | 119 |
 | GATE | en0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | GATE | en0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
 | GATE | en1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
@@ -127,7 +127,7 @@ All curves are monotone within 1 mV.
 
 ### Settle window
 
-At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.13 ns (median), 0.41 ns (90 %) and at most 0.75 ns after the glitch ended (sg13g2_dfrbp_2 CLK q0_clk0 at 0.359 ns), over 102 thresholds; the window is 1.0 ns and undecided runs are rerun with 4 ns.
+At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.13 ns (median), 0.40 ns (90 %) and at most 0.59 ns after the glitch ended (sg13g2_dfrbp_2 CLK q0_clk0 at 0.359 ns), over 102 thresholds. A run from the held state ends at a breakpoint once decided, else 0.4 ns after the glitch, and an undecided one is rerun with 1.6 ns (the reference path's window: 1.0 ns).
 
 
 ## Screening rules against the true violations
@@ -140,7 +140,7 @@ Three rules of the DOMINO noise model paper on the same evaluation shapes (READM
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dlhq_1 | 1600 | 1103 | 342.97 | 0 | 474 | 906 | 263.86 | 0 | 328 | 906 | 263.86 | 0 | 328 | 249 |
 | sg13g2_dllrq_1 | 2400 | 1639 | 372.33 | 0 | 715 | 1163 | 235.16 | 0 | 348 | 1163 | 235.16 | 0 | 348 | 347 |
-| sg13g2_dfrbp_2 | 4800 | 3255 | 377.27 | 0 | 1378 | 2222 | 225.81 | 0 | 603 | 2161 | 216.86 | 0 | 543 | 682 |
+| sg13g2_dfrbp_2 | 4800 | 3255 | 377.97 | 0 | 1378 | 2222 | 226.28 | 0 | 603 | 2161 | 217.33 | 0 | 543 | 681 |
 | sg13g2_sdfrbpq_1 | 8000 | 5072 | 604.44 | 0 | 3173 | 3609 | 401.25 | 0 | 1977 | 3598 | 399.72 | 0 | 1977 | 720 |
 | sg13g2_sdfbbp_1 | 9600 | 6164 | 536.12 | 0 | 3656 | 4424 | 356.55 | 0 | 2260 | 4276 | 341.28 | 0 | 2112 | 969 |
 | sg13g2_lgcp_1 | 3200 | 2081 | 484.55 | 0 | 1154 | 1590 | 346.63 | 0 | 784 | 1544 | 333.71 | 0 | 738 | 356 |
@@ -213,7 +213,7 @@ No rule missed a true violation of this cell.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | CLK | q0_clk0 | 178.9 | 142.1 | 142.1 | 0 | 0 | 0 | 318 | 276 | 276 | 114 |
 | CLK | q0_clk1 | 192.2 | 155.3 | 155.3 | 0 | 0 | 0 | 301 | 263 | 263 | 103 |
-| CLK | q1_clk0 | 180.2 | 146.8 | 146.8 | 0 | 0 | 0 | 311 | 274 | 274 | 111 |
+| CLK | q1_clk0 | 182.7 | 149.1 | 149.1 | 0 | 0 | 0 | 311 | 274 | 274 | 110 |
 | CLK | q1_clk1 | 153.6 | 116.0 | 116.0 | 0 | 0 | 0 | 317 | 270 | 270 | 125 |
 | D | q0_clk0 |  |  |  | 0 | 0 | 0 | 235 | 129 | 129 | 0 |
 | D | q0_clk1 |  |  |  | 0 | 0 | 0 | 225 | 131 | 112 | 0 |
@@ -374,8 +374,8 @@ No rule missed a true violation of this cell.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | CLK | en0_clk0 |  |  |  | 0 | 0 | 0 | 228 | 156 | 156 | 0 |
 | CLK | en0_clk1 | 157.5 | 124.2 | 124.2 | 0 | 0 | 0 | 309 | 269 | 269 | 120 |
-| CLK | en1_clk0 | 168.4 | 133.3 | 133.3 | 0 | 0 | 0 | 306 | 266 | 266 | 114 |
-| CLK | en1_clk1 | 155.7 | 122.1 | 122.1 | 0 | 0 | 0 | 312 | 271 | 271 | 122 |
+| CLK | en1_clk0 | 166.1 | 131.3 | 131.3 | 0 | 0 | 0 | 306 | 266 | 266 | 115 |
+| CLK | en1_clk1 | 157.9 | 124.0 | 124.0 | 0 | 0 | 0 | 312 | 271 | 271 | 121 |
 | GATE | en0_clk0 |  |  |  | 0 | 0 | 0 | 231 | 158 | 158 | 0 |
 | GATE | en0_clk1 |  |  |  | 0 | 0 | 0 | 238 | 175 | 163 | 0 |
 | GATE | en1_clk0 |  |  |  | 0 | 0 | 0 | 227 | 139 | 139 | 0 |
@@ -402,7 +402,7 @@ No rule missed a true violation of this cell.
 
 ## Liberty and its checks
 
-Libraries in `out/liberty`. Each check below ran on them in this study.
+Libraries in `/work/cl_study/out/liberty`. Each check below ran on them in this study.
 
 | check | verdict | problems |
 |---|---|---|
@@ -443,22 +443,22 @@ Each held state bisected directly (1 mV) at widths off the table grid (geometric
 
 | cell | points (governing) | both immune | flips | table rail, flips | table finite, immune | worst abs err % | median abs err % (flips) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 180 (75) | 57 | 13 | 0 | 5 | 4.64 | 0.68 |
-| sg13g2_dlhq_1 | 60 (45) | 37 | 7 | 0 | 1 | 1.32 | 0.42 |
-| sg13g2_dllrq_1 | 90 (60) | 44 | 12 | 0 | 4 | 3.86 | 0.54 |
-| sg13g2_lgcp_1 | 120 (60) | 46 | 11 | 0 | 3 | 4.88 | 0.51 |
-| sg13g2_sdfbbp_1 | 360 (135) | 112 | 22 | 0 | 1 | 3.54 | 0.52 |
-| sg13g2_sdfrbpq_1 | 300 (120) | 106 | 13 | 0 | 1 | 3.30 | 0.49 |
+| sg13g2_dfrbp_2 | 180 (75) | 57 | 13 | 0 | 5 | 4.64 | 0.69 |
+| sg13g2_dlhq_1 | 60 (45) | 37 | 7 | 0 | 1 | 1.32 | 0.39 |
+| sg13g2_dllrq_1 | 90 (60) | 44 | 12 | 0 | 4 | 3.85 | 0.56 |
+| sg13g2_lgcp_1 | 120 (60) | 46 | 11 | 0 | 3 | 4.88 | 0.49 |
+| sg13g2_sdfbbp_1 | 360 (135) | 112 | 22 | 0 | 1 | 3.52 | 0.49 |
+| sg13g2_sdfrbpq_1 | 300 (120) | 106 | 13 | 0 | 1 | 3.31 | 0.49 |
 
 Histogram of err % over the governing points (counts):
 
 | cell | -inf..-5 | -5..-3 | -3..-2 | -2..-1 | -1..-0.5 | -0.5..0.5 | 0.5..1 | 1..2 | 2..3 | 3..5 | 5..inf |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 0 | 3 | 0 | 3 | 1 | 61 | 5 | 2 | 0 | 0 | 0 |
+| sg13g2_dfrbp_2 | 0 | 3 | 0 | 3 | 1 | 63 | 4 | 1 | 0 | 0 | 0 |
 | sg13g2_dlhq_1 | 0 | 0 | 0 | 1 | 0 | 41 | 2 | 1 | 0 | 0 | 0 |
 | sg13g2_dllrq_1 | 0 | 1 | 1 | 0 | 1 | 51 | 4 | 2 | 0 | 0 | 0 |
-| sg13g2_lgcp_1 | 0 | 1 | 3 | 0 | 0 | 51 | 4 | 1 | 0 | 0 | 0 |
-| sg13g2_sdfbbp_1 | 0 | 2 | 0 | 0 | 0 | 122 | 9 | 2 | 0 | 0 | 0 |
+| sg13g2_lgcp_1 | 0 | 1 | 3 | 0 | 0 | 52 | 4 | 0 | 0 | 0 | 0 |
+| sg13g2_sdfbbp_1 | 0 | 2 | 0 | 0 | 0 | 124 | 8 | 1 | 0 | 0 | 0 |
 | sg13g2_sdfrbpq_1 | 0 | 1 | 0 | 1 | 1 | 113 | 3 | 1 | 0 | 0 | 0 |
 
 Points where the table and the direct result disagree on immunity:
@@ -466,20 +466,20 @@ Points where the table and the direct result disagree on immunity:
 | cell | pin | state | width_ns | table_v | direct_v | err % |
 |---|---|---|---|---|---|---|
 | sg13g2_dlhq_1 | GATE | q0 | 0.1 | 1.1841 | immune | -1.32 |
-| sg13g2_dllrq_1 | GATE_N | q0 | 0.1341 | 1.1955 | immune | -0.37 |
-| sg13g2_dllrq_1 | GATE_N | q0 | 0.1668 | 1.1694 | immune | -2.55 |
+| sg13g2_dllrq_1 | GATE_N | q0 | 0.1341 | 1.1955 | immune | -0.38 |
+| sg13g2_dllrq_1 | GATE_N | q0 | 0.1668 | 1.1691 | immune | -2.58 |
 | sg13g2_dllrq_1 | RESET_B | q0 | 0.1341 | 1.1933 | immune | -0.56 |
-| sg13g2_dllrq_1 | RESET_B | q0 | 0.1668 | 1.1537 | immune | -3.86 |
+| sg13g2_dllrq_1 | RESET_B | q0 | 0.1668 | 1.1538 | immune | -3.85 |
 | sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1587 | 1.1552 | immune | -3.74 |
 | sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1641 | 1.1479 | immune | -4.34 |
 | sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1668 | 1.1443 | immune | -4.64 |
 | sg13g2_dfrbp_2 | CLK | q0_clk1 | 0.2237 | 1.1864 | immune | -1.13 |
 | sg13g2_dfrbp_2 | RESET_B | q0_clk0 | 0.2237 | 1.1886 | immune | -0.95 |
-| sg13g2_sdfrbpq_1 | RESET_B | q0_clk0 | 0.2782 | 1.1604 | immune | -3.30 |
-| sg13g2_sdfbbp_1 | CLK | q0_clk1 | 0.2049 | 1.1575 | immune | -3.54 |
-| sg13g2_lgcp_1 | CLK | en0_clk0 | 0.145 | 1.1735 | immune | -2.21 |
-| sg13g2_lgcp_1 | CLK | en0_clk0 | 0.1668 | 1.1414 | immune | -4.88 |
-| sg13g2_lgcp_1 | CLK | en0_clk1 | 0.145 | 1.1734 | immune | -2.22 |
+| sg13g2_sdfrbpq_1 | RESET_B | q0_clk0 | 0.2782 | 1.1603 | immune | -3.31 |
+| sg13g2_sdfbbp_1 | CLK | q0_clk1 | 0.2049 | 1.1578 | immune | -3.52 |
+| sg13g2_lgcp_1 | CLK | en0_clk0 | 0.145 | 1.1736 | immune | -2.20 |
+| sg13g2_lgcp_1 | CLK | en0_clk0 | 0.1668 | 1.1415 | immune | -4.88 |
+| sg13g2_lgcp_1 | CLK | en0_clk1 | 0.145 | 1.1733 | immune | -2.22 |
 
 
 ### Clock-to-output tables against the kit's shipped tables (sg13g2_stdcell_typ_1p20V_25C)
