@@ -1,6 +1,6 @@
 ## Keeper strength against noise immunity and clock-to-Q (Table 1 / Fig. 7 analogues)
 
-Keeper points w0p5_l1, w1_l1, w2_l1, w3_l1, w1_l1p5, w1_l2 (W and L factors of every keeper device, `wunoise/keeper.py`); 100 shapes per held state, drawn once from the kit netlist's curve and judged at every point. States: sg13g2_dlhq_1/D/q0, sg13g2_dlhq_1/D/q1, sg13g2_dlhq_1/GATE/q0, sg13g2_dlhq_1/GATE/q1, sg13g2_dllrq_1/D/q0, sg13g2_dllrq_1/D/q1, sg13g2_dllrq_1/GATE_N/q0, sg13g2_dllrq_1/GATE_N/q1, sg13g2_dllrq_1/RESET_B/q0, sg13g2_dllrq_1/RESET_B/q1, sg13g2_dfrbp_2/CLK/q0_clk0, sg13g2_dfrbp_2/CLK/q1_clk0, sg13g2_dfrbp_2/CLK/q0_clk1, sg13g2_dfrbp_2/CLK/q1_clk1, sg13g2_dfrbp_2/D/q0_clk0, sg13g2_dfrbp_2/D/q1_clk0, sg13g2_dfrbp_2/D/q0_clk1, sg13g2_dfrbp_2/D/q1_clk1, sg13g2_dfrbp_2/RESET_B/q0_clk0, sg13g2_dfrbp_2/RESET_B/q1_clk0, sg13g2_dfrbp_2/RESET_B/q0_clk1, sg13g2_dfrbp_2/RESET_B/q1_clk1, sg13g2_sdfrbpq_1/CLK/q0_clk0, sg13g2_sdfrbpq_1/CLK/q1_clk0, sg13g2_sdfrbpq_1/CLK/q0_clk1, sg13g2_sdfrbpq_1/CLK/q1_clk1, sg13g2_sdfrbpq_1/D/q0_clk0, sg13g2_sdfrbpq_1/D/q1_clk0, sg13g2_sdfrbpq_1/D/q0_clk1, sg13g2_sdfrbpq_1/D/q1_clk1, sg13g2_sdfrbpq_1/RESET_B/q0_clk0, sg13g2_sdfrbpq_1/RESET_B/q1_clk0, sg13g2_sdfrbpq_1/RESET_B/q0_clk1, sg13g2_sdfrbpq_1/RESET_B/q1_clk1, sg13g2_sdfrbpq_1/SCD/q0_clk0, sg13g2_sdfrbpq_1/SCD/q1_clk0, sg13g2_sdfrbpq_1/SCD/q0_clk1, sg13g2_sdfrbpq_1/SCD/q1_clk1, sg13g2_sdfrbpq_1/SCE/q0_clk0, sg13g2_sdfrbpq_1/SCE/q1_clk0, sg13g2_sdfrbpq_1/SCE/q0_clk1, sg13g2_sdfrbpq_1/SCE/q1_clk1, sg13g2_sdfbbp_1/CLK/q0_clk0, sg13g2_sdfbbp_1/CLK/q1_clk0, sg13g2_sdfbbp_1/CLK/q0_clk1, sg13g2_sdfbbp_1/CLK/q1_clk1, sg13g2_sdfbbp_1/D/q0_clk0, sg13g2_sdfbbp_1/D/q1_clk0, sg13g2_sdfbbp_1/D/q0_clk1, sg13g2_sdfbbp_1/D/q1_clk1, sg13g2_sdfbbp_1/RESET_B/q0_clk0, sg13g2_sdfbbp_1/RESET_B/q1_clk0, sg13g2_sdfbbp_1/RESET_B/q0_clk1, sg13g2_sdfbbp_1/RESET_B/q1_clk1, sg13g2_sdfbbp_1/SCD/q0_clk0, sg13g2_sdfbbp_1/SCD/q1_clk0, sg13g2_sdfbbp_1/SCD/q0_clk1, sg13g2_sdfbbp_1/SCD/q1_clk1, sg13g2_sdfbbp_1/SCE/q0_clk0, sg13g2_sdfbbp_1/SCE/q1_clk0, sg13g2_sdfbbp_1/SCE/q0_clk1, sg13g2_sdfbbp_1/SCE/q1_clk1, sg13g2_sdfbbp_1/SET_B/q0_clk0, sg13g2_sdfbbp_1/SET_B/q1_clk0, sg13g2_sdfbbp_1/SET_B/q0_clk1, sg13g2_sdfbbp_1/SET_B/q1_clk1, sg13g2_lgcp_1/CLK/en0_clk1, sg13g2_lgcp_1/CLK/en1_clk1, sg13g2_lgcp_1/GATE/en0_clk1, sg13g2_lgcp_1/GATE/en1_clk1. Clock-to-Q: our NLDM arc at the grid's middle slew and load. Run: 115018 simulations (1518 from the cache) in 5393 s on 8 ngspice workers; stages {'widths_and_kit_sweeps': 10.6, 'curves': 391.8, 'shapes': 1425.5, 'device_sweeps': 28.9, 'timing': 3525.5}.
+Keeper points w0p5_l1, w1_l1, w2_l1, w3_l1, w1_l1p5, w1_l2 (W and L factors of every keeper device, `wunoise/flows/keeper.py`); 100 shapes per held state, drawn once from the kit netlist's curve and judged at every point. States: sg13g2_dlhq_1/D/q0, sg13g2_dlhq_1/D/q1, sg13g2_dlhq_1/GATE/q0, sg13g2_dlhq_1/GATE/q1, sg13g2_dllrq_1/D/q0, sg13g2_dllrq_1/D/q1, sg13g2_dllrq_1/GATE_N/q0, sg13g2_dllrq_1/GATE_N/q1, sg13g2_dllrq_1/RESET_B/q0, sg13g2_dllrq_1/RESET_B/q1, sg13g2_dfrbp_2/CLK/q0_clk0, sg13g2_dfrbp_2/CLK/q1_clk0, sg13g2_dfrbp_2/CLK/q0_clk1, sg13g2_dfrbp_2/CLK/q1_clk1, sg13g2_dfrbp_2/D/q0_clk0, sg13g2_dfrbp_2/D/q1_clk0, sg13g2_dfrbp_2/D/q0_clk1, sg13g2_dfrbp_2/D/q1_clk1, sg13g2_dfrbp_2/RESET_B/q0_clk0, sg13g2_dfrbp_2/RESET_B/q1_clk0, sg13g2_dfrbp_2/RESET_B/q0_clk1, sg13g2_dfrbp_2/RESET_B/q1_clk1, sg13g2_sdfrbpq_1/CLK/q0_clk0, sg13g2_sdfrbpq_1/CLK/q1_clk0, sg13g2_sdfrbpq_1/CLK/q0_clk1, sg13g2_sdfrbpq_1/CLK/q1_clk1, sg13g2_sdfrbpq_1/D/q0_clk0, sg13g2_sdfrbpq_1/D/q1_clk0, sg13g2_sdfrbpq_1/D/q0_clk1, sg13g2_sdfrbpq_1/D/q1_clk1, sg13g2_sdfrbpq_1/RESET_B/q0_clk0, sg13g2_sdfrbpq_1/RESET_B/q1_clk0, sg13g2_sdfrbpq_1/RESET_B/q0_clk1, sg13g2_sdfrbpq_1/RESET_B/q1_clk1, sg13g2_sdfrbpq_1/SCD/q0_clk0, sg13g2_sdfrbpq_1/SCD/q1_clk0, sg13g2_sdfrbpq_1/SCD/q0_clk1, sg13g2_sdfrbpq_1/SCD/q1_clk1, sg13g2_sdfrbpq_1/SCE/q0_clk0, sg13g2_sdfrbpq_1/SCE/q1_clk0, sg13g2_sdfrbpq_1/SCE/q0_clk1, sg13g2_sdfrbpq_1/SCE/q1_clk1, sg13g2_sdfbbp_1/CLK/q0_clk0, sg13g2_sdfbbp_1/CLK/q1_clk0, sg13g2_sdfbbp_1/CLK/q0_clk1, sg13g2_sdfbbp_1/CLK/q1_clk1, sg13g2_sdfbbp_1/D/q0_clk0, sg13g2_sdfbbp_1/D/q1_clk0, sg13g2_sdfbbp_1/D/q0_clk1, sg13g2_sdfbbp_1/D/q1_clk1, sg13g2_sdfbbp_1/RESET_B/q0_clk0, sg13g2_sdfbbp_1/RESET_B/q1_clk0, sg13g2_sdfbbp_1/RESET_B/q0_clk1, sg13g2_sdfbbp_1/RESET_B/q1_clk1, sg13g2_sdfbbp_1/SCD/q0_clk0, sg13g2_sdfbbp_1/SCD/q1_clk0, sg13g2_sdfbbp_1/SCD/q0_clk1, sg13g2_sdfbbp_1/SCD/q1_clk1, sg13g2_sdfbbp_1/SCE/q0_clk0, sg13g2_sdfbbp_1/SCE/q1_clk0, sg13g2_sdfbbp_1/SCE/q0_clk1, sg13g2_sdfbbp_1/SCE/q1_clk1, sg13g2_sdfbbp_1/SET_B/q0_clk0, sg13g2_sdfbbp_1/SET_B/q1_clk0, sg13g2_sdfbbp_1/SET_B/q0_clk1, sg13g2_sdfbbp_1/SET_B/q1_clk1, sg13g2_lgcp_1/CLK/en0_clk1, sg13g2_lgcp_1/CLK/en1_clk1, sg13g2_lgcp_1/GATE/en0_clk1, sg13g2_lgcp_1/GATE/en1_clk1. Clock-to-Q: our NLDM arc at the grid's middle slew and load. Run: 115018 simulations (1518 from the cache) in 5393 s on 8 ngspice workers; stages {'widths_and_kit_sweeps': 10.6, 'curves': 391.8, 'shapes': 1425.5, 'device_sweeps': 28.9, 'timing': 3525.5}.
 
 ### sg13g2_dlhq_1
 

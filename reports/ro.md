@@ -1,6 +1,6 @@
 ## Ring-oscillator periods: OpenSTA on our Liberty against ngspice
 
-Prediction: `wunoise/tcl/ring_period.tcl`, the sum of report_dcalc arc delays around the loop at loop-consistent slews (our Liberty of the keeper point plus our own sg13g2_inv_1). Truth: ngspice on the closed ring at transistor level, mean period after 3 start-up periods (a 2 ps step gives ring periods within 0.05 % of a 0.5 ps step (ring_dlhq, ring_lgcp, measured)). err = (OpenSTA - ngspice) / ngspice.
+Prediction: `wunoise/tools/tcl/ring_period.tcl`, the sum of report_dcalc arc delays around the loop at loop-consistent slews (our Liberty of the keeper point plus our own sg13g2_inv_1). Truth: ngspice on the closed ring at transistor level, mean period after 3 start-up periods (a 2 ps step gives ring periods within 0.05 % of a 0.5 ps step (ring_dlhq, ring_lgcp, measured)). err = (OpenSTA - ngspice) / ngspice.
 
 Worst |err| 2.51 % (ring_lgcp, w0p5_l1); bound 10 %: met.
 

@@ -1,6 +1,6 @@
 # Timing characterisation against the kit's shipped typ tables
 
-`wunoise timing` (wunoise/timing.py) measures every NLDM and constraint table of the six cells in
+`wunoise timing` (wunoise/timing/) measures every NLDM and constraint table of the six cells in
 ngspice (typ: mos_tt, 1.2 V, 25 C from the shipped header; plain netlist, no parasitics) and
 compares them with sg13g2_stdcell_typ_1p20V_25C.lib point by point (`out/timing_vs_shipped.csv`,
 `out/timing_summary.csv`, histograms `out/timing/<cell>_errors.png`). No shipped value enters our
