@@ -16,7 +16,8 @@ from dataclasses import dataclass, field
 # clock-to-Q at our load; the inputs move to their held levels 0.65 ns before the glitch.
 # Measured: every logic node of all 74 held states moves < 10 mV in the 0.1 ns before the
 # glitch with 0.6 ns (the scan flops' muxed D path to the master is the slowest; 0.5 ns
-# left sdfrbpq_1 net6 moving 49 mV). Each deck checks this again (glitch.SETTLED_V).
+# left sdfrbpq_1 net6 moving 49 mV). The held run checks this (noise/held.py, SETTLED_V),
+# and so does each reference deck.
 EDGE_S = 30e-12
 T_WRITE_ON = 0.05e-9
 T_WRITE_OFF = 0.35e-9

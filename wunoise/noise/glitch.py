@@ -23,14 +23,13 @@ from ..kit.stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import ALTER_MARK, STOP_MARK, Sim, SimError
-from .held import T_SAVE, HeldBias, held_bias, logic_nodes, probe
+from .held import SETTLED_V, T_SAVE, HeldBias, held_bias, logic_nodes, probe
 
 GLITCH_SEGMENTS = 20  # PWL pieces per glitch edge; see glitch_corners
 SPAN_QUANTUM_S = 0.25e-9  # stop times are rounded up to this, so nearby widths share a circuit
 UNDECIDED_RERUN = 4  # an undecided output is rerun with this many times the window
 SETTLE_CHECK_S = 0.3e-9  # the output must agree at the end and this long before it
 GLITCH_MEASURES = ("out_pre", "out_max", "out_min", "out_end", "out_late", "vin_max", "vin_min")
-SETTLED_V = 10e-3  # a logic node that moves more than this in the 0.1 ns before the glitch is still settling
 LEAD_S = T_GLITCH - T_SAVE  # a held-start deck's glitch begins this long after its t=0
 SETTLE_TOL_FRAC = 0.1  # a node within 10 % VDD of a rail (or its held level) is back; as the reference's end check
 HOLD_S = 0.1e-9  # ... for the last 0.1 ns of the window
