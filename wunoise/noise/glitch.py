@@ -7,10 +7,12 @@ up flipped is recorded beside it (an output that dips and recovers is an edge gl
 Two decks give the same verdicts (`wunoise compare-paths` shows it on every held state):
 - from the held state (Setup.glitch_start "held", glitch_held.sp): every net starts at the
   voltages the state's one held run saved (noise/held.py), the glitch comes LEAD_S later, and
-  the run ends early. Deciding a crossing (bisection), ngspice stops at the first VDD/2
-  crossing; otherwise the run ends after HELD_WINDOW_S once the output and the storage nodes
-  sat within SETTLE_TOL_FRAC * VDD of a rail (or their held level) for the last HOLD_S. Not
-  back by then: rerun with UNDECIDED_RERUN times the window, then an error.
+  the run ends when decided, at an ngspice breakpoint (decided_stops): the output and every
+  logic node back at their held levels; deciding a crossing (bisection), the output at VDD/2;
+  deciding the state, the output and storage nodes at the other rail. A run no breakpoint
+  ended stops HELD_WINDOW_S after the glitch and is decided when the output and the logic
+  nodes sat within SETTLE_TOL_FRAC * VDD of their held level (after a crossing: of a rail) for
+  the last HOLD_S; otherwise it is rerun with UNDECIDED_RERUN times the window, then an error.
 - writing the state in every deck (Setup.glitch_start "write", glitch.sp): the reference.
 """
 from __future__ import annotations
