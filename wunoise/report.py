@@ -103,6 +103,18 @@ def paper_table1(path: Path = PAPER_TABLE1) -> pd.DataFrame:
     return pd.DataFrame([[k, *v] for k, v in rows.items()], columns=["keeper size", *header])
 
 
+def save_figure(fig, path: Path, title: str, dpi: int) -> Path:  # fig: matplotlib.figure.Figure
+    """Title, lay out, write (its folder made) and close a figure."""
+    import matplotlib.pyplot as plt
+
+    fig.suptitle(title)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=dpi)
+    plt.close(fig)
+    return path
+
+
 def rule_error_figure(errors: pd.DataFrame, cell: str, path: Path) -> Path:
     """One panel per rule: histogram of predicted critical height minus the bisected height
     at every width of every pin/state curve of the cell, stacked by pin."""
@@ -130,12 +142,7 @@ def rule_error_figure(errors: pd.DataFrame, cell: str, path: Path) -> Path:
         ax.set_xlabel("predicted - true critical height (V)")
     axes[0].set_ylabel("widths (all pins and states)")
     axes[-1].legend(title="pin", fontsize=8)
-    fig.suptitle(f"{cell}: rule error, < 0 = conservative at that width")
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110)
-    plt.close(fig)
-    return path
+    return save_figure(fig, path, f"{cell}: rule error, < 0 = conservative at that width", 110)
 
 
 def rules_section(out: Path, figures: dict[str, Path]) -> str:

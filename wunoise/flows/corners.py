@@ -21,6 +21,7 @@ from ..noise.rules import cell_summary
 from ..timing.characterise import load_timing
 from ..timing.compare import arc_kind
 from ..timing.conventions import DELAY_TABLES
+from ..report import save_figure
 from ..tools.opensta import problem_lines, run_sta
 from .study import StudyConfig, liberty_dir, make_setup, merged_liberty
 
@@ -234,12 +235,7 @@ def immunity_figure(curves: Mapping[str, pd.DataFrame], vdd: Mapping[str, float]
         ax.set_xlabel("glitch base width (ns)")
         ax.legend(fontsize=6)
     axes[0][0].set_ylabel("critical height (V); open mark: immune at VDD")
-    fig.suptitle(f"{cell}: immunity curves across corners")
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110)
-    plt.close(fig)
-    return path
+    return save_figure(fig, path, f"{cell}: immunity curves across corners", 110)
 
 
 # --- the report --------------------------------------------------------------------------

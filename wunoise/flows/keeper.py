@@ -33,7 +33,7 @@ from ..liberty.checks import check_liberty
 from ..liberty.writer import library_context, noise_tables, write_libraries
 from ..noise import bisection, glitch, rules, sampling
 from ..noise.devices import sweep_rows, sweep_state
-from ..report import md_table
+from ..report import md_table, save_figure
 from ..sim.decks import Setup
 from ..sim.engine import Simulator
 from ..timing import characterise
@@ -339,12 +339,7 @@ def fig7(sweep: pd.DataFrame, margins: pd.DataFrame, cell: str, path: Path) -> P
     for ax in axes:
         ax.set_xlabel("keeper strength (W/L factor)")
         ax.legend(fontsize=7)
-    fig.suptitle(f"{cell}: noise immunity against performance (Fig. 7 analogue)")
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
-    return path
+    return save_figure(fig, path, f"{cell}: noise immunity against performance (Fig. 7 analogue)", 100)
 
 
 def table1(sweep: pd.DataFrame, cell: str) -> pd.DataFrame:

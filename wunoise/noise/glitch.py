@@ -74,6 +74,12 @@ class Outcome:
     recovery_s: float | None  # last VDD/2 crossing after the glitch ended, where it crossed
 
 
+def glitch_levels(st: HeldState, vdd: float, height_v: float) -> tuple[float, float]:
+    """The victim's held level and the glitch's peak, height_v toward the other rail."""
+    level = st.victim_level * vdd
+    return level, level - height_v if st.victim_level else level + height_v
+
+
 def source_lines(st: HeldState, victim_pwl: str, other: Callable[[str], str]) -> tuple[str, str]:
     """The input sources: the victim's PWL (in the loaded circuit, the runner's mark), and
     other(pin) for every other input."""
@@ -91,8 +97,7 @@ def source_lines(st: HeldState, victim_pwl: str, other: Callable[[str], str]) ->
 def glitch_sim(setup: Setup, st: HeldState, width_s: float, height_v: float, window_s: float | None = None) -> Sim:
     cell, vdd = st.cell, setup.vdd
     window = window_s or setup.window_s
-    level = st.victim_level * vdd
-    peak = level - height_v if st.victim_level else level + height_v
+    level, peak = glitch_levels(st, vdd, height_v)
     glitch = glitch_corners(level, peak, width_s)
     tstop = T_GLITCH + span_for(width_s) + window
     tmax = setup.step_s
@@ -138,7 +143,7 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
         raise SimError(sim.name, None, f"not settled before the glitch: {worst} moved "
                        f"{moved[worst] * 1e3:.0f} mV in the last 0.1 ns")
     peak = m["vin_min"] if st.victim_level else m["vin_max"]
-    expect = st.victim_level * vdd + (-height_v if st.victim_level else height_v)
+    expect = glitch_levels(st, vdd, height_v)[1]
     if abs(peak - expect) > 2e-3:
         raise SimError(sim.name, None, f"glitch peak {peak:.4f} V, expected {expect:.4f} V")
     half = vdd / 2
@@ -157,8 +162,7 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
     """The glitch from the held state: .ic on every net, the inputs at their held levels."""
     cell, vdd = st.cell, setup.vdd
     sub = setup.netlists[cell]
-    level = st.victim_level * vdd
-    peak = level - height_v if st.victim_level else level + height_v
+    level, peak = glitch_levels(st, vdd, height_v)
     victim = [(0.0, level)] + glitch_corners(level, peak, width_s, LEAD_S)
     tstop = LEAD_S + span_for(width_s) + window_s
     t_end = tstop - 2e-12
@@ -202,12 +206,14 @@ def decided_stops(setup: Setup, st: HeldState, bias: HeldBias, t_glitch_end: flo
     out = probe(sub, bias.watched[0])
     if decide == "crossing":
         # guarded by the clock too: measured, a fresh circuit's first check can see a 0 V output
-        return " when ".join(back), f"v(wunoise_t) gt {LEAD_S * 1e9:.6g} when v({out}) {'lt' if st.out_level else 'gt'} {vdd / 2:g}"
+        crossing = f"v({out}) {'lt' if st.out_level else 'gt'} {vdd / 2:g}"
+        return " when ".join(back), f"v(wunoise_t) gt {LEAD_S * 1e9:.6g} when {crossing}"
     flipped = [after]
     for n in (bias.watched[0], *bias.storage):
         level = bias.levels[n]
         if min(level, vdd - level) <= tol:  # held at a rail: flipped is the other one
-            flipped.append(f"v({probe(sub, n)}) lt {tol:.6g}" if level > vdd / 2 else f"v({probe(sub, n)}) gt {vdd - tol:.6g}")
+            other = f"lt {tol:.6g}" if level > vdd / 2 else f"gt {vdd - tol:.6g}"
+            flipped.append(f"v({probe(sub, n)}) {other}")
     return " when ".join(back), " when ".join(flipped)
 
 
@@ -218,8 +224,7 @@ def classify_held(sim: Sim, st: HeldState, bias: HeldBias, width_s: float, heigh
     held_out = st.out_level * vdd
     if abs(m["out_pre"] - held_out) > SETTLE_TOL_FRAC * vdd:
         raise SimError(sim.name, None, f"output {m['out_pre']:.3f} V when the glitch starts, held {held_out:.2f} V")
-    level = st.victim_level * vdd
-    peak = level - height_v if st.victim_level else level + height_v
+    level, peak = glitch_levels(st, vdd, height_v)
     crossed = "t_cross" in m
     stopped = crossed and decide == "crossing"  # the run ended at the crossing, maybe before the peak
     drawn = [] if stopped else [("vin_ext", peak)]

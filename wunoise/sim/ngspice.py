@@ -77,8 +77,6 @@ class Sim:
 
 
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
-_FATAL = ("Timestep too small", "simulation(s) aborted", "singular matrix", "doAnalyses:",
-          "Error on line", "unknown subckt", "Could not find", "could not find")
 # A deck's own `stop when` ended the run. ngspice then prints a doAnalyses line with the last
 # error message it kept, not always "pause requested" (seen: "Too many iterations without
 # convergence" from an earlier circuit's operating point, with the same answers as a fresh
@@ -89,6 +87,10 @@ _PAUSED = re.compile(r"condition met: stop[^\n]*\n(doAnalyses:[^\n]*\n)?")
 # Lines after which `ngspice -p` runs nothing more of the deck; `ngspice -b` exits on them.
 _STOPS = ("Undefined parameter", "Run Spice anyway", "Error on line", "unknown subckt", "Could not find",
           "could not find")
+
+
+# In a finished run's log: the lines above, and a transient or solver that gave up.
+_FATAL = ("Timestep too small", "simulation(s) aborted", "singular matrix", "doAnalyses:", *_STOPS)
 
 
 def _fatal_line(line: str) -> bool:
