@@ -189,6 +189,35 @@ def _ro(args: argparse.Namespace) -> int:
     return 0 if stats["met"] else 1
 
 
+def _crosstalk(args: argparse.Namespace) -> int:
+    from .flows.crosstalk import builtin_case, run_case, write_report
+    from .flows.study import make_engine
+    from .xtalk.spef import SpefError
+
+    cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, jobs=args.jobs,
+                      cache=not args.no_cache, progress=not args.quiet)
+    setup = make_setup(cfg)
+    lib = Path(args.lib) if args.lib else merged_liberty(cfg)
+    if not lib.is_file():
+        raise FileNotFoundError(f"no Liberty {lib}: run `wunoise study` first or give --lib")
+    summaries = []
+    with make_engine(cfg, setup) as engine:
+        for name in args.cases:
+            try:
+                summaries.append(run_case(builtin_case(name, cfg.out, lib, setup), setup, engine, lib, cfg.out,
+                                          args.sample, args.fault))
+            except SpefError as exc:  # a ValueError: not among main()'s one-line errors
+                print(f"wunoise: error: {exc}", file=sys.stderr)
+                return 2
+            s = summaries[-1]
+            print(f"{s['case']}: {s['pins']} pin-levels, {s['table_fail']} fail by table, {s['spice_runs']} SPICE "
+                  f"verdicts, {s['misses']} misses, OpenSTA {'clean' if not s['sta_problems'] else 'WARNED'} "
+                  f"({s['wall_s']} s) -> {cfg.out / 'xtalk' / s['case']}/crosstalk.md")
+    if args.report:
+        print(f"wrote {write_report(Path(args.report), cfg.out, [s['case'] for s in summaries])}")
+    return 0 if all(s["ok"] for s in summaries) else 1
+
+
 def _count(low: int) -> Callable[[str], int]:
     def parse(text: str) -> int:
         try:
@@ -331,6 +360,24 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--jobs", type=at_least_1, default=None)
     s.add_argument("--quiet", action="store_true")
     s.set_defaults(fn=_locked("keeper", _ro))
+
+    s = sub.add_parser("crosstalk", help="coupled glitches of a routed design (SPEF) against the noise tables, "
+                                         "with SPICE verdicts")
+    s.add_argument("cases", nargs="+", help="lines (tests/cases/xtalk), parametric, gcd (out/xtalk/gcd, make "
+                                            "xtalk-gcd), or NAME=VERILOG,SPEF,SDC,TOP")
+    s.add_argument("--lib", help="our Liberty (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
+    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS), help="cells whose netlists the study used")
+    s.add_argument("--sample", type=at_least_0, default=20, help="SPICE verdicts on this many random pins besides "
+                                                                 "those within 20 %% of their table")
+    s.add_argument("--fault", help="planted fault: NET:AGGRESSOR=FACTOR scales the coupling capacitance between "
+                                   "the two nets (NET=FACTOR: all of NET's)")
+    s.add_argument("--report", help="also write this Markdown report of the cases run (reports/crosstalk.md)")
+    s.add_argument("--no-cache", action="store_true", help="run every deck (the runtime per victim of a cold run)")
+    s.add_argument("--corner", default="typ")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=at_least_1, default=None)
+    s.add_argument("--quiet", action="store_true")
+    s.set_defaults(fn=_crosstalk)
 
     args = p.parse_args(argv)
     try:

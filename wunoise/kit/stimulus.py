@@ -44,6 +44,8 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
     CellSpec("sg13g2_sdfrbpq_1", "flop", "Q", "CLK", 1, "D", ("RESET_B",), scan=True),
     CellSpec("sg13g2_sdfbbp_1", "flop", "Q", "CLK", 1, "D", ("RESET_B", "SET_B"), scan=True),
     CellSpec("sg13g2_lgcp_1", "icg", "GCLK", "CLK", 0, "GATE"),
+    # ORFS gcd's flop (issue 18): held states for the crosstalk check's SPICE verdicts.
+    CellSpec("sg13g2_dfrbpq_1", "flop", "Q", "CLK", 1, "D", ("RESET_B",)),
 )}
 
 

@@ -1,0 +1,22 @@
+* wunoise crosstalk deck: $title
+* The victim net from its SPEF (resistors, ground capacitances), its driver $driver holding
+* $quiet V, and every coupling capacitance to its aggressor net's ramp: the aggressors switch
+* together at $t_agg s toward the other rail (no timing windows). The pins of the net load it
+* with their Liberty input capacitance, or with the receiving cell at transistor level held
+* in its stored state (the SPICE verdict).
+.lib cornerMOSlv.lib $mos_lib
+.temp $temp
+$options
+$subckts
+VVDD vdd 0 $vdd
+VVSS vss 0 0
+$driver_lines
+$network
+$coupling
+$aggressors
+$loads
+$ic
+.tran $tstep $tstop 0 $tmax
+$measures
+$control
+.end

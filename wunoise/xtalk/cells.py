@@ -1,0 +1,88 @@
+"""What the crosstalk check needs of each cell from Liberty: pin directions, input
+capacitances and output functions (read with liberty-parser), and the input levels that hold
+a combinational driver's output at a quiet level.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+from typing import Sequence
+
+
+class CellError(KeyError):
+    """A cell or pin that the Liberty files do not describe, or a driver that cannot hold a level."""
+
+
+@dataclass(frozen=True)
+class LibPin:
+    direction: str  # input | output | inout
+    capacitance_f: float | None
+    function: str | None  # Liberty boolean function of an output
+
+
+@lru_cache(maxsize=8)
+def _read(path: Path) -> dict[str, dict[str, LibPin]]:
+    from liberty.parser import parse_liberty
+
+    lib = parse_liberty(Path(path).read_text())
+    cap_unit = lib.get("capacitive_load_unit")
+    scale = float(cap_unit[0]) * {"pf": 1e-12, "ff": 1e-15}[str(cap_unit[1]).strip('"').lower()]
+    cells = {}
+    for cell in lib.get_groups("cell"):
+        pins = {}
+        for pin in cell.get_groups("pin"):
+            get = lambda k: None if pin.get(k) is None else str(pin.get(k)).strip('"')  # noqa: E731
+            cap = get("capacitance")
+            pins[str(pin.args[0]).strip('"')] = LibPin(get("direction") or "", None if cap is None else float(cap) * scale,
+                                                       get("function"))
+        cells[str(cell.args[0]).strip('"')] = pins
+    return cells
+
+
+def library_pins(paths: Sequence[Path]) -> dict[str, dict[str, LibPin]]:
+    """Every cell's pins; a cell in several files is taken from the first (ours before the kit's)."""
+    out: dict[str, dict[str, LibPin]] = {}
+    for p in paths:
+        if not Path(p).is_file():
+            raise FileNotFoundError(f"no such Liberty file: {p}")
+        for cell, pins in _read(Path(p).resolve()).items():
+            out.setdefault(cell, pins)
+    return out
+
+
+def evaluate(function: str, levels: dict[str, int]) -> int:
+    """A Liberty function (! * & + | ^, parentheses, 0/1) at the given input levels."""
+    expr = re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda m: str(levels[m.group(0)]), function)
+    expr = expr.replace("!", "~").replace("*", "&").replace("+", "|")
+    if not re.fullmatch(r"[01~&|^() ]+", expr):
+        raise CellError(f"function {function!r} is not a plain boolean expression")
+    return eval(expr) & 1  # only 0/1 and bitwise operators remain, checked above
+
+
+def holding_inputs(cell: str, pins: dict[str, LibPin], output: str, level: int) -> dict[str, int]:
+    """Input levels that hold `output` at `level`.
+
+    Of the combinations that do, the one with the fewest inputs at the opposite level: in a
+    single-stage CMOS gate each such input turns on one more device of the network that holds
+    the output (a low input, one more PMOS to VDD), so this is the weakest hold: the worst
+    case for the victim. A sequential output (IQ, IQN) has no such levels: an error.
+    """
+    func = pins[output].function
+    if func is None or re.search(r"\bIQN?\b", func):
+        raise CellError(f"{cell}/{output} has no combinational function ({func!r}): a sequential driver "
+                        "is not modelled")
+    inputs = sorted(p for p, lp in pins.items() if lp.direction == "input")
+    best = None
+    for combo in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, combo))
+        if evaluate(func, levels) != level:
+            continue
+        against = sum(v != level for v in combo)
+        if best is None or against < best[0]:
+            best = (against, levels)
+    if best is None:
+        raise CellError(f"{cell}/{output} ({func}) is never {level}")  # a tie cell: check.quiet_levels
+    return best[1]

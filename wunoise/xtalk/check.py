@@ -1,0 +1,166 @@
+"""The crosstalk check of one routed design: every victim net at both quiet levels in ngspice
+(the glitch at each pin against our tables), then SPICE verdicts with the receiving cell.
+
+Each engine task is one deck (and its longer rerun): a net's table check, or one receiving
+pin in one held state. No timing windows: every aggressor of a net switches at the same
+instant, in the direction that pushes the victim away from its quiet level.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass
+from functools import partial
+from typing import Mapping
+
+import pandas as pd
+
+from ..kit.stimulus import HeldState, held_states
+from ..noise.held import held_bias
+from ..sim.decks import Setup
+from ..sim.engine import Engine, Simulator
+from ..sim.ngspice import SimError
+from ..timing.conventions import Conventions
+from .cells import CellError, holding_inputs
+from .design import Design, Net, PinRef
+from .verdict import polarity
+from .victim import OUT_SETTLE_FRAC, RERUN, WINDOW_S, Glitch, Receiver, glitches, net_sim
+
+Ramps = dict[str, float]
+
+
+@dataclass(frozen=True)
+class NetCase:
+    net: Net
+    quiet: int
+    ramps_s: Mapping[str, float]  # aggressor net -> full-swing ramp (s) in the direction it switches
+
+
+def ramps_for(design: Design, net: Net, quiet: int, slews: Mapping[str, tuple[float, float]],
+              conv: Conventions) -> Ramps:
+    """Each aggressor's ramp toward the other rail (rising for a victim held low) from the
+    slew OpenSTA gives its driver (the fastest point of the aggressor net: the worst case)."""
+    out = {}
+    for agg, _ in net.aggressors:
+        if agg not in slews:
+            raise KeyError(f"OpenSTA gave no slew for aggressor net {agg} of {net.name}")
+        rise, fall = slews[agg]
+        out[agg] = conv.ramp_s(rise if quiet == 0 else fall, quiet == 0)
+    return out
+
+
+def quiet_levels(design: Design, net: Net) -> list[int]:
+    """The levels the net's driver can hold: both, but only its own for a tie cell."""
+    if net.driver is None:
+        return [0, 1]
+    pins = design.pins[net.driver.cell]
+    levels = []
+    for q in (0, 1):
+        try:
+            holding_inputs(net.driver.cell, pins, net.driver.pin, q)
+            levels.append(q)
+        except CellError as exc:
+            if "is never" not in str(exc):
+                raise
+    return levels
+
+
+def _table_task(setup: Setup, design: Design, case: NetCase, sim: Simulator) -> tuple[list[Glitch], float, float]:
+    t0 = time.monotonic()
+    for window in (WINDOW_S, RERUN * WINDOW_S):
+        deck, prefixes = net_sim(setup, design, case.net, case.quiet, case.ramps_s, window_s=window)
+        found, back = glitches(deck, sim.run(deck), prefixes, case.net, case.quiet, setup.vdd)
+        if back:
+            return found, time.monotonic() - t0, sim.analysis_s
+    raise SimError(deck.name, None, f"the glitch is not back at the quiet level after {RERUN * WINDOW_S * 1e9:g} ns")
+
+
+def table_rows(setup: Setup, design: Design, cases: list[NetCase], engine: Engine) -> pd.DataFrame:
+    """Every sequential pin of every victim net at both quiet levels: its glitch (height,
+    width). A net without coupling has no glitch and runs no deck."""
+    coupled = [c for c in cases if c.net.aggressors]
+    results = engine.map(partial(_table_task, setup, design), coupled, "crosstalk nets")
+    by_case = {(c.net.name, c.quiet): r for c, r in zip(coupled, results)}
+    rows = []
+    for c in cases:
+        found, run_s, analysis_s = by_case.get((c.net.name, c.quiet), (None, 0.0, 0.0))
+        glitch_of = {g.pin: g for g in found or []}
+        for ref in c.net.loads:
+            if not design.is_sequential(ref.cell):
+                continue
+            g = glitch_of.get(ref)
+            rows.append({"net": c.net.name, "pin": ref.label, "cell": ref.cell, "cell_pin": ref.pin,
+                         "quiet": c.quiet, "polarity": polarity(c.quiet),
+                         "aggressors": " ".join(f"{a}:{cc * 1e15:.2f}" for a, cc in c.net.aggressors[:4])
+                         if c.net.in_spef else "(net not in the SPEF)",
+                         "coupling_ff": round(c.net.coupling_f * 1e15, 3),
+                         "height_v": round(g.height_v, 6) if g else 0.0,
+                         "width_ns": round(g.width_s * 1e9, 6) if g else 0.0,
+                         "run_s": round(run_s, 3), "analysis_s": round(analysis_s, 3)})
+    return pd.DataFrame(rows)
+
+
+@dataclass(frozen=True)
+class SpiceItem:
+    case: NetCase
+    pin: PinRef
+    state: HeldState
+    agg_scale: float = 1.0
+
+
+@dataclass(frozen=True)
+class SpiceOutcome:
+    flip: bool  # the receiving cell's output crossed VDD/2 (the tables' true violation)
+    height_v: float  # the glitch at the pin with the cell as its load
+    width_s: float
+    run_s: float
+    analysis_s: float
+
+
+def spice_task(setup: Setup, design: Design, item: SpiceItem, sim: Simulator) -> SpiceOutcome:
+    t0 = time.monotonic()
+    st, vdd = item.state, setup.vdd
+    receiver = Receiver(item.pin, st, held_bias(setup, st, sim))
+    held_out = st.out_level * vdd
+    for window in (WINDOW_S, RERUN * WINDOW_S):
+        deck, prefixes = net_sim(setup, design, item.case.net, item.case.quiet, item.case.ramps_s, receiver,
+                                 window, item.agg_scale)
+        m = sim.run(deck)
+        if abs(m["out_pre"] - held_out) > OUT_SETTLE_FRAC * vdd:
+            raise SimError(deck.name, None, f"output {m['out_pre']:.3f} V when the aggressors switch, held {held_out:g} V")
+        (g,), back = glitches(deck, m, prefixes, item.case.net, item.case.quiet, vdd)
+        end = m["out_end"]
+        flip = "t_cross" in m
+        at_rail = min(end, vdd - end) <= OUT_SETTLE_FRAC * vdd
+        if at_rail and (back or flip):
+            return SpiceOutcome(flip, g.height_v, g.width_s, time.monotonic() - t0, sim.analysis_s)
+    raise SimError(deck.name, None, f"output or pin not settled after {RERUN * WINDOW_S * 1e9:g} ns")
+
+
+def states_sharing(cell: str, pin: str, pol: str) -> list[HeldState]:
+    """The held states whose lowest height makes the pin's table of this polarity."""
+    return [st for st in held_states(cell, (pin,)) if st.polarity == pol]
+
+
+def spice_verdicts(setup: Setup, design: Design, cases: Mapping[tuple[str, int], NetCase], rows: pd.DataFrame,
+                   engine: Engine) -> pd.DataFrame:
+    """For each selected row, the receiving cell in every held state that shares its table:
+    `flip` when any state's output switches (the worst state decides, as the table's lowest
+    height does)."""
+    refs = {(n.name, r.label): r for n in (c.net for c in cases.values()) for r in n.loads}
+    items, owner = [], []
+    for idx, r in rows.iterrows():
+        for st in states_sharing(r.cell, r.cell_pin, r.polarity):
+            items.append(SpiceItem(cases[(r.net, r.quiet)], refs[(r.net, r.pin)], st))
+            owner.append(idx)
+    outcomes = engine.map(partial(spice_task, setup, design), items, "SPICE verdicts")
+    out = []
+    for idx in rows.index:
+        mine = [(it, o) for it, o, k in zip(items, outcomes, owner) if k == idx]
+        flipped = [it.state.state for it, o in mine if o.flip]
+        out.append({"index": idx, "spice": "flip" if flipped else "no flip",
+                    "spice_states": " ".join(f"{it.state.state}:{'flip' if o.flip else 'no'}" for it, o in mine),
+                    "spice_height_v": round(max(o.height_v for _, o in mine), 6),
+                    "spice_width_ns": round(max(o.width_s for _, o in mine) * 1e9, 6),
+                    "spice_run_s": round(sum(o.run_s for _, o in mine), 3),
+                    "spice_analysis_s": round(sum(o.analysis_s for _, o in mine), 3)})
+    return pd.DataFrame(out).set_index("index")

@@ -1,0 +1,184 @@
+"""One victim net in ngspice (sim/decks/xtalk_net.sp): its driver held at the quiet level, the
+RC network and coupling capacitances of its SPEF, every aggressor a ramp toward the other rail.
+
+Two loads of the victim pin: its Liberty input capacitance (the table check: the glitch at
+every pin of the net, reduced to height and width), or the receiving cell at transistor level
+in a held state (the SPICE verdict: does its output switch).
+
+The glitch's (height, base width) is the triangle of equal peak and equal area above the
+quiet level: height = the largest excursion from the quiet level, width = 2 area / height.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import Mapping
+
+from ..kit.netlist import Subckt, read_cells
+from ..kit.stimulus import HeldState, spec
+from ..noise.held import HeldBias
+from ..sim.decks import Setup, pwl, render
+from ..sim.ngspice import Sim, SimError
+from .cells import holding_inputs
+from .design import PORT_DRIVER, Design, Net, PinRef
+
+T_AGG_S = 0.1e-9  # the aggressors start switching here, after the operating point
+WINDOW_S = 2e-9  # run this long after the ramps; a glitch not back by then is rerun 4x longer
+RERUN = 4
+BACK_FRAC = 0.02  # back: within 2 % of its height (or BACK_MIN_V) of the quiet level at the end
+BACK_MIN_V = 2e-3
+STEPS_PER_RAMP = 20  # the step is at most a twentieth of the fastest aggressor ramp (NGSPICE_NOTES.md)
+OUT_SETTLE_FRAC = 0.1  # the receiving cell's output within 10 % VDD of a rail at the end
+
+
+@dataclass(frozen=True)
+class Glitch:
+    pin: PinRef
+    quiet_v: float
+    height_v: float  # distance of the extreme from the quiet level
+    width_s: float  # 2 area / height
+    area_vs: float
+
+
+@dataclass(frozen=True)
+class Receiver:
+    """The victim pin's cell at transistor level, in one held state."""
+    pin: PinRef
+    state: HeldState
+    bias: HeldBias
+
+
+def _node_names(design: Design, net: Net) -> dict[str, str]:
+    """SPEF node -> a plain SPICE node name (n1, n2, ...), in the order of the SPEF."""
+    sn = design.spef_net(net.name)
+    nodes: list[str] = [c.node for c in sn.conns]
+    nodes += list(sn.ground) + [a for a, _, _ in sn.res] + [b for _, b, _ in sn.res]
+    nodes += [a if design.spef.net_of(a) == net.name else b for a, b, _ in sn.coupling]
+    names: dict[str, str] = {}
+    for n in nodes:
+        names.setdefault(n, f"n{len(names) + 1}")
+    return names
+
+
+def _instance(name: str, sub: Subckt, nodes: Mapping[str, str]) -> str:
+    return f"{name} " + " ".join(nodes.get(p, p.lower() if p in ("VDD", "VSS") else f"{name.lower()}_nc_{p.lower()}")
+                                 for p in sub.pins) + f" {sub.name}"
+
+
+def net_sim(setup: Setup, design: Design, net: Net, quiet: int, ramps_s: Mapping[str, float],
+            receiver: Receiver | None = None, window_s: float = WINDOW_S,
+            agg_scale: float = 1.0) -> tuple[Sim, dict[str, str]]:
+    """The deck of `net` held at `quiet` (0/1), and the measure prefix of every load pin
+    (table check: every pin of a sequential cell; SPICE verdict: the receiver's pin).
+    ramps_s: each aggressor net's full-swing ramp time in the direction it switches;
+    agg_scale: the aggressors' swing as a fraction of VDD (1: rail to rail), which scales
+    the glitch at an unchanged shape (the shape comparison bisects it)."""
+    vdd = setup.vdd
+    sn = design.spef_net(net.name)
+    names = _node_names(design, net)
+    level_v = quiet * vdd
+    if net.driver is not None:
+        drv_cell, drv_out, drv_node = net.driver.cell, net.driver.pin, design.node(net.driver)
+        drv_pins = design.pins[drv_cell]
+    else:
+        drv_cell, drv_in, drv_out = PORT_DRIVER
+        drv_node = net.port
+        drv_pins = {p: lp for p, lp in design.pins[drv_cell].items()}
+    holds = holding_inputs(drv_cell, drv_pins, drv_out, quiet)
+    cells = {drv_cell} | ({receiver.pin.cell} if receiver else set())
+    subs = {c: setup.netlists.get(c) or read_cells(setup.kit, [c])[c] for c in sorted(cells)}
+    drv_nodes = {drv_out: names[drv_node], **{p: f"drv_{p.lower()}" for p in holds}}
+    lines = [f"* driver {net.driver.label if net.driver else 'port ' + str(net.port)} ({drv_cell}), "
+             f"inputs {' '.join(f'{p}={v}' for p, v in holds.items())}",
+             _instance("XDRV", subs[drv_cell], drv_nodes)]
+    lines += [f"VDRV_{p} drv_{p.lower()} 0 {v * vdd:g}" for p, v in holds.items()]
+    network = [f"R{k} {names[a]} {names[b]} {max(r, 1e-3):.6g}" for k, (a, b, r) in enumerate(sn.res, 1)]
+    network += [f"C{k} {names[n]} 0 {c:.6g}" for k, (n, c) in enumerate(sn.ground.items(), 1) if c > 0]
+    agg_index = {a: k for k, (a, _) in enumerate(net.aggressors, 1)}
+    coupling, fastest = [], min(ramps_s.values(), default=setup.step_s * STEPS_PER_RAMP)
+    for k, (a, b, c) in enumerate(sn.coupling, 1):
+        own, other = (a, b) if design.spef.net_of(a) == net.name else (b, a)
+        if c > 0:
+            coupling.append(f"CC{k} {names[own]} agg{agg_index[design.spef.net_of(other)]} {c:.6g}")
+    start, end = (0.0, agg_scale * vdd) if quiet == 0 else (vdd, vdd - agg_scale * vdd)
+    aggressors = [line for a, k in agg_index.items() for line in
+                  (f"* aggressor {a}", f"VAGG{k} agg{k} 0 PWL({pwl([(0.0, start), (T_AGG_S, start), (T_AGG_S + ramps_s[a], end)])})")]
+    loads, measures, prefixes, ic = [], [], {}, ""
+    t_end = T_AGG_S + max(ramps_s.values(), default=0.0) + window_s
+    observed = [receiver.pin] if receiver else [p for p in net.loads if design.is_sequential(p.cell)]
+    for k, ref in enumerate(net.loads, 1):
+        node = names[design.node(ref)]
+        if receiver and ref == receiver.pin:
+            loads += _receiver_lines(setup, receiver, subs[ref.cell], node)
+            ic = _receiver_ic(receiver, subs[ref.cell])
+        else:
+            cap = design.pins[ref.cell][ref.pin].capacitance_f
+            if cap is None:
+                raise SimError(f"xtalk-{net.name}", None, f"{ref.cell}/{ref.pin} has no capacitance in the Liberty files")
+            loads += [f"* {ref.label} ({ref.cell}): its Liberty input capacitance", f"CPIN{k} {node} 0 {cap:.6g}"]
+        if ref in observed:
+            p = prefixes[ref.label] = f"p{k}"
+            ext = "MAX" if quiet == 0 else "MIN"
+            measures += [f".meas tran {p}_q FIND v({node}) AT={T_AGG_S:.4e}",
+                         f".meas tran {p}_ext {ext} v({node}) FROM={T_AGG_S:.4e} TO={t_end:.4e}",
+                         f".meas tran {p}_int INTEG v({node}) FROM={T_AGG_S:.4e} TO={t_end:.4e}",
+                         f".meas tran {p}_end FIND v({node}) AT={t_end:.4e}"]
+    names_out = tuple(f"{p}_{m}" for p in prefixes.values() for m in ("q", "ext", "int", "end"))
+    optional: tuple[str, ...] = ()
+    if receiver:
+        out = f"rcv_{spec(receiver.pin.cell).output.lower()}"
+        measures += [f".meas tran out_pre FIND v({out}) AT={T_AGG_S:.4e}",
+                     f".meas tran out_end FIND v({out}) AT={t_end:.4e}",
+                     f".meas tran t_cross WHEN v({out})={vdd / 2:g} CROSS=1"]
+        names_out += ("out_pre", "out_end")
+        optional = ("t_cross",)
+    step = min(setup.step_s, fastest / STEPS_PER_RAMP)
+    title = f"{net.name} quiet {quiet}" + (f", {receiver.pin.label} {receiver.state.state}" if receiver else "")
+    deck = render("xtalk_net", mos_lib=setup.corner.mos_lib, temp=f"{setup.temp:g}", vdd=f"{vdd:g}", options="",
+                  subckts="\n".join(s.text.strip() for s in subs.values()), title=title, driver=drv_cell, quiet=f"{level_v:g}", t_agg=f"{T_AGG_S:.3g}",
+                  driver_lines="\n".join(lines), network="\n".join(network), coupling="\n".join(coupling),
+                  aggressors="\n".join(aggressors), loads="\n".join(loads), ic=ic, tstep=f"{step:.3e}",
+                  tstop=f"{t_end + 2 * step:.4e}", tmax=f"{step:.3e}", measures="\n".join(measures), control="")
+    name = f"xtalk-{net.name}-q{quiet}" + (f"-x{agg_scale:g}" if agg_scale != 1 else "") + (f"-{receiver.pin.inst}-{receiver.pin.pin}-{receiver.state.state}"
+                                           if receiver else "")
+    return Sim(name, deck, names_out, optional=optional), {**prefixes, "_t_end": f"{t_end:.6e}"}
+
+
+def _receiver_lines(setup: Setup, r: Receiver, sub: Subckt, node: str) -> list[str]:
+    """The receiving cell: the victim pin on the net, its other inputs at their held levels,
+    its observed output loaded as in the tables (setup.c_load_f)."""
+    nodes = {p: (node if p == r.pin.pin else f"rcv_{p.lower()}") for p in sub.pins if p not in ("VDD", "VSS")}
+    lines = [f"* receiving cell {r.pin.label} ({r.pin.cell}) held in {r.state.state}", _instance("XRCV", sub, nodes)]
+    lines += [f"VRCV_{p} rcv_{p.lower()} 0 {v * setup.vdd:g}" for p, v in r.state.hold.items() if p != r.pin.pin]
+    lines.append(f"CRCVLOAD rcv_{spec(r.pin.cell).output.lower()} 0 {setup.c_load_f:.4e}")
+    return lines
+
+
+def _receiver_ic(r: Receiver, sub: Subckt) -> str:
+    """Every net of the receiving cell at its held level (the study's held run), inputs aside."""
+    ic = []
+    for n, v in r.bias.levels.items():
+        if n in r.state.hold:
+            continue
+        ic.append(f"v({'rcv_' + n.lower() if n in sub.pins else 'xrcv.' + n.lower()})={v:.6e}")
+    return ".ic " + " ".join(ic)
+
+
+def glitches(sim: Sim, m: Mapping[str, float], prefixes: Mapping[str, str], net: Net, quiet: int,
+             vdd: float) -> tuple[list[Glitch], bool]:
+    """Each observed pin's glitch as (height, width), and whether all were back at the end."""
+    t_span = float(prefixes["_t_end"]) - T_AGG_S
+    out, back = [], True
+    refs = {r.label: r for r in net.loads}
+    for label, p in prefixes.items():
+        if label.startswith("_"):
+            continue
+        q = m[f"{p}_q"]
+        if abs(q - quiet * vdd) > OUT_SETTLE_FRAC * vdd:
+            raise SimError(sim.name, None, f"{label} sits at {q:.3f} V before the aggressors switch, "
+                           f"quiet level {quiet * vdd:g} V")
+        height = abs(m[f"{p}_ext"] - q)
+        area = abs(m[f"{p}_int"] - q * t_span)
+        back &= abs(m[f"{p}_end"] - q) <= max(BACK_MIN_V, BACK_FRAC * height)
+        width = 2 * area / height if height > 0 else 0.0
+        out.append(Glitch(refs[label], q, height, width, area))
+    return out, back
