@@ -12,7 +12,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: prereq install study test bench keeper release
+.PHONY: prereq install study test bench keeper release crosstalk xtalk-route xtalk-gcd
 
 prereq:
 	@$(PYTHON) wunoise/tools/prereq.py
@@ -39,6 +39,23 @@ bench: install
 keeper: install
 	$(PY) -m wunoise.cli keeper-sweep --out $(OUT) --corner $(CORNER) $(JOBS_ARG)
 	$(PY) -m wunoise.cli ro --out $(OUT) --corner $(CORNER) $(JOBS_ARG)
+
+# Issue 18: the crosstalk check of the routed test design, the parametric lines and ORFS gcd
+# (routed first, ~5 min), on a study of the six cells and gcd's flop, then reports/crosstalk.md.
+# xtalk-route routes and extracts the committed test design again (tests/cases/xtalk/routed).
+FLOW_HOME ?= /opt/orfs/flow
+XTALK_CELLS := sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 sg13g2_dfrbpq_1
+xtalk-route:
+	ORFS_FLOW=$(FLOW_HOME) tests/cases/xtalk/route.sh tests/cases/xtalk/config.mk tests/cases/xtalk/routed $(OUT)/orfs
+
+xtalk-gcd:
+	ORFS_FLOW=$(FLOW_HOME) tests/cases/xtalk/route.sh $(FLOW_HOME)/designs/ihp-sg13g2/gcd/config.mk $(OUT)/xtalk/gcd \
+		$(OUT)/orfs OPENROAD_HIERARCHICAL=0 SWAP_ARITH_OPERATORS=
+
+crosstalk: install xtalk-gcd
+	$(PY) -m wunoise.cli study --cells $(XTALK_CELLS) --out $(OUT) $(JOBS_ARG)
+	$(PY) -m wunoise.cli crosstalk lines parametric gcd --cells $(XTALK_CELLS) --out $(OUT) $(JOBS_ARG) \
+		--report reports/crosstalk.md
 
 # A release is a tag; none while UNMET.md lists a figure not met.
 release:

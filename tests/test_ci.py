@@ -271,3 +271,35 @@ def test_fault_transistor_length_in_clock_to_q_path(ci):
     record(ci, "fault_clk_to_q_device", [device.name] + hit[["arc", "table", "err_pct"]].values.tolist())
     assert not hit.empty and set(hit.arc) <= {"CLK->Q rising_edge", "RESET_B->Q clear"}
     assert "CLK->Q rising_edge" in set(hit.arc)
+
+
+# --- 5. issue 18: the crosstalk check on the committed routed design ------------------------
+
+XTALK_FAULT = "v6:v5=10"  # dfrbp_2's CLK line: its coupling to the D line routed beside it, x10
+
+
+def test_crosstalk_check_on_the_routed_case_and_a_planted_coupling_fault(ci):
+    """The check on tests/cases/xtalk/routed with the CI's Liberty (dlhq_1 and dfrbp_2 have
+    tables, the other four cells' pins are reported without one): OpenSTA reads the SPEF clean,
+    every judged pin gets a SPICE verdict, no miss. Then one coupling capacitance x10: the CLK
+    pin that passed fails by its margin, and SPICE flips it."""
+    from wunoise.flows.crosstalk import builtin_case, read_rows, run_case
+
+    case = builtin_case("lines", ci.cfg.out, ci.lib, ci.setup)
+    clean = run_case(case, ci.setup, ci.engine, ci.lib, ci.cfg.out, sample=100)
+    faulted = run_case(case, ci.setup, ci.engine, ci.lib, ci.cfg.out, sample=100, fault=XTALK_FAULT)
+    a = read_rows(ci.cfg.out / "xtalk" / "lines" / "crosstalk.csv")
+    b = read_rows(ci.cfg.out / "xtalk" / "lines-fault" / "crosstalk.csv")
+    assert clean["ok"] and clean["sta_problems"] == [] and clean["misses"] == 0
+    judged = a[a.verdict != "no table"]
+    assert set(judged.cell) == set(CI_CELLS) and (judged[judged.height_v > 0].spice != "").all()
+    assert set(a[a.verdict == "no table"].cell) >= {"sg13g2_sdfrbpq_1", "sg13g2_lgcp_1"}
+    pin = ("v6", "r_dfrbp/CLK")
+    before = a[(a.net == pin[0]) & (a.pin == pin[1])].set_index("quiet")
+    after = b[(b.net == pin[0]) & (b.pin == pin[1])].set_index("quiet")
+    record(ci, "xtalk_fault", {q: [before.margin_v[q], after.margin_v[q], before.spice[q], after.spice[q]]
+                               for q in before.index})
+    assert (before.verdict == "pass").all() and (before.margin_v > 0).all() and (before.spice == "no flip").all()
+    flipped = after[after.verdict == "fail"]
+    assert len(flipped) >= 1 and (flipped.margin_v < 0).all() and (flipped.spice == "flip").all()
+    assert faulted["misses"] == 0 and faulted["sta_problems"] == []

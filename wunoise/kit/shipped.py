@@ -12,7 +12,8 @@ from functools import lru_cache
 from pathlib import Path
 
 from .netlist import SI_PREFIX
-from .pdk import DEFAULT_CELLS, Corner, Kit, KitError
+from .pdk import Corner, Kit, KitError
+from .stimulus import CELLS
 
 
 @dataclass(frozen=True)
@@ -128,9 +129,12 @@ def _cell_summary(cell) -> dict[str, object]:
 
 
 def _parse_liberty(path: Path, cache_dir: Path | None) -> dict[str, object]:
-    """Header and the six cells' logic/tables of a shipped Liberty, cached by file hash."""
+    """Header and the held-state cells' (kit/stimulus.py) logic/tables of a shipped Liberty,
+    cached by file hash."""
     data = path.read_bytes()
     digest = hashlib.sha256(data).hexdigest()[:20]
+    # the cells summarised are part of the key: a summary made before a cell was added lacks it
+    digest += "_" + hashlib.sha256(" ".join(CELLS).encode()).hexdigest()[:6]
     cached = cache_dir / f"liberty_{path.stem}_{digest}.json" if cache_dir else None
     if cached and cached.is_file():
         return json.loads(cached.read_text())
@@ -156,7 +160,7 @@ def _parse_liberty(path: Path, cache_dir: Path | None) -> dict[str, object]:
                                      **{k: float(oc[k]) for k in ("process", "voltage", "temperature")}},
             "delay_template": delay,
             "constraint_template": constraint,
-            "cells": {n: _cell_summary(lib.get_group("cell", n)) for n in DEFAULT_CELLS
+            "cells": {n: _cell_summary(lib.get_group("cell", n)) for n in CELLS
                       if lib.get_groups("cell", n)},
         }
     except (KeyError, IndexError, StopIteration, TypeError, ValueError) as exc:

@@ -83,6 +83,9 @@ CELL_LOGIC: dict[str, CellLogic] = {c.name: c for c in (
               "latch", ("IQ", "IQN"), (("enable", '"!GATE_N"'), ("data_in", '"D"'), ("clear", '"!RESET_B"'))),
     CellLogic("sg13g2_dfrbp_2", (_in("D"), _in("CLK", CLOCK), _in("RESET_B"), _out("Q", "IQ"), _out("Q_N", "IQN")),
               "ff", ("IQ", "IQN"), (("clocked_on", '"CLK"'), ("next_state", '"D"'), ("clear", '"!RESET_B"'))),
+    # ORFS gcd's flop (issue 18): dfrbp_2 without Q_N.
+    CellLogic("sg13g2_dfrbpq_1", (_in("D"), _in("CLK", CLOCK), _in("RESET_B"), _out("Q", "IQ")),
+              "ff", ("IQ", "IQN"), (("clocked_on", '"CLK"'), ("next_state", '"D"'), ("clear", '"!RESET_B"'))),
     # Scan flop: SCE selects SCD over D.
     CellLogic("sg13g2_sdfrbpq_1", (_in("D"), _in("SCD"), _in("SCE"), _in("CLK", CLOCK), _in("RESET_B"),
                                    _out("Q", "IQ")),

@@ -67,11 +67,11 @@ def quiet_levels(design: Design, net: Net) -> list[int]:
 def _table_task(setup: Setup, design: Design, case: NetCase, sim: Simulator) -> tuple[list[Glitch], float, float]:
     t0 = time.monotonic()
     for window in (WINDOW_S, RERUN * WINDOW_S):
-        deck, prefixes = net_sim(setup, design, case.net, case.quiet, case.ramps_s, window_s=window)
-        found, back = glitches(deck, sim.run(deck), prefixes, case.net, case.quiet, setup.vdd)
+        nd = net_sim(setup, design, case.net, case.quiet, case.ramps_s, window_s=window)
+        found, back = glitches(nd, sim.run(nd.sim), case.net, case.quiet, setup.vdd)
         if back:
             return found, time.monotonic() - t0, sim.analysis_s
-    raise SimError(deck.name, None, f"the glitch is not back at the quiet level after {RERUN * WINDOW_S * 1e9:g} ns")
+    raise SimError(nd.sim.name, None, f"the glitch is not back at the quiet level after {RERUN * WINDOW_S * 1e9:g} ns")
 
 
 def table_rows(setup: Setup, design: Design, cases: list[NetCase], engine: Engine) -> pd.DataFrame:
@@ -122,18 +122,17 @@ def spice_task(setup: Setup, design: Design, item: SpiceItem, sim: Simulator) ->
     receiver = Receiver(item.pin, st, held_bias(setup, st, sim))
     held_out = st.out_level * vdd
     for window in (WINDOW_S, RERUN * WINDOW_S):
-        deck, prefixes = net_sim(setup, design, item.case.net, item.case.quiet, item.case.ramps_s, receiver,
-                                 window, item.agg_scale)
-        m = sim.run(deck)
+        nd = net_sim(setup, design, item.case.net, item.case.quiet, item.case.ramps_s, receiver, window, item.agg_scale)
+        m = sim.run(nd.sim)
         if abs(m["out_pre"] - held_out) > OUT_SETTLE_FRAC * vdd:
-            raise SimError(deck.name, None, f"output {m['out_pre']:.3f} V when the aggressors switch, held {held_out:g} V")
-        (g,), back = glitches(deck, m, prefixes, item.case.net, item.case.quiet, vdd)
+            raise SimError(nd.sim.name, None, f"output {m['out_pre']:.3f} V when the aggressors switch, held {held_out:g} V")
+        (g,), back = glitches(nd, m, item.case.net, item.case.quiet, vdd)
         end = m["out_end"]
         flip = "t_cross" in m
         at_rail = min(end, vdd - end) <= OUT_SETTLE_FRAC * vdd
         if at_rail and (back or flip):
             return SpiceOutcome(flip, g.height_v, g.width_s, time.monotonic() - t0, sim.analysis_s)
-    raise SimError(deck.name, None, f"output or pin not settled after {RERUN * WINDOW_S * 1e9:g} ns")
+    raise SimError(nd.sim.name, None, f"output or pin not settled after {RERUN * WINDOW_S * 1e9:g} ns")
 
 
 def states_sharing(cell: str, pin: str, pol: str) -> list[HeldState]:

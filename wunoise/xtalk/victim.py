@@ -64,47 +64,70 @@ def _instance(name: str, sub: Subckt, nodes: Mapping[str, str]) -> str:
                                  for p in sub.pins) + f" {sub.name}"
 
 
+@dataclass(frozen=True)
+class NetDeck:
+    sim: Sim
+    prefixes: dict[str, str]  # observed pin label -> its measures' prefix
+    span_s: float  # from the aggressors' start to the last measure: the area's time span
+
+
+def _driver_lines(design: Design, net: Net, quiet: int, names: Mapping[str, str], sub: Subckt,
+                  vdd: float) -> list[str]:
+    """The driver at transistor level, its inputs at the levels that hold the quiet output."""
+    if net.driver is not None:
+        cell, out, node = net.driver.cell, net.driver.pin, design.node(net.driver)
+    else:
+        cell, _, out = PORT_DRIVER
+        node = str(net.port)
+    holds = holding_inputs(cell, design.pins[cell], out, quiet)
+    nodes = {out: names[node], **{p: f"drv_{p.lower()}" for p in holds}}
+    return [f"* driver {net.driver.label if net.driver else 'port ' + node} ({cell}), inputs "
+            + " ".join(f"{p}={v}" for p, v in holds.items()), _instance("XDRV", sub, nodes),
+            *(f"VDRV_{p} drv_{p.lower()} 0 {v * vdd:g}" for p, v in holds.items())]
+
+
+def _coupling_lines(design: Design, net: Net, quiet: int, names: Mapping[str, str], ramps_s: Mapping[str, float],
+                    vdd: float, agg_scale: float) -> list[str]:
+    """Each coupling capacitance to its aggressor's ramp: one ideal source per aggressor net."""
+    index = {a: k for k, (a, _) in enumerate(net.aggressors, 1)}
+    lines = []
+    for k, (a, b, c) in enumerate(design.spef_net(net.name).coupling, 1):
+        own, other = (a, b) if design.spef.net_of(a) == net.name else (b, a)
+        if c > 0:
+            lines.append(f"CC{k} {names[own]} agg{index[design.spef.net_of(other)]} {c:.6g}")
+    start, end = (0.0, agg_scale * vdd) if quiet == 0 else (vdd, vdd - agg_scale * vdd)
+    for a, k in index.items():
+        lines += [f"* aggressor {a}",
+                  f"VAGG{k} agg{k} 0 PWL({pwl([(0.0, start), (T_AGG_S, start), (T_AGG_S + ramps_s[a], end)])})"]
+    return lines
+
+
+def _pin_measures(p: str, node: str, quiet: int, t_end: float) -> list[str]:
+    """The quiet level, the extreme, the integral and the end value of one pin's voltage."""
+    return [f".meas tran {p}_q FIND v({node}) AT={T_AGG_S:.4e}",
+            f".meas tran {p}_ext {'MAX' if quiet == 0 else 'MIN'} v({node}) FROM={T_AGG_S:.4e} TO={t_end:.4e}",
+            f".meas tran {p}_int INTEG v({node}) FROM={T_AGG_S:.4e} TO={t_end:.4e}",
+            f".meas tran {p}_end FIND v({node}) AT={t_end:.4e}"]
+
+
 def net_sim(setup: Setup, design: Design, net: Net, quiet: int, ramps_s: Mapping[str, float],
-            receiver: Receiver | None = None, window_s: float = WINDOW_S,
-            agg_scale: float = 1.0) -> tuple[Sim, dict[str, str]]:
-    """The deck of `net` held at `quiet` (0/1), and the measure prefix of every load pin
-    (table check: every pin of a sequential cell; SPICE verdict: the receiver's pin).
+            receiver: Receiver | None = None, window_s: float = WINDOW_S, agg_scale: float = 1.0) -> NetDeck:
+    """The deck of `net` held at `quiet` (0/1), observing every pin of a sequential cell on it
+    (table check) or the receiver's pin and output (SPICE verdict).
     ramps_s: each aggressor net's full-swing ramp time in the direction it switches;
     agg_scale: the aggressors' swing as a fraction of VDD (1: rail to rail), which scales
     the glitch at an unchanged shape (the shape comparison bisects it)."""
     vdd = setup.vdd
     sn = design.spef_net(net.name)
     names = _node_names(design, net)
-    level_v = quiet * vdd
-    if net.driver is not None:
-        drv_cell, drv_out, drv_node = net.driver.cell, net.driver.pin, design.node(net.driver)
-        drv_pins = design.pins[drv_cell]
-    else:
-        drv_cell, drv_in, drv_out = PORT_DRIVER
-        drv_node = net.port
-        drv_pins = {p: lp for p, lp in design.pins[drv_cell].items()}
-    holds = holding_inputs(drv_cell, drv_pins, drv_out, quiet)
+    drv_cell = net.driver.cell if net.driver else PORT_DRIVER[0]
     cells = {drv_cell} | ({receiver.pin.cell} if receiver else set())
     subs = {c: setup.netlists.get(c) or read_cells(setup.kit, [c])[c] for c in sorted(cells)}
-    drv_nodes = {drv_out: names[drv_node], **{p: f"drv_{p.lower()}" for p in holds}}
-    lines = [f"* driver {net.driver.label if net.driver else 'port ' + str(net.port)} ({drv_cell}), "
-             f"inputs {' '.join(f'{p}={v}' for p, v in holds.items())}",
-             _instance("XDRV", subs[drv_cell], drv_nodes)]
-    lines += [f"VDRV_{p} drv_{p.lower()} 0 {v * vdd:g}" for p, v in holds.items()]
     network = [f"R{k} {names[a]} {names[b]} {max(r, 1e-3):.6g}" for k, (a, b, r) in enumerate(sn.res, 1)]
     network += [f"C{k} {names[n]} 0 {c:.6g}" for k, (n, c) in enumerate(sn.ground.items(), 1) if c > 0]
-    agg_index = {a: k for k, (a, _) in enumerate(net.aggressors, 1)}
-    coupling, fastest = [], min(ramps_s.values(), default=setup.step_s * STEPS_PER_RAMP)
-    for k, (a, b, c) in enumerate(sn.coupling, 1):
-        own, other = (a, b) if design.spef.net_of(a) == net.name else (b, a)
-        if c > 0:
-            coupling.append(f"CC{k} {names[own]} agg{agg_index[design.spef.net_of(other)]} {c:.6g}")
-    start, end = (0.0, agg_scale * vdd) if quiet == 0 else (vdd, vdd - agg_scale * vdd)
-    aggressors = [line for a, k in agg_index.items() for line in
-                  (f"* aggressor {a}", f"VAGG{k} agg{k} 0 PWL({pwl([(0.0, start), (T_AGG_S, start), (T_AGG_S + ramps_s[a], end)])})")]
-    loads, measures, prefixes, ic = [], [], {}, ""
     t_end = T_AGG_S + max(ramps_s.values(), default=0.0) + window_s
     observed = [receiver.pin] if receiver else [p for p in net.loads if design.is_sequential(p.cell)]
+    loads, measures, prefixes, ic = [], [], {}, ""
     for k, ref in enumerate(net.loads, 1):
         node = names[design.node(ref)]
         if receiver and ref == receiver.pin:
@@ -116,31 +139,30 @@ def net_sim(setup: Setup, design: Design, net: Net, quiet: int, ramps_s: Mapping
                 raise SimError(f"xtalk-{net.name}", None, f"{ref.cell}/{ref.pin} has no capacitance in the Liberty files")
             loads += [f"* {ref.label} ({ref.cell}): its Liberty input capacitance", f"CPIN{k} {node} 0 {cap:.6g}"]
         if ref in observed:
-            p = prefixes[ref.label] = f"p{k}"
-            ext = "MAX" if quiet == 0 else "MIN"
-            measures += [f".meas tran {p}_q FIND v({node}) AT={T_AGG_S:.4e}",
-                         f".meas tran {p}_ext {ext} v({node}) FROM={T_AGG_S:.4e} TO={t_end:.4e}",
-                         f".meas tran {p}_int INTEG v({node}) FROM={T_AGG_S:.4e} TO={t_end:.4e}",
-                         f".meas tran {p}_end FIND v({node}) AT={t_end:.4e}"]
-    names_out = tuple(f"{p}_{m}" for p in prefixes.values() for m in ("q", "ext", "int", "end"))
-    optional: tuple[str, ...] = ()
+            prefixes[ref.label] = f"p{k}"
+            measures += _pin_measures(f"p{k}", node, quiet, t_end)
+    wanted = tuple(f"{p}_{m}" for p in prefixes.values() for m in ("q", "ext", "int", "end"))
     if receiver:
         out = f"rcv_{spec(receiver.pin.cell).output.lower()}"
         measures += [f".meas tran out_pre FIND v({out}) AT={T_AGG_S:.4e}",
                      f".meas tran out_end FIND v({out}) AT={t_end:.4e}",
                      f".meas tran t_cross WHEN v({out})={vdd / 2:g} CROSS=1"]
-        names_out += ("out_pre", "out_end")
-        optional = ("t_cross",)
-    step = min(setup.step_s, fastest / STEPS_PER_RAMP)
+        wanted += ("out_pre", "out_end")
+    step = min(setup.step_s, min(ramps_s.values(), default=setup.step_s * STEPS_PER_RAMP) / STEPS_PER_RAMP)
     title = f"{net.name} quiet {quiet}" + (f", {receiver.pin.label} {receiver.state.state}" if receiver else "")
     deck = render("xtalk_net", mos_lib=setup.corner.mos_lib, temp=f"{setup.temp:g}", vdd=f"{vdd:g}", options="",
-                  subckts="\n".join(s.text.strip() for s in subs.values()), title=title, driver=drv_cell, quiet=f"{level_v:g}", t_agg=f"{T_AGG_S:.3g}",
-                  driver_lines="\n".join(lines), network="\n".join(network), coupling="\n".join(coupling),
-                  aggressors="\n".join(aggressors), loads="\n".join(loads), ic=ic, tstep=f"{step:.3e}",
-                  tstop=f"{t_end + 2 * step:.4e}", tmax=f"{step:.3e}", measures="\n".join(measures), control="")
-    name = f"xtalk-{net.name}-q{quiet}" + (f"-x{agg_scale:g}" if agg_scale != 1 else "") + (f"-{receiver.pin.inst}-{receiver.pin.pin}-{receiver.state.state}"
-                                           if receiver else "")
-    return Sim(name, deck, names_out, optional=optional), {**prefixes, "_t_end": f"{t_end:.6e}"}
+                  subckts="\n".join(s.text.strip() for s in subs.values()), title=title, driver=drv_cell,
+                  quiet=f"{quiet * vdd:g}", t_agg=f"{T_AGG_S:.3g}",
+                  driver_lines="\n".join(_driver_lines(design, net, quiet, names, subs[drv_cell], vdd)),
+                  network="\n".join(network),
+                  coupling="\n".join(_coupling_lines(design, net, quiet, names, ramps_s, vdd, agg_scale)),
+                  loads="\n".join(loads), ic=ic, tstep=f"{step:.3e}", tstop=f"{t_end + 2 * step:.4e}",
+                  tmax=f"{step:.3e}", measures="\n".join(measures))
+    name = f"xtalk-{net.name}-q{quiet}" + (f"-x{agg_scale:g}" if agg_scale != 1 else "")
+    if receiver:
+        name += f"-{receiver.pin.inst}-{receiver.pin.pin}-{receiver.state.state}"
+    sim = Sim(name, deck, wanted, optional=("t_cross",) if receiver else ())
+    return NetDeck(sim, prefixes, t_end - T_AGG_S)
 
 
 def _receiver_lines(setup: Setup, r: Receiver, sub: Subckt, node: str) -> list[str]:
@@ -163,22 +185,17 @@ def _receiver_ic(r: Receiver, sub: Subckt) -> str:
     return ".ic " + " ".join(ic)
 
 
-def glitches(sim: Sim, m: Mapping[str, float], prefixes: Mapping[str, str], net: Net, quiet: int,
-             vdd: float) -> tuple[list[Glitch], bool]:
+def glitches(nd: NetDeck, m: Mapping[str, float], net: Net, quiet: int, vdd: float) -> tuple[list[Glitch], bool]:
     """Each observed pin's glitch as (height, width), and whether all were back at the end."""
-    t_span = float(prefixes["_t_end"]) - T_AGG_S
     out, back = [], True
     refs = {r.label: r for r in net.loads}
-    for label, p in prefixes.items():
-        if label.startswith("_"):
-            continue
+    for label, p in nd.prefixes.items():
         q = m[f"{p}_q"]
         if abs(q - quiet * vdd) > OUT_SETTLE_FRAC * vdd:
-            raise SimError(sim.name, None, f"{label} sits at {q:.3f} V before the aggressors switch, "
+            raise SimError(nd.sim.name, None, f"{label} sits at {q:.3f} V before the aggressors switch, "
                            f"quiet level {quiet * vdd:g} V")
         height = abs(m[f"{p}_ext"] - q)
-        area = abs(m[f"{p}_int"] - q * t_span)
+        area = abs(m[f"{p}_int"] - q * nd.span_s)
         back &= abs(m[f"{p}_end"] - q) <= max(BACK_MIN_V, BACK_FRAC * height)
-        width = 2 * area / height if height > 0 else 0.0
-        out.append(Glitch(refs[label], q, height, width, area))
+        out.append(Glitch(refs[label], q, height, 2 * area / height if height > 0 else 0.0, area))
     return out, back

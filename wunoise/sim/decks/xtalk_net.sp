@@ -13,10 +13,8 @@ VVSS vss 0 0
 $driver_lines
 $network
 $coupling
-$aggressors
 $loads
 $ic
 .tran $tstep $tstop 0 $tmax
 $measures
-$control
 .end
