@@ -19,7 +19,7 @@ from ..noise.held import held_bias
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
 from ..sim.ngspice import SimError
-from ..timing.conventions import Conventions
+from ..timing.conventions import FAST_EDGE_S, Conventions
 from .cells import CellError, holding_inputs
 from .design import Design, Net, PinRef
 from .verdict import polarity
@@ -38,13 +38,14 @@ class NetCase:
 def ramps_for(design: Design, net: Net, quiet: int, slews: Mapping[str, tuple[float, float]],
               conv: Conventions) -> Ramps:
     """Each aggressor's ramp toward the other rail (rising for a victim held low) from the
-    slew OpenSTA gives its driver (the fastest point of the aggressor net: the worst case)."""
+    slew OpenSTA gives its driver (the fastest point of the aggressor net: the worst case).
+    An input port without set_input_transition has slew 0: an ideal edge, drawn as FAST_EDGE_S."""
     out = {}
     for agg, _ in net.aggressors:
         if agg not in slews:
             raise KeyError(f"OpenSTA gave no slew for aggressor net {agg} of {net.name}")
         rise, fall = slews[agg]
-        out[agg] = conv.ramp_s(rise if quiet == 0 else fall, quiet == 0)
+        out[agg] = max(conv.ramp_s(rise if quiet == 0 else fall, quiet == 0), FAST_EDGE_S)
     return out
 
 

@@ -451,3 +451,64 @@ Measured by `make keeper` on the six cells, cold cache, 8 workers: 115 018 runs,
 `reports/ro.md` (four rings, worst error 2.5 %, ring_lgcp; the all-latch rings within 0.33 % at
 every keeper point). lgcp_1's CLK->GCLK delay moves by 0.1 ps over the sweep: with GATE held,
 the latch's storage node is static and its keeper is off the clock path.
+
+## Crosstalk glitch check on a routed design (`wunoise crosstalk`, `make crosstalk`)
+
+    wunoise crosstalk lines parametric gcd [--lib OUR.lib] [--sample 20] [--report reports/crosstalk.md]
+    wunoise crosstalk NAME=NETLIST.v,DESIGN.spef,DESIGN.sdc,TOP        # any flat routed design
+    wunoise crosstalk lines --fault v6:v5=10                          # a planted fault: one coupling x10
+    make crosstalk          # gcd routed, the six cells and gcd's flop studied, the three cases, the report
+
+The user's question, for a routed die: which coupled glitches on the data, clock and reset
+inputs of the latches and flops flip a stored state. `wunoise/xtalk/` (SPEF reader `spef.py`,
+Liberty pins `cells.py`, victim nets `design.py`, the net deck `victim.py` with
+`sim/decks/xtalk_net.sp`, the runs `check.py`, verdicts `verdict.py`, OpenSTA `sta.py` with
+`tools/tcl/xtalk_slews.tcl`, the parametric lines `parametric.py`, the waveform against its
+triangle `shape.py`) and `flows/crosstalk.py` (cases, CSV, Markdown). For every net that drives
+an input pin of a sequential cell (a victim), at each level its driver can hold:
+
+- the **driver** is the kit's transistor netlist, its inputs at the combination that holds the
+  quiet level most weakly (fewest devices on in the holding network); an input port is driven by
+  `sg13g2_buf_1`; a tie cell holds only its level; a sequential driver is an error (not modelled);
+- the net's **RC** from the SPEF (the reader takes what OpenRCX writes: `*NAME_MAP`, `*PORTS`,
+  `*CONN`, `*CAP` with two-node coupling lines, `*RES`; anything else is an error naming the line);
+- every **coupling capacitance** goes to an ideal ramp of its aggressor net; all aggressors switch
+  together toward the other rail at one instant: **no timing windows in this version**, so the
+  answer is a bound. Each ramp is the slew OpenSTA gives the aggressor's driver on the same
+  netlist, SDC and SPEF (`slew_max_rise/fall`, a full-swing ramp of slew / 0.6), the fastest
+  point of the aggressor net;
+- the other pins of the net load it with their Liberty input capacitance (ours for our cells,
+  the kit's for the rest); the glitch at each sequential pin is reduced to **(height, base
+  width) by equal peak and equal area** above the quiet level: width = 2 area / height, the
+  convention of the tables' `input_noise_width` (a triangle's base); measured with `.measure`
+  MAX/MIN and INTEG over the run, which lasts until the pin is back within 2 % of the height;
+- **table verdict**: our `noise_immunity_low` (pin held low, rising glitch) or `_high` table of
+  the pin, read by `liberty/noise_playback.py` (linear in log width): margin = table height at
+  the glitch's width - glitch height; `fail` when not positive. A glitch narrower than the table's
+  axis is judged against its first value (safe: curves do not rise with width) and so is a fail
+  wider than it, but a pass **wider than the axis** is `beyond table` and left to SPICE: the
+  curve may still fall there;
+- **SPICE verdict**: the same deck with the receiving cell at transistor level, started from each
+  held state that shares the table (the study's held run: `.ic` on every net of the cell, its other
+  inputs at their held levels, 5 fF on its output as in the tables): `flip` when the output crosses
+  VDD/2 in any of them. Pins within 20 % of their table height or beyond the table, and 20 others
+  at random (seeded), get one; the parametric lines all. A **miss** is a table pass with a SPICE
+  flip; any miss, or any OpenSTA warning while reading the SPEF, fails the command (exit 1).
+
+Cases. `lines`: `tests/cases/xtalk/xtalk_lines.v` (16 victim lines from `sg13g2_inv_1` drivers
+into D, CLK/GATE and RESET_B of the six cells, each with a `sg13g2_buf_4` aggressor), placed by
+`tests/cases/xtalk/place.tcl` (drivers and receivers fixed 300 um to 1 mm apart, nothing buffered
+or resized) and routed with OpenROAD-flow-scripts for ihp-sg13g2, extracted by OpenRCX with the
+platform's `rcx_patterns.rules`, coupling kept (`tests/cases/xtalk/route.sh`, `make xtalk-route`,
+NUM_CORES=2, ~3 min); the netlist, SPEF and SDC it wrote are committed in `tests/cases/xtalk/routed/`
+(45 KB). `parametric`: one victim beside one aggressor at minimum Metal3 spacing, 50 um to 2 mm,
+for every input pin of the cells with tables; R and total C per um from the platform's
+`setRC.tcl` (Metal3), the coupling per um from `rcx_patterns.rules` (`Metal 3 OVER 0`, minimum
+spacing), the ground the rest. `gcd`: ORFS's own design, routed by the same script with a flat
+netlist (`make xtalk-gcd`); its 35 flops are `sg13g2_dfrbpq_1`, which the study characterises
+(`wunoise study --cells sg13g2_dfrbpq_1`: held states in `kit/stimulus.py`, logic in the writer).
+
+CI (`tests/test_ci.py`, on the CI's fresh dlhq_1/dfrbp_2 Liberty; the other cells' pins are "no
+table") runs `lines` and the planted fault `v6:v5=10` (dfrbp_2's CLK line and the D line routed
+beside it); `tests/test_crosstalk.py` checks the reader, OpenSTA reading the committed and the
+parametric SPEF clean, the per-length RC, the driver levels and the verdict logic.
