@@ -275,14 +275,14 @@ def test_fault_transistor_length_in_clock_to_q_path(ci):
 
 # --- 5. issue 18: the crosstalk check on the committed routed design ------------------------
 
-XTALK_FAULT = "v6:v5=10"  # dfrbp_2's CLK line: its coupling to the D line routed beside it, x10
+XTALK_FAULT = "v0:a0=10"  # dlhq_1's GATE line: its coupling to the aggressor routed beside it, x10
 
 
 def test_crosstalk_check_on_the_routed_case_and_a_planted_coupling_fault(ci):
     """The check on tests/cases/xtalk/routed with the CI's Liberty (dlhq_1 and dfrbp_2 have
     tables, the other four cells' pins are reported without one): OpenSTA reads the SPEF clean,
-    every judged pin gets a SPICE verdict, no miss. Then one coupling capacitance x10: the CLK
-    pin that passed fails by its margin, and SPICE flips it."""
+    every judged pin gets a SPICE verdict, no miss. Then one coupling capacitance x10: the GATE
+    pin held low that passed fails by its margin, and SPICE flips it."""
     from wunoise.flows.crosstalk import builtin_case, read_rows, run_case
 
     case = builtin_case("lines", ci.cfg.out, ci.lib, ci.setup)
@@ -294,12 +294,11 @@ def test_crosstalk_check_on_the_routed_case_and_a_planted_coupling_fault(ci):
     judged = a[a.verdict != "no table"]
     assert set(judged.cell) == set(CI_CELLS) and (judged[judged.height_v > 0].spice != "").all()
     assert set(a[a.verdict == "no table"].cell) >= {"sg13g2_sdfrbpq_1", "sg13g2_lgcp_1"}
-    pin = ("v6", "r_dfrbp/CLK")
-    before = a[(a.net == pin[0]) & (a.pin == pin[1])].set_index("quiet")
-    after = b[(b.net == pin[0]) & (b.pin == pin[1])].set_index("quiet")
-    record(ci, "xtalk_fault", {q: [before.margin_v[q], after.margin_v[q], before.spice[q], after.spice[q]]
-                               for q in before.index})
-    assert (before.verdict == "pass").all() and (before.margin_v > 0).all() and (before.spice == "no flip").all()
-    flipped = after[after.verdict == "fail"]
-    assert len(flipped) >= 1 and (flipped.margin_v < 0).all() and (flipped.spice == "flip").all()
+    # held low (a rising glitch); held high the latch is open and GATE has no table
+    before = a[(a.net == "v0") & (a.pin == "r_dlhq/GATE") & (a.quiet == 0)].iloc[0]
+    after = b[(b.net == "v0") & (b.pin == "r_dlhq/GATE") & (b.quiet == 0)].iloc[0]
+    record(ci, "xtalk_fault", {"margin_v": [before.margin_v, after.margin_v], "height_v": [before.height_v, after.height_v],
+                               "spice": [before.spice, after.spice]})
+    assert before.verdict == "pass" and before.margin_v > 0 and before.spice == "no flip"
+    assert after.verdict == "fail" and after.margin_v < 0 and after.spice == "flip"
     assert faulted["misses"] == 0 and faulted["sta_problems"] == []

@@ -34,8 +34,8 @@ def test_spef_reader_on_the_routed_case():
     s = read_spef(SPEF)
     assert s.design == "xtalk_lines" and len(s.nets) > 60
     v0 = s.nets["v0"]
-    # *CONN: the inverter drives it, the latch's D loads it (names through *NAME_MAP)
-    assert {(c.inst, c.pin, c.direction) for c in v0.conns} == {("vdrv0", "Y", "O"), ("r_dlhq", "D", "I")}
+    # *CONN: the inverter drives it, the latch's GATE loads it (names through *NAME_MAP)
+    assert {(c.inst, c.pin, c.direction) for c in v0.conns} == {("vdrv0", "Y", "O"), ("r_dlhq", "GATE", "I")}
     # C in pF in the file, F here; the total is the ground and coupling capacitances' sum
     assert v0.total_cap_f == pytest.approx(sum(v0.ground.values()) + v0.coupling_f, rel=1e-3)
     assert 10e-15 < v0.coupling_f < 100e-15
@@ -44,7 +44,7 @@ def test_spef_reader_on_the_routed_case():
     from_a0 = sum(c for a, b, c in s.nets["a0"].coupling if "v0" in (s.net_of(a), s.net_of(b)))
     assert to_a0 == pytest.approx(from_a0) and to_a0 > 10e-15
     # the network joins the driver pin to the load pin through resistors
-    assert {a for a, _, _ in v0.res} | {b for _, b, _ in v0.res} >= {"vdrv0:Y", "r_dlhq:D"}
+    assert {a for a, _, _ in v0.res} | {b for _, b, _ in v0.res} >= {"vdrv0:Y", "r_dlhq:GATE"}
 
 
 def test_spef_errors_name_the_line(tmp_path):

@@ -203,10 +203,10 @@ def first_failures(rows: pd.DataFrame) -> pd.DataFrame:
     df["length_um"] = df.net.map(length_of)
     out = []
     for (cell, pin, quiet), g in df.groupby(["cell", "cell_pin", "quiet"]):
-        fail_t = g[g.verdict == "fail"].length_um.min()
-        fail_s = g[g.spice == "flip"].length_um.min()
-        out.append({"cell": cell, "pin": pin, "quiet": quiet, "table_first_fail_um": fail_t,
-                    "spice_first_flip_um": fail_s,
+        out.append({"cell": cell, "pin": pin, "quiet": quiet,
+                    "table_first_fail_um": g[g.verdict == "fail"].length_um.min(),
+                    "table_first_beyond_um": g[g.verdict == "beyond table"].length_um.min(),
+                    "spice_first_flip_um": g[g.spice == "flip"].length_um.min(),
                     "height_at_2mm_v": g[g.length_um == g.length_um.max()].height_v.max()})
     return pd.DataFrame(out)
 
@@ -244,12 +244,14 @@ def parametric_markdown(rows: pd.DataFrame, folder: Path) -> str:
     lines = ["## Parametric lines: the length at which each pin first fails", "",
              f"Per-length RC: {line_rc().source}. Victim driver sg13g2_inv_1, aggressor driver sg13g2_buf_4 "
              "(its slew from OpenSTA on the SPEF), lengths " + ", ".join(f"{x}" for x in LENGTHS_UM) +
-             " um; every judged pin-level has a SPICE verdict. Empty: no failure up to 2 mm.", "",
-             "| cell | pin | quiet | first fail by table (um) | first flip in SPICE (um) | glitch at 2 mm (V) |",
-             "|---|---|---|---|---|---|"]
+             " um; every judged pin-level has a SPICE verdict. Empty: none up to 2 mm. A length beyond the "
+             "table: the glitch is wider than the table's width axis and below its last height (not judged).", "",
+             "| cell | pin | quiet | first fail by table (um) | first beyond the table (um) | first flip in SPICE (um) "
+             "| glitch at 2 mm (V) |", "|---|---|---|---|---|---|---|"]
     for r in first.itertuples():
         lines.append(f"| {r.cell} | {r.pin} | {r.quiet} | {_fmt(r.table_first_fail_um, '.0f')} | "
-                     f"{_fmt(r.spice_first_flip_um, '.0f')} | {r.height_at_2mm_v:.3f} |")
+                     f"{_fmt(r.table_first_beyond_um, '.0f')} | {_fmt(r.spice_first_flip_um, '.0f')} | "
+                     f"{r.height_at_2mm_v:.3f} |")
     if (folder / "shapes.csv").is_file():
         shapes = pd.read_csv(folder / "shapes.csv")
         lines += ["", "### The real waveform against its triangle (equal peak, equal area)", "",

@@ -23,7 +23,7 @@ from ..timing.conventions import FAST_EDGE_S, Conventions
 from .cells import CellError, holding_inputs
 from .design import Design, Net, PinRef
 from .verdict import polarity
-from .victim import OUT_SETTLE_FRAC, RERUN, WINDOW_S, Glitch, Receiver, glitches, net_sim
+from .victim import OUT_SETTLE_FRAC, RERUNS, WINDOW_S, Glitch, Receiver, glitches, net_sim
 
 Ramps = dict[str, float]
 
@@ -67,12 +67,12 @@ def quiet_levels(design: Design, net: Net) -> list[int]:
 
 def _table_task(setup: Setup, design: Design, case: NetCase, sim: Simulator) -> tuple[list[Glitch], float, float]:
     t0 = time.monotonic()
-    for window in (WINDOW_S, RERUN * WINDOW_S):
-        nd = net_sim(setup, design, case.net, case.quiet, case.ramps_s, window_s=window)
+    for k in RERUNS:
+        nd = net_sim(setup, design, case.net, case.quiet, case.ramps_s, window_s=k * WINDOW_S)
         found, back = glitches(nd, sim.run(nd.sim), case.net, case.quiet, setup.vdd)
         if back:
             return found, time.monotonic() - t0, sim.analysis_s
-    raise SimError(nd.sim.name, None, f"the glitch is not back at the quiet level after {RERUN * WINDOW_S * 1e9:g} ns")
+    raise SimError(nd.sim.name, None, f"the glitch is not back at the quiet level after {RERUNS[-1] * WINDOW_S * 1e9:g} ns")
 
 
 def table_rows(setup: Setup, design: Design, cases: list[NetCase], engine: Engine) -> pd.DataFrame:
@@ -122,8 +122,9 @@ def spice_task(setup: Setup, design: Design, item: SpiceItem, sim: Simulator) ->
     st, vdd = item.state, setup.vdd
     receiver = Receiver(item.pin, st, held_bias(setup, st, sim))
     held_out = st.out_level * vdd
-    for window in (WINDOW_S, RERUN * WINDOW_S):
-        nd = net_sim(setup, design, item.case.net, item.case.quiet, item.case.ramps_s, receiver, window, item.agg_scale)
+    for k in RERUNS:
+        nd = net_sim(setup, design, item.case.net, item.case.quiet, item.case.ramps_s, receiver, k * WINDOW_S,
+                     item.agg_scale)
         m = sim.run(nd.sim)
         if abs(m["out_pre"] - held_out) > OUT_SETTLE_FRAC * vdd:
             raise SimError(nd.sim.name, None, f"output {m['out_pre']:.3f} V when the aggressors switch, held {held_out:g} V")
@@ -133,7 +134,7 @@ def spice_task(setup: Setup, design: Design, item: SpiceItem, sim: Simulator) ->
         at_rail = min(end, vdd - end) <= OUT_SETTLE_FRAC * vdd
         if at_rail and (back or flip):
             return SpiceOutcome(flip, g.height_v, g.width_s, time.monotonic() - t0, sim.analysis_s)
-    raise SimError(nd.sim.name, None, f"output or pin not settled after {RERUN * WINDOW_S * 1e9:g} ns")
+    raise SimError(nd.sim.name, None, f"output or pin not settled after {RERUNS[-1] * WINDOW_S * 1e9:g} ns")
 
 
 def states_sharing(cell: str, pin: str, pol: str) -> list[HeldState]:

@@ -22,8 +22,8 @@ from .cells import holding_inputs
 from .design import PORT_DRIVER, Design, Net, PinRef
 
 T_AGG_S = 0.1e-9  # the aggressors start switching here, after the operating point
-WINDOW_S = 2e-9  # run this long after the ramps; a glitch not back by then is rerun 4x longer
-RERUN = 4
+WINDOW_S = 2e-9  # run this long after the ramps; a glitch not back by then is rerun longer
+RERUNS = (1, 4, 16)  # the windows, in WINDOW_S: a weak driver on a heavily coupled net decays over ~10 ns
 BACK_FRAC = 0.02  # back: within 2 % of its height (or BACK_MIN_V) of the quiet level at the end
 BACK_MIN_V = 2e-3
 STEPS_PER_RAMP = 20  # the step is at most a twentieth of the fastest aggressor ramp (NGSPICE_NOTES.md)

@@ -66,15 +66,15 @@ module xtalk_lines (
   output a0_out, a1_out, q_dlhq, a2_out, a3_out, a4_out, q_dllrq, a5_out, a6_out, a7_out, q_dfrbp, qn_dfrbp, a8_out, a9_out, a10_out, q_sdfrbpq, a11_out, a12_out, a13_out, q_sdfbbp, qn_sdfbbp, a14_out, a15_out, gclk;
   wire v0, v1, v2, v3, v4, v5, v6, v7, v8, v9, v10, v11, v12, v13, v14, v15, a0, a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11, a12, a13, a14, a15;
 
-  // victim v0: r_dlhq.D; aggressor a0 beside it
+  // victim v0: r_dlhq.GATE; aggressor a0 beside it
   sg13g2_inv_1 vdrv0 (.A(v0_in), .Y(v0));
   sg13g2_buf_4 adrv0 (.A(a0_in), .X(a0));
   sg13g2_buf_1 aload0 (.A(a0), .X(a0_out));
-  // victim v1: r_dlhq.GATE; aggressor a1 beside it
+  // victim v1: r_dlhq.D; aggressor a1 beside it
   sg13g2_inv_1 vdrv1 (.A(v1_in), .Y(v1));
   sg13g2_buf_4 adrv1 (.A(a1_in), .X(a1));
   sg13g2_buf_1 aload1 (.A(a1), .X(a1_out));
-  sg13g2_dlhq_1 r_dlhq (.D(v0), .GATE(v1), .Q(q_dlhq));
+  sg13g2_dlhq_1 r_dlhq (.GATE(v0), .D(v1), .Q(q_dlhq));
 
   // victim v2: r_dllrq.D; aggressor a2 beside it
   sg13g2_inv_1 vdrv2 (.A(v2_in), .Y(v2));

@@ -1,6 +1,6 @@
 *SPEF "ieee 1481-1999"
 *DESIGN "xtalk_lines"
-*DATE "16:57:11 Wednesday December 16, 2026"
+*DATE "17:25:04 Wednesday December 16, 2026"
 *VENDOR "The OpenROAD Project"
 *PROGRAM "OpenROAD"
 *VERSION "26Q2"
@@ -221,19 +221,20 @@ v7_in I
 v8_in I
 v9_in I
 
-*D_NET *1 0.0461358
+*D_NET *1 0.0453039
 *CONN
 *I *108:A I *D sg13g2_buf_1
 *I *92:X O *D sg13g2_buf_4
 *CAP
 1 *108:A 0
 2 *92:X 4.03784e-05
-3 *1:14 9.34882e-05
-4 *1:10 0.0117827
-5 *1:6 0.0117296
+3 *1:14 8.49644e-05
+4 *1:10 0.0119213
+5 *1:6 0.0118767
 6 *1:6 *2:9 0
-7 *1:10 *60:8 0.0224897
-8 *1:14 *24:8 0
+7 *1:10 *60:8 0.0213805
+8 *1:10 *60:12 0
+9 *1:14 *24:8 0
 *RES
 1 *92:X *1:6 20.2992 
 2 *1:6 *1:10 151.481 
@@ -259,22 +260,20 @@ v9_in I
 4 *2:9 *92:A 20 
 *END
 
-*D_NET *3 0.00615172
+*D_NET *3 0.00419385
 *CONN
 *P a0_out O
 *I *108:X O *D sg13g2_buf_1
 *CAP
-1 a0_out 8.88097e-05
-2 *108:X 0.00102581
-3 *3:10 0.000139426
-4 *3:6 0.00107643
-5 a0_out a1_out 0
-6 a0_out *24:8 0.000234879
-7 *3:6 *24:8 0.00358637
+1 a0_out 0.00180398
+2 *108:X 4.57803e-05
+3 *3:8 0.00184976
+4 a0_out a1_out 0
+5 a0_out *24:8 0.000414143
+6 *3:8 *60:12 8.01799e-05
 *RES
-1 *108:X *3:6 34.2384 
-2 *3:6 *3:10 20.4576 
-3 *3:10 a0_out 21.1 
+1 *108:X *3:8 40.4576 
+2 *3:8 a0_out 35.2504 
 *END
 
 *D_NET *4 0.0235841
@@ -640,25 +639,24 @@ v9_in I
 2 *23:5 *93:A 40 
 *END
 
-*D_NET *24 0.0071345
+*D_NET *24 0.00517502
 *CONN
 *P a1_out O
 *I *109:X O *D sg13g2_buf_1
 *CAP
-1 a1_out 2.64921e-05
+1 a1_out 0.00168548
 2 *109:X 2.52799e-05
-3 *24:10 5.1772e-05
-4 *24:8 0.00160485
-5 *24:6 0.00160485
+3 *24:10 0.00171076
+4 *24:8 0.000669679
+5 *24:6 0.000669679
 6 a0_out a1_out 0
-7 a0_out *24:8 0.000234879
+7 a0_out *24:8 0.000414143
 8 *1:14 *24:8 0
-9 *3:6 *24:8 0.00358637
 *RES
 1 *109:X *24:6 20.2728 
-2 *24:6 *24:8 19.9408 
+2 *24:6 *24:8 6.5032 
 3 *24:8 *24:10 0.2728 
-4 *24:10 a1_out 0.2552 
+4 *24:10 a1_out 13.6928 
 *END
 
 *D_NET *25 0.0790008
@@ -1323,21 +1321,29 @@ v9_in I
 4 *59:13 *128:SET_B 20 
 *END
 
-*D_NET *60 0.0519722
+*D_NET *60 0.0643637
 *CONN
-*I *125:D I *D sg13g2_dlhq_1
+*I *125:GATE I *D sg13g2_dlhq_1
 *I *130:Y O *D sg13g2_inv_1
 *CAP
-1 *125:D 0
-2 *130:Y 0.0147084
-3 *60:12 3.28229e-05
-4 *60:8 0.0147413
-5 *60:8 *62:12 0
-6 *1:10 *60:8 0.0224897
+1 *125:GATE 0
+2 *130:Y 0.0109044
+3 *60:16 2.11157e-05
+4 *60:12 0.00162338
+5 *60:10 0.00162974
+6 *60:8 0.0109318
+7 *60:8 *62:12 0.0177926
+8 *60:8 *62:16 0
+9 *60:12 *62:16 0
+10 *1:10 *60:8 0.0213805
+11 *1:10 *60:12 0
+12 *3:8 *60:12 8.01799e-05
 *RES
-1 *130:Y *60:8 171.85 
-2 *60:8 *60:12 20.2992 
-3 *60:12 *125:D 20 
+1 *130:Y *60:8 161.132 
+2 *60:8 *60:10 0.2992 
+3 *60:10 *60:12 13.508 
+4 *60:12 *60:16 20.1826 
+5 *60:16 *125:GATE 20 
 *END
 
 *D_NET *61 0.00387564
@@ -1360,27 +1366,33 @@ v9_in I
 4 *61:9 *130:A 20 
 *END
 
-*D_NET *62 0.0318918
+*D_NET *62 0.0442184
 *CONN
-*I *125:GATE I *D sg13g2_dlhq_1
+*I *125:D I *D sg13g2_dlhq_1
 *I *131:Y O *D sg13g2_inv_1
 *CAP
-1 *125:GATE 0
+1 *125:D 0
 2 *131:Y 4.27813e-05
-3 *62:16 1.81376e-05
-4 *62:12 0.014985
-5 *62:8 0.0153184
-6 *62:6 0.000394387
-7 *62:6 *75:11 4.76924e-05
-8 *62:8 *75:9 0.00108536
-9 *62:8 *75:13 0
-10 *60:8 *62:12 0
+3 *62:20 3.4642e-05
+4 *62:16 0.00322165
+5 *62:14 0.00323216
+6 *62:12 0.00898868
+7 *62:8 0.00931019
+8 *62:6 0.000409454
+9 *62:6 *75:11 4.76924e-05
+10 *62:8 *75:9 0.00113858
+11 *62:8 *75:13 0
+12 *60:8 *62:12 0.0177926
+13 *60:8 *62:16 0
+14 *60:12 *62:16 0
 *RES
 1 *131:Y *62:6 20.4576 
-2 *62:6 *62:8 4.5232 
-3 *62:8 *62:12 154.182 
-4 *62:12 *62:16 20.143 
-5 *62:16 *125:GATE 20 
+2 *62:6 *62:8 4.7344 
+3 *62:8 *62:12 120.804 
+4 *62:12 *62:14 0.5104 
+5 *62:14 *62:16 30.7648 
+6 *62:16 *62:20 20.2992 
+7 *62:20 *125:D 20 
 *END
 
 *D_NET *63 0.189232
@@ -1613,7 +1625,7 @@ v9_in I
 3 *74:9 *137:A 20 
 *END
 
-*D_NET *75 0.00599809
+*D_NET *75 0.0060414
 *CONN
 *P v1_in I
 *I *131:A I *D sg13g2_inv_1
@@ -1622,14 +1634,14 @@ v9_in I
 2 *131:A 0
 3 *75:13 9.19982e-05
 4 *75:11 0.000156144
-5 *75:9 0.000605408
-6 *75:7 0.000583667
+5 *75:9 0.000600452
+6 *75:7 0.000578711
 7 *75:5 0.00173512
 8 *61:5 *75:5 0
 9 *61:5 *75:9 0
 10 *61:9 *75:9 0
 11 *62:6 *75:11 4.76924e-05
-12 *62:8 *75:9 0.00108536
+12 *62:8 *75:9 0.00113858
 13 *62:8 *75:13 0
 *RES
 1 v1_in *75:5 13.6928 

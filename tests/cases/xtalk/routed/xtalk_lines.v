@@ -219,8 +219,8 @@ module xtalk_lines (a0_in,
     .Q(q_dfrbp),
     .Q_N(qn_dfrbp),
     .CLK(v6));
- sg13g2_dlhq_1 r_dlhq (.D(v0),
-    .GATE(v1),
+ sg13g2_dlhq_1 r_dlhq (.D(v1),
+    .GATE(v0),
     .Q(q_dlhq));
  sg13g2_dllrq_1 r_dllrq (.D(v2),
     .GATE_N(v3),
