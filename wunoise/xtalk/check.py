@@ -23,7 +23,7 @@ from ..timing.conventions import FAST_EDGE_S, Conventions
 from .cells import CellError, holding_inputs
 from .design import Design, Net, PinRef
 from .verdict import polarity
-from .victim import OUT_SETTLE_FRAC, RERUNS, WINDOW_S, Glitch, Receiver, glitches, net_sim
+from .victim import OUT_SETTLE_FRAC, RERUNS, VERDICT_BACK_FRAC, WINDOW_S, Glitch, Receiver, glitches, net_sim
 
 Ramps = dict[str, float]
 
@@ -117,7 +117,10 @@ class SpiceOutcome:
     analysis_s: float
 
 
-def spice_task(setup: Setup, design: Design, item: SpiceItem, sim: Simulator) -> SpiceOutcome:
+def spice_task(setup: Setup, design: Design, item: SpiceItem, sim: Simulator,
+               back_frac: float = VERDICT_BACK_FRAC) -> SpiceOutcome:
+    """The receiving cell in its held state on the victim net; the run is long enough when its
+    output sits at a rail and it flipped or the glitch is back_frac of its height from the end."""
     t0 = time.monotonic()
     st, vdd = item.state, setup.vdd
     receiver = Receiver(item.pin, st, held_bias(setup, st, sim))
@@ -128,7 +131,7 @@ def spice_task(setup: Setup, design: Design, item: SpiceItem, sim: Simulator) ->
         m = sim.run(nd.sim)
         if abs(m["out_pre"] - held_out) > OUT_SETTLE_FRAC * vdd:
             raise SimError(nd.sim.name, None, f"output {m['out_pre']:.3f} V when the aggressors switch, held {held_out:g} V")
-        (g,), back = glitches(nd, m, item.case.net, item.case.quiet, vdd)
+        (g,), back = glitches(nd, m, item.case.net, item.case.quiet, vdd, back_frac)
         end = m["out_end"]
         flip = "t_cross" in m
         at_rail = min(end, vdd - end) <= OUT_SETTLE_FRAC * vdd

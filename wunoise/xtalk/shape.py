@@ -19,10 +19,11 @@ from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
 from .check import SpiceItem, spice_task
 from .design import Design
+from .victim import BACK_FRAC
 
 
 def _compare(setup: Setup, design: Design, item: SpiceItem, sim: Simulator) -> dict:
-    base = spice_task(setup, design, item, sim)
+    base = spice_task(setup, design, item, sim, BACK_FRAC)  # its tail to 2 %: the width is the area's
     h, w = base.height_v, base.width_s
     k_max = setup.vdd / h  # the triangle tables stop at the rail: so does the scaled glitch
     flips = lambda k: spice_task(setup, design, replace(item, agg_scale=round(k, 6)), sim).flip  # noqa: E731

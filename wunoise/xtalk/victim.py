@@ -24,7 +24,8 @@ from .design import PORT_DRIVER, Design, Net, PinRef
 T_AGG_S = 0.1e-9  # the aggressors start switching here, after the operating point
 WINDOW_S = 2e-9  # run this long after the ramps; a glitch not back by then is rerun longer
 RERUNS = (1, 4, 16)  # the windows, in WINDOW_S: a weak driver on a heavily coupled net decays over ~10 ns
-BACK_FRAC = 0.02  # back: within 2 % of its height (or BACK_MIN_V) of the quiet level at the end
+BACK_FRAC = 0.02  # back: within 2 % of its height (or BACK_MIN_V) of the quiet level at the end (the area)
+VERDICT_BACK_FRAC = 0.1  # a SPICE verdict needs the glitch only this far down its tail, the output at a rail
 BACK_MIN_V = 2e-3
 STEPS_PER_RAMP = 20  # the step is at most a twentieth of the fastest aggressor ramp (NGSPICE_NOTES.md)
 OUT_SETTLE_FRAC = 0.1  # the receiving cell's output within 10 % VDD of a rail at the end
@@ -185,7 +186,8 @@ def _receiver_ic(r: Receiver, sub: Subckt) -> str:
     return ".ic " + " ".join(ic)
 
 
-def glitches(nd: NetDeck, m: Mapping[str, float], net: Net, quiet: int, vdd: float) -> tuple[list[Glitch], bool]:
+def glitches(nd: NetDeck, m: Mapping[str, float], net: Net, quiet: int, vdd: float,
+             back_frac: float = BACK_FRAC) -> tuple[list[Glitch], bool]:
     """Each observed pin's glitch as (height, width), and whether all were back at the end."""
     out, back = [], True
     refs = {r.label: r for r in net.loads}
@@ -196,6 +198,6 @@ def glitches(nd: NetDeck, m: Mapping[str, float], net: Net, quiet: int, vdd: flo
                            f"quiet level {quiet * vdd:g} V")
         height = abs(m[f"{p}_ext"] - q)
         area = abs(m[f"{p}_int"] - q * nd.span_s)
-        back &= abs(m[f"{p}_end"] - q) <= max(BACK_MIN_V, BACK_FRAC * height)
+        back &= abs(m[f"{p}_end"] - q) <= max(BACK_MIN_V, back_frac * height)
         out.append(Glitch(refs[label], q, height, 2 * area / height if height > 0 else 0.0, area))
     return out, back
