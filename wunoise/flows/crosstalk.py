@@ -26,7 +26,8 @@ from ..xtalk import verdict
 from ..xtalk.cells import library_pins
 from ..kit.netlist import read_cells
 from ..kit.stimulus import CELLS
-from ..xtalk.check import NetCase, SpiceItem, quiet_levels, ramps_for, spice_verdicts, states_sharing, table_rows
+from ..xtalk.check import (NetCase, SpiceItem, quiet_levels, ramps_for, spice_search, spice_verdicts, states_sharing,
+                           table_rows)
 from ..xtalk.design import Design
 from ..xtalk.parametric import LENGTHS_UM, length_of, line_rc, write_parametric
 from ..xtalk.spef import read_spef, scale_coupling
@@ -44,7 +45,7 @@ class Case:
     spef: Path
     sdc: Path
     top: str
-    spice_every: bool = False  # SPICE verdict on every judged pin (the parametric lines: the first failing length)
+    first_flip: bool = False  # parametric lines: SPICE verdicts from the longest line down to one that holds
 
 
 def builtin_case(name: str, out: Path, lib: Path, setup: Setup) -> Case:
@@ -55,7 +56,7 @@ def builtin_case(name: str, out: Path, lib: Path, setup: Setup) -> Case:
         hdr = setup.header
         cells = sorted({c for c, _, _ in read_noise(lib, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)})
         v, s, c = write_parametric(out / "xtalk" / "parametric" / "design", cells, LENGTHS_UM)
-        return Case("parametric", v, s, c, "parametric", spice_every=True)
+        return Case("parametric", v, s, c, "parametric", first_flip=True)
     if name == "gcd":
         d = out / "xtalk" / "gcd"
         if not (d / "gcd.spef").is_file():
@@ -103,13 +104,18 @@ def run_case(case: Case, setup: Setup, engine: Engine, our_lib: Path, out: Path,
                                                                      if r.cell in CELLS} - set(setup.netlists))),
                                      **setup.netlists})
     rows = verdict.judge(table_rows(setup, design, list(cases.values()), engine), tables)
-    chosen = verdict.spice_selection(rows, sample, seed, every=case.spice_every)
+    chosen = verdict.spice_selection(rows, sample, seed)
     rows["spice"] = ""
+    if case.first_flip:  # first the longest lines of each pin and level, down to one that holds
+        judged = rows[rows.verdict.isin(["pass", "fail", "beyond table"]) & (rows.height_v > 0)].copy()
+        judged["length_um"] = judged.net.map(length_of)
+        groups = [g.sort_values("length_um", ascending=False) for _, g in judged.groupby(["cell", "cell_pin", "quiet"])]
+        _merge(rows, spice_search(setup, design, cases, groups, engine))
+        chosen &= rows.spice == ""
     if chosen.any():
-        spice = spice_verdicts(setup, design, cases, rows[chosen], engine)
-        for col in spice.columns:
-            rows.loc[spice.index, col] = spice[col]
-    shapes = shape_items(rows, cases, design, setup.vdd) if case.spice_every else []
+        _merge(rows, spice_verdicts(setup, design, cases, rows[chosen], engine))
+    chosen = rows.spice != ""
+    shapes = shape_items(rows, cases, design, setup.vdd) if case.first_flip else []
     if shapes:
         table = shape_comparison(setup, design, shapes, engine)
         replace_atomically(folder / "shapes.csv", lambda p: table.to_csv(p, index=False))
@@ -145,6 +151,11 @@ def shape_items(rows: pd.DataFrame, cases: dict, design: Design, vdd: float) -> 
         flipped = [s for s in states if f"{s.state}:flip" in r.spice_states.split()]
         items.append(SpiceItem(cases[(r.net, r.quiet)], refs[(r.net, r.pin)], (flipped or states)[0]))
     return items
+
+
+def _merge(rows: pd.DataFrame, spice: pd.DataFrame) -> None:
+    for col in spice.columns:
+        rows.loc[spice.index, col] = spice[col]
 
 
 def _runtime(rows: pd.DataFrame) -> str:
@@ -244,8 +255,9 @@ def parametric_markdown(rows: pd.DataFrame, folder: Path) -> str:
     lines = ["## Parametric lines: the length at which each pin first fails", "",
              f"Per-length RC: {line_rc().source}. Victim driver sg13g2_inv_1, aggressor driver sg13g2_buf_4 "
              "(its slew from OpenSTA on the SPEF), lengths " + ", ".join(f"{x}" for x in LENGTHS_UM) +
-             " um; every judged pin-level has a SPICE verdict. Empty: none up to 2 mm. A length beyond the "
-             "table: the glitch is wider than the table's width axis and below its last height (not judged).", "",
+             " um. SPICE: per pin and level from 2 mm down to the first length that does not flip (the glitch grows "
+             "with length), besides the check's own selection. Empty: none up to 2 mm. Beyond the table: the "
+             "glitch is wider than the table's width axis and below its last height (not judged by it).", "",
              "| cell | pin | quiet | first fail by table (um) | first beyond the table (um) | first flip in SPICE (um) "
              "| glitch at 2 mm (V) |", "|---|---|---|---|---|---|---|"]
     for r in first.itertuples():
@@ -286,7 +298,8 @@ What the check does, for every net that drives an input pin of a sequential cell
   state that shares the table (`wunoise states`, the study's held run), its other inputs at their
   held levels: a flip is its output crossing VDD/2, the tables' true violation. Pins within 20 %
   of their table height (or read beyond the table's width axis), plus 20 others at random
-  (seeded), get one; the parametric lines get one on every pin.
+  (seeded), get one; on the parametric lines each pin and level also gets them from its 2 mm line
+  down to the first length that does not flip.
 
 A miss is a pin the table passes and SPICE flips: the check fails on any, and on any OpenSTA
 warning while reading the SPEF.

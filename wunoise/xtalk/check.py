@@ -145,26 +145,54 @@ def states_sharing(cell: str, pin: str, pol: str) -> list[HeldState]:
     return [st for st in held_states(cell, (pin,)) if st.polarity == pol]
 
 
+def _row_items(rows: pd.DataFrame, cases: Mapping[tuple[str, int], NetCase]) -> dict[object, list[SpiceItem]]:
+    """Each row's receiving pin in every held state that shares its table."""
+    refs = {(n.name, r.label): r for n in (c.net for c in cases.values()) for r in n.loads}
+    return {idx: [SpiceItem(cases[(r.net, r.quiet)], refs[(r.net, r.pin)], st)
+                  for st in states_sharing(r.cell, r.cell_pin, r.polarity)] for idx, r in rows.iterrows()}
+
+
+def _verdict(pairs: list[tuple[SpiceItem, SpiceOutcome]]) -> dict[str, object]:
+    """`flip` when any state's output switches (the worst state decides, as the table's
+    lowest height does)."""
+    flipped = [it.state.state for it, o in pairs if o.flip]
+    return {"spice": "flip" if flipped else "no flip",
+            "spice_states": " ".join(f"{it.state.state}:{'flip' if o.flip else 'no'}" for it, o in pairs),
+            "spice_height_v": round(max(o.height_v for _, o in pairs), 6),
+            "spice_width_ns": round(max(o.width_s for _, o in pairs) * 1e9, 6),
+            "spice_run_s": round(sum(o.run_s for _, o in pairs), 3),
+            "spice_analysis_s": round(sum(o.analysis_s for _, o in pairs), 3)}
+
+
 def spice_verdicts(setup: Setup, design: Design, cases: Mapping[tuple[str, int], NetCase], rows: pd.DataFrame,
                    engine: Engine) -> pd.DataFrame:
-    """For each selected row, the receiving cell in every held state that shares its table:
-    `flip` when any state's output switches (the worst state decides, as the table's lowest
-    height does)."""
-    refs = {(n.name, r.label): r for n in (c.net for c in cases.values()) for r in n.loads}
-    items, owner = [], []
-    for idx, r in rows.iterrows():
-        for st in states_sharing(r.cell, r.cell_pin, r.polarity):
-            items.append(SpiceItem(cases[(r.net, r.quiet)], refs[(r.net, r.pin)], st))
-            owner.append(idx)
-    outcomes = engine.map(partial(spice_task, setup, design), items, "SPICE verdicts")
+    """For each selected row, the receiving cell in every held state that shares its table."""
+    per_row = _row_items(rows, cases)
+    items = [(idx, it) for idx, its in per_row.items() for it in its]
+    outcomes = engine.map(partial(spice_task, setup, design), [it for _, it in items], "SPICE verdicts")
+    pairs: dict[object, list] = {}
+    for (idx, it), o in zip(items, outcomes):
+        pairs.setdefault(idx, []).append((it, o))
+    return pd.DataFrame([{"index": idx, **_verdict(p)} for idx, p in pairs.items()]).set_index("index")
+
+
+def _descend(setup: Setup, design: Design, group: list[tuple[object, list[SpiceItem]]],
+             sim: Simulator) -> list[tuple[object, dict[str, object]]]:
     out = []
-    for idx in rows.index:
-        mine = [(it, o) for it, o, k in zip(items, outcomes, owner) if k == idx]
-        flipped = [it.state.state for it, o in mine if o.flip]
-        out.append({"index": idx, "spice": "flip" if flipped else "no flip",
-                    "spice_states": " ".join(f"{it.state.state}:{'flip' if o.flip else 'no'}" for it, o in mine),
-                    "spice_height_v": round(max(o.height_v for _, o in mine), 6),
-                    "spice_width_ns": round(max(o.width_s for _, o in mine) * 1e9, 6),
-                    "spice_run_s": round(sum(o.run_s for _, o in mine), 3),
-                    "spice_analysis_s": round(sum(o.analysis_s for _, o in mine), 3)})
-    return pd.DataFrame(out).set_index("index")
+    for idx, its in group:
+        v = _verdict([(it, spice_task(setup, design, it, sim)) for it in its])
+        out.append((idx, v))
+        if v["spice"] == "no flip":
+            break
+    return out
+
+
+def spice_search(setup: Setup, design: Design, cases: Mapping[tuple[str, int], NetCase], groups: list[pd.DataFrame],
+                 engine: Engine) -> pd.DataFrame:
+    """The first failing length of each group of rows (one pin and level, ordered from the
+    longest line down): SPICE verdicts from the top until the first that does not flip. The
+    glitch grows with the line's length, so the shorter lines below it do not flip either
+    (the sampled verdicts of the check test that on other lengths)."""
+    tasks = [list(_row_items(g, cases).items()) for g in groups]
+    found = engine.map(partial(_descend, setup, design), tasks, "SPICE first flip")
+    return pd.DataFrame([{"index": idx, **v} for res in found for idx, v in res]).set_index("index")

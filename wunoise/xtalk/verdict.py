@@ -49,13 +49,10 @@ def judge(rows: pd.DataFrame, tables: Mapping[tuple[str, str, str], NoiseCurve])
     return df.sort_values(["margin_v", "net", "pin"], na_position="last").reset_index(drop=True)
 
 
-def spice_selection(df: pd.DataFrame, sample: int = SAMPLE, seed: int = 18, every: bool = False) -> pd.Series:
+def spice_selection(df: pd.DataFrame, sample: int = SAMPLE, seed: int = 18) -> pd.Series:
     """Rows that get a SPICE verdict: every judged row with margin < NEAR_FRAC of its table
-    height or read beyond the table, and `sample` other judged rows with a glitch, at random;
-    `every`: all judged rows with a glitch."""
+    height or read beyond the table, and `sample` other judged rows with a glitch, at random."""
     judged = df.verdict.isin(["pass", "fail", "beyond table"]) & (df.height_v > 0)
-    if every:
-        return judged
     near = judged & ((df.margin_v < NEAR_FRAC * df.table_v) | df.beyond_table)
     rest = df.index[judged & ~near]
     rng = np.random.default_rng(seed)
