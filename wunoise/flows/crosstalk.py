@@ -76,7 +76,7 @@ def run_case(case: Case, setup: Setup, engine: Engine, our_lib: Path, out: Path,
     """The check of one design; writes out/xtalk/<case>/crosstalk.csv, .md, summary.json.
     fault "NET[:AGGRESSOR]=FACTOR": a planted fault, the coupling capacitance between the two
     nets (all of NET's) scaled in a copy of the SPEF (the case is then <case>-fault)."""
-    t0 = time.monotonic()
+    t0, sims0, hits0 = time.monotonic(), engine.stats.sims, engine.stats.hits
     if fault:
         nets, _, factor = fault.partition("=")
         net, _, aggressor = nets.partition(":")
@@ -126,7 +126,7 @@ def run_case(case: Case, setup: Setup, engine: Engine, our_lib: Path, out: Path,
                "beyond_table": int((rows.verdict == "beyond table").sum()),
                "no_table": int((rows.verdict == "no table").sum()), "table_fail": int((rows.verdict == "fail").sum()),
                "spice_runs": int(chosen.sum()), "misses": len(missed), "sta_problems": list(sta.problems),
-               "engine": {"jobs": engine.jobs, "sims": engine.stats.sims, "cache_hits": engine.stats.hits},
+               "engine": {"jobs": engine.jobs, "sims": engine.stats.sims - sims0, "cache_hits": engine.stats.hits - hits0},
                "wall_s": round(time.monotonic() - t0, 1)}
     summary["ok"] = not missed.shape[0] and not sta.problems
     folder.mkdir(parents=True, exist_ok=True)
@@ -236,7 +236,18 @@ REPORT_LIMIT = 30  # rows of the per-pin table shown per case in reports/crossta
 
 def write_report(path: Path, out: Path, names: list[str]) -> Path:
     """reports/crosstalk.md from the cases' outputs under out/xtalk/."""
-    sections = [REPORT_HEAD]
+    sections = [REPORT_HEAD, "| case | victim nets | pin-levels | judged by table | beyond table | no table | "
+                "table fails | SPICE verdicts | SPICE flips | misses | OpenSTA on the SPEF | wall s (workers) |",
+                "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in names:
+        folder = out / "xtalk" / name
+        rows = read_rows(folder / "crosstalk.csv")
+        s = json.loads((folder / "summary.json").read_text())
+        sections.append(f"| {name} | {s['victim_nets']} | {s['pins']} | {s['judged']} | {s['beyond_table']} | "
+                        f"{s['no_table']} | {s['table_fail']} | {s['spice_runs']} | {int((rows.spice == 'flip').sum())} | "
+                        f"{s['misses']} | {'clean' if not s['sta_problems'] else 'WARNINGS'} | {s['wall_s']} "
+                        f"({s['engine']['jobs']}) |")
+    sections.append("")
     for name in names:
         folder = out / "xtalk" / name
         rows = read_rows(folder / "crosstalk.csv")
