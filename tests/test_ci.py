@@ -285,9 +285,9 @@ def test_crosstalk_check_on_the_routed_case_and_a_planted_coupling_fault(ci):
     pin held low that passed fails by its margin, and SPICE flips it."""
     from wunoise.flows.crosstalk import builtin_case, read_rows, run_case
 
-    case = builtin_case("lines", ci.cfg.out, ci.lib, ci.setup)
-    clean = run_case(case, ci.setup, ci.engine, ci.lib, ci.cfg.out, sample=100)
-    faulted = run_case(case, ci.setup, ci.engine, ci.lib, ci.cfg.out, sample=100, fault=XTALK_FAULT)
+    case = builtin_case("lines", ci.cfg.out, [ci.lib], ci.setup)
+    clean = run_case(case, ci.setup, ci.engine, [ci.lib], ci.cfg.out, sample=100)
+    faulted = run_case(case, ci.setup, ci.engine, [ci.lib], ci.cfg.out, sample=100, fault=XTALK_FAULT)
     a = read_rows(ci.cfg.out / "xtalk" / "lines" / "crosstalk.csv")
     b = read_rows(ci.cfg.out / "xtalk" / "lines-fault" / "crosstalk.csv")
     assert clean["ok"] and clean["sta_problems"] == [] and clean["misses"] == 0

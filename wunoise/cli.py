@@ -197,14 +197,15 @@ def _crosstalk(args: argparse.Namespace) -> int:
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, jobs=args.jobs,
                       cache=not args.no_cache, progress=not args.quiet)
     setup = make_setup(cfg)
-    lib = Path(args.lib) if args.lib else merged_liberty(cfg)
-    if not lib.is_file():
-        raise FileNotFoundError(f"no Liberty {lib}: run `wunoise study` first or give --lib")
+    libs = [Path(p) for p in args.lib] if args.lib else [merged_liberty(cfg)]
+    for lib in libs:
+        if not lib.is_file():
+            raise FileNotFoundError(f"no Liberty {lib}: run `wunoise study` first or give --lib")
     summaries = []
     with make_engine(cfg, setup) as engine:
         for name in args.cases:
             try:
-                summaries.append(run_case(builtin_case(name, cfg.out, lib, setup), setup, engine, lib, cfg.out,
+                summaries.append(run_case(builtin_case(name, cfg.out, libs, setup), setup, engine, libs, cfg.out,
                                           args.sample, args.fault))
             except SpefError as exc:  # a ValueError: not among main()'s one-line errors
                 print(f"wunoise: error: {exc}", file=sys.stderr)
@@ -365,7 +366,7 @@ def main(argv: list[str] | None = None) -> int:
                                          "with SPICE verdicts")
     s.add_argument("cases", nargs="+", help="lines (tests/cases/xtalk), parametric, gcd (out/xtalk/gcd, make "
                                             "xtalk-gcd), or NAME=VERILOG,SPEF,SDC,TOP")
-    s.add_argument("--lib", help="our Liberty (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
+    s.add_argument("--lib", nargs="+", help="our Liberty files (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS), help="cells whose netlists the study used")
     s.add_argument("--sample", type=at_least_0, default=20, help="SPICE verdicts on this many random pins besides "
                                                                  "those within 20 %% of their table")

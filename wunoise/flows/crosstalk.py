@@ -48,13 +48,19 @@ class Case:
     first_flip: bool = False  # parametric lines: SPICE verdicts from the longest line down to one that holds
 
 
-def builtin_case(name: str, out: Path, lib: Path, setup: Setup) -> Case:
+def noise_tables(libs: list[Path], setup: Setup) -> dict:
+    """(cell, pin, polarity) -> noise table, over our libraries (noise_playback.read_noise)."""
+    hdr = setup.header
+    return {k: v for lib in libs for k, v in read_noise(lib, hdr.unit("time_unit"), hdr.unit("voltage_unit"),
+                                                         setup.vdd).items()}
+
+
+def builtin_case(name: str, out: Path, libs: list[Path], setup: Setup) -> Case:
     if name == "lines":
         return Case("lines", ROUTED / "xtalk_lines.v", ROUTED / "xtalk_lines.spef", ROUTED / "xtalk_lines.sdc",
                     "xtalk_lines")
     if name == "parametric":
-        hdr = setup.header
-        cells = sorted({c for c, _, _ in read_noise(lib, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)})
+        cells = sorted({c for c, _, _ in noise_tables(libs, setup)})
         v, s, c = write_parametric(out / "xtalk" / "parametric" / "design", cells, LENGTHS_UM)
         return Case("parametric", v, s, c, "parametric", first_flip=True)
     if name == "gcd":
@@ -71,7 +77,7 @@ def builtin_case(name: str, out: Path, lib: Path, setup: Setup) -> Case:
     raise KeyError(f"unknown crosstalk case {name!r}: lines, parametric, gcd or NAME=VERILOG,SPEF,SDC,TOP")
 
 
-def run_case(case: Case, setup: Setup, engine: Engine, our_lib: Path, out: Path, sample: int = verdict.SAMPLE,
+def run_case(case: Case, setup: Setup, engine: Engine, our_libs: list[Path], out: Path, sample: int = verdict.SAMPLE,
              fault: str | None = None, seed: int = 18) -> dict:
     """The check of one design; writes out/xtalk/<case>/crosstalk.csv, .md, summary.json.
     fault "NET[:AGGRESSOR]=FACTOR": a planted fault, the coupling capacitance between the two
@@ -89,12 +95,12 @@ def run_case(case: Case, setup: Setup, engine: Engine, our_lib: Path, out: Path,
         case = replace(case, name=f"{case.name}-fault", spef=faulted)
     folder = out / "xtalk" / case.name
     kit_lib = setup.kit.liberty(setup.corner)
-    pins = library_pins([our_lib, kit_lib])
+    pins = library_pins([*our_libs, kit_lib])
     spef = read_spef(case.spef)
     design = Design.read(case.verilog, spef, pins)
-    sta = sta_slews(sta_libraries(our_lib, kit_lib, folder / "sta"), case.verilog, case.top, case.sdc, case.spef)
+    sta = sta_slews(sta_libraries(our_libs, kit_lib, folder / "sta"), case.verilog, case.top, case.sdc, case.spef)
     hdr = setup.header
-    tables = read_noise(our_lib, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
+    tables = noise_tables(our_libs, setup)
     conv = Conventions.from_header(hdr)
     victims = design.victims()
     cases = {(n.name, q): NetCase(n, q, ramps_for(design, n, q, sta.slews, conv))
@@ -121,7 +127,7 @@ def run_case(case: Case, setup: Setup, engine: Engine, our_lib: Path, out: Path,
         replace_atomically(folder / "shapes.csv", lambda p: table.to_csv(p, index=False))
     missed = verdict.misses(rows)
     summary = {"case": case.name, "fault": fault, "inputs": {k: str(getattr(case, k)) for k in ("verilog", "spef", "sdc", "top")},
-               "liberty": str(our_lib), "victim_nets": len(victims), "pins": len(rows),
+               "liberty": [str(p) for p in our_libs], "victim_nets": len(victims), "pins": len(rows),
                "judged": int(rows.verdict.isin(["pass", "fail"]).sum()),
                "beyond_table": int((rows.verdict == "beyond table").sum()),
                "no_table": int((rows.verdict == "no table").sum()), "table_fail": int((rows.verdict == "fail").sum()),
@@ -190,7 +196,8 @@ def case_markdown(case: Case, rows: pd.DataFrame, summary: dict, limit: int | No
     agree = verdict.agreement(rows) if (rows.spice != "").any() else None
     lines = [f"## Crosstalk check: {case.name}", "",
              f"Inputs: `{case.verilog.name}`, `{case.spef.name}`, `{case.sdc.name}` (top `{case.top}`), Liberty "
-             f"`{Path(summary['liberty']).name}`. {summary['victim_nets']} victim nets, {summary['pins']} pin-levels: "
+             + ", ".join(f"`{Path(p).name}`" for p in summary["liberty"]) + " and the kit's for the other cells. "
+             f"{summary['victim_nets']} victim nets, {summary['pins']} pin-levels: "
              f"{summary['judged']} judged by a table, {summary['beyond_table']} wider than their table's width axis "
              f"(decided by SPICE), {summary['no_table']} without a table, "
              f"{summary['table_fail']} failing by table; {summary['spice_runs']} with a SPICE verdict. "
