@@ -454,9 +454,9 @@ the latch's storage node is static and its keeper is off the clock path.
 
 ## Crosstalk glitch check on a routed design (`wunoise crosstalk`, `make crosstalk`)
 
-    wunoise crosstalk lines parametric gcd [--lib OUR.lib] [--sample 20] [--report reports/crosstalk.md]
+    wunoise crosstalk lines parametric gcd [--lib OUR.lib ...] [--sample 20] [--report reports/crosstalk.md]
     wunoise crosstalk NAME=NETLIST.v,DESIGN.spef,DESIGN.sdc,TOP        # any flat routed design
-    wunoise crosstalk lines --fault v6:v5=10                          # a planted fault: one coupling x10
+    wunoise crosstalk lines --fault v0:a0=10                          # a planted fault: one coupling x10
     make crosstalk          # gcd routed, the six cells and gcd's flop studied, the three cases, the report
 
 The user's question, for a routed die: which coupled glitches on the data, clock and reset
@@ -509,6 +509,10 @@ netlist (`make xtalk-gcd`); its 35 flops are `sg13g2_dfrbpq_1`, which the study 
 (`wunoise study --cells sg13g2_dfrbpq_1`: held states in `kit/stimulus.py`, logic in the writer).
 
 CI (`tests/test_ci.py`, on the CI's fresh dlhq_1/dfrbp_2 Liberty; the other cells' pins are "no
-table") runs `lines` and the planted fault `v6:v5=10` (dfrbp_2's CLK line and the D line routed
-beside it); `tests/test_crosstalk.py` checks the reader, OpenSTA reading the committed and the
-parametric SPEF clean, the per-length RC, the driver levels and the verdict logic.
+table") runs `lines` with a SPICE verdict on every judged pin, and the planted fault `v0:a0=10`
+(dlhq_1's GATE line and the aggressor routed beside it, 21.4 fF): held low, its glitch goes from
+0.293 V at 0.43 ns (margin +0.551 V, no flip) to 0.749 V at 1.43 ns (margin -0.014 V against the
+table's 0.735 V, SPICE flips in both held states). `tests/test_crosstalk.py` checks the reader,
+OpenSTA reading the committed and the parametric SPEF clean, the per-length RC, the driver
+levels and the verdict logic. Cold, pinned to 2 cores (load 24): the two CI runs 2.1 min,
+`tests/test_crosstalk.py` 13 s.
