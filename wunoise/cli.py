@@ -189,7 +189,10 @@ def _ro(args: argparse.Namespace) -> int:
     return 0 if stats["met"] else 1
 
 
-def _crosstalk(args: argparse.Namespace) -> int:
+def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
+    import os
+    import time
+
     from .flows.crosstalk import builtin_case, run_case, write_report
     from .flows.study import make_engine
     from .xtalk.spef import SpefError
@@ -201,7 +204,7 @@ def _crosstalk(args: argparse.Namespace) -> int:
     for lib in libs:
         if not lib.is_file():
             raise FileNotFoundError(f"no Liberty {lib}: run `wunoise study` first or give --lib")
-    summaries = []
+    summaries, load0 = [], os.getloadavg()[0]
     with make_engine(cfg, setup) as engine:
         for name in args.cases:
             try:
@@ -215,7 +218,9 @@ def _crosstalk(args: argparse.Namespace) -> int:
                   f"verdicts, {s['misses']} misses, OpenSTA {'clean' if not s['sta_problems'] else 'WARNED'} "
                   f"({s['wall_s']} s) -> {cfg.out / 'xtalk' / s['case']}/crosstalk.md")
     if args.report:
-        print(f"wrote {write_report(Path(args.report), cfg.out, [s['case'] for s in summaries])}")
+        made_by = (f"`wunoise crosstalk {' '.join(argv)}`, load average {load0:.1f} before and "
+                   f"{os.getloadavg()[0]:.1f} after on {os.cpu_count()} cores, {time.strftime('%Y-%m-%d %H:%M %Z')}.")
+        print(f"wrote {write_report(Path(args.report), cfg.out, [s['case'] for s in summaries], made_by)}")
     return 0 if all(s["ok"] for s in summaries) else 1
 
 
@@ -378,7 +383,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None)
     s.add_argument("--quiet", action="store_true")
-    s.set_defaults(fn=_crosstalk)
+    s.set_defaults(fn=lambda a: _crosstalk(a, (argv or sys.argv[1:])[1:]))
 
     args = p.parse_args(argv)
     try:

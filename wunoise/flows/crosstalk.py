@@ -241,9 +241,9 @@ def read_rows(path: Path) -> pd.DataFrame:
 REPORT_LIMIT = 30  # rows of the per-pin table shown per case in reports/crosstalk.md (all in the CSV)
 
 
-def write_report(path: Path, out: Path, names: list[str]) -> Path:
-    """reports/crosstalk.md from the cases' outputs under out/xtalk/."""
-    sections = [REPORT_HEAD, "| case | victim nets | pin-levels | judged by table | beyond table | no table | "
+def write_report(path: Path, out: Path, names: list[str], made_by: str) -> Path:
+    """reports/crosstalk.md from the cases' outputs under out/xtalk/; made_by: the command and load."""
+    sections = [REPORT_HEAD, f"This file: {made_by}", "", "| case | victim nets | pin-levels | judged by table | beyond table | no table | "
                 "table fails | SPICE verdicts | SPICE flips | misses | OpenSTA on the SPEF | wall s (workers) |",
                 "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in names:
@@ -298,8 +298,9 @@ def parametric_markdown(rows: pd.DataFrame, folder: Path) -> str:
 
 REPORT_HEAD = """# Crosstalk glitch check (issue 18)
 
-Made by `make crosstalk` (`wunoise crosstalk lines parametric gcd --report reports/crosstalk.md`);
-the full per-pin tables are `out/xtalk/<case>/crosstalk.csv`.
+`make crosstalk` makes it on a study of the six cells and gcd's flop (`wunoise crosstalk lines
+parametric gcd --report reports/crosstalk.md`); the full per-pin tables are
+`out/xtalk/<case>/crosstalk.csv`.
 
 What the check does, for every net that drives an input pin of a sequential cell (a victim):
 - the victim's driver (the kit's transistor netlist) holds its quiet level, each level in turn,
