@@ -102,13 +102,3 @@ class Design:
             name = self.spef.net_of(other)
             total[name] = total.get(name, 0.0) + c
         return tuple(sorted(((n, c) for n, c in total.items() if c > 0), key=lambda x: -x[1]))
-
-    def aggressor_driver(self, net: str) -> PinRef | None:
-        """The output pin driving an aggressor net; None for an input port."""
-        for inst in self.netlist.instances:
-            for pin, n in inst.pins.items():
-                if n == net and self.pins[inst.cell][pin].direction == "output":
-                    return PinRef(inst.name, inst.cell, pin)
-        if net in self.netlist.inputs:
-            return None
-        raise CellError(f"aggressor net {net} has no driver in the netlist")

@@ -34,10 +34,8 @@ OUT_SETTLE_FRAC = 0.1  # the receiving cell's output within 10 % VDD of a rail a
 @dataclass(frozen=True)
 class Glitch:
     pin: PinRef
-    quiet_v: float
     height_v: float  # distance of the extreme from the quiet level
     width_s: float  # 2 area / height
-    area_vs: float
 
 
 @dataclass(frozen=True)
@@ -199,5 +197,5 @@ def glitches(nd: NetDeck, m: Mapping[str, float], net: Net, quiet: int, vdd: flo
         height = abs(m[f"{p}_ext"] - q)
         area = abs(m[f"{p}_int"] - q * nd.span_s)
         back &= abs(m[f"{p}_end"] - q) <= max(BACK_MIN_V, back_frac * height)
-        out.append(Glitch(refs[label], q, height, 2 * area / height if height > 0 else 0.0, area))
+        out.append(Glitch(refs[label], height, 2 * area / height if height > 0 else 0.0))
     return out, back
