@@ -524,6 +524,8 @@ its 1-4 held states. sg13g2_dfrbpq_1 characterised (`wunoise study --cells sg13g
 --shapes 200`, 4 min truth and 6 min timing on 3 workers): playback worst 1.49 %, CLK->Q against
 the kit's median 2.1-3.2 %, worst -8.8 %. The report's tables are the CI Liberty's dlhq_1 and
 dfrbp_2 (the study's curves) and dfrbpq_1's: the six-cell typ Liberty was not ready (`UNMET.md`).
+On it (appended to the report), the routed case: 14 pass and 14 beyond the table, 28 SPICE
+verdicts, no flip, 0 misses (the largest: sdfrbpq_1 RESET_B held high, 0.39 V at 1.86 ns).
 
 CI (`tests/test_ci.py`, on the CI's fresh dlhq_1/dfrbp_2 Liberty; the other cells' pins are "no
 table") runs `lines` with a SPICE verdict on every judged pin, and the planted fault `v0:a0=10`

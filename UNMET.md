@@ -11,7 +11,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | full cold `make study` (six cells, 400 shapes per pin-state, timing, Liberty, checks) | <= 20 min on 8 cores | 25.6 min on the 8-core VM, quiet, 2026-12-16, ngspice-45, clean clone (`/usr/bin/time make study`, venv set-up included): truth 9.9 min (31 574 runs, 4 170 s of ngspice analysis; the held start), NLDM and constraint timing 13.1 min (10 127 runs, 5 115 s), device sweeps, Liberty and the four checks the rest | the truth stages halved (20.3 to 9.9 min, analysis 9 157 to 4 170 s at equal answers); the timing stage is now the larger: its 8 620 constraint bisection runs (4 168 s of its 5 115 s) still run their full windows (only the 1 584 NLDM arc decks, 960 s, end when settled; issue 14 item 4), and the engine's wall is 1.14x (truth) and 1.23x (timing) its analysis limit (analysis / 8 cores) | 14 (target from 6) |
 | off-grid noise-table playback, worst error per cell | <= 2 % | 4.6-4.9 % on three cells (bound today 5 %) | tables on a fixed 10-point log width grid, interpolated linearly in log(width); at 1.4 ns on dlhq_1 GATE the table's flat extension is ~4 % above direct bisection because the curve still falls at 1 ns | 17 |
 | crosstalk check: coupled glitches judged by the noise tables (`wunoise crosstalk`) | every victim pin with a glitch judged by its table (pass or fail) | 2026-12-16, `reports/crosstalk.md`: the routed test design 5 of its 8 pin-levels with a glitch and a table, the parametric lines 39 of 117 (every pin from 1 mm on), have glitches 1.0-2.8 ns wide, beyond the tables' 1 ns axis and below their last height: `beyond table`, decided by SPICE alone (7 flip, at 2 mm: dlhq_1 GATE, dfrbp_2 and dfrbpq_1 CLK and RESET_B) | the width axis ends at max(5x the slowest internal edge, 1 ns); an RC-coupled glitch on a long, weakly held line lasts longer, and there the curves still fall (dlhq_1 GATE: 0.716 V at 2.25 ns flips, the table's end is 0.735 V at 1 ns), so a flat extension would pass what flips | 17 (per-table width axis), 18 |
-| crosstalk report on the tables of all six cells and gcd's flop | `reports/crosstalk.md` with every victim pin of the six cells judged by our typ tables (`make crosstalk`) | 2026-12-16 18:34 UTC: made with the CI Liberty's dlhq_1 and dfrbp_2 tables (the same curves as the study's) and dfrbpq_1's (`wunoise study --cells sg13g2_dfrbpq_1`); the pins of dllrq_1, sdfrbpq_1, sdfbbp_1 and lgcp_1 (34 of 42 pin-levels of the routed design) are `no table` | the six-cell typ Liberty of the lead's study was not written by 18:12 on the shared VM (load 24-28); timing the four cells here ran 2 of 175 tasks in 5 min | 18 |
+| crosstalk report on the tables of all six cells and gcd's flop | `reports/crosstalk.md` with every victim pin of the six cells judged by our typ tables, the three cases (`make crosstalk`) | 2026-12-16: the three cases made 18:34 UTC with the CI Liberty's dlhq_1 and dfrbp_2 tables (the study's curves) and dfrbpq_1's, the pins of dllrq_1, sdfrbpq_1, sdfbbp_1 and lgcp_1 `no table`; the routed case alone again at 19:20 on the lead's six-cell Liberty (appended: 42 pin-levels, 14 pass and 14 beyond the table, 28 SPICE verdicts, no flip, 0 misses); its parametric and gcd runs stopped at load 35 | the six-cell typ Liberty of the lead's study was written only after 19:00 on the shared VM (load 24-35), and `make test` had to finish before the 20:40 deadline | 18 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
 by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a

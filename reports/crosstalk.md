@@ -213,3 +213,73 @@ Every victim pin, sorted by margin (the 30 lowest):
 | clknet_3_3__leaf_clk | dpath.a_reg.out[7]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 1 | dpath.a_lt_b$in1[9]:0.95 net142:0.91 _231_:0.65 dpath.a_lt_b$in0[11]:0.56 | 4.56 | 0.0092 | 0.2995 | 1.0749 | 1.0657 | 99.2 | pass |  |
 | clknet_3_5__leaf_clk | dpath.a_reg.out[3]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 0 | clknet_3_4__leaf_clk:0.70 _156_:0.52 _160_:0.44 dpath.a_lt_b$in1[2]:0.29 | 2.81 | 0.0057 | 0.1949 | 1.0754 | 1.0698 | 99.5 | pass |  |
 | clknet_3_3__leaf_clk | dpath.b_reg.out[10]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 1 | dpath.a_lt_b$in1[9]:0.95 net142:0.91 _231_:0.65 dpath.a_lt_b$in0[11]:0.56 | 4.56 | 0.0089 | 0.2963 | 1.0790 | 1.0701 | 99.2 | pass |  |
+
+## The routed case on the study's six-cell typ Liberty
+
+Made at 19:20-19:23 UTC by `wunoise crosstalk lines --lib out/mainlib/wunoise_sg13g2_typ.lib
+out/dfrbpq/liberty/sg13g2_dfrbpq_1.lib --cells sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2
+sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 sg13g2_dfrbpq_1 --no-cache --jobs 3 --out out/full`
+(the lead's six-cell study Liberty, written after the report above; load average ~30), its
+`crosstalk.md` appended here. The parametric lines and gcd on it were stopped at load 35 so that
+`make test` could finish before the deadline (`UNMET.md`).
+
+### Crosstalk check: lines, on the six cells' tables
+
+Inputs: `xtalk_lines.v`, `xtalk_lines.spef`, `xtalk_lines.sdc` (top `xtalk_lines`), Liberty `wunoise_sg13g2_typ.lib`, `sg13g2_dfrbpq_1.lib` and the kit's for the other cells. 19 victim nets, 42 pin-levels: 19 judged by a table, 14 wider than their table's width axis (decided by SPICE), 9 without a table, 0 failing by table; 28 with a SPICE verdict. OpenSTA on the SPEF: clean. **Misses (table pass, SPICE flip): 0.**
+
+Runtime per victim: table decks: 32 (net, level), ngspice analysis 0.091 s mean, 0.220 s max; wall per task 1.329 s mean; SPICE verdicts: 28 pins, analysis 6.036 s mean, 12.302 s max per pin (all its held states). Whole case 168.3 s with 3 workers (148 ngspice runs, 0 from the cache).
+
+Agreement (pin-levels with a SPICE verdict):
+
+| table \ SPICE | no flip | flip |
+|---|---|---|
+| pass | 14 | 0 |
+| fail | 0 | 0 |
+| beyond table | 14 | 0 |
+
+Every victim pin, sorted by margin:
+
+| net | pin | cell | quiet | aggressors (fF) | coupling fF | height V | width ns | table V | margin V | margin % | table | SPICE |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| v10 | r_sdfrbpq/RESET_B | sg13g2_sdfrbpq_1 | 1 | v8:62.18 a8:61.27 v9:1.08 | 124.54 | 0.3918 | 1.8568 | 0.8736 | 0.4819 | 55.2 | beyond table | no flip (q0_clk0:no q1_clk0:no q0_clk1:no q1_clk1:no) |
+| v12 | r_sdfbbp/CLK | sg13g2_sdfbbp_1 | 1 | v13:46.31 v11:1.45 | 47.76 | 0.2209 | 1.1331 | 0.7541 | 0.5333 | 70.7 | pass | no flip (q0_clk1:no q1_clk1:no) |
+| v0 | r_dlhq/GATE | sg13g2_dlhq_1 | 0 | a0:21.38 v1:17.79 a0_out:0.08 | 39.25 | 0.2931 | 0.4313 | 0.8442 | 0.5511 | 65.3 | pass | no flip (q0:no q1:no) |
+| v6 | r_dfrbp/CLK | sg13g2_dfrbp_2 | 1 | v5:77.58 v7:1.03 | 78.61 | 0.2197 | 2.0186 | 0.7758 | 0.5561 | 71.7 | beyond table | no flip (q0_clk1:no q1_clk1:no) |
+| v9 | r_sdfrbpq/CLK | sg13g2_sdfrbpq_1 | 1 | v8:62.21 scd:15.72 v10:1.08 | 79.02 | 0.1786 | 2.4189 | 0.7746 | 0.5960 | 77.0 | beyond table | no flip (q0_clk1:no q1_clk1:no) |
+| v13 | r_sdfbbp/RESET_B | sg13g2_sdfbbp_1 | 1 | v12:46.31 | 46.31 | 0.2023 | 1.2037 | 0.8032 | 0.6010 | 74.8 | pass | no flip (q0_clk0:no q1_clk0:no q0_clk1:no q1_clk1:no) |
+| v9 | r_sdfrbpq/CLK | sg13g2_sdfrbpq_1 | 0 | v8:62.21 scd:15.72 v10:1.08 | 79.02 | 0.1444 | 1.8794 | 0.7594 | 0.6149 | 81.0 | beyond table | no flip (q0_clk0:no q1_clk0:no) |
+| v12 | r_sdfbbp/CLK | sg13g2_sdfbbp_1 | 0 | v13:46.31 v11:1.45 | 47.76 | 0.1150 | 1.3325 | 0.7381 | 0.6231 | 84.4 | pass | no flip (q0_clk0:no q1_clk0:no) |
+| v6 | r_dfrbp/CLK | sg13g2_dfrbp_2 | 0 | v5:77.58 v7:1.03 | 78.61 | 0.1174 | 2.4341 | 0.7676 | 0.6502 | 84.7 | beyond table | no flip (q0_clk0:no q1_clk0:no) |
+| v11 | r_sdfbbp/D | sg13g2_sdfbbp_1 | 1 | a11:45.78 v12:1.45 | 47.23 | 0.4125 | 0.6406 | 1.2000 | 0.7875 | 65.6 | pass | no flip (q1_clk0:no q1_clk1:no) |
+| v14 | r_lgcp/GATE | sg13g2_lgcp_1 | 1 | a14:30.58 | 30.58 | 0.3950 | 0.4192 | 1.2000 | 0.8050 | 67.1 | pass | no flip (en1_clk0:no en1_clk1:no) |
+| v3 | r_dllrq/GATE_N | sg13g2_dllrq_1 | 1 | v4:1.09 v2:0.00 | 1.09 | 0.0064 | 0.7021 | 0.8133 | 0.8069 | 99.2 | pass | no flip (q0:no q1:no) |
+| v2 | r_dllrq/D | sg13g2_dllrq_1 | 1 | a2:38.34 v3:0.00 | 38.34 | 0.3881 | 0.5395 | 1.2000 | 0.8119 | 67.7 | pass | no flip (q1:no) |
+| v7 | r_dfrbp/RESET_B | sg13g2_dfrbp_2 | 1 | v6:1.03 | 1.03 | 0.0023 | 1.9106 | 0.8215 | 0.8192 | 99.7 | beyond table | no flip (q0_clk0:no q1_clk0:no q0_clk1:no q1_clk1:no) |
+| v4 | r_dllrq/RESET_B | sg13g2_dllrq_1 | 1 | v3:1.09 | 1.08 | 0.0071 | 0.6498 | 0.8440 | 0.8369 | 99.2 | pass | no flip (q0:no q1:no) |
+| v8 | r_sdfrbpq/D | sg13g2_sdfrbpq_1 | 1 | v9:62.21 v10:62.18 | 124.40 | 0.3494 | 2.0541 | 1.2000 | 0.8506 | 70.9 | beyond table | no flip (q1_clk0:no q1_clk1:no) |
+| v11 | r_sdfbbp/D | sg13g2_sdfbbp_1 | 0 | a11:45.78 v12:1.45 | 47.23 | 0.3316 | 0.5111 | 1.2000 | 0.8684 | 72.4 | pass | no flip (q0_clk0:no q0_clk1:no) |
+| v2 | r_dllrq/D | sg13g2_dllrq_1 | 0 | a2:38.34 v3:0.00 | 38.34 | 0.3048 | 0.4351 | 1.2000 | 0.8952 | 74.6 | pass | no flip (q0:no) |
+| v14 | r_lgcp/GATE | sg13g2_lgcp_1 | 0 | a14:30.58 | 30.58 | 0.2920 | 0.3527 | 1.2000 | 0.9080 | 75.7 | pass | no flip (en0_clk0:no en0_clk1:no) |
+| v5 | r_dfrbp/D | sg13g2_dfrbp_2 | 1 | v6:77.58 a5_out:0.72 | 78.30 | 0.2170 | 2.0341 | 1.2000 | 0.9830 | 81.9 | beyond table | no flip (q1_clk0:no q1_clk1:no) |
+| v8 | r_sdfrbpq/D | sg13g2_sdfrbpq_1 | 0 | v9:62.21 v10:62.18 | 124.40 | 0.1977 | 2.2535 | 1.2000 | 1.0023 | 83.5 | beyond table | no flip (q0_clk0:no q0_clk1:no) |
+| v1 | r_dlhq/D | sg13g2_dlhq_1 | 1 | v0:17.79 v1_in:1.19 | 18.98 | 0.1190 | 0.7510 | 1.2000 | 1.0810 | 90.1 | pass | no flip (q1:no) |
+| v5 | r_dfrbp/D | sg13g2_dfrbp_2 | 0 | v6:77.58 a5_out:0.72 | 78.30 | 0.1153 | 2.4640 | 1.2000 | 1.0847 | 90.4 | beyond table | no flip (q0_clk0:no q0_clk1:no) |
+| v1 | r_dlhq/D | sg13g2_dlhq_1 | 0 | v0:17.79 v1_in:1.19 | 18.98 | 0.0596 | 0.8768 | 1.2000 | 1.1404 | 95.0 | pass | no flip (q0:no) |
+| scd | r_sdfrbpq/SCD | sg13g2_sdfrbpq_1 | 1 | v9:15.72 | 15.72 | 0.0477 | 1.5148 | 1.2000 | 1.1523 | 96.0 | beyond table | no flip (q1_clk0:no q1_clk1:no) |
+| scd | r_sdfbbp/SCD | sg13g2_sdfbbp_1 | 1 | v9:15.72 | 15.72 | 0.0456 | 1.5146 | 1.2000 | 1.1544 | 96.2 | beyond table | no flip (q1_clk0:no q1_clk1:no) |
+| scd | r_sdfrbpq/SCD | sg13g2_sdfrbpq_1 | 0 | v9:15.72 | 15.72 | 0.0216 | 1.9891 | 1.2000 | 1.1784 | 98.2 | beyond table | no flip (q0_clk0:no q0_clk1:no) |
+| scd | r_sdfbbp/SCD | sg13g2_sdfbbp_1 | 0 | v9:15.72 | 15.72 | 0.0200 | 1.9890 | 1.2000 | 1.1800 | 98.3 | beyond table | no flip (q0_clk0:no q0_clk1:no) |
+| sce | r_sdfbbp/SCE | sg13g2_sdfbbp_1 | 0 |  | 0.00 | 0.0000 | 0.0000 | 1.2000 | 1.2000 | 100.0 | pass |  |
+| sce | r_sdfrbpq/SCE | sg13g2_sdfrbpq_1 | 0 |  | 0.00 | 0.0000 | 0.0000 | 1.2000 | 1.2000 | 100.0 | pass |  |
+| set_n | r_sdfbbp/SET_B | sg13g2_sdfbbp_1 | 1 |  | 0.00 | 0.0000 | 0.0000 | 1.2000 | 1.2000 | 100.0 | pass |  |
+| v15 | r_lgcp/CLK | sg13g2_lgcp_1 | 0 |  | 0.00 | 0.0000 | 0.0000 | 1.2000 | 1.2000 | 100.0 | pass |  |
+| v15 | r_lgcp/CLK | sg13g2_lgcp_1 | 1 |  | 0.00 | 0.0000 | 0.0000 | 1.2000 | 1.2000 | 100.0 | pass |  |
+| sce | r_sdfbbp/SCE | sg13g2_sdfbbp_1 | 1 |  | 0.00 | 0.0000 | 0.0000 |  |  |  | no table |  |
+| sce | r_sdfrbpq/SCE | sg13g2_sdfrbpq_1 | 1 |  | 0.00 | 0.0000 | 0.0000 |  |  |  | no table |  |
+| set_n | r_sdfbbp/SET_B | sg13g2_sdfbbp_1 | 0 |  | 0.00 | 0.0000 | 0.0000 |  |  |  | no table |  |
+| v0 | r_dlhq/GATE | sg13g2_dlhq_1 | 1 | a0:21.38 v1:17.79 a0_out:0.08 | 39.25 | 0.3716 | 0.5659 |  |  |  | no table |  |
+| v10 | r_sdfrbpq/RESET_B | sg13g2_sdfrbpq_1 | 0 | v8:62.18 a8:61.27 v9:1.08 | 124.54 | 0.3348 | 1.3808 |  |  |  | no table |  |
+| v13 | r_sdfbbp/RESET_B | sg13g2_sdfbbp_1 | 0 | v12:46.31 | 46.31 | 0.0997 | 1.4993 |  |  |  | no table |  |
+| v3 | r_dllrq/GATE_N | sg13g2_dllrq_1 | 0 | v4:1.09 v2:0.00 | 1.09 | 0.0029 | 0.8925 |  |  |  | no table |  |
+| v4 | r_dllrq/RESET_B | sg13g2_dllrq_1 | 0 | v3:1.09 | 1.08 | 0.0035 | 0.7538 |  |  |  | no table |  |
+| v7 | r_dfrbp/RESET_B | sg13g2_dfrbp_2 | 0 | v6:1.03 | 1.03 | 0.0010 | 2.4540 |  |  |  | no table |  |
