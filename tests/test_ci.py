@@ -271,3 +271,34 @@ def test_fault_transistor_length_in_clock_to_q_path(ci):
     record(ci, "fault_clk_to_q_device", [device.name] + hit[["arc", "table", "err_pct"]].values.tolist())
     assert not hit.empty and set(hit.arc) <= {"CLK->Q rising_edge", "RESET_B->Q clear"}
     assert "CLK->Q rising_edge" in set(hit.arc)
+
+
+# --- 5. issue 18: the crosstalk check on the committed routed design ------------------------
+
+XTALK_FAULT = "v0:a0=10"  # dlhq_1's GATE line: its coupling to the aggressor routed beside it, x10
+
+
+def test_crosstalk_check_on_the_routed_case_and_a_planted_coupling_fault(ci):
+    """The check on tests/cases/xtalk/routed with the CI's Liberty (dlhq_1 and dfrbp_2 have
+    tables, the other four cells' pins are reported without one): OpenSTA reads the SPEF clean,
+    every judged pin gets a SPICE verdict, no miss. Then one coupling capacitance x10: the GATE
+    pin held low that passed fails by its margin, and SPICE flips it."""
+    from wunoise.flows.crosstalk import builtin_case, read_rows, run_case
+
+    case = builtin_case("lines", ci.cfg.out, [ci.lib], ci.setup)
+    clean = run_case(case, ci.setup, ci.engine, [ci.lib], ci.cfg.out, sample=100)
+    faulted = run_case(case, ci.setup, ci.engine, [ci.lib], ci.cfg.out, sample=100, fault=XTALK_FAULT)
+    a = read_rows(ci.cfg.out / "xtalk" / "lines" / "crosstalk.csv")
+    b = read_rows(ci.cfg.out / "xtalk" / "lines-fault" / "crosstalk.csv")
+    assert clean["ok"] and clean["sta_problems"] == [] and clean["misses"] == 0
+    judged = a[a.verdict != "no table"]
+    assert set(judged.cell) == set(CI_CELLS) and (judged[judged.height_v > 0].spice != "").all()
+    assert set(a[a.verdict == "no table"].cell) >= {"sg13g2_sdfrbpq_1", "sg13g2_lgcp_1"}
+    # held low (a rising glitch); held high the latch is open and GATE has no table
+    before = a[(a.net == "v0") & (a.pin == "r_dlhq/GATE") & (a.quiet == 0)].iloc[0]
+    after = b[(b.net == "v0") & (b.pin == "r_dlhq/GATE") & (b.quiet == 0)].iloc[0]
+    record(ci, "xtalk_fault", {"margin_v": [before.margin_v, after.margin_v], "height_v": [before.height_v, after.height_v],
+                               "spice": [before.spice, after.spice]})
+    assert before.verdict == "pass" and before.margin_v > 0 and before.spice == "no flip"
+    assert after.verdict == "fail" and after.margin_v < 0 and after.spice == "flip"
+    assert faulted["misses"] == 0 and faulted["sta_problems"] == []
