@@ -12,7 +12,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: prereq install study test bench keeper release
+.PHONY: prereq install study test bench keeper release sram
 
 prereq:
 	@$(PYTHON) wunoise/tools/prereq.py
@@ -45,3 +45,8 @@ release:
 	@test -n "$(TAG)" || { echo "usage: make release TAG=vX.Y"; exit 2; }
 	@$(PYTHON) wunoise/tools/unmet.py release
 	git tag -a $(TAG) -m "wunoise $(TAG)"
+
+# Issue 15: the sg13g2_sram bitline pass, a small and a large macro at typ, then reports/sram.md.
+SRAM_MACROS ?= RM_IHPSG13_1P_64x64_c2_bm_bist RM_IHPSG13_1P_1024x32_c2_bm_bist
+sram: install
+	$(PY) -m wunoise.cli sram --macro $(SRAM_MACROS) --corner $(CORNER) --out $(OUT) $(JOBS_ARG)

@@ -206,6 +206,30 @@ def _count(low: int) -> Callable[[str], int]:
 at_least_1, at_least_0 = _count(1), _count(0)
 
 
+def _sram(args: argparse.Namespace) -> int:
+    """Issue 15: the bitline pass of each macro at each corner, then reports/sram.md."""
+    from .flows.sram import SramConfig, run_sram
+    from .flows.sram_report import write_report
+
+    from .sram.cdl import macro_cdl
+
+    kit = find_kit()
+    for macro in args.macro:
+        macro_cdl(kit, macro)  # an unknown macro is refused before any folder is made
+    runs = []
+    for macro in args.macro:
+        for corner in args.corner:
+            cfg = SramConfig(Path(args.out), macro, corner, tuple(args.sources), tuple(args.alignments),
+                             args.shapes, args.widths, args.jobs, not args.no_cache, not args.quiet)
+            with folder_lock(cfg.dir, "sram"):
+                facts = run_sram(cfg)
+            print(json.dumps({"macro": macro, "corner": corner, **facts["stats"]}))
+            runs.append(cfg.dir)
+    path = write_report(runs, Path(args.report))
+    print(f"wrote {path} and out/sram/<macro>/<corner>/*.csv")
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     """Bad arguments are one line, `wunoise: error: ...`, like every other error."""
 
@@ -331,6 +355,23 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--jobs", type=at_least_1, default=None)
     s.add_argument("--quiet", action="store_true")
     s.set_defaults(fn=_locked("keeper", _ro))
+
+    s = sub.add_parser("sram", help="issue 15: glitch immunity of sg13g2_sram precharged bitlines, truth and rules")
+    s.add_argument("--macro", nargs="+", default=["RM_IHPSG13_1P_64x64_c2_bm_bist"], help="kit SRAM macros")
+    s.add_argument("--corner", nargs="+", default=["typ"], choices=("typ", "slow", "fast"))
+    s.add_argument("--sources", nargs="+", default=["wl", "wr", "pre_n", "sel", "sae"],
+                   help="wl: an unselected wordline, wr: a write enable, pre_n: the precharge, "
+                        "sel: an unselected column's select, sae: the sense clock")
+    s.add_argument("--alignments", nargs="+", type=float, default=[0.25, 0.5, 0.75],
+                   help="glitch peak within the evaluation window (0 wordline rise, 1 SAE rise)")
+    s.add_argument("--shapes", type=at_least_1, default=200, help="evaluation shapes per source")
+    s.add_argument("--widths", type=at_least_1, default=8, help="widths of the log grid")
+    s.add_argument("--report", default="reports/sram.md")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=at_least_1, default=None)
+    s.add_argument("--no-cache", action="store_true")
+    s.add_argument("--quiet", action="store_true")
+    s.set_defaults(fn=_sram)
 
     args = p.parse_args(argv)
     try:

@@ -1,0 +1,139 @@
+"""Issue 15: the sg13g2_sram bitline pass. Kit facts by code, C_BL by magic, and the CI sample:
+the small macro's read chain and replay check, source (a) (an unselected wordline) at one
+alignment, 200 shapes, the curve and the rules, and a planted fault caught by value
+(C_BL / 10 in the column deck moves the wide-glitch threshold beyond the tolerance)."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from wunoise.cli import main
+from wunoise.flows.sram import LARGE_MACRO, SMALL_MACRO, SramConfig, make_engine, prepare, run_sram
+from wunoise.noise.bisection import TOL_V
+from wunoise.sim.engine import usable_cores
+from wunoise.sram import cdl
+from wunoise.sram.capacitance import wire_caps
+from wunoise.sram.keepers import bitline_devices, keepers
+from wunoise.sram.macro import macro_facts
+from wunoise.sram.truth import bisect_curve
+
+# Replay against the chain, small macro, typ: measured -16.2 mV (of a 1.07 V difference) and
+# +14 ps (2026-12-16); the bounds leave twice that.
+REPLAY_DV_TOL_V = 0.035
+REPLAY_DOUT_TOL_S = 30e-12
+# A healthy threshold is reproduced to the bisection's 1 mV and the step's 0.6 mV
+# (README "Simulation settings"): the planted fault must move it further than this.
+FAULT_TOL_V = 5e-3
+CI_ALIGN = 0.5
+CI_WIDTHS = 5
+
+
+def test_cdl_is_converted_by_code(kit):
+    subs = cdl.read_macro(kit, SMALL_MACRO)
+    facts = macro_facts(kit, SMALL_MACRO)
+    text = cdl.ngspice_text(subs, [facts.bitcell.name, facts.bldrv.name])
+    assert "<" not in text and "nrd=" not in text and " / " not in text
+    # six devices as the kit's model subckts, and the three lvsres shorts as 0 V sources
+    cell = text[text.index(f".subckt {cdl.net_name(facts.bitcell.name)}"):]
+    cell = cell[:cell.index(".ends")]
+    assert sum(line.startswith("Xmn") or line.startswith("Xmp") for line in cell.splitlines()) == 6
+    assert sum(line.startswith("Vr") and line.endswith(" 0") for line in cell.splitlines()) == 3
+
+
+def test_macro_facts_from_the_netlist(kit):
+    small, large = macro_facts(kit, SMALL_MACRO), macro_facts(kit, LARGE_MACRO)
+    assert (small.rows, small.colctrl.mux, small.bitlines) == (16, 4, 256)
+    assert (large.rows, large.colctrl.mux, large.bitlines) == (256, 4, 128)
+    assert small.bldrv.pre_n == "PRE_N" and set(small.bldrv.write_enables) == {"WR_ONE", "WR_ZERO"}
+    assert small.sense.name == "RSC_IHPSG13_DFPQD_MSAFFX2" and small.sense.clock == "CP"
+    devices = bitline_devices(cdl.read_macro(kit, SMALL_MACRO), small)
+    gates = {d.gate.rsplit("/", 1)[-1] for d in devices}
+    assert {"PRE_N", "SEL_N", "BLT_NMOS_DRIVE"} <= {g.removeprefix("A_") for g in gates}
+    assert keepers(devices) == []  # the kit's bitlines have none: the report says so
+
+
+def test_unknown_macro_is_one_line(capsys):
+    assert main(["sram", "--macro", "RM_NOPE"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("wunoise: error: unknown SRAM macro 'RM_NOPE'") and err.count("\n") == 1
+
+
+def test_wire_caps_per_row_agree_between_macros(kit, tmp_path):
+    """The two macros share the bitcell layout: per row within 5 % (measured 3.5 %), and
+    each macro's bitline nets within 10 % of each other (measured 0.9 % and 4.7 %)."""
+    a = wire_caps(kit, SMALL_MACRO, 16, tmp_path / "s")
+    b = wire_caps(kit, LARGE_MACRO, 256, tmp_path / "l")
+    assert abs(a.c_bl_row_f - b.c_bl_row_f) / a.c_bl_row_f < 0.05
+    assert a.c_bl_spread_pct < 10 and b.c_bl_spread_pct < 10
+    assert math.isclose(a.c_bl_f, 16 * a.c_bl_row_f) and math.isclose(b.c_bl_f, 256 * b.c_bl_row_f)
+
+
+@pytest.fixture(scope="module")
+def sample(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sram")
+    (out / "cache").mkdir()
+    cfg = SramConfig(out, SMALL_MACRO, "typ", ("wl",), (CI_ALIGN,), shapes=200, n_widths=CI_WIDTHS,
+                     jobs=usable_cores(), progress=False)
+    return cfg, run_sram(cfg)
+
+
+def test_replay_matches_the_chain(sample):
+    _, facts = sample
+    r = facts["replay"]
+    print(f"replay: dv {r['dv_error_v'] * 1e3:+.1f} mV, data out {r['dout_error_s'] * 1e12:+.1f} ps")
+    assert abs(r["dv_error_v"]) < REPLAY_DV_TOL_V
+    assert abs(r["dout_error_s"]) < REPLAY_DOUT_TOL_S
+    assert facts["timing"]["t_sae_s"] > facts["timing"]["t_wl_s"]
+
+
+def test_wordline_curve_and_rules(sample):
+    cfg, facts = sample
+    curves = pd.read_csv(cfg.dir / "curves.csv").sort_values("width_ns")
+    h = curves.height_v.to_numpy(float)
+    assert not np.isnan(h[-1]), "the widest wordline glitch must fail the read within the rail"
+    finite = h[~np.isnan(h)]
+    assert np.all(np.diff(finite) <= TOL_V), "narrower glitches need no less height"
+    shapes = pd.read_csv(cfg.dir / "shapes.csv")
+    assert len(shapes) == 200 and shapes.true_flip.sum() > 0
+    rules = pd.read_csv(cfg.dir / "rules.csv").set_index("rule")
+    print(rules[["viol", "true_viol", "con_pct", "missed"]])
+    # the dynamic rules flag at least the true violations' count (they are screening rules)
+    assert rules.loc["dynamic_nm", "viol"] >= rules.loc["dynamic_nm", "true_viol"]
+    # no keeper in evaluation: the keeper-aware rule is the dynamic one
+    assert rules.loc["keeper_nm", "viol"] == rules.loc["dynamic_nm", "viol"]
+
+
+def test_planted_fault_c_bl_over_10(sample):
+    """C_BL / 10 in the column deck: the widest glitch's threshold moves beyond the tolerance."""
+    cfg, facts = sample
+    w = facts["widths_ns"][-1] * 1e-9
+    heights = {}
+    for scale in (1.0, 0.1):
+        c = SramConfig(cfg.out, cfg.macro, "typ", ("wl",), (CI_ALIGN,), n_widths=CI_WIDTHS, jobs=1,
+                       progress=False, c_bl_scale=scale)
+        with make_engine(c) as engine:
+            pre = prepare(c, engine)
+            sim = engine.map(lambda _, s: bisect_curve(s, pre.cs, "wl", CI_ALIGN, [w]), [0], "fault")[0]
+        heights[scale] = sim[0].height_v
+    print(f"wl threshold at {w * 1e9:.3g} ns: {heights[1.0]} V, with C_BL/10: {heights[0.1]} V")
+    truth = pd.read_csv(cfg.dir / "curves.csv")
+    assert math.isclose(heights[1.0], truth.height_v.iloc[truth.width_ns.idxmax()], abs_tol=1e-6)
+    assert heights[0.1] is None or abs(heights[0.1] - heights[1.0]) > FAULT_TOL_V
+
+
+def test_report_is_written(sample, tmp_path):
+    from wunoise.flows.sram_report import write_report
+    cfg, _ = sample
+    path = write_report([cfg.dir], tmp_path / "sram.md")
+    text = path.read_text()
+    assert "rows per bitline" in text and "No bitline keeper" in text and "%con" in text
+    assert (tmp_path / "figures" / f"sram_{SMALL_MACRO}_typ.png").is_file()
+
+
+def test_sources_are_checked():
+    with pytest.raises(KeyError):
+        SramConfig(Path("out"), sources=("nope",))

@@ -1,0 +1,219 @@
+"""`wunoise sram`: the bitline pass over one sg13g2_sram macro at one corner.
+
+Stages (every simulation through the engine and its deck-hash cache; a rerun resumes):
+1. circuit facts from the CDL (sram/macro.py, sram/keepers.py) and C_BL from the GDS with
+   magic (sram/capacitance.py);
+2. the read chain, once (sram/chain.py, sram/timing.py), and the replay check: the column
+   deck replaying the chain's waveforms, every read-column cell storing what the chain's
+   do, against the chain's bitline difference at SAE and its data-output crossing;
+3. truth per source: a glitch-free read, the curves (bisected, every alignment), the
+   static failing level, and the evaluation shapes at the worst alignment;
+4. rules from device sweeps, scored against the shapes (sram/rules.py).
+Outputs in out/sram/<macro>/<corner>/: facts.json, curves.csv, shapes.csv, rules.csv,
+missed.csv, predicted.csv; report.py's sram section writes reports/sram.md.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..files import replace_atomically
+from ..kit.pdk import CORNERS, find_kit
+from ..kit.shipped import LibertyHeader
+from ..noise.sampling import shape_set
+from ..sim.decks import Setup
+from ..sim.engine import Engine, Simulator
+from ..sim.ngspice import SimError
+from ..sram import cdl
+from ..sram.capacitance import WireCaps, wire_caps
+from ..sram.column import Column
+from ..sram.keepers import bitline_devices, keepers
+from ..sram.macro import MacroFacts, macro_facts, operating_conditions
+from ..sram.rules import node_capacitance, predicted, score_rows, source_rule
+from ..sram.timing import chain_sim, read_timing, run_chain
+from ..sram.truth import ALIGNMENTS, SOURCES, ColumnSetup, bisect_curve, dc_level, glitch_sim, run_glitch
+
+SMALL_MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"
+LARGE_MACRO = "RM_IHPSG13_1P_1024x32_c2_bm_bist"
+N_WIDTHS = 8
+W_MIN_S = 10e-12
+SHAPES = 200
+SEED = 15
+SHAPE_CHUNK = 25  # shapes per engine task: consecutive widths share a loaded circuit
+
+
+@dataclass(frozen=True)
+class SramConfig:
+    out: Path
+    macro: str = SMALL_MACRO
+    corner: str = "typ"
+    sources: tuple[str, ...] = tuple(SOURCES)
+    alignments: tuple[float, ...] = ALIGNMENTS
+    shapes: int = SHAPES
+    n_widths: int = N_WIDTHS
+    jobs: int | None = None
+    cache: bool = True
+    progress: bool = True
+    c_bl_scale: float = 1.0  # a planted fault in the column deck: C_BL times this (the chain keeps the layout's)
+
+    def __post_init__(self) -> None:
+        unknown = [s for s in self.sources if s not in SOURCES]
+        if unknown:
+            raise KeyError(f"unknown source {unknown[0]!r}; sources: {', '.join(SOURCES)}")
+        if self.corner not in ("typ", "slow", "fast"):
+            raise KeyError(f"SRAM corner {self.corner!r}: one of typ, slow, fast")
+        if self.shapes < 1 or self.n_widths < 2 or not self.alignments:
+            raise KeyError("shapes >= 1, widths >= 2 and at least one alignment")
+        if any(not 0 < a < 1 for a in self.alignments):
+            raise KeyError(f"alignments lie inside the evaluation window (0, 1): {self.alignments}")
+
+    @property
+    def dir(self) -> Path:
+        return self.out / "sram" / self.macro / self.corner
+
+    @property
+    def cache_dir(self) -> Path:
+        return self.out / "cache"
+
+
+def widths(t_eval_s: float, n: int) -> list[float]:
+    """Log grid from 10 ps to the longer of 1 ns and five evaluation windows (a glitch that
+    wide is the static level over the window: the curve's floor is the DC level)."""
+    w_max = max(1e-9, 5 * t_eval_s)
+    return [float(f"{w:.4g}") for w in np.geomspace(W_MIN_S, w_max, n)]
+
+
+def _write_csv(path: Path, df: pd.DataFrame) -> None:
+    replace_atomically(path, lambda p: df.to_csv(p, index=False))
+
+
+@dataclass(frozen=True)
+class Prepared:
+    """What every stage of one macro and corner reads: the facts, the netlist, the wire
+    caps, the column deck's setup (the chain simulated and replayed), the sweeps' setup."""
+    facts: MacroFacts
+    subs: dict
+    caps: WireCaps
+    cs: ColumnSetup
+    setup: Setup
+    lib: str
+
+
+def prepare(cfg: SramConfig, engine: Engine) -> Prepared:
+    kit = engine.kit
+    facts = macro_facts(kit, cfg.macro)
+    vdd, temp, lib = operating_conditions(kit, cfg.macro, cfg.corner)
+    corner = CORNERS[cfg.corner]
+    subs = cdl.read_macro(kit, cfg.macro)
+    caps = wire_caps(kit, cfg.macro, facts.rows, cfg.out / "sram" / cfg.macro)
+    # the device sweeps need only the supply and temperature: the macro's own Liberty header's
+    header = LibertyHeader(lib, {}, (1.0, "ff"), {"name": lib, "voltage": vdd, "temperature": temp}, {}, {})
+    setup = Setup(kit, corner, header, {})
+    chain, names = chain_sim(subs, facts, corner.mos_lib, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f)
+    timing = read_timing(chain, run_chain(engine, chain), names, vdd)
+    cs = ColumnSetup(Column(facts, caps.c_bl_f * cfg.c_bl_scale, 1), subs, timing, corner.mos_lib, temp, vdd)
+    return Prepared(facts, subs, caps, cs, setup, lib)
+
+
+def make_engine(cfg: SramConfig) -> Engine:
+    return Engine(find_kit(), cfg.out / "work", cfg.cache_dir if cfg.cache else None, jobs=cfg.jobs,
+                  progress=cfg.progress)
+
+
+def run_sram(cfg: SramConfig) -> dict[str, object]:
+    with make_engine(cfg) as engine:
+        pre = prepare(cfg, engine)
+        facts, subs, caps, cs, setup, lib = pre.facts, pre.subs, pre.caps, pre.cs, pre.setup, pre.lib
+        vdd, temp, timing, c_bl = cs.vdd, cs.temp, cs.timing, cs.column.c_bl_f
+        replay = replay_check(engine, cs)
+        t_eval = timing.t_sae_s - timing.t_wl_s
+        grid = widths(t_eval, cfg.n_widths)
+        jobs = [(s, a) for s in cfg.sources for a in cfg.alignments]
+        curves = engine.map(lambda item, sim: bisect_curve(sim, cs, item[0], item[1], grid), jobs, "sram curves")
+        dc = dict(zip(cfg.sources, engine.map(lambda s, sim: dc_level(sim, cs, s), list(cfg.sources), "sram dc")))
+        cdf = pd.DataFrame([asdict(p) for pts in curves for p in pts])
+        cdf["width_ns"] = cdf.width_s * 1e9
+        worst = {s: _worst_alignment(cdf[cdf.source == s]) for s in cfg.sources}
+        shape_jobs = []
+        for s in cfg.sources:
+            pts = [p for pts in curves for p in pts if p.source == s and p.align == worst[s]]
+            shp = shape_set(None, pts, vdd, cfg.shapes, SEED)  # type: ignore[arg-type]
+            shape_jobs += [(s, worst[s], shp[k:k + SHAPE_CHUNK]) for k in range(0, len(shp), SHAPE_CHUNK)]
+        outs = engine.map(lambda job, sim: [run_glitch(sim, cs, job[0], job[1], w, h) for w, h in job[2]],
+                          shape_jobs, "sram shapes")
+        rows = []
+        for (s, a, shp), res in zip(shape_jobs, outs):
+            rows += [dict(source=s, align=a, width_ns=w * 1e9, height_v=h, wrong_read=o.wrong_read,
+                          cell_flip=o.cell_flip, true_flip=o.violation) for (w, h), o in zip(shp, res)]
+        sdf = pd.DataFrame(rows)
+        rules_rows, pred_rows, missed_rows, rule_params = [], [], [], []
+        sim = Simulator(engine, engine._ngspice())
+        nm = replay["dv_read_v"]
+        c_d = node_capacitance(cs, setup, "blt0_0", sim)
+        for s in cfg.sources:
+            r = source_rule(cs, setup, s, nm, c_d, dc[s], sim)
+            rule_params.append(asdict(r))
+            g = sdf[sdf.source == s]
+            w, h, truth = g.width_ns.to_numpy() * 1e-9, g.height_v.to_numpy(), g.true_flip.to_numpy(bool)
+            scored, missed = score_rows(r, w, h, truth)
+            rules_rows += scored
+            missed_rows += missed
+            cw = cdf[(cdf.source == s)]
+            for name, crit in predicted(r, np.array(grid)).items():
+                for wi, ch in zip(grid, crit):
+                    true_h = cw[(cw.width_s == wi)].height_v.min()
+                    pred_rows.append(dict(source=s, rule=name, width_ns=wi * 1e9, true_height_v=true_h,
+                                          predicted_v=ch, error_v=ch - true_h))
+        stats = dict(sims=engine.stats.sims, hits=engine.stats.hits, analysis_s=round(engine.stats.analysis_s, 1))
+    d = cfg.dir
+    facts_out = dict(macro=cfg.macro, corner=cfg.corner, liberty=lib, vdd=vdd, temperature=temp,
+                     facts=asdict(facts), wire_caps=asdict(caps), c_bl_used_f=c_bl, c_d_f=c_d,
+                     timing={k: v for k, v in asdict(timing).items() if not isinstance(v, tuple)},
+                     replay=replay, widths_ns=[w * 1e9 for w in grid], worst_alignment=worst,
+                     keepers=[asdict(k) for k in keepers(bitline_devices(subs, facts))],
+                     bitline_devices=[asdict(k) for k in bitline_devices(subs, facts)],
+                     rule_params=rule_params, stats=stats)
+    replace_atomically(d / "facts.json", lambda p: p.write_text(json.dumps(facts_out, indent=1)))
+    _write_csv(d / "curves.csv", cdf.drop(columns=["width_s"]))
+    _write_csv(d / "shapes.csv", sdf)
+    _write_csv(d / "rules.csv", pd.DataFrame(rules_rows))
+    _write_csv(d / "predicted.csv", pd.DataFrame(pred_rows))
+    _write_csv(d / "missed.csv", pd.DataFrame(missed_rows, columns=["source", "rule", "width_ns", "height_v"]))
+    return facts_out
+
+
+def _worst_alignment(g: pd.DataFrame) -> float:
+    """The alignment whose curve is lowest (immune widths count as the rail)."""
+    h = g.height_v.fillna(np.inf)
+    means = g.assign(h=h.clip(upper=1e3)).groupby("align").h.mean()
+    return float(means.idxmin())
+
+
+def replay_check(engine: Engine, cs: ColumnSetup) -> dict[str, float]:
+    """The glitch-free read of the column deck: with every read-column cell storing 1 (as in
+    the chain) its bitline difference at SAE and data-output crossing against the chain's;
+    with the other cells storing 0 (the truth decks) the read difference NM of the rules."""
+    uniform = replace(cs, column=replace(cs.column, uniform=True))
+    sim = Simulator(engine, engine._ngspice())
+    m_same = run_glitch_measures(sim, uniform)
+    m_read = run_glitch_measures(sim, cs)
+    t = cs.timing
+    for name, col, m in (("uniform", uniform.column, m_same), ("truth", cs.column, m_read)):
+        if (m["dout_end"] > cs.vdd / 2) != col.dout_high_when_read():
+            raise SimError(f"{cs.column.facts.macro}-read-{name}", None,
+                           f"the glitch-free read returns the wrong value (data out {m['dout_end']:.3f} V)")
+    return dict(chain_dv_sae_v=t.dv_bl_sae_v, replay_dv_sae_v=m_same["dv_sae"],
+                dv_error_v=m_same["dv_sae"] - t.dv_bl_sae_v,
+                chain_dout_s=t.t_dout_s, replay_dout_s=m_same["t_dout"],
+                dout_error_s=m_same["t_dout"] - t.t_dout_s,
+                dv_read_v=m_read["dv_sae"], read_dout_s=m_read["t_dout"])
+
+
+def run_glitch_measures(sim: Simulator, cs: ColumnSetup) -> dict[str, float]:
+    """A read with a zero-height glitch: the glitch-free read."""
+    m = sim.run(glitch_sim(cs, "wl", ALIGNMENTS[0], W_MIN_S, 0.0))
+    return {**m, "dv_sae": m["blt_sae"] - m["blc_sae"]}

@@ -1,0 +1,169 @@
+"""Bitline and wordline wire capacitance of a macro, extracted from its GDS with magic.
+
+Method: magic (the kit's magicrc and tech) extracts the macro's bitcell column cell (the GDS
+cell `*_COLUMN_<n>`, n rows of bitcells on the column's bitlines) hierarchically, every
+capacitance kept (`cthresh 0`); the lvsres marks come out as sub-ohm resistors and join the
+bitline's segments into one net. C_BL per row is the sum of every capacitance on the
+column's bitline nets (to the supplies, the substrate and the coupling to the cells' nodes
+and neighbours, all taken as to ground: they sit still during a read) over the access
+devices on them; C_BL is that times the macro's rows per bitline. Per row, because magic
+does not always join an arrayed cell's bitline across array elements (the 256-row column of
+1024x32 came out as one 208-row net and three 16-row nets per bitline). The devices'
+junctions are not in it: the column deck's devices carry them (the model computes them).
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import subprocess
+from collections import defaultdict
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from ..files import replace_atomically
+from ..kit.netlist import spice_number
+from ..kit.pdk import Kit, KitError
+from .cdl import SRAM_DIR
+
+TCL_DIR = Path(__file__).resolve().parent.parent / "tools" / "tcl"
+MAGIC_TIMEOUT_S = 900.0
+_COLUMN = re.compile(r"_COLUMN_(\d+)$")
+
+
+class ExtractionError(KitError):
+    """magic failed or its netlist lacks the nets the method needs."""
+
+
+@dataclass(frozen=True)
+class WireCaps:
+    macro: str
+    column_cell: str  # the GDS cell extracted
+    cell_rows: int  # bitcell rows in it
+    rows: int  # rows per bitline of the macro
+    c_bl_f: float  # per bitline at the macro's rows (mean of the BLT and BLC nets)
+    c_bl_row_f: float  # per row
+    c_bl_spread_pct: float  # (max - min) / mean of the per-row capacitance over the bitline nets
+    bitline_nets: int
+    c_wl_cell_f: float  # wordline wire capacitance per bitcell it crosses
+    method: str
+
+
+def macro_gds(kit: Kit, macro: str) -> Path:
+    path = kit.root / SRAM_DIR / "gds" / f"{macro}.gds"
+    if not path.is_file():
+        raise KitError(f"no GDS for {macro}: {path}")
+    return path
+
+
+def _magic(kit: Kit, script: str, folder: Path, env: dict[str, str]) -> None:
+    rc = kit.root / "libs.tech/magic/ihp-sg13g2.magicrc"
+    if not rc.is_file():
+        raise KitError(f"kit file missing: {rc}")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(TCL_DIR / script)],
+                              cwd=folder, env={**os.environ, **env}, capture_output=True, text=True,
+                              timeout=MAGIC_TIMEOUT_S)
+    except subprocess.TimeoutExpired as exc:
+        raise ExtractionError(f"magic {script} ran past {MAGIC_TIMEOUT_S:g} s in {folder}") from exc
+    (folder / f"{script}.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise ExtractionError(f"magic {script} failed (rc {proc.returncode}); log {folder / (script + '.log')}")
+
+
+def column_cell(kit: Kit, macro: str, folder: Path) -> tuple[str, int]:
+    out = folder.resolve() / "cells.txt"  # magic runs in folder
+    _magic(kit, "sram_cells.tcl", folder, {"WUNOISE_GDS": str(macro_gds(kit, macro)), "WUNOISE_OUT": str(out)})
+    found = [(name, int(m.group(1))) for name in out.read_text().split() if (m := _COLUMN.search(name))]
+    if len(found) != 1:
+        raise ExtractionError(f"{macro}: expected one *_COLUMN_<rows> cell in the GDS, found {found}")
+    return found[0]
+
+
+def net_caps(spice: str) -> tuple[dict[str, float], dict[str, set[str]], dict[str, int], dict[str, int]]:
+    """Total capacitance per net (lvsres-resistor shorts joined), the names of each joined
+    net, the devices each net gates and the device channels on it."""
+    parent: dict[str, str] = {}
+
+    def find(x: str) -> str:
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    caps, gates, chans = [], [], []
+    for line in spice.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0][0] == "R":
+            parent[find(t[1])] = find(t[2])
+        elif t[0][0] == "C":
+            caps.append((t[1], t[2], spice_number(t[3])))
+        elif t[0][0] == "X" and len(t) > 5:
+            gates.append(t[2])
+            chans += [t[1], t[3]]
+    total: dict[str, float] = defaultdict(float)
+    for a, b, c in caps:
+        if find(a) != find(b):
+            total[find(a)] += c
+            total[find(b)] += c
+    names: dict[str, set[str]] = defaultdict(set)
+    for n in list(parent):
+        names[find(n)].add(n)
+    gated: dict[str, int] = defaultdict(int)
+    for g in gates:
+        gated[find(g)] += 1
+    taps: dict[str, int] = defaultdict(int)
+    for c in chans:
+        taps[find(c)] += 1
+    return dict(total), dict(names), dict(gated), dict(taps)
+
+
+def _leaf(name: str) -> str:
+    return name.rsplit("/", 1)[-1]
+
+
+def extract(kit: Kit, macro: str, rows: int, folder: Path) -> WireCaps:
+    cell, cell_rows = column_cell(kit, macro, folder)
+    out = folder.resolve() / f"{cell}.spice"
+    _magic(kit, "sram_column_cap.tcl", folder, {"WUNOISE_GDS": str(macro_gds(kit, macro)),
+                                                "WUNOISE_CELL": cell, "WUNOISE_OUT": str(out)})
+    if not out.is_file():
+        raise ExtractionError(f"magic wrote no {out}")
+    total, names, gated, taps = net_caps(out.read_text())
+    bl = [root for root, ns in names.items() if any(re.match(r"A_BL[TC]_(TOP|BOT)<\d+>$", _leaf(n)) for n in ns)]
+    wl = [root for root, ns in names.items() if any(re.match(r"A_[LR]WL<\d+>$", _leaf(n)) for n in ns)
+          and gated.get(root, 0)]
+    if not bl or not wl:
+        raise ExtractionError(f"{out}: no bitline (A_BLT/A_BLC) or wordline (A_LWL/A_RWL) nets")
+    if any(total.get(r, 0.0) <= 0 or not taps.get(r) for r in bl):
+        raise ExtractionError(f"{out}: a bitline net without capacitance or access devices")
+    per_row = sum(total[r] for r in bl) / sum(taps[r] for r in bl)
+    each = [total[r] / taps[r] for r in bl]
+    wl_cell = sum(total.get(r, 0.0) / (gated[r] / 2) for r in wl) / len(wl)  # two access gates per bitcell
+    method = (f"magic hierarchical extraction of {cell} ({cell_rows} rows) from {macro}.gds, "
+              f"cthresh 0, every capacitance on the {len(bl)} bitline nets summed as to ground, "
+              f"per access device x {rows} rows")
+    return WireCaps(macro, cell, cell_rows, rows, per_row * rows, per_row,
+                    100 * (max(each) - min(each)) / per_row, len(bl), wl_cell, method)
+
+
+def wire_caps(kit: Kit, macro: str, rows: int, out_dir: Path) -> WireCaps:
+    """The extraction, kept in out_dir/wire_caps.json under a key of the GDS and the scripts
+    (a rerun reads it; a changed GDS or script extracts again)."""
+    h = hashlib.sha256(macro_gds(kit, macro).read_bytes())
+    for script in ("sram_cells.tcl", "sram_column_cap.tcl"):
+        h.update((TCL_DIR / script).read_bytes())
+    key = f"{h.hexdigest()[:16]}-{rows}"
+    path = out_dir / "wire_caps.json"
+    if path.is_file():
+        kept = json.loads(path.read_text())
+        if kept.get("key") == key:
+            return WireCaps(**kept["caps"])
+    caps = extract(kit, macro, rows, out_dir / "magic")
+    replace_atomically(path, lambda p: p.write_text(json.dumps({"key": key, "caps": asdict(caps)}, indent=1)))
+    return caps

@@ -1,0 +1,292 @@
+"""The read chain: the macro's own top-level netlist, reduced to what times one read.
+
+The full macro is too large to simulate per read (64x64: 40 242 devices, 1024x32: 212 550;
+one transient of the full 64x64 ran past 10 min and 3 GB), so the chain keeps every instance
+of the macro's top level as the CDL has it (control block, delay chain, row registers and
+decoders, wordline drivers, column decoder and drivers) and reduces only the repeated blocks:
+- the column control that drives data bit 0 (the *read* COLCTRL) stays whole;
+- every other column control becomes its *input load*: each device whose gate is one of its
+  pins, its channel shorted to its bulk, plus its pass-through lvsres shorts (the clock lines
+  run through every column control), so the control chain drives the same gates;
+- the array instance holding the read bitlines keeps the read columns' bitcells whole (every
+  row), and the rest of every array instance becomes its input load (the access gates on the
+  wordlines);
+- each wordline gets the layout's wire capacitance (per bitcell crossed), each bitline C_BL;
+- subckts tied only to the supplies (fill and decoupling caps) are dropped: supplies are ideal.
+Every net left without a device is held by `rshunt` (1e12 ohm to ground).
+"""
+from __future__ import annotations
+
+from collections import defaultdict
+from dataclasses import dataclass
+
+from .cdl import CdlSubckt, Element, net_name, ngspice_text, subckt_text
+from .macro import MacroFacts
+
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass
+class Flat:
+    """A subckt flattened: its devices with nets resolved (lvsres shorts joined, a port's
+    name kept for its whole net) and the bitcell instance each device belongs to."""
+    devices: list[tuple[Element, str]]  # (device, bitcell instance path or "")
+    root: dict[str, str]
+
+    def net(self, n: str) -> str:
+        while self.root.get(n, n) != n:
+            n = self.root[n]
+        return n
+
+
+def flatten(subs: dict[str, CdlSubckt], name: str, bitcell: str) -> Flat:
+    sub = subs[name]
+    parent: dict[str, str] = {}
+    ports = set(sub.pins) | {n for n in _globals(sub)}
+
+    def find(x: str) -> str:
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    def union(a: str, b: str) -> None:
+        ra, rb = find(a), find(b)
+        if ra == rb:
+            return
+        if ra in ports and rb not in ports:
+            ra, rb = rb, ra
+        parent[ra] = rb  # a port name survives as its net's name
+
+    devices: list[tuple[Element, str]] = []
+
+    def walk(s: CdlSubckt, prefix: str, nets: dict[str, str], cell: str) -> None:
+        def n(x: str) -> str:
+            return nets.get(x, x if x.endswith("!") or x in SUPPLIES else f"{prefix}{x}")
+
+        for e in s.elements:
+            if e.kind == "R":
+                union(n(e.nets[0]), n(e.nets[1]))
+            elif e.kind == "M":
+                devices.append((Element(prefix + e.name, "M", tuple(n(x) for x in e.nets), e.ref, e.params), cell))
+        for inst in s.instances:
+            child = subs[inst.ref]
+            conn = {p: n(x) for p, x in zip(child.pins, inst.nets)}
+            path = f"{prefix}{inst.name}/"
+            walk(child, path, conn, path if inst.ref == bitcell else cell)
+
+    walk(sub, "", {p: p for p in sub.pins}, "")
+    for e, _ in devices:
+        for x in e.nets:
+            find(x)
+    flat = Flat([], {k: find(k) for k in parent})
+    flat.devices = [(Element(e.name, "M", tuple(flat.root.get(x, x) for x in e.nets), e.ref, e.params), c)
+                    for e, c in devices]
+    return flat
+
+
+def _globals(sub: CdlSubckt) -> list[str]:
+    return [n for e in sub.elements for n in e.nets if n.endswith("!")]
+
+
+def flat_name(net: str) -> str:
+    """A flattened hierarchical net as one ngspice node name (no '.' or '/')."""
+    return net_name(net).replace("/", "__")
+
+
+def _device_line(e: Element, tag: str) -> str:
+    params = " ".join(f"{k}={v}" for k, v in e.params if k not in ("nrd", "nrs"))
+    return f"X{tag}{flat_name(e.name)} {' '.join(flat_name(x) for x in e.nets)} {e.ref} {params}"
+
+
+def _load_lines(flat: Flat, pins: set[str], skip_cells: set[str] = frozenset()) -> list[str]:
+    """Every device gated by a pin, its channel shorted to its bulk: the pins' gate load.
+    Equal devices on one gate are parallel once shorted: one line each, m summed."""
+    merged: dict[tuple, float] = defaultdict(float)
+    for e, cell in flat.devices:
+        if cell in skip_cells or e.nets[1] not in pins:
+            continue
+        params = tuple((k, v) for k, v in e.params if k not in ("nrd", "nrs", "m"))
+        merged[(e.nets[1], e.nets[3], e.ref, params)] += e.param("m") if "m" in dict(e.params) else 1.0
+    out = []
+    for k, ((g, b, ref, params), m) in enumerate(sorted(merged.items())):
+        text = " ".join(f"{a}={v}" for a, v in params)
+        out.append(f"XL{k} {flat_name(b)} {flat_name(g)} {flat_name(b)} {flat_name(b)} {ref} {text} m={m:g}")
+    return out
+
+
+def _short_lines(flat: Flat, pins: tuple[str, ...]) -> list[str]:
+    """Pins the subckt shorts together (pass-through lines), as 0 V sources between them."""
+    groups: dict[str, list[str]] = defaultdict(list)
+    for p in pins:
+        groups[flat.net(p)].append(p)
+    out = []
+    for members in groups.values():
+        for a, b in zip(members, members[1:]):
+            out.append(f"Vs_{net_name(a)}_{net_name(b)} {net_name(a)} {net_name(b)} 0")
+    return out
+
+
+def _cone(flat: Flat, outs: set[str], pins: set[str]) -> list[Element]:
+    """The devices that drive outs: channel-connected to them, then back through gates and
+    channels to the subckt's pins (which are driven from outside)."""
+    rails = {flat.net(r) for r in SUPPLIES} | set(SUPPLIES)
+    todo, seen, kept = list(outs), set(outs), []
+    used: set[str] = set()
+    while todo:
+        net = todo.pop()
+        for e, _ in flat.devices:
+            if e.name in used or net not in (e.nets[0], e.nets[2]):
+                continue
+            used.add(e.name)
+            kept.append(e)
+            for x in (e.nets[1], e.nets[0], e.nets[2]):
+                if x not in seen and x not in rails and x not in pins:
+                    seen.add(x)
+                    todo.append(x)
+    return kept
+
+
+def input_load(subs: dict[str, CdlSubckt], name: str, bitcell: str, new_name: str,
+               driven: set[str] = frozenset()) -> str:
+    """The subckt as its neighbours see it: the gate load on every pin, the pass-through
+    shorts between pins, and whole the devices that drive the `driven` pins."""
+    sub = subs[name]
+    flat = flatten(subs, name, bitcell)
+    pins = set(sub.pins) - set(SUPPLIES)
+    cone = _cone(flat, {flat.net(p) for p in driven}, pins)
+    names = {e.name for e in cone}
+    loads = Flat([(e, c) for e, c in flat.devices if e.name not in names], flat.root)
+    body = _short_lines(flat, sub.pins) + _load_lines(loads, pins) + [_device_line(e, "K") for e in cone]
+    return "\n".join([f".subckt {net_name(new_name)} {' '.join(net_name(p) for p in sub.pins)}", *body,
+                      f".ends {net_name(new_name)}"])
+
+
+def chain_pins(top: CdlSubckt, ref: str, pins: tuple[str, ...]) -> set[str]:
+    """Pins of a repeated subckt whose nets reach another instance of it: the lines daisy-
+    chained from one column control to the next (clocks and their local buffers)."""
+    insts = [i for i in top.instances if i.ref == ref]
+    where: dict[str, set[str]] = defaultdict(set)
+    for i in insts:
+        for n in i.nets:
+            where[n].add(i.name)
+    return {p for i in insts for p, n in zip(pins, i.nets) if len(where[n]) > 1 and not n.endswith("!")}
+
+
+@dataclass(frozen=True)
+class ChainPlan:
+    """What the reduced netlist keeps: the read column control and array instances, and
+    the nets to probe (top-level names)."""
+    colctrl_inst: str
+    matrix_inst: str
+    read_bl_ports: tuple[str, ...]  # the read array instance's ports on the read bitlines
+    wl_nets: tuple[str, ...]  # top-level nets of the read array's wordlines
+    sel_nets: tuple[str, ...]  # top-level nets of the read column control's select lines
+    dout_net: str
+    blt_nets: tuple[str, ...]  # top-level read bitlines, in the order of sel_nets
+    blc_nets: tuple[str, ...]
+
+
+def plan(subs: dict[str, CdlSubckt], facts: MacroFacts) -> ChainPlan:
+    top = subs[facts.macro]
+    cc = subs[facts.colctrl.name]
+    drv_pins = subs[facts.bldrv.name].pins
+    drvs = [i for i in cc.instances if i.ref == facts.bldrv.name]
+    dout_pin = facts.colctrl.dout_pin
+    ctrls = [i for i in top.instances if i.ref == facts.colctrl.name]
+    reads = [i for i in ctrls if "DOUT<0>" in dict(zip(cc.pins, i.nets)).get(dout_pin, "")]
+    if len(reads) != 1:
+        raise ValueError(f"{facts.macro}: no column control drives DOUT<0>")
+    inst = reads[0]
+    conn = dict(zip(cc.pins, inst.nets))
+    blt = tuple(conn[dict(zip(drv_pins, d.nets))[facts.bldrv.blt]] for d in drvs)
+    blc = tuple(conn[dict(zip(drv_pins, d.nets))[facts.bldrv.blc]] for d in drvs)
+    sels = tuple(conn[s] for s in facts.colctrl.sel_nets)
+    mats = [i for i in top.instances if set(i.nets) & set(blt) and _holds(subs, i.ref, facts.bitcell.name)]
+    if len(mats) != 1:
+        raise ValueError(f"{facts.macro}: the read bitlines reach {len(mats)} array instances")
+    mat = mats[0]
+    mconn = dict(zip(subs[mat.ref].pins, mat.nets))
+    ports = tuple(p for p, n in mconn.items() if n in blt + blc)
+    flat = flatten(subs, mat.ref, facts.bitcell.name)
+    access = _access_gates(flat, facts)
+    wl_ports = sorted({g for g in access if g in mconn})
+    return ChainPlan(inst.name, mat.name, ports, tuple(mconn[p] for p in wl_ports), sels,
+                     conn[dout_pin], blt, blc)
+
+
+def _access_gates(flat: Flat, facts: MacroFacts) -> dict[str, int]:
+    """Wordline nets of an array and the bitcells each crosses."""
+    count: dict[str, int] = defaultdict(int)
+    storage = set(facts.bitcell.storage)
+    for e, cell in flat.devices:
+        if cell and any(x.rsplit("/", 1)[-1] in storage for x in (e.nets[0], e.nets[2])) and "nmos" in e.ref \
+                and not any(x.rsplit("/", 1)[-1] in ("VSS",) or x.endswith("!") for x in (e.nets[0], e.nets[2])):
+            count[e.nets[1]] += 1
+    return {k: v // 2 for k, v in count.items()}
+
+
+def array_subckt(subs: dict[str, CdlSubckt], facts: MacroFacts, name: str, new_name: str,
+                 read_ports: tuple[str, ...], c_bl_f: float, c_wl_cell_f: float) -> tuple[str, list[str]]:
+    """An array instance reduced: the cells on read_ports whole (flat), the rest its wordline
+    load; wire capacitance on every wordline and bitline port. Returns the text and the
+    storage nodes of the whole cells (subckt-local names)."""
+    sub = subs[name]
+    flat = flatten(subs, name, facts.bitcell.name)
+    read = {cell for e, cell in flat.devices if cell and set((e.nets[0], e.nets[2])) & set(read_ports)}
+    pins = set(sub.pins) - set(SUPPLIES)
+    lines = _short_lines(flat, sub.pins) + _load_lines(flat, pins, read)
+    nodes = []
+    for e, cell in flat.devices:
+        if cell in read:
+            lines.append(_device_line(e, "R"))
+    storage = set(facts.bitcell.storage)
+    nodes = sorted({flat_name(x) for e, cell in flat.devices if cell in read for x in e.nets
+                    if x.rsplit("/", 1)[-1] in storage})
+    for wl, cells in _access_gates(flat, facts).items():
+        if wl in pins:
+            lines.append(f"Cw_{net_name(wl)} {net_name(wl)} 0 {c_wl_cell_f * cells:.4e}")
+    bl_pins = [p for p in sub.pins if any(p.startswith(x) for x in ("A_BLT", "A_BLC"))]
+    for p in bl_pins:
+        lines.append(f"Cb_{net_name(p)} {net_name(p)} 0 {c_bl_f:.4e}")
+    text = "\n".join([f".subckt {net_name(new_name)} {' '.join(net_name(p) for p in sub.pins)}", *lines,
+                      f".ends {net_name(new_name)}"])
+    return text, nodes
+
+
+def chain_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts, p: ChainPlan, c_bl_f: float,
+                  c_wl_cell_f: float) -> tuple[str, str, list[str]]:
+    """(subckt text, the top-level instance lines, the storage nodes of the whole cells as
+    top-level ngspice names)."""
+    top = subs[facts.macro]
+    texts, lines, nodes = [], [], []
+    keep: set[str] = set()
+    cc_load = f"{facts.colctrl.name}_LOAD"
+    chained = chain_pins(top, facts.colctrl.name, subs[facts.colctrl.name].pins)
+    texts.append(input_load(subs, facts.colctrl.name, facts.bitcell.name, cc_load, chained))
+    arrays: dict[str, str] = {}
+    for inst in top.instances:
+        if set(inst.nets) <= {n for n in inst.nets if n.endswith("!")}:
+            continue  # supply-only (fill, decoupling): the supplies are ideal
+        ref = inst.ref
+        if inst.ref == facts.colctrl.name and inst.name != p.colctrl_inst:
+            ref = cc_load
+        elif _holds(subs, inst.ref, facts.bitcell.name):
+            read = p.read_bl_ports if inst.name == p.matrix_inst else ()
+            ref = f"{inst.ref}_{'READ' if read else 'LOAD'}"
+            if ref not in arrays:
+                text, local = array_subckt(subs, facts, inst.ref, ref, read, c_bl_f, c_wl_cell_f)
+                arrays[ref] = text
+                if read:
+                    nodes = [f"x{net_name(inst.name)}.{n}" for n in local]
+        else:
+            keep.add(inst.ref)
+        lines.append(f"X{net_name(inst.name)} {' '.join(net_name(n) for n in inst.nets)} {net_name(ref)}")
+    texts.append(ngspice_text(subs, sorted(keep)))
+    texts.extend(arrays.values())
+    return "\n".join(texts), "\n".join(lines), nodes
+
+
+def _holds(subs: dict[str, CdlSubckt], name: str, cell: str) -> bool:
+    return name == cell or any(_holds(subs, i.ref, cell) for i in {i.ref: i for i in subs[name].instances}.values())

@@ -1,0 +1,218 @@
+"""Truth on the column deck: one glitch during a read, and its two verdicts.
+
+A source (SOURCES) glitches one signal of the column during the read: a triangle of base
+width w and height h from the signal's level at that time toward the other rail, its peak
+at an alignment within the evaluation window (the wordline's rise to the sense clock's).
+True violations, recorded separately: the data output ends at the wrong value (`wrong_read`),
+or a bitcell the source can reach (the read row and the victim row, every column) ends
+with its stored value flipped (`cell_flip`). Before the glitch the deck checks that every
+watched cell holds its .ic value; a glitch-free read must return the stored value.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, replace
+
+from ..noise.bisection import TOL_V, _bracketed_search
+from ..noise.glitch import GLITCH_SEGMENTS
+from ..sim.decks import render
+from ..sim.engine import Simulator
+from ..sim.ngspice import ALTER_MARK, Sim, SimError
+from .cdl import CdlSubckt
+from .column import Column
+from .timing import ReadTiming
+
+# source name -> (the column signal it glitches, direction from its level: +1 up, -1 down, what it models)
+SOURCES: dict[str, tuple[str, int, str]] = {
+    "wl": ("wl_victim", +1, "(a) an unselected wordline (the victim row, same column)"),
+    "wr": ("wr", +1, "(b) the write-driver enable that pulls the high bitline low, during a read"),
+    "pre_n": ("pre_n", -1, "(c) PRE_N low-going during evaluation"),
+    "sel": ("sel_p1", +1, "(d) the select of an unselected column (SEL_P; its BLDRV makes SEL_N)"),
+    "sae": ("sae", +1, "(e) the sense clock SAE before its edge"),
+}
+ALIGNMENTS = (0.25, 0.5, 0.75)  # glitch peak within [wordline rise, SAE rise]
+CELL_OK_FRAC = 0.5  # a watched cell holds its value when |v(t) - v(c)| > half VDD
+SPAN_QUANTUM_S = 0.25e-9  # stop times rounded up, so nearby widths share a loaded circuit
+
+
+@dataclass(frozen=True)
+class ColumnSetup:
+    column: Column
+    subs: dict[str, CdlSubckt]
+    timing: ReadTiming
+    mos_lib: str
+    temp: float
+    vdd: float
+    step_s: float = 10e-12
+
+    def glitch_peak_time(self, align: float) -> float:
+        t = self.timing
+        return t.t_wl_s + align * (t.t_sae_s - t.t_wl_s)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    wrong_read: bool
+    cell_flip: bool
+
+    @property
+    def violation(self) -> bool:
+        return self.wrong_read or self.cell_flip
+
+
+def glitch_pwl(direction: int, height_v: float, width_s: float, t_peak_s: float) -> str:
+    """The glitch source's PWL (in series with the signal): 0, the triangle, 0. A triangle
+    wider than the time before its peak is cut at t = 0 (it began before the deck does)."""
+    n = GLITCH_SEGMENTS
+    t0 = t_peak_s - width_s / 2
+    pts = [(t0 + width_s * k / (2 * n), direction * height_v * (1 - abs(k - n) / n)) for k in range(2 * n + 1)]
+    if t0 <= 0:
+        before = [p for p in pts if p[0] <= 0][-1]
+        after = next(p for p in pts if p[0] > 0)
+        v0 = before[1] + (after[1] - before[1]) * (0 - before[0]) / (after[0] - before[0])
+        pts = [(0.0, v0)] + [p for p in pts if p[0] > 0]
+    else:
+        pts = [(0.0, 0.0)] + pts
+    pts.append((pts[-1][0] + 1e-6, 0.0))
+    return " ".join(f"{t:.6e} {v:.6f}" for t, v in pts)
+
+
+def stop_time(cs: ColumnSetup, width_s: float, align: float) -> float:
+    end = max(cs.timing.t_end_s, cs.glitch_peak_time(align) + width_s / 2 + 0.3e-9)
+    return math.ceil(end / SPAN_QUANTUM_S - 1e-9) * SPAN_QUANTUM_S
+
+
+def measures(cs: ColumnSetup, t_check: float, t_end: float) -> tuple[str, tuple[str, ...]]:
+    col = cs.column
+    lines, names = [], []
+    for c, r in col.watched_cells():
+        for tag, at in (("pre", t_check), ("end", t_end)):
+            for side in (0, 1):  # ngspice's .meas takes no difference of two subckt nodes
+                name = f"{tag}_{c}_{r}_{side}"
+                lines.append(f".meas tran {name} FIND v({col.cell_node(c, r, side)}) AT={at:.4e}")
+                names.append(name)
+    lines.append(f".meas tran dout_end FIND v(dout) AT={t_end:.4e}")
+    names.append("dout_end")
+    # the read itself, for the replay check and the rules' NM: the bitline difference when
+    # SAE rises and the data output's last crossing
+    for bl in ("blt", "blc"):
+        lines.append(f".meas tran {bl}_sae FIND v({bl}0_0) AT={cs.timing.t_sae_s:.4e}")
+        names.append(f"{bl}_sae")
+    lines.append(f".meas tran t_dout WHEN v(dout)={cs.vdd / 2:g} CROSS=LAST")
+    return "\n".join(lines), tuple(names)
+
+
+def for_source(cs: ColumnSetup, source: str) -> ColumnSetup:
+    """The unselected column carries its bitcells only where its select is the source."""
+    return replace(cs, column=replace(cs.column, full_columns=2 if source == "sel" else 1))
+
+
+def glitch_sim(cs: ColumnSetup, source: str, align: float, width_s: float, height_v: float) -> Sim:
+    signal, direction, _ = SOURCES[source]
+    cs = for_source(cs, source)
+    col = cs.column
+    t_peak = cs.glitch_peak_time(align)
+    tstop = stop_time(cs, width_s, align)
+    t_check = max(t_peak - width_s / 2 - 10e-12, 1e-12)
+    meas, names = measures(cs, t_check, tstop - 2e-12)
+    g = glitch_pwl(direction, height_v, width_s, t_peak)
+    values = dict(mos_lib=cs.mos_lib, temp=f"{cs.temp:g}", vdd=f"{cs.vdd:g}", options="", stop="",
+                  subckts=col.subckts(cs.subs), circuit=col.circuit(cs.subs), ic=col.ic(cs.vdd),
+                  rows=col.rows, mux=col.mux, c_bl=f"{col.c_bl_f:.4e}", timing="replayed",
+                  tstep=f"{cs.step_s:.3e}", tmax=f"{cs.step_s:.3e}", tstop=f"{tstop:.4e}", measures=meas)
+    title = f"{col.facts.macro} {source} a={align:g} w={width_s:.4e} h={height_v:.4f}"
+    deck = render("sram_column", **values, title=title, sources=col.sources(cs.timing, cs.vdd, signal, g))
+    base = render("sram_column", **values, title=f"{col.facts.macro} {source} a={align:g}",
+                  sources=col.sources(cs.timing, cs.vdd, signal, ALTER_MARK))
+    name = f"{col.facts.macro}-{source}-a{align:g}-w{width_s * 1e12:.1f}ps-h{height_v * 1e3:.1f}mV"
+    return Sim(name, deck, names, optional=("t_dout",), base=base, alter_source=f"vg_{signal}", alter_pwl=g)
+
+
+def verdict(cs: ColumnSetup, sim: Sim, m: dict[str, float], check: bool = True) -> Outcome:
+    """check: the cells must hold their values before the glitch (not for a static level,
+    which is on from the start)."""
+    col = cs.column
+    flip = False
+    for c, r in col.watched_cells():
+        want = 1 if col.stores(c, r) else -1
+        pre = m[f"pre_{c}_{r}_0"] - m[f"pre_{c}_{r}_1"]
+        if check and pre * want < CELL_OK_FRAC * cs.vdd:
+            raise SimError(sim.name, None, f"cell {c}/{r} does not hold its value before the glitch ({pre:.3f} V)")
+        if (m[f"end_{c}_{r}_0"] - m[f"end_{c}_{r}_1"]) * want < 0:
+            flip = True
+    high = m["dout_end"] > cs.vdd / 2
+    return Outcome(high != col.dout_high_when_read(), flip)
+
+
+def run_glitch(sim_runner: Simulator, cs: ColumnSetup, source: str, align: float, width_s: float,
+               height_v: float) -> Outcome:
+    sim = glitch_sim(cs, source, align, width_s, height_v)
+    return verdict(for_source(cs, source), sim, sim_runner.run(sim))
+
+
+@dataclass(frozen=True)
+class SramPoint:
+    source: str
+    align: float
+    width_s: float
+    height_v: float | None  # smallest violating height (TOL_V); None: immune within the rail
+    wrong_read: bool | None  # at that height
+    cell_flip: bool | None
+    sims: int
+
+
+def bisect_curve(sim_runner: Simulator, cs: ColumnSetup, source: str, align: float,
+                 widths_s: list[float]) -> list[SramPoint]:
+    """Per width, widest first, the smallest height that violates, to TOL_V, with the
+    project's bracketed search (noise/bisection.py): a wider glitch's answer is the floor."""
+    points: list[SramPoint] = []
+    floor = 0.0
+    guess: float | None = None
+    for w in sorted(widths_s, reverse=True):
+        cache: dict[float, Outcome] = {}
+
+        def flips(h: float) -> bool:
+            h = round(h, 6)
+            if h not in cache:
+                cache[h] = run_glitch(sim_runner, cs, source, align, w, h)
+            return cache[h].violation
+
+        hi = _bracketed_search(flips, lambda h: round(h, 6) in cache, cs.vdd, guess, floor)
+        if hi is None:
+            points.append(SramPoint(source, align, w, None, None, None, len(cache)))
+            guess = cs.vdd
+            continue
+        o = cache[round(hi, 6)]
+        points.append(SramPoint(source, align, w, round(hi, 6), o.wrong_read, o.cell_flip, len(cache)))
+        floor = max(hi - TOL_V, 0.0)
+        guess = hi
+    return sorted(points, key=lambda p: p.width_s)
+
+
+def level_sim(cs: ColumnSetup, source: str, level_v: float) -> Sim:
+    """The source's signal moved by level_v (toward the other rail) for the whole read."""
+    signal, direction, _ = SOURCES[source]
+    sim = glitch_sim(cs, source, ALIGNMENTS[0], 10e-12, 0.0)
+    g = f"0 {direction * level_v:.6f} 1e-6 {direction * level_v:.6f}"
+    name = f"{cs.column.facts.macro}-{source}-static-{level_v * 1e3:.1f}mV"
+    deck = sim.base.replace(ALTER_MARK, g).replace(f"* wunoise SRAM column deck: {cs.column.facts.macro} {source}",
+                                                   f"* wunoise SRAM column deck: {cs.column.facts.macro} {source} static", 1)
+    return Sim(name, deck, sim.measures, optional=sim.optional, base=sim.base.replace(
+        f"* wunoise SRAM column deck: {cs.column.facts.macro} {source}",
+        f"* wunoise SRAM column deck: {cs.column.facts.macro} {source} static", 1),
+        alter_source=sim.alter_source, alter_pwl=g)
+
+
+def dc_level(sim_runner: Simulator, cs: ColumnSetup, source: str) -> float | None:
+    """The static level of the source that fails the read or flips a cell, to TOL_V
+    (None: none within the rail): the DC rule's threshold."""
+    cache: dict[float, bool] = {}
+
+    def fails(h: float) -> bool:
+        h = round(h, 6)
+        if h not in cache:
+            s = level_sim(cs, source, h)
+            cache[h] = verdict(for_source(cs, source), s, sim_runner.run(s), check=False).violation
+        return cache[h]
+
+    return _bracketed_search(fails, lambda h: round(h, 6) in cache, cs.vdd, None, 0.0)

@@ -18,7 +18,8 @@ runs the check alone):
   is overridden with ihp-sg13g2, with one warning);
 - `sta` (OpenSTA) and `yosys` on PATH: the study's checks read, map and time the Liberty it writes;
 - network access to the Python package index the first time (numpy, scipy, pandas, matplotlib,
-  liberty-parser, pytest, dask). No flow needs magic or netgen yet.
+  liberty-parser, pytest, dask). `wunoise sram` (issue 15) also needs `magic` on PATH and the kit's
+  `libs.tech/magic` (bitline capacitance from the macro GDS).
 
 Run the default study on the six cells into `out/` (`JOBS=N` for N workers, default all cores):
 
@@ -69,6 +70,9 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
   noise table may hold (`noise_limits.py`: finite, positive, at most VDD, non-increasing in width;
   checked on every table written or read), noise-table playback (`noise_playback.py`), planted
   faults (`faults.py`).
+- `wunoise/sram/`: the sg13g2_sram bitline pass (issue 15; README "SRAM bitlines"): CDL to ngspice
+  (`cdl.py`), circuit facts (`macro.py`), keepers (`keepers.py`), C_BL by magic (`capacitance.py`), the
+  read chain (`chain.py`, `timing.py`), the column deck (`column.py`), truth (`truth.py`), rules (`rules.py`).
 - `wunoise/tools/`: OpenSTA (`opensta.py`, Tcl in `tcl/`) and Yosys (`yosys.py`) runs; the
   Makefile's standard-library scripts: the prerequisite check (`prereq.py`) and `UNMET.md`'s rows
   and release guard (`unmet.py`).
