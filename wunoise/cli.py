@@ -209,14 +209,13 @@ at_least_1, at_least_0 = _count(1), _count(0)
 def _sram(args: argparse.Namespace) -> int:
     """Issue 15: the bitline pass of each macro at each corner, then reports/sram.md."""
     from .flows.sram import SramConfig, run_sram
-    from .flows.sram_report import write_report
+    from .flows.sram_report import finished_runs, write_report
 
     from .sram.cdl import macro_cdl
 
     kit = find_kit()
     for macro in args.macro:
         macro_cdl(kit, macro)  # an unknown macro is refused before any folder is made
-    runs = []
     for macro in args.macro:
         for corner in args.corner:
             cfg = SramConfig(Path(args.out), macro, corner, tuple(args.sources), tuple(args.alignments),
@@ -224,8 +223,8 @@ def _sram(args: argparse.Namespace) -> int:
             with folder_lock(cfg.dir, "sram"):
                 facts = run_sram(cfg)
             print(json.dumps({"macro": macro, "corner": corner, **facts["stats"]}))
-            runs.append(cfg.dir)
-    path = write_report(runs, Path(args.report))
+    # the report holds every macro and corner run under --out so far (make sram runs several)
+    path = write_report(finished_runs(Path(args.out)), Path(args.report))
     print(f"wrote {path} and out/sram/<macro>/<corner>/*.csv")
     return 0
 

@@ -45,6 +45,35 @@ def error_figure(pred: pd.DataFrame, title: str, path: Path) -> Path:
     return save_figure(fig, path, f"{title}: rule error, < 0 = conservative", 100)
 
 
+def curve_figure(curves: pd.DataFrame, pred: pd.DataFrame, shapes: pd.DataFrame, title: str, path: Path) -> Path:
+    """One panel per source: the bisected curve at every alignment, each rule's critical height
+    and the evaluation shapes (violations filled)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    srcs = [s for s in SOURCES if s in set(curves.source)]
+    fig, axes = plt.subplots(1, len(srcs), figsize=(max(3.6 * len(srcs), 6.0), 3.6), squeeze=False)
+    for ax, s in zip(axes[0], srcs):
+        sh = shapes[shapes.source == s]
+        ax.scatter(sh.width_ns, sh.height_v, s=6, c=np.where(sh.true_flip, "tab:red", "none"),
+                   edgecolors="0.6", linewidths=0.4, label="shapes (red: violation)")
+        for a, g in curves[curves.source == s].groupby("align"):
+            g = g.sort_values("width_ns")
+            ax.plot(g.width_ns, g.height_v, marker="o", ms=3, label=f"truth, align {a:g}")
+        for rule in RULES:
+            r = pred[(pred.source == s) & (pred.rule == rule)].sort_values("width_ns")
+            ax.plot(r.width_ns, r.predicted_v.replace([np.inf], np.nan), ls="--", lw=0.9, label=TITLES[rule])
+        ax.set_xscale("log")
+        ax.set_ylim(0, shapes.height_v.max() * 1.05 if len(shapes) else 1.3)
+        ax.set_title(s, fontsize=9)
+        ax.set_xlabel("base width (ns)")
+    axes[0][0].set_ylabel("glitch height (V)")
+    axes[0][-1].legend(fontsize=6)
+    return save_figure(fig, path, f"{title}: immunity curves and rules", 100)
+
+
 def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
     facts = json.loads((d / "facts.json").read_text())
     curves = pd.read_csv(d / "curves.csv")
@@ -53,6 +82,8 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
     pred = pd.read_csv(d / "predicted.csv")
     f, c, t, r = facts["facts"], facts["wire_caps"], facts["timing"], facts["replay"]
     name = f"{facts['macro']} ({facts['corner']}, {facts['vdd']:g} V, {facts['temperature']:g} C)"
+    fig = error_figure(pred, name, figure_dir / f"sram_{facts['macro']}_{facts['corner']}.png")
+    cfig = curve_figure(curves, pred, shapes, name, figure_dir / f"sram_curves_{facts['macro']}_{facts['corner']}.png")
     out = [f"## {name}", ""]
     bc, drv, sa, cc = f["bitcell"], f["bldrv"], f["sense"], f["colctrl"]
     out += ["### Circuit facts found in the CDL", "",
@@ -111,10 +142,10 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             "Height from the signal's level toward the other rail; alignment: the glitch's peak within the "
             "evaluation window (0 = wordline rise, 1 = SAE rise). Violations of the shapes: the data output "
             "ends wrong, or a watched cell ends flipped (counted separately).", "", md_table(pd.DataFrame(rows)), ""]
-    per_align = curves.pivot_table(index=["source", "width_ns"], columns="align", values="height_v", aggfunc="first")
+    per_align = curves.set_index(["source", "width_ns", "align"]).height_v.unstack("align")
     per_align.columns = [f"align {a:g}" for a in per_align.columns]
     out += ["Every alignment (V; empty: immune within the rail):", "",
-            md_table(per_align.reset_index().round(4)), ""]
+            md_table(per_align.reset_index().round(4)), "", f"![curves]({cfig.relative_to(rel_to)})", ""]
     table = []
     for s in [s for s in SOURCES if s in set(rules.source)]:
         g = rules[rules.source == s]
@@ -125,7 +156,6 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             row[f"{rule} %con"] = "" if pd.isna(x.con_pct) else round(float(x.con_pct), 1)
             row[f"{rule} missed"] = int(x.missed)
         table.append(row)
-    fig = error_figure(pred, name, figure_dir / f"sram_{facts['macro']}_{facts['corner']}.png")
     params = pd.DataFrame([{"source": p["source"], "device": p["device"], "vth (V)": _f(p["vth_v"], 1, 4),
                             "gm (mS)": _f(p["gm_s"], 1e3), "C_d (fF)": _f(p["c_d_f"], 1e15),
                             "NM (V)": _f(p["nm_v"], 1, 4), "I_k (uA)": _f(p["i_k_max_a"], 1e6),
@@ -137,6 +167,20 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
     st = facts["stats"]
     out += [f"Runs: {st['sims']} simulated, {st['hits']} from the cache, {st['analysis_s']} s of ngspice analysis.", ""]
     return "\n".join(out)
+
+
+CORNER_ORDER = ("typ", "slow", "fast")
+
+
+def finished_runs(out: Path) -> list[Path]:
+    """Every macro and corner with results under out/sram/, fewer rows first, typ first."""
+    runs = [f.parent for f in (out / "sram").glob("*/*/facts.json")]
+
+    def key(d: Path) -> tuple:
+        facts = json.loads((d / "facts.json").read_text())
+        return facts["facts"]["rows"], d.parent.name, CORNER_ORDER.index(d.name)
+
+    return sorted(runs, key=key)
 
 
 def write_report(runs: list[Path], path: Path) -> Path:

@@ -25,7 +25,7 @@ from pathlib import Path
 from ..files import replace_atomically
 from ..kit.netlist import spice_number
 from ..kit.pdk import Kit, KitError
-from .cdl import SRAM_DIR
+from .cdl import SRAM_DIR, Nets
 
 TCL_DIR = Path(__file__).resolve().parent.parent / "tools" / "tcl"
 MAGIC_TIMEOUT_S = 900.0
@@ -85,22 +85,15 @@ def column_cell(kit: Kit, macro: str, folder: Path) -> tuple[str, int]:
 def net_caps(spice: str) -> tuple[dict[str, float], dict[str, set[str]], dict[str, int], dict[str, int]]:
     """Total capacitance per net (lvsres-resistor shorts joined), the names of each joined
     net, the devices each net gates and the device channels on it."""
-    parent: dict[str, str] = {}
-
-    def find(x: str) -> str:
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-
+    nets = Nets()
+    find = nets.find
     caps, gates, chans = [], [], []
     for line in spice.splitlines():
         t = line.split()
         if not t:
             continue
         if t[0][0] == "R":
-            parent[find(t[1])] = find(t[2])
+            nets.union(t[1], t[2])
         elif t[0][0] == "C":
             caps.append((t[1], t[2], spice_number(t[3])))
         elif t[0][0] == "X" and len(t) > 5:
@@ -112,7 +105,7 @@ def net_caps(spice: str) -> tuple[dict[str, float], dict[str, set[str]], dict[st
             total[find(a)] += c
             total[find(b)] += c
     names: dict[str, set[str]] = defaultdict(set)
-    for n in list(parent):
+    for n in list(nets.parent):
         names[find(n)].add(n)
     gated: dict[str, int] = defaultdict(int)
     for g in gates:

@@ -56,6 +56,30 @@ class CdlSubckt:
         return tuple(e for e in self.elements if e.kind == "X")
 
 
+class Nets:
+    """Nets joined by shorts (union-find); a name in `keep` stays the name of its net."""
+
+    def __init__(self, keep: set[str] | frozenset[str] = frozenset()):
+        self.parent: dict[str, str] = {}
+        self.keep = keep
+
+    def find(self, x: str) -> str:
+        parent = self.parent
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    def union(self, a: str, b: str) -> None:
+        ra, rb = self.find(a), self.find(b)
+        if ra == rb:
+            return
+        if ra in self.keep and rb not in self.keep:
+            ra, rb = rb, ra
+        self.parent[ra] = rb
+
+
 def macro_cdl(kit: Kit, macro: str) -> Path:
     path = kit.root / SRAM_DIR / "cdl" / f"{macro}.cdl"
     if not path.is_file():

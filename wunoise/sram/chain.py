@@ -20,7 +20,7 @@ from __future__ import annotations
 from collections import defaultdict
 from dataclasses import dataclass
 
-from .cdl import CdlSubckt, Element, net_name, ngspice_text, subckt_text
+from .cdl import CdlSubckt, Element, Nets, net_name, ngspice_text
 from .macro import MacroFacts
 
 SUPPLIES = ("VDD", "VSS")
@@ -41,23 +41,8 @@ class Flat:
 
 def flatten(subs: dict[str, CdlSubckt], name: str, bitcell: str) -> Flat:
     sub = subs[name]
-    parent: dict[str, str] = {}
-    ports = set(sub.pins) | {n for n in _globals(sub)}
-
-    def find(x: str) -> str:
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-
-    def union(a: str, b: str) -> None:
-        ra, rb = find(a), find(b)
-        if ra == rb:
-            return
-        if ra in ports and rb not in ports:
-            ra, rb = rb, ra
-        parent[ra] = rb  # a port name survives as its net's name
+    nets = Nets(set(sub.pins) | set(_globals(sub)))  # a port name survives as its net's name
+    find, union = nets.find, nets.union
 
     devices: list[tuple[Element, str]] = []
 
@@ -80,7 +65,7 @@ def flatten(subs: dict[str, CdlSubckt], name: str, bitcell: str) -> Flat:
     for e, _ in devices:
         for x in e.nets:
             find(x)
-    flat = Flat([], {k: find(k) for k in parent})
+    flat = Flat([], {k: find(k) for k in list(nets.parent)})
     flat.devices = [(Element(e.name, "M", tuple(flat.root.get(x, x) for x in e.nets), e.ref, e.params), c)
                     for e, c in devices]
     return flat
@@ -132,7 +117,7 @@ def _cone(flat: Flat, outs: set[str], pins: set[str]) -> list[Element]:
     """The devices that drive outs: channel-connected to them, then back through gates and
     channels to the subckt's pins (which are driven from outside)."""
     rails = {flat.net(r) for r in SUPPLIES} | set(SUPPLIES)
-    todo, seen, kept = list(outs), set(outs), []
+    todo, seen, kept = sorted(outs), set(outs), []  # sorted: the deck text (its cache key) is stable
     used: set[str] = set()
     while todo:
         net = todo.pop()
@@ -145,7 +130,7 @@ def _cone(flat: Flat, outs: set[str], pins: set[str]) -> list[Element]:
                 if x not in seen and x not in rails and x not in pins:
                     seen.add(x)
                     todo.append(x)
-    return kept
+    return sorted(kept, key=lambda e: e.name)
 
 
 def input_load(subs: dict[str, CdlSubckt], name: str, bitcell: str, new_name: str,

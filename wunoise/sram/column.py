@@ -1,16 +1,17 @@
 """The column deck: the bitline pairs of one sense amplifier, built from the macro's CDL.
 
-`mux` columns of `rows` bitcells each (the kit's bitcell subckt, chained along the bitline
-through its own lvsres shorts as in the macro), each column's BLDRV (precharge, mux, write
-drivers) at the bitline's end with the layout's wire capacitance C_BL on each bitline, the
-sense amplifier on the sense lines and the data-output buffer it drives. Column 0 is the
-selected one and carries all its bitcells; column 1, the unselected one whose select source
-(d) glitches, carries them too in that source's decks. The other columns carry their BLDRV
-and C_BL only: the mux keeps their bitlines off the sense lines, so their cells change
-nothing the deck observes (dropping them cut a 64x64 run from ~6 s to ~4 s). Row `rows-1` is read; row `rows-2` is the victim row of the wordline source;
-every other row's wordline sits at 0. The read cell stores `data`; every other cell of the
-deck stores the opposite, the worst case for the read (each of them leaks from, or, when its
-wordline glitches, pulls down, the bitline the read must keep high).
+`mux` bitline pairs, each with the layout's wire capacitance C_BL, the sense amplifier on the
+sense lines and the data-output buffer it drives. Column 0 is the selected one; column 1 is
+the unselected one whose select source (d) glitches. In those two (column 1 only in that
+source's decks) the read row (rows-1) and the victim row (rows-2) are the kit's bitcell
+subckt whole and the BLDRV is whole (precharge, mux, write drivers); the other rows' cells,
+which hold their value with their wordline at 0 throughout, are their access devices with the
+storage node at its rail (each bitline's junction and leakage load), merged into one device
+per side (m = rows-2). The other columns are their BLDRV's precharge and mux devices (the mux
+off): their bitlines stay off the sense lines. Measured on 64x64 (a 1 ns WL glitch deck):
+the whole-cell column took 24 s of analysis, this one 8.9 s (same verdict), under load 20. The read cell stores `data`;
+every other cell stores the opposite, the worst case for the read (each leaks from, or, when
+its wordline glitches, pulls down, the bitline the read must keep high).
 
 Every signal a source may glitch is a replay source in series with a glitch source (`vg_*`,
 0 V except the triangle), so the engine alters only the glitch source's PWL.
@@ -90,24 +91,16 @@ class Column:
         cell = subs[f.bitcell.name]
         bulk = _bulk_pins(cell)
         for col in range(self.mux):
-            for row in range(self.rows if col < self.cell_columns else 0):
-                wl = {self.sel_row: "wl_sel", self.victim_row: "wl_victim"}.get(row, "wl_off")
-                conn = {}
-                for group, bl in ((f.bitcell.blt_pins, "blt"), (f.bitcell.blc_pins, "blc")):
-                    conn[group[0]] = f"{bl}{col}_{row}"
-                    for k, p in enumerate(group[1:], 1):
-                        conn[p] = f"{bl}{col}_{row + k}"
-                conn[f.bitcell.wl_pins[0]] = wl
-                for k, p in enumerate(f.bitcell.wl_pins[1:], 1):
-                    conn[p] = f"{wl}_x{col}_{row}_{k}"  # the wordline's continuation: unloaded here
-                conn.update(bulk)
-                lines.append(f"Xc{col}_{row} {' '.join(conn[p] for p in cell.pins)} {net_name(cell.name)}")
-            drv = subs[f.bldrv.name]
-            b = f.bldrv
-            conn = {b.blt: f"blt{col}_0", b.blc: f"blc{col}_0", b.blt_sel: "blt_sel", b.blc_sel: "blc_sel",
-                    b.pre_n: "pre_n", b.sel_p: "sel_p0" if col == 0 else f"sel_p{col}", "VDD": "vdd", "VSS": "vss"}
-            conn.update({p: ("wr" if p == self.write_enable else "wr_off") for p in b.write_enables})
-            lines.append(f"Xd{col} {' '.join(conn[p] for p in drv.pins)} {net_name(drv.name)}")
+            if col < self.cell_columns:
+                lines += self._cells(cell, bulk, col)
+                drv = subs[f.bldrv.name]
+                b = f.bldrv
+                conn = {b.blt: f"blt{col}_0", b.blc: f"blc{col}_0", b.blt_sel: "blt_sel", b.blc_sel: "blc_sel",
+                        b.pre_n: "pre_n", b.sel_p: f"sel_p{col}", "VDD": "vdd", "VSS": "vss"}
+                conn.update({p: ("wr" if p == self.write_enable else "wr_off") for p in b.write_enables})
+                lines.append(f"Xd{col} {' '.join(conn[p] for p in drv.pins)} {net_name(drv.name)}")
+            else:
+                lines += self._idle_driver(subs, col)
             lines.append(f"Cblt{col} blt{col}_0 0 {self.c_bl_f:.4e}")
             lines.append(f"Cblc{col} blc{col}_0 0 {self.c_bl_f:.4e}")
         sa = subs[f.sense.name]
@@ -121,6 +114,54 @@ class Column:
         lines.append(f"Xout {' '.join(conn[p] for p in buf.pins)} {net_name(buf.name)}")
         lines.append(f"Cdout dout 0 {self.c_out_f:.4e}")
         return "\n".join(lines)
+
+    def _cells(self, cell: CdlSubckt, bulk: dict[str, str], col: int) -> list[str]:
+        """The read and victim rows' bitcells whole; the other rows' cells, which hold their
+        value with the wordline low, as their access devices with the storage node at its
+        rail (the bitline's junction and leakage load), merged into one device per side."""
+        f = self.facts
+        lines = []
+        for row, wl in ((self.sel_row, "wl_sel"), (self.victim_row, "wl_victim")):
+            conn = dict(bulk)
+            for group, bl in ((f.bitcell.blt_pins, "blt"), (f.bitcell.blc_pins, "blc")):
+                conn[group[0]] = f"{bl}{col}_0"
+                conn.update({p: f"{bl}{col}_x{row}_{k}" for k, p in enumerate(group[1:], 1)})  # pass-through ends
+            conn[f.bitcell.wl_pins[0]] = wl
+            conn.update({p: f"{wl}_x{col}_{k}" for k, p in enumerate(f.bitcell.wl_pins[1:], 1)})
+            lines.append(f"Xc{col}_{row} {' '.join(conn[p] for p in cell.pins)} {net_name(cell.name)}")
+        held = self.rows - 2
+        if held <= 0:
+            return lines
+        level = self.data if self.uniform else 1 - self.data  # what every held row stores
+        for side, (node, pins, bl) in enumerate(((f.bitcell.storage[0], f.bitcell.blt_pins, "blt"),
+                                                 (f.bitcell.storage[1], f.bitcell.blc_pins, "blc"))):
+            e = next(e for e in cell.mos if e.nets[1] in f.bitcell.wl_pins and node in (e.nets[0], e.nets[2]))
+            rail = "vdd" if (level if side == 0 else 1 - level) else "vss"
+            nets = [f"{bl}{col}_0" if x in pins else rail if x == node else "wl_off" if x in f.bitcell.wl_pins
+                    else bulk.get(x, x) for x in e.nets]
+            m = int(float(dict(e.params).get("m", "1"))) * held
+            params = " ".join(f"{k}={v}" for k, v in e.params if k not in ("nrd", "nrs", "m"))
+            lines.append(f"Xh{col}_{side} {' '.join(nets)} {e.ref} {params} m={m}")
+        return lines
+
+    def _idle_driver(self, subs: dict[str, CdlSubckt], col: int) -> list[str]:
+        """An unselected column's BLDRV as the sense lines see it: its mux PMOS off (SEL_N at
+        VDD) and the precharge that holds its bitlines; its write drivers, on bitlines the mux
+        keeps off the sense lines, change nothing here."""
+        b = self.facts.bldrv
+        names = {b.blt: f"blt{col}_0", b.blc: f"blc{col}_0", b.blt_sel: "blt_sel", b.blc_sel: "blc_sel",
+                 b.pre_n: "pre_n", "VDD": "vdd", "VSS": "vss"}
+        lines = []
+        for e in subs[b.name].mos:
+            chan = {e.nets[0], e.nets[2]}
+            pre = e.nets[1] == b.pre_n
+            mux = chan <= {b.blt, b.blc, b.blt_sel, b.blc_sel}
+            if not (pre or mux):
+                continue
+            nets = [names.get(x, "vdd") for x in e.nets]  # the mux gate (SEL_N) and bulks at VDD
+            params = " ".join(f"{k}={v}" for k, v in e.params if k not in ("nrd", "nrs"))
+            lines.append(f"Xi{col}_{net_name(e.name)} {' '.join(nets)} {e.ref} {params}")
+        return lines
 
     def dout_high_when_read(self) -> bool:
         """The data output is high when the read cell stores data: the buffer inverts the sense
@@ -140,13 +181,13 @@ class Column:
             pwl = glitch_pwl if sig == glitch_on else "0 0 1e-6 0"
             lines.append(f"Vg_{sig} {sig} {sig}_r PWL({pwl})")
         lines += ["Vwl_off wl_off 0 0", "Vwr_off wr_off 0 0"]
-        lines += [f"Vsel_p{c} sel_p{c} 0 0" for c in range(2, self.mux)]
+        lines += [f"Vsel_p{c} sel_p{c} 0 0" for c in range(2, self.cell_columns)]
         return "\n".join(lines)
 
     def ic(self, vdd: float) -> str:
         vals = []
         for col in range(self.cell_columns):
-            for row in range(self.rows):
+            for row in (self.sel_row, self.victim_row):
                 d = self.stores(col, row)
                 vals.append(f"v({self.cell_node(col, row, 0)})={vdd * d:g}")
                 vals.append(f"v({self.cell_node(col, row, 1)})={vdd * (1 - d):g}")

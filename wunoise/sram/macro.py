@@ -20,7 +20,7 @@ from __future__ import annotations
 from collections import Counter
 from dataclasses import dataclass
 
-from .cdl import CdlError, CdlSubckt, Element, read_macro
+from .cdl import CdlError, CdlSubckt, Element, Nets, read_macro
 from ..kit.pdk import Kit
 
 RAILS = ("VDD", "VSS")
@@ -264,17 +264,8 @@ def _sense_outputs(mos: list[Element], in_t: str, in_c: str, outs: list[str]) ->
 
 def flat_bitline_rows(subs: dict[str, CdlSubckt], top: str, cell: Bitcell) -> tuple[int, int]:
     """(bitcells on the most loaded bitline net, bitline nets) of the flattened array."""
-    parent: dict[str, str] = {}
-
-    def find(x: str) -> str:
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-
-    def union(a: str, b: str) -> None:
-        parent[find(a)] = find(b)
+    nets = Nets()
+    find, union = nets.find, nets.union
 
     holds: dict[str, bool] = {}
 

@@ -455,3 +455,102 @@ Measured by `make keeper` on the six cells, cold cache, 8 workers: 115 018 runs,
 `reports/ro.md` (four rings, worst error 2.5 %, ring_lgcp; the all-latch rings within 0.33 % at
 every keeper point). lgcp_1's CLK->GCLK delay moves by 0.1 ps over the sweep: with GATE held,
 the latch's storage node is static and its keeper is off the clock path.
+
+## SRAM bitlines (`wunoise sram`, `make sram`, issue 15)
+
+    wunoise sram --macro RM_IHPSG13_1P_64x64_c2_bm_bist [RM_IHPSG13_1P_1024x32_c2_bm_bist ...]
+                 [--corner typ slow fast] [--sources wl wr pre_n sel sae] [--alignments 0.25 0.5 0.75]
+                 [--shapes 200] [--widths 8] [--report reports/sram.md] [--jobs N]
+    make sram                        # the small and the large macro at typ (SRAM_MACROS=..., CORNER=...)
+
+The bitline of a kit `sg13g2_sram` macro during a read is the DOMINO paper's dynamic node:
+precharged high, discharged through a bitcell's access and pull-down devices, read by the sense
+amplifier. `wunoise sram` builds the truth and the three rules for it from the kit's own files
+(`wunoise/sram/`, `wunoise/flows/sram.py`), per macro and corner, into
+`out/sram/<macro>/<corner>/` (`facts.json`, `curves.csv`, `shapes.csv`, `rules.csv`,
+`missed.csv`, `predicted.csv`) and `reports/sram.md`.
+
+**Netlists and circuit facts, by code.** `sram/cdl.py` converts the macro's CDL
+(`libs.ref/sg13g2_sram/cdl/`) to ngspice: `M` lines become instances of the kit's model subckts
+(nrd/nrs dropped, junctions computed by the model), `lvsres` shorts become 0 V sources, bus names
+`A_BLC<3>` become `a_blc_3_`, `VDD!` `vdd_g`; the text goes into the decks (and out/), never into
+git. `sram/macro.py` finds, from the device graph of every subckt the macro uses: the 6T bitcell
+(a cross-coupled pair and two access NMOS), the bitline driver (precharge PMOS gated by one pin,
+mux PMOS to the sense lines gated through an inverter from the select pin, the write enables), the
+column control holding the BLDRVs of one sense amplifier (their count is the column mux) and the
+sense amplifier (the NMOS pair gated by the sense lines, clocked by its tail: SAE), and the rows
+per bitline by flattening the array with the lvsres shorts joined. Found: 64x64 — 16 rows, 4:1
+mux (the datasheet's "Column Mux: 2" is two address bits), 256 bitline pairs; 1024x32 — 256 rows,
+4:1, 128 pairs. **Keepers** (`sram/keepers.py`): on the flattened column control, a device on the
+bitline (or the sense line the mux joins it to) gated by a net derived from the bitline through
+gates is a keeper. None is: the devices on the bitline are gated by PRE_N, SEL_N (the BLDRV's
+inverter of SEL_P), the write-driver nets and the wordlines. The report says so and lists them;
+the keeper-aware rule is applied with the netlist's keeper current in evaluation (0 A, so it equals
+the dynamic rule) and, as `keeper_nm_precharge`, with the precharge PMOS as the restoring device
+(|Vgs| = VDD, |Vds| = NM, the paper's keeper bias), as it would act outside the read window.
+
+**C_BL from the layout** (`sram/capacitance.py`, `wunoise/tools/tcl/sram_column_cap.tcl`). magic
+with the kit's magicrc extracts the macro's column cell `*_COLUMN_<rows>` hierarchically with every
+capacitance (`cthresh 0`); all capacitances on the bitline nets are summed as to ground (the
+supplies, the substrate, the cells' nodes and the neighbours sit still during a read) and divided
+by the access devices on them: C_BL per row, times the rows. Per row, because magic did not join
+the 256-row column's arrayed blocks into one net (one 208-row net and three 16-row nets per
+bitline). A `flatten`ed copy of the column gave ~26x the capacitance of the same nets, so it is
+not used. Measured: 64x64 6.55 fF (0.409 fF per row, spread 0.9 % over its 4 bitline nets),
+1024x32 101.2 fF (0.395 fF per row, 4.7 %); the wordline wire is 1.79 fF per bitcell crossed.
+The junctions are not in C_BL: the deck's devices carry them.
+
+**Read timing from the macro's own chain** (`sram/chain.py`, `sram/timing.py`,
+`wunoise/sim/decks/sram_chain.sp`). The whole macro is too large to simulate per read (64x64:
+40 242 devices; one transient ran past 10 min and 3 GB; 1024x32: 212 550), so the chain keeps the
+macro's top level as the CDL has it — control block, delay chain, row registers, decoders and
+wordline drivers, column decoder and drivers — and reduces only the repeated blocks: the column
+control of data bit 0 whole; every other column control to its input load (each device gated by
+one of its pins, channel shorted to its bulk, equal ones merged) plus its pass-through shorts and
+the local clock buffers that drive the lines daisy-chained through all column controls (kept
+whole: without them the shared RCLK_B line would see 1/32 of its drivers); the array instance of
+the read bitlines with the read columns' bitcells whole (every row) and the rest its wordline
+gate load; C_BL on every bitline, the wordline wire on every wordline; fill/decap subckts (supply
+only) dropped. One read of address 0 (A_MEN = A_REN = A_DLY = 1), `uic` (the operating point did
+not converge: gmin stepping failed) with the clock edge at 1 ns, 10 ps steps, is simulated once per
+macro and corner and cached. The wordline and select that rise, PRE_N and SAE of the read column
+control are cut to the read window and thinned to straight pieces within 1 mV; the column deck
+replays them. 64x64 typ: clock to wordline 1.68 ns, to SAE 2.30 ns, to data out 2.50 ns
+(datasheet 3.11 ns, which includes the wiring the CDL lacks), evaluation window 0.62 ns; the chain
+took 2 min of one core.
+**Replay check**: the column deck with every read-column cell storing 1 (as in the chain) gives
+the bitline difference at SAE within -16 mV of the chain's (1.058 V against 1.074 V) and the data
+output's crossing +14 ps from it; tests/test_sram.py bounds them at 35 mV and 30 ps.
+
+**The column deck** (`sram/column.py`, `wunoise/sim/decks/sram_column.sp`): the sense amplifier's
+`mux` bitline pairs, each with its BLDRV and C_BL; the read column with all its `rows` bitcells
+(the kit's subckt, chained along the bitline through its own lvsres shorts as in the macro);
+column 1 (whose select source (d) glitches) with its bitcells in that source's decks; the other
+columns' cells dropped (the mux keeps their bitlines off the sense lines); the sense amplifier and
+the data-output buffer. Row rows-1 is read and stores 1; every other cell stores 0 (the worst
+case: each leaks from, or when its wordline glitches pulls down, the bitline the read keeps
+high). Stored values are set by `.ic` and checked before the glitch (an error naming the deck if
+a watched cell does not hold it). A glitch-free read must return 1.
+
+**Sources** (`sram/truth.py`): (a) `wl` the victim row's wordline (the next row, same column);
+(b) `wr` the write enable that pulls the high bitline low (WR_ZERO when reading 1), during the
+read; (c) `pre_n` PRE_N low-going in evaluation; (d) `sel` SEL_P of an unselected column (its
+BLDRV's inverter makes SEL_N); (e) `sae` the sense clock before its edge. Each is a triangle of
+base width w (log grid from 10 ps to max(1 ns, 5 x the evaluation window)) and height h from the
+signal's level toward the other rail, added in series to the replayed signal, its peak at an
+alignment within [wordline rise, SAE rise] (0.25, 0.5, 0.75; a triangle that would start before
+the deck is cut at t = 0). **True violations**, recorded separately: the data output ends wrong
+(`wrong_read`), or a cell of the read or victim row in any modelled column ends flipped
+(`cell_flip`). Curves: the project's bracketed bisection (noise/bisection.py) to 1 mV per width,
+widest first, per source and alignment; the worst alignment (lowest curve) gets the 200
+evaluation shapes (noise/sampling.py: half +-20 % around the curve, half uniform).
+
+**Rules** (`sram/rules.py`, noise/rules.py's formulas and scores): per source, the device the
+glitch turns on to move a bitline (a: the access NMOS; b: the BLDRV's write pull-down; c: the
+precharge PMOS; d: the mux PMOS), its vth and gm from the project's device sweep (mos_iv.sp, its
+CDL geometry); C_d the bitline's capacitance in evaluation, AC in the column deck
+(`sram_node_ac.sp`: wire, junctions, mux, sense-amplifier gates); NM the glitch-free read's
+bitline difference at SAE; DC the static level of the source that fails the read or flips a cell,
+bisected with the level held over the whole read. The glitch on b and d reaches the device through
+the BLDRV's logic; the rules treat it as on the device's gate (what a screening rule knows). The
+sense clock (e) moves no bitline: its dynamic rules have no node and flag nothing.
