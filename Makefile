@@ -46,7 +46,11 @@ release:
 	@$(PYTHON) wunoise/tools/unmet.py release
 	git tag -a $(TAG) -m "wunoise $(TAG)"
 
-# Issue 15: the sg13g2_sram bitline pass, a small and a large macro at typ, then reports/sram.md.
-SRAM_MACROS ?= RM_IHPSG13_1P_64x64_c2_bm_bist RM_IHPSG13_1P_1024x32_c2_bm_bist
+# Issue 15: the sg13g2_sram bitline pass, then reports/sram.md (every run under $(OUT)/sram/):
+# the small macro, every source at three alignments; the large one's circuit facts and C_BL
+# (its read chain did not finish in 60 min: UNMET.md).
+SRAM_SMALL ?= RM_IHPSG13_1P_64x64_c2_bm_bist
+SRAM_LARGE ?= RM_IHPSG13_1P_1024x32_c2_bm_bist
 sram: install
-	$(PY) -m wunoise.cli sram --macro $(SRAM_MACROS) --corner $(CORNER) --out $(OUT) $(JOBS_ARG)
+	$(PY) -m wunoise.cli sram --macro $(SRAM_LARGE) --corner $(CORNER) --facts-only --out $(OUT)
+	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) --corner $(CORNER) --widths 6 --out $(OUT) $(JOBS_ARG)

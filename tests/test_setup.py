@@ -26,7 +26,7 @@ def test_prerequisites_of_this_machine_are_met(kit):
     proc = _prereq(dict(os.environ))
     lines = [line for line in proc.stdout.splitlines() if not line.startswith("prerequisite note")]
     assert proc.returncode == 0, proc.stdout
-    assert [line.split()[1] for line in lines] == ["python", "PDK_ROOT", "ngspice", "kit", "sta", "yosys"]
+    assert [line.split()[1] for line in lines] == ["python", "PDK_ROOT", "ngspice", "kit", "sta", "yosys", "magic"]
     assert all(line.endswith(" ok") for line in lines), proc.stdout
 
 

@@ -208,7 +208,7 @@ at_least_1, at_least_0 = _count(1), _count(0)
 
 def _sram(args: argparse.Namespace) -> int:
     """Issue 15: the bitline pass of each macro at each corner, then reports/sram.md."""
-    from .flows.sram import SramConfig, run_sram
+    from .flows.sram import SramConfig, run_facts, run_sram
     from .flows.sram_report import finished_runs, write_report
 
     from .sram.cdl import macro_cdl
@@ -221,8 +221,8 @@ def _sram(args: argparse.Namespace) -> int:
             cfg = SramConfig(Path(args.out), macro, corner, tuple(args.sources), tuple(args.alignments),
                              args.shapes, args.widths, args.jobs, not args.no_cache, not args.quiet)
             with folder_lock(cfg.dir, "sram"):
-                facts = run_sram(cfg)
-            print(json.dumps({"macro": macro, "corner": corner, **facts["stats"]}))
+                facts = run_facts(cfg) if args.facts_only else run_sram(cfg)
+            print(json.dumps({"macro": macro, "corner": corner, **facts.get("stats", {"truth": False})}))
     # the report holds every macro and corner run under --out so far (make sram runs several)
     path = write_report(finished_runs(Path(args.out)), Path(args.report))
     print(f"wrote {path} and out/sram/<macro>/<corner>/*.csv")
@@ -365,6 +365,8 @@ def main(argv: list[str] | None = None) -> int:
                    help="glitch peak within the evaluation window (0 wordline rise, 1 SAE rise)")
     s.add_argument("--shapes", type=at_least_1, default=200, help="evaluation shapes per source")
     s.add_argument("--widths", type=at_least_1, default=8, help="widths of the log grid")
+    s.add_argument("--facts-only", action="store_true",
+                   help="the circuit facts, keepers and C_BL alone (no read chain, no truth)")
     s.add_argument("--report", default="reports/sram.md")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None)

@@ -124,6 +124,26 @@ def make_engine(cfg: SramConfig) -> Engine:
                   progress=cfg.progress)
 
 
+def circuit_facts(cfg: SramConfig) -> dict[str, object]:
+    """What the macro's files give without a simulation: facts, keepers, wire caps, corner."""
+    kit = find_kit()
+    facts = macro_facts(kit, cfg.macro)
+    subs = cdl.read_macro(kit, cfg.macro)
+    vdd, temp, lib = operating_conditions(kit, cfg.macro, cfg.corner)
+    caps = wire_caps(kit, cfg.macro, facts.rows, cfg.out / "sram" / cfg.macro)
+    devices = bitline_devices(subs, facts)
+    return dict(macro=cfg.macro, corner=cfg.corner, liberty=lib, vdd=vdd, temperature=temp,
+                facts=asdict(facts), wire_caps=asdict(caps), keepers=[asdict(k) for k in keepers(devices)],
+                bitline_devices=[asdict(k) for k in devices])
+
+
+def run_facts(cfg: SramConfig) -> dict[str, object]:
+    """`--facts-only`: the circuit facts alone into facts.json (no truth, no CSVs)."""
+    out = {**circuit_facts(cfg), "truth": False}
+    replace_atomically(cfg.dir / "facts.json", lambda p: p.write_text(json.dumps(out, indent=1)))
+    return out
+
+
 def run_sram(cfg: SramConfig) -> dict[str, object]:
     with make_engine(cfg) as engine:
         pre = prepare(cfg, engine)
@@ -170,12 +190,9 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
                                           predicted_v=ch, error_v=ch - true_h))
         stats = dict(sims=engine.stats.sims, hits=engine.stats.hits, analysis_s=round(engine.stats.analysis_s, 1))
     d = cfg.dir
-    facts_out = dict(macro=cfg.macro, corner=cfg.corner, liberty=lib, vdd=vdd, temperature=temp,
-                     facts=asdict(facts), wire_caps=asdict(caps), c_bl_used_f=c_bl, c_d_f=c_d,
+    facts_out = dict(circuit_facts(cfg), truth=True, c_bl_used_f=c_bl, c_d_f=c_d,
                      timing={k: v for k, v in asdict(timing).items() if not isinstance(v, tuple)},
                      replay=replay, widths_ns=[w * 1e9 for w in grid], worst_alignment=worst,
-                     keepers=[asdict(k) for k in keepers(bitline_devices(subs, facts))],
-                     bitline_devices=[asdict(k) for k in bitline_devices(subs, facts)],
                      rule_params=rule_params, stats=stats)
     replace_atomically(d / "facts.json", lambda p: p.write_text(json.dumps(facts_out, indent=1)))
     _write_csv(d / "curves.csv", cdf.drop(columns=["width_s"]))

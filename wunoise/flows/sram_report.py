@@ -74,28 +74,20 @@ def curve_figure(curves: pd.DataFrame, pred: pd.DataFrame, shapes: pd.DataFrame,
     return save_figure(fig, path, f"{title}: immunity curves and rules", 100)
 
 
-def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
-    facts = json.loads((d / "facts.json").read_text())
-    curves = pd.read_csv(d / "curves.csv")
-    shapes = pd.read_csv(d / "shapes.csv")
-    rules = pd.read_csv(d / "rules.csv")
-    pred = pd.read_csv(d / "predicted.csv")
-    f, c, t, r = facts["facts"], facts["wire_caps"], facts["timing"], facts["replay"]
-    name = f"{facts['macro']} ({facts['corner']}, {facts['vdd']:g} V, {facts['temperature']:g} C)"
-    fig = error_figure(pred, name, figure_dir / f"sram_{facts['macro']}_{facts['corner']}.png")
-    cfig = curve_figure(curves, pred, shapes, name, figure_dir / f"sram_curves_{facts['macro']}_{facts['corner']}.png")
-    out = [f"## {name}", ""]
+def facts_lines(facts: dict) -> list[str]:
+    """Circuit facts, keepers and C_BL: what the macro's files give without a simulation."""
+    f, c = facts["facts"], facts["wire_caps"]
     bc, drv, sa, cc = f["bitcell"], f["bldrv"], f["sense"], f["colctrl"]
-    out += ["### Circuit facts found in the CDL", "",
-            f"- {f['words']} words x {f['bits']} bits; {f['bitlines']} bitline pairs, **{f['rows']} rows per bitline**, "
-            f"a **{cc['mux']}:1 column mux** ({cc['mux']} `{drv['name']}` per sense amplifier in `{cc['name']}`).",
-            f"- Bitcell `{bc['name']}`: storage nodes {bc['storage'][0]}/{bc['storage'][1]}, access NMOS "
-            f"W/L {bc['access_w'] * 1e6:.2f}/{bc['access_l'] * 1e6:.2f} um gated by {', '.join(bc['wl_pins'])}.",
-            f"- BLDRV `{drv['name']}`: precharge PMOS W {drv['precharge_w'] * 1e6:g} um gated by {drv['pre_n']}, "
-            f"mux PMOS W {drv['mux_w'] * 1e6:g} um to {drv['blt_sel']}/{drv['blc_sel']} (gate from {drv['sel_p']} "
-            f"through an inverter), write enables {', '.join(drv['write_enables'])}.",
-            f"- Sense amplifier `{sa['name']}` clocked by {sa['clock']} (SAE), inputs {sa['in_t']}/{sa['in_c']}; the data "
-            f"output buffer `{cc['out_buffer']}` reads {cc['sense_out_pin']}.", ""]
+    out = ["### Circuit facts found in the CDL", "",
+           f"- {f['words']} words x {f['bits']} bits; {f['bitlines']} bitline pairs, **{f['rows']} rows per bitline**, "
+           f"a **{cc['mux']}:1 column mux** ({cc['mux']} `{drv['name']}` per sense amplifier in `{cc['name']}`).",
+           f"- Bitcell `{bc['name']}`: storage nodes {bc['storage'][0]}/{bc['storage'][1]}, access NMOS "
+           f"W/L {bc['access_w'] * 1e6:.2f}/{bc['access_l'] * 1e6:.2f} um gated by {', '.join(bc['wl_pins'])}.",
+           f"- BLDRV `{drv['name']}`: precharge PMOS W {drv['precharge_w'] * 1e6:g} um gated by {drv['pre_n']}, "
+           f"mux PMOS W {drv['mux_w'] * 1e6:g} um to {drv['blt_sel']}/{drv['blc_sel']} (gate from {drv['sel_p']} "
+           f"through an inverter), write enables {', '.join(drv['write_enables'])}.",
+           f"- Sense amplifier `{sa['name']}` clocked by {sa['clock']} (SAE), inputs {sa['in_t']}/{sa['in_c']}; the data "
+           f"output buffer `{cc['out_buffer']}` reads {cc['sense_out_pin']}.", ""]
     keep = facts["keepers"]
     out += ["### Keepers", "",
             ("**No bitline keeper**: no device on the bitline or its sense line is gated by a node derived from "
@@ -109,7 +101,24 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             f"- C_BL = **{c['c_bl_f'] * 1e15:.2f} fF** per bitline ({c['c_bl_row_f'] * 1e15:.3f} fF per row, spread "
             f"{c['c_bl_spread_pct']:.1f} % over {c['bitline_nets']} bitline nets); wordline wire "
             f"{c['c_wl_cell_f'] * 1e15:.2f} fF per bitcell crossed.",
-            f"- Method: {c['method']}.",
+            f"- Method: {c['method']}."]
+    return out
+
+
+def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
+    facts = json.loads((d / "facts.json").read_text())
+    name = f"{facts['macro']} ({facts['corner']}, {facts['vdd']:g} V, {facts['temperature']:g} C)"
+    if not facts.get("truth", True):
+        return "\n".join([f"## {name}", "", *facts_lines(facts), "",
+                          "**Read chain and truth not run for this macro** (`--facts-only`; UNMET.md says why).", ""])
+    curves = pd.read_csv(d / "curves.csv")
+    shapes = pd.read_csv(d / "shapes.csv")
+    rules = pd.read_csv(d / "rules.csv")
+    pred = pd.read_csv(d / "predicted.csv")
+    t, r = facts["timing"], facts["replay"]
+    fig = error_figure(pred, name, figure_dir / f"sram_{facts['macro']}_{facts['corner']}.png")
+    cfig = curve_figure(curves, pred, shapes, name, figure_dir / f"sram_curves_{facts['macro']}_{facts['corner']}.png")
+    out = [f"## {name}", "", *facts_lines(facts),
             f"- C_d of the rules (AC in the column deck, evaluation bias: wire and every junction and gate on the "
             f"bitline): {facts['c_d_f'] * 1e15:.2f} fF.", ""]
     out += ["### Read timing (the macro's control chain, replayed)", "",
@@ -123,7 +132,7 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             f"(NM of the rules).", ""]
     worst = facts["worst_alignment"]
     widths = sorted(curves.width_ns.unique())
-    pick = [widths[0], widths[len(widths) // 2], widths[-1]]
+    pick = widths[-3:]  # the three widest, where the curves leave the rail (every width is in the next table)
     rows = []
     for s in [s for s in SOURCES if s in set(curves.source)]:
         g = curves[(curves.source == s) & (curves.align == worst[s])]
@@ -138,7 +147,7 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
         row["cell flips"] = int(sh.cell_flip.sum())
         row["shapes"] = len(sh)
         rows.append(row)
-    out += ["### Thresholds (bisected to 1 mV) at the worst alignment", "",
+    out += ["### Thresholds (bisected to 1 mV) at the worst alignment, three widest widths", "",
             "Height from the signal's level toward the other rail; alignment: the glitch's peak within the "
             "evaluation window (0 = wordline rise, 1 = SAE rise). Violations of the shapes: the data output "
             "ends wrong, or a watched cell ends flipped (counted separately).", "", md_table(pd.DataFrame(rows)), ""]

@@ -17,9 +17,9 @@ runs the check alone):
 - the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2` (`export PDK_ROOT=...`; a `PDK` naming another kit
   is overridden with ihp-sg13g2, with one warning);
 - `sta` (OpenSTA) and `yosys` on PATH: the study's checks read, map and time the Liberty it writes;
+  `magic` on PATH with the kit's `libs.tech/magic`: `wunoise sram` extracts bitline capacitance;
 - network access to the Python package index the first time (numpy, scipy, pandas, matplotlib,
-  liberty-parser, pytest, dask). `wunoise sram` (issue 15) also needs `magic` on PATH and the kit's
-  `libs.tech/magic` (bitline capacitance from the macro GDS).
+  liberty-parser, pytest, dask).
 
 Run the default study on the six cells into `out/` (`JOBS=N` for N workers, default all cores):
 
@@ -554,3 +554,21 @@ bitline difference at SAE; DC the static level of the source that fails the read
 bisected with the level held over the whole read. The glitch on b and d reaches the device through
 the BLDRV's logic; the rules treat it as on the device's gate (what a screening rule knows). The
 sense clock (e) moves no bitline: its dynamic rules have no node and flag nothing.
+
+**Outputs and what was run.** `reports/sram.md` (made by `make sram` on a clean clone; it gathers
+every macro and corner under `out/sram/`): per macro the circuit facts, keepers, C_BL and its
+method, the chain's timing and the replay check, thresholds at three widths per source at the
+worst alignment with the static level, every alignment's curve, the Table-1-shaped rules summary
+with the devices' parameters, and the figures `reports/figures/sram_curves_<macro>_<corner>.png`
+(curves, shapes, rules' critical heights) and `sram_<macro>_<corner>.png` (histograms of each
+rule's critical height minus the bisected one per width). RUN_SUMMARY
+
+**CI** (`tests/test_sram.py`): the facts of both macros from their CDL (rows, mux, the bitline's
+devices, no keeper), an unknown macro as one line, C_BL per row of the two macros within 5 % of
+each other (the same bitcell layout), and the sample: the small macro's chain and replay check
+(35 mV, 30 ps), source (a) at alignment 0.5 on 5 widths with 200 shapes, the curve (finite at the
+widest width, not rising as the width falls), the rules (the dynamic rule flags at least the
+true violations' count; keeper_nm equals dynamic_nm without a keeper), the report, and the
+planted fault: C_BL / 10 in the column deck moves the threshold of the widest glitch (3.09 ns)
+from 1.1326 V to 1.0887 V, -44 mV against a 5 mV tolerance (1 mV bisection, 0.6 mV step).
+CI_COST
