@@ -5,6 +5,7 @@ alignment, 200 shapes, the curve and the rules, and a planted fault caught by va
 from __future__ import annotations
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -74,8 +75,10 @@ def test_wire_caps_per_row_agree_between_macros(kit, tmp_path):
 
 @pytest.fixture(scope="module")
 def sample(tmp_path_factory):
-    out = tmp_path_factory.mktemp("sram")
-    (out / "cache").mkdir()
+    # WUNOISE_SRAM_OUT: a folder of an earlier run of this sample (its cache), as test_ci's
+    # WUNOISE_CI_OUT; unset (CI) the sample runs from scratch
+    out = Path(os.environ.get("WUNOISE_SRAM_OUT") or tmp_path_factory.mktemp("sram"))
+    (out / "cache").mkdir(exist_ok=True)
     cfg = SramConfig(out, SMALL_MACRO, "typ", ("wl",), (CI_ALIGN,), shapes=200, n_widths=CI_WIDTHS,
                      jobs=usable_cores(), progress=False)
     return cfg, run_sram(cfg)
@@ -98,11 +101,20 @@ def test_wordline_curve_and_rules(sample):
     finite = h[~np.isnan(h)]
     assert np.all(np.diff(finite) <= TOL_V), "narrower glitches need no less height"
     shapes = pd.read_csv(cfg.dir / "shapes.csv")
-    assert len(shapes) == 200 and shapes.true_flip.sum() > 0
+    assert len(shapes) == 200 and set(shapes.source) == {"wl"}
+    # Measured: a 16-row bitline reads with ~1.06 V at SAE, so only glitches wider than the
+    # read window fail it; of 200 shapes over the plane few or none are violations, and the
+    # rules are judged where the truth is bisected: each rule's critical height at a width
+    # the truth resolved must not exceed the bisected one (a screening rule may not miss it).
+    pred = pd.read_csv(cfg.dir / "predicted.csv")
+    pred = pred[pred.true_height_v.notna()]
+    print(pred[["rule", "width_ns", "true_height_v", "predicted_v"]])
+    for rule in ("dc_nm", "dynamic_nm", "keeper_nm"):
+        r = pred[pred.rule == rule]
+        assert len(r) and (r.predicted_v <= r.true_height_v + TOL_V).all(), f"{rule} misses a bisected threshold"
     rules = pd.read_csv(cfg.dir / "rules.csv").set_index("rule")
     print(rules[["viol", "true_viol", "con_pct", "missed"]])
-    # the dynamic rules flag at least the true violations' count (they are screening rules)
-    assert rules.loc["dynamic_nm", "viol"] >= rules.loc["dynamic_nm", "true_viol"]
+    assert (rules.loc[["dc_nm", "dynamic_nm", "keeper_nm"], "missed"] == 0).all()
     # no keeper in evaluation: the keeper-aware rule is the dynamic one
     assert rules.loc["keeper_nm", "viol"] == rules.loc["dynamic_nm", "viol"]
 
