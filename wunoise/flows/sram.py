@@ -173,7 +173,7 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
         rules_rows, pred_rows, missed_rows, rule_params = [], [], [], []
         sim = Simulator(engine, engine._ngspice())
         nm = replay["dv_read_v"]
-        c_d = node_capacitance(cs, setup, "blt0_0", sim)
+        c_d = node_capacitance(cs, "blt0_0", sim)
         for s in cfg.sources:
             r = source_rule(cs, setup, s, nm, c_d, dc[s], sim)
             rule_params.append(asdict(r))

@@ -86,8 +86,8 @@ def facts_lines(facts: dict) -> list[str]:
            f"- BLDRV `{drv['name']}`: precharge PMOS W {drv['precharge_w'] * 1e6:g} um gated by {drv['pre_n']}, "
            f"mux PMOS W {drv['mux_w'] * 1e6:g} um to {drv['blt_sel']}/{drv['blc_sel']} (gate from {drv['sel_p']} "
            f"through an inverter), write enables {', '.join(drv['write_enables'])}.",
-           f"- Sense amplifier `{sa['name']}` clocked by {sa['clock']} (SAE), inputs {sa['in_t']}/{sa['in_c']}; the data "
-           f"output buffer `{cc['out_buffer']}` reads {cc['sense_out_pin']}.", ""]
+           f"- Sense amplifier `{sa['name']}` clocked by {sa['clock']} (SAE), inputs {sa['in_t']}/{sa['in_c']}; "
+           f"the data output buffer `{cc['out_buffer']}` reads {cc['sense_out_pin']}.", ""]
     keep = facts["keepers"]
     out += ["### Keepers", "",
             ("**No bitline keeper**: no device on the bitline or its sense line is gated by a node derived from "
@@ -127,7 +127,8 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             f"{(t['t_sae_s'] - t['t_wl_s']) * 1e9:.3f} ns.",
             f"- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE "
             f"{r['replay_dv_sae_v']:.4f} V against the chain's {r['chain_dv_sae_v']:.4f} V "
-            f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); data output crossing {r['dout_error_s'] * 1e12:+.1f} ps from the chain's.",
+            f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); data output crossing {r['dout_error_s'] * 1e12:+.1f} ps "
+            f"from the chain's.",
             f"- The truth decks' read (other cells storing the opposite): difference at SAE {r['dv_read_v']:.4f} V "
             f"(NM of the rules).", ""]
     worst = facts["worst_alignment"]

@@ -150,7 +150,8 @@ def find_bitcell(subs: dict[str, CdlSubckt]) -> Bitcell:
     return found[0]
 
 
-def _flat_mos(subs: dict[str, CdlSubckt], name: str, prefix: str = "", nets: dict[str, str] | None = None) -> list[Element]:
+def _flat_mos(subs: dict[str, CdlSubckt], name: str, prefix: str = "",
+              nets: dict[str, str] | None = None) -> list[Element]:
     """The subckt's devices, flattened (nets of instances renamed through their pins)."""
     sub = subs[name]
     nets = nets or {p: p for p in sub.pins}
@@ -189,7 +190,8 @@ def find_bldrv(subs: dict[str, CdlSubckt], bitcell: Bitcell) -> Bldrv:
             continue
         sel_pin = sel_p[0]
         sense = {x: next(y for e in mux if x in _chan(e) for y in _chan(e) if y != x) for x in bl_pins}
-        blt = next(x for x in bl_pins if "BLT" in x.upper()) if any("BLT" in x.upper() for x in bl_pins) else sorted(bl_pins)[0]
+        named_t = sorted(x for x in bl_pins if "BLT" in x.upper())  # the kit's name; else either one
+        blt = named_t[0] if named_t else sorted(bl_pins)[0]
         blc = next(x for x in bl_pins if x != blt)
         gate_pins = {e.nets[1] for e in mos if e.nets[1] in sub.pins}
         enables = tuple(sorted(gate_pins - {pre_n, sel_pin}))

@@ -32,7 +32,7 @@ from ..sim.decks import Setup, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import Sim, SimError
 from .cdl import Element
-from .truth import SOURCES, ColumnSetup
+from .truth import ColumnSetup
 
 RULES = (*R.RULES, "keeper_nm_precharge")
 
@@ -83,7 +83,7 @@ def kit_device(e: Element) -> Device:
     return Device(f"X{e.name}", e.nets[0], e.nets[1], e.nets[2], e.nets[3], e.ref, params)
 
 
-def node_c_sim(cs: ColumnSetup, setup: Setup, node: str) -> Sim:
+def node_c_sim(cs: ColumnSetup, node: str) -> Sim:
     col = cs.column
     vdd = cs.vdd
     t = cs.timing
@@ -94,12 +94,11 @@ def node_c_sim(cs: ColumnSetup, setup: Setup, node: str) -> Sim:
     deck = render("sram_node_ac", title=f"{col.facts.macro} {node}", mos_lib=cs.mos_lib, temp=f"{cs.temp:g}",
                   vdd=f"{vdd:g}", subckts=col.subckts(cs.subs), circuit=col.circuit(cs.subs),
                   sources="\n".join(lines), node=node, nodeset=col.ic(vdd), freq=f"{AC_FREQ_HZ:g}")
-    del setup
     return Sim(f"{col.facts.macro}-cap-{node}", deck, (), tables=("op.txt", "ac.txt"))
 
 
-def node_capacitance(cs: ColumnSetup, setup: Setup, node: str, sim: Simulator) -> float:
-    s = node_c_sim(cs, setup, node)
+def node_capacitance(cs: ColumnSetup, node: str, sim: Simulator) -> float:
+    s = node_c_sim(cs, node)
     res = sim.result(s)
     v_op = res.tables["op.txt"][0][1]
     if v_op < 0.9 * cs.vdd:

@@ -98,9 +98,9 @@ def chain_sim(subs: dict[str, CdlSubckt], facts: MacroFacts, mos_lib: str, temp:
             src.append(f"V{n} {n} 0 {vdd if on else 0:g}")
     side = {net_name(facts.bitcell.storage[0]): data, net_name(facts.bitcell.storage[1]): 1 - data}
     ic = " ".join(f"v({n})={vdd * side[n.rsplit('__', 1)[-1]]:g}" for n in nodes)
-    probes = [(f"{kind}:{n}", net_name(n)) for kind, nets in
-              (("wl", p.wl_nets), ("sel", p.sel_nets), ("blt", p.blt_nets), ("blc", p.blc_nets), ("dout", (p.dout_net,)))
-              for n in nets]
+    kinds = (("wl", p.wl_nets), ("sel", p.sel_nets), ("blt", p.blt_nets), ("blc", p.blc_nets),
+             ("dout", (p.dout_net,)))
+    probes = [(f"{kind}:{n}", net_name(n)) for kind, nets in kinds for n in nets]
     colctrl = f"x{net_name(p.colctrl_inst)}"
     probes += [("PRE_N", f"{colctrl}.{net_name(facts.colctrl.pre_n_net)}"),
                ("SAE", f"{colctrl}.{net_name(facts.colctrl.sae_net)}")]

@@ -191,16 +191,14 @@ def bisect_curve(sim_runner: Simulator, cs: ColumnSetup, source: str, align: flo
 
 def level_sim(cs: ColumnSetup, source: str, level_v: float) -> Sim:
     """The source's signal moved by level_v (toward the other rail) for the whole read."""
-    signal, direction, _ = SOURCES[source]
+    _, direction, _ = SOURCES[source]
     sim = glitch_sim(cs, source, ALIGNMENTS[0], 10e-12, 0.0)
     g = f"0 {direction * level_v:.6f} 1e-6 {direction * level_v:.6f}"
-    name = f"{cs.column.facts.macro}-{source}-static-{level_v * 1e3:.1f}mV"
-    deck = sim.base.replace(ALTER_MARK, g).replace(f"* wunoise SRAM column deck: {cs.column.facts.macro} {source}",
-                                                   f"* wunoise SRAM column deck: {cs.column.facts.macro} {source} static", 1)
-    return Sim(name, deck, sim.measures, optional=sim.optional, base=sim.base.replace(
-        f"* wunoise SRAM column deck: {cs.column.facts.macro} {source}",
-        f"* wunoise SRAM column deck: {cs.column.facts.macro} {source} static", 1),
-        alter_source=sim.alter_source, alter_pwl=g)
+    macro = cs.column.facts.macro
+    head = f"* wunoise SRAM column deck: {macro} {source}"
+    base = sim.base.replace(head, f"{head} static", 1)  # its own loaded circuit and cache keys
+    return Sim(f"{macro}-{source}-static-{level_v * 1e3:.1f}mV", base.replace(ALTER_MARK, g), sim.measures,
+               optional=sim.optional, base=base, alter_source=sim.alter_source, alter_pwl=g)
 
 
 def dc_level(sim_runner: Simulator, cs: ColumnSetup, source: str) -> float | None:

@@ -571,4 +571,10 @@ widest width, not rising as the width falls), the rules (the dynamic rule flags 
 true violations' count; keeper_nm equals dynamic_nm without a keeper), the report, and the
 planted fault: C_BL / 10 in the column deck moves the threshold of the widest glitch (3.09 ns)
 from 1.1326 V to 1.0887 V, -44 mV against a 5 mV tolerance (1 mV bisection, 0.6 mV step).
-CI_COST
+The rules are judged where the truth is bisected (each rule's critical height at or below it:
+wl at 3.09 ns, DC 0.878 V and dynamic 0.606 V against 1.1326 V) and by their misses: of the 200
+shapes over the plane none is a violation on a 16-row bitline (only glitches wider than the read
+window fail it), so %con is undefined there. Cost, measured 2026-12-16: the cold sample took
+49.8 min with `taskset -c 0,1` while the 8-core machine ran at load 25-29 (238 column-deck runs,
+2 466 s of ngspice analysis, the chain included): over the 6-8 min budget, UNMET.md.
+`WUNOISE_SRAM_OUT=<folder>` reuses an earlier sample's folder and cache (as `WUNOISE_CI_OUT`).

@@ -14,6 +14,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | SRAM bitline pass (issue 15): the large macro's truth and rules | five sources x three alignments x 200 shapes on RM_IHPSG13_1P_1024x32 (256 rows per bitline) | circuit facts, keepers and C_BL only (`--facts-only`, reports/sram.md); its reduced read chain (the four read columns' 1024 bitcells whole, ~15 k devices, 1.5 GB) did not finish in 60 min (the chain's timeout; 21 min of one core at load 25-30 on 8 cores), 2026-12-16 | the 64x64 chain (64 whole cells) takes 2 min of one core; the large one's cost is in the whole cells: keeping only the column address 0 selects whole (256 cells) is the next step (it changes every deck's key, so it was not started this session) | 15 |
 | SRAM bitline pass (issue 15): Liberty noise_immunity on the macro's own pins | glitches on A_CLK / A_WEN during a read written as noise_immunity groups, read clean by OpenSTA | not written | the five sources attack internal nets (wordline, PRE_N, SEL_P, write enable, SAE); a glitch on a macro pin reaches them only through the whole control chain, which is one 2 min run per glitch at 64x64 typ: ~100 runs per curve | 15 |
 | SRAM bitline pass (issue 15): 2P macros | the bitline pass on a dual-port macro | not run | not tried in the session | 15 |
+| CI cost of tests/test_sram.py (issue 15) | <= 8 min on 2 cores | 49.8 min cold with `taskset -c 0,1` at load 25-29 on the 8-core machine, 2026-12-16 (not measured quiet) | 238 column-deck runs of 5-10 s of analysis each (~650 time points at the 10 ps step over up to 2.5 ns; PSP) plus the read chain; the 200 shapes the issue asks for are most of it | 15 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
 by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a
