@@ -15,6 +15,7 @@ missed.csv, predicted.csv; report.py's sram section writes reports/sram.md.
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -223,11 +224,13 @@ def replay_check(engine: Engine, cs: ColumnSetup) -> dict[str, float]:
         if (m["dout_end"] > cs.vdd / 2) != col.dout_high_when_read():
             raise SimError(f"{cs.column.facts.macro}-read-{name}", None,
                            f"the glitch-free read returns the wrong value (data out {m['dout_end']:.3f} V)")
+    # no crossing: the data output already sat at the value read (the sense amplifier's state
+    # from the operating point); its timing is then not compared (NaN), its value still is
+    t_same, t_read = m_same.get("t_dout", math.nan), m_read.get("t_dout", math.nan)
     return dict(chain_dv_sae_v=t.dv_bl_sae_v, replay_dv_sae_v=m_same["dv_sae"],
                 dv_error_v=m_same["dv_sae"] - t.dv_bl_sae_v,
-                chain_dout_s=t.t_dout_s, replay_dout_s=m_same["t_dout"],
-                dout_error_s=m_same["t_dout"] - t.t_dout_s,
-                dv_read_v=m_read["dv_sae"], read_dout_s=m_read["t_dout"])
+                chain_dout_s=t.t_dout_s, replay_dout_s=t_same, dout_error_s=t_same - t.t_dout_s,
+                dv_read_v=m_read["dv_sae"], read_dout_s=t_read)
 
 
 def run_glitch_measures(sim: Simulator, cs: ColumnSetup) -> dict[str, float]:

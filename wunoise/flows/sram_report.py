@@ -136,7 +136,7 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
     pick = widths[-3:]  # the three widest, where the curves leave the rail (every width is in the next table)
     rows = []
     for s in [s for s in SOURCES if s in set(curves.source)]:
-        g = curves[(curves.source == s) & (curves.align == worst[s])]
+        g = curves[(curves.source == s) & (curves["align"] == worst[s])]  # .align is a DataFrame method
         row = {"source": SOURCES[s][2], "worst alignment": worst[s]}
         for w in pick:
             h = g[np.isclose(g.width_ns, w)].height_v

@@ -561,7 +561,22 @@ method, the chain's timing and the replay check, thresholds at three widths per 
 worst alignment with the static level, every alignment's curve, the Table-1-shaped rules summary
 with the devices' parameters, and the figures `reports/figures/sram_curves_<macro>_<corner>.png`
 (curves, shapes, rules' critical heights) and `sram_<macro>_<corner>.png` (histograms of each
-rule's critical height minus the bisected one per width). RUN_SUMMARY
+rule's critical height minus the bisected one per width).
+Measured 2026-12-16 with `--jobs 3` while the 8-core machine ran at load 25-35: the small macro at
+typ, five sources x three alignments x 6 widths plus 200 shapes per source, 1 402 runs (14 510 s
+of ngspice analysis, 5-25 s per run under that load), 1 h 42 min; a rerun reads all 1 407 from the
+cache in 1.8 min. At slow and fast, source (a) at alignment 0.5 (5 widths, 50 shapes): 91 runs
+each. The large macro: `--facts-only` (its chain: UNMET.md).
+
+Findings on RM_IHPSG13_1P_64x64 (16 rows; C_d 26.8 fF; the read builds 1.06 V of bitline
+difference by SAE at typ): only glitches as wide as the read window fail it. At typ (worst
+alignment, 3.09 ns): (a) wordline 1.133 V, (b) write enable 0.695 V (1.029 V at 0.31 ns, it writes
+the read cell), (d) unselected select 0.889 V, (e) SAE 0.639 V, (c) PRE_N immune within the rail;
+static levels 0.878, 0.616, none, 0.720, 0.571 V. At slow (1.08 V, 125 C) the wordline's static
+level falls to 0.290 V and its 5 ns threshold to 0.484 V. Rules: the DC and dynamic rules miss
+no true violation of (a)-(d); on (e) the dynamic rules flag nothing (no bitline moves) and miss
+all 11; the keeper-aware rule with the precharge as keeper misses (d)'s 10 and (e)'s 11
+(reports/sram.md has the Table-1 shapes, %con and the histograms).
 
 **CI** (`tests/test_sram.py`): the facts of both macros from their CDL (rows, mux, the bitline's
 devices, no keeper), an unknown macro as one line, C_BL per row of the two macros within 5 % of
