@@ -565,8 +565,8 @@ rule's critical height minus the bisected one per width).
 Measured 2026-12-16 with `--jobs 3` while the 8-core machine ran at load 25-35: the small macro at
 typ, five sources x three alignments x 6 widths plus 200 shapes per source, 1 402 runs (14 510 s
 of ngspice analysis, 5-25 s per run under that load), 1 h 42 min; a rerun reads all 1 407 from the
-cache in 1.8 min. At slow and fast, source (a) at alignment 0.5 (5 widths, 50 shapes): 91 runs
-each. The large macro: `--facts-only` (its chain: UNMET.md).
+cache in 1.8 min. At slow, source (a) at alignment 0.5 (5 widths, 50 shapes): 91 runs; fast
+not run (UNMET.md). The large macro: `--facts-only` (its chain: UNMET.md).
 
 Findings on RM_IHPSG13_1P_64x64 (16 rows; C_d 26.8 fF; the read builds 1.06 V of bitline
 difference by SAE at typ): only glitches as wide as the read window fail it. At typ (worst
