@@ -523,14 +523,17 @@ the bitline difference at SAE within -16 mV of the chain's (1.058 V against 1.07
 output's crossing +14 ps from it; tests/test_sram.py bounds them at 35 mV and 30 ps.
 
 **The column deck** (`sram/column.py`, `wunoise/sim/decks/sram_column.sp`): the sense amplifier's
-`mux` bitline pairs, each with its BLDRV and C_BL; the read column with all its `rows` bitcells
-(the kit's subckt, chained along the bitline through its own lvsres shorts as in the macro);
-column 1 (whose select source (d) glitches) with its bitcells in that source's decks; the other
-columns' cells dropped (the mux keeps their bitlines off the sense lines); the sense amplifier and
-the data-output buffer. Row rows-1 is read and stores 1; every other cell stores 0 (the worst
-case: each leaks from, or when its wordline glitches pulls down, the bitline the read keeps
-high). Stored values are set by `.ic` and checked before the glitch (an error naming the deck if
-a watched cell does not hold it). A glitch-free read must return 1.
+`mux` bitline pairs, each with C_BL, the sense amplifier and the data-output buffer. In the read
+column (and in source (d)'s decks the unselected column whose select it glitches) the read row
+(rows-1) and the victim row (rows-2) are the kit's bitcell whole and the BLDRV is whole; the other
+rows' cells, which hold their value with their wordline at 0 throughout, are their access devices
+with the storage node at its rail (the bitline's junction and leakage load), merged into one
+device per side (m = rows-2); the other columns are their precharge and mux devices (mux off).
+Measured on a 1 ns write-enable deck: 24 s of analysis with every cell whole, 8.9 s so, the same
+verdict. The read cell stores 1; every other cell stores 0 (the worst case: each leaks from, or
+when its wordline glitches pulls down, the bitline the read keeps high). Stored values are set by
+`.ic` and checked before the glitch (an error naming the deck if a watched cell does not hold it).
+A glitch-free read must return 1.
 
 **Sources** (`sram/truth.py`): (a) `wl` the victim row's wordline (the next row, same column);
 (b) `wr` the write enable that pulls the high bitline low (WR_ZERO when reading 1), during the
