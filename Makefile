@@ -12,7 +12,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: prereq install study test bench keeper release crosstalk xtalk-route xtalk-gcd
+.PHONY: prereq install study test bench keeper release crosstalk xtalk-route xtalk-gcd sram
 
 prereq:
 	@$(PYTHON) wunoise/tools/prereq.py
@@ -62,3 +62,14 @@ release:
 	@test -n "$(TAG)" || { echo "usage: make release TAG=vX.Y"; exit 2; }
 	@$(PYTHON) wunoise/tools/unmet.py release
 	git tag -a $(TAG) -m "wunoise $(TAG)"
+
+# Issue 15: the sg13g2_sram bitline pass, then reports/sram.md (every run under $(OUT)/sram/):
+# the small macro, every source at three alignments at typ, source (a) at slow; the large
+# one's circuit facts and C_BL (its read chain did not finish in 60 min: UNMET.md).
+SRAM_SMALL ?= RM_IHPSG13_1P_64x64_c2_bm_bist
+SRAM_LARGE ?= RM_IHPSG13_1P_1024x32_c2_bm_bist
+sram: install
+	$(PY) -m wunoise.cli sram --macro $(SRAM_LARGE) --corner $(CORNER) --facts-only --out $(OUT)
+	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) --corner $(CORNER) --widths 6 --out $(OUT) $(JOBS_ARG)
+	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) --corner slow --sources wl --alignments 0.5 --widths 5 \
+		--shapes 50 --out $(OUT) $(JOBS_ARG)

@@ -12,6 +12,11 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | off-grid noise-table playback, worst error per cell | <= 2 % | 4.6-4.9 % on three cells (bound today 5 %) | tables on a fixed 10-point log width grid, interpolated linearly in log(width); at 1.4 ns on dlhq_1 GATE the table's flat extension is ~4 % above direct bisection because the curve still falls at 1 ns | 17 |
 | crosstalk check: coupled glitches judged by the noise tables (`wunoise crosstalk`) | every victim pin with a glitch judged by its table (pass or fail) | 2026-12-16, `reports/crosstalk.md`: the routed test design 5 of its 8 pin-levels with a glitch and a table, the parametric lines 39 of 117 (every pin from 1 mm on), have glitches 1.0-2.8 ns wide, beyond the tables' 1 ns axis and below their last height: `beyond table`, decided by SPICE alone (7 flip, at 2 mm: dlhq_1 GATE, dfrbp_2 and dfrbpq_1 CLK and RESET_B) | the width axis ends at max(5x the slowest internal edge, 1 ns); an RC-coupled glitch on a long, weakly held line lasts longer, and there the curves still fall (dlhq_1 GATE: 0.716 V at 2.25 ns flips, the table's end is 0.735 V at 1 ns), so a flat extension would pass what flips | 17 (per-table width axis), 18 |
 | crosstalk report on the tables of all six cells and gcd's flop | `reports/crosstalk.md` with every victim pin of the six cells judged by our typ tables, the three cases (`make crosstalk`) | 2026-12-16: the three cases made 18:34 UTC with the CI Liberty's dlhq_1 and dfrbp_2 tables (the study's curves) and dfrbpq_1's, the pins of dllrq_1, sdfrbpq_1, sdfbbp_1 and lgcp_1 `no table`; the routed case alone again at 19:20 on the lead's six-cell Liberty (appended: 42 pin-levels, 14 pass and 14 beyond the table, 28 SPICE verdicts, no flip, 0 misses); its parametric and gcd runs stopped at load 35 | the six-cell typ Liberty of the lead's study was written only after 19:00 on the shared VM (load 24-35), and `make test` had to finish before the 20:40 deadline | 18 |
+| SRAM bitline pass (issue 15): slow and fast corners | every source of both macros at slow and fast (`wunoise sram --corner slow fast`) | slow: small macro, source (a) only, at alignment 0.5 with 5 widths and 50 shapes; fast: not run (its first attempt stopped at the replay check, the data output not crossing, fixed; the rerun was stopped to leave the cores to `make test`), 2026-12-16. The macro's own slow/fast Liberty header gives VDD and temperature, mos_ss/mos_ff the models | the session's machine ran at load 25-35 on 8 cores; the full typ pass of the small macro took 1 h 42 min with 3 jobs (1 402 runs) | 15 |
+| SRAM bitline pass (issue 15): the large macro's truth and rules | five sources x three alignments x 200 shapes on RM_IHPSG13_1P_1024x32 (256 rows per bitline) | circuit facts, keepers and C_BL only (`--facts-only`, reports/sram.md); its reduced read chain (the four read columns' 1024 bitcells whole, ~15 k devices, 1.5 GB) did not finish in 60 min (the chain's timeout; 21 min of one core at load 25-30 on 8 cores), 2026-12-16 | the 64x64 chain (64 whole cells) takes 2 min of one core; the large one's cost is in the whole cells: keeping only the column address 0 selects whole (256 cells) is the next step (it changes every deck's key, so it was not started this session) | 15 |
+| SRAM bitline pass (issue 15): Liberty noise_immunity on the macro's own pins | glitches on A_CLK / A_WEN during a read written as noise_immunity groups, read clean by OpenSTA | not written | the five sources attack internal nets (wordline, PRE_N, SEL_P, write enable, SAE); a glitch on a macro pin reaches them only through the whole control chain, which is one 2 min run per glitch at 64x64 typ: ~100 runs per curve | 15 |
+| SRAM bitline pass (issue 15): 2P macros | the bitline pass on a dual-port macro | not run | not tried in the session | 15 |
+| CI cost of tests/test_sram.py (issue 15) | <= 8 min on 2 cores | 49.8 min cold with `taskset -c 0,1` at load 25-29 on the 8-core machine, 2026-12-16 (not measured quiet) | 238 column-deck runs of 5-10 s of analysis each (~650 time points at the 10 ps step over up to 2.5 ns; PSP) plus the read chain; the 200 shapes the issue asks for are most of it | 15 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
 by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a
