@@ -129,19 +129,11 @@ def test_playback_malformed_lib_names_file_and_line(tmp_path, capsys):
 
 
 def test_playback_lib_without_the_cell(tmp_path, capsys):
-    out = _out_dir(tmp_path)
-    with (out / "widths.csv").open("a") as f:
-        f.write("sg13g2_dfrbp_2,0.01 0.1 1\n")
+    out = _out_dir(tmp_path)  # playback reads its widths off the library's own tables
     rc, err = _cli(capsys, "playback", "--out", str(out), "--lib", str(SAMPLE), "--cells", "sg13g2_dfrbp_2",
                    "--quiet")
     assert rc == 2 and re.fullmatch(rf"wunoise: error: {re.escape(str(SAMPLE))} has no noise_immunity_\w+ table "
                                     r"for sg13g2_dfrbp_2/\w+\n", err), err
-
-
-def test_playback_cell_without_a_width_grid(tmp_path, capsys):
-    rc, err = _cli(capsys, "playback", "--out", str(_out_dir(tmp_path)), "--lib", str(SAMPLE),
-                   "--cells", "sg13g2_dfrbp_2", "--quiet")
-    assert rc == 2 and "widths.csv has no width grid for sg13g2_dfrbp_2" in err and str(tmp_path) in err, err
 
 
 def test_non_numeric_table_value_names_file_and_line(tmp_path, capsys):

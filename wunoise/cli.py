@@ -58,7 +58,9 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
     stats = run_truth(cfg)
     d = cfg.corner_dir
     sections = [report.truth_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "shapes.csv"),
-                                     pd.read_csv(d / "widths.csv"))]
+                                     pd.read_csv(d / "widths.csv")),
+                report.axes_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "static_fits.csv"),
+                                    pd.read_csv(d / "width_checks.csv"))]
     sections.append(report.rules_section(d, run_rules(cfg)))
     print(json.dumps(stats))
     if cfg.pins:  # a table per input pin: a partial set of curves makes no library

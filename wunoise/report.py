@@ -6,7 +6,7 @@ from pathlib import Path
 import pandas as pd
 
 from .noise.glitch import UNDECIDED_RERUN
-from .noise.rules import RULES, RULE_TITLES, cell_summary
+from .noise.rules import RULES, RULE_TITLES, TABLE_RULE, cell_summary
 from .sim.decks import HELD_WINDOW_S, WINDOW_S
 
 
@@ -21,14 +21,17 @@ def md_table(df: pd.DataFrame) -> str:
 def truth_section(curves: pd.DataFrame, shapes: pd.DataFrame, widths: pd.DataFrame) -> str:
     out = ["## Immunity curves (true violations from ngspice)", "",
            "Height (V) of the smallest triangular glitch that makes the output cross VDD/2, per base "
-           "width (ns); `immune` = no height up to the rail flips it. `viol` = shapes of the evaluation "
+           "width (ns), on the cell's log grid (each table's full axis: the next section and curves.csv); "
+           "`immune` = no height up to the rail flips it (for the beyond-rail states `_over`/`_under`, "
+           "above_high/below_low: up to the clamp limit). `viol` = shapes of the evaluation "
            "set that switched the output (of `n`), `flip` = of those, how many left the stored state flipped.", ""]
     for cell, cdf in curves.groupby("cell", sort=False):
         w = widths[widths.cell == cell].iloc[0]
         out += [f"### {cell}", "",
                 f"Width grid {w.w_min_ns:.3g}-{w.w_max_ns:.3g} ns: the slowest internal edge is "
                 f"{w.node} at {w.slowest_transition_ns * 1e3:.0f} ps (20-80 %).", ""]
-        wide = cdf.pivot(index=["pin", "state", "polarity"], columns="width_ns", values="height_v")
+        base = cdf[cdf.grid == "base"] if "grid" in cdf else cdf  # the table axes: axes_section
+        wide = base.pivot(index=["pin", "state", "polarity"], columns="width_ns", values="height_v")
         wide = wide.map(lambda v: "immune" if pd.isna(v) else f"{v:.3f}")
         wide.columns = [f"{c:.3g}" for c in wide.columns]
         s = shapes[shapes.cell == cell].groupby(["pin", "state", "polarity"]).agg(
@@ -37,6 +40,39 @@ def truth_section(curves: pd.DataFrame, shapes: pd.DataFrame, widths: pd.DataFra
         out += [md_table(table), ""]
     out += _monotone(curves) + _settling(curves)
     return "\n".join(out)
+
+
+def axes_section(curves: pd.DataFrame, fits: pd.DataFrame, checks: pd.DataFrame) -> str:
+    """Per noise table: its width axis (log grid, extension, added midpoints), where its curves
+    end against their static thresholds, and the midpoint checks."""
+    n = curves.groupby(["cell", "pin", "polarity", "grid"]).width_ns.nunique().unstack(fill_value=0)
+    n = n.reindex(columns=["base", "extension", "midpoint"], fill_value=0)
+    n["widths"] = n.sum(axis=1)
+    n["widest_ns"] = curves.groupby(["cell", "pin", "polarity"]).width_ns.max()
+    f = fits.groupby(["cell", "pin", "polarity"]).agg(
+        flat=("flat", "all"), static_v=("static_v", lambda v: " ".join("-" if pd.isna(x) else f"{x:.3f}" for x in v)),
+        worst_gap_mv=("gap_mv", lambda v: v.abs().max()))
+    table = n.join(f).reset_index()
+    c = checks.groupby(["cell", "pin", "polarity"]).agg(
+        checked=("mid_ns", "nunique"), worst_miss_pct=("err_pct", lambda e: e.abs().max())).round(3) \
+        if len(checks) else None
+    if c is not None:
+        table = table.merge(c.reset_index(), on=["cell", "pin", "polarity"], how="left")
+    flat_at = fits[fits.flat & fits.static_v.notna()].groupby("cell").widest_ns.max()
+    lines = ["## Noise-table width axes", "",
+             "Each table's held states share one axis: the cell's 10-point log grid, then wider by 4x until "
+             "every state's widest height is within 1 mV of its static threshold (a DC sweep of the pin from "
+             "the held branch, noise/static.py; `-` where the sweep holds to the ceiling, and then the curve "
+             "must be immune there too), then the geometric midpoint of each interval bisected and added "
+             "where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV); "
+             "an added midpoint's halves are checked in turn. `checked` = midpoints bisected, "
+             "`worst_miss_pct` = the largest interpolation miss found at one (before it was added). "
+             "`worst_gap_mv` = the widest height minus the static threshold.", "",
+             md_table(table), "",
+             "Where the curves are flat (the widest width any state of the cell needed to come within "
+             "1 mV of its static threshold): " + (", ".join(f"{cell} {w:g} ns" for cell, w in flat_at.items())
+                                                   or "no finite static threshold") + ".", ""]
+    return "\n".join(lines)
 
 
 def _monotone(curves: pd.DataFrame) -> list[str]:
@@ -125,11 +161,12 @@ def rule_error_figure(errors: pd.DataFrame, cell: str, path: Path) -> Path:
 
 
     e = errors[errors.cell == cell]
-    fig, axes = plt.subplots(1, len(RULES), figsize=(5 * len(RULES), 3.6), sharey=True)
+    names = [r for r in (*RULES, TABLE_RULE) if r in set(errors.rule)]
+    fig, axes = plt.subplots(1, len(names), figsize=(5 * len(names), 3.6), sharey=True)
     finite = e.error_v[e.error_v.abs() < float("inf")].dropna()
     lo, hi = (finite.min(), finite.max()) if len(finite) else (-1.0, 1.0)
     bins = list(pd.interval_range(lo - 1e-6, hi + 1e-6, periods=30).left) + [hi + 1e-6]
-    for ax, rule in zip(axes, RULES):
+    for ax, rule in zip(axes, names):
         r = e[e.rule == rule]
         pins = sorted(r.pin.unique())
         data = [r[(r.pin == p)].error_v.replace([float("inf")], float("nan")).dropna() for p in pins]
@@ -153,9 +190,12 @@ def rules_section(out: Path, figures: dict[str, Path]) -> str:
     missed = pd.read_csv(out / "missed.csv")
     summary = cell_summary(scored)
     lines = ["## Screening rules against the true violations", "",
-             "Three rules of the DOMINO noise model paper on the same evaluation shapes "
+             "Three rules of the DOMINO noise model paper, and our own noise tables as a fourth "
+             f"(`{TABLE_RULE}`: a shape is flagged when its height exceeds the table at its width, read linearly "
+             "in log width as playback reads it), on the same evaluation shapes "
              "(README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output "
-             "switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag. Where y = 0 "
+             "switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag (for the tables: "
+             "a place where the table is above the truth, i.e. unsafe). Where y = 0 "
              "%con is undefined (empty) and every flag is a false alarm.", "",
              "### Per cell (Table 1 shape)", "", md_table(summary), "",
              "The paper's Table 1 (DOMINO inverter, 180 nm, 4500 shapes per keeper size), for orientation only:",
@@ -175,6 +215,12 @@ def rules_section(out: Path, figures: dict[str, Path]) -> str:
                   md_table(d.round({"vth_v": 3, "nm_inv_v": 3, "v_il_v": 3, "v_ih_v": 3}).map(
                       lambda v: f"{v:.3g}" if isinstance(v, float) and abs(v) < 1e-3 and v != 0 else v)), ""]
         m = missed[missed.cell == cell]
+        mt = m[m.rule == TABLE_RULE]
+        if len(mt) and "critical_v" in mt:
+            over = 100 * (mt.critical_v - mt.height_v) / mt.height_v
+            lines += [f"Our tables missed {len(mt)} flipping shapes: there the table was above the shape by at most "
+                      f"{over.max():.2f} % ({1e3 * (mt.critical_v - mt.height_v).max():.1f} mV), within the "
+                      f"axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.", ""]
         if len(m):
             lines += [f"Missed true violations ({len(m)}, all listed in missed.csv):", "",
                       md_table(m.groupby(["pin", "state", "rule"]).agg(

@@ -15,7 +15,7 @@ import pandas as pd
 
 from ..noise.bisection import TOL_V
 from ..sim.engine import usable_cores
-from .study import StudyConfig, all_states, make_engine, make_setup, run_curves, run_shapes, run_widths, write_csv
+from .study import StudyConfig, all_states, make_engine, make_setup, run_log_curves, run_shapes, run_widths, write_csv
 
 EQUAL_TOL_V = TOL_V  # the bound: one bisection step
 
@@ -59,7 +59,7 @@ def compare_paths(cfg: StudyConfig) -> dict:
         frames = {}
         for name, s in (("reference", ref_setup), ("held", new_setup)):
             a0, n0, t = engine.stats.analysis_s, engine.stats.sims, time.monotonic()
-            curves = run_curves(engine, s, states, widths)
+            curves = run_log_curves(engine, s, states, widths)
             # the same shapes for both: drawn from the reference curves
             shapes = run_shapes(engine, s, states, frames.get("reference", (curves,))[0], cfg.shapes)
             frames[name] = (curves, shapes)

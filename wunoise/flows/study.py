@@ -8,7 +8,7 @@ from __future__ import annotations
 import json
 import time
 import zlib
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from functools import partial
 from pathlib import Path
 
@@ -19,7 +19,7 @@ from ..files import replace_atomically
 from ..kit.netlist import read_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
-from ..kit.stimulus import HeldState, held_states, input_pins
+from ..kit.stimulus import HeldState, beyond_states, held_states, input_pins
 from ..liberty import checks, noise_playback
 from ..liberty.writer import library_context, noise_sources, noise_tables, write_libraries
 from ..noise import bisection, glitch, grid, rules, sampling
@@ -80,13 +80,15 @@ def make_engine(cfg: StudyConfig, setup: Setup) -> Engine:
                   jobs=cfg.jobs, progress=cfg.progress, executor=cfg.executor, scheduler=cfg.scheduler)
 
 
-def all_states(cfg: StudyConfig) -> list[HeldState]:
+def all_states(cfg: StudyConfig, beyond: bool = False) -> list[HeldState]:
+    """The held states of the study's cells and pins; with beyond=True each also with its glitch
+    beyond the rail (the above_high / below_low tables)."""
     states: list[HeldState] = []
     for cell in cfg.cells:
         pins = tuple(p for p in cfg.pins if p in input_pins(cell)) if cfg.pins else None
         if cfg.pins and not pins:
             continue
-        states += held_states(cell, pins)
+        states += held_states(cell, pins) + (beyond_states(cell, pins) if beyond else [])
     if not states:
         raise KeyError(f"no held state matches cells {cfg.cells} and pins {cfg.pins}")
     return states
@@ -106,6 +108,12 @@ def task_widths(setup: Setup, cell: str, sim: Simulator) -> dict:
 def task_curve(setup: Setup, item: tuple[HeldState, list[float]], sim: Simulator) -> list[bisection.CurvePoint]:
     st, widths = item
     return bisection.curve(st, setup, widths, sim)
+
+
+def task_table(setup: Setup, item: tuple[list[HeldState], list[float]], sim: Simulator) -> tuple[
+        list[bisection.CurvePoint], list[grid.AxisCheck], list[grid.StaticFit]]:
+    states, widths = item
+    return grid.table_axis(states, setup, widths, sim)
 
 
 def task_shapes(setup: Setup, item: tuple[HeldState, list[tuple[float, float]]],
@@ -134,10 +142,32 @@ def grid_of(widths: pd.DataFrame, cell: str) -> list[float]:
     return [float(w) * 1e-9 for w in row.widths_ns.split()]
 
 
-def run_curves(engine: Engine, setup: Setup, states: list[HeldState], widths: pd.DataFrame) -> pd.DataFrame:
+def run_log_curves(engine: Engine, setup: Setup, states: list[HeldState], widths: pd.DataFrame) -> pd.DataFrame:
+    """Each state's curve on its cell's log grid alone (compare-paths runs both paths on it)."""
     items = [(st, grid_of(widths, st.cell)) for st in states]
     results = engine.map(partial(task_curve, setup), items, "immunity curves")
     return curves_frame([p for pts in results for p in pts])
+
+
+def table_groups(states: list[HeldState]) -> list[list[HeldState]]:
+    """The held states of each noise table (cell, pin, polarity): they share its width axis."""
+    groups: dict[tuple[str, str, str], list[HeldState]] = {}
+    for st in states:
+        groups.setdefault((st.cell, st.pin, st.polarity), []).append(st)
+    return list(groups.values())
+
+
+def run_curves(engine: Engine, setup: Setup, states: list[HeldState],
+               widths: pd.DataFrame) -> tuple[pd.DataFrame, pd.DataFrame, pd.DataFrame]:
+    """curves.csv on each table's axis (noise/grid.py), its midpoint checks (width_checks.csv)
+    and where each curve ends against its static threshold (static_fits.csv)."""
+    items = [(g, grid_of(widths, g[0].cell)) for g in table_groups(states)]
+    results = engine.map(partial(task_table, setup), items, "noise tables")
+    checks = pd.DataFrame([asdict(c) for _, cs, _ in results for c in cs],
+                          columns=[f.name for f in grid.AxisCheck.__dataclass_fields__.values()])
+    fits = pd.DataFrame([asdict(f) for _, _, fs in results for f in fs])
+    fits["gap_mv"] = ((fits.widest_v - fits.static_v) * 1e3).round(2)
+    return curves_frame([p for pts, _, _ in results for p in pts]), checks, fits
 
 
 def curves_frame(points: list[bisection.CurvePoint]) -> pd.DataFrame:
@@ -147,11 +177,15 @@ def curves_frame(points: list[bisection.CurvePoint]) -> pd.DataFrame:
         "height_v": round(p.height_v, 6) if p.height_v is not None else None,
         "immune_within_rail": p.immune, "state_flip": p.state_flip,
         "recovery_ns": round(p.recovery_s * 1e9, 4) if p.recovery_s is not None else None,
-        "sims": p.sims} for p in points])
+        "sims": p.sims, "ceiling_v": p.ceiling_v, "grid": p.grid} for p in points])
 
 
 def points_of(curves: pd.DataFrame, st: HeldState) -> list[bisection.CurvePoint]:
+    """The state's curve on the log grid: the evaluation shapes are drawn over it, so they stay
+    the same set whatever the table axes add."""
     sel = curves[(curves.cell == st.cell) & (curves.pin == st.pin) & (curves.state == st.state)]
+    if "grid" in sel:
+        sel = sel[sel.grid == "base"]
     return [bisection.CurvePoint(st.cell, st.pin, st.state, st.polarity, r.width_ns * 1e-9,
                               None if r.immune_within_rail else float(r.height_v), None, None, 0)
             for r in sel.itertuples()]
@@ -187,8 +221,10 @@ def run_truth(cfg: StudyConfig) -> dict:
         cells = tuple(dict.fromkeys(st.cell for st in states))
         widths = run_widths(engine, setup, cells, cfg.n_widths)
         write_csv(widths, out / "widths.csv")
-        curves = run_curves(engine, setup, states, widths)
+        curves, checks, fits = run_curves(engine, setup, all_states(cfg, beyond=True), widths)
         write_csv(curves, out / "curves.csv")
+        write_csv(checks, out / "width_checks.csv")
+        write_csv(fits, out / "static_fits.csv")
         shapes = run_shapes(engine, setup, states, curves, cfg.shapes)
         write_csv(shapes, out / "shapes.csv")
         stats = {"corner": cfg.corner, "cells": list(cells), "held_states": len(states),
@@ -202,7 +238,7 @@ def run_truth(cfg: StudyConfig) -> dict:
 
 # --- Liberty and its playback (issue 4) ---------------------------------------------------
 
-PLAYBACK_RANDOM_WIDTHS = 6  # per cell, besides the geometric midpoints of the grid
+PLAYBACK_RANDOM_WIDTHS = 3  # per noise table, besides the geometric midpoints of its axis
 
 
 def liberty_dir(cfg: StudyConfig) -> Path:
@@ -248,18 +284,16 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
 
 def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
                  n_random: int = PLAYBACK_RANDOM_WIDTHS) -> pd.DataFrame:
-    """ngspice playback of lib_path's noise tables (checks.playback) at widths off each cell's
-    grid in widths.csv; `setup` may carry a netlist variant. Writes playback.csv."""
+    """ngspice playback of lib_path's noise tables (checks.playback) at widths off each table's
+    own width axis; `setup` may carry a netlist variant. Writes playback.csv."""
 
     setup = setup or make_setup(cfg)
-    states = all_states(cfg)
-    grids = pd.read_csv(cfg.corner_dir / "widths.csv")
-    cells = dict.fromkeys(st.cell for st in states)
-    missing = [c for c in cells if c not in set(grids.cell)]
-    if missing:
-        raise KeyError(f"{cfg.corner_dir / 'widths.csv'} has no width grid for {', '.join(missing)}: "
-                       "run the study on them")
-    widths = {c: noise_playback.playback_widths(grid_of(grids, c), n_random, seed_of(f"playback/{c}")) for c in cells}
+    states = all_states(cfg, beyond=True)
+    hdr = setup.header
+    tables = noise_playback.read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
+    # off each table's own axis (its index_1); a state without its table is an error in playback()
+    widths = {k: noise_playback.playback_widths(list(tables[k].widths_s), n_random, seed_of(f"playback/{'/'.join(k)}"))
+              for k in dict.fromkeys((st.cell, st.pin, st.polarity) for st in states) if k in tables}
     with make_engine(cfg, setup) as engine:
         df = noise_playback.playback(lib_path, setup, states, widths, engine)
     write_csv(df, cfg.corner_dir / "playback.csv")
@@ -310,9 +344,13 @@ def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict]:
     return sweep_rows(sweep_state(setup, st, sim))
 
 
+IN_RAIL = ("low", "high")  # polarities of the glitches within the rails
+
+
 def run_rules(cfg: StudyConfig) -> dict[str, Path]:
-    """Device sweeps per cell/pin/state (devices.csv), the three rules on shapes.csv
-    (rules.csv, missed.csv, rule_errors.csv); returns each cell's error histogram."""
+    """Device sweeps per cell/pin/state (devices.csv), the three rules and our tables (the
+    fourth) on shapes.csv (rules.csv, missed.csv, rule_errors.csv); returns each cell's error
+    histogram."""
 
     setup = make_setup(cfg)
     states = all_states(cfg)
@@ -321,8 +359,12 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
         rows = engine.map(partial(task_sweep, setup), states, "device sweeps")
     devices = pd.DataFrame([r for rs in rows for r in rs])
     write_csv(devices, out / "devices.csv")
-    scored, missed, errors = rules.evaluate(rules.pin_rules(devices, setup.vdd),
-                                            pd.read_csv(out / "shapes.csv"), pd.read_csv(out / "curves.csv"))
+    curves = pd.read_csv(out / "curves.csv")
+    # the fourth rule: our noise tables, as the writer writes them and every reader reads them
+    tables = noise_playback.table_curves(noise_tables(curves, setup.vdd))
+    within = curves[curves.polarity.isin(IN_RAIL)]  # the paper's rules judge glitches within the rails
+    scored, missed, errors = rules.evaluate(rules.pin_rules(devices, setup.vdd), pd.read_csv(out / "shapes.csv"),
+                                            within, tables)
     write_csv(scored, out / "rules.csv")
     write_csv(missed, out / "missed.csv")
     write_csv(errors, out / "rule_errors.csv")

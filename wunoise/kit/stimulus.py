@@ -10,7 +10,7 @@ data pin sits at the stored value, so its glitch pushes toward the opposite one.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 # Timeline of every glitch deck (seconds). The 0.3 ns write pulse is twice the cells'
 # clock-to-Q at our load; the inputs move to their held levels 0.65 ns before the glitch.
@@ -59,15 +59,32 @@ class HeldState:
     hold: dict[str, int] = field(hash=False)  # every input's level during the glitch
     write: dict[str, int] = field(hash=False)  # every input's level during the write pulse
     clock_phase: int | None = None  # flops and clock gate: clock level while holding
+    # the glitch leaves the rail outward (overshoot of a high pin, undershoot of a low one)
+    beyond: bool = False
 
     @property
     def victim_level(self) -> int:
         return self.hold[self.pin]
 
     @property
+    def rises(self) -> bool:
+        """The glitch goes up: toward VDD from a low pin, or above VDD from a high one."""
+        return bool(self.victim_level) == self.beyond
+
+    @property
     def polarity(self) -> str:
-        """Liberty sense: 'low' = held low, rising glitch (noise_immunity_low); 'high' the mirror."""
+        """Liberty sense: 'low' = held low, rising glitch (noise_immunity_low); 'high' the mirror;
+        'above_high' / 'below_low' the glitches beyond the rail (noise_immunity_above_high/below_low)."""
+        if self.beyond:
+            return "above_high" if self.victim_level else "below_low"
         return "high" if self.victim_level else "low"
+
+    @property
+    def base(self) -> "HeldState":
+        """The same held state with a glitch within the rails (its held run is shared)."""
+        if not self.beyond:
+            return self
+        return replace(self, state=self.state.removesuffix(BEYOND_SUFFIX[self.victim_level]), beyond=False)
 
     @property
     def key(self) -> str:
@@ -100,6 +117,17 @@ def held_states(cell: str, pins: tuple[str, ...] | None = None) -> list[HeldStat
             for v in (0, 1):
                 out.append(_state(s, victim, v, phase))
     return out
+
+
+# State names of the beyond-rail glitches: over the rail from a high pin, under it from a low one.
+BEYOND_SUFFIX = {1: "_over", 0: "_under"}
+
+
+def beyond_states(cell: str, pins: tuple[str, ...] | None = None) -> list[HeldState]:
+    """Every held state of held_states() with its glitch beyond the rail instead: a high pin
+    overshoots VDD, a low pin undershoots VSS, from the same held bias."""
+    return [replace(st, state=st.state + BEYOND_SUFFIX[st.victim_level], beyond=True)
+            for st in held_states(cell, pins)]
 
 
 def _state(s: CellSpec, victim: str, v: int, phase: int | None) -> HeldState:

@@ -103,7 +103,7 @@ def scale_noise_widths(lib: Path, out: Path, factor: float) -> Path:
         return head + body
 
     pieces, last = [], 0
-    for m in re.finditer(r"\bnoise_immunity_(?:high|low)\s*\([^)]*\)\s*\{", text):
+    for m in re.finditer(r"\bnoise_immunity_(?:high|low|above_high|below_low)\s*\([^)]*\)\s*\{", text):
         g1 = _group_span(text, m.start())[1]
         pieces += [text[last:m.start()], scale(m)]
         last = g1
@@ -112,6 +112,23 @@ def scale_noise_widths(lib: Path, out: Path, factor: float) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("".join(pieces) + text[last:])
     return out
+
+
+def raise_noise_heights(lib: Path, out: Path, cell: str, pin: str, related_pin: str, kind: str, factor: float,
+                        rail_v: float, timing_type: str | None = None) -> Path:
+    """One noise table's heights below the rail multiplied by factor (at most the rail): a table
+    above the truth, i.e. unsafe."""
+    def edit(body: str) -> str:
+        m = re.search(rf"\b{kind}\s*\([^)]*\)\s*\{{", body)
+        if not m:
+            raise FaultError(f"no {kind} in {related_pin}->{cell}/{pin}")
+        g1 = _group_span(body, m.start())[1]
+        table = body[m.start():g1]
+        v0 = table.index("values")
+        values = re.sub(r'"([0-9.eE+-]+)"', lambda n: f'"{min(float(n.group(1)) * factor, rail_v):.6g}"'
+                        if float(n.group(1)) < rail_v else n.group(0), table[v0:])
+        return body[:m.start()] + table[:v0] + values + body[g1:]
+    return _edit_group(lib, out, cell, pin, related_pin, edit, timing_type)
 
 
 def longer_devices(sub: Subckt, names: set[str], factor: float = 2.0) -> Subckt:

@@ -1,5 +1,7 @@
 """Noise-table playback: ngspice bisects heights at widths off the table grid and
-compares them with the tables (the only check of their values).
+compares them with the tables (the only check of their values). NoiseCurve.at is THE reading
+of a noise table (linear in log width, the end values held outside): playback, the fourth
+screening rule (noise/rules.py) and any other check of our tables interpolate through it.
 """
 from __future__ import annotations
 
@@ -14,13 +16,14 @@ import pandas as pd
 
 from ..kit.stimulus import HeldState
 from ..noise.bisection import TOL_V, bisect_height
+from ..noise.clamp import ceiling
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
 from .checks import CheckResult, read_tables
 from .noise_limits import noise_problems
-from .writer import NOISE_KINDS, LibertyError
+from .writer import NOISE_KINDS, LibertyError, NoiseTable
 
-PLAYBACK_TOL_PCT = 5.0
+PLAYBACK_TOL_PCT = 2.0  # issue 17: each table's axis adds midpoints until interpolation is within 1 %
 
 
 @dataclass(frozen=True)
@@ -58,6 +61,12 @@ def read_noise(lib_path: Path, time_unit_s: float, voltage_unit_v: float,
     return out
 
 
+def table_curves(tables: Sequence[NoiseTable]) -> dict[tuple[str, str, str], NoiseCurve]:
+    """(cell, pin, polarity) -> the tables the writer writes (noise_tables), as read back."""
+    return {(t.cell, t.pin, t.polarity): NoiseCurve(np.array(t.widths_ns) * 1e-9, np.array(t.heights_v))
+            for t in tables}
+
+
 def playback_widths(grid_s: Sequence[float], n_random: int, seed: int) -> list[float]:
     """Geometric midpoints of the grid and n_random log-uniform widths inside it, none on the grid."""
     g = sorted(grid_s)
@@ -71,35 +80,44 @@ def playback_widths(grid_s: Sequence[float], n_random: int, seed: int) -> list[f
     return sorted({float(f"{w:.4g}") for w in mids + rand})
 
 
-def _bisect(setup: Setup, item: tuple[HeldState, float, float | None], sim: Simulator) -> float | None:
+def _bisect(setup: Setup, item: tuple[HeldState, float, float | None], sim: Simulator) -> tuple[float | None, float]:
     st, w, guess = item
     h, _, _ = bisect_height(sim, setup, st, w, guess)
-    return h
+    return h, ceiling(setup, st, sim)
 
 
-def direct_heights(setup: Setup, states: Sequence[HeldState], widths_s: Mapping[str, Sequence[float]],
+def direct_heights(setup: Setup, states: Sequence[HeldState],
+                   widths_s: Mapping[str, Sequence[float]] | Mapping[tuple[str, str, str], Sequence[float]],
                    engine: Engine, guess: Callable[[HeldState, float], float | None] | None = None) -> pd.DataFrame:
-    """Every state bisected in ngspice at the given widths (per cell); direct_v None = immune.
+    """Every state bisected in ngspice at the given widths, per table ((cell, pin, polarity)
+    keys) or per cell; direct_v None = immune up to ceiling_v (VDD, or the clamp limit).
 
     `guess` only brackets the bisection (the answer is the same within 1 mV); taking it from
     the truth curves, not from a Liberty file, lets several files be judged on the same runs.
     """
-    items = [(st, w, guess(st, w) if guess else None) for st in states for w in widths_s[st.cell]]
+    def widths(st: HeldState) -> Sequence[float]:
+        per_table = widths_s.get((st.cell, st.pin, st.polarity))  # type: ignore[call-overload]
+        return per_table if per_table is not None else widths_s[st.cell]  # type: ignore[index]
+
+    items = [(st, w, guess(st, w) if guess else None) for st in states for w in widths(st)]
     direct = engine.map(partial(_bisect, setup), items, "playback")
     return pd.DataFrame([{"cell": st.cell, "pin": st.pin, "polarity": st.polarity, "state": st.state,
-                          "width_ns": round(w * 1e9, 6), "direct_v": None if d is None else round(d, 6)}
-                         for (st, w, _), d in zip(items, direct)])
+                          "width_ns": round(w * 1e9, 6), "direct_v": None if d is None else round(d, 6),
+                          "ceiling_v": round(top, 6)}
+                         for (st, w, _), (d, top) in zip(items, direct)])
 
 
 def _judge(df: pd.DataFrame, vdd: float) -> pd.DataFrame:
     """status and err_pct of rows holding table_v (the model) and direct_v (ngspice)."""
-    rail = (df.table_v >= vdd - TOL_V)
+    top = df.ceiling_v if "ceiling_v" in df else pd.Series(vdd, index=df.index)
+    rail = (df.table_v >= top - TOL_V)
     immune = df.direct_v.isna()
     df["status"] = np.select([rail & immune, rail & ~immune, ~rail & immune],
                              ["both immune", "table rail, flips", "table finite, immune"], "flips")
-    # An immune direct result is taken as "at least the rail": against a finite table value the
-    # error is then a bound, 100 (table - VDD) / VDD; a rail table value counts as VDD.
-    direct = df.direct_v.fillna(vdd)
+    # An immune direct result is taken as "at least the ceiling" (VDD, or the clamp limit
+    # beyond the rail): against a finite table value the error is then a bound,
+    # 100 (table - ceiling) / ceiling; a ceiling table value counts as the ceiling.
+    direct = df.direct_v.fillna(top)
     df["err_pct"] = (100 * (df.table_v - direct) / direct).where(~(rail & immune), 0.0).round(3)
     return df
 
@@ -130,24 +148,36 @@ def compare_tables(lib_path: Path, direct: pd.DataFrame, setup: Setup) -> pd.Dat
     df["governs"] = df.index.isin(key.groupby([df.cell, df.pin, df.polarity, df.width_ns]).idxmin())
     df = _judge(df, setup.vdd)
     return df[["cell", "pin", "polarity", "state", "width_ns", "table_v", "direct_v", "err_pct",
-               "status", "governs"]]
+               "status", "governs"] + (["ceiling_v"] if "ceiling_v" in df else [])]
 
 
 def curve_guess(curves: pd.DataFrame, vdd: float) -> Callable[[HeldState, float], float | None]:
     """A bisection bracket from each state's own truth curve (curves.csv)."""
     def guess(st: HeldState, w: float) -> float | None:
-        c = state_curve(curves, st.cell, st.pin, st.state, vdd)
+        c, top = state_curve(curves, st.cell, st.pin, st.state, vdd), _ceiling_of(curves, st.cell, st.pin, st.state, vdd)
         h = c.at(w)
-        return h if h < vdd - TOL_V else None
+        return h if h < top - TOL_V else None
     return guess
 
 
-def state_curve(curves: pd.DataFrame, cell: str, pin: str, state: str, vdd: float) -> NoiseCurve:
-    """One held state's immunity curve from curves.csv; immune points count as the rail."""
+def _state_rows(curves: pd.DataFrame, cell: str, pin: str, state: str) -> pd.DataFrame:
     sel = curves[(curves.cell == cell) & (curves.pin == pin) & (curves.state == state)].sort_values("width_ns")
     if sel.empty:
         raise KeyError(f"no curve for {cell}/{pin}/{state}")
-    return NoiseCurve(sel.width_ns.to_numpy() * 1e-9, sel.height_v.fillna(vdd).to_numpy())
+    return sel
+
+
+def _ceiling_of(curves: pd.DataFrame, cell: str, pin: str, state: str, vdd: float) -> float:
+    sel = _state_rows(curves, cell, pin, state)
+    return float(sel.ceiling_v.iloc[0]) if "ceiling_v" in sel and sel.ceiling_v.notna().all() else vdd
+
+
+def state_curve(curves: pd.DataFrame, cell: str, pin: str, state: str, vdd: float) -> NoiseCurve:
+    """One held state's immunity curve from curves.csv; immune points count as its ceiling
+    (VDD, or the clamp limit beyond the rail)."""
+    sel = _state_rows(curves, cell, pin, state)
+    return NoiseCurve(sel.width_ns.to_numpy() * 1e-9,
+                      sel.height_v.fillna(_ceiling_of(curves, cell, pin, state, vdd)).to_numpy())
 
 
 def compare_curves(curves: pd.DataFrame, direct: pd.DataFrame, vdd: float) -> pd.DataFrame:
@@ -160,9 +190,10 @@ def compare_curves(curves: pd.DataFrame, direct: pd.DataFrame, vdd: float) -> pd
     return _judge(df, vdd)
 
 
-def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState], widths_s: Mapping[str, Sequence[float]],
+def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
+             widths_s: Mapping[str, Sequence[float]] | Mapping[tuple[str, str, str], Sequence[float]],
              engine: Engine) -> pd.DataFrame:
-    """Bisect every state at the given widths (per cell) and compare with lib_path's tables
+    """Bisect every state at the given widths (per table or per cell) and compare with lib_path's tables
     (compare_tables); the table values bracket the bisections."""
     hdr = setup.header
     tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
@@ -206,7 +237,8 @@ def playback_summary(df: pd.DataFrame, lib_path: Path, tol_pct: float = PLAYBACK
              "Each held state bisected directly (1 mV) at widths off the table grid (geometric midpoints "
              "and seeded random widths); the table read back with liberty-parser and interpolated linearly "
              "in log(width). err = 100 (table - direct) / direct against the lowest direct height over "
-             "the states that share the table (an immune direct result counts as the rail, VDD). "
+             "the states that share the table (an immune direct result counts as the ceiling: the rail, VDD, "
+             "or for above_high/below_low the clamp limit). "
              f"Tolerance {tol_pct:g} %.",
              "",
              "| cell | points (governing) | both immune | flips | table rail, flips | table finite, immune "

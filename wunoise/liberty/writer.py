@@ -9,8 +9,11 @@ What goes in:
 - each cell's logic from CELL_LOGIC below, our own description (tests/test_liberty.py
   compares it with the shipped library so a mistake is caught);
 - timing (pin capacitance, NLDM and constraint arcs) from timing/characterise.py's per-cell JSON;
-- noise_immunity_high / noise_immunity_low from curves.csv, in the timing group of the arc
-  that the victim pin's noise acts through (HOST rules below).
+- noise_immunity_high / noise_immunity_low (glitches toward the other rail) and
+  noise_immunity_above_high / noise_immunity_below_low (beyond the rail: height above VDD, or
+  below VSS, as a positive voltage) from curves.csv, in the timing group of the arc that the
+  victim pin's noise acts through (HOST rules below); each table has its own index_1 (its
+  width axis, noise/grid.py).
 """
 from __future__ import annotations
 
@@ -28,7 +31,9 @@ from ..sim.decks import Setup
 from .noise_limits import noise_problems
 
 NOISE_TEMPLATE = "wunoise_noise_template"
-NOISE_KINDS = {"high": "noise_immunity_high", "low": "noise_immunity_low"}
+NOISE_KINDS = {"high": "noise_immunity_high", "low": "noise_immunity_low",
+               "above_high": "noise_immunity_above_high", "below_low": "noise_immunity_below_low"}
+BEYOND_RAIL = ("above_high", "below_low")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint")
 QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"}
@@ -169,11 +174,12 @@ class NoiseTable:
     """One noise_immunity_high/low table: the lowest height over the held states that share it."""
     cell: str
     pin: str
-    polarity: str  # low: pin held low, rising glitch -> noise_immunity_low; high: the mirror
+    polarity: str  # low: pin held low, rising glitch -> noise_immunity_low; high: the mirror; above_high, below_low
     widths_ns: tuple[float, ...]
-    heights_v: tuple[float, ...]  # rail value (VDD) where every state was immune within rail
+    heights_v: tuple[float, ...]  # the ceiling (VDD, or the clamp limit) where every state was immune up to it
     states: tuple[str, ...]  # the held state each entry came from ("" where all were immune)
     immune: tuple[bool, ...]
+    ceiling_v: float = 0.0  # the largest height searched; 0: VDD (tables made before beyond-rail glitches)
 
     @property
     def kind(self) -> str:
@@ -181,15 +187,22 @@ class NoiseTable:
 
 
 def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None = None) -> list[NoiseTable]:
-    """Collapse curves.csv into one table per cell/pin/polarity, lowest height over states."""
+    """Collapse curves.csv into one table per cell/pin/polarity, lowest height over states; a
+    width where every state is immune holds the ceiling (curves.csv's ceiling_v, else VDD).
+    The states of a table share its widths (noise/grid.py bisects them on one axis)."""
     df = curves if cells is None else curves[curves.cell.isin(list(cells))]
     out = []
     for (cell, pin, pol), g in df.groupby(["cell", "pin", "polarity"], sort=True):
+        top = float(g.ceiling_v.iloc[0]) if "ceiling_v" in g and g.ceiling_v.notna().all() else vdd
+        per_state = g.groupby("state").width_ns.apply(frozenset)
+        if per_state.nunique() > 1:
+            raise LibertyError(f"curves: {cell}/{pin} {NOISE_KINDS[pol]}: its held states were bisected at "
+                               f"different widths")
         widths, heights, states, immune = [], [], [], []
         for w, gw in g.groupby("width_ns", sort=True):
             finite = gw[~gw.immune_within_rail.astype(bool)]
             if finite.empty:
-                widths.append(float(w)), heights.append(vdd), states.append(""), immune.append(True)
+                widths.append(float(w)), heights.append(top), states.append(""), immune.append(True)
                 continue
             if finite.height_v.isna().any():
                 raise LibertyError(f"curves: {cell}/{pin} at {w} ns has a flip without a height")
@@ -199,14 +212,15 @@ def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None =
         problems = noise_problems([w * 1e-9 for w in widths], heights, vdd)
         if problems:
             raise LibertyError(f"curves: {cell}/{pin} {NOISE_KINDS[pol]}: {'; '.join(problems)}")
-        out.append(NoiseTable(cell, pin, pol, tuple(widths), tuple(heights), tuple(states), tuple(immune)))
+        out.append(NoiseTable(cell, pin, pol, tuple(widths), tuple(heights), tuple(states), tuple(immune), top))
     return out
 
 
 def noise_sources(tables: Sequence[NoiseTable]) -> pd.DataFrame:
     """Every table entry and the held state it came from (the report names it)."""
     return pd.DataFrame([{"cell": t.cell, "pin": t.pin, "table": t.kind, "width_ns": w, "height_v": h,
-                          "state": s or "all immune within rail", "immune_within_rail": i}
+                          "state": s or ("all immune up to the clamp limit" if t.polarity in BEYOND_RAIL
+                                         else "all immune within rail"), "immune_within_rail": i}
                          for t in tables for w, h, s, i in zip(t.widths_ns, t.heights_v, t.states, t.immune)])
 
 
@@ -329,11 +343,16 @@ def write_header(w: Writer, ctx: LibraryContext) -> None:
 
 
 def _noise(w: Writer, ctx: LibraryContext, t: NoiseTable) -> None:
-    rail = ctx.to_volt(ctx.header.vdd)
     imm = [lib_number(ctx.to_time(x)) for x, i in zip(t.widths_ns, t.immune) if i]
     w.comment(f"{t.kind} of {t.pin}: lowest height over the held states, per width: "
               f"{' '.join(s or 'immune' for s in t.states)}")
-    if imm:
+    if imm and t.polarity in BEYOND_RAIL:
+        edge = "above VDD" if t.polarity == "above_high" else "below VSS"
+        w.comment(f"immune up to the clamp limit at widths {' '.join(imm)}: written as that limit, "
+                  f"{lib_number(ctx.to_volt(t.ceiling_v))} {edge} (where the driving cell's drain junction "
+                  f"carries its on-current, noise/clamp.py; no glitch up to it switches the output)")
+    elif imm:
+        rail = ctx.to_volt(t.ceiling_v or ctx.header.vdd)
         w.comment(f"immune within rail at widths {' '.join(imm)}: written as the rail value {lib_number(rail)} "
                   f"(a full-rail glitch does not switch the output)")
     values = [[ctx.to_volt(h)] for h in t.heights_v]

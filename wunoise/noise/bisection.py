@@ -8,6 +8,7 @@ from typing import Callable, Iterable
 from ..kit.stimulus import HeldState
 from ..sim.decks import Setup
 from ..sim.engine import Simulator
+from .clamp import ceiling
 from .glitch import Outcome, run_glitch
 from .held import held_bias
 
@@ -23,10 +24,12 @@ class CurvePoint:
     state: str
     polarity: str
     width_s: float
-    height_v: float | None  # smallest height that flips (within TOL_V); None: immune within rail
+    height_v: float | None  # smallest height that flips (within TOL_V); None: immune up to ceiling_v
     state_flip: bool | None  # at that height, did the stored state flip (not only the output)?
     recovery_s: float | None  # settle time of the output at that height
     sims: int
+    ceiling_v: float | None = None  # the largest height searched: VDD, or the clamp limit beyond the rail
+    grid: str = "base"  # base (the log grid), extension (toward the static threshold) or midpoint
 
     @property
     def immune(self) -> bool:
@@ -40,10 +43,11 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
     the curve; floor_v: a height a wider glitch did not flip at (curves do not rise as the
     width falls, so the search needs no run below it, but the final bracket is always run).
     The outcome at the answer has the stored state decided (one more run where the search
-    stopped at crossings)."""
+    stopped at crossings). The search tops out at VDD, or beyond the rail at the clamp limit."""
     n = 0
     cache: dict[float, Outcome] = {}
     bias = held_bias(setup, st, sim_runner) if setup.glitch_start == "held" else None
+    top = ceiling(setup, st, sim_runner)
 
     def flips(h: float) -> bool:
         nonlocal n
@@ -54,9 +58,9 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
         return cache[h].crossed
 
     if setup.glitch_start == "write":
-        hi = _reference_search(flips, setup.vdd, guess_v)
+        hi = _reference_search(flips, top, guess_v)
     else:
-        hi = _bracketed_search(flips, lambda h: round(h, 6) in cache, setup.vdd, guess_v, floor_v or 0.0)
+        hi = _bracketed_search(flips, lambda h: round(h, 6) in cache, top, guess_v, floor_v or 0.0)
     if hi is None:
         return None, None, n
     outcome = cache[round(hi, 6)]
@@ -141,16 +145,21 @@ def curve(st: HeldState, setup: Setup, widths_s: Iterable[float], sim_runner: Si
     the wider answer is a floor and, on the held path, the curve so far extrapolates the guess."""
     points: list[CurvePoint] = []
     guess: float | None = None
+    top = ceiling(setup, st, sim_runner)
     for w in sorted(widths_s, reverse=True):
         floor = points[-1].height_v - TOL_V if points and points[-1].height_v is not None else None
         if setup.glitch_start == "held" and len(points) >= 2 and None not in (points[-1].height_v, points[-2].height_v):
             guess = extrapolate(points[-2], points[-1], w)
         h, outcome, n = bisect_height(sim_runner, setup, st, w, guess, floor)
-        points.append(CurvePoint(st.cell, st.pin, st.state, st.polarity, w, h,
-                                 outcome.state_flip if outcome else None,
-                                 outcome.recovery_s if outcome else None, n))
-        guess = h if h is not None else setup.vdd
+        points.append(point(st, w, h, outcome, n, top))
+        guess = h if h is not None else top
     return sorted(points, key=lambda p: p.width_s)
+
+
+def point(st: HeldState, width_s: float, h: float | None, outcome: Outcome | None, sims: int, top: float,
+          grid: str = "base") -> CurvePoint:
+    return CurvePoint(st.cell, st.pin, st.state, st.polarity, width_s, h, outcome.state_flip if outcome else None,
+                      outcome.recovery_s if outcome else None, sims, top, grid)
 
 
 def extrapolate(wider: CurvePoint, last: CurvePoint, width_s: float) -> float:

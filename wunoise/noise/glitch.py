@@ -38,6 +38,15 @@ HOLD_S = 0.1e-9  # ... for the last 0.1 ns of the window
 STOP_TOL_FRAC = 0.05  # a breakpoint ends a run once every watched node is this close to its decided level
 PEAK_TOL_V = 2e-3  # the pin's voltage against the glitch drawn (ngspice misreads some PWL lists silently)
 DECIDES = ("crossing", "state")
+# The step of a held-start deck is the setup's (10 ps) up to a glitch 200 times that, then
+# width/200: measured on dlhq_1 GATE q1, the threshold at 32 ns is 0.6045 V with steps of 10,
+# 40, 80 and 320 ps, at 128 ns 0.5955 V with 80 and 320 ps; every glitch of the log grid
+# (<= 1.4 ns) keeps the 10 ps step. The widths beyond the grid reach ~1 us (noise/grid.py).
+STEPS_PER_WIDTH = 200
+
+
+def step_for(setup: Setup, width_s: float) -> float:
+    return max(setup.step_s, width_s / STEPS_PER_WIDTH)
 
 
 def glitch_corners(level_v: float, peak_v: float, width_s: float, t0_s: float = T_GLITCH) -> list[tuple[float, float]]:
@@ -75,9 +84,10 @@ class Outcome:
 
 
 def glitch_levels(st: HeldState, vdd: float, height_v: float) -> tuple[float, float]:
-    """The victim's held level and the glitch's peak, height_v toward the other rail."""
+    """The victim's held level and the glitch's peak, height_v toward the other rail (beyond
+    the rail for a beyond-rail state)."""
     level = st.victim_level * vdd
-    return level, level - height_v if st.victim_level else level + height_v
+    return level, level + height_v if st.rises else level - height_v
 
 
 def source_lines(st: HeldState, victim_pwl: str, other: Callable[[str], str]) -> tuple[str, str]:
@@ -142,7 +152,7 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
     if worst is not None and moved[worst] > SETTLED_V:
         raise SimError(sim.name, None, f"not settled before the glitch: {worst} moved "
                        f"{moved[worst] * 1e3:.0f} mV in the last 0.1 ns")
-    peak = m["vin_min"] if st.victim_level else m["vin_max"]
+    peak = m["vin_max"] if st.rises else m["vin_min"]
     expect = glitch_levels(st, vdd, height_v)[1]
     if abs(peak - expect) > 2e-3:
         raise SimError(sim.name, None, f"glitch peak {peak:.4f} V, expected {expect:.4f} V")
@@ -174,12 +184,13 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
                  f".meas tran lo_{n.lower()} MIN v({probe(sub, n)}) FROM={tstop - HOLD_S:.4e} TO={t_end:.4e}"]
     stops = decided_stops(setup, st, bias, LEAD_S + width_s, decide)
     ic = " ".join(f"v({probe(sub, n)})={v:.6e}" for n, v in bias.levels.items() if n not in st.hold)
+    step = step_for(setup, width_s)
     values = dict(setup.common(cell), title=f"{st.key} w={width_s:.4e} h={height_v:.4f}", held=st.key,
                   victim=st.pin, victim_node=st.pin.lower(), out=out, c_load=f"{setup.c_load_f:.4e}",
-                  stop="\n".join(f"{STOP_MARK} {c}" for c in stops), ic=ic, tstep=f"{setup.step_s:.3e}",
-                  tmax=f"{setup.step_s:.3e}", tstop=f"{tstop:.4e}", tstop_ns=f"{tstop * 1e9:.4g}",
+                  stop="\n".join(f"{STOP_MARK} {c}" for c in stops), ic=ic, tstep=f"{step:.3e}",
+                  tmax=f"{step:.3e}", tstop=f"{tstop:.4e}", tstop_ns=f"{tstop * 1e9:.4g}",
                   t_glitch=f"{LEAD_S:.4e}", t_end=f"{t_end:.4e}",
-                  extreme="MIN" if st.victim_level else "MAX", vhalf=f"{vdd / 2:g}", hold_ns=f"{HOLD_S * 1e9:g}",
+                  extreme="MAX" if st.rises else "MIN", vhalf=f"{vdd / 2:g}", hold_ns=f"{HOLD_S * 1e9:g}",
                   end_measures="\n".join(ends))
     deck = render("glitch_held", **values, sources=lines)
     # The loaded circuit leaves out the width's breakpoints: the worker gives them with each run.

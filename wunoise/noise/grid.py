@@ -1,15 +1,23 @@
-"""The width grid of a cell: its slowest internal edge, timed in a 0-1-0 write."""
+"""The width grid of a cell (its slowest internal edge, timed in a 0-1-0 write), and the width
+axis of each noise table: that log grid, extended until the curves are flat at their static
+thresholds, with midpoints added where interpolation between neighbours misses.
+"""
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
+from typing import Sequence
 
 import numpy as np
 
-from ..kit.stimulus import EDGE_S, input_pins, spec
+from ..kit.stimulus import EDGE_S, HeldState, input_pins, spec
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import Sim, SimError
+from .bisection import TOL_V, CurvePoint, bisect_height, curve, extrapolate, point
+from .clamp import ceiling
 from .held import logic_nodes
+from .static import static_threshold
 
 
 def transitions_sim(setup: Setup, cell: str) -> Sim:
@@ -86,3 +94,123 @@ def width_grid(slowest_s: float, n: int = 10, w_min_s: float = 10e-12) -> list[f
     w_max = max(5 * slowest_s, 1e-9)
     w_max = math.ceil(w_max / 0.1e-9) * 0.1e-9
     return [float(f"{w:.4g}") for w in np.geomspace(w_min_s, w_max, n)]
+
+
+# --- the width axis of one noise table ------------------------------------------------------
+
+FLAT_V = 1e-3  # a curve is flat where its height is within this of the static threshold
+EXTEND_FACTOR = 4.0  # each width beyond the log grid is this times the last
+MAX_EXTENSIONS = 6  # at most 4^6 = 4096x the grid's widest (4.1 us from 1 ns); measured: dlhq_1 GATE q1 is within 1 mV at 512 ns
+MID_TOL_PCT = 1.0  # a midpoint whose direct height log-linear interpolation misses by more is added
+MIN_RATIO = 1.1  # an interval narrower than this (wider / narrower width) is not split again
+
+
+def _w(x: float) -> float:
+    return float(f"{x:.4g}")
+
+
+@dataclass(frozen=True)
+class AxisCheck:
+    """One midpoint check of a table's axis, for one held state."""
+    cell: str
+    pin: str
+    polarity: str
+    state: str
+    lo_ns: float
+    hi_ns: float
+    mid_ns: float
+    interp_v: float  # log-linear between the neighbours (an immune neighbour counts as the ceiling)
+    direct_v: float | None  # bisected at the midpoint; None: immune up to the ceiling
+    err_pct: float  # 100 (interp - direct) / direct, immune direct as the ceiling
+    added: bool  # the midpoint went into the axis (some state of the table missed by > MID_TOL_PCT)
+
+
+@dataclass(frozen=True)
+class StaticFit:
+    """Where one held state's curve ends: its static threshold and its widest bisected height."""
+    cell: str
+    pin: str
+    polarity: str
+    state: str
+    static_v: float | None  # None: the static sweep holds up to the ceiling
+    widest_ns: float
+    widest_v: float | None
+    flat: bool  # within FLAT_V of the static threshold (or immune in both)
+
+
+def _height(p: CurvePoint) -> float:
+    assert p.ceiling_v is not None
+    return p.ceiling_v if p.height_v is None else p.height_v
+
+
+def _interp(a: CurvePoint, b: CurvePoint, w: float) -> float:
+    """As the table is read: linear in log(width), an immune point at the ceiling."""
+    f = math.log(w / a.width_s) / math.log(b.width_s / a.width_s)
+    return _height(a) + f * (_height(b) - _height(a))
+
+
+def _flat(p: CurvePoint, static_v: float | None) -> bool:
+    if static_v is None or p.height_v is None:
+        return static_v is None and p.height_v is None
+    return abs(p.height_v - static_v) <= FLAT_V
+
+
+def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float],
+               sim: Simulator) -> tuple[list[CurvePoint], list[AxisCheck], list[StaticFit]]:
+    """Every held state of one noise table (one cell, pin and polarity) bisected on one width
+    axis: the log grid first (as curve() always did), then wider by EXTEND_FACTOR until every
+    state's widest height is within FLAT_V of its static threshold, then the geometric midpoint
+    of each interval bisected, and added (its halves checked in turn) where log-linear
+    interpolation misses a state's direct height by more than MID_TOL_PCT and TOL_V."""
+    pts = {st.state: {p.width_s: p for p in curve(st, setup, grid_s, sim)} for st in states}
+    tops = {st.state: ceiling(setup, st, sim) for st in states}
+    statics = {st.state: static_threshold(setup, st, sim) for st in states}
+
+    def widest(st: HeldState) -> CurvePoint:
+        return pts[st.state][max(pts[st.state])]
+
+    for _ in range(MAX_EXTENSIONS):
+        if all(_flat(widest(st), statics[st.state]) for st in states):
+            break
+        w = _w(max(pts[states[0].state]) * EXTEND_FACTOR)
+        for st in states:
+            ws = sorted(pts[st.state])
+            last, prev = pts[st.state][ws[-1]], pts[st.state][ws[-2]]
+            guess, floor = None, None
+            if last.height_v is not None:
+                guess = extrapolate(prev, last, w) if prev.height_v is not None else last.height_v
+                guess = min(guess, last.height_v)  # wider: never higher
+                if statics[st.state] is not None:
+                    guess, floor = max(guess, statics[st.state]), statics[st.state] - TOL_V
+            h, outcome, n = bisect_height(sim, setup, st, w, guess, floor)
+            pts[st.state][w] = point(st, w, h, outcome, n, tops[st.state], "extension")
+
+    checks: list[AxisCheck] = []
+    axis = sorted(pts[states[0].state])
+    todo = list(zip(axis, axis[1:]))
+    while todo:
+        lo, hi = todo.pop()
+        if hi / lo < MIN_RATIO:
+            continue
+        m = _w(math.sqrt(lo * hi))
+        new, rows = {}, []
+        for st in states:
+            a, b = pts[st.state][lo], pts[st.state][hi]
+            want = _interp(a, b, m)
+            guess = want if want < tops[st.state] - TOL_V else None
+            floor = b.height_v - TOL_V if b.height_v is not None else None
+            h, outcome, n = bisect_height(sim, setup, st, m, guess, floor)
+            new[st.state] = point(st, m, h, outcome, n, tops[st.state], "midpoint")
+            direct = tops[st.state] if h is None else h
+            rows.append((st, want, h, 100 * (want - direct) / direct, abs(want - direct) > TOL_V))
+        add = any(abs(err) > MID_TOL_PCT and beyond_tol for _, _, _, err, beyond_tol in rows)
+        checks += [AxisCheck(st.cell, st.pin, st.polarity, st.state, lo * 1e9, hi * 1e9, m * 1e9, round(want, 6),
+                             None if h is None else round(h, 6), round(err, 3), add)
+                   for st, want, h, err, _ in rows]
+        if add:
+            for st in states:
+                pts[st.state][m] = new[st.state]
+            todo += [(lo, m), (m, hi)]
+    fits = [StaticFit(st.cell, st.pin, st.polarity, st.state, statics[st.state], widest(st).width_s * 1e9,
+                      widest(st).height_v, _flat(widest(st), statics[st.state])) for st in states]
+    return [p for st in states for p in sorted(pts[st.state].values(), key=lambda p: p.width_s)], checks, fits

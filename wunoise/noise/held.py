@@ -68,7 +68,7 @@ class HeldBias:
 def held_bias(setup: Setup, st: HeldState, sim: Simulator) -> HeldBias:
     """Run (or read from the cache) the held state; a state not written or not settled is an
     error naming the held deck, checked here once for every glitch deck of the state."""
-    s = held_sim(setup, st)
+    s = held_sim(setup, st.base)  # a beyond-rail state shares the held run of its base
     m = sim.run(s)
     sub = setup.netlists[st.cell]
     levels = {n: m[f"lv_{n.lower()}"] for n in cell_nets(sub)}

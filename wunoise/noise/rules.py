@@ -17,6 +17,11 @@ Rules (each flags the shape when its left side exceeds its right side):
     dynamic_nm:  I > NM_inv C_d / g_m                                (eq. 2, DNM)
     keeper_nm:   I > (NM_inv C_d + |0.5 T I_k_max|) / g_m            (eq. 5, DNM_DOMINO)
 
+A fourth rule, ours: table_nm flags a shape when its height exceeds our noise table (the lowest
+bisected height over the held states that share the table) at its width, read as every reader
+of the tables reads them (liberty/noise_playback.NoiseCurve.at: linear in log width). Near-zero
+conservatism is expected; a miss means the table is above the truth there (unsafe).
+
 A pin whose glitch attacks several nodes is flagged when any of them is. Predicted critical
 heights (the h at which a rule starts to flag at width w), the larger roots of:
     dynamic:  0.5 w (h - vth)^2 = D h, D = NM_inv C_d / g_m
@@ -27,12 +32,23 @@ heights (the h at which a rule starts to flag at width w), the larger roots of:
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import Mapping, Protocol
 
 import numpy as np
 import pandas as pd
 
-RULES = ("dc_nm", "dynamic_nm", "keeper_nm")
-RULE_TITLES = {"dc_nm": "DC NM", "dynamic_nm": "Dynamic NM", "keeper_nm": "Keeper-aware (DOMINO) NM"}
+RULES = ("dc_nm", "dynamic_nm", "keeper_nm")  # the paper's three
+TABLE_RULE = "table_nm"  # the fourth: our own noise tables
+RULE_TITLES = {"dc_nm": "DC NM", "dynamic_nm": "Dynamic NM", "keeper_nm": "Keeper-aware (DOMINO) NM",
+               TABLE_RULE: "Our noise tables"}
+
+
+class TableCurve(Protocol):
+    """A noise table as read back: its height (V) at a base width (s)."""
+    def at(self, width_s: float) -> float: ...
+
+
+Tables = Mapping[tuple[str, str, str], TableCurve]  # (cell, pin, polarity) -> its table
 
 
 def con_pct(x: int, y: int) -> float | None:
@@ -150,34 +166,53 @@ def pin_rules(devices: pd.DataFrame, vdd: float) -> dict[tuple[str, str, str], P
     return out
 
 
+def table_heights(tables: Tables, cell: str, pin: str, polarity: str, w: np.ndarray) -> np.ndarray:
+    """The table's height at each base width w (s)."""
+    if (cell, pin, polarity) not in tables:
+        raise KeyError(f"no noise table for {cell}/{pin} ({polarity})")
+    t = tables[(cell, pin, polarity)]
+    return np.array([t.at(float(x)) for x in np.asarray(w, float)])
+
+
 def evaluate(rules: dict[tuple[str, str, str], PinRule], shapes: pd.DataFrame,
-             curves: pd.DataFrame) -> tuple[pd.DataFrame, pd.DataFrame, pd.DataFrame]:
+             curves: pd.DataFrame, tables: Tables | None = None) -> tuple[pd.DataFrame, pd.DataFrame, pd.DataFrame]:
     """rules.csv (per cell/pin/state/rule), missed.csv (every missed shape) and the
-    per-width error of each rule's critical height against the bisected curve."""
+    per-width error of each rule's critical height against the bisected curve; with `tables`
+    the fourth rule (TABLE_RULE) too, on the same shapes and curve widths."""
     rows, missed, errors = [], [], []
+    names = RULES + ((TABLE_RULE,) if tables is not None else ())
+
+    def crit(rule: str, pr: PinRule, key: tuple, g: pd.DataFrame, w: np.ndarray) -> np.ndarray:
+        if rule == TABLE_RULE:
+            assert tables is not None
+            return table_heights(tables, key[0], key[1], g.polarity.iloc[0], w)
+        return critical_height(rule, pr, w)
+
     for key, g in shapes.groupby(STATE_KEYS, sort=False):
         if key not in rules:
             raise KeyError(f"devices.csv has no sweep for {'/'.join(key)}")
         pr = rules[key]
         w, h, truth = g.width_ns.to_numpy() * 1e-9, g.height_v.to_numpy(), g.true_flip.to_numpy(bool)
-        for rule in RULES:
-            f = flags(rule, pr, w, h)
+        for rule in names:
+            c = crit(rule, pr, key, g, w)
+            f = h > c if rule == TABLE_RULE else flags(rule, pr, w, h)
             s = score(f, truth)
             rows.append(dict(zip(STATE_KEYS, key), rule=rule, n_shapes=s.n_shapes, viol=s.viol,
                              true_viol=s.true_viol, con_pct=s.con_pct, missed=s.missed))
-            for mw, mh in zip(g.width_ns[truth & ~f], g.height_v[truth & ~f]):
-                missed.append(dict(zip(STATE_KEYS, key), rule=rule, width_ns=mw, height_v=mh))
+            miss = truth & ~f
+            # critical_v: the height the rule needed there (how far above the flipping shape it was)
+            for mw, mh, mc in zip(g.width_ns[miss], g.height_v[miss], c[miss]):
+                missed.append(dict(zip(STATE_KEYS, key), rule=rule, width_ns=mw, height_v=mh, critical_v=round(mc, 6)))
     for key, g in curves.groupby(STATE_KEYS, sort=False):
         pr = rules[key]  # type: ignore[index]
         w = g.width_ns.to_numpy() * 1e-9
         true_h = g.height_v.to_numpy(float)
-        for rule in RULES:
-            crit = critical_height(rule, pr, w)
-            for wn, th, ch in zip(g.width_ns, true_h, crit):
+        for rule in names:
+            for wn, th, ch in zip(g.width_ns, true_h, crit(rule, pr, key, g, w)):
                 errors.append(dict(zip(STATE_KEYS, key), rule=rule, width_ns=wn, true_height_v=th,
                                    predicted_v=ch, error_v=ch - th))
     return (pd.DataFrame(rows),
-            pd.DataFrame(missed, columns=STATE_KEYS + ["rule", "width_ns", "height_v"]),
+            pd.DataFrame(missed, columns=STATE_KEYS + ["rule", "width_ns", "height_v", "critical_v"]),
             pd.DataFrame(errors))
 
 
@@ -186,10 +221,11 @@ def cell_summary(rules_df: pd.DataFrame) -> pd.DataFrame:
     the flags on pin states without any true violation, and the number of true violations;
     %con is empty where a cell has no true violation."""
     out = []
+    names = [r for r in (*RULES, TABLE_RULE) if r in set(rules_df.rule)]
     for cell, g in rules_df.groupby("cell", sort=False):
         y = int(g[g.rule == RULES[0]].true_viol.sum())
         row: dict[str, object] = {"cell": cell, "n_shapes": int(g[g.rule == RULES[0]].n_shapes.sum())}
-        for rule in RULES:
+        for rule in names:
             x = int(g[g.rule == rule].viol.sum())
             c = con_pct(x, y)
             row[f"{rule} #viol"] = x
