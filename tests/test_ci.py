@@ -19,12 +19,14 @@ import pytest
 
 from conftest import CASES
 
-from wunoise.flows.study import (StudyConfig, all_states, grid_of, make_engine, make_setup, merged_liberty,
+from wunoise.flows.study import (IN_RAIL, StudyConfig, all_states, make_engine, make_setup, merged_liberty,
                                   run_liberty, run_rules, run_timing, run_truth)
 from wunoise.kit.pdk import CORNERS
-from wunoise.kit.stimulus import held_states
+from wunoise.kit.stimulus import beyond_states, held_states
 from wunoise.liberty import checks, faults, noise_playback
+from wunoise.noise import rules
 from wunoise.noise.devices import sweep_state
+from wunoise.noise.grid import FLAT_V
 from wunoise.timing import arc_playback, paths
 
 CI_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
@@ -47,9 +49,12 @@ class CI:
         self.setup = make_setup(self.cfg)
         self.engine = make_engine(self.cfg, self.setup)
         self.curves = pd.read_csv(out / "curves.csv")
-        grids = pd.read_csv(out / "widths.csv")
-        self.widths = {c: noise_playback.playback_widths(grid_of(grids, c), PLAYBACK_RANDOM, hash_seed(c)) for c in CI_CELLS}
-        self.states = all_states(self.cfg)
+        hdr = self.setup.header
+        self.tables = noise_playback.read_noise(self.lib, hdr.unit("time_unit"), hdr.unit("voltage_unit"), self.setup.vdd)
+        # off each table's own axis, as `wunoise playback` does
+        self.widths = {k: noise_playback.playback_widths(list(t.widths_s), PLAYBACK_RANDOM, hash_seed("/".join(k)))
+                       for k, t in self.tables.items()}
+        self.states = all_states(self.cfg, beyond=True)
         self.direct = noise_playback.direct_heights(self.setup, self.states, self.widths, self.engine,
                                             noise_playback.curve_guess(self.curves, self.setup.vdd))
         self.arcs = arc_playback.arc_playback(self.lib, self.setup, CI_CELLS, self.engine)
@@ -82,13 +87,14 @@ def record(ci: CI, key: str, value: object) -> None:
 
 def test_every_pin_and_state_has_a_curve_and_shapes(ci):
     for cell in CI_CELLS:
-        states = held_states(cell)
+        states = held_states(cell) + beyond_states(cell)
         cur = ci.curves[ci.curves.cell == cell]
-        assert {(s.pin, s.state) for s in states} == set(zip(cur.pin, cur.state))
+        assert {(s.pin, s.state, s.polarity) for s in states} == set(zip(cur.pin, cur.state, cur.polarity))
         assert cur.groupby(["pin", "state"]).size().min() >= 8
     shapes = pd.read_csv(ci.cfg.out / "shapes.csv")
     per_state = shapes.groupby(["cell", "pin", "state"]).size()
-    assert len(per_state) == len(ci.states) and (per_state >= 200).all() and (per_state <= 400).all()
+    in_rail = [s for s in ci.states if not s.beyond]  # shapes and rules judge glitches within the rails
+    assert len(per_state) == len(in_rail) and (per_state >= 200).all() and (per_state <= 400).all()
     # the latch's closed gate isolates D; its GATE flips it within the rail
     dl = ci.curves[ci.curves.cell == "sg13g2_dlhq_1"]
     assert dl[dl.pin == "D"].immune_within_rail.all()
@@ -98,8 +104,8 @@ def test_every_pin_and_state_has_a_curve_and_shapes(ci):
 
 def test_rules_scored_on_every_state(ci):
     rules = pd.read_csv(ci.cfg.out / "rules.csv")
-    assert set(rules.rule) == {"dc_nm", "dynamic_nm", "keeper_nm"}
-    assert len(rules) == 3 * len(ci.states)
+    assert set(rules.rule) == {"dc_nm", "dynamic_nm", "keeper_nm", "table_nm"}
+    assert len(rules) == 4 * len([s for s in ci.states if not s.beyond])
     assert rules.viol.sum() > 0
     # the counts are those of shapes.csv and missed.csv: y = the state's output switches, and
     # missed = its rows in missed.csv, each one a true violation, never more than y
@@ -136,7 +142,7 @@ def test_yosys_maps_and_opensta_times_the_design(ci):
 
 # --- 3. the models against ngspice ----------------------------------------------------------
 
-def test_noise_tables_play_back_within_5_percent(ci):
+def test_noise_tables_play_back_within_tolerance(ci):
     df = noise_playback.compare_tables(ci.lib, ci.direct, ci.setup)
     verdict = noise_playback.playback_verdict(df)
     worst = df[df.governs].groupby("cell").err_pct.apply(lambda e: e.abs().max()).round(2).to_dict()
@@ -202,7 +208,8 @@ def test_fault_keeper_length_doubled(ci):
     assert bad_t.i_k_max < 0.95 * target.i_k_max
 
     states = held_states(cell, (pin,))
-    direct = noise_playback.direct_heights(faulty, states, {cell: ci.widths[cell]}, ci.engine,
+    direct = noise_playback.direct_heights(faulty, states, {k: w for k, w in ci.widths.items() if k[:2] == (cell, pin)},
+                                           ci.engine,
                                    noise_playback.curve_guess(ci.curves, ci.setup.vdd))
     df = noise_playback.compare_curves(ci.curves, direct, ci.setup.vdd)
     hit = _caught(df, noise_playback.PLAYBACK_TOL_PCT)
@@ -302,3 +309,68 @@ def test_crosstalk_check_on_the_routed_case_and_a_planted_coupling_fault(ci):
     assert before.verdict == "pass" and before.margin_v > 0 and before.spice == "no flip"
     assert after.verdict == "fail" and after.margin_v < 0 and after.spice == "flip"
     assert faulted["misses"] == 0 and faulted["sta_problems"] == []
+
+
+# --- 5. issue 17: table axes, beyond-rail tables, our tables as the fourth rule ---------------
+
+def test_table_axes_end_at_the_static_threshold(ci):
+    """Every state's widest height is within FLAT_V of its static (DC sweep) threshold, or both
+    are immune; dlhq_1 GATE (finite) needed widths beyond the log grid to get there."""
+    fits = pd.read_csv(ci.cfg.out / "static_fits.csv")
+    record(ci, "static_fits", fits[["cell", "pin", "state", "static_v", "widest_ns", "widest_v"]].values.tolist())
+    finite = fits[fits.static_v.notna()]
+    assert len(finite) >= 4 and ((finite.widest_v - finite.static_v).abs() <= FLAT_V).all()
+    assert fits[fits.static_v.isna()].widest_v.isna().all()
+    gate = ci.curves[(ci.curves.cell == "sg13g2_dlhq_1") & (ci.curves.pin == "GATE") & (ci.curves.polarity == "low")]
+    assert gate.width_ns.max() > 10 * gate[gate.grid == "base"].width_ns.max()
+    # the table's index_1 is its own axis: the writer's, read back
+    axis = sorted(set(gate.width_ns))
+    assert [round(w * 1e9, 6) for w in ci.tables[("sg13g2_dlhq_1", "GATE", "low")].widths_s] == axis
+
+
+def test_beyond_rail_tables(ci):
+    """above_high / below_low for every pin with a high / low held state, heights up to the
+    measured clamp limit (the driver's junction at its on-current)."""
+    for cell in CI_CELLS:
+        for st in held_states(cell):
+            beyond = "above_high" if st.victim_level else "below_low"
+            t = ci.tables[(cell, st.pin, beyond)]
+            assert 0.5 < t.heights_v.max() < ci.setup.vdd, (cell, st.pin, beyond)
+    limits = ci.curves[~ci.curves.polarity.isin(IN_RAIL)].groupby("polarity").ceiling_v.agg(["min", "max"])
+    record(ci, "clamp_limits_v", limits.to_dict())
+    assert (limits["max"] - limits["min"]).abs().max() < 1e-9  # one measured limit per side
+
+
+def test_fourth_rule_misses_only_within_the_axis_tolerance(ci):
+    scored = pd.read_csv(ci.cfg.out / "rules.csv")
+    missed = pd.read_csv(ci.cfg.out / "missed.csv")
+    t = scored[scored.rule == rules.TABLE_RULE]
+    assert len(t) == len([s for s in ci.states if not s.beyond])
+    m = missed[missed.rule == rules.TABLE_RULE]
+    over = 100 * (m.critical_v - m.height_v) / m.height_v
+    record(ci, "table_rule", {"viol": int(t.viol.sum()), "true_viol": int(t.true_viol.sum()), "missed": len(m),
+                              "worst_over_pct": round(float(over.max()), 3) if len(m) else 0.0})
+    assert t.true_viol.sum() > 0
+    assert (over <= noise_playback.PLAYBACK_TOL_PCT).all() and ((m.critical_v - m.height_v) >= 0).all()
+
+
+def test_fault_table_raised_is_caught_by_playback_and_the_fourth_rule(ci, tmp_path):
+    """dlhq_1 GATE's noise_immunity_low 3 % high (below the rail): playback's error and the
+    fourth rule's misses both exceed the 2 % tolerance there, and only there."""
+    cell, pin = "sg13g2_dlhq_1", "GATE"
+    bad = faults.raise_noise_heights(ci.lib, tmp_path / "raised.lib", cell, "Q", pin, "noise_immunity_low", 1.03,
+                                     ci.setup.vdd)
+    df = noise_playback.compare_tables(bad, ci.direct, ci.setup)
+    hit = _caught(df[df.governs], noise_playback.PLAYBACK_TOL_PCT)
+    record(ci, "fault_table_raised_playback_pct", round(hit.err_pct.max(), 2))
+    assert not hit.empty and set(zip(hit.cell, hit.pin, hit.polarity)) == {(cell, pin, "low")}
+    hdr = ci.setup.header
+    tables = noise_playback.read_noise(bad, hdr.unit("time_unit"), hdr.unit("voltage_unit"), ci.setup.vdd)
+    devices, shapes = pd.read_csv(ci.cfg.out / "devices.csv"), pd.read_csv(ci.cfg.out / "shapes.csv")
+    _, missed, _ = rules.evaluate(rules.pin_rules(devices, ci.setup.vdd), shapes,
+                                  ci.curves[ci.curves.polarity.isin(IN_RAIL)], tables)
+    m = missed[missed.rule == rules.TABLE_RULE]
+    over = 100 * (m.critical_v - m.height_v) / m.height_v
+    record(ci, "fault_table_raised_rule", {"missed": len(m), "worst_over_pct": round(float(over.max()), 2)})
+    beyond = m[over > noise_playback.PLAYBACK_TOL_PCT]
+    assert len(beyond) and set(zip(beyond.cell, beyond.pin)) == {(cell, pin)}

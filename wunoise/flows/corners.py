@@ -299,7 +299,8 @@ def write_corners_report(out: Path, corner_dirs: Mapping[str, Path], libraries: 
                   f"{len(bad)} of {n} clock-to-Q cell_rise/cell_fall points break the ordering.", ""]
         if len(bad):
             lines += [_md(bad, "{:.4g}"), ""]
-    curves = {k: pd.read_csv(d / "curves.csv") for k, d in corner_dirs.items()}
+    # glitches within the rails (above_high/below_low rows: each corner's clamp limit, not its VDD)
+    curves = {k: pd.read_csv(d / "curves.csv").query("polarity in ('low', 'high')") for k, d in corner_dirs.items()}
     heights = immunity_order(curves, vdd)
     lines += ["## Immunity heights across corners", "",
               f"Heights of every curve interpolated (log width) at the {next(iter(curves))} grid widths that every "

@@ -40,13 +40,24 @@ PEAK_TOL_V = 2e-3  # the pin's voltage against the glitch drawn (ngspice misread
 DECIDES = ("crossing", "state")
 # The step of a held-start deck is the setup's (10 ps) up to a glitch 200 times that, then
 # width/200: measured on dlhq_1 GATE q1, the threshold at 32 ns is 0.6045 V with steps of 10,
-# 40, 80 and 320 ps, at 128 ns 0.5955 V with 80 and 320 ps; every glitch of the log grid
-# (<= 1.4 ns) keeps the 10 ps step. The widths beyond the grid reach ~1 us (noise/grid.py).
+# 40, 80 and 320 ps (w/3200 to w/100), at 128 ns 0.5955 V with 80 and 320 ps; every glitch of
+# the log grid (<= 1.4 ns) keeps the 10 ps step. The table axes reach 4 us (noise/grid.py).
 STEPS_PER_WIDTH = 200
+
+
+# The settle window and the end check span at least this many steps: with the step of a wide
+# glitch (step_for) the 0.4 ns window would be one or two steps. Every glitch of the log grid
+# keeps HELD_WINDOW_S and HOLD_S (20 and 10 steps of 10 ps).
+WINDOW_STEPS = 20
+HOLD_STEPS = 10
 
 
 def step_for(setup: Setup, width_s: float) -> float:
     return max(setup.step_s, width_s / STEPS_PER_WIDTH)
+
+
+def held_window(setup: Setup, width_s: float) -> float:
+    return max(setup.held_window_s, WINDOW_STEPS * step_for(setup, width_s))
 
 
 def glitch_corners(level_v: float, peak_v: float, width_s: float, t0_s: float = T_GLITCH) -> list[tuple[float, float]]:
@@ -176,12 +187,13 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
     victim = [(0.0, level)] + glitch_corners(level, peak, width_s, LEAD_S)
     tstop = LEAD_S + span_for(width_s) + window_s
     t_end = tstop - 2e-12
+    hold = max(HOLD_S, HOLD_STEPS * step_for(setup, width_s))
     lines, base_lines = source_lines(st, pwl(victim), lambda pin: f"{bias.levels[pin]:g}")
     out = spec(cell).output.lower()
     ends = []
     for n in bias.watched:
-        ends += [f".meas tran hi_{n.lower()} MAX v({probe(sub, n)}) FROM={tstop - HOLD_S:.4e} TO={t_end:.4e}",
-                 f".meas tran lo_{n.lower()} MIN v({probe(sub, n)}) FROM={tstop - HOLD_S:.4e} TO={t_end:.4e}"]
+        ends += [f".meas tran hi_{n.lower()} MAX v({probe(sub, n)}) FROM={tstop - hold:.4e} TO={t_end:.4e}",
+                 f".meas tran lo_{n.lower()} MIN v({probe(sub, n)}) FROM={tstop - hold:.4e} TO={t_end:.4e}"]
     stops = decided_stops(setup, st, bias, LEAD_S + width_s, decide)
     ic = " ".join(f"v({probe(sub, n)})={v:.6e}" for n, v in bias.levels.items() if n not in st.hold)
     step = step_for(setup, width_s)
@@ -190,7 +202,7 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
                   stop="\n".join(f"{STOP_MARK} {c}" for c in stops), ic=ic, tstep=f"{step:.3e}",
                   tmax=f"{step:.3e}", tstop=f"{tstop:.4e}", tstop_ns=f"{tstop * 1e9:.4g}",
                   t_glitch=f"{LEAD_S:.4e}", t_end=f"{t_end:.4e}",
-                  extreme="MAX" if st.rises else "MIN", vhalf=f"{vdd / 2:g}", hold_ns=f"{HOLD_S * 1e9:g}",
+                  extreme="MAX" if st.rises else "MIN", vhalf=f"{vdd / 2:g}", hold_ns=f"{hold * 1e9:g}",
                   end_measures="\n".join(ends))
     deck = render("glitch_held", **values, sources=lines)
     # The loaded circuit leaves out the width's breakpoints: the worker gives them with each run.
@@ -278,12 +290,13 @@ def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: floa
     if setup.glitch_start == "write":
         return _run_written(sim_runner, setup, st, width_s, height_v)
     bias = bias or held_bias(setup, st, sim_runner)
-    for window in (setup.held_window_s, UNDECIDED_RERUN * setup.held_window_s):
+    base = held_window(setup, width_s)
+    for window in (base, UNDECIDED_RERUN * base):
         sim = held_glitch_sim(setup, st, bias, width_s, height_v, window, decide)
         outcome, settled = classify_held(sim, st, bias, width_s, height_v, setup.vdd, sim_runner.run(sim), decide)
         if settled:
             return outcome
-    raise SimError(sim.name, None, f"not back at a rail after a {UNDECIDED_RERUN * setup.held_window_s * 1e9:.1f} ns window")
+    raise SimError(sim.name, None, f"not back at a rail after a {UNDECIDED_RERUN * base * 1e9:.1f} ns window")
 
 
 def _run_written(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float) -> Outcome:

@@ -96,11 +96,13 @@ The supply and temperature come from the shipped Liberty header of the corner
 
 1. **Width grid** (`out/widths.csv`): each cell's 0-1-0 write is simulated and the slowest full
    20-80 % edge of any gate-driving node is timed; glitch base widths span 10 ps to
-   max(5x that edge, 1 ns) on a 10-point log grid.
+   max(5x that edge, 1 ns) on a 10-point log grid; each noise table's axis extends and refines
+   it (*Complete noise tables* below).
 2. **Immunity curves** (`out/curves.csv`): for every cell, input pin and held state, and every
    width, the smallest glitch height that makes the output switch is bisected to 1 mV (the
    reported height flips; 1 mV below it does not). A width where even a rail-high glitch does not
-   flip the output is recorded as `immune_within_rail=True` with no height.
+   flip the output is recorded as `immune_within_rail=True` with no height. The same for the
+   glitches beyond the rail (states `*_over`, `*_under`), up to the measured clamp limit.
 3. **Evaluation shapes** (`out/shapes.csv`): 400 (width, height) shapes per cell/pin/state, half
    scattered +-20 % around the curve and half uniform over the plane, each simulated.
 
@@ -262,7 +264,8 @@ starts a LocalCluster on loopback (2 worker processes) and checks results equal 
 
 ## Screening rules (`out/rules.csv`, `out/missed.csv`, `out/devices.csv`)
 
-The three rules of the DOMINO noise model paper (`../shared/reference/`, eq. 1-5, Table 1) are
+The three rules of the DOMINO noise model paper (`../shared/reference/`, eq. 1-5, Table 1), and
+our own noise tables as a fourth (`table_nm`, *Complete noise tables* below), are
 applied to the same evaluation shapes as the truth and scored: x = shapes a rule flags, y = true
 violations, %con = 100(x-y)/y (empty where y = 0: then every flag is a false alarm), and every
 true violation a rule does not flag is listed in `missed.csv`. `out/report.md` gives a
@@ -346,7 +349,8 @@ and the merged `out/liberty/wunoise_sg13g2_typ.lib` (`wunoise_sg13g2_typ_1p20V_2
   (`CELL_LOGIC`); `tests/test_liberty.py` proves each cell's functions and sequential group
   equivalent to the shipped library's.
 - Noise: `noise_immunity_low` (pin held low, rising glitch) and `noise_immunity_high` (held high,
-  falling glitch) against `input_noise_width` = **the triangle's base width**, height in
+  falling glitch), `noise_immunity_below_low` / `noise_immunity_above_high` (beyond the rail), each
+  on its own `index_1` axis, against `input_noise_width` = **the triangle's base width**, height in
   `voltage_unit`, at one load (`total_output_net_capacitance` = the 5 fF the truth runs used).
   A table holds the lowest height over the held states that share it; `noise_sources.csv` names
   the state of every entry. A width where every state was immune within rail is written as the
@@ -372,7 +376,8 @@ Checks (each also a test, and each shown to fail on a planted problem):
   widths off the grid (geometric midpoints and seeded random widths) and compares with the table
   read back by liberty-parser, interpolated linearly in log(width), against the lowest direct
   height over the states sharing the table. A rail value against an immune direct result is
-  agreement; an immune result counts as VDD in the error. Tolerance 5 %. `--netlist FILE`
+  agreement; an immune result counts as VDD (the clamp limit beyond the rail) in the error.
+  Tolerance 2 % (issue 17); the widths are off each table's own axis. `--netlist FILE`
   plays a netlist variant back against a given `--lib`.
 
 ## Corners (`--corner`, `out/<corner>/`, `out/corners.md`)
