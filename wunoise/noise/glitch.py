@@ -39,10 +39,15 @@ STOP_TOL_FRAC = 0.05  # a breakpoint ends a run once every watched node is this 
 PEAK_TOL_V = 2e-3  # the pin's voltage against the glitch drawn (ngspice misreads some PWL lists silently)
 DECIDES = ("crossing", "state")
 # The step of a held-start deck is the setup's (10 ps) up to a glitch 200 times that, then
-# width/200: measured on dlhq_1 GATE q1, the threshold at 32 ns is 0.6045 V with steps of 10,
-# 40, 80 and 320 ps (w/3200 to w/100), at 128 ns 0.5955 V with 80 and 320 ps; every glitch of
-# the log grid (<= 1.4 ns) keeps the 10 ps step. The table axes reach 4 us (noise/grid.py).
+# width/200, at most MAX_STEP_S: measured on dlhq_1 GATE q1, the threshold at 32 ns is 0.6045 V
+# with steps of 10, 40, 80 and 320 ps (w/3200 to w/100), at 128 ns 0.5955 V with 80 and 320 ps;
+# but on dfrbp_2 RESET_B q0_clk0 a 4096 ns glitch of 0.58 V "flipped" Q with a 20 ns step (trap
+# ringing at a step far above the cell's time constants). At 4096 ns steps of 1 ns and 0.32 ns
+# give equal thresholds (dlhq_1 GATE q1 0.5906 V, dfrbp_2 CLK q0_clk0 0.605 V) and no flip of
+# that RESET_B state up to 1.2 V. Every glitch of the log grid (<= 1.4 ns) keeps the 10 ps step;
+# the table axes reach 4096 ns (noise/grid.py).
 STEPS_PER_WIDTH = 200
+MAX_STEP_S = 1e-9
 
 
 # The settle window and the end check span at least this many steps: with the step of a wide
@@ -53,7 +58,7 @@ HOLD_STEPS = 10
 
 
 def step_for(setup: Setup, width_s: float) -> float:
-    return max(setup.step_s, width_s / STEPS_PER_WIDTH)
+    return max(setup.step_s, min(width_s / STEPS_PER_WIDTH, MAX_STEP_S))
 
 
 def held_window(setup: Setup, width_s: float) -> float:

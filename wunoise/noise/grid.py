@@ -100,7 +100,9 @@ def width_grid(slowest_s: float, n: int = 10, w_min_s: float = 10e-12) -> list[f
 
 FLAT_V = 1e-3  # a curve is flat where its height is within this of the static threshold
 EXTEND_FACTOR = 4.0  # each width beyond the log grid is this times the last
-MAX_EXTENSIONS = 6  # at most 4^6 = 4096x the grid's widest (4.1 us from 1 ns); measured: dlhq_1 GATE q1 is within 1 mV at 512 ns
+# at most 4^6 = 4096x the grid's widest (4.1 us from 1 ns): measured, dlhq_1 GATE q1 comes within
+# 1 mV of its static threshold at 1024 ns, dfrbp_2 CLK q0_clk0 at 4096 ns
+MAX_EXTENSIONS = 6
 MID_TOL_PCT = 1.0  # a midpoint whose direct height log-linear interpolation misses by more is added
 MIN_RATIO = 1.1  # an interval narrower than this (wider / narrower width) is not split again
 
@@ -152,7 +154,7 @@ def _interp(a: CurvePoint, b: CurvePoint, w: float) -> float:
 def _flat(p: CurvePoint, static_v: float | None) -> bool:
     if static_v is None or p.height_v is None:
         return static_v is None and p.height_v is None
-    return abs(p.height_v - static_v) <= FLAT_V
+    return abs(p.height_v - static_v) <= FLAT_V + 1e-9  # both are multiples of 1 mV steps
 
 
 def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float],
