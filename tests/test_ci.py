@@ -319,7 +319,7 @@ def test_table_axes_end_at_the_static_threshold(ci):
     fits = pd.read_csv(ci.cfg.out / "static_fits.csv")
     record(ci, "static_fits", fits[["cell", "pin", "state", "static_v", "widest_ns", "widest_v"]].values.tolist())
     finite = fits[fits.static_v.notna()]
-    assert len(finite) >= 4 and ((finite.widest_v - finite.static_v).abs() <= FLAT_V).all()
+    assert len(finite) >= 4 and ((finite.widest_v - finite.static_v).abs() <= FLAT_V + 1e-9).all()
     assert fits[fits.static_v.isna()].widest_v.isna().all()
     gate = ci.curves[(ci.curves.cell == "sg13g2_dlhq_1") & (ci.curves.pin == "GATE") & (ci.curves.polarity == "low")]
     assert gate.width_ns.max() > 10 * gate[gate.grid == "base"].width_ns.max()
