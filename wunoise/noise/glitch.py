@@ -57,12 +57,18 @@ WINDOW_STEPS = 20
 HOLD_STEPS = 10
 
 
+# A wide glitch's deck that ngspice stops with "Timestep too small" (seen once: sdfrbpq_1 RESET_B
+# q1_clk0 at 256 ns, 1.28 ns step, node db while Q switched) is run again with its step this many
+# times smaller (the 10 ps step at most); a second failure is an error naming that deck.
+STEP_RETRY_DIV = 10
+
+
 def step_for(setup: Setup, width_s: float) -> float:
     return max(setup.step_s, min(width_s / STEPS_PER_WIDTH, MAX_STEP_S))
 
 
-def held_window(setup: Setup, width_s: float) -> float:
-    return max(setup.held_window_s, WINDOW_STEPS * step_for(setup, width_s))
+def held_window(setup: Setup, step_s: float) -> float:
+    return max(setup.held_window_s, WINDOW_STEPS * step_s)
 
 
 def glitch_corners(level_v: float, peak_v: float, width_s: float, t0_s: float = T_GLITCH) -> list[tuple[float, float]]:
@@ -184,15 +190,17 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
 
 
 def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float, height_v: float,
-                    window_s: float, decide: str) -> Sim:
-    """The glitch from the held state: .ic on every net, the inputs at their held levels."""
+                    window_s: float, decide: str, step_s: float | None = None) -> Sim:
+    """The glitch from the held state: .ic on every net, the inputs at their held levels; the
+    step is step_for(width) unless given."""
+    step = step_s or step_for(setup, width_s)
     cell, vdd = st.cell, setup.vdd
     sub = setup.netlists[cell]
     level, peak = glitch_levels(st, vdd, height_v)
     victim = [(0.0, level)] + glitch_corners(level, peak, width_s, LEAD_S)
     tstop = LEAD_S + span_for(width_s) + window_s
     t_end = tstop - 2e-12
-    hold = max(HOLD_S, HOLD_STEPS * step_for(setup, width_s))
+    hold = max(HOLD_S, HOLD_STEPS * step)
     lines, base_lines = source_lines(st, pwl(victim), lambda pin: f"{bias.levels[pin]:g}")
     out = spec(cell).output.lower()
     ends = []
@@ -201,7 +209,6 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
                  f".meas tran lo_{n.lower()} MIN v({probe(sub, n)}) FROM={tstop - hold:.4e} TO={t_end:.4e}"]
     stops = decided_stops(setup, st, bias, LEAD_S + width_s, decide)
     ic = " ".join(f"v({probe(sub, n)})={v:.6e}" for n, v in bias.levels.items() if n not in st.hold)
-    step = step_for(setup, width_s)
     values = dict(setup.common(cell), title=f"{st.key} w={width_s:.4e} h={height_v:.4f}", held=st.key,
                   victim=st.pin, victim_node=st.pin.lower(), out=out, c_load=f"{setup.c_load_f:.4e}",
                   stop="\n".join(f"{STOP_MARK} {c}" for c in stops), ic=ic, tstep=f"{step:.3e}",
@@ -295,9 +302,20 @@ def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: floa
     if setup.glitch_start == "write":
         return _run_written(sim_runner, setup, st, width_s, height_v)
     bias = bias or held_bias(setup, st, sim_runner)
-    base = held_window(setup, width_s)
+    step = step_for(setup, width_s)
+    try:
+        return _run_held(sim_runner, setup, st, bias, width_s, height_v, decide, step)
+    except SimError as exc:
+        if step <= setup.step_s or "Timestep too small" not in exc.reason:
+            raise
+    return _run_held(sim_runner, setup, st, bias, width_s, height_v, decide, max(setup.step_s, step / STEP_RETRY_DIV))
+
+
+def _run_held(sim_runner: Simulator, setup: Setup, st: HeldState, bias: HeldBias, width_s: float, height_v: float,
+              decide: str, step: float) -> Outcome:
+    base = held_window(setup, step)
     for window in (base, UNDECIDED_RERUN * base):
-        sim = held_glitch_sim(setup, st, bias, width_s, height_v, window, decide)
+        sim = held_glitch_sim(setup, st, bias, width_s, height_v, window, decide, step)
         outcome, settled = classify_held(sim, st, bias, width_s, height_v, setup.vdd, sim_runner.run(sim), decide)
         if settled:
             return outcome
