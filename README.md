@@ -422,6 +422,51 @@ a link to `out/cache`, so the typ runs came from the full study):
     wunoise study --corner slow --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/corners_sample  # and fast, typ
     wunoise corners all --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/corners_sample
 
+## Complete noise tables (issue 17): axes to the static threshold, beyond the rails, a fourth rule
+
+    wunoise study [--cells ...] [--corner ...]       # curves.csv on each table's axis, width_checks.csv,
+                                                   # static_fits.csv, rules.csv with table_nm
+    wunoise playback [--corner ...]                # off each table's own axis, tolerance 2 %
+    wunoise check-liberty samples/sg13g2_dlhq_1.lib
+
+**Each table's width axis** (`wunoise/noise/grid.py`, `table_axis`). The held states of one table
+(cell, pin, polarity) share one axis, which the Liberty writes as that table's own `index_1`:
+1. the cell's 10-point log grid, bisected exactly as before (so every earlier deck is a cache hit
+   and the tables compare point for point);
+2. wider by 4x (at most 6 times: 4096x the grid's widest) until every state's widest height is
+   within 1 mV of its **static threshold**: a DC sweep of the pin (`noise/static.py`,
+   `decks/static.sp`) from the held branch of the bistable (`.nodeset` at the held run's voltages,
+   then 1 mV points each solved from the last), whose first output crossing of VDD/2 is where the
+   held branch ends. A state whose sweep holds to the ceiling must be immune at its widest too;
+3. the geometric midpoint of every interval bisected, and added where log-linear interpolation
+   between its neighbours misses a state's direct height by more than 1 % (and more than the 1 mV
+   bisection step); an added midpoint's two halves are checked in turn (down to a 1.1 width ratio).
+   Every check is a row of `width_checks.csv`.
+A wide glitch keeps the 10 ps step up to 2 ns, then width/200, at most 2 ns, and its settle
+window spans at least 20 steps (`noise/glitch.py`, measured there); a wide deck that ngspice stops
+with "Timestep too small" is run once more with a 10x smaller step. Shapes stay drawn over the log
+grid, so the evaluation set of every rule is the same as before.
+
+**Beyond the rails** (`noise_immunity_above_high`: a high pin overshooting VDD;
+`noise_immunity_below_low`: a low pin undershooting VSS; height = the excursion beyond the rail,
+positive, in `voltage_unit`, as in the other two tables). Every held state is bisected again with
+its glitch leaving the rail outward (states `*_over`, `*_under`), from the same held run. The
+largest excursion searched is **measured** (`noise/clamp.py`, `decks/clamp.sp`): the drain junction
+of the kit's sg13g2_inv_1 driving the net, channel off, forced beyond the rail, is taken to clamp
+the net where its forward current equals that device's own on-current (|Vgs| = |Vds| = VDD);
+beyond it an aggressor must push more than a cell drives, against a current rising ~10x per 60 mV.
+A width where no glitch up to that limit switches the output is written as the limit, with a
+comment saying so ("immune up to the clamp limit"). OpenSTA reads the four table kinds clean (it
+skips them).
+
+**Our tables as a fourth rule** (`table_nm`, `noise/rules.py`): a shape is flagged when its height
+exceeds the table at its width, read as playback reads it (`liberty/noise_playback.NoiseCurve.at`,
+the one reader of our tables); scored on the same shapes as the paper's three, in `rules.csv`,
+`missed.csv` (with `critical_v`, the height the rule wanted), the Table-1-shaped summary and a
+fourth histogram panel. A miss means the table is above the truth there.
+
+FIGURES_17
+
 ## Keeper strength and ring oscillators (`make keeper`)
 
     make keeper                      # = wunoise keeper-sweep, then wunoise ro (six cells, typ)
