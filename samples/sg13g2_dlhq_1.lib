@@ -314,10 +314,10 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.940784"\
           );
         }
-        /* noise_immunity_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q0 q0 q0 */
+        /* noise_immunity_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 */
         /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1 0.1137: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
-          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1, 0.1137, 0.1212, 0.1292, 0.1668, 0.2154, 0.3594, 0.5995, 1, 2, 4, 16, 64, 256, 1024, 4096");
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1, 0.1137, 0.1212, 0.1292, 0.1668, 0.2154, 0.3594, 0.5995, 1, 2, 4, 16, 64");
           index_2 ("0.005");
           values ( \
             "1.2", \
@@ -337,10 +337,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.682542", \
             "0.649049", \
             "0.613066", \
-            "0.598566", \
-            "0.592583", \
-            "0.590292", \
-            "0.589146"\
+            "0.598566"\
           );
         }
       }

@@ -41,13 +41,11 @@ DECIDES = ("crossing", "state")
 # The step of a held-start deck is the setup's (10 ps) up to a glitch 200 times that, then
 # width/200, at most MAX_STEP_S: measured on dlhq_1 GATE q1, the threshold at 32 ns is 0.6045 V
 # with steps of 10, 40, 80 and 320 ps (w/3200 to w/100), at 128 ns 0.5955 V with 80 and 320 ps;
-# but on dfrbp_2 RESET_B q0_clk0 a 4096 ns glitch of 0.58 V "flipped" Q with a 20 ns step (trap
-# ringing at a step far above the cell's time constants). At 4096 ns steps of 2, 1 and 0.32 ns
-# give equal thresholds (dlhq_1 GATE q1 0.5906 V, dfrbp_2 CLK q0_clk0 0.605 V, 0.606 V at 1024 ns)
-# and no flip of that RESET_B state up to 1.2 V; 4 ns moved the first by 0.6 mV. Every glitch of
-# the log grid (<= 1.4 ns) keeps the 10 ps step; the table axes reach 4096 ns (noise/grid.py).
+# sdfrbpq_1 D q0_clk1 at 512 ns, 0.6 V: no flip with 256 ps and 50 ps, a false flip with 2 ns
+# (and dfrbp_2 RESET_B q0_clk0 at 4096 ns with 20 ns): larger steps are not used. Every glitch
+# of the log grid (<= 1.4 ns) keeps the 10 ps step; the table axes end at 64x the grid's widest.
 STEPS_PER_WIDTH = 200
-MAX_STEP_S = 2e-9
+MAX_STEP_S = 0.32e-9
 
 
 # The settle window and the end check span at least this many steps: with the step of a wide

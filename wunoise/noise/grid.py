@@ -100,9 +100,12 @@ def width_grid(slowest_s: float, n: int = 10, w_min_s: float = 10e-12) -> list[f
 
 FLAT_V = 1e-3  # a curve is flat where its height is within this of the static threshold
 EXTEND_FACTOR = 4.0  # each width beyond the log grid is this times the last
-# at most 4^6 = 4096x the grid's widest (4.1 us from 1 ns): measured, dlhq_1 GATE q1 comes within
-# 1 mV of its static threshold at 1024 ns, dfrbp_2 CLK q0_clk0 at 4096 ns
-MAX_EXTENSIONS = 6
+# at most 4^3 = 64x the grid's widest (64 ns from 1 ns), where the step is still one measured
+# to give the 10 ps answers (noise/glitch.py MAX_STEP_S). Measured with wider glitches: dlhq_1
+# GATE q1 comes within 1 mV of its static threshold at 1024 ns, dfrbp_2 CLK q0_clk0 at 4096 ns,
+# but beyond ~200 ns the larger steps gave false flips on sdfrbpq_1 D; so the flat point is
+# reported where it is reached by 64x and the gap where it is not (static_fits.csv, UNMET.md).
+MAX_EXTENSIONS = 3
 MID_TOL_PCT = 1.0  # a midpoint whose direct height log-linear interpolation misses by more is added
 MIN_RATIO = 1.1  # an interval narrower than this (wider / narrower width) is not split again
 

@@ -433,8 +433,9 @@ a link to `out/cache`, so the typ runs came from the full study):
 (cell, pin, polarity) share one axis, which the Liberty writes as that table's own `index_1`:
 1. the cell's 10-point log grid, bisected exactly as before (so every earlier deck is a cache hit
    and the tables compare point for point);
-2. wider by 4x (at most 6 times: 4096x the grid's widest) until every state's widest height is
-   within 1 mV of its **static threshold**: a DC sweep of the pin (`noise/static.py`,
+2. wider by 4x (at most 3 times: 64x the grid's widest, 64 ns, 89.6 ns for sdfbbp_1) until
+   every state's widest height is within 1 mV of its **static threshold** (not reached by 64x:
+   the gap is in `static_fits.csv`, the figure in UNMET.md): a DC sweep of the pin (`noise/static.py`,
    `decks/static.sp`) from the held branch of the bistable (`.nodeset` at the held run's voltages,
    then 1 mV points each solved from the last), whose first output crossing of VDD/2 is where the
    held branch ends. A state whose sweep holds to the ceiling must be immune at its widest too;
@@ -442,9 +443,10 @@ a link to `out/cache`, so the typ runs came from the full study):
    between its neighbours misses a state's direct height by more than 1 % (and more than the 1 mV
    bisection step); an added midpoint's two halves are checked in turn (down to a 1.1 width ratio).
    Every check is a row of `width_checks.csv`.
-A wide glitch keeps the 10 ps step up to 2 ns, then width/200, at most 2 ns, and its settle
-window spans at least 20 steps (`noise/glitch.py`, measured there); a wide deck that ngspice stops
-with "Timestep too small" is run once more with a 10x smaller step. Shapes stay drawn over the log
+A wide glitch keeps the 10 ps step up to 2 ns, then width/200, at most 0.32 ns (larger steps gave
+false flips on sdfrbpq_1 D beyond 200 ns), and its settle window spans at least 20 steps
+(`noise/glitch.py`, measured there); a wide deck that ngspice stops with "Timestep too small" is
+run once more with a 10x smaller step. Shapes stay drawn over the log
 grid, so the evaluation set of every rule is the same as before.
 
 **Beyond the rails** (`noise_immunity_above_high`: a high pin overshooting VDD;
