@@ -467,7 +467,33 @@ the one reader of our tables); scored on the same shapes as the paper's three, i
 `missed.csv` (with `critical_v`, the height the rule wanted), the Table-1-shaped summary and a
 fourth histogram panel. A miss means the table is above the truth there.
 
-FIGURES_17
+Measured at typ (2026-12-16, ngspice-45; the 8-core machine at load 22-40 all the while, so wall
+times are not comparable with the quiet figures above), `reports/study_typ.md`:
+- **Axes**: every table starts from its cell's 10 log-grid points (the 740 within the rails equal
+  to main's typ study of the same day, point for point: its decks were cache hits); the 15 tables with finite heights got 3 extension widths (to 64 ns, 89.6 ns
+  for sdfbbp_1) and 1-9 added midpoints: 14-22 widths per table; the tables immune everywhere keep
+  the 10. 1 726 midpoint checks (755 midpoints), 148 added. Flat (within 1 mV of the static
+  threshold) at 64x: 118 of 148 curves (immune, and the static sweep too); the finite ones end
+  6.4-26.7 mV above their static thresholds of 0.585-0.610 V (UNMET.md).
+- **Beyond the rails**: clamp limits 0.946 V above VDD (PMOS drain, 237 uA on-current) and
+  0.941 V below VSS (NMOS drain, 290 uA). **Every pin of the six cells is immune up to them** at
+  every width, held state and polarity (74 beyond-rail states). The physics the issue expected,
+  an undershoot on D turning on a closed NMOS pass device, is not there in these cells: no input
+  pin of the six reaches a channel (each drives only gates: D goes through an inverter before the
+  clocked stage), so an excursion beyond a rail only drives those gates harder.
+- **Fourth rule** (`table_nm`) on the same 29 600 shapes: %con 7.9-21.2 % per cell (the paper's
+  keeper-aware rule 217-400 %), 4-6 misses per cell (30 in all), each within 0.49 % (4.5 mV) of the
+  table: the table's 1 % interpolation bound and the 1 mV bisection step. Its flags on states
+  without any flip (31-124 per cell) come from the table being the lowest over the held states.
+- **Playback** (`wunoise study`'s checks, tolerance 2 %): worst |error| per cell 0.59 % (dlhq_1),
+  0.74 % (dllrq_1), 0.79 % (dfrbp_2), 0.94 % (sdfrbpq_1), 0.99 % (sdfbbp_1), 1.03 % (lgcp_1), over
+  2 048 off-axis bisections (903 governing points, 176 of them finite); it was 4.6-4.9 % on three cells
+  with the fixed 10-point grid. check-liberty, Yosys+OpenSTA and arc playback ok.
+- **Cost**: at typ on top of main's cache: 148 held states (74 beyond the rails), 1 754 curve
+  points (1 480 log-grid, 126 extension, 148 added midpoints) and 1 726 midpoint checks; the truth
+  stage took 42 min of wall at 5 jobs under load ~30 (the decks of two interrupted attempts
+  cached), then `wunoise study` 48 min, of which playback 3 257 runs; timing, shapes and the device
+  sweeps were all cache hits.
 
 ## Keeper strength and ring oscillators (`make keeper`)
 

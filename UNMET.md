@@ -9,7 +9,6 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | figure | target | measured | why | issue |
 |---|---|---|---|---|
 | full cold `make study` (six cells, 400 shapes per pin-state, timing, Liberty, checks) | <= 20 min on 8 cores | 25.6 min on the 8-core VM, quiet, 2026-12-16, ngspice-45, clean clone (`/usr/bin/time make study`, venv set-up included): truth 9.9 min (31 574 runs, 4 170 s of ngspice analysis; the held start), NLDM and constraint timing 13.1 min (10 127 runs, 5 115 s), device sweeps, Liberty and the four checks the rest | the truth stages halved (20.3 to 9.9 min, analysis 9 157 to 4 170 s at equal answers); the timing stage is now the larger: its 8 620 constraint bisection runs (4 168 s of its 5 115 s) still run their full windows (only the 1 584 NLDM arc decks, 960 s, end when settled; issue 14 item 4), and the engine's wall is 1.14x (truth) and 1.23x (timing) its analysis limit (analysis / 8 cores) | 14 (target from 6) |
-| off-grid noise-table playback, worst error per cell | <= 2 % | 4.6-4.9 % on three cells (bound today 5 %) | tables on a fixed 10-point log width grid, interpolated linearly in log(width); at 1.4 ns on dlhq_1 GATE the table's flat extension is ~4 % above direct bisection because the curve still falls at 1 ns | 17 |
 | crosstalk check: coupled glitches judged by the noise tables (`wunoise crosstalk`) | every victim pin with a glitch judged by its table (pass or fail) | 2026-12-16, `reports/crosstalk.md`: the routed test design 5 of its 8 pin-levels with a glitch and a table, the parametric lines 39 of 117 (every pin from 1 mm on), have glitches 1.0-2.8 ns wide, beyond the tables' 1 ns axis and below their last height: `beyond table`, decided by SPICE alone (7 flip, at 2 mm: dlhq_1 GATE, dfrbp_2 and dfrbpq_1 CLK and RESET_B) | the width axis ends at max(5x the slowest internal edge, 1 ns); an RC-coupled glitch on a long, weakly held line lasts longer, and there the curves still fall (dlhq_1 GATE: 0.716 V at 2.25 ns flips, the table's end is 0.735 V at 1 ns), so a flat extension would pass what flips | 17 (per-table width axis), 18 |
 | crosstalk report on the tables of all six cells and gcd's flop | `reports/crosstalk.md` with every victim pin of the six cells judged by our typ tables, the three cases (`make crosstalk`) | 2026-12-16: the three cases made 18:34 UTC with the CI Liberty's dlhq_1 and dfrbp_2 tables (the study's curves) and dfrbpq_1's, the pins of dllrq_1, sdfrbpq_1, sdfbbp_1 and lgcp_1 `no table`; the routed case alone again at 19:20 on the lead's six-cell Liberty (appended: 42 pin-levels, 14 pass and 14 beyond the table, 28 SPICE verdicts, no flip, 0 misses); its parametric and gcd runs stopped at load 35 | the six-cell typ Liberty of the lead's study was written only after 19:00 on the shared VM (load 24-35), and `make test` had to finish before the 20:40 deadline | 18 |
 | SRAM bitline pass (issue 15): slow and fast corners | every source of both macros at slow and fast (`wunoise sram --corner slow fast`) | slow: small macro, source (a) only, at alignment 0.5 with 5 widths and 50 shapes; fast: not run (its first attempt stopped at the replay check, the data output not crossing, fixed; the rerun was stopped to leave the cores to `make test`), 2026-12-16. The macro's own slow/fast Liberty header gives VDD and temperature, mos_ss/mos_ff the models | the session's machine ran at load 25-35 on 8 cores; the full typ pass of the small macro took 1 h 42 min with 3 jobs (1 402 runs) | 15 |
@@ -17,6 +16,8 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | SRAM bitline pass (issue 15): Liberty noise_immunity on the macro's own pins | glitches on A_CLK / A_WEN during a read written as noise_immunity groups, read clean by OpenSTA | not written | the five sources attack internal nets (wordline, PRE_N, SEL_P, write enable, SAE); a glitch on a macro pin reaches them only through the whole control chain, which is one 2 min run per glitch at 64x64 typ: ~100 runs per curve | 15 |
 | SRAM bitline pass (issue 15): 2P macros | the bitline pass on a dual-port macro | not run | not tried in the session | 15 |
 | CI cost of tests/test_sram.py (issue 15) | <= 8 min on 2 cores | 49.8 min cold with `taskset -c 0,1` at load 25-29 on the 8-core machine, 2026-12-16 (not measured quiet) | 238 column-deck runs of 5-10 s of analysis each (~650 time points at the 10 ps step over up to 2.5 ns; PSP) plus the read chain; the 200 shapes the issue asks for are most of it | 15 |
+| noise-table width axis to the DC asymptote: each finite curve's widest height within 1 mV of its static threshold (a DC sweep from the held branch) | within 1 mV for every finite curve, every corner | typ, 2026-12-16 (`wunoise study`, ngspice-45): at 64x the log grid (64 ns; 89.6 ns for sdfbbp_1) 118 of 148 curves are flat (immune, static sweep too), the 27 finite ones with a static threshold end 6.4-26.7 mV above it, lgcp_1 CLK en0_clk1 flips (0.617 V) with no static threshold, sdfrbpq_1 D and SCD q0_clk1 hold to 64 ns while their static sweeps flip at 0.595 V (`static_fits.csv`); with wider glitches and larger steps, before the step cap: dlhq_1 GATE q1 within 1 mV at 1024 ns, dfrbp_2 CLK q0_clk0 at 4096 ns | beyond ~200 ns the steps that made a us glitch cheap (width/200, 1.28-20 ns) gave false flips (sdfrbpq_1 D q0_clk1 at 512 ns: a flip with 2 ns, none with 256 and 50 ps), and at the measured-safe 0.32 ns a 1-4 us glitch is 3 000-13 000 steps per run; a glitch wider than a table is read at its end, up to 27 mV (4.5 %) above the static threshold | 17 |
+| issue 17's tables and fourth rule at every corner: all six cells at slow and fast, typ_1p50/slow_1p35/fast_1p65 for dlhq_1 and dfrbp_2, `reports/corners.md` regenerated with them | every corner studied, its checks ok | typ only (six cells); slow, fast and the higher-supply corners not run with this code; `reports/corners.md` is still issue 8's (dlhq_1, dfrbp_2 at typ/slow/fast) | the 8-core machine ran at load 23-40 from 16:45 to 19:20 (the lead's three-corner prewarm and three other studies): the typ truth with the new axes took 42 min of wall at 5 jobs (its earlier attempts' decks cached) and `wunoise study` after it 48 min (3 257 playback runs), and the prewarm had not reached slow by 20:07 | 17 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
 by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a

@@ -2,7 +2,7 @@
 
 ## Immunity curves (true violations from ngspice)
 
-Height (V) of the smallest triangular glitch that makes the output cross VDD/2, per base width (ns); `immune` = no height up to the rail flips it. `viol` = shapes of the evaluation set that switched the output (of `n`), `flip` = of those, how many left the stored state flipped.
+Height (V) of the smallest triangular glitch that makes the output cross VDD/2, per base width (ns), on the cell's log grid (each table's full axis: the next section and curves.csv); `immune` = no height up to the rail flips it (for the beyond-rail states `_over`/`_under`, above_high/below_low: up to the clamp limit). `viol` = shapes of the evaluation set that switched the output (of `n`), `flip` = of those, how many left the stored state flipped.
 
 ### sg13g2_dlhq_1
 
@@ -10,10 +10,14 @@ Width grid 0.01-1 ns: the slowest internal edge is qint at 63 ps (20-80 %).
 
 | pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| D | q0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| GATE | q0 | low | immune | immune | immune | immune | immune | immune | 1.082 | 0.932 | 0.834 | 0.765 | 400 | 108 | 108 |
-| GATE | q1 | low | immune | immune | immune | immune | immune | 1.168 | 0.989 | 0.873 | 0.792 | 0.735 | 400 | 141 | 141 |
+| D | q0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| GATE | q0 | low | immune | immune | immune | immune | immune | immune | 1.082 | 0.932 | 0.834 | 0.765 | 400.0 | 108.0 | 108.0 |
+| GATE | q0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| GATE | q1 | low | immune | immune | immune | immune | immune | 1.168 | 0.989 | 0.873 | 0.792 | 0.735 | 400.0 | 141.0 | 141.0 |
+| GATE | q1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
 
 ### sg13g2_dllrq_1
 
@@ -21,12 +25,18 @@ Width grid 0.01-1 ns: the slowest internal edge is qint at 56 ps (20-80 %).
 
 | pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| D | q0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| GATE_N | q0 | high | immune | immune | immune | immune | immune | immune | 1.138 | 0.942 | 0.835 | 0.765 | 400 | 124 | 124 |
-| GATE_N | q1 | high | immune | immune | immune | immune | immune | immune | 1.185 | 0.998 | 0.878 | 0.797 | 400 | 105 | 105 |
-| RESET_B | q0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q1 | high | immune | immune | immune | immune | immune | immune | 1.108 | 0.960 | 0.856 | 0.782 | 400 | 118 | 83 |
+| D | q0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| GATE_N | q0 | high | immune | immune | immune | immune | immune | immune | 1.138 | 0.942 | 0.835 | 0.765 | 400.0 | 124.0 | 124.0 |
+| GATE_N | q0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| GATE_N | q1 | high | immune | immune | immune | immune | immune | immune | 1.185 | 0.998 | 0.878 | 0.797 | 400.0 | 105.0 | 105.0 |
+| GATE_N | q1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| RESET_B | q0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q1 | high | immune | immune | immune | immune | immune | immune | 1.108 | 0.960 | 0.856 | 0.782 | 400.0 | 118.0 | 83.0 |
+| RESET_B | q1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
 
 ### sg13g2_dfrbp_2
 
@@ -34,18 +44,30 @@ Width grid 0.01-1 ns: the slowest internal edge is net5 at 152 ps (20-80 %).
 
 | pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | 1.053 | 0.903 | 0.813 | 400 | 114 | 114 |
-| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.022 | 0.883 | 0.794 | 400 | 103 | 103 |
-| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.089 | 0.932 | 0.834 | 0.768 | 400 | 110 | 110 |
-| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.016 | 0.863 | 0.776 | 400 | 125 | 125 |
-| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 1.046 | 0.912 | 0.821 | 400 | 107 | 107 |
-| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.163 | 1.007 | 0.894 | 400 | 122 | 122 |
+| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | 1.053 | 0.903 | 0.813 | 400.0 | 114.0 | 114.0 |
+| CLK | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.022 | 0.883 | 0.794 | 400.0 | 103.0 | 103.0 |
+| CLK | q0_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.089 | 0.932 | 0.834 | 0.768 | 400.0 | 110.0 | 110.0 |
+| CLK | q1_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.016 | 0.863 | 0.776 | 400.0 | 125.0 | 125.0 |
+| CLK | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q0_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| RESET_B | q0_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| RESET_B | q0_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 1.046 | 0.912 | 0.821 | 400.0 | 107.0 | 107.0 |
+| RESET_B | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.163 | 1.007 | 0.894 | 400.0 | 122.0 | 122.0 |
+| RESET_B | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
 
 ### sg13g2_sdfrbpq_1
 
@@ -53,26 +75,46 @@ Width grid 0.01-1 ns: the slowest internal edge is net6 at 132 ps (20-80 %).
 
 | pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | 1.092 | 0.947 | 0.849 | 0.779 | 400 | 122 | 122 |
-| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.014 | 0.879 | 0.792 | 400 | 128 | 128 |
-| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.037 | 0.910 | 0.821 | 0.759 | 400 | 133 | 133 |
-| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.000 | 0.858 | 0.775 | 400 | 117 | 117 |
-| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 1.129 | 0.984 | 0.879 | 400 | 106 | 92 |
-| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.121 | 0.977 | 0.874 | 400 | 114 | 106 |
-| SCD | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCD | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCD | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCD | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCE | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCE | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCE | q1_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCE | q1_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | 1.092 | 0.947 | 0.849 | 0.779 | 400.0 | 122.0 | 122.0 |
+| CLK | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.014 | 0.879 | 0.792 | 400.0 | 128.0 | 128.0 |
+| CLK | q0_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.037 | 0.910 | 0.821 | 0.759 | 400.0 | 133.0 | 133.0 |
+| CLK | q1_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.000 | 0.858 | 0.775 | 400.0 | 117.0 | 117.0 |
+| CLK | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q0_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| RESET_B | q0_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| RESET_B | q0_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 1.129 | 0.984 | 0.879 | 400.0 | 106.0 | 92.0 |
+| RESET_B | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.121 | 0.977 | 0.874 | 400.0 | 114.0 | 106.0 |
+| RESET_B | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCD | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCD | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCD | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCD | q0_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCD | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCD | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCD | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCD | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCE | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCE | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCE | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCE | q0_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCE | q1_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCE | q1_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCE | q1_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCE | q1_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
 
 ### sg13g2_sdfbbp_1
 
@@ -80,30 +122,54 @@ Width grid 0.01-1.4 ns: the slowest internal edge is DbbTG at 279 ps (20-80 %).
 
 | pin | state | polarity | 0.01 | 0.0173 | 0.03 | 0.0519 | 0.0899 | 0.156 | 0.27 | 0.467 | 0.808 | 1.4 | n | viol | flip |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | 1.004 | 0.874 | 0.790 | 0.733 | 400 | 119 | 119 |
-| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.116 | 0.933 | 0.823 | 0.750 | 400 | 131 | 131 |
-| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.085 | 0.925 | 0.825 | 0.758 | 400 | 127 | 127 |
-| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.147 | 0.905 | 0.794 | 0.729 | 400 | 126 | 126 |
-| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 0.999 | 0.866 | 0.779 | 400 | 127 | 121 |
-| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.003 | 0.870 | 0.782 | 400 | 111 | 107 |
-| SCD | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCD | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCD | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCD | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCE | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCE | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCE | q1_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SCE | q1_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | 1.183 | 1.001 | 0.877 | 0.791 | 400 | 100 | 96 |
-| SET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.074 | 0.924 | 0.820 | 0.748 | 400 | 128 | 128 |
-| SET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| SET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| CLK | q0_clk0 | low | immune | immune | immune | immune | immune | immune | 1.004 | 0.874 | 0.790 | 0.733 | 400.0 | 119.0 | 119.0 |
+| CLK | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.116 | 0.933 | 0.823 | 0.750 | 400.0 | 131.0 | 131.0 |
+| CLK | q0_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.085 | 0.925 | 0.825 | 0.758 | 400.0 | 127.0 | 127.0 |
+| CLK | q1_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | q1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.147 | 0.905 | 0.794 | 0.729 | 400.0 | 126.0 | 126.0 |
+| CLK | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q0_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| D | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| D | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| RESET_B | q0_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| RESET_B | q0_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | 0.999 | 0.866 | 0.779 | 400.0 | 127.0 | 121.0 |
+| RESET_B | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| RESET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | 1.003 | 0.870 | 0.782 | 400.0 | 111.0 | 107.0 |
+| RESET_B | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCD | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCD | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCD | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCD | q0_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCD | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCD | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCD | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCD | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCE | q0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCE | q0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCE | q0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCE | q0_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCE | q1_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCE | q1_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SCE | q1_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SCE | q1_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SET_B | q0_clk0 | high | immune | immune | immune | immune | immune | immune | 1.183 | 1.001 | 0.877 | 0.791 | 400.0 | 100.0 | 96.0 |
+| SET_B | q0_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SET_B | q0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.074 | 0.924 | 0.820 | 0.748 | 400.0 | 128.0 | 128.0 |
+| SET_B | q0_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SET_B | q1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SET_B | q1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| SET_B | q1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| SET_B | q1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
 
 ### sg13g2_lgcp_1
 
@@ -111,39 +177,124 @@ Width grid 0.01-1 ns: the slowest internal edge is net1 at 67 ps (20-80 %).
 
 | pin | state | polarity | 0.01 | 0.0167 | 0.0278 | 0.0464 | 0.0774 | 0.129 | 0.215 | 0.359 | 0.6 | 1 | n | viol | flip |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | en0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| CLK | en0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.178 | 0.994 | 0.876 | 0.796 | 400 | 120 | 120 |
-| CLK | en1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.083 | 0.930 | 0.832 | 0.765 | 400 | 115 | 0 |
-| CLK | en1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.082 | 0.937 | 0.833 | 0.765 | 400 | 121 | 119 |
-| GATE | en0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| GATE | en0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| GATE | en1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
-| GATE | en1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400 | 0 | 0 |
+| CLK | en0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| CLK | en0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | en0_clk1 | high | immune | immune | immune | immune | immune | immune | 1.178 | 0.994 | 0.876 | 0.796 | 400.0 | 120.0 | 120.0 |
+| CLK | en0_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | en1_clk0 | low | immune | immune | immune | immune | immune | immune | 1.083 | 0.930 | 0.832 | 0.765 | 400.0 | 115.0 | 0.0 |
+| CLK | en1_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| CLK | en1_clk1 | high | immune | immune | immune | immune | immune | immune | 1.082 | 0.937 | 0.833 | 0.765 | 400.0 | 121.0 | 119.0 |
+| CLK | en1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| GATE | en0_clk0 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| GATE | en0_clk0_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| GATE | en0_clk1 | low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| GATE | en0_clk1_under | below_low | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| GATE | en1_clk0 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| GATE | en1_clk0_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
+| GATE | en1_clk1 | high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune | 400.0 | 0.0 | 0.0 |
+| GATE | en1_clk1_over | above_high | immune | immune | immune | immune | immune | immune | immune | immune | immune | immune |  |  |  |
 
 ### Monotonicity
 
 Every curve should be non-increasing in width (a wider glitch needs no more height).
-All curves are monotone within 1 mV.
+
+- sg13g2_dfrbp_2 CLK q1_clk1: 0.605 V at 58.7 ns, 0.622 V at 64 ns
 
 ### Settle window
 
-At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.13 ns (median), 0.40 ns (90 %) and at most 0.59 ns after the glitch ended (sg13g2_dfrbp_2 CLK q0_clk0 at 0.359 ns), over 102 thresholds. A run from the held state ends at a breakpoint once decided, else 0.4 ns after the glitch, and an undecided one is rerun with 1.6 ns (the reference path's window: 1.0 ns).
+At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.00 ns (median), 0.41 ns (90 %) and at most 0.84 ns after the glitch ended (sg13g2_dfrbp_2 CLK q1_clk0 at 0.278 ns), over 263 thresholds. A run from the held state ends at a breakpoint once decided, else 0.4 ns after the glitch, and an undecided one is rerun with 1.6 ns (the reference path's window: 1.0 ns).
+
+
+## Noise-table width axes
+
+Each table's held states share one axis: the cell's 10-point log grid, then wider by 4x until every state's widest height is within 1 mV of its static threshold (a DC sweep of the pin from the held branch, noise/static.py; `-` where the sweep holds to the ceiling, and then the curve must be immune there too), then the geometric midpoint of each interval bisected and added where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV); an added midpoint's halves are checked in turn. `checked` = midpoints bisected, `worst_miss_pct` = the largest interpolation miss found at one (before it was added). `worst_gap_mv` = the widest height minus the static threshold.
+
+| cell | pin | polarity | base | extension | midpoint | widths | widest_ns | flat | static_v | worst_gap_mv | checked | worst_miss_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | CLK | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dfrbp_2 | CLK | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dfrbp_2 | CLK | high | 10 | 3 | 9 | 22 | 64.0 | False | 0.593 0.595 | 26.68 | 26 | 4.195 |
+| sg13g2_dfrbp_2 | CLK | low | 10 | 3 | 4 | 17 | 64.0 | False | 0.604 0.606 | 13.23 | 20 | 6.118 |
+| sg13g2_dfrbp_2 | D | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dfrbp_2 | D | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dfrbp_2 | D | high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dfrbp_2 | D | low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dfrbp_2 | RESET_B | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - - - |  | 9 | 0.0 |
+| sg13g2_dfrbp_2 | RESET_B | high | 10 | 3 | 5 | 18 | 64.0 | False | - 0.610 - 0.609 | 17.91 | 22 | 2.493 |
+| sg13g2_dlhq_1 | D | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
+| sg13g2_dlhq_1 | D | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
+| sg13g2_dlhq_1 | D | high | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
+| sg13g2_dlhq_1 | D | low | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
+| sg13g2_dlhq_1 | GATE | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dlhq_1 | GATE | low | 10 | 3 | 5 | 18 | 64.0 | False | 0.589 0.591 | 10.08 | 20 | 4.91 |
+| sg13g2_dllrq_1 | D | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
+| sg13g2_dllrq_1 | D | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
+| sg13g2_dllrq_1 | D | high | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
+| sg13g2_dllrq_1 | D | low | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
+| sg13g2_dllrq_1 | GATE_N | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dllrq_1 | GATE_N | high | 10 | 3 | 4 | 17 | 64.0 | False | 0.609 0.607 | 10.21 | 20 | 2.576 |
+| sg13g2_dllrq_1 | RESET_B | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_dllrq_1 | RESET_B | high | 10 | 3 | 2 | 15 | 64.0 | False | - 0.593 | 11.58 | 16 | 3.852 |
+| sg13g2_lgcp_1 | CLK | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_lgcp_1 | CLK | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_lgcp_1 | CLK | high | 10 | 3 | 4 | 17 | 64.0 | False | - 0.598 | 11.19 | 20 | 2.794 |
+| sg13g2_lgcp_1 | CLK | low | 10 | 3 | 3 | 16 | 64.0 | False | - 0.603 | 10.99 | 18 | 4.875 |
+| sg13g2_lgcp_1 | GATE | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_lgcp_1 | GATE | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_lgcp_1 | GATE | high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_lgcp_1 | GATE | low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | below_low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | high | 10 | 3 | 6 | 19 | 89.6 | False | 0.593 0.595 | 8.82 | 22 | 3.519 |
+| sg13g2_sdfbbp_1 | CLK | low | 10 | 3 | 5 | 18 | 89.6 | False | 0.606 0.605 | 8.85 | 20 | 4.797 |
+| sg13g2_sdfbbp_1 | D | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | D | below_low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | D | high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | D | low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | RESET_B | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | RESET_B | high | 10 | 3 | 1 | 14 | 89.6 | False | - 0.593 - 0.593 | 11.94 | 14 | 1.918 |
+| sg13g2_sdfbbp_1 | SCD | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | below_low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | SCE | below_low | 10 | 0 | 0 | 10 | 1.4 | True | - - - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | SCE | low | 10 | 0 | 0 | 10 | 1.4 | True | - - - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | SET_B | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - - - |  | 9 | 0.0 |
+| sg13g2_sdfbbp_1 | SET_B | high | 10 | 3 | 4 | 17 | 89.6 | False | 0.593 - 0.585 - | 11.17 | 18 | 3.217 |
+| sg13g2_sdfrbpq_1 | CLK | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | CLK | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | CLK | high | 10 | 3 | 4 | 17 | 64.0 | False | 0.593 0.595 | 11.49 | 20 | 3.304 |
+| sg13g2_sdfrbpq_1 | CLK | low | 10 | 3 | 2 | 15 | 64.0 | False | 0.604 0.606 | 11.01 | 16 | 3.982 |
+| sg13g2_sdfrbpq_1 | D | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | False | - 0.595 |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | RESET_B | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | RESET_B | high | 10 | 3 | 3 | 16 | 64.0 | False | - 0.610 - 0.609 | 17.41 | 18 | 3.305 |
+| sg13g2_sdfrbpq_1 | SCD | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | low | 10 | 3 | 0 | 13 | 64.0 | False | - 0.595 |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCE | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - - - |  | 9 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCE | low | 10 | 0 | 0 | 10 | 1.0 | True | - - - - |  | 9 | 0.0 |
+
+Where the curves are flat (the widest width any state of the cell needed to come within 1 mV of its static threshold): no finite static threshold.
 
 
 ## Screening rules against the true violations
 
-Three rules of the DOMINO noise model paper on the same evaluation shapes (README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag. Where y = 0 %con is undefined (empty) and every flag is a false alarm.
+Three rules of the DOMINO noise model paper, and our own noise tables as a fourth (`table_nm`: a shape is flagged when its height exceeds the table at its width, read linearly in log width as playback reads it), on the same evaluation shapes (README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag (for the tables: a place where the table is above the truth, i.e. unsafe). Where y = 0 %con is undefined (empty) and every flag is a false alarm.
 
 ### Per cell (Table 1 shape)
 
-| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | true viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 1600 | 1103 | 342.97 | 0 | 474 | 906 | 263.86 | 0 | 328 | 906 | 263.86 | 0 | 328 | 249 |
-| sg13g2_dllrq_1 | 2400 | 1639 | 372.33 | 0 | 715 | 1163 | 235.16 | 0 | 348 | 1163 | 235.16 | 0 | 348 | 347 |
-| sg13g2_dfrbp_2 | 4800 | 3255 | 377.97 | 0 | 1378 | 2222 | 226.28 | 0 | 603 | 2161 | 217.33 | 0 | 543 | 681 |
-| sg13g2_sdfrbpq_1 | 8000 | 5072 | 604.44 | 0 | 3173 | 3609 | 401.25 | 0 | 1977 | 3598 | 399.72 | 0 | 1977 | 720 |
-| sg13g2_sdfbbp_1 | 9600 | 6164 | 536.12 | 0 | 3656 | 4424 | 356.55 | 0 | 2260 | 4276 | 341.28 | 0 | 2112 | 969 |
-| sg13g2_lgcp_1 | 3200 | 2081 | 484.55 | 0 | 1154 | 1590 | 346.63 | 0 | 784 | 1544 | 333.71 | 0 | 738 | 356 |
+| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | table_nm #viol | table_nm %con | table_nm missed | table_nm x where y=0 | true viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 1600 | 1103 | 342.97 | 0 | 474 | 906 | 263.86 | 0 | 328 | 906 | 263.86 | 0 | 328 | 274 | 10.04 | 6 | 0 | 249 |
+| sg13g2_dllrq_1 | 2400 | 1639 | 372.33 | 0 | 715 | 1163 | 235.16 | 0 | 348 | 1163 | 235.16 | 0 | 348 | 404 | 16.43 | 5 | 31 | 347 |
+| sg13g2_dfrbp_2 | 4800 | 3255 | 377.97 | 0 | 1378 | 2222 | 226.28 | 0 | 603 | 2161 | 217.33 | 0 | 543 | 821 | 20.56 | 4 | 44 | 681 |
+| sg13g2_sdfrbpq_1 | 8000 | 5072 | 604.44 | 0 | 3173 | 3609 | 401.25 | 0 | 1977 | 3598 | 399.72 | 0 | 1977 | 777 | 7.92 | 5 | 32 | 720 |
+| sg13g2_sdfbbp_1 | 9600 | 6164 | 536.12 | 0 | 3656 | 4424 | 356.55 | 0 | 2260 | 4276 | 341.28 | 0 | 2112 | 1174 | 21.16 | 6 | 124 | 969 |
+| sg13g2_lgcp_1 | 3200 | 2081 | 484.55 | 0 | 1154 | 1590 | 346.63 | 0 | 784 | 1544 | 333.71 | 0 | 738 | 411 | 15.45 | 4 | 37 | 356 |
 
 The paper's Table 1 (DOMINO inverter, 180 nm, 4500 shapes per keeper size), for orientation only:
 
@@ -161,12 +312,12 @@ The paper's Table 1 (DOMINO inverter, 180 nm, 4500 shapes per keeper size), for 
 
 ![rule errors](figures/rule_errors_sg13g2_dlhq_1.png)
 
-| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| D | q0 |  |  |  | 0 | 0 | 0 | 228 | 162 | 162 | 0 |
-| D | q1 |  |  |  | 0 | 0 | 0 | 246 | 166 | 166 | 0 |
-| GATE | q0 | 190.7 | 163.0 | 163.0 | 0 | 0 | 0 | 314 | 284 | 284 | 108 |
-| GATE | q1 | 123.4 | 108.5 | 108.5 | 0 | 0 | 0 | 315 | 294 | 294 | 141 |
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | q0 |  |  |  |  | 0 | 0 | 0 | 0 | 228 | 162 | 162 | 0 | 0 |
+| D | q1 |  |  |  |  | 0 | 0 | 0 | 0 | 246 | 166 | 166 | 0 | 0 |
+| GATE | q0 | 190.7 | 163.0 | 163.0 | 28.7 | 0 | 0 | 0 | 0 | 314 | 284 | 284 | 139 | 108 |
+| GATE | q1 | 123.4 | 108.5 | 108.5 | -4.3 | 0 | 0 | 0 | 6 | 315 | 294 | 294 | 135 | 141 |
 
 Device sweeps (devices.csv):
 
@@ -177,20 +328,26 @@ Device sweeps (devices.csv):
 | GATE | q0 | GATE>GATE_B>qint | GATE_B | qint |  | 0.384 | 0.000634 | 5.72e-15 | 0.495 | 0.0 | 0.513 | 0.661 |
 | GATE | q1 | GATE>GATE_B>qint | GATE_B | qint |  | 0.384 | 0.000634 | 5.29e-15 | 0.495 | 0.0 | 0.513 | 0.661 |
 
-No rule missed a true violation of this cell.
+Our tables missed 6 flipping shapes: there the table was above the shape by at most 0.34 % (2.9 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
+
+Missed true violations (6, all listed in missed.csv):
+
+| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
+|---|---|---|---|---|---|---|---|
+| GATE | q1 | table_nm | 6 | 0.1924 | 0.7961 | 0.7595 | 1.0226 |
 
 ### sg13g2_dllrq_1
 
 ![rule errors](figures/rule_errors_sg13g2_dllrq_1.png)
 
-| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| D | q0 |  |  |  | 0 | 0 | 0 | 240 | 173 | 173 | 0 |
-| D | q1 |  |  |  | 0 | 0 | 0 | 251 | 175 | 175 | 0 |
-| GATE_N | q0 | 144.4 | 125.0 | 125.0 | 0 | 0 | 0 | 303 | 279 | 279 | 124 |
-| GATE_N | q1 | 202.9 | 158.1 | 158.1 | 0 | 0 | 0 | 318 | 271 | 271 | 105 |
-| RESET_B | q0 |  |  |  | 0 | 0 | 0 | 224 | 0 | 0 | 0 |
-| RESET_B | q1 | 156.8 | 124.6 | 124.6 | 0 | 0 | 0 | 303 | 265 | 265 | 118 |
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | q0 |  |  |  |  | 0 | 0 | 0 | 0 | 240 | 173 | 173 | 0 | 0 |
+| D | q1 |  |  |  |  | 0 | 0 | 0 | 0 | 251 | 175 | 175 | 0 | 0 |
+| GATE_N | q0 | 144.4 | 125.0 | 125.0 | -1.6 | 0 | 0 | 0 | 2 | 303 | 279 | 279 | 122 | 124 |
+| GATE_N | q1 | 202.9 | 158.1 | 158.1 | 29.5 | 0 | 0 | 0 | 0 | 318 | 271 | 271 | 136 | 105 |
+| RESET_B | q0 |  |  |  |  | 0 | 0 | 0 | 0 | 224 | 0 | 0 | 31 | 0 |
+| RESET_B | q1 | 156.8 | 124.6 | 124.6 | -2.5 | 0 | 0 | 0 | 3 | 303 | 265 | 265 | 115 | 118 |
 
 Device sweeps (devices.csv):
 
@@ -203,26 +360,33 @@ Device sweeps (devices.csv):
 | RESET_B | q0 | RESET_B>qint_b>qint |  |  |  |  |  |  |  |  | 0.539 | 0.675 |
 | RESET_B | q1 | RESET_B>qint_b>qint | qint_b | qint |  | 0.383 | 0.000455 | 6.78e-15 | 0.518 | 0.0 | 0.539 | 0.675 |
 
-No rule missed a true violation of this cell.
+Our tables missed 5 flipping shapes: there the table was above the shape by at most 0.31 % (3.3 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
+
+Missed true violations (5, all listed in missed.csv):
+
+| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
+|---|---|---|---|---|---|---|---|
+| GATE_N | q0 | table_nm | 2 | 0.267 | 0.5172 | 0.8639 | 1.0375 |
+| RESET_B | q1 | table_nm | 3 | 0.4331 | 0.7884 | 0.814 | 0.9216 |
 
 ### sg13g2_dfrbp_2
 
 ![rule errors](figures/rule_errors_sg13g2_dfrbp_2.png)
 
-| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | q0_clk0 | 178.9 | 142.1 | 142.1 | 0 | 0 | 0 | 318 | 276 | 276 | 114 |
-| CLK | q0_clk1 | 192.2 | 155.3 | 155.3 | 0 | 0 | 0 | 301 | 263 | 263 | 103 |
-| CLK | q1_clk0 | 182.7 | 149.1 | 149.1 | 0 | 0 | 0 | 311 | 274 | 274 | 110 |
-| CLK | q1_clk1 | 153.6 | 116.0 | 116.0 | 0 | 0 | 0 | 317 | 270 | 270 | 125 |
-| D | q0_clk0 |  |  |  | 0 | 0 | 0 | 235 | 129 | 129 | 0 |
-| D | q0_clk1 |  |  |  | 0 | 0 | 0 | 225 | 131 | 112 | 0 |
-| D | q1_clk0 |  |  |  | 0 | 0 | 0 | 232 | 104 | 104 | 0 |
-| D | q1_clk1 |  |  |  | 0 | 0 | 0 | 235 | 113 | 72 | 0 |
-| RESET_B | q0_clk0 |  |  |  | 0 | 0 | 0 | 242 | 126 | 126 | 0 |
-| RESET_B | q0_clk1 |  |  |  | 0 | 0 | 0 | 209 | 0 | 0 | 0 |
-| RESET_B | q1_clk0 | 190.7 | 145.8 | 145.8 | 0 | 0 | 0 | 311 | 263 | 263 | 107 |
-| RESET_B | q1_clk1 | 161.5 | 123.8 | 123.0 | 0 | 0 | 0 | 319 | 273 | 272 | 122 |
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | 178.9 | 142.1 | 142.1 | 39.5 | 0 | 0 | 0 | 0 | 318 | 276 | 276 | 159 | 114 |
+| CLK | q0_clk1 | 192.2 | 155.3 | 155.3 | 4.9 | 0 | 0 | 0 | 0 | 301 | 263 | 263 | 108 | 103 |
+| CLK | q1_clk0 | 182.7 | 149.1 | 149.1 | -0.9 | 0 | 0 | 0 | 1 | 311 | 274 | 274 | 109 | 110 |
+| CLK | q1_clk1 | 153.6 | 116.0 | 116.0 | -1.6 | 0 | 0 | 0 | 2 | 317 | 270 | 270 | 123 | 125 |
+| D | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 129 | 129 | 0 | 0 |
+| D | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 225 | 131 | 112 | 0 | 0 |
+| D | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 232 | 104 | 104 | 0 | 0 |
+| D | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 113 | 72 | 0 | 0 |
+| RESET_B | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 242 | 126 | 126 | 25 | 0 |
+| RESET_B | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 209 | 0 | 0 | 19 | 0 |
+| RESET_B | q1_clk0 | 190.7 | 145.8 | 145.8 | -0.9 | 0 | 0 | 0 | 1 | 311 | 263 | 263 | 106 | 107 |
+| RESET_B | q1_clk1 | 161.5 | 123.8 | 123.0 | 41.0 | 0 | 0 | 0 | 0 | 319 | 273 | 272 | 172 | 122 |
 
 Device sweeps (devices.csv):
 
@@ -242,34 +406,42 @@ Device sweeps (devices.csv):
 | RESET_B | q1_clk1 | RESET_B>net6 | net2 | net5 |  | 0.393 | 0.000201 | 2.64e-15 | 0.518 | 0.0 | 0.527 | 0.658 |
 | RESET_B | q1_clk1 | RESET_B>net6 | net6 | net4 | XN5+XN6+XN7 | 0.393 | 0.000402 | 5.19e-15 | 0.523 | 5.31e-05 | 0.527 | 0.658 |
 
-No rule missed a true violation of this cell.
+Our tables missed 4 flipping shapes: there the table was above the shape by at most 0.34 % (3.1 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
+
+Missed true violations (4, all listed in missed.csv):
+
+| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
+|---|---|---|---|---|---|---|---|
+| CLK | q1_clk0 | table_nm | 1 | 0.8322 | 0.8322 | 0.7903 | 0.7903 |
+| CLK | q1_clk1 | table_nm | 2 | 0.4721 | 0.6557 | 0.8464 | 0.9218 |
+| RESET_B | q1_clk0 | table_nm | 1 | 0.5556 | 0.5556 | 0.9288 | 0.9288 |
 
 ### sg13g2_sdfrbpq_1
 
 ![rule errors](figures/rule_errors_sg13g2_sdfrbpq_1.png)
 
-| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | q0_clk0 | 167.2 | 133.6 | 133.6 | 0 | 0 | 0 | 326 | 285 | 285 | 122 |
-| CLK | q0_clk1 | 146.9 | 107.0 | 107.0 | 0 | 0 | 0 | 316 | 265 | 265 | 128 |
-| CLK | q1_clk0 | 138.3 | 109.0 | 109.0 | 0 | 0 | 0 | 317 | 278 | 278 | 133 |
-| CLK | q1_clk1 | 173.5 | 135.0 | 135.0 | 0 | 0 | 0 | 320 | 275 | 275 | 117 |
-| D | q0_clk0 |  |  |  | 0 | 0 | 0 | 232 | 149 | 149 | 0 |
-| D | q0_clk1 |  |  |  | 0 | 0 | 0 | 225 | 155 | 155 | 0 |
-| D | q1_clk0 |  |  |  | 0 | 0 | 0 | 220 | 131 | 131 | 0 |
-| D | q1_clk1 |  |  |  | 0 | 0 | 0 | 229 | 141 | 141 | 0 |
-| RESET_B | q0_clk0 |  |  |  | 0 | 0 | 0 | 225 | 143 | 143 | 0 |
-| RESET_B | q0_clk1 |  |  |  | 0 | 0 | 0 | 223 | 0 | 0 | 0 |
-| RESET_B | q1_clk0 | 195.3 | 145.3 | 145.3 | 0 | 0 | 0 | 313 | 260 | 260 | 106 |
-| RESET_B | q1_clk1 | 169.3 | 136.0 | 126.3 | 0 | 0 | 0 | 307 | 269 | 258 | 114 |
-| SCD | q0_clk0 |  |  |  | 0 | 0 | 0 | 235 | 170 | 170 | 0 |
-| SCD | q0_clk1 |  |  |  | 0 | 0 | 0 | 234 | 170 | 170 | 0 |
-| SCD | q1_clk0 |  |  |  | 0 | 0 | 0 | 224 | 139 | 139 | 0 |
-| SCD | q1_clk1 |  |  |  | 0 | 0 | 0 | 227 | 123 | 123 | 0 |
-| SCE | q0_clk0 |  |  |  | 0 | 0 | 0 | 222 | 158 | 158 | 0 |
-| SCE | q0_clk1 |  |  |  | 0 | 0 | 0 | 230 | 175 | 175 | 0 |
-| SCE | q1_clk0 |  |  |  | 0 | 0 | 0 | 220 | 155 | 155 | 0 |
-| SCE | q1_clk1 |  |  |  | 0 | 0 | 0 | 227 | 168 | 168 | 0 |
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | 167.2 | 133.6 | 133.6 | 15.6 | 0 | 0 | 0 | 0 | 326 | 285 | 285 | 141 | 122 |
+| CLK | q0_clk1 | 146.9 | 107.0 | 107.0 | 7.0 | 0 | 0 | 0 | 0 | 316 | 265 | 265 | 137 | 128 |
+| CLK | q1_clk0 | 138.3 | 109.0 | 109.0 | -0.8 | 0 | 0 | 0 | 1 | 317 | 278 | 278 | 132 | 133 |
+| CLK | q1_clk1 | 173.5 | 135.0 | 135.0 | -1.7 | 0 | 0 | 0 | 2 | 320 | 275 | 275 | 115 | 117 |
+| D | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 232 | 149 | 149 | 0 | 0 |
+| D | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 225 | 155 | 155 | 0 | 0 |
+| D | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 220 | 131 | 131 | 0 | 0 |
+| D | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 229 | 141 | 141 | 0 | 0 |
+| RESET_B | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 225 | 143 | 143 | 14 | 0 |
+| RESET_B | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 223 | 0 | 0 | 18 | 0 |
+| RESET_B | q1_clk0 | 195.3 | 145.3 | 145.3 | 1.9 | 0 | 0 | 0 | 0 | 313 | 260 | 260 | 108 | 106 |
+| RESET_B | q1_clk1 | 169.3 | 136.0 | 126.3 | -1.8 | 0 | 0 | 0 | 2 | 307 | 269 | 258 | 112 | 114 |
+| SCD | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 170 | 170 | 0 | 0 |
+| SCD | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 234 | 170 | 170 | 0 | 0 |
+| SCD | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 224 | 139 | 139 | 0 | 0 |
+| SCD | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 227 | 123 | 123 | 0 | 0 |
+| SCE | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 222 | 158 | 158 | 0 | 0 |
+| SCE | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 230 | 175 | 175 | 0 | 0 |
+| SCE | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 220 | 155 | 155 | 0 | 0 |
+| SCE | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 227 | 168 | 168 | 0 | 0 |
 
 Device sweeps (devices.csv):
 
@@ -299,38 +471,46 @@ Device sweeps (devices.csv):
 | SCE | q0_clk1 | SCE>Db>Dbb>net6 | SCEb | Db |  | 0.388 | 0.000464 | 3.85e-15 | 0.542 | 0.0 | 0.532 | 0.658 |
 | SCE | q1_clk1 | SCE>Db>Dbb>net6 | SCEb | Db |  | 0.388 | 0.000464 | 3.79e-15 | 0.542 | 0.0 | 0.532 | 0.658 |
 
-No rule missed a true violation of this cell.
+Our tables missed 5 flipping shapes: there the table was above the shape by at most 0.10 % (0.9 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
+
+Missed true violations (5, all listed in missed.csv):
+
+| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
+|---|---|---|---|---|---|---|---|
+| CLK | q1_clk0 | table_nm | 1 | 0.6198 | 0.6198 | 0.8173 | 0.8173 |
+| CLK | q1_clk1 | table_nm | 2 | 0.5863 | 0.9159 | 0.7885 | 0.8625 |
+| RESET_B | q1_clk1 | table_nm | 2 | 0.416 | 0.9593 | 0.8816 | 1.0794 |
 
 ### sg13g2_sdfbbp_1
 
 ![rule errors](figures/rule_errors_sg13g2_sdfbbp_1.png)
 
-| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | q0_clk0 | 177.3 | 147.1 | 147.1 | 0 | 0 | 0 | 330 | 294 | 294 | 119 |
-| CLK | q0_clk1 | 135.1 | 100.8 | 100.8 | 0 | 0 | 0 | 308 | 263 | 263 | 131 |
-| CLK | q1_clk0 | 148.8 | 131.5 | 131.5 | 0 | 0 | 0 | 316 | 294 | 294 | 127 |
-| CLK | q1_clk1 | 151.6 | 118.3 | 118.3 | 0 | 0 | 0 | 317 | 275 | 275 | 126 |
-| D | q0_clk0 |  |  |  | 0 | 0 | 0 | 236 | 141 | 141 | 0 |
-| D | q0_clk1 |  |  |  | 0 | 0 | 0 | 237 | 152 | 130 | 0 |
-| D | q1_clk0 |  |  |  | 0 | 0 | 0 | 221 | 143 | 143 | 0 |
-| D | q1_clk1 |  |  |  | 0 | 0 | 0 | 230 | 143 | 94 | 0 |
-| RESET_B | q0_clk0 |  |  |  | 0 | 0 | 0 | 227 | 118 | 118 | 0 |
-| RESET_B | q0_clk1 |  |  |  | 0 | 0 | 0 | 235 | 133 | 133 | 0 |
-| RESET_B | q1_clk0 | 140.2 | 109.4 | 109.4 | 0 | 0 | 0 | 305 | 266 | 266 | 127 |
-| RESET_B | q1_clk1 | 176.6 | 133.3 | 133.3 | 0 | 0 | 0 | 307 | 259 | 259 | 111 |
-| SCD | q0_clk0 |  |  |  | 0 | 0 | 0 | 232 | 137 | 137 | 0 |
-| SCD | q0_clk1 |  |  |  | 0 | 0 | 0 | 217 | 142 | 120 | 0 |
-| SCD | q1_clk0 |  |  |  | 0 | 0 | 0 | 225 | 138 | 138 | 0 |
-| SCD | q1_clk1 |  |  |  | 0 | 0 | 0 | 228 | 144 | 89 | 0 |
-| SCE | q0_clk0 |  |  |  | 0 | 0 | 0 | 221 | 182 | 182 | 0 |
-| SCE | q0_clk1 |  |  |  | 0 | 0 | 0 | 222 | 177 | 177 | 0 |
-| SCE | q1_clk0 |  |  |  | 0 | 0 | 0 | 224 | 172 | 172 | 0 |
-| SCE | q1_clk1 |  |  |  | 0 | 0 | 0 | 236 | 190 | 190 | 0 |
-| SET_B | q0_clk0 | 211.0 | 148.0 | 148.0 | 0 | 0 | 0 | 311 | 248 | 248 | 100 |
-| SET_B | q0_clk1 | 145.3 | 107.0 | 107.0 | 0 | 0 | 0 | 314 | 265 | 265 | 128 |
-| SET_B | q1_clk0 |  |  |  | 0 | 0 | 0 | 246 | 148 | 148 | 0 |
-| SET_B | q1_clk1 |  |  |  | 0 | 0 | 0 | 219 | 0 | 0 | 0 |
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | q0_clk0 | 177.3 | 147.1 | 147.1 | 0.0 | 0 | 0 | 0 | 0 | 330 | 294 | 294 | 119 | 119 |
+| CLK | q0_clk1 | 135.1 | 100.8 | 100.8 | 7.6 | 0 | 0 | 0 | 0 | 308 | 263 | 263 | 141 | 131 |
+| CLK | q1_clk0 | 148.8 | 131.5 | 131.5 | 24.4 | 0 | 0 | 0 | 0 | 316 | 294 | 294 | 158 | 127 |
+| CLK | q1_clk1 | 151.6 | 118.3 | 118.3 | 0.8 | 0 | 0 | 0 | 1 | 317 | 275 | 275 | 127 | 126 |
+| D | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 236 | 141 | 141 | 0 | 0 |
+| D | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 237 | 152 | 130 | 0 | 0 |
+| D | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 221 | 143 | 143 | 0 | 0 |
+| D | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 230 | 143 | 94 | 0 | 0 |
+| RESET_B | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 227 | 118 | 118 | 24 | 0 |
+| RESET_B | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 133 | 133 | 23 | 0 |
+| RESET_B | q1_clk0 | 140.2 | 109.4 | 109.4 | -2.4 | 0 | 0 | 0 | 3 | 305 | 266 | 266 | 124 | 127 |
+| RESET_B | q1_clk1 | 176.6 | 133.3 | 133.3 | 0.9 | 0 | 0 | 0 | 1 | 307 | 259 | 259 | 112 | 111 |
+| SCD | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 232 | 137 | 137 | 0 | 0 |
+| SCD | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 217 | 142 | 120 | 0 | 0 |
+| SCD | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 225 | 138 | 138 | 0 | 0 |
+| SCD | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 228 | 144 | 89 | 0 | 0 |
+| SCE | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 221 | 182 | 182 | 0 | 0 |
+| SCE | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 222 | 177 | 177 | 0 | 0 |
+| SCE | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 224 | 172 | 172 | 0 | 0 |
+| SCE | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 236 | 190 | 190 | 0 | 0 |
+| SET_B | q0_clk0 | 211.0 | 148.0 | 148.0 | 42.0 | 0 | 0 | 0 | 0 | 311 | 248 | 248 | 142 | 100 |
+| SET_B | q0_clk1 | 145.3 | 107.0 | 107.0 | -0.8 | 0 | 0 | 0 | 1 | 314 | 265 | 265 | 127 | 128 |
+| SET_B | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 246 | 148 | 148 | 39 | 0 |
+| SET_B | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 219 | 0 | 0 | 38 | 0 |
 
 Device sweeps (devices.csv):
 
@@ -364,22 +544,31 @@ Device sweeps (devices.csv):
 | SET_B | q0_clk1 | SET_B>DbLatchM>DbbTG | pre_q | DbbLatch2 |  | 0.383 | 0.000455 | 9.81e-15 | 0.518 | 0.0 | 0.548 | 0.683 |
 | SET_B | q1_clk1 | SET_B>DbLatchM>DbbTG |  |  |  |  |  |  |  |  | 0.548 | 0.683 |
 
-No rule missed a true violation of this cell.
+Our tables missed 6 flipping shapes: there the table was above the shape by at most 0.49 % (4.5 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
+
+Missed true violations (6, all listed in missed.csv):
+
+| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
+|---|---|---|---|---|---|---|---|
+| CLK | q1_clk1 | table_nm | 1 | 0.4051 | 0.4051 | 0.9505 | 0.9505 |
+| RESET_B | q1_clk0 | table_nm | 3 | 0.6016 | 1.152 | 0.8067 | 0.9334 |
+| RESET_B | q1_clk1 | table_nm | 1 | 0.6751 | 0.6751 | 0.9093 | 0.9093 |
+| SET_B | q0_clk1 | table_nm | 1 | 0.5324 | 0.5324 | 0.8978 | 0.8978 |
 
 ### sg13g2_lgcp_1
 
 ![rule errors](figures/rule_errors_sg13g2_lgcp_1.png)
 
-| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | true_viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | en0_clk0 |  |  |  | 0 | 0 | 0 | 228 | 156 | 156 | 0 |
-| CLK | en0_clk1 | 157.5 | 124.2 | 124.2 | 0 | 0 | 0 | 309 | 269 | 269 | 120 |
-| CLK | en1_clk0 | 166.1 | 131.3 | 131.3 | 0 | 0 | 0 | 306 | 266 | 266 | 115 |
-| CLK | en1_clk1 | 157.9 | 124.0 | 124.0 | 0 | 0 | 0 | 312 | 271 | 271 | 121 |
-| GATE | en0_clk0 |  |  |  | 0 | 0 | 0 | 231 | 158 | 158 | 0 |
-| GATE | en0_clk1 |  |  |  | 0 | 0 | 0 | 238 | 175 | 163 | 0 |
-| GATE | en1_clk0 |  |  |  | 0 | 0 | 0 | 227 | 139 | 139 | 0 |
-| GATE | en1_clk1 |  |  |  | 0 | 0 | 0 | 230 | 156 | 122 | 0 |
+| pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLK | en0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 228 | 156 | 156 | 37 | 0 |
+| CLK | en0_clk1 | 157.5 | 124.2 | 124.2 | 18.3 | 0 | 0 | 0 | 0 | 309 | 269 | 269 | 142 | 120 |
+| CLK | en1_clk0 | 166.1 | 131.3 | 131.3 | -1.7 | 0 | 0 | 0 | 2 | 306 | 266 | 266 | 113 | 115 |
+| CLK | en1_clk1 | 157.9 | 124.0 | 124.0 | -1.7 | 0 | 0 | 0 | 2 | 312 | 271 | 271 | 119 | 121 |
+| GATE | en0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 231 | 158 | 158 | 0 | 0 |
+| GATE | en0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 238 | 175 | 163 | 0 | 0 |
+| GATE | en1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 227 | 139 | 139 | 0 | 0 |
+| GATE | en1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 230 | 156 | 122 | 0 | 0 |
 
 Device sweeps (devices.csv):
 
@@ -397,12 +586,19 @@ Device sweeps (devices.csv):
 | GATE | en0_clk1 | GATE>net1 | net1 | int_GATE | XP6+XP5 | 0.386 | 0.000544 | 5.15e-15 | 0.522 | 3.84e-05 | 0.543 | 0.668 |
 | GATE | en1_clk1 | GATE>net1 | net1 | int_GATE | XN5+XN6 | 0.383 | 0.000455 | 5.31e-15 | 0.529 | 7.72e-05 | 0.543 | 0.668 |
 
-No rule missed a true violation of this cell.
+Our tables missed 4 flipping shapes: there the table was above the shape by at most 0.48 % (4.2 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
+
+Missed true violations (4, all listed in missed.csv):
+
+| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
+|---|---|---|---|---|---|---|---|
+| CLK | en1_clk0 | table_nm | 2 | 0.2409 | 0.3783 | 0.9176 | 1.0431 |
+| CLK | en1_clk1 | table_nm | 2 | 0.4697 | 0.8143 | 0.79 | 0.8784 |
 
 
 ## Liberty and its checks
 
-Libraries in `/work/cl_study/out/liberty`. Each check below ran on them in this study.
+Libraries in `out/liberty`. Each check below ran on them in this study.
 
 | check | verdict | problems |
 |---|---|---|
@@ -439,47 +635,34 @@ Each arc re-simulated between grid points and compared with the table's bilinear
 
 ### Playback of wunoise_sg13g2_typ.lib in ngspice
 
-Each held state bisected directly (1 mV) at widths off the table grid (geometric midpoints and seeded random widths); the table read back with liberty-parser and interpolated linearly in log(width). err = 100 (table - direct) / direct against the lowest direct height over the states that share the table (an immune direct result counts as the rail, VDD). Tolerance 5 %.
+Each held state bisected directly (1 mV) at widths off the table grid (geometric midpoints and seeded random widths); the table read back with liberty-parser and interpolated linearly in log(width). err = 100 (table - direct) / direct against the lowest direct height over the states that share the table (an immune direct result counts as the ceiling: the rail, VDD, or for above_high/below_low the clamp limit). Tolerance 2 %.
 
 | cell | points (governing) | both immune | flips | table rail, flips | table finite, immune | worst abs err % | median abs err % (flips) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 180 (75) | 57 | 13 | 0 | 5 | 4.64 | 0.69 |
-| sg13g2_dlhq_1 | 60 (45) | 37 | 7 | 0 | 1 | 1.32 | 0.39 |
-| sg13g2_dllrq_1 | 90 (60) | 44 | 12 | 0 | 4 | 3.85 | 0.56 |
-| sg13g2_lgcp_1 | 120 (60) | 46 | 11 | 0 | 3 | 4.88 | 0.49 |
-| sg13g2_sdfbbp_1 | 360 (135) | 112 | 22 | 0 | 1 | 3.52 | 0.49 |
-| sg13g2_sdfrbpq_1 | 300 (120) | 106 | 13 | 0 | 1 | 3.31 | 0.49 |
+| sg13g2_dfrbp_2 | 358 (147) | 106 | 41 | 0 | 0 | 0.79 | 0.20 |
+| sg13g2_dlhq_1 | 112 (80) | 68 | 12 | 0 | 0 | 0.59 | 0.29 |
+| sg13g2_dllrq_1 | 168 (108) | 88 | 20 | 0 | 0 | 0.74 | 0.39 |
+| sg13g2_lgcp_1 | 218 (109) | 86 | 23 | 0 | 0 | 1.03 | 0.34 |
+| sg13g2_sdfbbp_1 | 652 (243) | 194 | 48 | 0 | 1 | 0.99 | 0.37 |
+| sg13g2_sdfrbpq_1 | 540 (216) | 183 | 32 | 0 | 1 | 0.94 | 0.33 |
 
 Histogram of err % over the governing points (counts):
 
 | cell | -inf..-5 | -5..-3 | -3..-2 | -2..-1 | -1..-0.5 | -0.5..0.5 | 0.5..1 | 1..2 | 2..3 | 3..5 | 5..inf |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 0 | 3 | 0 | 3 | 1 | 63 | 4 | 1 | 0 | 0 | 0 |
-| sg13g2_dlhq_1 | 0 | 0 | 0 | 1 | 0 | 41 | 2 | 1 | 0 | 0 | 0 |
-| sg13g2_dllrq_1 | 0 | 1 | 1 | 0 | 1 | 51 | 4 | 2 | 0 | 0 | 0 |
-| sg13g2_lgcp_1 | 0 | 1 | 3 | 0 | 0 | 52 | 4 | 0 | 0 | 0 | 0 |
-| sg13g2_sdfbbp_1 | 0 | 2 | 0 | 0 | 0 | 124 | 8 | 1 | 0 | 0 | 0 |
-| sg13g2_sdfrbpq_1 | 0 | 1 | 0 | 1 | 1 | 113 | 3 | 1 | 0 | 0 | 0 |
+| sg13g2_dfrbp_2 | 0 | 0 | 0 | 0 | 0 | 141 | 6 | 0 | 0 | 0 | 0 |
+| sg13g2_dlhq_1 | 0 | 0 | 0 | 0 | 0 | 78 | 2 | 0 | 0 | 0 | 0 |
+| sg13g2_dllrq_1 | 0 | 0 | 0 | 0 | 1 | 102 | 5 | 0 | 0 | 0 | 0 |
+| sg13g2_lgcp_1 | 0 | 0 | 0 | 1 | 0 | 104 | 4 | 0 | 0 | 0 | 0 |
+| sg13g2_sdfbbp_1 | 0 | 0 | 0 | 0 | 1 | 233 | 9 | 0 | 0 | 0 | 0 |
+| sg13g2_sdfrbpq_1 | 0 | 0 | 0 | 0 | 2 | 207 | 7 | 0 | 0 | 0 | 0 |
 
 Points where the table and the direct result disagree on immunity:
 
 | cell | pin | state | width_ns | table_v | direct_v | err % |
 |---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | GATE | q0 | 0.1 | 1.1841 | immune | -1.32 |
-| sg13g2_dllrq_1 | GATE_N | q0 | 0.1341 | 1.1955 | immune | -0.38 |
-| sg13g2_dllrq_1 | GATE_N | q0 | 0.1668 | 1.1691 | immune | -2.58 |
-| sg13g2_dllrq_1 | RESET_B | q0 | 0.1341 | 1.1933 | immune | -0.56 |
-| sg13g2_dllrq_1 | RESET_B | q0 | 0.1668 | 1.1538 | immune | -3.85 |
-| sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1587 | 1.1552 | immune | -3.74 |
-| sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1641 | 1.1479 | immune | -4.34 |
-| sg13g2_dfrbp_2 | CLK | q0_clk0 | 0.1668 | 1.1443 | immune | -4.64 |
-| sg13g2_dfrbp_2 | CLK | q0_clk1 | 0.2237 | 1.1864 | immune | -1.13 |
-| sg13g2_dfrbp_2 | RESET_B | q0_clk0 | 0.2237 | 1.1886 | immune | -0.95 |
-| sg13g2_sdfrbpq_1 | RESET_B | q0_clk0 | 0.2782 | 1.1603 | immune | -3.31 |
-| sg13g2_sdfbbp_1 | CLK | q0_clk1 | 0.2049 | 1.1578 | immune | -3.52 |
-| sg13g2_lgcp_1 | CLK | en0_clk0 | 0.145 | 1.1736 | immune | -2.20 |
-| sg13g2_lgcp_1 | CLK | en0_clk0 | 0.1668 | 1.1415 | immune | -4.88 |
-| sg13g2_lgcp_1 | CLK | en0_clk1 | 0.145 | 1.1733 | immune | -2.22 |
+| sg13g2_sdfrbpq_1 | CLK | q0_clk1 | 0.2296 | 1.1887 | immune | -0.94 |
+| sg13g2_sdfbbp_1 | CLK | q0_clk1 | 0.2194 | 1.1920 | immune | -0.67 |
 
 
 ### Clock-to-output tables against the kit's shipped tables (sg13g2_stdcell_typ_1p20V_25C)
