@@ -7,6 +7,7 @@ VENV ?= .venv
 JOBS ?=
 OUT ?= out
 CORNER ?= typ
+VIEW ?= plain
 
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
@@ -25,7 +26,7 @@ $(STAMP): pyproject.toml
 install: prereq $(STAMP)
 
 study: install
-	$(PY) -m wunoise.cli study --out $(OUT) --corner $(CORNER) $(JOBS_ARG)
+	$(PY) -m wunoise.cli study --out $(OUT) --corner $(CORNER) --view $(VIEW) $(JOBS_ARG)
 
 # -rs lists every skip with its reason; tests/conftest.py fails the run on a skip that is not
 # a row of UNMET.md. --durations: the slowest tests, for the CI time budget.

@@ -17,6 +17,7 @@ from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
 from .flows.study import (StudyConfig, make_setup, merged_liberty, run_checks, run_liberty, run_playback, run_rules,
                           run_timing, run_truth)
+from .kit.extract import VIEWS
 from .kit.netlist import read_variant
 from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
 from .kit.stimulus import held_states
@@ -33,7 +34,7 @@ def _study(args: argparse.Namespace) -> int:
     names = corner_names(args.corner)
     rc = max(_locked("study", _study_corner)(args, name) for name in names)
     if len(names) > 1 and not args.pins:
-        rc = max(rc, _report_corners(Path(args.out), names, args.cells))
+        rc = max(rc, _report_corners(StudyConfig(out=Path(args.out), view=args.view).view_dir, names, args.cells))
     return rc
 
 
@@ -54,7 +55,7 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
-                      progress=not args.quiet, executor=args.executor, scheduler=args.scheduler)
+                      progress=not args.quiet, executor=args.executor, scheduler=args.scheduler, view=args.view)
     stats = run_truth(cfg)
     d = cfg.corner_dir
     sections = [report.truth_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "shapes.csv"),
@@ -99,7 +100,7 @@ def _timing(args: argparse.Namespace) -> int:
 
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, jobs=args.jobs,
-                      cache=not args.no_cache, progress=not args.quiet)
+                      cache=not args.no_cache, progress=not args.quiet, view=args.view)
     stats = run_timing(cfg)
     summary = pd.read_csv(cfg.corner_dir / "timing_summary.csv")
     delay = summary[summary.table.str.endswith(("rise", "fall", "transition"))]
@@ -122,7 +123,7 @@ def _states(args: argparse.Namespace) -> int:
 
 
 def _liberty(args: argparse.Namespace) -> int:
-    cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, progress=False)
+    cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, progress=False, view=args.view)
     try:
         paths = run_liberty(cfg)
     except (LibertyError, CheckError) as exc:
@@ -149,7 +150,7 @@ def _check_liberty(args: argparse.Namespace) -> int:
 
 def _playback(args: argparse.Namespace) -> int:
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
-                      corner=args.corner, jobs=args.jobs, progress=not args.quiet)
+                      corner=args.corner, jobs=args.jobs, progress=not args.quiet, view=args.view)
     setup = make_setup(cfg)
     if args.netlist:  # a netlist variant (a planted fault) replaces the kit's subckts it defines
         for sub in read_variant(Path(args.netlist), setup.netlists).values():
@@ -166,7 +167,7 @@ def _playback(args: argparse.Namespace) -> int:
 
 def _keeper_sweep(args: argparse.Namespace) -> int:
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
-                      corner=args.corner, jobs=args.jobs, shapes=args.shapes, progress=not args.quiet)
+                      corner=args.corner, jobs=args.jobs, shapes=args.shapes, progress=not args.quiet, view=args.view)
     points = [parse_point(p) for p in args.points] if args.points else list(DEFAULT_POINTS)
     stats = run_keeper_sweep(cfg, points, all_held=args.all_states)
     print(json.dumps({k: v for k, v in stats.items() if k != "liberty"}))
@@ -176,7 +177,7 @@ def _keeper_sweep(args: argparse.Namespace) -> int:
 
 
 def _ro(args: argparse.Namespace) -> int:
-    cfg = StudyConfig(out=Path(args.out), corner=args.corner, jobs=args.jobs, progress=not args.quiet)
+    cfg = StudyConfig(out=Path(args.out), corner=args.corner, jobs=args.jobs, progress=not args.quiet, view=args.view)
     if args.lib:  # one library, with the kit netlists or the subckts of --netlist
         subs = read_variant(Path(args.netlist)) if args.netlist else {}
         points = [RoPoint(Path(args.lib).stem, 1.0, 1.0, Path(args.lib), subs)]
@@ -276,9 +277,14 @@ def _locked(kind: str, fn: Callable[..., int]) -> Callable[..., int]:
     corner is the first of `more` where given (a study of several corners), else args.corner."""
     def run(args: argparse.Namespace, *more: str) -> int:
         corner = more[0] if more else getattr(args, "corner", "typ")
-        with folder_lock(StudyConfig(out=Path(args.out), corner=corner).corner_dir, kind):
+        view = getattr(args, "view", "plain")
+        with folder_lock(StudyConfig(out=Path(args.out), corner=corner, view=view).corner_dir, kind):
             return fn(args, *more)
     return run
+
+
+VIEW_HELP = ("plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout "
+             "netlists with parasitic capacitance, results under <out>/extracted/")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -299,6 +305,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--executor", choices=("threads", "dask"), default="threads",
                    help="threads: the local pool (default); dask: an existing dask.distributed cluster")
     s.add_argument("--scheduler", help="the Dask scheduler's address, e.g. tcp://host:8786")
+    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_study)
 
     s = sub.add_parser("corners", help="arc-set and define_corners checks of the corner libraries, out/corners.md")
@@ -332,6 +339,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
+    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_locked("study", _timing))
 
     s = sub.add_parser("states", help="print the held-state table")
@@ -342,6 +350,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
+    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_locked("study", _liberty))
 
     s = sub.add_parser("check-liberty", help="OpenSTA reads the files clean; optionally map a design with Yosys")
@@ -365,6 +374,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--jobs", type=at_least_1, default=None)
     s.add_argument("--random", type=at_least_0, default=6, help="random widths per cell besides the grid midpoints")
     s.add_argument("--quiet", action="store_true")
+    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_locked("study", _playback))
 
     s = sub.add_parser("keeper-sweep", help="keeper strength against immunity, the rules and clock-to-Q")
@@ -378,6 +388,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--jobs", type=at_least_1, default=None)
     s.add_argument("--shapes", type=at_least_1, default=100, help="evaluation shapes per cell/pin/state and point")
     s.add_argument("--quiet", action="store_true")
+    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_locked("keeper", _keeper_sweep))
 
     s = sub.add_parser("ro", help="ring-oscillator periods: OpenSTA on our Liberty against ngspice")
@@ -388,6 +399,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None)
     s.add_argument("--quiet", action="store_true")
+    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_locked("keeper", _ro))
 
     s = sub.add_parser("crosstalk", help="coupled glitches of a routed design (SPEF) against the noise tables, "

@@ -16,7 +16,7 @@ import pandas as pd
 
 from .. import report
 from ..files import replace_atomically
-from ..kit.netlist import read_cells
+from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
 from ..kit.stimulus import HeldState, held_states, input_pins
@@ -48,6 +48,7 @@ class StudyConfig:
     progress: bool = True
     executor: str = "threads"  # or "dask": the tasks go to the cluster at `scheduler`
     scheduler: str | None = None
+    view: str = "plain"  # or "extracted": kit/extract.py's layout netlists, results under out/extracted/
 
     def __post_init__(self) -> None:
         # 0 jobs would silently mean every core; 0 shapes leaves an empty shapes.csv behind
@@ -57,9 +58,14 @@ class StudyConfig:
             raise ValueError(f"shapes must be at least 1, got {self.shapes}")
 
     @property
+    def view_dir(self) -> Path:
+        """The plain view writes into out/, another view into out/<view>/."""
+        return self.out if self.view == "plain" else self.out / self.view
+
+    @property
     def corner_dir(self) -> Path:
-        """typ writes straight into out/; other corners into out/<corner>/."""
-        return self.out if self.corner == "typ" else self.out / self.corner
+        """typ writes straight into the view's folder; other corners into <view folder>/<corner>/."""
+        return self.view_dir if self.corner == "typ" else self.view_dir / self.corner
 
     @property
     def cache_dir(self) -> Path:
@@ -72,7 +78,8 @@ def make_setup(cfg: StudyConfig) -> Setup:
         raise KeyError(f"{cfg.corner!r} is a set of corners: run each of {corner_names(cfg.corner)}")
     kit = find_kit()
     corner = CORNERS[cfg.corner]
-    return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), read_cells(kit, cfg.cells))
+    return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), view_cells(kit, cfg.cells, cfg.view, cfg.cache_dir),
+                 view=cfg.view, extract_cache=cfg.cache_dir)
 
 
 def make_engine(cfg: StudyConfig, setup: Setup) -> Engine:

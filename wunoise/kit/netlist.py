@@ -29,11 +29,21 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    """A parasitic capacitor of an extracted view (kit/extract.py): no channel, no gate."""
+    name: str  # C12
+    a: str
+    b: str
+    farads: float
+
+
+@dataclass(frozen=True)
 class Subckt:
     name: str
     pins: tuple[str, ...]
     devices: tuple[Device, ...]
     text: str  # the .subckt ... .ends block as it stands in the netlist
+    caps: tuple[Capacitor, ...] = ()  # the extracted view's parasitics; none in the kit's netlist
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -63,16 +73,19 @@ def parse_subckts(text: str) -> dict[str, Subckt]:
     out: dict[str, Subckt] = {}
     for m in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends[^\n]*", text, re.M | re.S | re.I):
         name, pins, body = m.group(1), m.group(2).split(), m.group(3)
-        devices = []
+        devices, caps = [], []
         for line in body.splitlines():
             f = line.split()
             if not f or f[0].startswith("*"):
+                continue
+            if f[0].upper().startswith("C") and len(f) == 4:
+                caps.append(Capacitor(f[0], f[1], f[2], spice_number(f[3])))
                 continue
             if not f[0].upper().startswith("X") or len(f) < 6:
                 raise KitError(f"unexpected line in subckt {name}: {line!r}")
             params = tuple(tuple(p.split("=", 1)) for p in f[6:])
             devices.append(Device(f[0], f[1], f[2], f[3], f[4], f[5], params))  # type: ignore[arg-type]
-        out[name] = Subckt(name, tuple(pins), tuple(devices), m.group(0) + "\n")
+        out[name] = Subckt(name, tuple(pins), tuple(devices), m.group(0) + "\n", tuple(caps))
     return out
 
 

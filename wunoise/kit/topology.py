@@ -120,10 +120,35 @@ def declared_storage(sub: Subckt) -> frozenset[str]:
     return frozenset(found)
 
 
+def merge_fingers(devices: tuple[Device, ...]) -> tuple[tuple[Device, ...], dict[str, tuple[str, ...]]]:
+    """Parallel devices (same type, gate, bulk, length and channel nets) as one device of their
+    summed width, as netgen merges them: an extracted ng=2 device is two parallel devices, which
+    as separate edges would double every series path through it. Returns the devices (a merged
+    one named after its first finger, its w/ad/as/pd/ps summed) and each name's fingers."""
+    groups: dict[tuple, list[Device]] = {}
+    for d in devices:
+        groups.setdefault((d.model, d.g, d.b, frozenset((d.d, d.s)), d.param("l")), []).append(d)
+    merged, fingers = [], {}
+    for ds in groups.values():
+        first = ds[0]
+        fingers[first.name] = tuple(d.name for d in ds)
+        if len(ds) == 1:
+            merged.append(first)
+            continue
+        params = dict(first.params)
+        for key in ("w", "ad", "as", "pd", "ps"):
+            if key in params:
+                params[key] = f"{sum(d.param(key) * _mult(d) for d in ds):.6g}"
+        if "m" in params:
+            params["m"] = "1"
+        merged.append(Device(first.name, first.d, first.g, first.s, first.b, first.model, tuple(params.items())))
+    return tuple(merged), fingers
+
+
 class Topology:
     def __init__(self, sub: Subckt):
         self.sub = sub
-        self.devices = sub.devices
+        self.devices, self.fingers = merge_fingers(sub.devices)
         gates = {d.g for d in self.devices}
         self.logic = frozenset((gates | set(sub.outputs)) - set(RAILS) - set(sub.inputs))
         self._paths: dict[str, list[ChannelPath]] = {}

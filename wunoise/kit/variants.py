@@ -77,7 +77,8 @@ def keeper_devices(sub: Subckt) -> dict[str, tuple[str, ...]]:
         if d.name in mine and dict(d.params).get("ng", "1") != "1":
             raise KeeperError(f"{sub.name}: keeper device {d.name} has ng={dict(d.params)['ng']}; "
                               "the perimeter rule of kit.scale_devices is for one finger")
-    return keepers
+    # every finger of a keeper device (an extracted view's parallel devices) scales with it
+    return {node: tuple(sorted(f for n in names for f in topo.fingers[n])) for node, names in keepers.items()}
 
 
 def keeper_variant(sub: Subckt, point: KeeperPoint) -> Subckt:

@@ -286,7 +286,8 @@ class LibraryContext:
 def library_context(setup: Setup, suffix: str = "") -> LibraryContext:
     """The Liberty context of a setup: shipped header, its load unit, and the library name from
     the corner family (the study's library; a keeper point's or the ring inverter's with a suffix)."""
-    return LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, setup.corner.family) + suffix)
+    view = "" if setup.view == "plain" else f"_{setup.view}"  # wunoise_sg13g2_typ_1p20V_25C_extracted
+    return LibraryContext(setup.header, setup.c_load_f, library_name(setup.header, setup.corner.family) + view + suffix)
 
 
 def library_name(header: LibertyHeader, corner: str) -> str:

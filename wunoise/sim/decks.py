@@ -10,8 +10,9 @@ from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 from string import Template
-from typing import Mapping
+from typing import Mapping, Sequence
 
+from ..kit.extract import view_cells
 from ..kit.netlist import Subckt
 from ..kit.pdk import Corner, Kit
 from ..kit.shipped import LibertyHeader
@@ -59,6 +60,8 @@ class Setup:
     glitch_start: str = "held"
     held_window_s: float = HELD_WINDOW_S
     step_s: float = 10e-12  # fixed step; with the glitch's own breakpoints within 0.6 mV of 1 ps
+    view: str = "plain"  # plain: the kit's netlists; extracted: kit/extract.py's (in extract_cache)
+    extract_cache: Path | None = None
 
     def __post_init__(self) -> None:
         if self.glitch_start not in GLITCH_STARTS:
@@ -71,6 +74,10 @@ class Setup:
     @property
     def temp(self) -> float:
         return self.header.temperature
+
+    def cells(self, names: Sequence[str]) -> dict[str, Subckt]:
+        """Further cells (a ring's inverter, a path's gates) in this setup's view."""
+        return view_cells(self.kit, names, self.view, self.extract_cache)
 
     def with_netlist(self, subckt: Subckt) -> "Setup":
         return replace(self, netlists={**self.netlists, subckt.name: subckt})

@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..kit.netlist import Subckt, read_cells
+from ..kit.netlist import Subckt
 from ..sim.decks import Setup, pwl, render
 from ..sim.ngspice import Sim
 from ..tools.opensta import run_sta
@@ -93,9 +93,10 @@ def spice_body(netlist: Netlist, subckts: dict[str, Subckt]) -> str:
 
 
 def netlist_subckts(setup: Setup, netlist: Netlist) -> dict[str, Subckt]:
-    """The subckts of every cell used: our (possibly variant) netlists first, then the kit's."""
+    """The subckts of every cell used: our (possibly variant) netlists first, then the kit's in
+    the setup's view."""
     cells = sorted({i.cell for i in netlist.instances})
-    kit = read_cells(setup.kit, [c for c in cells if c not in setup.netlists])
+    kit = setup.cells([c for c in cells if c not in setup.netlists])
     return {c: setup.netlists.get(c) or kit[c] for c in cells}
 
 

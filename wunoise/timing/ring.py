@@ -27,7 +27,7 @@ from typing import Mapping, Sequence
 
 import pandas as pd
 
-from ..kit.netlist import Subckt, read_cells
+from ..kit.netlist import Subckt
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Engine, Simulator
 from ..sim.ngspice import Sim, SimError
@@ -170,7 +170,7 @@ def _inverter_task(setup: Setup, item: tuple[str, float], sim: Simulator) -> obj
 
 def inverter_timing(engine: Engine, setup: Setup) -> dict:
     """sg13g2_inv_1 A->Y on the header's delay template grid, in the per-cell timing schema."""
-    setup = setup.with_netlist(read_cells(setup.kit, [INVERTER])[INVERTER])
+    setup = setup.with_netlist(setup.cells([INVERTER])[INVERTER])
     idx1 = list(setup.header.delay_template["index_1"])  # type: ignore[call-overload]
     idx2 = list(setup.header.delay_template["index_2"])  # type: ignore[call-overload]
     cidx1 = list(setup.header.constraint_template["index_1"])  # type: ignore[call-overload]

@@ -88,7 +88,9 @@ def main() -> int:
         ("kit models", check_models(root)),
         ("sta", check_tool("sta", "OpenSTA reads and times the Liberty we write")),
         ("yosys", check_tool("yosys", "maps the ring design with our Liberty")),
-        ("magic", check_tool("magic", "extracts the SRAM bitline capacitance from the macro GDS (issue 15)")),
+        ("magic", check_tool("magic", "extracts the SRAM bitline capacitance from the macro GDS (issue 15) and the "
+                                      "cells' layout for the extracted view")),
+        ("netgen", check_tool("netgen", "LVS of each extracted cell against the kit netlist")),
     ]
     for name, problem in checks:
         print(f"prerequisite {name:<10} {'ok' if not problem else 'MISSING: ' + problem}")
