@@ -58,17 +58,13 @@ def test_unknown_cell_or_pin_is_a_clear_error():
 
 
 @pytest.mark.parametrize("start", ["held", "write"])
-def test_glitch_before_the_cell_settles_is_an_error(engine, setup, monkeypatch, start):
+def test_glitch_before_the_cell_settles_is_an_error(engine, setup, start):
     """0.5 ns after the held levels the scan flop's master is still moving: the held run (or,
     on the reference path, the glitch deck itself) says so."""
-    from wunoise.kit.stimulus import EDGE_S
-    from wunoise.noise import glitch, held
     from wunoise.sim.ngspice import SimError
 
     st = _state("sg13g2_sdfrbpq_1", "CLK", "q1_clk0")
-    monkeypatch.setattr(glitch, "T_GLITCH", 0.95e-9)
-    monkeypatch.setattr(held, "T_SAVE", 0.95e-9 - EDGE_S)
-    s = replace(setup, glitch_start=start)
+    s = replace(setup, glitch_start=start, t_glitch_s=0.95e-9)
     with pytest.raises(SimError, match="not settled before the glitch: net6 moved"):
         engine.map(lambda _, sim: run_glitch(sim, s, st, 0.3e-9, 0.0), [0], "early")
 

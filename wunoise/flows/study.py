@@ -19,7 +19,7 @@ from ..files import replace_atomically
 from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
-from ..kit.stimulus import HeldState, held_states, input_pins
+from ..kit.stimulus import T_GLITCH_BY_VIEW, HeldState, held_states, input_pins
 from ..liberty import checks, noise_playback
 from ..liberty.writer import library_context, noise_sources, noise_tables, write_libraries
 from ..noise import bisection, glitch, grid, rules, sampling
@@ -78,8 +78,9 @@ def make_setup(cfg: StudyConfig) -> Setup:
         raise KeyError(f"{cfg.corner!r} is a set of corners: run each of {corner_names(cfg.corner)}")
     kit = find_kit()
     corner = CORNERS[cfg.corner]
-    return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), view_cells(kit, cfg.cells, cfg.view, cfg.cache_dir),
-                 view=cfg.view, extract_cache=cfg.cache_dir)
+    cells = view_cells(kit, cfg.cells, cfg.view, cfg.cache_dir)
+    return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), cells, view=cfg.view,
+                 extract_cache=cfg.cache_dir, t_glitch_s=T_GLITCH_BY_VIEW[cfg.view])
 
 
 def make_engine(cfg: StudyConfig, setup: Setup) -> Engine:
@@ -244,7 +245,7 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
     paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
     write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")
     (liberty_dir(cfg) / "clock_to_q.md").write_text(
-        compare.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library))
+        compare.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library, cfg.view))
     for path in paths:
         one = [c for c in cells if path.stem == c] or list(cells)
         result = checks.check_roundtrip(path, checks.expected_tables(ctx, one, timing, tables))

@@ -23,6 +23,11 @@ T_WRITE_ON = 0.05e-9
 T_WRITE_OFF = 0.35e-9
 T_HOLD = 0.45e-9
 T_GLITCH = 1.10e-9
+# The extracted view's glitch instant (sim/decks.Setup.t_glitch_s): its layout capacitance slows
+# the scan flops' master, which at T_GLITCH still moved 28 mV (sdfrbpq_1) and 18 mV (sdfbbp_1) in
+# 0.1 ns, against 1.7 mV at worst in the plain view. 0.2 ns more: 1.1 mV at worst over all 74 held
+# states (0.1 ns more: 4.6 mV). Measured 2026-12-16, typ.
+T_GLITCH_BY_VIEW = {"plain": T_GLITCH, "extracted": T_GLITCH + 0.2e-9}
 
 
 @dataclass(frozen=True)

@@ -9,7 +9,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ..kit.netlist import Subckt, scale_devices
+from ..kit.netlist import Subckt, parse_subckts, scale_devices
 
 
 class FaultError(RuntimeError):
@@ -117,3 +117,19 @@ def scale_noise_widths(lib: Path, out: Path, factor: float) -> Path:
 def longer_devices(sub: Subckt, names: set[str], factor: float = 2.0) -> Subckt:
     """The named transistors' length multiplied (a weaker keeper, a slower path)."""
     return scale_devices(sub, names, l=factor)
+
+
+def scale_net_capacitance(sub: Subckt, net: str, factor: float) -> Subckt:
+    """Every parasitic capacitor on one net of an extracted view multiplied (its coupling and
+    ground capacitance), every other character of the subckt unchanged."""
+    hit = [c for c in sub.caps if net in (c.a, c.b)]
+    if not hit:
+        raise FaultError(f"{sub.name} has no parasitic capacitor on {net}")
+    names = {c.name: c for c in hit}
+    lines = []
+    for line in sub.text.splitlines():
+        f = line.split()
+        if f and f[0] in names:
+            line = f"{f[0]} {f[1]} {f[2]} {names[f[0]].farads * factor:.6g}"
+        lines.append(line)
+    return parse_subckts("\n".join(lines) + "\n")[sub.name]

@@ -21,18 +21,18 @@ import math
 from dataclasses import dataclass
 from typing import Callable
 
-from ..kit.stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform, spec
+from ..kit.stimulus import EDGE_S, HeldState, input_pins, pin_waveform, spec
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import ALTER_MARK, STOP_MARK, Sim, SimError
-from .held import SETTLED_V, T_SAVE, HeldBias, held_bias, logic_nodes, probe
+from .held import SETTLED_V, HeldBias, held_bias, logic_nodes, probe
 
 GLITCH_SEGMENTS = 20  # PWL pieces per glitch edge; see glitch_corners
 SPAN_QUANTUM_S = 0.25e-9  # stop times are rounded up to this, so nearby widths share a circuit
 UNDECIDED_RERUN = 4  # an undecided output is rerun with this many times the window
 SETTLE_CHECK_S = 0.3e-9  # the output must agree at the end and this long before it
 GLITCH_MEASURES = ("out_pre", "out_max", "out_min", "out_end", "out_late", "vin_max", "vin_min")
-LEAD_S = T_GLITCH - T_SAVE  # a held-start deck's glitch begins this long after its t=0
+LEAD_S = EDGE_S  # a held-start deck's glitch begins this long after its t=0 (held.t_save)
 SETTLE_TOL_FRAC = 0.1  # a node within 10 % VDD of a rail (or its held level) is back; as the reference's end check
 HOLD_S = 0.1e-9  # ... for the last 0.1 ns of the window
 STOP_TOL_FRAC = 0.05  # a breakpoint ends a run once every watched node is this close to its decided level
@@ -40,7 +40,7 @@ PEAK_TOL_V = 2e-3  # the pin's voltage against the glitch drawn (ngspice misread
 DECIDES = ("crossing", "state")
 
 
-def glitch_corners(level_v: float, peak_v: float, width_s: float, t0_s: float = T_GLITCH) -> list[tuple[float, float]]:
+def glitch_corners(level_v: float, peak_v: float, width_s: float, t0_s: float) -> list[tuple[float, float]]:
     """The triangle as 2*GLITCH_SEGMENTS collinear PWL pieces.
 
     Every corner is a breakpoint where ngspice lands a step, so inside the glitch the step
@@ -98,8 +98,8 @@ def glitch_sim(setup: Setup, st: HeldState, width_s: float, height_v: float, win
     cell, vdd = st.cell, setup.vdd
     window = window_s or setup.window_s
     level, peak = glitch_levels(st, vdd, height_v)
-    glitch = glitch_corners(level, peak, width_s)
-    tstop = T_GLITCH + span_for(width_s) + window
+    glitch = glitch_corners(level, peak, width_s, setup.t_glitch_s)
+    tstop = setup.t_glitch_s + span_for(width_s) + window
     tmax = setup.step_s
     lines, base_lines = source_lines(st, pwl(pin_waveform(st, st.pin, vdd) + glitch),
                                      lambda pin: f"PWL({pwl(pin_waveform(st, pin, vdd))})")
@@ -108,7 +108,7 @@ def glitch_sim(setup: Setup, st: HeldState, width_s: float, height_v: float, win
     values = dict(setup.common(cell), settle_measures=settle, title=f"{st.key} w={width_s:.4e} h={height_v:.4f}",
                   victim=st.pin, victim_node=st.pin.lower(), out=out, c_load=f"{setup.c_load_f:.4e}",
                   tstep=f"{tmax:.3e}", tmax=f"{tmax:.3e}", tstop=f"{tstop:.4e}",
-                  t_check=f"{T_GLITCH - EDGE_S:.4e}", t_glitch=f"{T_GLITCH:.4e}",
+                  t_check=f"{setup.t_glitch_s - EDGE_S:.4e}", t_glitch=f"{setup.t_glitch_s:.4e}",
                   t_late=f"{tstop - SETTLE_CHECK_S:.4e}", t_end=f"{tstop - 2e-12:.4e}", vhalf=f"{vdd / 2:g}")
     deck = render("glitch", **values, sources=lines)
     base = render("glitch", **values | {"title": st.key}, sources=base_lines)
@@ -124,14 +124,14 @@ def _settle_measures(setup: Setup, cell: str) -> tuple[str, tuple[str, ...]]:
     for node in logic_nodes(setup.netlists[cell]):
         n = node.lower()
         ref = f"v({n})" if node in pins else f"v(xdut.{n})"
-        lines.append(f".meas tran sa_{n} FIND {ref} AT={T_GLITCH - EDGE_S - 0.1e-9:.4e}")
-        lines.append(f".meas tran sb_{n} FIND {ref} AT={T_GLITCH - EDGE_S:.4e}")
+        lines.append(f".meas tran sa_{n} FIND {ref} AT={setup.t_glitch_s - EDGE_S - 0.1e-9:.4e}")
+        lines.append(f".meas tran sb_{n} FIND {ref} AT={setup.t_glitch_s - EDGE_S:.4e}")
         names += [f"sa_{n}", f"sb_{n}"]
     return "\n".join(lines), tuple(names)
 
 
 def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: float,
-             m: dict[str, float]) -> tuple[Outcome, bool]:
+             m: dict[str, float], t_glitch_s: float) -> tuple[Outcome, bool]:
     """Outcome of one run and whether its output settled; a bad write or glitch is an error."""
     want = st.out_level * vdd
     if abs(m["out_pre"] - want) > 0.1 * vdd:
@@ -153,7 +153,7 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
     settled = end_high == late_high and near_rail
     recovery = None
     if crossed and "t_cross" in m:
-        recovery = max(0.0, m["t_cross"] - (T_GLITCH + width_s))
+        recovery = max(0.0, m["t_cross"] - (t_glitch_s + width_s))
     return Outcome(crossed, end_high != bool(st.out_level), recovery), settled
 
 
@@ -279,7 +279,7 @@ def _run_written(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: fl
     """The reference: every deck writes the state; always decides the stored state."""
     for window in (setup.window_s, UNDECIDED_RERUN * setup.window_s):
         sim = glitch_sim(setup, st, width_s, height_v, window)
-        outcome, settled = classify(sim, st, width_s, height_v, setup.vdd, sim_runner.run(sim))
+        outcome, settled = classify(sim, st, width_s, height_v, setup.vdd, sim_runner.run(sim), setup.t_glitch_s)
         if settled:
             return outcome
     raise SimError(sim.name, None, f"output undecided after a {UNDECIDED_RERUN * setup.window_s * 1e9:.1f} ns window")

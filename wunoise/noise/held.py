@@ -12,15 +12,14 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..kit.netlist import Subckt
-from ..kit.stimulus import EDGE_S, T_GLITCH, HeldState, input_pins, pin_waveform, spec
+from ..kit.stimulus import EDGE_S, HeldState, input_pins, pin_waveform, spec
 from ..kit.topology import RAILS, Topology
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import Sim, SimError
 
-T_SAVE = T_GLITCH - EDGE_S  # every net is read here: the glitch decks start at this instant
 HELD_TOL_FRAC = 0.1  # the held output must sit within 10 % VDD of its level
-SETTLED_V = 10e-3  # a logic node that moves more than this in the 0.1 ns before T_SAVE is still settling
+SETTLED_V = 10e-3  # a logic node that moves more than this in the 0.1 ns before t_save is still settling
 SETTLE_LOOKBACK_S = 0.1e-9
 
 
@@ -40,6 +39,11 @@ def probe(sub: Subckt, net: str) -> str:
     return net.lower() if net in sub.pins else f"xdut.{net.lower()}"
 
 
+def t_save(setup: Setup) -> float:
+    """Every net is read here, EDGE_S before the setup's glitch instant: the glitch decks start here."""
+    return setup.t_glitch_s - EDGE_S
+
+
 def held_sim(setup: Setup, st: HeldState) -> Sim:
     sub = setup.netlists[st.cell]
     vdd = setup.vdd
@@ -47,19 +51,19 @@ def held_sim(setup: Setup, st: HeldState) -> Sim:
     names, lines = [], []
     for n in cell_nets(sub):
         names.append(f"lv_{n.lower()}")
-        lines.append(f".meas tran {names[-1]} FIND v({probe(sub, n)}) AT={T_SAVE:.4e}")
+        lines.append(f".meas tran {names[-1]} FIND v({probe(sub, n)}) AT={t_save(setup):.4e}")
     for n in logic_nodes(sub):
         names.append(f"sa_{n.lower()}")
-        lines.append(f".meas tran {names[-1]} FIND v({probe(sub, n)}) AT={T_SAVE - SETTLE_LOOKBACK_S:.4e}")
+        lines.append(f".meas tran {names[-1]} FIND v({probe(sub, n)}) AT={t_save(setup) - SETTLE_LOOKBACK_S:.4e}")
     deck = render("held", **setup.common(st.cell), title=st.key, out=spec(st.cell).output.lower(),
                   c_load=f"{setup.c_load_f:.4e}", sources=sources, tstep=f"{setup.step_s:.3e}",
-                  tstop=f"{T_GLITCH:.4e}", measures="\n".join(lines))
+                  tstop=f"{setup.t_glitch_s:.4e}", measures="\n".join(lines))
     return Sim(f"{st.cell}-{st.pin}-{st.state}-held", deck, tuple(names), reuse=True)
 
 
 @dataclass(frozen=True)
 class HeldBias:
-    """Every net's voltage (V) at T_SAVE, and the nodes whose return decides a glitch's end."""
+    """Every net's voltage (V) at t_save, and the nodes whose return decides a glitch's end."""
     levels: dict[str, float]  # cell nets, then the inputs at their held levels
     watched: tuple[str, ...]  # the output, then every logic node (a pulse still in flight shows on one)
     storage: tuple[str, ...]  # the storage pairs' nodes: what flips with the state

@@ -106,7 +106,11 @@ CLOCK_BINS_PCT = (-np.inf, -25, -10, -5, -2, 2, 5, 10, 25, np.inf)
 CLOCK_ARC_TYPES = ("rising_edge", "falling_edge")
 
 
-def clock_to_q_summary(vs_shipped: pd.DataFrame, shipped_library: str) -> str:
+NETLISTS = {"plain": "plain netlist, no parasitics",
+            "extracted": "magic-extracted layout netlist with its parasitic capacitance"}
+
+
+def clock_to_q_summary(vs_shipped: pd.DataFrame, shipped_library: str, view: str = "plain") -> str:
     """Markdown: our clock-to-output tables against the kit's shipped ones (timing_vs_shipped.csv),
     median and worst relative error per arc and table, and a per-cell histogram."""
     arc_type = vs_shipped.arc.str.split().str[-1]
@@ -114,8 +118,8 @@ def clock_to_q_summary(vs_shipped: pd.DataFrame, shipped_library: str) -> str:
     clk["err_pct"] = 100 * clk.rel_err
     lines = [f"## Clock-to-output tables against the kit's shipped tables ({shipped_library})",
              "",
-             "rel err = (ours - shipped) / shipped over every point of the 7x7 grid (plain netlist, no "
-             "parasitics; ours measured in ngspice with the header's thresholds).",
+             f"rel err = (ours - shipped) / shipped over every point of the 7x7 grid ({NETLISTS[view]}; "
+             "ours measured in ngspice with the header's thresholds).",
              "",
              "| cell | arc | table | median abs err % | worst err % | points beyond 25 % |",
              "|---|---|---|---|---|---|"]
