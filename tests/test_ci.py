@@ -35,8 +35,12 @@ CLK_TO_Q_MEDIAN_TOL_PCT = 25.0  # issue 5: clock-to-Q against the shipped tables
 
 
 class CI:
-    def __init__(self, out: Path):
-        self.cfg = StudyConfig(out=out, cells=CI_CELLS, shapes=CI_SHAPES, progress=False)
+    """A fresh characterisation (by default CI's two cells; tests/test_extracted.py runs one in
+    the extracted view)."""
+
+    def __init__(self, out: Path, cfg: StudyConfig | None = None):
+        self.cfg = cfg or StudyConfig(out=out, cells=CI_CELLS, shapes=CI_SHAPES, progress=False)
+        cells = self.cfg.cells
         self.figures: dict[str, object] = {}
         t0 = time.monotonic()
         self.figures["truth"] = run_truth(self.cfg)
@@ -46,13 +50,13 @@ class CI:
         self.lib = merged_liberty(self.cfg)
         self.setup = make_setup(self.cfg)
         self.engine = make_engine(self.cfg, self.setup)
-        self.curves = pd.read_csv(out / "curves.csv")
-        grids = pd.read_csv(out / "widths.csv")
-        self.widths = {c: noise_playback.playback_widths(grid_of(grids, c), PLAYBACK_RANDOM, hash_seed(c)) for c in CI_CELLS}
+        self.curves = pd.read_csv(self.cfg.corner_dir / "curves.csv")
+        grids = pd.read_csv(self.cfg.corner_dir / "widths.csv")
+        self.widths = {c: noise_playback.playback_widths(grid_of(grids, c), PLAYBACK_RANDOM, hash_seed(c)) for c in cells}
         self.states = all_states(self.cfg)
         self.direct = noise_playback.direct_heights(self.setup, self.states, self.widths, self.engine,
                                             noise_playback.curve_guess(self.curves, self.setup.vdd))
-        self.arcs = arc_playback.arc_playback(self.lib, self.setup, CI_CELLS, self.engine)
+        self.arcs = arc_playback.arc_playback(self.lib, self.setup, cells, self.engine)
         self.figures["characterisation_s"] = round(time.monotonic() - t0, 1)
 
     def save(self) -> None:

@@ -7,17 +7,15 @@ from __future__ import annotations
 import json
 import os
 import re
-import shutil
 import time
 from pathlib import Path
 
-import pandas as pd
 import pytest
 
 from conftest import CASES
+from test_ci import CI
 
-from wunoise.flows.study import (StudyConfig, all_states, grid_of, make_engine, make_setup, merged_liberty,
-                                  run_liberty, run_rules, run_timing, run_truth)
+from wunoise.flows.study import StudyConfig
 from wunoise.kit.extract import extraction, view_cells
 from wunoise.kit.netlist import parse_subckts, read_cells
 from wunoise.kit.pdk import CORNERS, DEFAULT_CELLS, Kit, KitError
@@ -32,7 +30,6 @@ from wunoise.timing import arc_playback
 CELLS = (*DEFAULT_CELLS, "sg13g2_inv_1")
 CELL = "sg13g2_dlhq_1"
 CI_SHAPES = 100
-PLAYBACK_RANDOM = 2
 
 
 @pytest.fixture(scope="module")
@@ -141,38 +138,16 @@ def test_keeper_variant_scales_every_finger(extracted):
 
 # --- CI: dlhq_1 characterised fresh in the extracted view ------------------------------------
 
-class Run:
-    def __init__(self, out: Path):
-        self.cfg = StudyConfig(out=out, cells=(CELL,), shapes=CI_SHAPES, progress=False, view="extracted")
-        self.figures: dict[str, object] = {}
-        t0 = time.monotonic()
-        self.figures["truth"] = run_truth(self.cfg)
-        run_rules(self.cfg)
-        self.figures["timing"] = run_timing(self.cfg)
-        self.libs = run_liberty(self.cfg)
-        self.lib = merged_liberty(self.cfg)
-        self.setup = make_setup(self.cfg)
-        self.engine = make_engine(self.cfg, self.setup)
-        self.curves = pd.read_csv(self.cfg.corner_dir / "curves.csv")
-        grids = pd.read_csv(self.cfg.corner_dir / "widths.csv")
-        self.widths = {CELL: noise_playback.playback_widths(grid_of(grids, CELL), PLAYBACK_RANDOM, 16)}
-        self.states = all_states(self.cfg)
-        self.direct = noise_playback.direct_heights(self.setup, self.states, self.widths, self.engine,
-                                                    noise_playback.curve_guess(self.curves, self.setup.vdd))
-        self.arcs = arc_playback.arc_playback(self.lib, self.setup, (CELL,), self.engine)
-        self.figures["characterisation_s"] = round(time.monotonic() - t0, 1)
-
-
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     out = Path(os.environ.get("WUNOISE_CI_OUT") or tmp_path_factory.mktemp("ci_extracted"))
-    r = Run(out)
+    r = CI(out, StudyConfig(out=out, cells=(CELL,), shapes=CI_SHAPES, progress=False, view="extracted"))
     yield r
     (out / "ci_extracted_figures.json").write_text(json.dumps(r.figures, indent=1, default=str))
     r.engine.close()
 
 
-def record(r: Run, key: str, value: object) -> None:
+def record(r: CI, key: str, value: object) -> None:
     r.figures[key] = value
     print(f"\n{key}: {value}")
 

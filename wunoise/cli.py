@@ -224,6 +224,24 @@ def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
         print(f"wrote {write_report(Path(args.report), cfg.out, [s['case'] for s in summaries], made_by)}")
     return 0 if all(s["ok"] for s in summaries) else 1
 
+def _extract(args: argparse.Namespace) -> int:
+    from .flows.views import run_extract
+
+    df = run_extract(StudyConfig(out=Path(args.out), cells=tuple(args.cells)))
+    print(df.to_string(index=False))
+    bad = df[df.lvs != "Circuits match uniquely."]
+    print(f"wrote {StudyConfig(out=Path(args.out), view='extracted').view_dir}/extraction.csv, netlists/<cell>.spice")
+    return 1 if len(bad) else 0
+
+
+def _views(args: argparse.Namespace) -> int:
+    from .flows.views import views_report
+
+    figures = views_report(Path(args.out), Path(args.report))
+    print(json.dumps(figures))
+    print(f"wrote {args.report}")
+    return 0
+
 
 def _count(low: int) -> Callable[[str], int]:
     def parse(text: str) -> int:
@@ -437,6 +455,16 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true")
     s.set_defaults(fn=_sram)
+
+    s = sub.add_parser("extract", help="magic extraction and netgen LVS of the cells (the extracted view's netlists)")
+    s.add_argument("--cells", nargs="+", default=[*DEFAULT_CELLS, "sg13g2_inv_1"])
+    s.add_argument("--out", default="out")
+    s.set_defaults(fn=_extract)
+
+    s = sub.add_parser("views", help="reports/views.md: the extracted view against the plain one and the kit")
+    s.add_argument("--out", default="out", help="holding both views' typ study (out/ and out/extracted/)")
+    s.add_argument("--report", default="reports/views.md")
+    s.set_defaults(fn=_views)
 
     args = p.parse_args(argv)
     try:

@@ -1,0 +1,270 @@
+"""The extracted view against the plain one and the kit: `wunoise extract` (extraction and LVS
+per cell, out/extracted/extraction.csv) and `wunoise views` (reports/views.md from the two
+views' study outputs: timing tables, immunity curves, rule conservatism, checks, ring periods).
+"""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..kit.extract import extraction
+from ..kit.netlist import read_cells
+from ..kit.pdk import find_kit
+from ..kit.topology import Topology
+from ..report import md_table, save_figure
+from ..timing.conventions import DELAY_TABLES
+from .keeper import true_height_at
+from .study import StudyConfig, write_csv
+
+SHIPPED_BOUND_PCT = 10.0  # the mission's bound: extracted delay tables against the shipped, median
+RING_BOUND_PCT = 10.0  # OpenSTA ring period against ngspice in each view
+TIMING_BINS_PCT = (-np.inf, -25, -10, -5, -2, 2, 5, 10, 25, np.inf)
+
+
+def run_extract(cfg: StudyConfig) -> pd.DataFrame:
+    """Every cell extracted and LVS-checked (or read from the cache); the netlists copied to
+    out/extracted/netlists/, one row per cell in out/extracted/extraction.csv."""
+    kit = find_kit()
+    rows = []
+    folder = StudyConfig(out=cfg.out, view="extracted").view_dir
+    for cell, ref in read_cells(kit, cfg.cells).items():
+        ex = extraction(kit, ref, cfg.cache_dir)
+        (folder / "netlists").mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ex.folder / f"{cell}.spice", folder / "netlists" / f"{cell}.spice")
+        rows.append({"cell": cell, "lvs": ex.lvs, "extract_s": ex.extract_s, "kit_devices": len(ref.devices),
+                     "extracted_devices": len(ex.subckt.devices), "merged_devices": len(Topology(ex.subckt).devices),
+                     "capacitors": len(ex.subckt.caps), "total_c_ff": round(ex.total_c_f * 1e15, 3)})
+    df = pd.DataFrame(rows)
+    write_csv(df, folder / "extraction.csv")
+    return df
+
+
+# --- timing: plain, extracted and the kit's tables --------------------------------------------
+
+def timing_frame(plain: Path, extracted: Path) -> pd.DataFrame:
+    """Delay and transition points of both views' timing_vs_shipped.csv side by side, in %."""
+    keys = ["cell", "arc", "table", "i", "j"]
+    p, e = (pd.read_csv(d / "timing_vs_shipped.csv") for d in (plain, extracted))
+    df = p.merge(e, on=keys, suffixes=("_plain", "_ext"))
+    df = df[df.table.isin(DELAY_TABLES)].copy()
+    if df.empty:
+        raise KeyError(f"no common delay table in {plain} and {extracted}: run both views' timing")
+    df["shipped"] = df.shipped_plain
+    df["plain_vs_kit_pct"] = 100 * df.rel_err_plain
+    df["ext_vs_kit_pct"] = 100 * df.rel_err_ext
+    df["ext_vs_plain_pct"] = 100 * (df.ours_ext - df.ours_plain) / df.ours_plain
+    return df
+
+
+def _med_worst(s: pd.Series) -> tuple[float, float]:
+    return float(s.abs().median()), float(s.iloc[int(np.argmax(s.abs().to_numpy()))])
+
+
+def timing_tables(df: pd.DataFrame) -> tuple[pd.DataFrame, pd.DataFrame]:
+    """Per cell/arc/table and per cell: median |err| and the signed worst of each comparison."""
+    cols = ("plain_vs_kit_pct", "ext_vs_kit_pct", "ext_vs_plain_pct")
+
+    def summary(g: pd.DataFrame) -> pd.Series:
+        out = {}
+        for c in cols:
+            med, worst = _med_worst(g[c])
+            name = c.removesuffix("_pct")
+            out[f"{name} median |%|"], out[f"{name} worst %"] = round(med, 1), round(worst, 1)
+        out["points"] = len(g)
+        return pd.Series(out)
+
+    per_arc = df.groupby(["cell", "arc", "table"], sort=False).apply(summary, include_groups=False).reset_index()
+    delays = df[df.table.isin(("cell_rise", "cell_fall"))]
+    per_cell = delays.groupby("cell", sort=False).apply(summary, include_groups=False).reset_index()
+    return per_arc, per_cell
+
+
+def timing_figure(df: pd.DataFrame, path: Path) -> Path:
+    """Per cell: histograms of the cell_rise/cell_fall error against the kit, plain and extracted."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    cells = list(dict.fromkeys(df.cell))
+    fig, axes = plt.subplots(2, (len(cells) + 1) // 2, figsize=(4 * ((len(cells) + 1) // 2), 6), squeeze=False)
+    d = df[df.table.isin(("cell_rise", "cell_fall"))]
+    bins = np.linspace(-20, 60, 41)
+    for ax, cell in zip(axes.flat, cells):
+        g = d[d.cell == cell]
+        ax.hist(g.plain_vs_kit_pct.clip(-20, 60), bins=bins, alpha=0.6, label="plain - kit")
+        ax.hist(g.ext_vs_kit_pct.clip(-20, 60), bins=bins, alpha=0.6, label="extracted - kit")
+        ax.axvline(SHIPPED_BOUND_PCT, color="k", lw=0.8, ls=":")
+        ax.set_title(cell, fontsize=9)
+        ax.set_xlabel("(ours - kit) / kit, %")
+    for ax in list(axes.flat)[len(cells):]:
+        ax.axis("off")
+    axes.flat[0].legend(fontsize=8)
+    return save_figure(fig, path, "cell_rise/cell_fall against the kit's tables: plain and extracted views", 90)
+
+
+# --- immunity curves -------------------------------------------------------------------------
+
+def curve_frame(plain: Path, extracted: Path) -> pd.DataFrame:
+    """Each plain curve point against the extracted curve of the same pin/state at that width
+    (linear in log(width) between the extracted grid's points; an immune height is inf)."""
+    p, e = (pd.read_csv(d / "curves.csv") for d in (plain, extracted))
+    rows = []
+    for (cell, pin, state), g in p.groupby(["cell", "pin", "state"], sort=False):
+        ge = e[(e.cell == cell) & (e.pin == pin) & (e.state == state)]
+        if ge.empty:
+            raise KeyError(f"{extracted / 'curves.csv'} has no curve for {cell} {pin} {state}")
+        for r in g.itertuples():
+            try:
+                h_ext = true_height_at(ge, r.width_ns)
+            except ValueError:  # outside the extracted grid
+                continue
+            h_plain = np.inf if r.immune_within_rail else float(r.height_v)
+            change = 100 * (h_ext - h_plain) / h_plain if np.isfinite(h_ext) and np.isfinite(h_plain) else np.nan
+            rows.append({"cell": cell, "pin": pin, "state": state, "polarity": r.polarity, "width_ns": r.width_ns,
+                         "plain_v": h_plain, "extracted_v": h_ext, "change_pct": change})
+    return pd.DataFrame(rows)
+
+
+def curve_table(df: pd.DataFrame) -> pd.DataFrame:
+    def summary(g: pd.DataFrame) -> pd.Series:
+        finite = g.change_pct.dropna()
+        med, worst = _med_worst(finite) if len(finite) else (np.nan, np.nan)
+        return pd.Series({"points": len(g), "both finite": len(finite), "median |change| %": round(med, 2),
+                          "worst change %": round(worst, 2),
+                          "immune in one view only": int((np.isinf(g.plain_v) != np.isinf(g.extracted_v)).sum())})
+    return df.groupby(["cell", "pin", "polarity"], sort=False).apply(summary, include_groups=False).reset_index()
+
+
+def curve_figure(plain: Path, extracted: Path, cell: str, path: Path) -> Path:
+    """Per pin: the lowest critical height over the pin's states per polarity, both views."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    views = {"plain": pd.read_csv(plain / "curves.csv"), "extracted": pd.read_csv(extracted / "curves.csv")}
+    pins = list(dict.fromkeys(views["plain"][views["plain"].cell == cell].pin))
+    fig, axes = plt.subplots(1, len(pins), figsize=(3.2 * len(pins), 3.2), squeeze=False)
+    for ax, pin in zip(axes.flat, pins):
+        for (name, c), style in zip(views.items(), ("-", "--")):
+            g = c[(c.cell == cell) & (c.pin == pin) & ~c.immune_within_rail.astype(bool)]
+            for pol, gp in g.groupby("polarity"):
+                low = gp.groupby("width_ns").height_v.min()
+                ax.plot(low.index, low.values, style, marker=".", label=f"{name} {pol}")
+        ax.set_xscale("log")
+        ax.set_title(pin, fontsize=9)
+        ax.set_xlabel("width (ns)")
+        ax.set_ylabel("critical height (V)")
+    axes.flat[0].legend(fontsize=7)
+    return save_figure(fig, path, f"{cell}: immunity curves, plain (solid) and extracted (dashed)", 90)
+
+
+# --- rules, checks, rings ----------------------------------------------------------------------
+
+def rules_table(plain: Path, extracted: Path) -> pd.DataFrame:
+    """Per cell and rule, both views: violations flagged, true violations, %con, missed."""
+    out = []
+    for view, d in (("plain", plain), ("extracted", extracted)):
+        r = pd.read_csv(d / "rules.csv")
+        g = r.groupby(["cell", "rule"], sort=False)[["viol", "true_viol", "missed"]].sum().reset_index()
+        g["con_pct"] = (100 * (g.viol - g.true_viol) / g.true_viol.where(g.true_viol > 0)).round(1)
+        out.append(g.assign(view=view))
+    df = pd.concat(out)
+    wide = df.pivot_table(index=["cell", "rule"], columns="view", values=["true_viol", "con_pct", "missed"],
+                          sort=False)
+    wide.columns = [f"{v} {k}" for k, v in wide.columns]
+    return wide[[f"{v} {k}" for v in ("plain", "extracted") for k in ("true_viol", "con_pct", "missed")]].reset_index()
+
+
+def checks_table(plain: Path, extracted: Path) -> pd.DataFrame:
+    rows = []
+    for view, d in (("plain", plain), ("extracted", extracted)):
+        verdicts = json.loads((d / "checks.json").read_text())
+        pb, arcs = pd.read_csv(d / "playback.csv"), pd.read_csv(d / "arc_playback.csv")
+        row = {"view": view, **{k: "ok" if v["ok"] else "FAILED" for k, v in verdicts.items()}}
+        row["noise playback worst |err| %"] = round(float(pb.err_pct.abs().max()), 2)
+        row["arc playback worst |err| %"] = round(float(arcs.err_pct.abs().max()), 2)
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def ring_table(plain: Path, extracted: Path) -> pd.DataFrame | None:
+    """Ring periods of both views' `wunoise ro` (ro.csv), kit-keeper point only."""
+    found = {v: d / "ro.csv" for v, d in (("plain", plain), ("extracted", extracted)) if (d / "ro.csv").is_file()}
+    if len(found) < 2:
+        return None
+    p, e = (pd.read_csv(found[v]) for v in ("plain", "extracted"))
+    df = p.merge(e, on=["ring", "keeper"], suffixes=("_plain", "_ext"))
+    df["spice ext/plain"] = (df.spice_period_ns_ext / df.spice_period_ns_plain).round(4)
+    return df[["ring", "keeper", "sta_period_ns_plain", "spice_period_ns_plain", "err_pct_plain",
+               "sta_period_ns_ext", "spice_period_ns_ext", "err_pct_ext", "spice ext/plain"]]
+
+
+def views_report(out: Path, report: Path) -> dict:
+    """reports/views.md and its figures from out/ (plain) and out/extracted/; returns the figures."""
+    plain, ext = StudyConfig(out=out).corner_dir, StudyConfig(out=out, view="extracted").corner_dir
+    figs = report.parent / "figures"
+    timing = timing_frame(plain, ext)
+    per_arc, per_cell = timing_tables(timing)
+    delays = timing[timing.table.isin(("cell_rise", "cell_fall"))]
+    med = {k: float(delays[k].abs().median()) for k in ("plain_vs_kit_pct", "ext_vs_kit_pct", "ext_vs_plain_pct")}
+    matches = "plain" if med["plain_vs_kit_pct"] < med["ext_vs_kit_pct"] else "extracted"
+    extraction_csv = ext / "extraction.csv"
+    lines = ["# Extracted layout views against the plain netlists and the kit's tables", "",
+             "Written by `wunoise views` from `out/` (plain view: the kit's schematic netlists) and "
+             "`out/extracted/` (magic-extracted, netgen-LVS-checked layout netlists with every parasitic "
+             "capacitance), both at typ (mos_tt, the shipped typ header's 1.2 V, 25 C). Every number is our "
+             "own ngspice runs; the kit's tables are read for comparison only.", ""]
+    if extraction_csv.is_file():
+        lines += ["## Extraction and LVS per cell (`wunoise extract`)", "",
+                  "magic 8.3 (`wunoise/tools/tcl/extract_cell.tcl`, the kit's magicrc, C only), netgen LVS "
+                  "against the kit's netlist with the kit's setup (W/L checked). `extract_s`: magic and netgen "
+                  "wall time when the cache entry was made. Parallel fingers are merged for the graph "
+                  "analysis (`merged_devices`).", "", md_table(pd.read_csv(extraction_csv)), ""]
+    lines += ["## Delay tables: plain, extracted and the kit", "",
+              "Every point of the 7x7 cell_rise/cell_fall and transition tables of every arc; "
+              "err = (ours - kit) / kit and (extracted - plain) / plain, in %. Median of |err|, worst signed.", "",
+              f"Over all cell_rise/cell_fall points of the six cells: median |plain - kit| "
+              f"{med['plain_vs_kit_pct']:.1f} %, median |extracted - kit| {med['ext_vs_kit_pct']:.1f} %, median "
+              f"|extracted - plain| {med['ext_vs_plain_pct']:.1f} %. **The kit's tables match the {matches} "
+              f"view**: measured as the smaller median |ours - kit| of the two views over the same points, "
+              f"cell by cell below.", "",
+              f"Mission bound, extracted against the kit's tables, median within {SHIPPED_BOUND_PCT:g} % (cell_rise/"
+              "cell_fall per cell): " + ", ".join(
+                  f"{r.cell} {r['ext_vs_kit median |%|']:.1f} %" for _, r in per_cell.iterrows()) + ". "
+              + ("Met." if (per_cell["ext_vs_kit median |%|"] <= SHIPPED_BOUND_PCT).all()
+                 else "Not met on every cell: UNMET.md."), "",
+              md_table(per_cell), "", f"![timing]({timing_figure(timing, figs / 'views_timing.png').relative_to(report.parent)})",
+              "", "Per arc and table:", "", md_table(per_arc), ""]
+    curves = curve_frame(plain, ext)
+    finite = curves.change_pct.dropna()
+    lines += ["## Immunity curves, plain against extracted", "",
+              "Each plain curve point (bisected critical height per width) against the extracted curve of the "
+              "same pin and state, interpolated linearly in log(width) between the extracted grid's widths "
+              "(the grids differ: each comes from its view's slowest edge). change = (extracted - plain) / plain.",
+              "", f"Over {len(finite)} points finite in both views: median |change| {finite.abs().median():.2f} %, "
+              f"worst {finite.iloc[int(np.argmax(finite.abs().to_numpy()))]:+.2f} %.", "",
+              md_table(curve_table(curves)), ""]
+    for cell in dict.fromkeys(curves.cell):
+        fig = curve_figure(plain, ext, cell, figs / f"views_curves_{cell}.png")
+        lines += [f"![{cell}]({fig.relative_to(report.parent)})", ""]
+    lines += ["## Screening rules in both views", "",
+              "Per cell and rule over every pin, state and evaluation shape: true violations, %con = "
+              "100 (flagged - true) / true, and true violations the rule missed.", "",
+              md_table(rules_table(plain, ext)), "", "## Checks in both views", "", md_table(checks_table(plain, ext)), ""]
+    rings = ring_table(plain, ext)
+    if rings is not None:
+        worst = float(max(rings.err_pct_plain.abs().max(), rings.err_pct_ext.abs().max()))
+        lines += ["## Ring periods: OpenSTA on each view's Liberty against ngspice of the ring in that view", "",
+                  "`wunoise ro --lib` with each view's merged Liberty and our sg13g2_inv_1 characterised in the "
+                  "same view (extracted too); ngspice runs the ring with that view's subckts. "
+                  f"Worst |err| {worst:.2f} % (bound {RING_BOUND_PCT:g} %: {'met' if worst <= RING_BOUND_PCT else 'NOT met'}).",
+                  "", md_table(rings), ""]
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines))
+    return {"median_plain_vs_kit_pct": med["plain_vs_kit_pct"], "median_ext_vs_kit_pct": med["ext_vs_kit_pct"],
+            "median_ext_vs_plain_pct": med["ext_vs_plain_pct"], "kit_matches": matches,
+            "curve_median_abs_change_pct": float(finite.abs().median())}
