@@ -10,6 +10,7 @@ import re
 import time
 from pathlib import Path
 
+import pandas as pd
 import pytest
 
 from conftest import CASES
@@ -219,3 +220,49 @@ def test_fault_storage_net_capacitance_x10_fails_playback(run):
     assert not hit.empty and set(hit.pin) == {"GATE"}
     good = noise_playback.compare_curves(run.curves, run.direct[run.direct.pin == "GATE"], run.setup.vdd)
     assert good.err_pct.abs().max() <= noise_playback.PLAYBACK_TOL_PCT
+
+
+# --- the comparison report's arithmetic on hand-made inputs -----------------------------------
+
+def test_views_arithmetic(tmp_path):
+    from wunoise.flows.views import curve_frame, rules_table, timing_frame, timing_tables
+
+    plain, ext = tmp_path / "p", tmp_path / "e"
+    for d, ours in ((plain, (1.0, 2.0)), (ext, (1.3, 2.2))):
+        d.mkdir()
+        pd.DataFrame([{"cell": "c", "arc": "GATE->Q rising_edge", "table": "cell_rise", "i": 0, "j": k, "ours": o,
+                       "shipped": 1.0 + k, "rel_err": (o - (1.0 + k)) / (1.0 + k)} for k, o in enumerate(ours)]
+                     ).to_csv(d / "timing_vs_shipped.csv", index=False)
+    t = timing_frame(plain, ext)
+    assert list(t.ext_vs_plain_pct.round(6)) == [30.0, 10.0]
+    _, per_cell = timing_tables(t)
+    assert per_cell["ext_vs_kit median |%|"].iloc[0] == 20.0 and per_cell["ext_vs_kit worst %"].iloc[0] == 30.0
+    assert per_cell["plain_vs_kit median |%|"].iloc[0] == 0.0
+
+    base = {"cell": "c", "pin": "GATE", "state": "q1", "polarity": "low"}
+    pd.DataFrame([base | {"width_ns": w, "height_v": h, "immune_within_rail": h is None}
+                  for w, h in ((0.1, None), (0.2, 0.8), (0.4, 0.5))]).to_csv(plain / "curves.csv", index=False)
+    pd.DataFrame([base | {"width_ns": w, "height_v": h, "immune_within_rail": h is None}
+                  for w, h in ((0.1, 1.0), (0.4, 0.6))]).to_csv(ext / "curves.csv", index=False)
+    c = curve_frame(plain, ext)
+    assert c.extracted_v.round(6).tolist() == [1.0, 0.8, 0.6]  # 0.2 ns: halfway in log(width)
+    assert c.change_pct.round(6).tolist()[1:] == [0.0, 20.0] and pd.isna(c.change_pct.iloc[0])
+
+    for d, viol in ((plain, 30), (ext, 45)):
+        pd.DataFrame([{"cell": "c", "pin": "GATE", "state": "q1", "rule": "dc_nm", "n_shapes": 100, "viol": viol,
+                       "true_viol": 20, "con_pct": None, "missed": 1}]).to_csv(d / "rules.csv", index=False)
+    r = rules_table(plain, ext)
+    assert r["plain con_pct"].iloc[0] == 50.0 and r["extracted con_pct"].iloc[0] == 125.0
+
+
+def test_extract_and_views_commands(tmp_path, capsys):
+    from wunoise.cli import main
+
+    assert main(["extract", "--cells", "sg13g2_inv_1", "--out", str(tmp_path)]) == 0
+    row = pd.read_csv(tmp_path / "extracted" / "extraction.csv").iloc[0]
+    assert row.lvs == "Circuits match uniquely." and row.capacitors > 0
+    assert (tmp_path / "extracted" / "netlists" / "sg13g2_inv_1.spice").is_file()
+    capsys.readouterr()
+    assert main(["views", "--out", str(tmp_path / "none"), "--report", str(tmp_path / "v.md")]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("wunoise: error:") and "timing_vs_shipped.csv" in err and "\n" not in err

@@ -77,6 +77,8 @@ def true_height_at(curve: pd.DataFrame, width_ns: float) -> float:
     h = c.height_v.astype(float).where(~c.immune_within_rail.astype(bool), np.inf).to_numpy()
     w = np.log(c.width_ns.to_numpy(float))
     x = math.log(width_ns)
+    if len(w) and x == w[0]:  # the grid's first width (searchsorted would put it outside)
+        return float(h[0])
     k = int(np.searchsorted(w, x))
     if k == 0 or k == len(w):
         raise ValueError(f"width {width_ns} ns outside the curve's {c.width_ns.min()}-{c.width_ns.max()} ns")
