@@ -19,7 +19,9 @@ runs the check alone):
 - `sta` (OpenSTA) and `yosys` on PATH: the study's checks read, map and time the Liberty it writes;
   `magic` on PATH with the kit's `libs.tech/magic`: `wunoise sram` extracts bitline capacitance;
 - network access to the Python package index the first time (numpy, scipy, pandas, matplotlib,
-  liberty-parser, pytest, dask).
+  liberty-parser, pytest, dask);
+- `netgen` on PATH too for the extracted view (`--view extracted`, with `magic`; the kit's
+  `libs.tech/magic` and `libs.tech/netgen`): the plain view needs neither.
 
 Run the default study on the six cells into `out/` (`JOBS=N` for N workers, default all cores):
 
@@ -52,7 +54,7 @@ One folder per concern, one file per stage or measurement (after lctime's layout
 point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing of ours).
 
 - `wunoise/kit/`: the kit (`pdk.py`: corners, paths), cell netlists and scaled variants
-  (`netlist.py`), the shipped Liberty header and cells (`shipped.py`), the netlist graph that finds
+  (`netlist.py`), the extracted view (`extract.py`: magic extraction, netgen LVS, cache), the shipped Liberty header and cells (`shipped.py`), the netlist graph that finds
   storage nodes and keepers (`topology.py`), keeper points (`variants.py`), held states (`stimulus.py`).
 - `wunoise/sim/`: deck templates with `$named` placeholders (`decks/*.sp`, rendered by `decks.py`),
   the ngspice workers (`ngspice.py`), the engine that pools them (`engine.py`), the deck-hash cache
@@ -73,11 +75,12 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
 - `wunoise/sram/`: the sg13g2_sram bitline pass (issue 15; README "SRAM bitlines"): CDL to ngspice
   (`cdl.py`), circuit facts (`macro.py`), keepers (`keepers.py`), C_BL by magic (`capacitance.py`), the
   read chain (`chain.py`, `timing.py`), the column deck (`column.py`), truth (`truth.py`), rules (`rules.py`).
-- `wunoise/tools/`: OpenSTA (`opensta.py`, Tcl in `tcl/`) and Yosys (`yosys.py`) runs; the
+- `wunoise/tools/`: OpenSTA (`opensta.py`, Tcl in `tcl/`), Yosys (`yosys.py`), magic (`magic.py`)
+  and netgen (`netgen.py`) runs; the
   Makefile's standard-library scripts: the prerequisite check (`prereq.py`) and `UNMET.md`'s rows
   and release guard (`unmet.py`).
 - `wunoise/flows/`: the orchestrators: the study (`study.py`), keeper sweep (`keeper.py`), ring
-  oscillators (`ro.py`), corners (`corners.py`), the bench (`bench.py`), the held start against the
+  oscillators (`ro.py`), corners (`corners.py`), the two views compared (`views.py`), the bench (`bench.py`), the held start against the
   reference path (`compare_paths.py`), and the folder lock
   (`lock.py`): one study (study, timing, liberty, playback), one keeper run (keeper-sweep, ro) and one
   bench at a time per corner folder; a second is refused naming the first (pid, command, start),
@@ -679,3 +682,48 @@ window fail it), so %con is undefined there. Cost, measured 2026-12-16: the cold
 49.8 min with `taskset -c 0,1` while the 8-core machine ran at load 25-29 (238 column-deck runs,
 2 466 s of ngspice analysis, the chain included): over the 6-8 min budget, UNMET.md.
 `WUNOISE_SRAM_OUT=<folder>` reuses an earlier sample's folder and cache (as `WUNOISE_CI_OUT`).
+
+## Extracted layout views (`--view extracted`, `out/extracted/`, `reports/views.md`)
+
+    wunoise extract [--cells ...]               # magic + netgen LVS per cell: out/extracted/extraction.csv
+    make study VIEW=extracted                   # = wunoise study --view extracted: out/extracted/...
+    wunoise timing|liberty|playback|keeper-sweep|ro --view extracted ...
+    wunoise views                               # reports/views.md from out/ and out/extracted/
+
+**Extraction** (`wunoise/kit/extract.py`, `wunoise/tools/magic.py`, `wunoise/tools/netgen.py`,
+`wunoise/tools/tcl/extract_cell.tcl`). For each cell, magic (`-dnull`, the kit's
+`libs.tech/magic/ihp-sg13g2.magicrc`) reads the kit's stdcell GDS, forces the pin order of the kit's
+`.subckt` line (`port NAME index i`), extracts, and writes two ngspice subckts: devices only (for
+LVS) and devices with every parasitic capacitance, coupling and to ground (`ext2spice cthresh 0`).
+Capacitance only: magic 8.3's `extresist` loses internal nets' ground capacitance
+(`../shared/FLOW_NOTES.md`), and a cell's wires are 5-15 ohm. netgen (`-batch lvs`, the kit's
+`libs.tech/netgen/ihp-sg13g2_setup.tcl`) compares the layout netlist with the kit's netlist of the
+cell: anything but netgen's unique match, or a property (W/L) error, is a one-line error naming the
+cell and the kept report (`<cache>/extract/<cell>-<key>.failed/lvs.out`). Entries are cached in
+`out/cache/extract/<cell>-<key>/` (renamed into place whole), the key hashing the GDS, the magic
+tech files and rc, the netgen setup, the kit's subckt, the script and `magic --version`. Internal
+nets keep magic's names less the `#` that ngspice vectors do not take (`a_626_193#` ->
+`a_626_193`); zero capacitors are dropped; a comment line in the subckt records magic's version,
+the LVS verdict and the capacitance total. `wunoise extract` copies each netlist to
+`out/extracted/netlists/<cell>.spice`.
+
+**Every flow reads the view.** `StudyConfig.view` / `Setup.view` choose the cells' subckts
+(`kit.extract.view_cells`); everything else reads `Setup.netlists` as before, and cells a flow
+adds (the rings' `sg13g2_inv_1`, a mapped design's gates) come through `Setup.cells` in the same
+view. The graph analysis (`kit/topology.py`) sees no capacitor (they are not devices) and merges
+parallel fingers (magic writes an ng=2 device as two parallel devices) into one device of their
+summed width, so storage pairs, keepers, input devices, readers and held-state logic nodes are the
+kit netlist's, under magic's net names (`tests/test_extracted.py` compares the drives in squares of
+every pair, cell by cell). A keeper point scales every finger of every keeper device
+(`kit.variants.keeper_devices`; the test splits dlhq_1's keeper into two fingers and scales 2x).
+C_d is the AC capacitance of the extracted node, layout capacitance included. The library name and
+the folder carry the view: `out/extracted/liberty/wunoise_sg13g2_typ.lib` holds library
+`wunoise_sg13g2_typ_1p20V_25C_extracted`; other corners go to `out/extracted/<corner>/`. Default
+view: plain, because the kit's shipped tables are plain-netlist tables (measured below) and the
+plain view needs no layout tools.
+
+**One timing difference.** The extracted view's glitch instant is 0.2 ns later
+(`kit.stimulus.T_GLITCH_BY_VIEW`, `Setup.t_glitch_s`): with the layout capacitance the scan flops'
+master node still moved 28 mV (sdfrbpq_1) and 18 mV (sdfbbp_1) in the last 0.1 ns before 1.10 ns,
+beyond the held run's 10 mV settle check; 0.2 ns more brings every one of the 74 held states to
+1.1 mV at worst. The plain decks are byte-identical to before.
