@@ -136,7 +136,10 @@ def curve_table(df: pd.DataFrame) -> pd.DataFrame:
         return pd.Series({"points": len(g), "both finite": len(finite), "median |change| %": round(med, 2),
                           "worst change %": round(worst, 2),
                           "immune in one view only": int((np.isinf(g.plain_v) != np.isinf(g.extracted_v)).sum())})
-    return df.groupby(["cell", "pin", "polarity"], sort=False).apply(summary, include_groups=False).reset_index()
+    out = df.groupby(["cell", "pin", "polarity"], sort=False).apply(summary, include_groups=False).reset_index()
+    counts = ["points", "both finite", "immune in one view only"]
+    out[counts] = out[counts].astype(int)
+    return out
 
 
 def curve_figure(plain: Path, extracted: Path, cell: str, path: Path) -> Path:
@@ -169,14 +172,18 @@ def rules_table(plain: Path, extracted: Path) -> pd.DataFrame:
     out = []
     for view, d in (("plain", plain), ("extracted", extracted)):
         r = pd.read_csv(d / "rules.csv")
-        g = r.groupby(["cell", "rule"], sort=False)[["viol", "true_viol", "missed"]].sum().reset_index()
+        g = r.groupby(["cell", "rule"], sort=False).agg(viol=("viol", "sum"), true_viol=("true_viol", "sum"),
+                                                       missed=("missed", "sum"), shapes=("n_shapes", "max")).reset_index()
         g["con_pct"] = (100 * (g.viol - g.true_viol) / g.true_viol.where(g.true_viol > 0)).round(1)
         out.append(g.assign(view=view))
     df = pd.concat(out)
-    wide = df.pivot_table(index=["cell", "rule"], columns="view", values=["true_viol", "con_pct", "missed"],
-                          sort=False)
+    keys = ("shapes", "true_viol", "con_pct", "missed")
+    wide = df.pivot_table(index=["cell", "rule"], columns="view", values=list(keys), sort=False)
     wide.columns = [f"{v} {k}" for k, v in wide.columns]
-    return wide[[f"{v} {k}" for v in ("plain", "extracted") for k in ("true_viol", "con_pct", "missed")]].reset_index()
+    wide = wide[[f"{v} {k}" for v in ("plain", "extracted") for k in keys]].reset_index()
+    ints = [c for c in wide.columns if c.endswith(("shapes", "true_viol", "missed"))]
+    wide[ints] = wide[ints].astype(int)
+    return wide
 
 
 def checks_table(plain: Path, extracted: Path) -> pd.DataFrame:
@@ -252,8 +259,8 @@ def views_report(out: Path, report: Path) -> dict:
         fig = curve_figure(plain, ext, cell, figs / f"views_curves_{cell}.png")
         lines += [f"![{cell}]({fig.relative_to(report.parent)})", ""]
     lines += ["## Screening rules in both views", "",
-              "Per cell and rule over every pin, state and evaluation shape: true violations, %con = "
-              "100 (flagged - true) / true, and true violations the rule missed.", "",
+              "Per cell and rule over every pin, state and evaluation shape: shapes per pin-state, true "
+              "violations, %con = 100 (flagged - true) / true, and true violations the rule missed.", "",
               md_table(rules_table(plain, ext)), "", "## Checks in both views", "", md_table(checks_table(plain, ext)), ""]
     rings = ring_table(plain, ext)
     if rings is not None:
