@@ -276,6 +276,7 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
 
 REPO = Path(__file__).resolve().parents[2]
 RING_DESIGN = REPO / "tests" / "cases" / "ring_design.v"  # latch, resettable flop, scan flop, clock gate
+LATCH_DESIGN = REPO / "tests" / "cases" / "latch_design.v"  # two dlhq_1 latches
 
 
 def run_checks(cfg: StudyConfig) -> dict:
@@ -288,9 +289,11 @@ def run_checks(cfg: StudyConfig) -> dict:
     libs = sorted(liberty_dir(cfg).glob("*.lib"))
     lib = merged_liberty(cfg)
     results = [checks.check_liberty(libs)]
-    if not RING_DESIGN.is_file():
-        raise FileNotFoundError(f"{RING_DESIGN} (the design Yosys maps) is missing: run from a checkout")
-    results.append(checks.check_mapping(RING_DESIGN, "ring", "clk", lib, setup.kit.liberty(setup.corner),
+    # the ring design infers dfrbp_2's flop; a library of latches and the clock gate maps the latch ring
+    design, top = (LATCH_DESIGN, "latch_ring") if "sg13g2_dfrbp_2" not in cells else (RING_DESIGN, "ring")
+    if not design.is_file():
+        raise FileNotFoundError(f"{design} (the design Yosys maps) is missing: run from a checkout")
+    results.append(checks.check_mapping(design, top, "clk", lib, setup.kit.liberty(setup.corner),
                                         cfg.corner_dir / "mapping", [c for c in cells if c in MAPPED_CELLS]))
     playback = run_playback(cfg, lib, setup)
     results.append(noise_playback.playback_verdict(playback))

@@ -189,6 +189,9 @@ def rules_table(plain: Path, extracted: Path) -> pd.DataFrame:
 def checks_table(plain: Path, extracted: Path) -> pd.DataFrame:
     rows = []
     for view, d in (("plain", plain), ("extracted", extracted)):
+        if not (d / "checks.json").is_file():
+            rows.append({"view": view, "check-liberty": f"not run ({d / 'checks.json'} missing)"})
+            continue
         verdicts = json.loads((d / "checks.json").read_text())
         pb, arcs = pd.read_csv(d / "playback.csv"), pd.read_csv(d / "arc_playback.csv")
         row = {"view": view, **{k: "ok" if v["ok"] else "FAILED" for k, v in verdicts.items()}}
