@@ -236,8 +236,8 @@ def test_views_arithmetic(tmp_path):
     t = timing_frame(plain, ext)
     assert list(t.ext_vs_plain_pct.round(6)) == [30.0, 10.0]
     _, per_cell = timing_tables(t)
-    assert per_cell["ext_vs_kit median |%|"].iloc[0] == 20.0 and per_cell["ext_vs_kit worst %"].iloc[0] == 30.0
-    assert per_cell["plain_vs_kit median |%|"].iloc[0] == 0.0
+    assert per_cell["ext_vs_kit median abs %"].iloc[0] == 20.0 and per_cell["ext_vs_kit worst %"].iloc[0] == 30.0
+    assert per_cell["plain_vs_kit median abs %"].iloc[0] == 0.0
 
     base = {"cell": "c", "pin": "GATE", "state": "q1", "polarity": "low"}
     pd.DataFrame([base | {"width_ns": w, "height_v": h, "immune_within_rail": h is None}

@@ -73,13 +73,15 @@ def timing_tables(df: pd.DataFrame) -> tuple[pd.DataFrame, pd.DataFrame]:
         for c in cols:
             med, worst = _med_worst(g[c])
             name = c.removesuffix("_pct")
-            out[f"{name} median |%|"], out[f"{name} worst %"] = round(med, 1), round(worst, 1)
+            out[f"{name} median abs %"], out[f"{name} worst %"] = round(med, 1), round(worst, 1)
         out["points"] = len(g)
         return pd.Series(out)
 
     per_arc = df.groupby(["cell", "arc", "table"], sort=False).apply(summary, include_groups=False).reset_index()
     delays = df[df.table.isin(("cell_rise", "cell_fall"))]
     per_cell = delays.groupby("cell", sort=False).apply(summary, include_groups=False).reset_index()
+    for t in (per_arc, per_cell):
+        t["points"] = t["points"].astype(int)
     return per_arc, per_cell
 
 
@@ -133,7 +135,7 @@ def curve_table(df: pd.DataFrame) -> pd.DataFrame:
     def summary(g: pd.DataFrame) -> pd.Series:
         finite = g.change_pct.dropna()
         med, worst = _med_worst(finite) if len(finite) else (np.nan, np.nan)
-        return pd.Series({"points": len(g), "both finite": len(finite), "median |change| %": round(med, 2),
+        return pd.Series({"points": len(g), "both finite": len(finite), "median abs change %": round(med, 2),
                           "worst change %": round(worst, 2),
                           "immune in one view only": int((np.isinf(g.plain_v) != np.isinf(g.extracted_v)).sum())})
     out = df.groupby(["cell", "pin", "polarity"], sort=False).apply(summary, include_groups=False).reset_index()
@@ -161,7 +163,8 @@ def curve_figure(plain: Path, extracted: Path, cell: str, path: Path) -> Path:
         ax.set_title(pin, fontsize=9)
         ax.set_xlabel("width (ns)")
         ax.set_ylabel("critical height (V)")
-    axes.flat[0].legend(fontsize=7)
+        if ax.get_legend_handles_labels()[0]:
+            ax.legend(fontsize=7)
     return save_figure(fig, path, f"{cell}: immunity curves, plain (solid) and extracted (dashed)", 90)
 
 
@@ -195,8 +198,9 @@ def checks_table(plain: Path, extracted: Path) -> pd.DataFrame:
         verdicts = json.loads((d / "checks.json").read_text())
         pb, arcs = pd.read_csv(d / "playback.csv"), pd.read_csv(d / "arc_playback.csv")
         row = {"view": view, **{k: "ok" if v["ok"] else "FAILED" for k, v in verdicts.items()}}
-        row["noise playback worst |err| %"] = round(float(pb.err_pct.abs().max()), 2)
-        row["arc playback worst |err| %"] = round(float(arcs.err_pct.abs().max()), 2)
+        # the verdict's points: those that govern a table (the lowest over the states sharing it)
+        row["noise playback worst abs err % (governing)"] = round(float(pb[pb.governs].err_pct.abs().max()), 2)
+        row["arc playback worst abs err %"] = round(float(arcs.err_pct.abs().max()), 2)
         rows.append(row)
     return pd.DataFrame(rows)
 
@@ -237,15 +241,16 @@ def views_report(out: Path, report: Path) -> dict:
     lines += ["## Delay tables: plain, extracted and the kit", "",
               "Every point of the 7x7 cell_rise/cell_fall and transition tables of every arc; "
               "err = (ours - kit) / kit and (extracted - plain) / plain, in %. Median of |err|, worst signed.", "",
-              f"Over all cell_rise/cell_fall points of the six cells: median |plain - kit| "
+              f"Over all cell_rise/cell_fall points of the cells characterised in both views "
+              f"({', '.join(dict.fromkeys(timing.cell))}): median |plain - kit| "
               f"{med['plain_vs_kit_pct']:.1f} %, median |extracted - kit| {med['ext_vs_kit_pct']:.1f} %, median "
               f"|extracted - plain| {med['ext_vs_plain_pct']:.1f} %. **The kit's tables match the {matches} "
               f"view**: measured as the smaller median |ours - kit| of the two views over the same points, "
               f"cell by cell below.", "",
               f"Mission bound, extracted against the kit's tables, median within {SHIPPED_BOUND_PCT:g} % (cell_rise/"
               "cell_fall per cell): " + ", ".join(
-                  f"{r.cell} {r['ext_vs_kit median |%|']:.1f} %" for _, r in per_cell.iterrows()) + ". "
-              + ("Met." if (per_cell["ext_vs_kit median |%|"] <= SHIPPED_BOUND_PCT).all()
+                  f"{r.cell} {r['ext_vs_kit median abs %']:.1f} %" for _, r in per_cell.iterrows()) + ". "
+              + ("Met." if (per_cell["ext_vs_kit median abs %"] <= SHIPPED_BOUND_PCT).all()
                  else "Not met on every cell: UNMET.md."), "",
               md_table(per_cell), "", f"![timing]({timing_figure(timing, figs / 'views_timing.png').relative_to(report.parent)})",
               "", "Per arc and table:", "", md_table(per_arc), ""]
@@ -266,7 +271,9 @@ def views_report(out: Path, report: Path) -> dict:
               "violations, %con = 100 (flagged - true) / true, and true violations the rule missed.", "",
               md_table(rules_table(plain, ext)), "", "## Checks in both views", "", md_table(checks_table(plain, ext)), ""]
     rings = ring_table(plain, ext)
-    if rings is not None:
+    if rings is None:
+        lines += ["## Ring periods", "", f"Not in this report: `wunoise ro` wrote no ro.csv in both {plain} and {ext}.", ""]
+    else:
         worst = float(max(rings.err_pct_plain.abs().max(), rings.err_pct_ext.abs().max()))
         lines += ["## Ring periods: OpenSTA on each view's Liberty against ngspice of the ring in that view", "",
                   "`wunoise ro --lib` with each view's merged Liberty and our sg13g2_inv_1 characterised in the "

@@ -727,3 +727,27 @@ plain view needs no layout tools.
 master node still moved 28 mV (sdfrbpq_1) and 18 mV (sdfbbp_1) in the last 0.1 ns before 1.10 ns,
 beyond the held run's 10 mV settle check; 0.2 ns more brings every one of the 74 held states to
 1.1 mV at worst. The plain decks are byte-identical to before.
+
+**Checks and CI.** `tests/test_extracted.py`: every cell of the study and `sg13g2_inv_1` extracts
+with netgen's unique match and the kit's pins; an LVS mismatch (one reference width changed) is a
+one-line error naming the cell; the extracted topology equals the kit's (pairs and drives in
+squares); a keeper split into two fingers scales both; then CI's dlhq_1 runs fresh in the extracted
+view (100 shapes per state, timing, Liberty `wunoise_sg13g2_typ_1p20V_25C_extracted`): OpenSTA
+reads it clean, Yosys maps `tests/cases/latch_design.v` with it (a library without the flop maps
+the latch ring; `run_checks` does the same), noise playback worst 3.34 % and arc playback
+0.57 % against the extracted netlist (bound 5 %), the storage node's AC C_d grows by 1.33 fF with
+its 1.62 fF of parasitics, and the planted fault (that node's parasitic capacitors x10 in a
+doctored extracted netlist) moves the played-back GATE curve by 16.6 % (tolerance 5 %).
+`samples/sg13g2_dlhq_1_extracted.lib` is the extracted study's dlhq_1 library.
+
+**Measured** (2026-12-16, typ, a shared 8-core machine at load 22-40; `reports/views.md`):
+extraction and LVS about 1 s per cell (0.9-1.5 s), all seven cells matched uniquely; layout
+capacitance 0.9 fF (inv_1) to 21.7 fF (sdfbbp_1). The extracted six-cell truth (74 held states,
+100 shapes each: 7 406 runs) took 50 min at 4 jobs. The kit's delay tables match the plain view
+(median |plain - kit| 2.0 % against |extracted - kit| 8.7 % on the same cell_rise/cell_fall
+points); the latches' extracted delays are 11-20 % slower than plain, so the mission's bound
+(extracted within 10 % of the shipped tables, median) is not met on dlhq_1 (12.2 %): `UNMET.md`.
+Critical glitch heights rise in the extracted view by 6.5 % median (1.2 to 16.3 %), never fall;
+the rules' %con moves by -60 to +104 points. The extracted Liberty and all four checks are
+done for dlhq_1, dllrq_1 and lgcp_1; the flops' extracted timing, the rings in both views and an
+extracted keeper sweep did not fit in the machine time: `UNMET.md`.

@@ -17,6 +17,8 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | SRAM bitline pass (issue 15): Liberty noise_immunity on the macro's own pins | glitches on A_CLK / A_WEN during a read written as noise_immunity groups, read clean by OpenSTA | not written | the five sources attack internal nets (wordline, PRE_N, SEL_P, write enable, SAE); a glitch on a macro pin reaches them only through the whole control chain, which is one 2 min run per glitch at 64x64 typ: ~100 runs per curve | 15 |
 | SRAM bitline pass (issue 15): 2P macros | the bitline pass on a dual-port macro | not run | not tried in the session | 15 |
 | CI cost of tests/test_sram.py (issue 15) | <= 8 min on 2 cores | 49.8 min cold with `taskset -c 0,1` at load 25-29 on the 8-core machine, 2026-12-16 (not measured quiet) | 238 column-deck runs of 5-10 s of analysis each (~650 time points at the 10 ps step over up to 2.5 ns; PSP) plus the read chain; the 200 shapes the issue asks for are most of it | 15 |
+| extracted-view delay tables against the kit's shipped tables, median per cell (cell_rise/cell_fall points, typ) | <= 10 % | dlhq_1 12.2 %, dllrq_1 8.7 %, lgcp_1 2.2 % (8.7 % over all their points); the plain view on the same points 2.4, 2.0, 1.4 % (2026-12-16, `wunoise views`, reports/views.md) | the kit's shipped tables are plain-netlist tables: the plain view matches them within 2.0 % median, and the extracted view's layout capacitance (dlhq_1 9.4 fF, dllrq_1 7.6 fF over the cell) makes the latches' clock-to-Q and D-to-Q 11-20 % slower than plain (median); the bound is not widened | 16 |
+| the six cells' extracted Liberty with all checks ok (`make study VIEW=extracted`), ring periods (OpenSTA against ngspice, 10 %) in both views, a keeper sweep in the extracted view | six cells; four rings per view; one or two cells at two keeper points | extracted Liberty and all four checks ok for dlhq_1, dllrq_1, lgcp_1; extracted truth and rules for all six (74 held states); dfrbp_2, sdfrbpq_1, sdfbbp_1 extracted timing not finished; `wunoise ro` failed in both views (every ring deck over the engine's 120 s per-run limit: the extracted ring_dlhq deck took 534 s wall, 291 s CPU); keeper sweep not run (2026-12-16, 17:00-20:00) | machine time, not code: the 8 cores were shared at load 22-40 (the lead's three-corner study and three other engineers); the extracted six-cell truth alone took 50 min at 4 jobs. The commands are the documented ones; tests/test_extracted.py runs dlhq_1 end to end | 16 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
 by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a
