@@ -26,7 +26,7 @@ def test_prerequisites_of_this_machine_are_met(kit):
     proc = _prereq(dict(os.environ))
     lines = [line for line in proc.stdout.splitlines() if not line.startswith("prerequisite note")]
     assert proc.returncode == 0, proc.stdout
-    assert [line.split()[1] for line in lines] == ["python", "PDK_ROOT", "ngspice", "kit", "sta", "yosys", "magic"]
+    assert [line.split()[1] for line in lines] == ["python", "PDK_ROOT", "ngspice", "kit", "sta", "yosys", "magic", "netgen"]
     assert all(line.endswith(" ok") for line in lines), proc.stdout
 
 
@@ -49,7 +49,7 @@ def test_missing_tools_and_kit_one_line_each(tmp_path):
     assert proc.returncode == 1
     said = dict(line.split(None, 2)[1:] for line in proc.stdout.splitlines())
     assert said["PDK_ROOT"].startswith("MISSING: ") and "ihp-sg13g2" in said["PDK_ROOT"]
-    for tool in ("ngspice", "sta", "yosys"):
+    for tool in ("ngspice", "sta", "yosys", "magic", "netgen"):
         assert said[tool].startswith(f"MISSING: {tool} not on PATH"), proc.stdout
 
 
@@ -63,7 +63,8 @@ def test_make_uses_the_project_venv_and_passes_jobs():
     assert ".venv/bin/python -m pytest -q -rs --durations=15" in test
     assert "wunoise/tools/prereq.py" in test.splitlines()[0]  # checked before anything is installed
     assert ".venv/bin/python -m wunoise.cli bench --out out --jobs 3" in dry("bench", "JOBS=3")
-    assert ".venv/bin/python -m wunoise.cli study --out out --corner typ --jobs 2" in dry("study", "JOBS=2")
+    assert ".venv/bin/python -m wunoise.cli study --out out --corner typ --view plain --jobs 2" in dry("study", "JOBS=2")
+    assert "wunoise.cli study --out out --corner typ --view extracted" in dry("study", "VIEW=extracted")
     assert ".venv/" in (ROOT / ".gitignore").read_text().split()
 
 
