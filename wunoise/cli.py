@@ -224,6 +224,7 @@ def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
         print(f"wrote {write_report(Path(args.report), cfg.out, [s['case'] for s in summaries], made_by)}")
     return 0 if all(s["ok"] for s in summaries) else 1
 
+
 def _extract(args: argparse.Namespace) -> int:
     from .flows.views import run_extract
 
