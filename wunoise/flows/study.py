@@ -16,10 +16,10 @@ import pandas as pd
 
 from .. import report
 from ..files import replace_atomically
-from ..kit.netlist import read_cells
+from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
-from ..kit.stimulus import HeldState, beyond_states, held_states, input_pins
+from ..kit.stimulus import T_GLITCH_BY_VIEW, HeldState, beyond_states, held_states, input_pins
 from ..liberty import checks, noise_playback
 from ..liberty.writer import library_context, noise_sources, noise_tables, write_libraries
 from ..noise import bisection, glitch, grid, rules, sampling
@@ -48,6 +48,7 @@ class StudyConfig:
     progress: bool = True
     executor: str = "threads"  # or "dask": the tasks go to the cluster at `scheduler`
     scheduler: str | None = None
+    view: str = "plain"  # or "extracted": kit/extract.py's layout netlists, results under out/extracted/
 
     def __post_init__(self) -> None:
         # 0 jobs would silently mean every core; 0 shapes leaves an empty shapes.csv behind
@@ -57,9 +58,14 @@ class StudyConfig:
             raise ValueError(f"shapes must be at least 1, got {self.shapes}")
 
     @property
+    def view_dir(self) -> Path:
+        """The plain view writes into out/, another view into out/<view>/."""
+        return self.out if self.view == "plain" else self.out / self.view
+
+    @property
     def corner_dir(self) -> Path:
-        """typ writes straight into out/; other corners into out/<corner>/."""
-        return self.out if self.corner == "typ" else self.out / self.corner
+        """typ writes straight into the view's folder; other corners into <view folder>/<corner>/."""
+        return self.view_dir if self.corner == "typ" else self.view_dir / self.corner
 
     @property
     def cache_dir(self) -> Path:
@@ -72,7 +78,9 @@ def make_setup(cfg: StudyConfig) -> Setup:
         raise KeyError(f"{cfg.corner!r} is a set of corners: run each of {corner_names(cfg.corner)}")
     kit = find_kit()
     corner = CORNERS[cfg.corner]
-    return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), read_cells(kit, cfg.cells))
+    cells = view_cells(kit, cfg.cells, cfg.view, cfg.cache_dir)
+    return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), cells, view=cfg.view,
+                 extract_cache=cfg.cache_dir, t_glitch_s=T_GLITCH_BY_VIEW[cfg.view])
 
 
 def make_engine(cfg: StudyConfig, setup: Setup) -> Engine:
@@ -273,7 +281,7 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
     paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
     write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")
     (liberty_dir(cfg) / "clock_to_q.md").write_text(
-        compare.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library))
+        compare.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library, cfg.view))
     for path in paths:
         one = [c for c in cells if path.stem == c] or list(cells)
         result = checks.check_roundtrip(path, checks.expected_tables(ctx, one, timing, tables))
@@ -302,6 +310,7 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
 
 REPO = Path(__file__).resolve().parents[2]
 RING_DESIGN = REPO / "tests" / "cases" / "ring_design.v"  # latch, resettable flop, scan flop, clock gate
+LATCH_DESIGN = REPO / "tests" / "cases" / "latch_design.v"  # two dlhq_1 latches
 
 
 def run_checks(cfg: StudyConfig) -> dict:
@@ -314,9 +323,11 @@ def run_checks(cfg: StudyConfig) -> dict:
     libs = sorted(liberty_dir(cfg).glob("*.lib"))
     lib = merged_liberty(cfg)
     results = [checks.check_liberty(libs)]
-    if not RING_DESIGN.is_file():
-        raise FileNotFoundError(f"{RING_DESIGN} (the design Yosys maps) is missing: run from a checkout")
-    results.append(checks.check_mapping(RING_DESIGN, "ring", "clk", lib, setup.kit.liberty(setup.corner),
+    # the ring design infers dfrbp_2's flop; a library of latches and the clock gate maps the latch ring
+    design, top = (LATCH_DESIGN, "latch_ring") if "sg13g2_dfrbp_2" not in cells else (RING_DESIGN, "ring")
+    if not design.is_file():
+        raise FileNotFoundError(f"{design} (the design Yosys maps) is missing: run from a checkout")
+    results.append(checks.check_mapping(design, top, "clk", lib, setup.kit.liberty(setup.corner),
                                         cfg.corner_dir / "mapping", [c for c in cells if c in MAPPED_CELLS]))
     playback = run_playback(cfg, lib, setup)
     results.append(noise_playback.playback_verdict(playback))
