@@ -593,24 +593,26 @@ spacing), the ground the rest. `gcd`: ORFS's own design, routed by the same scri
 netlist (`make xtalk-gcd`); its 35 flops are `sg13g2_dfrbpq_1`, which the study characterises
 (`wunoise study --cells sg13g2_dfrbpq_1`: held states in `kit/stimulus.py`, logic in the writer).
 
-Measured (`reports/crosstalk.md`, 2026-12-16, 3 workers on the shared 8-core VM at load 26-29,
-cold: no deck from the cache): **0 misses** on the three cases, OpenSTA read every SPEF clean.
-`lines`: 42 pin-levels, the largest glitch 0.41 V; judged by our dlhq_1/dfrbp_2 tables 3 pass and
-5 beyond the table (1.9-2.5 ns wide: the dfrbp_2 D and CLK lines couple 78 fF to each other over
-1 mm), none flips in SPICE; 43 s. `parametric`: the glitch grows to 0.71-0.76 V at 2 mm; every pin
-is beyond the tables' 1 ns axis from 1 mm; SPICE flips dlhq_1 GATE (held low), dfrbp_2 and
-dfrbpq_1 CLK (both levels) and RESET_B at 2 mm, not at 1.4 mm, and no D pin; 385 s. The equal-area
-triangle against the real waveform on 7 of those pins: the real glitch flips at 0.995-1.012 times
-the triangle's height (within 0.5 % optimistic on RESET_B, 1.2 % pessimistic on GATE and CLK).
-`gcd`: 78 victim nets, 175 pin-levels, the largest glitch 47 mV (a D net, 1.35 fF), all pass by
-table, 20 SPICE verdicts without a flip; 96 s. Per victim: a table deck is 0.08-0.35 s of
+Measured (`reports/crosstalk.md`, 2026-12-16 20:50 UTC, after issue 17's per-table width axes, on
+the six cells' typ Liberty of the study and dfrbpq_1's, 2 workers, load 8): **0 misses** on the
+three cases, OpenSTA read every SPEF clean. `lines`: 42 pin-levels, 27 judged by a table (all
+pass), 6 beyond the table, 9 without one; 26 SPICE verdicts, no flip; the largest glitch 0.41 V
+(sdfrbpq_1 RESET_B held high, 0.39 V at 1.86 ns, margin 0.40 V). `parametric` (1 728 pin-levels
+over the seven cells): the glitch grows to 0.71-0.76 V at 2 mm; 17 pin-levels fail by table, all
+at 2 mm and none shorter, and 16 of them flip in SPICE at 2 mm and not at 1.4 mm (dlhq_1 GATE held
+low, dllrq_1 GATE_N and RESET_B, CLK of the four flops at both levels, their RESET_B and SET_B);
+lgcp_1 CLK held low fails by table and does not flip (a false alarm); no D pin flips. `gcd`: 78
+victim nets, 175 pin-levels, the largest glitch 47 mV (a D net, 1.35 fF), all pass by table, 20
+SPICE verdicts without a flip. Every `beyond table` pin-level (6 and 49) sits on a table immune
+(VDD) at every width of its 10-point axis (D, SCD, SCE, lgcp_1 GATE), and SPICE finds no flip on
+any of them. The equal-area triangle against the real waveform on 7 pins: the real glitch flips
+at 0.995-1.012 times the triangle's height (within 0.5 % optimistic on RESET_B, 1.2 % pessimistic
+on GATE and CLK). Cold (18:34 UTC, on the tables before issue 17, 3 workers at load 26-29, no deck
+from the cache): lines 43 s, parametric 385 s, gcd 96 s; per victim a table deck is 0.08-0.35 s of
 ngspice analysis (1.0-1.3 s wall per task under that load), a SPICE verdict 3.5-7 s per pin over
-its 1-4 held states. sg13g2_dfrbpq_1 characterised (`wunoise study --cells sg13g2_dfrbpq_1
---shapes 200`, 4 min truth and 6 min timing on 3 workers): playback worst 1.49 %, CLK->Q against
-the kit's median 2.1-3.2 %, worst -8.8 %. The report's tables are the CI Liberty's dlhq_1 and
-dfrbp_2 (the study's curves) and dfrbpq_1's: the six-cell typ Liberty was not ready (`UNMET.md`).
-On it (appended to the report), the routed case: 14 pass and 14 beyond the table, 28 SPICE
-verdicts, no flip, 0 misses (the largest: sdfrbpq_1 RESET_B held high, 0.39 V at 1.86 ns).
+its 1-4 held states. sg13g2_dfrbpq_1 characterised (`wunoise study --cells sg13g2_dfrbpq_1`, 4 min
+truth and 6 min timing on 3 workers before issue 17): playback worst 1.49 %, CLK->Q against the
+kit's median 2.1-3.2 %, worst -8.8 %.
 
 CI (`tests/test_ci.py`, on the CI's fresh dlhq_1/dfrbp_2 Liberty; the other cells' pins are "no
 table") runs `lines` with a SPICE verdict on every judged pin, and the planted fault `v0:a0=10`
