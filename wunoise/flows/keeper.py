@@ -336,7 +336,7 @@ def fig7(sweep: pd.DataFrame, margins: pd.DataFrame, cell: str, path: Path) -> P
                                 ("dyn", "tab:gray", "dynamic NM"), ("kp", "tab:green", "keeper-aware NM")):
             axes[2].plot(g.keeper_strength, g[col].replace(np.inf, np.nan), ls + "o", color=color,
                          label=lab if name.startswith("W") else None)
-    axes[2].set_ylabel(f"lowest critical height at w_ref (V)")
+    axes[2].set_ylabel("lowest critical height at w_ref (V)")
     axes[2].set_title("over the swept states (- W sweep, -- L sweep)", fontsize=9)
     for ax in axes:
         ax.set_xlabel("keeper strength (W/L factor)")

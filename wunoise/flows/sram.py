@@ -148,8 +148,8 @@ def run_facts(cfg: SramConfig) -> dict[str, object]:
 def run_sram(cfg: SramConfig) -> dict[str, object]:
     with make_engine(cfg) as engine:
         pre = prepare(cfg, engine)
-        facts, subs, caps, cs, setup, lib = pre.facts, pre.subs, pre.caps, pre.cs, pre.setup, pre.lib
-        vdd, temp, timing, c_bl = cs.vdd, cs.temp, cs.timing, cs.column.c_bl_f
+        cs, setup = pre.cs, pre.setup
+        vdd, timing, c_bl = cs.vdd, cs.timing, cs.column.c_bl_f
         replay = replay_check(engine, cs)
         t_eval = timing.t_sae_s - timing.t_wl_s
         grid = widths(t_eval, cfg.n_widths)

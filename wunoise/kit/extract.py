@@ -117,7 +117,7 @@ def extraction(kit: Kit, ref: Subckt, cache_dir: Path) -> Extraction:
             text, result = _extract(kit, ref, work, failed)
             subs = parse_subckts(text)
             if ref.name not in subs:
-                raise KitError(f"{ref.name}: no .subckt {ref.name} in magic's netlist (see {kept / 'pex.spice'})")
+                raise KitError(f"{ref.name}: no .subckt {ref.name} in magic's netlist (see {failed / 'pex.spice'})")
             sub = subs[ref.name]
             if sub.pins != ref.pins:
                 raise KitError(f"{ref.name}: extracted pins {' '.join(sub.pins)}, the kit's {' '.join(ref.pins)}")
