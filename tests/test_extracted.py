@@ -20,7 +20,7 @@ from wunoise.flows.study import StudyConfig
 from wunoise.kit.extract import extraction, view_cells
 from wunoise.kit.netlist import parse_subckts, read_cells
 from wunoise.kit.pdk import CORNERS, DEFAULT_CELLS, Kit, KitError
-from wunoise.kit.stimulus import held_states
+from wunoise.kit.stimulus import beyond_states, held_states
 from wunoise.kit.topology import Topology
 from wunoise.kit.variants import KeeperPoint, keeper_devices, keeper_variant
 from wunoise.liberty import checks, faults, noise_playback
@@ -158,7 +158,8 @@ def test_view_folder_and_library_name(run):
     assert re.search(r"^library \(wunoise_sg13g2_typ_1p20V_25C_extracted\)", run.lib.read_text(), re.M)
     assert "wunoise extracted view:" in run.setup.netlists[CELL].text
     curves = run.curves
-    assert {(s.pin, s.state) for s in held_states(CELL)} == set(zip(curves.pin, curves.state))
+    # every held state, in-rail and beyond the rail (issue 17), has its curve in this view
+    assert {(s.pin, s.state) for s in held_states(CELL) + beyond_states(CELL)} == set(zip(curves.pin, curves.state))
     record(run, "truth_sims", run.figures["truth"]["sims_run"])
 
 
