@@ -19,6 +19,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | issue 17's tables and fourth rule at every corner: all six cells at slow and fast, typ_1p50/slow_1p35/fast_1p65 for dlhq_1 and dfrbp_2, `reports/corners.md` regenerated with them | every corner studied, its checks ok | typ only (six cells); slow, fast and the higher-supply corners not run with this code; `reports/corners.md` is still issue 8's (dlhq_1, dfrbp_2 at typ/slow/fast) | the 8-core machine ran at load 23-40 from 16:45 to 19:20 (the lead's three-corner prewarm and three other studies): the typ truth with the new axes took 42 min of wall at 5 jobs (its earlier attempts' decks cached) and `wunoise study` after it 48 min (3 257 playback runs), and the prewarm had not reached slow by 20:07 | 17 |
 | extracted-view delay tables against the kit's shipped tables, median per cell (cell_rise/cell_fall points, typ) | <= 10 % | dlhq_1 12.2 %, dllrq_1 8.7 %, lgcp_1 2.2 % (8.7 % over all their points); the plain view on the same points 2.4, 2.0, 1.4 % (2026-12-16, `wunoise views`, reports/views.md) | the kit's shipped tables are plain-netlist tables: the plain view matches them within 2.0 % median, and the extracted view's layout capacitance (dlhq_1 9.4 fF, dllrq_1 7.6 fF over the cell) makes the latches' clock-to-Q and D-to-Q 11-20 % slower than plain (median); the bound is not widened | 16 |
 | the six cells' extracted Liberty with all checks ok (`make study VIEW=extracted`), ring periods (OpenSTA against ngspice, 10 %) in both views, a keeper sweep in the extracted view | six cells; four rings per view; one or two cells at two keeper points | extracted Liberty and all four checks ok for dlhq_1, dllrq_1, lgcp_1; extracted truth and rules for all six (74 held states); dfrbp_2, sdfrbpq_1, sdfbbp_1 extracted timing not finished; `wunoise ro` failed in both views (every ring deck over the engine's 120 s per-run limit: the extracted ring_dlhq deck took 534 s wall, 291 s CPU); keeper sweep not run (2026-12-16, 17:00-20:00) | machine time, not code: the 8 cores were shared at load 22-40 (the lead's three-corner study and three other engineers); the extracted six-cell truth alone took 50 min at 4 jobs. The commands are the documented ones; tests/test_extracted.py runs dlhq_1 end to end | 16 |
+| `bash .ci/run` on a clean clone, 2 cores | <= 60 min | not measured on 2 cores after the merges of issues 15-18; on 6 cores (`taskset -c 2-7`, clean clone of ebd4c2a, 2026-12-16 20:33-21:25 UTC): 52.1 min wall, 248 tests in 2 965 s (test_ci's fixture 1 190 s, the SRAM sample 543 s, test_truth's path comparison 320 s, the extracted dlhq_1 277 s); test_sram alone 14.1 min on 2 cores | issue 17's axes and beyond-rail states roughly doubled the CI sample's truth (5 297 runs, 2 124 s of analysis), and issues 15 and 16 each added a fresh characterisation (the SRAM sample, an extracted dlhq_1); on 2 cores the run would take about three times the 6-core wall | 15, 16, 17 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
 by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a
