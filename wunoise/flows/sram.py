@@ -172,7 +172,7 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
                           cell_flip=o.cell_flip, true_flip=o.violation) for (w, h), o in zip(shp, res)]
         sdf = pd.DataFrame(rows)
         rules_rows, pred_rows, missed_rows, rule_params = [], [], [], []
-        sim = Simulator(engine, engine._ngspice())
+        sim = engine.simulator()
         nm = replay["dv_read_v"]
         c_d = node_capacitance(cs, "blt0_0", sim)
         for s in cfg.sources:
@@ -216,7 +216,7 @@ def replay_check(engine: Engine, cs: ColumnSetup) -> dict[str, float]:
     the chain) its bitline difference at SAE and data-output crossing against the chain's;
     with the other cells storing 0 (the truth decks) the read difference NM of the rules."""
     uniform = replace(cs, column=replace(cs.column, uniform=True))
-    sim = Simulator(engine, engine._ngspice())
+    sim = engine.simulator()
     m_same = run_glitch_measures(sim, uniform)
     m_read = run_glitch_measures(sim, cs)
     t = cs.timing

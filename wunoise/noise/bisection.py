@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from typing import Callable, Iterable
+from typing import Callable, Iterable, TypeVar
 
 from ..kit.stimulus import HeldState
 from ..sim.decks import Setup
@@ -15,6 +15,8 @@ from .held import held_bias
 TOL_V = 1e-3  # bisection stops when the bracket is 1 mV wide
 STEP_FRAC = 0.25  # first bracket step: this share of the guess's distance above the floor ...
 MIN_STEP_V = 8e-3  # ... and at least this (the held path; the reference path steps 16 mV)
+
+R = TypeVar("R")
 
 
 @dataclass(frozen=True)
@@ -60,7 +62,7 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
     if setup.glitch_start == "write":
         hi = _reference_search(flips, top, guess_v)
     else:
-        hi = _bracketed_search(flips, lambda h: round(h, 6) in cache, top, guess_v, floor_v or 0.0)
+        hi = search_height(flips, lambda h: round(h, 6) in cache, top, guess_v, floor_v or 0.0)
     if hi is None:
         return None, None, n
     outcome = cache[round(hi, 6)]
@@ -95,11 +97,12 @@ def _reference_search(flips: Callable[[float], bool], vdd: float, guess_v: float
     return _bisect(flips, lo, hi)[1]
 
 
-def _bracketed_search(flips: Callable[[float], bool], ran: Callable[[float], bool], vdd: float,
-                      guess_v: float | None, floor_v: float) -> float | None:
-    """A bracket around the guess that grows by doubling steps from STEP_FRAC of the guess's
+def search_height(flips: Callable[[float], bool], ran: Callable[[float], bool], vdd: float,
+                  guess_v: float | None, floor_v: float) -> float | None:
+    """The smallest height at which flips(h), to TOL_V (None: not even at vdd, the top): a
+    bracket around the guess that grows by doubling steps from STEP_FRAC of the guess's
     distance to the floor, then bisection; a floor never run is run at the end. The rail is
-    only run when the bracket grows to it."""
+    only run when the bracket grows to it. ran(h): was h simulated already."""
     if guess_v is None or guess_v >= vdd:
         if not flips(vdd):
             return None
@@ -140,33 +143,63 @@ def _verified(flips: Callable[[float], bool], ran: Callable[[float], bool], lo: 
     return hi
 
 
-def curve(st: HeldState, setup: Setup, widths_s: Iterable[float], sim_runner: Simulator) -> list[CurvePoint]:
-    """Bisect every width, widest first: narrower glitches need at least the same height, so
-    the wider answer is a floor and, on the held path, the curve so far extrapolates the guess."""
-    points: list[CurvePoint] = []
+def widest_first(widths_s: Iterable[float], solve: Callable[[float, float | None, float | None], R],
+                 height: Callable[[R], float | None], top: float,
+                 extrapolated: Callable[[list[tuple[float, float | None]], float], float | None] | None = None
+                 ) -> list[tuple[float, R]]:
+    """Every width, widest first, solve(width, guess, floor): narrower glitches need at least
+    the same height, so the wider answer less TOL_V is a floor. The guess is the last answer
+    (the top after an immune width), or extrapolated(answers so far, width) where that gives
+    one. Returns (width, result) by rising width."""
+    done: list[tuple[float, float | None]] = []
+    out: list[tuple[float, R]] = []
     guess: float | None = None
-    top = ceiling(setup, st, sim_runner)
     for w in sorted(widths_s, reverse=True):
-        floor = points[-1].height_v - TOL_V if points and points[-1].height_v is not None else None
-        if setup.glitch_start == "held" and len(points) >= 2 and None not in (points[-1].height_v, points[-2].height_v):
-            guess = extrapolate(points[-2], points[-1], w)
-        h, outcome, n = bisect_height(sim_runner, setup, st, w, guess, floor)
-        points.append(point(st, w, h, outcome, n, top))
+        floor = done[-1][1] - TOL_V if done and done[-1][1] is not None else None
+        ahead = extrapolated(done, w) if extrapolated is not None else None
+        guess = ahead if ahead is not None else guess
+        r = solve(w, guess, floor)
+        h = height(r)
+        done.append((w, h))
+        out.append((w, r))
         guess = h if h is not None else top
-    return sorted(points, key=lambda p: p.width_s)
+    return sorted(out, key=lambda wr: wr[0])
+
+
+def log_extrapolated(done: list[tuple[float, float | None]], width_s: float) -> float | None:
+    """The curve's next height, linear in log width through the last two answers, never below
+    the last (None until two finite answers)."""
+    if len(done) < 2 or done[-1][1] is None or done[-2][1] is None:
+        return None
+    (w0, h0), (w1, h1) = done[-2], done[-1]
+    assert h0 is not None and h1 is not None
+    return _log_line(w0, h0, w1, h1, width_s)
+
+
+def extrapolate(wider: CurvePoint, last: CurvePoint, width_s: float) -> float:
+    """log_extrapolated on two curve points."""
+    assert wider.height_v is not None and last.height_v is not None
+    return _log_line(wider.width_s, wider.height_v, last.width_s, last.height_v, width_s)
+
+
+def _log_line(w0: float, h0: float, w1: float, h1: float, width_s: float) -> float:
+    slope = (h1 - h0) / math.log(w1 / w0)
+    return max(h1 + slope * math.log(width_s / w1), h1)
+
+
+def curve(st: HeldState, setup: Setup, widths_s: Iterable[float], sim_runner: Simulator) -> list[CurvePoint]:
+    """Bisect every width, widest first (widest_first); on the held path the curve so far
+    extrapolates the guess."""
+    top = ceiling(setup, st, sim_runner)
+    found = widest_first(widths_s, lambda w, guess, floor: bisect_height(sim_runner, setup, st, w, guess, floor),
+                         lambda r: r[0], top, log_extrapolated if setup.glitch_start == "held" else None)
+    return [point(st, w, h, outcome, n, top) for w, (h, outcome, n) in found]
 
 
 def point(st: HeldState, width_s: float, h: float | None, outcome: Outcome | None, sims: int, top: float,
           grid: str = "base") -> CurvePoint:
     return CurvePoint(st.cell, st.pin, st.state, st.polarity, width_s, h, outcome.state_flip if outcome else None,
                       outcome.recovery_s if outcome else None, sims, top, grid)
-
-
-def extrapolate(wider: CurvePoint, last: CurvePoint, width_s: float) -> float:
-    """The curve's next height, linear in log width through the last two answers, never below the last."""
-    assert wider.height_v is not None and last.height_v is not None
-    slope = (last.height_v - wider.height_v) / math.log(last.width_s / wider.width_s)
-    return max(last.height_v + slope * math.log(width_s / last.width_s), last.height_v)
 
 
 def monotone_violations(points: list[CurvePoint]) -> list[tuple[float, float]]:

@@ -214,12 +214,16 @@ class Engine:
         path.write_text(sim.deck)
         return path
 
+    def simulator(self) -> Simulator:
+        """A Simulator on this thread's ngspice, for a few runs outside map()."""
+        return Simulator(self, self._ngspice())
+
     def map(self, fn: Callable[[T, Simulator], R], items: Sequence[T], label: str) -> list[R]:
         """Run fn(item, simulator) for every item on the pool; results in item order."""
         progress = Progress(len(items), label, self.progress)
 
         def call(item: T) -> R:
-            sim = Simulator(self, self._ngspice())
+            sim = self.simulator()
             result = fn(item, sim)
             progress.step(sim.sims)
             return result
@@ -298,5 +302,5 @@ def _dask_task(kit: Kit, workdir: Path, cache_dir: Path | None, mode: str, retri
                fn: Callable[[T, Simulator], R], item: T) -> tuple[R, int, int, float]:
     """One task on a Dask worker thread: the result and what it cost, for the client's stats."""
     engine = worker_engine(kit, workdir, cache_dir, mode, retries)
-    sim = Simulator(engine, engine._ngspice())
+    sim = engine.simulator()
     return fn(item, sim), sim.sims, sim.hits, sim.analysis_s

@@ -13,7 +13,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, replace
 
-from ..noise.bisection import TOL_V, _bracketed_search
+from ..noise.bisection import search_height, widest_first
 from ..noise.glitch import GLITCH_SEGMENTS
 from ..sim.decks import render
 from ..sim.engine import Simulator
@@ -164,11 +164,9 @@ class SramPoint:
 def bisect_curve(sim_runner: Simulator, cs: ColumnSetup, source: str, align: float,
                  widths_s: list[float]) -> list[SramPoint]:
     """Per width, widest first, the smallest height that violates, to TOL_V, with the
-    project's bracketed search (noise/bisection.py): a wider glitch's answer is the floor."""
-    points: list[SramPoint] = []
-    floor = 0.0
-    guess: float | None = None
-    for w in sorted(widths_s, reverse=True):
+    project's search (noise/bisection.py widest_first, search_height)."""
+
+    def solve(w: float, guess: float | None, floor: float | None) -> SramPoint:
         cache: dict[float, Outcome] = {}
 
         def flips(h: float) -> bool:
@@ -177,16 +175,13 @@ def bisect_curve(sim_runner: Simulator, cs: ColumnSetup, source: str, align: flo
                 cache[h] = run_glitch(sim_runner, cs, source, align, w, h)
             return cache[h].violation
 
-        hi = _bracketed_search(flips, lambda h: round(h, 6) in cache, cs.vdd, guess, floor)
+        hi = search_height(flips, lambda h: round(h, 6) in cache, cs.vdd, guess, max(floor or 0.0, 0.0))
         if hi is None:
-            points.append(SramPoint(source, align, w, None, None, None, len(cache)))
-            guess = cs.vdd
-            continue
+            return SramPoint(source, align, w, None, None, None, len(cache))
         o = cache[round(hi, 6)]
-        points.append(SramPoint(source, align, w, round(hi, 6), o.wrong_read, o.cell_flip, len(cache)))
-        floor = max(hi - TOL_V, 0.0)
-        guess = hi
-    return sorted(points, key=lambda p: p.width_s)
+        return SramPoint(source, align, w, round(hi, 6), o.wrong_read, o.cell_flip, len(cache))
+
+    return [p for _, p in widest_first(widths_s, solve, lambda p: p.height_v, cs.vdd)]
 
 
 def level_sim(cs: ColumnSetup, source: str, level_v: float) -> Sim:
@@ -213,4 +208,4 @@ def dc_level(sim_runner: Simulator, cs: ColumnSetup, source: str) -> float | Non
             cache[h] = verdict(for_source(cs, source), s, sim_runner.run(s), check=False).violation
         return cache[h]
 
-    return _bracketed_search(fails, lambda h: round(h, 6) in cache, cs.vdd, None, 0.0)
+    return search_height(fails, lambda h: round(h, 6) in cache, cs.vdd, None, 0.0)
