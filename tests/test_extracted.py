@@ -267,3 +267,28 @@ def test_extract_and_views_commands(tmp_path, capsys):
     assert main(["views", "--out", str(tmp_path / "none"), "--report", str(tmp_path / "v.md")]) == 2
     err = capsys.readouterr().err.strip()
     assert err.startswith("wunoise: error:") and "timing_vs_shipped.csv" in err and "\n" not in err
+
+
+def test_views_keeper_scaling_reads_each_fingers_factor(extracted, tmp_path):
+    """The report's keeper table measures the netlists a sweep ran: every keeper finger at the
+    point's factor, no other device changed; a variant that also scaled a forward device is
+    counted, not hidden."""
+    from wunoise.flows.views import keeper_scaling
+    from wunoise.kit.netlist import scale_devices
+
+    out = tmp_path / "out"
+    ext = out / "extracted"
+    (ext / "keeper").mkdir(parents=True)
+    (out / "cache").symlink_to(extracted["cache"])
+    pd.DataFrame([{"cell": CELL}]).to_csv(ext / "keeper_sweep.csv", index=False)
+    sub = extracted["subs"][CELL]
+    keepers = {f for fs in keeper_devices(sub).values() for f in fs}
+    other = next(d.name for d in sub.devices if d.name not in keepers)
+    for label, text in (("w2_l1", keeper_variant(sub, KeeperPoint(2.0, 1.0)).text),
+                        ("w1_l1p5", scale_devices(keeper_variant(sub, KeeperPoint(1.0, 1.5)), {other}, w=1.1).text)):
+        (ext / "keeper" / label).mkdir()
+        (ext / "keeper" / label / "netlist.spice").write_text(text)
+    t = keeper_scaling(out, ext).set_index("point")
+    assert t.at["w2_l1", "W factor"] == "2-2" and t.at["w2_l1", "L factor"] == "1-1"
+    assert t.at["w2_l1", "other devices changed"] == 0 and t.at["w2_l1", "fingers"] == len(keepers)
+    assert t.at["w1_l1p5", "L factor"] == "1.5-1.5" and t.at["w1_l1p5", "other devices changed"] == 1

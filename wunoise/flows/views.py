@@ -11,10 +11,11 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..kit.extract import extraction
-from ..kit.netlist import read_cells
+from ..kit.extract import extraction, view_cells
+from ..kit.netlist import Subckt, parse_subckts, read_cells
 from ..kit.pdk import find_kit
 from ..kit.topology import Topology
+from ..kit.variants import KeeperPoint, keeper_devices
 from ..report import md_table, save_figure
 from ..timing.conventions import DELAY_TABLES
 from .keeper import true_height_at
@@ -217,6 +218,111 @@ def ring_table(plain: Path, extracted: Path) -> pd.DataFrame | None:
                "sta_period_ns_ext", "spice_period_ns_ext", "err_pct_ext", "spice ext/plain"]]
 
 
+# --- keeper sweep in the extracted view ---------------------------------------------------------
+
+def keeper_scaling(out: Path, ext: Path) -> pd.DataFrame | None:
+    """Per cell, keeper point and storage node of the extracted sweep: the keeper devices the
+    graph analysis finds on the extracted netlist, all their fingers, and the W and L factors
+    each finger has in the netlist the sweep ran (keeper/<point>/netlist.spice) against the
+    extracted cell, with the count of other devices whose W or L changed (0 for a keeper-only
+    variant)."""
+    if not (ext / "keeper_sweep.csv").is_file():
+        return None
+    cells = list(dict.fromkeys(pd.read_csv(ext / "keeper_sweep.csv").cell))
+    base = view_cells(find_kit(), cells, "extracted", out / "cache")
+    rows = []
+    for path in sorted((ext / "keeper").glob("*/netlist.spice")):
+        point = KeeperPoint.from_label(path.parent.name)
+        variant = parse_subckts(path.read_text())
+        for cell in cells:
+            b, v = _devices(base[cell]), _devices(variant[cell])
+            keepers = keeper_devices(base[cell])
+            merged = Topology(base[cell]).fingers  # merged device -> its fingers
+            mine = {f for fs in keepers.values() for f in fs}
+            for node, fingers in keepers.items():
+                wf = [v[f].param("w") / b[f].param("w") for f in fingers]
+                lf = [v[f].param("l") / b[f].param("l") for f in fingers]
+                rows.append({"cell": cell, "point": point.label, "storage node": node,
+                             "keeper fingers": " ".join(fingers), "fingers": len(fingers),
+                             "devices": sum(1 for fs in merged.values() if set(fs) <= set(fingers)),
+                             "W factor": f"{min(wf):.4g}-{max(wf):.4g}", "L factor": f"{min(lf):.4g}-{max(lf):.4g}",
+                             "other devices changed": sum(1 for n in b if n not in mine and
+                                                          (b[n].param("w"), b[n].param("l")) !=
+                                                          (v[n].param("w"), v[n].param("l")))})
+    return pd.DataFrame(rows) if rows else None
+
+
+def _devices(sub: Subckt) -> dict:
+    return {d.name: d for d in sub.devices}
+
+
+def keeper_effects(view_dir: Path, view: str, cells: list[str], points: list[str]) -> pd.DataFrame | None:
+    """Per cell and keeper point of one view's sweep: clock-to-Q at the middle slew and load,
+    the true violations of the fixed shapes, the lowest critical height at the widest grid
+    width, and the change of every critical height against the kit keeper's (both finite)."""
+    if not (view_dir / "keeper_sweep.csv").is_file():
+        return None
+    sweep = pd.read_csv(view_dir / "keeper_sweep.csv")
+    margins = pd.read_csv(view_dir / "keeper" / "margins.csv")
+    curves = pd.read_csv(view_dir / "keeper" / "curves.csv")
+    keys = ["cell", "pin", "state", "width_ns"]
+    kit = curves[curves.keeper == KeeperPoint(1.0, 1.0).label]
+    rows = []
+    for cell in cells:
+        for label in points:
+            kp = KeeperPoint.from_label(label)
+            w, l = kp.w, kp.l
+            s = sweep[(sweep.cell == cell) & (sweep.keeper_scale_w == w) & (sweep.keeper_scale_l == l)]
+            if s.empty:
+                continue
+            first = s.iloc[0]
+            m = margins[(margins.cell == cell) & (margins.keeper_scale_w == w) & (margins.keeper_scale_l == l)]
+            c = curves[(curves.cell == cell) & (curves.keeper == label)].merge(
+                kit[kit.cell == cell], on=keys, suffixes=("", "_kit"))
+            both = c[~c.immune_within_rail.astype(bool) & ~c.immune_within_rail_kit.astype(bool)]
+            change = 100 * (both.height_v - both.height_v_kit) / both.height_v_kit
+            rows.append({"view": view, "cell": cell, "point": label, "strength": round(w / l, 3),
+                         "clk-to-Q rise ps": round(1e3 * first.clk_to_q_rise_ns, 1),
+                         "clk-to-Q fall ps": round(1e3 * first.clk_to_q_fall_ns, 1),
+                         "true violations": int(first.true_viol), "shapes": int(first.n_shapes),
+                         "lowest height at w_ref V": round(float(m.true_height_v.min()), 4),
+                         "w_ref ns": round(float(m.w_ref_ns.iloc[0]), 3),
+                         "height change vs w1_l1 median %": round(float(change.median()), 2) if len(change) else np.nan,
+                         "min %": round(float(change.min()), 2) if len(change) else np.nan,
+                         "max %": round(float(change.max()), 2) if len(change) else np.nan,
+                         "immune points": int(c.immune_within_rail.astype(bool).sum()), "points": len(c)})
+    return pd.DataFrame(rows) if rows else None
+
+
+def keeper_lines(out: Path, plain: Path, ext: Path, figs: Path, report: Path) -> list[str]:
+    scaling = keeper_scaling(out, ext)
+    if scaling is None:
+        return ["## Keeper sweep in the extracted view", "", f"Not in this report: no {ext / 'keeper_sweep.csv'} "
+                "(`wunoise keeper-sweep --view extracted`).", ""]
+    cells, points = list(dict.fromkeys(scaling.cell)), sorted(dict.fromkeys(scaling.point))
+    effects = [e for e in (keeper_effects(plain, "plain", cells, points), keeper_effects(ext, "extracted", cells, points))
+               if e is not None]
+    lines = ["## Keeper sweep in the extracted view (`wunoise keeper-sweep --view extracted`)", "",
+             "The keepers are what the graph analysis (`kit/topology.py`, `kit.variants.keeper_devices`) finds on the "
+             "extracted netlist under magic's names; a keeper point scales every finger of them. Measured from the "
+             "netlist each point ran (`out/extracted/keeper/<point>/netlist.spice`) against the extracted cell: the "
+             "W and L factor of every keeper finger, and how many other devices changed W or L.", "",
+             md_table(scaling), "",
+             "What the keeper does (each view's own sweep where it ran, same cells and points): clock-to-Q of our "
+             "NLDM arc at the middle slew and load; true violations among the fixed shapes (drawn once from the "
+             "w1_l1 curve, judged at every point); the lowest bisected critical height at the widest grid width "
+             "w_ref over the swept states; the change of every critical height against w1_l1 where both are finite.",
+             "", md_table(pd.concat(effects)), ""]
+    for cell in cells:
+        src = ext / "keeper" / "figures" / f"keeper_{cell}.png"
+        if src.is_file():
+            dst = figs / f"views_keeper_{cell}.png"
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(src, dst)
+            lines += [f"![{cell} keeper sweep, extracted]({dst.relative_to(report.parent)})", ""]
+    return lines
+
+
 def views_report(out: Path, report: Path) -> dict:
     """reports/views.md and its figures from out/ (plain) and out/extracted/; returns the figures."""
     plain, ext = StudyConfig(out=out).corner_dir, StudyConfig(out=out, view="extracted").corner_dir
@@ -280,6 +386,7 @@ def views_report(out: Path, report: Path) -> dict:
                   "same view (extracted too); ngspice runs the ring with that view's subckts. "
                   f"Worst |err| {worst:.2f} % (bound {RING_BOUND_PCT:g} %: {'met' if worst <= RING_BOUND_PCT else 'NOT met'}).",
                   "", md_table(rings), ""]
+    lines += keeper_lines(out, plain, ext, figs, report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines))
     return {"median_plain_vs_kit_pct": med["plain_vs_kit_pct"], "median_ext_vs_kit_pct": med["ext_vs_kit_pct"],
