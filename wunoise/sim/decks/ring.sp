@@ -1,6 +1,7 @@
 * wunoise ring-oscillator deck: $title
-* A closed ring of cells at transistor level (kit subckts or keeper variants, no parasitics),
-* started from one node forced by .ic; the times of its VDD/2 crossings are measured.
+* A closed ring of cells at transistor level (the view's subckts, an extracted one with its own
+* parasitic capacitors, or keeper variants; no wires between the cells), started from one node
+* forced by .ic; the times of its VDD/2 crossings are measured.
 .lib cornerMOSlv.lib $mos_lib
 .temp $temp
 $subckts
