@@ -167,6 +167,42 @@ library (wunoise_sg13g2_typ_1p20V_25C_extracted_sg13g2_dlhq_1) {
             "0.019435, 0.081869, 0.126889, 0.202777, 0.330669, 0.544324, 0.900422"\
           );
         }
+        /* noise_immunity_above_high of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
+        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as that limit, 0.946433 above VDD (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        noise_immunity_above_high (wunoise_noise_template) {
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1");
+          index_2 ("0.005");
+          values ( \
+            "0.946433", \
+            "0.946433", \
+            "0.946433", \
+            "0.946433", \
+            "0.946433", \
+            "0.946433", \
+            "0.946433", \
+            "0.946433", \
+            "0.946433", \
+            "0.946433"\
+          );
+        }
+        /* noise_immunity_below_low of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
+        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as that limit, 0.940784 below VSS (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        noise_immunity_below_low (wunoise_noise_template) {
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1");
+          index_2 ("0.005");
+          values ( \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784"\
+          );
+        }
         /* noise_immunity_high of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
         /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
@@ -260,10 +296,28 @@ library (wunoise_sg13g2_typ_1p20V_25C_extracted_sg13g2_dlhq_1) {
             "0.019363, 0.081728, 0.1268, 0.202729, 0.330645, 0.544279, 0.900347"\
           );
         }
-        /* noise_immunity_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune q1 q1 q1 q1 */
-        /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
-        noise_immunity_low (wunoise_noise_template) {
+        /* noise_immunity_below_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
+        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as that limit, 0.940784 below VSS (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        noise_immunity_below_low (wunoise_noise_template) {
           index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1");
+          index_2 ("0.005");
+          values ( \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
+            "0.940784"\
+          );
+        }
+        /* noise_immunity_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune immune q1 q1 q1 q1 q1 q1 q1 q1 q0 */
+        /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.1668 0.1778: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
+        noise_immunity_low (wunoise_noise_template) {
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.1668, 0.1778, 0.1895, 0.2154, 0.3594, 0.5995, 1, 2, 4, 16, 64");
           index_2 ("0.005");
           values ( \
             "1.2", \
@@ -272,10 +326,17 @@ library (wunoise_sg13g2_typ_1p20V_25C_extracted_sg13g2_dlhq_1) {
             "1.2", \
             "1.2", \
             "1.2", \
+            "1.2", \
+            "1.2", \
+            "1.17348", \
             "1.11976", \
             "0.96132", \
             "0.854969", \
-            "0.780469"\
+            "0.780469", \
+            "0.711789", \
+            "0.668122", \
+            "0.621737", \
+            "0.601641"\
           );
         }
       }

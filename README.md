@@ -768,6 +768,7 @@ window fail it), so %con is undefined there. Cost, measured 2026-12-16: the cold
     wunoise extract [--cells ...]               # magic + netgen LVS per cell: out/extracted/extraction.csv
     make study VIEW=extracted                   # = wunoise study --view extracted: out/extracted/...
     wunoise timing|liberty|playback|keeper-sweep|ro --view extracted ...
+    wunoise ro [--view extracted] --lib out/[extracted/]liberty/wunoise_sg13g2_typ.lib   # rings, each view
     wunoise views                               # reports/views.md from out/ and out/extracted/
 
 **Extraction** (`wunoise/kit/extract.py`, `wunoise/tools/magic.py`, `wunoise/tools/netgen.py`,
@@ -820,14 +821,31 @@ its 1.62 fF of parasitics, and the planted fault (that node's parasitic capacito
 doctored extracted netlist) moves the played-back GATE curve by 16.6 % (tolerance 5 %).
 `samples/sg13g2_dlhq_1_extracted.lib` is the extracted study's dlhq_1 library.
 
-**Measured** (2026-12-16, typ, a shared 8-core machine at load 22-40; `reports/views.md`):
-extraction and LVS about 1 s per cell (0.9-1.5 s), all seven cells matched uniquely; layout
-capacitance 0.9 fF (inv_1) to 21.7 fF (sdfbbp_1). The extracted six-cell truth (74 held states,
-100 shapes each: 7 406 runs) took 50 min at 4 jobs. The kit's delay tables match the plain view
-(median |plain - kit| 2.0 % against |extracted - kit| 8.7 % on the same cell_rise/cell_fall
-points); the latches' extracted delays are 11-20 % slower than plain, so the mission's bound
-(extracted within 10 % of the shipped tables, median) is not met on dlhq_1 (12.2 %): `UNMET.md`.
-Critical glitch heights rise in the extracted view by 6.5 % median (1.2 to 16.3 %), never fall;
-the rules' %con moves by -60 to +104 points. The extracted Liberty and all four checks are
-done for dlhq_1, dllrq_1 and lgcp_1; the flops' extracted timing, the rings in both views and an
-extracted keeper sweep did not fit in the machine time: `UNMET.md`.
+**Rings and the keeper sweep in both views.** `wunoise ro --lib out/liberty/wunoise_sg13g2_typ.lib` and
+`wunoise ro --view extracted --lib out/extracted/liberty/wunoise_sg13g2_typ.lib` time the four rings
+(`tests/cases/ring_*.v`) with each view's Liberty and our sg13g2_inv_1 characterised in that view,
+against ngspice of the ring built from that view's subckts (`out/ro.csv`, `out/extracted/ro.csv`).
+`wunoise keeper-sweep --view extracted --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --points 1:1 2:1` scales the
+keepers the graph analysis finds on the extracted netlists; `wunoise views` measures each keeper
+finger's W/L factor from the netlists the sweep ran and puts clock-to-Q, true violations and critical
+heights per point beside the plain view's sweep of the same cells and points, when it exists.
+
+**Measured** (2026-12-16/17, typ, ngspice-45, pinned to 3 cores of the shared 8-core machine,
+`taskset -c 2-4`, 3 jobs; `reports/views.md`): extraction and LVS 0.93-1.01 s per cell, all seven cells
+matched uniquely; layout capacitance 0.9 fF (inv_1) to 21.7 fF (sdfbbp_1). `make study VIEW=extracted
+JOBS=3`, cold cache: 80 min wall (truth 40.4 min: 37 377 runs, 6 208 s of analysis; NLDM and
+constraint timing 32.5 min: 10 145 runs, 4 816 s; Liberty and the checks the rest); the six cells'
+extracted Liberty with all four checks ok (noise playback worst 0.99 % against the 2 % tolerance, arc
+playback 0.84 % against 5 %). The kit's delay tables match the plain view: median |plain - kit| 2.8 %
+against |extracted - kit| 8.8 % on the same cell_rise/cell_fall points of the six cells; the extracted
+delays are 12.0 % slower than plain (median), so the mission's bound (extracted within 10 % of the
+shipped tables, median per cell) holds on five cells (lgcp_1 2.2 % to sdfbbp_1 9.6 %) and not on
+dlhq_1 (12.2 %): `UNMET.md`. Critical glitch heights rise in the extracted view by 3.5 % median over
+221 points finite in both views (one falls, 2.1 %, dfrbp_2 CLK at 64 ns; the worst rise 14.9 %); the
+three rules' %con moves by -25 to +41 points. Ring periods, OpenSTA against ngspice: worst -2.48 %
+(plain) and -2.89 % (extracted), both ring_lgcp (bound 10 %); the extracted rings are 13.5-29.6 %
+slower than the plain ones; each ring deck takes 2.8-31 s of analysis on the pinned cores, so the
+engine's 120 s per-run limit holds (the previous session's 534 s was a machine at load 30+). Keeper
+2x in the extracted view: dlhq_1 clock-to-Q +4.0/+5.3 % (rise/fall), true violations 61 -> 56;
+dfrbp_2 +2.3/+3.4 %, 169 -> 134; critical heights +2.2 % and +2.8 % median (the plain view: +2.6 %
+and +4.0 %); every keeper finger at 2.000x, no other device changed.

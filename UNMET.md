@@ -17,8 +17,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | CI cost of tests/test_sram.py (issue 15) | <= 8 min on 2 cores | 14.1 min cold pinned to 2 cores (`taskset -c 0,1`, with test_extracted's five quick tests; the other six cores ran a clean-clone CI), 2026-12-16 20:56-21:10 UTC: 16 passed in 844 s; 49.8 min earlier at load 25-29 | 238 column-deck runs of 5-10 s of analysis each (~650 time points at the 10 ps step over up to 2.5 ns; PSP) plus the read chain; the 200 shapes the issue asks for are most of it | 15 |
 | noise-table width axis to the DC asymptote: each finite curve's widest height within 1 mV of its static threshold (a DC sweep from the held branch) | within 1 mV for every finite curve, every corner | typ, 2026-12-16 (`wunoise study`, ngspice-45): at 64x the log grid (64 ns; 89.6 ns for sdfbbp_1) 118 of 148 curves are flat (immune, static sweep too), the 27 finite ones with a static threshold end 6.4-26.7 mV above it, lgcp_1 CLK en0_clk1 flips (0.617 V) with no static threshold, sdfrbpq_1 D and SCD q0_clk1 hold to 64 ns while their static sweeps flip at 0.595 V (`static_fits.csv`); with wider glitches and larger steps, before the step cap: dlhq_1 GATE q1 within 1 mV at 1024 ns, dfrbp_2 CLK q0_clk0 at 4096 ns | beyond ~200 ns the steps that made a us glitch cheap (width/200, 1.28-20 ns) gave false flips (sdfrbpq_1 D q0_clk1 at 512 ns: a flip with 2 ns, none with 256 and 50 ps), and at the measured-safe 0.32 ns a 1-4 us glitch is 3 000-13 000 steps per run; a glitch wider than a table is read at its end, up to 27 mV (4.5 %) above the static threshold | 17 |
 | issue 17's tables and fourth rule at every corner: all six cells at slow and fast, typ_1p50/slow_1p35/fast_1p65 for dlhq_1 and dfrbp_2, `reports/corners.md` regenerated with them | every corner studied, its checks ok | typ only (six cells); slow, fast and the higher-supply corners not run with this code; `reports/corners.md` is still issue 8's (dlhq_1, dfrbp_2 at typ/slow/fast) | the 8-core machine ran at load 23-40 from 16:45 to 19:20 (the lead's three-corner prewarm and three other studies): the typ truth with the new axes took 42 min of wall at 5 jobs (its earlier attempts' decks cached) and `wunoise study` after it 48 min (3 257 playback runs), and the prewarm had not reached slow by 20:07 | 17 |
-| extracted-view delay tables against the kit's shipped tables, median per cell (cell_rise/cell_fall points, typ) | <= 10 % | dlhq_1 12.2 %, dllrq_1 8.7 %, lgcp_1 2.2 % (8.7 % over all their points); the plain view on the same points 2.4, 2.0, 1.4 % (2026-12-16, `wunoise views`, reports/views.md) | the kit's shipped tables are plain-netlist tables: the plain view matches them within 2.0 % median, and the extracted view's layout capacitance (dlhq_1 9.4 fF, dllrq_1 7.6 fF over the cell) makes the latches' clock-to-Q and D-to-Q 11-20 % slower than plain (median); the bound is not widened | 16 |
-| the six cells' extracted Liberty with all checks ok (`make study VIEW=extracted`), ring periods (OpenSTA against ngspice, 10 %) in both views, a keeper sweep in the extracted view | six cells; four rings per view; one or two cells at two keeper points | extracted Liberty and all four checks ok for dlhq_1, dllrq_1, lgcp_1; extracted truth and rules for all six (74 held states); dfrbp_2, sdfrbpq_1, sdfbbp_1 extracted timing not finished; `wunoise ro` failed in both views (every ring deck over the engine's 120 s per-run limit: the extracted ring_dlhq deck took 534 s wall, 291 s CPU); keeper sweep not run (2026-12-16, 17:00-20:00) | machine time, not code: the 8 cores were shared at load 22-40 (the lead's three-corner study and three other engineers); the extracted six-cell truth alone took 50 min at 4 jobs. The commands are the documented ones; tests/test_extracted.py runs dlhq_1 end to end | 16 |
+| extracted-view delay tables against the kit's shipped tables, median per cell (cell_rise/cell_fall points, typ) | <= 10 % | dlhq_1 12.2 % (not met); dllrq_1 8.7, dfrbp_2 7.8, sdfrbpq_1 8.9, sdfbbp_1 9.6, lgcp_1 2.2 % (8.8 % over all six cells' points); the plain view on the same points 2.4, 2.0, 2.8, 3.0, 3.5, 1.4 % (2.8 %) (2026-12-17 00:20 UTC, six-cell studies of both views on 3 pinned cores, `wunoise views`, reports/views.md) | the kit's shipped tables are plain-netlist tables: the plain view matches them within 2.8 % median, and the extracted view's layout capacitance (dlhq_1 9.4 fF over the cell) makes dlhq_1's GATE->Q and D->Q 14-20 % slower than plain (median per table), the most of the six cells (12.0 % median over all); the bound is not widened | 16 |
 | `bash .ci/run` on a clean clone, 2 cores | <= 60 min | not measured on 2 cores after the merges of issues 15-18; on 6 cores (`taskset -c 2-7`, clean clone of ebd4c2a, 2026-12-16 20:33-21:25 UTC): 52.1 min wall, 248 tests in 2 965 s (test_ci's fixture 1 190 s, the SRAM sample 543 s, test_truth's path comparison 320 s, the extracted dlhq_1 277 s); test_sram alone 14.1 min on 2 cores | issue 17's axes and beyond-rail states roughly doubled the CI sample's truth (5 297 runs, 2 124 s of analysis), and issues 15 and 16 each added a fresh characterisation (the SRAM sample, an extracted dlhq_1); on 2 cores the run would take about three times the 6-core wall | 15, 16, 17 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
