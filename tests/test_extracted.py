@@ -208,7 +208,7 @@ def test_c_d_by_ac_includes_the_layout_capacitance(run, setup):
 
 def test_fault_storage_net_capacitance_x10_fails_playback(run):
     """A doctored extracted netlist, the storage node's parasitics x10: the played-back GATE
-    curve against the extracted Liberty must move beyond the 5 % tolerance."""
+    curve against the extracted Liberty must move beyond the playback tolerance (2 %)."""
     sub = run.setup.netlists[CELL]
     (pair,) = Topology(sub).pairs()
     faulty = run.setup.with_netlist(faults.scale_net_capacitance(sub, pair.storage, 10.0))
