@@ -815,17 +815,19 @@ one-line error naming the cell; the extracted topology equals the kit's (pairs a
 squares); a keeper split into two fingers scales both; then CI's dlhq_1 runs fresh in the extracted
 view (100 shapes per state, timing, Liberty `wunoise_sg13g2_typ_1p20V_25C_extracted`): OpenSTA
 reads it clean, Yosys maps `tests/cases/latch_design.v` with it (a library without the flop maps
-the latch ring; `run_checks` does the same), noise playback worst 3.34 % and arc playback
-0.57 % against the extracted netlist (bound 5 %), the storage node's AC C_d grows by 1.33 fF with
+the latch ring; `run_checks` does the same), noise playback worst 0.89 % (tolerance 2 %) and arc
+playback 0.57 % (5 %) against the extracted netlist, the storage node's AC C_d grows by 1.33 fF with
 its 1.62 fF of parasitics, and the planted fault (that node's parasitic capacitors x10 in a
-doctored extracted netlist) moves the played-back GATE curve by 16.6 % (tolerance 5 %).
-`samples/sg13g2_dlhq_1_extracted.lib` is the extracted study's dlhq_1 library.
+doctored extracted netlist) moves the played-back GATE curve by 16.6 % (tolerance 2 %); the report's
+keeper table is checked on hand-made variants (a forward device scaled too is counted). Measured
+2026-12-17 pinned to 3 cores: the file's 15 tests in 170 s, cold. `samples/sg13g2_dlhq_1_extracted.lib`
+is the six-cell extracted study's dlhq_1 library.
 
 **Rings and the keeper sweep in both views.** `wunoise ro --lib out/liberty/wunoise_sg13g2_typ.lib` and
 `wunoise ro --view extracted --lib out/extracted/liberty/wunoise_sg13g2_typ.lib` time the four rings
 (`tests/cases/ring_*.v`) with each view's Liberty and our sg13g2_inv_1 characterised in that view,
 against ngspice of the ring built from that view's subckts (`out/ro.csv`, `out/extracted/ro.csv`).
-`wunoise keeper-sweep --view extracted --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --points 1:1 2:1` scales the
+`wunoise keeper-sweep --view extracted --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --points 0.5:1 1:1 2:1` scales the
 keepers the graph analysis finds on the extracted netlists; `wunoise views` measures each keeper
 finger's W/L factor from the netlists the sweep ran and puts clock-to-Q, true violations and critical
 heights per point beside the plain view's sweep of the same cells and points, when it exists.
@@ -846,6 +848,8 @@ three rules' %con moves by -25 to +41 points. Ring periods, OpenSTA against ngsp
 (plain) and -2.89 % (extracted), both ring_lgcp (bound 10 %); the extracted rings are 13.5-29.6 %
 slower than the plain ones; each ring deck takes 2.8-31 s of analysis on the pinned cores, so the
 engine's 120 s per-run limit holds (the previous session's 534 s was a machine at load 30+). Keeper
-2x in the extracted view: dlhq_1 clock-to-Q +4.0/+5.3 % (rise/fall), true violations 61 -> 56;
-dfrbp_2 +2.3/+3.4 %, 169 -> 134; critical heights +2.2 % and +2.8 % median (the plain view: +2.6 %
-and +4.0 %); every keeper finger at 2.000x, no other device changed.
+0.5x / 1x / 2x in the extracted view (both cells: 433 s wall for 1x and 2x, 472 s more for 0.5x): dlhq_1 clock-to-Q rise
+466.9 / 476.6 / 495.7 ps, true violations 65 / 61 / 56 of 400 shapes, critical heights -1.2 % / +2.2 %
+median against 1x; dfrbp_2 555.3 / 562.5 / 575.6 ps, 187 / 169 / 134 of 1 200, -1.5 % / +2.8 % (the
+plain view moves alike: dlhq_1 -1.3 % / +2.6 %, dfrbp_2 -2.1 % / +4.0 %); every keeper finger at the
+point's factor, no other device changed.

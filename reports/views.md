@@ -256,6 +256,9 @@ The keepers are what the graph analysis (`kit/topology.py`, `kit.variants.keeper
 
 | cell | point | storage node | keeper fingers | fingers | devices | W factor | L factor | other devices changed |
 |---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | w0p5_l1 | a_626_193 | X0 X13 X14 X8 | 4 | 4 | 0.5-0.5 | 1-1 | 0 |
+| sg13g2_dfrbp_2 | w0p5_l1 | a_1583_191 | X12 X24 X25 X7 | 4 | 4 | 0.5-0.5 | 1-1 | 0 |
+| sg13g2_dfrbp_2 | w0p5_l1 | a_298_337 | X26 X31 X33 X4 X5 | 5 | 5 | 0.5-0.5 | 1-1 | 0 |
 | sg13g2_dlhq_1 | w1_l1 | a_626_193 | X0 X13 X14 X8 | 4 | 4 | 1-1 | 1-1 | 0 |
 | sg13g2_dfrbp_2 | w1_l1 | a_1583_191 | X12 X24 X25 X7 | 4 | 4 | 1-1 | 1-1 | 0 |
 | sg13g2_dfrbp_2 | w1_l1 | a_298_337 | X26 X31 X33 X4 X5 | 5 | 5 | 1-1 | 1-1 | 0 |
@@ -267,12 +270,16 @@ What the keeper does (each view's own sweep where it ran, same cells and points)
 
 | view | cell | point | strength | clk-to-Q rise ps | clk-to-Q fall ps | true violations | shapes | lowest height at w_ref V | w_ref ns | height change vs w1_l1 median % | min % | max % | immune points | points |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| plain | sg13g2_dlhq_1 | w0p5_l1 | 0.5 | 403.4 | 371.9 | 71 | 400 | 0.7301 | 1.0 | -1.34 | -3.08 | -0.72 | 31 | 40 |
 | plain | sg13g2_dlhq_1 | w1_l1 | 1.0 | 414.0 | 384.6 | 67 | 400 | 0.7354 | 1.0 | 0.0 | 0.0 | 0.0 | 31 | 40 |
 | plain | sg13g2_dlhq_1 | w2_l1 | 2.0 | 434.7 | 409.2 | 59 | 400 | 0.7447 | 1.0 | 2.6 | 1.27 | 5.57 | 32 | 40 |
+| plain | sg13g2_dfrbp_2 | w0p5_l1 | 0.5 | 499.1 | 429.8 | 194 | 1200 | 0.7594 | 1.0 | -2.08 | -6.91 | 6.83 | 101 | 120 |
 | plain | sg13g2_dfrbp_2 | w1_l1 | 1.0 | 507.6 | 439.7 | 169 | 1200 | 0.7676 | 1.0 | 0.0 | 0.0 | 0.0 | 101 | 120 |
 | plain | sg13g2_dfrbp_2 | w2_l1 | 2.0 | 522.8 | 458.4 | 120 | 1200 | 0.7822 | 1.0 | 4.03 | 1.91 | 10.7 | 102 | 120 |
+| extracted | sg13g2_dlhq_1 | w0p5_l1 | 0.5 | 466.9 | 445.1 | 65 | 400 | 0.7758 | 1.0 | -1.18 | -1.9 | -0.6 | 33 | 40 |
 | extracted | sg13g2_dlhq_1 | w1_l1 | 1.0 | 476.6 | 457.7 | 61 | 400 | 0.7805 | 1.0 | 0.0 | 0.0 | 0.0 | 33 | 40 |
 | extracted | sg13g2_dlhq_1 | w2_l1 | 2.0 | 495.7 | 481.8 | 56 | 400 | 0.7887 | 1.0 | 2.24 | 1.05 | 4.3 | 33 | 40 |
+| extracted | sg13g2_dfrbp_2 | w0p5_l1 | 0.5 | 555.3 | 495.8 | 187 | 1200 | 0.7582 | 1.4 | -1.49 | -5.34 | 7.16 | 101 | 120 |
 | extracted | sg13g2_dfrbp_2 | w1_l1 | 1.0 | 562.5 | 504.8 | 169 | 1200 | 0.7641 | 1.4 | 0.0 | 0.0 | 0.0 | 101 | 120 |
 | extracted | sg13g2_dfrbp_2 | w2_l1 | 2.0 | 575.6 | 521.9 | 134 | 1200 | 0.7752 | 1.4 | 2.81 | 1.46 | 8.07 | 102 | 120 |
 
