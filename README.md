@@ -820,7 +820,7 @@ playback 0.57 % (5 %) against the extracted netlist, the storage node's AC C_d g
 its 1.62 fF of parasitics, and the planted fault (that node's parasitic capacitors x10 in a
 doctored extracted netlist) moves the played-back GATE curve by 16.6 % (tolerance 2 %); the report's
 keeper table is checked on hand-made variants (a forward device scaled too is counted). Measured
-2026-12-17 pinned to 3 cores: the file's 15 tests in 170 s, cold. `samples/sg13g2_dlhq_1_extracted.lib`
+2026-12-17 pinned to 3 cores: the file's 14 tests in 170 s, cold. `samples/sg13g2_dlhq_1_extracted.lib`
 is the six-cell extracted study's dlhq_1 library.
 
 **Rings and the keeper sweep in both views.** `wunoise ro --lib out/liberty/wunoise_sg13g2_typ.lib` and
