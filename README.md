@@ -772,6 +772,7 @@ window fail it), so %con is undefined there. Cost, measured 2026-12-16: the cold
     wunoise extract [--cells ...]               # magic + netgen LVS per cell: out/extracted/extraction.csv
     make study VIEW=extracted                   # = wunoise study --view extracted: out/extracted/...
     wunoise timing|liberty|playback|keeper-sweep|ro --view extracted ...
+    wunoise ro [--view extracted] --lib out/[extracted/]liberty/wunoise_sg13g2_typ.lib   # rings, each view
     wunoise views                               # reports/views.md from out/ and out/extracted/
 
 **Extraction** (`wunoise/kit/extract.py`, `wunoise/tools/magic.py`, `wunoise/tools/netgen.py`,
@@ -818,20 +819,41 @@ one-line error naming the cell; the extracted topology equals the kit's (pairs a
 squares); a keeper split into two fingers scales both; then CI's dlhq_1 runs fresh in the extracted
 view (100 shapes per state, timing, Liberty `wunoise_sg13g2_typ_1p20V_25C_extracted`): OpenSTA
 reads it clean, Yosys maps `tests/cases/latch_design.v` with it (a library without the flop maps
-the latch ring; `run_checks` does the same), noise playback worst 3.34 % and arc playback
-0.57 % against the extracted netlist (bound 5 %), the storage node's AC C_d grows by 1.33 fF with
+the latch ring; `run_checks` does the same), noise playback worst 0.89 % (tolerance 2 %) and arc
+playback 0.57 % (5 %) against the extracted netlist, the storage node's AC C_d grows by 1.33 fF with
 its 1.62 fF of parasitics, and the planted fault (that node's parasitic capacitors x10 in a
-doctored extracted netlist) moves the played-back GATE curve by 16.6 % (tolerance 5 %).
-`samples/sg13g2_dlhq_1_extracted.lib` is the extracted study's dlhq_1 library.
+doctored extracted netlist) moves the played-back GATE curve by 16.6 % (tolerance 2 %); the report's
+keeper table is checked on hand-made variants (a forward device scaled too is counted). Measured
+2026-12-17 pinned to 3 cores: the file's 14 tests in 170 s, cold. `samples/sg13g2_dlhq_1_extracted.lib`
+is the six-cell extracted study's dlhq_1 library.
 
-**Measured** (2026-12-16, typ, a shared 8-core machine at load 22-40; `reports/views.md`):
-extraction and LVS about 1 s per cell (0.9-1.5 s), all seven cells matched uniquely; layout
-capacitance 0.9 fF (inv_1) to 21.7 fF (sdfbbp_1). The extracted six-cell truth (74 held states,
-100 shapes each: 7 406 runs) took 50 min at 4 jobs. The kit's delay tables match the plain view
-(median |plain - kit| 2.0 % against |extracted - kit| 8.7 % on the same cell_rise/cell_fall
-points); the latches' extracted delays are 11-20 % slower than plain, so the mission's bound
-(extracted within 10 % of the shipped tables, median) is not met on dlhq_1 (12.2 %): `UNMET.md`.
-Critical glitch heights rise in the extracted view by 6.5 % median (1.2 to 16.3 %), never fall;
-the rules' %con moves by -60 to +104 points. The extracted Liberty and all four checks are
-done for dlhq_1, dllrq_1 and lgcp_1; the flops' extracted timing, the rings in both views and an
-extracted keeper sweep did not fit in the machine time: `UNMET.md`.
+**Rings and the keeper sweep in both views.** `wunoise ro --lib out/liberty/wunoise_sg13g2_typ.lib` and
+`wunoise ro --view extracted --lib out/extracted/liberty/wunoise_sg13g2_typ.lib` time the four rings
+(`tests/cases/ring_*.v`) with each view's Liberty and our sg13g2_inv_1 characterised in that view,
+against ngspice of the ring built from that view's subckts (`out/ro.csv`, `out/extracted/ro.csv`).
+`wunoise keeper-sweep --view extracted --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --points 0.5:1 1:1 2:1` scales the
+keepers the graph analysis finds on the extracted netlists; `wunoise views` measures each keeper
+finger's W/L factor from the netlists the sweep ran and puts clock-to-Q, true violations and critical
+heights per point beside the plain view's sweep of the same cells and points, when it exists.
+
+**Measured** (2026-12-16/17, typ, ngspice-45, pinned to 3 cores of the shared 8-core machine,
+`taskset -c 2-4`, 3 jobs; `reports/views.md`): extraction and LVS 0.93-1.01 s per cell, all seven cells
+matched uniquely; layout capacitance 0.9 fF (inv_1) to 21.7 fF (sdfbbp_1). `make study VIEW=extracted
+JOBS=3`, cold cache: 80 min wall (truth 40.4 min: 37 377 runs, 6 208 s of analysis; NLDM and
+constraint timing 32.5 min: 10 145 runs, 4 816 s; Liberty and the checks the rest); the six cells'
+extracted Liberty with all four checks ok (noise playback worst 0.99 % against the 2 % tolerance, arc
+playback 0.84 % against 5 %). The kit's delay tables match the plain view: median |plain - kit| 2.8 %
+against |extracted - kit| 8.8 % on the same cell_rise/cell_fall points of the six cells; the extracted
+delays are 12.0 % slower than plain (median), so the mission's bound (extracted within 10 % of the
+shipped tables, median per cell) holds on five cells (lgcp_1 2.2 % to sdfbbp_1 9.6 %) and not on
+dlhq_1 (12.2 %): `UNMET.md`. Critical glitch heights rise in the extracted view by 3.5 % median over
+221 points finite in both views (one falls, 2.1 %, dfrbp_2 CLK at 64 ns; the worst rise 14.9 %); the
+three rules' %con moves by -25 to +41 points. Ring periods, OpenSTA against ngspice: worst -2.48 %
+(plain) and -2.89 % (extracted), both ring_lgcp (bound 10 %); the extracted rings are 13.5-29.6 %
+slower than the plain ones; each ring deck takes 2.8-31 s of analysis on the pinned cores, so the
+engine's 120 s per-run limit holds (the previous session's 534 s was a machine at load 30+). Keeper
+0.5x / 1x / 2x in the extracted view (both cells: 433 s wall for 1x and 2x, 472 s more for 0.5x): dlhq_1 clock-to-Q rise
+466.9 / 476.6 / 495.7 ps, true violations 65 / 61 / 56 of 400 shapes, critical heights -1.2 % / +2.2 %
+median against 1x; dfrbp_2 555.3 / 562.5 / 575.6 ps, 187 / 169 / 134 of 1 200, -1.5 % / +2.8 % (the
+plain view moves alike: dlhq_1 -1.3 % / +2.6 %, dfrbp_2 -2.1 % / +4.0 %); every keeper finger at the
+point's factor, no other device changed.
