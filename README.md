@@ -49,8 +49,8 @@ sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state)
 sample (issue 15) and a fresh extracted dlhq_1 (issue 16): a clean clone of d93c2ee pinned to 2
 cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16 23:22 UTC, the other six cores running three
 studies) took 29.4 min wall with its venv set-up, 248 passed in 1 703 s (target 60 min). The
-largest parts: test_ci's fixture 931 s (5 294 truth and 1 886 timing runs), the SRAM sample 249 s (tests/test_sram.py 4.7 min in all; its target 8), the extracted
-dlhq_1 168 s, test_truth's path comparison 104 s, every other test under 40 s.
+largest parts: test_ci's fixture 931 s (5 294 truth and 1 886 timing runs), the SRAM sample
+249 s (tests/test_sram.py 4.7 min in all; its target 8), the extracted dlhq_1 168 s, test_truth's path comparison 104 s, every other test under 40 s.
 
 ## Code map
 
