@@ -60,10 +60,12 @@ def axes_section(curves: pd.DataFrame, fits: pd.DataFrame, checks: pd.DataFrame)
         table = table.merge(c.reset_index(), on=["cell", "pin", "polarity"], how="left")
     flat_at = fits[fits.flat & fits.static_v.notna()].groupby("cell").widest_ns.max()
     lines = ["## Noise-table width axes", "",
-             "Each table's held states share one axis: the cell's 10-point log grid, then wider by 4x until "
-             "every state's widest height is within 1 mV of its static threshold (a DC sweep of the pin from "
-             "the held branch, noise/static.py; `-` where the sweep holds to the ceiling, and then the curve "
-             "must be immune there too), then the geometric midpoint of each interval bisected and added "
+             "Each table's held states share one axis: the cell's 10-point log grid, then wider by 4x (every "
+             "table to at least 64x, by direct runs) until every state's widest height is within 1 mV of its "
+             "static threshold (a DC sweep of the pin from the held branch, its crossing confirmed in 0.1 mV "
+             "points, and the lowest round trip out and back that crosses, noise/static.py; `-` where both "
+             "hold to the ceiling, and then the curve must be immune there too; at most 16 384x the grid's "
+             "widest), then the geometric midpoint of each interval bisected and added "
              "where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV); "
              "an added midpoint's halves are checked in turn. `checked` = midpoints bisected, "
              "`worst_miss_pct` = the largest interpolation miss found at one (before it was added). "

@@ -49,6 +49,9 @@ class StudyConfig:
     executor: str = "threads"  # or "dask": the tasks go to the cluster at `scheduler`
     scheduler: str | None = None
     view: str = "plain"  # or "extracted": kit/extract.py's layout netlists, results under out/extracted/
+    # issue 17 item 2: each noise table's axis out to its curves' static thresholds (noise/grid.py,
+    # up to 16 us); False keeps the axis of the log grid to at most 64x (the CI sample's cost)
+    axis_to_dc: bool = True
 
     def __post_init__(self) -> None:
         # 0 jobs would silently mean every core; 0 shapes leaves an empty shapes.csv behind
@@ -118,10 +121,10 @@ def task_curve(setup: Setup, item: tuple[HeldState, list[float]], sim: Simulator
     return bisection.curve(st, setup, widths, sim)
 
 
-def task_table(setup: Setup, item: tuple[list[HeldState], list[float]], sim: Simulator) -> tuple[
+def task_table(setup: Setup, item: tuple[list[HeldState], list[float], bool], sim: Simulator) -> tuple[
         list[bisection.CurvePoint], list[grid.AxisCheck], list[grid.StaticFit]]:
-    states, widths = item
-    return grid.table_axis(states, setup, widths, sim)
+    states, widths, to_dc = item
+    return grid.table_axis(states, setup, widths, sim, to_dc)
 
 
 def task_shapes(setup: Setup, item: tuple[HeldState, list[tuple[float, float]]],
@@ -165,11 +168,11 @@ def table_groups(states: list[HeldState]) -> list[list[HeldState]]:
     return list(groups.values())
 
 
-def run_curves(engine: Engine, setup: Setup, states: list[HeldState],
-               widths: pd.DataFrame) -> tuple[pd.DataFrame, pd.DataFrame, pd.DataFrame]:
+def run_curves(engine: Engine, setup: Setup, states: list[HeldState], widths: pd.DataFrame,
+               to_dc: bool = True) -> tuple[pd.DataFrame, pd.DataFrame, pd.DataFrame]:
     """curves.csv on each table's axis (noise/grid.py), its midpoint checks (width_checks.csv)
     and where each curve ends against its static threshold (static_fits.csv)."""
-    items = [(g, grid_of(widths, g[0].cell)) for g in table_groups(states)]
+    items = [(g, grid_of(widths, g[0].cell), to_dc) for g in table_groups(states)]
     results = engine.map(partial(task_table, setup), items, "noise tables")
     checks = pd.DataFrame([asdict(c) for _, cs, _ in results for c in cs],
                           columns=[f.name for f in grid.AxisCheck.__dataclass_fields__.values()])
@@ -229,7 +232,7 @@ def run_truth(cfg: StudyConfig) -> dict:
         cells = tuple(dict.fromkeys(st.cell for st in states))
         widths = run_widths(engine, setup, cells, cfg.n_widths)
         write_csv(widths, out / "widths.csv")
-        curves, checks, fits = run_curves(engine, setup, all_states(cfg, beyond=True), widths)
+        curves, checks, fits = run_curves(engine, setup, all_states(cfg, beyond=True), widths, cfg.axis_to_dc)
         write_csv(curves, out / "curves.csv")
         write_csv(checks, out / "width_checks.csv")
         write_csv(fits, out / "static_fits.csv")
@@ -303,7 +306,7 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
     widths = {k: noise_playback.playback_widths(list(tables[k].widths_s), n_random, seed_of(f"playback/{'/'.join(k)}"))
               for k in dict.fromkeys((st.cell, st.pin, st.polarity) for st in states) if k in tables}
     with make_engine(cfg, setup) as engine:
-        df = noise_playback.playback(lib_path, setup, states, widths, engine)
+        df = noise_playback.playback(lib_path, setup, states, widths, engine, cfg.axis_to_dc)
     write_csv(df, cfg.corner_dir / "playback.csv")
     return df
 

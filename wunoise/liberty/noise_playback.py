@@ -17,6 +17,7 @@ import pandas as pd
 from ..kit.stimulus import HeldState
 from ..noise.bisection import TOL_V, bisect_height
 from ..noise.clamp import ceiling
+from ..noise.glitch import step_for
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
 from .checks import CheckResult, read_tables
@@ -80,31 +81,38 @@ def playback_widths(grid_s: Sequence[float], n_random: int, seed: int) -> list[f
     return sorted({float(f"{w:.4g}") for w in mids + rand})
 
 
-def _bisect(setup: Setup, item: tuple[HeldState, float, float | None], sim: Simulator) -> tuple[float | None, float]:
-    st, w, guess = item
-    h, _, _ = bisect_height(sim, setup, st, w, guess)
+def _bisect(setup: Setup, check_step: bool, item: tuple[HeldState, float, float | None, float | None],
+            sim: Simulator) -> tuple[float | None, float]:
+    st, w, guess, floor = item
+    h, _, _ = bisect_height(sim, setup, st, w, guess, floor, check_step)
     return h, ceiling(setup, st, sim)
 
 
 def direct_heights(setup: Setup, states: Sequence[HeldState],
                    widths_s: Mapping[str, Sequence[float]] | Mapping[tuple[str, str, str], Sequence[float]],
-                   engine: Engine, guess: Callable[[HeldState, float], float | None] | None = None) -> pd.DataFrame:
+                   engine: Engine, guess: Callable[[HeldState, float], float | None] | None = None,
+                   floor: Callable[[HeldState, float], float | None] | None = None,
+                   check_step: bool = False) -> pd.DataFrame:
     """Every state bisected in ngspice at the given widths, per table ((cell, pin, polarity)
     keys) or per cell; direct_v None = immune up to ceiling_v (VDD, or the clamp limit).
 
     `guess` only brackets the bisection (the answer is the same within 1 mV); taking it from
     the truth curves, not from a Liberty file, lets several files be judged on the same runs.
+    `floor`, where given, is a height the bisection need not search below; it is run all the
+    same, and where it flips the search goes on down; check_step: a wide glitch's bracket is
+    run again at half its step (both bisection.bisect_height).
     """
     def widths(st: HeldState) -> Sequence[float]:
         per_table = widths_s.get((st.cell, st.pin, st.polarity))  # type: ignore[call-overload]
         return per_table if per_table is not None else widths_s[st.cell]  # type: ignore[index]
 
-    items = [(st, w, guess(st, w) if guess else None) for st in states for w in widths(st)]
-    direct = engine.map(partial(_bisect, setup), items, "playback")
+    items = [(st, w, guess(st, w) if guess else None, floor(st, w) if floor else None)
+             for st in states for w in widths(st)]
+    direct = engine.map(partial(_bisect, setup, check_step), items, "playback")
     return pd.DataFrame([{"cell": st.cell, "pin": st.pin, "polarity": st.polarity, "state": st.state,
                           "width_ns": round(w * 1e9, 6), "direct_v": None if d is None else round(d, 6),
                           "ceiling_v": round(top, 6)}
-                         for (st, w, _), (d, top) in zip(items, direct)])
+                         for (st, w, _, _), (d, top) in zip(items, direct)])
 
 
 def _judge(df: pd.DataFrame, vdd: float) -> pd.DataFrame:
@@ -192,9 +200,9 @@ def compare_curves(curves: pd.DataFrame, direct: pd.DataFrame, vdd: float) -> pd
 
 def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
              widths_s: Mapping[str, Sequence[float]] | Mapping[tuple[str, str, str], Sequence[float]],
-             engine: Engine) -> pd.DataFrame:
+             engine: Engine, check_step: bool = False) -> pd.DataFrame:
     """Bisect every state at the given widths (per table or per cell) and compare with lib_path's tables
-    (compare_tables); the table values bracket the bisections."""
+    (compare_tables); the table values bracket the bisections (check_step: as direct_heights)."""
     hdr = setup.header
     tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
     for st in states:
@@ -205,7 +213,18 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
         t = tables[(st.cell, st.pin, st.polarity)].at(w)
         return t if t < setup.vdd - TOL_V else None
 
-    return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess), setup)
+    def floor(st: HeldState, w: float) -> float | None:
+        """A glitch wider than the log grid's 10 ps step reaches (its runs are up to 50 000 steps
+        on a us axis): the table at the next wider width of its axis, less the tolerance (the
+        curves do not rise with width), so the bracket starts 8 mV wide instead of a quarter of
+        the height; the floor is run and, where it flips, the search goes on down."""
+        t = tables[(st.cell, st.pin, st.polarity)]
+        wider = t.widths_s[t.widths_s > w * (1 + 1e-9)]
+        if step_for(setup, w) <= setup.step_s or not len(wider):
+            return None
+        return round(float(t.at(wider[0])) * (1 - PLAYBACK_TOL_PCT / 100) - TOL_V, 6)
+
+    return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess, floor, check_step), setup)
 
 
 def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT) -> CheckResult:

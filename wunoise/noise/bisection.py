@@ -9,7 +9,7 @@ from ..kit.stimulus import HeldState
 from ..sim.decks import Setup
 from ..sim.engine import Simulator
 from .clamp import ceiling
-from .glitch import Outcome, run_glitch
+from .glitch import Outcome, run_glitch, step_for
 from .held import held_bias
 
 TOL_V = 1e-3  # bisection stops when the bracket is 1 mV wide
@@ -37,35 +37,56 @@ class CurvePoint:
 
 
 def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float,
-                  guess_v: float | None, floor_v: float | None = None) -> tuple[float | None, Outcome | None, int]:
+                  guess_v: float | None, floor_v: float | None = None,
+                  check_step: bool = False) -> tuple[float | None, Outcome | None, int]:
     """Smallest flipping height at one width, to TOL_V: the reported height flips and TOL_V
     below it does not, both simulated. guess_v: a neighbour's answer or an extrapolation of
     the curve; floor_v: a height a wider glitch did not flip at (curves do not rise as the
     width falls, so the search needs no run below it, but the final bracket is always run).
     The outcome at the answer has the stored state decided (one more run where the search
-    stopped at crossings). The search tops out at VDD, or beyond the rail at the clamp limit."""
+    stopped at crossings). The search tops out at VDD, or beyond the rail at the clamp limit.
+
+    check_step: a glitch wider than the fixed step's (glitch.step_for) has its final bracket
+    (the flip and the highest height that did not flip; immune: the ceiling) run again with
+    half the step; where either answer changes, the search is run again at that step, down to
+    the setup's. Measured (issue 17): dfrbp_2 CLK q1_clk1 at 64 ns, 0.6212 V did not flip with
+    the 0.32 ns step and flips with 160, 80, 40 and 10 ps (the clock pulse inside the flop lasts
+    ~2 ns there), so the bisection ended at 0.6217 V against 0.605 V."""
     n = 0
-    cache: dict[float, Outcome] = {}
     bias = held_bias(setup, st, sim_runner) if setup.glitch_start == "held" else None
     top = ceiling(setup, st, sim_runner)
+    step = step_for(setup, width_s) if setup.glitch_start == "held" else None
+    known: dict[float, Outcome] = {}
+    while True:
+        cache: dict[float, Outcome] = dict(known)
 
-    def flips(h: float) -> bool:
-        nonlocal n
-        h = round(h, 6)
-        if h not in cache:
-            cache[h] = run_glitch(sim_runner, setup, st, width_s, h, "crossing", bias)
-            n += 1
-        return cache[h].crossed
+        def flips(h: float) -> bool:
+            nonlocal n
+            h = round(h, 6)
+            if h not in cache:
+                cache[h] = run_glitch(sim_runner, setup, st, width_s, h, "crossing", bias, step)
+                n += 1
+            return cache[h].crossed
 
-    if setup.glitch_start == "write":
-        hi = _reference_search(flips, top, guess_v)
-    else:
-        hi = _bracketed_search(flips, lambda h: round(h, 6) in cache, top, guess_v, floor_v or 0.0)
+        if setup.glitch_start == "write":
+            hi = _reference_search(flips, top, guess_v)
+        else:
+            hi = _bracketed_search(flips, lambda h: round(h, 6) in cache, top, guess_v, floor_v or 0.0)
+        if not check_step or step is None or step <= setup.step_s:
+            break
+        below = [h for h, o in cache.items() if not o.crossed and (hi is None or h < round(hi, 6))]
+        ends = ([round(hi, 6)] if hi is not None else []) + ([max(below)] if below else [])
+        half = max(setup.step_s, step / 2)
+        known = {h: run_glitch(sim_runner, setup, st, width_s, h, "crossing", bias, half) for h in ends}
+        n += len(known)
+        if all(known[h].crossed == cache[h].crossed for h in ends):
+            break
+        step, guess_v = half, hi if hi is not None else guess_v
     if hi is None:
         return None, None, n
     outcome = cache[round(hi, 6)]
     if outcome.state_flip is None:
-        outcome = run_glitch(sim_runner, setup, st, width_s, round(hi, 6), "state", bias)
+        outcome = run_glitch(sim_runner, setup, st, width_s, round(hi, 6), "state", bias, step)
         n += 1
     return hi, outcome, n
 

@@ -43,7 +43,9 @@ DECIDES = ("crossing", "state")
 # with steps of 10, 40, 80 and 320 ps (w/3200 to w/100), at 128 ns 0.5955 V with 80 and 320 ps;
 # sdfrbpq_1 D q0_clk1 at 512 ns, 0.6 V: no flip with 256 ps and 50 ps, a false flip with 2 ns
 # (and dfrbp_2 RESET_B q0_clk0 at 4096 ns with 20 ns): larger steps are not used. Every glitch
-# of the log grid (<= 1.4 ns) keeps the 10 ps step; the table axes end at 64x the grid's widest.
+# of the log grid (<= 1.4 ns) keeps the 10 ps step. Even 0.32 ns is not always enough (dfrbp_2 CLK
+# q1_clk1 at 64 ns: a flip missed), so the full table axis checks each wide bisection's bracket
+# at half the step (bisection.bisect_height, check_step).
 STEPS_PER_WIDTH = 200
 MAX_STEP_S = 0.32e-9
 
@@ -292,15 +294,16 @@ def classify_held(sim: Sim, st: HeldState, bias: HeldBias, width_s: float, heigh
 
 
 def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float,
-               decide: str = "state", bias: HeldBias | None = None) -> Outcome:
+               decide: str = "state", bias: HeldBias | None = None, step_s: float | None = None) -> Outcome:
     """One glitch; decide="crossing" may stop at the output's crossing (state_flip unknown).
-    An output still undecided at the end is rerun with a 4x window, then an error."""
+    An output still undecided at the end is rerun with a 4x window, then an error. step_s: the
+    held start's step (default step_for(width))."""
     if decide not in DECIDES:
         raise ValueError(f"decide {decide!r}: one of {', '.join(DECIDES)}")
     if setup.glitch_start == "write":
         return _run_written(sim_runner, setup, st, width_s, height_v)
     bias = bias or held_bias(setup, st, sim_runner)
-    step = step_for(setup, width_s)
+    step = step_s or step_for(setup, width_s)
     try:
         return _run_held(sim_runner, setup, st, bias, width_s, height_v, decide, step)
     except SimError as exc:

@@ -100,12 +100,16 @@ def width_grid(slowest_s: float, n: int = 10, w_min_s: float = 10e-12) -> list[f
 
 FLAT_V = 1e-3  # a curve is flat where its height is within this of the static threshold
 EXTEND_FACTOR = 4.0  # each width beyond the log grid is this times the last
-# at most 4^3 = 64x the grid's widest (64 ns from 1 ns), where the step is still one measured
-# to give the 10 ps answers (noise/glitch.py MAX_STEP_S). Measured with wider glitches: dlhq_1
-# GATE q1 comes within 1 mV of its static threshold at 1024 ns, dfrbp_2 CLK q0_clk0 at 4096 ns,
-# but beyond ~200 ns the larger steps gave false flips on sdfrbpq_1 D; so the flat point is
-# reported where it is reached by 64x and the gap where it is not (static_fits.csv, UNMET.md).
+# The log grid's axis (StudyConfig.axis_to_dc False, as CI runs it) extends at most 4^3 = 64x
+# the grid's widest (64 ns from 1 ns) and stops where every state is flat.
 MAX_EXTENSIONS = 3
+# The full axis (issue 17 item 2) goes on until every state is flat, to at most 4^7 = 16 384x
+# (16.4 us; 22.9 us for sdfbbp_1): the curves close on their static thresholds as
+# width^(-2/3) (a fold's passage time, measured: 26.7 mV at 64 ns), so the widest gap of
+# the typ study needs ~140x more width. Every table goes at least to 64x, so a table immune
+# at every width of its axis is so by direct runs to 64x too, beside its static sweep.
+DC_EXTENSIONS = 7
+MIN_DC_EXTENSIONS = 3
 MID_TOL_PCT = 1.0  # a midpoint whose direct height log-linear interpolation misses by more is added
 MIN_RATIO = 1.1  # an interval narrower than this (wider / narrower width) is not split again
 
@@ -160,22 +164,25 @@ def _flat(p: CurvePoint, static_v: float | None) -> bool:
     return abs(p.height_v - static_v) <= FLAT_V + 1e-9  # both are multiples of 1 mV steps
 
 
-def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float],
-               sim: Simulator) -> tuple[list[CurvePoint], list[AxisCheck], list[StaticFit]]:
+def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float], sim: Simulator,
+               to_dc: bool = True) -> tuple[list[CurvePoint], list[AxisCheck], list[StaticFit]]:
     """Every held state of one noise table (one cell, pin and polarity) bisected on one width
     axis: the log grid first (as curve() always did), then wider by EXTEND_FACTOR until every
     state's widest height is within FLAT_V of its static threshold, then the geometric midpoint
     of each interval bisected, and added (its halves checked in turn) where log-linear
-    interpolation misses a state's direct height by more than MID_TOL_PCT and TOL_V."""
+    interpolation misses a state's direct height by more than MID_TOL_PCT and TOL_V.
+    to_dc: the full axis (confirmed static thresholds, every table to 64x, flat up to
+    DC_EXTENSIONS, each wide bisection's bracket checked at half its step); False: the log
+    grid's axis to at most 64x (the CI sample's)."""
     pts = {st.state: {p.width_s: p for p in curve(st, setup, grid_s, sim)} for st in states}
     tops = {st.state: ceiling(setup, st, sim) for st in states}
-    statics = {st.state: static_threshold(setup, st, sim) for st in states}
+    statics = {st.state: static_threshold(setup, st, sim, confirmed=to_dc) for st in states}
 
     def widest(st: HeldState) -> CurvePoint:
         return pts[st.state][max(pts[st.state])]
 
-    for _ in range(MAX_EXTENSIONS):
-        if all(_flat(widest(st), statics[st.state]) for st in states):
+    for k in range(DC_EXTENSIONS if to_dc else MAX_EXTENSIONS):
+        if (k >= MIN_DC_EXTENSIONS or not to_dc) and all(_flat(widest(st), statics[st.state]) for st in states):
             break
         w = _w(max(pts[states[0].state]) * EXTEND_FACTOR)
         for st in states:
@@ -187,7 +194,7 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
                 guess = min(guess, last.height_v)  # wider: never higher
                 if statics[st.state] is not None:
                     guess, floor = max(guess, statics[st.state]), statics[st.state] - TOL_V
-            h, outcome, n = bisect_height(sim, setup, st, w, guess, floor)
+            h, outcome, n = bisect_height(sim, setup, st, w, guess, floor, to_dc)
             pts[st.state][w] = point(st, w, h, outcome, n, tops[st.state], "extension")
 
     checks: list[AxisCheck] = []
@@ -204,7 +211,7 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
             want = _interp(a, b, m)
             guess = want if want < tops[st.state] - TOL_V else None
             floor = b.height_v - TOL_V if b.height_v is not None else None
-            h, outcome, n = bisect_height(sim, setup, st, m, guess, floor)
+            h, outcome, n = bisect_height(sim, setup, st, m, guess, floor, to_dc)
             new[st.state] = point(st, m, h, outcome, n, tops[st.state], "midpoint")
             direct = tops[st.state] if h is None else h
             rows.append((st, want, h, 100 * (want - direct) / direct, abs(want - direct) > TOL_V))

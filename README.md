@@ -436,21 +436,37 @@ a link to `out/cache`, so the typ runs came from the full study):
 (cell, pin, polarity) share one axis, which the Liberty writes as that table's own `index_1`:
 1. the cell's 10-point log grid, bisected exactly as before (so every earlier deck is a cache hit
    and the tables compare point for point);
-2. wider by 4x (at most 3 times: 64x the grid's widest, 64 ns, 89.6 ns for sdfbbp_1) until
-   every state's widest height is within 1 mV of its **static threshold** (not reached by 64x:
-   the gap is in `static_fits.csv`, the figure in UNMET.md): a DC sweep of the pin (`noise/static.py`,
-   `decks/static.sp`) from the held branch of the bistable (`.nodeset` at the held run's voltages,
-   then 1 mV points each solved from the last), whose first output crossing of VDD/2 is where the
-   held branch ends. A state whose sweep holds to the ceiling must be immune at its widest too;
+2. wider by 4x until every state's widest height is within 1 mV of its **static threshold**
+   (issue 17 item 2; every table at least 3 times, to 64x the grid's widest, and at most 7 times:
+   16.4 us, 22.9 us for sdfbbp_1; a state not flat by then is a gap in `static_fits.csv` and
+   UNMET.md). The static threshold (`noise/static.py`) is where the held branch of the bistable
+   ends: a DC sweep of the pin (`decks/static.sp`, `.nodeset` at the held run's voltages, then
+   1 mV points each solved from the last) whose first output crossing of VDD/2 counts only when a
+   sweep in 0.1 mV points finds it within 1 mV (measured: sdfrbpq_1 D and SCD q0_clk1 "flipped" at
+   0.595 V in 1 mV points, where the D path's inverters switch and a failed Newton step was solved
+   afresh on the other state; in 0.1 mV points they hold to VDD), and the lowest **round trip**
+   out to a height and back (`decks/static_trip.sp`, the second sweep continuing from the first)
+   whose output crosses, where that is lower (measured: lgcp_1 CLK en0_clk1 holds on the way out,
+   GCLK being gated low, but the latch captured the enable and GCLK rises when CLK comes back:
+   0.607 V). A state whose sweeps hold to the ceiling must be immune at its widest too;
 3. the geometric midpoint of every interval bisected, and added where log-linear interpolation
    between its neighbours misses a state's direct height by more than 1 % (and more than the 1 mV
    bisection step); an added midpoint's two halves are checked in turn (down to a 1.1 width ratio).
    Every check is a row of `width_checks.csv`.
-A wide glitch keeps the 10 ps step up to 2 ns, then width/200, at most 0.32 ns (larger steps gave
-false flips on sdfrbpq_1 D beyond 200 ns), and its settle window spans at least 20 steps
-(`noise/glitch.py`, measured there); a wide deck that ngspice stops with "Timestep too small" is
-run once more with a 10x smaller step. Shapes stay drawn over the log
-grid, so the evaluation set of every rule is the same as before.
+A wide glitch keeps the 10 ps step up to 2 ns, then width/200, at most 0.32 ns, and its settle
+window spans at least 20 steps (`noise/glitch.py`); a wide deck that ngspice stops with "Timestep
+too small" is run once more with a 10x smaller step. On the full axis every bisection wider than
+2 ns **checks its step** (`bisection.bisect_height`, `check_step`): its final bracket (the height
+that flips and the highest that did not; immune: the ceiling) is run again with half the step,
+and where an answer changes the search runs again at that step, down to 10 ps. Measured: dfrbp_2
+CLK q1_clk1 at 64 ns, 0.6212 V did not flip with 0.32 ns and flips with 160, 80, 40 and 10 ps
+(the flop's internal clock pulse lasts ~2 ns there), so the unchecked bisection ended at 0.6217 V
+against 0.6042 V checked (the "26.7 mV above the static threshold at 64 ns" of the first typ
+study). Playback bisects a glitch wider than 2 ns from a floor, the table at the next wider axis
+width less 2 % (run, and searched below where it flips), the same check on its bracket.
+`StudyConfig.axis_to_dc=False` keeps the earlier axis (to 64x at most, unconfirmed static
+sweeps, no step check): the CI sample's cost. Shapes stay drawn over the log grid, so the
+evaluation set of every rule is the same as before.
 
 **Beyond the rails** (`noise_immunity_above_high`: a high pin overshooting VDD;
 `noise_immunity_below_low`: a low pin undershooting VSS; height = the excursion beyond the rail,
