@@ -7,6 +7,7 @@ corner; this module only reads what those runs wrote.
 """
 from __future__ import annotations
 
+import json
 import os
 from pathlib import Path
 from typing import Mapping, Sequence
@@ -273,6 +274,15 @@ def corner_section(name: str, corner_dir: Path, out: Path, library: str) -> list
         lines += ["Playback of the noise tables in ngspice (governing points):", "", _md(worst, "{:.2f}"), ""]
     else:
         lines += ["No playback.csv at this corner (run `wunoise playback --corner ...`).", ""]
+    verdicts = corner_dir / "checks.json"
+    if verdicts.is_file():
+        lines += ["The study's checks: " + ", ".join(f"{k} {'ok' if v['ok'] else 'FAILED'}"
+                                                    for k, v in json.loads(verdicts.read_text()).items()) + ".", ""]
+    runs = [json.loads(f.read_text()) for f in (corner_dir / "run_truth.json", corner_dir / "run_timing.json") if f.is_file()]
+    if runs:
+        lines += ["ngspice runs of its last `wunoise study` (truth; timing): " + "; ".join(
+            f"{r['sims_run']} run, {r['cache_hits']} from the cache, {r['analysis_s']:.0f} s of analysis, "
+            f"{r['wall_s'] / 60:.1f} min wall at {r['jobs']} jobs" for r in runs) + ".", ""]
     return lines
 
 

@@ -17,7 +17,7 @@ from ..sim.ngspice import Sim, SimError
 from .bisection import TOL_V, CurvePoint, bisect_height, curve, extrapolate, point
 from .clamp import ceiling
 from .held import logic_nodes
-from .static import static_threshold
+from .static import static_threshold, trip_threshold
 
 
 def transitions_sim(setup: Setup, cell: str) -> Sim:
@@ -176,10 +176,14 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
     grid's axis to at most 64x (the CI sample's)."""
     pts = {st.state: {p.width_s: p for p in curve(st, setup, grid_s, sim)} for st in states}
     tops = {st.state: ceiling(setup, st, sim) for st in states}
-    statics = {st.state: static_threshold(setup, st, sim, confirmed=to_dc) for st in states}
 
     def widest(st: HeldState) -> CurvePoint:
         return pts[st.state][max(pts[st.state])]
+
+    statics = {st.state: static_threshold(setup, st, sim, confirmed=to_dc) for st in states}
+    if to_dc:  # a state that flips at the grid's widest where its one-way sweep holds: the round trip
+        statics |= {st.state: trip_threshold(setup, st, sim) for st in states
+                    if statics[st.state] is None and widest(st).height_v is not None}
 
     for k in range(DC_EXTENSIONS if to_dc else MAX_EXTENSIONS):
         if (k >= MIN_DC_EXTENSIONS or not to_dc) and all(_flat(widest(st), statics[st.state]) for st in states):

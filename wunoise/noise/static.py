@@ -8,17 +8,17 @@ across VDD/2: that pin voltage is the threshold. Immunity curves approach it fro
 glitch widens; the width grid (noise/grid.py) extends until they are within 1 mV of it.
 
 Two things the one-way sweep gets wrong, measured at typ (issue 17 item 2), so the full axis
-(`confirmed`) checks them:
+checks them:
 - a 1 mV point whose Newton iteration fails (the pin crossing a steep inverter chain's own
   threshold) is solved afresh and may land on the other state: sdfrbpq_1 D q0_clk1 "flipped" at
   0.595 V (its D path's third inverter switching while the master's pass gates are off); swept
   in 0.1 mV points it holds to VDD. A crossing counts when the 0.1 mV sweep finds it within
-  1 mV of the 1 mV one;
+  1 mV of the 1 mV one (static_threshold, confirmed);
 - a glitch goes out and comes back: the clock gate held with CLK high (lgcp_1 en0_clk1) captures
   the enable while CLK is low, but GCLK only rises when CLK returns, so the one-way sweep holds
   to the rail while every wide enough glitch flips. The round trip (static_trip.sp: out to a
-  height and back, the second sweep continuing from the first) shows it; the threshold is the
-  lowest height whose round trip crosses, bisected to 1 mV and confirmed in 0.1 mV points.
+  height and back, the second sweep continuing from the first) shows it: 0.607 V
+  (trip_threshold, for a state whose glitches flip where the one-way sweep holds).
 """
 from __future__ import annotations
 
@@ -98,23 +98,30 @@ def trip_flips(setup: Setup, st: HeldState, sim: Simulator, height_v: float, ste
 def static_threshold(setup: Setup, st: HeldState, sim: Simulator, confirmed: bool = False) -> float | None:
     """The height (V from the held level) at which the held branch ends and the output flips;
     None when it holds up to the search's ceiling (VDD, or the clamp limit beyond the rail).
-    confirmed: the one-way crossing checked in 0.1 mV points, and the round trip searched."""
+    confirmed: a crossing of the 1 mV sweep counts where the 0.1 mV sweep finds it within 1 mV."""
     coarse = one_way(setup, st, sim)
-    if not confirmed:
+    if not confirmed or coarse is None:
         return coarse
-    found = coarse
-    if coarse is not None:
-        fine = one_way(setup, st, sim, FINE_STEP_V)
-        if fine is None or fine > coarse + STEP_V + 1e-9:
-            found = fine  # the 1 mV sweep jumped branches (a solver restart), not a fold
-    top = ceiling(setup, st, sim) if found is None else found - STEP_V
+    fine = one_way(setup, st, sim, FINE_STEP_V)
+    return fine if fine is None or fine > coarse + STEP_V + 1e-9 else coarse
+
+
+def trip_threshold(setup: Setup, st: HeldState, sim: Simulator) -> float | None:
+    """The lowest height whose round trip crosses, bisected to 1 mV in 1 mV points, both ends
+    confirmed in 0.1 mV points; None where the round trip to the ceiling holds. Only for a state
+    whose glitches flip where its one-way sweep holds: the round trip's second sweep starts with
+    a fresh Newton solve, which can land on the other state (measured: dlhq_1 D q0, its latch
+    closed, "flipped" from 1.162 V out and back, held at 1.17 V, immune in every glitch to 16 us)."""
+    top = ceiling(setup, st, sim)
     if not (trip_flips(setup, st, sim, top) and trip_flips(setup, st, sim, top, FINE_STEP_V)):
-        return found
-    lo, hi = 0.0, round(top, 6)  # the round trip flips below the one-way crossing: bisect it
+        return None
+    lo, hi = 0.0, round(top, 6)
     while hi - lo > STEP_V + 1e-9:
         mid = round(STEP_V * round((lo + hi) / 2 / STEP_V), 6)
+        if mid in (lo, hi):
+            break
         lo, hi = (lo, mid) if trip_flips(setup, st, sim, mid) else (mid, hi)
-    if trip_flips(setup, st, sim, lo, FINE_STEP_V) or not trip_flips(setup, st, sim, hi, FINE_STEP_V):
+    if (lo > 0 and trip_flips(setup, st, sim, lo, FINE_STEP_V)) or not trip_flips(setup, st, sim, hi, FINE_STEP_V):
         raise SimError(f"{st.cell}-{st.pin}-{st.state}-trip", None,
                        f"the round trip's threshold {hi:.3f} V (1 mV points) does not hold in 0.1 mV points")
     return hi

@@ -444,11 +444,15 @@ a link to `out/cache`, so the typ runs came from the full study):
    1 mV points each solved from the last) whose first output crossing of VDD/2 counts only when a
    sweep in 0.1 mV points finds it within 1 mV (measured: sdfrbpq_1 D and SCD q0_clk1 "flipped" at
    0.595 V in 1 mV points, where the D path's inverters switch and a failed Newton step was solved
-   afresh on the other state; in 0.1 mV points they hold to VDD), and the lowest **round trip**
+   afresh on the other state; in 0.1 mV points they hold to VDD). For a state whose glitches
+   flip at the log grid's widest while its one-way sweep holds, it is the lowest **round trip**
    out to a height and back (`decks/static_trip.sp`, the second sweep continuing from the first)
-   whose output crosses, where that is lower (measured: lgcp_1 CLK en0_clk1 holds on the way out,
-   GCLK being gated low, but the latch captured the enable and GCLK rises when CLK comes back:
-   0.607 V). A state whose sweeps hold to the ceiling must be immune at its widest too;
+   whose output crosses (measured: lgcp_1 CLK en0_clk1 holds on the way out, GCLK being gated
+   low, but the latch captured the enable and GCLK rises when CLK comes back: 0.607 V); not for
+   the others, as the second sweep's first point is a fresh Newton solve that can land on the
+   other state (dlhq_1 D q0, its latch closed: a "flip" out to 1.162 V and back, none at
+   1.17 V, and no glitch flips it to 16 us). A state whose sweep holds to the ceiling must be
+   immune at its widest too;
 3. the geometric midpoint of every interval bisected, and added where log-linear interpolation
    between its neighbours misses a state's direct height by more than 1 % (and more than the 1 mV
    bisection step); an added midpoint's two halves are checked in turn (down to a 1.1 width ratio).
