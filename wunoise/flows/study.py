@@ -279,7 +279,8 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
     if missing:
         raise KeyError(f"{out / 'curves.csv'} has no curve for {', '.join(missing)}: run the study on them")
     timing = {c: characterise.load_timing(out / "timing" / f"{c}.json") for c in cells}
-    tables = noise_tables(curves, setup.vdd, cells)
+    fits = out / "static_fits.csv"
+    tables = noise_tables(curves, setup.vdd, cells, pd.read_csv(fits) if fits.is_file() else None)
     ctx = library_context(setup)
     paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
     write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")

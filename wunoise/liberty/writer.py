@@ -180,16 +180,21 @@ class NoiseTable:
     states: tuple[str, ...]  # the held state each entry came from ("" where all were immune)
     immune: tuple[bool, ...]
     ceiling_v: float = 0.0  # the largest height searched; 0: VDD (tables made before beyond-rail glitches)
+    # where the axis ends against the static (DC sweep) thresholds of its states (static_fits.csv):
+    # the widest gap in mV (0: every state within 1 mV, or immune in both); None: not known
+    end_gap_mv: float | None = None
 
     @property
     def kind(self) -> str:
         return NOISE_KINDS[self.polarity]
 
 
-def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None = None) -> list[NoiseTable]:
+def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None = None,
+                 fits: pd.DataFrame | None = None) -> list[NoiseTable]:
     """Collapse curves.csv into one table per cell/pin/polarity, lowest height over states; a
     width where every state is immune holds the ceiling (curves.csv's ceiling_v, else VDD).
-    The states of a table share its widths (noise/grid.py bisects them on one axis)."""
+    The states of a table share its widths (noise/grid.py bisects them on one axis). fits:
+    static_fits.csv, for where each axis ends against its static thresholds."""
     df = curves if cells is None else curves[curves.cell.isin(list(cells))]
     out = []
     for (cell, pin, pol), g in df.groupby(["cell", "pin", "polarity"], sort=True):
@@ -212,8 +217,20 @@ def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None =
         problems = noise_problems([w * 1e-9 for w in widths], heights, vdd)
         if problems:
             raise LibertyError(f"curves: {cell}/{pin} {NOISE_KINDS[pol]}: {'; '.join(problems)}")
-        out.append(NoiseTable(cell, pin, pol, tuple(widths), tuple(heights), tuple(states), tuple(immune), top))
+        out.append(NoiseTable(cell, pin, pol, tuple(widths), tuple(heights), tuple(states), tuple(immune), top,
+                              _end_gap(fits, cell, pin, pol)))
     return out
+
+
+def _end_gap(fits: pd.DataFrame | None, cell: str, pin: str, polarity: str) -> float | None:
+    if fits is None:
+        return None
+    f = fits[(fits.cell == cell) & (fits.pin == pin) & (fits.polarity == polarity)]
+    if f.empty:
+        return None
+    if f.flat.astype(bool).all():
+        return 0.0
+    return float(f.gap_mv.abs().max()) if f.gap_mv.notna().any() else math.inf
 
 
 def noise_sources(tables: Sequence[NoiseTable]) -> pd.DataFrame:
@@ -356,6 +373,14 @@ def _noise(w: Writer, ctx: LibraryContext, t: NoiseTable) -> None:
         rail = ctx.to_volt(t.ceiling_v or ctx.header.vdd)
         w.comment(f"immune within rail at widths {' '.join(imm)}: written as the rail value {lib_number(rail)} "
                   f"(a full-rail glitch does not switch the output)")
+    widest = lib_number(ctx.to_time(t.widths_ns[-1]))
+    if t.end_gap_mv == 0.0:
+        w.comment(f"wider than {widest}: the last value holds (within 1 mV): at it every held state is within "
+                  f"1 mV of its static threshold (a DC sweep from the held branch), or immune in both")
+    elif t.end_gap_mv is not None:
+        gap = "a state's glitches and its DC sweep disagree on immunity" if math.isinf(t.end_gap_mv) else \
+            f"up to {t.end_gap_mv:.1f} mV above its static threshold"
+        w.comment(f"wider than {widest}: not flat there ({gap}); a wider glitch may flip lower")
     values = [[ctx.to_volt(h)] for h in t.heights_v]
     w.table(t.kind, NOISE_TEMPLATE, [ctx.to_time(x) for x in t.widths_ns], [ctx.load], values)
 
