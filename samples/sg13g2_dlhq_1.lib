@@ -167,12 +167,16 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.015001, 0.078075, 0.123736, 0.200043, 0.328199, 0.541806, 0.897931"\
           );
         }
-        /* noise_immunity_above_high of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
-        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as that limit, 0.946433 above VDD (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        /* noise_immunity_above_high of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as that limit, 0.946433 above VDD (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_above_high (wunoise_noise_template) {
-          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1");
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1, 4, 16, 64");
           index_2 ("0.005");
           values ( \
+            "0.946433", \
+            "0.946433", \
+            "0.946433", \
             "0.946433", \
             "0.946433", \
             "0.946433", \
@@ -185,12 +189,16 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.946433"\
           );
         }
-        /* noise_immunity_below_low of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
-        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as that limit, 0.940784 below VSS (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        /* noise_immunity_below_low of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as that limit, 0.940784 below VSS (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_below_low (wunoise_noise_template) {
-          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1");
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1, 4, 16, 64");
           index_2 ("0.005");
           values ( \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
             "0.940784", \
             "0.940784", \
             "0.940784", \
@@ -203,12 +211,16 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.940784"\
           );
         }
-        /* noise_immunity_high of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
-        /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
+        /* noise_immunity_high of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
+        /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_high (wunoise_noise_template) {
-          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1");
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1, 4, 16, 64");
           index_2 ("0.005");
           values ( \
+            "1.2", \
+            "1.2", \
+            "1.2", \
             "1.2", \
             "1.2", \
             "1.2", \
@@ -221,12 +233,16 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "1.2"\
           );
         }
-        /* noise_immunity_low of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
-        /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
+        /* noise_immunity_low of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
+        /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_low (wunoise_noise_template) {
-          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1");
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1, 4, 16, 64");
           index_2 ("0.005");
           values ( \
+            "1.2", \
+            "1.2", \
+            "1.2", \
             "1.2", \
             "1.2", \
             "1.2", \
@@ -296,12 +312,16 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.01496, 0.078122, 0.123769, 0.200046, 0.328194, 0.541794, 0.897945"\
           );
         }
-        /* noise_immunity_below_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune */
-        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1: written as that limit, 0.940784 below VSS (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        /* noise_immunity_below_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as that limit, 0.940784 below VSS (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
+        /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_below_low (wunoise_noise_template) {
-          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1");
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1292, 0.2154, 0.3594, 0.5995, 1, 4, 16, 64");
           index_2 ("0.005");
           values ( \
+            "0.940784", \
+            "0.940784", \
+            "0.940784", \
             "0.940784", \
             "0.940784", \
             "0.940784", \
@@ -314,10 +334,11 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.940784"\
           );
         }
-        /* noise_immunity_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 */
+        /* noise_immunity_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q0 q0 q0 */
         /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1 0.1137: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
+        /* wider than 4096: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_low (wunoise_noise_template) {
-          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1, 0.1137, 0.1212, 0.1292, 0.1668, 0.2154, 0.3594, 0.5995, 1, 2, 4, 16, 64");
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1, 0.1137, 0.1212, 0.1292, 0.1668, 0.2154, 0.3594, 0.5995, 1, 2, 4, 16, 64, 256, 1024, 4096");
           index_2 ("0.005");
           values ( \
             "1.2", \
@@ -337,7 +358,10 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.682542", \
             "0.649049", \
             "0.613066", \
-            "0.598566"\
+            "0.598566", \
+            "0.592583", \
+            "0.590292", \
+            "0.589146"\
           );
         }
       }

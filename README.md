@@ -418,12 +418,15 @@ worst (where `playback.csv` exists), and across corners:
 - **immunity ordering**: each curve interpolated (log width) at the typ widths that every corner's
   grid spans, and the ordering of the heights in volts and as a fraction of each corner's VDD
   counted per cell/pin, whatever it is; `figures/corners_<cell>.png` overlays the curves.
-`wunoise corners` compares the corners studied under one `--out` on the same cells. Figures
-measured on dlhq_1 and dfrbp_2: `reports/corners.md`, made in `out/corners_sample/` (its `cache`
-a link to `out/cache`, so the typ runs came from the full study):
+`wunoise corners` compares the corners studied under one `--out` on the same cells; each corner's
+section also lists its study's four checks and its ngspice runs (`checks.json`, `run_truth.json`,
+`run_timing.json`). `reports/corners.md` (issue 17) is made in `out/` on the six-cell typ study,
+with issue 17's axes, and dlhq_1 and dfrbp_2 at the other corners (3 jobs on 3 cores; the
+six-cell slow and fast studies did not fit the session, UNMET.md):
 
-    wunoise study --corner slow --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/corners_sample  # and fast, typ
-    wunoise corners all --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/corners_sample
+    wunoise study --corner typ --jobs 3
+    wunoise study --corner slow --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --jobs 3   # fast, typ_1p50, ...
+    wunoise corners typ slow fast --cells sg13g2_dlhq_1 sg13g2_dfrbp_2
 
 ## Complete noise tables (issue 17): axes to the static threshold, beyond the rails, a fourth rule
 
@@ -490,14 +493,24 @@ the one reader of our tables); scored on the same shapes as the paper's three, i
 `missed.csv` (with `critical_v`, the height the rule wanted), the Table-1-shaped summary and a
 fourth histogram panel. A miss means the table is above the truth there.
 
-Measured at typ (2026-12-16, ngspice-45; the 8-core machine at load 22-40 all the while, so wall
+Measured at typ (ngspice-45; the 8-core machine shared by three engineers, load ~8-9, so wall
 times are not comparable with the quiet figures above), `reports/study_typ.md`:
-- **Axes**: every table starts from its cell's 10 log-grid points (the 740 within the rails equal
-  to main's typ study of the same day, point for point: its decks were cache hits); the 15 tables with finite heights got 3 extension widths (to 64 ns, 89.6 ns
-  for sdfbbp_1) and 1-9 added midpoints: 14-22 widths per table; the tables immune everywhere keep
-  the 10. 1 726 midpoint checks (755 midpoints), 148 added. Flat (within 1 mV of the static
-  threshold) at 64x: 118 of 148 curves (immune, and the static sweep too); the finite ones end
-  6.4-26.7 mV above their static thresholds of 0.585-0.610 V (UNMET.md).
+- **Axes** (issue 17 item 2, `wunoise study` on this branch, 2026-12-17, 3 jobs on 3 cores of the
+  shared 8-core machine): every table starts from its cell's 10 log-grid points, equal point for
+  point to main's typ study of the same night (its decks were cache hits; of the 1 746 points both
+  have, only dfrbp_2 CLK q1_clk1 at 64 ns moved: 0.6217 V to 0.6042 V, the step check above). The
+  15 tables with finite heights extend 6 times, to 4 096 ns (5 736 ns for sdfbbp_1), with 17-22
+  widths each; the 51 tables immune everywhere extend 3 times, to 64 ns (89.6 ns), 13 widths.
+  2 146 midpoint checks (941 midpoints), 57 added. **All 148 curves are flat at their widest**: the
+  28 finite ones end within 1 mV of their static thresholds (0.585-0.610 V; widest minus static
+  -0.30 to +0.98 mV, `static_fits.csv`), the 120 others are immune there and their static sweeps
+  hold too. Where per cell: 4 096 ns for dlhq_1, dllrq_1, dfrbp_2, sdfrbpq_1 and lgcp_1, 5 736 ns
+  for sdfbbp_1 (1 024x gave up to 1.5 mV). The static thresholds changed where the checks said:
+  sdfrbpq_1 D and SCD q0_clk1 hold to VDD (were 0.595 V), lgcp_1 CLK en0_clk1 0.607 V by the round
+  trip (was none). Against direct bisection with a finer step at 4 096 ns (40 ps, 100 000 steps):
+  dfrbp_2 CLK q0_clk1 0.5935 V (table 0.5939), q1_clk1 0.5950 (0.5951), lgcp_1 CLK en0_clk1 0.6075
+  (0.6072), en1_clk1 0.5985 (0.5989), dlhq_1 GATE q0 0.5890 (0.5891); with 80 and 20 ps dlhq_1
+  GATE q1 0.591 (0.5909): every one within 1 mV.
 - **Beyond the rails**: clamp limits 0.946 V above VDD (PMOS drain, 237 uA on-current) and
   0.941 V below VSS (NMOS drain, 290 uA). **Every pin of the six cells is immune up to them** at
   every width, held state and polarity (74 beyond-rail states). The physics the issue expected,
@@ -508,15 +521,19 @@ times are not comparable with the quiet figures above), `reports/study_typ.md`:
   keeper-aware rule 217-400 %), 4-6 misses per cell (30 in all), each within 0.49 % (4.5 mV) of the
   table: the table's 1 % interpolation bound and the 1 mV bisection step. Its flags on states
   without any flip (31-124 per cell) come from the table being the lowest over the held states.
-- **Playback** (`wunoise study`'s checks, tolerance 2 %): worst |error| per cell 0.59 % (dlhq_1),
-  0.74 % (dllrq_1), 0.79 % (dfrbp_2), 0.94 % (sdfrbpq_1), 0.99 % (sdfbbp_1), 1.03 % (lgcp_1), over
-  2 048 off-axis bisections (903 governing points, 176 of them finite); it was 4.6-4.9 % on three cells
-  with the fixed 10-point grid. check-liberty, Yosys+OpenSTA and arc playback ok.
-- **Cost**: at typ on top of main's cache: 148 held states (74 beyond the rails), 1 754 curve
-  points (1 480 log-grid, 126 extension, 148 added midpoints) and 1 726 midpoint checks; the truth
-  stage took 42 min of wall at 5 jobs under load ~30 (the decks of two interrupted attempts
-  cached), then `wunoise study` 48 min, of which playback 3 257 runs; timing, shapes and the device
-  sweeps were all cache hits.
+- **Playback** (`wunoise study`'s checks, tolerance 2 %, on the full axes): worst |error| per cell
+  0.64 % (dlhq_1), 0.74 % (dllrq_1), 0.76 % (dfrbp_2), 0.94 % (sdfrbpq_1), 0.99 % (sdfbbp_1),
+  1.03 % (lgcp_1), over 2 474 off-axis bisections (1 092 governing points, 223 of them finite;
+  66 governing beyond 64 ns, to 2 868 ns, worst 0.17 %: the 1 mV step); it was 4.6-4.9 % on three
+  cells with the fixed 10-point grid. check-liberty, Yosys+OpenSTA and arc playback ok.
+- **Cost**: main's typ study from a nearly cold cache on 3 cores: 82.3 min (truth 48.5 min, 37 215
+  runs, 7 572 s of analysis; timing 27.8 min, 9 447 runs). The full axes on top of it: the truth
+  stage 23.4 min, 2 141 runs, 3 139 s of analysis (static confirmations, 3 extensions of the 51
+  immune tables, 3 more of the 15 finite ones, each wide bracket at half its step); for the CI
+  sample's two cells (`StudyConfig(cells=(dlhq_1, dfrbp_2), shapes=200)`, its own 200 shapes
+  included) 3 670 runs, 888 s of analysis, 7.8 min. With `axis_to_dc=False` a table's decks are
+  main's: four tables of dlhq_1 and dfrbp_2 rebuilt that way ran no deck on main's cache. The
+  whole `wunoise study` with the full axes after main's took 42.4 min (its playback 17 min).
 
 ## Keeper strength and ring oscillators (`make keeper`)
 

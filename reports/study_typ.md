@@ -197,88 +197,87 @@ Width grid 0.01-1 ns: the slowest internal edge is net1 at 67 ps (20-80 %).
 ### Monotonicity
 
 Every curve should be non-increasing in width (a wider glitch needs no more height).
-
-- sg13g2_dfrbp_2 CLK q1_clk1: 0.605 V at 58.7 ns, 0.622 V at 64 ns
+All curves are monotone within 1 mV.
 
 ### Settle window
 
-At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.00 ns (median), 0.41 ns (90 %) and at most 0.84 ns after the glitch ended (sg13g2_dfrbp_2 CLK q1_clk0 at 0.278 ns), over 263 thresholds. A run from the held state ends at a breakpoint once decided, else 0.4 ns after the glitch, and an undecided one is rerun with 1.6 ns (the reference path's window: 1.0 ns).
+At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.00 ns (median), 0.38 ns (90 %) and at most 0.84 ns after the glitch ended (sg13g2_dfrbp_2 CLK q1_clk0 at 0.278 ns), over 339 thresholds. A run from the held state ends at a breakpoint once decided, else 0.4 ns after the glitch, and an undecided one is rerun with 1.6 ns (the reference path's window: 1.0 ns).
 
 
 ## Noise-table width axes
 
-Each table's held states share one axis: the cell's 10-point log grid, then wider by 4x until every state's widest height is within 1 mV of its static threshold (a DC sweep of the pin from the held branch, noise/static.py; `-` where the sweep holds to the ceiling, and then the curve must be immune there too), then the geometric midpoint of each interval bisected and added where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV); an added midpoint's halves are checked in turn. `checked` = midpoints bisected, `worst_miss_pct` = the largest interpolation miss found at one (before it was added). `worst_gap_mv` = the widest height minus the static threshold.
+Each table's held states share one axis: the cell's 10-point log grid, then wider by 4x (every table to at least 64x, by direct runs) until every state's widest height is within 1 mV of its static threshold (a DC sweep of the pin from the held branch, its crossing confirmed in 0.1 mV points; where glitches flip but the sweep holds, the lowest round trip out and back that crosses; noise/static.py; `-` where it holds to the ceiling, and then the curve must be immune there too; at most 16 384x the grid's widest), then the geometric midpoint of each interval bisected and added where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV); an added midpoint's halves are checked in turn. `checked` = midpoints bisected, `worst_miss_pct` = the largest interpolation miss found at one (before it was added). `worst_gap_mv` = the widest height minus the static threshold.
 
 | cell | pin | polarity | base | extension | midpoint | widths | widest_ns | flat | static_v | worst_gap_mv | checked | worst_miss_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | CLK | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dfrbp_2 | CLK | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dfrbp_2 | CLK | high | 10 | 3 | 9 | 22 | 64.0 | False | 0.593 0.595 | 26.68 | 26 | 4.195 |
-| sg13g2_dfrbp_2 | CLK | low | 10 | 3 | 4 | 17 | 64.0 | False | 0.604 0.606 | 13.23 | 20 | 6.118 |
-| sg13g2_dfrbp_2 | D | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dfrbp_2 | D | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dfrbp_2 | D | high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dfrbp_2 | D | low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dfrbp_2 | RESET_B | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - - - |  | 9 | 0.0 |
-| sg13g2_dfrbp_2 | RESET_B | high | 10 | 3 | 5 | 18 | 64.0 | False | - 0.610 - 0.609 | 17.91 | 22 | 2.493 |
-| sg13g2_dlhq_1 | D | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
-| sg13g2_dlhq_1 | D | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
-| sg13g2_dlhq_1 | D | high | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
-| sg13g2_dlhq_1 | D | low | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
-| sg13g2_dlhq_1 | GATE | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dlhq_1 | GATE | low | 10 | 3 | 5 | 18 | 64.0 | False | 0.589 0.591 | 10.08 | 20 | 4.91 |
-| sg13g2_dllrq_1 | D | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
-| sg13g2_dllrq_1 | D | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
-| sg13g2_dllrq_1 | D | high | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
-| sg13g2_dllrq_1 | D | low | 10 | 0 | 0 | 10 | 1.0 | True | - |  | 9 | 0.0 |
-| sg13g2_dllrq_1 | GATE_N | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dllrq_1 | GATE_N | high | 10 | 3 | 4 | 17 | 64.0 | False | 0.609 0.607 | 10.21 | 20 | 2.576 |
-| sg13g2_dllrq_1 | RESET_B | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_dllrq_1 | RESET_B | high | 10 | 3 | 2 | 15 | 64.0 | False | - 0.593 | 11.58 | 16 | 3.852 |
-| sg13g2_lgcp_1 | CLK | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_lgcp_1 | CLK | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_lgcp_1 | CLK | high | 10 | 3 | 4 | 17 | 64.0 | False | - 0.598 | 11.19 | 20 | 2.794 |
-| sg13g2_lgcp_1 | CLK | low | 10 | 3 | 3 | 16 | 64.0 | False | - 0.603 | 10.99 | 18 | 4.875 |
-| sg13g2_lgcp_1 | GATE | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_lgcp_1 | GATE | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_lgcp_1 | GATE | high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_lgcp_1 | GATE | low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | CLK | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | CLK | below_low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | CLK | high | 10 | 3 | 6 | 19 | 89.6 | False | 0.593 0.595 | 8.82 | 22 | 3.519 |
-| sg13g2_sdfbbp_1 | CLK | low | 10 | 3 | 5 | 18 | 89.6 | False | 0.606 0.605 | 8.85 | 20 | 4.797 |
-| sg13g2_sdfbbp_1 | D | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | D | below_low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | D | high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | D | low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | RESET_B | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | RESET_B | high | 10 | 3 | 1 | 14 | 89.6 | False | - 0.593 - 0.593 | 11.94 | 14 | 1.918 |
-| sg13g2_sdfbbp_1 | SCD | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | SCD | below_low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | SCD | high | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | SCD | low | 10 | 0 | 0 | 10 | 1.4 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | SCE | below_low | 10 | 0 | 0 | 10 | 1.4 | True | - - - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | SCE | low | 10 | 0 | 0 | 10 | 1.4 | True | - - - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | SET_B | above_high | 10 | 0 | 0 | 10 | 1.4 | True | - - - - |  | 9 | 0.0 |
-| sg13g2_sdfbbp_1 | SET_B | high | 10 | 3 | 4 | 17 | 89.6 | False | 0.593 - 0.585 - | 11.17 | 18 | 3.217 |
-| sg13g2_sdfrbpq_1 | CLK | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | CLK | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | CLK | high | 10 | 3 | 4 | 17 | 64.0 | False | 0.593 0.595 | 11.49 | 20 | 3.304 |
-| sg13g2_sdfrbpq_1 | CLK | low | 10 | 3 | 2 | 15 | 64.0 | False | 0.604 0.606 | 11.01 | 16 | 3.982 |
-| sg13g2_sdfrbpq_1 | D | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | D | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | D | high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | False | - 0.595 |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | RESET_B | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | RESET_B | high | 10 | 3 | 3 | 16 | 64.0 | False | - 0.610 - 0.609 | 17.41 | 18 | 3.305 |
-| sg13g2_sdfrbpq_1 | SCD | above_high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCD | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCD | high | 10 | 0 | 0 | 10 | 1.0 | True | - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCD | low | 10 | 3 | 0 | 13 | 64.0 | False | - 0.595 |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCE | below_low | 10 | 0 | 0 | 10 | 1.0 | True | - - - - |  | 9 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCE | low | 10 | 0 | 0 | 10 | 1.0 | True | - - - - |  | 9 | 0.0 |
+| sg13g2_dfrbp_2 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dfrbp_2 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dfrbp_2 | CLK | high | 10 | 6 | 5 | 21 | 4096.0 | True | 0.593 0.595 | 0.89 | 23 | 4.195 |
+| sg13g2_dfrbp_2 | CLK | low | 10 | 6 | 4 | 20 | 4096.0 | True | 0.604 0.606 | 0.56 | 23 | 6.118 |
+| sg13g2_dfrbp_2 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dfrbp_2 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dfrbp_2 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dfrbp_2 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dfrbp_2 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 |
+| sg13g2_dfrbp_2 | RESET_B | high | 10 | 6 | 5 | 21 | 4096.0 | True | - 0.610 - 0.609 | 0.98 | 25 | 2.493 |
+| sg13g2_dlhq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
+| sg13g2_dlhq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
+| sg13g2_dlhq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
+| sg13g2_dlhq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
+| sg13g2_dlhq_1 | GATE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dlhq_1 | GATE | low | 10 | 6 | 5 | 21 | 4096.0 | True | 0.589 0.591 | 0.15 | 23 | 4.91 |
+| sg13g2_dllrq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
+| sg13g2_dllrq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
+| sg13g2_dllrq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
+| sg13g2_dllrq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
+| sg13g2_dllrq_1 | GATE_N | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dllrq_1 | GATE_N | high | 10 | 6 | 4 | 20 | 4096.0 | True | 0.609 0.607 | 0.88 | 23 | 2.576 |
+| sg13g2_dllrq_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_dllrq_1 | RESET_B | high | 10 | 6 | 2 | 18 | 4096.0 | True | - 0.593 | 0.98 | 19 | 3.852 |
+| sg13g2_lgcp_1 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_lgcp_1 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_lgcp_1 | CLK | high | 10 | 6 | 4 | 20 | 4096.0 | True | 0.607 0.598 | 0.94 | 23 | 2.794 |
+| sg13g2_lgcp_1 | CLK | low | 10 | 6 | 3 | 19 | 4096.0 | True | - 0.603 | 0.12 | 21 | 4.875 |
+| sg13g2_lgcp_1 | GATE | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_lgcp_1 | GATE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_lgcp_1 | GATE | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_lgcp_1 | GATE | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | high | 10 | 6 | 6 | 22 | 5736.0 | True | 0.593 0.595 | 0.62 | 25 | 3.519 |
+| sg13g2_sdfbbp_1 | CLK | low | 10 | 6 | 5 | 21 | 5736.0 | True | 0.606 0.605 | 0.3 | 23 | 4.797 |
+| sg13g2_sdfbbp_1 | D | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | D | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | D | high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | D | low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | RESET_B | high | 10 | 6 | 1 | 17 | 5736.0 | True | - 0.593 - 0.593 | 0.36 | 17 | 1.918 |
+| sg13g2_sdfbbp_1 | SCD | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | SCE | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | SCE | low | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | SET_B | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 |
+| sg13g2_sdfbbp_1 | SET_B | high | 10 | 6 | 4 | 20 | 5736.0 | True | 0.593 - 0.585 - | 0.94 | 21 | 3.217 |
+| sg13g2_sdfrbpq_1 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | CLK | high | 10 | 6 | 4 | 20 | 4096.0 | True | 0.593 0.595 | 0.87 | 23 | 3.304 |
+| sg13g2_sdfrbpq_1 | CLK | low | 10 | 6 | 2 | 18 | 4096.0 | True | 0.604 0.606 | 0.88 | 19 | 3.982 |
+| sg13g2_sdfrbpq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | RESET_B | high | 10 | 6 | 3 | 19 | 4096.0 | True | - 0.610 - 0.609 | 0.85 | 21 | 3.305 |
+| sg13g2_sdfrbpq_1 | SCD | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCE | low | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 |
 
-Where the curves are flat (the widest width any state of the cell needed to come within 1 mV of its static threshold): no finite static threshold.
+Where the curves are flat (the widest width any state of the cell needed to come within 1 mV of its static threshold): sg13g2_dfrbp_2 4096 ns, sg13g2_dlhq_1 4096 ns, sg13g2_dllrq_1 4096 ns, sg13g2_lgcp_1 4096 ns, sg13g2_sdfbbp_1 5736 ns, sg13g2_sdfrbpq_1 4096 ns.
 
 
 ## Screening rules against the true violations
@@ -639,23 +638,23 @@ Each held state bisected directly (1 mV) at widths off the table grid (geometric
 
 | cell | points (governing) | both immune | flips | table rail, flips | table finite, immune | worst abs err % | median abs err % (flips) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 358 (147) | 106 | 41 | 0 | 0 | 0.79 | 0.20 |
-| sg13g2_dlhq_1 | 112 (80) | 68 | 12 | 0 | 0 | 0.59 | 0.29 |
-| sg13g2_dllrq_1 | 168 (108) | 88 | 20 | 0 | 0 | 0.74 | 0.39 |
-| sg13g2_lgcp_1 | 218 (109) | 86 | 23 | 0 | 0 | 1.03 | 0.34 |
-| sg13g2_sdfbbp_1 | 652 (243) | 194 | 48 | 0 | 1 | 0.99 | 0.37 |
-| sg13g2_sdfrbpq_1 | 540 (216) | 183 | 32 | 0 | 1 | 0.94 | 0.33 |
+| sg13g2_dfrbp_2 | 422 (173) | 126 | 47 | 0 | 0 | 0.76 | 0.17 |
+| sg13g2_dlhq_1 | 136 (98) | 82 | 16 | 0 | 0 | 0.64 | 0.27 |
+| sg13g2_dllrq_1 | 204 (132) | 104 | 28 | 0 | 0 | 0.74 | 0.35 |
+| sg13g2_lgcp_1 | 266 (133) | 103 | 30 | 0 | 0 | 1.03 | 0.29 |
+| sg13g2_sdfbbp_1 | 798 (298) | 236 | 61 | 0 | 1 | 0.99 | 0.25 |
+| sg13g2_sdfrbpq_1 | 648 (258) | 216 | 41 | 0 | 1 | 0.94 | 0.30 |
 
 Histogram of err % over the governing points (counts):
 
 | cell | -inf..-5 | -5..-3 | -3..-2 | -2..-1 | -1..-0.5 | -0.5..0.5 | 0.5..1 | 1..2 | 2..3 | 3..5 | 5..inf |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 0 | 0 | 0 | 0 | 0 | 141 | 6 | 0 | 0 | 0 | 0 |
-| sg13g2_dlhq_1 | 0 | 0 | 0 | 0 | 0 | 78 | 2 | 0 | 0 | 0 | 0 |
-| sg13g2_dllrq_1 | 0 | 0 | 0 | 0 | 1 | 102 | 5 | 0 | 0 | 0 | 0 |
-| sg13g2_lgcp_1 | 0 | 0 | 0 | 1 | 0 | 104 | 4 | 0 | 0 | 0 | 0 |
-| sg13g2_sdfbbp_1 | 0 | 0 | 0 | 0 | 1 | 233 | 9 | 0 | 0 | 0 | 0 |
-| sg13g2_sdfrbpq_1 | 0 | 0 | 0 | 0 | 2 | 207 | 7 | 0 | 0 | 0 | 0 |
+| sg13g2_dfrbp_2 | 0 | 0 | 0 | 0 | 0 | 167 | 6 | 0 | 0 | 0 | 0 |
+| sg13g2_dlhq_1 | 0 | 0 | 0 | 0 | 0 | 96 | 2 | 0 | 0 | 0 | 0 |
+| sg13g2_dllrq_1 | 0 | 0 | 0 | 0 | 1 | 126 | 5 | 0 | 0 | 0 | 0 |
+| sg13g2_lgcp_1 | 0 | 0 | 0 | 1 | 0 | 129 | 3 | 0 | 0 | 0 | 0 |
+| sg13g2_sdfbbp_1 | 0 | 0 | 0 | 0 | 1 | 286 | 11 | 0 | 0 | 0 | 0 |
+| sg13g2_sdfrbpq_1 | 0 | 0 | 0 | 0 | 2 | 248 | 8 | 0 | 0 | 0 | 0 |
 
 Points where the table and the direct result disagree on immunity:
 
