@@ -420,13 +420,12 @@ worst (where `playback.csv` exists), and across corners:
   counted per cell/pin, whatever it is; `figures/corners_<cell>.png` overlays the curves.
 `wunoise corners` compares the corners studied under one `--out` on the same cells; each corner's
 section also lists its study's four checks and its ngspice runs (`checks.json`, `run_truth.json`,
-`run_timing.json`). `reports/corners.md` (issue 17) is made in `out/` on the six-cell typ study,
-with issue 17's axes, and dlhq_1 and dfrbp_2 at the other corners (3 jobs on 3 cores; the
-six-cell slow and fast studies did not fit the session, UNMET.md):
+`run_timing.json`). `reports/corners.md` (issue 17) compares dlhq_1 and dfrbp_2 with issue 17's
+axes, made in `out/c2/` (its `cache` a link to `out/cache`, so its typ runs came from the six-cell
+typ study; 3 jobs on 3 cores; the six-cell slow and fast studies did not fit the session, UNMET.md):
 
-    wunoise study --corner typ --jobs 3
-    wunoise study --corner slow --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --jobs 3   # fast, typ_1p50, ...
-    wunoise corners typ slow fast --cells sg13g2_dlhq_1 sg13g2_dfrbp_2
+    wunoise study --corner typ --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2 --jobs 3   # slow, fast, ...
+    wunoise corners typ slow fast --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2
 
 ## Complete noise tables (issue 17): axes to the static threshold, beyond the rails, a fourth rule
 
