@@ -239,3 +239,20 @@ Every victim pin, sorted by margin (the 30 lowest):
 | clknet_3_5__leaf_clk | dpath.a_reg.out[3]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 0 | clknet_3_4__leaf_clk:0.70 _156_:0.52 _160_:0.44 dpath.a_lt_b$in1[2]:0.29 | 2.81 | 0.0057 | 0.1949 | 1.0776 | 1.0719 | 99.5 | pass |  |
 | clknet_3_3__leaf_clk | dpath.a_reg.out[10]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 1 | dpath.a_lt_b$in1[9]:0.95 net142:0.91 _231_:0.65 dpath.a_lt_b$in0[11]:0.56 | 4.56 | 0.0087 | 0.3002 | 1.0852 | 1.0765 | 99.2 | pass |  |
 | clknet_3_3__leaf_clk | dpath.a_reg.out[7]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 1 | dpath.a_lt_b$in1[9]:0.95 net142:0.91 _231_:0.65 dpath.a_lt_b$in0[11]:0.56 | 4.56 | 0.0092 | 0.2995 | 1.0863 | 1.0771 | 99.2 | pass |  |
+
+## With issue 17 item 2's width axes (2026-12-17)
+
+`wunoise crosstalk lines parametric --lib out/liberty/<the six cells>.lib out/xt/liberty/sg13g2_dfrbpq_1.lib --cells <the six> sg13g2_dfrbpq_1 --jobs 3 --report out/crosstalk_report.md`,
+on the libraries of the typ study with the full axes (every table to at least 64x the log grid's widest,
+a table with finite heights to where they are within 1 mV of its static thresholds, README) and of
+`wunoise study --cells sg13g2_dfrbpq_1 --out out/xt` on the same code; 3 workers on 3 of the 8 shared cores:
+
+| case | victim nets | pin-levels | judged by table | beyond table | no table | table fails | SPICE verdicts | SPICE flips | misses | OpenSTA on the SPEF | wall s (workers) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| lines | 19 | 42 | 33 | 0 | 9 | 0 | 20 | 0 | 0 | clean | 11.5 (3) |
+| parametric | 222 | 1728 | 1350 | 0 | 378 | 17 | 87 | 16 | 0 | clean | 129.4 (3) |
+
+The 55 pin-levels that were `beyond table` above (D, SCD, SCE, lgcp_1 GATE: glitches of 1.5-3 ns on
+tables immune at every width of their 10-point axis, to 1-1.4 ns) are now judged by their tables, which
+reach 64 ns (89.6 ns for sdfbbp_1) by direct runs, immune there as in their static sweeps: all pass, and
+SPICE agrees (no miss). gcd was not rerun (0 beyond table before).
