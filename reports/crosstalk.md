@@ -254,5 +254,6 @@ a table with finite heights to where they are within 1 mV of its static threshol
 
 The 55 pin-levels that were `beyond table` above (D, SCD, SCE, lgcp_1 GATE: glitches of 1.5-3 ns on
 tables immune at every width of their 10-point axis, to 1-1.4 ns) are now judged by their tables, which
-reach 64 ns (89.6 ns for sdfbbp_1) by direct runs, immune there as in their static sweeps: all pass, and
-SPICE agrees (no miss). gcd was not rerun (0 beyond table before).
+reach 64 ns (89.6 ns for sdfbbp_1) by direct runs, immune there as in their static sweeps: all pass
+(table fails 0 and 17, as before), as the SPICE verdicts above found (no flip in any of the 55); this
+run has no miss. gcd was not rerun (0 beyond table before).
