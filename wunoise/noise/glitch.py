@@ -12,7 +12,8 @@ Two decks give the same verdicts (`wunoise compare-paths` shows it on every held
   deciding the state, the output and storage nodes at the other rail. A run no breakpoint
   ended stops HELD_WINDOW_S after the glitch and is decided when the output and the logic
   nodes sat within SETTLE_TOL_FRAC * VDD of their held level (after a crossing: of a rail) for
-  the last HOLD_S; otherwise it is rerun with UNDECIDED_RERUN times the window, then an error.
+  the last HOLD_S; otherwise it is rerun with UNDECIDED_RERUN times the window, and that
+  times again, then an error.
 - writing the state in every deck (Setup.glitch_start "write", glitch.sp): the reference.
 """
 from __future__ import annotations
@@ -315,12 +316,15 @@ def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: floa
 def _run_held(sim_runner: Simulator, setup: Setup, st: HeldState, bias: HeldBias, width_s: float, height_v: float,
               decide: str, step: float) -> Outcome:
     base = held_window(setup, step)
-    for window in (base, UNDECIDED_RERUN * base):
+    # a third, 16x window: at slow (1.08 V, 125 C) dfrbp_2 CLK q0_clk0 at 459.5 ps and 1.057 V
+    # was still between the rails after 1.6 ns (2026-12-17); the first two keep their decks
+    windows = (base, UNDECIDED_RERUN * base, UNDECIDED_RERUN ** 2 * base)
+    for window in windows:
         sim = held_glitch_sim(setup, st, bias, width_s, height_v, window, decide, step)
         outcome, settled = classify_held(sim, st, bias, width_s, height_v, setup.vdd, sim_runner.run(sim), decide)
         if settled:
             return outcome
-    raise SimError(sim.name, None, f"not back at a rail after a {UNDECIDED_RERUN * base * 1e9:.1f} ns window")
+    raise SimError(sim.name, None, f"not back at a rail after a {windows[-1] * 1e9:.1f} ns window")
 
 
 def _run_written(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float) -> Outcome:
