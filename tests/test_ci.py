@@ -2,7 +2,9 @@
 
 The module fixture characterises sg13g2_dlhq_1 and sg13g2_dfrbp_2 from scratch (no cache):
 every input pin and held state, CI_SHAPES shapes per state, immunity curves, the three rules,
-NLDM timing and Liberty. Every test below reads those results; each planted fault is applied
+NLDM timing and Liberty. The noise tables' axes are the log grid's, to at most 64x
+(axis_to_dc=False): the axis to the DC asymptote runs glitches of microseconds, and
+tests/test_axis_dc.py repeats the measurements that decided its method instead. Every test below reads those results; each planted fault is applied
 to a copy of the Liberty file or the netlist and must be caught by a value beyond its
 tolerance on the arc or pin it touches. Figures are printed (pytest -s shows them) and kept
 in ci_figures.json in the output folder.
@@ -41,7 +43,7 @@ class CI:
     the extracted view)."""
 
     def __init__(self, out: Path, cfg: StudyConfig | None = None):
-        self.cfg = cfg or StudyConfig(out=out, cells=CI_CELLS, shapes=CI_SHAPES, progress=False)
+        self.cfg = cfg or StudyConfig(out=out, cells=CI_CELLS, shapes=CI_SHAPES, progress=False, axis_to_dc=False)
         cells = self.cfg.cells
         self.figures: dict[str, object] = {}
         t0 = time.monotonic()

@@ -142,7 +142,8 @@ def test_keeper_variant_scales_every_finger(extracted):
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     out = Path(os.environ.get("WUNOISE_CI_OUT") or tmp_path_factory.mktemp("ci_extracted"))
-    r = CI(out, StudyConfig(out=out, cells=(CELL,), shapes=CI_SHAPES, progress=False, view="extracted"))
+    r = CI(out, StudyConfig(out=out, cells=(CELL,), shapes=CI_SHAPES, progress=False, view="extracted",
+                           axis_to_dc=False))
     yield r
     (out / "ci_extracted_figures.json").write_text(json.dumps(r.figures, indent=1, default=str))
     r.engine.close()

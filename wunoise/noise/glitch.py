@@ -12,7 +12,8 @@ Two decks give the same verdicts (`wunoise compare-paths` shows it on every held
   deciding the state, the output and storage nodes at the other rail. A run no breakpoint
   ended stops HELD_WINDOW_S after the glitch and is decided when the output and the logic
   nodes sat within SETTLE_TOL_FRAC * VDD of their held level (after a crossing: of a rail) for
-  the last HOLD_S; otherwise it is rerun with UNDECIDED_RERUN times the window, then an error.
+  the last HOLD_S; otherwise it is rerun with UNDECIDED_RERUN times the window, and that
+  times again, then an error.
 - writing the state in every deck (Setup.glitch_start "write", glitch.sp): the reference.
 """
 from __future__ import annotations
@@ -43,7 +44,9 @@ DECIDES = ("crossing", "state")
 # with steps of 10, 40, 80 and 320 ps (w/3200 to w/100), at 128 ns 0.5955 V with 80 and 320 ps;
 # sdfrbpq_1 D q0_clk1 at 512 ns, 0.6 V: no flip with 256 ps and 50 ps, a false flip with 2 ns
 # (and dfrbp_2 RESET_B q0_clk0 at 4096 ns with 20 ns): larger steps are not used. Every glitch
-# of the log grid (<= 1.4 ns) keeps the 10 ps step; the table axes end at 64x the grid's widest.
+# of the log grid (<= 1.4 ns) keeps the 10 ps step. Even 0.32 ns is not always enough (dfrbp_2 CLK
+# q1_clk1 at 64 ns: a flip missed), so the full table axis checks each wide bisection's bracket
+# at half the step (bisection.bisect_height, check_step).
 STEPS_PER_WIDTH = 200
 MAX_STEP_S = 0.32e-9
 
@@ -292,15 +295,16 @@ def classify_held(sim: Sim, st: HeldState, bias: HeldBias, width_s: float, heigh
 
 
 def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float,
-               decide: str = "state", bias: HeldBias | None = None) -> Outcome:
+               decide: str = "state", bias: HeldBias | None = None, step_s: float | None = None) -> Outcome:
     """One glitch; decide="crossing" may stop at the output's crossing (state_flip unknown).
-    An output still undecided at the end is rerun with a 4x window, then an error."""
+    An output still undecided at the end is rerun with a 4x window, then an error. step_s: the
+    held start's step (default step_for(width))."""
     if decide not in DECIDES:
         raise ValueError(f"decide {decide!r}: one of {', '.join(DECIDES)}")
     if setup.glitch_start == "write":
         return _run_written(sim_runner, setup, st, width_s, height_v)
     bias = bias or held_bias(setup, st, sim_runner)
-    step = step_for(setup, width_s)
+    step = step_s or step_for(setup, width_s)
     try:
         return _run_held(sim_runner, setup, st, bias, width_s, height_v, decide, step)
     except SimError as exc:
@@ -312,12 +316,15 @@ def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: floa
 def _run_held(sim_runner: Simulator, setup: Setup, st: HeldState, bias: HeldBias, width_s: float, height_v: float,
               decide: str, step: float) -> Outcome:
     base = held_window(setup, step)
-    for window in (base, UNDECIDED_RERUN * base):
+    # a third, 16x window: at slow (1.08 V, 125 C) dfrbp_2 CLK q0_clk0 at 459.5 ps and 1.057 V
+    # was still between the rails after 1.6 ns (2026-12-17); the first two keep their decks
+    windows = (base, UNDECIDED_RERUN * base, UNDECIDED_RERUN ** 2 * base)
+    for window in windows:
         sim = held_glitch_sim(setup, st, bias, width_s, height_v, window, decide, step)
         outcome, settled = classify_held(sim, st, bias, width_s, height_v, setup.vdd, sim_runner.run(sim), decide)
         if settled:
             return outcome
-    raise SimError(sim.name, None, f"not back at a rail after a {UNDECIDED_RERUN * base * 1e9:.1f} ns window")
+    raise SimError(sim.name, None, f"not back at a rail after a {windows[-1] * 1e9:.1f} ns window")
 
 
 def _run_written(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float, height_v: float) -> Outcome:
