@@ -18,6 +18,7 @@ from wunoise.noise.bisection import TOL_V
 from wunoise.sim.engine import usable_cores
 from wunoise.sram import cdl
 from wunoise.sram.capacitance import wire_caps
+from wunoise.sram.chain import chain_netlist, plan
 from wunoise.sram.keepers import bitline_devices, keepers
 from wunoise.sram.macro import macro_facts
 from wunoise.sram.truth import bisect_curve
@@ -55,6 +56,31 @@ def test_macro_facts_from_the_netlist(kit):
     gates = {d.gate.rsplit("/", 1)[-1] for d in devices}
     assert {"PRE_N", "SEL_N", "BLT_NMOS_DRIVE"} <= {g.removeprefix("A_") for g in gates}
     assert keepers(devices) == []  # the kit's bitlines have none: the report says so
+
+
+@pytest.mark.parametrize("macro", [SMALL_MACRO, LARGE_MACRO])
+def test_chain_keeps_the_selected_column_whole(kit, macro):
+    """The read chain's array: the selected column's cells whole (every row), the other read
+    columns' cells one held access device per bitline (m = rows, the storage node at the rail
+    of the value stored, the gate at the low rail), in either stored value."""
+    subs, facts = cdl.read_macro(kit, macro), macro_facts(kit, macro)
+    p = plan(subs, facts)
+    assert p.sel_nets[p.selected].endswith("<0>")  # column address 0
+    assert len(p.whole_bl_ports) == 2 and len(p.held_bl_ports) == 2 * (facts.colctrl.mux - 1)
+    for data in (1, 0):
+        text, _, nodes = chain_netlist(subs, facts, p, 1e-13, 1e-15, data)
+        read = text[text.index("_read "):]
+        body = read[:read.index(".ends")].splitlines()
+        assert len(nodes) == 2 * facts.rows  # both storage nodes of each whole cell
+        assert sum(line.startswith("XR") for line in body) == 6 * facts.rows
+        held = [line.split() for line in body if line.startswith("XH")]
+        assert len(held) == 2 * (facts.colctrl.mux - 1) and all(h[-1] == f"m={facts.rows}" for h in held)
+        low = held[0][2]  # the gate: the cell's pull-down rail
+        for _, d, g, s, b, *_ in held:
+            assert g == low and b == low
+            bl, rail = (d, s) if "_bl" in d else (s, d)
+            high = (data == 1) == ("blt" in bl)
+            assert (rail != low) == high, f"{bl} held at {rail} storing {data}"
 
 
 def test_unknown_macro_is_one_line(capsys):

@@ -102,6 +102,7 @@ class Prepared:
     cs: ColumnSetup
     setup: Setup
     lib: str
+    chain: dict[str, float]  # the chain's cost: device instances, whole bitcells, ngspice analysis
 
 
 def prepare(cfg: SramConfig, engine: Engine) -> Prepared:
@@ -114,10 +115,12 @@ def prepare(cfg: SramConfig, engine: Engine) -> Prepared:
     # the device sweeps need only the supply and temperature: the macro's own Liberty header's
     header = LibertyHeader(lib, {}, (1.0, "ff"), {"name": lib, "voltage": vdd, "temperature": temp}, {}, {})
     setup = Setup(kit, corner, header, {})
-    chain, names = chain_sim(subs, facts, corner.mos_lib, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f)
-    timing = read_timing(chain, run_chain(engine, chain), names, vdd)
+    chain = chain_sim(subs, facts, corner.mos_lib, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f)
+    result = run_chain(engine, chain.sim)
+    timing = read_timing(chain, result, vdd)
     cs = ColumnSetup(Column(facts, caps.c_bl_f * cfg.c_bl_scale, 1), subs, timing, corner.mos_lib, temp, vdd)
-    return Prepared(facts, subs, caps, cs, setup, lib)
+    cost = dict(devices=chain.devices, whole_cells=chain.whole_cells, analysis_s=round(result.analysis_s, 1))
+    return Prepared(facts, subs, caps, cs, setup, lib, cost)
 
 
 def make_engine(cfg: SramConfig) -> Engine:
@@ -193,7 +196,7 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
     d = cfg.dir
     facts_out = dict(circuit_facts(cfg), truth=True, c_bl_used_f=c_bl, c_d_f=c_d,
                      timing={k: v for k, v in asdict(timing).items() if not isinstance(v, tuple)},
-                     replay=replay, widths_ns=[w * 1e9 for w in grid], worst_alignment=worst,
+                     replay=replay, chain=pre.chain, widths_ns=[w * 1e9 for w in grid], worst_alignment=worst,
                      rule_params=rule_params, stats=stats)
     replace_atomically(d / "facts.json", lambda p: p.write_text(json.dumps(facts_out, indent=1)))
     _write_csv(d / "curves.csv", cdf.drop(columns=["width_s"]))

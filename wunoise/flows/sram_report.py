@@ -125,6 +125,8 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             f"- Chain: clock to wordline {t['clk_to_wl_s'] * 1e9:.3f} ns, to SAE {t['clk_to_sae_s'] * 1e9:.3f} ns, "
             f"to data out {t['clk_to_dout_s'] * 1e9:.3f} ns; evaluation window (wordline to SAE) "
             f"{(t['t_sae_s'] - t['t_wl_s']) * 1e9:.3f} ns.",
+            *([f"- Chain netlist: {c['devices']} device instances, the selected column's {c['whole_cells']} "
+               f"bitcells whole; {c['analysis_s']:g} s of ngspice analysis."] if (c := facts.get("chain")) else []),
             f"- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE "
             f"{r['replay_dv_sae_v']:.4f} V against the chain's {r['chain_dv_sae_v']:.4f} V "
             f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); data output crossing {r['dout_error_s'] * 1e12:+.1f} ps "

@@ -8,19 +8,26 @@ decoders, wordline drivers, column decoder and drivers) and reduces only the rep
 - every other column control becomes its *input load*: each device whose gate is one of its
   pins, its channel shorted to its bulk, plus its pass-through lvsres shorts (the clock lines
   run through every column control), so the control chain drives the same gates;
-- the array instance holding the read bitlines keeps the read columns' bitcells whole (every
-  row), and the rest of every array instance becomes its input load (the access gates on the
-  wordlines);
+- the array instance holding the read bitlines keeps the *selected* column's bitcells whole
+  (every row: column address 0, the one the read of address 0 selects); the other read
+  columns' cells, which hold their value with the wordline low (the mux keeps their bitlines
+  off the sense lines), are as in the column deck: their access devices with the storage node
+  at its rail and the gate at the low rail, merged into one device per bitline (the bitline's
+  junction and leakage load); every cell not whole is also its input load (the access gates
+  on the wordlines), as is the rest of every array instance. (With every read column whole,
+  1 024 cells and 14 755 device instances, the large macro's chain did not finish in 60 min;
+  so reduced it has 10 153, the small macro's 3 905 instead of 4 187.)
 - each wordline gets the layout's wire capacitance (per bitcell crossed), each bitline C_BL;
 - subckts tied only to the supplies (fill and decoupling caps) are dropped: supplies are ideal.
 Every net left without a device is held by `rshunt` (1e12 ohm to ground).
 """
 from __future__ import annotations
 
+import re
 from collections import defaultdict
 from dataclasses import dataclass
 
-from .cdl import CdlSubckt, Element, Nets, net_name, ngspice_text
+from .cdl import CdlError, CdlSubckt, Element, Nets, net_name, ngspice_text
 from .macro import MacroFacts
 
 SUPPLIES = ("VDD", "VSS")
@@ -165,12 +172,14 @@ class ChainPlan:
     the nets to probe (top-level names)."""
     colctrl_inst: str
     matrix_inst: str
-    read_bl_ports: tuple[str, ...]  # the read array instance's ports on the read bitlines
+    whole_bl_ports: tuple[str, ...]  # the read array instance's ports on the selected column's bitlines
+    held_bl_ports: tuple[str, ...]  # its ports on the other read columns' bitlines
     wl_nets: tuple[str, ...]  # top-level nets of the read array's wordlines
     sel_nets: tuple[str, ...]  # top-level nets of the read column control's select lines
     dout_net: str
     blt_nets: tuple[str, ...]  # top-level read bitlines, in the order of sel_nets
     blc_nets: tuple[str, ...]
+    selected: int  # the column (index into sel_nets) kept whole: column address 0
 
 
 def plan(subs: dict[str, CdlSubckt], facts: MacroFacts) -> ChainPlan:
@@ -193,12 +202,25 @@ def plan(subs: dict[str, CdlSubckt], facts: MacroFacts) -> ChainPlan:
         raise ValueError(f"{facts.macro}: the read bitlines reach {len(mats)} array instances")
     mat = mats[0]
     mconn = dict(zip(subs[mat.ref].pins, mat.nets))
-    ports = tuple(p for p, n in mconn.items() if n in blt + blc)
+    k = selected_column(facts.macro, sels)
+    whole = tuple(p for p, n in mconn.items() if n in (blt[k], blc[k]))
+    held = tuple(p for p, n in mconn.items() if n in blt + blc and p not in whole)
     flat = flatten(subs, mat.ref, facts.bitcell.name)
     access = _access_gates(flat, facts)
     wl_ports = sorted({g for g in access if g in mconn})
-    return ChainPlan(inst.name, mat.name, ports, tuple(mconn[p] for p in wl_ports), sels,
-                     conn[dout_pin], blt, blc)
+    return ChainPlan(inst.name, mat.name, whole, held, tuple(mconn[p] for p in wl_ports), sels,
+                     conn[dout_pin], blt, blc, k)
+
+
+def selected_column(macro: str, sel_nets: tuple[str, ...]) -> int:
+    """The column the read of address 0 selects: the select line on the column decoder's
+    output bus bit 0 (the bus index is the column address it decodes). The chain's run checks
+    it: the select that rises must be this one (timing.read_timing)."""
+    index = [re.search(r"<(\d+)>$", n) for n in sel_nets]
+    if not all(index) or len({int(m.group(1)) for m in index}) != len(sel_nets):  # type: ignore[union-attr]
+        raise CdlError(f"{macro}: the read column's select lines {sel_nets} are not one decoder bus")
+    bits = [int(m.group(1)) for m in index]  # type: ignore[union-attr]
+    return bits.index(min(bits))
 
 
 def _access_gates(flat: Flat, facts: MacroFacts) -> dict[str, int]:
@@ -212,17 +234,58 @@ def _access_gates(flat: Flat, facts: MacroFacts) -> dict[str, int]:
     return {k: v // 2 for k, v in count.items()}
 
 
+def _cells_on(flat: Flat, ports: tuple[str, ...]) -> set[str]:
+    return {cell for e, cell in flat.devices if cell and set((e.nets[0], e.nets[2])) & set(ports)}
+
+
+def _held_lines(flat: Flat, facts: MacroFacts, cells: set[str], data: int) -> list[str]:
+    """Cells that hold `data` with their wordline low as their access devices, the storage
+    node at its rail and the gate at the low rail, merged per bitline (one device per side,
+    m = the cells on it): the column deck's held rows, on the chain's bitlines."""
+    storage = facts.bitcell.storage
+    by_cell: dict[str, list[Element]] = defaultdict(list)
+    for e, cell in flat.devices:
+        if cell in cells:
+            by_cell[cell].append(e)
+    merged: dict[tuple, float] = defaultdict(float)
+    for cell, devs in by_cell.items():
+        node = {f"{cell}{s}": s for s in storage}
+        rail: dict[bool, str] = {}  # the cell's supplies: the far ends of its pull-up and pull-down
+        for e in devs:
+            chan = (e.nets[0], e.nets[2])
+            if e.nets[1] in node and set(chan) & set(node):
+                rail["pmos" in e.ref] = next(x for x in chan if x not in node)
+        if set(rail) != {True, False}:
+            raise CdlError(f"{cell}: no pull-up and pull-down found in the bitcell")
+        for e in devs:
+            inside = [x for x in (e.nets[0], e.nets[2]) if x in node]
+            if e.nets[1] in node or len(inside) != 1:
+                continue  # the cross-coupled pair; the access devices remain
+            high = bool(data) == (node[inside[0]] == storage[0])
+            nets = tuple(rail[high] if x == inside[0] else rail[False] if i == 1 else x
+                         for i, x in enumerate(e.nets))
+            params = tuple((k, v) for k, v in e.params if k not in ("nrd", "nrs", "m"))
+            merged[(nets, e.ref, params)] += e.param("m") if "m" in dict(e.params) else 1.0
+    out = []
+    for k, ((nets, ref, params), m) in enumerate(sorted(merged.items())):
+        text = " ".join(f"{a}={v}" for a, v in params)
+        out.append(f"XH{k} {' '.join(flat_name(x) for x in nets)} {ref} {text} m={m:g}")
+    return out
+
+
 def array_subckt(subs: dict[str, CdlSubckt], facts: MacroFacts, name: str, new_name: str,
-                 read_ports: tuple[str, ...], c_bl_f: float, c_wl_cell_f: float) -> tuple[str, list[str]]:
-    """An array instance reduced: the cells on read_ports whole (flat), the rest its wordline
-    load; wire capacitance on every wordline and bitline port. Returns the text and the
-    storage nodes of the whole cells (subckt-local names)."""
+                 whole_ports: tuple[str, ...], held_ports: tuple[str, ...], data: int, c_bl_f: float,
+                 c_wl_cell_f: float) -> tuple[str, list[str]]:
+    """An array instance reduced: the cells on whole_ports whole (flat), those on held_ports
+    as merged held access devices storing `data`, every cell not whole its wordline load; wire
+    capacitance on every wordline and bitline port. Returns the text and the storage nodes of
+    the whole cells (subckt-local names)."""
     sub = subs[name]
     flat = flatten(subs, name, facts.bitcell.name)
-    read = {cell for e, cell in flat.devices if cell and set((e.nets[0], e.nets[2])) & set(read_ports)}
+    read = _cells_on(flat, whole_ports)
+    held = _cells_on(flat, held_ports) - read
     pins = set(sub.pins) - set(SUPPLIES)
-    lines = _short_lines(flat, sub.pins) + _load_lines(flat, pins, read)
-    nodes = []
+    lines = _short_lines(flat, sub.pins) + _load_lines(flat, pins, read) + _held_lines(flat, facts, held, data)
     for e, cell in flat.devices:
         if cell in read:
             lines.append(_device_line(e, "R"))
@@ -241,9 +304,9 @@ def array_subckt(subs: dict[str, CdlSubckt], facts: MacroFacts, name: str, new_n
 
 
 def chain_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts, p: ChainPlan, c_bl_f: float,
-                  c_wl_cell_f: float) -> tuple[str, str, list[str]]:
+                  c_wl_cell_f: float, data: int = 1) -> tuple[str, str, list[str]]:
     """(subckt text, the top-level instance lines, the storage nodes of the whole cells as
-    top-level ngspice names)."""
+    top-level ngspice names); every read-column cell stores `data`."""
     top = subs[facts.macro]
     texts, lines, nodes = [], [], []
     keep: set[str] = set()
@@ -258,10 +321,11 @@ def chain_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts, p: ChainPlan, c
         if inst.ref == facts.colctrl.name and inst.name != p.colctrl_inst:
             ref = cc_load
         elif _holds(subs, inst.ref, facts.bitcell.name):
-            read = p.read_bl_ports if inst.name == p.matrix_inst else ()
+            read = inst.name == p.matrix_inst
             ref = f"{inst.ref}_{'READ' if read else 'LOAD'}"
             if ref not in arrays:
-                text, local = array_subckt(subs, facts, inst.ref, ref, read, c_bl_f, c_wl_cell_f)
+                whole, held = (p.whole_bl_ports, p.held_bl_ports) if read else ((), ())
+                text, local = array_subckt(subs, facts, inst.ref, ref, whole, held, data, c_bl_f, c_wl_cell_f)
                 arrays[ref] = text
                 if read:
                     nodes = [f"x{net_name(inst.name)}.{n}" for n in local]
@@ -275,3 +339,28 @@ def chain_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts, p: ChainPlan, c
 
 def _holds(subs: dict[str, CdlSubckt], name: str, cell: str) -> bool:
     return name == cell or any(_holds(subs, i.ref, cell) for i in {i.ref: i for i in subs[name].instances}.values())
+
+
+def device_count(subckts: str, instances: str) -> int:
+    """Device instances the chain's netlist makes ngspice build (its cost: a merged device
+    with m > 1 is one), through the subckt hierarchy from the top-level instance lines."""
+    body: dict[str, list[str]] = {}
+    current: list[str] = []
+    for line in subckts.splitlines():
+        if line.startswith(".subckt"):
+            current = body.setdefault(line.split()[1], [])
+        elif line.startswith(".ends"):
+            current = []
+        elif line.startswith("X"):
+            current.append(line)
+    counts: dict[str, int] = {}
+
+    def count(line: str) -> int:
+        ref = [t for t in line.split()[1:] if "=" not in t][-1]
+        if ref not in body:
+            return 1  # a device: the kit's model subckt
+        if ref not in counts:
+            counts[ref] = sum(count(x) for x in body[ref])
+        return counts[ref]
+
+    return sum(count(x) for x in instances.splitlines() if x.startswith("X"))

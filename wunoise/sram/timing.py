@@ -21,7 +21,7 @@ from ..sim.decks import render
 from ..sim.engine import Engine
 from ..sim.ngspice import Result, Sim, SimError, run_batch
 from .cdl import CdlSubckt, net_name
-from .chain import chain_netlist, plan
+from .chain import chain_netlist, device_count, plan
 from .macro import MacroFacts
 
 T_CLK_S = 1.0e-9  # the clock edge: the operating point has settled long before
@@ -81,10 +81,19 @@ def _cross(t: np.ndarray, v: np.ndarray, level: float, after: float, rising: boo
     raise ValueError("no crossing")
 
 
+@dataclass(frozen=True)
+class ChainDeck:
+    sim: Sim
+    names: list[str]  # the probes, in the order of the deck's table
+    whole_sel: str  # the probe of the select whose column the chain keeps whole: the read must raise it
+    devices: int  # device instances in the netlist (its cost)
+    whole_cells: int
+
+
 def chain_sim(subs: dict[str, CdlSubckt], facts: MacroFacts, mos_lib: str, temp: float, vdd: float,
-              c_bl_f: float, c_wl_cell_f: float, data: int = 1) -> tuple[Sim, list[str]]:
+              c_bl_f: float, c_wl_cell_f: float, data: int = 1) -> ChainDeck:
     p = plan(subs, facts)
-    subckts, instances, nodes = chain_netlist(subs, facts, p, c_bl_f, c_wl_cell_f)
+    subckts, instances, nodes = chain_netlist(subs, facts, p, c_bl_f, c_wl_cell_f, data)
     top = subs[facts.macro]
     src = []
     for pin in top.pins:
@@ -109,7 +118,8 @@ def chain_sim(subs: dict[str, CdlSubckt], facts: MacroFacts, mos_lib: str, temp:
                   vdd=f"{vdd:g}", data=data, t_clk=f"{T_CLK_S:g}", subckts=subckts, instances=instances,
                   sources="\n".join(src), ic=ic, tstep=f"{CHAIN_STEP_S:.3e}",
                   tstop=f"{T_CLK_S + READ_SPAN_S:.4e}", vectors=" ".join(vectors))
-    return Sim(f"{facts.macro}-chain", deck, (), tables=("chain.txt",)), [name for name, _ in probes]
+    return ChainDeck(Sim(f"{facts.macro}-chain", deck, (), tables=("chain.txt",)), [name for name, _ in probes],
+                     f"sel:{p.sel_nets[p.selected]}", device_count(subckts, instances), len(nodes) // 2)
 
 
 def run_chain(engine: Engine, sim: Sim) -> Result:
@@ -126,7 +136,8 @@ def run_chain(engine: Engine, sim: Sim) -> Result:
     return result
 
 
-def read_timing(sim: Sim, result: Result, names: list[str], vdd: float) -> ReadTiming:
+def read_timing(chain: ChainDeck, result: Result, vdd: float) -> ReadTiming:
+    sim, names = chain.sim, chain.names
     data = np.array(result.tables["chain.txt"])
     t = data[:, 0]
     v = {n: data[:, 2 * k + 1] for k, n in enumerate(names)}
@@ -141,6 +152,9 @@ def read_timing(sim: Sim, result: Result, names: list[str], vdd: float) -> ReadT
     if len(p_wl) != 1 or len(p_sel) != 1:
         raise SimError(sim.name, None, f"one wordline and one select line must rise in the read: {p_wl}, {p_sel}")
     wl, sel = p_wl[0], p_sel[0]
+    if sel != chain.whole_sel:
+        raise SimError(sim.name, None, f"the read raised {sel}, but the chain keeps the cells of "
+                                       f"{chain.whole_sel}'s column whole: the selected column is not the one modelled")
     k = _kind(names, "sel").index(sel)
     blt, blc = _kind(names, "blt")[k], _kind(names, "blc")[k]
     t_wl = _cross(t, v[wl], half, T_CLK_S, True)

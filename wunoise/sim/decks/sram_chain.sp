@@ -17,6 +17,7 @@ $sources
 .tran $tstep $tstop 0 $tstep uic
 .control
 run
+rusage time
 wrdata chain.txt $vectors
 .endc
 .end

@@ -675,7 +675,11 @@ control of data bit 0 whole; every other column control to its input load (each 
 one of its pins, channel shorted to its bulk, equal ones merged) plus its pass-through shorts and
 the local clock buffers that drive the lines daisy-chained through all column controls (kept
 whole: without them the shared RCLK_B line would see 1/32 of its drivers); the array instance of
-the read bitlines with the read columns' bitcells whole (every row) and the rest its wordline
+the read bitlines with the *selected* column's bitcells whole (every row: column address 0, on
+bit 0 of the column decoder's output bus; the run checks that its select is the one that rises,
+else an error naming the deck), the other read columns' cells as in the column deck (their
+access devices, storage node at its rail and gate at the low rail, merged into one device per
+bitline: the mux keeps those bitlines off the sense lines), and every cell not whole its wordline
 gate load; C_BL on every bitline, the wordline wire on every wordline; fill/decap subckts (supply
 only) dropped. One read of address 0 (A_MEN = A_REN = A_DLY = 1), `uic` (the operating point did
 not converge: gmin stepping failed) with the clock edge at 1 ns, 10 ps steps, is simulated once per
