@@ -18,7 +18,7 @@ from wunoise.noise.bisection import TOL_V
 from wunoise.sim.engine import usable_cores
 from wunoise.sram import cdl
 from wunoise.sram.capacitance import wire_caps
-from wunoise.sram.chain import chain_netlist, plan
+from wunoise.sram.chain import array_subckt, plan
 from wunoise.sram.keepers import bitline_devices, keepers
 from wunoise.sram.macro import macro_facts
 from wunoise.sram.truth import bisect_curve
@@ -67,12 +67,15 @@ def test_chain_keeps_the_selected_column_whole(kit, macro):
     p = plan(subs, facts)
     assert p.sel_nets[p.selected].endswith("<0>")  # column address 0
     assert len(p.whole_bl_ports) == 2 and len(p.held_bl_ports) == 2 * (facts.colctrl.mux - 1)
+    matrix = next(i.ref for i in subs[facts.macro].instances if i.name == p.matrix_inst)
     for data in (1, 0):
-        text, _, nodes = chain_netlist(subs, facts, p, 1e-13, 1e-15, data)
-        read = text[text.index("_read "):]
-        body = read[:read.index(".ends")].splitlines()
+        text, nodes = array_subckt(subs, facts, matrix, "read", p.whole_bl_ports, p.held_bl_ports, data,
+                                   1e-13, 1e-15)
+        body = text.splitlines()
         assert len(nodes) == 2 * facts.rows  # both storage nodes of each whole cell
         assert sum(line.startswith("XR") for line in body) == 6 * facts.rows
+        on_bl = {t for line in body if line.startswith("XR") for t in line.split()[1:5] if t.startswith("a_bl")}
+        assert on_bl == {cdl.net_name(x) for x in p.whole_bl_ports}  # the whole cells: the selected column's
         held = [line.split() for line in body if line.startswith("XH")]
         assert len(held) == 2 * (facts.colctrl.mux - 1) and all(h[-1] == f"m={facts.rows}" for h in held)
         low = held[0][2]  # the gate: the cell's pull-down rail
