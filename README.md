@@ -686,11 +686,20 @@ not converge: gmin stepping failed) with the clock edge at 1 ns, 10 ps steps, is
 macro and corner and cached. The wordline and select that rise, PRE_N and SAE of the read column
 control are cut to the read window and thinned to straight pieces within 1 mV; the column deck
 replays them. 64x64 typ: clock to wordline 1.68 ns, to SAE 2.30 ns, to data out 2.50 ns
-(datasheet 3.11 ns, which includes the wiring the CDL lacks), evaluation window 0.62 ns; the chain
-took 2 min of one core.
+(datasheet 3.11 ns, which includes the wiring the CDL lacks), evaluation window 0.62 ns.
+1024x32 typ: 1.97, 3.39 and 3.59 ns (datasheet 4.33 ns), window 1.42 ns.
+Cost (2026-12-17, one core pinned, ngspice-45, 821-824 time points at the 10 ps step): 64x64
+3 905 device instances (16 whole cells), 97 s of analysis, 111 s wall; 1024x32 10 153 (256 whole
+cells; the row decoder's 3 712 and the wordline drivers' 2 048 are now most of it), 436 s of
+analysis, 7.9 min wall, 1.07 GB. With every read column whole (64 and 1 024 cells, 4 187 and
+14 755 devices) the small chain took 125 s wall and the large did not finish in 60 min.
 **Replay check**: the column deck with every read-column cell storing 1 (as in the chain) gives
-the bitline difference at SAE within -16 mV of the chain's (1.058 V against 1.074 V) and the data
-output's crossing +14 ps from it; tests/test_sram.py bounds them at 35 mV and 30 ps.
+the bitline difference at SAE within -16.1 mV of the chain's (1.0577 V against 1.0738 V) and the
+data output's crossing +14.2 ps from it on 64x64, -2.8 mV (0.4067 V against 0.4095 V) and +13.7
+ps on 1024x32; tests/test_sram.py bounds them at 35 mV and 30 ps. The reduction moved the small
+macro's figures by less than a millivolt and a picosecond (same day, old chain against new:
+clock to wordline +0.25 ps, to SAE and data out < 0.01 ps, the chain's difference at SAE -0.51
+mV, the replay's error -16.17 -> -16.11 mV and +14.21 -> +14.21 ps).
 
 **The column deck** (`sram/column.py`, `wunoise/sim/decks/sram_column.sp`): the sense amplifier's
 `mux` bitline pairs, each with C_BL, the sense amplifier and the data-output buffer. In the read
