@@ -744,11 +744,13 @@ worst alignment with the static level, every alignment's curve, the Table-1-shap
 with the devices' parameters, and the figures `reports/figures/sram_curves_<macro>_<corner>.png`
 (curves, shapes, rules' critical heights) and `sram_<macro>_<corner>.png` (histograms of each
 rule's critical height minus the bisected one per width).
-Measured 2026-12-16 with `--jobs 3` while the 8-core machine ran at load 25-35: the small macro at
-typ, five sources x three alignments x 6 widths plus 200 shapes per source, 1 402 runs (14 510 s
-of ngspice analysis, 5-25 s per run under that load), 1 h 42 min; a rerun reads all 1 407 from the
-cache in 1.8 min. At slow, source (a) at alignment 0.5 (5 widths, 50 shapes): 91 runs; fast
-not run (UNMET.md). The large macro: `--facts-only` (its chain: UNMET.md).
+Measured 2026-12-17 on two pinned cores (`taskset`, ngspice-45), with the chain reduced to the
+selected column: the small macro at typ, five sources x three alignments x 6 widths plus 200
+shapes per source, 1 400 runs (1 850 s of ngspice analysis), 38 min wall with `--jobs 1`; the
+large macro at typ, the same plan, 1 386 runs (2 262 s of analysis) plus its chain, 31.7 min wall
+with `--jobs 2` (source (a) first, 13.0 min with the chain, then the other four, 18.7 min). Source
+(a) at alignment 0.5 (5 widths, 50 shapes) at slow and fast: the small macro 91 and 87 runs,
+3.5 min each. The other sources at slow and fast are not run (UNMET.md).
 
 Findings on RM_IHPSG13_1P_64x64 (16 rows; C_d 26.8 fF; the read builds 1.06 V of bitline
 difference by SAE at typ): only glitches as wide as the read window fail it. At typ (worst
@@ -758,11 +760,28 @@ static levels 0.878, 0.616, none, 0.720, 0.571 V. At slow (1.08 V, 125 C) the wo
 level falls to 0.290 V and its 5 ns threshold to 0.484 V. Rules: the DC and dynamic rules miss
 no true violation of (a)-(d); on (e) the dynamic rules flag nothing (no bitline moves) and miss
 all 11; the keeper-aware rule with the precharge as keeper misses (d)'s 10 and (e)'s 11
-(reports/sram.md has the Table-1 shapes, %con and the histograms).
+(reports/sram.md has the Table-1 shapes, %con and the histograms). With the chain's new reduction
+(2026-12-17) every typ threshold and static level above is unchanged to 0.6 mV except the sense
+clock's: (e) 0.629 V at 3.09 ns (-9.4 mV) and static 0.567 V (-3.5 mV), 9 wrong reads of 200
+(11 before); its glitch half-fires a latch deciding on a 1.06 V difference that moved 0.45 mV.
+At fast (1.32 V, -55 C) the wordline fails at 1.281 V at 2.08 ns (static 1.085 V).
+
+Findings on RM_IHPSG13_1P_1024x32 (256 rows; C_BL 101.2 fF, C_d 183.5 fF; the read builds only
+0.41 V of bitline difference by SAE at typ, over a 1.42 ns window): again only glitches as wide as
+the window fail it. At typ (worst alignment, 7.10 ns): (a) wordline 0.763 V (alignment 0.25;
+11 wrong reads and 10 cell flips of 200 shapes), (b) write enable 0.663 V (0.912 V at 0.51 ns),
+(e) SAE 0.745 V (1.167 V at 1.91 ns; 45 wrong reads), (c) PRE_N and (d) the unselected select
+immune within the rail at every width and statically (the small macro's select fails at 0.889 V);
+static levels 0.646, 0.616, none, none, 0.575 V. Rules: DC %con 827 (a), 135 (b), 233 (e); dynamic
+82 (a), 126 (b); neither misses a true violation of (a) or (b); on (e) the dynamic rules flag
+nothing and miss all 45; the precharge-as-keeper rule misses (a)'s 11 and (e)'s 45.
 
 **CI** (`tests/test_sram.py`): the facts of both macros from their CDL (rows, mux, the bitline's
 devices, no keeper), an unknown macro as one line, C_BL per row of the two macros within 5 % of
-each other (the same bitcell layout), and the sample: the small macro's chain and replay check
+each other (the same bitcell layout), the chain's array for both macros and both stored values
+(the selected column's cells whole and on its bitlines only, the other read columns one held
+device per bitline with m = rows at the stored value's rail; no simulation, 13 s on one core),
+and the sample: the small macro's chain and replay check
 (35 mV, 30 ps), source (a) at alignment 0.5 on 5 widths with 200 shapes, the curve (finite at the
 widest width, not rising as the width falls), the rules (the dynamic rule flags at least the
 true violations' count; keeper_nm equals dynamic_nm without a keeper), the report, and the
@@ -770,8 +789,9 @@ planted fault: C_BL / 10 in the column deck moves the threshold of the widest gl
 from 1.1326 V to 1.0887 V, -44 mV against a 5 mV tolerance (1 mV bisection, 0.6 mV step).
 The rules are judged where the truth is bisected (each rule's critical height at or below it:
 wl at 3.09 ns, DC 0.878 V and dynamic 0.606 V against 1.1326 V) and by their misses: of the 200
-shapes over the plane none is a violation on a 16-row bitline (only glitches wider than the read
-window fail it), so %con is undefined there. Cost, measured 2026-12-16: the cold sample took
+shapes over the plane at most one is a violation on a 16-row bitline (only glitches wider than
+the read window fail it; 0 with the chain of 2026-12-16, 1 with the selected-column chain), so
+%con says little there. Cost, measured 2026-12-16: the cold sample took
 49.8 min with `taskset -c 0,1` while the 8-core machine ran at load 25-29 (238 column-deck runs,
 2 466 s of ngspice analysis, the chain included): over the 6-8 min budget, UNMET.md.
 `WUNOISE_SRAM_OUT=<folder>` reuses an earlier sample's folder and cache (as `WUNOISE_CI_OUT`).
