@@ -627,7 +627,7 @@ levels and the verdict logic. Cold, pinned to 2 cores (load 24): the two CI runs
     wunoise sram --macro RM_IHPSG13_1P_64x64_c2_bm_bist [RM_IHPSG13_1P_1024x32_c2_bm_bist ...]
                  [--corner typ slow fast] [--sources wl wr pre_n sel sae] [--alignments 0.25 0.5 0.75]
                  [--shapes 200] [--widths 8] [--report reports/sram.md] [--jobs N]
-    make sram                        # the small and the large macro at typ (SRAM_MACROS=..., CORNER=...)
+    make sram                        # both macros at typ, the small one at slow and fast, the large one (a) at fast
 
 The bitline of a kit `sg13g2_sram` macro during a read is the DOMINO paper's dynamic node:
 precharged high, discharged through a bitcell's access and pull-down devices, read by the sense
@@ -713,6 +713,18 @@ verdict. The read cell stores 1; every other cell stores 0 (the worst case: each
 when its wordline glitches pulls down, the bitline the read keeps high). Stored values are set by
 `.ic` and checked before the glitch (an error naming the deck if a watched cell does not hold it).
 A glitch-free read must return 1.
+**Known defect (2026-12-17, not fixed): the deck's start.** The column deck starts `LEAD_S`
+(0.2 ns) before the wordline rises, and its initial operating point is taken with the replayed
+signals' values there. PRE_N rises 92-322 ps before the wordline (64x64 typ 148, slow 236, fast
+92 ps; 1024x32 typ 201, slow 322, fast 130 ps), so at the start it is at -0.01, 0.86, 0.00, 0.62,
+1.07 and 0.00 V. At 1024x32 slow the precharge is off there, and the operating point is the
+bitline with the precharge off, discharged by the 254 held rows' leakage at 125 C (BLC 0.047 V
+at t = 0 with every cell storing 1): the glitch-free read then returns 0 and the run stops
+with the error naming the deck; the replay deck's bitline difference at SAE is 0.956 V against
+the chain's 0.339 V. The other five start with the precharge on or partly on and their replay
+checks hold (-16.1, -6.1, +6.7, -2.8, +0.0 mV). The fix is to start `LEAD_S` before the earlier
+of the precharge's release and the wordline's rise; it changes every deck's key, so every run
+above would be repeated (UNMET.md).
 
 **Sources** (`sram/truth.py`): (a) `wl` the victim row's wordline (the next row, same column);
 (b) `wr` the write enable that pulls the high bitline low (WR_ZERO when reading 1), during the
@@ -748,9 +760,11 @@ Measured 2026-12-17 on two pinned cores (`taskset`, ngspice-45), with the chain 
 selected column: the small macro at typ, five sources x three alignments x 6 widths plus 200
 shapes per source, 1 400 runs (1 850 s of ngspice analysis), 38 min wall with `--jobs 1`; the
 large macro at typ, the same plan, 1 386 runs (2 262 s of analysis) plus its chain, 31.7 min wall
-with `--jobs 2` (source (a) first, 13.0 min with the chain, then the other four, 18.7 min). Source
-(a) at alignment 0.5 (5 widths, 50 shapes) at slow and fast: the small macro 91 and 87 runs,
-3.5 min each. The other sources at slow and fast are not run (UNMET.md).
+with `--jobs 2` (source (a) first, 13.0 min with the chain, then the other four, 18.7 min). The
+small macro at slow with the same plan: 1 351 runs (1 392 s of analysis), 14.4 min wall with
+`--jobs 2`; at fast 1 388 runs (1 618 s), 16.4 min. The large macro at fast, source (a) at alignment
+0.5 (5 widths, 50 shapes): 86 runs and its chain, 8.7 min on one core; at slow its column deck
+fails its own glitch-free read (the deck's start, below; UNMET.md).
 
 Findings on RM_IHPSG13_1P_64x64 (16 rows; C_d 26.8 fF; the read builds 1.06 V of bitline
 difference by SAE at typ): only glitches as wide as the read window fail it. At typ (worst
@@ -764,7 +778,13 @@ all 11; the keeper-aware rule with the precharge as keeper misses (d)'s 10 and (
 (2026-12-17) every typ threshold and static level above is unchanged to 0.6 mV except the sense
 clock's: (e) 0.629 V at 3.09 ns (-9.4 mV) and static 0.567 V (-3.5 mV), 9 wrong reads of 200
 (11 before); its glitch half-fires a latch deciding on a 1.06 V difference that moved 0.45 mV.
-At fast (1.32 V, -55 C) the wordline fails at 1.281 V at 2.08 ns (static 1.085 V).
+At slow (1.08 V, 125 C, window 1.00 ns) the read is weaker and narrower glitches fail it: (a)
+0.751 V at 1.44 ns and 0.426 V at 5.0 ns (static 0.291 V; 84 wrong reads, 67 cell flips of 200),
+(b) 0.977 V at 0.42 ns, 0.628 V at 5.0 ns (static 0.550 V), (d) 0.933 V, (e) 0.939 V at 5.0 ns
+(no static level), (c) immune; there the dynamic rule misses 66 of (a)'s 84 true violations
+(DC misses none) and the DC rule misses (e)'s 3. At fast (1.32 V, -55 C, window 0.42 ns, 2.08 ns the widest): (a)
+1.281 V (static 1.085 V), (b) 0.766 V (1.072 V at 0.25 ns), (d) 1.007 V, (e) 1.047 V (1.095 V at
+0.71 ns; 36 wrong reads, no static level: the DC and dynamic rules miss all 36), (c) immune.
 
 Findings on RM_IHPSG13_1P_1024x32 (256 rows; C_BL 101.2 fF, C_d 183.5 fF; the read builds only
 0.41 V of bitline difference by SAE at typ, over a 1.42 ns window): again only glitches as wide as

@@ -10,8 +10,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 |---|---|---|---|---|
 | full cold `make study` (six cells, 400 shapes per pin-state, timing, Liberty, checks) | <= 20 min on 8 cores | 25.6 min on the 8-core VM, quiet, 2026-12-16, ngspice-45, clean clone (`/usr/bin/time make study`, venv set-up included): truth 9.9 min (31 574 runs, 4 170 s of ngspice analysis; the held start), NLDM and constraint timing 13.1 min (10 127 runs, 5 115 s), device sweeps, Liberty and the four checks the rest | the truth stages halved (20.3 to 9.9 min, analysis 9 157 to 4 170 s at equal answers); the timing stage is now the larger: its 8 620 constraint bisection runs (4 168 s of its 5 115 s) still run their full windows (only the 1 584 NLDM arc decks, 960 s, end when settled; issue 14 item 4), and the engine's wall is 1.14x (truth) and 1.23x (timing) its analysis limit (analysis / 8 cores) | 14 (target from 6) |
 | crosstalk check: coupled glitches judged by the noise tables (`wunoise crosstalk`) | every victim pin with a glitch judged by its table (pass or fail) | 2026-12-16 20:50 UTC, `reports/crosstalk.md` after issue 17's per-table axes: 6 of 42 pin-levels of the routed design and 49 of 1 728 of the parametric lines are `beyond table` (decided by SPICE alone: no flip in any of the 55); before issue 17 it was 5 of 8 and 39 of 117, with flips among them | every one of the 55 sits on a table immune (VDD) at every width of its axis (D, SCD, SCE, lgcp_1 GATE): issue 17 keeps the 10-point log grid (to ~1 ns) for a table with no finite height, and nothing in the table says that its static sweep is immune too (which would make it hold at every width); that belongs to the width axis to the DC asymptote (issue 17 item 2); until then the crosstalk check decides them by SPICE, as it does | 17 |
-| SRAM bitline pass (issue 15): slow and fast corners | every source of both macros at slow and fast (`wunoise sram --corner slow fast`) | slow: small macro, source (a) only, at alignment 0.5 with 5 widths and 50 shapes; fast: not run (its first attempt stopped at the replay check, the data output not crossing, fixed; the rerun was stopped to leave the cores to `make test`), 2026-12-16. The macro's own slow/fast Liberty header gives VDD and temperature, mos_ss/mos_ff the models | the session's machine ran at load 25-35 on 8 cores; the full typ pass of the small macro took 1 h 42 min with 3 jobs (1 402 runs) | 15 |
-| SRAM bitline pass (issue 15): the large macro's truth and rules | five sources x three alignments x 200 shapes on RM_IHPSG13_1P_1024x32 (256 rows per bitline) | circuit facts, keepers and C_BL only (`--facts-only`, reports/sram.md); its reduced read chain (the four read columns' 1024 bitcells whole, ~15 k devices, 1.5 GB) did not finish in 60 min (the chain's timeout; 21 min of one core at load 25-30 on 8 cores), 2026-12-16 | the 64x64 chain (64 whole cells) takes 2 min of one core; the large one's cost is in the whole cells: keeping only the column address 0 selects whole (256 cells) is the next step (it changes every deck's key, so it was not started this session) | 15 |
+| SRAM bitline pass (issue 15): slow and fast corners | every source of both macros at slow and fast (`wunoise sram --corner slow fast`) | 2026-12-17 00:40-01:34 UTC, two pinned cores (`taskset -c 0,1`), ngspice-45, the selected-column chain: RM_IHPSG13_1P_64x64 at slow and fast every source, three alignments, 6 widths, 200 shapes (1 351 and 1 388 runs, 14.4 and 16.4 min; replay -6.1 mV / +27.2 ps and +6.7 mV / no crossing); RM_IHPSG13_1P_1024x32 at fast source (a) only at alignment 0.5 (5 widths, 50 shapes: 1.295 V at 4.74 ns, static 1.123 V; replay +0.0 mV, +7.1 ps; 86 runs, 8.7 min with its chain), at slow not run: its column deck's glitch-free read returns 0 (`wunoise: error: deck RM_IHPSG13_1P_1024x32_c2_bm_bist-read-truth ...`), its replay read 0.956 V of bitline difference at SAE against the chain's 0.339 V | the column deck starts 0.2 ns before the wordline rises, and at the large macro's slow corner PRE_N has risen 322 ps before the wordline (1.073 V at the deck's start), so the deck's initial operating point is the bitline with the precharge off, discharged by the 254 held rows' leakage at 125 C (BLC 0.047 V at t = 0); the fix (start before the earlier of the precharge's release and the wordline's rise) changes every deck's key and was not made in the session (every run would repeat: ~1.5 h on two cores); the large macro's other four sources at fast were not run for machine time | 15 |
 | SRAM bitline pass (issue 15): Liberty noise_immunity on the macro's own pins | glitches on A_CLK / A_WEN during a read written as noise_immunity groups, read clean by OpenSTA | not written | the five sources attack internal nets (wordline, PRE_N, SEL_P, write enable, SAE); a glitch on a macro pin reaches them only through the whole control chain, which is one 2 min run per glitch at 64x64 typ: ~100 runs per curve | 15 |
 | SRAM bitline pass (issue 15): 2P macros | the bitline pass on a dual-port macro | not run | not tried in the session | 15 |
 | CI cost of tests/test_sram.py (issue 15) | <= 8 min on 2 cores | 14.1 min cold pinned to 2 cores (`taskset -c 0,1`, with test_extracted's five quick tests; the other six cores ran a clean-clone CI), 2026-12-16 20:56-21:10 UTC: 16 passed in 844 s; 49.8 min earlier at load 25-29 | 238 column-deck runs of 5-10 s of analysis each (~650 time points at the 10 ps step over up to 2.5 ns; PSP) plus the read chain; the 200 shapes the issue asks for are most of it | 15 |
