@@ -18,6 +18,7 @@ from wunoise.noise.bisection import TOL_V
 from wunoise.sim.engine import usable_cores
 from wunoise.sram import cdl
 from wunoise.sram.capacitance import wire_caps
+from wunoise.sram.chain import array_subckt, plan
 from wunoise.sram.keepers import bitline_devices, keepers
 from wunoise.sram.macro import macro_facts
 from wunoise.sram.truth import bisect_curve
@@ -55,6 +56,34 @@ def test_macro_facts_from_the_netlist(kit):
     gates = {d.gate.rsplit("/", 1)[-1] for d in devices}
     assert {"PRE_N", "SEL_N", "BLT_NMOS_DRIVE"} <= {g.removeprefix("A_") for g in gates}
     assert keepers(devices) == []  # the kit's bitlines have none: the report says so
+
+
+@pytest.mark.parametrize("macro", [SMALL_MACRO, LARGE_MACRO])
+def test_chain_keeps_the_selected_column_whole(kit, macro):
+    """The read chain's array: the selected column's cells whole (every row), the other read
+    columns' cells one held access device per bitline (m = rows, the storage node at the rail
+    of the value stored, the gate at the low rail), in either stored value."""
+    subs, facts = cdl.read_macro(kit, macro), macro_facts(kit, macro)
+    p = plan(subs, facts)
+    assert p.sel_nets[p.selected].endswith("<0>")  # column address 0
+    assert len(p.whole_bl_ports) == 2 and len(p.held_bl_ports) == 2 * (facts.colctrl.mux - 1)
+    matrix = next(i.ref for i in subs[facts.macro].instances if i.name == p.matrix_inst)
+    for data in (1, 0):
+        text, nodes = array_subckt(subs, facts, matrix, "read", p.whole_bl_ports, p.held_bl_ports, data,
+                                   1e-13, 1e-15)
+        body = text.splitlines()
+        assert len(nodes) == 2 * facts.rows  # both storage nodes of each whole cell
+        assert sum(line.startswith("XR") for line in body) == 6 * facts.rows
+        on_bl = {t for line in body if line.startswith("XR") for t in line.split()[1:5] if t.startswith("a_bl")}
+        assert on_bl == {cdl.net_name(x) for x in p.whole_bl_ports}  # the whole cells: the selected column's
+        held = [line.split() for line in body if line.startswith("XH")]
+        assert len(held) == 2 * (facts.colctrl.mux - 1) and all(h[-1] == f"m={facts.rows}" for h in held)
+        low = held[0][2]  # the gate: the cell's pull-down rail
+        for _, d, g, s, b, *_ in held:
+            assert g == low and b == low
+            bl, rail = (d, s) if "_bl" in d else (s, d)
+            high = (data == 1) == ("blt" in bl)
+            assert (rail != low) == high, f"{bl} held at {rail} storing {data}"
 
 
 def test_unknown_macro_is_one_line(capsys):

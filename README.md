@@ -667,7 +667,7 @@ levels and the verdict logic. Cold, pinned to 2 cores (load 24): the two CI runs
     wunoise sram --macro RM_IHPSG13_1P_64x64_c2_bm_bist [RM_IHPSG13_1P_1024x32_c2_bm_bist ...]
                  [--corner typ slow fast] [--sources wl wr pre_n sel sae] [--alignments 0.25 0.5 0.75]
                  [--shapes 200] [--widths 8] [--report reports/sram.md] [--jobs N]
-    make sram                        # the small and the large macro at typ (SRAM_MACROS=..., CORNER=...)
+    make sram                        # both macros at typ, the small one at slow and fast, the large one (a) at fast
 
 The bitline of a kit `sg13g2_sram` macro during a read is the DOMINO paper's dynamic node:
 precharged high, discharged through a bitcell's access and pull-down devices, read by the sense
@@ -715,18 +715,31 @@ control of data bit 0 whole; every other column control to its input load (each 
 one of its pins, channel shorted to its bulk, equal ones merged) plus its pass-through shorts and
 the local clock buffers that drive the lines daisy-chained through all column controls (kept
 whole: without them the shared RCLK_B line would see 1/32 of its drivers); the array instance of
-the read bitlines with the read columns' bitcells whole (every row) and the rest its wordline
+the read bitlines with the *selected* column's bitcells whole (every row: column address 0, on
+bit 0 of the column decoder's output bus; the run checks that its select is the one that rises,
+else an error naming the deck), the other read columns' cells as in the column deck (their
+access devices, storage node at its rail and gate at the low rail, merged into one device per
+bitline: the mux keeps those bitlines off the sense lines), and every cell not whole its wordline
 gate load; C_BL on every bitline, the wordline wire on every wordline; fill/decap subckts (supply
 only) dropped. One read of address 0 (A_MEN = A_REN = A_DLY = 1), `uic` (the operating point did
 not converge: gmin stepping failed) with the clock edge at 1 ns, 10 ps steps, is simulated once per
 macro and corner and cached. The wordline and select that rise, PRE_N and SAE of the read column
 control are cut to the read window and thinned to straight pieces within 1 mV; the column deck
 replays them. 64x64 typ: clock to wordline 1.68 ns, to SAE 2.30 ns, to data out 2.50 ns
-(datasheet 3.11 ns, which includes the wiring the CDL lacks), evaluation window 0.62 ns; the chain
-took 2 min of one core.
+(datasheet 3.11 ns, which includes the wiring the CDL lacks), evaluation window 0.62 ns.
+1024x32 typ: 1.97, 3.39 and 3.59 ns (datasheet 4.33 ns), window 1.42 ns.
+Cost (2026-12-17, one core pinned, ngspice-45, 821-824 time points at the 10 ps step): 64x64
+3 905 device instances (16 whole cells), 97 s of analysis, 111 s wall; 1024x32 10 153 (256 whole
+cells; the row decoder's 3 712 and the wordline drivers' 2 048 are now most of it), 436 s of
+analysis, 7.9 min wall, 1.07 GB. With every read column whole (64 and 1 024 cells, 4 187 and
+14 755 devices) the small chain took 125 s wall and the large did not finish in 60 min.
 **Replay check**: the column deck with every read-column cell storing 1 (as in the chain) gives
-the bitline difference at SAE within -16 mV of the chain's (1.058 V against 1.074 V) and the data
-output's crossing +14 ps from it; tests/test_sram.py bounds them at 35 mV and 30 ps.
+the bitline difference at SAE within -16.1 mV of the chain's (1.0577 V against 1.0738 V) and the
+data output's crossing +14.2 ps from it on 64x64, -2.8 mV (0.4067 V against 0.4095 V) and +13.7
+ps on 1024x32; tests/test_sram.py bounds them at 35 mV and 30 ps. The reduction moved the small
+macro's figures by less than a millivolt and a picosecond (same day, old chain against new:
+clock to wordline +0.25 ps, to SAE and data out < 0.01 ps, the chain's difference at SAE -0.51
+mV, the replay's error -16.17 -> -16.11 mV and +14.21 -> +14.21 ps).
 
 **The column deck** (`sram/column.py`, `wunoise/sim/decks/sram_column.sp`): the sense amplifier's
 `mux` bitline pairs, each with C_BL, the sense amplifier and the data-output buffer. In the read
@@ -740,6 +753,18 @@ verdict. The read cell stores 1; every other cell stores 0 (the worst case: each
 when its wordline glitches pulls down, the bitline the read keeps high). Stored values are set by
 `.ic` and checked before the glitch (an error naming the deck if a watched cell does not hold it).
 A glitch-free read must return 1.
+**Known defect (2026-12-17, not fixed): the deck's start.** The column deck starts `LEAD_S`
+(0.2 ns) before the wordline rises, and its initial operating point is taken with the replayed
+signals' values there. PRE_N rises 92-322 ps before the wordline (64x64 typ 148, slow 236, fast
+92 ps; 1024x32 typ 201, slow 322, fast 130 ps), so at the start it is at -0.01, 0.86, 0.00, 0.62,
+1.07 and 0.00 V. At 1024x32 slow the precharge is off there, and the operating point is the
+bitline with the precharge off, discharged by the 254 held rows' leakage at 125 C (BLC 0.047 V
+at t = 0 with every cell storing 1): the glitch-free read then returns 0 and the run stops
+with the error naming the deck; the replay deck's bitline difference at SAE is 0.956 V against
+the chain's 0.339 V. The other five start with the precharge on or partly on and their replay
+checks hold (-16.1, -6.1, +6.7, -2.8, +0.0 mV). The fix is to start `LEAD_S` before the earlier
+of the precharge's release and the wordline's rise; it changes every deck's key, so every run
+above would be repeated (UNMET.md).
 
 **Sources** (`sram/truth.py`): (a) `wl` the victim row's wordline (the next row, same column);
 (b) `wr` the write enable that pulls the high bitline low (WR_ZERO when reading 1), during the
@@ -771,11 +796,15 @@ worst alignment with the static level, every alignment's curve, the Table-1-shap
 with the devices' parameters, and the figures `reports/figures/sram_curves_<macro>_<corner>.png`
 (curves, shapes, rules' critical heights) and `sram_<macro>_<corner>.png` (histograms of each
 rule's critical height minus the bisected one per width).
-Measured 2026-12-16 with `--jobs 3` while the 8-core machine ran at load 25-35: the small macro at
-typ, five sources x three alignments x 6 widths plus 200 shapes per source, 1 402 runs (14 510 s
-of ngspice analysis, 5-25 s per run under that load), 1 h 42 min; a rerun reads all 1 407 from the
-cache in 1.8 min. At slow, source (a) at alignment 0.5 (5 widths, 50 shapes): 91 runs; fast
-not run (UNMET.md). The large macro: `--facts-only` (its chain: UNMET.md).
+Measured 2026-12-17 on two pinned cores (`taskset`, ngspice-45), with the chain reduced to the
+selected column: the small macro at typ, five sources x three alignments x 6 widths plus 200
+shapes per source, 1 400 runs (1 850 s of ngspice analysis), 38 min wall with `--jobs 1`; the
+large macro at typ, the same plan, 1 386 runs (2 262 s of analysis) plus its chain, 31.7 min wall
+with `--jobs 2` (source (a) first, 13.0 min with the chain, then the other four, 18.7 min). The
+small macro at slow with the same plan: 1 351 runs (1 392 s of analysis), 14.4 min wall with
+`--jobs 2`; at fast 1 388 runs (1 618 s), 16.4 min. The large macro at fast, source (a) at alignment
+0.5 (5 widths, 50 shapes): 86 runs and its chain, 8.7 min on one core; at slow its column deck
+fails its own glitch-free read (the deck's start, below; UNMET.md).
 
 Findings on RM_IHPSG13_1P_64x64 (16 rows; C_d 26.8 fF; the read builds 1.06 V of bitline
 difference by SAE at typ): only glitches as wide as the read window fail it. At typ (worst
@@ -785,11 +814,34 @@ static levels 0.878, 0.616, none, 0.720, 0.571 V. At slow (1.08 V, 125 C) the wo
 level falls to 0.290 V and its 5 ns threshold to 0.484 V. Rules: the DC and dynamic rules miss
 no true violation of (a)-(d); on (e) the dynamic rules flag nothing (no bitline moves) and miss
 all 11; the keeper-aware rule with the precharge as keeper misses (d)'s 10 and (e)'s 11
-(reports/sram.md has the Table-1 shapes, %con and the histograms).
+(reports/sram.md has the Table-1 shapes, %con and the histograms). With the chain's new reduction
+(2026-12-17) every typ threshold and static level above is unchanged to 0.6 mV except the sense
+clock's: (e) 0.629 V at 3.09 ns (-9.4 mV) and static 0.567 V (-3.5 mV), 9 wrong reads of 200
+(11 before); its glitch half-fires a latch deciding on a 1.06 V difference that moved 0.45 mV.
+At slow (1.08 V, 125 C, window 1.00 ns) the read is weaker and narrower glitches fail it: (a)
+0.751 V at 1.44 ns and 0.426 V at 5.0 ns (static 0.291 V; 84 wrong reads, 67 cell flips of 200),
+(b) 0.977 V at 0.42 ns, 0.628 V at 5.0 ns (static 0.550 V), (d) 0.933 V, (e) 0.939 V at 5.0 ns
+(no static level), (c) immune; there the dynamic rule misses 66 of (a)'s 84 true violations
+(DC misses none) and the DC rule misses (e)'s 3. At fast (1.32 V, -55 C, window 0.42 ns, 2.08 ns the widest): (a)
+1.281 V (static 1.085 V), (b) 0.766 V (1.072 V at 0.25 ns), (d) 1.007 V, (e) 1.047 V (1.095 V at
+0.71 ns; 36 wrong reads, no static level: the DC and dynamic rules miss all 36), (c) immune.
+
+Findings on RM_IHPSG13_1P_1024x32 (256 rows; C_BL 101.2 fF, C_d 183.5 fF; the read builds only
+0.41 V of bitline difference by SAE at typ, over a 1.42 ns window): again only glitches as wide as
+the window fail it. At typ (worst alignment, 7.10 ns): (a) wordline 0.763 V (alignment 0.25;
+11 wrong reads and 10 cell flips of 200 shapes), (b) write enable 0.663 V (0.912 V at 0.51 ns),
+(e) SAE 0.745 V (1.167 V at 1.91 ns; 45 wrong reads), (c) PRE_N and (d) the unselected select
+immune within the rail at every width and statically (the small macro's select fails at 0.889 V);
+static levels 0.646, 0.616, none, none, 0.575 V. Rules: DC %con 827 (a), 135 (b), 233 (e); dynamic
+82 (a), 126 (b); neither misses a true violation of (a) or (b); on (e) the dynamic rules flag
+nothing and miss all 45; the precharge-as-keeper rule misses (a)'s 11 and (e)'s 45.
 
 **CI** (`tests/test_sram.py`): the facts of both macros from their CDL (rows, mux, the bitline's
 devices, no keeper), an unknown macro as one line, C_BL per row of the two macros within 5 % of
-each other (the same bitcell layout), and the sample: the small macro's chain and replay check
+each other (the same bitcell layout), the chain's array for both macros and both stored values
+(the selected column's cells whole and on its bitlines only, the other read columns one held
+device per bitline with m = rows at the stored value's rail; no simulation, 13 s on one core),
+and the sample: the small macro's chain and replay check
 (35 mV, 30 ps), source (a) at alignment 0.5 on 5 widths with 200 shapes, the curve (finite at the
 widest width, not rising as the width falls), the rules (the dynamic rule flags at least the
 true violations' count; keeper_nm equals dynamic_nm without a keeper), the report, and the
@@ -797,8 +849,9 @@ planted fault: C_BL / 10 in the column deck moves the threshold of the widest gl
 from 1.1326 V to 1.0887 V, -44 mV against a 5 mV tolerance (1 mV bisection, 0.6 mV step).
 The rules are judged where the truth is bisected (each rule's critical height at or below it:
 wl at 3.09 ns, DC 0.878 V and dynamic 0.606 V against 1.1326 V) and by their misses: of the 200
-shapes over the plane none is a violation on a 16-row bitline (only glitches wider than the read
-window fail it), so %con is undefined there. Cost, measured 2026-12-16: the cold sample took
+shapes over the plane at most one is a violation on a 16-row bitline (only glitches wider than
+the read window fail it; 0 with the chain of 2026-12-16, 1 with the selected-column chain), so
+%con says little there. Cost, measured 2026-12-16: the cold sample took
 49.8 min with `taskset -c 0,1` while the 8-core machine ran at load 25-29 (238 column-deck runs,
 2 466 s of ngspice analysis, the chain included): over the 6-8 min budget, UNMET.md.
 `WUNOISE_SRAM_OUT=<folder>` reuses an earlier sample's folder and cache (as `WUNOISE_CI_OUT`).
