@@ -45,12 +45,16 @@ curves, 29 600 shapes; 31 574 runs from the held start, 4 170 s of ngspice analy
 then device sweeps, the NLDM and constraint timing of the six cells (10 127 runs) 13.1 min,
 Liberty and the four checks, all ok. The 20-minute target and why it is missed: `UNMET.md`.
 A second `make study` on a warm `out/` runs no simulation in any stage. The CI sample is
-sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state), with the SRAM
-sample (issue 15) and a fresh extracted dlhq_1 (issue 16): a clean clone of d93c2ee pinned to 2
-cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16 23:22 UTC, the other six cores running three
-studies) took 29.4 min wall with its venv set-up, 248 passed in 1 703 s (target 60 min). The
-largest parts: test_ci's fixture 931 s (5 294 truth and 1 886 timing runs), the SRAM sample
-249 s (tests/test_sram.py 4.7 min in all; its target 8), the extracted dlhq_1 168 s, test_truth's path comparison 104 s, every other test under 40 s.
+sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; the noise
+tables' axes of the log grid, to 64x: `axis_to_dc=False`), with the SRAM sample (issue 15) and a
+fresh extracted dlhq_1 (issue 16). A clean clone of f22d9b8 pinned to 2 cores (`taskset -c 0,1
+bash .ci/run`, 2026-12-17 01:35 UTC, the other six cores running two studies) took 38.9 min wall
+with its venv set-up, 254 passed in 2 234 s (target 60 min); the largest parts: test_ci's
+fixture 1 050 s (5 294 truth and 1 886 timing runs), the SRAM sample 285 s (tests/test_sram.py
+about 5.5 min in all; its target 8), the extracted dlhq_1 187 s, test_truth's path comparison
+124 s, tests/test_axis_dc.py 81 s, test_bench's small set 80 s (20 s in the run before), every
+other test under 45 s. The same command on d93c2ee
+(before the merges of this session's issue 15-17 work) took 29.4 min, 248 passed in 1 703 s.
 
 ## Code map
 
