@@ -1,13 +1,23 @@
 # wunoise across corners
 
+Issue 17 (2026-12-17, branch issue17b, ngspice-45): dlhq_1 and dfrbp_2 with issue 17's tables (beyond-rail
+tables, the width axis to the DC asymptote, the fourth rule `table_nm`), made in `out/c2/` (its cache shared
+with the six-cell typ study, so its typ runs were cache hits), 3 jobs on 3 of the 8 shared cores:
+`wunoise study --corner <typ|slow|fast> --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2 --jobs 3`, then
+`wunoise corners typ slow fast --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2`. Wall: slow 23.4 min
+(after a first attempt stopped at 12.8 min on an undecided run, fixed by a third, 16x window), fast 15.0 min.
+Every curve at every corner is flat at its widest (the finite ones within 1 mV of their static thresholds:
+typ at 4 096 ns, slow at 4 096 ns (dlhq_1) and 6 144 ns (dfrbp_2), fast at 1 024-4 096 ns). The six cells at
+typ: `reports/study_typ.md`; the six cells at slow and fast were not run (UNMET.md).
+
 ## typ (sg13g2_stdcell_typ_1p20V_25C)
 
 Screening rules (Table 1 shape):
 
-| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | true viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 1600 | 1103 | 343 | 0 | 474 | 906 | 264 | 0 | 328 | 906 | 264 | 0 | 328 | 249 |
-| sg13g2_dfrbp_2 | 4800 | 3255 | 377 | 0 | 1378 | 2222 | 226 | 0 | 603 | 2161 | 217 | 0 | 543 | 682 |
+| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | table_nm #viol | table_nm %con | table_nm missed | table_nm x where y=0 | true viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 1600 | 1103 | 343 | 0 | 474 | 906 | 264 | 0 | 328 | 906 | 264 | 0 | 328 | 274 | 10 | 6 | 0 | 249 |
+| sg13g2_dfrbp_2 | 4800 | 3255 | 378 | 0 | 1378 | 2222 | 226 | 0 | 603 | 2161 | 217 | 0 | 543 | 821 | 20.6 | 4 | 44 | 681 |
 
 ![sg13g2_dlhq_1](figures/rule_errors_sg13g2_dlhq_1.png)
 ![sg13g2_dfrbp_2](figures/rule_errors_sg13g2_dfrbp_2.png)
@@ -35,17 +45,21 @@ Playback of the noise tables in ngspice (governing points):
 
 | cell | worst_|err|_% |
 |---|---|
-| sg13g2_dfrbp_2 | 4.64 |
-| sg13g2_dlhq_1 | 1.32 |
+| sg13g2_dfrbp_2 | 0.76 |
+| sg13g2_dlhq_1 | 0.64 |
+
+The study's checks: check-liberty ok, yosys+sta ok, playback ok, arc playback ok.
+
+ngspice runs of its last `wunoise study` (truth; timing): 0 run, 10741 from the cache, 0 s of analysis, 0.2 min wall at 3 jobs; 0 run, 1886 from the cache, 0 s of analysis, 0.1 min wall at 3 jobs.
 
 ## slow (sg13g2_stdcell_slow_1p08V_125C)
 
 Screening rules (Table 1 shape):
 
-| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | true viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 1600 | 1103 | 362 | 0 | 474 | 792 | 231 | 0 | 254 | 792 | 231 | 0 | 254 | 239 |
-| sg13g2_dfrbp_2 | 4800 | 3255 | 389 | 0 | 1378 | 2065 | 210 | 0 | 511 | 2012 | 202 | 0 | 459 | 666 |
+| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | table_nm #viol | table_nm %con | table_nm missed | table_nm x where y=0 | true viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 1600 | 1103 | 362 | 0 | 474 | 792 | 231 | 0 | 254 | 792 | 231 | 0 | 254 | 265 | 10.9 | 3 | 0 | 239 |
+| sg13g2_dfrbp_2 | 4800 | 3255 | 389 | 0 | 1378 | 2065 | 210 | 0 | 511 | 2012 | 202 | 0 | 459 | 798 | 19.8 | 6 | 38 | 666 |
 
 ![sg13g2_dlhq_1](slow/figures/rule_errors_sg13g2_dlhq_1.png)
 ![sg13g2_dfrbp_2](slow/figures/rule_errors_sg13g2_dfrbp_2.png)
@@ -73,17 +87,21 @@ Playback of the noise tables in ngspice (governing points):
 
 | cell | worst_|err|_% |
 |---|---|
-| sg13g2_dfrbp_2 | 4.69 |
-| sg13g2_dlhq_1 | 1.88 |
+| sg13g2_dfrbp_2 | 0.82 |
+| sg13g2_dlhq_1 | 0.49 |
+
+The study's checks: check-liberty ok, yosys+sta ok, playback ok, arc playback ok.
+
+ngspice runs of its last `wunoise study` (truth; timing): 6838 run, 4020 from the cache, 2074 s of analysis, 13.6 min wall at 3 jobs; 1968 run, 0 from the cache, 590 s of analysis, 4.3 min wall at 3 jobs.
 
 ## fast (sg13g2_stdcell_fast_1p32V_m40C)
 
 Screening rules (Table 1 shape):
 
-| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | true viol |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 1600 | 1107 | 315 | 0 | 477 | 1031 | 286 | 0 | 418 | 1031 | 286 | 0 | 418 | 267 |
-| sg13g2_dfrbp_2 | 4800 | 3267 | 347 | 0 | 1388 | 2557 | 250 | 0 | 816 | 2472 | 238 | 0 | 731 | 731 |
+| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | table_nm #viol | table_nm %con | table_nm missed | table_nm x where y=0 | true viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 1600 | 1107 | 315 | 0 | 477 | 1031 | 286 | 0 | 418 | 1031 | 286 | 0 | 418 | 292 | 9.36 | 4 | 0 | 267 |
+| sg13g2_dfrbp_2 | 4800 | 3267 | 347 | 0 | 1388 | 2557 | 250 | 0 | 816 | 2472 | 238 | 0 | 731 | 891 | 21.9 | 7 | 72 | 731 |
 
 ![sg13g2_dlhq_1](fast/figures/rule_errors_sg13g2_dlhq_1.png)
 ![sg13g2_dfrbp_2](fast/figures/rule_errors_sg13g2_dfrbp_2.png)
@@ -111,8 +129,12 @@ Playback of the noise tables in ngspice (governing points):
 
 | cell | worst_|err|_% |
 |---|---|
-| sg13g2_dfrbp_2 | 4.90 |
-| sg13g2_dlhq_1 | 0.79 |
+| sg13g2_dfrbp_2 | 0.99 |
+| sg13g2_dlhq_1 | 0.49 |
+
+The study's checks: check-liberty ok, yosys+sta ok, playback ok, arc playback ok.
+
+ngspice runs of its last `wunoise study` (truth; timing): 5104 run, 5630 from the cache, 953 s of analysis, 5.9 min wall at 3 jobs; 1794 run, 0 from the cache, 653 s of analysis, 4.8 min wall at 3 jobs.
 
 ## Checks across corners
 
@@ -130,23 +152,23 @@ Heights of every curve interpolated (log width) at the typ grid widths that ever
 
 In volts:
 
-| cell | pin | fast=slow>typ | fast>slow>typ | fast>typ>slow | slow>fast=typ | slow>fast>typ | slow>typ>fast | typ=slow=fast | typ=slow>fast |
-|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | CLK | 2 | 0 | 1 | 0 | 2 | 4 | 23 | 4 |
-| sg13g2_dfrbp_2 | D | 0 | 0 | 0 | 0 | 0 | 0 | 40 | 0 |
-| sg13g2_dfrbp_2 | RESET_B | 0 | 0 | 0 | 1 | 0 | 3 | 32 | 2 |
-| sg13g2_dlhq_1 | D | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 0 |
-| sg13g2_dlhq_1 | GATE | 0 | 1 | 2 | 1 | 0 | 5 | 10 | 1 |
+| cell | pin | fast=slow>typ | fast>slow>typ | fast>typ>slow | slow>fast=typ | slow>fast>typ | slow>typ=fast | slow>typ>fast | typ=slow=fast | typ=slow>fast |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | CLK | 2 | 0 | 27 | 0 | 2 | 1 | 13 | 24 | 7 |
+| sg13g2_dfrbp_2 | D | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 52 | 0 |
+| sg13g2_dfrbp_2 | RESET_B | 0 | 1 | 15 | 1 | 0 | 0 | 6 | 54 | 6 |
+| sg13g2_dlhq_1 | D | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 26 | 0 |
+| sg13g2_dlhq_1 | GATE | 0 | 1 | 14 | 1 | 0 | 0 | 7 | 11 | 6 |
 
 As a fraction of each corner's VDD:
 
-| cell | pin | slow>typ>fast | typ=slow=fast | typ=slow>fast |
-|---|---|---|---|---|
-| sg13g2_dfrbp_2 | CLK | 9 | 23 | 4 |
-| sg13g2_dfrbp_2 | D | 0 | 40 | 0 |
-| sg13g2_dfrbp_2 | RESET_B | 4 | 32 | 2 |
-| sg13g2_dlhq_1 | D | 0 | 20 | 0 |
-| sg13g2_dlhq_1 | GATE | 9 | 10 | 1 |
+| cell | pin | fast=slow=typ | fast=typ>slow | fast>slow=typ | fast>typ=slow | fast>typ>slow | slow=fast=typ | slow=typ>fast | slow>fast=typ | slow>typ=fast | slow>typ>fast | typ=slow=fast | typ=slow>fast |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | CLK | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 1 | 1 | 38 | 24 | 7 |
+| sg13g2_dfrbp_2 | D | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 52 | 0 |
+| sg13g2_dfrbp_2 | RESET_B | 1 | 1 | 0 | 0 | 3 | 0 | 0 | 0 | 1 | 17 | 54 | 6 |
+| sg13g2_dlhq_1 | D | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 26 | 0 |
+| sg13g2_dlhq_1 | GATE | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 23 | 11 | 6 |
 
 ![sg13g2_dlhq_1 across corners](figures/corners_sg13g2_dlhq_1.png)
 
