@@ -14,8 +14,8 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | SRAM bitline pass (issue 15): Liberty noise_immunity on the macro's own pins | glitches on A_CLK / A_WEN during a read written as noise_immunity groups, read clean by OpenSTA | not written | the five sources attack internal nets (wordline, PRE_N, SEL_P, write enable, SAE); a glitch on a macro pin reaches them only through the whole control chain, which is one 2 min run per glitch at 64x64 typ: ~100 runs per curve | 15 |
 | SRAM bitline pass (issue 15): 2P macros | the bitline pass on a dual-port macro | not run | not tried in the session | 15 |
 | CI cost of tests/test_sram.py (issue 15) | <= 8 min on 2 cores | 14.1 min cold pinned to 2 cores (`taskset -c 0,1`, with test_extracted's five quick tests; the other six cores ran a clean-clone CI), 2026-12-16 20:56-21:10 UTC: 16 passed in 844 s; 49.8 min earlier at load 25-29 | 238 column-deck runs of 5-10 s of analysis each (~650 time points at the 10 ps step over up to 2.5 ns; PSP) plus the read chain; the 200 shapes the issue asks for are most of it | 15 |
-| noise-table width axis to the DC asymptote: each finite curve's widest height within 1 mV of its static threshold (a DC sweep from the held branch) | within 1 mV for every finite curve, every corner | typ, six cells: met, 2026-12-17 00:22 UTC (`wunoise study`, issue 17 item 2's axes, ngspice-45, 3 cores of the shared 8-core machine): all 148 curves flat, the 28 finite ones within -0.30..+0.98 mV of their static thresholds at 4 096 ns (5 736 ns for sdfbbp_1), checked against 40 ps (and 20/80 ps) direct bisections at 4 096 ns on six of them (all within 1 mV; README, *Complete noise tables*); slow, fast and the higher-supply corners: PENDING | the other corners' studies with these axes are the session's last runs (item 5's row) | 17 |
-| issue 17's tables and fourth rule at every corner: all six cells at slow and fast, typ_1p50/slow_1p35/fast_1p65 for dlhq_1 and dfrbp_2, `reports/corners.md` regenerated with them | every corner studied, its checks ok | typ only (six cells); slow, fast and the higher-supply corners not run with this code; `reports/corners.md` is still issue 8's (dlhq_1, dfrbp_2 at typ/slow/fast) | the 8-core machine ran at load 23-40 from 16:45 to 19:20 (the lead's three-corner prewarm and three other studies): the typ truth with the new axes took 42 min of wall at 5 jobs (its earlier attempts' decks cached) and `wunoise study` after it 48 min (3 257 playback runs), and the prewarm had not reached slow by 20:07 | 17 |
+| noise-table width axis to the DC asymptote: each finite curve's widest height within 1 mV of its static threshold (a DC sweep from the held branch) | within 1 mV for every finite curve, every corner | met where run (issue 17 item 2's axes, ngspice-45, 3 jobs on 3 of the 8 shared cores, 2026-12-17): typ, six cells: all 148 curves flat, the 28 finite ones -0.30..+0.98 mV from their static thresholds at 4 096 ns (5 736 ns for sdfbbp_1; `wunoise study`, reports/study_typ.md), checked against 40 ps (and 20/80 ps) direct bisections at 4 096 ns on six of them (all within 1 mV); slow and fast, dlhq_1 and dfrbp_2: all 32 curves flat at each, the 8 finite ones within 1 mV at 4 096/6 144 ns (slow) and 1 024-4 096 ns (fast) (`reports/corners.md`); typ_1p50, dlhq_1 and dfrbp_2: all 32 curves flat, the 8 finite ones within 1 mV at 1 024-4 096 ns | the six cells at slow and fast and the higher-supply corners were not run with these axes (machine time: a six-cell corner is ~1.5 h cold on 3 cores; slow_1p35 and fast_1p65 not run at all; the corners row) | 17 |
+| issue 17's tables and fourth rule at every corner: all six cells at slow and fast, typ_1p50/slow_1p35/fast_1p65 for dlhq_1 and dfrbp_2, `reports/corners.md` regenerated with them | every corner studied, its checks ok | 2026-12-17, 3 jobs on 3 of the 8 shared cores (load ~8-9): typ, six cells, all four checks ok (main's code 82.3 min cold; with issue 17 item 2's axes 42.4 min more); dlhq_1 and dfrbp_2 at slow (23.4 min) and fast (15.0 min), all four checks ok at each, `reports/corners.md` regenerated with typ/slow/fast for them (clock-to-Q 0 of 294 points out of order; table_nm %con 10.9/19.8 slow, 9.4/21.9 fast); typ_1p50 (dlhq_1, dfrbp_2): 25.5 min, all four checks ok, its section appended to `reports/corners.md`; slow_1p35 and fast_1p65 not run; the six cells at slow and fast not run | machine time: main's cold six-cell typ study took 82 min on the 3 cores, so each six-cell corner needs ~1.5 h plus ~25 min for the new axes, and the session had ~4 h for typ twice, the crosstalk rerun and the corners | 17 |
 | extracted-view delay tables against the kit's shipped tables, median per cell (cell_rise/cell_fall points, typ) | <= 10 % | dlhq_1 12.2 %, dllrq_1 8.7 %, lgcp_1 2.2 % (8.7 % over all their points); the plain view on the same points 2.4, 2.0, 1.4 % (2026-12-16, `wunoise views`, reports/views.md) | the kit's shipped tables are plain-netlist tables: the plain view matches them within 2.0 % median, and the extracted view's layout capacitance (dlhq_1 9.4 fF, dllrq_1 7.6 fF over the cell) makes the latches' clock-to-Q and D-to-Q 11-20 % slower than plain (median); the bound is not widened | 16 |
 | the six cells' extracted Liberty with all checks ok (`make study VIEW=extracted`), ring periods (OpenSTA against ngspice, 10 %) in both views, a keeper sweep in the extracted view | six cells; four rings per view; one or two cells at two keeper points | extracted Liberty and all four checks ok for dlhq_1, dllrq_1, lgcp_1; extracted truth and rules for all six (74 held states); dfrbp_2, sdfrbpq_1, sdfbbp_1 extracted timing not finished; `wunoise ro` failed in both views (every ring deck over the engine's 120 s per-run limit: the extracted ring_dlhq deck took 534 s wall, 291 s CPU); keeper sweep not run (2026-12-16, 17:00-20:00) | machine time, not code: the 8 cores were shared at load 22-40 (the lead's three-corner study and three other engineers); the extracted six-cell truth alone took 50 min at 4 jobs. The commands are the documented ones; tests/test_extracted.py runs dlhq_1 end to end | 16 |
 | `bash .ci/run` on a clean clone, 2 cores | <= 60 min | not measured on 2 cores after the merges of issues 15-18; on 6 cores (`taskset -c 2-7`, clean clone of ebd4c2a, 2026-12-16 20:33-21:25 UTC): 52.1 min wall, 248 tests in 2 965 s (test_ci's fixture 1 190 s, the SRAM sample 543 s, test_truth's path comparison 320 s, the extracted dlhq_1 277 s); test_sram alone 14.1 min on 2 cores | issue 17's axes and beyond-rail states roughly doubled the CI sample's truth (5 297 runs, 2 124 s of analysis), and issues 15 and 16 each added a fresh characterisation (the SRAM sample, an extracted dlhq_1); on 2 cores the run would take about three times the 6-core wall | 15, 16, 17 |

@@ -174,3 +174,47 @@ As a fraction of each corner's VDD:
 
 ![sg13g2_dfrbp_2 across corners](figures/corners_sg13g2_dfrbp_2.png)
 
+## Higher-supply corner typ_1p50 (dlhq_1, dfrbp_2; studied alone, so not in the orderings above)
+
+`wunoise study --corner typ_1p50 --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2 --jobs 3`; its section as `wunoise corners` writes it:
+
+Screening rules (Table 1 shape):
+
+| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | table_nm #viol | table_nm %con | table_nm missed | table_nm x where y=0 | true viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 1600 | 1122 | 312 | 0 | 481 | 1035 | 281 | 0 | 419 | 1035 | 281 | 0 | 419 | 299 | 9.93 | 3 | 0 | 272 |
+| sg13g2_dfrbp_2 | 4800 | 3273 | 344 | 0 | 1389 | 2543 | 245 | 0 | 798 | 2447 | 232 | 0 | 702 | 893 | 21.2 | 6 | 72 | 737 |
+
+![sg13g2_dlhq_1](typ_1p50/figures/rule_errors_sg13g2_dlhq_1.png)
+![sg13g2_dfrbp_2](typ_1p50/figures/rule_errors_sg13g2_dfrbp_2.png)
+
+Clock-to-Q against sg13g2_stdcell_typ_1p50V_25C's shipped tables (7x7 points per table):
+
+| cell | arc | table | median_abs_err_% | worst_err_% | beyond_25pct |
+|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | GATE->Q rising_edge | cell_rise | +0.8 | -4.1 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | cell_fall | +2.8 | -7.1 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | rise_transition | +0.8 | -3.4 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | fall_transition | +0.4 | -4.8 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | cell_rise | +1.2 | -9.7 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | cell_fall | +2.6 | -10.7 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | rise_transition | +2.0 | -11.8 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | fall_transition | +2.5 | -12.7 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | cell_rise | +3.6 | -11.2 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | cell_fall | +4.0 | -10.0 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | rise_transition | +2.1 | -11.4 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | fall_transition | +3.3 | -10.6 | 0 |
+
+Median |error| over all clock-to-Q delay and transition points: 2.2 %.
+
+Playback of the noise tables in ngspice (governing points):
+
+| cell | worst_|err|_% |
+|---|---|
+| sg13g2_dfrbp_2 | 0.92 |
+| sg13g2_dlhq_1 | 0.59 |
+
+The study's checks: check-liberty ok, yosys+sta ok, playback ok, arc playback ok.
+
+ngspice runs of its last `wunoise study` (truth; timing): 9189 run, 1582 from the cache, 1797 s of analysis, 15.4 min wall at 3 jobs; 1788 run, 0 from the cache, 710 s of analysis, 5.3 min wall at 3 jobs.
+
