@@ -218,3 +218,47 @@ The study's checks: check-liberty ok, yosys+sta ok, playback ok, arc playback ok
 
 ngspice runs of its last `wunoise study` (truth; timing): 9189 run, 1582 from the cache, 1797 s of analysis, 15.4 min wall at 3 jobs; 1788 run, 0 from the cache, 710 s of analysis, 5.3 min wall at 3 jobs.
 
+## Higher-supply corner slow_1p35 (dlhq_1, dfrbp_2; studied alone, so not in the orderings above)
+
+`wunoise study --corner slow_1p35 --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2 --jobs 3` (2026-12-17 02:22-02:53 UTC, cores 5-7 pinned, 30.8 min wall), then `wunoise corners slow_1p35 --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2`; its section as `wunoise corners` writes it (define_corners and the arc-set check: ok). Every finite curve (8) ends within 1 mV of its static threshold at 4 096 ns (-1.0..+0.99 mV).
+
+
+Screening rules (Table 1 shape):
+
+| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | table_nm #viol | table_nm %con | table_nm missed | table_nm x where y=0 | true viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 1600 | 1116 | 339 | 0 | 478 | 933 | 267 | 0 | 351 | 933 | 267 | 0 | 351 | 284 | 11.8 | 4 | 0 | 254 |
+| sg13g2_dfrbp_2 | 4800 | 3267 | 373 | 0 | 1385 | 2294 | 232 | 0 | 639 | 2216 | 221 | 0 | 561 | 835 | 20.8 | 4 | 48 | 691 |
+
+![sg13g2_dlhq_1](slow_1p35/figures/rule_errors_sg13g2_dlhq_1.png)
+![sg13g2_dfrbp_2](slow_1p35/figures/rule_errors_sg13g2_dfrbp_2.png)
+
+Clock-to-Q against sg13g2_stdcell_slow_1p35V_125C's shipped tables (7x7 points per table):
+
+| cell | arc | table | median_abs_err_% | worst_err_% | beyond_25pct |
+|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | GATE->Q rising_edge | cell_rise | +1.1 | -3.5 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | cell_fall | +3.0 | -6.2 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | rise_transition | +0.7 | -4.1 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | fall_transition | +0.4 | -4.3 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | cell_rise | +1.2 | -9.2 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | cell_fall | +2.7 | -9.9 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | rise_transition | +1.6 | -12.1 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | fall_transition | +1.9 | -12.7 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | cell_rise | +4.2 | -10.3 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | cell_fall | +4.0 | -9.3 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | rise_transition | +1.7 | -10.7 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | fall_transition | +2.9 | -10.0 | 0 |
+
+Median |error| over all clock-to-Q delay and transition points: 2.0 %.
+
+Playback of the noise tables in ngspice (governing points):
+
+| cell | worst_|err|_% |
+|---|---|
+| sg13g2_dfrbp_2 | 0.89 |
+| sg13g2_dlhq_1 | 0.58 |
+
+The study's checks: check-liberty ok, yosys+sta ok, playback ok, arc playback ok.
+
+ngspice runs of its last `wunoise study` (truth; timing): 9163 run, 1583 from the cache, 2262 s of analysis, 18.2 min wall at 3 jobs; 1825 run, 0 from the cache, 845 s of analysis, 6.2 min wall at 3 jobs.
