@@ -13,7 +13,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | SRAM bitline pass (issue 15): Liberty noise_immunity on the macro's own pins | glitches on A_CLK / A_WEN during a read written as noise_immunity groups, read clean by OpenSTA | not written | the five sources attack internal nets (wordline, PRE_N, SEL_P, write enable, SAE); a glitch on a macro pin reaches them only through the whole control chain, which is one 2 min run per glitch at 64x64 typ: ~100 runs per curve | 15 |
 | SRAM bitline pass (issue 15): 2P macros | the bitline pass on a dual-port macro | not run | not tried in the session | 15 |
 | noise-table width axis to the DC asymptote: each finite curve's widest height within 1 mV of its static threshold (a DC sweep from the held branch) | within 1 mV for every finite curve, every corner | met where run (issue 17 item 2's axes, ngspice-45, 3 jobs on 3 of the 8 shared cores, 2026-12-17): typ, six cells: all 148 curves flat, the 28 finite ones -0.30..+0.98 mV from their static thresholds at 4 096 ns (5 736 ns for sdfbbp_1; `wunoise study`, reports/study_typ.md), checked against 40 ps (and 20/80 ps) direct bisections at 4 096 ns on six of them (all within 1 mV); slow and fast, dlhq_1 and dfrbp_2: all 32 curves flat at each, the 8 finite ones within 1 mV at 4 096/6 144 ns (slow) and 1 024-4 096 ns (fast) (`reports/corners.md`); typ_1p50, dlhq_1 and dfrbp_2: all 32 curves flat, the 8 finite ones within 1 mV at 1 024-4 096 ns | the six cells at slow and fast and the higher-supply corners were not run with these axes (machine time: a six-cell corner is ~1.5 h cold on 3 cores; slow_1p35 and fast_1p65 not run at all; the corners row) | 17 |
-| issue 17's tables and fourth rule at every corner: all six cells at slow and fast, typ_1p50/slow_1p35/fast_1p65 for dlhq_1 and dfrbp_2, `reports/corners.md` regenerated with them | every corner studied, its checks ok | 2026-12-17, 3 jobs on 3 of the 8 shared cores (load ~8-9): typ, six cells, all four checks ok (main's code 82.3 min cold; with issue 17 item 2's axes 42.4 min more); dlhq_1 and dfrbp_2 at slow (23.4 min) and fast (15.0 min), all four checks ok at each, `reports/corners.md` regenerated with typ/slow/fast for them (clock-to-Q 0 of 294 points out of order; table_nm %con 10.9/19.8 slow, 9.4/21.9 fast); typ_1p50 (dlhq_1, dfrbp_2): 25.5 min, all four checks ok, its section appended to `reports/corners.md`; slow_1p35 (dlhq_1, dfrbp_2; the lead, 02:22-02:53 UTC, 3 pinned cores): 30.8 min, all four checks ok, every finite curve within 1 mV of its static threshold at 4 096 ns, clock-to-Q median 2.0 %, playback worst 0.58/0.89 %, table_nm %con 11.8/20.8 (4/4 misses), its section appended; fast_1p65 started on 2 cores at 02:22 and not finished by the session's end; the six cells at fast: truth done with these axes (38 730 runs, 9 948 s of analysis, 65 min on 3 cores, cached), stopped in its timing stage; the six cells at slow not run | machine time: main's cold six-cell typ study took 82 min on the 3 cores, so each six-cell corner needs ~1.5 h plus ~25 min for the new axes, and the session had ~4 h for typ twice, the crosstalk rerun and the corners | 17 |
+| issue 17's tables and fourth rule at every corner: all six cells at slow and fast, typ_1p50/slow_1p35/fast_1p65 for dlhq_1 and dfrbp_2, `reports/corners.md` regenerated with them | every corner studied, its checks ok | 2026-12-17, 3 jobs on 3 of the 8 shared cores (load ~8-9): typ, six cells, all four checks ok (main's code 82.3 min cold; with issue 17 item 2's axes 42.4 min more); dlhq_1 and dfrbp_2 at slow (23.4 min) and fast (15.0 min), all four checks ok at each, `reports/corners.md` regenerated with typ/slow/fast for them (clock-to-Q 0 of 294 points out of order; table_nm %con 10.9/19.8 slow, 9.4/21.9 fast); typ_1p50 (dlhq_1, dfrbp_2): 25.5 min, all four checks ok, its section appended to `reports/corners.md`; slow_1p35 (dlhq_1, dfrbp_2; the lead, 02:22-02:53 UTC, 3 pinned cores): 30.8 min, all four checks ok, every finite curve within 1 mV of its static threshold at 4 096 ns, clock-to-Q median 2.0 %, playback worst 0.58/0.89 %, table_nm %con 11.8/20.8 (4/4 misses), its section appended; fast_1p65 (dlhq_1, dfrbp_2; 2 pinned cores, 02:22-03:00 UTC): all four checks ok, every finite curve within 0.71 mV of its static threshold, clock-to-Q median 2.9 %, playback worst 0.66/0.99 %, table_nm %con 11.8/22.5 (3/5 misses), its section appended (so every higher-supply variant of the issue is done for dlhq_1 and dfrbp_2); the six cells at fast: truth done with these axes (38 730 runs, 9 948 s of analysis, 65 min on 3 cores, cached), stopped in its timing stage; the six cells at slow not run | machine time: main's cold six-cell typ study took 82 min on the 3 cores, so each six-cell corner needs ~1.5 h plus ~25 min for the new axes, and the session had ~4 h for typ twice, the crosstalk rerun and the corners | 17 |
 | extracted-view delay tables against the kit's shipped tables, median per cell (cell_rise/cell_fall points, typ) | <= 10 % | dlhq_1 12.2 % (not met); dllrq_1 8.7, dfrbp_2 7.8, sdfrbpq_1 8.9, sdfbbp_1 9.6, lgcp_1 2.2 % (8.8 % over all six cells' points); the plain view on the same points 2.4, 2.0, 2.8, 3.0, 3.5, 1.4 % (2.8 %) (2026-12-17 00:20 UTC, six-cell studies of both views on 3 pinned cores, `wunoise views`, reports/views.md) | the kit's shipped tables are plain-netlist tables: the plain view matches them within 2.8 % median, and the extracted view's layout capacitance (dlhq_1 9.4 fF over the cell) makes dlhq_1's GATE->Q and D->Q 14-20 % slower than plain (median per table), the most of the six cells (12.0 % median over all); the bound is not widened | 16 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn

@@ -262,3 +262,48 @@ Playback of the noise tables in ngspice (governing points):
 The study's checks: check-liberty ok, yosys+sta ok, playback ok, arc playback ok.
 
 ngspice runs of its last `wunoise study` (truth; timing): 9163 run, 1583 from the cache, 2262 s of analysis, 18.2 min wall at 3 jobs; 1825 run, 0 from the cache, 845 s of analysis, 6.2 min wall at 3 jobs.
+
+## Higher-supply corner fast_1p65 (dlhq_1, dfrbp_2; studied alone, so not in the orderings above)
+
+`wunoise study --corner fast_1p65 --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2 --jobs 2` (2026-12-17 02:22-03:00 UTC, cores 0,1 pinned), then `wunoise corners fast_1p65 --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2`; its section as `wunoise corners` writes it (define_corners and the arc-set check: ok). Every finite curve (8) ends within 0.71 mV of its static threshold at 1024, 4096 ns.
+
+
+Screening rules (Table 1 shape):
+
+| cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | table_nm #viol | table_nm %con | table_nm missed | table_nm x where y=0 | true viol |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 1600 | 1128 | 292 | 0 | 484 | 1134 | 294 | 0 | 494 | 1134 | 294 | 0 | 494 | 322 | 11.8 | 3 | 0 | 288 |
+| sg13g2_dfrbp_2 | 4800 | 3298 | 323 | 0 | 1407 | 2859 | 267 | 0 | 1002 | 2739 | 252 | 0 | 882 | 954 | 22.5 | 5 | 94 | 779 |
+
+![sg13g2_dlhq_1](fast_1p65/figures/rule_errors_sg13g2_dlhq_1.png)
+![sg13g2_dfrbp_2](fast_1p65/figures/rule_errors_sg13g2_dfrbp_2.png)
+
+Clock-to-Q against sg13g2_stdcell_fast_1p65V_m40C's shipped tables (7x7 points per table):
+
+| cell | arc | table | median_abs_err_% | worst_err_% | beyond_25pct |
+|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | GATE->Q rising_edge | cell_rise | +2.1 | -6.5 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | cell_fall | +3.7 | -13.8 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | rise_transition | +1.2 | -2.5 | 0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | fall_transition | +0.5 | -3.5 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | cell_rise | +2.2 | -10.5 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | cell_fall | +3.6 | -11.2 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | rise_transition | +2.6 | -11.2 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | fall_transition | +3.1 | -12.0 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | cell_rise | +5.2 | -11.6 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | cell_fall | +5.2 | -10.8 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | rise_transition | +2.3 | -12.1 | 0 |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | fall_transition | +3.8 | -10.7 | 0 |
+
+Median |error| over all clock-to-Q delay and transition points: 2.9 %.
+
+Playback of the noise tables in ngspice (governing points):
+
+| cell | worst_|err|_% |
+|---|---|
+| sg13g2_dfrbp_2 | 0.99 |
+| sg13g2_dlhq_1 | 0.66 |
+
+The study's checks: check-liberty ok, yosys+sta ok, playback ok, arc playback ok.
+
+ngspice runs of its last `wunoise study` (truth; timing): 9206 run, 1574 from the cache, 2047 s of analysis, 23.1 min wall at 2 jobs; 1703 run, 0 from the cache, 718 s of analysis, 8.0 min wall at 2 jobs.
