@@ -65,13 +65,8 @@ release:
 	git tag -a $(TAG) -m "wunoise $(TAG)"
 
 # Issue 15: the sg13g2_sram bitline pass, then reports/sram.md (every run under $(OUT)/sram/):
-# the small and the large macro, every source at three alignments at typ; the small one at slow
-# and fast the same; the large one at fast source (a) only (at slow its deck's start fails:
-# UNMET.md).
+# the small and the large macro, every source at three alignments, at typ, slow and fast.
 SRAM_SMALL ?= RM_IHPSG13_1P_64x64_c2_bm_bist
 SRAM_LARGE ?= RM_IHPSG13_1P_1024x32_c2_bm_bist
 sram: install
-	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) $(SRAM_LARGE) --corner typ --widths 6 --out $(OUT) $(JOBS_ARG)
-	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) --corner slow fast --widths 6 --out $(OUT) $(JOBS_ARG)
-	$(PY) -m wunoise.cli sram --macro $(SRAM_LARGE) --corner fast --sources wl --alignments 0.5 --widths 5 \
-		--shapes 50 --out $(OUT) $(JOBS_ARG)
+	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) $(SRAM_LARGE) --corner typ slow fast --widths 6 --out $(OUT) $(JOBS_ARG)

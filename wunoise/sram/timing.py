@@ -29,7 +29,8 @@ CLK_EDGE_S = 50e-12
 READ_SPAN_S = 7.0e-9  # after the edge: the slow corner's clock-to-DOUT is 5.2 ns (datasheet)
 CHAIN_STEP_S = 10e-12
 CHAIN_TIMEOUT_S = 3600.0
-LEAD_S = 0.2e-9  # the column deck starts this long before the wordline leaves 0
+LEAD_S = 0.2e-9  # the column deck starts this long before the earlier of the precharge's release and the wordline
+PRE_ON_FRAC = 0.1  # PRE_N at the deck's start at most this x VDD: the bitlines' operating point is the precharge's
 FIT_TOL_V = 1e-3  # replayed waveforms: straight pieces within this of the chain's samples
 AFTER_SAE_S = 0.4e-9  # the column deck reads the data output this long after SAE rises
 REPLAY_AFTER_S = 3.0e-9  # the replay runs on this long after that (the widest glitches end late)
@@ -37,7 +38,9 @@ REPLAY_AFTER_S = 3.0e-9  # the replay runs on this long after that (the widest g
 
 @dataclass(frozen=True)
 class ReadTiming:
-    """Replay waveforms in column-deck time (t=0 is LEAD_S before the wordline rises)."""
+    """Replay waveforms in column-deck time (t=0 is LEAD_S before the earlier of PRE_N's and the wordline's
+    rise: PRE_N rises 92-322 ps before the wordline, and a deck started after it takes its operating point
+    with the precharge off, its bitlines discharged by the held rows' leakage: 1024x32 slow, BLC 0.047 V)."""
     wl: tuple[tuple[float, float], ...]
     pre_n: tuple[tuple[float, float], ...]
     sel_p: tuple[tuple[float, float], ...]
@@ -161,7 +164,11 @@ def read_timing(chain: ChainDeck, result: Result, vdd: float) -> ReadTiming:
     t_sae = _cross(t, v["SAE"], half, t_wl, True)
     dout = _kind(names, "dout")[0]
     t_dout = _cross(t, v[dout], half, t_sae - 0.2e-9, rising=v[dout][-1] > half)
-    t0 = t_wl - LEAD_S
+    t_pre = _cross(t, v["PRE_N"], half, T_CLK_S, True)  # the precharge's release
+    t0 = min(t_wl, t_pre) - LEAD_S
+    if np.interp(t0, t, v["PRE_N"]) > PRE_ON_FRAC * vdd:
+        raise SimError(sim.name, None, f"PRE_N is {np.interp(t0, t, v['PRE_N']):.3f} V at the column deck's start "
+                                       f"({LEAD_S * 1e9:g} ns before its release): the precharge is not on there")
     t1 = t_sae + AFTER_SAE_S
     win = (t >= t0) & (t <= t1 + REPLAY_AFTER_S)
 
