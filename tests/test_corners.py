@@ -191,3 +191,33 @@ def test_define_corners_fails_on_a_planted_arc_difference(corner_libs, tmp_path)
                                            "fast": [bad]})
     assert not result.ok
     assert any("1111" in p and "sg13g2_dlhq_1" in p and "hold" in p for p in result.problems), result.summary()
+
+
+# --- the held state settles before the glitch at every corner ------------------------------------
+
+def test_slow_corner_glitch_instant_lets_the_scan_flop_settle(engine, tmp_path):
+    """sdfrbpq_1's master (net6) is the slowest node to settle, worst at slow (1.08 V, 125 C). At the
+    typ instant (1.1 ns) it still moves 73.9 mV in the last 0.1 ns there, at slow's own (1.4 ns)
+    0.8 mV: held_bias refuses the first and takes the second (its check is SETTLED_V, 10 mV)."""
+    from dataclasses import replace
+
+    from wunoise.kit.stimulus import T_GLITCH, held_states, t_glitch_for
+    from wunoise.noise.held import SETTLED_V, held_bias, held_sim, logic_nodes
+    from wunoise.sim.ngspice import SimError
+
+    setup = make_setup(StudyConfig(out=tmp_path, cells=("sg13g2_sdfrbpq_1",), corner="slow"))
+    assert setup.t_glitch_s == pytest.approx(1.4e-9) and t_glitch_for("plain", "typ") == T_GLITCH
+    st = next(s for s in held_states("sg13g2_sdfrbpq_1", ("CLK",)) if s.state == "q1_clk0")
+    sim = engine.simulator()
+    nodes = logic_nodes(setup.netlists["sg13g2_sdfrbpq_1"])
+
+    def worst_move(s: Setup) -> float:
+        m = sim.run(held_sim(s, st))
+        return max(abs(m[f"lv_{n.lower()}"] - m[f"sa_{n.lower()}"]) for n in nodes)
+
+    early = replace(setup, t_glitch_s=T_GLITCH)
+    assert worst_move(early) > 2 * SETTLED_V  # 73.9 mV measured
+    with pytest.raises(SimError, match="not settled before the glitch"):
+        held_bias(early, st, sim)
+    assert worst_move(setup) < 2e-3  # 0.8 mV measured; the corner's instant is the first step below 2 mV
+    held_bias(setup, st, sim)

@@ -19,7 +19,7 @@ from ..files import replace_atomically
 from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
-from ..kit.stimulus import T_GLITCH_BY_VIEW, HeldState, beyond_states, held_states, input_pins
+from ..kit.stimulus import HeldState, beyond_states, held_states, input_pins, t_glitch_for
 from ..liberty import checks, noise_playback
 from ..liberty.writer import library_context, noise_sources, noise_tables, write_libraries
 from ..noise import bisection, glitch, grid, rules, sampling
@@ -83,7 +83,7 @@ def make_setup(cfg: StudyConfig) -> Setup:
     corner = CORNERS[cfg.corner]
     cells = view_cells(kit, cfg.cells, cfg.view, cfg.cache_dir)
     return Setup(kit, corner, read_header(kit, corner, cfg.cache_dir), cells, view=cfg.view,
-                 extract_cache=cfg.cache_dir, t_glitch_s=T_GLITCH_BY_VIEW[cfg.view])
+                 extract_cache=cfg.cache_dir, t_glitch_s=t_glitch_for(cfg.view, cfg.corner))
 
 
 def make_engine(cfg: StudyConfig, setup: Setup) -> Engine:

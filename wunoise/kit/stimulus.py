@@ -28,6 +28,18 @@ T_GLITCH = 1.10e-9
 # 0.1 ns, against 1.7 mV at worst in the plain view. 0.2 ns more: 1.1 mV at worst over all 74 held
 # states (0.1 ns more: 4.6 mV). Measured 2026-12-16, typ.
 T_GLITCH_BY_VIEW = {"plain": T_GLITCH, "extracted": T_GLITCH + 0.2e-9}
+# The slow corners settle later (measured 2026-12-17, the held decks of all 74 states, worst logic
+# node's move in the 0.1 ns before t_save): slow at 1.1 / 1.2 / 1.3 / 1.4 ns 73.9 / 17.1 / 3.7 /
+# 0.8 mV (sdfrbpq_1 net6, q1_clk0; 7 states over the 10 mV check at 1.1 ns); slow_1p35 3.1 / 0.4 mV
+# at 1.1 / 1.2 ns; typ_1p50, fast, fast_1p65 at most 0.1 mV at 1.1 ns. Each corner's instant is the
+# first 0.1 ns step below 2 mV, as the views' are (plain typ 1.7 mV; extracted typ 1.1 mV at 1.3 ns);
+# the extracted view at slow by the sum, 1.6 ns: 1.7 mV (1.5 ns: 4.9 mV).
+T_GLITCH_LATER_BY_CORNER = {"slow": 0.3e-9, "slow_1p35": 0.1e-9}
+
+
+def t_glitch_for(view: str, corner: str) -> float:
+    """The glitch instant of a view at a corner: the held state has settled by then."""
+    return T_GLITCH_BY_VIEW[view] + T_GLITCH_LATER_BY_CORNER.get(corner, 0.0)
 
 
 @dataclass(frozen=True)

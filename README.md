@@ -123,7 +123,12 @@ Each held state is written once (`wunoise/noise/held.py`, `wunoise/sim/decks/hel
 clock/gate pulse (0.05-0.35 ns) writes it, the inputs move to their held levels at 0.45 ns,
 and at 1.07 ns the run checks that the output holds the written state and that every logic
 node of the cell moved less than 10 mV in the last 0.1 ns (either failing is an error naming
-the held deck; 0.6 ns is what the scan flops' muxed D path needs, measured). The voltage of
+the held deck; 0.6 ns is what the scan flops' muxed D path needs, measured). The slow corners
+settle later, so their glitch instant is later (`kit.stimulus.t_glitch_for`, measured 2026-12-17
+on the held decks of all 74 states: at slow, sdfrbpq_1's master net6 still moved 73.9 mV in the
+last 0.1 ns before 1.1 ns and 0.8 mV before 1.4 ns; slow_1p35 3.1 mV at 1.1 ns, 0.4 mV at 1.2 ns):
+slow 1.4 ns, slow_1p35 1.2 ns, the others 1.1 ns, each the first 0.1 ns step under 2 mV at worst
+(`tests/test_corners.py` runs sdfrbpq_1's worst state both ways). The voltage of
 every net at that instant is saved (the cache holds it under the held deck's hash); it is also
 the device sweeps' bias.
 
