@@ -8,6 +8,7 @@ import sys
 import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import pytest
 
@@ -133,15 +134,22 @@ def test_hung_worker_is_restarted_then_reported(engine, monkeypatch):
     calls = []
     real = ngspice.Ngspice.run
 
-    def hang(self, sim, timeout_s=ngspice.RUN_TIMEOUT_S):
+    def hang(self, sim):
         calls.append(sim.name)
-        return real(self, sim, timeout_s=1e-4)  # no ngspice answers that fast: a timeout
+        return real(self, replace(sim, timeout_s=1e-4))  # no ngspice answers that fast: a timeout
 
     monkeypatch.setattr(ngspice.Ngspice, "run", hang)
     sim = Sim("slow", BAD_DECK.replace("AT=2n", "AT=0.9n"), ("ok",))
     with pytest.raises(SimError, match="slow.*worker failed twice"):
         engine.map(lambda s, r: r.run(s), [sim], "hang")
     assert calls == ["slow", "slow"]
+
+
+def test_a_long_deck_gets_a_wall_limit_by_its_steps():
+    from wunoise.sim import ngspice
+    assert ngspice.timeout_for(3e-9, 10e-12) == ngspice.RUN_TIMEOUT_S  # the log grid's decks: 120 s
+    # sdfrbpq_1 RESET_B q0_clk0 at slow, 18 020 ns at a 160 ps step: 26 s quiet, over 120 s twice at load 15-19
+    assert ngspice.timeout_for(18.023e-6, 160e-12) == pytest.approx(676, rel=0.01)
 
 
 def test_two_engines_on_one_workdir_keep_their_own_decks(kit, tmp_path):

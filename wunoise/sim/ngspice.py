@@ -31,6 +31,16 @@ MAX_CIRCUITS = 8  # circuits each worker keeps loaded; see Ngspice._load
 # every 10/25/50 loads ran 300 of them in 109/113/118 s against 275 s.
 RESTART_AFTER_LOADS = 20
 RUN_TIMEOUT_S = 120.0  # the longest deck (2 ns glitch, 1 ps step) runs in under 10 s
+# Issue 17's widest glitches are far longer decks: sdfrbpq_1 RESET_B q0_clk0 at slow, 18 020 ns at
+# its 160 ps half-step check, is 112 600 steps, 26 s of analysis alone (2026-12-17, load 8 on 8
+# cores), and timed out at 120 s twice in a study at load 15-19. A deck of more steps than this gets
+# RUN_TIMEOUT_S per this many (that deck 676 s, 26x its quiet time, as 120 s is for 20 000 steps).
+TIMEOUT_STEPS = 20_000
+
+
+def timeout_for(tstop_s: float, step_s: float) -> float:
+    """The wall limit of a deck of tstop_s at a fixed step_s."""
+    return RUN_TIMEOUT_S * max(1.0, tstop_s / step_s / TIMEOUT_STEPS)
 
 
 class SimError(RuntimeError):
@@ -65,6 +75,7 @@ class Sim:
     # joined by " when " must all hold); each is named in the deck, so the cache key holds it
     stops: tuple[str, ...] = ()
     reuse: bool = False  # the engine keeps the answer in memory too (read again by every task of a state)
+    timeout_s: float = RUN_TIMEOUT_S  # the run's wall limit (timeout_for a long deck)
 
     def __post_init__(self) -> None:
         for cond in self.stops:
@@ -133,12 +144,13 @@ def read_table(path: Path) -> list[list[float]]:
     return [[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()]
 
 
-def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float = RUN_TIMEOUT_S) -> Result:
+def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float | None = None) -> Result:
     """One `ngspice -b` process for one deck: the reference path, the bench's baseline, and
     the only path for decks with their own .control block (device sweeps, waveforms)."""
     prepare_folder(kit, folder)
     deck_path = folder / "deck.sp"
     deck_path.write_text(batch_text(sim))
+    timeout_s = timeout_s or sim.timeout_s
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=timeout_s, env=_env())
@@ -255,8 +267,8 @@ class Ngspice:
         title = deck_path.read_text().split("\n", 1)[0].lstrip("* ").strip() if deck_path.is_file() else "?"
         return SimError(title, deck_path, f"ngspice: {line}", log)
 
-    def run(self, sim: Sim, timeout_s: float = RUN_TIMEOUT_S) -> Result:
-        deck_path = self.folder / "deck.sp"
+    def run(self, sim: Sim) -> Result:
+        deck_path, timeout_s = self.folder / "deck.sp", sim.timeout_s
         loaded = bool(sim.base) and sim.base in self.recency
         log = self._alter(sim, timeout_s) if loaded else self._load(sim, deck_path, timeout_s)
         try:
