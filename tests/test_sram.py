@@ -23,9 +23,11 @@ from wunoise.sram.keepers import bitline_devices, keepers
 from wunoise.sram.macro import macro_facts
 from wunoise.sram.truth import bisect_curve
 
-# Replay against the chain, small macro, typ: measured -16.2 mV (of a 1.07 V difference) and
-# +14 ps (2026-12-16); the bounds leave twice that.
-REPLAY_DV_TOL_V = 0.035
+# Replay against the chain, small macro, typ: measured +1.7 mV (of a 1.07 V difference) and
+# +11.8 ps, and within 6.7 mV at every macro and corner (2026-12-17, the deck starting before
+# the precharge's release); the deck started after it gave -16.2 mV here (the 1024x32 slow read
+# failed), which this bound catches. 30 ps leaves over twice the time's error.
+REPLAY_DV_TOL_V = 0.008
 REPLAY_DOUT_TOL_S = 30e-12
 # A healthy threshold is reproduced to the bisection's 1 mV and the step's 0.6 mV
 # (README "Simulation settings"): the planted fault must move it further than this.
