@@ -13,7 +13,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: prereq install study test bench keeper release crosstalk xtalk-route xtalk-gcd sram
+.PHONY: prereq install study test bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
 
 prereq:
 	@$(PYTHON) wunoise/tools/prereq.py
@@ -70,3 +70,8 @@ SRAM_SMALL ?= RM_IHPSG13_1P_64x64_c2_bm_bist
 SRAM_LARGE ?= RM_IHPSG13_1P_1024x32_c2_bm_bist
 sram: install
 	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) $(SRAM_LARGE) --corner typ slow fast --widths 6 --out $(OUT) $(JOBS_ARG)
+
+# Issue 15 item 7: noise_immunity on the small macro's own control pins (A_CLK, A_MEN, A_REN,
+# A_WEN) at typ, its Liberty read by OpenSTA, then reports/sram_pins.md (runs under $(OUT)/sram_pins/).
+sram-pins: install
+	$(PY) -m wunoise.cli sram-pins --macro $(SRAM_SMALL) --corner typ --out $(OUT) $(JOBS_ARG)

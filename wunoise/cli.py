@@ -286,6 +286,23 @@ def _sram(args: argparse.Namespace) -> int:
     return 0
 
 
+def _sram_pins(args: argparse.Namespace) -> int:
+    """Issue 15 item 7: noise_immunity on a macro's own pins, its Liberty read by OpenSTA."""
+    from .flows.sram_pins import PinsConfig, run_pins
+    from .flows.sram_pins_report import write_pins_report
+    from .sram.cdl import macro_cdl
+
+    macro_cdl(find_kit(), args.macro)  # an unknown macro is refused before any folder is made
+    cfg = PinsConfig(Path(args.out), args.macro, args.corner, tuple(args.pins), args.widths, jobs=args.jobs,
+                     cache=not args.no_cache, progress=not args.quiet)
+    with folder_lock(cfg.dir, "sram-pins"):
+        facts = run_pins(cfg)
+    print(facts["opensta"])
+    if args.report:
+        print(f"wrote {write_pins_report(cfg.dir, Path(args.report))}")
+    return 0 if facts["opensta_ok"] else 1
+
+
 class Parser(argparse.ArgumentParser):
     """Bad arguments are one line, `wunoise: error: ...`, like every other error."""
 
@@ -458,6 +475,18 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true")
     s.set_defaults(fn=_sram)
+    s = sub.add_parser("sram-pins", help="issue 15: noise_immunity on an sg13g2_sram macro's control pins, "
+                                         "its Liberty read by OpenSTA")
+    s.add_argument("--macro", default="RM_IHPSG13_1P_64x64_c2_bm_bist")
+    s.add_argument("--corner", default="typ", choices=("typ", "slow", "fast"))
+    s.add_argument("--pins", nargs="+", default=["A_CLK", "A_MEN", "A_REN", "A_WEN"])
+    s.add_argument("--widths", type=_count(2), default=8, help="widths of the log grid, 20 ps to 4 ns")
+    s.add_argument("--report", default="reports/sram_pins.md", help="'' for none")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=at_least_1, default=None)
+    s.add_argument("--no-cache", action="store_true")
+    s.add_argument("--quiet", action="store_true")
+    s.set_defaults(fn=_sram_pins)
 
     s = sub.add_parser("extract", help="magic extraction and netgen LVS of the cells (the extracted view's netlists)")
     s.add_argument("--cells", nargs="+", default=[*DEFAULT_CELLS, "sg13g2_inv_1"])

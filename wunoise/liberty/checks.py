@@ -119,7 +119,7 @@ def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
     lib = parse_library(lib_path)
     out: dict[TableKey, dict[str, list]] = {}
     for cell in lib.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
+        for pin in cell.get_groups("pin") + cell.get_groups("bus"):  # a macro's outputs are buses
             for t in pin.get_groups("timing"):
                 base = (unquote(cell.args[0]), unquote(pin.args[0]), unquote(t.get("related_pin")),
                         unquote(t.get("timing_type")) or "combinational", unquote(t.get("when")))

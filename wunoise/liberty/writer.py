@@ -360,7 +360,7 @@ def write_header(w: Writer, ctx: LibraryContext) -> None:
     w.close()
 
 
-def _noise(w: Writer, ctx: LibraryContext, t: NoiseTable) -> None:
+def noise_group(w: Writer, ctx: LibraryContext, t: NoiseTable) -> None:
     imm = [lib_number(ctx.to_time(x)) for x, i in zip(t.widths_ns, t.immune) if i]
     w.comment(f"{t.kind} of {t.pin}: lowest height over the held states, per width: "
               f"{' '.join(s or 'immune' for s in t.states)}")
@@ -407,7 +407,7 @@ def _arc(w: Writer, ctx: LibraryContext, timing: Mapping, arc: Mapping, noise: S
                                f"{len(i1)}x{len(i2)}")
         w.table(kind, str(tmpl["name"]), i1, i2, vals)
     for t in noise:
-        _noise(w, ctx, t)
+        noise_group(w, ctx, t)
     w.close()
 
 

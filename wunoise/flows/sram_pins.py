@@ -1,0 +1,194 @@
+"""`wunoise sram-pins`: noise_immunity on an sg13g2_sram macro's own control pins (issue 15 item 7).
+
+Stages (every run through the engine's deck-hash cache; a rerun resumes):
+1. per held state (sram/pins.py STATES), on the control deck: the worst alignment (each
+   alignment bisected at ALIGN_WIDTH_S), then the curve there on the width grid;
+2. the control deck's setup time of each sampled state's change (the Liberty host arcs);
+3. the chain at the control deck's answers on CHECKS (pin_truth.agree): the measured
+   difference, and what the violation is there (A_DOUT, a cell, the wordlines);
+4. the clock-to-A_DOUT arc from the chain's glitch-free reads of 1 and of 0;
+5. the Liberty (liberty/macro.py) and OpenSTA's read of it (liberty/checks.check_liberty).
+Outputs in out/sram_pins/<macro>/<corner>/: curves.csv, alignments.csv, agreement.csv,
+setup.csv, facts.json and <macro>_wunoise_<corner>.lib.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..files import replace_atomically
+from ..kit.pdk import CORNERS, find_kit
+from ..liberty.checks import CheckResult, check_liberty
+from ..liberty.macro import MacroArcs, MacroLiberty, macro_text, read_macro_liberty, write_macro_liberty
+from ..liberty.writer import LibertyError, noise_tables
+from ..sim.engine import Engine
+from ..sim.ngspice import SimError
+from ..sram import cdl
+from ..sram.cdl import SRAM_DIR
+from ..sram.capacitance import wire_caps
+from ..sram.macro import macro_facts, operating_conditions
+from ..sram.pin_truth import Runner, agree, curve, dout_arc, setup_time, worst_alignment
+from ..sram.pins import STATES, W_MAX_S, PinSetup, PinState, control_netlist, find_state, full_netlist
+from ..sram.timing import chain_sim, read_timing, run_chain
+
+W_MIN_S = 20e-12
+N_WIDTHS = 8
+ALIGN_FROM_S = 0.1e-9  # the alignment sweep's width: the first on the grid from here where a state is not immune
+C_DOUT_F = 5e-15  # on A_DOUT[0]: the column deck's output load (sram/column.py c_out_f)
+# the chain checks: (pin, state, width index on the grid); the most expensive runs (~1-3 min each)
+CHECKS = (("A_CLK", "idle_read", 5), ("A_CLK", "idle_read", 7), ("A_WEN", "read", 5), ("A_MEN", "read", 5))
+
+
+@dataclass(frozen=True)
+class PinsConfig:
+    out: Path
+    macro: str = "RM_IHPSG13_1P_64x64_c2_bm_bist"
+    corner: str = "typ"
+    pins: tuple[str, ...] = ("A_CLK", "A_MEN", "A_REN", "A_WEN")
+    n_widths: int = N_WIDTHS
+    checks: tuple[tuple[str, str, int], ...] = CHECKS
+    jobs: int | None = None
+    cache: bool = True
+    progress: bool = True
+    data: int = 1  # every read-column cell stores it
+
+    def __post_init__(self) -> None:
+        known = {s.pin for s in STATES}
+        bad = [p for p in self.pins if p not in known]
+        if bad:
+            raise KeyError(f"pin {bad[0]!r} has no held state; pins: {', '.join(sorted(known))}")
+        if self.corner not in ("typ", "slow", "fast"):
+            raise KeyError(f"SRAM corner {self.corner!r}: one of typ, slow, fast")
+        if self.n_widths < 2:
+            raise KeyError("widths >= 2")
+        for pin, state, k in self.checks:
+            find_state(pin, state)
+            if not 0 <= k < self.n_widths:
+                raise KeyError(f"check {pin}/{state}: width index {k} not on a grid of {self.n_widths}")
+
+    @property
+    def dir(self) -> Path:
+        return self.out / "sram_pins" / self.macro / self.corner
+
+
+def widths(n: int) -> list[float]:
+    return [float(f"{w:.4g}") for w in np.geomspace(W_MIN_S, W_MAX_S, n)]
+
+
+def _setup(cfg: PinsConfig, engine: Engine, data: int) -> PinSetup:
+    kit = engine.kit
+    facts = macro_facts(kit, cfg.macro)
+    subs = cdl.read_macro(kit, cfg.macro)
+    vdd, temp, _ = operating_conditions(kit, cfg.macro, cfg.corner)
+    caps = wire_caps(kit, cfg.macro, facts.rows, cfg.out / "sram" / cfg.macro)
+    mos = CORNERS[cfg.corner].mos_lib
+    chain = chain_sim(subs, facts, mos, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f)
+    timing = read_timing(chain, run_chain(engine, chain.sim), vdd)  # the read chain's (`wunoise sram`'s)
+    return PinSetup(facts, subs, mos, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f, data, timing.clk_to_dout_s, C_DOUT_F)
+
+
+def run_pins(cfg: PinsConfig) -> dict[str, object]:
+    kit = find_kit()
+    grid = widths(cfg.n_widths)
+    states = [s for s in STATES if s.pin in cfg.pins]
+    ml = read_macro_liberty(shipped_path(cfg))
+    slew = {rising: tuple(float(ml.header.attributes[f"slew_{end}_threshold_pct_{'rise' if rising else 'fall'}"]) / 100
+                          for end in ("lower", "upper")) for rising in (True, False)}
+    with Engine(kit, cfg.out / "work", cfg.out / "cache" if cfg.cache else None, jobs=cfg.jobs,
+                progress=cfg.progress) as engine:
+        ps = _setup(cfg, engine, cfg.data)
+        control = control_netlist(ps.subs, ps.facts)
+
+        def one_state(st: PinState, _sim: object) -> tuple[PinState, list, list, float | None, int, float]:
+            """A sampled pin's setup time first: its sampling instant centres the alignments."""
+            run = Runner(engine, ps, st, "control", control)
+            setup = setup_time(run) if st.sampled else None
+            if setup is not None:
+                st = replace(st, sample_s=-setup)
+                run = Runner(engine, ps, st, "control", control, sims=run.sims, analysis_s=run.analysis_s)
+            if len(st.alignments) > 1:
+                align, sweep = worst_alignment(run, [w for w in grid if w >= ALIGN_FROM_S])
+            else:
+                align, sweep = st.alignments[0], []
+            return st, curve(run, align, grid), sweep, setup, run.sims, run.analysis_s
+
+        found = engine.map(one_state, states, "sram-pins control")
+        used = {(st.pin, st.state): st for st, *_ in found}
+        curves = [p for _, pts, *_ in found for p in pts]
+        sweeps = [p for _, _, sw, *_ in found for p in sw]
+        setups = {(st.pin, st.polarity): s for st, _, _, s, _, _ in found if s is not None}
+        control_cost = (sum(f[4] for f in found), sum(f[5] for f in found))
+
+        full, ic = full_netlist(ps)
+        chains: dict[tuple[str, str], Runner] = {}
+        agreements = []
+        for pin, state, k in (c for c in cfg.checks if c[0] in cfg.pins):
+            run = chains.setdefault((pin, state), Runner(engine, ps, used[(pin, state)], "chain", full, ic))
+            point = next(p for p in curves if (p.pin, p.state) == (pin, state) and p.width_s == grid[k])
+            agreements.append(agree(run, point))
+        reads = {}
+        for data in (1, 0):
+            ps_d = replace(ps, data=data)
+            f, icd = full_netlist(ps_d)
+            read = used.get(("A_MEN", "read"), find_state("A_MEN", "read"))  # its glitch-free read
+            run = chains.get(("A_MEN", "read")) if data == cfg.data else None
+            run = run or Runner(engine, ps_d, read, "chain", f, icd)
+            reads[data] = dout_arc(run, slew)
+        chain_cost = (sum(r.sims for r in chains.values()), sum(r.analysis_s for r in chains.values()))
+    d = cfg.dir
+    cdf = pd.DataFrame([asdict(p) for p in curves])
+    cdf["width_ns"] = cdf.width_s * 1e9
+    adf = pd.DataFrame([asdict(a) for a in agreements])
+    replace_atomically(d / "curves.csv", lambda p: cdf.drop(columns=["width_s"]).to_csv(p, index=False))
+    replace_atomically(d / "alignments.csv", lambda p: pd.DataFrame([asdict(p) for p in sweeps]).to_csv(p, index=False))
+    replace_atomically(d / "agreement.csv", lambda p: adf.to_csv(p, index=False))
+    setup_rows = [dict(pin=p, change="rise" if pol == "low" else "fall", setup_ns=s * 1e9) for (p, pol), s in setups.items()]
+    replace_atomically(d / "setup.csv", lambda p: pd.DataFrame(setup_rows).to_csv(p, index=False))
+    lib_path, check = write_liberty(cfg, ml, ps, cdf, setups, reads)
+    facts = dict(macro=cfg.macro, corner=cfg.corner, vdd=ps.vdd, temperature=ps.temp, data=cfg.data,
+                 widths_ns=[w * 1e9 for w in grid], clk_to_dout_chain_ns=ps.clk_to_dout_s * 1e9,
+                 control_devices=control.devices, chain_devices=full.devices,
+                 control_runs=control_cost[0], control_analysis_s=round(control_cost[1], 1),
+                 chain_runs=chain_cost[0], chain_analysis_s=round(chain_cost[1], 1),
+                 reads={str(k): v for k, v in reads.items()}, liberty=str(lib_path),
+                 opensta=check.summary(), opensta_ok=check.ok)
+    replace_atomically(d / "facts.json", lambda p: p.write_text(json.dumps(facts, indent=1)))
+    return facts
+
+
+def shipped_path(cfg: PinsConfig) -> Path:
+    kit = find_kit()
+    return kit.root / SRAM_DIR / "lib" / operating_conditions(kit, cfg.macro, cfg.corner)[2]
+
+
+def write_liberty(cfg: PinsConfig, ml: MacroLiberty, ps: PinSetup, cdf: pd.DataFrame, setups: dict,
+                  reads: dict) -> tuple[Path, CheckResult]:
+    return liberty_from(ml, cfg.corner, ps.vdd, cdf, setups, reads, cfg.dir / f"{cfg.macro}_wunoise_{cfg.corner}.lib")
+
+
+def liberty_from(ml: MacroLiberty, corner: str, vdd: float, cdf: pd.DataFrame, setups: dict, reads: dict,
+                 path: Path) -> tuple[Path, CheckResult]:
+    """The macro Liberty from curves (curves.csv's columns), setup times ({(pin, polarity): s})
+    and the two reads ({data: dout_arc's dict}); then OpenSTA reads it (a Warning/Error line
+    fails). Tables: lowest over a pin's states at each width, as the cells'."""
+    rows = cdf.assign(cell=ml.cell, immune_within_rail=cdf.height_v.isna(),
+                      state=cdf.state + " a=" + cdf.align.map(lambda a: f"{a:g}"))
+    tables = noise_tables(rows, vdd)
+    pins = sorted({p for p, _ in setups})
+    missing = [p for p in pins if (p, "low") not in setups or (p, "high") not in setups]
+    if missing:
+        raise LibertyError(f"{ml.cell}: no setup time of both changes for {', '.join(missing)}")
+    if sorted(reads) != [0, 1] or reads[0]["rising"] == reads[1]["rising"]:
+        raise LibertyError(f"{ml.cell}: the clock-to-A_DOUT arc needs a read of 1 and of 0 moving A_DOUT both ways")
+    rise, fall = (reads[1], reads[0]) if reads[1]["rising"] else (reads[0], reads[1])
+    arcs = MacroArcs(rise["delay_s"], fall["delay_s"], rise["transition_s"], fall["transition_s"],
+                     {p: {"rise": setups[(p, "low")], "fall": setups[(p, "high")]} for p in pins})
+    notes = {pin: "; ".join(f"{t.kind}: the control deck's bisected heights (1 mV), lowest over the held states "
+                            f"at their worst alignment ({', '.join(sorted(set(s for s in t.states if s))) or 'immune'})"
+                            for t in tables if t.pin == pin) for pin in {t.pin for t in tables}}
+    text = macro_text(ml, f"wunoise_{ml.cell}_{corner}", arcs, tables, C_DOUT_F, notes)
+    return write_macro_liberty(path, text), check_liberty([path])

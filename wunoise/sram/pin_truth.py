@@ -1,0 +1,218 @@
+"""Truth on the macro's pins: bisected immunity curves, the worst alignment, the check of the
+control deck against the chain, and the control deck's setup times (the Liberty host arcs).
+
+Every run is one `ngspice -b` with a waveform table (sram/timing.run_chain: the engine's
+cache, no per-run timeout for the chain's ~2 min runs); each verdict compares the run with
+its state's glitch-free reference over the glitched run's own span (pins.trace).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from ..noise.bisection import TOL_V, search_height, widest_first
+from ..sim.engine import Engine
+from ..sim.ngspice import Result, Sim, SimError
+from .pins import (CLK_EDGE_S, DECKS, T_EDGE_S, Netlist, PinSetup, PinState, Verdict, check_reference, dout_read_high,
+                   glitch_start, pin_sim, reference_sim, step_sim, step_stop_time, stop_time, trace, unsettled, verdict)
+from .timing import run_chain
+
+
+@dataclass
+class Runner:
+    """One deck of one held state: its glitch-free reference (checked once), then glitches."""
+    engine: Engine
+    ps: PinSetup
+    st: PinState
+    deck: str
+    net: Netlist
+    ic: str = ""
+    sims: int = 0
+    analysis_s: float = 0.0
+    _ref: list = field(default_factory=list)
+
+    def __post_init__(self) -> None:
+        if self.deck not in DECKS:
+            raise KeyError(f"deck {self.deck!r}: one of {', '.join(DECKS)}")
+
+    def _run(self, sim: Sim) -> Result:
+        cached = self.engine.cache.get(sim.key) is not None
+        res = run_chain(self.engine, sim)
+        if not cached:
+            self.sims += 1
+            self.analysis_s += res.analysis_s
+        return res
+
+    def reference(self) -> list:
+        if not self._ref:
+            sim = reference_sim(self.ps, self.st, self.deck, self.net, self.ic)
+            table = self._run(sim).tables["pins.txt"]
+            first = min(T_EDGE_S, min(glitch_start(self.ps, self.st, a, w) for a in self.st.alignments
+                                      for w in (1e-9,)))
+            ref = trace(table, self.net.probes, self.ps.vdd, first)
+            check_reference(sim.name, self.deck, self.st, ref, dout_read_high(self.ps.facts, self.ps.data),
+                            unsettled(table, self.net.probes, self.ps.vdd, first))
+            self._ref.append(table)
+        return self._ref[0]
+
+    def outcome(self, align: float, width_s: float, height_v: float) -> Verdict:
+        ref = self.reference()
+        sim = pin_sim(self.ps, self.st, self.deck, self.net, self.ic, align, width_s, height_v)
+        start = max(glitch_start(self.ps, self.st, align, width_s), 0.0)
+        end = stop_time(self.ps, self.st, self.deck, align, width_s)
+        vdd = self.ps.vdd
+        got = trace(self._run(sim).tables["pins.txt"], self.net.probes, vdd, start, end)
+        return verdict(self.deck, got, trace(ref, self.net.probes, vdd, start, end))
+
+
+@dataclass(frozen=True)
+class PinPoint:
+    pin: str
+    state: str
+    polarity: str
+    deck: str
+    align: float
+    width_s: float
+    height_v: float | None  # smallest violating height (TOL_V); None: immune within the rail
+    wrong_out: bool | None  # chain deck: at that height, A_DOUT differs from the glitch-free run
+    cell_flip: bool | None  # chain deck: a cell ends differently
+    access: int | None  # wordline (chain) or ECLK (control) rises less the glitch-free run's, at that height
+    sims: int
+
+
+def bisect_width(run: Runner, align: float, width_s: float, guess: float | None,
+                 floor: float | None) -> PinPoint:
+    cache: dict[float, Verdict] = {}
+    before = run.sims
+
+    def flips(h: float) -> bool:
+        h = round(h, 6)
+        if h not in cache:
+            cache[h] = run.outcome(align, width_s, h)
+        return cache[h].violation
+
+    hi = search_height(flips, lambda h: round(h, 6) in cache, run.ps.vdd, guess, max(floor or 0.0, 0.0))
+    st = run.st
+    if hi is None:
+        return PinPoint(st.pin, st.state, st.polarity, run.deck, align, width_s, None, None, None, None,
+                        run.sims - before)
+    v = cache[round(hi, 6)]
+    return PinPoint(st.pin, st.state, st.polarity, run.deck, align, width_s, round(hi, 6), v.wrong_out,
+                    v.cell_flip, v.access, run.sims - before)
+
+
+def curve(run: Runner, align: float, widths_s: list[float]) -> list[PinPoint]:
+    """Widest first (noise/bisection.widest_first): a narrower glitch needs at least the wider
+    one's height, so that less TOL_V is the floor."""
+    return [p for _, p in widest_first(widths_s, lambda w, g, f: bisect_width(run, align, w, g, f),
+                                       lambda p: p.height_v, run.ps.vdd)]
+
+
+def worst_alignment(run: Runner, widths_s: list[float]) -> tuple[float, list[PinPoint]]:
+    """Each alignment bisected at the first of widths_s where one is not immune within the
+    rail; the alignment with the lowest threshold (immune counts as the rail)."""
+    pts: list[PinPoint] = []
+    for w in widths_s:
+        guess = None  # the last finite answer at this width: the next alignment's search starts there
+        for a in run.st.alignments:
+            pts.append(bisect_width(run, a, w, guess, None))
+            guess = pts[-1].height_v if pts[-1].height_v is not None else guess
+        if any(p.height_v is not None for p in pts):
+            break
+    best = min(pts, key=lambda p: math.inf if p.height_v is None else p.height_v)
+    return best.align, pts
+
+
+@dataclass(frozen=True)
+class Agreement:
+    """The chain at the control deck's bracket: its threshold to TOL_V where they differ."""
+    pin: str
+    state: str
+    align: float
+    width_s: float
+    control_v: float | None
+    chain_v: float | None
+    diff_mv: float | None
+    wrong_out: bool | None
+    cell_flip: bool | None
+    access: int | None
+    sims: int
+
+
+def agree(chain: Runner, control: PinPoint) -> Agreement:
+    """Run the chain at the control deck's answer h and at h - TOL_V: the same two verdicts
+    put the chain's threshold in the same 1 mV bracket; otherwise bisect the chain from there.
+    An immune control point is checked at the rail."""
+    before = chain.sims
+    w, a = control.width_s, control.align
+    if control.height_v is None:
+        v = chain.outcome(a, w, chain.ps.vdd)
+        h = None if not v.violation else chain.ps.vdd
+        return Agreement(control.pin, control.state, a, w, None, h, None if h is None else math.inf, v.wrong_out,
+                         v.cell_flip, v.access, chain.sims - before)
+    h = control.height_v
+    top, below = chain.outcome(a, w, h), chain.outcome(a, w, round(h - TOL_V, 6))
+    if top.violation and not below.violation:
+        ch, v = h, top
+    else:
+        p = bisect_width(chain, a, w, h, None)
+        ch = p.height_v
+        v = Verdict(True, p.wrong_out, p.cell_flip, p.access or 0) if ch is not None else top
+    diff = None if ch is None else round((ch - h) * 1e3, 3)
+    return Agreement(control.pin, control.state, a, w, h, ch, diff, v.wrong_out, v.cell_flip, v.access,
+                     chain.sims - before)
+
+
+# --- setup times: the Liberty host arcs of the sampled pins ------------------------------
+
+SETUP_SPAN_S = (-0.6e-9, 0.6e-9)  # the enable's change before the clock edge: after it, long before it
+SETUP_TOL_S = 2e-12
+
+
+def setup_time(run: Runner) -> float:
+    """The control deck's setup time of a sampled pin for the change its state's glitch makes
+    (held low: the rising input, rise_constraint): the least time before the clock edge (50 %
+    to 50 %, both CLK_EDGE_S ramps) at which the control still issues the access of the new
+    value (a verdict against the held state's glitch-free run), bisected to SETUP_TOL_S."""
+    def captured(before_s: float) -> bool:
+        ref = run.reference()
+        sim = step_sim(run.ps, run.st, run.deck, run.net, run.ic, before_s)
+        start = T_EDGE_S - max(before_s, 0.0) - 10e-12
+        got = trace(run._run(sim).tables["pins.txt"], run.net.probes, run.ps.vdd, start)
+        end = step_stop_time(run.deck)
+        return verdict(run.deck, got, trace(ref, run.net.probes, run.ps.vdd, start, end)).violation
+
+    after, before = SETUP_SPAN_S
+    if captured(after) or not captured(before):
+        raise SimError(f"{run.ps.facts.macro}-{run.deck}-{run.st.pin}-{run.st.state}-setup", None,
+                       f"the change is captured {after * 1e9:g} ns before the edge, or not at {before * 1e9:g} ns")
+    while before - after > SETUP_TOL_S:
+        mid = (after + before) / 2
+        if captured(mid):
+            before = mid
+        else:
+            after = mid
+    return before
+
+
+def dout_arc(run: Runner, slew: dict[bool, tuple[float, float]]) -> dict[str, float | bool]:
+    """Clock to A_DOUT[0] in the chain's glitch-free read: from the clock edge's 50 % to
+    A_DOUT's, and its transition between the Liberty header's slew thresholds (slew[rising]:
+    lower and upper, fractions of VDD)."""
+    data = np.array(run.reference())
+    k = [name for name, _ in run.net.probes].index("dout")
+    t, v, vdd = data[:, 0], data[:, 2 * k + 1], run.ps.vdd
+    edge = T_EDGE_S + CLK_EDGE_S / 2
+    rising = bool(v[-1] > vdd / 2)
+
+    def cross(frac: float) -> float:
+        level = frac * vdd
+        for i in range(1, len(t)):
+            a, b = v[i - 1], v[i]
+            if t[i] > edge and ((rising and a < level <= b) or (not rising and a > level >= b)):
+                return float(t[i - 1] + (t[i] - t[i - 1]) * (level - a) / (b - a))
+        raise SimError(f"{run.ps.facts.macro}-dout", None, f"A_DOUT[0] does not cross {frac:g} VDD after the edge")
+
+    lower, upper = slew[rising]
+    return dict(rising=rising, delay_s=cross(0.5) - edge, transition_s=abs(cross(upper) - cross(lower)))
