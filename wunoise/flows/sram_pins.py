@@ -26,13 +26,13 @@ from ..liberty.checks import CheckResult, check_liberty
 from ..liberty.macro import MacroArcs, MacroLiberty, macro_text, read_macro_liberty, write_macro_liberty
 from ..liberty.writer import LibertyError, noise_tables
 from ..sim.engine import Engine
-from ..sim.ngspice import SimError
 from ..sram import cdl
 from ..sram.cdl import SRAM_DIR
 from ..sram.capacitance import wire_caps
 from ..sram.macro import macro_facts, operating_conditions
 from ..sram.pin_truth import Runner, agree, curve, dout_arc, setup_time, worst_alignment
-from ..sram.pins import STATES, W_MAX_S, PinSetup, PinState, control_netlist, find_state, full_netlist
+from ..sram.pins import (STATES, W_MAX_S, PinSetup, PinState, control_netlist, find_state, full_netlist,
+                         within_phase)
 from ..sram.timing import chain_sim, read_timing, run_chain
 
 W_MIN_S = 20e-12
@@ -40,7 +40,8 @@ N_WIDTHS = 8
 ALIGN_FROM_S = 0.1e-9  # the alignment sweep's width: the first on the grid from here where a state is not immune
 C_DOUT_F = 5e-15  # on A_DOUT[0]: the column deck's output load (sram/column.py c_out_f)
 # the chain checks: (pin, state, width index on the grid); the most expensive runs (~1-3 min each)
-CHECKS = (("A_CLK", "idle_read", 5), ("A_CLK", "idle_read", 7), ("A_WEN", "read", 5), ("A_MEN", "read", 5))
+CHECKS = (("A_CLK", "idle_read", 5), ("A_CLK", "idle_read", 7), ("A_CLK", "read", 5), ("A_WEN", "read", 5),
+          ("A_MEN", "read", 5))
 
 
 @dataclass(frozen=True)
@@ -111,10 +112,13 @@ def run_pins(cfg: PinsConfig) -> dict[str, object]:
                 st = replace(st, sample_s=-setup)
                 run = Runner(engine, ps, st, "control", control, sims=run.sims, analysis_s=run.analysis_s)
             if len(st.alignments) > 1:
-                align, sweep = worst_alignment(run, [w for w in grid if w >= ALIGN_FROM_S])
+                fit = [w for w in grid if w >= ALIGN_FROM_S
+                       and all(within_phase(ps, st, a, w) for a in st.alignments)]
+                align, sweep = worst_alignment(run, fit)
             else:
                 align, sweep = st.alignments[0], []
-            return st, curve(run, align, grid), sweep, setup, run.sims, run.analysis_s
+            return st, curve(run, align, [w for w in grid if within_phase(ps, st, align, w)]), sweep, setup, \
+                run.sims, run.analysis_s
 
         found = engine.map(one_state, states, "sram-pins control")
         used = {(st.pin, st.state): st for st, *_ in found}
@@ -146,9 +150,18 @@ def run_pins(cfg: PinsConfig) -> dict[str, object]:
     replace_atomically(d / "curves.csv", lambda p: cdf.drop(columns=["width_s"]).to_csv(p, index=False))
     replace_atomically(d / "alignments.csv", lambda p: pd.DataFrame([asdict(p) for p in sweeps]).to_csv(p, index=False))
     replace_atomically(d / "agreement.csv", lambda p: adf.to_csv(p, index=False))
-    setup_rows = [dict(pin=p, change="rise" if pol == "low" else "fall", setup_ns=s * 1e9) for (p, pol), s in setups.items()]
+    setup_rows = [dict(pin=p, change="rise" if pol == "low" else "fall", setup_ns=s * 1e9)
+                  for (p, pol), s in setups.items()]
     replace_atomically(d / "setup.csv", lambda p: pd.DataFrame(setup_rows).to_csv(p, index=False))
-    lib_path, check = write_liberty(cfg, ml, ps, cdf, setups, reads)
+    # where the chain's truth stayed immune at the control deck's height, say so beside the table
+    caveats: dict[str, list[str]] = {}
+    for a in agreements:
+        if a.control_v is not None and a.chain_v is None:
+            caveats.setdefault(a.pin, []).append(
+                f"{a.state}: at {a.width_s * 1e9:.3g} ns the chain's truth is immune within the rail at this height "
+                f"(wordline rises {a.access:+d}): its heights bound the access change, not a violation of these "
+                "held data")
+    lib_path, check = write_liberty(cfg, ml, ps, cdf, setups, reads, {k: "; ".join(v) for k, v in caveats.items()})
     facts = dict(macro=cfg.macro, corner=cfg.corner, vdd=ps.vdd, temperature=ps.temp, data=cfg.data,
                  widths_ns=[w * 1e9 for w in grid], clk_to_dout_chain_ns=ps.clk_to_dout_s * 1e9,
                  control_devices=control.devices, chain_devices=full.devices,
@@ -166,17 +179,19 @@ def shipped_path(cfg: PinsConfig) -> Path:
 
 
 def write_liberty(cfg: PinsConfig, ml: MacroLiberty, ps: PinSetup, cdf: pd.DataFrame, setups: dict,
-                  reads: dict) -> tuple[Path, CheckResult]:
-    return liberty_from(ml, cfg.corner, ps.vdd, cdf, setups, reads, cfg.dir / f"{cfg.macro}_wunoise_{cfg.corner}.lib")
+                  reads: dict, caveats: dict[str, str]) -> tuple[Path, CheckResult]:
+    return liberty_from(ml, cfg.corner, ps.vdd, cdf, setups, reads, cfg.dir / f"{cfg.macro}_wunoise_{cfg.corner}.lib",
+                        caveats)
 
 
 def liberty_from(ml: MacroLiberty, corner: str, vdd: float, cdf: pd.DataFrame, setups: dict, reads: dict,
-                 path: Path) -> tuple[Path, CheckResult]:
+                 path: Path, caveats: dict[str, str] | None = None) -> tuple[Path, CheckResult]:
     """The macro Liberty from curves (curves.csv's columns), setup times ({(pin, polarity): s})
     and the two reads ({data: dout_arc's dict}); then OpenSTA reads it (a Warning/Error line
-    fails). Tables: lowest over a pin's states at each width, as the cells'."""
+    fails). Tables: lowest over a pin's states at each width, as the cells'. caveats: a note per
+    pin, written beside its tables."""
     rows = cdf.assign(cell=ml.cell, immune_within_rail=cdf.height_v.isna(),
-                      state=cdf.state + " a=" + cdf.align.map(lambda a: f"{a:g}"))
+                      state=cdf.state + " a=" + cdf["align"].map(lambda a: f"{a:g}"))
     tables = noise_tables(rows, vdd)
     pins = sorted({p for p, _ in setups})
     missing = [p for p in pins if (p, "low") not in setups or (p, "high") not in setups]
@@ -190,5 +205,7 @@ def liberty_from(ml: MacroLiberty, corner: str, vdd: float, cdf: pd.DataFrame, s
     notes = {pin: "; ".join(f"{t.kind}: the control deck's bisected heights (1 mV), lowest over the held states "
                             f"at their worst alignment ({', '.join(sorted(set(s for s in t.states if s))) or 'immune'})"
                             for t in tables if t.pin == pin) for pin in {t.pin for t in tables}}
+    for pin, text in (caveats or {}).items():
+        notes[pin] = f"{notes.get(pin, '')}; {text}"
     text = macro_text(ml, f"wunoise_{ml.cell}_{corner}", arcs, tables, C_DOUT_F, notes)
     return write_macro_liberty(path, text), check_liberty([path])

@@ -65,7 +65,9 @@ def write_pins_report(run_dir: Path, path: Path) -> Path:
              "that changes the access the control block issues (ECLK, RCLK or WCLK crossing VDD/2 differently from "
              "the glitch-free run), bisected to 1 mV per base width; `immune`: not even a full-rail glitch. "
              "Alignment: A_CLK held high, the peak at the clock edge + a x clock-to-A_DOUT "
-             f"({facts['clk_to_dout_chain_ns']:.2f} ns); sampled enables, the peak - the clock edge (s).", "",
+             f"({facts['clk_to_dout_chain_ns']:.2f} ns), widths that would start before the edge left out; sampled "
+             "enables, the peak - the sampling instant (s), the clock edge less the setup time below. "
+             "Runs: the decks the curve needed.", "",
              md_table(pd.DataFrame(rows)), "", f"![curves]({fig.relative_to(path.parent)})", ""]
     if sweep is not None and len(sweep):
         s = sweep.assign(width_ns=(sweep.width_s * 1e9).round(3), height=sweep.height_v.map(_h))
@@ -79,9 +81,10 @@ def write_pins_report(run_dir: Path, path: Path) -> Path:
                   "deck's answer h and h - 1 mV; the same two verdicts put its threshold in the same 1 mV "
                   "bracket (diff 0), otherwise it is bisected. Its truth: A_DOUT[0] differs from the glitch-free "
                   "run (wrong_out) or a cell ends differently (cell_flip); `access`: wordline rises less the "
-                  "glitch-free run's (+1 a spurious access, -1 a missed one).", "",
+                  "glitch-free run's (+1 a spurious access, -1 a missed one) at chain_v (at h where the chain is immune); "
+                  "access_bracket: the chain's wordline events change between h - 1 mV and h.", "",
                   md_table(a[["pin", "state", "align", "width_ns", "control_v", "chain_v", "diff_mv", "wrong_out",
-                              "cell_flip", "access", "sims"]]), ""]
+                              "cell_flip", "access", "access_bracket", "sims"]]), ""]
     lines += ["## Liberty", "",
               f"`{Path(facts['liberty']).name}`: the shipped header's units and the pins' directions, our "
               "noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: "

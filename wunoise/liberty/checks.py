@@ -131,7 +131,8 @@ def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
                         values = g.get("values")
                         rows = values if isinstance(values, list) else [values]
                         what = "/".join(key[:2]) + f" {kind}"
-                        out[key] = {"index_1": _table_floats(lib_path, g.get("index_1"), what),
+                        out[key] = {"index_1": (_table_floats(lib_path, g.get("index_1"), what)
+                                                if g.get("index_1") is not None else []),  # a scalar table
                                     "index_2": (_table_floats(lib_path, g.get("index_2"), what)
                                                 if g.get("index_2") is not None else []),
                                     "values": [_table_floats(lib_path, r, what) for r in rows]}

@@ -170,7 +170,8 @@ def _dout_arc(w: Writer, ctx: LibraryContext, arcs: MacroArcs, noise: list[Noise
 def _setup_arc(w: Writer, ctx: LibraryContext, pin: str, setup: Mapping[str, float], noise: list[NoiseTable],
                note: str) -> None:
     w.comment(f"setup of {pin} to A_CLK rising: the control deck's, the least time before the edge (50 % to "
-              f"50 %, 50 ps ramps) at which the control still issues the new value's access; one point")
+              f"50 %, 50 ps ramps) at which the control still issues the new value's access; one point. It "
+              f"hosts the noise tables: a capture criterion of the control block, not a sign-off setup time")
     w.open("timing")
     w.attr("related_pin", '"A_CLK"')
     w.attr("timing_type", "setup_rising")

@@ -11,11 +11,13 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+
 from ..noise.bisection import TOL_V, search_height, widest_first
 from ..sim.engine import Engine
 from ..sim.ngspice import Result, Sim, SimError
-from .pins import (CLK_EDGE_S, DECKS, T_EDGE_S, Netlist, PinSetup, PinState, Verdict, check_reference, dout_read_high,
-                   glitch_start, pin_sim, reference_sim, step_sim, step_stop_time, stop_time, trace, unsettled, verdict)
+from .pins import (CLK_EDGE_S, DECKS, T_EDGE_S, W_MAX_S, Netlist, PinSetup, PinState, Verdict, check_reference,
+                   dout_read_high, glitch_start, pin_sim, reference_sim, step_sim, step_stop_time, stop_time, trace,
+                   unsettled, verdict)
 from .timing import run_chain
 
 
@@ -31,15 +33,18 @@ class Runner:
     sims: int = 0
     analysis_s: float = 0.0
     _ref: list = field(default_factory=list)
+    _keys: set = field(default_factory=set)  # decks counted
 
     def __post_init__(self) -> None:
         if self.deck not in DECKS:
             raise KeyError(f"deck {self.deck!r}: one of {', '.join(DECKS)}")
 
     def _run(self, sim: Sim) -> Result:
-        cached = self.engine.cache.get(sim.key) is not None
+        """Every deck the answers need is counted once with its ngspice analysis time, cached or
+        not (the cache keeps it), so a warm rerun reports the cold cost."""
         res = run_chain(self.engine, sim)
-        if not cached:
+        if sim.key not in self._keys:
+            self._keys.add(sim.key)
             self.sims += 1
             self.analysis_s += res.analysis_s
         return res
@@ -48,8 +53,7 @@ class Runner:
         if not self._ref:
             sim = reference_sim(self.ps, self.st, self.deck, self.net, self.ic)
             table = self._run(sim).tables["pins.txt"]
-            first = min(T_EDGE_S, min(glitch_start(self.ps, self.st, a, w) for a in self.st.alignments
-                                      for w in (1e-9,)))
+            first = min(T_EDGE_S, min(glitch_start(self.ps, self.st, a, W_MAX_S) for a in self.st.alignments))
             ref = trace(table, self.net.probes, self.ps.vdd, first)
             check_reference(sim.name, self.deck, self.st, ref, dout_read_high(self.ps.facts, self.ps.data),
                             unsettled(table, self.net.probes, self.ps.vdd, first))
@@ -137,20 +141,22 @@ class Agreement:
     wrong_out: bool | None
     cell_flip: bool | None
     access: int | None
+    access_bracket: bool | None  # the chain's wordline rises change between h - TOL_V and h
     sims: int
 
 
 def agree(chain: Runner, control: PinPoint) -> Agreement:
     """Run the chain at the control deck's answer h and at h - TOL_V: the same two verdicts
     put the chain's threshold in the same 1 mV bracket; otherwise bisect the chain from there.
-    An immune control point is checked at the rail."""
+    Its wordline events are judged on the same bracket (a spurious or missed access there, and
+    not below). An immune control point is checked at the rail."""
     before = chain.sims
     w, a = control.width_s, control.align
     if control.height_v is None:
         v = chain.outcome(a, w, chain.ps.vdd)
         h = None if not v.violation else chain.ps.vdd
         return Agreement(control.pin, control.state, a, w, None, h, None if h is None else math.inf, v.wrong_out,
-                         v.cell_flip, v.access, chain.sims - before)
+                         v.cell_flip, v.access, None, chain.sims - before)
     h = control.height_v
     top, below = chain.outcome(a, w, h), chain.outcome(a, w, round(h - TOL_V, 6))
     if top.violation and not below.violation:
@@ -161,7 +167,7 @@ def agree(chain: Runner, control: PinPoint) -> Agreement:
         v = Verdict(True, p.wrong_out, p.cell_flip, p.access or 0) if ch is not None else top
     diff = None if ch is None else round((ch - h) * 1e3, 3)
     return Agreement(control.pin, control.state, a, w, h, ch, diff, v.wrong_out, v.cell_flip, v.access,
-                     chain.sims - before)
+                     top.access != 0 and below.access == 0, chain.sims - before)
 
 
 # --- setup times: the Liberty host arcs of the sampled pins ------------------------------

@@ -311,6 +311,14 @@ def peak_time(ps: PinSetup, st: PinState, align: float) -> float:
     return T_EDGE_S
 
 
+def within_phase(ps: PinSetup, st: PinState, align: float, width_s: float) -> bool:
+    """A_CLK held high: the glitch starts after the clock edge (a wider one, its peak where the
+    alignment puts it, would begin while the clock is still low)."""
+    if st.sampled or not st.edge:
+        return True
+    return glitch_start(ps, st, align, width_s) >= T_EDGE_S + CLK_EDGE_S
+
+
 def stop_time(ps: PinSetup, st: PinState, deck: str, align: float, width_s: float) -> float:
     end = max(T_EDGE_S, peak_time(ps, st, align) + width_s / 2) + AFTER_S[deck]
     return math.ceil(end / SPAN_QUANTUM_S - 1e-9) * SPAN_QUANTUM_S

@@ -79,17 +79,20 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
 - `wunoise/liberty/`: the writer (`writer.py`), the checks of what it wrote (`checks.py`), what a
   noise table may hold (`noise_limits.py`: finite, positive, at most VDD, non-increasing in width;
   checked on every table written or read), noise-table playback (`noise_playback.py`), planted
-  faults (`faults.py`).
+  faults (`faults.py`), a macro's Liberty (`macro.py`).
 - `wunoise/sram/`: the sg13g2_sram bitline pass (issue 15; README "SRAM bitlines"): CDL to ngspice
   (`cdl.py`), circuit facts (`macro.py`), keepers (`keepers.py`), C_BL by magic (`capacitance.py`), the
-  read chain (`chain.py`, `timing.py`), the column deck (`column.py`), truth (`truth.py`), rules (`rules.py`).
+  read chain (`chain.py`, `timing.py`), the column deck (`column.py`), truth (`truth.py`), rules (`rules.py`);
+  the macro's own pins (README "SRAM macro pins"): held states, the control deck and verdicts (`pins.py`),
+  curves, alignments, the chain check and setup times (`pin_truth.py`).
 - `wunoise/tools/`: OpenSTA (`opensta.py`, Tcl in `tcl/`), Yosys (`yosys.py`), magic (`magic.py`)
   and netgen (`netgen.py`) runs; the
   Makefile's standard-library scripts: the prerequisite check (`prereq.py`) and `UNMET.md`'s rows
   and release guard (`unmet.py`).
 - `wunoise/flows/`: the orchestrators: the study (`study.py`), keeper sweep (`keeper.py`), ring
   oscillators (`ro.py`), corners (`corners.py`), the two views compared (`views.py`), the bench (`bench.py`), the held start against the
-  reference path (`compare_paths.py`), and the folder lock
+  reference path (`compare_paths.py`), the SRAM passes (`sram.py`, `sram_report.py`; a macro's pins: `sram_pins.py`,
+  `sram_pins_report.py`), and the folder lock
   (`lock.py`): one study (study, timing, liberty, playback), one keeper run (keeper-sweep, ro) and one
   bench at a time per corner folder; a second is refused naming the first (pid, command, start),
   a lock of a dead pid is taken over with a warning. Other kinds and corners still share `out/`.
@@ -859,6 +862,131 @@ the read window fail it; 0 with the chain of 2026-12-16, 1 with the selected-col
 49.8 min with `taskset -c 0,1` while the 8-core machine ran at load 25-29 (238 column-deck runs,
 2 466 s of ngspice analysis, the chain included): over the 6-8 min budget, UNMET.md.
 `WUNOISE_SRAM_OUT=<folder>` reuses an earlier sample's folder and cache (as `WUNOISE_CI_OUT`).
+
+## SRAM macro pins (`wunoise sram-pins`, `make sram-pins`, issue 15 item 7)
+
+    wunoise sram-pins [--macro RM_IHPSG13_1P_64x64_c2_bm_bist] [--corner typ] [--pins A_CLK A_MEN A_REN A_WEN]
+                      [--widths 8] [--report reports/sram_pins.md] [--jobs N]
+    make sram-pins                   # the small macro at typ
+
+Glitches on the macro's own control pins, written as Liberty noise_immunity groups on those pins
+(`wunoise/sram/pins.py`, `pin_truth.py`, `wunoise/liberty/macro.py`, `wunoise/flows/sram_pins.py`),
+into `out/sram_pins/<macro>/<corner>/` (`curves.csv`, `alignments.csv`, `agreement.csv`,
+`setup.csv`, `facts.json`, `<macro>_wunoise_<corner>.lib`) and `reports/sram_pins.md`.
+
+**Which pins can hurt, from the netlist.** The control block is the instance on A_CLK (`*_CTRL`).
+A_CLK passes a mux and a delay cell (ck_dly) into a latch clock gate (`CGATEPX4`, transparent while
+its clock is low) whose enable is (A_REN | A_WEN) & A_MEN, giving ACLK_N; ACLK_N clocks the
+address registers and a toggle flop (PULSE_O) whose output runs through the delay loop (DLYH,
+the A_DLY mux, DLYL) back to an XOR: the access pulse ECLK, and RCLK/WCLK, the pulse gated by
+A_REN/A_WEN captured in flops on the inverted ck_dly. A_WEN & A_MEN also gate the data clock
+DCLK through a second clock gate on the undelayed clock. So A_MEN, A_REN and A_WEN are used only
+through clock-gate latches and flops: sampled at the rising edge, never combinationally during
+the access (measured too: a step on them 0.3 ns after the edge changes nothing). Any ACLK_N edge
+that toggles PULSE_O starts a full access whatever the width of the glitch that made it. A_DLY
+(the delay mux, combinational in the access pulse's path) and the address and data pins were not
+studied.
+
+**Held states** (`pins.STATES`; every read-column cell stores 1, A_DIN 0, every bit-mask pin on,
+address 0, A_DLY = 1, BIST off; `noise_immunity_low`: the pin held low, a rising glitch):
+A_CLK held low between accesses with a read enabled (a rising glitch clocks a spurious read) or a
+write enabled (a spurious write); A_CLK held high in a read (a falling glitch during the access,
+its peak at the edge + 0.25/0.5/0.75 x clock-to-A_DOUT, toggles the pulse again: a second
+access); A_MEN and A_REN held low with the other enables set for a read (a rising glitch at the
+edge: a spurious read) and held high in a read (a falling glitch: the read is missed); A_WEN held
+low in a read (the read also writes A_DIN) and held high in a write (the write is missed). For the
+sampled pins the glitch's peak is aligned to the *sampling instant* the setup bisection finds
+(below) and offset by -50, 0, +50 ps; the worst offset (lowest height at the first width from
+0.1 ns where one is not immune) gets the curve.
+
+**Two decks, both `uic` like the read chain** (`wunoise/sim/decks/sram_pins.sp`; the delay loop
+settles from `uic` by 1.7 ns, so the clock edge is at 4.0 ns and no probe may cross VDD/2
+between 1.9 ns and the first glitch, an error naming the deck otherwise):
+- the **chain**: the read chain's netlist (README "SRAM bitlines": the whole control chain,
+  the selected column's cells whole, bit 0's column control whole) with 5 fF on A_DOUT[0], the
+  sense amplifier's output latch and A_DOUT[0] set by `.ic` to the value a read of the other data
+  returned (so a read shows). Its **truth**: A_DOUT[0] crosses VDD/2 differently from the glitch-free
+  run or ends elsewhere (`wrong_out`), or a whole cell ends differently (`cell_flip`); separately the
+  wordlines' rising crossings less the glitch-free run's (`access`: +1 a spurious access, -1 a
+  missed one). 3 905 device instances, 45-60 s of analysis per run at 64x64 typ.
+- the **control deck**: the control block and its delay loop whole, every other top-level instance
+  the gate load it puts on the nets they drive, merged over the macro into one device per net and
+  kind (334 device instances; per instance, as the chain's input loads, it was 2 951 and 20 s a run:
+  the 64 column controls' loads); ~4 s a run. Its verdict: ECLK, RCLK or WCLK crosses VDD/2
+  differently from the glitch-free run or ends elsewhere (the access the control issues differs).
+Each state's glitch-free run is checked first (idle: no access; read: one wordline, A_DOUT ends at
+the read value from the other one; write: the addressed cell flips), else an error naming its deck.
+
+**Truth by bisection** (`pin_truth.curve`: noise/bisection.py's `widest_first`/`search_height`,
+1 mV) per width on a log grid from 20 ps to 4 ns (8 widths), triangular glitches from the held
+level toward the other rail, on the control deck; the chain is run at the control deck's answer
+h and h - 1 mV on a few points (`CHECKS` in flows/sram_pins.py; the same two verdicts put its
+threshold in the same 1 mV bracket, else it is bisected).
+
+**Liberty** (`liberty/macro.py`): from the shipped macro Liberty we read the units, thresholds,
+nominal PVT, operating conditions, bus types and every pin's direction and clock flag; no table.
+The noise tables are the lowest height over a pin's held states per width (as the cells'), at one
+load point (the 5 fF on A_DOUT[0]). They sit in timing groups of our own scalar arcs: A_CLK's in
+the A_DOUT bus's `rising_edge` arc from A_CLK (cell_rise/cell_fall and the transitions between
+the header's 30/70 % slew thresholds, from the chain's glitch-free reads of 1 and of 0: the
+chain with every cell storing 0 is the second), the enables' in a `setup_rising` arc to A_CLK
+whose rise/fall_constraint are the control deck's setup times (the least time before the edge, 50
+% to 50 % with 50 ps ramps, at which the control still issues the new value's access, bisected to
+2 ps). OpenSTA needs a table model in a timing group (warning 1311 on noise tables alone) and the
+transitions on a delay arc (1210), measured. `liberty/checks.read_tables` now reads bus groups too,
+so the noise tables on A_DOUT are held to noise_limits like the cells'.
+
+**Measured** (2026-12-17, RM_IHPSG13_1P_64x64_c2_bm_bist at typ, 1.2 V, 25 C, ngspice-45, one
+pinned core of the shared 8-core machine at load 12-20; `reports/sram_pins.md`, the curves figure
+`reports/figures/sram_pins_RM_IHPSG13_1P_64x64_c2_bm_bist_typ.png`). Thresholds at the worst
+alignment, V, at 0.41 / 0.88 / 4 ns base width (the control deck; all eight widths in the report):
+
+| pin | held state | table | 0.41 ns | 0.88 ns | 4 ns | chain's truth there |
+|---|---|---|---|---|---|---|
+| A_CLK | low, read enabled | noise_immunity_low | 1.180 | 0.897 | 0.714 | A_DOUT switches (a spurious read), 0.0 mV from the control deck at 0.88 and 4 ns |
+| A_CLK | low, write enabled | noise_immunity_low | 1.190 | 0.899 | 0.714 | (a spurious write; not run in the chain) |
+| A_CLK | high in a read (a = 0.5) | noise_immunity_high | immune | 0.883 | (1.88 ns: 0.753) | a second access (+1 wordline) at the control deck's height, but A_DOUT and the cells unchanged up to the rail at 0.88 ns |
+| A_MEN | low (a spurious read) | noise_immunity_low | 1.061 | 0.871 | 0.724 | |
+| A_MEN | high in a read (missed) | noise_immunity_high | 1.139 | 0.918 | 0.721 | A_DOUT stays wrong (no wordline), the chain 0.9169 V: -0.9 mV |
+| A_REN | low (a spurious read) | noise_immunity_low | 1.057 | 0.870 | 0.724 | |
+| A_REN | high in a read (missed) | noise_immunity_high | 1.084 | 0.867 | 0.705 | |
+| A_WEN | low in a read (writes) | noise_immunity_low | 1.052 | 0.886 | 0.735 | no cell flip up to the rail at 0.88 ns |
+| A_WEN | high in a write (missed) | noise_immunity_high | 1.102 | 0.872 | 0.707 | |
+
+Every pin is immune within the rail up to 194 ps: the clock passes a mux and a delay cell before
+the clock gate (a full-rail 376 ps triangle on A_CLK does not move ACLK_N), and the enables are
+captured through the same delayed clock. The violation: on A_CLK held low, ECLK/RCLK (or WCLK)
+pulse once more, a full access (the toggle flop), and A_DOUT switches to the stored value (the
+chain: `wrong_out`, wordline rises +1); on A_MEN held high the read's access is lost (wordline -1)
+and A_DOUT keeps the other value. **The control deck against the chain**: within 1 mV where the
+chain's truth follows the access the control deck judges (A_CLK held low at 0.88 and 4 ns: 0.0
+mV; A_MEN held high at 0.88 ns: -0.9 mV, the chain lower); so the stated tolerance is the 1 mV
+bisection step. Where the changed access is harmless for the held data, the control deck's
+heights are a bound, not the truth: A_CLK held high (a second read of the same word returns the
+same value: wordline +1 at the control deck's height, no A_DOUT change up to the rail) and A_WEN
+held low in a read (no cell flips up to the rail: the write's data and mask come from registers
+clocked by DCLK, whose clock gate samples at the undelayed edge ~175 ps before the WCLK flops, so
+this glitch writes their earlier contents, here from the `uic` start, not A_DIN; read from the
+netlist, not probed). With the address changed after the hold time, or a previous write's data in
+those registers, both would be violations; neither history was simulated. The Liberty writes the
+control deck's heights for both (their comment says so).
+Setup times (the control deck's capture, ps, rise/fall): A_MEN -60/+43, A_REN -70/-182, A_WEN
+-178/-176 (the kit's shipped setup tables at their smallest slews are 0.2-0.5 ns larger: they are
+sign-off numbers, ours only host the noise tables). Clock to A_DOUT[0] (5 fF): rise 2.493 ns, fall
+2.430 ns; transitions (30-70 %) 17.7 and 13.9 ps. OpenSTA reads the Liberty clean
+(`check-liberty: ok`); the sample is `samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib`.
+Cost: the control deck 829 decks (3 358 s of ngspice analysis), 51.4 min wall; the chain 27 decks
+(1 822 s), ~32 min wall (about 60-80 s a run; an A_CLK-high run under load 228 s); all on one core.
+Not run: slow and fast, the large macro, A_DLY, the address, data and bit-mask pins, the BIST
+pins; the alignment sweeps ran at one width (A_MEN held high was lowest at the sweep's +50 ps end).
+
+**CI** (`tests/test_sram_pins.py`, ~1.5 min on one loaded core): the control block, its delay loop
+and the clock gate found by code; the Liberty written from the committed curves and host-arc
+numbers (`tests/cases/sram_pins/`, this run's) read clean by OpenSTA with every noise table where
+it belongs and no shipped table or number in it; a curve rising with width refused as one line;
+bad CLI input one line; and the planted fault: the control block's clock-input mux with its NMOS at
+half width moves A_CLK's 4 ns threshold from 0.7137 V to 0.7647 V (+51 mV) (tolerance 2 mV: the 1 mV bisection
+and the 0.6 mV step), while the healthy deck reproduces it to 0.0 mV.
 
 ## Extracted layout views (`--view extracted`, `out/extracted/`, `reports/views.md`)
 
