@@ -67,7 +67,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
         fall_constraint (scalar) {
           values ("-0.175781");
         }
-        /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (write a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0); read: at 0.88 ns the chain's truth is immune within the rail at this height (wordline rises +0): its heights bound the access change, not a violation of these held data */
+        /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (write a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0) */
         /* noise_immunity_high of A_WEN: lowest height over the held states, per width: immune immune immune immune write a=0 write a=0 write a=0 write a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {

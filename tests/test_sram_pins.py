@@ -11,7 +11,7 @@ import pandas as pd
 import pytest
 
 from wunoise.cli import main
-from wunoise.flows.sram_pins import liberty_from, shipped_path, PinsConfig
+from wunoise.flows.sram_pins import PinsConfig, liberty_from, shipped_path
 from wunoise.kit.pdk import CORNERS
 from wunoise.liberty.checks import read_tables
 from wunoise.liberty.macro import read_macro_liberty

@@ -128,10 +128,13 @@ def run_pins(cfg: PinsConfig) -> dict[str, object]:
         control_cost = (sum(f[4] for f in found), sum(f[5] for f in found))
 
         full, ic = full_netlist(ps)
+        loaded = full_netlist(ps, loaded=True)
         chains: dict[tuple[str, str], Runner] = {}
         agreements = []
         for pin, state, k in (c for c in cfg.checks if c[0] in cfg.pins):
-            run = chains.setdefault((pin, state), Runner(engine, ps, used[(pin, state)], "chain", full, ic))
+            st = used[(pin, state)]
+            deck = loaded if st.loaded else (full, ic)
+            run = chains.setdefault((pin, state), Runner(engine, ps, st, "chain", *deck))
             point = next(p for p in curves if (p.pin, p.state) == (pin, state) and p.width_s == grid[k])
             agreements.append(agree(run, point))
         reads = {}

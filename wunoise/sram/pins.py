@@ -71,6 +71,9 @@ class PinState:
     expect: str
     what: str  # what a glitch can do
     sample_s: float = 0.0  # sampled pins: when the control captures the pin, after the clock edge's 50 %
+    # the chain's write data and mask registers hold A_DIN and the mask on, as an earlier write left them
+    # (else they hold what `uic` settled to: a glitch that clocks a write without DCLK writes that)
+    loaded: bool = False
 
     @property
     def sampled(self) -> bool:
@@ -95,7 +98,8 @@ STATES: tuple[PinState, ...] = (
     PinState("A_MEN", "read", "high", 1, 1, 0, True, "read", "a falling glitch at the edge: the read is missed"),
     PinState("A_REN", "idle", "low", 1, 0, 0, True, "idle", "a rising glitch at the edge: a spurious read"),
     PinState("A_REN", "read", "high", 1, 1, 0, True, "read", "a falling glitch at the edge: the read is missed"),
-    PinState("A_WEN", "read", "low", 1, 1, 0, True, "read", "a rising glitch at the edge: the read writes A_DIN"),
+    PinState("A_WEN", "read", "low", 1, 1, 0, True, "read", "a rising glitch at the edge: the read writes",
+             loaded=True),
     PinState("A_WEN", "write", "high", 1, 0, 1, True, "write", "a falling glitch at the edge: the write is missed"),
 )
 
@@ -247,10 +251,11 @@ def merged_loads(subs: dict[str, CdlSubckt], facts: MacroFacts, insts: list, net
     return lines
 
 
-def full_netlist(ps: PinSetup) -> tuple[Netlist, str]:
+def full_netlist(ps: PinSetup, loaded: bool = False) -> tuple[Netlist, str]:
     """The read chain's netlist (sram/chain.py) with c_dout_f on A_DOUT[0], and its .ic: the
     whole cells storing `data`, and the sense amplifier's output latch (with SAE low it holds)
-    and A_DOUT[0] at the value a read of the other data returned, so that a read shows."""
+    and A_DOUT[0] at the value a read of the other data returned, so that a read shows; loaded:
+    the read column control's write data and mask registers (PinState.loaded, _loaded_registers)."""
     f = ps.facts
     p = plan(ps.subs, f)
     subckts, instances, nodes = chain_netlist(ps.subs, f, p, ps.c_bl_f, ps.c_wl_cell_f, ps.data)
@@ -266,11 +271,35 @@ def full_netlist(ps: PinSetup) -> tuple[Netlist, str]:
     ic += [f"v({ctrl}.{net_name(conn[buffered])})={ps.vdd * read_high:g}",
            f"v({ctrl}.{net_name(conn[other])})={ps.vdd * (not read_high):g}",
            f"v({net_name(p.dout_net)})={ps.vdd * (not read_high):g}"]
+    if loaded:
+        ic += _loaded_registers(ps, p.colctrl_inst, ctrl)
     probes = [(f"wl:{n}", f"v({net_name(n)})") for n in p.wl_nets]
     probes.append(("dout", f"v({net_name(p.dout_net)})"))
     t_side = [n for n in nodes if n.rsplit("__", 1)[-1] == net_name(f.bitcell.storage[0])]
     probes += [(f"cell:{n}", f"v({n})") for n in t_side]  # the BLT-side node: high when storing 1
     return Netlist(subckts, instances, tuple(probes), device_count(subckts, instances)), " ".join(ic)
+
+
+def _loaded_registers(ps: PinSetup, colctrl_inst: str, ctrl: str) -> list[str]:
+    """.ic on the slave latch (QI, QIN: it holds while the data clock is low) of the column
+    control's flops whose D comes from A_DIN[0] (to A_DIN's level) and A_BM[0] (on)."""
+    f = ps.facts
+    cc = ps.subs[f.colctrl.name]
+    top = dict(zip(cc.pins, next(i.nets for i in ps.subs[f.macro].instances if i.name == colctrl_inst)))
+    level = {"A_DIN<0>": 1 - ps.data, "A_BM<0>": 1}
+    out = []
+    for inst in cc.instances:
+        pins = ps.subs[inst.ref].pins
+        if not {"D", "QI", "QIN"} <= set(pins):
+            continue
+        conn = dict(zip(pins, inst.nets))
+        if top.get(conn["D"]) in level:
+            v = level[top[conn["D"]]]
+            out += [f"v({ctrl}.{net_name(conn['QI'])})={ps.vdd * v:g}",
+                    f"v({ctrl}.{net_name(conn['QIN'])})={ps.vdd * (1 - v):g}"]
+    if len(out) != 4:
+        raise CdlError(f"{f.colctrl.name}: no data and mask flops on A_DIN[0] and A_BM[0] found ({len(out) // 2})")
+    return out
 
 
 def _sources(ps: PinSetup, st: PinState, pins: tuple[str, ...], glitch: str) -> str:

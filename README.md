@@ -882,7 +882,7 @@ the A_DLY mux, DLYL) back to an XOR: the access pulse ECLK, and RCLK/WCLK, the p
 A_REN/A_WEN captured in flops on the inverted ck_dly. A_WEN & A_MEN also gate the data clock
 DCLK through a second clock gate on the undelayed clock. So A_MEN, A_REN and A_WEN are used only
 through clock-gate latches and flops: sampled at the rising edge, never combinationally during
-the access (measured too: a step on them 0.3 ns after the edge changes nothing). Any ACLK_N edge
+the access (measured too: in every sampled state's setup bisection a change 0.6 ns after the edge, or any later than 0.18 ns, leaves the access clocks as they were). Any ACLK_N edge
 that toggles PULSE_O starts a full access whatever the width of the glitch that made it. A_DLY
 (the delay mux, combinational in the access pulse's path) and the address and data pins were not
 studied.
@@ -950,7 +950,7 @@ alignment, V, at 0.41 / 0.88 / 4 ns base width (the control deck; all eight widt
 | A_MEN | high in a read (missed) | noise_immunity_high | 1.139 | 0.918 | 0.721 | A_DOUT stays wrong (no wordline), the chain 0.9169 V: -0.9 mV |
 | A_REN | low (a spurious read) | noise_immunity_low | 1.057 | 0.870 | 0.724 | |
 | A_REN | high in a read (missed) | noise_immunity_high | 1.084 | 0.867 | 0.705 | |
-| A_WEN | low in a read (writes) | noise_immunity_low | 1.052 | 0.886 | 0.735 | no cell flip up to the rail at 0.88 ns |
+| A_WEN | low in a read (writes) | noise_immunity_low | 1.052 | 0.886 | 0.735 | the cell flips and A_DOUT returns it, 0.0 mV (the data and mask registers loaded) |
 | A_WEN | high in a write (missed) | noise_immunity_high | 1.102 | 0.872 | 0.707 | |
 
 Every pin is immune within the rail up to 194 ps: the clock passes a mux and a delay cell before
@@ -960,25 +960,29 @@ pulse once more, a full access (the toggle flop), and A_DOUT switches to the sto
 chain: `wrong_out`, wordline rises +1); on A_MEN held high the read's access is lost (wordline -1)
 and A_DOUT keeps the other value. **The control deck against the chain**: within 1 mV where the
 chain's truth follows the access the control deck judges (A_CLK held low at 0.88 and 4 ns: 0.0
-mV; A_MEN held high at 0.88 ns: -0.9 mV, the chain lower); so the stated tolerance is the 1 mV
-bisection step. Where the changed access is harmless for the held data, the control deck's
-heights are a bound, not the truth: A_CLK held high (a second read of the same word returns the
-same value: wordline +1 at the control deck's height, no A_DOUT change up to the rail) and A_WEN
-held low in a read (no cell flips up to the rail: the write's data and mask come from registers
-clocked by DCLK, whose clock gate samples at the undelayed edge ~175 ps before the WCLK flops, so
-this glitch writes their earlier contents, here from the `uic` start, not A_DIN; read from the
-netlist, not probed). With the address changed after the hold time, or a previous write's data in
-those registers, both would be violations; neither history was simulated. The Liberty writes the
-control deck's heights for both (their comment says so).
+mV; A_WEN held low in a read at 0.88 ns: 0.0 mV, the cell flips; A_MEN held high at 0.88 ns:
+-0.9 mV, the chain lower); so the stated tolerance is the 1 mV bisection step. A_WEN's write takes
+its data and mask from registers clocked by DCLK, whose clock gate samples at the undelayed edge,
+~175 ps before the flops that make WCLK: a glitch at the WCLK flops' instant writes what those
+registers held before. So that state's chain runs start with them holding A_DIN and the mask on, as
+an earlier write left them (`PinState.loaded`, `.ic` on their slave latches); measured first with
+what `uic` settled them to, no cell flipped up to the rail at 0.88 ns (the write changed nothing).
+Where the changed access is harmless for the held data the control deck's heights are a bound,
+not the truth: A_CLK held high (a second read of the same word returns the same value: wordline +1
+at the control deck's height, no A_DOUT change up to the rail at 0.88 ns); with the address
+changed after the hold time it would read another word (not simulated: every read-column cell
+stores the same value). The Liberty writes the control deck's heights there, its comment says so.
 Setup times (the control deck's capture, ps, rise/fall): A_MEN -60/+43, A_REN -70/-182, A_WEN
 -178/-176 (the kit's shipped setup tables at their smallest slews are 0.2-0.5 ns larger: they are
 sign-off numbers, ours only host the noise tables). Clock to A_DOUT[0] (5 fF): rise 2.493 ns, fall
 2.430 ns; transitions (30-70 %) 17.7 and 13.9 ps. OpenSTA reads the Liberty clean
 (`check-liberty: ok`); the sample is `samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib`.
-Cost: the control deck 829 decks (3 358 s of ngspice analysis), 51.4 min wall; the chain 27 decks
-(1 822 s), ~32 min wall (about 60-80 s a run; an A_CLK-high run under load 228 s); all on one core.
+Cost: the control deck 829 decks (3 358 s of ngspice analysis), 51.4 min wall; the chain 25 decks
+(1 665 s), ~35 min wall (about 60-80 s a run, load 12-20), plus the earlier A_WEN runs without the
+loaded registers (5 decks); all on one core.
 Not run: slow and fast, the large macro, A_DLY, the address, data and bit-mask pins, the BIST
-pins; the alignment sweeps ran at one width (A_MEN held high was lowest at the sweep's +50 ps end).
+pins; the alignment sweeps ran at one width. A_MEN held high was lowest at the sweep's +50 ps end
+(1.139 V at 0.41 ns); measured after, at that width: +25 ps 1.141 V, +75, +100 and +150 ps immune.
 
 **CI** (`tests/test_sram_pins.py`, ~1.5 min on one loaded core): the control block, its delay loop
 and the clock gate found by code; the Liberty written from the committed curves and host-arc

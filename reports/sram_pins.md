@@ -15,7 +15,7 @@ Height (V) of the smallest triangular glitch on the pin, from its held level tow
 | A_MEN | read | noise_immunity_high | 5e-11 | a falling glitch at the edge: the read is missed | immune | immune | immune | immune | 1.139 | 0.918 | 0.797 | 0.721 | 60 |
 | A_REN | idle | noise_immunity_low | -5e-11 | a rising glitch at the edge: a spurious read | immune | immune | immune | immune | 1.057 | 0.870 | 0.778 | 0.724 | 60 |
 | A_REN | read | noise_immunity_high | 0 | a falling glitch at the edge: the read is missed | immune | immune | immune | immune | 1.084 | 0.867 | 0.767 | 0.705 | 58 |
-| A_WEN | read | noise_immunity_low | 0 | a rising glitch at the edge: the read writes A_DIN | immune | immune | immune | immune | 1.052 | 0.886 | 0.794 | 0.735 | 60 |
+| A_WEN | read | noise_immunity_low | 0 | a rising glitch at the edge: the read writes | immune | immune | immune | immune | 1.052 | 0.886 | 0.794 | 0.735 | 60 |
 | A_WEN | write | noise_immunity_high | 0 | a falling glitch at the edge: the write is missed | immune | immune | immune | immune | 1.102 | 0.872 | 0.770 | 0.707 | 59 |
 
 ![curves](figures/sram_pins_RM_IHPSG13_1P_64x64_c2_bm_bist_typ.png)
@@ -81,7 +81,7 @@ The chain (the read chain's netlist, the selected column's cells whole) run at t
 | A_CLK | idle_read | 0.0 | 0.88 | 0.897172 | 0.897172 | 0.0 | True | False | 1 | True | 3 |
 | A_CLK | idle_read | 0.0 | 4.0 | 0.713672 | 0.713672 | 0.0 | True | False | 1 | True | 2 |
 | A_CLK | read | 0.5 | 0.88 | 0.88293 |  |  | False | False | 1 | True | 5 |
-| A_WEN | read | 0.0 | 0.88 | 0.886266 |  |  | False | False | 0 | False | 5 |
+| A_WEN | read | 0.0 | 0.88 | 0.886266 | 0.886266 | 0.0 | True | True | 0 | False | 3 |
 | A_MEN | read | 5e-11 | 0.88 | 0.917789 | 0.916893 | -0.896 | True | False | -1 | False | 12 |
 
 ## Liberty
@@ -101,4 +101,4 @@ OpenSTA: `check-liberty: ok`
 
 ## Cost
 
-Control deck: 334 device instances, 829 runs, 3357.5 s of ngspice analysis; chain: 3905 device instances, 27 runs, 1822.3 s (cold runs only; a warm cache runs none).
+Control deck: 334 device instances, 829 runs, 3357.5 s of ngspice analysis; chain: 3905 device instances, 25 runs, 1665.4 s (cold runs only; a warm cache runs none).
