@@ -14,6 +14,7 @@ setup.csv, facts.json and <macro>_wunoise_<corner>.lib.
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -25,6 +26,7 @@ from ..kit.pdk import CORNERS, find_kit
 from ..liberty.checks import CheckResult, check_liberty
 from ..liberty.macro import MacroArcs, MacroLiberty, macro_text, read_macro_liberty, write_macro_liberty
 from ..liberty.writer import LibertyError, noise_tables
+from ..messages import warn
 from ..sim.engine import Engine
 from ..sram import cdl
 from ..sram.cdl import SRAM_DIR
@@ -39,9 +41,10 @@ W_MIN_S = 20e-12
 N_WIDTHS = 8
 ALIGN_FROM_S = 0.1e-9  # the alignment sweep's width: the first on the grid from here where a state is not immune
 C_DOUT_F = 5e-15  # on A_DOUT[0]: the column deck's output load (sram/column.py c_out_f)
-# the chain checks: (pin, state, width index on the grid); the most expensive runs (~1-3 min each)
-CHECKS = (("A_CLK", "idle_read", 5), ("A_CLK", "idle_read", 7), ("A_CLK", "read", 5), ("A_WEN", "read", 5),
-          ("A_MEN", "read", 5))
+# the chain checks: (pin, state, width), each at the grid's width nearest to it; the most expensive runs
+# (~1-1.5 min each)
+CHECKS = (("A_CLK", "idle_read", 0.88e-9), ("A_CLK", "idle_read", 4e-9), ("A_CLK", "read", 0.88e-9),
+          ("A_WEN", "read", 0.88e-9), ("A_MEN", "read", 0.88e-9))
 
 
 @dataclass(frozen=True)
@@ -51,7 +54,7 @@ class PinsConfig:
     corner: str = "typ"
     pins: tuple[str, ...] = ("A_CLK", "A_MEN", "A_REN", "A_WEN")
     n_widths: int = N_WIDTHS
-    checks: tuple[tuple[str, str, int], ...] = CHECKS
+    checks: tuple[tuple[str, str, float], ...] = CHECKS
     jobs: int | None = None
     cache: bool = True
     progress: bool = True
@@ -66,10 +69,8 @@ class PinsConfig:
             raise KeyError(f"SRAM corner {self.corner!r}: one of typ, slow, fast")
         if self.n_widths < 2:
             raise KeyError("widths >= 2")
-        for pin, state, k in self.checks:
+        for pin, state, _ in self.checks:
             find_state(pin, state)
-            if not 0 <= k < self.n_widths:
-                raise KeyError(f"check {pin}/{state}: width index {k} not on a grid of {self.n_widths}")
 
     @property
     def dir(self) -> Path:
@@ -131,11 +132,15 @@ def run_pins(cfg: PinsConfig) -> dict[str, object]:
         loaded = full_netlist(ps, loaded=True)
         chains: dict[tuple[str, str], Runner] = {}
         agreements = []
-        for pin, state, k in (c for c in cfg.checks if c[0] in cfg.pins):
+        for pin, state, width in (c for c in cfg.checks if c[0] in cfg.pins):
+            w = min(grid, key=lambda g: abs(math.log(g / width)))
             st = used[(pin, state)]
             deck = loaded if st.loaded else (full, ic)
             run = chains.setdefault((pin, state), Runner(engine, ps, st, "chain", *deck))
-            point = next(p for p in curves if (p.pin, p.state) == (pin, state) and p.width_s == grid[k])
+            point = next((p for p in curves if (p.pin, p.state) == (pin, state) and p.width_s == w), None)
+            if point is None:  # a width the state's curve leaves out (A_CLK held high: it would start before the edge)
+                warn(f"chain check {pin}/{state} at {w * 1e9:.3g} ns: not on its curve, not run")
+                continue
             agreements.append(agree(run, point))
         reads = {}
         for data in (1, 0):
