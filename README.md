@@ -882,8 +882,9 @@ the A_DLY mux, DLYL) back to an XOR: the access pulse ECLK, and RCLK/WCLK, the p
 A_REN/A_WEN captured in flops on the inverted ck_dly. A_WEN & A_MEN also gate the data clock
 DCLK through a second clock gate on the undelayed clock. So A_MEN, A_REN and A_WEN are used only
 through clock-gate latches and flops: sampled at the rising edge, never combinationally during
-the access (measured too: in every sampled state's setup bisection a change 0.6 ns after the edge, or any later than 0.18 ns, leaves the access clocks as they were). Any ACLK_N edge
-that toggles PULSE_O starts a full access whatever the width of the glitch that made it. A_DLY
+the access (measured too: in every sampled state's setup bisection a change 0.6 ns after the
+edge, or any later than 0.18 ns, leaves the access clocks as they were). Any ACLK_N edge that
+toggles PULSE_O starts a full access whatever the width of the glitch that made it. A_DLY
 (the delay mux, combinational in the access pulse's path) and the address and data pins were not
 studied.
 
