@@ -119,7 +119,7 @@ def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
     lib = parse_library(lib_path)
     out: dict[TableKey, dict[str, list]] = {}
     for cell in lib.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
+        for pin in cell.get_groups("pin") + cell.get_groups("bus"):  # a macro's outputs are buses
             for t in pin.get_groups("timing"):
                 base = (unquote(cell.args[0]), unquote(pin.args[0]), unquote(t.get("related_pin")),
                         unquote(t.get("timing_type")) or "combinational", unquote(t.get("when")))
@@ -131,7 +131,8 @@ def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
                         values = g.get("values")
                         rows = values if isinstance(values, list) else [values]
                         what = "/".join(key[:2]) + f" {kind}"
-                        out[key] = {"index_1": _table_floats(lib_path, g.get("index_1"), what),
+                        out[key] = {"index_1": (_table_floats(lib_path, g.get("index_1"), what)
+                                                if g.get("index_1") is not None else []),  # a scalar table
                                     "index_2": (_table_floats(lib_path, g.get("index_2"), what)
                                                 if g.get("index_2") is not None else []),
                                     "values": [_table_floats(lib_path, r, what) for r in rows]}
