@@ -436,12 +436,25 @@ worst (where `playback.csv` exists), and across corners:
   counted per cell/pin, whatever it is; `figures/corners_<cell>.png` overlays the curves.
 `wunoise corners` compares the corners studied under one `--out` on the same cells; each corner's
 section also lists its study's four checks and its ngspice runs (`checks.json`, `run_truth.json`,
-`run_timing.json`). `reports/corners.md` (issue 17) compares dlhq_1 and dfrbp_2 with issue 17's
-axes, made in `out/c2/` (its `cache` a link to `out/cache`, so its typ runs came from the six-cell
-typ study; 3 jobs on 3 cores; the six-cell slow and fast studies did not fit the session, UNMET.md):
+`run_timing.json`). `reports/corners.md` (issue 17) compares **the six cells at typ, slow and fast** with
+issue 17's tables, and adds dlhq_1 and dfrbp_2 at the three higher-supply variants, each studied alone:
 
-    wunoise study --corner typ --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2 --jobs 3   # slow, fast, ...
-    wunoise corners typ slow fast --cells sg13g2_dlhq_1 sg13g2_dfrbp_2 --out out/c2
+    make study                                                   # typ, in a clean clone's out/
+    wunoise study --corner slow --jobs N; wunoise study --corner fast --jobs N
+    wunoise study --corner slow_1p35 --cells sg13g2_dlhq_1 sg13g2_dfrbp_2   # typ_1p50, fast_1p65 likewise
+    wunoise corners typ slow fast
+
+Measured 2026-12-17 (ngspice-45, the 8-core machine shared with the SRAM pass, load 8-19): typ 65.7
+min at 8 jobs, fast 90.6 min at 3 jobs, slow about 60 min at 4 then 6 jobs, slow_1p35 19.6 min at 3.
+Every corner's four checks ok; noise playback worst 0.49-0.99 % per cell and corner (tolerance 2 %);
+clock-to-Q median |error| against each corner's shipped tables 1.9 % (typ), 1.8 % (slow), 2.2 %
+(fast); **0 of 1 176 clock-to-Q points break slow > typ > fast**; the paper's three rules miss no
+true violation at any corner; `table_nm` %con 7.9-21.2 (typ), 5.0-20.0 (slow), 9.4-23.9 % (fast),
+30/32/32 misses, each shape at most 0.49/0.49/0.79 % (4.5/4.6/7.7 mV) under the table. All 148
+curves of each corner are flat, the 28 finite ones within 1 mV of their static thresholds; where,
+per cell (dlhq_1, dllrq_1, dfrbp_2, sdfrbpq_1, sdfbbp_1, lgcp_1): typ 4 096 ns each, 5 736 ns for
+sdfbbp_1; slow 4 096, 4 096, 6 144, 18 020, 16 380, 4 096 ns; fast 1 024, 1 024, 4 096, 4 096,
+4 096, 1 024 ns.
 
 ## Complete noise tables (issue 17): axes to the static threshold, beyond the rails, a fourth rule
 
