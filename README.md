@@ -758,13 +758,18 @@ Cost (2026-12-17, one core pinned, ngspice-45, 821-824 time points at the 10 ps 
 cells; the row decoder's 3 712 and the wordline drivers' 2 048 are now most of it), 436 s of
 analysis, 7.9 min wall, 1.07 GB. With every read column whole (64 and 1 024 cells, 4 187 and
 14 755 devices) the small chain took 125 s wall and the large did not finish in 60 min.
-**Replay check**: the column deck with every read-column cell storing 1 (as in the chain) gives
-the bitline difference at SAE within -16.1 mV of the chain's (1.0577 V against 1.0738 V) and the
-data output's crossing +14.2 ps from it on 64x64, -2.8 mV (0.4067 V against 0.4095 V) and +13.7
-ps on 1024x32; tests/test_sram.py bounds them at 35 mV and 30 ps. The reduction moved the small
-macro's figures by less than a millivolt and a picosecond (same day, old chain against new:
-clock to wordline +0.25 ps, to SAE and data out < 0.01 ps, the chain's difference at SAE -0.51
-mV, the replay's error -16.17 -> -16.11 mV and +14.21 -> +14.21 ps).
+**Replay check** (2026-12-17, the deck starting in the precharge phase, below): the column deck
+with every read-column cell storing 1 (as in the chain) gives the bitline difference at SAE within
++1.7 / +1.6 / +6.7 mV of the chain's on 64x64 at typ / slow / fast (1.0755 V against 1.0738 V at
+typ) and -0.2 / -0.2 / +0.1 mV on 1024x32 (0.4093 V against 0.4095 V at typ); the data output's
+crossing +11.8 ps (64x64 typ), +18.7 ps (64x64 slow), +18.4 ps (1024x32 slow) from the chain's.
+Where the deck's data output already sits at the value read (the sense flip-flop's state from the
+operating point: 64x64 fast, 1024x32 typ and fast) there is no crossing to compare; the truth
+decks' read crosses +7.2 ps (64x64 fast) and +11.5 ps (1024x32 typ) from the chain's there.
+tests/test_sram.py bounds them at 8 mV and 30 ps. The chain's reduction to the selected column
+moved the small macro's figures by less than a millivolt and a picosecond (old chain against
+new: clock to wordline +0.25 ps, to SAE and data out < 0.01 ps, the chain's difference at SAE
+-0.51 mV).
 
 **The column deck** (`sram/column.py`, `wunoise/sim/decks/sram_column.sp`): the sense amplifier's
 `mux` bitline pairs, each with C_BL, the sense amplifier and the data-output buffer. In the read
@@ -778,18 +783,24 @@ verdict. The read cell stores 1; every other cell stores 0 (the worst case: each
 when its wordline glitches pulls down, the bitline the read keeps high). Stored values are set by
 `.ic` and checked before the glitch (an error naming the deck if a watched cell does not hold it).
 A glitch-free read must return 1.
-**Known defect (2026-12-17, not fixed): the deck's start.** The column deck starts `LEAD_S`
-(0.2 ns) before the wordline rises, and its initial operating point is taken with the replayed
-signals' values there. PRE_N rises 92-322 ps before the wordline (64x64 typ 148, slow 236, fast
-92 ps; 1024x32 typ 201, slow 322, fast 130 ps), so at the start it is at -0.01, 0.86, 0.00, 0.62,
-1.07 and 0.00 V. At 1024x32 slow the precharge is off there, and the operating point is the
-bitline with the precharge off, discharged by the 254 held rows' leakage at 125 C (BLC 0.047 V
-at t = 0 with every cell storing 1): the glitch-free read then returns 0 and the run stops
-with the error naming the deck; the replay deck's bitline difference at SAE is 0.956 V against
-the chain's 0.339 V. The other five start with the precharge on or partly on and their replay
-checks hold (-16.1, -6.1, +6.7, -2.8, +0.0 mV). The fix is to start `LEAD_S` before the earlier
-of the precharge's release and the wordline's rise; it changes every deck's key, so every run
-above would be repeated (UNMET.md).
+**The deck's start.** The column deck starts `LEAD_S` (0.2 ns) before the earlier of the
+precharge's release (PRE_N crossing VDD/2) and the wordline's rise, with its initial operating
+point at the replayed signals' values there; the run checks that PRE_N is below 0.1 VDD at that
+instant (else an error naming the chain's deck). PRE_N rises 92-322 ps before the wordline; until
+2026-12-17 the deck started 0.2 ns before the wordline, so at 1024x32 slow the precharge was off
+at t = 0, the operating point was a bitline discharged by the 254 held rows' leakage at 125 C
+(BLC 0.047 V), and the glitch-free read returned 0. Started in the precharge phase, the replay
+errors went from -16.1, -6.1, +6.7, -2.8, +0.0 mV to +1.7, +1.6, +6.7, -0.2, +0.1 mV, and 1024x32
+slow reads right (-0.2 mV). Every figure below is from decks started so. Other signals still move
+near t = 0 (64x64 typ: SEL_P at 1.105 V, moving 32 ps later; SAE falling from VDD 82 ps later): the
+replay check is what says the start is close enough. **The static levels depend on the deck's
+span**: a level held from t = 0 covers part of the precharge phase and, with a longer lead, the
+clock edge and the previous cycle's end, so it is not a DC quantity. Measured on 64x64 typ with
+`LEAD_S` 0.052 (the old start) / 0.2 / 0.4 / 0.8 / 1.6 ns: (a) wordline 0.878 / 0.975 / 0.979 /
+0.912 / 0.979 V, (b) write enable 0.616 / 0.616 / 0.621 / 0.624 V (1.6 ns not run), (d) select
+0.720 / 0.737 / 0.741 / 0.712 / 0.739 V, (e) SAE 0.567 V / none / none / none / 0.582 V: the DC
+rule's thresholds carry that spread (0.1 V on the wordline). The glitch curves were not measured
+against the lead.
 
 **Sources** (`sram/truth.py`): (a) `wl` the victim row's wordline (the next row, same column);
 (b) `wr` the write enable that pulls the high bitline low (WR_ZERO when reading 1), during the
@@ -821,45 +832,51 @@ worst alignment with the static level, every alignment's curve, the Table-1-shap
 with the devices' parameters, and the figures `reports/figures/sram_curves_<macro>_<corner>.png`
 (curves, shapes, rules' critical heights) and `sram_<macro>_<corner>.png` (histograms of each
 rule's critical height minus the bisected one per width).
-Measured 2026-12-17 on two pinned cores (`taskset`, ngspice-45), with the chain reduced to the
-selected column: the small macro at typ, five sources x three alignments x 6 widths plus 200
-shapes per source, 1 400 runs (1 850 s of ngspice analysis), 38 min wall with `--jobs 1`; the
-large macro at typ, the same plan, 1 386 runs (2 262 s of analysis) plus its chain, 31.7 min wall
-with `--jobs 2` (source (a) first, 13.0 min with the chain, then the other four, 18.7 min). The
-small macro at slow with the same plan: 1 351 runs (1 392 s of analysis), 14.4 min wall with
-`--jobs 2`; at fast 1 388 runs (1 618 s), 16.4 min. The large macro at fast, source (a) at alignment
-0.5 (5 widths, 50 shapes): 86 runs and its chain, 8.7 min on one core; at slow its column deck
-fails its own glitch-free read (the deck's start, below; UNMET.md).
+Measured 2026-12-17 by `make sram JOBS=2` on two pinned cores (`taskset -c 6,7`, ngspice-45, the
+machine at load 8-19), both macros at typ, slow and fast, five sources x three alignments x 6
+widths plus 200 shapes per source: 2 h 07 min wall in all. Runs (ngspice analysis; the chain's
+own): 64x64 typ 1 375 (1 615 s; 65 s), slow 1 387 (2 316 s; 86 s), fast 1 374 (2 056 s; 161 s);
+1024x32 typ 1 328 (1 274 s; 231 s), slow 1 301 (1 379 s; 264 s), fast 1 368 (1 386 s; 305 s).
 
-Findings on RM_IHPSG13_1P_64x64 (16 rows; C_d 26.8 fF; the read builds 1.06 V of bitline
-difference by SAE at typ): only glitches as wide as the read window fail it. At typ (worst
-alignment, 3.09 ns): (a) wordline 1.133 V, (b) write enable 0.695 V (1.029 V at 0.31 ns, it writes
-the read cell), (d) unselected select 0.889 V, (e) SAE 0.639 V, (c) PRE_N immune within the rail;
-static levels 0.878, 0.616, none, 0.720, 0.571 V. At slow (1.08 V, 125 C) the wordline's static
-level falls to 0.290 V and its 5 ns threshold to 0.484 V. Rules: the DC and dynamic rules miss
-no true violation of (a)-(d); on (e) the dynamic rules flag nothing (no bitline moves) and miss
-all 11; the keeper-aware rule with the precharge as keeper misses (d)'s 10 and (e)'s 11
-(reports/sram.md has the Table-1 shapes, %con and the histograms). With the chain's new reduction
-(2026-12-17) every typ threshold and static level above is unchanged to 0.6 mV except the sense
-clock's: (e) 0.629 V at 3.09 ns (-9.4 mV) and static 0.567 V (-3.5 mV), 9 wrong reads of 200
-(11 before); its glitch half-fires a latch deciding on a 1.06 V difference that moved 0.45 mV.
-At slow (1.08 V, 125 C, window 1.00 ns) the read is weaker and narrower glitches fail it: (a)
-0.751 V at 1.44 ns and 0.426 V at 5.0 ns (static 0.291 V; 84 wrong reads, 67 cell flips of 200),
-(b) 0.977 V at 0.42 ns, 0.628 V at 5.0 ns (static 0.550 V), (d) 0.933 V, (e) 0.939 V at 5.0 ns
-(no static level), (c) immune; there the dynamic rule misses 66 of (a)'s 84 true violations
-(DC misses none) and the DC rule misses (e)'s 3. At fast (1.32 V, -55 C, window 0.42 ns, 2.08 ns the widest): (a)
-1.281 V (static 1.085 V), (b) 0.766 V (1.072 V at 0.25 ns), (d) 1.007 V, (e) 1.047 V (1.095 V at
-0.71 ns; 36 wrong reads, no static level: the DC and dynamic rules miss all 36), (c) immune.
+Findings on RM_IHPSG13_1P_64x64 (16 rows; C_d 26.8 fF; the read builds 1.076 V of bitline
+difference by SAE at typ, 0.909 V at slow, 1.236 V at fast): only glitches as wide as the read
+window fail it. At the worst alignment, thresholds at the three widest widths (typ 0.31 / 0.98 /
+3.09 ns; slow 0.42 / 1.44 / 5.0 ns; fast 0.25 / 0.71 / 2.08 ns) and the static level:
+- typ: (a) wordline immune / immune / 1.162 V (static 0.975 V; no violation among its 200
+  shapes), (b) write enable 1.033 / 0.792 / 0.695 V (static 0.616 V; 58 wrong reads, 57 with a
+  flipped cell), (d) unselected select -, -, 0.871 V (static 0.737 V; 10 wrong reads), (e) SAE -,
+  -, 0.675 V (no static level; 9 wrong reads), (c) PRE_N immune within the rail;
+- slow (1.08 V, 125 C): (a) -, -, 1.057 V (static 0.766 V; none), (b) 0.987 / 0.727 / 0.628 V
+  (static 0.552 V; 56, 52), (d) -, -, 0.772 V (no static level; 10), (e) -, -, 0.786 V (static
+  0.704 V; 8), (c) immune;
+- fast (1.32 V, -55 C): (a) -, -, 1.277 V (static 1.085 V; none), (b) 1.072 / 0.856 / 0.766 V
+  (static 0.690 V; 57, 57), (d) -, -, 1.007 V (static 0.861 V; 7), (e) -, -, 1.132 V (no static
+  level; 2), (c) immune.
+Rules: the DC and dynamic rules miss no true violation of (a)-(d) except the DC rule at slow on
+(d) (no static level: all 10); on (e) the dynamic rules flag nothing (no bitline moves) and miss
+every one (9, 8, 2), and the DC rule misses them where (e) has no static level (typ, fast); the
+precharge-as-keeper rule misses (d)'s and (e)'s at every corner. The slow figures published
+before the deck's start was fixed ((a) 0.426 V at 5 ns, static 0.291 V, 84 wrong reads) were
+the defect's: that deck started with PRE_N at 0.86 V, the precharge half off.
 
 Findings on RM_IHPSG13_1P_1024x32 (256 rows; C_BL 101.2 fF, C_d 183.5 fF; the read builds only
-0.41 V of bitline difference by SAE at typ, over a 1.42 ns window): again only glitches as wide as
-the window fail it. At typ (worst alignment, 7.10 ns): (a) wordline 0.763 V (alignment 0.25;
-11 wrong reads and 10 cell flips of 200 shapes), (b) write enable 0.663 V (0.912 V at 0.51 ns),
-(e) SAE 0.745 V (1.167 V at 1.91 ns; 45 wrong reads), (c) PRE_N and (d) the unselected select
-immune within the rail at every width and statically (the small macro's select fails at 0.889 V);
-static levels 0.646, 0.616, none, none, 0.575 V. Rules: DC %con 827 (a), 135 (b), 233 (e); dynamic
-82 (a), 126 (b); neither misses a true violation of (a) or (b); on (e) the dynamic rules flag
-nothing and miss all 45; the precharge-as-keeper rule misses (a)'s 11 and (e)'s 45.
+0.409 V of bitline difference by SAE at typ, 0.338 V at slow, 0.469 V at fast, over a 1.42 /
+2.28 / 0.95 ns window): again only glitches as wide as the window fail it. Thresholds at the
+worst alignment (typ 0.51 / 1.91 / 7.10 ns; slow 0.68 / 2.79 / 11.4 ns; fast 0.40 / 1.38 / 4.74 ns):
+- typ: (a) -, -, 1.191 V (static 1.030 V; none), (b) 0.912 / 0.731 / 0.663 V (static 0.616 V;
+  58, 56), (d) immune at every width (no static level; 1 wrong read among the shapes, between the
+  grid's widths), (e) -, -, 0.819 V (static 0.581 V; 8), (c) immune;
+- slow: (a) immune at every width (static 0.890 V; none), (b) 0.870 / 0.670 / 0.597 V (static
+  0.552 V; 59, 56), (d) -, -, 0.809 V (no static level; 1), (e) -, -, 0.714 V (static 0.530 V;
+  9), (c) immune;
+- fast: (a) -, -, 1.304 V (static 1.133 V; none), (b) 0.958 / 0.798 / 0.735 V (static 0.687 V;
+  58, 57), (d) -, -, 1.118 V (static 0.782 V; 2), (e) -, -, 0.908 V (static 0.992 V, above the
+  4.74 ns glitch's: a level held through the read lets the flip-flop decide right; 1), (c) immune.
+Rules: DC %con on (b) 134.5 / 133.9 / 129.3 % (typ / slow / fast), dynamic 125.9 / 118.6 / 136.2
+%; neither misses a true violation of (b); the DC rule misses (d)'s one at typ and slow (no static
+level) and (e)'s one at fast; the dynamic rules miss every (e) violation. The typ figures
+published before the fix ((a) 0.763 V, 11 wrong reads) were the defect's too (PRE_N at 0.62 V at
+t = 0).
 
 **CI** (`tests/test_sram.py`): the facts of both macros from their CDL (rows, mux, the bitline's
 devices, no keeper), an unknown macro as one line, C_BL per row of the two macros within 5 % of
@@ -867,13 +884,14 @@ each other (the same bitcell layout), the chain's array for both macros and both
 (the selected column's cells whole and on its bitlines only, the other read columns one held
 device per bitline with m = rows at the stored value's rail; no simulation, 13 s on one core),
 and the sample: the small macro's chain and replay check
-(35 mV, 30 ps), source (a) at alignment 0.5 on 5 widths with 200 shapes, the curve (finite at the
+(8 mV, 30 ps), source (a) at alignment 0.5 on 5 widths with 200 shapes, the curve (finite at the
 widest width, not rising as the width falls), the rules (the dynamic rule flags at least the
 true violations' count; keeper_nm equals dynamic_nm without a keeper), the report, and the
 planted fault: C_BL / 10 in the column deck moves the threshold of the widest glitch (3.09 ns)
-from 1.1326 V to 1.0887 V, -44 mV against a 5 mV tolerance (1 mV bisection, 0.6 mV step).
+from 1.1619 V to 1.1133 V, -49 mV against a 5 mV tolerance (1 mV bisection, 0.6 mV step;
+2026-12-17, the deck started in the precharge phase; it was 1.1326 to 1.0887 V before).
 The rules are judged where the truth is bisected (each rule's critical height at or below it:
-wl at 3.09 ns, DC 0.878 V and dynamic 0.606 V against 1.1326 V) and by their misses: of the 200
+wl at 3.09 ns, DC 0.975 V and dynamic 0.608 V against 1.1619 V) and by their misses: of the 200
 shapes over the plane at most one is a violation on a 16-row bitline (only glitches wider than
 the read window fail it; 0 with the chain of 2026-12-16, 1 with the selected-column chain), so
 %con says little there. Cost, measured 2026-12-16: the cold sample took
