@@ -19,7 +19,8 @@ from typing import Mapping, Sequence
 from ..files import replace_atomically
 from ..kit.shipped import HEADER_ATTRIBUTES, LibertyHeader
 from .checks import parse_library, unquote
-from .writer import NOISE_TEMPLATE, QUOTED, LibertyError, LibraryContext, NoiseTable, Writer, lib_number, noise_group
+from .writer import (NOISE_TEMPLATE, LibertyError, LibraryContext, NoiseTable, Writer, lib_number, noise_group,
+                     write_conditions)
 
 
 @dataclass(frozen=True)
@@ -103,18 +104,7 @@ def macro_text(ml: MacroLiberty, name: str, arcs: MacroArcs, noise: Sequence[Noi
     h = ml.header
     w.comment(f"Written by wunoise from its own ngspice runs (issue 15). Units, thresholds, operating "
               f"conditions, bus types and the pins' directions read from {h.library}; no table of it copied.")
-    for key in HEADER_ATTRIBUTES:
-        if key in h.attributes:
-            v = h.attributes[key]
-            w.attr(key, f'"{v}"' if key in QUOTED else v)
-    value, unit = h.capacitive_load_unit
-    w.line(f"capacitive_load_unit ({value:g},{unit});")
-    oc = h.operating_conditions
-    w.open("operating_conditions", str(oc["name"]))
-    for key in ("process", "temperature", "voltage"):
-        w.attr(key, f"{float(oc[key]):g}")  # type: ignore[arg-type]
-    w.close()
-    w.attr("default_operating_conditions", oc["name"])
+    write_conditions(w, h)
     w.comment(f"Noise immunity: height of a triangular glitch (voltage_unit) on the pin that makes A_DOUT[0] "
               f"differ from the glitch-free run or a stored bit flip, against its BASE width (time_unit); "
               f"one load point, the {c_load_f * 1e15:g} fF on A_DOUT[0] of the runs.")

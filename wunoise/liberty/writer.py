@@ -328,10 +328,8 @@ def library_name(header: LibertyHeader, corner: str) -> str:
     return f"wunoise_sg13g2_{corner}_{v}V_{'m' if t < 0 else ''}{abs(t):g}C"
 
 
-def write_header(w: Writer, ctx: LibraryContext) -> None:
-    h = ctx.header
-    w.comment(f"Written by wunoise from its own ngspice runs. Units, thresholds and operating "
-              f"conditions read from the header of {h.library}.")
+def write_conditions(w: Writer, h: LibertyHeader) -> None:
+    """The shipped header's units, thresholds and operating conditions, as they are."""
     for key in HEADER_ATTRIBUTES:
         if key in h.attributes:
             v = h.attributes[key]
@@ -344,6 +342,13 @@ def write_header(w: Writer, ctx: LibraryContext) -> None:
         w.attr(key, f"{float(oc[key]):g}")  # type: ignore[arg-type]
     w.close()
     w.attr("default_operating_conditions", oc["name"])
+
+
+def write_header(w: Writer, ctx: LibraryContext) -> None:
+    h = ctx.header
+    w.comment(f"Written by wunoise from its own ngspice runs. Units, thresholds and operating "
+              f"conditions read from the header of {h.library}.")
+    write_conditions(w, h)
     for tmpl in (h.delay_template, h.constraint_template):
         w.open("lu_table_template", str(tmpl["name"]))
         w.attr("variable_1", tmpl["variable_1"])
