@@ -39,11 +39,14 @@ system Python, and two clones keep their own. `.ci/run` prints `UNMET.md` and ca
 be skipped only if it has a row there, and no release is tagged (`make release TAG=...`) while it
 holds one.
 
-Measured 2026-12-16 on the 8-core VM (ngspice-45), quiet, cold cache, a clean clone:
-`make study` took 25.6 min in all (its own venv set-up included): the glitch truth (widths,
-curves, 29 600 shapes; 31 574 runs from the held start, 4 170 s of ngspice analysis) 9.9 min,
-then device sweeps, the NLDM and constraint timing of the six cells (10 127 runs) 13.1 min,
-Liberty and the four checks, all ok. The 20-minute target and why it is missed: `UNMET.md`.
+Measured 2026-12-17 on the 8-core VM (ngspice-45), cold cache, a clean clone, the machine shared
+(load 15-19: the SRAM pass and the slow and fast studies beside it): `make study` took 65.7 min in
+all (its own venv set-up included): the glitch truth on issue 17's table axes (widths, curves to the
+DC asymptote, 29 600 shapes; 40 112 runs, 11 050 s of ngspice analysis) 31.6 min, device sweeps
+and the NLDM and constraint timing of the six cells (10 126 runs, 6 905 s) 18.1 min, Liberty and the
+four checks, all ok (the noise playback, 2 474 bisections on the longer axes, 14.6 min);
+`reports/study_typ.md` came out byte for byte as committed. Before issue 17's axes, on a quiet
+machine: 25.6 min. The 20-minute target and why it is missed: `UNMET.md`.
 A second `make study` on a warm `out/` runs no simulation in any stage. The CI sample is
 sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; the noise
 tables' axes of the log grid, to 64x: `axis_to_dc=False`), with the SRAM sample (issue 15) and a
