@@ -443,9 +443,10 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("sram", help="issue 15: glitch immunity of sg13g2_sram precharged bitlines, truth and rules")
     s.add_argument("--macro", nargs="+", default=["RM_IHPSG13_1P_64x64_c2_bm_bist"], help="kit SRAM macros")
     s.add_argument("--corner", nargs="+", default=["typ"], choices=("typ", "slow", "fast"))
-    s.add_argument("--sources", nargs="+", default=["wl", "wr", "pre_n", "sel", "sae"],
+    s.add_argument("--sources", nargs="+", default=[],
                    help="wl: an unselected wordline, wr: a write enable, pre_n: the precharge, "
-                        "sel: an unselected column's select, sae: the sense clock")
+                        "sel: an unselected column's select, sae: the sense clock, wl_other: the other "
+                        "port's wordline of the read row (2P); default: every source the macro has")
     s.add_argument("--alignments", nargs="+", type=float, default=[0.25, 0.5, 0.75],
                    help="glitch peak within the evaluation window (0 wordline rise, 1 SAE rise)")
     s.add_argument("--shapes", type=at_least_1, default=200, help="evaluation shapes per source")

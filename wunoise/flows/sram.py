@@ -36,7 +36,8 @@ from ..sram.keepers import bitline_devices, keepers
 from ..sram.macro import MacroFacts, macro_facts, operating_conditions
 from ..sram.rules import node_capacitance, predicted, score_rows, source_rule
 from ..sram.timing import chain_sim, read_timing, run_chain
-from ..sram.truth import ALIGNMENTS, SOURCES, ColumnSetup, bisect_curve, dc_level, glitch_sim, run_glitch
+from ..sram.truth import (ALIGNMENTS, MULTI_PORT_SOURCES, SOURCES, ColumnSetup, bisect_curve, dc_level, glitch_sim,
+                          run_glitch)
 
 SMALL_MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"
 LARGE_MACRO = "RM_IHPSG13_1P_1024x32_c2_bm_bist"
@@ -52,7 +53,7 @@ class SramConfig:
     out: Path
     macro: str = SMALL_MACRO
     corner: str = "typ"
-    sources: tuple[str, ...] = tuple(SOURCES)
+    sources: tuple[str, ...] = ()  # empty: every source the macro has (wl_other only with a multi-port bitcell)
     alignments: tuple[float, ...] = ALIGNMENTS
     shapes: int = SHAPES
     n_widths: int = N_WIDTHS
@@ -115,12 +116,24 @@ def prepare(cfg: SramConfig, engine: Engine) -> Prepared:
     # the device sweeps need only the supply and temperature: the macro's own Liberty header's
     header = LibertyHeader(lib, {}, (1.0, "ff"), {"name": lib, "voltage": vdd, "temperature": temp}, {}, {})
     setup = Setup(kit, corner, header, {})
-    chain = chain_sim(subs, facts, corner.mos_lib, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f)
+    chain = chain_sim(subs, facts, corner.mos_lib, temp, vdd, caps.c_bl_port_f, caps.c_wl_cell_f)
     result = run_chain(engine, chain.sim)
     timing = read_timing(chain, result, vdd)
-    cs = ColumnSetup(Column(facts, caps.c_bl_f * cfg.c_bl_scale, 1), subs, timing, corner.mos_lib, temp, vdd)
+    column = Column(facts, caps.c_bl_f * cfg.c_bl_scale, 1, c_bl_other_f=caps.c_bl_port_f[1:])
+    cs = ColumnSetup(column, subs, timing, corner.mos_lib, temp, vdd)
     cost = dict(devices=chain.devices, whole_cells=chain.whole_cells, analysis_s=round(result.analysis_s, 1))
     return Prepared(facts, subs, caps, cs, setup, lib, cost)
+
+
+def macro_sources(cfg: SramConfig, facts: MacroFacts) -> tuple[str, ...]:
+    """The sources asked for, or every source the macro has; one line for a source it lacks."""
+    multi = len(facts.bitcell.ports) > 1
+    if not cfg.sources:
+        return tuple(s for s in SOURCES if multi or s not in MULTI_PORT_SOURCES)
+    lacking = [s for s in cfg.sources if s in MULTI_PORT_SOURCES and not multi]
+    if lacking:
+        raise KeyError(f"source {lacking[0]!r} needs a multi-port bitcell; {cfg.macro} has one port")
+    return cfg.sources
 
 
 def make_engine(cfg: SramConfig) -> Engine:
@@ -150,20 +163,21 @@ def run_facts(cfg: SramConfig) -> dict[str, object]:
 
 def run_sram(cfg: SramConfig) -> dict[str, object]:
     with make_engine(cfg) as engine:
+        sources = macro_sources(cfg, macro_facts(engine.kit, cfg.macro))  # before the chain's minutes
         pre = prepare(cfg, engine)
         cs, setup = pre.cs, pre.setup
         vdd, timing, c_bl = cs.vdd, cs.timing, cs.column.c_bl_f
         replay = replay_check(engine, cs)
         t_eval = timing.t_sae_s - timing.t_wl_s
         grid = widths(t_eval, cfg.n_widths)
-        jobs = [(s, a) for s in cfg.sources for a in cfg.alignments]
+        jobs = [(s, a) for s in sources for a in cfg.alignments]
         curves = engine.map(lambda item, sim: bisect_curve(sim, cs, item[0], item[1], grid), jobs, "sram curves")
-        dc = dict(zip(cfg.sources, engine.map(lambda s, sim: dc_level(sim, cs, s), list(cfg.sources), "sram dc")))
+        dc = dict(zip(sources, engine.map(lambda s, sim: dc_level(sim, cs, s), list(sources), "sram dc")))
         cdf = pd.DataFrame([asdict(p) for pts in curves for p in pts])
         cdf["width_ns"] = cdf.width_s * 1e9
-        worst = {s: _worst_alignment(cdf[cdf.source == s]) for s in cfg.sources}
+        worst = {s: _worst_alignment(cdf[cdf.source == s]) for s in sources}
         shape_jobs = []
-        for s in cfg.sources:
+        for s in sources:
             pts = [p for pts in curves for p in pts if p.source == s and p.align == worst[s]]
             shp = shape_set(None, pts, vdd, cfg.shapes, SEED)  # type: ignore[arg-type]
             shape_jobs += [(s, worst[s], shp[k:k + SHAPE_CHUNK]) for k in range(0, len(shp), SHAPE_CHUNK)]
@@ -178,7 +192,7 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
         sim = engine.simulator()
         nm = replay["dv_read_v"]
         c_d = node_capacitance(cs, "blt0_0", sim)
-        for s in cfg.sources:
+        for s in sources:
             r = source_rule(cs, setup, s, nm, c_d, dc[s], sim)
             rule_params.append(asdict(r))
             g = sdf[sdf.source == s]

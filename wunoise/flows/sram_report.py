@@ -78,16 +78,26 @@ def facts_lines(facts: dict) -> list[str]:
     """Circuit facts, keepers and C_BL: what the macro's files give without a simulation."""
     f, c = facts["facts"], facts["wire_caps"]
     bc, drv, sa, cc = f["bitcell"], f["bldrv"], f["sense"], f["colctrl"]
+    ports = bc["ports"]
+    slices = drv["slices"]
     out = ["### Circuit facts found in the CDL", "",
            f"- {f['words']} words x {f['bits']} bits; {f['bitlines']} bitline pairs, **{f['rows']} rows per bitline**, "
-           f"a **{cc['mux']}:1 column mux** ({cc['mux']} `{drv['name']}` per sense amplifier in `{cc['name']}`).",
-           f"- Bitcell `{bc['name']}`: storage nodes {bc['storage'][0]}/{bc['storage'][1]}, access NMOS "
-           f"W/L {bc['access_w'] * 1e6:.2f}/{bc['access_l'] * 1e6:.2f} um gated by {', '.join(bc['wl_pins'])}.",
-           f"- BLDRV `{drv['name']}`: precharge PMOS W {drv['precharge_w'] * 1e6:g} um gated by {drv['pre_n']}, "
-           f"mux PMOS W {drv['mux_w'] * 1e6:g} um to {drv['blt_sel']}/{drv['blc_sel']} (gate from {drv['sel_p']} "
-           f"through an inverter), write enables {', '.join(drv['write_enables'])}.",
+           f"a **{cc['mux']}:1 column mux** ({cc['mux']} `{drv['name']}` slices of the read port per sense amplifier "
+           f"in `{cc['name']}`).",
+           f"- Bitcell `{bc['name']}`: {4 + 2 * len(ports)} devices, storage nodes {bc['storage'][0]}/{bc['storage'][1]}, "
+           f"**{len(ports)} port{'s' if len(ports) > 1 else ''}**: "
+           + "; ".join(f"access NMOS {'/'.join(p['access'])} gated by {', '.join(p['wl_pins'])} to "
+                       f"{p['blt_pins'][0]}/{p['blc_pins'][0]}" for p in ports)
+           + f" (W/L {bc['access_w'] * 1e6:.2f}/{bc['access_l'] * 1e6:.2f} um); the first is the read port.",
+           f"- BLDRV `{drv['name']}`: {len(slices)} bitline pair{'s' if len(slices) > 1 else ''} "
+           f"({', '.join(sorted({s['pre_n'] for s in slices}))} precharge); precharge PMOS W {drv['precharge_w'] * 1e6:g} um "
+           f"gated by {drv['pre_n']}, mux PMOS W {drv['mux_w'] * 1e6:g} um to {drv['blt_sel']}/{drv['blc_sel']} "
+           f"(gate from {drv['sel_p']} through an inverter), write enables {', '.join(drv['write_enables'])}.",
            f"- Sense amplifier `{sa['name']}` clocked by {sa['clock']} (SAE), inputs {sa['in_t']}/{sa['in_c']}; "
            f"the data output buffer `{cc['out_buffer']}` reads {cc['sense_out_pin']}.", ""]
+    if len(ports) > 1:
+        out[-1:-1] = [f"- The other port is idle in the read: its precharge ({', '.join(cc['other_pre_n_nets'])}) on, "
+                      "its selects and write enables at 0; its wordline of the read row is source (f)."]
     keep = facts["keepers"]
     out += ["### Keepers", "",
             ("**No bitline keeper**: no device on the bitline or its sense line is gated by a node derived from "
@@ -101,6 +111,8 @@ def facts_lines(facts: dict) -> list[str]:
             f"- C_BL = **{c['c_bl_f'] * 1e15:.2f} fF** per bitline ({c['c_bl_row_f'] * 1e15:.3f} fF per row, spread "
             f"{c['c_bl_spread_pct']:.1f} % over {c['bitline_nets']} bitline nets); wordline wire "
             f"{c['c_wl_cell_f'] * 1e15:.2f} fF per bitcell crossed.",
+            *([f"- Per port and side (fF): " + ", ".join(f"{k} {v * 1e15:.2f}" for k, v in c["c_bl_side_f"].items())
+               + "; each port's bitlines carry its mean in the decks."] if len(c["c_bl_port_f"]) > 1 else []),
             f"- Method: {c['method']}."]
     return out
 
@@ -127,6 +139,9 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             f"{(t['t_sae_s'] - t['t_wl_s']) * 1e9:.3f} ns.",
             *([f"- Chain netlist: {c['devices']} device instances, the selected column's {c['whole_cells']} "
                f"bitcells whole; {c['analysis_s']:g} s of ngspice analysis."] if (c := facts.get("chain")) else []),
+            *([f"- The idle port's PRE_N in the chain's read: at most {t['idle_pre_n_max_v'] * 1e3:.1f} mV (its "
+               f"precharge on throughout; the column deck holds it at 0 V)."] if t.get("idle_pre_n_max_v") is not None
+              else []),
             f"- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE "
             f"{r['replay_dv_sae_v']:.4f} V against the chain's {r['chain_dv_sae_v']:.4f} V "
             f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); data output crossing {r['dout_error_s'] * 1e12:+.1f} ps "

@@ -6,7 +6,8 @@ capacitance kept (`cthresh 0`); the lvsres marks come out as sub-ohm resistors a
 bitline's segments into one net. C_BL per row is the sum of every capacitance on the
 column's bitline nets (to the supplies, the substrate and the coupling to the cells' nodes
 and neighbours, all taken as to ground: they sit still during a read) over the access
-devices on them; C_BL is that times the macro's rows per bitline. Per row, because magic
+devices on them; C_BL is that times the macro's rows per bitline, per port (the kit's port
+letter: A_BLT..., B_BLT... in a 2P column; 1P has port A only). Per row, because magic
 does not always join an arrayed cell's bitline across array elements (the 256-row column of
 1024x32 came out as one 208-row net and three 16-row nets per bitline). The devices'
 junctions are not in it: the column deck's devices carry them (the model computes them).
@@ -42,12 +43,14 @@ class WireCaps:
     column_cell: str  # the GDS cell extracted
     cell_rows: int  # bitcell rows in it
     rows: int  # rows per bitline of the macro
-    c_bl_f: float  # per bitline at the macro's rows (mean of the BLT and BLC nets)
+    c_bl_f: float  # per bitline at the macro's rows (mean of the read port's BLT and BLC nets)
     c_bl_row_f: float  # per row
-    c_bl_spread_pct: float  # (max - min) / mean of the per-row capacitance over the bitline nets
+    c_bl_spread_pct: float  # (max - min) / mean of the per-row capacitance over the read port's bitline nets
     bitline_nets: int
     c_wl_cell_f: float  # wordline wire capacitance per bitcell it crosses
     method: str
+    c_bl_port_f: tuple[float, ...]  # C_BL of every port (its BLT and BLC mean), the read port first
+    c_bl_side_f: dict[str, float]  # per port and side (A_BLT, A_BLC, ...): the layout's asymmetry
 
 
 def macro_gds(kit: Kit, macro: str) -> Path:
@@ -128,21 +131,33 @@ def extract(kit: Kit, macro: str, rows: int, folder: Path) -> WireCaps:
     if not out.is_file():
         raise ExtractionError(f"magic wrote no {out}")
     total, names, gated, taps = net_caps(out.read_text())
-    bl = [root for root, ns in names.items() if any(re.match(r"A_BL[TC]_(TOP|BOT)<\d+>$", _leaf(n)) for n in ns)]
-    wl = [root for root, ns in names.items() if any(re.match(r"A_[LR]WL<\d+>$", _leaf(n)) for n in ns)
+    side_of: dict[str, str] = {}  # bitline net root -> its port and side (A_BLT, ...)
+    for root, ns in names.items():
+        for n in ns:
+            if m := re.match(r"([A-Z])_(BL[TC])_(TOP|BOT)<\d+>$", _leaf(n)):
+                side_of[root] = f"{m.group(1)}_{m.group(2)}"
+    wl = [root for root, ns in names.items() if any(re.match(r"[A-Z]_[LR]WL<\d+>$", _leaf(n)) for n in ns)
           and gated.get(root, 0)]
-    if not bl or not wl:
+    if not side_of or not wl:
         raise ExtractionError(f"{out}: no bitline (A_BLT/A_BLC) or wordline (A_LWL/A_RWL) nets")
-    if any(total.get(r, 0.0) <= 0 or not taps.get(r) for r in bl):
+    if any(total.get(r, 0.0) <= 0 or not taps.get(r) for r in side_of):
         raise ExtractionError(f"{out}: a bitline net without capacitance or access devices")
-    per_row = sum(total[r] for r in bl) / sum(taps[r] for r in bl)
+
+    def per_row(nets: list[str]) -> float:
+        return sum(total[r] for r in nets) / sum(taps[r] for r in nets)
+
+    ports = sorted({s[0] for s in side_of.values()})
+    by_port = {p: [r for r, s in side_of.items() if s[0] == p] for p in ports}
+    bl = by_port[ports[0]]  # the read port: A
     each = [total[r] / taps[r] for r in bl]
     wl_cell = sum(total.get(r, 0.0) / (gated[r] / 2) for r in wl) / len(wl)  # two access gates per bitcell
+    sides = {s: per_row([r for r, x in side_of.items() if x == s]) * rows for s in sorted(set(side_of.values()))}
     method = (f"magic hierarchical extraction of {cell} ({cell_rows} rows) from {macro}.gds, "
               f"cthresh 0, every capacitance on the {len(bl)} bitline nets summed as to ground, "
               f"per access device x {rows} rows")
-    return WireCaps(macro, cell, cell_rows, rows, per_row * rows, per_row,
-                    100 * (max(each) - min(each)) / per_row, len(bl), wl_cell, method)
+    return WireCaps(macro, cell, cell_rows, rows, per_row(bl) * rows, per_row(bl),
+                    100 * (max(each) - min(each)) / per_row(bl), len(bl), wl_cell, method,
+                    tuple(per_row(by_port[p]) * rows for p in ports), sides)
 
 
 def wire_caps(kit: Kit, macro: str, rows: int, out_dir: Path) -> WireCaps:
@@ -151,12 +166,13 @@ def wire_caps(kit: Kit, macro: str, rows: int, out_dir: Path) -> WireCaps:
     h = hashlib.sha256(macro_gds(kit, macro).read_bytes())
     for script in ("sram_cells.tcl", "sram_column_cap.tcl"):
         h.update((TCL_DIR / script).read_bytes())
+    h.update(Path(__file__).read_bytes())  # what the method takes from magic's netlist
     key = f"{h.hexdigest()[:16]}-{rows}"
     path = out_dir / "wire_caps.json"
     if path.is_file():
         kept = json.loads(path.read_text())
         if kept.get("key") == key:
-            return WireCaps(**kept["caps"])
+            return WireCaps(**{**kept["caps"], "c_bl_port_f": tuple(kept["caps"]["c_bl_port_f"])})
     caps = extract(kit, macro, rows, out_dir / "magic")
     replace_atomically(path, lambda p: p.write_text(json.dumps({"key": key, "caps": asdict(caps)}, indent=1)))
     return caps

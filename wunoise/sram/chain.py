@@ -17,7 +17,8 @@ decoders, wordline drivers, column decoder and drivers) and reduces only the rep
   on the wordlines), as is the rest of every array instance. (With every read column whole,
   1 024 cells and 14 755 device instances, the large macro's chain did not finish in 60 min;
   so reduced it has 10 153, the small macro's 3 905 instead of 4 187.)
-- each wordline gets the layout's wire capacitance (per bitcell crossed), each bitline C_BL;
+- each wordline gets the layout's wire capacitance (per bitcell crossed), each bitline its
+  port's C_BL (2P: the other port's bitlines too; that port is idle in the read);
 - subckts tied only to the supplies (fill and decoupling caps) are dropped: supplies are ideal.
 Every net left without a device is held by `rshunt` (1e12 ohm to ground).
 """
@@ -186,7 +187,8 @@ def plan(subs: dict[str, CdlSubckt], facts: MacroFacts) -> ChainPlan:
     top = subs[facts.macro]
     cc = subs[facts.colctrl.name]
     drv_pins = subs[facts.bldrv.name].pins
-    drvs = [i for i in cc.instances if i.ref == facts.bldrv.name]
+    drvs = {i.name: dict(zip(drv_pins, i.nets)) for i in cc.instances if i.ref == facts.bldrv.name}
+    slices = [(drvs[d], facts.bldrv.slices[k]) for d, k in facts.colctrl.columns]
     dout_pin = facts.colctrl.dout_pin
     ctrls = [i for i in top.instances if i.ref == facts.colctrl.name]
     reads = [i for i in ctrls if "DOUT<0>" in dict(zip(cc.pins, i.nets)).get(dout_pin, "")]
@@ -194,8 +196,8 @@ def plan(subs: dict[str, CdlSubckt], facts: MacroFacts) -> ChainPlan:
         raise ValueError(f"{facts.macro}: no column control drives DOUT<0>")
     inst = reads[0]
     conn = dict(zip(cc.pins, inst.nets))
-    blt = tuple(conn[dict(zip(drv_pins, d.nets))[facts.bldrv.blt]] for d in drvs)
-    blc = tuple(conn[dict(zip(drv_pins, d.nets))[facts.bldrv.blc]] for d in drvs)
+    blt = tuple(conn[d[s.blt]] for d, s in slices)
+    blc = tuple(conn[d[s.blc]] for d, s in slices)
     sels = tuple(conn[s] for s in facts.colctrl.sel_nets)
     mats = [i for i in top.instances if set(i.nets) & set(blt) and _holds(subs, i.ref, facts.bitcell.name)]
     if len(mats) != 1:
@@ -206,6 +208,8 @@ def plan(subs: dict[str, CdlSubckt], facts: MacroFacts) -> ChainPlan:
     whole = tuple(p for p, n in mconn.items() if n in (blt[k], blc[k]))
     held = tuple(p for p, n in mconn.items() if n in blt + blc and p not in whole)
     flat = flatten(subs, mat.ref, facts.bitcell.name)
+    if {port for p, port in bitline_ports(flat, facts, set(mconn)).items() if p in whole} != {0}:
+        raise CdlError(f"{facts.macro}: the read column's bitlines do not reach the bitcell's read port")
     access = _access_gates(flat, facts)
     wl_ports = sorted({g for g in access if g in mconn})
     return ChainPlan(inst.name, mat.name, whole, held, tuple(mconn[p] for p in wl_ports), sels,
@@ -232,6 +236,21 @@ def _access_gates(flat: Flat, facts: MacroFacts) -> dict[str, int]:
                 and not any(x.rsplit("/", 1)[-1] in ("VSS",) or x.endswith("!") for x in (e.nets[0], e.nets[2])):
             count[e.nets[1]] += 1
     return {k: v // 2 for k, v in count.items()}
+
+
+def bitline_ports(flat: Flat, facts: MacroFacts, pins: set[str]) -> dict[str, int]:
+    """The pins an access device of a bitcell reaches, and the bitcell port it belongs to."""
+    port_of = {name: k for k, p in enumerate(facts.bitcell.ports) for name in p.access}
+    storage = set(facts.bitcell.storage)
+    out: dict[str, int] = {}
+    for e, cell in flat.devices:
+        k = port_of.get(e.name.rsplit("/", 1)[-1]) if cell else None
+        if k is None:
+            continue
+        for x in (e.nets[0], e.nets[2]):
+            if x in pins and x.rsplit("/", 1)[-1] not in storage:
+                out[x] = k
+    return out
 
 
 def _cells_on(flat: Flat, ports: tuple[str, ...]) -> set[str]:
@@ -274,11 +293,11 @@ def _held_lines(flat: Flat, facts: MacroFacts, cells: set[str], data: int) -> li
 
 
 def array_subckt(subs: dict[str, CdlSubckt], facts: MacroFacts, name: str, new_name: str,
-                 whole_ports: tuple[str, ...], held_ports: tuple[str, ...], data: int, c_bl_f: float,
+                 whole_ports: tuple[str, ...], held_ports: tuple[str, ...], data: int, c_bl_f: tuple[float, ...],
                  c_wl_cell_f: float) -> tuple[str, list[str]]:
     """An array instance reduced: the cells on whole_ports whole (flat), those on held_ports
     as merged held access devices storing `data`, every cell not whole its wordline load; wire
-    capacitance on every wordline and bitline port. Returns the text and the storage nodes of
+    capacitance on every wordline and bitline port (c_bl_f: per bitcell port). Returns the text and the storage nodes of
     the whole cells (subckt-local names)."""
     sub = subs[name]
     flat = flatten(subs, name, facts.bitcell.name)
@@ -295,15 +314,15 @@ def array_subckt(subs: dict[str, CdlSubckt], facts: MacroFacts, name: str, new_n
     for wl, cells in _access_gates(flat, facts).items():
         if wl in pins:
             lines.append(f"Cw_{net_name(wl)} {net_name(wl)} 0 {c_wl_cell_f * cells:.4e}")
-    bl_pins = [p for p in sub.pins if any(p.startswith(x) for x in ("A_BLT", "A_BLC"))]
-    for p in bl_pins:
-        lines.append(f"Cb_{net_name(p)} {net_name(p)} 0 {c_bl_f:.4e}")
+    bl_pins = bitline_ports(flat, facts, pins)
+    for p in (p for p in sub.pins if p in bl_pins):
+        lines.append(f"Cb_{net_name(p)} {net_name(p)} 0 {c_bl_f[bl_pins[p]]:.4e}")
     text = "\n".join([f".subckt {net_name(new_name)} {' '.join(net_name(p) for p in sub.pins)}", *lines,
                       f".ends {net_name(new_name)}"])
     return text, nodes
 
 
-def chain_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts, p: ChainPlan, c_bl_f: float,
+def chain_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts, p: ChainPlan, c_bl_f: tuple[float, ...],
                   c_wl_cell_f: float, data: int = 1) -> tuple[str, str, list[str]]:
     """(subckt text, the top-level instance lines, the storage nodes of the whole cells as
     top-level ngspice names); every read-column cell stores `data`."""

@@ -13,6 +13,12 @@ the whole-cell column took 24 s of analysis, this one 8.9 s (same verdict), unde
 every other cell stores the opposite, the worst case for the read (each leaks from, or, when
 its wordline glitches, pulls down, the bitline the read must keep high).
 
+A dual-port (2P) bitcell's other port is idle in the read: its bitlines (`p1_blt*`, C_BL of
+its own port) stay precharged, its BLDRV slices whole (the 2P BLDRV holds both ports' columns),
+its PRE_N at 0 (the chain's idle PRE_N, checked), its selects and write enables at 0 and its
+sense lines at VDD (only its mux devices, off, end there); its wordline of the read row is the
+signal `wl_other` (source f), every other of its wordlines at 0.
+
 Every signal a source may glitch is a replay source in series with a glitch source (`vg_*`,
 0 V except the triangle), so the engine alters only the glitch source's PWL.
 """
@@ -21,10 +27,11 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .cdl import CdlSubckt, net_name, ngspice_text
-from .macro import MacroFacts
+from .macro import MacroFacts, partner
 from .timing import ReadTiming
 
 SIGNALS = ("wl_victim", "pre_n", "sel_p1", "wr", "sae")  # the glitchable inputs, one per source
+OTHER_PORT_SIGNALS = ("wl_other",)  # a multi-port bitcell's: the other port's wordline of the read row
 SEL_ROW_OFFSET = 1  # the read row: rows - 1
 VICTIM_ROW_OFFSET = 2  # the victim row: rows - 2
 
@@ -32,11 +39,21 @@ VICTIM_ROW_OFFSET = 2  # the victim row: rows - 2
 @dataclass(frozen=True)
 class Column:
     facts: MacroFacts
-    c_bl_f: float
+    c_bl_f: float  # the read port's bitlines
     data: int  # the value the read cell stores (1: its BLT-side node high)
     c_out_f: float = 5e-15  # on the data output: the macro's output pin and a short wire
     uniform: bool = False  # every cell stores data (the chain's pattern, for the replay check)
     full_columns: int = 1  # columns with their bitcells: 2 for the unselected-select source
+    c_bl_other_f: tuple[float, ...] = ()  # the other ports' bitlines (2P: port B's)
+
+    @property
+    def signals(self) -> tuple[str, ...]:
+        return SIGNALS + (OTHER_PORT_SIGNALS if len(self.facts.bitcell.ports) > 1 else ())
+
+    @property
+    def held_low(self) -> tuple[str, ...]:
+        """Nets at 0 V besides the signals: the idle port's precharge (on) and selects."""
+        return ("wl_off", "wr_off") + tuple(f"p{k}_pre_n" for k in range(1, len(self.facts.bitcell.ports)))
 
     @property
     def rows(self) -> int:
@@ -90,19 +107,20 @@ class Column:
         lines = []
         cell = subs[f.bitcell.name]
         bulk = _bulk_pins(cell)
+        multi = len(f.bldrv.slices) > 1  # the BLDRV holds several columns (2P): whole, once
         for col in range(self.mux):
+            inst = f.colctrl.columns[col][0]
             if col < self.cell_columns:
                 lines += self._cells(cell, bulk, col)
-                drv = subs[f.bldrv.name]
-                b = f.bldrv
-                conn = {b.blt: f"blt{col}_0", b.blc: f"blc{col}_0", b.blt_sel: "blt_sel", b.blc_sel: "blc_sel",
-                        b.pre_n: "pre_n", b.sel_p: f"sel_p{col}", "VDD": "vdd", "VSS": "vss"}
-                conn.update({p: ("wr" if p == self.write_enable else "wr_off") for p in b.write_enables})
-                lines.append(f"Xd{col} {' '.join(conn[p] for p in drv.pins)} {net_name(drv.name)}")
+            if col < self.cell_columns or multi:
+                if [i for i, _ in f.colctrl.columns].index(inst) == col:
+                    lines.append(self._driver(subs, inst, col))
             else:
                 lines += self._idle_driver(subs, col)
             lines.append(f"Cblt{col} blt{col}_0 0 {self.c_bl_f:.4e}")
             lines.append(f"Cblc{col} blc{col}_0 0 {self.c_bl_f:.4e}")
+            for k, c in enumerate(self.c_bl_other_f, 1):
+                lines += [f"Cp{k}_{bl}{col} p{k}_{bl}{col}_0 0 {c:.4e}" for bl in ("blt", "blc")]
         sa = subs[f.sense.name]
         s = f.sense
         conn = {s.clock: "sae", s.in_t: "blt_sel", s.in_c: "blc_sel", s.out_t: "sa_t", s.out_c: "sa_c",
@@ -115,33 +133,60 @@ class Column:
         lines.append(f"Cdout dout 0 {self.c_out_f:.4e}")
         return "\n".join(lines)
 
+    def _driver(self, subs: dict[str, CdlSubckt], inst: str, first: int) -> str:
+        """A BLDRV instance whole: its read-port slices on their columns' bitlines, the other
+        ports' slices on the same columns' other-port bitlines, idle."""
+        b = self.facts.bldrv
+        conn = {"VDD": "vdd", "VSS": "vss"}
+        for col, (i, k) in enumerate(self.facts.colctrl.columns):
+            if i != inst:
+                continue
+            s = b.slices[k]
+            conn.update({s.blt: f"blt{col}_0", s.blc: f"blc{col}_0", s.blt_sel: "blt_sel", s.blc_sel: "blc_sel",
+                         s.pre_n: "pre_n", s.sel_p: f"sel_p{col}"})
+            conn.update({p: ("wr" if p == self.write_enable else "wr_off") for p in s.write_enables})
+            for port in range(1, len(self.facts.bitcell.ports)):
+                o = b.slices[partner(b, k, port)]
+                conn.update({o.blt: f"p{port}_blt{col}_0", o.blc: f"p{port}_blc{col}_0", o.blt_sel: "vdd",
+                             o.blc_sel: "vdd", o.pre_n: f"p{port}_pre_n", o.sel_p: "wl_off"})
+                conn.update({p: "wr_off" for p in o.write_enables})
+        drv = subs[b.name]
+        return f"Xd{first} {' '.join(conn[p] for p in drv.pins)} {net_name(drv.name)}"
+
     def _cells(self, cell: CdlSubckt, bulk: dict[str, str], col: int) -> list[str]:
         """The read and victim rows' bitcells whole; the other rows' cells, which hold their
         value with the wordline low, as their access devices with the storage node at its
-        rail (the bitline's junction and leakage load), merged into one device per side."""
+        rail (the bitline's junction and leakage load), merged into one device per side (and
+        per port)."""
         f = self.facts
         lines = []
         for row, wl in ((self.sel_row, "wl_sel"), (self.victim_row, "wl_victim")):
             conn = dict(bulk)
-            for group, bl in ((f.bitcell.blt_pins, "blt"), (f.bitcell.blc_pins, "blc")):
-                conn[group[0]] = f"{bl}{col}_0"
-                conn.update({p: f"{bl}{col}_x{row}_{k}" for k, p in enumerate(group[1:], 1)})  # pass-through ends
-            conn[f.bitcell.wl_pins[0]] = wl
-            conn.update({p: f"{wl}_x{col}_{k}" for k, p in enumerate(f.bitcell.wl_pins[1:], 1)})
+            for k, port in enumerate(f.bitcell.ports):
+                tag = f"p{k}_" if k else ""
+                for group, bl in ((port.blt_pins, "blt"), (port.blc_pins, "blc")):
+                    conn[group[0]] = f"{tag}{bl}{col}_0"
+                    conn.update({p: f"{tag}{bl}{col}_x{row}_{j}" for j, p in enumerate(group[1:], 1)})  # pass-through ends
+                # the other port's wordline of the read row is source (f)'s; its others stay low
+                w = wl if not k else "wl_other" if row == self.sel_row else "wl_off"
+                conn[port.wl_pins[0]] = w
+                conn.update({p: f"{tag}{w}_x{col}_{j}" for j, p in enumerate(port.wl_pins[1:], 1)})
             lines.append(f"Xc{col}_{row} {' '.join(conn[p] for p in cell.pins)} {net_name(cell.name)}")
         held = self.rows - 2
         if held <= 0:
             return lines
         level = self.data if self.uniform else 1 - self.data  # what every held row stores
-        for side, (node, pins, bl) in enumerate(((f.bitcell.storage[0], f.bitcell.blt_pins, "blt"),
-                                                 (f.bitcell.storage[1], f.bitcell.blc_pins, "blc"))):
-            e = next(e for e in cell.mos if e.nets[1] in f.bitcell.wl_pins and node in (e.nets[0], e.nets[2]))
-            rail = "vdd" if (level if side == 0 else 1 - level) else "vss"
-            nets = [f"{bl}{col}_0" if x in pins else rail if x == node else "wl_off" if x in f.bitcell.wl_pins
-                    else bulk.get(x, x) for x in e.nets]
-            m = int(float(dict(e.params).get("m", "1"))) * held
-            params = " ".join(f"{k}={v}" for k, v in e.params if k not in ("nrd", "nrs", "m"))
-            lines.append(f"Xh{col}_{side} {' '.join(nets)} {e.ref} {params} m={m}")
+        for k, port in enumerate(f.bitcell.ports):
+            tag = f"p{k}_" if k else ""
+            for side, (node, pins, bl) in enumerate(((f.bitcell.storage[0], port.blt_pins, "blt"),
+                                                     (f.bitcell.storage[1], port.blc_pins, "blc"))):
+                e = next(e for e in cell.mos if e.name in port.access and node in (e.nets[0], e.nets[2]))
+                rail = "vdd" if (level if side == 0 else 1 - level) else "vss"
+                nets = [f"{tag}{bl}{col}_0" if x in pins else rail if x == node else "wl_off" if x in port.wl_pins
+                        else bulk.get(x, x) for x in e.nets]
+                m = int(float(dict(e.params).get("m", "1"))) * held
+                params = " ".join(f"{a}={v}" for a, v in e.params if a not in ("nrd", "nrs", "m"))
+                lines.append(f"Xh{col}_{tag}{side} {' '.join(nets)} {e.ref} {params} m={m}")
         return lines
 
     def _idle_driver(self, subs: dict[str, CdlSubckt], col: int) -> list[str]:
@@ -173,15 +218,17 @@ class Column:
     def sources(self, timing: ReadTiming, vdd: float, glitch_on: str, glitch_pwl: str) -> str:
         """Replay sources, each glitchable one in series with its glitch source."""
         replay = {"wl_sel": timing.wl, "pre_n": timing.pre_n, "sel_p0": timing.sel_p, "sae": timing.sae}
-        lines = [f"Vr_{n} {n} 0 PWL({_pwl(p)})" for n, p in replay.items() if n not in SIGNALS]
-        for sig in SIGNALS:
+        lines = [f"Vr_{n} {n} 0 PWL({_pwl(p)})" for n, p in replay.items() if n not in self.signals]
+        for sig in self.signals:
             base = replay.get(sig)
             level = f"PWL({_pwl(base)})" if base else "0"
             lines.append(f"Vr_{sig} {sig}_r 0 {level}")
             pwl = glitch_pwl if sig == glitch_on else "0 0 1e-6 0"
             lines.append(f"Vg_{sig} {sig} {sig}_r PWL({pwl})")
-        lines += ["Vwl_off wl_off 0 0", "Vwr_off wr_off 0 0"]
-        lines += [f"Vsel_p{c} sel_p{c} 0 0" for c in range(2, self.cell_columns)]
+        lines += [f"V{n} {n} 0 0" for n in self.held_low]
+        # unselected columns' selects: 1P's idle drivers tie their mux gates to VDD instead
+        driven = self.mux if len(self.facts.bldrv.slices) > 1 else self.cell_columns
+        lines += [f"Vsel_p{c} sel_p{c} 0 0" for c in range(2, driven)]
         return "\n".join(lines)
 
     def ic(self, vdd: float) -> str:

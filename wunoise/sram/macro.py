@@ -1,16 +1,19 @@
 """The circuit facts of one sg13g2_sram macro, established from its CDL by code.
 
 Nothing here is a per-macro table. From the device graph of each subckt:
-- the *bitcell*: six devices, a cross-coupled inverter pair (the two storage nodes) and two
-  NMOS access devices whose gates are the wordline pins and whose channels join the storage
-  nodes to the bitline pins;
-- the *bitline driver* (BLDRV): a subckt with PMOS devices from VDD to two pins (the
-  precharge, gated by one pin: PRE_N) and PMOS devices from those pins to two other pins (the
-  column mux to the sense lines, gated through an inverter from the select pin SEL_P); its
-  other gate-only pins are the write-driver enables;
-- the *column control* (COLCTRL): the subckt that instances the BLDRVs sharing one pair of
-  sense lines (their number is the column mux) and the *sense amplifier*, the instance whose
-  NMOS input pair is gated by those sense lines, clocked through its tail device (SAE);
+- the *bitcell*: a cross-coupled inverter pair (the two storage nodes) and one or more
+  *ports*, each a pair of NMOS access devices on one wordline (its pins lvsres-joined) whose
+  channels join the two storage nodes to the port's bitline pins (1P: 6T, one port; 2P: 8T,
+  two ports sharing the storage nodes); the first port (by wordline pin name) is the read one;
+- the *bitline driver* (BLDRV): a subckt whose *slices* are bitline pairs, each with PMOS from
+  VDD to its two pins (the precharge, gated by one pin: PRE_N, one per port) and PMOS from
+  those pins to two other pins (the column mux to the sense lines, gated through an inverter
+  from the select pin SEL_P), and write drivers whose gates go back through logic to pins
+  (the write enables; SEL_P excluded). 1P: one slice per BLDRV; 2P: both ports' four columns;
+- the *column control* (COLCTRL): the subckt holding the BLDRV slices of the read port that
+  share one pair of sense lines (their number is the column mux) and the *sense amplifier*,
+  the instance whose NMOS input pair is gated by those sense lines, clocked through its tail
+  device (SAE);
 - the *rows per bitline*: bitcells on one bitline net of the macro, counted by flattening the
   array (lvsres shorts joined);
 - *keepers*: sram/keepers.py.
@@ -18,6 +21,7 @@ Nothing here is a per-macro table. From the device graph of each subckt:
 from __future__ import annotations
 
 from collections import Counter
+from collections.abc import Callable
 from dataclasses import dataclass
 
 from .cdl import CdlError, CdlSubckt, Element, Nets, read_macro
@@ -35,20 +39,43 @@ def _chan(e: Element) -> tuple[str, str]:
 
 
 @dataclass(frozen=True)
+class Port:
+    """One port of the bitcell: its access pair, on one wordline, to its own bitlines."""
+    wl_pins: tuple[str, ...]  # lvsres-joined
+    blt_pins: tuple[str, ...]  # the pins the access device of the BLT-side node reaches (lvsres-joined)
+    blc_pins: tuple[str, ...]
+    access: tuple[str, str]  # the access devices' names (BLT side, BLC side)
+
+
+@dataclass(frozen=True)
 class Bitcell:
     name: str
     storage: tuple[str, str]  # (the node on the BLT side, the node on the BLC side)
-    wl_pins: tuple[str, ...]
-    blt_pins: tuple[str, ...]  # the pins the access device of storage[0] reaches (lvsres-joined)
+    wl_pins: tuple[str, ...]  # the read port's (ports[0])
+    blt_pins: tuple[str, ...]
     blc_pins: tuple[str, ...]
     access_w: float
     access_l: float
+    ports: tuple[Port, ...]  # every port, the read one first
+
+
+@dataclass(frozen=True)
+class BldrvSlice:
+    """One bitline pair of a bitline driver: precharge, mux to the sense lines, write drivers."""
+    port: int  # the BLDRV's precharge groups in PRE_N pin order: 0 is the read port's
+    blt: str
+    blc: str
+    blt_sel: str
+    blc_sel: str
+    pre_n: str
+    sel_p: str
+    write_enables: tuple[str, ...]
 
 
 @dataclass(frozen=True)
 class Bldrv:
     name: str
-    blt: str
+    blt: str  # the pins of the read port's first slice (1P: the only one)
     blc: str
     blt_sel: str
     blc_sel: str
@@ -57,6 +84,7 @@ class Bldrv:
     write_enables: tuple[str, ...]
     precharge_w: float
     mux_w: float
+    slices: tuple[BldrvSlice, ...]  # every slice, by port, then in pin order
 
 
 @dataclass(frozen=True)
@@ -79,7 +107,9 @@ class ColumnCtrl:
     dout_pin: str  # the COLCTRL pin it drives
     pre_n_net: str  # COLCTRL nets of the read timing: the precharge, the sense clock,
     sae_net: str
-    sel_nets: tuple[str, ...]  # the BLDRVs' select pins' nets, in BLDRV instance order
+    sel_nets: tuple[str, ...]  # the read columns' select pins' nets, in column order
+    columns: tuple[tuple[str, int], ...]  # each read column: (BLDRV instance, slice index)
+    other_pre_n_nets: tuple[str, ...]  # the other ports' precharge nets (2P: port B's, idle in a port-A read)
 
 
 @dataclass(frozen=True)
@@ -124,29 +154,40 @@ def find_bitcell(subs: dict[str, CdlSubckt]) -> Bitcell:
     found = []
     for sub in subs.values():
         mos = sub.mos
-        if len(mos) != 6 or sub.instances or sum(map(_is_n, mos)) != 4:
+        if sub.instances or len(mos) < 6:
             continue
         pair = _cross_pair(sub)
         if not pair:
             continue
+        inverters = [e for e in mos if e.nets[1] in pair and set(_chan(e)) & set(RAILS)]
         access = [e for e in mos if _is_n(e) and e.nets[1] in sub.pins and set(_chan(e)) & set(pair)
                   and not set(_chan(e)) & set(RAILS)]
-        if len(access) != 2:
+        if len(inverters) != 4 or len(access) + 4 != len(mos):
             continue
         shorts = _shorts(sub)
-        side: dict[str, tuple[str, ...]] = {}
+        by_wl: dict[tuple[str, ...], list[Element]] = {}
         for e in access:
-            node = next(n for n in _chan(e) if n in pair)
+            by_wl.setdefault(tuple(sorted(shorts.get(e.nets[1], {e.nets[1]}))), []).append(e)
+        sides = [{next(n for n in _chan(e) if n in pair): e for e in devs} for devs in by_wl.values()]
+        if any(len(devs) != 2 or set(side) != set(pair) for devs, side in zip(by_wl.values(), sides)):
+            continue  # a port is one access device on each storage node
+
+        def reach(e: Element) -> tuple[str, ...]:
             bl = next(n for n in _chan(e) if n not in pair)
-            side[node] = tuple(sorted(shorts.get(bl, {bl})))
+            return tuple(sorted(shorts.get(bl, {bl})))
+
+        first = sides[list(by_wl).index(min(by_wl))]
         # BLT is the side the kit names so; the code only needs them told apart
-        t_node = next((n for n in pair if any("BLT" in p for p in side[n])), pair[0])
+        t_node = next((n for n in pair if any("BLT" in p for p in reach(first[n]))), pair[0])
         c_node = next(n for n in pair if n != t_node)
-        wl = tuple(sorted({n for e in access for n in shorts.get(e.nets[1], {e.nets[1]})}))
-        found.append(Bitcell(sub.name, (t_node, c_node), wl, side[t_node], side[c_node],
-                             access[0].param("w"), access[0].param("l")))
+        ports = tuple(Port(wl, reach(side[t_node]), reach(side[c_node]), (side[t_node].name, side[c_node].name))
+                      for wl, side in sorted(zip(by_wl, sides)))
+        read = ports[0]
+        found.append(Bitcell(sub.name, (t_node, c_node), read.wl_pins, read.blt_pins, read.blc_pins,
+                             access[0].param("w"), access[0].param("l"), ports))
     if len(found) != 1:
-        raise CdlError(f"expected one 6T bitcell subckt, found {len(found)}: {[b.name for b in found]}")
+        raise CdlError(f"expected one bitcell subckt (a cross-coupled pair and access pairs), found {len(found)}: "
+                       f"{[b.name for b in found]}")
     return found[0]
 
 
@@ -166,37 +207,63 @@ def _flat_mos(subs: dict[str, CdlSubckt], name: str, prefix: str = "",
     return out
 
 
+def _input_pins(mos: list[Element], net: str, pins: set[str]) -> set[str]:
+    """The pins a net is driven from: back through the channels on it to their gates."""
+    out: set[str] = set()
+    seen, todo = {net}, [net]
+    while todo:
+        n = todo.pop()
+        if n in RAILS:  # a tied gate, not logic
+            continue
+        if n in pins:
+            out.add(n)
+            continue
+        for e in mos:
+            if n in _chan(e) and e.nets[1] not in seen:
+                seen.add(e.nets[1])
+                todo.append(e.nets[1])
+    return out
+
+
+def _slices(sub: CdlSubckt, mos: list[Element]) -> list[tuple[BldrvSlice, Element, Element]]:
+    """(slice, its precharge device, its mux device) for every bitline pair of a bitline driver."""
+    pins = set(sub.pins) - set(RAILS)
+    pre = {x: e for e in mos if not _is_n(e) and "VDD" in _chan(e) and e.nets[1] in pins
+           for x in _chan(e) if x in pins}
+    mux = {x: e for e in mos if not _is_n(e) and set(_chan(e)) <= pins for x in _chan(e) if x in pre}
+    by_gate: dict[str, list[str]] = {}
+    for bl, e in mux.items():
+        by_gate.setdefault(e.nets[1], []).append(bl)
+    pre_gates = sorted({e.nets[1] for e in pre.values()})
+    out = []
+    for sel_n, bls in by_gate.items():
+        # the select pin drives the mux gate through an inverter
+        sel_p = sorted({e.nets[1] for e in mos if sel_n in _chan(e) and e.nets[1] in pins})
+        if len(bls) != 2 or len(sel_p) != 1 or pre[bls[0]].nets[1] != pre[bls[1]].nets[1]:
+            continue
+        named_t = sorted(x for x in bls if "BLT" in x.upper())  # the kit's name; else either one
+        blt = named_t[0] if named_t else sorted(bls)[0]
+        blc = next(x for x in bls if x != blt)
+        sense = {x: next(y for y in _chan(mux[x]) if y != x) for x in bls}
+        writers = [e for e in mos if set(_chan(e)) & set(bls) and e is not pre[blt] and e is not pre[blc]
+                   and e is not mux[blt] and e is not mux[blc]]
+        enables = set().union(*(_input_pins(mos, e.nets[1], pins) for e in writers)) - set(sel_p)
+        pre_n = pre[blt].nets[1]
+        out.append((BldrvSlice(pre_gates.index(pre_n), blt, blc, sense[blt], sense[blc], pre_n, sel_p[0],
+                               tuple(sorted(enables))), pre[blt], mux[blt]))
+    return sorted(out, key=lambda x: (x[0].port, sub.pins.index(x[0].blt)))
+
+
 def find_bldrv(subs: dict[str, CdlSubckt], bitcell: Bitcell) -> Bldrv:
     found = []
     for sub in subs.values():
         mos = _flat_mos(subs, sub.name) if sub.instances else list(sub.mos)
-        pre = [e for e in mos if not _is_n(e) and "VDD" in _chan(e) and e.nets[1] in sub.pins
-               and any(x in sub.pins and x not in RAILS for x in _chan(e))]
-        bl_pins = {x for e in pre for x in _chan(e) if x != "VDD"}
-        if len(bl_pins) != 2 or len({e.nets[1] for e in pre}) != 1:
+        slices = _slices(sub, mos)
+        if not slices:
             continue
-        mux = [e for e in mos if not _is_n(e) and set(_chan(e)) & bl_pins
-               and all(x in sub.pins and x not in RAILS for x in _chan(e))]
-        if len(mux) != 2:
-            continue
-        pre_n = pre[0].nets[1]
-        sel_n = {e.nets[1] for e in mux}
-        if len(sel_n) != 1:
-            continue
-        sel_net = sel_n.pop()
-        # the select pin drives the mux gate through an inverter
-        sel_p = [e.nets[1] for e in mos if sel_net in _chan(e) and e.nets[1] in sub.pins]
-        if not sel_p:
-            continue
-        sel_pin = sel_p[0]
-        sense = {x: next(y for e in mux if x in _chan(e) for y in _chan(e) if y != x) for x in bl_pins}
-        named_t = sorted(x for x in bl_pins if "BLT" in x.upper())  # the kit's name; else either one
-        blt = named_t[0] if named_t else sorted(bl_pins)[0]
-        blc = next(x for x in bl_pins if x != blt)
-        gate_pins = {e.nets[1] for e in mos if e.nets[1] in sub.pins}
-        enables = tuple(sorted(gate_pins - {pre_n, sel_pin}))
-        found.append(Bldrv(sub.name, blt, blc, sense[blt], sense[blc], pre_n, sel_pin, enables,
-                           pre[0].param("w"), mux[0].param("w")))
+        s, pre, mux = slices[0]
+        found.append(Bldrv(sub.name, s.blt, s.blc, s.blt_sel, s.blc_sel, s.pre_n, s.sel_p, s.write_enables,
+                           pre.param("w"), mux.param("w"), tuple(x[0] for x in slices)))
     if len(found) != 1:
         raise CdlError(f"expected one bitline-driver subckt (precharge + mux), found {len(found)}: "
                        f"{[b.name for b in found]}")
@@ -204,16 +271,21 @@ def find_bldrv(subs: dict[str, CdlSubckt], bitcell: Bitcell) -> Bldrv:
 
 
 def find_colctrl(subs: dict[str, CdlSubckt], drv: Bldrv, used: set[str]) -> tuple[ColumnCtrl, SenseAmp]:
-    """The column control the macro uses: its BLDRV count (the mux) and its sense amplifier."""
+    """The column control the macro uses: the read port's slices on one pair of sense lines
+    (their count is the mux) and the sense amplifier on them."""
+    pins = subs[drv.name].pins
     for sub in subs.values():
         if sub.name not in used:
             continue
         drvs = [i for i in sub.instances if i.ref == drv.name]
         if not drvs:
             continue
-        pins = subs[drv.name].pins
-        first = dict(zip(pins, drvs[0].nets))
+        conns = {d.name: dict(zip(pins, d.nets)) for d in drvs}
+        first = conns[drvs[0].name]
         t_sel, c_sel = first[drv.blt_sel], first[drv.blc_sel]
+        columns = tuple((d.name, k) for d in drvs for k, s in enumerate(drv.slices)
+                        if s.port == 0 and (conns[d.name][s.blt_sel], conns[d.name][s.blc_sel]) == (t_sel, c_sel))
+        others = tuple(sorted({conns[d.name][s.pre_n] for d in drvs for s in drv.slices if s.port}))
         for inst in sub.instances:
             child = subs[inst.ref]
             conn = dict(zip(child.pins, inst.nets))
@@ -237,9 +309,9 @@ def find_colctrl(subs: dict[str, CdlSubckt], drv: Bldrv, used: set[str]) -> tupl
                 raise CdlError(f"{sub.name}: no buffer reads the sense amplifier {inst.name}")
             sa = SenseAmp(child.name, tail[0].nets[1], in_t, in_c, out_t, out_c)
             out_pin = out_t if buf.nets[0] == conn[out_t] else out_c
-            sels = tuple(dict(zip(pins, d.nets))[drv.sel_p] for d in drvs)
-            cc = ColumnCtrl(sub.name, len(drvs), inst.name, out_pin, buf.ref, buf.nets[1], first[drv.pre_n],
-                            conn[sa.clock], sels)
+            sels = tuple(conns[d][drv.slices[k].sel_p] for d, k in columns)
+            cc = ColumnCtrl(sub.name, len(columns), inst.name, out_pin, buf.ref, buf.nets[1], first[drv.pre_n],
+                            conn[sa.clock], sels, columns, others)
             return cc, sa
     raise CdlError(f"no column control with {drv.name} instances and a sense amplifier on their sense lines")
 
@@ -264,8 +336,10 @@ def _sense_outputs(mos: list[Element], in_t: str, in_c: str, outs: list[str]) ->
     raise CdlError(f"cannot tell the sense amplifier's outputs {outs} apart")
 
 
-def flat_bitline_rows(subs: dict[str, CdlSubckt], top: str, cell: Bitcell) -> tuple[int, int]:
-    """(bitcells on the most loaded bitline net, bitline nets) of the flattened array."""
+def flat_bitline_rows(subs: dict[str, CdlSubckt], top: str,
+                      cell: Bitcell) -> tuple[int, int, set[tuple[str, str, int]], Callable[[str], str]]:
+    """(bitcells on the most loaded bitline net, bitline nets, every (read-port bitline, other
+    port's bitline, port) a cell joins, the net root of a top-level net) of the flattened array."""
     nets = Nets()
     find, union = nets.find, nets.union
 
@@ -277,6 +351,7 @@ def flat_bitline_rows(subs: dict[str, CdlSubckt], top: str, cell: Bitcell) -> tu
         return holds[name]
 
     taps: list[str] = []
+    joined: list[tuple[str, str, int]] = []
 
     def walk(name: str, prefix: str, nets: dict[str, str]) -> None:
         sub = subs[name]
@@ -291,10 +366,12 @@ def flat_bitline_rows(subs: dict[str, CdlSubckt], top: str, cell: Bitcell) -> tu
             child = subs[inst.ref]
             conn = {p: n(x) for p, x in zip(child.pins, inst.nets)}
             if inst.ref == cell.name:
-                for group in (cell.blt_pins, cell.blc_pins):
+                for group in (g for port in cell.ports for g in (port.blt_pins, port.blc_pins)):
                     for a in group[1:]:
                         union(conn[group[0]], conn[a])
                 taps.append(conn[cell.blt_pins[0]])
+                joined.extend((conn[cell.blt_pins[0]], conn[port.blt_pins[0]], k)
+                              for k, port in enumerate(cell.ports[1:], 1))
             elif has_cell(inst.ref):
                 walk(inst.ref, f"{prefix}{inst.name}/", conn)
 
@@ -302,7 +379,33 @@ def flat_bitline_rows(subs: dict[str, CdlSubckt], top: str, cell: Bitcell) -> tu
     counts = Counter(find(t) for t in taps)
     if not counts:
         raise CdlError(f"{top}: no {cell.name} instance in the array")
-    return max(counts.values()), len(counts)
+    return max(counts.values()), len(counts), {(find(a), find(b), k) for a, b, k in joined}, find
+
+
+def partner(drv: Bldrv, k: int, port: int) -> int:
+    """The slice of `port` in the same column as the read port's slice k: the same place among
+    its port's slices (macro_facts checks it through the array)."""
+    read = [i for i, s in enumerate(drv.slices) if s.port == 0]
+    return [i for i, s in enumerate(drv.slices) if s.port == port][read.index(k)]
+
+
+def _check_partners(subs: dict[str, CdlSubckt], facts: MacroFacts, joined: set[tuple[str, str, int]],
+                    find: Callable[[str], str]) -> None:
+    """Every column control's BLDRV slices of the other ports reach the cells their read
+    partners reach (the column deck puts them on the same cells)."""
+    cc = subs[facts.colctrl.name]
+    pins = subs[facts.bldrv.name].pins
+    for ci in (i for i in subs[facts.macro].instances if i.ref == cc.name):
+        cconn = dict(zip(cc.pins, ci.nets))
+        for d in (i for i in cc.instances if i.ref == facts.bldrv.name):
+            dconn = dict(zip(pins, d.nets))
+            for j, read in enumerate(facts.bldrv.slices):
+                for port in range(1, len(facts.bitcell.ports)) if read.port == 0 else ():
+                    other = facts.bldrv.slices[partner(facts.bldrv, j, port)]
+                    a, b = cconn.get(dconn[read.blt]), cconn.get(dconn[other.blt])
+                    if a is None or b is None or (find(a), find(b), port) not in joined:
+                        raise CdlError(f"{facts.macro}: {ci.name}/{d.name} {other.blt} does not reach the cells of "
+                                       f"{read.blt}")
 
 
 def _used(subs: dict[str, CdlSubckt], top: str) -> set[str]:
@@ -326,14 +429,16 @@ def macro_facts(kit: Kit, macro: str) -> MacroFacts:
     cell = find_bitcell(used_subs)
     drv = find_bldrv(used_subs, cell)
     cc, sa = find_colctrl(used_subs, drv, used)
-    rows, bitlines = flat_bitline_rows(subs, macro, cell)
+    rows, bitlines, joined, find = flat_bitline_rows(subs, macro, cell)
     words_bits = macro.split("_")[3]  # RM_IHPSG13_1P_64x64_c2_... : the kit's own size field
     words, bits = (int(x) for x in words_bits.split("x"))
     if rows * bitlines != words * bits:
         raise CdlError(f"{macro}: {rows} rows x {bitlines} bitlines is not {words}x{bits} bits")
     if bitlines != bits * cc.mux:
         raise CdlError(f"{macro}: {bitlines} bitlines for {bits} bits with a {cc.mux}:1 mux")
-    return MacroFacts(macro, words, bits, cell, drv, sa, cc, rows, bitlines)
+    facts = MacroFacts(macro, words, bits, cell, drv, sa, cc, rows, bitlines)
+    _check_partners(subs, facts, joined, find)
+    return facts
 
 
 def operating_conditions(kit: Kit, macro: str, family: str) -> tuple[float, float, str]:

@@ -17,6 +17,9 @@ Per source, the rules see (noise/rules.py's NodeParams and PinRule, its flags an
 - DC: the static level of the source that fails the read or flips a cell, bisected to 1 mV
   in the column deck with the level held over the whole read.
 The sense clock (e) moves no bitline: its dynamic rules have no node and flag nothing.
+The other port's wordline (f, 2P) turns on that port's access device on the read cell's low
+node: it moves that node and the idle port's precharged bitline, not the read bitline; the
+rules apply that device to the read bitline's C_d and NM (what a bitline rule knows).
 """
 from __future__ import annotations
 
@@ -65,6 +68,10 @@ def attacked_device(cs: ColumnSetup, source: str) -> tuple[str, Element] | None:
         cell = subs[f.bitcell.name]  # the access device on the bitline the read keeps high
         return f.bitcell.name, next(e for e in cell.mos if e.nets[1] in f.bitcell.wl_pins
                                     and set((e.nets[0], e.nets[2])) & set(f.bitcell.blt_pins))
+    if source == "wl_other":  # the other port's access device on the read cell's low node
+        cell = subs[f.bitcell.name]
+        name = f.bitcell.ports[1].access[1 if cs.column.data else 0]
+        return f.bitcell.name, next(e for e in cell.mos if e.name == name)
     drv = subs[f.bldrv.name]
     mos = [e for e in drv.mos]
     if source == "pre_n":
@@ -89,7 +96,9 @@ def node_c_sim(cs: ColumnSetup, node: str) -> Sim:
     t = cs.timing
     levels = {"wl_sel": 0.0, "pre_n": vdd, "sel_p0": t.sel_p[-1][1], "sae": 0.0}
     lines = [f"Vr_{n} {n} 0 {v:g}" for n, v in levels.items()]
-    lines += [f"Vz_{n} {n} 0 0" for n in ("wl_victim", "sel_p1", "wr", "wl_off", "wr_off")]
+    zero = ("wl_victim", "sel_p1", "wr", "wl_off", "wr_off")
+    zero += tuple(n for n in col.signals + col.held_low if n not in zero and n not in levels)  # 2P: the idle port
+    lines += [f"Vz_{n} {n} 0 0" for n in zero]
     lines += [f"Vsel_p{c} sel_p{c} 0 0" for c in range(2, col.mux)]
     deck = render("sram_node_ac", title=f"{col.facts.macro} {node}", mos_lib=cs.mos_lib, temp=f"{cs.temp:g}",
                   vdd=f"{vdd:g}", subckts=col.subckts(cs.subs), circuit=col.circuit(cs.subs),

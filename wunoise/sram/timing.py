@@ -2,7 +2,8 @@
 waveforms the column deck replays.
 
 One read of address 0 (A_MEN = A_REN = 1, A_WEN = 0, A_DLY = 1 as the datasheet recommends,
-BIST off) through the reduced chain (sram/chain.py), recorded every 10 ps. From it:
+BIST off; a 2P macro's port B idle: B_MEN = 0, B_DLY = 1 as its datasheet requires) through the
+reduced chain (sram/chain.py), recorded every 10 ps. From it:
 the wordline that rises (the read row's), the select line that rises (the read column's),
 the precharge PRE_N and the sense clock SAE of the read column control, each cut to the read
 window and thinned to the corners a 1 mV straight-line fit needs; and, for the replay check,
@@ -54,6 +55,7 @@ class ReadTiming:
     dv_bl_sae_v: float  # the chain's read bitlines, BLT - BLC, when SAE rises
     t_dout_s: float  # the chain's data output crossing, column-deck time
     dout_high: bool  # where the chain's data output ended
+    idle_pre_n_max_v: float | None = None  # 2P: the idle port's PRE_N, its highest in the read (the deck holds it at 0)
 
 
 def _thin(t: np.ndarray, v: np.ndarray, tol: float) -> list[tuple[float, float]]:
@@ -94,7 +96,7 @@ class ChainDeck:
 
 
 def chain_sim(subs: dict[str, CdlSubckt], facts: MacroFacts, mos_lib: str, temp: float, vdd: float,
-              c_bl_f: float, c_wl_cell_f: float, data: int = 1) -> ChainDeck:
+              c_bl_f: tuple[float, ...], c_wl_cell_f: float, data: int = 1) -> ChainDeck:
     p = plan(subs, facts)
     subckts, instances, nodes = chain_netlist(subs, facts, p, c_bl_f, c_wl_cell_f, data)
     top = subs[facts.macro]
@@ -106,7 +108,7 @@ def chain_sim(subs: dict[str, CdlSubckt], facts: MacroFacts, mos_lib: str, temp:
         if pin == "A_CLK":
             src.append(f"V{n} {n} 0 PWL(0 0 {T_CLK_S:.4e} 0 {T_CLK_S + CLK_EDGE_S:.4e} {vdd:g})")
         else:
-            on = pin in ("A_MEN", "A_REN", "A_DLY")
+            on = pin in ("A_MEN", "A_REN") or pin.endswith("_DLY")  # every port's DLY tied to 1
             src.append(f"V{n} {n} 0 {vdd if on else 0:g}")
     side = {net_name(facts.bitcell.storage[0]): data, net_name(facts.bitcell.storage[1]): 1 - data}
     ic = " ".join(f"v({n})={vdd * side[n.rsplit('__', 1)[-1]]:g}" for n in nodes)
@@ -116,6 +118,7 @@ def chain_sim(subs: dict[str, CdlSubckt], facts: MacroFacts, mos_lib: str, temp:
     colctrl = f"x{net_name(p.colctrl_inst)}"
     probes += [("PRE_N", f"{colctrl}.{net_name(facts.colctrl.pre_n_net)}"),
                ("SAE", f"{colctrl}.{net_name(facts.colctrl.sae_net)}")]
+    probes += [(f"idle_pre_n:{n}", f"{colctrl}.{net_name(n)}") for n in facts.colctrl.other_pre_n_nets]
     vectors = [f"v({node})" for _, node in probes]
     deck = render("sram_chain", title=f"{facts.macro} read of {data}", mos_lib=mos_lib, temp=f"{temp:g}",
                   vdd=f"{vdd:g}", data=data, t_clk=f"{T_CLK_S:g}", subckts=subckts, instances=instances,
@@ -171,6 +174,10 @@ def read_timing(chain: ChainDeck, result: Result, vdd: float) -> ReadTiming:
                                        f"({LEAD_S * 1e9:g} ns before its release): the precharge is not on there")
     t1 = t_sae + AFTER_SAE_S
     win = (t >= t0) & (t <= t1 + REPLAY_AFTER_S)
+    idle = [float(np.max(v[n][win])) for n in _kind(names, "idle_pre_n")]
+    if idle and max(idle) > PRE_ON_FRAC * vdd:
+        raise SimError(sim.name, None, f"the idle port's PRE_N reaches {max(idle):.3f} V in the read: its "
+                                       f"precharge is not on throughout, as the column deck holds it")
 
     def replay(n: str) -> tuple[tuple[float, float], ...]:
         pts = _thin(t[win] - t0, v[n][win], FIT_TOL_V)
@@ -179,7 +186,7 @@ def read_timing(chain: ChainDeck, result: Result, vdd: float) -> ReadTiming:
     dv = float(np.interp(t_sae, t, v[blt]) - np.interp(t_sae, t, v[blc]))
     return ReadTiming(replay(wl), replay("PRE_N"), replay(sel), replay("SAE"), t_wl - t0, t_sae - t0,
                       t1 - t0, t_wl - T_CLK_S, t_sae - T_CLK_S, t_dout - T_CLK_S, dv, t_dout - t0,
-                      bool(v[dout][-1] > half))
+                      bool(v[dout][-1] > half), max(idle) if idle else None)
 
 
 def _kind(names: list[str], kind: str) -> list[str]:

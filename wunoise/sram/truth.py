@@ -29,7 +29,9 @@ SOURCES: dict[str, tuple[str, int, str]] = {
     "pre_n": ("pre_n", -1, "(c) PRE_N low-going during evaluation"),
     "sel": ("sel_p1", +1, "(d) the select of an unselected column (SEL_P; its BLDRV makes SEL_N)"),
     "sae": ("sae", +1, "(e) the sense clock SAE before its edge"),
+    "wl_other": ("wl_other", +1, "(f) the other port's wordline of the read row (2P: port B, idle, on the read cell)"),
 }
+MULTI_PORT_SOURCES = ("wl_other",)  # only where the bitcell has a second port
 ALIGNMENTS = (0.25, 0.5, 0.75)  # glitch peak within [wordline rise, SAE rise]
 CELL_OK_FRAC = 0.5  # a watched cell holds its value when |v(t) - v(c)| > half VDD
 SPAN_QUANTUM_S = 0.25e-9  # stop times rounded up, so nearby widths share a loaded circuit
@@ -111,6 +113,8 @@ def glitch_sim(cs: ColumnSetup, source: str, align: float, width_s: float, heigh
     signal, direction, _ = SOURCES[source]
     cs = for_source(cs, source)
     col = cs.column
+    if signal not in col.signals:
+        raise KeyError(f"source {source!r} needs a multi-port bitcell; {col.facts.macro} has one port")
     t_peak = cs.glitch_peak_time(align)
     tstop = stop_time(cs, width_s, align)
     t_check = max(t_peak - width_s / 2 - 10e-12, 1e-12)
