@@ -37,7 +37,7 @@ from ..sram.macro import MacroFacts, macro_facts, operating_conditions
 from ..sram.rules import node_capacitance, predicted, score_rows, source_rule
 from ..sram.timing import chain_sim, read_timing, run_chain
 from ..sram.truth import (ALIGNMENTS, MULTI_PORT_SOURCES, SOURCES, ColumnSetup, bisect_curve, dc_level, glitch_sim,
-                          run_glitch)
+                          level_sim, run_glitch)
 
 SMALL_MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"
 LARGE_MACRO = "RM_IHPSG13_1P_1024x32_c2_bm_bist"
@@ -173,6 +173,9 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
         jobs = [(s, a) for s in sources for a in cfg.alignments]
         curves = engine.map(lambda item, sim: bisect_curve(sim, cs, item[0], item[1], grid), jobs, "sram curves")
         dc = dict(zip(sources, engine.map(lambda s, sim: dc_level(sim, cs, s), list(sources), "sram dc")))
+        if "wl_other" in sources:  # 2P: the other port's wordline at VDD through the read (a same-row access)
+            m = engine.simulator().run(level_sim(cs, "wl_other", vdd))
+            replay["dv_other_port_on_v"] = m["blt_sae"] - m["blc_sae"]
         cdf = pd.DataFrame([asdict(p) for pts in curves for p in pts])
         cdf["width_ns"] = cdf.width_s * 1e9
         worst = {s: _worst_alignment(cdf[cdf.source == s]) for s in sources}

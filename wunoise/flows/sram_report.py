@@ -147,7 +147,10 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); data output crossing {r['dout_error_s'] * 1e12:+.1f} ps "
             f"from the chain's.",
             f"- The truth decks' read (other cells storing the opposite): difference at SAE {r['dv_read_v']:.4f} V "
-            f"(NM of the rules).", ""]
+            f"(NM of the rules).",
+            *([f"- With the other port's wordline of the read row at VDD through the read (its precharge on): "
+               f"difference at SAE {r['dv_other_port_on_v']:.4f} V."] if "dv_other_port_on_v" in r else []),
+            ""]
     worst = facts["worst_alignment"]
     widths = sorted(curves.width_ns.unique())
     pick = widths[-3:]  # the three widest, where the curves leave the rail (every width is in the next table)
