@@ -13,15 +13,20 @@ import pandas as pd
 import pytest
 
 from wunoise.cli import main
-from wunoise.flows.sram import LARGE_MACRO, SMALL_MACRO, SramConfig, make_engine, prepare, run_sram
+from wunoise.flows.sram import LARGE_MACRO, SMALL_MACRO, SramConfig, macro_sources, make_engine, prepare, run_sram
 from wunoise.noise.bisection import TOL_V
 from wunoise.sim.engine import usable_cores
 from wunoise.sram import cdl
 from wunoise.sram.capacitance import wire_caps
+from wunoise.sram import macro as macro_module
 from wunoise.sram.chain import array_subckt, plan
+from wunoise.sram.column import Column
 from wunoise.sram.keepers import bitline_devices, keepers
 from wunoise.sram.macro import macro_facts
-from wunoise.sram.truth import bisect_curve
+from wunoise.sram.timing import ReadTiming
+from wunoise.sram.truth import ColumnSetup, bisect_curve, glitch_sim
+
+DUAL_PORT_MACRO = "RM_IHPSG13_2P_64x32_c2"
 
 # Replay against the chain, small macro, typ: measured -16.2 mV (of a 1.07 V difference) and
 # +14 ps (2026-12-16); the bounds leave twice that.
@@ -58,7 +63,55 @@ def test_macro_facts_from_the_netlist(kit):
     assert keepers(devices) == []  # the kit's bitlines have none: the report says so
 
 
-@pytest.mark.parametrize("macro", [SMALL_MACRO, LARGE_MACRO])
+def test_dual_port_facts_from_the_netlist(kit):
+    """The 2P bitcell is an 8T cell: one storage pair, two ports (an access pair each, own
+    wordline and bitlines); its BLDRV holds both ports' four columns; the column control's
+    read port has a 4:1 mux onto port A's sense amplifier; port B's precharge is the idle one."""
+    f = macro_facts(kit, DUAL_PORT_MACRO)
+    assert (f.rows, f.colctrl.mux, f.bitlines) == (16, 4, 128)
+    assert [p.wl_pins for p in f.bitcell.ports] == [("A_LWL", "A_RWL"), ("B_LWL", "B_RWL")]
+    assert [p.access for p in f.bitcell.ports] == [("MN2", "MN3"), ("MN4", "MN5")]
+    assert f.bitcell.storage == ("NT", "NC") and f.bitcell.blt_pins == ("A_BLT_BOT", "A_BLT_TOP")
+    assert [s.port for s in f.bldrv.slices] == [0] * 4 + [1] * 4
+    assert {s.pre_n for s in f.bldrv.slices} == {"A_PRE_N", "B_PRE_N"}
+    assert {s.write_enables for s in f.bldrv.slices} == {("A_WR_ONE", "A_WR_ZERO"), ("B_WR_ONE", "B_WR_ZERO")}
+    assert {s.sel_p for s in f.bldrv.slices} == {f"{p}_SEL_P<{k}>" for p in "AB" for k in range(4)}
+    assert f.colctrl.columns == tuple(("XAB_BLMUX", k) for k in range(4))
+    assert f.colctrl.other_pre_n_nets == ("B_PRE_N",) and f.sense.clock == "CP"
+    assert keepers(bitline_devices(cdl.read_macro(kit, DUAL_PORT_MACRO), f)) == []
+
+
+def test_dual_port_partner_check_catches_a_wrong_pairing(kit, monkeypatch):
+    """Planted: port B's slices paired with the wrong column; the check through the array
+    refuses it (port A's BLT<k> and port B's BLT<k> reach the same cells)."""
+    right = macro_module.partner
+    monkeypatch.setattr(macro_module, "partner", lambda d, k, p: right(d, (k + 1) % 4, p))
+    with pytest.raises(cdl.CdlError, match="does not reach the cells of"):
+        macro_facts(kit, DUAL_PORT_MACRO)
+
+
+def test_dual_port_column_deck_and_sources(kit):
+    """The column deck of a 2P macro: one whole BLDRV (both ports' columns), port B's
+    bitlines with their C_BL and its precharge held on, source (f) on port B's wordline of
+    the read row; source (f) on a 1P macro is one line."""
+    subs, f = cdl.read_macro(kit, DUAL_PORT_MACRO), macro_facts(kit, DUAL_PORT_MACRO)
+    pts = ((0.0, 0.0), (1e-9, 1.2))
+    t = ReadTiming(pts, pts, pts, pts, 0.3e-9, 0.9e-9, 1.3e-9, 2e-9, 2.6e-9, 2.8e-9, 1.0, 1.1e-9, True)
+    cs = ColumnSetup(Column(f, 9e-15, 1, c_bl_other_f=(9.5e-15,)), subs, t, "mos_tt", 25, 1.2)
+    deck = glitch_sim(cs, "wl_other", 0.5, 1e-10, 0.3).deck.splitlines()
+    assert sum(line.startswith("Xd") for line in deck) == 1
+    cells = [line.split() for line in deck if line.startswith("Xc")]
+    assert len(cells) == 2 and all("p1_blt0_0" in c and "p1_blc0_0" in c for c in cells)
+    assert sum("wl_other" in c for c in cells) == 1  # the read row's port-B wordline only
+    assert sum(line.startswith("Cp1_") for line in deck) == 2 * f.colctrl.mux
+    assert "Vp1_pre_n p1_pre_n 0 0" in deck
+    assert any(line.startswith("Vg_wl_other wl_other wl_other_r PWL(") and "0.300000" in line for line in deck)
+    assert macro_sources(SramConfig(Path("out"), DUAL_PORT_MACRO), f)[-1] == "wl_other"
+    with pytest.raises(KeyError, match="needs a multi-port bitcell"):
+        macro_sources(SramConfig(Path("out"), SMALL_MACRO, sources=("wl_other",)), macro_facts(kit, SMALL_MACRO))
+
+
+@pytest.mark.parametrize("macro", [SMALL_MACRO, LARGE_MACRO, DUAL_PORT_MACRO])
 def test_chain_keeps_the_selected_column_whole(kit, macro):
     """The read chain's array: the selected column's cells whole (every row), the other read
     columns' cells one held access device per bitline (m = rows, the storage node at the rail
@@ -69,15 +122,20 @@ def test_chain_keeps_the_selected_column_whole(kit, macro):
     assert len(p.whole_bl_ports) == 2 and len(p.held_bl_ports) == 2 * (facts.colctrl.mux - 1)
     matrix = next(i.ref for i in subs[facts.macro].instances if i.name == p.matrix_inst)
     for data in (1, 0):
+        ports = len(facts.bitcell.ports)
         text, nodes = array_subckt(subs, facts, matrix, "read", p.whole_bl_ports, p.held_bl_ports, data,
-                                   1e-13, 1e-15)
+                                   (1e-13, 2e-13)[:ports], 1e-15)
         body = text.splitlines()
         assert len(nodes) == 2 * facts.rows  # both storage nodes of each whole cell
-        assert sum(line.startswith("XR") for line in body) == 6 * facts.rows
+        assert sum(line.startswith("XR") for line in body) == (4 + 2 * ports) * facts.rows
         on_bl = {t for line in body if line.startswith("XR") for t in line.split()[1:5] if t.startswith("a_bl")}
         assert on_bl == {cdl.net_name(x) for x in p.whole_bl_ports}  # the whole cells: the selected column's
         held = [line.split() for line in body if line.startswith("XH")]
-        assert len(held) == 2 * (facts.colctrl.mux - 1) and all(h[-1] == f"m={facts.rows}" for h in held)
+        assert len(held) == 2 * ports * (facts.colctrl.mux - 1) and all(h[-1] == f"m={facts.rows}" for h in held)
+        # every bitline pin its port's C_BL (2P: port B's too, idle in the read)
+        caps = {line.split()[1]: float(line.split()[3]) for line in body if line.startswith("Cb_")}
+        assert {c for n, c in caps.items() if n.startswith("a_bl")} == {1e-13}
+        assert {c for n, c in caps.items() if not n.startswith("a_bl")} == ({2e-13} if ports > 1 else set())
         low = held[0][2]  # the gate: the cell's pull-down rail
         for _, d, g, s, b, *_ in held:
             assert g == low and b == low
@@ -100,6 +158,16 @@ def test_wire_caps_per_row_agree_between_macros(kit, tmp_path):
     assert abs(a.c_bl_row_f - b.c_bl_row_f) / a.c_bl_row_f < 0.05
     assert a.c_bl_spread_pct < 10 and b.c_bl_spread_pct < 10
     assert math.isclose(a.c_bl_f, 16 * a.c_bl_row_f) and math.isclose(b.c_bl_f, 256 * b.c_bl_row_f)
+
+
+def test_dual_port_wire_caps_per_port(kit, tmp_path):
+    """Both ports' bitlines extracted from the 2P column (measured: A 9.10 fF, B 9.52 fF at
+    16 rows, 4.6 % apart), and each port's BLT/BLC asymmetry (A: BLT 10.32, BLC 7.88 fF)."""
+    c = wire_caps(kit, DUAL_PORT_MACRO, 16, tmp_path)
+    assert len(c.c_bl_port_f) == 2 and c.c_bl_f == c.c_bl_port_f[0]
+    assert abs(c.c_bl_port_f[1] - c.c_bl_port_f[0]) / c.c_bl_f < 0.10
+    assert set(c.c_bl_side_f) == {"A_BLT", "A_BLC", "B_BLT", "B_BLC"}
+    assert math.isclose(c.c_bl_f, (c.c_bl_side_f["A_BLT"] + c.c_bl_side_f["A_BLC"]) / 2)
 
 
 @pytest.fixture(scope="module")
