@@ -65,8 +65,10 @@ release:
 	git tag -a $(TAG) -m "wunoise $(TAG)"
 
 # Issue 15: the sg13g2_sram bitline pass, then reports/sram.md (every run under $(OUT)/sram/):
-# the small and the large macro, every source at three alignments, at typ, slow and fast.
+# the small and the large 1P macro and the small 2P macro, every source the macro has at three
+# alignments, at typ, slow and fast.
 SRAM_SMALL ?= RM_IHPSG13_1P_64x64_c2_bm_bist
 SRAM_LARGE ?= RM_IHPSG13_1P_1024x32_c2_bm_bist
+SRAM_2P ?= RM_IHPSG13_2P_64x32_c2
 sram: install
-	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) $(SRAM_LARGE) --corner typ slow fast --widths 6 --out $(OUT) $(JOBS_ARG)
+	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) $(SRAM_LARGE) $(SRAM_2P) --corner typ slow fast --widths 6 --out $(OUT) $(JOBS_ARG)

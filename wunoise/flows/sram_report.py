@@ -78,24 +78,25 @@ def facts_lines(facts: dict) -> list[str]:
     """Circuit facts, keepers and C_BL: what the macro's files give without a simulation."""
     f, c = facts["facts"], facts["wire_caps"]
     bc, drv, sa, cc = f["bitcell"], f["bldrv"], f["sense"], f["colctrl"]
-    ports = bc["ports"]
-    slices = drv["slices"]
+    ports = bc.get("ports", ())  # a 1P facts.json written before ports were recorded: one port
+    multi = len(ports) > 1
+    drivers = (f"{cc['mux']} read-port slices of one `{drv['name']}` (of its {len(drv['slices'])}: both ports' "
+               f"columns)" if multi else f"{cc['mux']} `{drv['name']}`")
     out = ["### Circuit facts found in the CDL", "",
            f"- {f['words']} words x {f['bits']} bits; {f['bitlines']} bitline pairs, **{f['rows']} rows per bitline**, "
-           f"a **{cc['mux']}:1 column mux** ({cc['mux']} `{drv['name']}` slices of the read port per sense amplifier "
-           f"in `{cc['name']}`).",
-           f"- Bitcell `{bc['name']}`: {4 + 2 * len(ports)} devices, storage nodes {bc['storage'][0]}/{bc['storage'][1]}, "
-           f"**{len(ports)} port{'s' if len(ports) > 1 else ''}**: "
-           + "; ".join(f"access NMOS {'/'.join(p['access'])} gated by {', '.join(p['wl_pins'])} to "
-                       f"{p['blt_pins'][0]}/{p['blc_pins'][0]}" for p in ports)
-           + f" (W/L {bc['access_w'] * 1e6:.2f}/{bc['access_l'] * 1e6:.2f} um); the first is the read port.",
-           f"- BLDRV `{drv['name']}`: {len(slices)} bitline pair{'s' if len(slices) > 1 else ''} "
-           f"({', '.join(sorted({s['pre_n'] for s in slices}))} precharge); precharge PMOS W {drv['precharge_w'] * 1e6:g} um "
-           f"gated by {drv['pre_n']}, mux PMOS W {drv['mux_w'] * 1e6:g} um to {drv['blt_sel']}/{drv['blc_sel']} "
-           f"(gate from {drv['sel_p']} through an inverter), write enables {', '.join(drv['write_enables'])}.",
+           f"a **{cc['mux']}:1 column mux** ({drivers} per sense amplifier in `{cc['name']}`).",
+           f"- Bitcell `{bc['name']}`: storage nodes {bc['storage'][0]}/{bc['storage'][1]}, access NMOS "
+           f"W/L {bc['access_w'] * 1e6:.2f}/{bc['access_l'] * 1e6:.2f} um gated by {', '.join(bc['wl_pins'])}"
+           + ("." if not multi else f"; **{len(ports)} ports** ({4 + 2 * len(ports)} devices), each an access pair "
+              "on the shared storage nodes: " + "; ".join(f"{'/'.join(p['access'])} gated by {', '.join(p['wl_pins'])} "
+                                                         f"to {p['blt_pins'][0]}/{p['blc_pins'][0]}" for p in ports)
+              + " (the first is the read port)."),
+           f"- BLDRV `{drv['name']}`: precharge PMOS W {drv['precharge_w'] * 1e6:g} um gated by {drv['pre_n']}, "
+           f"mux PMOS W {drv['mux_w'] * 1e6:g} um to {drv['blt_sel']}/{drv['blc_sel']} (gate from {drv['sel_p']} "
+           f"through an inverter), write enables {', '.join(drv['write_enables'])}.",
            f"- Sense amplifier `{sa['name']}` clocked by {sa['clock']} (SAE), inputs {sa['in_t']}/{sa['in_c']}; "
            f"the data output buffer `{cc['out_buffer']}` reads {cc['sense_out_pin']}.", ""]
-    if len(ports) > 1:
+    if multi:
         out[-1:-1] = [f"- The other port is idle in the read: its precharge ({', '.join(cc['other_pre_n_nets'])}) on, "
                       "its selects and write enables at 0; its wordline of the read row is source (f)."]
     keep = facts["keepers"]
@@ -112,7 +113,7 @@ def facts_lines(facts: dict) -> list[str]:
             f"{c['c_bl_spread_pct']:.1f} % over {c['bitline_nets']} bitline nets); wordline wire "
             f"{c['c_wl_cell_f'] * 1e15:.2f} fF per bitcell crossed.",
             *([f"- Per port and side (fF): " + ", ".join(f"{k} {v * 1e15:.2f}" for k, v in c["c_bl_side_f"].items())
-               + "; each port's bitlines carry its mean in the decks."] if len(c["c_bl_port_f"]) > 1 else []),
+               + "; each port's bitlines carry its mean in the decks."] if len(c.get("c_bl_port_f", ())) > 1 else []),
             f"- Method: {c['method']}."]
     return out
 
