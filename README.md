@@ -668,10 +668,10 @@ levels and the verdict logic. Cold, pinned to 2 cores (load 24): the two CI runs
 `tests/test_crosstalk.py` 13 s.
 ## SRAM bitlines (`wunoise sram`, `make sram`, issue 15)
 
-    wunoise sram --macro RM_IHPSG13_1P_64x64_c2_bm_bist [RM_IHPSG13_1P_1024x32_c2_bm_bist ...]
-                 [--corner typ slow fast] [--sources wl wr pre_n sel sae] [--alignments 0.25 0.5 0.75]
-                 [--shapes 200] [--widths 8] [--report reports/sram.md] [--jobs N]
-    make sram                        # both macros at typ, the small one at slow and fast, the large one (a) at fast
+    wunoise sram --macro RM_IHPSG13_1P_64x64_c2_bm_bist [RM_IHPSG13_1P_1024x32_c2_bm_bist RM_IHPSG13_2P_64x32_c2 ...]
+                 [--corner typ slow fast] [--sources wl wr pre_n sel sae wl_other] [--alignments 0.25 0.5 0.75]
+                 [--shapes 200] [--widths 8] [--facts-only] [--report reports/sram.md] [--jobs N]
+    make sram                        # the two 1P macros and the small 2P macro at typ, slow and fast
 
 The bitline of a kit `sg13g2_sram` macro during a read is the DOMINO paper's dynamic node:
 precharged high, discharged through a bitcell's access and pull-down devices, read by the sense
@@ -684,14 +684,17 @@ amplifier. `wunoise sram` builds the truth and the three rules for it from the k
 (`libs.ref/sg13g2_sram/cdl/`) to ngspice: `M` lines become instances of the kit's model subckts
 (nrd/nrs dropped, junctions computed by the model), `lvsres` shorts become 0 V sources, bus names
 `A_BLC<3>` become `a_blc_3_`, `VDD!` `vdd_g`; the text goes into the decks (and out/), never into
-git. `sram/macro.py` finds, from the device graph of every subckt the macro uses: the 6T bitcell
-(a cross-coupled pair and two access NMOS), the bitline driver (precharge PMOS gated by one pin,
-mux PMOS to the sense lines gated through an inverter from the select pin, the write enables), the
-column control holding the BLDRVs of one sense amplifier (their count is the column mux) and the
-sense amplifier (the NMOS pair gated by the sense lines, clocked by its tail: SAE), and the rows
-per bitline by flattening the array with the lvsres shorts joined. Found: 64x64 — 16 rows, 4:1
-mux (the datasheet's "Column Mux: 2" is two address bits), 256 bitline pairs; 1024x32 — 256 rows,
-4:1, 128 pairs. **Keepers** (`sram/keepers.py`): on the flattened column control, a device on the
+git. `sram/macro.py` finds, from the device graph of every subckt the macro uses: the bitcell
+(a cross-coupled pair and one or more *ports*, each an access NMOS pair on one wordline to its
+own bitlines: 6T with one port in 1P, 8T with two in 2P; the first port by name is the read
+one), the bitline driver as *slices* (one bitline pair each: precharge PMOS gated by one pin,
+mux PMOS to the sense lines gated through an inverter from a select pin, write drivers whose
+gates trace back through logic to the write enables; a 1P BLDRV is one slice, the 2P BLDRV both
+ports' four columns), the column control holding the read port's slices of one sense amplifier
+(their count is the column mux) and the sense amplifier (the NMOS pair gated by the sense lines,
+clocked by its tail: SAE), and the rows per bitline by flattening the array with the lvsres
+shorts joined. Found: 64x64 — 16 rows, 4:1 mux (the datasheet's "Column Mux: 2" is two address
+bits), 256 bitline pairs; 1024x32 — 256 rows, 4:1, 128 pairs; 2P 64x32 and 2P 1024x32 below. **Keepers** (`sram/keepers.py`): on the flattened column control, a device on the
 bitline (or the sense line the mux joins it to) gated by a net derived from the bitline through
 gates is a keeper. None is: the devices on the bitline are gated by PRE_N, SEL_N (the BLDRV's
 inverter of SEL_P), the write-driver nets and the wordlines. The report says so and lists them;
@@ -840,11 +843,64 @@ static levels 0.646, 0.616, none, none, 0.575 V. Rules: DC %con 827 (a), 135 (b)
 82 (a), 126 (b); neither misses a true violation of (a) or (b); on (e) the dynamic rules flag
 nothing and miss all 45; the precharge-as-keeper rule misses (a)'s 11 and (e)'s 45.
 
-**CI** (`tests/test_sram.py`): the facts of both macros from their CDL (rows, mux, the bitline's
+**Dual-port macros (2P).** The same pass runs on a 2P macro (`--macro RM_IHPSG13_2P_64x32_c2`);
+nothing in it is a 2P table. Found by code in its CDL: the bitcell `*_2P_BITKIT_CELL` is an 8T
+cell, one cross-coupled pair (pull-down W 0.6 um against the 1P cell's 0.3 um, pull-up 0.15 um)
+and **two ports**, each an access pair (W/L 0.30/0.13 um) on its own wordline (A_LWL/A_RWL,
+B_LWL/B_RWL) to its own bitlines; one BLDRV `*_2P_BLDRV` per column control holds **8 slices**,
+both ports' four columns (precharge gated by A_PRE_N / B_PRE_N, mux through an inverter from
+A_SEL_P<k> / B_SEL_P<k>, write enables A_WR_ONE/A_WR_ZERO and B_...: the column select gates
+them inside the BLDRV); the column control `*_2P_COLCTRL2` has one sense amplifier per port.
+The read port is A (the first by name); `macro_facts` checks through the flattened array that
+each port-B slice reaches the same cells as the port-A slice it is paired with (a wrong pairing
+is refused, tests/test_sram.py). 64x32: **16 rows**, a **4:1 mux**, 128 bitline pairs per port;
+**no keeper** (the bitline's devices are gated by A_PRE_N, A_SEL_N, the write-driver nets and the
+wordline). 2P 1024x32 (`--facts-only`): 256 rows, 4:1, 128 pairs, no keeper. **C_BL** (magic, the
+`RM_IHPSG13_2P_COLUMN_16` cell, per port): port A 9.10 fF (0.569 fF per row), port B 9.52 fF, the
+wordline 2.74 fF per bitcell; the 2P column is asymmetric, A_BLT 10.32 / A_BLC 7.88 fF (B_BLT 8.18
+/ B_BLC 10.86; spread 28.9 % over port A's nets, 1P 0.9 %): the decks put each port's mean on both
+its bitlines; with the two sides' own values the glitch-free read's difference at SAE moves from
+1.3058 to 1.3227 V (+16.8 mV, one run, typ). 1024x32: A 141.6 fF (0.553 fF per row), B 148.3 fF.
+**Port B in the read** is idle (B_MEN = 0, B_DLY = 1 as the datasheet requires): the chain keeps
+its half of the read column control whole and checks that its PRE_N stays low (measured 0.0 mV:
+its precharge is on throughout); the column deck holds it so, port B's bitlines carry their C_BL
+and the held rows' port-B access devices, its selects and write enables sit at 0 and its sense
+lines at VDD (only its mux devices, off, end there). **Source (f) `wl_other`**, only on a
+multi-port bitcell: port B's wordline of the read row, a triangle from 0 V up (with port A's
+read, the read cell's low node NC gets a second access device from a precharged bitline:
+the two-port same-row access); its rules use port B's access device on NC against the read
+bitline's C_d and NM. The chain (5 486 device instances, the selected column's 16 cells whole)
+and the column deck's replay check: 2P 64x32 typ, clock to wordline 2.080 ns, to SAE 2.697 ns,
+to data out 2.900 ns (window 0.617 ns); replay **+0.5 mV** of a 1.304 V difference at SAE and
+**+11.5 ps** on the data output. The difference exceeds VDD because BLT sits at 1.41 V at SAE:
+as PRE_N releases, SAE falls and the sense flip-flop's reset kicks the floating bitlines (and
+its sense lines) 0.21 V above VDD, in the chain as in the deck (the 1P 64x64 deck: BLT 1.42 V).
+Findings at typ (6 widths, three alignments, 200 shapes per source: 1 573 runs, 3 113 s of
+analysis, 63.2 min wall on one core with the chain): (a) wordline 1.168 V at 3.09 ns (static
+1.000 V; 1P 64x64: 1.133 and 0.878 V: the 8T cell's stronger pull-down holds the victim row),
+(b) write enable 1.038 V at 0.31 ns, 0.794 V at 0.98 ns, 0.695 V at 3.09 ns (static 0.616 V; 58
+wrong reads, all with a flipped cell, of 200), (d) unselected select 0.905 V at 3.09 ns (static
+0.773 V; 6 wrong reads), (c) PRE_N, (e) SAE and (f) port B's wordline immune within the rail at
+every width and statically. With port B's wordline held at VDD through the whole read (its
+precharge on: the harshest same-row access) the read still returns 1 and no cell flips, but the
+difference at SAE falls from 1.306 to 0.980 V (-25 %): the second access device on NC (NC rose to
+~0.19 V against ~0.10 V, one waveform run) slows port A's read. Rules: DC and dynamic miss no
+true violation; %con DC 150 (b), 983 (d), dynamic 134.5 (b), 483 (d); the precharge-as-keeper
+rule misses (d)'s 6. **Sense clock (e), 1P and 2P alike:** the sense amplifier is a flip-flop
+(RSC_IHPSG13_DFPQD_MSAFFX2) whose output holds the previous decision through its reset; the
+column deck's operating point gives it the value being read (data out 1.2 V at t = 0, seen on the
+1P 64x64 and 2P 64x32 typ decks), so a glitch that only stops SAE's reset cannot return a wrong
+read; the worse case, a previous read of the opposite value, is not modelled (UNMET.md).
+
+**CI** (`tests/test_sram.py`): the facts of the two 1P macros and the 2P 64x32 from their CDL (rows, mux, the bitline's
 devices, no keeper), an unknown macro as one line, C_BL per row of the two macros within 5 % of
 each other (the same bitcell layout), the chain's array for both macros and both stored values
 (the selected column's cells whole and on its bitlines only, the other read columns one held
 device per bitline with m = rows at the stored value's rail; no simulation, 13 s on one core),
+the 2P macro's facts (two ports, eight BLDRV slices, the idle port's precharge), a planted wrong
+pairing of its ports' slices refused, its column deck (one whole BLDRV, port B's bitlines and
+precharge, source (f) on the read row only; (f) on a 1P macro one line), its chain array with
+both ports' C_BL and its per-port C_BL from magic (no simulation, ~10 s on one core),
 and the sample: the small macro's chain and replay check
 (35 mV, 30 ps), source (a) at alignment 0.5 on 5 widths with 200 shapes, the curve (finite at the
 widest width, not rising as the width falls), the rules (the dynamic rule flags at least the
