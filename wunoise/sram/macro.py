@@ -181,7 +181,7 @@ def find_bitcell(subs: dict[str, CdlSubckt]) -> Bitcell:
         t_node = next((n for n in pair if any("BLT" in p for p in reach(first[n]))), pair[0])
         c_node = next(n for n in pair if n != t_node)
         ports = tuple(Port(wl, reach(side[t_node]), reach(side[c_node]), (side[t_node].name, side[c_node].name))
-                      for wl, side in sorted(zip(by_wl, sides)))
+                      for wl, side in sorted(zip(by_wl, sides), key=lambda x: x[0]))
         read = ports[0]
         found.append(Bitcell(sub.name, (t_node, c_node), read.wl_pins, read.blt_pins, read.blc_pins,
                              access[0].param("w"), access[0].param("l"), ports))
