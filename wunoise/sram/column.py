@@ -52,7 +52,8 @@ class Column:
 
     @property
     def held_low(self) -> tuple[str, ...]:
-        """Nets at 0 V besides the signals: the idle port's precharge (on) and selects."""
+        """Nets at 0 V besides the signals: unused wordlines and write enables, the idle port's
+        precharge (on)."""
         return ("wl_off", "wr_off") + tuple(f"p{k}_pre_n" for k in range(1, len(self.facts.bitcell.ports)))
 
     @property
@@ -165,8 +166,8 @@ class Column:
             for k, port in enumerate(f.bitcell.ports):
                 tag = f"p{k}_" if k else ""
                 for group, bl in ((port.blt_pins, "blt"), (port.blc_pins, "blc")):
-                    conn[group[0]] = f"{tag}{bl}{col}_0"
-                    conn.update({p: f"{tag}{bl}{col}_x{row}_{j}" for j, p in enumerate(group[1:], 1)})  # pass-through ends
+                    conn[group[0]] = f"{tag}{bl}{col}_0"  # the other pins: pass-through ends
+                    conn.update({p: f"{tag}{bl}{col}_x{row}_{j}" for j, p in enumerate(group[1:], 1)})
                 # the other port's wordline of the read row is source (f)'s; its others stay low
                 w = wl if not k else "wl_other" if row == self.sel_row else "wl_off"
                 conn[port.wl_pins[0]] = w
