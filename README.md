@@ -886,7 +886,24 @@ precharge on: the harshest same-row access) the read still returns 1 and no cell
 difference at SAE falls from 1.306 to 0.980 V (-25 %): the second access device on NC (NC rose to
 ~0.19 V against ~0.10 V, one waveform run) slows port A's read. Rules: DC and dynamic miss no
 true violation; %con DC 150 (b), 983 (d), dynamic 134.5 (b), 483 (d); the precharge-as-keeper
-rule misses (d)'s 6. **Sense clock (e), 1P and 2P alike:** the sense amplifier is a flip-flop
+rule misses (d)'s 6. At slow (1.08 V, 125 C; the same plan: 1 585 runs, 3 237 s of analysis,
+65.8 min wall on one core with the chain): clock to wordline 4.012 ns, to SAE 5.008 ns, to data out
+5.336 ns (window 0.996 ns), difference at SAE 1.129 V, replay -0.5 mV and +18.3 ps; (a) 1.067 V at
+4.98 ns (static 0.753 V; 1P 64x64 at slow: 0.426 V and 0.291 V, with 84 wrong reads: the 8T cell
+holds where the 6T cell did not), (b) 0.987 V at 0.42 ns, 0.727 V at 1.44 ns, 0.628 V at 4.98 ns
+(static 0.551 V; 56 wrong reads, 52 with a flipped cell), (d) 0.796 V (static 0.583 V; 8 wrong
+reads), (e) SAE 1.047 V at 4.98 ns (static 0.758 V; no violation among its 200 shapes), (c) and
+(f) immune within the rail and statically; port B's wordline at VDD through the read lowers the
+difference at SAE from 1.129 to 0.824 V (-27 %). Rules: DC and dynamic miss none; %con DC 161 (b),
+1175 (d), dynamic 136 (b), 300 (d); the DC rule flags 58 of (e)'s shapes, none a violation; the
+precharge-as-keeper rule misses (d)'s 8. At fast (1.32 V, -55 C; 100 shapes per source for machine time: 1 008 runs, 1 935 s of analysis,
+38.9 min wall on one core): clock to wordline 1.095 ns, to SAE 1.509 ns, to data out 1.645 ns
+(window 0.414 ns), difference at SAE 1.454 V, replay +6.0 mV (the replay's data output did not
+cross: it already sat at the value read); (a) 1.279 V at 2.07 ns (static 1.095 V), (b) 1.077 V at
+0.25 ns, 0.767 V at 2.07 ns (static 0.687 V; 31 wrong reads, each with a flipped cell, of 100),
+(d) 1.062 V (static 0.909 V; 1 wrong read), (e) SAE 1.138 V at 0.71 ns and 0.962 V at 2.07 ns with
+no static level (26 wrong reads: every rule misses all 26, as on the 1P macro at fast), (c) and
+(f) immune; port B's wordline at VDD lowers the difference at SAE from 1.459 to 1.107 V. **Sense clock (e), 1P and 2P alike:** the sense amplifier is a flip-flop
 (RSC_IHPSG13_DFPQD_MSAFFX2) whose output holds the previous decision through its reset; the
 column deck's operating point gives it the value being read (data out 1.2 V at t = 0, seen on the
 1P 64x64 and 2P 64x32 typ decks), so a glitch that only stops SAE's reset cannot return a wrong

@@ -588,6 +588,131 @@ Rule parameters (device sweeps):
 
 Runs: 1585 simulated, 6 from the cache, 3236.8 s of ngspice analysis.
 
+## RM_IHPSG13_2P_64x32_c2 (fast, 1.32 V, -55 C)
+
+### Circuit facts found in the CDL
+
+- 64 words x 32 bits; 128 bitline pairs, **16 rows per bitline**, a **4:1 column mux** (4 read-port slices of one `RM_IHPSG13_64x32_c2_2P_BLDRV` (of its 8: both ports' columns) per sense amplifier in `RM_IHPSG13_64x32_c2_2P_COLCTRL2`).
+- Bitcell `RM_IHPSG13_64x32_c2_2P_BITKIT_CELL`: storage nodes NT/NC, access NMOS W/L 0.30/0.13 um gated by A_LWL, A_RWL; **2 ports** (8 devices), each an access pair on the shared storage nodes: MN2/MN3 gated by A_LWL, A_RWL to A_BLT_BOT/A_BLC_BOT; MN4/MN5 gated by B_LWL, B_RWL to B_BLT_BOT/B_BLC_BOT (the first is the read port).
+- BLDRV `RM_IHPSG13_64x32_c2_2P_BLDRV`: precharge PMOS W 3 um gated by A_PRE_N, mux PMOS W 1.5 um to A_BLT_SEL/A_BLC_SEL (gate from A_SEL_P<3> through an inverter), write enables A_WR_ONE, A_WR_ZERO.
+- Sense amplifier `RSC_IHPSG13_DFPQD_MSAFFX2` clocked by CP (SAE), inputs DP/DN; the data output buffer `RSC_IHPSG13_INVX4` reads QN.
+- The other port is idle in the read: its precharge (B_PRE_N) on, its selects and write enables at 0; its wordline of the read row is source (f).
+
+### Keepers
+
+**No bitline keeper**: no device on the bitline or its sense line is gated by a node derived from the bitline. The keeper-aware rule is applied with the keeper current the netlist has in evaluation (0 A) and, as a separate case, with the precharge PMOS as the restoring device.
+
+| device | model | W (um) | gate | other end | keeper |
+|---|---|---|---|---|---|
+| RM_IHPSG13_64x32_c2_2P_COLCTRL2/XAB_BLMUX/MA_TWN<3> | sg13_lv_nmos | 4.82 | XAB_BLMUX/A_BLT_NMOS_DRIVE<3> | VSS | False |
+| RM_IHPSG13_64x32_c2_2P_COLCTRL2/XAB_BLMUX/MA_TWP<3> | sg13_lv_pmos | 1.5 | XAB_BLMUX/A_BLT_PMOS_DRIVE<3> | VDD | False |
+| RM_IHPSG13_64x32_c2_2P_COLCTRL2/XAB_BLMUX/MA_TPR<3> | sg13_lv_pmos | 3.0 | A_PRE_N | VDD | False |
+| RM_IHPSG13_64x32_c2_2P_COLCTRL2/XAB_BLMUX/MA_TSP<3> | sg13_lv_pmos | 1.5 | XAB_BLMUX/A_SEL_N<3> | A_BLT<3> | False |
+| RM_IHPSG13_64x32_c2_2P_COLCTRL2/XAB_BLMUX/MA_TSP<2> | sg13_lv_pmos | 1.5 | XAB_BLMUX/A_SEL_N<2> | A_BLT<2> | False |
+| RM_IHPSG13_64x32_c2_2P_COLCTRL2/XAB_BLMUX/MA_TSP<1> | sg13_lv_pmos | 1.5 | XAB_BLMUX/A_SEL_N<1> | A_BLT<1> | False |
+| RM_IHPSG13_64x32_c2_2P_COLCTRL2/XAB_BLMUX/MA_TSP<0> | sg13_lv_pmos | 1.5 | XAB_BLMUX/A_SEL_N<0> | A_BLT<0> | False |
+| RM_IHPSG13_64x32_c2_2P_BITKIT_CELL/MN2 (x16 rows) | sg13_lv_nmos | 0.3 | A_LWL | NT | False |
+
+### Bitline capacitance
+
+- C_BL = **9.10 fF** per bitline (0.569 fF per row, spread 28.9 % over 4 bitline nets); wordline wire 2.74 fF per bitcell crossed.
+- Per port and side (fF): A_BLC 7.88, A_BLT 10.32, B_BLC 10.86, B_BLT 8.18; each port's bitlines carry its mean in the decks.
+- Method: magic hierarchical extraction of RM_IHPSG13_2P_COLUMN_16 (16 rows) from RM_IHPSG13_2P_64x32_c2.gds, cthresh 0, every capacitance on the 4 bitline nets summed as to ground, per access device x 16 rows.
+- C_d of the rules (AC in the column deck, evaluation bias: wire and every junction and gate on the bitline): 29.00 fF.
+
+### Read timing (the macro's control chain, replayed)
+
+- Chain: clock to wordline 1.095 ns, to SAE 1.509 ns, to data out 1.645 ns; evaluation window (wordline to SAE) 0.414 ns.
+- Chain netlist: 5486 device instances, the selected column's 16 bitcells whole; 89 s of ngspice analysis.
+- The idle port's PRE_N in the chain's read: at most 0.0 mV (its precharge on throughout; the column deck holds it at 0 V).
+- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE 1.4604 V against the chain's 1.4544 V (**+6.0 mV**); data output crossing +nan ps from the chain's.
+- The truth decks' read (other cells storing the opposite): difference at SAE 1.4588 V (NM of the rules).
+- With the other port's wordline of the read row at VDD through the read (its precharge on): difference at SAE 1.1073 V.
+
+### Thresholds (bisected to 1 mV) at the worst alignment, three widest widths
+
+Height from the signal's level toward the other rail; alignment: the glitch's peak within the evaluation window (0 = wordline rise, 1 = SAE rise). Violations of the shapes: the data output ends wrong, or a watched cell ends flipped (counted separately).
+
+| source | worst alignment | h @ 0.245 ns (V) | h @ 0.712 ns (V) | h @ 2.07 ns (V) | static level (V) | wrong reads | cell flips | shapes |
+|---|---|---|---|---|---|---|---|---|
+| (a) an unselected wordline (the victim row, same column) | 0.5 | immune | immune | 1.279 | 1.095 | 0 | 0 | 100 |
+| (b) the write-driver enable that pulls the high bitline low, during a read | 0.5 | 1.077 | 0.858 | 0.767 | 0.6871 | 31 | 31 | 100 |
+| (c) PRE_N low-going during evaluation | 0.25 | immune | immune | immune | none | 0 | 0 | 100 |
+| (d) the select of an unselected column (SEL_P; its BLDRV makes SEL_N) | 0.75 | immune | immune | 1.062 | 0.9094 | 1 | 0 | 100 |
+| (e) the sense clock SAE before its edge | 0.5 | immune | 1.138 | 0.9623 | none | 26 | 0 | 100 |
+| (f) the other port's wordline of the read row (2P: port B, idle, on the read cell) | 0.25 | immune | immune | immune | none | 0 | 0 | 100 |
+
+Every alignment (V; empty: immune within the rail):
+
+| source | width_ns | align 0.25 | align 0.5 | align 0.75 |
+|---|---|---|---|---|
+| pre_n | 0.01 |  |  |  |
+| pre_n | 0.029 |  |  |  |
+| pre_n | 0.0844 |  |  |  |
+| pre_n | 0.2452 |  |  |  |
+| pre_n | 0.7123 |  |  |  |
+| pre_n | 2.069 |  |  |  |
+| sae | 0.01 |  |  |  |
+| sae | 0.029 |  |  |  |
+| sae | 0.0844 |  |  |  |
+| sae | 0.2452 |  |  |  |
+| sae | 0.7123 |  | 1.1383 |  |
+| sae | 2.069 |  | 0.9623 | 1.1937 |
+| sel | 0.01 |  |  |  |
+| sel | 0.029 |  |  |  |
+| sel | 0.0844 |  |  |  |
+| sel | 0.2452 |  |  |  |
+| sel | 0.7123 |  |  |  |
+| sel | 2.069 |  | 1.1795 | 1.0615 |
+| wl | 0.01 |  |  |  |
+| wl | 0.029 |  |  |  |
+| wl | 0.0844 |  |  |  |
+| wl | 0.2452 |  |  |  |
+| wl | 0.7123 |  |  |  |
+| wl | 2.069 | 1.2884 | 1.2788 | 1.3045 |
+| wl_other | 0.01 |  |  |  |
+| wl_other | 0.029 |  |  |  |
+| wl_other | 0.0844 |  |  |  |
+| wl_other | 0.2452 |  |  |  |
+| wl_other | 0.7123 |  |  |  |
+| wl_other | 2.069 |  |  |  |
+| wr | 0.01 |  |  |  |
+| wr | 0.029 |  |  |  |
+| wr | 0.0844 |  |  |  |
+| wr | 0.2452 | 1.0776 | 1.077 | 1.0799 |
+| wr | 0.7123 | 0.8586 | 0.858 | 0.8594 |
+| wr | 2.069 | 0.7676 | 0.767 | 0.7689 |
+
+![curves](figures/sram_curves_RM_IHPSG13_2P_64x32_c2_fast.png)
+
+### Rules against the truth (Table-1 shape)
+
+%con = 100(x - y)/y (x: shapes a rule flags, y: true violations); missed: true violations a rule does not flag.
+
+| source | true viol | shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm_precharge #viol | keeper_nm_precharge %con | keeper_nm_precharge missed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| wl | 0 | 100 | 15 |  | 0 | 10 |  | 0 | 10 |  | 0 | 0 |  | 0 |
+| wr | 31 | 100 | 68 | 119.4 | 0 | 71 | 129.0 | 0 | 71 | 129.0 | 0 | 68 | 119.4 | 0 |
+| pre_n | 0 | 100 | 0 |  | 0 | 33 |  | 0 | 33 |  | 0 | 11 |  | 0 |
+| sel | 1 | 100 | 29 | 2800.0 | 0 | 24 | 2300.0 | 0 | 24 | 2300.0 | 0 | 0 | -100.0 | 1 |
+| sae | 26 | 100 | 0 | -100.0 | 26 | 0 | -100.0 | 26 | 0 | -100.0 | 26 | 0 | -100.0 | 26 |
+| wl_other | 0 | 100 | 0 |  | 0 | 10 |  | 0 | 10 |  | 0 | 0 |  | 0 |
+
+Rule parameters (device sweeps):
+
+| source | device | vth (V) | gm (mS) | C_d (fF) | NM (V) | I_k (uA) | I_pre (uA) |
+|---|---|---|---|---|---|---|---|
+| wl | RM_IHPSG13_64x32_c2_2P_BITKIT_CELL/MN2 | 0.3837 | 0.349 | 29 | 1.459 | 0 | 1.14e+03 |
+| wr | RM_IHPSG13_64x32_c2_2P_BLDRV/MA_TWN<3> | 0.3681 | 6.2 | 29 | 1.459 | 0 | 1.14e+03 |
+| pre_n | RM_IHPSG13_64x32_c2_2P_BLDRV/MA_CPR<3> | 0.3686 | 1.99 | 29 | 1.459 | 0 | 1.14e+03 |
+| sel | RM_IHPSG13_64x32_c2_2P_BLDRV/MA_TSP<3> | 0.3686 | 0.993 | 29 | 1.459 | 0 | 1.14e+03 |
+| sae |  | 0 | 0 | 29 | 1.459 | 0 | 1.14e+03 |
+| wl_other | RM_IHPSG13_64x32_c2_2P_BITKIT_CELL/MN5 | 0.3837 | 0.349 | 29 | 1.459 | 0 | 1.14e+03 |
+
+![rule errors](figures/sram_RM_IHPSG13_2P_64x32_c2_fast.png)
+
+Runs: 1008 simulated, 6 from the cache, 1934.5 s of ngspice analysis.
+
 ## RM_IHPSG13_1P_1024x32_c2_bm_bist (typ, 1.2 V, 25 C)
 
 ### Circuit facts found in the CDL
