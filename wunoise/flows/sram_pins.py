@@ -88,9 +88,10 @@ def _setup(cfg: PinsConfig, engine: Engine, data: int) -> PinSetup:
     vdd, temp, _ = operating_conditions(kit, cfg.macro, cfg.corner)
     caps = wire_caps(kit, cfg.macro, facts.rows, cfg.out / "sram" / cfg.macro)
     mos = CORNERS[cfg.corner].mos_lib
-    chain = chain_sim(subs, facts, mos, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f)
+    chain = chain_sim(subs, facts, mos, temp, vdd, caps.c_bl_port_f, caps.c_wl_cell_f)
     timing = read_timing(chain, run_chain(engine, chain.sim), vdd)  # the read chain's (`wunoise sram`'s)
-    return PinSetup(facts, subs, mos, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f, data, timing.clk_to_dout_s, C_DOUT_F)
+    return PinSetup(facts, subs, mos, temp, vdd, caps.c_bl_port_f, caps.c_wl_cell_f, data, timing.clk_to_dout_s,
+                    C_DOUT_F)
 
 
 def run_pins(cfg: PinsConfig) -> dict[str, object]:

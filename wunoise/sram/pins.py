@@ -119,7 +119,7 @@ class PinSetup:
     mos_lib: str
     temp: float
     vdd: float
-    c_bl_f: float
+    c_bl_f: tuple[float, ...]  # C_BL of every port (capacitance.WireCaps.c_bl_port_f), the read port first
     c_wl_cell_f: float
     data: int  # every read-column cell stores it; A_DIN carries the opposite
     clk_to_dout_s: float  # the read chain's (sram/timing.py): the A_CLK-high glitches' alignment span

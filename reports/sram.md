@@ -635,12 +635,12 @@ Height from the signal's level toward the other rail; alignment: the glitch's pe
 
 | source | worst alignment | h @ 0.245 ns (V) | h @ 0.712 ns (V) | h @ 2.07 ns (V) | static level (V) | wrong reads | cell flips | shapes |
 |---|---|---|---|---|---|---|---|---|
-| (a) an unselected wordline (the victim row, same column) | 0.5 | immune | immune | 1.279 | 1.095 | 0 | 0 | 100 |
-| (b) the write-driver enable that pulls the high bitline low, during a read | 0.5 | 1.077 | 0.858 | 0.767 | 0.6871 | 31 | 31 | 100 |
-| (c) PRE_N low-going during evaluation | 0.25 | immune | immune | immune | none | 0 | 0 | 100 |
-| (d) the select of an unselected column (SEL_P; its BLDRV makes SEL_N) | 0.75 | immune | immune | 1.062 | 0.9094 | 1 | 0 | 100 |
-| (e) the sense clock SAE before its edge | 0.5 | immune | 1.138 | 0.9623 | none | 26 | 0 | 100 |
-| (f) the other port's wordline of the read row (2P: port B, idle, on the read cell) | 0.25 | immune | immune | immune | none | 0 | 0 | 100 |
+| (a) an unselected wordline (the victim row, same column) | 0.5 | immune | immune | 1.279 | 1.095 | 0 | 0 | 200 |
+| (b) the write-driver enable that pulls the high bitline low, during a read | 0.5 | 1.077 | 0.858 | 0.767 | 0.6871 | 57 | 57 | 200 |
+| (c) PRE_N low-going during evaluation | 0.25 | immune | immune | immune | none | 0 | 0 | 200 |
+| (d) the select of an unselected column (SEL_P; its BLDRV makes SEL_N) | 0.75 | immune | immune | 1.062 | 0.9094 | 6 | 0 | 200 |
+| (e) the sense clock SAE before its edge | 0.5 | immune | 1.138 | 0.9623 | none | 52 | 0 | 200 |
+| (f) the other port's wordline of the read row (2P: port B, idle, on the read cell) | 0.25 | immune | immune | immune | none | 0 | 0 | 200 |
 
 Every alignment (V; empty: immune within the rail):
 
@@ -691,12 +691,12 @@ Every alignment (V; empty: immune within the rail):
 
 | source | true viol | shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm_precharge #viol | keeper_nm_precharge %con | keeper_nm_precharge missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| wl | 0 | 100 | 15 |  | 0 | 10 |  | 0 | 10 |  | 0 | 0 |  | 0 |
-| wr | 31 | 100 | 68 | 119.4 | 0 | 71 | 129.0 | 0 | 71 | 129.0 | 0 | 68 | 119.4 | 0 |
-| pre_n | 0 | 100 | 0 |  | 0 | 33 |  | 0 | 33 |  | 0 | 11 |  | 0 |
-| sel | 1 | 100 | 29 | 2800.0 | 0 | 24 | 2300.0 | 0 | 24 | 2300.0 | 0 | 0 | -100.0 | 1 |
-| sae | 26 | 100 | 0 | -100.0 | 26 | 0 | -100.0 | 26 | 0 | -100.0 | 26 | 0 | -100.0 | 26 |
-| wl_other | 0 | 100 | 0 |  | 0 | 10 |  | 0 | 10 |  | 0 | 0 |  | 0 |
+| wl | 0 | 200 | 35 |  | 0 | 21 |  | 0 | 21 |  | 0 | 0 |  | 0 |
+| wr | 57 | 200 | 144 | 152.6 | 0 | 144 | 152.6 | 0 | 144 | 152.6 | 0 | 131 | 129.8 | 0 |
+| pre_n | 0 | 200 | 0 |  | 0 | 59 |  | 0 | 59 |  | 0 | 18 |  | 0 |
+| sel | 6 | 200 | 60 | 900.0 | 0 | 50 | 733.3 | 0 | 50 | 733.3 | 0 | 0 | -100.0 | 6 |
+| sae | 52 | 200 | 0 | -100.0 | 52 | 0 | -100.0 | 52 | 0 | -100.0 | 52 | 0 | -100.0 | 52 |
+| wl_other | 0 | 200 | 0 |  | 0 | 21 |  | 0 | 21 |  | 0 | 0 |  | 0 |
 
 Rule parameters (device sweeps):
 
@@ -711,7 +711,7 @@ Rule parameters (device sweeps):
 
 ![rule errors](figures/sram_RM_IHPSG13_2P_64x32_c2_fast.png)
 
-Runs: 1008 simulated, 6 from the cache, 1934.5 s of ngspice analysis.
+Runs: 1200 simulated, 414 from the cache, 2325.6 s of ngspice analysis.
 
 ## RM_IHPSG13_1P_1024x32_c2_bm_bist (typ, 1.2 V, 25 C)
 
