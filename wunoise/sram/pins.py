@@ -403,13 +403,19 @@ class Trace:
 def trace(table: list[list[float]], probes: tuple[tuple[str, str], ...], vdd: float, after_s: float,
           t_end: float = math.inf) -> Trace:
     """The glitched run and its glitch-free reference are traced over the same span (the
-    reference runs as long as the widest glitch's deck)."""
+    reference runs as long as the widest glitch's deck), each probe read at the span's ends by
+    interpolation: the two runs' time points differ (the glitch's corners refine one), and an
+    edge one step inside the span was lost by the coarser one (fast, A_CLK held high: the read's
+    ECLK fall 7 ps after a 91 ps glitch's start counted in the glitched run only, a "violation"
+    at 0.6 mV)."""
     data = np.array(table)
     t = data[:, 0]
-    span = (t >= after_s) & (t <= t_end + 1e-15)
+    t_last = min(t_end, t[-1])
+    inner = (t > after_s) & (t < t_last)
     cross, rises, start, end = {}, {}, {}, {}
     for k, (name, _) in enumerate(probes):
-        hi = data[span, 2 * k + 1] > vdd / 2
+        v = data[:, 2 * k + 1]
+        hi = np.concatenate(([np.interp(after_s, t, v)], v[inner], [np.interp(t_last, t, v)])) > vdd / 2
         cross[name] = int(np.count_nonzero(hi[1:] != hi[:-1]))
         rises[name] = int(np.count_nonzero(hi[1:] & ~hi[:-1]))
         start[name], end[name] = bool(hi[0]), bool(hi[-1])
