@@ -937,14 +937,17 @@ reads), (e) SAE 1.047 V at 4.98 ns (static 0.758 V; no violation among its 200 s
 (f) immune within the rail and statically; port B's wordline at VDD through the read lowers the
 difference at SAE from 1.129 to 0.824 V (-27 %). Rules: DC and dynamic miss none; %con DC 161 (b),
 1175 (d), dynamic 136 (b), 300 (d); the DC rule flags 58 of (e)'s shapes, none a violation; the
-precharge-as-keeper rule misses (d)'s 8. At fast (1.32 V, -55 C; 100 shapes per source for machine time: 1 008 runs, 1 935 s of analysis,
-38.9 min wall on one core): clock to wordline 1.095 ns, to SAE 1.509 ns, to data out 1.645 ns
-(window 0.414 ns), difference at SAE 1.454 V, replay +6.0 mV (the replay's data output did not
-cross: it already sat at the value read); (a) 1.279 V at 2.07 ns (static 1.095 V), (b) 1.077 V at
-0.25 ns, 0.767 V at 2.07 ns (static 0.687 V; 31 wrong reads, each with a flipped cell, of 100),
-(d) 1.062 V (static 0.909 V; 1 wrong read), (e) SAE 1.138 V at 0.71 ns and 0.962 V at 2.07 ns with
-no static level (26 wrong reads: every rule misses all 26, as every rule misses the 1P 64x64's 2 at fast), (c) and
-(f) immune; port B's wordline at VDD lowers the difference at SAE from 1.459 to 1.107 V. **Sense clock (e), 1P and 2P alike:** the sense amplifier is a flip-flop
+precharge-as-keeper rule misses (d)'s 8. At fast (1.32 V, -55 C; 200 shapes per source: the curves and 100 shapes on
+one core, 38.9 min, then the set of 200 on three, 1 200 runs, 2 326 s of analysis, 15.7 min):
+clock to wordline 1.095 ns, to SAE 1.509 ns, to data out 1.645 ns (window 0.414 ns), difference
+at SAE 1.454 V, replay +6.0 mV (the replay's data output did not cross: it already sat at the
+value read); (a) 1.279 V at 2.07 ns (static 1.095 V), (b) 1.077 V at 0.25 ns, 0.767 V at 2.07 ns
+(static 0.687 V; 57 wrong reads, each with a flipped cell, of 200), (d) 1.062 V (static 0.909 V;
+6 wrong reads), (e) SAE 1.138 V at 0.71 ns and 0.962 V at 2.07 ns with no static level (52 wrong
+reads: every rule misses all 52, as every rule misses the 1P 64x64's 2 at fast), (c) and (f)
+immune; port B's wordline at VDD lowers the difference at SAE from 1.459 to 1.107 V. Rules: DC
+and dynamic miss none of (a)-(d); %con DC 152.6 (b), 900 (d), dynamic 152.6 (b), 733 (d).
+**Sense clock (e), 1P and 2P alike:** the sense amplifier is a flip-flop
 (RSC_IHPSG13_DFPQD_MSAFFX2) whose output holds the previous decision through its reset; the
 column deck's operating point gives it the value being read (data out 1.2 V at t = 0, seen on the
 1P 64x64 and 2P 64x32 typ decks), so a glitch that only stops SAE's reset cannot return a wrong
