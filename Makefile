@@ -66,11 +66,13 @@ release:
 
 # Issue 15: the sg13g2_sram bitline pass, then reports/sram.md (every run under $(OUT)/sram/):
 # the small and the large 1P macro and the small 2P macro, every source the macro has at three
-# alignments, at typ, slow and fast.
+# alignments, at typ, slow and fast; the large 2P macro's circuit facts alone.
 SRAM_SMALL ?= RM_IHPSG13_1P_64x64_c2_bm_bist
 SRAM_LARGE ?= RM_IHPSG13_1P_1024x32_c2_bm_bist
 SRAM_2P ?= RM_IHPSG13_2P_64x32_c2
+SRAM_2P_LARGE ?= RM_IHPSG13_2P_1024x32_c2_bm_bist
 sram: install
+	$(PY) -m wunoise.cli sram --macro $(SRAM_2P_LARGE) --facts-only --out $(OUT)
 	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) $(SRAM_LARGE) $(SRAM_2P) --corner typ slow fast --widths 6 --out $(OUT) $(JOBS_ARG)
 
 # Issue 15 item 7: noise_immunity on the small macro's own control pins (A_CLK, A_MEN, A_REN,
