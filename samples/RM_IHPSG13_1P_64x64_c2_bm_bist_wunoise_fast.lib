@@ -1,0 +1,293 @@
+library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
+  /* Written by wunoise from its own ngspice runs (issue 15). Units, thresholds, operating conditions, bus types and the pins' directions read from RM_IHPSG13_1P_64x64_c2_bm_bist_fast_1p32V_m55C; no table of it copied. */
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  nom_process : 1;
+  nom_temperature : -55;
+  nom_voltage : 1.32;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 30;
+  slew_lower_threshold_pct_fall : 30;
+  slew_upper_threshold_pct_rise : 70;
+  slew_upper_threshold_pct_fall : 70;
+  slew_derate_from_library : 0.5;
+  default_max_transition : 1.0;
+  capacitive_load_unit (1,pf);
+  operating_conditions (fast_1p32V_m55C) {
+    process : 1;
+    temperature : -55;
+    voltage : 1.32;
+  }
+  default_operating_conditions : fast_1p32V_m55C;
+  /* Noise immunity: height of a triangular glitch (voltage_unit) on the pin that makes A_DOUT[0] differ from the glitch-free run or a stored bit flip, against its BASE width (time_unit); one load point, the 5 fF on A_DOUT[0] of the runs. */
+  noise_lut_template (wunoise_noise_template) {
+    variable_1 : input_noise_width;
+    variable_2 : total_output_net_capacitance;
+  }
+  type (D_63_0) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 64;
+    bit_from : 63;
+    bit_to : 0;
+    downto : true;
+  }
+  type (A_5_0) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 6;
+    bit_from : 5;
+    bit_to : 0;
+    downto : true;
+  }
+  cell (RM_IHPSG13_1P_64x64_c2_bm_bist) {
+    pin (A_DLY) {
+      direction : input;
+    }
+    bus (A_ADDR) {
+      bus_type : A_5_0;
+      direction : input;
+    }
+    pin (A_WEN) {
+      direction : input;
+      /* setup of A_WEN to A_CLK rising: the control deck's, the least time before the edge (50 % to 50 %, 50 ps ramps) at which the control still issues the new value's access; one point. It hosts the noise tables: a capture criterion of the control block, not a sign-off setup time */
+      timing () {
+        related_pin : "A_CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.117188");
+        }
+        fall_constraint (scalar) {
+          values ("-0.121875");
+        }
+        /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (write a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0) */
+        /* noise_immunity_high of A_WEN: lowest height over the held states, per width: immune immune immune immune write a=0 write a=0 write a=0 write a=0 */
+        /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
+        noise_immunity_high (wunoise_noise_template) {
+          index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
+          index_2 ("0.005");
+          values ( \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "0.997543", \
+            "0.852543", \
+            "0.778543", \
+            "0.731543"\
+          );
+        }
+        /* noise_immunity_low of A_WEN: lowest height over the held states, per width: immune immune immune read a=0 read a=0 read a=0 read a=0 read a=0 */
+        /* immune within rail at widths 0.02 0.04263 0.09088: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
+        noise_immunity_low (wunoise_noise_template) {
+          index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
+          index_2 ("0.005");
+          values ( \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.31812", \
+            "1.00399", \
+            "0.880992", \
+            "0.811492", \
+            "0.766992"\
+          );
+        }
+      }
+    }
+    pin (A_REN) {
+      direction : input;
+      /* setup of A_REN to A_CLK rising: the control deck's, the least time before the edge (50 % to 50 %, 50 ps ramps) at which the control still issues the new value's access; one point. It hosts the noise tables: a capture criterion of the control block, not a sign-off setup time */
+      timing () {
+        related_pin : "A_CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.0433594");
+        }
+        fall_constraint (scalar) {
+          values ("-0.125391");
+        }
+        /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle a=-5e-11) */
+        /* noise_immunity_high of A_REN: lowest height over the held states, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
+        /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
+        noise_immunity_high (wunoise_noise_template) {
+          index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
+          index_2 ("0.005");
+          values ( \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "0.987254", \
+            "0.848754", \
+            "0.776254", \
+            "0.730254"\
+          );
+        }
+        /* noise_immunity_low of A_REN: lowest height over the held states, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
+        /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
+        noise_immunity_low (wunoise_noise_template) {
+          index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
+          index_2 ("0.005");
+          values ( \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.00568", \
+            "0.86568", \
+            "0.79668", \
+            "0.75668"\
+          );
+        }
+      }
+    }
+    pin (A_MEN) {
+      direction : input;
+      /* setup of A_MEN to A_CLK rising: the control deck's, the least time before the edge (50 % to 50 %, 50 ps ramps) at which the control still issues the new value's access; one point. It hosts the noise tables: a capture criterion of the control block, not a sign-off setup time */
+      timing () {
+        related_pin : "A_CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.0363281");
+        }
+        fall_constraint (scalar) {
+          values ("0.0210938");
+        }
+        /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle a=-5e-11) */
+        /* noise_immunity_high of A_MEN: lowest height over the held states, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
+        /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
+        noise_immunity_high (wunoise_noise_template) {
+          index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
+          index_2 ("0.005");
+          values ( \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.00783", \
+            "0.853832", \
+            "0.779332", \
+            "0.732832"\
+          );
+        }
+        /* noise_immunity_low of A_MEN: lowest height over the held states, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
+        /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
+        noise_immunity_low (wunoise_noise_template) {
+          index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
+          index_2 ("0.005");
+          values ( \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.00732", \
+            "0.866324", \
+            "0.796824", \
+            "0.757324"\
+          );
+        }
+      }
+    }
+    bus (A_BM) {
+      bus_type : D_63_0;
+      direction : input;
+    }
+    pin (A_CLK) {
+      direction : input;
+      clock : true;
+    }
+    bus (A_DIN) {
+      bus_type : D_63_0;
+      direction : input;
+    }
+    pin (A_BIST_EN) {
+      direction : input;
+    }
+    bus (A_BIST_ADDR) {
+      bus_type : A_5_0;
+      direction : input;
+    }
+    pin (A_BIST_WEN) {
+      direction : input;
+    }
+    pin (A_BIST_REN) {
+      direction : input;
+    }
+    pin (A_BIST_MEN) {
+      direction : input;
+    }
+    bus (A_BIST_BM) {
+      bus_type : D_63_0;
+      direction : input;
+    }
+    pin (A_BIST_CLK) {
+      direction : input;
+      clock : true;
+    }
+    bus (A_BIST_DIN) {
+      bus_type : D_63_0;
+      direction : input;
+    }
+    bus (A_DOUT) {
+      bus_type : D_63_0;
+      direction : output;
+      /* clock to A_DOUT: the read chain's A_DOUT[0] (50 % to 50 %, transitions between the header's slew thresholds) with its 5 fF load, a read of 1 and a read of 0; one point, no slew axis */
+      timing () {
+        related_pin : "A_CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (scalar) {
+          values ("1.66208");
+        }
+        cell_fall (scalar) {
+          values ("1.61847");
+        }
+        rise_transition (scalar) {
+          values ("0.0127226");
+        }
+        fall_transition (scalar) {
+          values ("0.0104815");
+        }
+        /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0.5); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle_read a=0); read: at 0.88 ns the chain's truth is immune within the rail at this height (wordline rises +1): its heights bound the access change, not a violation of these held data */
+        /* noise_immunity_high of A_CLK: lowest height over the held states, per width: immune immune immune immune read a=0.5 read a=0.5 */
+        /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
+        noise_immunity_high (wunoise_noise_template) {
+          index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803");
+          index_2 ("0.005");
+          values ( \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.054", \
+            "0.854004"\
+          );
+        }
+        /* noise_immunity_low of A_CLK: lowest height over the held states, per width: immune immune immune immune idle_read a=0 idle_read a=0 idle_read a=0 idle_read a=0 */
+        /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
+        noise_immunity_low (wunoise_noise_template) {
+          index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
+          index_2 ("0.005");
+          values ( \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.32", \
+            "1.06617", \
+            "0.886168", \
+            "0.800168", \
+            "0.752168"\
+          );
+        }
+      }
+    }
+  }
+}
