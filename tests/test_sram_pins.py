@@ -19,7 +19,7 @@ from wunoise.liberty.writer import LibertyError
 from wunoise.sram import cdl
 from wunoise.sram.macro import macro_facts, operating_conditions
 from wunoise.sram.pin_truth import Runner, bisect_width
-from wunoise.sram.pins import PinSetup, clock_gate_ref, control_instance, control_netlist, delay_loop, find_state
+from wunoise.sram.pins import TIMING, PinSetup, clock_gate_ref, control_instance, control_netlist, delay_loop, find_state
 
 MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"
 CASE = Path(__file__).parent / "cases" / "sram_pins"
@@ -100,7 +100,7 @@ def test_planted_fault_in_the_clock_mux_is_caught_by_value(kit, engine):
     facts = macro_facts(kit, MACRO)
     vdd, temp, _ = operating_conditions(kit, MACRO, "typ")
     # the control deck needs no wire capacitance and no clock-to-A_DOUT (A_CLK held low)
-    ps = PinSetup(facts, subs, CORNERS["typ"].mos_lib, temp, vdd, 0.0, 0.0, 1, 0.0, 5e-15)
+    ps = PinSetup(facts, subs, CORNERS["typ"].mos_lib, temp, vdd, 0.0, 0.0, 1, 0.0, 5e-15, TIMING["typ"])
     st = find_state("A_CLK", "idle_read")
     got = {}
     for name, scale in (("healthy", 1.0), ("fault", 0.5)):

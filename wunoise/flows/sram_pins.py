@@ -33,7 +33,7 @@ from ..sram.cdl import SRAM_DIR
 from ..sram.capacitance import wire_caps
 from ..sram.macro import macro_facts, operating_conditions
 from ..sram.pin_truth import Runner, agree, curve, dout_arc, setup_time, worst_alignment
-from ..sram.pins import (STATES, W_MAX_S, PinSetup, PinState, control_netlist, find_state, full_netlist,
+from ..sram.pins import (STATES, TIMING, W_MAX_S, PinSetup, PinState, control_netlist, find_state, full_netlist,
                          within_phase)
 from ..sram.timing import chain_sim, read_timing, run_chain
 
@@ -90,7 +90,8 @@ def _setup(cfg: PinsConfig, engine: Engine, data: int) -> PinSetup:
     mos = CORNERS[cfg.corner].mos_lib
     chain = chain_sim(subs, facts, mos, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f)
     timing = read_timing(chain, run_chain(engine, chain.sim), vdd)  # the read chain's (`wunoise sram`'s)
-    return PinSetup(facts, subs, mos, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f, data, timing.clk_to_dout_s, C_DOUT_F)
+    return PinSetup(facts, subs, mos, temp, vdd, caps.c_bl_f, caps.c_wl_cell_f, data, timing.clk_to_dout_s, C_DOUT_F,
+                    TIMING[cfg.corner])
 
 
 def run_pins(cfg: PinsConfig) -> dict[str, object]:

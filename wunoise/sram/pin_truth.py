@@ -15,7 +15,7 @@ import numpy as np
 from ..noise.bisection import TOL_V, search_height, widest_first
 from ..sim.engine import Engine
 from ..sim.ngspice import Result, Sim, SimError
-from .pins import (CLK_EDGE_S, DECKS, T_EDGE_S, W_MAX_S, Netlist, PinSetup, PinState, Verdict, check_reference,
+from .pins import (CLK_EDGE_S, DECKS, W_MAX_S, Netlist, PinSetup, PinState, Verdict, check_reference,
                    dout_read_high, glitch_start, pin_sim, reference_sim, step_sim, step_stop_time, stop_time, trace,
                    unsettled, verdict)
 from .timing import run_chain
@@ -52,11 +52,15 @@ class Runner:
     def reference(self) -> list:
         if not self._ref:
             sim = reference_sim(self.ps, self.st, self.deck, self.net, self.ic)
+            tm = self.ps.timing
+            first = min(tm.t_edge_s, min(glitch_start(self.ps, self.st, a, W_MAX_S) for a in self.st.alignments))
+            if first <= tm.settled_s:  # a sampled pin's setup time moved it: no settled span is left to check
+                raise SimError(sim.name, None, f"the widest glitch starts at {first * 1e9:.3f} ns, before the uic "
+                                               f"start is checked settled ({tm.settled_s * 1e9:g} ns)")
             table = self._run(sim).tables["pins.txt"]
-            first = min(T_EDGE_S, min(glitch_start(self.ps, self.st, a, W_MAX_S) for a in self.st.alignments))
             ref = trace(table, self.net.probes, self.ps.vdd, first)
             check_reference(sim.name, self.deck, self.st, ref, dout_read_high(self.ps.facts, self.ps.data),
-                            unsettled(table, self.net.probes, self.ps.vdd, first))
+                            unsettled(table, self.net.probes, self.ps.vdd, tm.settled_s, first), tm.settled_s)
             self._ref.append(table)
         return self._ref[0]
 
@@ -184,9 +188,9 @@ def setup_time(run: Runner) -> float:
     def captured(before_s: float) -> bool:
         ref = run.reference()
         sim = step_sim(run.ps, run.st, run.deck, run.net, run.ic, before_s)
-        start = T_EDGE_S - max(before_s, 0.0) - 10e-12
+        start = run.ps.timing.t_edge_s - max(before_s, 0.0) - 10e-12
         got = trace(run._run(sim).tables["pins.txt"], run.net.probes, run.ps.vdd, start)
-        end = step_stop_time(run.deck)
+        end = step_stop_time(run.ps, run.deck)
         return verdict(run.deck, got, trace(ref, run.net.probes, run.ps.vdd, start, end)).violation
 
     after, before = SETUP_SPAN_S
@@ -209,7 +213,7 @@ def dout_arc(run: Runner, slew: dict[bool, tuple[float, float]]) -> dict[str, fl
     data = np.array(run.reference())
     k = [name for name, _ in run.net.probes].index("dout")
     t, v, vdd = data[:, 0], data[:, 2 * k + 1], run.ps.vdd
-    edge = T_EDGE_S + CLK_EDGE_S / 2
+    edge = run.ps.timing.t_edge_s + CLK_EDGE_S / 2
     rising = bool(v[-1] > vdd / 2)
 
     def cross(frac: float) -> float:

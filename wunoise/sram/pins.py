@@ -38,16 +38,33 @@ from .macro import MacroFacts
 from .truth import glitch_pwl
 
 DECKS = ("chain", "control")
-T_EDGE_S = 4.0e-9  # the clock edge (and the A_CLK-low glitches' peak); from `uic` the delay loop settles
-# by 1.7 ns (64x64 typ, measured: its XOR pulse ends there), so the widest glitch starts after it
-SETTLED_S = 1.9e-9  # no probe may cross VDD/2 from here to the glitch or the edge (check_reference)
-# the widest glitch, starting at 1.9 ns at the earliest alignment: A_CLK's clock path (a mux, the
-# delay cell, the clock gate) passes no full-rail triangle up to 376 ps wide (64x64 typ, measured)
+# the widest glitch: A_CLK's clock path (a mux, the delay cell, the clock gate) passes no full-rail
+# triangle up to 376 ps wide (64x64 typ, measured)
 W_MAX_S = 4.0e-9
 CLK_EDGE_S = 50e-12
 STEP_S = 10e-12  # the read chain's fixed step; the glitch's PWL corners refine it (truth.glitch_pwl)
-AFTER_S = {"chain": 3.5e-9, "control": 2.5e-9}  # run on after the glitch and the edge: the access (2.5 ns
-# clock to A_DOUT at typ) and the access pulse (ECLK falls 1.2 ns after the edge, rises 0.84 ns later, typ)
+
+
+@dataclass(frozen=True)
+class DeckTiming:
+    """A corner's instants. From `uic` the toggle flop and the delay loop run one pulse (ECLK low,
+    RCLK and WCLK high) before they settle, and the widest glitch must start after it."""
+    t_edge_s: float  # the clock edge (and the A_CLK-low glitches' peak)
+    settled_s: float  # no probe may cross VDD/2 from here to the glitch or the edge (check_reference)
+    after_s: dict[str, float]  # per deck, run on after the glitch and the edge: the access and its pulse
+
+
+# Measured on the control deck, 64x64, A_CLK held low: the `uic` pulse's ECLK rises at 1.696 ns typ,
+# 2.669 ns slow, 1.129 ns fast (every one of its 890 nodes within 100 mV of its settled value from
+# 1.706 / 2.689 / 1.129 ns); in a read ECLK falls 1.20 / 1.89 / 0.80 ns after the edge and rises 0.84 /
+# 1.34 / 0.56 ns later; clock to A_DOUT 2.50 / 3.96 / 1.68 ns (the read chain, reports/sram.md).
+# typ: the widest glitch starts at 2.0 ns (1.93 ns at the sampled pins' earliest alignment), the
+# runs go on 2.5 ns (control: the pulse's end + 0.46 ns) and 3.5 ns (chain: A_DOUT + 1 ns) past it.
+# fast keeps typ's instants (each is later than fast's). slow: the edge 1 ns later (the widest glitch
+# from 3.0 ns), checked settled from 2.8 ns, and the runs on past the pulse (+0.5 ns) and A_DOUT (+1 ns).
+TYP_TIMING = DeckTiming(4.0e-9, 1.9e-9, {"chain": 3.5e-9, "control": 2.5e-9})
+TIMING = {"typ": TYP_TIMING, "fast": TYP_TIMING,
+          "slow": DeckTiming(5.0e-9, 2.8e-9, {"chain": 5.0e-9, "control": 3.75e-9})}
 SPAN_QUANTUM_S = 0.25e-9
 ACCESS_ALIGNMENTS = (0.25, 0.5, 0.75)  # A_CLK held high: glitch peak at the edge + a x clock-to-A_DOUT
 # sampled pins: glitch peak - the sampling instant, which the setup bisection finds (pin_truth.setup_time)
@@ -59,7 +76,7 @@ CTRL_WATCHED = ("ACLK_N", "PULSE_O", "DCLK")  # recorded, not judged: the gated 
 @dataclass(frozen=True)
 class PinState:
     """One held state of one control pin. polarity: low (held low, the glitch rises:
-    noise_immunity_low) or high (the mirror). edge: a clock edge at T_EDGE_S (else the clock
+    noise_immunity_low) or high (the mirror). edge: a clock edge at t_edge_s (else the clock
     stays low). expect: what the glitch-free run does (idle, read, write)."""
     pin: str
     state: str
@@ -124,6 +141,7 @@ class PinSetup:
     data: int  # every read-column cell stores it; A_DIN carries the opposite
     clk_to_dout_s: float  # the read chain's (sram/timing.py): the A_CLK-high glitches' alignment span
     c_dout_f: float  # on the chain's A_DOUT[0]
+    timing: DeckTiming  # the corner's (TIMING)
 
 
 @dataclass(frozen=True)
@@ -303,7 +321,7 @@ def _loaded_registers(ps: PinSetup, colctrl_inst: str, ctrl: str) -> list[str]:
 
 
 def _sources(ps: PinSetup, st: PinState, pins: tuple[str, ...], glitch: str) -> str:
-    """Every input pin of the macro: A_CLK low (an edge at T_EDGE_S where the state has one),
+    """Every input pin of the macro: A_CLK low (an edge at t_edge_s where the state has one),
     the enables as the state holds them, A_DLY = 1 (the datasheet's), every bit mask on,
     A_DIN the opposite of the stored data, the address 0, BIST off. The victim pin's level is
     in series with the glitch source vg_<pin>."""
@@ -313,7 +331,8 @@ def _sources(ps: PinSetup, st: PinState, pins: tuple[str, ...], glitch: str) -> 
         if pin.endswith("!") or "DOUT" in pin:
             continue
         if pin == "A_CLK":
-            level = f"PWL(0 0 {T_EDGE_S:.4e} 0 {T_EDGE_S + CLK_EDGE_S:.4e} {ps.vdd:g})" if st.edge else "0"
+            t = ps.timing.t_edge_s
+            level = f"PWL(0 0 {t:.4e} 0 {t + CLK_EDGE_S:.4e} {ps.vdd:g})" if st.edge else "0"
         elif pin in ("A_MEN", "A_REN", "A_WEN"):
             level = f"{ps.vdd * st.level(pin):g}"
         elif pin == "A_DLY" or pin.startswith("A_BM"):
@@ -332,12 +351,12 @@ def _sources(ps: PinSetup, st: PinState, pins: tuple[str, ...], glitch: str) -> 
 
 def peak_time(ps: PinSetup, st: PinState, align: float) -> float:
     """The glitch's peak: the sampling instant plus the offset (sampled pins), the edge plus
-    align x clock-to-A_DOUT (A_CLK held high in the access), or T_EDGE_S (A_CLK held low)."""
+    align x clock-to-A_DOUT (A_CLK held high in the access), or the edge's instant (A_CLK held low)."""
     if st.sampled:
-        return T_EDGE_S + CLK_EDGE_S / 2 + st.sample_s + align
+        return ps.timing.t_edge_s + CLK_EDGE_S / 2 + st.sample_s + align
     if st.edge:
-        return T_EDGE_S + CLK_EDGE_S / 2 + align * ps.clk_to_dout_s
-    return T_EDGE_S
+        return ps.timing.t_edge_s + CLK_EDGE_S / 2 + align * ps.clk_to_dout_s
+    return ps.timing.t_edge_s
 
 
 def within_phase(ps: PinSetup, st: PinState, align: float, width_s: float) -> bool:
@@ -345,11 +364,11 @@ def within_phase(ps: PinSetup, st: PinState, align: float, width_s: float) -> bo
     alignment puts it, would begin while the clock is still low)."""
     if st.sampled or not st.edge:
         return True
-    return glitch_start(ps, st, align, width_s) >= T_EDGE_S + CLK_EDGE_S
+    return glitch_start(ps, st, align, width_s) >= ps.timing.t_edge_s + CLK_EDGE_S
 
 
 def stop_time(ps: PinSetup, st: PinState, deck: str, align: float, width_s: float) -> float:
-    end = max(T_EDGE_S, peak_time(ps, st, align) + width_s / 2) + AFTER_S[deck]
+    end = max(ps.timing.t_edge_s, peak_time(ps, st, align) + width_s / 2) + ps.timing.after_s[deck]
     return math.ceil(end / SPAN_QUANTUM_S - 1e-9) * SPAN_QUANTUM_S
 
 
@@ -365,20 +384,20 @@ def pin_sim(ps: PinSetup, st: PinState, deck: str, net: Netlist, ic: str, align:
 def step_sim(ps: PinSetup, st: PinState, deck: str, net: Netlist, ic: str, before_s: float) -> Sim:
     """The victim pin moves to the other rail (a CLK_EDGE_S ramp) before_s ahead of the clock
     edge (50 % to 50 %) and stays: the setup time's run."""
-    t0 = T_EDGE_S - before_s
+    t0 = ps.timing.t_edge_s - before_s
     v = (1 if st.polarity == "low" else -1) * ps.vdd
     step = f"0 0 {t0:.6e} 0 {t0 + CLK_EDGE_S:.6e} {v:.6f} 1e-6 {v:.6f}"
     name = f"{ps.facts.macro}-{deck}-{st.pin}-{st.state}-setup-{before_s * 1e12:.2f}ps"
-    return _sim(ps, st, deck, net, ic, name, step, step_stop_time(deck))
+    return _sim(ps, st, deck, net, ic, name, step, step_stop_time(ps, deck))
 
 
-def step_stop_time(deck: str) -> float:
-    return math.ceil((T_EDGE_S + AFTER_S[deck]) / SPAN_QUANTUM_S - 1e-9) * SPAN_QUANTUM_S
+def step_stop_time(ps: PinSetup, deck: str) -> float:
+    return math.ceil((ps.timing.t_edge_s + ps.timing.after_s[deck]) / SPAN_QUANTUM_S - 1e-9) * SPAN_QUANTUM_S
 
 
 def _sim(ps: PinSetup, st: PinState, deck: str, net: Netlist, ic: str, name: str, pwl: str, tstop: float) -> Sim:
     text = render("sram_pins", title=name, deck=deck, data=ps.data, state=f"{st.pin} {st.state}", pin=st.pin,
-                  t_first=f"{T_EDGE_S:g}", mos_lib=ps.mos_lib, temp=f"{ps.temp:g}", vdd=f"{ps.vdd:g}",
+                  t_first=f"{ps.timing.t_edge_s:g}", mos_lib=ps.mos_lib, temp=f"{ps.temp:g}", vdd=f"{ps.vdd:g}",
                   subckts=net.subckts, instances=net.instances,
                   sources=_sources(ps, st, ps.subs[ps.facts.macro].pins, pwl), ic=ic or f"v(vdd_g)={ps.vdd:g}",
                   tstep=f"{STEP_S:.3e}", tstop=f"{tstop:.4e}", vectors=" ".join(v for _, v in net.probes))
@@ -416,10 +435,11 @@ def trace(table: list[list[float]], probes: tuple[tuple[str, str], ...], vdd: fl
     return Trace(cross, rises, start, end)
 
 
-def unsettled(table: list[list[float]], probes: tuple[tuple[str, str], ...], vdd: float, t_first: float) -> list[str]:
-    """Probes that cross VDD/2 between SETTLED_S and the first event: the `uic` start has not
+def unsettled(table: list[list[float]], probes: tuple[tuple[str, str], ...], vdd: float, settled_s: float,
+              t_first: float) -> list[str]:
+    """Probes that cross VDD/2 between settled_s and the first event: the `uic` start has not
     settled there."""
-    quiet = trace(table, probes, vdd, SETTLED_S, t_first)
+    quiet = trace(table, probes, vdd, settled_s, t_first)
     return [k for k, n in quiet.crossings.items() if n]
 
 
@@ -442,13 +462,13 @@ def verdict(deck: str, got: Trace, ref: Trace) -> Verdict:
 
 
 def check_reference(name: str, deck: str, st: PinState, ref: Trace, dout_read_high: bool,
-                    moving: list[str]) -> None:
+                    moving: list[str], settled_s: float) -> None:
     """The glitch-free run does what the state says, else an error naming its deck: an idle
     state starts no access; a read raises one wordline (ECLK and RCLK once) and ends A_DOUT
     at the read value from the other one (so a missed read shows); a write flips the cell
-    the address selects (ECLK and WCLK once). moving: unsettled() before the first event."""
+    the address selects (ECLK and WCLK once). moving: unsettled() from settled_s to the first event."""
     if moving:
-        raise SimError(name, None, f"not settled from the uic start by {SETTLED_S * 1e9:g} ns: {', '.join(moving)}")
+        raise SimError(name, None, f"not settled from the uic start by {settled_s * 1e9:g} ns: {', '.join(moving)}")
     if deck == "control":
         want = {"idle": (0, 0, 0), "read": (1, 1, 0), "write": (1, 0, 1)}[st.expect]
         got = tuple(ref.rises[f"clk:{c}"] for c in CTRL_CLOCKS)
