@@ -7,6 +7,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 import pytest
 
@@ -19,7 +20,9 @@ from wunoise.liberty.writer import LibertyError
 from wunoise.sram import cdl
 from wunoise.sram.macro import macro_facts, operating_conditions
 from wunoise.sram.pin_truth import Runner, bisect_width
-from wunoise.sram.pins import TIMING, PinSetup, clock_gate_ref, control_instance, control_netlist, delay_loop, find_state
+from wunoise.sram.pins import (CLK_EDGE_S, TIMING, W_MAX_S, PinSetup, clock_gate_ref, control_instance, control_netlist,
+                               delay_loop, find_state, reference_sim)
+from wunoise.sram.timing import run_chain
 
 MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"
 CASE = Path(__file__).parent / "cases" / "sram_pins"
@@ -108,3 +111,27 @@ def test_planted_fault_in_the_clock_mux_is_caught_by_value(kit, engine):
         got[name] = bisect_width(run, 0.0, FAULT_WIDTH_S, expected, expected - 8e-3).height_v
     assert got["healthy"] is not None and abs(got["healthy"] - expected) <= FAULT_TOL_V, got
     assert got["fault"] is None or abs(got["fault"] - expected) > FAULT_TOL_V, got
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_uic_pulse_and_access_fit_the_corners_instants(kit, engine, corner):
+    """The `uic` start's delay-loop pulse (ECLK low) ends before the corner's settled instant,
+    so the widest glitch starts after it, and a read's access pulse ends within the control
+    deck's run-on (typ's instants at slow: ECLK rose at 2.67 ns, the reference counted it as a
+    spurious access). One glitch-free read per corner, ~4 s each."""
+    subs = cdl.read_macro(kit, MACRO)
+    facts = macro_facts(kit, MACRO)
+    vdd, temp, _ = operating_conditions(kit, MACRO, corner)
+    tm = TIMING[corner]
+    ps = PinSetup(facts, subs, CORNERS[corner].mos_lib, temp, vdd, 0.0, 0.0, 1, 0.0, 5e-15, tm)
+    net = control_netlist(subs, facts)
+    table = np.array(run_chain(engine, reference_sim(ps, find_state("A_MEN", "read"), "control", net, "")
+                               ).tables["pins.txt"])
+    k = [name for name, _ in net.probes].index("clk:ECLK")
+    t, hi = table[:, 0], table[:, 2 * k + 1] > vdd / 2
+    rises = t[1:][hi[1:] & ~hi[:-1]]
+    assert len(rises) == 3, rises  # from 0 V at the start, the uic pulse's end, the access pulse's end
+    edge = tm.t_edge_s + CLK_EDGE_S / 2
+    widest = tm.t_edge_s - W_MAX_S / 2
+    assert rises[1] < tm.settled_s < widest, (rises[1], tm)
+    assert edge < rises[2] < edge + tm.after_s["control"], (rises[2] - edge, tm)
