@@ -905,9 +905,19 @@ sampled pins the glitch's peak is aligned to the *sampling instant* the setup bi
 (below) and offset by -50, 0, +50 ps; the worst offset (lowest height at the first width from
 0.1 ns where one is not immune) gets the curve.
 
-**Two decks, both `uic` like the read chain** (`wunoise/sim/decks/sram_pins.sp`; the delay loop
-settles from `uic` by 1.7 ns, so the clock edge is at 4.0 ns and no probe may cross VDD/2
-between 1.9 ns and the first glitch, an error naming the deck otherwise):
+**Two decks, both `uic` like the read chain** (`wunoise/sim/decks/sram_pins.sp`). From `uic` the
+toggle flop and the delay loop run one pulse before they settle (ECLK low, RCLK and WCLK high),
+and its end sets each corner's instants (`pins.TIMING`, measured on the control deck held idle:
+ECLK rises at 1.696 ns typ, 2.669 ns slow, 1.129 ns fast; every one of the deck's 890 nodes is
+within 100 mV of its settled value from 1.706 / 2.689 / 1.129 ns). typ and fast: the clock edge
+at 4.0 ns (the widest glitch from 2.0 ns), no probe may cross VDD/2 from 1.9 ns to the first
+glitch. slow: the edge at 5.0 ns, checked from 2.8 ns; with typ's instants the slow run stopped at
+once (`glitch-free idle: ECLK/RCLK/WCLK rose (1, 0, 0) times`: the widest glitch's trace began at
+2.0 ns, before the pulse's end). Each run goes on past the glitch and the edge by the access
+pulse's end (ECLK falls 1.20 / 1.89 / 0.80 ns after the edge and rises 0.84 / 1.34 / 0.56 ns later,
+typ / slow / fast) and clock to A_DOUT (2.50 / 3.96 / 1.68 ns, reports/sram.md) with room: control
+2.5 ns and chain 3.5 ns at typ and fast, 3.75 and 5.0 ns at slow. An unsettled probe, or a sampled
+pin's widest glitch starting before the checked instant, is an error naming the deck:
 - the **chain**: the read chain's netlist (README "SRAM bitlines": the whole control chain,
   the selected column's cells whole, bit 0's column control whole) with 5 fF on A_DOUT[0], the
   sense amplifier's output latch and A_DOUT[0] set by `.ic` to the value a read of the other data
@@ -997,6 +1007,9 @@ it belongs and no shipped table or number in it; a curve rising with width refus
 bad CLI input one line; and the planted fault: the control block's clock-input mux with its NMOS at
 half width moves A_CLK's 4 ns threshold from 0.7137 V to 0.7647 V (+51 mV) (tolerance 2 mV: the 1 mV bisection
 and the 0.6 mV step), while the healthy deck reproduces it to 0.0 mV.
+Per corner (typ, slow, fast; one glitch-free read each, ~25 s in all): the `uic` pulse's ECLK rise
+comes before the corner's checked instant and the read's access pulse ends within the control
+deck's run-on (typ's instants at slow fail it by value: 2.669 ns against 1.9 ns).
 
 ## Extracted layout views (`--view extracted`, `out/extracted/`, `reports/views.md`)
 
