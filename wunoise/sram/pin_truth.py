@@ -67,7 +67,10 @@ class Runner:
     def outcome(self, align: float, width_s: float, height_v: float) -> Verdict:
         ref = self.reference()
         sim = pin_sim(self.ps, self.st, self.deck, self.net, self.ic, align, width_s, height_v)
-        start = max(glitch_start(self.ps, self.st, align, width_s), 0.0)
+        # from the settled instant, not the glitch's start: the two runs are the same before the glitch,
+        # and a span starting inside one of the reference's edges counts it in one run only (the glitch's
+        # PWL corner is a time point there; slow, A_CLK held high at 0.194 ns: ECLK's fall, 1 mV "flipped")
+        start = self.ps.timing.settled_s
         end = stop_time(self.ps, self.st, self.deck, align, width_s)
         vdd = self.ps.vdd
         got = trace(self._run(sim).tables["pins.txt"], self.net.probes, vdd, start, end)
