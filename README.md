@@ -996,9 +996,42 @@ sign-off numbers, ours only host the noise tables). Clock to A_DOUT[0] (5 fF): r
 Cost: the control deck 829 decks (3 358 s of ngspice analysis), 51.4 min wall; the chain 25 decks
 (1 665 s), ~35 min wall (about 60-80 s a run, load 12-20), plus the earlier A_WEN runs without the
 loaded registers (5 decks); all on one core.
-Not run: slow and fast, the large macro, A_DLY, the address, data and bit-mask pins, the BIST
+Not run: fast (here), the large macro, A_DLY, the address, data and bit-mask pins, the BIST
 pins; the alignment sweeps ran at one width. A_MEN held high was lowest at the sweep's +50 ps end
 (1.139 V at 0.41 ns); measured after, at that width: +25 ps 1.141 V, +75, +100 and +150 ps immune.
+
+**Measured at slow** (2026-12-17, the same macro at 1.08 V, 125 C, `mos_ss`, ngspice-45, two
+pinned cores of the shared machine; `reports/sram_pins_slow.md`, its figure
+`reports/figures/sram_pins_RM_IHPSG13_1P_64x64_c2_bm_bist_slow.png`, the sample
+`samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_slow.lib`; the edge at 5.0 ns, `pins.TIMING`):
+
+| pin | held state | table | 0.41 ns | 0.88 ns | 4 ns | chain's truth there |
+|---|---|---|---|---|---|---|
+| A_CLK | low, read enabled | noise_immunity_low | immune | 0.961 | 0.691 | A_DOUT switches (a spurious read), 0.0 mV from the control deck at 0.88 and 4 ns |
+| A_CLK | low, write enabled | noise_immunity_low | immune | 0.965 | 0.692 | (not run in the chain) |
+| A_CLK | high in a read (a = 0.5) | noise_immunity_high | immune | 0.943 | (1.88 ns: 0.754) | a second access (+1 wordline) at the control deck's height, A_DOUT and the cells unchanged up to the rail at 0.88 ns |
+| A_MEN | low (a = -50 ps) | noise_immunity_low | immune | 0.905 | 0.706 | |
+| A_MEN | high in a read (a = 0) | noise_immunity_high | immune | 0.913 | 0.687 | A_DOUT stays wrong (no wordline), 0.0 mV |
+| A_REN | low (a = -50 ps) | noise_immunity_low | immune | 0.902 | 0.706 | |
+| A_REN | high in a read (a = -50 ps) | noise_immunity_high | immune | 0.893 | 0.674 | |
+| A_WEN | low in a read (a = -50 ps) | noise_immunity_low | immune | 0.899 | 0.705 | the cell flips and A_DOUT returns it, 0.0 mV (registers loaded) |
+| A_WEN | high in a write (a = -50 ps) | noise_immunity_high | immune | 0.903 | 0.677 | |
+
+Every pin is immune within the rail up to 0.41 ns at slow (typ: up to 194 ps), 0.89-0.97 V at
+0.88 ns, and 18-34 mV lower than typ at 4 ns (0.67-0.71 V against 0.71-0.74 V, at a 0.12 V lower
+rail; why was not measured). The violations are typ's, and the chain agrees to 0.0 mV on the four checks where its truth follows the
+access (A_CLK held high: a bound again, as at typ). Setup times (ps, rise/fall): A_MEN -101/+56,
+A_REN -118/-305, A_WEN -288/-295; A_MEN's +56 ps puts its widest glitch's start at 2.92 ns, after
+the checked 2.8 ns. Clock to A_DOUT[0] (5 fF): rise 3.968 ns, fall 3.866 ns; transitions 26.8 and
+21.3 ps. OpenSTA reads the Liberty clean. Cost: the control deck 768 decks (4 071 s of analysis), the
+chain 15 decks (1 475 s, ~100 s a run); about 61 min wall on two cores (06:01-07:02 UTC), one run
+stopped after its control stage for the verdict fix below and rerun from the cache (5.4 min), the
+chain decks shared with a second process on the same cache. Found on the way: a glitched run and
+its reference were traced from the glitch's start, and at slow the 0.194 ns glitch on A_CLK held
+high starts inside ECLK's fall (the glitch's PWL corner adds a time point there that the reference
+lacks), so the fall counted in one run only and 1 mV "flipped"; both are now traced from the
+checked settled instant (the runs are the same before the glitch), which changed no other slow
+curve; typ's decks are unchanged and its committed curves were not recomputed with it.
 
 **CI** (`tests/test_sram_pins.py`, ~1.5 min on one loaded core): the control block, its delay loop
 and the clock gate found by code; the Liberty written from the committed curves and host-arc
