@@ -1106,8 +1106,8 @@ sign-off numbers, ours only host the noise tables). Clock to A_DOUT[0] (5 fF): r
 Cost: the control deck 829 decks (3 358 s of ngspice analysis), 51.4 min wall; the chain 25 decks
 (1 665 s), ~35 min wall (about 60-80 s a run, load 12-20), plus the earlier A_WEN runs without the
 loaded registers (5 decks); all on one core.
-Not run: fast (here), the large macro, A_DLY, the address, data and bit-mask pins, the BIST
-pins; the alignment sweeps ran at one width. A_MEN held high was lowest at the sweep's +50 ps end
+Not run: the large macro, A_DLY, the address, data and bit-mask pins, the BIST pins; the
+alignment sweeps ran at one width. A_MEN held high was lowest at the sweep's +50 ps end
 (1.139 V at 0.41 ns); measured after, at that width: +25 ps 1.141 V, +75, +100 and +150 ps immune.
 
 **Measured at slow** (2026-12-17, the same macro at 1.08 V, 125 C, `mos_ss`, ngspice-45, two
@@ -1141,7 +1141,24 @@ its reference were traced from the glitch's start, and at slow the 0.194 ns glit
 high starts inside ECLK's fall (the glitch's PWL corner adds a time point there that the reference
 lacks), so the fall counted in one run only and 1 mV "flipped"; both are now traced from the
 checked settled instant (the runs are the same before the glitch), which changed no other slow
-curve; typ's decks are unchanged and its committed curves were not recomputed with it.
+curve. The same fault stopped the fast run's Liberty (A_CLK held high, a 91 ps glitch starting 7
+ps before the read's own ECLK fall: 0.6 mV "flipped", a table rising with width); there each
+probe is now also read at the span's ends by interpolation (`pins.trace`). With both, typ, slow
+and fast each reproduce their committed report and sample Liberty from the cache (2026-12-17,
+17 s each: no verdict changed but those two).
+
+**Measured at fast** (2026-12-17, 1.32 V, -55 C, `mos_ff`, ngspice-45, three jobs on the shared
+machine, 49 min; `reports/sram_pins_fast.md`, its figure, the sample
+`samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_fast.lib`; typ's instants): thresholds, V, at 0.41 /
+0.88 / 4 ns: A_CLK held low with a read 1.066 / 0.886 / 0.752 (the chain 0.0 mV at 0.88 and 4 ns,
+A_DOUT switches), with a write 1.069 / 0.887 / 0.753; A_CLK held high in a read (a = 0.5) 1.054 /
+0.854 (a bound, the chain immune to the rail, as at typ); A_MEN low (a = -50 ps) 1.007 / 0.866 /
+0.757, high in a read 1.008 / 0.854 / 0.733 (the chain 0.0 mV, the read missed); A_REN low 1.006 /
+0.866 / 0.757, high 0.987 / 0.849 / 0.730; A_WEN low in a read 1.004 / 0.881 / 0.767, and 1.318 V at
+0.194 ns, the only pin-state at any corner not immune there (the chain 0.0 mV at 0.88 ns, the cell
+flips); A_WEN high in a write 0.998 / 0.853 / 0.732. Setup times (ps, rise/fall): A_MEN -36/+21,
+A_REN -43/-125, A_WEN -117/-122. OpenSTA reads the Liberty clean. Cost: the control deck 831 decks
+(3 521 s of analysis), the chain 17 decks (1 189 s).
 
 **CI** (`tests/test_sram_pins.py`, ~1.5 min on one loaded core): the control block, its delay loop
 and the clock gate found by code; the Liberty written from the committed curves and host-arc
