@@ -76,6 +76,11 @@ sram: install
 	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) $(SRAM_LARGE) $(SRAM_2P) --corner typ slow fast --widths 6 --out $(OUT) $(JOBS_ARG)
 
 # Issue 15 item 7: noise_immunity on the small macro's own control pins (A_CLK, A_MEN, A_REN,
-# A_WEN) at typ, its Liberty read by OpenSTA, then reports/sram_pins.md (runs under $(OUT)/sram_pins/).
+# A_WEN) at typ, slow and fast, each Liberty read by OpenSTA, then reports/sram_pins.md,
+# sram_pins_slow.md and sram_pins_fast.md (runs under $(OUT)/sram_pins/).
 sram-pins: install
 	$(PY) -m wunoise.cli sram-pins --macro $(SRAM_SMALL) --corner typ --out $(OUT) $(JOBS_ARG)
+	$(PY) -m wunoise.cli sram-pins --macro $(SRAM_SMALL) --corner slow --report reports/sram_pins_slow.md \
+		--out $(OUT) $(JOBS_ARG)
+	$(PY) -m wunoise.cli sram-pins --macro $(SRAM_SMALL) --corner fast --report reports/sram_pins_fast.md \
+		--out $(OUT) $(JOBS_ARG)

@@ -982,7 +982,7 @@ the read window fail it; 0 with the chain of 2026-12-16, 1 with the selected-col
 
     wunoise sram-pins [--macro RM_IHPSG13_1P_64x64_c2_bm_bist] [--corner typ] [--pins A_CLK A_MEN A_REN A_WEN]
                       [--widths 8] [--report reports/sram_pins.md] [--jobs N]
-    make sram-pins                   # the small macro at typ
+    make sram-pins                   # the small macro at typ, slow and fast
 
 Glitches on the macro's own control pins, written as Liberty noise_immunity groups on those pins
 (`wunoise/sram/pins.py`, `pin_truth.py`, `wunoise/liberty/macro.py`, `wunoise/flows/sram_pins.py`),
