@@ -50,14 +50,16 @@ machine: 25.6 min. The 20-minute target and why it is missed: `UNMET.md`.
 A second `make study` on a warm `out/` runs no simulation in any stage. The CI sample is
 sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; the noise
 tables' axes of the log grid, to 64x: `axis_to_dc=False`), with the SRAM sample (issue 15) and a
-fresh extracted dlhq_1 (issue 16). A clean clone of f22d9b8 pinned to 2 cores (`taskset -c 0,1
-bash .ci/run`, 2026-12-17 01:35 UTC, the other six cores running two studies) took 38.9 min wall
-with its venv set-up, 254 passed in 2 234 s (target 60 min); the largest parts: test_ci's
-fixture 1 050 s (5 294 truth and 1 886 timing runs), the SRAM sample 285 s (tests/test_sram.py
-about 5.5 min in all; its target 8), the extracted dlhq_1 187 s, test_truth's path comparison
-124 s, tests/test_axis_dc.py 81 s, test_bench's small set 80 s (20 s in the run before), every
-other test under 45 s. The same command on d93c2ee
-(before the merges of this session's issue 15-17 work) took 29.4 min, 248 passed in 1 703 s.
+fresh extracted dlhq_1 (issue 16), and the SRAM macro pins' cheap checks (issue 15: a Liberty from
+committed curves, a planted clock-mux fault, one glitch-free read per corner). A clean clone of
+b63dfd3 pinned to 6 cores (`taskset -c 2-7 bash .ci/run`, 2026-12-17 07:15 UTC, the other two
+cores running the 2-core run below) took 18.1 min wall with its venv set-up, 271 passed in 1 035 s;
+the largest parts: test_ci's fixture 327 s, the SRAM sample 151 s, the macro-pin fault 117 s,
+test_truth's path comparison 96 s, the extracted dlhq_1 78 s, every other test under 20 s. The
+same clone pinned to 2 cores (`taskset -c 0,1`, at the same time): 28.5 min wall, 271 passed in
+1 656 s (target 60 min; test_ci's fixture 763 s, the SRAM sample 234 s, the extracted dlhq_1 147 s,
+the macro-pin fault 108 s). (Last measured before this session's work: 38.9 min on 2
+cores, 254 passed.)
 
 ## Code map
 
