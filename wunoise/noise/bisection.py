@@ -115,7 +115,7 @@ def _reference_search(flips: Callable[[float], bool], vdd: float, guess_v: float
             while not flips(hi):
                 lo, step = hi, step * 2
                 hi = min(g + step, vdd)
-    return _bisect(flips, lo, hi)[1]
+    return bracket(flips, lo, hi)[1]
 
 
 def search_height(flips: Callable[[float], bool], ran: Callable[[float], bool], vdd: float,
@@ -145,8 +145,9 @@ def search_height(flips: Callable[[float], bool], ran: Callable[[float], bool], 
     return _verified(flips, ran, lo, hi)
 
 
-def _bisect(flips: Callable[[float], bool], lo: float, hi: float) -> tuple[float, float]:
-    while hi - lo > TOL_V:
+def bracket(flips: Callable[[float], bool], lo: float, hi: float, tol: float = TOL_V) -> tuple[float, float]:
+    """Halve [lo, hi] (flips(hi) true, flips(lo) false) to within tol; the bracket."""
+    while hi - lo > tol:
         mid = (lo + hi) / 2
         if flips(mid):
             hi = mid
@@ -158,9 +159,9 @@ def _bisect(flips: Callable[[float], bool], lo: float, hi: float) -> tuple[float
 def _verified(flips: Callable[[float], bool], ran: Callable[[float], bool], lo: float, hi: float) -> float:
     """Bisect; where the final lower end was never run (the floor), run it, and where it flips
     after all (the curve rose as the width fell), search on down to zero."""
-    lo, hi = _bisect(flips, lo, hi)
+    lo, hi = bracket(flips, lo, hi)
     if lo > 0 and not ran(lo) and flips(lo):
-        return _bisect(flips, 0.0, lo)[1]
+        return bracket(flips, 0.0, lo)[1]
     return hi
 
 

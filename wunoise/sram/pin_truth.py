@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..noise.bisection import TOL_V, search_height, widest_first
+from ..noise.bisection import TOL_V, bracket, search_height, widest_first
 from ..sim.engine import Engine
 from ..sim.ngspice import Result, Sim, SimError
 from .pins import (CLK_EDGE_S, DECKS, W_MAX_S, Netlist, PinSetup, PinState, Verdict, check_reference,
@@ -200,13 +200,7 @@ def setup_time(run: Runner) -> float:
     if captured(after) or not captured(before):
         raise SimError(f"{run.ps.facts.macro}-{run.deck}-{run.st.pin}-{run.st.state}-setup", None,
                        f"the change is captured {after * 1e9:g} ns before the edge, or not at {before * 1e9:g} ns")
-    while before - after > SETUP_TOL_S:
-        mid = (after + before) / 2
-        if captured(mid):
-            before = mid
-        else:
-            after = mid
-    return before
+    return bracket(captured, after, before, SETUP_TOL_S)[1]
 
 
 def dout_arc(run: Runner, slew: dict[bool, tuple[float, float]]) -> dict[str, float | bool]:
