@@ -67,6 +67,13 @@ def pytest_collectreport(report) -> None:
     _record_skip(report)  # a module skipped whole (importorskip)
 
 
+def left_out_listed(cell: str, view: str, corner: str) -> bool:
+    """UNMET.md names a cell the kit-table gate left out of a library: a row whose figure names the
+    cell, the view and the corner."""
+    return any(cell in r["figure"] and f"{view} " in r["figure"] and f" {corner}" in r["figure"]
+               for r in _unmet_rows())
+
+
 def unlisted_skips(skips: list[tuple[str, str]], rows: list[dict[str, str]]) -> list[str]:
     """Skips whose test file no UNMET.md row names."""
     named = " ".join(r["figure"] + " " + r["why"] for r in rows)

@@ -19,23 +19,23 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from conftest import CASES
+from conftest import CASES, left_out_listed
 
-from wunoise.flows.study import (IN_RAIL, StudyConfig, all_states, make_engine, make_setup, merged_liberty,
-                                  run_liberty, run_rules, run_timing, run_truth)
+from wunoise.flows.study import (IN_RAIL, StudyConfig, all_states, liberty_dir, make_engine, make_setup,
+                                  merged_liberty, read_accuracy, run_liberty, run_rules, run_timing, run_truth)
 from wunoise.kit.pdk import CORNERS
 from wunoise.kit.stimulus import beyond_states, held_states
 from wunoise.liberty import checks, faults, noise_playback
+from wunoise.liberty.writer import library_context, noise_tables, write_libraries
 from wunoise.noise import rules
 from wunoise.noise.bisection import TOL_V
 from wunoise.noise.devices import sweep_state
-from wunoise.timing import arc_playback, paths
+from wunoise.timing import accuracy, arc_playback, characterise, paths
 
 CI_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
 CI_SHAPES = 200
 PLAYBACK_RANDOM = 2  # seeded random widths per cell besides the grid's geometric midpoints
 PATH_TOL_PCT = 10.0  # issue 5: a whole timed path against a direct ngspice run
-CLK_TO_Q_MEDIAN_TOL_PCT = 25.0  # issue 5: clock-to-Q against the shipped tables, median
 
 
 class CI:
@@ -50,9 +50,13 @@ class CI:
         self.figures["truth"] = run_truth(self.cfg)
         run_rules(self.cfg)
         self.figures["timing"] = run_timing(self.cfg)
-        self.libs = run_liberty(self.cfg)
-        self.lib = merged_liberty(self.cfg)
+        self.released = run_liberty(self.cfg)
         self.setup = make_setup(self.cfg)
+        self.left_out = pd.read_csv(liberty_dir(self.cfg) / "left_out.csv")
+        # Where the kit-table gate left a cell out, the checks below run on the model as
+        # characterised (every cell, the gate not applied), so they still judge it against ngspice.
+        self.libs = self.released if self.left_out.empty else model_library(self.cfg, self.setup)
+        self.lib = self.libs[-1]
         self.engine = make_engine(self.cfg, self.setup)
         self.curves = pd.read_csv(self.cfg.corner_dir / "curves.csv")
         hdr = self.setup.header
@@ -68,6 +72,17 @@ class CI:
 
     def save(self) -> None:
         (self.cfg.out / "ci_figures.json").write_text(json.dumps(self.figures, indent=1, default=str))
+
+
+def model_library(cfg: StudyConfig, setup) -> list[Path]:
+    """Per-cell and merged Liberty of every cell of cfg from its curves and timing, with no cell
+    left out, in <corner folder>/model/ (not the study's library)."""
+    cells = cfg.cells
+    curves = pd.read_csv(cfg.corner_dir / "curves.csv")
+    timing = {c: characterise.load_timing(cfg.corner_dir / "timing" / f"{c}.json") for c in cells}
+    tables = noise_tables(curves, setup.vdd, cells, pd.read_csv(cfg.corner_dir / "static_fits.csv"))
+    return write_libraries(cfg.corner_dir / "model", library_context(setup), cells, timing, tables,
+                           merged_liberty(cfg).name)
 
 
 def hash_seed(text: str) -> int:
@@ -157,13 +172,22 @@ def test_noise_tables_play_back_within_tolerance(ci):
     assert len(df[df.governs & (df.status == "flips")]) >= 10  # the check compared real heights
 
 
-def test_clock_to_q_median_against_shipped(ci):
-    df = pd.read_csv(ci.cfg.out / "timing_vs_shipped.csv")
-    edge = df[df.arc.str.contains("_edge")]
-    assert len(edge) > 0
-    med = (edge.rel_err.abs() * 100).groupby(edge.table).median().round(2).to_dict()
-    record(ci, "clock_to_q_median_abs_err_pct", med)
-    assert max(med.values()) <= CLK_TO_Q_MEDIAN_TOL_PCT
+def test_every_table_within_the_kit_bound_or_left_out_and_listed(ci):
+    """The kit-table gate on every delay, transition and constraint table of the sample: a table
+    that misses takes its cell (or itself) out of the study's library, and UNMET.md names the cell."""
+    acc = read_accuracy(ci.cfg.corner_dir)
+    assert set(acc.cell) == set(ci.cfg.cells) and len(acc) >= 40
+    assert set(acc.table) >= {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                              "fall_constraint"}
+    record(ci, "kit_accuracy_worst", acc.groupby("cell").median_ratio.max().round(3).to_dict())
+    record(ci, "kit_accuracy_misses", accuracy.misses(acc))
+    left = set(ci.left_out.cell)
+    assert {r.cell for r in acc.itertuples() if not r.ok} == left
+    whole = set(ci.left_out[ci.left_out.what == "cell"].cell)
+    assert not whole & {p.stem for p in ci.released}
+    assert not ci.released or not any(f"cell ({c})" in ci.released[-1].read_text() for c in whole)
+    unlisted = [c for c in left if not left_out_listed(c, ci.cfg.view, ci.cfg.corner)]
+    assert not unlisted, f"left out of the library and not in UNMET.md: {unlisted}"
 
 
 def test_arc_playback_clean(ci):

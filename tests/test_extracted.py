@@ -13,10 +13,10 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from conftest import CASES
+from conftest import CASES, left_out_listed
 from test_ci import CI
 
-from wunoise.flows.study import StudyConfig
+from wunoise.flows.study import StudyConfig, read_accuracy
 from wunoise.kit.extract import extraction, view_cells
 from wunoise.kit.netlist import parse_subckts, read_cells
 from wunoise.kit.pdk import CORNERS, DEFAULT_CELLS, Kit, KitError
@@ -26,7 +26,7 @@ from wunoise.kit.variants import KeeperPoint, keeper_devices, keeper_variant
 from wunoise.liberty import checks, faults, noise_playback
 from wunoise.noise.devices import node_capacitance
 from wunoise.noise.held import held_levels
-from wunoise.timing import arc_playback
+from wunoise.timing import accuracy, arc_playback
 
 CELLS = (*DEFAULT_CELLS, "sg13g2_inv_1")
 CELL = "sg13g2_dlhq_1"
@@ -162,6 +162,21 @@ def test_view_folder_and_library_name(run):
     # every held state, in-rail and beyond the rail (issue 17), has its curve in this view
     assert {(s.pin, s.state) for s in held_states(CELL) + beyond_states(CELL)} == set(zip(curves.pin, curves.state))
     record(run, "truth_sims", run.figures["truth"]["sims_run"])
+
+
+def test_kit_table_gate_in_the_extracted_view(run):
+    """The extracted bound (10 %): every table judged; a cell that misses is left out of the
+    study's library, its first missed table named, and UNMET.md lists it (a listed miss)."""
+    acc = read_accuracy(run.cfg.corner_dir)
+    assert (acc.bound == accuracy.BOUND["extracted"]).all() and set(acc.cell) == {CELL}
+    record(run, "kit_accuracy", acc[["arc", "table", "median_abs_rel_err", "median_abs_err_ps", "ok"]]
+           .round(4).values.tolist())
+    misses = accuracy.misses(acc)
+    if not misses:  # the cell passes: it is in the library
+        assert run.left_out.empty and run.released
+        return
+    assert set(run.left_out.cell) == {CELL} and not run.released
+    assert left_out_listed(CELL, "extracted", "typ"), f"{CELL} left out of the extracted typ library, not in UNMET.md"
 
 
 def test_opensta_reads_the_extracted_liberty_clean(run):

@@ -20,6 +20,7 @@ from wunoise.kit.pdk import CORNERS, DEFAULT_CELLS
 from wunoise.kit.shipped import shipped_cell
 from wunoise.kit.stimulus import input_pins
 from wunoise.liberty import checks
+from wunoise.timing import accuracy
 from wunoise.liberty.writer import (CELL_LOGIC, NOISE_KINDS, LibertyError, LibraryContext, find_host_arc, library_name,
                                     library_text, noise_sources, noise_tables, write_libraries)
 
@@ -231,16 +232,46 @@ def test_run_liberty_writes_every_file_from_an_out_folder(setup, tmp_path):
     synthetic.curves(list(cfg.cells), setup.vdd).to_csv(tmp_path / "curves.csv", index=False)
     for c in cfg.cells:
         write_timing(synthetic.timing(c, setup.header), tmp_path / "timing" / f"{c}.json")
-    pd.DataFrame([{"cell": "sg13g2_lgcp_1", "arc": "CLK->GCLK combinational", "table": "cell_rise", "i": 0,
-                   "j": 0, "ours": 0.11, "shipped": 0.1, "rel_err": 0.1}]).to_csv(
-        tmp_path / "timing_vs_shipped.csv", index=False)
+    vs_kit = pd.DataFrame([{"cell": c, "arc": a, "table": "cell_rise", "i": 0, "j": 0, "ours": 0.11, "shipped": 0.1,
+                            "rel_err": 0.1} for c, a in (("sg13g2_lgcp_1", "CLK->GCLK combinational"),
+                                                         ("sg13g2_dlhq_1", "GATE->Q rising_edge"))])
+    vs_kit.to_csv(tmp_path / "timing_vs_shipped.csv", index=False)
+    accuracy.table_accuracy(vs_kit, {}, 0.25).to_csv(tmp_path / "kit_accuracy.csv", index=False)
     paths = run_liberty(cfg)
     assert [p.name for p in paths] == ["sg13g2_dlhq_1.lib", "sg13g2_lgcp_1.lib", merged_liberty(cfg).name]
     assert checks.check_liberty(paths).ok
+    assert pd.read_csv(tmp_path / "liberty" / "left_out.csv").empty
     src = pd.read_csv(tmp_path / "liberty" / "noise_sources.csv")
     assert set(src.cell) == set(cfg.cells) and "q1" in set(src.state)
     assert "| sg13g2_lgcp_1 | CLK->GCLK combinational | cell_rise | 10.0 | +10.0 | 0 |" in \
         (tmp_path / "liberty" / "clock_to_q.md").read_text()
+
+
+def test_run_liberty_leaves_out_a_cell_that_misses_the_kit_bound(setup, tmp_path):
+    """A cell whose delay table misses the bound is not in the merged library, and the file an
+    earlier run wrote for it is gone; the other cell is written whole."""
+    from wunoise.flows.study import StudyConfig, merged_liberty, run_liberty
+    from wunoise.timing.characterise import write_timing
+
+    cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1", "sg13g2_lgcp_1"), progress=False)
+    synthetic.curves(list(cfg.cells), setup.vdd).to_csv(tmp_path / "curves.csv", index=False)
+    for c in cfg.cells:
+        write_timing(synthetic.timing(c, setup.header), tmp_path / "timing" / f"{c}.json")
+    vs_kit = pd.DataFrame([{"cell": c, "arc": a, "table": "cell_rise", "i": 0, "j": 0, "ours": v, "shipped": 0.1,
+                            "rel_err": v / 0.1 - 1} for c, a, v in (("sg13g2_lgcp_1", "CLK->GCLK combinational", 0.11),
+                                                                    ("sg13g2_dlhq_1", "GATE->Q rising_edge", 0.1251))])
+    vs_kit.to_csv(tmp_path / "timing_vs_shipped.csv", index=False)
+    accuracy.table_accuracy(vs_kit, {}, 0.25).to_csv(tmp_path / "kit_accuracy.csv", index=False)
+    (tmp_path / "liberty").mkdir()
+    (tmp_path / "liberty" / "sg13g2_dlhq_1.lib").write_text("library (stale) { }\n")
+    paths = run_liberty(cfg)
+    assert [p.name for p in paths] == ["sg13g2_lgcp_1.lib", merged_liberty(cfg).name]
+    assert not (tmp_path / "liberty" / "sg13g2_dlhq_1.lib").exists()
+    assert "sg13g2_dlhq_1" not in merged_liberty(cfg).read_text() and checks.check_liberty(paths).ok
+    left = pd.read_csv(tmp_path / "liberty" / "left_out.csv")
+    assert left[["cell", "arc", "table", "what"]].values.tolist() == [
+        ["sg13g2_dlhq_1", "GATE->Q rising_edge", "cell_rise", "cell"]]
+    assert "median |error| 25.1 % (bound 25 %)" in left.reason.iloc[0]
 
 
 def test_run_liberty_names_a_pin_without_curves(setup, tmp_path):

@@ -15,8 +15,8 @@ from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
 from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
-from .flows.study import (StudyConfig, make_setup, merged_liberty, run_checks, run_liberty, run_playback, run_rules,
-                          run_timing, run_truth)
+from .flows.study import (StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty, run_playback,
+                          run_rules, run_timing, run_truth)
 from .kit.extract import VIEWS
 from .kit.netlist import read_variant
 from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
@@ -71,6 +71,7 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
         return 0
     run_timing(cfg)
     print("\n".join(f"wrote {p}" for p in run_liberty(cfg)))
+    _print_left_out(cfg)
     verdicts = run_checks(cfg)
     sections.append(report.liberty_section(d))
     path = report.write_report(d, sections)
@@ -79,6 +80,15 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
     if failed:
         print(f"checks FAILED: {', '.join(failed)} (see {path})")
     return 1 if failed else 0
+
+
+def _print_left_out(cfg: StudyConfig) -> None:
+    import pandas as pd
+
+    left = pd.read_csv(liberty_dir(cfg) / "left_out.csv")
+    for cell, g in left.groupby("cell", sort=False):
+        what = "the cell" if (g.what == "cell").any() else ", ".join(f"{r.arc} {r.table}" for r in g.itertuples())
+        print(f"left out of the library: {cell}: {what}: " + "; ".join(g.reason))
 
 
 def _compare_paths(args: argparse.Namespace) -> int:
@@ -108,9 +118,12 @@ def _timing(args: argparse.Namespace) -> int:
     delay = summary[summary.table.str.endswith(("rise", "fall", "transition"))]
     print(delay[["cell", "arc", "table", "median_abs_rel_err", "worst_rel_err", "beyond_25pct"]]
           .to_string(index=False, float_format=lambda v: f"{v:+.3f}"))
-    print(json.dumps(stats))
-    print(f"wrote {cfg.corner_dir / 'timing'}/<cell>.json, {cfg.corner_dir / 'timing_vs_shipped.csv'}")
-    return 0
+    print(json.dumps({k: v for k, v in stats.items() if k != "kit_accuracy_misses"}))
+    print(f"wrote {cfg.corner_dir / 'timing'}/<cell>.json, {cfg.corner_dir / 'timing_vs_shipped.csv'}, "
+          f"{cfg.corner_dir / 'kit_accuracy.csv'}")
+    misses = stats["kit_accuracy_misses"]
+    print("kit accuracy: " + ("ok" if not misses else "FAILED\n  " + "\n  ".join(misses)))
+    return 1 if misses else 0
 
 
 def _states(args: argparse.Namespace) -> int:

@@ -244,6 +244,10 @@ def liberty_section(out: Path) -> str:
              "| check | verdict | problems |", "|---|---|---|"]
     for name, v in verdicts.items():
         lines.append(f"| {name} | {'ok' if v['ok'] else 'FAILED'} | {'; '.join(v['problems'][:5])} |")
+    lines += ["", kit_accuracy_section(out)]
+    left = pd.read_csv(out / "liberty" / "left_out.csv")
+    if len(left) and (left.what == "cell").any() and not (out / "arc_playback.csv").is_file():
+        return "\n".join(lines + ["No cell is in the library: nothing was played back.", ""])
     arcs = pd.read_csv(out / "arc_playback.csv")
     values = arcs[arcs.table != "timing_sense"]
     worst = values.groupby(["cell", "arc"]).err_pct.apply(lambda e: e.abs().max()).round(2).reset_index()
@@ -255,4 +259,31 @@ def liberty_section(out: Path) -> str:
     for extra in (out / "playback.md", out / "liberty" / "clock_to_q.md"):
         if extra.is_file():
             lines += [extra.read_text().replace("\n## ", "\n### ").replace("## ", "### ", 1), ""]
+    return "\n".join(lines)
+
+
+def kit_accuracy_section(out: Path) -> str:
+    """Every table against the kit's (kit_accuracy.csv): the worst table of each cell and kind,
+    and what the library leaves out (liberty/left_out.csv)."""
+    acc = pd.read_csv(out / "kit_accuracy.csv")
+    left = pd.read_csv(out / "liberty" / "left_out.csv")
+    acc["kind"] = acc.table.map(lambda t: "constraint" if t.endswith("constraint") else "delay/transition")
+    rows = []
+    for (cell, kind), g in acc.groupby(["cell", "kind"], sort=False):
+        w = g.loc[g.median_ratio.idxmax()]
+        err = (f"{w.median_abs_err_ps:.1f} ps" if kind == "constraint" else f"{100 * w.median_abs_rel_err:.1f} %")
+        rows.append({"cell": cell, "tables": kind, "n": len(g), "worst table": f"{w.arc} {w.table}",
+                     "its median |err|": err, "of its bound": round(float(w.median_ratio), 2),
+                     "misses": int((~g.ok.astype(bool)).sum())})
+    lines = ["### Every table against the kit's tables", "",
+             f"Median over each table's points of |ours - kit| / allowed; allowed = {100 * acc.bound.iloc[0]:g} % of "
+             "the kit's value (constraints: or the floor, that bound times the cell's smallest clock-to-output "
+             "delay in the kit's tables, whichever is larger). A table whose median exceeds 1 misses "
+             "(timing/accuracy.py).", "", md_table(pd.DataFrame(rows)), ""]
+    if left.empty:
+        lines += ["Nothing is left out of the library.", ""]
+    else:
+        lines += ["Left out of the library (until it passes; listed in UNMET.md):", ""]
+        lines += [f"- {r.cell} ({'the cell' if r.what == 'cell' else f'{r.arc} {r.table}'}): {r.reason}"
+                  for r in left.itertuples()] + [""]
     return "\n".join(lines)

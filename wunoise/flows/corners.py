@@ -20,7 +20,7 @@ from ..liberty.checks import CheckResult, parse_library, unquote
 from ..noise.bisection import TOL_V
 from ..noise.rules import cell_summary
 from ..timing.characterise import load_timing
-from ..timing.compare import arc_kind
+from ..timing.compare import arc_kind, arc_label
 from ..timing.conventions import DELAY_TABLES
 from ..report import save_figure
 from ..tools.opensta import problem_lines, run_sta
@@ -104,10 +104,6 @@ def check_define_corners(libs: Mapping[str, Sequence[Path]]) -> CheckResult:
 
 # --- clock-to-Q ordering ------------------------------------------------------------------
 
-def _arc_label(arc: dict) -> str:
-    return f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}" + (f" when {arc['when']}" if arc.get("when") else "")
-
-
 def clock_order_violations(timing: Mapping[str, Mapping[str, dict]], order: Sequence[str] = SPEED_ORDER,
                            tables: Sequence[str] = CLOCK_TABLES) -> pd.DataFrame:
     """Every table point of every clock-to-Q arc where the corners (timing/characterise.py's per-cell data,
@@ -121,7 +117,7 @@ def clock_order_violations(timing: Mapping[str, Mapping[str, dict]], order: Sequ
         for k, d in data.items():
             if (d["index_1"], d["index_2"]) != (ref["index_1"], ref["index_2"]):
                 raise ValueError(f"{cell}: the {k} table grid differs from the {first} one")
-        arcs = {k: {_arc_label(a): a for a in d["arcs"] if arc_kind(a) == "clock-to-Q"} for k, d in data.items()}
+        arcs = {k: {arc_label(a): a for a in d["arcs"] if arc_kind(a) == "clock-to-Q"} for k, d in data.items()}
         for label in dict.fromkeys(lb for a in arcs.values() for lb in a):
             for t in tables:
                 if not any(t in a.get(label, {}) for a in arcs.values()):

@@ -8,7 +8,7 @@ from __future__ import annotations
 import json
 import time
 import zlib
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from functools import partial
 from pathlib import Path
 
@@ -26,7 +26,7 @@ from ..noise import bisection, glitch, grid, rules, sampling
 from ..noise.devices import sweep_rows, sweep_state
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator, usable_cores
-from ..timing import arc_playback, characterise, compare
+from ..timing import accuracy, arc_playback, characterise, compare
 from ..tools import opensta
 
 SHAPES_PER_STATE = 400
@@ -267,8 +267,10 @@ def merged_liberty(cfg: StudyConfig) -> Path:
 
 def run_liberty(cfg: StudyConfig) -> list[Path]:
     """Per-cell and merged Liberty from curves.csv and timing/characterise.py's out/timing/<cell>.json,
+    less what the kit-table gate leaves out (kit_accuracy.csv; liberty/left_out.csv lists it),
     then the liberty-parser round trip of every file (an unequal table is an error); the
-    sources of the noise entries and the clock-to-output errors beside them."""
+    sources of the noise entries and the clock-to-output errors beside them. A cell left out
+    loses the file an earlier run wrote for it; with no cell left, no library is written."""
 
     setup = make_setup(cfg)
     out = cfg.corner_dir
@@ -278,20 +280,48 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
                if curves[(curves.cell == c) & (curves.pin == p)].empty]
     if missing:
         raise KeyError(f"{out / 'curves.csv'} has no curve for {', '.join(missing)}: run the study on them")
-    timing = {c: characterise.load_timing(out / "timing" / f"{c}.json") for c in cells}
+    kept = accuracy.apply({c: characterise.load_timing(out / "timing" / f"{c}.json") for c in cells},
+                          read_accuracy(out))
+    timing = kept.timing
+    written = tuple(c for c in cells if c in timing)
     fits = out / "static_fits.csv"
-    tables = noise_tables(curves, setup.vdd, cells, pd.read_csv(fits) if fits.is_file() else None)
+    tables = noise_tables(curves, setup.vdd, written, pd.read_csv(fits) if fits.is_file() else None)
     ctx = library_context(setup)
-    paths = write_libraries(liberty_dir(cfg), ctx, cells, timing, tables, merged_liberty(cfg).name)
-    write_csv(noise_sources(tables), liberty_dir(cfg) / "noise_sources.csv")
-    (liberty_dir(cfg) / "clock_to_q.md").write_text(
+    folder = liberty_dir(cfg)
+    write_csv(kept.left_out, folder / "left_out.csv")
+    for cell in cells:
+        if cell not in timing:
+            (folder / f"{cell}.lib").unlink(missing_ok=True)
+    if not written:
+        merged_liberty(cfg).unlink(missing_ok=True)
+        return []
+    paths = write_libraries(folder, ctx, written, timing, tables, merged_liberty(cfg).name)
+    write_csv(noise_sources(tables), folder / "noise_sources.csv")
+    (folder / "clock_to_q.md").write_text(
         compare.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library, cfg.view))
     for path in paths:
-        one = [c for c in cells if path.stem == c] or list(cells)
+        one = [c for c in written if path.stem == c] or list(written)
         result = checks.check_roundtrip(path, checks.expected_tables(ctx, one, timing, tables))
         if not result.ok:
             raise opensta.CheckError(result.summary())
     return paths
+
+
+def read_accuracy(corner_dir: Path) -> pd.DataFrame:
+    """kit_accuracy.csv, which run_timing writes: the kit-table gate's verdict per table."""
+    path = corner_dir / "kit_accuracy.csv"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run the timing stage (`wunoise timing`) first")
+    df = pd.read_csv(path)
+    if list(df.columns) != accuracy.ACCURACY_COLUMNS or df.ok.dtype != bool:
+        raise ValueError(f"{path}: not a kit-table comparison (columns {', '.join(map(str, df.columns))})")
+    return df
+
+
+def written_cells(cfg: StudyConfig) -> tuple[str, ...]:
+    """The study's cells that run_liberty wrote (the others were left out by the kit-table gate)."""
+    cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
+    return tuple(c for c in cells if (liberty_dir(cfg) / f"{c}.lib").is_file())
 
 
 def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
@@ -318,22 +348,35 @@ LATCH_DESIGN = REPO / "tests" / "cases" / "latch_design.v"  # two dlhq_1 latches
 
 
 def run_checks(cfg: StudyConfig) -> dict:
-    """The checks of what this study wrote: OpenSTA reads every Liberty clean; Yosys maps the
-    ring design with it and OpenSTA times the result; the noise tables and the delay arcs play
-    back in ngspice (playback.csv, arc_playback.csv). Returns the verdicts (checks.json)."""
+    """The checks of what this study wrote: every table within the kit-table bound (what misses
+    is left out of the library, and this check fails naming it); OpenSTA reads every Liberty
+    clean; Yosys maps the ring design with it and OpenSTA times the result; the noise tables and
+    the delay arcs play back in ngspice (playback.csv, arc_playback.csv). Returns the verdicts
+    (checks.json); with no cell written every other check fails, having nothing to check."""
 
     setup = make_setup(cfg)
-    cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
+    misses = accuracy.misses(read_accuracy(cfg.corner_dir))
+    results = [checks.CheckResult("kit accuracy", not misses, tuple(misses),
+                                  f"every table against the kit's ({setup.header.library}), bound "
+                                  f"{100 * accuracy.bound_of(cfg.view):g} % ({cfg.view} view)")]
+    cells = written_cells(cfg)
+    if not cells:
+        for stale in ("playback.csv", "playback.md", "arc_playback.csv"):
+            (cfg.corner_dir / stale).unlink(missing_ok=True)
+        results += [checks.CheckResult(name, False, ("no cell in the library: every cell was left out",), "")
+                    for name in ("check-liberty", "yosys+sta", "playback", "arc playback")]
+        return _write_verdicts(cfg, results)
     libs = sorted(liberty_dir(cfg).glob("*.lib"))
     lib = merged_liberty(cfg)
-    results = [checks.check_liberty(libs)]
+    results.append(checks.check_liberty(libs))
     # the ring design infers dfrbp_2's flop; a library of latches and the clock gate maps the latch ring
     design, top = (LATCH_DESIGN, "latch_ring") if "sg13g2_dfrbp_2" not in cells else (RING_DESIGN, "ring")
     if not design.is_file():
         raise FileNotFoundError(f"{design} (the design Yosys maps) is missing: run from a checkout")
     results.append(checks.check_mapping(design, top, "clk", lib, setup.kit.liberty(setup.corner),
                                         cfg.corner_dir / "mapping", [c for c in cells if c in MAPPED_CELLS]))
-    playback = run_playback(cfg, lib, setup)
+    written = replace(cfg, cells=cells)
+    playback = run_playback(written, lib, setup)
     results.append(noise_playback.playback_verdict(playback))
     (cfg.corner_dir / "playback.md").write_text(noise_playback.playback_summary(playback, lib))
     with make_engine(cfg, setup) as engine:
@@ -344,8 +387,12 @@ def run_checks(cfg: StudyConfig) -> dict:
                                       tuple(f"{r.cell} {r.arc} {r.table}" for r in bad.itertuples()),
                                       f"worst |error| {arcs.err_pct.abs().max():.2f} % over "
                                       f"{arcs.err_pct.notna().sum()} points"))
+    return _write_verdicts(cfg, results)
+
+
+def _write_verdicts(cfg: StudyConfig, results: list[checks.CheckResult]) -> dict:
     verdicts = {r.name: {"ok": r.ok, "problems": list(r.problems)} for r in results}
-    (cfg.corner_dir / "checks.json").write_text(json.dumps(verdicts, indent=1))
+    replace_atomically(cfg.corner_dir / "checks.json", lambda tmp: tmp.write_text(json.dumps(verdicts, indent=1)))
     return verdicts
 
 
@@ -403,10 +450,14 @@ def run_timing(cfg: StudyConfig) -> dict:
         df = pd.DataFrame(rows)
         write_csv(df.drop(columns=["kind", "abs_err"]), out / "timing_vs_shipped.csv")
         write_csv(compare.summarise(df), out / "timing_summary.csv")
+        floors = {c: accuracy.smallest_clock_to_output_ns(shipped[c]) for c in cfg.cells}
+        acc = accuracy.table_accuracy(df, floors, accuracy.bound_of(cfg.view))
+        write_csv(acc, out / "kit_accuracy.csv")
         for cell, g in df.groupby("cell"):
             compare.error_histograms(g, out / "timing" / f"{cell}_errors.png", setup.header.library)
         stats = {"corner": cfg.corner, "cells": list(cfg.cells), "sims_run": engine.stats.sims,
                  "cache_hits": engine.stats.hits, "analysis_s": round(engine.stats.analysis_s, 1),
-                 "jobs": engine.jobs, "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1)}
+                 "jobs": engine.jobs, "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1),
+                 "kit_accuracy_misses": accuracy.misses(acc)}
     (out / "run_timing.json").write_text(json.dumps(stats, indent=1))
     return stats

@@ -19,9 +19,9 @@ from ..kit.variants import KeeperPoint, keeper_devices
 from ..report import md_table, save_figure
 from ..timing.conventions import DELAY_TABLES
 from .keeper import true_height_at
-from .study import StudyConfig, write_csv
+from ..timing.accuracy import BOUND
+from .study import StudyConfig, read_accuracy, write_csv
 
-SHIPPED_BOUND_PCT = 10.0  # the mission's bound: extracted delay tables against the shipped, median
 RING_BOUND_PCT = 10.0  # OpenSTA ring period against ngspice in each view
 TIMING_BINS_PCT = (-np.inf, -25, -10, -5, -2, 2, 5, 10, 25, np.inf)
 
@@ -100,13 +100,27 @@ def timing_figure(df: pd.DataFrame, path: Path) -> Path:
         g = d[d.cell == cell]
         ax.hist(g.plain_vs_kit_pct.clip(-20, 60), bins=bins, alpha=0.6, label="plain - kit")
         ax.hist(g.ext_vs_kit_pct.clip(-20, 60), bins=bins, alpha=0.6, label="extracted - kit")
-        ax.axvline(SHIPPED_BOUND_PCT, color="k", lw=0.8, ls=":")
+        ax.axvline(100 * BOUND["extracted"], color="k", lw=0.8, ls=":")
         ax.set_title(cell, fontsize=9)
         ax.set_xlabel("(ours - kit) / kit, %")
     for ax in list(axes.flat)[len(cells):]:
         ax.axis("off")
     axes.flat[0].legend(fontsize=8)
     return save_figure(fig, path, "cell_rise/cell_fall against the kit's tables: plain and extracted views", 90)
+
+
+def gate_lines(plain: Path, ext: Path) -> list[str]:
+    """Per view: the tables that miss the kit-table bound, and the cells left out of its library."""
+    lines = []
+    for view, d in (("plain", plain), ("extracted", ext)):
+        acc = read_accuracy(d)
+        left = pd.read_csv(d / "liberty" / "left_out.csv")
+        cells = list(dict.fromkeys(left[left.what == "cell"].cell))
+        tables = left[left.what == "table"]
+        lines.append(f"- {view}: {int((~acc.ok).sum())} of {len(acc)} tables miss; cells left out: "
+                     f"{', '.join(cells) or 'none'}; tables left out: "
+                     f"{', '.join(f'{r.cell} {r.arc} {r.table}' for r in tables.itertuples()) or 'none'}.")
+    return lines
 
 
 # --- immunity curves -------------------------------------------------------------------------
@@ -353,11 +367,11 @@ def views_report(out: Path, report: Path) -> dict:
               f"|extracted - plain| {med['ext_vs_plain_pct']:.1f} %. **The kit's tables match the {matches} "
               f"view**: measured as the smaller median |ours - kit| of the two views over the same points, "
               f"cell by cell below.", "",
-              f"Mission bound, extracted against the kit's tables, median within {SHIPPED_BOUND_PCT:g} % (cell_rise/"
-              "cell_fall per cell): " + ", ".join(
-                  f"{r.cell} {r['ext_vs_kit median abs %']:.1f} %" for _, r in per_cell.iterrows()) + ". "
-              + ("Met." if (per_cell["ext_vs_kit median abs %"] <= SHIPPED_BOUND_PCT).all()
-                 else "Not met on every cell: UNMET.md."), "",
+              "The kit-table gate of each view's study (timing/accuracy.py; kit_accuracy.csv): every delay, "
+              "transition and constraint table's median error against the kit's, bound "
+              f"{100 * BOUND['plain']:g} % (plain) and {100 * BOUND['extracted']:g} % (extracted); what misses is "
+              "left out of that view's library:", "", *gate_lines(plain, ext), "",
+              "Per cell over its cell_rise/cell_fall points:", "",
               md_table(per_cell), "", f"![timing]({timing_figure(timing, figs / 'views_timing.png').relative_to(report.parent)})",
               "", "Per arc and table:", "", md_table(per_arc), ""]
     curves = curve_frame(plain, ext)

@@ -399,6 +399,8 @@ def _arc(w: Writer, ctx: LibraryContext, timing: Mapping, arc: Mapping, noise: S
         w.attr("timing_sense", arc["timing_sense"])
     if arc.get("when"):
         w.attr("when", f'"{arc["when"]}"')
+    for note in arc.get("left_out", []):
+        w.comment(f"left out of this library: {note}")
     for kind in TABLE_KINDS:
         if kind not in arc:
             continue

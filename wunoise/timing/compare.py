@@ -24,6 +24,11 @@ def arc_kind(arc: dict) -> str:
     return tt.split("_")[0]
 
 
+def arc_label(arc: dict) -> str:
+    """e.g. 'CLK->Q rising_edge when SCE': how every table of an arc is named in our reports."""
+    return f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}" + (f" when {arc['when']}" if arc.get("when") else "")
+
+
 def _shipped_arc(shipped: dict, arc: dict) -> dict | None:
     for a in shipped["pins"].get(arc["pin"], {}).get("timing", []):
         if (a["related_pin"] == arc["related_pin"] and a.get("timing_type", "combinational") == arc["timing_type"]
@@ -39,7 +44,7 @@ def compare_rows(ours: dict, shipped: dict) -> list[dict]:
         ref = _shipped_arc(shipped, arc)
         if ref is None:
             raise TimingError(f"{ours['cell']}: no shipped arc for {arc['related_pin']}->{arc['pin']} {arc['timing_type']}")
-        label = f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}" + (f" when {arc['when']}" if arc.get("when") else "")
+        label = arc_label(arc)
         for t in DELAY_TABLES + CONSTRAINT_TABLES:
             if t not in arc:
                 continue
