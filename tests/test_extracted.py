@@ -246,6 +246,8 @@ def test_views_arithmetic(tmp_path):
                   for w, h in ((0.1, None), (0.2, 0.8), (0.4, 0.5))]).to_csv(plain / "curves.csv", index=False)
     pd.DataFrame([base | {"width_ns": w, "height_v": h, "immune_within_rail": h is None}
                   for w, h in ((0.1, 1.0), (0.4, 0.6))]).to_csv(ext / "curves.csv", index=False)
+    for d, grid in ((plain, "0.1 0.2 0.4"), (ext, "0.1 0.4")):  # each view's grid of its curves
+        pd.DataFrame([{"cell": "c", "widths_ns": grid}]).to_csv(d / "widths.csv", index=False)
     c = curve_frame(plain, ext)
     assert c.extracted_v.round(6).tolist() == [1.0, 0.8, 0.6]  # 0.2 ns: halfway in log(width)
     assert c.change_pct.round(6).tolist()[1:] == [0.0, 20.0] and pd.isna(c.change_pct.iloc[0])

@@ -13,7 +13,8 @@ import pandas as pd
 import pytest
 
 from wunoise.cli import main
-from wunoise.flows.sram import LARGE_MACRO, SMALL_MACRO, SramConfig, macro_sources, make_engine, prepare, run_sram
+from wunoise.flows.sram import (LARGE_MACRO, REPLAY_DOUT_TOL_S, REPLAY_DV_TOL_V, SMALL_MACRO, SramConfig, macro_sources,
+                                make_engine, prepare, run_sram)
 from wunoise.noise.bisection import TOL_V
 from wunoise.sim.engine import usable_cores
 from wunoise.sram import cdl
@@ -28,12 +29,6 @@ from wunoise.sram.truth import ColumnSetup, bisect_curve, glitch_sim
 
 DUAL_PORT_MACRO = "RM_IHPSG13_2P_64x32_c2"
 
-# Replay against the chain, small macro, typ: measured +1.7 mV (of a 1.07 V difference) and
-# +11.8 ps, and within 6.7 mV at every macro and corner (2026-12-17, the deck starting before
-# the precharge's release); the deck started after it gave -16.2 mV here (the 1024x32 slow read
-# failed), which this bound catches. 30 ps leaves over twice the time's error.
-REPLAY_DV_TOL_V = 0.008
-REPLAY_DOUT_TOL_S = 30e-12
 # A healthy threshold is reproduced to the bisection's 1 mV and the step's 0.6 mV
 # (README "Simulation settings"): the planted fault must move it further than this.
 FAULT_TOL_V = 5e-3

@@ -15,17 +15,21 @@ from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
 from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
+from .files import InputError
 from .flows.study import (StudyConfig, make_setup, merged_liberty, run_checks, run_liberty, run_playback, run_rules,
                           run_timing, run_truth)
+from .flows.verdicts import exit_status, from_dict, verdict_of
 from .kit.extract import VIEWS
 from .kit.netlist import read_variant
 from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
 from .kit.stimulus import held_states
-from .kit.variants import DEFAULT_POINTS, parse_point
-from .liberty.checks import check_liberty, check_mapping
+from .kit.topology import TopologyError
+from .kit.variants import DEFAULT_POINTS, KeeperError, parse_point
+from .liberty.checks import CheckResult, check_liberty, check_mapping
 from .liberty.noise_playback import playback_summary, playback_verdict
 from .liberty.writer import LibertyError
 from .sim.ngspice import SimError
+from .timing.conventions import TimingError
 from .timing.ring import RING_CASES, RoPoint
 from .tools.opensta import CheckError
 
@@ -40,9 +44,16 @@ def _study(args: argparse.Namespace) -> int:
 
 def _report_corners(out: Path, names: tuple[str, ...], cells: list[str]) -> int:
     path, results = report_corners(out, names, cells)
-    print("\n".join(r.summary() for r in results))
     print(f"wrote {path}")
-    return 0 if all(r.ok for r in results) else 1
+    return _verdicts(results)
+
+
+def _verdicts(results: list[CheckResult]) -> int:
+    """Each check's name and verdict, then one line per failed item (flows/verdicts.py);
+    the exit status: 1 if any check failed."""
+    for r in results:
+        print(f"{r.name}: {'ok' if r.ok else 'FAILED'}")
+    return exit_status(results)
 
 
 def _corners(args: argparse.Namespace) -> int:
@@ -69,16 +80,13 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
         print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {path}")
         print("Liberty not written: it needs every input pin's curve (run without --pins)")
         return 0
-    run_timing(cfg)
+    timing = run_timing(cfg)
     print("\n".join(f"wrote {p}" for p in run_liberty(cfg)))
     verdicts = run_checks(cfg)
     sections.append(report.liberty_section(d))
     path = report.write_report(d, sections)
     print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {d / 'checks.json'}, {path}")
-    failed = [name for name, v in verdicts.items() if not v["ok"]]
-    if failed:
-        print(f"checks FAILED: {', '.join(failed)} (see {path})")
-    return 1 if failed else 0
+    return _verdicts(from_dict(timing["verdicts"], "wunoise timing") + from_dict(verdicts, str(d / "checks.json")))
 
 
 def _compare_paths(args: argparse.Namespace) -> int:
@@ -87,7 +95,7 @@ def _compare_paths(args: argparse.Namespace) -> int:
     stats = compare_paths(cfg)
     print(paths_summary(stats))
     print(f"wrote {cfg.corner_dir / 'compare_paths'}/thresholds.csv, shapes.csv")
-    return 0 if stats["equal"] else 1
+    return _verdicts([verdict_of("compare-paths", stats["problems"])])
 
 
 def _bench(args: argparse.Namespace) -> int:
@@ -108,9 +116,9 @@ def _timing(args: argparse.Namespace) -> int:
     delay = summary[summary.table.str.endswith(("rise", "fall", "transition"))]
     print(delay[["cell", "arc", "table", "median_abs_rel_err", "worst_rel_err", "beyond_25pct"]]
           .to_string(index=False, float_format=lambda v: f"{v:+.3f}"))
-    print(json.dumps(stats))
+    print(json.dumps({k: v for k, v in stats.items() if k != "verdicts"}))
     print(f"wrote {cfg.corner_dir / 'timing'}/<cell>.json, {cfg.corner_dir / 'timing_vs_shipped.csv'}")
-    return 0
+    return _verdicts(from_dict(stats["verdicts"], "wunoise timing"))
 
 
 def _states(args: argparse.Namespace) -> int:
@@ -172,10 +180,10 @@ def _keeper_sweep(args: argparse.Namespace) -> int:
                       corner=args.corner, jobs=args.jobs, shapes=args.shapes, progress=not args.quiet, view=args.view)
     points = [parse_point(p) for p in args.points] if args.points else list(DEFAULT_POINTS)
     stats = run_keeper_sweep(cfg, points, all_held=args.all_states)
-    print(json.dumps({k: v for k, v in stats.items() if k != "liberty"}))
+    print(json.dumps({k: v for k, v in stats.items() if k not in ("liberty", "checks")}))
     print(f"wrote {cfg.corner_dir / 'keeper_sweep.csv'}, {cfg.corner_dir / 'keeper_sweep.md'}, "
           f"{cfg.corner_dir / 'liberty' / 'keeper'}/<point>/")
-    return 0
+    return _verdicts(from_dict(stats["checks"], "wunoise keeper-sweep"))
 
 
 def _ro(args: argparse.Namespace) -> int:
@@ -187,9 +195,9 @@ def _ro(args: argparse.Namespace) -> int:
         points = ro_points(cfg.corner_dir, cfg.corner)
     rings = [Path(r) for r in args.rings] if args.rings else list(RING_CASES)
     stats = run_ro_study(cfg, rings, points)
-    print(json.dumps(stats))
+    print(json.dumps({k: v for k, v in stats.items() if k != "checks"}))
     print(f"wrote {cfg.corner_dir / 'ro.csv'}, {cfg.corner_dir / 'ro.md'}")
-    return 0 if stats["met"] else 1
+    return _verdicts(from_dict(stats["checks"], "wunoise ro"))
 
 
 def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
@@ -240,10 +248,10 @@ def _extract(args: argparse.Namespace) -> int:
 def _views(args: argparse.Namespace) -> int:
     from .flows.views import views_report
 
-    figures = views_report(Path(args.out), Path(args.report))
+    figures, results = views_report(Path(args.out), Path(args.report))
     print(json.dumps(figures))
     print(f"wrote {args.report}")
-    return 0
+    return _verdicts(results)
 
 
 def _count(low: int) -> Callable[[str], int]:
@@ -265,7 +273,7 @@ at_least_1, at_least_0 = _count(1), _count(0)
 
 def _sram(args: argparse.Namespace) -> int:
     """Issue 15: the bitline pass of each macro at each corner, then reports/sram.md."""
-    from .flows.sram import SramConfig, run_facts, run_sram
+    from .flows.sram import SramConfig, replay_problems, run_facts, run_sram
     from .flows.sram_report import finished_runs, write_report
 
     from .sram.cdl import macro_cdl
@@ -273,6 +281,7 @@ def _sram(args: argparse.Namespace) -> int:
     kit = find_kit()
     for macro in args.macro:
         macro_cdl(kit, macro)  # an unknown macro is refused before any folder is made
+    results = []
     for macro in args.macro:
         for corner in args.corner:
             cfg = SramConfig(Path(args.out), macro, corner, tuple(args.sources), tuple(args.alignments),
@@ -280,10 +289,12 @@ def _sram(args: argparse.Namespace) -> int:
             with folder_lock(cfg.dir, "sram"):
                 facts = run_facts(cfg) if args.facts_only else run_sram(cfg)
             print(json.dumps({"macro": macro, "corner": corner, **facts.get("stats", {"truth": False})}))
+            if not args.facts_only:  # --facts-only runs no chain: no replay to check
+                results.append(verdict_of(f"{macro} {corner} replay", replay_problems(facts["replay"])))
     # the report holds every macro and corner run under --out so far (make sram runs several)
     path = write_report(finished_runs(Path(args.out)), Path(args.report))
     print(f"wrote {path} and out/sram/<macro>/<corner>/*.csv")
-    return 0
+    return _verdicts(results)
 
 
 def _sram_pins(args: argparse.Namespace) -> int:
@@ -300,7 +311,7 @@ def _sram_pins(args: argparse.Namespace) -> int:
     print(facts["opensta"])
     if args.report:
         print(f"wrote {write_pins_report(cfg.dir, Path(args.report))}")
-    return 0 if facts["opensta_ok"] else 1
+    return _verdicts(from_dict(facts["checks"], str(cfg.dir / "facts.json")))
 
 
 class Parser(argparse.ArgumentParser):
@@ -503,7 +514,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return args.fn(args)
     except (KitError, SimError, LibertyError, CheckError, LockError, KeyError, FileNotFoundError, ImportError,
-            OSError) as exc:
+            OSError, InputError, TimingError, KeeperError, TopologyError) as exc:
         # a KeyError's str() is the repr of its message
         text = exc.args[0] if isinstance(exc, KeyError) and exc.args else exc
         print(f"wunoise: error: {text}", file=sys.stderr)

@@ -10,7 +10,6 @@ from __future__ import annotations
 import time
 from dataclasses import replace
 
-import numpy as np
 import pandas as pd
 
 from ..noise.bisection import TOL_V
@@ -70,14 +69,31 @@ def compare_paths(cfg: StudyConfig) -> dict:
     fl = flip_diffs(frames["reference"][1], frames["held"][1])
     write_csv(th, out / "thresholds.csv")
     write_csv(fl, out / "shapes.csv")
-    finite = th.diff_mv.dropna()
-    stats |= {"thresholds": int(len(th)), "finite_thresholds": int(len(finite)),
-              "max_threshold_diff_mv": round(float(finite.abs().max()) if len(finite) else 0.0, 4),
-              "immunity_differs": int((~th.same_immunity).sum()), "shapes": int(len(fl)),
-              "flips_differ": int(fl.differs.sum()), "wall_s": round(time.monotonic() - t0, 1)}
-    stats["equal"] = bool(stats["max_threshold_diff_mv"] <= EQUAL_TOL_V * 1e3 and stats["immunity_differs"] == 0
-                          and stats["flips_differ"] == 0 and not np.isnan(stats["max_threshold_diff_mv"]))
+    stats |= judge(th, fl) | {"wall_s": round(time.monotonic() - t0, 1)}
     return stats
+
+
+def judge(th: pd.DataFrame, fl: pd.DataFrame) -> dict:
+    """The figures and the verdict of threshold_diffs and flip_diffs: equal when every
+    threshold finite in both is within EQUAL_TOL_V, none is immune in one path only and no
+    shape's flips differ. A run with no threshold finite in both paths, or no shape, compared
+    nothing: that is a problem too, and its largest difference is None, never 0."""
+    finite = th.diff_mv.dropna()
+    worst = round(float(finite.abs().max()), 4) if len(finite) else None
+    problems = [f"{r.cell} {r.pin} {r.state} at {r.width_ns:g} ns: {r.diff_mv:+.3f} mV beyond "
+                f"{EQUAL_TOL_V * 1e3:g} mV" for r in th[th.diff_mv.abs() > EQUAL_TOL_V * 1e3].itertuples()]
+    problems += [f"{r.cell} {r.pin} {r.state} at {r.width_ns:g} ns: " + (
+        "no point in the reference path" if pd.isna(r.immune_within_rail_ref) else "no point in the held path"
+        if pd.isna(r.immune_within_rail_new) else "immune in one path only") for r in th[~th.same_immunity].itertuples()]
+    problems += [f"{r.cell} {r.pin} {r.state} shape ({r.width_ns:g} ns, {r.height_v:g} V): flips differ"
+                 for r in fl[fl.differs].itertuples()]
+    if worst is None:
+        problems.append(f"nothing compared: no threshold finite in both paths (of {len(th)})")
+    if fl.empty:
+        problems.append("nothing compared: no evaluation shape")
+    return {"thresholds": int(len(th)), "finite_thresholds": int(len(finite)), "max_threshold_diff_mv": worst,
+            "immunity_differs": int((~th.same_immunity).sum()), "shapes": int(len(fl)),
+            "flips_differ": int(fl.differs.sum()), "problems": problems, "equal": not problems}
 
 
 def summary(stats: dict) -> str:
@@ -86,7 +102,9 @@ def summary(stats: dict) -> str:
     for name in ("reference", "held"):
         r = stats[name]
         lines.append(f"  {name:9s}: {r['sims_run']} runs, {r['analysis_s']} s ngspice analysis, {r['wall_s']} s wall")
-    lines += [f"max threshold difference: {stats['max_threshold_diff_mv']} mV (bound {EQUAL_TOL_V * 1e3:g} mV)",
+    worst = stats["max_threshold_diff_mv"]
+    lines += [f"max threshold difference: {'none compared' if worst is None else f'{worst} mV'} "
+              f"(bound {EQUAL_TOL_V * 1e3:g} mV)",
               f"immune in one path only: {stats['immunity_differs']}",
               f"workers restarted for a breakpoint at a run's first step: {stats['worker_restarts']}",
               f"shapes whose true_flip or state_flip differ: {stats['flips_differ']}",

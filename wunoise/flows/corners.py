@@ -8,6 +8,7 @@ corner; this module only reads what those runs wrote.
 from __future__ import annotations
 
 import json
+import math
 import os
 from pathlib import Path
 from typing import Mapping, Sequence
@@ -15,7 +16,8 @@ from typing import Mapping, Sequence
 import numpy as np
 import pandas as pd
 
-from ..kit.pdk import CORNERS
+from ..files import InputError, read_csv
+from ..kit.pdk import CORNER_SETS, CORNERS
 from ..liberty.checks import CheckResult, parse_library, unquote
 from ..noise.bisection import TOL_V
 from ..noise.rules import cell_summary
@@ -25,10 +27,19 @@ from ..timing.conventions import DELAY_TABLES
 from ..report import save_figure
 from ..tools.opensta import problem_lines, run_sta
 from .study import StudyConfig, liberty_dir, make_setup, merged_liberty
+from .verdicts import read_checks
 
-# Slowest first: the order clock-to-Q must keep at every table point.
+# Slowest first: the order clock-to-Q must keep at every table point (CLOCK_ORDER below).
 SPEED_ORDER = ("slow", "typ", "fast")
 CLOCK_TABLES = ("cell_rise", "cell_fall")
+# The clock order's limit: strict, slow > typ > fast at every point, no tolerance, a tie fails.
+# The corners differ in supply, temperature and process together (1.08 V 125 C ss, 1.2 V 25 C tt,
+# 1.32 V -40 C ff). Measured on the kit's own tables of the six cells' 1 176 clock-to-Q points: the
+# least gap between neighbours is +35.7 % (lgcp_1 CLK->GCLK cell_fall, slow over typ), +28.1 % in
+# the higher-supply set (dllrq_1 GATE_N->Q cell_fall, typ_1p50 over fast_1p65); ours track those
+# tables within a few % (reports/corners.md), and the report prints our own least gap. No tie or
+# inversion is within any tolerance of that: one is a corner's tables standing in for another's.
+CLOCK_ORDER = "slow > typ > fast, strictly, at every clock-to-Q cell_rise/cell_fall point"
 
 ArcKey = tuple[str, ...]
 
@@ -135,6 +146,50 @@ def clock_order_violations(timing: Mapping[str, Mapping[str, dict]], order: Sequ
                     rows.append({"cell": cell, "arc": label, "table": t, "i": int(i), "j": int(j),
                                  **{f"{k}_ns": float(vals[n, i, j]) for n, k in enumerate(order)}})
     return pd.DataFrame(rows, columns=["cell", "arc", "table", "i", "j", *(f"{k}_ns" for k in order)])
+
+
+def least_gap(timing: Mapping[str, Mapping[str, dict]], order: Sequence[str],
+              tables: Sequence[str] = CLOCK_TABLES) -> dict[str, object]:
+    """The smallest relative gap between neighbours in `order` over every clock-to-Q point,
+    (slower - faster) / faster, with where it is (negative: the order is broken there)."""
+    best: dict[str, object] = {"gap_pct": math.inf}
+    for cell, ref in timing[order[0]].items():
+        arcs = {k: {_arc_label(a): a for a in timing[k][cell]["arcs"] if arc_kind(a) == "clock-to-Q"} for k in order}
+        for label, arc in arcs[order[0]].items():
+            for t in tables:
+                if t not in arc or any(t not in arcs[k].get(label, {}) for k in order):
+                    continue
+                vals = np.array([np.asarray(arcs[k][label][t], float) for k in order])
+                for n in range(len(order) - 1):
+                    gap = 100 * (vals[n] - vals[n + 1]) / vals[n + 1]
+                    i, j = np.unravel_index(int(np.nanargmin(gap)), gap.shape)
+                    if gap[i, j] < best["gap_pct"]:  # type: ignore[operator]
+                        best = {"gap_pct": float(gap[i, j]), "cell": cell, "arc": label, "table": t, "i": int(i),
+                                "j": int(j), "pair": f"{order[n]}/{order[n + 1]}"}
+    return best
+
+
+def speed_orders(names: Sequence[str]) -> list[list[str]]:
+    """The corners given, by supply set (kit/pdk.CORNER_SETS), slowest first, where a set has
+    two or more of them: each is one clock order to check (slow_1p35 is no slower than typ)."""
+    orders = []
+    for members in CORNER_SETS.values():
+        present = [k for f in SPEED_ORDER for k in members if k in names and CORNERS[k].family == f]
+        if len(present) >= 2:
+            orders.append(present)
+    return orders
+
+
+def check_clock_order(timing: Mapping[str, Mapping[str, dict]], names: Sequence[str]) -> CheckResult:
+    """CLOCK_ORDER over each supply set given: one problem line per point out of order."""
+    problems, points = [], 0
+    for order in speed_orders(names):
+        bad = clock_order_violations(timing, order)
+        points += clock_points(timing[order[0]])
+        problems += [f"{r.cell} {r.arc} {r.table} [{r.i},{r.j}]: " + " ".join(
+            f"{k} {getattr(r, f'{k}_ns'):.6g}" for k in order) + f" ns (want {' > '.join(order)})"
+            for r in bad.itertuples()]
+    return CheckResult("clock-to-Q order", not problems, tuple(problems), f"{points} points, {CLOCK_ORDER}")
 
 
 def clock_points(timing: Mapping[str, dict], tables: Sequence[str] = CLOCK_TABLES) -> int:
@@ -254,36 +309,43 @@ def corner_section(name: str, corner_dir: Path, out: Path, library: str) -> list
     """Table-1-shaped summary, histograms, clock-to-Q errors and playback worst of one corner."""
 
     lines = [f"## {name} ({library})", ""]
-    scored = pd.read_csv(corner_dir / "rules.csv")
+    scored = read_csv(corner_dir / "rules.csv", numbers=("viol", "true_viol", "missed", "n_shapes"),
+                      texts=("cell", "rule"))
     lines += ["Screening rules (Table 1 shape):", "", _md(cell_summary(scored)), ""]
     lines += [f"![{cell}]({(corner_dir / 'figures' / f'rule_errors_{cell}.png').relative_to(out)})"
               for cell in dict.fromkeys(scored.cell)] + [""]
-    summary = pd.read_csv(corner_dir / "timing_summary.csv")
+    summary = read_csv(corner_dir / "timing_summary.csv", numbers=("median_abs_rel_err", "worst_rel_err"),
+                       texts=("cell", "kind", "arc", "table"))
     clk = summary[(summary.kind == "clock-to-Q") & summary.table.isin(DELAY_TABLES)].copy()
     clk["median_abs_err_%"] = 100 * clk.median_abs_rel_err
     clk["worst_err_%"] = 100 * clk.worst_rel_err
+    vs_kit = read_csv(corner_dir / "timing_vs_shipped.csv", numbers=("rel_err",), texts=("arc", "table"))
     lines += [f"Clock-to-Q against {library}'s shipped tables (7x7 points per table):", "",
               _md(clk[["cell", "arc", "table", "median_abs_err_%", "worst_err_%", "beyond_25pct"]], "{:+.1f}"), "",
               f"Median |error| over all clock-to-Q delay and transition points: "
-              f"{100 * pd.read_csv(corner_dir / 'timing_vs_shipped.csv').pipe(_clock_rows).rel_err.abs().median():.1f} %.",
+              f"{100 * vs_kit.pipe(_clock_rows).rel_err.abs().median():.1f} %.",
               ""]
-    pb = corner_dir / "playback.csv"
-    if pb.is_file():
-        g = pd.read_csv(pb).query("governs")
-        worst = g.groupby("cell").err_pct.apply(lambda e: e.abs().max()).reset_index(name="worst_|err|_%")
-        lines += ["Playback of the noise tables in ngspice (governing points):", "", _md(worst, "{:.2f}"), ""]
-    else:
-        lines += ["No playback.csv at this corner (run `wunoise playback --corner ...`).", ""]
-    verdicts = corner_dir / "checks.json"
-    if verdicts.is_file():
-        lines += ["The study's checks: " + ", ".join(f"{k} {'ok' if v['ok'] else 'FAILED'}"
-                                                    for k, v in json.loads(verdicts.read_text()).items()) + ".", ""]
-    runs = [json.loads(f.read_text()) for f in (corner_dir / "run_truth.json", corner_dir / "run_timing.json") if f.is_file()]
-    if runs:
-        lines += ["ngspice runs of its last `wunoise study` (truth; timing): " + "; ".join(
-            f"{r['sims_run']} run, {r['cache_hits']} from the cache, {r['analysis_s']:.0f} s of analysis, "
-            f"{r['wall_s'] / 60:.1f} min wall at {r['jobs']} jobs" for r in runs) + ".", ""]
+    g = read_csv(corner_dir / "playback.csv", numbers=("err_pct",), flags=("governs",), texts=("cell",))
+    worst = g[g.governs].groupby("cell").err_pct.apply(lambda e: e.abs().max()).reset_index(name="worst_|err|_%")
+    lines += ["Playback of the noise tables in ngspice (governing points):", "", _md(worst, "{:.2f}"), ""]
+    verdicts = read_checks(corner_dir / "checks.json")
+    lines += ["The study's checks: " + ", ".join(f"{r.name} {'ok' if r.ok else 'FAILED'}" for r in verdicts) + ".", ""]
+    runs = [_run_figures(corner_dir / f) for f in ("run_truth.json", "run_timing.json")]
+    lines += ["ngspice runs of its last `wunoise study` (truth; timing): " + "; ".join(
+        f"{r['sims_run']} run, {r['cache_hits']} from the cache, {r['analysis_s']:.0f} s of analysis, "
+        f"{r['wall_s'] / 60:.1f} min wall at {r['jobs']} jobs" for r in runs) + ".", ""]
     return lines
+
+
+def _run_figures(path: Path) -> dict:
+    """A stage's run.json: every figure the report prints, as a number."""
+    if not path.is_file():
+        raise FileNotFoundError(f"no {path}: run `wunoise study` at this corner")
+    try:
+        r = json.loads(path.read_text())
+        return {k: float(r[k]) for k in ("sims_run", "cache_hits", "analysis_s", "wall_s", "jobs")}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
+        raise InputError(f"{path}: not a run's figures ({exc!r})") from None
 
 
 def _clock_rows(df: pd.DataFrame) -> pd.DataFrame:
@@ -300,17 +362,24 @@ def write_corners_report(out: Path, corner_dirs: Mapping[str, Path], libraries: 
     for name, d in corner_dirs.items():
         lines += corner_section(name, d, out, libraries[name])
     lines += ["## Checks across corners", ""] + [f"- {r.summary()}" for r in checks] + [""]
-    by_family = {CORNERS[k].family: k for k in timing}
-    if all(f in by_family for f in SPEED_ORDER):
-        order = [by_family[f] for f in SPEED_ORDER]
+    orders = speed_orders(list(timing))
+    if not orders:
+        lines += ["## Clock-to-Q ordering", "", "Not checked: no two corners of one supply set "
+                  f"({'; '.join(' '.join(v) for v in CORNER_SETS.values())}) among {', '.join(timing)}.", ""]
+    for order in orders:
         bad = clock_order_violations(timing, order)
         n = clock_points(timing[order[0]])
+        gap = least_gap(timing, order)
         lines += [f"## Clock-to-Q ordering {' > '.join(order)}", "",
-                  f"{len(bad)} of {n} clock-to-Q cell_rise/cell_fall points break the ordering.", ""]
+                  f"{len(bad)} of {n} clock-to-Q cell_rise/cell_fall points break the ordering (limit: strict, "
+                  f"a tie fails). Least gap between neighbours: {gap['gap_pct']:+.2f} % ({gap.get('pair')} at "
+                  f"{gap.get('cell')} {gap.get('arc')} {gap.get('table')} [{gap.get('i')},{gap.get('j')}]).", ""]
         if len(bad):
             lines += [_md(bad, "{:.4g}"), ""]
     # glitches within the rails (above_high/below_low rows: each corner's clamp limit, not its VDD)
-    curves = {k: pd.read_csv(d / "curves.csv").query("polarity in ('low', 'high')") for k, d in corner_dirs.items()}
+    curves = {k: read_csv(d / "curves.csv", numbers=("width_ns", "height_v"), flags=("immune_within_rail",),
+                          texts=("cell", "pin", "state", "polarity")).query("polarity in ('low', 'high')")
+              for k, d in corner_dirs.items()}
     heights = immunity_order(curves, vdd)
     lines += ["## Immunity heights across corners", "",
               f"Heights of every curve interpolated (log width) at the {next(iter(curves))} grid widths that every "
@@ -330,7 +399,8 @@ def write_corners_report(out: Path, corner_dirs: Mapping[str, Path], libraries: 
 
 def report_corners(out: Path, names: Sequence[str], cells: Sequence[str]) -> tuple[Path, list[CheckResult]]:
     """After each corner's study under `out`: the arc-set check on the per-cell and the merged
-    libraries, OpenSTA's define_corners read of the merged ones, and out/corners.md."""
+    libraries, OpenSTA's define_corners read of the merged ones, each corner's checks.json
+    verdicts, the clock-to-Q order (check_clock_order), and out/corners.md."""
 
     cfgs = {k: StudyConfig(out=out, cells=tuple(cells), corner=k, progress=False) for k in names}
     setups = {k: make_setup(c) for k, c in cfgs.items()}
@@ -339,6 +409,8 @@ def report_corners(out: Path, names: Sequence[str], cells: Sequence[str]) -> tup
     results = [check_arc_sets(per_cell), check_arc_sets(merged), check_define_corners(merged)]
     timing = {k: {cell: load_timing(c.corner_dir / "timing" / f"{cell}.json") for cell in cells}
               for k, c in cfgs.items()}
+    results.append(check_clock_order(timing, names))
+    results += [r for k, c in cfgs.items() for r in read_checks(c.corner_dir / "checks.json", k)]
     path = write_corners_report(out, {k: c.corner_dir for k, c in cfgs.items()},
                                 {k: s.header.library for k, s in setups.items()},
                                 {k: s.vdd for k, s in setups.items()}, results, timing)

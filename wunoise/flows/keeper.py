@@ -37,7 +37,6 @@ from ..report import md_table, save_figure
 from ..sim.decks import Setup
 from ..sim.engine import Simulator
 from ..timing import characterise
-from ..tools.opensta import CheckError
 from .study import (StudyConfig, all_states, curves_frame, grid_of, make_engine, make_setup, merged_name, points_of,
                     run_widths, seed_of, write_csv)
 
@@ -148,7 +147,8 @@ def _with_point(df: pd.DataFrame, point: KeeperPoint) -> pd.DataFrame:
 def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_POINTS,
                      all_held: bool = False) -> dict:
     """Every stage for every cell and keeper point; writes out/keeper_sweep.csv, out/keeper/*,
-    out/liberty/keeper/<point>/ and the Fig-7 analogues; returns run statistics.
+    out/liberty/keeper/<point>/ and the Fig-7 analogues; returns run statistics, with OpenSTA's
+    read of each point's Liberty under "checks" (a failed read is named there, every point kept).
 
     States: by default those whose attack path ends at a storage node whose keeper holds in the
     kit netlist (devices.csv's storage_node): only there can the keeper decide the outcome
@@ -222,6 +222,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
 
     sweep, margins, all_curves, all_shapes, all_missed = [], [], [], [], []
     lib_paths = []
+    checks: dict[str, dict] = {}  # OpenSTA's read of each point's Liberty (checks.json's shape)
     for p in points:
         cur = curves[p.label]
         shp = pd.DataFrame(shapes_df[p.label])
@@ -252,8 +253,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
         paths = write_libraries(liberty_keeper_dir(cfg, p), ctx, cells, timing_data[p.label],
                                 noise_tables(cur, base.vdd, cells), merged_name(cfg.corner))
         check = check_liberty(paths)
-        if not check.ok:
-            raise CheckError(f"keeper point {p.label}: {check.summary()}")
+        checks[f"check-liberty {p.label}"] = {"ok": check.ok, "problems": list(check.problems)}
         lib_paths += paths
         (kdir / p.label).mkdir(parents=True, exist_ok=True)
         (kdir / p.label / "netlist.spice").write_text(
@@ -270,7 +270,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
              "states": [st.key for st in states], "shapes_per_state": cfg.shapes, "sims_run": sims,
              "cache_hits": hits, "analysis_s": round(analysis, 1), "jobs": engine.jobs,
              "cores": os.cpu_count(), "stage_s": stage_s, "wall_s": round(time.monotonic() - t0, 1),
-             "liberty": [str(p) for p in lib_paths]}
+             "liberty": [str(p) for p in lib_paths], "checks": checks}
     (kdir / "run.json").write_text(json.dumps(stats, indent=1))
     (out / "keeper_sweep.md").write_text(keeper_section(out, sweep_df, pd.DataFrame(margins), figures, stats))
     return stats

@@ -66,7 +66,15 @@ def ro_section(ro: pd.DataFrame, stages: pd.DataFrame, bound_pct: float) -> str:
 
 
 def error_bound_met(ro: pd.DataFrame, bound_pct: float) -> bool:
-    return bool((ro.err_pct.abs() <= bound_pct).all())
+    return not ring_problems(ro, bound_pct)
+
+
+def ring_problems(ro: pd.DataFrame, bound_pct: float) -> list[str]:
+    """One line per ring and keeper point whose |err| exceeds bound_pct or is not a number;
+    no ring at all is a problem too."""
+    out = [f"{r.ring} ({r.keeper}): OpenSTA {r.sta_period_ns:.5g} ns against ngspice {r.spice_period_ns:.5g} ns, "
+           f"err {r.err_pct:+.2f} % beyond {bound_pct:g} %" for r in ro.itertuples() if not abs(r.err_pct) <= bound_pct]
+    return out if len(ro) else ["no ring timed"]
 
 
 RO_BOUND_PCT = 10.0  # the issue's target for whole timed paths
@@ -113,5 +121,7 @@ def run_ro_study(cfg: StudyConfig, rings: Sequence[Path], points: Sequence[RoPoi
     stats = {"rings": [r.name for r in rings], "points": [p.label for p in points], "sims_run": sims,
              "worst_abs_err_pct": float(ro.err_pct.abs().max()), "bound_pct": RO_BOUND_PCT,
              "met": error_bound_met(ro, RO_BOUND_PCT), "wall_s": round(time.monotonic() - t0, 1)}
+    problems = ring_problems(ro, RO_BOUND_PCT)
+    stats["checks"] = {"ring periods": {"ok": not problems, "problems": problems}}
     (out / "ring" / "run.json").write_text(json.dumps(stats, indent=1))
     return stats

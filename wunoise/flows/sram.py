@@ -46,6 +46,13 @@ W_MIN_S = 10e-12
 SHAPES = 200
 SEED = 15
 SHAPE_CHUNK = 25  # shapes per engine task: consecutive widths share a loaded circuit
+# The replay check's limits (`wunoise sram` fails beyond them). Small macro, typ: measured +1.7 mV
+# (of a 1.07 V difference) and +11.8 ps, and within 6.7 mV at every macro and corner (2026-12-17,
+# the deck starting before the precharge's release); the deck started after it gave -16.2 mV
+# there (the 1024x32 slow read failed), which this bound catches. 30 ps leaves over twice the
+# time's error (+18.7 ps at most).
+REPLAY_DV_TOL_V = 0.008
+REPLAY_DOUT_TOL_S = 30e-12
 
 
 @dataclass(frozen=True)
@@ -251,6 +258,24 @@ def replay_check(engine: Engine, cs: ColumnSetup) -> dict[str, float]:
                 dv_error_v=m_same["dv_sae"] - t.dv_bl_sae_v,
                 chain_dout_s=t.t_dout_s, replay_dout_s=t_same, dout_error_s=t_same - t.t_dout_s,
                 dv_read_v=m_read["dv_sae"], read_dout_s=t_read)
+
+
+def replay_problems(replay: dict[str, float]) -> list[str]:
+    """The replay check's verdict on replay_check's figures: the bitline difference at SAE
+    within REPLAY_DV_TOL_V of the chain's (a non-number fails), and the data output's crossing
+    within REPLAY_DOUT_TOL_S of the chain's where the replay's output crosses at all (NaN:
+    it started at the value read, which replay_check has checked; no time to compare)."""
+    dv, dt = replay.get("dv_error_v", math.nan), replay.get("dout_error_s", math.nan)
+    problems = []
+    if not abs(dv) <= REPLAY_DV_TOL_V:
+        problems.append(f"bitline difference at SAE {replay.get('replay_dv_sae_v')} V against the chain's "
+                        f"{replay.get('chain_dv_sae_v')} V: error {dv * 1e3:+.2f} mV beyond "
+                        f"{REPLAY_DV_TOL_V * 1e3:g} mV")
+    replayed = replay.get("replay_dout_s", math.nan)
+    if not (math.isnan(replayed) or abs(dt) <= REPLAY_DOUT_TOL_S):
+        problems.append(f"data output crossing {dt * 1e12:+.1f} ps from the chain's, beyond "
+                        f"{REPLAY_DOUT_TOL_S * 1e12:g} ps")
+    return problems
 
 
 def run_glitch_measures(sim: Simulator, cs: ColumnSetup) -> dict[str, float]:

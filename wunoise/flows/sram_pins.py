@@ -17,6 +17,7 @@ import json
 import math
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
+from typing import Sequence
 
 import numpy as np
 import pandas as pd
@@ -26,13 +27,13 @@ from ..kit.pdk import CORNERS, find_kit
 from ..liberty.checks import CheckResult, check_liberty
 from ..liberty.macro import MacroArcs, MacroLiberty, macro_text, read_macro_liberty, write_macro_liberty
 from ..liberty.writer import LibertyError, noise_tables
-from ..messages import warn
 from ..sim.engine import Engine
 from ..sram import cdl
 from ..sram.cdl import SRAM_DIR
 from ..sram.capacitance import wire_caps
 from ..sram.macro import macro_facts, operating_conditions
-from ..sram.pin_truth import Runner, agree, curve, dout_arc, setup_time, worst_alignment
+from ..sram.pin_truth import (Agreement, Runner, agree, agreement_problem, curve, dout_arc, setup_time,
+                              worst_alignment)
 from ..sram.pins import (STATES, TIMING, W_MAX_S, PinSetup, PinState, control_netlist, find_state, full_netlist,
                          within_phase)
 from ..sram.timing import chain_sim, read_timing, run_chain
@@ -132,7 +133,7 @@ def run_pins(cfg: PinsConfig) -> dict[str, object]:
         full, ic = full_netlist(ps)
         loaded = full_netlist(ps, loaded=True)
         chains: dict[tuple[str, str], Runner] = {}
-        agreements = []
+        agreements, not_run = [], []
         for pin, state, width in (c for c in cfg.checks if c[0] in cfg.pins):
             w = min(grid, key=lambda g: abs(math.log(g / width)))
             st = used[(pin, state)]
@@ -140,7 +141,7 @@ def run_pins(cfg: PinsConfig) -> dict[str, object]:
             run = chains.setdefault((pin, state), Runner(engine, ps, st, "chain", *deck))
             point = next((p for p in curves if (p.pin, p.state) == (pin, state) and p.width_s == w), None)
             if point is None:  # a width the state's curve leaves out (A_CLK held high: it would start before the edge)
-                warn(f"chain check {pin}/{state} at {w * 1e9:.3g} ns: not on its curve, not run")
+                not_run.append(f"{pin} {state} at {w * 1e9:.3g} ns: not on the state's curve, not run")
                 continue
             agreements.append(agree(run, point))
         reads = {}
@@ -177,9 +178,21 @@ def run_pins(cfg: PinsConfig) -> dict[str, object]:
                  control_runs=control_cost[0], control_analysis_s=round(control_cost[1], 1),
                  chain_runs=chain_cost[0], chain_analysis_s=round(chain_cost[1], 1),
                  reads={str(k): v for k, v in reads.items()}, liberty=str(lib_path),
-                 opensta=check.summary(), opensta_ok=check.ok)
+                 opensta=check.summary(), opensta_ok=check.ok,
+                 checks=pins_checks(check.problems, agreements, not_run))
     replace_atomically(d / "facts.json", lambda p: p.write_text(json.dumps(facts, indent=1)))
     return facts
+
+
+def pins_checks(opensta: Sequence[str], agreements: Sequence[Agreement], not_run: Sequence[str]) -> dict[str, dict]:
+    """The command's verdicts (checks.json's shape): OpenSTA's read of the Liberty, and the
+    chain checks of the pins asked for (pin_truth.agreement_problem; a check that did not run
+    fails). Pins without a chain check in CHECKS (A_REN) have no chain verdict."""
+    out = {"check-liberty": {"ok": not opensta, "problems": list(opensta)}}
+    if agreements or not_run:
+        chain = [p for p in (agreement_problem(a) for a in agreements) if p] + list(not_run)
+        out["chain against control"] = {"ok": not chain, "problems": chain}
+    return out
 
 
 def shipped_path(cfg: PinsConfig) -> Path:

@@ -9,6 +9,7 @@ import pandas as pd
 
 from ..files import replace_atomically
 from ..report import md_table, save_figure
+from ..sram.pin_truth import CHAIN_TOL_V
 from ..sram.pins import STATES
 
 
@@ -85,6 +86,12 @@ def write_pins_report(run_dir: Path, path: Path) -> Path:
                   "access_bracket: the chain's wordline events change between h - 1 mV and h.", "",
                   md_table(a[["pin", "state", "align", "width_ns", "control_v", "chain_v", "diff_mv", "wrong_out",
                               "cell_flip", "access", "access_bracket", "sims"]]), ""]
+    if "checks" in facts and "chain against control" in facts["checks"]:
+        v = facts["checks"]["chain against control"]
+        lines += [f"Limit (`sram/pin_truth.agreement_problem`): both finite within {CHAIN_TOL_V * 1e3:g} mV (the "
+                  "two bisections' resolution), both immune, or the chain immune with its access changing in the "
+                  "control deck's bracket. " + ("Met." if v["ok"] else "**Not met**: " + "; ".join(v["problems"])
+                                                 + "."), ""]
     lines += ["## Liberty", "",
               f"`{Path(facts['liberty']).name}`: the shipped header's units and the pins' directions, our "
               "noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: "

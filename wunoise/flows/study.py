@@ -389,7 +389,8 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
 
 def run_timing(cfg: StudyConfig) -> dict:
     """Issue 4, timing: NLDM and constraint tables per cell (out/timing/<cell>.json) and their
-    comparison with the kit's shipped tables (timing_vs_shipped.csv, per-cell histograms)."""
+    comparison with the kit's shipped tables (timing_vs_shipped.csv, per-cell histograms);
+    returns the run's figures and, under "verdicts", timing.compare.verdicts' checks."""
     t0 = time.monotonic()
     setup = make_setup(cfg)
     out = cfg.corner_dir
@@ -407,6 +408,7 @@ def run_timing(cfg: StudyConfig) -> dict:
             compare.error_histograms(g, out / "timing" / f"{cell}_errors.png", setup.header.library)
         stats = {"corner": cfg.corner, "cells": list(cfg.cells), "sims_run": engine.stats.sims,
                  "cache_hits": engine.stats.hits, "analysis_s": round(engine.stats.analysis_s, 1),
-                 "jobs": engine.jobs, "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1)}
+                 "jobs": engine.jobs, "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1),
+                 "verdicts": compare.verdicts(df)}
     (out / "run_timing.json").write_text(json.dumps(stats, indent=1))
     return stats

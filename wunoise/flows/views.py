@@ -4,22 +4,24 @@ views' study outputs: timing tables, immunity curves, rule conservatism, checks,
 """
 from __future__ import annotations
 
-import json
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
+from ..files import InputError, read_csv
 from ..kit.extract import extraction, view_cells
 from ..kit.netlist import Subckt, parse_subckts, read_cells
 from ..kit.pdk import find_kit
 from ..kit.topology import Topology
 from ..kit.variants import KeeperPoint, keeper_devices
+from ..liberty.checks import CheckResult
 from ..report import md_table, save_figure
 from ..timing.conventions import DELAY_TABLES
 from .keeper import true_height_at
 from .study import StudyConfig, write_csv
+from .verdicts import read_checks
 
 SHIPPED_BOUND_PCT = 10.0  # the mission's bound: extracted delay tables against the shipped, median
 RING_BOUND_PCT = 10.0  # OpenSTA ring period against ngspice in each view
@@ -49,7 +51,8 @@ def run_extract(cfg: StudyConfig) -> pd.DataFrame:
 def timing_frame(plain: Path, extracted: Path) -> pd.DataFrame:
     """Delay and transition points of both views' timing_vs_shipped.csv side by side, in %."""
     keys = ["cell", "arc", "table", "i", "j"]
-    p, e = (pd.read_csv(d / "timing_vs_shipped.csv") for d in (plain, extracted))
+    p, e = (read_csv(d / "timing_vs_shipped.csv", numbers=("i", "j", "ours", "shipped", "rel_err"),
+                     texts=("cell", "arc", "table")) for d in (plain, extracted))
     df = p.merge(e, on=keys, suffixes=("_plain", "_ext"))
     df = df[df.table.isin(DELAY_TABLES)].copy()
     if df.empty:
@@ -111,36 +114,77 @@ def timing_figure(df: pd.DataFrame, path: Path) -> Path:
 
 # --- immunity curves -------------------------------------------------------------------------
 
+def read_curves(view_dir: Path) -> pd.DataFrame:
+    """A view's curves.csv, checked: every value readable, every non-immune point a positive
+    height, and every curve holding each width of its cell's grid in widths.csv (a lost row,
+    e.g. a truncated file, is an error naming the curve and the width)."""
+    path = view_dir / "curves.csv"
+    df = read_csv(path, numbers=("width_ns", "height_v"), flags=("immune_within_rail",),
+                  texts=("cell", "pin", "state", "polarity"))
+    for k, r in enumerate(df.itertuples(), 1):
+        if not (np.isfinite(r.width_ns) and r.width_ns > 0):
+            raise InputError(f"{path} row {k}: width_ns {r.width_ns} is not a positive width")
+        if not r.immune_within_rail and not (np.isfinite(r.height_v) and r.height_v > 0):
+            raise InputError(f"{path} row {k}: {r.cell} {r.pin} {r.state} at {r.width_ns} ns is neither immune "
+                             f"nor a positive height ({r.height_v})")
+    keys = ["cell", "pin", "state", "width_ns"]
+    twice = df[df.duplicated(keys)]
+    if len(twice):
+        r = twice.iloc[0]
+        raise InputError(f"{path}: {r.cell} {r.pin} {r.state} at {r.width_ns} ns appears twice")
+    widths = read_csv(view_dir / "widths.csv", texts=("cell", "widths_ns"))
+    for (cell, pin, state), g in df.groupby(["cell", "pin", "state"], sort=False):
+        sel = widths[widths.cell == cell]
+        if sel.empty:
+            raise InputError(f"{view_dir / 'widths.csv'} has no width grid for {cell} (curves in {path})")
+        try:
+            grid = [float(w) for w in str(sel.widths_ns.iloc[0]).split()]
+        except ValueError:
+            raise InputError(f"{view_dir / 'widths.csv'}: {cell}'s widths_ns {sel.widths_ns.iloc[0]!r} "
+                             "are not numbers") from None
+        have = g.width_ns.to_numpy(float)
+        lost = [w for w in grid if not np.isclose(have, w, rtol=1e-4).any()]
+        if lost:
+            raise InputError(f"{path}: the curve of {cell} {pin} {state} lacks the grid width {lost[0]:g} ns "
+                             f"(of {view_dir / 'widths.csv'})")
+    return df
+
+
 def curve_frame(plain: Path, extracted: Path) -> pd.DataFrame:
     """Each plain curve point against the extracted curve of the same pin/state at that width
-    (linear in log(width) between the extracted grid's points; an immune height is inf)."""
-    p, e = (pd.read_csv(d / "curves.csv") for d in (plain, extracted))
+    (linear in log(width) between the extracted curve's points; an immune height is inf).
+    A plain width outside the extracted curve's span (narrower than its narrowest or wider
+    than its widest: the two views' grids and axes end at different widths) has no extracted
+    height to compare with: its row has compared False and no extracted_v. Every input is
+    checked by read_curves, so a gap inside a curve is an error, never a skipped point."""
+    p, e = read_curves(plain), read_curves(extracted)
     rows = []
     for (cell, pin, state), g in p.groupby(["cell", "pin", "state"], sort=False):
         ge = e[(e.cell == cell) & (e.pin == pin) & (e.state == state)]
         if ge.empty:
             raise KeyError(f"{extracted / 'curves.csv'} has no curve for {cell} {pin} {state}")
+        lo, hi = ge.width_ns.min(), ge.width_ns.max()
         for r in g.itertuples():
-            try:
-                h_ext = true_height_at(ge, r.width_ns)
-            except ValueError:  # outside the extracted grid
-                continue
             h_plain = np.inf if r.immune_within_rail else float(r.height_v)
+            inside = lo * (1 - 1e-9) <= r.width_ns <= hi * (1 + 1e-9)
+            h_ext = true_height_at(ge, min(max(r.width_ns, lo), hi)) if inside else np.nan
             change = 100 * (h_ext - h_plain) / h_plain if np.isfinite(h_ext) and np.isfinite(h_plain) else np.nan
             rows.append({"cell": cell, "pin": pin, "state": state, "polarity": r.polarity, "width_ns": r.width_ns,
-                         "plain_v": h_plain, "extracted_v": h_ext, "change_pct": change})
+                         "compared": bool(inside), "plain_v": h_plain, "extracted_v": h_ext, "change_pct": change})
     return pd.DataFrame(rows)
 
 
 def curve_table(df: pd.DataFrame) -> pd.DataFrame:
     def summary(g: pd.DataFrame) -> pd.Series:
-        finite = g.change_pct.dropna()
+        c = g[g.compared]
+        finite = c.change_pct.dropna()
         med, worst = _med_worst(finite) if len(finite) else (np.nan, np.nan)
-        return pd.Series({"points": len(g), "both finite": len(finite), "median abs change %": round(med, 2),
+        return pd.Series({"points": len(c), "both finite": len(finite), "median abs change %": round(med, 2),
                           "worst change %": round(worst, 2),
-                          "immune in one view only": int((np.isinf(g.plain_v) != np.isinf(g.extracted_v)).sum())})
+                          "immune in one view only": int((np.isinf(c.plain_v) != np.isinf(c.extracted_v)).sum()),
+                          "outside the extracted span": int((~g.compared).sum())})
     out = df.groupby(["cell", "pin", "polarity"], sort=False).apply(summary, include_groups=False).reset_index()
-    counts = ["points", "both finite", "immune in one view only"]
+    counts = ["points", "both finite", "immune in one view only", "outside the extracted span"]
     out[counts] = out[counts].astype(int)
     return out
 
@@ -175,7 +219,7 @@ def rules_table(plain: Path, extracted: Path) -> pd.DataFrame:
     """Per cell and rule, both views: violations flagged, true violations, %con, missed."""
     out = []
     for view, d in (("plain", plain), ("extracted", extracted)):
-        r = pd.read_csv(d / "rules.csv")
+        r = read_csv(d / "rules.csv", numbers=("viol", "true_viol", "missed", "n_shapes"), texts=("cell", "rule"))
         g = r.groupby(["cell", "rule"], sort=False).agg(viol=("viol", "sum"), true_viol=("true_viol", "sum"),
                                                        missed=("missed", "sum"), shapes=("n_shapes", "max")).reset_index()
         g["con_pct"] = (100 * (g.viol - g.true_viol) / g.true_viol.where(g.true_viol > 0)).round(1)
@@ -190,32 +234,47 @@ def rules_table(plain: Path, extracted: Path) -> pd.DataFrame:
     return wide
 
 
-def checks_table(plain: Path, extracted: Path) -> pd.DataFrame:
-    rows = []
+def checks_table(plain: Path, extracted: Path) -> tuple[pd.DataFrame, list[CheckResult]]:
+    """Each view's checks.json verdicts (every one must be ok) beside the worst playback errors;
+    a missing or garbled checks.json, playback.csv or arc_playback.csv is an error naming it."""
+    rows, results = [], []
     for view, d in (("plain", plain), ("extracted", extracted)):
-        if not (d / "checks.json").is_file():
-            rows.append({"view": view, "check-liberty": f"not run ({d / 'checks.json'} missing)"})
-            continue
-        verdicts = json.loads((d / "checks.json").read_text())
-        pb, arcs = pd.read_csv(d / "playback.csv"), pd.read_csv(d / "arc_playback.csv")
-        row = {"view": view, **{k: "ok" if v["ok"] else "FAILED" for k, v in verdicts.items()}}
+        verdicts = read_checks(d / "checks.json", view)
+        pb = read_csv(d / "playback.csv", numbers=("err_pct",), flags=("governs",))
+        arcs = read_csv(d / "arc_playback.csv", numbers=("err_pct",))
+        governing = pb[pb.governs].err_pct
+        if governing.isna().all() or arcs.err_pct.isna().all():
+            raise InputError(f"{d / 'playback.csv'} or {d / 'arc_playback.csv'}: no error judged")
+        row = {"view": view, **{r.name.removeprefix(f"{view} "): "ok" if r.ok else "FAILED" for r in verdicts}}
         # the verdict's points: those that govern a table (the lowest over the states sharing it)
-        row["noise playback worst abs err % (governing)"] = round(float(pb[pb.governs].err_pct.abs().max()), 2)
+        row["noise playback worst abs err % (governing)"] = round(float(governing.abs().max()), 2)
         row["arc playback worst abs err %"] = round(float(arcs.err_pct.abs().max()), 2)
         rows.append(row)
-    return pd.DataFrame(rows)
+        results += verdicts
+    return pd.DataFrame(rows), results
 
 
-def ring_table(plain: Path, extracted: Path) -> pd.DataFrame | None:
-    """Ring periods of both views' `wunoise ro` (ro.csv), kit-keeper point only."""
-    found = {v: d / "ro.csv" for v, d in (("plain", plain), ("extracted", extracted)) if (d / "ro.csv").is_file()}
-    if len(found) < 2:
-        return None
-    p, e = (pd.read_csv(found[v]) for v in ("plain", "extracted"))
+def read_ro(view_dir: Path) -> pd.DataFrame:
+    return read_csv(view_dir / "ro.csv", numbers=("sta_period_ns", "spice_period_ns", "err_pct"),
+                    texts=("ring", "keeper"))
+
+
+def ring_table(plain: Path, extracted: Path) -> tuple[pd.DataFrame, CheckResult]:
+    """Ring periods of both views' `wunoise ro` (ro.csv, both needed) side by side, and the
+    ring bound: every ring of each view within RING_BOUND_PCT of its ngspice period (a
+    non-number fails), and at least one ring in both views."""
+    p, e = read_ro(plain), read_ro(extracted)
     df = p.merge(e, on=["ring", "keeper"], suffixes=("_plain", "_ext"))
     df["spice ext/plain"] = (df.spice_period_ns_ext / df.spice_period_ns_plain).round(4)
-    return df[["ring", "keeper", "sta_period_ns_plain", "spice_period_ns_plain", "err_pct_plain",
-               "sta_period_ns_ext", "spice_period_ns_ext", "err_pct_ext", "spice ext/plain"]]
+    problems = [f"{view} {r.ring} ({r.keeper}): err {r.err_pct:+.2f} % beyond {RING_BOUND_PCT:g} %"
+                if np.isfinite(r.err_pct) else f"{view} {r.ring} ({r.keeper}): no error (not a number)"
+                for view, ro in (("plain", p), ("extracted", e)) for r in ro.itertuples()
+                if not abs(r.err_pct) <= RING_BOUND_PCT]
+    if df.empty:
+        problems.append(f"no ring in both {plain / 'ro.csv'} and {extracted / 'ro.csv'}")
+    table = df[["ring", "keeper", "sta_period_ns_plain", "spice_period_ns_plain", "err_pct_plain",
+                "sta_period_ns_ext", "spice_period_ns_ext", "err_pct_ext", "spice ext/plain"]]
+    return table, CheckResult("ring periods", not problems, tuple(problems), f"{len(p)} plain, {len(e)} extracted")
 
 
 # --- keeper sweep in the extracted view ---------------------------------------------------------
@@ -323,8 +382,10 @@ def keeper_lines(out: Path, plain: Path, ext: Path, figs: Path, report: Path) ->
     return lines
 
 
-def views_report(out: Path, report: Path) -> dict:
-    """reports/views.md and its figures from out/ (plain) and out/extracted/; returns the figures."""
+def views_report(out: Path, report: Path) -> tuple[dict, list[CheckResult]]:
+    """reports/views.md and its figures from out/ (plain) and out/extracted/; returns the
+    figures and the checks (flows/verdicts.py): both views' checks.json verdicts and the ring
+    bound. A missing or garbled input raises, naming the file, before the report is written."""
     plain, ext = StudyConfig(out=out).corner_dir, StudyConfig(out=out, view="extracted").corner_dir
     figs = report.parent / "figures"
     timing = timing_frame(plain, ext)
@@ -344,6 +405,9 @@ def views_report(out: Path, report: Path) -> dict:
                   "against the kit's netlist with the kit's setup (W/L checked). `extract_s`: magic and netgen "
                   "wall time when the cache entry was made. Parallel fingers are merged for the graph "
                   "analysis (`merged_devices`).", "", md_table(pd.read_csv(extraction_csv)), ""]
+    else:  # a report section of a run the views need not have (the study extracts through its cache)
+        lines += ["## Extraction and LVS per cell", "", f"Not in this report: no {extraction_csv} (`wunoise extract`).",
+                  ""]
     lines += ["## Delay tables: plain, extracted and the kit", "",
               "Every point of the 7x7 cell_rise/cell_fall and transition tables of every arc; "
               "err = (ours - kit) / kit and (extracted - plain) / plain, in %. Median of |err|, worst signed.", "",
@@ -361,34 +425,40 @@ def views_report(out: Path, report: Path) -> dict:
               md_table(per_cell), "", f"![timing]({timing_figure(timing, figs / 'views_timing.png').relative_to(report.parent)})",
               "", "Per arc and table:", "", md_table(per_arc), ""]
     curves = curve_frame(plain, ext)
-    finite = curves.change_pct.dropna()
+    compared = curves[curves.compared]
+    finite = compared.change_pct.dropna()
+    if finite.empty:
+        raise InputError(f"no curve point finite in both {plain / 'curves.csv'} and {ext / 'curves.csv'}")
     lines += ["## Immunity curves, plain against extracted", "",
               "Each plain curve point (bisected critical height per width) against the extracted curve of the "
-              "same pin and state, interpolated linearly in log(width) between the extracted grid's widths "
-              "(the grids differ: each comes from its view's slowest edge). change = (extracted - plain) / plain.",
+              "same pin and state, interpolated linearly in log(width) between the extracted curve's widths "
+              "(the grids differ: each comes from its view's slowest edge). change = (extracted - plain) / plain. "
+              f"{int((~curves.compared).sum())} plain points lie outside the extracted curve's width span and are "
+              "not compared (counted per pin below).",
               "", f"Over {len(finite)} points finite in both views: median |change| {finite.abs().median():.2f} %, "
               f"worst {finite.iloc[int(np.argmax(finite.abs().to_numpy()))]:+.2f} %.", "",
               md_table(curve_table(curves)), ""]
     for cell in dict.fromkeys(curves.cell):
         fig = curve_figure(plain, ext, cell, figs / f"views_curves_{cell}.png")
         lines += [f"![{cell}]({fig.relative_to(report.parent)})", ""]
+    checks, results = checks_table(plain, ext)
     lines += ["## Screening rules in both views", "",
               "Per cell and rule over every pin, state and evaluation shape: shapes per pin-state, true "
               "violations, %con = 100 (flagged - true) / true, and true violations the rule missed.", "",
-              md_table(rules_table(plain, ext)), "", "## Checks in both views", "", md_table(checks_table(plain, ext)), ""]
-    rings = ring_table(plain, ext)
-    if rings is None:
-        lines += ["## Ring periods", "", f"Not in this report: `wunoise ro` wrote no ro.csv in both {plain} and {ext}.", ""]
-    else:
-        worst = float(max(rings.err_pct_plain.abs().max(), rings.err_pct_ext.abs().max()))
-        lines += ["## Ring periods: OpenSTA on each view's Liberty against ngspice of the ring in that view", "",
-                  "`wunoise ro --lib` with each view's merged Liberty and our sg13g2_inv_1 characterised in the "
-                  "same view (extracted too); ngspice runs the ring with that view's subckts. "
-                  f"Worst |err| {worst:.2f} % (bound {RING_BOUND_PCT:g} %: {'met' if worst <= RING_BOUND_PCT else 'NOT met'}).",
-                  "", md_table(rings), ""]
+              md_table(rules_table(plain, ext)), "", "## Checks in both views", "", md_table(checks), ""]
+    rings, ring_check = ring_table(plain, ext)
+    results.append(ring_check)
+    worst = float(max(rings.err_pct_plain.abs().max(), rings.err_pct_ext.abs().max())) if len(rings) else np.nan
+    lines += ["## Ring periods: OpenSTA on each view's Liberty against ngspice of the ring in that view", "",
+              "`wunoise ro --lib` with each view's merged Liberty and our sg13g2_inv_1 characterised in the "
+              "same view (extracted too); ngspice runs the ring with that view's subckts. "
+              f"Worst |err| {worst:.2f} % (bound {RING_BOUND_PCT:g} % on every ring of each view's ro.csv: "
+              f"{'met' if ring_check.ok else 'NOT met: ' + '; '.join(ring_check.problems)}).",
+              "", md_table(rings), ""]
     lines += keeper_lines(out, plain, ext, figs, report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines))
-    return {"median_plain_vs_kit_pct": med["plain_vs_kit_pct"], "median_ext_vs_kit_pct": med["ext_vs_kit_pct"],
-            "median_ext_vs_plain_pct": med["ext_vs_plain_pct"], "kit_matches": matches,
-            "curve_median_abs_change_pct": float(finite.abs().median())}
+    figures = {"median_plain_vs_kit_pct": med["plain_vs_kit_pct"], "median_ext_vs_kit_pct": med["ext_vs_kit_pct"],
+               "median_ext_vs_plain_pct": med["ext_vs_plain_pct"], "kit_matches": matches,
+               "curve_median_abs_change_pct": float(finite.abs().median())}
+    return figures, results

@@ -165,14 +165,34 @@ def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float | None = None) 
         if not (folder / name).is_file():
             raise SimError(sim.name, deck_path, f"the deck wrote no {name}", log)
         tables[name] = read_table(folder / name)
-    m = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    return Result(measures, float(m.group(1)) if m else 0.0, tables)
+    return Result(measures, analysis_time(sim.name, deck_path, log), tables)
+
+
+_ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+
+
+def analysis_time(name: str, deck_path: Path | None, log: str) -> float:
+    """ngspice's "Total analysis time" of a run (every run asks for it: `ngspice -b` prints it
+    at its end, our `rusage time` elsewhere): a log without it, or with a figure that is not a
+    number, is an error naming the deck, never a 0.0 (the runs' cost would be understated)."""
+    m = _ANALYSIS.search(log)
+    if m is None:
+        raise SimError(name, deck_path, "no 'Total analysis time' line in ngspice's log", log)
+    try:
+        return float(m.group(1))
+    except ValueError:
+        raise SimError(name, deck_path, f"analysis time {m.group(1)!r} is not a number", log) from None
 
 
 def batch_text(sim: Sim) -> str:
     """The deck as `ngspice -b` runs it: stop conditions become a .control block (the worker
-    gives the same commands on its prompt)."""
+    gives the same commands on its prompt); a deck's own .control block gets `rusage time` at
+    its end, as `ngspice -b` prints no analysis time after one. Only the file run changes: the
+    cache key is the deck's."""
     if not sim.stops:
+        if ".control" in sim.deck and "rusage" not in sim.deck:
+            head, end = sim.deck.rsplit(".endc", 1)
+            return f"{head}rusage time\n.endc{end}"
         return sim.deck
     head, end = sim.deck.rsplit(".end", 1)
     # quit: without it ngspice -b resumes the paused run after the block and measures again
@@ -277,8 +297,12 @@ class Ngspice:
             if not loaded:
                 self.stop()  # whether a failed deck left a circuit is unknown: setcirc numbers would slip
             raise
-        m = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-        total = float(m.group(1)) if m else 0.0
+        try:
+            total = analysis_time(sim.name, deck_path, log)
+        except SimError:
+            if not loaded:
+                self.stop()
+            raise
         spent = total - self.analysis_seen.get(sim.base, 0.0)
         if sim.base:
             self.analysis_seen[sim.base] = total

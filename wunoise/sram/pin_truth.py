@@ -177,6 +177,31 @@ def agree(chain: Runner, control: PinPoint) -> Agreement:
                      top.access != 0 and below.access == 0, chain.sims - before)
 
 
+# The chain check's limit: both thresholds are the upper ends of bisection brackets at most
+# TOL_V wide, so one threshold measured by both decks reads within TOL_V in each; a larger
+# difference is a different threshold. Measured (typ, slow, fast; reports/sram_pins*.md): 0.0 mV
+# at 11 of the 12 checks finite in both, -0.896 mV at typ A_MEN read.
+CHAIN_TOL_V = TOL_V
+
+
+def agreement_problem(a: Agreement) -> str | None:
+    """Why the chain disagrees with the control deck at this check, or None. Agreeing: both
+    finite within CHAIN_TOL_V; both immune within the rail; or the chain's truth immune (no
+    wrong A_DOUT, no cell flipped) while its wordline access changes in the control deck's
+    bracket (access_bracket: the control deck's event, seen in the chain at the same height)."""
+    where = f"{a.pin} {a.state} at {a.width_s * 1e9:.3g} ns"
+    if a.control_v is None:
+        return None if a.chain_v is None else f"{where}: control deck immune, the chain violates at {a.chain_v:g} V"
+    if a.chain_v is None:
+        return None if a.access_bracket else (f"{where}: the chain is immune where the control deck changes the "
+                                              f"access at {a.control_v:g} V, and its access does not change there")
+    diff = a.chain_v - a.control_v
+    if not abs(diff) <= CHAIN_TOL_V + 1e-9:  # the heights are written to 1 uV
+        return (f"{where}: chain {a.chain_v:g} V against control {a.control_v:g} V, {diff * 1e3:+.3f} mV beyond "
+                f"{CHAIN_TOL_V * 1e3:g} mV")
+    return None
+
+
 # --- setup times: the Liberty host arcs of the sampled pins ------------------------------
 
 SETUP_SPAN_S = (-0.6e-9, 0.6e-9)  # the enable's change before the clock edge: after it, long before it

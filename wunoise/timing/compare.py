@@ -102,6 +102,21 @@ def summarise(df: pd.DataFrame) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
+def verdicts(df: pd.DataFrame) -> dict[str, dict]:
+    """The timing stage's checks on compare_rows' rows, in checks.json's shape (name -> ok,
+    problems); `wunoise timing` and `wunoise study` fail on any that is not ok.
+    kit comparison: every delay and transition point has a finite relative error against the
+    kit's (a non-number of ours or a zero kit value leaves it undefined: named, never dropped)
+    and every constraint point a finite difference."""
+    delay = df.table.isin(DELAY_TABLES)
+    undefined = df[(delay & ~np.isfinite(df.rel_err.astype(float))) | (~delay & ~np.isfinite(df.abs_err.astype(float)))]
+    problems = [f"{r.cell} {r.arc} {r.table} [{r.i},{r.j}]: ours {r.ours}, kit {r.shipped}: no finite error"
+                for r in undefined.itertuples()]
+    if df.empty:
+        problems.append("no table point compared")
+    return {"kit comparison": {"ok": not problems, "problems": problems}}
+
+
 CLOCK_BINS_PCT = (-np.inf, -25, -10, -5, -2, 2, 5, 10, 25, np.inf)
 CLOCK_ARC_TYPES = ("rising_edge", "falling_edge")
 

@@ -31,7 +31,7 @@ from ..kit.netlist import Subckt
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Engine, Simulator
 from ..sim.ngspice import Sim, SimError
-from ..tools.opensta import run_sta
+from ..tools.opensta import CheckError, run_sta
 from .arcs import run_retrying
 from .conventions import PREP_S, RAIL_FRAC, T0_S, Conventions, Wave, out_edge_s, settle_s, step_s
 from .paths import Netlist, netlist_subckts, read_verilog, spice_body, spice_node
@@ -199,12 +199,13 @@ def sta_period(netlist_path: Path, stages: Sequence[Stage], libs: Sequence[Path]
         "WUNOISE_LIBS": "\n".join(str(Path(p).resolve()) for p in libs),
         "WUNOISE_NETLIST": str(Path(netlist_path).resolve()), "WUNOISE_TOP": netlist.top,
         "WUNOISE_STAGES": "\n".join(f"{s.inst} {s.in_pin} {s.out_pin}" for s in stages),
-        "WUNOISE_SLEW": f"{START_SLEW_NS:g}", "WUNOISE_TOL": f"{SLEW_TOL_NS:g}", "WUNOISE_MAX_ITER": str(MAX_ITER)})
+        "WUNOISE_SLEW": f"{START_SLEW_NS:g}", "WUNOISE_TOL": f"{SLEW_TOL_NS:g}", "WUNOISE_MAX_ITER": str(MAX_ITER)},
+        log_path=log_path)
     log_path.parent.mkdir(parents=True, exist_ok=True)
     log_path.write_text(log)
     period = re.findall(r"^wunoise: period (\S+)$", log, re.M)
     if len(period) != 1 or "Error" in log:
-        raise RuntimeError(f"OpenSTA gave no ring period for {netlist.top} (log {log_path})")
+        raise CheckError(f"OpenSTA gave no ring period for {netlist.top} (log {log_path})")
     rows = [dict(zip(("inst", "in_pin", "in_dir", "out_pin", "out_dir", "in_slew_ns", "delay_ns", "out_slew_ns"),
                      m.split())) for m in re.findall(r"^wunoise: stage (.+)$", log, re.M)]
     df = pd.DataFrame(rows).astype({"in_slew_ns": float, "delay_ns": float, "out_slew_ns": float})

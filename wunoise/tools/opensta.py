@@ -4,7 +4,9 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import signal
 import subprocess
+import tempfile
 from pathlib import Path
 from typing import Mapping
 
@@ -34,10 +36,44 @@ def problem_lines(log: str) -> tuple[str, ...]:
     return tuple(line for line in log.splitlines() if PROBLEM.search(line))
 
 
-def run_sta(script: str, env: Mapping[str, str], timeout_s: float = 300) -> str:
-    proc = subprocess.run([tool_path("sta"), "-no_init", "-no_splash", "-exit", str(TCL_DIR / script)],
-                          capture_output=True, text=True, env=tool_env(**env), timeout=timeout_s)
+def run_sta(script: str, env: Mapping[str, str], timeout_s: float = 300, log_path: Path | None = None) -> str:
+    """OpenSTA's log of tcl/<script>. A time-out or a crash (killed by a signal) is a CheckError
+    naming the script and the log kept (log_path, or a temporary file); any other exit status
+    is left in the log as an Error line for the check reading it."""
+    path = TCL_DIR / script
+    try:
+        proc = subprocess.run([tool_path("sta"), "-no_init", "-no_splash", "-exit", str(path)],
+                              capture_output=True, text=True, env=tool_env(**env), timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        kept = keep_log(log_path, f"sta-{path.stem}", output_of(exc))
+        raise CheckError(f"sta {path}: timed out after {timeout_s:g} s (log {kept})") from None
     log = proc.stdout + proc.stderr
+    if proc.returncode < 0:
+        kept = keep_log(log_path, f"sta-{path.stem}", log)
+        raise CheckError(f"sta {path}: crashed ({signal_name(proc.returncode)}) (log {kept})")
     if proc.returncode != 0:
         log += f"\nError: sta exited with {proc.returncode}"
     return log
+
+
+def output_of(exc: subprocess.TimeoutExpired) -> str:
+    """What a timed-out tool printed (bytes, whatever run()'s text=)."""
+    return "".join(x.decode(errors="replace") if isinstance(x, bytes) else x or "" for x in (exc.stdout, exc.stderr))
+
+
+def signal_name(returncode: int) -> str:
+    try:
+        return signal.Signals(-returncode).name
+    except ValueError:
+        return f"signal {-returncode}"
+
+
+def keep_log(path: Path | None, stem: str, text: str) -> Path:
+    """The log of a tool run that failed, at path or in a new temporary file."""
+    if path is None:
+        fd, name = tempfile.mkstemp(prefix=f"wunoise-{stem}-", suffix=".log")
+        os.close(fd)
+        path = Path(name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

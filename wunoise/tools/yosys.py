@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 from typing import Iterable
 
-from .opensta import tool_env, tool_path
+from .opensta import CheckError, keep_log, output_of, signal_name, tool_env, tool_path
 
 
 def _group_end(text: str, start: int) -> int:
@@ -65,12 +65,24 @@ def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist:
         f"write_verilog -noattr -noexpr {out_netlist}",
     ])
     log_path = out_netlist.with_suffix(".yosys.log")
-    proc = subprocess.run([tool_path("yosys"), "-q", "-l", str(log_path), "-p", script],
-                          capture_output=True, text=True, env=tool_env(), timeout=600)
-    log = (log_path.read_text() if log_path.is_file() else "") + proc.stdout + proc.stderr
+    what = f"yosys (-p: map {design} top {top} with {our_lib})"
+    try:
+        proc = subprocess.run([tool_path("yosys"), "-q", "-l", str(log_path), "-p", script],
+                              capture_output=True, text=True, env=tool_env(), timeout=600)
+    except subprocess.TimeoutExpired as exc:
+        keep_log(log_path, "yosys", _logged(log_path) + output_of(exc))
+        raise CheckError(f"{what}: timed out after 600 s (log {log_path})") from None
+    log = _logged(log_path) + proc.stdout + proc.stderr
+    if proc.returncode < 0:
+        keep_log(log_path, "yosys", log)
+        raise CheckError(f"{what}: crashed ({signal_name(proc.returncode)}) (log {log_path})")
     if proc.returncode != 0:
         log += f"\nError: yosys exited with {proc.returncode}"
     return log
+
+
+def _logged(log_path: Path) -> str:
+    return log_path.read_text(errors="replace") if log_path.is_file() else ""
 
 
 def netlist_cells(netlist: Path) -> dict[str, int]:
