@@ -40,7 +40,7 @@ def read_csv(path: Path, numbers: Sequence[str] = (), flags: Sequence[str] = (),
     if not Path(path).is_file():
         raise FileNotFoundError(f"no such file: {path}")
     try:
-        df = pd.read_csv(path)
+        df = pd.read_csv(path, keep_default_na=False, na_values=[""])  # only a blank cell is "none": "n/a" is text
     except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as exc:
         raise InputError(f"{path}: not a readable CSV ({str(exc).splitlines()[0]})") from None
     missing = [c for c in (*numbers, *flags, *texts) if c not in df.columns]

@@ -94,10 +94,6 @@ def failure_lines(results: Iterable[CheckResult]) -> list[str]:
     return lines
 
 
-def as_json(results: Iterable[CheckResult]) -> dict[str, dict]:
-    return {r.name: {"ok": r.ok, "problems": list(r.problems)} for r in results}
-
-
 def verdict_of(name: str, problems: Iterable[str], log: str = "") -> CheckResult:
     found = tuple(problems)
     return CheckResult(name, not found, found, log)

@@ -388,7 +388,16 @@ def views_report(out: Path, report: Path) -> tuple[dict, list[CheckResult]]:
     bound. A missing or garbled input raises, naming the file, before the report is written."""
     plain, ext = StudyConfig(out=out).corner_dir, StudyConfig(out=out, view="extracted").corner_dir
     figs = report.parent / "figures"
+    # every input read and checked before anything is drawn or written
     timing = timing_frame(plain, ext)
+    curves = curve_frame(plain, ext)
+    finite = curves[curves.compared].change_pct.dropna()
+    if finite.empty:
+        raise InputError(f"no curve point finite in both {plain / 'curves.csv'} and {ext / 'curves.csv'}")
+    checks, results = checks_table(plain, ext)
+    rules = rules_table(plain, ext)
+    rings, ring_check = ring_table(plain, ext)
+    results.append(ring_check)
     per_arc, per_cell = timing_tables(timing)
     delays = timing[timing.table.isin(("cell_rise", "cell_fall"))]
     med = {k: float(delays[k].abs().median()) for k in ("plain_vs_kit_pct", "ext_vs_kit_pct", "ext_vs_plain_pct")}
@@ -424,11 +433,6 @@ def views_report(out: Path, report: Path) -> tuple[dict, list[CheckResult]]:
                  else "Not met on every cell: UNMET.md."), "",
               md_table(per_cell), "", f"![timing]({timing_figure(timing, figs / 'views_timing.png').relative_to(report.parent)})",
               "", "Per arc and table:", "", md_table(per_arc), ""]
-    curves = curve_frame(plain, ext)
-    compared = curves[curves.compared]
-    finite = compared.change_pct.dropna()
-    if finite.empty:
-        raise InputError(f"no curve point finite in both {plain / 'curves.csv'} and {ext / 'curves.csv'}")
     lines += ["## Immunity curves, plain against extracted", "",
               "Each plain curve point (bisected critical height per width) against the extracted curve of the "
               "same pin and state, interpolated linearly in log(width) between the extracted curve's widths "
@@ -441,13 +445,10 @@ def views_report(out: Path, report: Path) -> tuple[dict, list[CheckResult]]:
     for cell in dict.fromkeys(curves.cell):
         fig = curve_figure(plain, ext, cell, figs / f"views_curves_{cell}.png")
         lines += [f"![{cell}]({fig.relative_to(report.parent)})", ""]
-    checks, results = checks_table(plain, ext)
     lines += ["## Screening rules in both views", "",
               "Per cell and rule over every pin, state and evaluation shape: shapes per pin-state, true "
               "violations, %con = 100 (flagged - true) / true, and true violations the rule missed.", "",
-              md_table(rules_table(plain, ext)), "", "## Checks in both views", "", md_table(checks), ""]
-    rings, ring_check = ring_table(plain, ext)
-    results.append(ring_check)
+              md_table(rules), "", "## Checks in both views", "", md_table(checks), ""]
     worst = float(max(rings.err_pct_plain.abs().max(), rings.err_pct_ext.abs().max())) if len(rings) else np.nan
     lines += ["## Ring periods: OpenSTA on each view's Liberty against ngspice of the ring in that view", "",
               "`wunoise ro --lib` with each view's merged Liberty and our sg13g2_inv_1 characterised in the "
