@@ -6,49 +6,62 @@ garbled input, a tool that times out or crashes, an unparsed ngspice line) is a 
 `wunoise: error: ...` naming the file, deck, tool or script, with status 2. Nothing missing is
 a skipped row, a 0.0 or a pass.
 
-Inventory (the check, its limit, where the limit is set and why):
+Inventory: each command, its checks, their limits (where each limit is set, with its reason).
 
-study / `checks.json` of a corner or view (flows/study.run_checks): every verdict there
-    (check-liberty, yosys+sta, playback, arc playback, and whatever else the study writes)
-    must be ok; `wunoise study` also fails on `timing`'s verdicts below.
-timing (flows/study.run_timing -> timing/compare.verdicts): each verdict of the dict it
-    returns (name -> ok, problems; the checks.json shape). Today "kit comparison": every
-    delay and transition point of ours and the kit's has a finite relative error, every
-    constraint point a finite difference (a non-number or a zero kit value is named).
-views (flows/views.py): both views' checks.json present, readable and every verdict ok;
-    the ring periods of both views' `wunoise ro` (ro.csv), every ring |err| <= RING_BOUND_PCT
-    (10 %) in each view, the same rings in both; every input present and readable
-    (timing_vs_shipped.csv, curves.csv, widths.csv, rules.csv, checks.json, playback.csv,
-    arc_playback.csv, ro.csv of each view); an immunity curve lacking a width of its view's
-    grid (widths.csv) or holding a non-number is an error. A plain curve point outside the
-    extracted curve's width span is not compared and is counted in the report (nothing is
-    known there to compare with). extraction.csv and the keeper sweep are report sections of
-    runs a user may leave out; their absence is stated in the report and they are no check.
-corners (flows/corners.py): the arc sets of the per-cell and merged libraries equal across
-    corners; OpenSTA's define_corners read clean; each corner's checks.json verdicts ok
-    (as above); clock-to-Q order (CLOCK_ORDER): slow > typ > fast strictly at every
-    cell_rise/cell_fall point of every clock-to-Q arc, within each supply set given (typ slow
-    fast; typ_1p50 slow_1p35 fast_1p65), no tolerance: a tie is a failure. Inputs: rules.csv,
-    timing_summary.csv, timing_vs_shipped.csv, playback.csv, checks.json, run_truth.json,
-    run_timing.json, curves.csv and timing/<cell>.json of every corner.
-sram (flows/sram.replay_problems): per macro and corner with truth, the column deck's replay
-    of the chain's read: |bitline difference at SAE - the chain's| <= REPLAY_DV_TOL_V (8 mV);
-    the data output's crossing within REPLAY_DOUT_TOL_S (30 ps) of the chain's where the
-    replay's output crosses (where it starts at the value read it has no crossing: its value
-    is checked, a wrong one is an error). `--facts-only` runs no chain and no check.
-sram-pins (flows/sram_pins.py, sram/pin_truth.agreement_problem): OpenSTA reads the macro
-    Liberty clean; each chain check of CHECKS agrees with the control deck: both thresholds
-    finite and |chain - control| <= CHAIN_TOL_V (1 mV, the bisections' resolution), or both
-    immune, or the chain's truth immune while its wordline access changes in the control
-    deck's 1 mV bracket (the control deck's event, with no data lost); a check whose width
-    the state's curve leaves out fails as not run.
-keeper-sweep (flows/keeper.py): OpenSTA reads each keeper point's Liberty clean.
-ro (flows/ro.py): every ring at every keeper point, |OpenSTA - ngspice| / ngspice <=
-    RO_BOUND_PCT (10 %); OpenSTA reads our inverter's Liberty clean; the ring's OpenSTA log
-    gives one period.
-compare-paths (flows/compare_paths.py): thresholds within EQUAL_TOL_V (1 mV), the same
-    immunity and flips; a run with no threshold finite in both paths, or no shape, compared
-    nothing and fails.
+study (flows/study.run_checks -> <corner dir>/checks.json): OpenSTA reads every Liberty clean
+    (check-liberty), Yosys maps the ring design and OpenSTA times it (yosys+sta), the noise
+    tables play back within PLAYBACK_TOL_PCT (playback), the delay arcs within their tolerance
+    (arc playback), and any verdict a later stage adds there; plus timing's verdicts below.
+timing (flows/study.run_timing, timing/compare.verdicts; the checks.json shape, name -> ok,
+    problems, so a verdict added there reaches `timing` and `study` as it is): "kit
+    comparison", every delay and transition point has a finite relative error against the
+    kit's table (a non-number of ours or a zero kit value named, none dropped) and every
+    constraint point a finite difference; no point at all fails.
+views (flows/views.py): each view's checks.json present, readable, every verdict ok (one line
+    per failed item, named `plain ...` or `extracted ...`); ring periods, every row of each
+    view's ro.csv with |OpenSTA - ngspice| / ngspice <= RING_BOUND_PCT (10 %), a non-number
+    failing, and at least one ring in both views. Inputs, each view: timing_vs_shipped.csv,
+    curves.csv, widths.csv, rules.csv, checks.json, playback.csv, arc_playback.csv, ro.csv;
+    missing or garbled (a non-number, a lost column, a truncated file: a curve without one of
+    its grid's widths) is an error naming the file. A plain curve point at a width outside the
+    extracted curve's span (narrower than its narrowest, wider than its widest: the views'
+    axes end at different widths) has no extracted height: it is counted, per pin, in the
+    report, not compared. extraction.csv (`wunoise extract`) and the extracted keeper sweep
+    are report sections of runs the views do not need; the report says when they are absent.
+corners (flows/corners.py): the arc sets of the per-cell and of the merged libraries equal
+    across corners; OpenSTA's define_corners read clean; every corner's checks.json verdicts
+    ok; the clock-to-Q order CLOCK_ORDER: slow > typ > fast, strictly, at every
+    cell_rise/cell_fall point of every clock-to-Q arc, within each supply set of two or more
+    corners given (typ slow fast; typ_1p50 slow_1p35 fast_1p65); a tie fails. No tolerance:
+    the kit's own least gap there is +35.7 % (+28.1 % at the higher supplies), and the report
+    prints ours. Inputs, each corner: rules.csv, timing_summary.csv, timing_vs_shipped.csv,
+    playback.csv, checks.json, run_truth.json, run_timing.json, curves.csv, timing/<cell>.json
+    and the libraries.
+sram (flows/sram.replay_problems), each macro and corner run with truth: the column deck's
+    replay of the chain's read, |bitline difference at SAE - the chain's| <= REPLAY_DV_TOL_V
+    (8 mV; measured within 6.7 mV at every macro and corner, a deck started late gave -16.2 mV),
+    and the data output's crossing within REPLAY_DOUT_TOL_S (30 ps; measured +18.7 ps at most)
+    where the replay's output crosses; where it already sits at the value read (no crossing)
+    the value is checked (a wrong one is an error) and there is no time to compare.
+    `--facts-only` runs no chain: no check.
+sram-pins (flows/sram_pins.pins_checks): OpenSTA reads the macro Liberty clean; each chain
+    check (CHECKS) of the pins asked for agrees with the control deck
+    (sram/pin_truth.agreement_problem): both thresholds finite within CHAIN_TOL_V (1 mV, the
+    two bisections' resolution; measured 0.0 mV at 11 of 12 and -0.896 mV at typ A_MEN read),
+    or both immune, or the chain's truth immune while its wordline access changes within the
+    control deck's 1 mV bracket; a check whose width its state's curve leaves out fails as
+    not run.
+keeper-sweep (flows/keeper.py): OpenSTA reads each keeper point's Liberty clean (one verdict
+    per point).
+ro (flows/ro.ring_problems): every ring at every keeper point, |OpenSTA - ngspice| / ngspice
+    <= RO_BOUND_PCT (10 %), a non-number failing, no ring failing; OpenSTA reads our
+    inverter's Liberty clean and gives one period per ring (else an error).
+compare-paths (flows/compare_paths.judge): every threshold finite in both paths within
+    EQUAL_TOL_V (1 mV), none immune or missing in one path only, no shape's flips differing;
+    no threshold finite in both paths, or no shape, is "nothing compared" and fails.
+Every ngspice run's "Total analysis time" is read (sim/ngspice.analysis_time) or the run is
+an error naming the deck; OpenSTA and Yosys time-outs and crashes are errors naming the tool,
+the script and the kept log (tools/opensta.run_sta, tools/yosys.yosys_map).
 """
 from __future__ import annotations
 

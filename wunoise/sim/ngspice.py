@@ -293,15 +293,10 @@ class Ngspice:
         log = self._alter(sim, timeout_s) if loaded else self._load(sim, deck_path, timeout_s)
         try:
             measures = parse_measures(sim.name, deck_path, log, sim.measures, sim.optional)
-        except SimError:
-            if not loaded:
-                self.stop()  # whether a failed deck left a circuit is unknown: setcirc numbers would slip
-            raise
-        try:
             total = analysis_time(sim.name, deck_path, log)
         except SimError:
             if not loaded:
-                self.stop()
+                self.stop()  # whether a failed deck left a circuit is unknown: setcirc numbers would slip
             raise
         spent = total - self.analysis_seen.get(sim.base, 0.0)
         if sim.base:
