@@ -168,6 +168,16 @@ def test_sram_command_fails_on_one_corners_replay(tmp_path, capsys, monkeypatch)
         "FAILED RM_IHPSG13_1P_64x64_c2_bm_bist slow replay: bitline difference at SAE"), failed
 
 
+@pytest.mark.parametrize("text, says", [("{\"macro\": ", "not JSON"), ("{\"macro\": \"m\"}", "not a run's facts")])
+def test_sram_report_of_a_garbled_run_is_a_one_line_error_naming_it(tmp_path, capsys, monkeypatch, text, says):
+    monkeypatch.setattr(sram, "run_sram", lambda cfg: {"stats": {}, "replay": _replay(1.7, 11.8)})
+    other = tmp_path / "sram" / "RM_IHPSG13_1P_1024x32_c2_bm_bist" / "slow" / "facts.json"
+    other.parent.mkdir(parents=True)
+    other.write_text(text)
+    rc, _, err = _run(capsys, "sram", "--out", str(tmp_path), "--report", str(tmp_path / "sram.md"), "--quiet")
+    assert rc == 2 and str(other) in err and says in err and err.count("\n") == 1, err
+
+
 # --- sram-pins: the chain against the control deck ------------------------------------------------
 
 def _agree(control: float | None, chain: float | None, bracket: bool | None = False, pin: str = "A_CLK") -> Agreement:

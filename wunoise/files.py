@@ -64,3 +64,16 @@ def read_csv(path: Path, numbers: Sequence[str] = (), flags: Sequence[str] = (),
         if bad.any():
             raise InputError(f"{path} row {int(bad.to_numpy().argmax()) + 1}: {col} is blank")
     return df
+
+
+def read_json(path: Path) -> object:
+    """A JSON file another stage wrote: missing is a FileNotFoundError, unreadable an
+    InputError, both naming it."""
+    import json
+
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"no such file: {path}")
+    try:
+        return json.loads(Path(path).read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise InputError(f"{path}: not JSON ({exc})") from None

@@ -7,7 +7,6 @@ corner; this module only reads what those runs wrote.
 """
 from __future__ import annotations
 
-import json
 import math
 import os
 from pathlib import Path
@@ -16,7 +15,7 @@ from typing import Mapping, Sequence
 import numpy as np
 import pandas as pd
 
-from ..files import InputError, read_csv
+from ..files import InputError, read_csv, read_json
 from ..kit.pdk import CORNER_SETS, CORNERS
 from ..liberty.checks import CheckResult, parse_library, unquote
 from ..noise.bisection import TOL_V
@@ -339,12 +338,10 @@ def corner_section(name: str, corner_dir: Path, out: Path, library: str) -> list
 
 def _run_figures(path: Path) -> dict:
     """A stage's run.json: every figure the report prints, as a number."""
-    if not path.is_file():
-        raise FileNotFoundError(f"no {path}: run `wunoise study` at this corner")
+    r = read_json(path)
     try:
-        r = json.loads(path.read_text())
-        return {k: float(r[k]) for k in ("sims_run", "cache_hits", "analysis_s", "wall_s", "jobs")}
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
+        return {k: float(r[k]) for k in ("sims_run", "cache_hits", "analysis_s", "wall_s", "jobs")}  # type: ignore[index]
+    except (KeyError, TypeError, ValueError) as exc:
         raise InputError(f"{path}: not a run's figures ({exc!r})") from None
 
 

@@ -1,13 +1,12 @@
 """reports/sram_pins.md: noise_immunity on a macro's own pins, from out/sram_pins/<macro>/<corner>/."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from ..files import replace_atomically
+from ..files import read_json, replace_atomically
 from ..report import md_table, save_figure
 from ..sram.pin_truth import CHAIN_TOL_V
 from ..sram.pins import STATES
@@ -39,7 +38,7 @@ def curve_figure(curves: pd.DataFrame, title: str, path: Path) -> Path:
 
 
 def write_pins_report(run_dir: Path, path: Path) -> Path:
-    facts = json.loads((run_dir / "facts.json").read_text())
+    facts = read_json(run_dir / "facts.json")
     curves = pd.read_csv(run_dir / "curves.csv")
     sweep = pd.read_csv(run_dir / "alignments.csv") if (run_dir / "alignments.csv").stat().st_size > 1 else None
     agree = pd.read_csv(run_dir / "agreement.csv") if (run_dir / "agreement.csv").stat().st_size > 1 else None

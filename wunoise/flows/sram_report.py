@@ -1,13 +1,12 @@
 """reports/sram.md: the bitline pass per macro and corner, from out/sram/<macro>/<corner>/."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from ..files import replace_atomically
+from ..files import InputError, read_json, replace_atomically
 from ..noise.rules import RULE_TITLES
 from ..report import md_table, save_figure
 from ..sram.rules import RULES
@@ -119,7 +118,7 @@ def facts_lines(facts: dict) -> list[str]:
 
 
 def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
-    facts = json.loads((d / "facts.json").read_text())
+    facts = _facts(d)
     name = f"{facts['macro']} ({facts['corner']}, {facts['vdd']:g} V, {facts['temperature']:g} C)"
     if not facts.get("truth", True):
         return "\n".join([f"## {name}", "", *facts_lines(facts), "",
@@ -203,12 +202,19 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
 CORNER_ORDER = ("typ", "slow", "fast")
 
 
+def _facts(d: Path) -> dict:
+    facts = read_json(d / "facts.json")
+    if not isinstance(facts, dict) or "facts" not in facts or "macro" not in facts:
+        raise InputError(f"{d / 'facts.json'}: not a run's facts (no macro, no facts)")
+    return facts
+
+
 def finished_runs(out: Path) -> list[Path]:
     """Every macro and corner with results under out/sram/, fewer rows first, typ first."""
     runs = [f.parent for f in (out / "sram").glob("*/*/facts.json")]
 
     def key(d: Path) -> tuple:
-        facts = json.loads((d / "facts.json").read_text())
+        facts = _facts(d)
         return facts["facts"]["rows"], d.parent.name, CORNER_ORDER.index(d.name)
 
     return sorted(runs, key=key)

@@ -65,11 +65,10 @@ the script and the kept log (tools/opensta.run_sta, tools/yosys.yosys_map).
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 from typing import Callable, Iterable
 
-from ..files import InputError
+from ..files import InputError, read_json
 from ..liberty.checks import CheckResult
 
 
@@ -91,11 +90,7 @@ def read_checks(path: Path, label: str = "") -> list[CheckResult]:
     """A study's checks.json: missing is a FileNotFoundError, garbled an InputError, both naming it."""
     if not path.is_file():
         raise FileNotFoundError(f"no {path}: the study's checks did not run there (`wunoise study`)")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-        raise InputError(f"{path}: not JSON ({exc})") from None
-    return from_dict(data, str(path), label)
+    return from_dict(read_json(path), str(path), label)
 
 
 def failure_lines(results: Iterable[CheckResult]) -> list[str]:
