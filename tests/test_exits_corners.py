@@ -197,3 +197,37 @@ def test_corners_garbled_input_is_a_one_line_error_naming_it(out, capsys, name, 
     (out / "slow" / name).write_text(text)
     rc, _, err = _corners(out, capsys)
     assert rc == 2 and str(out / "slow" / name) in err and says in err and err.count("\n") == 1, err
+
+
+# --- the limit's measured reason: the kit's own tables ----------------------------------------------
+
+def _kit_timing(kit, corner: str, cache: Path) -> dict:
+    """The kit's clock-to-Q tables of the six cells in our timing schema (read for comparison only)."""
+    from wunoise.kit.pdk import CORNERS, DEFAULT_CELLS
+    from wunoise.kit.shipped import shipped_cell
+
+    out = {}
+    for cell in DEFAULT_CELLS:
+        arcs = []
+        for pin, p in shipped_cell(kit, CORNERS[corner], cell, cache)["pins"].items():
+            for a in p.get("timing", []):
+                arc = {"pin": pin, "related_pin": a["related_pin"], "timing_type": a.get("timing_type", "combinational"),
+                       "when": a.get("when")}
+                arcs.append(arc | {t: a[t]["values"] for t in ("cell_rise", "cell_fall") if t in a})
+        out[cell] = {"index_1": [0], "index_2": [0], "arcs": arcs}
+    return out
+
+
+@pytest.mark.parametrize("names, gap, where", [
+    (("slow", "typ", "fast"), 35.71, ("sg13g2_lgcp_1", "CLK->GCLK combinational", "cell_fall", "slow/typ")),
+    (("slow_1p35", "typ_1p50", "fast_1p65"), 28.09, ("sg13g2_dllrq_1", "GATE_N->Q falling_edge", "cell_fall",
+                                                     "typ_1p50/fast_1p65")),
+])
+def test_the_kits_tables_keep_the_clock_order_by_a_wide_gap(kit, tmp_path, names, gap, where):
+    """Why CLOCK_ORDER has no tolerance: the kit's own 1 176 points keep it by 28 % and more."""
+    timing = {k: _kit_timing(kit, k, tmp_path) for k in names}
+    check = corners.check_clock_order(timing, names)
+    assert check.ok and check.log.startswith("1176 points"), check.problems
+    least = corners.least_gap(timing, list(names))
+    assert least["gap_pct"] == pytest.approx(gap, abs=0.01)
+    assert (least["cell"], least["arc"], least["table"], least["pair"]) == where
