@@ -33,12 +33,12 @@ SPEED_ORDER = ("slow", "typ", "fast")
 CLOCK_TABLES = ("cell_rise", "cell_fall")
 # The clock order's limit: strict, slow > typ > fast at every point, no tolerance, a tie fails.
 # The corners differ in supply, temperature and process together (1.08 V 125 C ss, 1.2 V 25 C tt,
-# 1.32 V -40 C ff). Measured on the kit's own tables of the six cells' 1 176 clock-to-Q points: the
-# least gap between neighbours is +35.7 % (lgcp_1 CLK->GCLK cell_fall, slow over typ), +28.1 % in
-# the higher-supply set (dllrq_1 GATE_N->Q cell_fall, typ_1p50 over fast_1p65; tests/test_exits_corners.py
-# measures both); ours track those
-# tables within a few % (reports/corners.md), and the report prints our own least gap. No tie or
-# inversion is within any tolerance of that: one is a corner's tables standing in for another's.
+# 1.32 V -40 C ff). Measured on the kit's own tables of the six cells' 1 176 clock-to-Q points
+# (tests/test_exits_corners.py): the least gap between neighbours is +35.7 % (lgcp_1 CLK->GCLK
+# cell_fall, slow over typ), +28.1 % in the higher-supply set (dllrq_1 GATE_N->Q cell_fall,
+# typ_1p50 over fast_1p65); ours track those tables within a few % (reports/corners.md), and the
+# report prints our own least gap. No tie or inversion is within any tolerance of that: one is a
+# corner's tables standing in for another's.
 CLOCK_ORDER = "slow > typ > fast, strictly, at every clock-to-Q cell_rise/cell_fall point"
 
 ArcKey = tuple[str, ...]
