@@ -11,6 +11,7 @@ from ..noise.rules import RULE_TITLES
 from ..report import md_table, save_figure
 from ..sram.rules import RULES
 from ..sram.truth import SOURCES
+from .sram import REPLAY_DOUT_TOL_S, REPLAY_DV_TOL_V, replay_problems
 
 TITLES = {**RULE_TITLES, "keeper_nm_precharge": "Keeper-aware, precharge as keeper"}
 
@@ -144,8 +145,12 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
               else []),
             f"- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE "
             f"{r['replay_dv_sae_v']:.4f} V against the chain's {r['chain_dv_sae_v']:.4f} V "
-            f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); data output crossing {r['dout_error_s'] * 1e12:+.1f} ps "
-            f"from the chain's.",
+            f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); "
+            + ("no data output crossing in the replay (its output starts at the value read, which is checked)"
+               if np.isnan(r["replay_dout_s"]) else f"data output crossing {r['dout_error_s'] * 1e12:+.1f} ps "
+                                                     "from the chain's")
+            + f". Limits {REPLAY_DV_TOL_V * 1e3:g} mV and {REPLAY_DOUT_TOL_S * 1e12:g} ps (`flows/sram.py`): "
+            + ("met." if not (bad := replay_problems(r)) else "**not met**: " + "; ".join(bad) + "."),
             f"- The truth decks' read (other cells storing the opposite): difference at SAE {r['dv_read_v']:.4f} V "
             f"(NM of the rules).",
             *([f"- With the other port's wordline of the read row at VDD through the read (its precharge on): "
