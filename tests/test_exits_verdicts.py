@@ -168,6 +168,15 @@ def test_sram_command_fails_on_one_corners_replay(tmp_path, capsys, monkeypatch)
         "FAILED RM_IHPSG13_1P_64x64_c2_bm_bist slow replay: bitline difference at SAE"), failed
 
 
+def test_sram_report_states_the_replay_limits_and_verdict():
+    from wunoise.flows.sram_report import replay_line
+
+    assert replay_line(_replay(1.7, 11.8)).endswith("(**+1.7 mV**); data output crossing +11.8 ps from the chain's. "
+                                                    "Limits 8 mV and 30 ps (`flows/sram.py`): met.")
+    assert "no data output crossing in the replay" in replay_line(_replay(6.7, 0.0, crossed=False))
+    assert "**not met**: bitline difference" in replay_line(_replay(-8.2, 0.0))
+
+
 @pytest.mark.parametrize("text, says", [("{\"macro\": ", "not JSON"), ("{\"macro\": \"m\"}", "not a run's facts")])
 def test_sram_report_of_a_garbled_run_is_a_one_line_error_naming_it(tmp_path, capsys, monkeypatch, text, says):
     monkeypatch.setattr(sram, "run_sram", lambda cfg: {"stats": {}, "replay": _replay(1.7, 11.8)})

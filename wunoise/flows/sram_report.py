@@ -118,6 +118,19 @@ def facts_lines(facts: dict) -> list[str]:
     return out
 
 
+def replay_line(r: dict) -> str:
+    """The replay check's figures (flows/sram.replay_check) and its verdict against the limits."""
+    bad = replay_problems(r)
+    dout = ("no data output crossing in the replay (its output starts at the value read, which is checked)"
+            if np.isnan(r["replay_dout_s"]) else f"data output crossing {r['dout_error_s'] * 1e12:+.1f} ps from the "
+                                                  "chain's")
+    return (f"- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE "
+            f"{r['replay_dv_sae_v']:.4f} V against the chain's {r['chain_dv_sae_v']:.4f} V "
+            f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); {dout}. Limits {REPLAY_DV_TOL_V * 1e3:g} mV and "
+            f"{REPLAY_DOUT_TOL_S * 1e12:g} ps (`flows/sram.py`): "
+            + ("met." if not bad else "**not met**: " + "; ".join(bad) + "."))
+
+
 def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
     facts = _facts(d)
     name = f"{facts['macro']} ({facts['corner']}, {facts['vdd']:g} V, {facts['temperature']:g} C)"
@@ -143,14 +156,7 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             *([f"- The idle port's PRE_N in the chain's read: at most {t['idle_pre_n_max_v'] * 1e3:.1f} mV (its "
                f"precharge on throughout; the column deck holds it at 0 V)."] if t.get("idle_pre_n_max_v") is not None
               else []),
-            f"- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE "
-            f"{r['replay_dv_sae_v']:.4f} V against the chain's {r['chain_dv_sae_v']:.4f} V "
-            f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); "
-            + ("no data output crossing in the replay (its output starts at the value read, which is checked)"
-               if np.isnan(r["replay_dout_s"]) else f"data output crossing {r['dout_error_s'] * 1e12:+.1f} ps "
-                                                     "from the chain's")
-            + f". Limits {REPLAY_DV_TOL_V * 1e3:g} mV and {REPLAY_DOUT_TOL_S * 1e12:g} ps (`flows/sram.py`): "
-            + ("met." if not (bad := replay_problems(r)) else "**not met**: " + "; ".join(bad) + "."),
+            replay_line(r),
             f"- The truth decks' read (other cells storing the opposite): difference at SAE {r['dv_read_v']:.4f} V "
             f"(NM of the rules).",
             *([f"- With the other port's wordline of the read row at VDD through the read (its precharge on): "
