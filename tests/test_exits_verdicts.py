@@ -4,8 +4,10 @@ analysis time is never a 0.0; a tool that times out or crashes is a one-line err
 tool, the script and the log. Synthetic figures and monkeypatched stages: no study is run."""
 from __future__ import annotations
 
+import json
 import math
 import subprocess
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -221,6 +223,29 @@ def test_pins_checks_one_pin_over_among_several_and_a_check_not_run():
                                                                      "state's curve, not run"])
     assert not v["check-liberty"]["ok"] and v["chain against control"]["problems"][0].endswith("not run")
     assert "chain against control" not in sram_pins.pins_checks((), [], [])  # no pin with a chain check asked
+
+
+def test_sram_pins_report_states_the_chain_limit_and_verdict(tmp_path):
+    from wunoise.flows.sram_pins_report import write_pins_report
+
+    run = tmp_path / "run"
+    run.mkdir()
+    pd.DataFrame([{"pin": "A_CLK", "state": "idle_read", "polarity": "low", "align": 0.0, "width_ns": w,
+                   "height_v": h, "sims": 9} for w, h in ((0.88, 0.897172), (4.0, 0.713672))]).to_csv(
+        run / "curves.csv", index=False)
+    (run / "alignments.csv").write_text("\n")
+    agreements = [_agree(0.897172, 0.897172), _agree(0.713672, 0.7155)]
+    pd.DataFrame([asdict(a) for a in agreements]).to_csv(run / "agreement.csv", index=False)
+    pd.DataFrame([{"pin": "A_MEN", "change": "rise", "setup_ns": 0.1}]).to_csv(run / "setup.csv", index=False)
+    facts = {"macro": "M", "corner": "typ", "vdd": 1.2, "temperature": 25.0, "data": 1, "clk_to_dout_chain_ns": 2.5,
+             "liberty": "M.lib", "reads": {}, "opensta": "check-liberty: ok", "control_devices": 334,
+             "control_runs": 9, "control_analysis_s": 1.0, "chain_devices": 3905, "chain_runs": 3,
+             "chain_analysis_s": 2.0, "checks": sram_pins.pins_checks((), agreements, [])}
+    (run / "facts.json").write_text(json.dumps(facts))
+    text = write_pins_report(run, tmp_path / "sram_pins.md").read_text()
+    assert ("Limit (`sram/pin_truth.agreement_problem`): both finite within 1 mV (the two bisections' resolution)"
+            in text)
+    assert "**Not met**: A_CLK idle_read at 0.88 ns: chain 0.7155 V against control 0.713672 V, +1.828 mV" in text
 
 
 def test_sram_pins_command_exits_on_the_chain_check(tmp_path, capsys, monkeypatch):
