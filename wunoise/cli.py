@@ -8,6 +8,7 @@ from pathlib import Path
 from typing import Callable, NoReturn
 
 from . import report
+from .files import InputError
 from .flows.bench import run_bench, summary
 from .flows.compare_paths import compare_paths
 from .flows.compare_paths import summary as paths_summary
@@ -15,7 +16,6 @@ from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
 from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
-from .files import InputError
 from .flows.study import (StudyConfig, make_setup, merged_liberty, run_checks, run_liberty, run_playback, run_rules,
                           run_timing, run_truth)
 from .flows.verdicts import exit_status, from_dict, verdict_of
