@@ -1,6 +1,7 @@
 """The extracted view against the plain one and the kit: `wunoise extract` (extraction and LVS
 per cell, out/extracted/extraction.csv) and `wunoise views` (reports/views.md from the two
-views' study outputs: timing tables, immunity curves, rule conservatism, checks, ring periods).
+views' study outputs: timing tables, immunity curves, rule conservatism, checks, ring periods;
+its checks, both views' checks.json verdicts and the ring bound, are listed in flows/verdicts.py).
 """
 from __future__ import annotations
 
