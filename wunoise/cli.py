@@ -25,7 +25,7 @@ from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
 from .kit.stimulus import held_states
 from .kit.topology import TopologyError
 from .kit.variants import DEFAULT_POINTS, KeeperError, parse_point
-from .liberty.checks import CheckResult, check_liberty, check_mapping
+from .liberty.checks import check_liberty, check_mapping
 from .liberty.noise_playback import playback_summary, playback_verdict
 from .liberty.writer import LibertyError
 from .sim.ngspice import SimError
@@ -45,14 +45,6 @@ def _study(args: argparse.Namespace) -> int:
 def _report_corners(out: Path, names: tuple[str, ...], cells: list[str]) -> int:
     path, results = report_corners(out, names, cells)
     print(f"wrote {path}")
-    return _verdicts(results)
-
-
-def _verdicts(results: list[CheckResult]) -> int:
-    """Each check's name and verdict, then one line per failed item (flows/verdicts.py);
-    the exit status: 1 if any check failed."""
-    for r in results:
-        print(f"{r.name}: {'ok' if r.ok else 'FAILED'}")
     return exit_status(results)
 
 
@@ -86,7 +78,7 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
     sections.append(report.liberty_section(d))
     path = report.write_report(d, sections)
     print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {d / 'checks.json'}, {path}")
-    return _verdicts(from_dict(timing["verdicts"], "wunoise timing") + from_dict(verdicts, str(d / "checks.json")))
+    return exit_status(from_dict(timing["verdicts"], "wunoise timing") + from_dict(verdicts, str(d / "checks.json")))
 
 
 def _compare_paths(args: argparse.Namespace) -> int:
@@ -95,7 +87,7 @@ def _compare_paths(args: argparse.Namespace) -> int:
     stats = compare_paths(cfg)
     print(paths_summary(stats))
     print(f"wrote {cfg.corner_dir / 'compare_paths'}/thresholds.csv, shapes.csv")
-    return _verdicts([verdict_of("compare-paths", stats["problems"])])
+    return exit_status([verdict_of("compare-paths", stats["problems"])])
 
 
 def _bench(args: argparse.Namespace) -> int:
@@ -118,7 +110,7 @@ def _timing(args: argparse.Namespace) -> int:
           .to_string(index=False, float_format=lambda v: f"{v:+.3f}"))
     print(json.dumps({k: v for k, v in stats.items() if k != "verdicts"}))
     print(f"wrote {cfg.corner_dir / 'timing'}/<cell>.json, {cfg.corner_dir / 'timing_vs_shipped.csv'}")
-    return _verdicts(from_dict(stats["verdicts"], "wunoise timing"))
+    return exit_status(from_dict(stats["verdicts"], "wunoise timing"))
 
 
 def _states(args: argparse.Namespace) -> int:
@@ -183,7 +175,7 @@ def _keeper_sweep(args: argparse.Namespace) -> int:
     print(json.dumps({k: v for k, v in stats.items() if k not in ("liberty", "checks")}))
     print(f"wrote {cfg.corner_dir / 'keeper_sweep.csv'}, {cfg.corner_dir / 'keeper_sweep.md'}, "
           f"{cfg.corner_dir / 'liberty' / 'keeper'}/<point>/")
-    return _verdicts(from_dict(stats["checks"], "wunoise keeper-sweep"))
+    return exit_status(from_dict(stats["checks"], "wunoise keeper-sweep"))
 
 
 def _ro(args: argparse.Namespace) -> int:
@@ -197,7 +189,7 @@ def _ro(args: argparse.Namespace) -> int:
     stats = run_ro_study(cfg, rings, points)
     print(json.dumps({k: v for k, v in stats.items() if k != "checks"}))
     print(f"wrote {cfg.corner_dir / 'ro.csv'}, {cfg.corner_dir / 'ro.md'}")
-    return _verdicts(from_dict(stats["checks"], "wunoise ro"))
+    return exit_status(from_dict(stats["checks"], "wunoise ro"))
 
 
 def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
@@ -251,7 +243,7 @@ def _views(args: argparse.Namespace) -> int:
     figures, results = views_report(Path(args.out), Path(args.report))
     print(json.dumps(figures))
     print(f"wrote {args.report}")
-    return _verdicts(results)
+    return exit_status(results)
 
 
 def _count(low: int) -> Callable[[str], int]:
@@ -294,7 +286,7 @@ def _sram(args: argparse.Namespace) -> int:
     # the report holds every macro and corner run under --out so far (make sram runs several)
     path = write_report(finished_runs(Path(args.out)), Path(args.report))
     print(f"wrote {path} and out/sram/<macro>/<corner>/*.csv")
-    return _verdicts(results)
+    return exit_status(results)
 
 
 def _sram_pins(args: argparse.Namespace) -> int:
@@ -311,7 +303,7 @@ def _sram_pins(args: argparse.Namespace) -> int:
     print(facts["opensta"])
     if args.report:
         print(f"wrote {write_pins_report(cfg.dir, Path(args.report))}")
-    return _verdicts(from_dict(facts["checks"], str(cfg.dir / "facts.json")))
+    return exit_status(from_dict(facts["checks"], str(cfg.dir / "facts.json")))
 
 
 class Parser(argparse.ArgumentParser):

@@ -66,7 +66,7 @@ the script and the kept log (tools/opensta.run_sta, tools/yosys.yosys_map).
 from __future__ import annotations
 
 from pathlib import Path
-from typing import Callable, Iterable
+from typing import Callable, Iterable, Sequence
 
 from ..files import InputError, read_json
 from ..liberty.checks import CheckResult
@@ -107,8 +107,11 @@ def verdict_of(name: str, problems: Iterable[str], log: str = "") -> CheckResult
     return CheckResult(name, not found, found, log)
 
 
-def exit_status(results: Iterable[CheckResult], print_fn: Callable[[str], object] = print) -> int:
-    """Print failure_lines; 1 if any check failed, else 0."""
+def exit_status(results: Sequence[CheckResult], print_fn: Callable[[str], object] = print) -> int:
+    """A command's end: each check's name and verdict, then failure_lines; 1 if any check
+    failed, else 0."""
+    for r in results:
+        print_fn(f"{r.name}: {'ok' if r.ok else 'FAILED'}")
     lines = failure_lines(results)
     for line in lines:
         print_fn(line)
