@@ -1,14 +1,14 @@
 """reports/sram_pins.md: noise_immunity on a macro's own pins, from out/sram_pins/<macro>/<corner>/."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from ..files import replace_atomically
+from ..files import read_json, replace_atomically
 from ..report import md_table, save_figure
+from ..sram.pin_truth import CHAIN_TOL_V
 from ..sram.pins import STATES
 
 
@@ -38,7 +38,7 @@ def curve_figure(curves: pd.DataFrame, title: str, path: Path) -> Path:
 
 
 def write_pins_report(run_dir: Path, path: Path) -> Path:
-    facts = json.loads((run_dir / "facts.json").read_text())
+    facts = read_json(run_dir / "facts.json")
     curves = pd.read_csv(run_dir / "curves.csv")
     sweep = pd.read_csv(run_dir / "alignments.csv") if (run_dir / "alignments.csv").stat().st_size > 1 else None
     agree = pd.read_csv(run_dir / "agreement.csv") if (run_dir / "agreement.csv").stat().st_size > 1 else None
@@ -85,6 +85,12 @@ def write_pins_report(run_dir: Path, path: Path) -> Path:
                   "access_bracket: the chain's wordline events change between h - 1 mV and h.", "",
                   md_table(a[["pin", "state", "align", "width_ns", "control_v", "chain_v", "diff_mv", "wrong_out",
                               "cell_flip", "access", "access_bracket", "sims"]]), ""]
+    if "checks" in facts and "chain against control" in facts["checks"]:
+        v = facts["checks"]["chain against control"]
+        lines += [f"Limit (`sram/pin_truth.agreement_problem`): both finite within {CHAIN_TOL_V * 1e3:g} mV (the "
+                  "two bisections' resolution), both immune, or the chain immune with its access changing in the "
+                  "control deck's bracket. " + ("Met." if v["ok"] else "**Not met**: " + "; ".join(v["problems"])
+                                                 + "."), ""]
     lines += ["## Liberty", "",
               f"`{Path(facts['liberty']).name}`: the shipped header's units and the pins' directions, our "
               "noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: "

@@ -1,17 +1,17 @@
 """reports/sram.md: the bitline pass per macro and corner, from out/sram/<macro>/<corner>/."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from ..files import replace_atomically
+from ..files import InputError, read_json, replace_atomically
 from ..noise.rules import RULE_TITLES
 from ..report import md_table, save_figure
 from ..sram.rules import RULES
 from ..sram.truth import SOURCES
+from .sram import REPLAY_DOUT_TOL_S, REPLAY_DV_TOL_V, replay_problems
 
 TITLES = {**RULE_TITLES, "keeper_nm_precharge": "Keeper-aware, precharge as keeper"}
 
@@ -118,8 +118,21 @@ def facts_lines(facts: dict) -> list[str]:
     return out
 
 
+def replay_line(r: dict) -> str:
+    """The replay check's figures (flows/sram.replay_check) and its verdict against the limits."""
+    bad = replay_problems(r)
+    dout = ("no data output crossing in the replay (its output starts at the value read, which is checked)"
+            if np.isnan(r["replay_dout_s"]) else f"data output crossing {r['dout_error_s'] * 1e12:+.1f} ps from the "
+                                                  "chain's")
+    return (f"- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE "
+            f"{r['replay_dv_sae_v']:.4f} V against the chain's {r['chain_dv_sae_v']:.4f} V "
+            f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); {dout}. Limits {REPLAY_DV_TOL_V * 1e3:g} mV and "
+            f"{REPLAY_DOUT_TOL_S * 1e12:g} ps (`flows/sram.py`): "
+            + ("met." if not bad else "**not met**: " + "; ".join(bad) + "."))
+
+
 def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
-    facts = json.loads((d / "facts.json").read_text())
+    facts = _facts(d)
     name = f"{facts['macro']} ({facts['corner']}, {facts['vdd']:g} V, {facts['temperature']:g} C)"
     if not facts.get("truth", True):
         return "\n".join([f"## {name}", "", *facts_lines(facts), "",
@@ -143,10 +156,7 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
             *([f"- The idle port's PRE_N in the chain's read: at most {t['idle_pre_n_max_v'] * 1e3:.1f} mV (its "
                f"precharge on throughout; the column deck holds it at 0 V)."] if t.get("idle_pre_n_max_v") is not None
               else []),
-            f"- Replay check (every read-column cell storing 1, as in the chain): bitline difference at SAE "
-            f"{r['replay_dv_sae_v']:.4f} V against the chain's {r['chain_dv_sae_v']:.4f} V "
-            f"(**{r['dv_error_v'] * 1e3:+.1f} mV**); data output crossing {r['dout_error_s'] * 1e12:+.1f} ps "
-            f"from the chain's.",
+            replay_line(r),
             f"- The truth decks' read (other cells storing the opposite): difference at SAE {r['dv_read_v']:.4f} V "
             f"(NM of the rules).",
             *([f"- With the other port's wordline of the read row at VDD through the read (its precharge on): "
@@ -203,12 +213,19 @@ def macro_section(d: Path, figure_dir: Path, rel_to: Path) -> str:
 CORNER_ORDER = ("typ", "slow", "fast")
 
 
+def _facts(d: Path) -> dict:
+    facts = read_json(d / "facts.json")
+    if not isinstance(facts, dict) or "facts" not in facts or "macro" not in facts:
+        raise InputError(f"{d / 'facts.json'}: not a run's facts (no macro, no facts)")
+    return facts
+
+
 def finished_runs(out: Path) -> list[Path]:
     """Every macro and corner with results under out/sram/, fewer rows first, typ first."""
     runs = [f.parent for f in (out / "sram").glob("*/*/facts.json")]
 
     def key(d: Path) -> tuple:
-        facts = json.loads((d / "facts.json").read_text())
+        facts = _facts(d)
         return facts["facts"]["rows"], d.parent.name, CORNER_ORDER.index(d.name)
 
     return sorted(runs, key=key)
