@@ -79,8 +79,10 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
   for the rules (`devices.py`), the three screening rules and their scores (`rules.py`).
 - `wunoise/timing/`: header conventions and arc plans (`conventions.py`, with each cell's table grid), NLDM delay arcs (`arcs.py`),
   constraints (`constraints.py`), pin capacitance (`capacitance.py`), whole-cell characterisation
-  (`characterise.py`), comparison with the kit (`compare.py`), arc playback (`arc_playback.py`),
-  whole timed paths (`paths.py`), ring oscillators (`ring.py`).
+  (`characterise.py`), comparison with the kit (`compare.py`), the kit-table gate (`accuracy.py`:
+  every table's median error against the kit's at its corner, 25 % plain and 10 % extracted; what
+  misses is left out of the library, named in `liberty/left_out.csv`, and the study fails), arc
+  playback (`arc_playback.py`), whole timed paths (`paths.py`), ring oscillators (`ring.py`).
 - `wunoise/liberty/`: the writer (`writer.py`), the checks of what it wrote (`checks.py`), what a
   noise table may hold (`noise_limits.py`: finite, positive, at most VDD, non-increasing in width;
   checked on every table written or read), noise-table playback (`noise_playback.py`), planted
@@ -94,7 +96,8 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
   and netgen (`netgen.py`) runs; the
   Makefile's standard-library scripts: the prerequisite check (`prereq.py`) and `UNMET.md`'s rows
   and release guard (`unmet.py`).
-- `wunoise/flows/`: the orchestrators: the study (`study.py`), keeper sweep (`keeper.py`), ring
+- `wunoise/flows/`: the orchestrators: what each command checks and how a check reaches its exit
+  status (`verdicts.py`: its docstring is the inventory of every command's checks and limits), the study (`study.py`), keeper sweep (`keeper.py`), ring
   oscillators (`ro.py`), corners (`corners.py`), the two views compared (`views.py`), the bench (`bench.py`), the held start against the
   reference path (`compare_paths.py`), the SRAM passes (`sram.py`, `sram_report.py`; a macro's pins: `sram_pins.py`,
   `sram_pins_report.py`), and the folder lock
@@ -104,7 +107,8 @@ point one way: kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ im
 - `wunoise/cli.py` (the `wunoise` command: every error one line, `wunoise: error: ...`, exit 2),
   `wunoise/report.py` (out/report.md and its figures), and two leaves everything may use:
   `wunoise/messages.py` (one-line warnings) and `wunoise/files.py` (result files replaced whole
-  through a temporary name unique to the writer).
+  through a temporary name unique to the writer; CSV and JSON inputs read checked, a missing or
+  garbled one an error naming the file).
 
 ## What the study does
 
