@@ -77,9 +77,11 @@ same clock dependence moves RESET_B->Q cell_fall at 2.5 ns slew from 0.66 ns (CL
 (CLK high; kit 0.80 ns), which is why both levels are characterised.
 
 ## Constraints (absolute error, ns)
-Medians are 1-18 ps for D, SCD, RESET_B and SET_B on every cell; lgcp_1 GATE is 20-46 ps
-(not yet explained: two of its four tables are judged by the stay criterion, GCLK within 10 %
-VDD, which no push-out setting changes). The larger ones we measured:
+Medians are 1-18 ps for D, SCD, RESET_B and SET_B on every cell; lgcp_1 GATE is 20-46 ps, a
+difference of criterion measured in reports/constraints_vs_kit.md: the kit's values are reproduced
+(medians 3.5-8.8 ps) by judging the clock gate's latch output int_GATE instead of GCLK where GCLK
+must stay, and a 20 % GCLK push-out; no GCLK stay limit (5-50 % VDD) or load moves its holds.
+The larger ones we measured:
 - Criterion: at a 20 % instead of our 10 % push-out our values move onto the kit's
   (dlhq_1 setup_falling rise, D 18.6 ps / GATE 2.5 ns: 0.273 ns at 10 %, 0.157 at 20 %, kit
   0.138; dfrbp_2 hold_rising rise, 2.5 ns / 18.6 ps: -0.263 at 10 %, -0.349 at 20 %, kit -0.336).
