@@ -1,6 +1,6 @@
 #!/bin/sh
-# Every bisection of reports/constraints_vs_kit.md, into OUT/constraints_vs_kit.csv (about 4 300
-# ngspice runs, ~70 min on one core from an empty cache; seconds from a warm one).
+# Every bisection of reports/constraints_vs_kit.md, into OUT/constraints_vs_kit.csv (about 3 900
+# ngspice runs, under an hour on one core from an empty cache; 16 s from a warm one).
 #   PDK=ihp-sg13g2 CORE=7 sh tests/cases/constraints_vs_kit/run_all.sh /work/wt/i25-cons-out
 set -e
 OUT=${1:?out folder}

@@ -14,8 +14,8 @@ the measuring process only (nothing in `wunoise/` was changed).
   `OUT/constraints_vs_kit.csv` and `OUT/constraints_vs_kit_probe.csv`;
   `summarise.py OUT/constraints_vs_kit.csv` prints the tables of the appendix.
   Here: `PDK=ihp-sg13g2 CORE=7 sh tests/cases/constraints_vs_kit/run_all.sh /work/wt/i25-cons-out`.
-- About 3 900 ngspice runs in all (0.2-1 s each, one job on one core); from a warm cache the
-  whole script replays in under a minute.
+- About 3 900 ngspice runs in all (0.2-1 s each, one job on one core, under an hour); from the
+  warm cache the whole script replays in 16 s and reprints the appendix unchanged.
 - The product's own tables (the "product" column) are from `wunoise timing --cells
   sg13g2_lgcp_1` (typ, plain) in the same out folder; our `base` variant reproduces them point
   for point (e.g. hold rise 00: -0.0528 ns against the JSON's -0.053).
