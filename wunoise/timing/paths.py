@@ -13,7 +13,7 @@ from pathlib import Path
 from ..kit.netlist import Subckt
 from ..sim.decks import Setup, pwl, render
 from ..sim.ngspice import Sim
-from ..tools.opensta import run_sta
+from ..tools.opensta import problem_lines, run_sta
 
 SUPPLY_PINS = ("VDD", "VSS")
 
@@ -136,47 +136,72 @@ def path_sim(setup: Setup, netlist: Netlist, stim: Stimulus, tstop_s: float,
     return Sim(name, deck, (), optional=tuple(measures))
 
 
+@dataclass(frozen=True)
+class StaArrivals:
+    """What OpenSTA reported on one path: arrivals (ns, library time units) per endpoint edge
+    it timed, the through pin's arrival per edge, and its log's warning and error lines."""
+    arrival_ns: dict[str, float] = field(hash=False)  # rise / fall -> arrival at the endpoint
+    launch_ns: dict[str, float] = field(hash=False)  # rise / fall -> arrival at the through pin
+    problems: tuple[str, ...]
+    log_path: Path
+
+
 def sta_arrivals(netlist_path: Path, top: str, libs: list[Path], clock: str, through: str, to: str,
-                 slew_ns: float, period_ns: float, workdir: Path) -> dict[str, float]:
-    """Data arrival (ns, library time units) at `to` for a rising and a falling endpoint, on
-    the path through `through`, with the clock propagated from `clock`."""
+                 slew_ns: float, period_ns: float, workdir: Path) -> StaArrivals:
+    """Data arrival at `to` for a rising and a falling endpoint, on the path through `through`,
+    with the clock propagated from `clock`. An edge OpenSTA did not time is absent."""
     log = run_sta("path_arrival.tcl", {
         "WUNOISE_LIBS": "\n".join(str(Path(p).resolve()) for p in libs),
         "WUNOISE_NETLIST": str(Path(netlist_path).resolve()), "WUNOISE_TOP": top,
         "WUNOISE_CLOCK": clock, "WUNOISE_THROUGH": through, "WUNOISE_TO": to,
         "WUNOISE_SLEW": f"{slew_ns:g}", "WUNOISE_PERIOD": f"{period_ns:g}"})
-    (workdir / f"{top}.path.log").write_text(log)
-    found = dict(re.findall(r"wunoise: arrival (rise|fall) ([-0-9.eE+]+)", log))
-    if set(found) != {"rise", "fall"}:
-        raise RuntimeError(f"OpenSTA gave no arrival at {to} through {through} (log {workdir}/{top}.path.log)")
-    return {k: float(v) for k, v in found.items()}
+    workdir.mkdir(parents=True, exist_ok=True)
+    log_path = workdir / f"{top}.path.log"
+    log_path.write_text(log)
+    found = {k: dict(re.findall(rf"wunoise: {k} (rise|fall) ([-0-9.eE+]+)", log)) for k in ("arrival", "launch")}
+    return StaArrivals({e: float(v) for e, v in found["arrival"].items()},
+                       {e: float(v) for e, v in found["launch"].items()}, problem_lines(log), log_path)
 
 
 @dataclass(frozen=True)
 class PathCheck:
     edge: str  # endpoint edge: rise or fall
-    sta_ns: float
-    spice_ns: float
+    sta_ns: float | None  # None: OpenSTA gave no arrival for this edge
+    spice_ns: float | None  # None: the endpoint never switched this way in ngspice
     cycles: int  # clock cycles in which the endpoint switched this way
+    launch_ns: float | None = None  # OpenSTA's arrival at the through pin
 
     @property
-    def err_pct(self) -> float:
+    def err_pct(self) -> float | None:
+        if self.sta_ns is None or self.spice_ns is None:
+            return None
         return 100.0 * (self.sta_ns - self.spice_ns) / self.spice_ns
+
+
+T0_S = 2e-9  # the first rising clock edge of a path run
+
+
+def toggling(period_ns: float, cycles: int) -> list[tuple[float, int]]:
+    """A data input that starts low and changes in the middle of every low clock phase, so a
+    launching latch or flop takes a new value, alternately 1 and 0, at each rising edge."""
+    period = period_ns * 1e-9
+    return [(0.0, 0)] + [(T0_S + (k + 0.75) * period, (k + 1) % 2) for k in range(cycles - 1)]
 
 
 def clocked_path(setup: Setup, netlist_path: Path, libs: list[Path], clock: str, through: str, to: str,
                  levels: dict[str, object], workdir: Path, sim_runner, slew_ns: float = 0.0966,
-                 period_ns: float = 4.0, cycles: int = 8) -> list[PathCheck]:
+                 period_ns: float = 4.0, cycles: int = 8) -> tuple[StaArrivals, list[PathCheck]]:
     """OpenSTA's arrival at `to` (through `through`) against ngspice on the whole netlist.
 
-    The clock runs `cycles` periods from 2 ns; in every cycle where the endpoint switches
+    The clock runs `cycles` periods from T0_S; in every cycle where the endpoint switches
     within half a period of the rising edge, the clock-50 % to endpoint-50 % delay is measured
-    and compared with OpenSTA's arrival for that endpoint edge (launch at the same edge).
+    and compared with OpenSTA's arrival for that endpoint edge (launch at the same edge). Both
+    edges are returned, with None where OpenSTA gave no arrival or the endpoint never switched.
     """
     netlist = read_verilog(netlist_path)
     top = netlist.top
     sta = sta_arrivals(netlist_path, top, libs, clock, through, to, slew_ns, period_ns, workdir)
-    period, t0 = period_ns * 1e-9, 2e-9
+    period, t0 = period_ns * 1e-9, T0_S
     wave = [(0.0, 0)] + [x for k in range(cycles) for x in ((t0 + k * period, 1), (t0 + (k + 0.5) * period, 0))]
     stim = Stimulus({**levels, clock: wave}, slew_ns * 1e-9)
     node = spice_node(to_net(netlist, to))
@@ -189,12 +214,16 @@ def clocked_path(setup: Setup, netlist_path: Path, libs: list[Path], clock: str,
         meas[f"pre{k}"] = f"FIND v({node}) AT={t - period / 8:.4e}"
         meas[f"post{k}"] = f"FIND v({node}) AT={t + 0.45 * period:.4e}"
     m = sim_runner.run(path_sim(setup, netlist, stim, t0 + cycles * period, meas, f"{top}-path"))
+    lost = [k for k in meas if not k.startswith("d") and k not in m]
+    if lost:  # a level read inside the run: missing only when the run itself failed
+        raise RuntimeError(f"{top}-path: ngspice gave no {', '.join(lost)} on {node}")
     found: dict[str, list[float]] = {"rise": [], "fall": []}
     for k in range(cycles):
         pre, post = m[f"pre{k}"] > half, m[f"post{k}"] > half
         if pre != post and f"d{k}" in m:
             found["rise" if post else "fall"].append(m[f"d{k}"] * 1e9)
-    return [PathCheck(e, sta[e], sum(v) / len(v), len(v)) for e, v in found.items() if v]
+    return sta, [PathCheck(e, sta.arrival_ns.get(e), sum(v) / len(v) if v else None, len(v), sta.launch_ns.get(e))
+                 for e, v in found.items()]
 
 
 def to_net(netlist: Netlist, pin_path: str) -> str:

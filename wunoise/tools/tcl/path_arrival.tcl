@@ -17,6 +17,12 @@ foreach edge {rise fall} {
     # a path end's last point is the endpoint pin; its arrival is the data arrival time
     set last [lindex [get_property $p points] end]
     puts "wunoise: arrival $edge [get_property $last arrival]"
+    # the through pin's own arrival: the launch's share (clock network and clock-to-Q)
+    foreach pt [get_property $p points] {
+      if {[get_full_name [get_property $pt pin]] eq $::env(WUNOISE_THROUGH)} {
+        puts "wunoise: launch $edge [get_property $pt arrival]"
+      }
+    }
   }
   report_checks -path_delay max -through [get_pins $::env(WUNOISE_THROUGH)] \
     -${edge}_to [get_pins $::env(WUNOISE_TO)] -fields {slew cap input_pins} -digits 4
