@@ -244,6 +244,9 @@ def liberty_section(out: Path) -> str:
              "| check | verdict | problems |", "|---|---|---|"]
     for name, v in verdicts.items():
         lines.append(f"| {name} | {'ok' if v['ok'] else 'FAILED'} | {'; '.join(v['problems'][:5])} |")
+    for name, v in verdicts.items():  # a check's own figures (the timed paths')
+        if v.get("detail"):
+            lines += ["", f"{name}:", "", *(f"- {line}" for line in v["detail"])]
     arcs = pd.read_csv(out / "arc_playback.csv")
     values = arcs[arcs.table != "timing_sense"]
     worst = values.groupby(["cell", "arc"]).err_pct.apply(lambda e: e.abs().max()).round(2).reset_index()

@@ -20,7 +20,7 @@ from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
 from ..kit.stimulus import HeldState, beyond_states, held_states, input_pins, t_glitch_for
-from ..liberty import checks, noise_playback
+from ..liberty import checks, noise_playback, timed_paths
 from ..liberty.writer import library_context, noise_sources, noise_tables, write_libraries
 from ..noise import bisection, glitch, grid, rules, sampling
 from ..noise.devices import sweep_rows, sweep_state
@@ -320,7 +320,8 @@ LATCH_DESIGN = REPO / "tests" / "cases" / "latch_design.v"  # two dlhq_1 latches
 def run_checks(cfg: StudyConfig) -> dict:
     """The checks of what this study wrote: OpenSTA reads every Liberty clean; Yosys maps the
     ring design with it and OpenSTA times the result; the noise tables and the delay arcs play
-    back in ngspice (playback.csv, arc_playback.csv). Returns the verdicts (checks.json)."""
+    back in ngspice (playback.csv, arc_playback.csv); whole timed paths against ngspice
+    (timed_paths.csv). Returns the verdicts (checks.json)."""
 
     setup = make_setup(cfg)
     cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
@@ -338,19 +339,32 @@ def run_checks(cfg: StudyConfig) -> dict:
     (cfg.corner_dir / "playback.md").write_text(noise_playback.playback_summary(playback, lib))
     with make_engine(cfg, setup) as engine:
         arcs = arc_playback.arc_playback(lib, setup, cells, engine)
+        timed, _ = run_timed_paths(cfg, setup, engine)
     write_csv(arcs, cfg.corner_dir / "arc_playback.csv")
     bad = arc_playback.failures(arcs)
     results.append(checks.CheckResult("arc playback", bad.empty,
                                       tuple(f"{r.cell} {r.arc} {r.table}" for r in bad.itertuples()),
                                       f"worst |error| {arcs.err_pct.abs().max():.2f} % over "
                                       f"{arcs.err_pct.notna().sum()} points"))
+    results.append(timed)
     verdicts = {r.name: {"ok": r.ok, "problems": list(r.problems)} for r in results}
+    verdicts[timed.name]["detail"] = timed.log.splitlines()  # each path's figures, or why there is none
     (cfg.corner_dir / "checks.json").write_text(json.dumps(verdicts, indent=1))
     return verdicts
 
 
 # Cells the ring design's latch and flop map to when they are in our library.
 MAPPED_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
+
+
+def run_timed_paths(cfg: StudyConfig, setup: Setup, engine: Engine) -> tuple[checks.CheckResult, pd.DataFrame]:
+    """The whole timed paths of the study's cells (liberty/timed_paths.py) with its merged
+    Liberty: the verdict and its rows, written to timed_paths.csv."""
+    cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
+    result, df = timed_paths.check_timed_paths(setup, merged_liberty(cfg), cells, cfg.corner_dir / "timed_paths",
+                                               engine)
+    write_csv(df, cfg.corner_dir / "timed_paths.csv")
+    return result, df
 
 
 # --- screening rules (issue 3) ------------------------------------------------------------
