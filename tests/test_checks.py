@@ -11,7 +11,7 @@ import pytest
 from wunoise.flows.study import curves_frame
 from wunoise.kit.pdk import DEFAULT_CELLS
 from wunoise.kit.stimulus import held_states
-from wunoise.liberty import checks, noise_playback
+from wunoise.liberty import checks, noise_playback, timed_paths
 from wunoise.liberty.writer import LibraryContext, library_name, noise_tables, write_libraries
 from wunoise.noise.bisection import curve
 from wunoise.tools import yosys
@@ -157,3 +157,62 @@ def test_playback_fails_on_a_table_8_percent_high(setup, engine, dlhq_lib, tmp_p
     verdict = noise_playback.playback_verdict(df)
     assert not verdict.ok
     assert pd.Series([float(p.split("(flips, ")[1].split(" %")[0]) for p in verdict.problems]).min() > 5
+
+
+# --- whole timed paths: the verdict on figures given here ---------------------------------------
+
+def _path_rows(errs: dict[tuple[str, str], float], problems: dict[tuple[str, str], str] | None = None) -> pd.DataFrame:
+    """Rows as timed_paths.run_path writes them, ngspice 0.3 ns and OpenSTA off by err %."""
+    rows = []
+    for (path, edge), err in errs.items():
+        problem = (problems or {}).get((path, edge), "")
+        rows.append({"path": path, "edge": edge, "sta_ns": 0.3 * (1 + err / 100), "launch_ns": 0.2, "spice_ns": 0.3,
+                     "cycles": 2, "err_pct": err, "problem": problem})
+    return pd.DataFrame(rows, columns=timed_paths.COLUMNS)
+
+
+@pytest.mark.parametrize("err", [timed_paths.PATH_TOL_PCT + 0.01, -timed_paths.PATH_TOL_PCT - 0.01])
+def test_paths_verdict_fails_on_one_path_just_past_the_limit(err):
+    df = _path_rows({("latch", "rise"): 1.0, ("latch", "fall"): err, ("flop", "rise"): -9.99, ("flop", "fall"): 9.99})
+    result = timed_paths.paths_verdict(df)
+    assert not result.ok and len(result.problems) == 1
+    assert result.problems[0].startswith("latch fall:") and f"{err:+.2f} %" in result.problems[0]
+
+
+def test_paths_verdict_passes_just_inside_on_both_sides():
+    tol = timed_paths.PATH_TOL_PCT
+    result = timed_paths.paths_verdict(_path_rows({("latch", "rise"): tol - 0.01, ("latch", "fall"): -tol + 0.01}))
+    assert result.ok and result.problems == ()
+
+
+def test_paths_verdict_fails_on_a_path_it_could_not_judge():
+    """A row with a problem fails whatever its figures, the problem named once per path."""
+    problem = "latch: no netlist file nope.v"
+    df = _path_rows({("latch", "rise"): 0.0, ("latch", "fall"): 0.0, ("flop", "rise"): 0.0},
+                    {("latch", "rise"): problem, ("latch", "fall"): problem})
+    result = timed_paths.paths_verdict(df)
+    assert not result.ok and result.problems == (problem,)
+    assert not timed_paths.paths_verdict(df.iloc[:0]).ok  # no row at all: nothing was run
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_path_lines_name_the_worst_by_magnitude_in_either_order(order):
+    """The worst |error| is the -6 % path, not the greatest signed error (+2 %), whichever row
+    comes first."""
+    errs = list({("a", "rise"): 2.0, ("b", "fall"): -6.0, ("c", "rise"): 0.5}.items())[::order]
+    lines = timed_paths.path_lines(_path_rows(dict(errs)))
+    assert lines[-1] == "worst |error| 6.00 % (b fall) of 3 path edges"
+    assert "a rise: OpenSTA 0.3060 ns, ngspice 0.3000 ns (2 cycles), +2.00 %" in lines
+
+
+def test_timed_paths_of_a_study_without_their_cells_say_so(setup, tmp_path):
+    result, df = timed_paths.check_timed_paths(setup, tmp_path / "unused.lib", ("sg13g2_lgcp_1",), tmp_path, None)
+    assert result.ok and df.empty
+    assert result.log == "no timed path: the study has none of sg13g2_dlhq_1, sg13g2_dfrbp_2"
+    assert [p.cell for p in timed_paths.paths_for(("sg13g2_dfrbp_2", "sg13g2_lgcp_1"))] == ["sg13g2_dfrbp_2"]
+
+
+def test_timed_paths_name_a_missing_liberty(setup, tmp_path):
+    result, _ = timed_paths.check_timed_paths(setup, tmp_path / "nope.lib", ("sg13g2_dlhq_1",), tmp_path, None)
+    assert not result.ok and len(result.problems) == 1
+    assert result.problems[0].startswith("sg13g2_dlhq_1 GATE->Q") and "nope.lib" in result.problems[0]

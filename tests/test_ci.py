@@ -14,6 +14,7 @@ from __future__ import annotations
 import json
 import os
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import pandas as pd
@@ -22,19 +23,21 @@ import pytest
 from conftest import CASES
 
 from wunoise.flows.study import (IN_RAIL, StudyConfig, all_states, make_engine, make_setup, merged_liberty,
-                                  run_liberty, run_rules, run_timing, run_truth)
+                                  run_liberty, run_rules, run_timed_paths, run_timing, run_truth)
 from wunoise.kit.pdk import CORNERS
 from wunoise.kit.stimulus import beyond_states, held_states
-from wunoise.liberty import checks, faults, noise_playback
+from wunoise.liberty import checks, faults, noise_playback, timed_paths
 from wunoise.noise import rules
 from wunoise.noise.bisection import TOL_V
 from wunoise.noise.devices import sweep_state
 from wunoise.timing import arc_playback, paths
 
+from faults import clock_to_q as cq_faults  # tests/faults: deliberately wrong copies
+
 CI_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
 CI_SHAPES = 200
 PLAYBACK_RANDOM = 2  # seeded random widths per cell besides the grid's geometric midpoints
-PATH_TOL_PCT = 10.0  # issue 5: a whole timed path against a direct ngspice run
+PATH_TOL_PCT = timed_paths.PATH_TOL_PCT  # a whole timed path against a direct ngspice run
 CLK_TO_Q_MEDIAN_TOL_PCT = 25.0  # issue 5: clock-to-Q against the shipped tables, median
 
 
@@ -183,11 +186,12 @@ def test_whole_path_through_the_mapped_design(ci):
     flop = next(i.name for i in netlist.instances if i.cell == "sg13g2_dfrbp_2")
     kit_rest = next((ci.cfg.out / "mapping").glob("*_without_wunoise_cells.lib"))
     levels = {"rst_n": [(0.0, 0), (1e-9, 1)], "en": 1, "scan_en": 0, "scan_in": 0}
-    (result,) = ci.engine.map(lambda _, sim: paths.clocked_path(
+    ((sta, result),) = ci.engine.map(lambda _, sim: paths.clocked_path(
         ci.setup, mapped, [kit_rest, ci.lib], "clk", f"{flop}/Q", "u_scan/D", levels, ci.cfg.out / "mapping", sim),
         [0], "path")
-    record(ci, "whole_path", [(c.edge, round(c.sta_ns, 4), round(c.spice_ns, 4), round(c.err_pct, 2)) for c in result])
-    assert result and all(abs(c.err_pct) <= PATH_TOL_PCT for c in result)
+    record(ci, "whole_path", [(c.edge, c.sta_ns, c.spice_ns, c.err_pct) for c in result])
+    assert sta.problems == () and {c.edge for c in result} == {"rise", "fall"}
+    assert all(c.err_pct is not None and abs(c.err_pct) <= PATH_TOL_PCT for c in result)
 
 
 # --- 4. planted faults -----------------------------------------------------------------------
@@ -384,3 +388,89 @@ def test_fault_table_raised_is_caught_by_playback_and_the_fourth_rule(ci, tmp_pa
     record(ci, "fault_table_raised_rule", {"missed": len(m), "worst_over_pct": round(float(over.max()), 2)})
     beyond = m[over > noise_playback.PLAYBACK_TOL_PCT]
     assert len(beyond) and set(zip(beyond.cell, beyond.pin)) == {(cell, pin)}
+
+
+# --- 6. issue 25: whole timed paths -------------------------------------------------------------
+
+FAULTS = Path(__file__).parent / "faults"
+LAUNCH_PIN = {"sg13g2_dlhq_1": "GATE", "sg13g2_dfrbp_2": "CLK"}
+
+
+@pytest.fixture(scope="module")
+def timed(ci):
+    """The study's timed-path check on CI's Liberty: two designs, one ngspice run each."""
+    return run_timed_paths(ci.cfg, ci.setup, ci.engine)
+
+
+def test_timed_paths_within_tolerance(ci, timed):
+    """A latch launched by GATE and a flop launched by CLK, each through four of the kit's
+    inverters, rise and fall: OpenSTA with our Liberty against ngspice at transistor level. The
+    kit's own Liberty for the same cells is timed against the same runs, for comparison."""
+    result, df = timed
+    kit = timed_paths.timed_paths(ci.setup, [ci.setup.kit.liberty(ci.setup.corner)], timed_paths.PATHS,
+                                  ci.cfg.out / "timed_paths_kit", ci.engine)
+    record(ci, "timed_paths", {f"{r.path} {r.edge}": {"sta_ns": r.sta_ns, "spice_ns": r.spice_ns,
+                                                      "err_pct": round(r.err_pct, 2), "kit_sta_ns": k.sta_ns,
+                                                      "kit_err_pct": round(k.err_pct, 2)}
+                               for r, k in zip(df.itertuples(), kit.itertuples())})
+    assert result.ok, result.summary()
+    assert list(zip(df.path, df.edge)) == [(p.name, e) for p in timed_paths.PATHS for e in timed_paths.EDGES]
+    assert (df.problem == "").all() and (df.cycles >= 1).all() and df.err_pct.abs().max() <= PATH_TOL_PCT
+    assert (kit.problem == "").all() and list(kit.spice_ns) == list(df.spice_ns)  # the same ngspice runs
+    assert ((df.launch_ns > 0) & (df.launch_ns < df.sta_ns)).all()
+    assert (ci.cfg.corner_dir / "timed_paths.csv").is_file()
+
+
+PATH_FAULTS = [  # (path, endpoint edge, the launch arc's table scaled, target error %, caught)
+    (0, "rise", "cell_rise", PATH_TOL_PCT + 0.2, True),
+    (0, "rise", "cell_rise", PATH_TOL_PCT - 0.5, False),
+    (1, "fall", "cell_fall", -(PATH_TOL_PCT + 0.2), True),
+    (1, "fall", "cell_fall", -(PATH_TOL_PCT - 0.5), False),
+]
+
+
+@pytest.mark.parametrize("k, edge, table, target, caught", PATH_FAULTS)
+def test_fault_clock_to_q_table_moves_one_path(ci, timed, tmp_path, k, edge, table, target, caught):
+    """One clock-to-Q table of one launch arc scaled so that one path edge's arrival moves to
+    `target` % from ngspice, the factor from the good run's own figures: the arrival is
+    sta + (f - 1) * the arc's share (the through pin's arrival: a port drives the launching
+    clock pin straight). Past the limit the check fails naming that path edge alone; just
+    inside it passes; the other three edges do not move."""
+    _, good = timed
+    path = timed_paths.PATHS[k]
+    row = good[(good.path == path.name) & (good.edge == edge)].iloc[0]
+    factor = 1 + ((1 + target / 100) * row.spice_ns - row.sta_ns) / row.launch_ns
+    bad = cq_faults.scale_delay_table(ci.lib, tmp_path / "scaled.lib", path.cell, "Q", LAUNCH_PIN[path.cell],
+                                      "rising_edge", table, factor)
+    result, df = timed_paths.check_timed_paths(ci.setup, bad, CI_CELLS, tmp_path / "paths", ci.engine)
+    hit = (df.path == path.name) & (df.edge == edge)
+    record(ci, f"fault_timed_path_{path.cell}_{edge}_{target:+g}",
+           {"factor": round(factor, 4), "err_pct": round(df[hit].err_pct.iloc[0], 3), "ok": result.ok})
+    assert abs(df[hit].err_pct.iloc[0] - target) < 0.05  # the arrival moved where the figures said
+    assert (df[~hit].err_pct - good[~hit].err_pct).abs().max() < 1e-6
+    if caught:
+        assert not result.ok and len(result.problems) == 1, result.summary()
+        assert result.problems[0].startswith(f"{path.name} {edge}:")
+    else:
+        assert result.ok, result.summary()
+
+
+def test_timed_paths_fail_on_missing_or_garbled_input(ci, timed, tmp_path):
+    """No netlist file, a Liberty cut short, a path OpenSTA does not time, a design whose
+    endpoint never switches: each fails, with one-line problems naming the path and the cause."""
+    latch = timed_paths.PATHS[0]
+    cases = {
+        "no netlist": (ci.lib, replace(latch, design=tmp_path / "nope.v"), f"no netlist file {tmp_path / 'nope.v'}"),
+        "cut short": (cq_faults.cut_short(ci.lib, tmp_path / "short.lib"), latch, "short.lib line"),
+        "not timed": (ci.lib, replace(latch, through="capture/Q"), "OpenSTA gave no arrival at capture/D"),
+        "stuck": (ci.lib, replace(latch, design=FAULTS / "path_dlhq_stuck.v", top="path_dlhq_stuck"),
+                  "the endpoint capture/D never rose in ngspice"),
+    }
+    seen = {}
+    for name, (lib, path, text) in cases.items():
+        result, _ = timed_paths.check_timed_paths(ci.setup, lib, CI_CELLS, tmp_path / name, ci.engine, [path])
+        seen[name] = list(result.problems)
+        assert not result.ok and result.problems
+        assert all("\n" not in p and p.startswith(latch.name) for p in result.problems), result.summary()
+        assert any(text in p for p in result.problems), result.summary()
+    record(ci, "timed_paths_bad_input", seen)
