@@ -190,8 +190,13 @@ def test_whole_path_through_the_mapped_design(ci):
         ci.setup, mapped, [kit_rest, ci.lib], "clk", f"{flop}/Q", "u_scan/D", levels, ci.cfg.out / "mapping", sim),
         [0], "path")
     record(ci, "whole_path", [(c.edge, c.sta_ns, c.spice_ns, c.err_pct) for c in result])
-    assert sta.problems == () and {c.edge for c in result} == {"rise", "fall"}
-    assert all(c.err_pct is not None and abs(c.err_pct) <= PATH_TOL_PCT for c in result)
+    assert sta.problems == () and [c.edge for c in result] == ["rise", "fall"]
+    # OpenSTA times both edges, but the ring's logic raises u_scan/D only when its latch opens
+    # (D = ~(r_flop | l_latch), and l_latch is high whenever r_flop falls): ngspice sees the fall
+    # alone through the flop's Q. The rise is judged on the timed paths below.
+    rise, fall = result
+    assert rise.sta_ns is not None and rise.spice_ns is None
+    assert fall.cycles >= 1 and abs(fall.err_pct) <= PATH_TOL_PCT
 
 
 # --- 4. planted faults -----------------------------------------------------------------------
@@ -445,7 +450,7 @@ def test_fault_clock_to_q_table_moves_one_path(ci, timed, tmp_path, k, edge, tab
     result, df = timed_paths.check_timed_paths(ci.setup, bad, CI_CELLS, tmp_path / "paths", ci.engine)
     hit = (df.path == path.name) & (df.edge == edge)
     record(ci, f"fault_timed_path_{path.cell}_{edge}_{target:+g}",
-           {"factor": round(factor, 4), "err_pct": round(df[hit].err_pct.iloc[0], 3), "ok": result.ok})
+           {"factor": round(float(factor), 4), "err_pct": round(float(df[hit].err_pct.iloc[0]), 3), "ok": result.ok})
     assert abs(df[hit].err_pct.iloc[0] - target) < 0.05  # the arrival moved where the figures said
     assert (df[~hit].err_pct - good[~hit].err_pct).abs().max() < 1e-6
     if caught:

@@ -24,8 +24,8 @@ from ..timing.paths import clocked_path, toggling
 from ..tools.yosys import library_without
 from .checks import CheckResult
 
-# issue 25: a whole path's arrival against ngspice, per endpoint edge. Measured with our latch
-# and flop models: 0.9 % and 2.0 % worst (the kit's own models of the same cells: 4.9 %, 6.5 %).
+# The specification's bound on a whole path's arrival against ngspice, per endpoint edge.
+# Measured at typ: 0.35 % worst with our models, 8.7 % with the kit's own of the same cells.
 PATH_TOL_PCT = 10.0
 EDGES = ("rise", "fall")
 PERIOD_NS = 4.0
@@ -132,7 +132,7 @@ def paths_verdict(df: pd.DataFrame, tol_pct: float = PATH_TOL_PCT) -> CheckResul
 def path_lines(df: pd.DataFrame) -> list[str]:
     """One line per path edge, then the worst |error| judged."""
     lines = [f"{r.path} {r.edge}: OpenSTA {r.sta_ns:.4f} ns, ngspice {r.spice_ns:.4f} ns "
-             f"({r.cycles} cycles), {r.err_pct:+.2f} %" if pd.notna(r.err_pct) else f"{r.path} {r.edge}: not judged"
+             f"({r.cycles} cycle{'' if r.cycles == 1 else 's'}), {r.err_pct:+.2f} %" if pd.notna(r.err_pct) else f"{r.path} {r.edge}: not judged"
              for r in df.itertuples()]
     err = df.err_pct.dropna().abs()
     if len(err):
