@@ -25,7 +25,8 @@ from ..tools.yosys import library_without
 from .checks import CheckResult
 
 # The specification's bound on a whole path's arrival against ngspice, per endpoint edge.
-# Measured at typ: 0.35 % worst with our models, 8.7 % with the kit's own of the same cells.
+# Measured worst with our models: 0.35 % typ, 0.72 % slow, 1.79 % fast (the kit's own models of
+# the same cells: 8.7, 8.4, 9.1 %); the extracted view's dlhq_1 at typ 4.3 %.
 PATH_TOL_PCT = 10.0
 EDGES = ("rise", "fall")
 PERIOD_NS = 4.0
@@ -132,8 +133,8 @@ def paths_verdict(df: pd.DataFrame, tol_pct: float = PATH_TOL_PCT) -> CheckResul
 def path_lines(df: pd.DataFrame) -> list[str]:
     """One line per path edge, then the worst |error| judged."""
     lines = [f"{r.path} {r.edge}: OpenSTA {r.sta_ns:.4f} ns, ngspice {r.spice_ns:.4f} ns "
-             f"({r.cycles} cycle{'' if r.cycles == 1 else 's'}), {r.err_pct:+.2f} %" if pd.notna(r.err_pct) else f"{r.path} {r.edge}: not judged"
-             for r in df.itertuples()]
+             f"({r.cycles} cycle{'' if r.cycles == 1 else 's'}), {r.err_pct:+.2f} %"
+             if pd.notna(r.err_pct) else f"{r.path} {r.edge}: not judged" for r in df.itertuples()]
     err = df.err_pct.dropna().abs()
     if len(err):
         k = err.idxmax()
@@ -157,4 +158,3 @@ def check_timed_paths(setup: Setup, our_lib: Path, cells: Sequence[str], workdir
         return paths_verdict(df), df
     df = timed_paths(setup, libs, chosen, workdir, engine)
     return paths_verdict(df), df
-
