@@ -182,5 +182,5 @@ def test_checks_record_the_gate_and_fail_the_study(tmp_path, monkeypatch):
     acc.to_csv(tmp_path / "kit_accuracy.csv", index=False)
     verdicts = study.run_checks(cfg)
     assert verdicts["kit accuracy"] == {"ok": False, "problems": [accuracy.misses(acc)[0]]}
-    assert all(not v["ok"] for v in verdicts.values()) and len(verdicts) == 5
+    assert all(not v["ok"] for v in verdicts.values()) and len(verdicts) == 6
     assert json.loads((tmp_path / "checks.json").read_text()) == verdicts

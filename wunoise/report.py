@@ -244,6 +244,9 @@ def liberty_section(out: Path) -> str:
              "| check | verdict | problems |", "|---|---|---|"]
     for name, v in verdicts.items():
         lines.append(f"| {name} | {'ok' if v['ok'] else 'FAILED'} | {'; '.join(v['problems'][:5])} |")
+    for name, v in verdicts.items():  # a check's own figures (the timed paths')
+        if v.get("detail"):
+            lines += ["", f"{name}:", "", *(f"- {line}" for line in v["detail"])]
     lines += ["", kit_accuracy_section(out)]
     left = pd.read_csv(out / "liberty" / "left_out.csv")
     if len(left) and (left.what == "cell").any() and not (out / "arc_playback.csv").is_file():
