@@ -20,6 +20,7 @@ import pandas as pd
 import pytest
 
 from conftest import CASES
+from faults import clock_levels, liberty_tables
 
 from wunoise.flows.study import (IN_RAIL, StudyConfig, all_states, make_engine, make_setup, merged_liberty,
                                   run_liberty, run_rules, run_timing, run_truth)
@@ -29,7 +30,7 @@ from wunoise.liberty import checks, faults, noise_playback
 from wunoise.noise import rules
 from wunoise.noise.bisection import TOL_V
 from wunoise.noise.devices import sweep_state
-from wunoise.timing import arc_playback, paths
+from wunoise.timing import arc_playback, conventions, paths
 
 CI_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
 CI_SHAPES = 200
@@ -63,7 +64,11 @@ class CI:
         self.states = all_states(self.cfg, beyond=True)
         self.direct = noise_playback.direct_heights(self.setup, self.states, self.widths, self.engine,
                                             noise_playback.curve_guess(self.curves, self.setup.vdd))
+        t1, before = time.monotonic(), (self.engine.stats.sims, self.engine.stats.hits)
         self.arcs = arc_playback.arc_playback(self.lib, self.setup, cells, self.engine)
+        self.figures["arc_playback_cost"] = {"sims": self.engine.stats.sims - before[0],
+                                             "cache_hits": self.engine.stats.hits - before[1],
+                                             "wall_s": round(time.monotonic() - t1, 1), "jobs": self.engine.jobs}
         self.figures["characterisation_s"] = round(time.monotonic() - t0, 1)
 
     def save(self) -> None:
@@ -167,11 +172,29 @@ def test_clock_to_q_median_against_shipped(ci):
 
 
 def test_arc_playback_clean(ci):
+    """Every delay, transition and constraint table of the library, at every playback point
+    (off the grid in both axes), within its limit."""
     bad = arc_playback.failures(ci.arcs)
     values = ci.arcs[ci.arcs.table != "timing_sense"]
-    record(ci, "arc_playback_worst_pct", round(values.err_pct.abs().max(), 3))
-    assert bad.empty, bad.to_string()
-    assert len(values) >= 40
+    tables = {(a.cell, a.label, k) for a in arc_playback.read_arcs(ci.lib, CI_CELLS) for k in a.tables}
+    assert set(zip(values.cell, values.arc, values.table)) == tables
+    assert (values.groupby(["cell", "arc", "table"]).point.nunique() == len(arc_playback.PLAYBACK_AT)).all()
+    assert {"clock-to-output", "latch D->Q", "clear/preset", "setup", "hold", "recovery", "removal"} <= set(
+        values.arc_type)
+    record(ci, "arc_playback_per_type", _per_type(values))
+    record(ci, "arc_playback_summary", arc_playback.summary(ci.arcs))
+    assert bad.empty, "\n".join(arc_playback.problems(bad))
+
+
+def _per_type(values: pd.DataFrame) -> dict[str, dict]:
+    """Per arc type: the points played back and the worst |error| (% or ps) and where."""
+    out = {}
+    for kind, g in values.groupby("arc_type"):
+        col = "err_ps" if g.table.iloc[0] in conventions.CONSTRAINT_TABLES else "err_pct"
+        w = g.loc[g[col].abs().idxmax()]
+        out[kind] = {"points": int(g.groupby(["cell", "arc", "point"]).ngroups), "values": len(g),
+                     f"worst_abs_{col}": round(abs(float(w[col])), 3), "where": f"{w.cell} {w.arc} {w.table} {w.point}"}
+    return out
 
 
 def test_whole_path_through_the_mapped_design(ci):
@@ -258,17 +281,74 @@ def test_fault_cell_rise_fall_swapped(ci, tmp_path):
     rise, fall = good[good.table == "cell_rise"].lib.to_numpy(), good[good.table == "cell_fall"].lib.to_numpy()
     assert (abs(rise - fall) / fall).min() > arc_playback.ARC_TOL_PCT / 100  # they differ
     bad = faults.swap_rise_fall(ci.lib, tmp_path / "rf.lib", cell, "Q", "CLK", "rising_edge")
-    df = arc_playback.arc_playback(bad, ci.setup, (cell,), ci.engine)
-    hit = arc_playback.failures(df)
+    _, hit = _caught_on(ci, bad, cell)
     record(ci, "fault_rise_fall_swap", hit[["arc", "table", "err_pct"]].values.tolist())
     assert not hit.empty and set(hit.arc) == {arc} and set(hit.table) == {"cell_rise", "cell_fall"}
+
+
+KEY = ["cell", "arc", "table", "point"]
+
+
+def _caught_on(ci: CI, lib: Path, cell: str, setup=None) -> tuple[pd.DataFrame, pd.DataFrame]:
+    """The cell's whole arc playback on lib (with setup's netlists; only what a fault changed
+    runs anew), and the rows whose verdict differs from the good library's: failing where it
+    passed, or passing where it failed. A miss of the good library itself is no catch."""
+    df = arc_playback.arc_playback(lib, setup or ci.setup, (cell,), ci.engine)
+    good = {tuple(k) for k in arc_playback.failures(ci.arcs[ci.arcs.cell == cell])[KEY].values}
+    now = {tuple(k) for k in arc_playback.failures(df)[KEY].values}
+    return df, df[[tuple(k) in good ^ now for k in df[KEY].values]]
+
+
+def _fault_figures(df: pd.DataFrame, arc: str, tables: set[str]) -> list:
+    rows = df[(df.arc == arc) & df.table.isin(tables)]
+    col = "err_ps" if rows.table.iloc[0] in conventions.CONSTRAINT_TABLES else "err_pct"
+    return rows[["table", "point", "lib", "spice", col]].round(4).values.tolist()
+
+
+# (cell, pin, related_pin, timing_type, table), chosen before any playback ran on them: a
+# clock-to-output and a setup table of each CI cell.
+DELAY_TRANSPOSED = ("sg13g2_dlhq_1", "Q", "GATE", "rising_edge", "cell_rise")
+DELAY_DOUBLED = ("sg13g2_dfrbp_2", "Q_N", "CLK", "rising_edge", "fall_transition")
+CONSTRAINT_TRANSPOSED = ("sg13g2_dlhq_1", "D", "GATE", "setup_falling", "fall_constraint")
+CONSTRAINT_DOUBLED = ("sg13g2_dfrbp_2", "D", "CLK", "setup_rising", "rise_constraint")
+
+
+@pytest.mark.parametrize("fault", [DELAY_TRANSPOSED, DELAY_DOUBLED, CONSTRAINT_TRANSPOSED, CONSTRAINT_DOUBLED],
+                         ids=["delay transposed", "delay doubled", "constraint transposed", "constraint doubled"])
+def test_fault_one_table_transposed_or_doubled(ci, tmp_path, fault):
+    """One table of our Liberty transposed (values[i][j] <- values[j][i], axes unchanged) or
+    doubled: caught by value on that arc and table, every other table's and sense's verdict
+    that of the good library."""
+    cell, pin, related, ttype, kind = fault
+    doubled = fault in (DELAY_DOUBLED, CONSTRAINT_DOUBLED)
+    bad = (liberty_tables.scale_table(ci.lib, tmp_path / "bad.lib", cell, pin, related, ttype, kind, 2.0) if doubled
+           else liberty_tables.transpose_table(ci.lib, tmp_path / "bad.lib", cell, pin, related, ttype, kind))
+    df, hit = _caught_on(ci, bad, cell)
+    arc = f"{related}->{pin} {ttype}"
+    record(ci, f"fault_{'doubled' if doubled else 'transposed'}_{kind}", [arc] + _fault_figures(df, arc, {kind}))
+    assert not hit.empty and set(zip(hit.arc, hit.table)) == {(arc, kind)}, "\n".join(arc_playback.problems(hit))
+
+
+@pytest.mark.parametrize("arc", [("Q", "RESET_B", "clear"), ("Q_N", "RESET_B", "preset")],
+                         ids=["RESET_B->Q clear", "RESET_B->Q_N preset"])
+def test_fault_clear_preset_better_clock_level(ci, tmp_path, arc):
+    """dfrbp_2's clear/preset arcs hold the worse of the clock idle and active values; a copy
+    holding the better one (each level measured by the product's measure_arc_once) is caught
+    on that arc, every other arc's verdict that of the good library."""
+    cell, (pin, related, ttype) = "sg13g2_dfrbp_2", arc
+    bad = clock_levels.better_clock_level(ci.lib, tmp_path / "better.lib", ci.setup, ci.engine, cell, pin, related,
+                                          ttype)
+    df, hit = _caught_on(ci, bad, cell)
+    label = f"{related}->{pin} {ttype}"
+    tables = set(df[df.arc == label].table) - {"timing_sense"}
+    record(ci, f"fault_better_clock_level_{pin}_{ttype}", _fault_figures(df, label, tables))
+    assert not hit.empty and set(hit.arc) == {label}, "\n".join(arc_playback.problems(hit))
 
 
 def test_fault_wrong_timing_sense(ci, tmp_path):
     cell = "sg13g2_dlhq_1"
     bad = faults.set_timing_sense(ci.lib, tmp_path / "sense.lib", cell, "Q", "D", "negative_unate")
-    df = arc_playback.arc_playback(bad, ci.setup, (cell,), ci.engine)
-    hit = arc_playback.failures(df)
+    _, hit = _caught_on(ci, bad, cell)
     record(ci, "fault_timing_sense", hit[["arc", "table", "sense_gap_v", "sense_tol_v"]].values.tolist())
     assert not hit.empty and set(hit.arc) == {"D->Q combinational"} and set(hit.table) == {"timing_sense"}
 
@@ -279,8 +359,7 @@ def test_fault_transistor_length_in_clock_to_q_path(ci):
     sub = ci.setup.netlists[cell]
     device = next(d for d in sub.devices if d.d == "Q" and not d.is_nmos)
     faulty = ci.setup.with_netlist(faults.longer_devices(sub, {device.name}, 2.0))
-    df = arc_playback.arc_playback(ci.lib, faulty, (cell,), ci.engine)
-    hit = arc_playback.failures(df)
+    _, hit = _caught_on(ci, ci.lib, cell, faulty)
     record(ci, "fault_clk_to_q_device", [device.name] + hit[["arc", "table", "err_pct"]].values.tolist())
     assert not hit.empty and set(hit.arc) <= {"CLK->Q rising_edge", "RESET_B->Q clear"}
     assert "CLK->Q rising_edge" in set(hit.arc)

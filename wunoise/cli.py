@@ -26,6 +26,7 @@ from .liberty.checks import check_liberty, check_mapping
 from .liberty.noise_playback import playback_summary, playback_verdict
 from .liberty.writer import LibertyError
 from .sim.ngspice import SimError
+from .timing.conventions import TimingError
 from .timing.ring import RING_CASES, RoPoint
 from .tools.opensta import CheckError
 
@@ -502,8 +503,8 @@ def main(argv: list[str] | None = None) -> int:
     args = p.parse_args(argv)
     try:
         return args.fn(args)
-    except (KitError, SimError, LibertyError, CheckError, LockError, KeyError, FileNotFoundError, ImportError,
-            OSError) as exc:
+    except (KitError, SimError, LibertyError, CheckError, LockError, TimingError, KeyError, FileNotFoundError,
+            ImportError, OSError) as exc:
         # a KeyError's str() is the repr of its message
         text = exc.args[0] if isinstance(exc, KeyError) and exc.args else exc
         print(f"wunoise: error: {text}", file=sys.stderr)

@@ -245,13 +245,18 @@ def liberty_section(out: Path) -> str:
     for name, v in verdicts.items():
         lines.append(f"| {name} | {'ok' if v['ok'] else 'FAILED'} | {'; '.join(v['problems'][:5])} |")
     arcs = pd.read_csv(out / "arc_playback.csv")
-    values = arcs[arcs.table != "timing_sense"]
-    worst = values.groupby(["cell", "arc"]).err_pct.apply(lambda e: e.abs().max()).round(2).reset_index()
-    worst.columns = ["cell", "arc", "worst |err| %"]
-    lines += ["", "### Delay arcs played back off the grid", "",
-              "Each arc re-simulated between grid points and compared with the table's bilinear "
-              "interpolation; the timing_sense checked against the simulated output move.", "",
-              md_table(worst), ""]
+    values = arcs[arcs.table != "timing_sense"].copy()
+    # a delay's error is relative (%), a constraint's absolute (ps): each row has one of them
+    for col in ("err_pct", "err_ps"):
+        values[col] = values[col].abs() if col in values else float("nan")
+    worst = values.groupby(["cell", "arc"]).agg(points=("point", "nunique"), err_pct=("err_pct", "max"),
+                                                err_ps=("err_ps", "max")).round(2).reset_index()
+    worst.columns = ["cell", "arc", "points", "worst |err| %", "worst |err| ps"]
+    lines += ["", "### Timing tables played back off the grid", "",
+              "Each delay arc re-simulated and each constraint table bisected at points off the grid in "
+              "both axes (first, last and middle intervals, fractions 0.3 and 0.7) and compared with "
+              "the table's bilinear interpolation; the timing_sense checked against the simulated "
+              "output move.", "", md_table(worst), ""]
     for extra in (out / "playback.md", out / "liberty" / "clock_to_q.md"):
         if extra.is_file():
             lines += [extra.read_text().replace("\n## ", "\n### ").replace("## ", "### ", 1), ""]

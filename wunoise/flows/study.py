@@ -319,8 +319,8 @@ LATCH_DESIGN = REPO / "tests" / "cases" / "latch_design.v"  # two dlhq_1 latches
 
 def run_checks(cfg: StudyConfig) -> dict:
     """The checks of what this study wrote: OpenSTA reads every Liberty clean; Yosys maps the
-    ring design with it and OpenSTA times the result; the noise tables and the delay arcs play
-    back in ngspice (playback.csv, arc_playback.csv). Returns the verdicts (checks.json)."""
+    ring design with it and OpenSTA times the result; the noise tables, the delay arcs and the
+    constraint tables play back in ngspice (playback.csv, arc_playback.csv). Returns the verdicts (checks.json)."""
 
     setup = make_setup(cfg)
     cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
@@ -340,10 +340,8 @@ def run_checks(cfg: StudyConfig) -> dict:
         arcs = arc_playback.arc_playback(lib, setup, cells, engine)
     write_csv(arcs, cfg.corner_dir / "arc_playback.csv")
     bad = arc_playback.failures(arcs)
-    results.append(checks.CheckResult("arc playback", bad.empty,
-                                      tuple(f"{r.cell} {r.arc} {r.table}" for r in bad.itertuples()),
-                                      f"worst |error| {arcs.err_pct.abs().max():.2f} % over "
-                                      f"{arcs.err_pct.notna().sum()} points"))
+    results.append(checks.CheckResult("arc playback", bad.empty, arc_playback.problems(bad),
+                                      arc_playback.summary(arcs)))
     verdicts = {r.name: {"ok": r.ok, "problems": list(r.problems)} for r in results}
     (cfg.corner_dir / "checks.json").write_text(json.dumps(verdicts, indent=1))
     return verdicts

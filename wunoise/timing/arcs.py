@@ -227,13 +227,14 @@ def measure_arc(sim_runner: Simulator, setup: Setup, cell: str, plan: ArcPlan, s
     the arc's conditions."""
     worst: dict[str, float] = {}
     for condition in arc_conditions(plan):
-        for t, v in _measure_arc_once(sim_runner, setup, cell, plan, slew_lib, load_lib, condition).items():
+        for t, v in measure_arc_once(sim_runner, setup, cell, plan, slew_lib, load_lib, condition).items():
             worst[t] = max(worst.get(t, -math.inf), v)
     return worst
 
 
-def _measure_arc_once(sim_runner: Simulator, setup: Setup, cell: str, plan: ArcPlan, slew_lib: float,
-                      load_lib: float, condition: str) -> dict[str, float]:
+def measure_arc_once(sim_runner: Simulator, setup: Setup, cell: str, plan: ArcPlan, slew_lib: float,
+                     load_lib: float, condition: str) -> dict[str, float]:
+    """The plan's tables at one point in one of arc_conditions (measure_arc takes the worst)."""
     conv = Conventions.from_header(setup.header)
     sc = arc_scenario(spec(cell), conv, plan, slew_lib, load_lib * conv.cap_f, condition)
     sim, m = run_retrying(sim_runner, lambda scale: arc_sim(setup, plan, slew_lib, load_lib, cell, condition, scale)[0])
