@@ -234,3 +234,33 @@ def test_the_command_line_prints_a_timing_error_on_one_line(monkeypatch, capsys,
     assert cli.main(["study", "--out", str(tmp_path / "out")]) == 2
     err = capsys.readouterr().err.strip()
     assert err.startswith(f"wunoise: error: {bad}: not readable Liberty") and "\n" not in err
+
+
+# --- the worst over a constraint's variants ---------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0.120e-9, 0.150e-9), (0.150e-9, 0.120e-9)], ids=["worst last", "worst first"])
+def test_a_constraint_plays_back_the_worst_of_its_variants(monkeypatch, setup, order):
+    """sdfrbpq_1's SCE switches between two data patterns; the table holds the larger
+    separation, and so must its playback, whichever variant comes first."""
+    from wunoise.timing import constraint_playback
+    from wunoise.timing.conventions import ArcPlan
+
+    variants = [{"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}]
+    answers = dict(zip(map(str, variants), order))
+    monkeypatch.setattr(constraint_playback, "constraint_variants", lambda cs, plan: variants)
+    monkeypatch.setattr(constraint_playback, "bisect_constraint",
+                        lambda sim, setup, cell, plan, variant, *rest: (answers[str(variant)], 7))
+    plan = ArcPlan("SCE", "CLK", "setup_rising", None, None, ("rise_constraint",))
+    value, runs = constraint_playback.play_constraint(setup, "sg13g2_sdfrbpq_1", plan, "rise_constraint", 0.1, 0.2,
+                                                      0.001, 0.14, sim=None)
+    assert value == pytest.approx(0.150) and runs == 14  # ns, the larger; both bisections counted
+
+
+def test_constraint_runs_need_one_load_from_the_cell_delay_tables():
+    found = arc_playback.read_arcs(SAMPLE, ("sg13g2_dlhq_1",))
+    delay = next(a for a in found if not a.is_constraint)
+    other = {k: t | {"index_2": [0.002] + t["index_2"][1:]} for k, t in delay.tables.items()}
+    with pytest.raises(TimingError, match="first index_2 of its delay tables"):
+        arc_playback._items(found + [arc_playback.LibArc(**{**delay.__dict__, "pin": "Q2", "tables": other})])
+    with pytest.raises(TimingError, match="found none"):
+        arc_playback._items([a for a in found if a.is_constraint])

@@ -291,12 +291,12 @@ KEY = ["cell", "arc", "table", "point"]
 
 def _caught_on(ci: CI, lib: Path, cell: str, setup=None) -> tuple[pd.DataFrame, pd.DataFrame]:
     """The cell's whole arc playback on lib (with setup's netlists; only what a fault changed
-    runs anew), and the rows whose verdict differs from the good library's: failing where it
-    passed, or passing where it failed. A miss of the good library itself is no catch."""
+    runs anew), and the rows that fail there but pass on the good library: a miss of the good
+    library itself is no catch."""
     df = arc_playback.arc_playback(lib, setup or ci.setup, (cell,), ci.engine)
     good = {tuple(k) for k in arc_playback.failures(ci.arcs[ci.arcs.cell == cell])[KEY].values}
-    now = {tuple(k) for k in arc_playback.failures(df)[KEY].values}
-    return df, df[[tuple(k) in good ^ now for k in df[KEY].values]]
+    bad = arc_playback.failures(df)
+    return df, bad[[tuple(k) not in good for k in bad[KEY].values]]
 
 
 def _fault_figures(df: pd.DataFrame, arc: str, tables: set[str]) -> list:
@@ -354,15 +354,18 @@ def test_fault_wrong_timing_sense(ci, tmp_path):
 
 
 def test_fault_transistor_length_in_clock_to_q_path(ci):
-    """The pull-up of dfrbp_2's Q driver (the last stage of CLK->Q) twice as long."""
+    """The pull-up of dfrbp_2's Q driver (the last stage of CLK->Q) twice as long: the file is
+    right, the netlist played back against it is not."""
     cell = "sg13g2_dfrbp_2"
     sub = ci.setup.netlists[cell]
     device = next(d for d in sub.devices if d.d == "Q" and not d.is_nmos)
     faulty = ci.setup.with_netlist(faults.longer_devices(sub, {device.name}, 2.0))
     _, hit = _caught_on(ci, ci.lib, cell, faulty)
-    record(ci, "fault_clk_to_q_device", [device.name] + hit[["arc", "table", "err_pct"]].values.tolist())
-    assert not hit.empty and set(hit.arc) <= {"CLK->Q rising_edge", "RESET_B->Q clear"}
+    record(ci, "fault_clk_to_q_device", [device.name] + hit[["arc", "table", "err_pct", "err_ps"]].values.tolist())
     assert "CLK->Q rising_edge" in set(hit.arc)
+    # every catch is on an arc whose runs watch Q: an arc to Q, or a constraint (judged on Q)
+    watch_q = {a.label for a in arc_playback.read_arcs(ci.lib, (cell,)) if a.pin == "Q" or a.is_constraint}
+    assert set(hit.arc) <= watch_q, "\n".join(arc_playback.problems(hit))
 
 
 # --- 5. issue 18: the crosstalk check on the committed routed design ------------------------
