@@ -54,7 +54,8 @@ def test_bilinear_first_interval_of_one_axis_last_of_the_other():
 
 # --- the playback points ----------------------------------------------------------------------
 
-AXES = {"delay": ([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]),
+AXES = {"delay": ([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074],
+                  [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]),
         "constraint": ([0.0186, 0.51636, 1.263, 2.5074], [0.0186, 0.51636, 1.263, 2.5074])}
 
 
@@ -149,6 +150,17 @@ def test_constraint_limit_each_side(side, margin, fails):
     assert row.err_ps == pytest.approx(err, abs=1e-6)
     bad = failures(df)
     assert list(bad.arc) == (["CLK->RESET_B recovery_rising"] if fails else [])
+
+
+def test_a_constraint_exactly_at_the_limit_passes():
+    """A table's 0.300 ns against 0.286 ns bisected is 14.000000000000012 ps in floating point
+    (dllrq_1's GATE_N->D hold table met the same, -0.10191 against -0.11591 ns); both sides
+    are bisected to 1 ps, and 14 ps is within the limit."""
+    assert CONSTRAINT_TOL_PS == 14.0 and (0.300 - 0.286) * 1e-9 * 1e12 > 14.0
+    base = {"cell": "c", "arc": "GATE_N->D hold_rising", "arc_type": "hold", "point": "i0+0.3 j0+0.7"}
+    row = arc_playback.value_row(base, "fall_constraint", 0.300, 0.286, 1e-9)
+    assert row["err_ps"] == CONSTRAINT_TOL_PS
+    assert failures(pd.DataFrame([row])).empty
 
 
 @pytest.mark.parametrize("kind", ["delay", "constraint", "sense"])

@@ -193,7 +193,8 @@ def _per_type(values: pd.DataFrame) -> dict[str, dict]:
         col = "err_ps" if g.table.iloc[0] in conventions.CONSTRAINT_TABLES else "err_pct"
         w = g.loc[g[col].abs().idxmax()]
         out[kind] = {"points": int(g.groupby(["cell", "arc", "point"]).ngroups), "values": len(g),
-                     f"worst_abs_{col}": round(abs(float(w[col])), 3), "where": f"{w.cell} {w.arc} {w.table} {w.point}"}
+                     f"worst_abs_{col}": round(abs(float(w[col])), 3),
+                     "where": f"{w.cell} {w.arc} {w.table} {w.point}"}
     return out
 
 

@@ -103,9 +103,8 @@ def _table(lib_path: Path, group, what: str) -> dict:
                  "values": [_floats(r) for r in (rows if isinstance(rows, list) else [rows])]}
     except ValueError as exc:  # a word or an empty field where a number belongs
         raise TimingError(f"{lib_path}: {what}: {exc}") from None
-    v = np.array(table["values"], dtype=object)
     n1, n2 = len(table["index_1"]), len(table["index_2"])
-    if any(len(r) != n2 for r in table["values"]) or len(table["values"]) != n1 or v.size == 0:
+    if len(table["values"]) != n1 or any(len(r) != n2 for r in table["values"]):
         raise TimingError(f"{lib_path}: {what}: values are not a {n1}x{n2} table")
     for k in ("index_1", "index_2"):
         axis = np.array(table[k])
@@ -124,10 +123,9 @@ def read_arcs(lib_path: Path, cells: tuple[str, ...] | None = None) -> list[LibA
     from liberty.parser import parse_liberty
 
     lib_path = Path(lib_path)
+    text = lib_path.read_text()
     try:
-        lib = parse_liberty(lib_path.read_text())
-    except OSError:
-        raise
+        lib = parse_liberty(text)
     except Exception as exc:  # liberty-parser raises its own and lark's exceptions
         raise TimingError(f"{lib_path}: not readable Liberty: {str(exc).strip().splitlines()[0]}") from None
     found = []
@@ -259,7 +257,10 @@ def value_row(base: dict, table: str, lib: float, spice: float, time_s: float) -
     """A table's interpolated value (lib) against ngspice at one point, library units: err_pct
     for a delay or transition, err_ps for a constraint (a separation may be near zero)."""
     if table in CONSTRAINT_TABLES:
-        return base | {"table": table, "lib": lib, "spice": spice, "err_ps": (lib - spice) * time_s * 1e12}
+        # to 0.001 ps, the file's resolution (6 digits of ns): both sides are bisected to 1 ps, so
+        # an error is often a whole number of ps, which must not become 14.000000000000002
+        return base | {"table": table, "lib": lib, "spice": spice,
+                       "err_ps": round((lib - spice) * time_s * 1e12, 3)}
     return base | {"table": table, "lib": lib, "spice": spice, "err_pct": 100.0 * (lib - spice) / spice}
 
 
@@ -295,9 +296,9 @@ def _column(df: pd.DataFrame, name: str) -> pd.Series:
 
 def failures(df: pd.DataFrame) -> pd.DataFrame:
     """Rows beyond their limit: a delay or transition more than ARC_TOL_PCT from ngspice, a
-    constraint more than CONSTRAINT_TOL_PS, a sense row whose output moved against the file's sense. An
-    error that is not a number fails; a frame with no table value is an error (a check that
-    did not run)."""
+    constraint more than CONSTRAINT_TOL_PS, a sense row whose output moved against the file's
+    sense. An error that is not a number fails; a frame with no table value is an error (a
+    check that did not run)."""
     known = DELAY_TABLES + CONSTRAINT_TABLES + ("timing_sense",)
     if df.empty or not df.table.isin(DELAY_TABLES + CONSTRAINT_TABLES).any():
         raise TimingError("arc playback: no table value was played back")
