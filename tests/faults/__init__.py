@@ -1,2 +1,4 @@
-"""Deliberately wrong data for the tests: copies of our Liberty and netlists made wrong in one
-known way, each of which a check must catch by name (never used by the product)."""
+"""Deliberate test faults in data: wrong copies of files wunoise wrote (never the product's code).
+
+Each module says which fault it plants; the tests that use them assert which check catches it.
+"""

@@ -350,8 +350,8 @@ LATCH_DESIGN = REPO / "tests" / "cases" / "latch_design.v"  # two dlhq_1 latches
 def run_checks(cfg: StudyConfig) -> dict:
     """The checks of what this study wrote: every table within the kit-table bound (what misses
     is left out of the library, and this check fails naming it); OpenSTA reads every Liberty
-    clean; Yosys maps the ring design with it and OpenSTA times the result; the noise tables and
-    the delay arcs play back in ngspice (playback.csv, arc_playback.csv); whole timed paths
+    clean; Yosys maps the ring design with it and OpenSTA times the result; the noise tables, the
+    delay arcs and the constraint tables play back in ngspice (playback.csv, arc_playback.csv); whole timed paths
     against ngspice (timed_paths.csv). Returns the verdicts (checks.json); with no cell written
     every other check fails, having nothing to check."""
 
@@ -385,10 +385,8 @@ def run_checks(cfg: StudyConfig) -> dict:
         timed, _ = run_timed_paths(written, setup, engine)
     write_csv(arcs, cfg.corner_dir / "arc_playback.csv")
     bad = arc_playback.failures(arcs)
-    results.append(checks.CheckResult("arc playback", bad.empty,
-                                      tuple(f"{r.cell} {r.arc} {r.table}" for r in bad.itertuples()),
-                                      f"worst |error| {arcs.err_pct.abs().max():.2f} % over "
-                                      f"{arcs.err_pct.notna().sum()} points"))
+    results.append(checks.CheckResult("arc playback", bad.empty, arc_playback.problems(bad),
+                                      arc_playback.summary(arcs)))
     results.append(timed)
     return _write_verdicts(cfg, results, {timed.name: timed.log.splitlines()})
 
