@@ -184,3 +184,26 @@ def test_checks_record_the_gate_and_fail_the_study(tmp_path, monkeypatch):
     assert verdicts["kit accuracy"] == {"ok": False, "problems": [accuracy.misses(acc)[0]]}
     assert all(not v["ok"] for v in verdicts.values()) and len(verdicts) == 6
     assert json.loads((tmp_path / "checks.json").read_text()) == verdicts
+
+
+def test_a_cell_named_by_a_check_against_ngspice_is_the_one_left_out():
+    """models_missed: the cells whose models missed playback, arc playback or a timed path, from the
+    checks' own problem lines; a tool check or an unattributed line leaves no cell out."""
+    from wunoise.flows.study import models_missed
+    from wunoise.liberty.checks import CheckResult
+
+    cells = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
+    good = [CheckResult(n, True, (), "") for n in ("check-liberty", "playback", "arc playback", "timed paths")]
+    assert models_missed(good, cells) == {}
+    arc = CheckResult("arc playback", False, ("sg13g2_dfrbp_2 CLK->Q_N rising_edge fall_transition at (0.3, 0.3): "
+                                              "-5.07 % (limit 5 %)",), "")
+    noise = CheckResult("playback", False, ("sg13g2_dlhq_1/GATE/q1 at 0.2 ns: table 1.0 V, direct 0.9 V",
+                                            "no governing row to judge"), "")
+    tool = CheckResult("yosys+sta", False, ("sg13g2_dlhq_1 did not link",), "")
+    path = CheckResult("timed paths", False, ("sg13g2_dfrbp_2 CLK->Q, 4 sg13g2_inv_1, sg13g2_dfrbp_2 D rise: +10.2 %",), "")
+    for order in ([arc, noise, tool], [tool, noise, arc]):
+        got = models_missed(good[:1] + order, cells)
+        assert set(got) == {"sg13g2_dfrbp_2", "sg13g2_dlhq_1"}
+        assert got["sg13g2_dlhq_1"] == ["playback: sg13g2_dlhq_1/GATE/q1 at 0.2 ns: table 1.0 V, direct 0.9 V"]
+    assert list(models_missed([path], cells)) == ["sg13g2_dfrbp_2"]
+    assert models_missed([tool], cells) == {}

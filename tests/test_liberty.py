@@ -274,6 +274,28 @@ def test_run_liberty_leaves_out_a_cell_that_misses_the_kit_bound(setup, tmp_path
     assert "median |error| 25.1 % (bound 25 %)" in left.reason.iloc[0]
 
 
+def test_run_liberty_leaves_out_a_cell_a_check_against_ngspice_named(setup, tmp_path):
+    from wunoise.flows.study import StudyConfig, merged_liberty, run_liberty
+    from wunoise.timing.characterise import write_timing
+
+    cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1", "sg13g2_lgcp_1"), progress=False)
+    synthetic.curves(list(cfg.cells), setup.vdd).to_csv(tmp_path / "curves.csv", index=False)
+    for c in cfg.cells:
+        write_timing(synthetic.timing(c, setup.header), tmp_path / "timing" / f"{c}.json")
+    vs_kit = pd.DataFrame([{"cell": c, "arc": a, "table": "cell_rise", "i": 0, "j": 0, "ours": 0.11, "shipped": 0.1,
+                            "rel_err": 0.1} for c, a in (("sg13g2_lgcp_1", "CLK->GCLK combinational"),
+                                                         ("sg13g2_dlhq_1", "GATE->Q rising_edge"))])
+    vs_kit.to_csv(tmp_path / "timing_vs_shipped.csv", index=False)
+    accuracy.table_accuracy(vs_kit, {}, 0.25).to_csv(tmp_path / "kit_accuracy.csv", index=False)
+    assert len(run_liberty(cfg)) == 3
+    paths = run_liberty(cfg, {"sg13g2_lgcp_1": ["arc playback: sg13g2_lgcp_1 CLK->GCLK combinational cell_rise"]})
+    assert [p.name for p in paths] == ["sg13g2_dlhq_1.lib", merged_liberty(cfg).name]
+    assert not (tmp_path / "liberty" / "sg13g2_lgcp_1.lib").exists()
+    left = pd.read_csv(tmp_path / "liberty" / "left_out.csv", dtype=str, keep_default_na=False)
+    assert left.values.tolist() == [["sg13g2_lgcp_1", "", "", "cell",
+                                     "arc playback: sg13g2_lgcp_1 CLK->GCLK combinational cell_rise"]]
+
+
 def test_run_liberty_names_a_pin_without_curves(setup, tmp_path):
     from wunoise.flows.study import StudyConfig, run_liberty
 

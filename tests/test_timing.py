@@ -133,3 +133,32 @@ def test_shipped_grid_override_is_followed(setup, kit, tmp_path):
     grid = conventions.cell_grid(setup.header, shipped_cell(kit, setup.corner, "sg13g2_dfrbp_2", tmp_path), "sg13g2_dfrbp_2")
     assert grid.index_2[-1] == pytest.approx(2 * setup.header.delay_template["index_2"][-1])
     assert grid.index_1 == tuple(setup.header.delay_template["index_1"])
+    # the kit's axis, with the template's first interval inside its first interval: 0.0234 pF added
+    kit_axis = (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
+    assert grid.index_2 == (0.001, 0.0234, *kit_axis[1:])
+
+
+def test_template_start_is_added_only_inside_the_first_interval():
+    tpl = (0.001, 0.0234, 0.039)
+    assert conventions.with_template_start((0.001, 0.0468, 0.078), tpl) == (0.001, 0.0234, 0.0468, 0.078)
+    assert conventions.with_template_start(tpl, tpl) == tpl  # already on it
+    assert conventions.with_template_start((0.001, 0.02, 0.05), tpl) == (0.001, 0.02, 0.05)  # first interval shorter
+    assert conventions.with_template_start((0.03, 0.06), tpl) == (0.03, 0.06)  # starts past it
+
+
+def test_compare_rows_read_our_table_at_the_kits_points():
+    """Our axis holds an extra load; the comparison takes ours at the kit's points only, and a kit
+    point missing from our axis is an error naming the table."""
+    from wunoise.timing import compare
+
+    ours = {"cell": "c", "index_1": [0.1, 0.2], "index_2": [0.001, 0.0234, 0.0468], "constraint_index_1": [],
+            "constraint_index_2": [], "arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                                                "cell_rise": [[1.0, 1.5, 2.0], [3.0, 3.5, 4.0]]}]}
+    kit = {"pins": {"Q": {"timing": [{"related_pin": "CLK", "timing_type": "rising_edge", "cell_rise": {
+        "index_1": [0.1, 0.2], "index_2": [0.001, 0.0468], "values": [[1.1, 2.2], [2.7, 4.4]]}}]}}}
+    rows = compare.compare_rows(ours, kit)
+    assert [(r["i"], r["j"], r["ours"], r["shipped"]) for r in rows] == [
+        (0, 0, 1.0, 1.1), (0, 1, 2.0, 2.2), (1, 0, 3.0, 2.7), (1, 1, 4.0, 4.4)]
+    kit["pins"]["Q"]["timing"][0]["cell_rise"]["index_2"] = [0.001, 0.05]
+    with pytest.raises(conventions.TimingError, match="c CLK->Q rising_edge cell_rise: the kit's axis point 0.05"):
+        compare.compare_rows(ours, kit)

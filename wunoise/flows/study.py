@@ -6,11 +6,13 @@ simulation in the cache and runs none.
 from __future__ import annotations
 
 import json
+import re
 import time
 import zlib
 from dataclasses import asdict, dataclass, replace
 from functools import partial
 from pathlib import Path
+from typing import Mapping, Sequence
 
 import pandas as pd
 
@@ -265,12 +267,13 @@ def merged_liberty(cfg: StudyConfig) -> Path:
     return liberty_dir(cfg) / merged_name(cfg.corner)
 
 
-def run_liberty(cfg: StudyConfig) -> list[Path]:
+def run_liberty(cfg: StudyConfig, missed: Mapping[str, Sequence[str]] | None = None) -> list[Path]:
     """Per-cell and merged Liberty from curves.csv and timing/characterise.py's out/timing/<cell>.json,
-    less what the kit-table gate leaves out (kit_accuracy.csv; liberty/left_out.csv lists it),
-    then the liberty-parser round trip of every file (an unequal table is an error); the
-    sources of the noise entries and the clock-to-output errors beside them. A cell left out
-    loses the file an earlier run wrote for it; with no cell left, no library is written."""
+    less what the kit-table gate leaves out (kit_accuracy.csv) and the cells `missed` names (cell
+    -> the lines of the checks against ngspice it failed); liberty/left_out.csv lists both. Then
+    the liberty-parser round trip of every file (an unequal table is an error); the sources of
+    the noise entries and the clock-to-output errors beside them. A cell left out loses the file
+    an earlier run wrote for it; with no cell left, no library is written."""
 
     setup = make_setup(cfg)
     out = cfg.corner_dir
@@ -282,13 +285,16 @@ def run_liberty(cfg: StudyConfig) -> list[Path]:
         raise KeyError(f"{out / 'curves.csv'} has no curve for {', '.join(missing)}: run the study on them")
     kept = accuracy.apply({c: characterise.load_timing(out / "timing" / f"{c}.json") for c in cells},
                           read_accuracy(out))
-    timing = kept.timing
+    timing = {c: d for c, d in kept.timing.items() if c not in (missed or {})}
+    left_out = pd.concat([kept.left_out, pd.DataFrame(
+        [{"cell": c, "arc": "", "table": "", "what": "cell", "reason": line}
+         for c, lines in (missed or {}).items() for line in lines], columns=kept.left_out.columns)])
     written = tuple(c for c in cells if c in timing)
     fits = out / "static_fits.csv"
     tables = noise_tables(curves, setup.vdd, written, pd.read_csv(fits) if fits.is_file() else None)
     ctx = library_context(setup)
     folder = liberty_dir(cfg)
-    write_csv(kept.left_out, folder / "left_out.csv")
+    write_csv(left_out, folder / "left_out.csv")
     for cell in cells:
         if cell not in timing:
             (folder / f"{cell}.lib").unlink(missing_ok=True)
@@ -388,7 +394,31 @@ def run_checks(cfg: StudyConfig) -> dict:
     results.append(checks.CheckResult("arc playback", bad.empty, arc_playback.problems(bad),
                                       arc_playback.summary(arcs)))
     results.append(timed)
+    missed = models_missed(results, cells)
+    if missed:  # the library keeps what met every check against ngspice; the checks stay failed
+        final = run_liberty(cfg, missed)
+        reread = checks.check_liberty(final) if final else checks.CheckResult(
+            "check-liberty", False, ("no cell in the library: every cell was left out",), "")
+        results = [reread if r.name == reread.name else r for r in results]
     return _write_verdicts(cfg, results, {timed.name: timed.log.splitlines()})
+
+
+# The checks of the models against ngspice: a cell one of them names is left out of the library.
+MODEL_CHECKS = ("playback", "arc playback", "timed paths")
+
+
+def models_missed(results: Sequence[checks.CheckResult], cells: Sequence[str]) -> dict[str, list[str]]:
+    """cell -> the problem lines of MODEL_CHECKS that name it (each line begins with its cell:
+    `cell/pin/state ...`, `cell arc ...`, or a timed path named by its launching cell)."""
+    out: dict[str, list[str]] = {}
+    for r in results:
+        if r.name not in MODEL_CHECKS:
+            continue
+        for line in r.problems:
+            cell = re.split(r"[/ ,]", line, maxsplit=1)[0]
+            if cell in cells:
+                out.setdefault(cell, []).append(f"{r.name}: {line}")
+    return out
 
 
 def _write_verdicts(cfg: StudyConfig, results: list[checks.CheckResult],
@@ -449,6 +479,13 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
             for cell in dict.fromkeys(st.cell for st in states)}
 
 
+def template_axes(setup: Setup) -> dict[str, list[float]]:
+    """The header's template axes, which a shipped table without its own index uses."""
+    d, c = setup.header.delay_template, setup.header.constraint_template
+    return {"index_1": list(d["index_1"]), "index_2": list(d["index_2"]),  # type: ignore[arg-type]
+            "constraint_index_1": list(c["index_1"]), "constraint_index_2": list(c["index_2"])}  # type: ignore[arg-type]
+
+
 def run_timing(cfg: StudyConfig) -> dict:
     """Issue 4, timing: NLDM and constraint tables per cell (out/timing/<cell>.json) and their
     comparison with the kit's shipped tables (timing_vs_shipped.csv, per-cell histograms);
@@ -462,7 +499,7 @@ def run_timing(cfg: StudyConfig) -> dict:
         rows = []
         for cell, d in data.items():
             characterise.write_timing(d, out / "timing" / f"{cell}.json")
-            rows += compare.compare_rows(d, shipped[cell])
+            rows += compare.compare_rows(d, shipped[cell], template_axes(setup))
         df = pd.DataFrame(rows)
         write_csv(df.drop(columns=["kind", "abs_err"]), out / "timing_vs_shipped.csv")
         write_csv(compare.summarise(df), out / "timing_summary.csv")

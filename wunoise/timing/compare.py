@@ -37,8 +37,22 @@ def _shipped_arc(shipped: dict, arc: dict) -> dict | None:
     return None
 
 
-def compare_rows(ours: dict, shipped: dict) -> list[dict]:
-    """One row per table point: ours against the shipped value (for comparison only)."""
+def _positions(ours: list[float], kit: list[float], what: str) -> list[int]:
+    """Where each of the kit's axis points is on our axis (ours may hold more points)."""
+    found = []
+    for x in kit:
+        k = next((n for n, y in enumerate(ours) if math.isclose(x, y, rel_tol=1e-9)), None)
+        if k is None:
+            raise TimingError(f"{what}: the kit's axis point {x:g} is not on ours ({', '.join(f'{y:g}' for y in ours)})")
+        found.append(k)
+    return found
+
+
+def compare_rows(ours: dict, shipped: dict, header_axes: dict[str, list[float]] | None = None) -> list[dict]:
+    """One row per point of the kit's table: ours at the same (index_1, index_2) against the
+    shipped value (for comparison only); i, j index the kit's axes. header_axes: the template
+    axes a shipped table without its own index uses (index_1, index_2, constraint_index_1,
+    constraint_index_2)."""
     rows = []
     for arc in ours["arcs"]:
         ref = _shipped_arc(shipped, arc)
@@ -48,14 +62,21 @@ def compare_rows(ours: dict, shipped: dict) -> list[dict]:
         for t in DELAY_TABLES + CONSTRAINT_TABLES:
             if t not in arc:
                 continue
+            prefix = "constraint_" if t in CONSTRAINT_TABLES else ""
             a, b = np.asarray(arc[t], float), np.asarray(ref[t]["values"], float)
-            if a.shape != b.shape:
-                raise TimingError(f"{ours['cell']} {label} {t}: shape {a.shape} against shipped {b.shape}")
-            for (i, j), v in np.ndenumerate(a):
-                s = float(b[i, j])
+            what = f"{ours['cell']} {label} {t}"
+            axes = [ref[t].get(k) or (header_axes or {}).get(prefix + k) or ours[prefix + k]
+                    for k in ("index_1", "index_2")]
+            rows_at = _positions(ours[prefix + "index_1"], axes[0], what)
+            cols_at = _positions(ours[prefix + "index_2"], axes[1], what)
+            if a.shape != (len(ours[prefix + "index_1"]), len(ours[prefix + "index_2"])) or \
+                    b.shape != (len(rows_at), len(cols_at)):
+                raise TimingError(f"{what}: shape {a.shape} against shipped {b.shape}")
+            for (i, j), s in np.ndenumerate(b):
+                v = float(a[rows_at[i], cols_at[j]])
                 rows.append({"cell": ours["cell"], "arc": label, "kind": arc_kind(arc), "table": t, "i": i, "j": j,
-                             "ours": float(v), "shipped": s, "rel_err": (float(v) - s) / abs(s) if s else math.nan,
-                             "abs_err": float(v) - s})
+                             "ours": v, "shipped": float(s), "rel_err": (v - s) / abs(s) if s else math.nan,
+                             "abs_err": v - float(s)})
     return rows
 
 

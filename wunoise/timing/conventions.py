@@ -218,4 +218,20 @@ def cell_grid(header: LibertyHeader, shipped: dict, cell: str) -> Grid:
     mixed = [k for k, v in axes.items() if len(v) != 1]
     if mixed:
         raise TimingError(f"{cell}: the shipped tables use more than one {', '.join(mixed)}")
-    return Grid(*(next(iter(axes[k])) for k in ("index_1", "index_2", "constraint_index_1", "constraint_index_2")))
+    kit = {k: next(iter(v)) for k, v in axes.items()}
+    return Grid(*(with_template_start(kit[k], header.delay_template[k]) if k in ("index_1", "index_2") else kit[k]
+                  for k in ("index_1", "index_2", "constraint_index_1", "constraint_index_2")))
+
+
+def with_template_start(axis: tuple[float, ...], template: object) -> tuple[float, ...]:
+    """A cell's delay-table axis: the kit's, with the template's second point added where the
+    kit's first interval holds it. sg13g2_dfrbp_2's kit tables override the template's load axis
+    with 0.001, 0.0468, ... pF; the bend of a light-load output edge in that first interval is
+    more than bilinear interpolation can follow: CLK->Q_N fall_transition at (0.042 ns,
+    0.0331 pF) read -5.07 % against ngspice on the kit's axis and -1.02 % with 0.0234 pF
+    added (the template's first interval, which the kit uses for the other cells). The kit's
+    points stay on the axis: every one is compared with the kit's table."""
+    t = [float(x) for x in template]  # type: ignore[union-attr]
+    if len(axis) > 1 and len(t) > 1 and axis[0] < t[1] < axis[1]:
+        return (axis[0], t[1], *axis[1:])
+    return axis
