@@ -185,7 +185,10 @@ def test_every_table_within_the_kit_bound_or_left_out_and_listed(ci):
     """The kit-table gate on every delay, transition and constraint table of the sample: a table
     that misses takes its cell (or itself) out of the study's library, and UNMET.md names the cell."""
     acc = read_accuracy(ci.cfg.corner_dir)
-    assert set(acc.cell) == set(ci.cfg.cells) and len(acc) >= 40
+    tables = [(c, accuracy.arc_label(a), t) for c in ci.cfg.cells
+              for a in characterise.load_timing(ci.cfg.corner_dir / "timing" / f"{c}.json")["arcs"]
+              for t in a if t.endswith(("rise", "fall", "transition", "constraint"))]
+    assert sorted(zip(acc.cell, acc.arc, acc.table)) == sorted(tables)  # every table written, judged once
     assert set(acc.table) >= {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
                               "fall_constraint"}
     record(ci, "kit_accuracy_worst", acc.groupby("cell").median_ratio.max().round(3).to_dict())

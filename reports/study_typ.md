@@ -601,36 +601,110 @@ Libraries in `out/liberty`. Each check below ran on them in this study.
 
 | check | verdict | problems |
 |---|---|---|
+| kit accuracy | FAILED | sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint: median |error| 61.7 ps, 1.21 of its bound (max(25 % of the kit's value, 43.1 ps)) against the kit's table; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint: median |error| 106.9 ps, 1.48 of its bound (max(25 % of the kit's value, 51.2 ps)) against the kit's table; sg13g2_lgcp_1 CLK->GATE hold_rising rise_constraint: median |error| 45.5 ps, 1.21 of its bound (max(25 % of the kit's value, 15.3 ps)) against the kit's table; sg13g2_lgcp_1 CLK->GATE hold_rising fall_constraint: median |error| 27.2 ps, 1.53 of its bound (max(25 % of the kit's value, 15.3 ps)) against the kit's table |
 | check-liberty | ok |  |
 | yosys+sta | ok |  |
 | playback | ok |  |
-| arc playback | ok |  |
+| arc playback | FAILED | sg13g2_sdfbbp_1 SET_B->Q_N clear fall_transition at i5+0.3 j0+0.7: -6.67 % (limit 5 %); sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint at i0+0.3 j0+0.7: +16.0 ps (limit 14 ps); sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint at i2+0.3 j0+0.7: +67.0 ps (limit 14 ps); sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint at i2+0.7 j2+0.3: +33.0 ps (limit 14 ps); sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint at i2+0.3 j0+0.7: +31.0 ps (limit 14 ps) |
+| timed paths | ok |  |
 
-### Delay arcs played back off the grid
+timed paths:
 
-Each arc re-simulated between grid points and compared with the table's bilinear interpolation; the timing_sense checked against the simulated output move.
+- sg13g2_dlhq_1 GATE->Q, 4 sg13g2_inv_1, sg13g2_dlhq_1 D rise: OpenSTA 0.2882 ns, ngspice 0.2872 ns (2 cycles), +0.35 %
+- sg13g2_dlhq_1 GATE->Q, 4 sg13g2_inv_1, sg13g2_dlhq_1 D fall: OpenSTA 0.2932 ns, ngspice 0.2930 ns (1 cycle), +0.09 %
+- sg13g2_dfrbp_2 CLK->Q, 4 sg13g2_inv_1, sg13g2_dfrbp_2 D rise: OpenSTA 0.3603 ns, ngspice 0.3598 ns (2 cycles), +0.13 %
+- sg13g2_dfrbp_2 CLK->Q, 4 sg13g2_inv_1, sg13g2_dfrbp_2 D fall: OpenSTA 0.3274 ns, ngspice 0.3272 ns (1 cycle), +0.08 %
+- worst |error| 0.35 % (sg13g2_dlhq_1 GATE->Q, 4 sg13g2_inv_1, sg13g2_dlhq_1 D rise) of 4 path edges
 
-| cell | arc | worst |err| % |
-|---|---|---|
-| sg13g2_dfrbp_2 | CLK->Q rising_edge | 0.52 |
-| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | 0.58 |
-| sg13g2_dfrbp_2 | RESET_B->Q clear | 0.7 |
-| sg13g2_dfrbp_2 | RESET_B->Q_N preset | 0.65 |
-| sg13g2_dlhq_1 | D->Q combinational | 0.47 |
-| sg13g2_dlhq_1 | GATE->Q rising_edge | 0.53 |
-| sg13g2_dllrq_1 | D->Q combinational | 0.45 |
-| sg13g2_dllrq_1 | GATE_N->Q falling_edge | 0.54 |
-| sg13g2_dllrq_1 | RESET_B->Q clear | 0.75 |
-| sg13g2_dllrq_1 | RESET_B->Q preset | 0.57 |
-| sg13g2_lgcp_1 | CLK->GCLK combinational | 0.75 |
-| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.49 |
-| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge | 0.47 |
-| sg13g2_sdfbbp_1 | RESET_B->Q clear | 0.6 |
-| sg13g2_sdfbbp_1 | RESET_B->Q_N preset | 0.61 |
-| sg13g2_sdfbbp_1 | SET_B->Q preset | 0.75 |
-| sg13g2_sdfbbp_1 | SET_B->Q_N clear | 0.82 |
-| sg13g2_sdfrbpq_1 | CLK->Q rising_edge | 0.52 |
-| sg13g2_sdfrbpq_1 | RESET_B->Q clear | 0.83 |
+### Every table against the kit's tables
+
+Median over each table's points of |ours - kit| / allowed; allowed = 25 % of the kit's value (constraints: or the floor, that bound times the cell's smallest clock-to-output delay in the kit's tables, whichever is larger). A table whose median exceeds 1 misses (timing/accuracy.py).
+
+| cell | tables | n | worst table | its median |err| | of its bound | misses |
+|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | constraint | 4 | GATE->D setup_falling rise_constraint | 12.2 ps | 0.2 | 0 |
+| sg13g2_dlhq_1 | delay/transition | 8 | D->Q combinational cell_fall | 3.8 % | 0.15 | 0 |
+| sg13g2_dllrq_1 | constraint | 6 | GATE_N->RESET_B recovery_rising rise_constraint | 18.0 ps | 0.46 | 0 |
+| sg13g2_dllrq_1 | delay/transition | 12 | GATE_N->Q falling_edge cell_rise | 3.2 % | 0.13 | 0 |
+| sg13g2_dfrbp_2 | constraint | 6 | CLK->D hold_rising fall_constraint | 10.6 ps | 0.25 | 0 |
+| sg13g2_dfrbp_2 | delay/transition | 12 | CLK->Q_N rising_edge cell_fall | 4.2 % | 0.17 | 0 |
+| sg13g2_sdfrbpq_1 | constraint | 14 | CLK->SCE setup_rising fall_constraint | 61.7 ps | 1.21 | 1 |
+| sg13g2_sdfrbpq_1 | delay/transition | 14 | CLK->Q rising_edge when SCE cell_fall | 3.5 % | 0.14 | 0 |
+| sg13g2_sdfbbp_1 | constraint | 16 | CLK->SCE hold_rising rise_constraint | 106.9 ps | 1.48 | 1 |
+| sg13g2_sdfbbp_1 | delay/transition | 24 | CLK->Q_N rising_edge when SCE cell_fall | 5.5 % | 0.22 | 0 |
+| sg13g2_lgcp_1 | constraint | 4 | CLK->GATE hold_rising fall_constraint | 27.2 ps | 1.53 | 2 |
+| sg13g2_lgcp_1 | delay/transition | 4 | CLK->GCLK combinational cell_rise | 1.4 % | 0.06 | 0 |
+
+Left out of the library (until it passes; listed in UNMET.md):
+
+- sg13g2_sdfrbpq_1 (CLK->SCE setup_rising fall_constraint): sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint: median |error| 61.7 ps, 1.21 of its bound (max(25 % of the kit's value, 43.1 ps)) against the kit's table
+- sg13g2_sdfbbp_1 (CLK->SCE hold_rising rise_constraint): sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint: median |error| 106.9 ps, 1.48 of its bound (max(25 % of the kit's value, 51.2 ps)) against the kit's table
+- sg13g2_lgcp_1 (the cell): sg13g2_lgcp_1 CLK->GATE hold_rising rise_constraint: median |error| 45.5 ps, 1.21 of its bound (max(25 % of the kit's value, 15.3 ps)) against the kit's table; it leaves CLK->GATE hold_rising without a table
+- sg13g2_lgcp_1 (the cell): sg13g2_lgcp_1 CLK->GATE hold_rising fall_constraint: median |error| 27.2 ps, 1.53 of its bound (max(25 % of the kit's value, 15.3 ps)) against the kit's table; it leaves CLK->GATE hold_rising without a table
+- sg13g2_sdfbbp_1 (the cell): arc playback: sg13g2_sdfbbp_1 SET_B->Q_N clear fall_transition at i5+0.3 j0+0.7: -6.67 % (limit 5 %)
+- sg13g2_sdfbbp_1 (the cell): arc playback: sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint at i2+0.3 j0+0.7: +31.0 ps (limit 14 ps)
+- sg13g2_sdfbbp_1 (the cell): arc playback: sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint at i2+0.7 j2+0.3: +18.0 ps (limit 14 ps)
+- sg13g2_sdfrbpq_1 (the cell): arc playback: sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint at i0+0.3 j0+0.7: +16.0 ps (limit 14 ps)
+- sg13g2_sdfrbpq_1 (the cell): arc playback: sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint at i2+0.3 j0+0.7: +67.0 ps (limit 14 ps)
+- sg13g2_sdfrbpq_1 (the cell): arc playback: sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint at i2+0.7 j2+0.3: +33.0 ps (limit 14 ps)
+
+
+### Timing tables played back off the grid
+
+Each delay arc re-simulated and each constraint table bisected at points off the grid in both axes (first, last and middle intervals, fractions 0.3 and 0.7) and compared with the table's bilinear interpolation; the timing_sense checked against the simulated output move.
+
+| cell | arc | points | worst |err| % | worst |err| ps |
+|---|---|---|---|---|
+| sg13g2_dfrbp_2 | CLK->D hold_rising | 5 |  | 13.0 |
+| sg13g2_dfrbp_2 | CLK->D setup_rising | 5 |  | 9.0 |
+| sg13g2_dfrbp_2 | CLK->Q rising_edge | 5 | 1.54 |  |
+| sg13g2_dfrbp_2 | CLK->Q_N rising_edge | 5 | 3.61 |  |
+| sg13g2_dfrbp_2 | CLK->RESET_B recovery_rising | 5 |  | 8.0 |
+| sg13g2_dfrbp_2 | CLK->RESET_B removal_rising | 5 |  | 7.0 |
+| sg13g2_dfrbp_2 | RESET_B->Q clear | 5 | 1.4 |  |
+| sg13g2_dfrbp_2 | RESET_B->Q_N preset | 5 | 2.98 |  |
+| sg13g2_dlhq_1 | D->Q combinational | 5 | 1.43 |  |
+| sg13g2_dlhq_1 | GATE->D hold_falling | 5 |  | 13.0 |
+| sg13g2_dlhq_1 | GATE->D setup_falling | 5 |  | 12.0 |
+| sg13g2_dlhq_1 | GATE->Q rising_edge | 5 | 1.47 |  |
+| sg13g2_dllrq_1 | D->Q combinational | 5 | 1.46 |  |
+| sg13g2_dllrq_1 | GATE_N->D hold_rising | 5 |  | 14.0 |
+| sg13g2_dllrq_1 | GATE_N->D setup_rising | 5 |  | 11.0 |
+| sg13g2_dllrq_1 | GATE_N->Q falling_edge | 5 | 1.44 |  |
+| sg13g2_dllrq_1 | GATE_N->RESET_B recovery_rising | 5 |  | 11.0 |
+| sg13g2_dllrq_1 | GATE_N->RESET_B removal_rising | 5 |  | 11.0 |
+| sg13g2_dllrq_1 | RESET_B->Q clear | 5 | 4.81 |  |
+| sg13g2_dllrq_1 | RESET_B->Q preset | 5 | 3.43 |  |
+| sg13g2_sdfbbp_1 | CLK->D hold_rising | 5 |  | 9.0 |
+| sg13g2_sdfbbp_1 | CLK->D setup_rising | 5 |  | 8.5 |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 5 | 1.7 |  |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge when SCE | 5 | 1.7 |  |
+| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge | 5 | 3.13 |  |
+| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge when SCE | 5 | 3.13 |  |
+| sg13g2_sdfbbp_1 | CLK->RESET_B recovery_rising | 5 |  | 10.0 |
+| sg13g2_sdfbbp_1 | CLK->RESET_B removal_rising | 5 |  | 10.5 |
+| sg13g2_sdfbbp_1 | CLK->SCD hold_rising | 5 |  | 6.0 |
+| sg13g2_sdfbbp_1 | CLK->SCD setup_rising | 5 |  | 8.0 |
+| sg13g2_sdfbbp_1 | CLK->SCE hold_rising | 5 |  | 5.0 |
+| sg13g2_sdfbbp_1 | CLK->SCE setup_rising | 5 |  | 11.0 |
+| sg13g2_sdfbbp_1 | CLK->SET_B recovery_rising | 5 |  | 31.0 |
+| sg13g2_sdfbbp_1 | CLK->SET_B removal_rising | 5 |  | 12.0 |
+| sg13g2_sdfbbp_1 | RESET_B->Q clear | 5 | 1.4 |  |
+| sg13g2_sdfbbp_1 | RESET_B->Q_N preset | 5 | 2.13 |  |
+| sg13g2_sdfbbp_1 | SET_B->Q preset | 5 | 2.66 |  |
+| sg13g2_sdfbbp_1 | SET_B->Q_N clear | 5 | 6.67 |  |
+| sg13g2_sdfrbpq_1 | CLK->D hold_rising | 5 |  | 11.0 |
+| sg13g2_sdfrbpq_1 | CLK->D setup_rising | 5 |  | 11.0 |
+| sg13g2_sdfrbpq_1 | CLK->Q rising_edge | 5 | 1.74 |  |
+| sg13g2_sdfrbpq_1 | CLK->Q rising_edge when !SCE | 5 | 1.74 |  |
+| sg13g2_sdfrbpq_1 | CLK->Q rising_edge when SCE | 5 | 1.74 |  |
+| sg13g2_sdfrbpq_1 | CLK->RESET_B recovery_rising | 5 |  | 67.0 |
+| sg13g2_sdfrbpq_1 | CLK->RESET_B removal_rising | 5 |  | 7.0 |
+| sg13g2_sdfrbpq_1 | CLK->SCD hold_rising | 5 |  | 11.0 |
+| sg13g2_sdfrbpq_1 | CLK->SCD setup_rising | 5 |  | 11.0 |
+| sg13g2_sdfrbpq_1 | CLK->SCE hold_rising | 5 |  | 16.0 |
+| sg13g2_sdfrbpq_1 | CLK->SCE setup_rising | 5 |  | 14.0 |
+| sg13g2_sdfrbpq_1 | RESET_B->Q clear | 5 | 4.3 |  |
 
 ### Playback of wunoise_sg13g2_typ.lib in ngspice
 
@@ -641,7 +715,6 @@ Each held state bisected directly (1 mV) at widths off the table grid (geometric
 | sg13g2_dfrbp_2 | 422 (173) | 126 | 47 | 0 | 0 | 0.76 | 0.17 |
 | sg13g2_dlhq_1 | 136 (98) | 82 | 16 | 0 | 0 | 0.64 | 0.27 |
 | sg13g2_dllrq_1 | 204 (132) | 104 | 28 | 0 | 0 | 0.74 | 0.35 |
-| sg13g2_lgcp_1 | 266 (133) | 103 | 30 | 0 | 0 | 1.03 | 0.29 |
 | sg13g2_sdfbbp_1 | 798 (298) | 236 | 61 | 0 | 1 | 0.99 | 0.25 |
 | sg13g2_sdfrbpq_1 | 648 (258) | 216 | 41 | 0 | 1 | 0.94 | 0.30 |
 
@@ -652,7 +725,6 @@ Histogram of err % over the governing points (counts):
 | sg13g2_dfrbp_2 | 0 | 0 | 0 | 0 | 0 | 167 | 6 | 0 | 0 | 0 | 0 |
 | sg13g2_dlhq_1 | 0 | 0 | 0 | 0 | 0 | 96 | 2 | 0 | 0 | 0 | 0 |
 | sg13g2_dllrq_1 | 0 | 0 | 0 | 0 | 1 | 126 | 5 | 0 | 0 | 0 | 0 |
-| sg13g2_lgcp_1 | 0 | 0 | 0 | 1 | 0 | 129 | 3 | 0 | 0 | 0 | 0 |
 | sg13g2_sdfbbp_1 | 0 | 0 | 0 | 0 | 1 | 286 | 11 | 0 | 0 | 0 | 0 |
 | sg13g2_sdfrbpq_1 | 0 | 0 | 0 | 0 | 2 | 248 | 8 | 0 | 0 | 0 | 0 |
 
