@@ -76,6 +76,56 @@ value is the CLK-high case and ours is the worse of the two, as an unconditioned
 same clock dependence moves RESET_B->Q cell_fall at 2.5 ns slew from 0.66 ns (CLK low) to 0.77 ns
 (CLK high; kit 0.80 ns), which is why both levels are characterised.
 
+## The kit-table gate (every table, every corner and view)
+
+Every delay, transition and constraint table of a study is compared with the kit's table at its
+corner (`wunoise/timing/accuracy.py`; `kit_accuracy.csv` beside `timing_vs_shipped.csv`): a table's
+error is the median over its points of |ours - kit| / allowed, allowed = the specification's bound
+times the kit's value (25 % plain, 10 % extracted); constraint values cross zero, so a constraint
+point is allowed that, or the bound times the cell's smallest clock-to-output delay in the kit's
+tables, whichever is larger (a constraint x ps off moves a path's slack as a clock-to-output
+delay x ps off does). A table over 1 misses: a delay or transition table takes its cell out of
+the library, a constraint table goes alone (its cell too when its timing group is left without a
+table); `liberty/left_out.csv` names each, the study and `wunoise timing` end with status 1, and
+UNMET.md lists them. Runs: plain typ, `make study` on main at 4d9f824 (2026-12-17 14:05-14:23 UTC,
+5 jobs, 5.1 min: the truth and timing from the cache of the cold study of 24a7c59, but for
+the 42 runs of dfrbp_2's 0.0234 pF load column); plain slow and fast, `wunoise timing --corner
+slow` and `--corner fast` at 30db403 (3 jobs, 33.3 and 29.6 min); extracted typ, `wunoise timing --view extracted` at 30db403 (3 jobs,
+30.9 min). Worst table per cell and kind (median |error|; constraints with their fraction of the
+bound), and the tables that miss:
+
+| run | cell | delay/transition tables | median abs err over its tables, % | worst table | constraint tables | worst constraint | misses |
+|---|---|---|---|---|---|---|---|
+| plain typ | dlhq_1 | 8 | 1.0 | D->Q combinational cell_fall 3.8 % | 4 | GATE->D setup_falling rise_constraint 12.2 ps (0.20) | 0 |
+| plain typ | dllrq_1 | 12 | 1.2 | GATE_N->Q falling_edge cell_rise 3.2 % | 6 | GATE_N->RESET_B recovery_rising rise_constraint 18.0 ps (0.46) | 0 |
+| plain typ | dfrbp_2 | 12 | 2.3 | CLK->Q_N rising_edge cell_fall 4.2 % | 6 | CLK->D hold_rising fall_constraint 10.6 ps (0.25) | 0 |
+| plain typ | sdfrbpq_1 | 14 | 1.8 | CLK->Q rising_edge when SCE cell_fall 3.5 % | 14 | CLK->SCE setup_rising fall_constraint 61.7 ps (1.21) | 1 |
+| plain typ | sdfbbp_1 | 24 | 1.7 | CLK->Q_N rising_edge when SCE cell_fall 5.5 % | 16 | CLK->SCE hold_rising rise_constraint 106.9 ps (1.48) | 1 |
+| plain typ | lgcp_1 | 4 | 1.1 | CLK->GCLK combinational cell_rise 1.4 % | 4 | CLK->GATE hold_rising fall_constraint 27.2 ps (1.53) | 2 |
+| plain slow | dlhq_1 | 8 | 1.0 | D->Q combinational cell_fall 3.8 % | 4 | GATE->D setup_falling rise_constraint 14.6 ps (0.13) | 0 |
+| plain slow | dllrq_1 | 12 | 1.1 | GATE_N->Q falling_edge cell_rise 3.3 % | 6 | GATE_N->RESET_B recovery_rising rise_constraint 29.0 ps (0.44) | 0 |
+| plain slow | dfrbp_2 | 12 | 1.9 | CLK->Q_N rising_edge cell_rise 4.3 % | 6 | CLK->D hold_rising rise_constraint 20.0 ps (0.26) | 0 |
+| plain slow | sdfrbpq_1 | 14 | 1.8 | CLK->Q rising_edge when SCE cell_fall 3.8 % | 14 | CLK->SCE setup_rising fall_constraint 96.4 ps (1.21) | 1 |
+| plain slow | sdfbbp_1 | 24 | 1.5 | CLK->Q_N rising_edge when SCE cell_fall 5.5 % | 16 | CLK->SCE hold_rising rise_constraint 144.6 ps (1.35) | 1 |
+| plain slow | lgcp_1 | 4 | 0.8 | CLK->GCLK combinational cell_fall 1.9 % | 4 | CLK->GATE hold_rising fall_constraint 42.1 ps (1.26) | 2 |
+| plain fast | dlhq_1 | 8 | 1.2 | D->Q combinational cell_fall 3.5 % | 4 | GATE->D setup_falling rise_constraint 10.1 ps (0.26) | 0 |
+| plain fast | dllrq_1 | 12 | 1.4 | D->Q combinational cell_fall 2.8 % | 6 | GATE_N->RESET_B recovery_rising rise_constraint 11.8 ps (0.44) | 0 |
+| plain fast | dfrbp_2 | 12 | 2.5 | CLK->Q_N rising_edge cell_fall 4.1 % | 6 | CLK->RESET_B recovery_rising rise_constraint 9.3 ps (0.26) | 0 |
+| plain fast | sdfrbpq_1 | 14 | 2.2 | CLK->Q rising_edge when !SCE cell_fall 3.6 % | 14 | CLK->SCE setup_rising fall_constraint 55.6 ps (1.67) | 1 |
+| plain fast | sdfbbp_1 | 24 | 2.2 | CLK->Q_N rising_edge cell_fall 5.9 % | 16 | CLK->SCE hold_rising rise_constraint 91.1 ps (1.72) | 1 |
+| plain fast | lgcp_1 | 4 | 1.5 | CLK->GCLK combinational cell_fall 1.7 % | 4 | CLK->GATE hold_rising fall_constraint 21.4 ps (1.63) | 2 |
+| extracted typ | dlhq_1 | 8 | 5.5 | GATE->Q rising_edge cell_fall 16.4 % | 4 | GATE->D setup_falling rise_constraint 53.0 ps (1.79) | 8 |
+| extracted typ | dllrq_1 | 12 | 2.4 | GATE_N->Q falling_edge cell_rise 12.3 % | 6 | GATE_N->RESET_B removal_rising rise_constraint 33.4 ps (2.11) | 7 |
+| extracted typ | dfrbp_2 | 12 | 4.8 | CLK->Q rising_edge cell_fall 11.4 % | 6 | CLK->D setup_rising rise_constraint 81.4 ps (3.58) | 6 |
+| extracted typ | sdfrbpq_1 | 14 | 2.0 | CLK->Q rising_edge when SCE cell_fall 11.3 % | 14 | CLK->SCE setup_rising fall_constraint 160.0 ps (7.45) | 17 |
+| extracted typ | sdfbbp_1 | 24 | 3.1 | CLK->Q rising_edge when SCE cell_fall 13.5 % | 16 | CLK->SCE setup_rising fall_constraint 96.4 ps (3.84) | 22 |
+| extracted typ | lgcp_1 | 4 | 1.2 | CLK->GCLK combinational cell_fall 2.4 % | 4 | CLK->GATE setup_rising fall_constraint 42.1 ps (5.19) | 4 |
+
+The plain view misses only on constraint tables, each explained or measured in
+reports/constraints_vs_kit.md (lgcp_1 GATE: a criterion difference; SCE hold: the kit's tables
+are one data pattern's); sdfrbpq_1's SCE setup fall was not examined. The extracted view misses on
+every cell: the kit's tables are plain-netlist tables.
+
 ## Constraints (absolute error, ns)
 Medians are 1-18 ps for D, SCD, RESET_B and SET_B on every cell; lgcp_1 GATE is 20-46 ps, a
 difference of criterion measured in reports/constraints_vs_kit.md: the kit's values are reproduced
