@@ -46,7 +46,17 @@ DC asymptote, 29 600 shapes; 40 112 runs, 11 050 s of ngspice analysis) 31.6 min
 and the NLDM and constraint timing of the six cells (10 126 runs, 6 905 s) 18.1 min, Liberty and the
 four checks, all ok (the noise playback, 2 474 bisections on the longer axes, 14.6 min);
 `reports/study_typ.md` came out byte for byte as committed. Before issue 17's axes, on a quiet
-machine: 25.6 min. The 20-minute target and why it is missed: `UNMET.md`.
+machine: 25.6 min. The 20-minute target and why it is missed: `UNMET.md`. The same cold study of
+24a7c59 on 6 pinned cores (2026-12-17 11:52-12:54 UTC, load 8-9): 62 min, truth 36.4 min (40 112
+runs, 9 863 s of analysis), timing 14.6 min (9 498 runs, 4 201 s), every check ok.
+
+Since the gates of every table against the kit and of every model against ngspice, `make study`
+ends with status 1 while a gate misses: at typ (main at 4d9f824, from that study's cache) the
+kit-table gate leaves sg13g2_lgcp_1 out (its GATE hold tables) and two constraint tables of the
+scan flops, and the arc playback off the grid leaves sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 out (a
+recovery table 67 ps over a direct bisection, a fall transition 6.7 % in its first load interval);
+the library then holds dlhq_1, dllrq_1 and dfrbp_2, every other check ok. Each miss is a row of
+`UNMET.md` with its measured error and why; `reports/study_typ.md` is that run's report.
 A second `make study` on a warm `out/` runs no simulation in any stage. The CI sample is
 sg13g2_dlhq_1 and sg13g2_dfrbp_2 (all pins and states, 200 shapes per pin-state; the noise
 tables' axes of the log grid, to 64x: `axis_to_dc=False`), with the SRAM sample (issue 15) and a
