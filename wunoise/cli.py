@@ -8,7 +8,7 @@ from pathlib import Path
 from typing import Callable, NoReturn
 
 from . import report
-from .files import InputError
+from .files import InputError, write_text
 from .flows.bench import run_bench, summary
 from .flows.compare_paths import compare_paths
 from .flows.compare_paths import summary as paths_summary
@@ -173,7 +173,7 @@ def _playback(args: argparse.Namespace) -> int:
     lib = Path(args.lib) if args.lib else merged_liberty(cfg)
     df = run_playback(cfg, lib, setup, args.random)
     verdict = playback_verdict(df)
-    (cfg.corner_dir / "playback.md").write_text(playback_summary(df, lib))
+    write_text(cfg.corner_dir / "playback.md", playback_summary(df, lib))
     print(verdict.summary())
     print(verdict.log)
     print(f"wrote {cfg.corner_dir / 'playback.csv'}, {cfg.corner_dir / 'playback.md'}")

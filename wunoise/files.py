@@ -1,11 +1,17 @@
-"""Result files replaced whole, and read back checked.
+"""Files replaced whole, and read back checked.
 
-Replaced whole: written to a temporary name unique to the writing process and
-thread, then renamed, so a reader or a killed run sees the old file or the new one, and two
-writers never share a temporary file (a fixed `shapes.tmp` made two identical runs collide)."""
+Every file wunoise writes goes through replace_atomically (or write_text, write_json,
+write_figure, copy_file on top of it): written to a temporary name unique to the writing
+process and thread, then renamed, so a reader, a killed run or a full disk leaves the old file
+or the new one, never a part, and two writers never share a temporary file (a fixed
+`shapes.tmp` made two identical runs collide). A write that fails is an OSError naming the
+file (Python's own names none: "[Errno 28] No space left on device" alone)."""
 from __future__ import annotations
 
+import itertools
+import json
 import os
+import shutil
 import threading
 from pathlib import Path
 from typing import Callable, Sequence
@@ -15,14 +21,55 @@ import numpy as np
 
 def replace_atomically(path: Path, write: Callable[[Path], None]) -> None:
     """write(tmp) fills a temporary file beside path, which then replaces path."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    # no suffix of path's own: a glob for *.csv or *.lib never picks up a killed run's leftover
     tmp = path.with_name(f".{path.name}.{os.getpid()}-{threading.get_ident()}.tmp")
     try:
         write(tmp)
         os.replace(tmp, path)
-    except BaseException:
+    except BaseException as exc:
         tmp.unlink(missing_ok=True)
+        # name path, not the temporary file; an error naming another file (a copy's source) stays
+        if isinstance(exc, OSError) and exc.errno is not None and exc.filename in (None, tmp, str(tmp)):
+            raise OSError(exc.errno, f"cannot write {path}: {exc.strerror or exc}") from exc
         raise
+
+
+def write_text(path: Path, text: str) -> None:
+    replace_atomically(path, lambda tmp: tmp.write_text(text))
+
+
+def write_json(path: Path, data: object, indent: int | None = 1) -> None:
+    write_text(path, json.dumps(data, indent=indent))
+
+
+def write_figure(path: Path, fig, **savefig) -> None:
+    """A matplotlib figure; the format is path's suffix (the temporary name has none)."""
+    replace_atomically(path, lambda tmp: fig.savefig(tmp, format=Path(path).suffix[1:], **savefig))
+
+
+def copy_file(src: Path, dst: Path) -> None:
+    replace_atomically(dst, lambda tmp: shutil.copyfile(src, tmp))
+
+
+def move_aside(path: Path) -> Path:
+    """Rename an unreadable file or folder to <name>.bad-<n> (the first n free): kept for a
+    look, out of the way of the one made again. Returns the new name."""
+    for n in itertools.count(1):
+        aside = path.with_name(f"{path.name}.bad-{n}")
+        if os.path.lexists(aside):
+            continue
+        try:
+            os.rename(path, aside)
+        except FileNotFoundError:
+            if os.path.lexists(path):
+                raise
+            return aside  # another thread or run moved it meanwhile
+        except OSError as exc:
+            raise OSError(exc.errno, f"cannot move {path} aside to {aside.name}: {exc.strerror}") from exc
+        return aside
+    raise AssertionError("unreachable")
 
 
 class InputError(ValueError):
@@ -69,8 +116,6 @@ def read_csv(path: Path, numbers: Sequence[str] = (), flags: Sequence[str] = (),
 def read_json(path: Path) -> object:
     """A JSON file another stage wrote: missing is a FileNotFoundError, unreadable an
     InputError, both naming it."""
-    import json
-
     if not Path(path).is_file():
         raise FileNotFoundError(f"no such file: {path}")
     try:

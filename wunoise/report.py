@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pandas as pd
 
+from .files import write_figure, write_text
 from .noise.glitch import UNDECIDED_RERUN
 from .noise.rules import RULES, RULE_TITLES, TABLE_RULE, cell_summary
 from .sim.decks import HELD_WINDOW_S, WINDOW_S
@@ -109,7 +110,7 @@ def _settling(curves: pd.DataFrame) -> list[str]:
 
 def write_report(out: Path, sections: list[str]) -> Path:
     path = out / "report.md"
-    path.write_text("# wunoise study report\n\n" + "\n\n".join(sections) + "\n")
+    write_text(path, "# wunoise study report\n\n" + "\n\n".join(sections) + "\n")
     return path
 
 
@@ -148,8 +149,7 @@ def save_figure(fig, path: Path, title: str, dpi: int) -> Path:  # fig: matplotl
 
     fig.suptitle(title)
     fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=dpi)
+    write_figure(path, fig, dpi=dpi)
     plt.close(fig)
     return path
 

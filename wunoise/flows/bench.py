@@ -11,7 +11,6 @@ the same flips on every shape, and bisected heights within 1 mV.
 """
 from __future__ import annotations
 
-import json
 import os
 import platform
 import time
@@ -20,6 +19,7 @@ from datetime import datetime, timezone
 from functools import partial
 from pathlib import Path
 
+from ..files import write_json
 from ..kit.stimulus import HeldState, held_states
 from ..noise import bisection, glitch, grid, sampling
 from ..sim.decks import Setup
@@ -139,8 +139,7 @@ def run_bench(out: Path, jobs: int | None = None, n: int = 400,
         "max_height_diff_mV": round(max_dh * 1e3, 3),
         "agree": not differ, "disagreements": differ,
     }
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "bench.json").write_text(json.dumps(figures, indent=1))
+    write_json(out / "bench.json", figures)
     if differ:
         raise SimError("bench", None, "the held start and the reference disagree: " + "; ".join(differ[:10]))
     return figures

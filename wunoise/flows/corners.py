@@ -8,14 +8,13 @@ corner; this module only reads what those runs wrote.
 from __future__ import annotations
 
 import math
-import os
 from pathlib import Path
 from typing import Mapping, Sequence
 
 import numpy as np
 import pandas as pd
 
-from ..files import InputError, read_csv, read_json
+from ..files import InputError, read_csv, read_json, write_text
 from ..kit.pdk import CORNER_SETS, CORNERS
 from ..liberty.checks import CheckResult, parse_library, unquote
 from ..noise.bisection import TOL_V
@@ -385,9 +384,7 @@ def write_corners_report(out: Path, corner_dirs: Mapping[str, Path], libraries: 
         fig = immunity_figure(curves, vdd, cell, out / "figures" / f"corners_{cell}.png")
         lines += [f"![{cell} across corners]({fig.relative_to(out)})", ""]
     path = out / "corners.md"
-    tmp = path.with_suffix(f".tmp{os.getpid()}")
-    tmp.write_text("\n".join(lines) + "\n")
-    os.replace(tmp, path)
+    write_text(path, "\n".join(lines) + "\n")
     return path
 
 

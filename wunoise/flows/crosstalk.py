@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from ..files import replace_atomically
+from ..files import replace_atomically, write_json, write_text
 from ..liberty.noise_playback import read_noise
 from ..sim.decks import Setup
 from ..sim.engine import Engine
@@ -137,8 +137,8 @@ def run_case(case: Case, setup: Setup, engine: Engine, our_libs: list[Path], out
     summary["ok"] = not missed.shape[0] and not sta.problems
     folder.mkdir(parents=True, exist_ok=True)
     replace_atomically(folder / "crosstalk.csv", lambda p: rows.to_csv(p, index=False))
-    replace_atomically(folder / "summary.json", lambda p: p.write_text(json.dumps(summary, indent=1)))
-    replace_atomically(folder / "crosstalk.md", lambda p: p.write_text(case_markdown(case, rows, summary)))
+    write_json(folder / "summary.json", summary)
+    write_text(folder / "crosstalk.md", case_markdown(case, rows, summary))
     return summary
 
 
@@ -264,7 +264,7 @@ def write_report(path: Path, out: Path, names: list[str], made_by: str) -> Path:
         if name.startswith("parametric"):
             sections.append(parametric_markdown(rows, folder))
         sections.append(case_markdown(case, rows, summary, None if len(rows) <= REPORT_LIMIT else REPORT_LIMIT))
-    replace_atomically(path, lambda p: p.write_text("\n".join(sections)))
+    write_text(path, "\n".join(sections))
     return path
 
 

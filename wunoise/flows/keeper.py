@@ -15,7 +15,6 @@ the immunity curves (bisection), the shapes' truth, the device sweeps and the th
 """
 from __future__ import annotations
 
-import json
 import math
 import os
 import time
@@ -26,6 +25,7 @@ from typing import Mapping, Sequence
 import numpy as np
 import pandas as pd
 
+from ..files import write_json, write_text
 from ..kit.shipped import shipped_cell
 from ..kit.stimulus import HeldState, spec
 from ..kit.variants import DEFAULT_POINTS, KeeperError, KeeperPoint, keeper_variant
@@ -255,9 +255,7 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
         check = check_liberty(paths)
         checks[f"check-liberty {p.label}"] = {"ok": check.ok, "problems": list(check.problems)}
         lib_paths += paths
-        (kdir / p.label).mkdir(parents=True, exist_ok=True)
-        (kdir / p.label / "netlist.spice").write_text(
-            "".join(setups[p.label].netlists[c].text for c in cells))
+        write_text(kdir / p.label / "netlist.spice", "".join(setups[p.label].netlists[c].text for c in cells))
 
     sweep_df = pd.DataFrame(sweep, columns=SWEEP_COLUMNS)
     write_csv(sweep_df, out / "keeper_sweep.csv")
@@ -271,8 +269,8 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
              "cache_hits": hits, "analysis_s": round(analysis, 1), "jobs": engine.jobs,
              "cores": os.cpu_count(), "stage_s": stage_s, "wall_s": round(time.monotonic() - t0, 1),
              "liberty": [str(p) for p in lib_paths], "checks": checks}
-    (kdir / "run.json").write_text(json.dumps(stats, indent=1))
-    (out / "keeper_sweep.md").write_text(keeper_section(out, sweep_df, pd.DataFrame(margins), figures, stats))
+    write_json(kdir / "run.json", stats)
+    write_text(out / "keeper_sweep.md", keeper_section(out, sweep_df, pd.DataFrame(margins), figures, stats))
     return stats
 
 

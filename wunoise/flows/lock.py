@@ -39,9 +39,13 @@ def _take(path: Path, command: str) -> bool:
         fd = os.open(path, os.O_CREAT | os.O_EXCL | os.O_WRONLY, 0o644)
     except FileExistsError:
         return False
-    with os.fdopen(fd, "w") as f:
-        f.write(f"pid={os.getpid()}\nhost={socket.gethostname()}\ncommand={command}\n"
-                f"started={time.strftime('%Y-%m-%d %H:%M:%S')}\n")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(f"pid={os.getpid()}\nhost={socket.gethostname()}\ncommand={command}\n"
+                    f"started={time.strftime('%Y-%m-%d %H:%M:%S')}\n")
+    except OSError as exc:  # a full disk: no half-written lock left behind to be taken over
+        path.unlink(missing_ok=True)
+        raise OSError(exc.errno, f"cannot write {path}: {exc.strerror or exc}") from exc
     return True
 
 

@@ -6,6 +6,7 @@ from typing import Sequence
 
 import pandas as pd
 
+from ..files import write_json, write_text
 from ..kit.netlist import parse_subckts
 from ..kit.variants import KeeperPoint
 from ..liberty.checks import check_liberty
@@ -43,8 +44,7 @@ def inverter_liberty(path: Path, setup: Setup, data: dict) -> Path:
     w.close()
     w.close()
     w.close()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(w.text())
+    write_text(path, w.text())
     return path
 
 
@@ -117,11 +117,11 @@ def run_ro_study(cfg: StudyConfig, rings: Sequence[Path], points: Sequence[RoPoi
         sims = engine.stats.sims
     write_csv(ro, out / "ro.csv")
     write_csv(stages, out / "ro_stages.csv")
-    (out / "ro.md").write_text(ro_section(ro, stages, RO_BOUND_PCT))
+    write_text(out / "ro.md", ro_section(ro, stages, RO_BOUND_PCT))
     stats = {"rings": [r.name for r in rings], "points": [p.label for p in points], "sims_run": sims,
              "worst_abs_err_pct": float(ro.err_pct.abs().max()), "bound_pct": RO_BOUND_PCT,
              "met": error_bound_met(ro, RO_BOUND_PCT), "wall_s": round(time.monotonic() - t0, 1)}
     problems = ring_problems(ro, RO_BOUND_PCT)
     stats["checks"] = {"ring periods": {"ok": not problems, "problems": problems}}
-    (out / "ring" / "run.json").write_text(json.dumps(stats, indent=1))
+    write_json(out / "ring" / "run.json", stats)
     return stats

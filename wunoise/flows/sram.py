@@ -14,7 +14,6 @@ missed.csv, predicted.csv; report.py's sram section writes reports/sram.md.
 """
 from __future__ import annotations
 
-import json
 import math
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
@@ -22,7 +21,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..files import replace_atomically
+from ..files import replace_atomically, write_json
 from ..kit.pdk import CORNERS, find_kit
 from ..kit.shipped import LibertyHeader
 from ..noise.sampling import shape_set
@@ -164,7 +163,7 @@ def circuit_facts(cfg: SramConfig) -> dict[str, object]:
 def run_facts(cfg: SramConfig) -> dict[str, object]:
     """`--facts-only`: the circuit facts alone into facts.json (no truth, no CSVs)."""
     out = {**circuit_facts(cfg), "truth": False}
-    replace_atomically(cfg.dir / "facts.json", lambda p: p.write_text(json.dumps(out, indent=1)))
+    write_json(cfg.dir / "facts.json", out)
     return out
 
 
@@ -222,7 +221,7 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
                      timing={k: v for k, v in asdict(timing).items() if not isinstance(v, tuple)},
                      replay=replay, chain=pre.chain, widths_ns=[w * 1e9 for w in grid], worst_alignment=worst,
                      rule_params=rule_params, stats=stats)
-    replace_atomically(d / "facts.json", lambda p: p.write_text(json.dumps(facts_out, indent=1)))
+    write_json(d / "facts.json", facts_out)
     _write_csv(d / "curves.csv", cdf.drop(columns=["width_s"]))
     _write_csv(d / "shapes.csv", sdf)
     _write_csv(d / "rules.csv", pd.DataFrame(rules_rows))

@@ -13,7 +13,6 @@ setup.csv, facts.json and <macro>_wunoise_<corner>.lib.
 """
 from __future__ import annotations
 
-import json
 import math
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
@@ -22,7 +21,7 @@ from typing import Sequence
 import numpy as np
 import pandas as pd
 
-from ..files import replace_atomically
+from ..files import replace_atomically, write_json
 from ..kit.pdk import CORNERS, find_kit
 from ..liberty.checks import CheckResult, check_liberty
 from ..liberty.macro import MacroArcs, MacroLiberty, macro_text, read_macro_liberty, write_macro_liberty
@@ -180,7 +179,7 @@ def run_pins(cfg: PinsConfig) -> dict[str, object]:
                  reads={str(k): v for k, v in reads.items()}, liberty=str(lib_path),
                  opensta=check.summary(), opensta_ok=check.ok,
                  checks=pins_checks(check.problems, agreements, not_run))
-    replace_atomically(d / "facts.json", lambda p: p.write_text(json.dumps(facts, indent=1)))
+    write_json(d / "facts.json", facts)
     return facts
 
 

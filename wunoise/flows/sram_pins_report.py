@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..files import read_json, replace_atomically
+from ..files import read_json, write_text
 from ..report import md_table, save_figure
 from ..sram.pin_truth import CHAIN_TOL_V
 from ..sram.pins import STATES
@@ -105,6 +105,5 @@ def write_pins_report(run_dir: Path, path: Path) -> Path:
               f"{facts['control_analysis_s']:g} s of ngspice analysis; chain: {facts['chain_devices']} device "
               f"instances, {facts['chain_runs']} runs, {facts['chain_analysis_s']:g} s (cold runs only; a warm "
               "cache runs none).", ""]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    replace_atomically(path, lambda p: p.write_text("\n".join(lines)))
+    write_text(path, "\n".join(lines))
     return path

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..files import InputError, read_json, replace_atomically
+from ..files import InputError, read_json, write_text
 from ..noise.rules import RULE_TITLES
 from ..report import md_table, save_figure
 from ..sram.rules import RULES
@@ -238,5 +238,5 @@ def write_report(runs: list[Path], path: Path) -> Path:
              "macros during a read is the DOMINO paper's dynamic node; the truth is bisected in a column "
              "deck built from the macro's CDL and replaying its own read timing.", ""]
     parts += [macro_section(d, figure_dir, path.parent) for d in runs]
-    replace_atomically(path, lambda p: p.write_text("\n".join(parts)))
+    write_text(path, "\n".join(parts))
     return path

@@ -5,7 +5,6 @@ simulation in the cache and runs none.
 """
 from __future__ import annotations
 
-import json
 import re
 import time
 import zlib
@@ -17,7 +16,7 @@ from typing import Mapping, Sequence
 import pandas as pd
 
 from .. import report
-from ..files import replace_atomically
+from ..files import replace_atomically, write_json, write_text
 from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
@@ -245,7 +244,7 @@ def run_truth(cfg: StudyConfig) -> dict:
                  "worker_restarts": engine.stats.restarts,
                  "analysis_s": round(engine.stats.analysis_s, 1), "jobs": engine.jobs,
                  "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1)}
-    (out / "run_truth.json").write_text(json.dumps(stats, indent=1))
+    write_json(out / "run_truth.json", stats)
     return stats
 
 
@@ -303,8 +302,8 @@ def run_liberty(cfg: StudyConfig, missed: Mapping[str, Sequence[str]] | None = N
         return []
     paths = write_libraries(folder, ctx, written, timing, tables, merged_liberty(cfg).name)
     write_csv(noise_sources(tables), folder / "noise_sources.csv")
-    (folder / "clock_to_q.md").write_text(
-        compare.clock_to_q_summary(pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library, cfg.view))
+    write_text(folder / "clock_to_q.md", compare.clock_to_q_summary(
+        pd.read_csv(out / "timing_vs_shipped.csv"), setup.header.library, cfg.view))
     for path in paths:
         one = [c for c in written if path.stem == c] or list(written)
         result = checks.check_roundtrip(path, checks.expected_tables(ctx, one, timing, tables))
@@ -385,7 +384,7 @@ def run_checks(cfg: StudyConfig) -> dict:
     written = replace(cfg, cells=cells)
     playback = run_playback(written, lib, setup)
     results.append(noise_playback.playback_verdict(playback))
-    (cfg.corner_dir / "playback.md").write_text(noise_playback.playback_summary(playback, lib))
+    write_text(cfg.corner_dir / "playback.md", noise_playback.playback_summary(playback, lib))
     with make_engine(cfg, setup) as engine:
         arcs = arc_playback.arc_playback(lib, setup, cells, engine)
         timed, _ = run_timed_paths(written, setup, engine)
@@ -427,7 +426,7 @@ def _write_verdicts(cfg: StudyConfig, results: list[checks.CheckResult],
     verdicts = {r.name: {"ok": r.ok, "problems": list(r.problems)} for r in results}
     for name, lines in (details or {}).items():
         verdicts[name]["detail"] = lines  # each timed path's figures, or why there is none
-    replace_atomically(cfg.corner_dir / "checks.json", lambda tmp: tmp.write_text(json.dumps(verdicts, indent=1)))
+    write_json(cfg.corner_dir / "checks.json", verdicts)
     return verdicts
 
 
@@ -513,5 +512,5 @@ def run_timing(cfg: StudyConfig) -> dict:
                  "jobs": engine.jobs, "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1),
                  "verdicts": {**compare.verdicts(df), "kit accuracy": {"ok": bool(acc.ok.all()),
                                                                         "problems": accuracy.misses(acc)}}}
-    (out / "run_timing.json").write_text(json.dumps(stats, indent=1))
+    write_json(out / "run_timing.json", stats)
     return stats

@@ -5,13 +5,12 @@ its checks, both views' checks.json verdicts and the ring bound, are listed in f
 """
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from ..files import InputError, read_csv
+from ..files import InputError, copy_file, read_csv, write_text
 from ..kit.extract import extraction, view_cells
 from ..kit.netlist import Subckt, parse_subckts, read_cells
 from ..kit.pdk import find_kit
@@ -37,8 +36,7 @@ def run_extract(cfg: StudyConfig) -> pd.DataFrame:
     folder = StudyConfig(out=cfg.out, view="extracted").view_dir
     for cell, ref in read_cells(kit, cfg.cells).items():
         ex = extraction(kit, ref, cfg.cache_dir)
-        (folder / "netlists").mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(ex.folder / f"{cell}.spice", folder / "netlists" / f"{cell}.spice")
+        copy_file(ex.folder / f"{cell}.spice", folder / "netlists" / f"{cell}.spice")
         rows.append({"cell": cell, "lvs": ex.lvs, "extract_s": ex.extract_s, "kit_devices": len(ref.devices),
                      "extracted_devices": len(ex.subckt.devices), "merged_devices": len(Topology(ex.subckt).devices),
                      "capacitors": len(ex.subckt.caps), "total_c_ff": round(ex.total_c_f * 1e15, 3)})
@@ -391,8 +389,7 @@ def keeper_lines(out: Path, plain: Path, ext: Path, figs: Path, report: Path) ->
         src = ext / "keeper" / "figures" / f"keeper_{cell}.png"
         if src.is_file():
             dst = figs / f"views_keeper_{cell}.png"
-            dst.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(src, dst)
+            copy_file(src, dst)
             lines += [f"![{cell} keeper sweep, extracted]({dst.relative_to(report.parent)})", ""]
     return lines
 
@@ -473,8 +470,7 @@ def views_report(out: Path, report: Path) -> tuple[dict, list[CheckResult]]:
               f"{'met' if ring_check.ok else 'NOT met: ' + '; '.join(ring_check.problems)}).",
               "", md_table(rings), ""]
     lines += keeper_lines(out, plain, ext, figs, report)
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines))
+    write_text(report, "\n".join(lines))
     figures = {"median_plain_vs_kit_pct": med["plain_vs_kit_pct"], "median_ext_vs_kit_pct": med["ext_vs_kit_pct"],
                "median_ext_vs_plain_pct": med["ext_vs_plain_pct"], "kit_matches": matches,
                "curve_median_abs_change_pct": float(finite.abs().median())}

@@ -24,6 +24,7 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Sequence
 
+from ..files import write_json, write_text
 from ..tools.magic import magic_version, run_magic
 from ..tools.netgen import run_lvs
 from .netlist import Subckt, parse_subckts, read_cells
@@ -123,12 +124,11 @@ def extraction(kit: Kit, ref: Subckt, cache_dir: Path) -> Extraction:
                 raise KitError(f"{ref.name}: extracted pins {' '.join(sub.pins)}, the kit's {' '.join(ref.pins)}")
             head, rest = sub.text.split("\n", 1)
             total = sum(c.farads for c in sub.caps)
-            (work / f"{ref.name}.spice").write_text(
-                f"{head}\n{MARK} magic {magic_version()}, netgen LVS: {result} "
-                f"{len(sub.caps)} capacitors, {total * 1e15:.3f} fF\n{rest}")
+            write_text(work / f"{ref.name}.spice", f"{head}\n{MARK} magic {magic_version()}, netgen LVS: {result} "
+                       f"{len(sub.caps)} capacitors, {total * 1e15:.3f} fF\n{rest}")
             meta = {"cell": ref.name, "lvs": result, "extract_s": round(time.monotonic() - t0, 2),
                     "magic": magic_version(), "capacitors": len(sub.caps), "total_c_ff": round(total * 1e15, 4)}
-            (work / "meta.json").write_text(json.dumps(meta, indent=1))
+            write_json(work / "meta.json", meta)
             try:
                 os.rename(work, folder)
             except OSError:  # another process made the same entry meanwhile: keep theirs

@@ -1,16 +1,18 @@
 """The kit's shipped Liberty: its header (units, thresholds, operating conditions) and cells,
-read with liberty-parser and cached as JSON beside the run.
+read with liberty-parser and cached as JSON beside the run (written whole; an entry that is
+not whole is a warning naming it, moved aside, and the Liberty read again).
 """
 from __future__ import annotations
 
 import hashlib
 import json
-import os
 import re
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from ..files import move_aside, write_json
+from ..messages import warn
 from .netlist import SI_PREFIX
 from .pdk import Corner, Kit, KitError
 from .stimulus import CELLS
@@ -128,16 +130,57 @@ def _cell_summary(cell) -> dict[str, object]:
             "clock_gating_integrated_cell": str(_plain(cgic)) if cgic is not None else None}
 
 
+# what every summary holds, by type
+_SUMMARY = {"library": str, "attributes": dict, "capacitive_load_unit": list, "operating_conditions": dict,
+            "delay_template": dict, "constraint_template": dict, "cells": dict, "promise": dict}
+
+
+def _summary_fault(d: object) -> str | None:
+    """Why a cached summary is not whole: an item missing, or cells other than it promised
+    (the held-state cells the Liberty has, recorded when it was read)."""
+    if not isinstance(d, dict):
+        return "not a JSON object"
+    for key, kind in _SUMMARY.items():
+        if not isinstance(d.get(key), kind):
+            return f"no {key}"
+    if not all(isinstance(d["operating_conditions"].get(k), float) for k in ("process", "voltage", "temperature")):
+        return "operating_conditions lacks a number"
+    if sorted(d["cells"]) != d["promise"].get("cells") or not all(
+            isinstance(c, dict) and isinstance(c.get("pins"), dict) for c in d["cells"].values()):
+        return "its cells are not those it promised"
+    return None
+
+
+def _cached_summary(cached: Path) -> dict[str, object] | None:
+    """A whole cached summary, or None (a warning moves an unreadable one aside)."""
+    try:
+        d = json.loads(cached.read_text())
+        why = _summary_fault(d)
+    except FileNotFoundError:
+        return None
+    except IsADirectoryError:
+        why = "a folder, not a file"
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        why = f"not JSON: {exc}"
+    if why is None:
+        return d  # type: ignore[return-value]
+    aside = move_aside(cached)
+    warn(f"unreadable cache of the shipped Liberty {cached} ({why}): moved aside to {aside.name}, read again")
+    return None
+
+
 def _parse_liberty(path: Path, cache_dir: Path | None) -> dict[str, object]:
     """Header and the held-state cells' (kit/stimulus.py) logic/tables of a shipped Liberty,
     cached by file hash."""
     data = path.read_bytes()
     digest = hashlib.sha256(data).hexdigest()[:20]
-    # the cells summarised are part of the key: a summary made before a cell was added lacks it
-    digest += "_" + hashlib.sha256(" ".join(CELLS).encode()).hexdigest()[:6]
+    # the cells summarised are part of the key: a summary made before a cell was added lacks it;
+    # so is the summary's form (2: it records its promise)
+    digest += "_" + hashlib.sha256(("2 " + " ".join(CELLS)).encode()).hexdigest()[:6]
     cached = cache_dir / f"liberty_{path.stem}_{digest}.json" if cache_dir else None
-    if cached and cached.is_file():
-        return json.loads(cached.read_text())
+    kept = _cached_summary(cached) if cached else None
+    if kept is not None:
+        return kept
     from liberty.parser import parse_liberty  # ~1 s for the stdcell file, hence the cache
 
     try:
@@ -165,11 +208,9 @@ def _parse_liberty(path: Path, cache_dir: Path | None) -> dict[str, object]:
         }
     except (KeyError, IndexError, StopIteration, TypeError, ValueError) as exc:
         raise KitError(f"Liberty {path} lacks a header item wunoise needs: {exc!r}") from exc
+    out["promise"] = {"cells": sorted(out["cells"])}  # type: ignore[call-overload]
     if cached:
-        cached.parent.mkdir(parents=True, exist_ok=True)
-        tmp = cached.with_suffix(f".tmp{os.getpid()}")
-        tmp.write_text(json.dumps(out))
-        os.replace(tmp, cached)
+        write_json(cached, out, indent=None)
     return out
 
 

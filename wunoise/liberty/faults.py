@@ -9,6 +9,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from ..files import write_text
 from ..kit.netlist import Subckt, parse_subckts, scale_devices
 
 
@@ -59,8 +60,7 @@ def _edit_group(lib: Path, out: Path, cell: str, pin: str, related_pin: str, edi
     new = edit(text[g0:g1])
     if new == text[g0:g1]:
         raise FaultError(f"the fault changed nothing in {related_pin}->{cell}/{pin}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text[:g0] + new + text[g1:])
+    write_text(out, text[:g0] + new + text[g1:])
     return out
 
 
@@ -109,8 +109,7 @@ def scale_noise_widths(lib: Path, out: Path, factor: float) -> Path:
         last = g1
     if not pieces:
         raise FaultError(f"no noise table in {lib}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("".join(pieces) + text[last:])
+    write_text(out, "".join(pieces) + text[last:])
     return out
 
 

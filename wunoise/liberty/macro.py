@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Mapping, Sequence
 
-from ..files import replace_atomically
+from ..files import write_text
 from ..kit.shipped import HEADER_ATTRIBUTES, LibertyHeader
 from .checks import parse_library, unquote
 from .writer import (NOISE_TEMPLATE, LibertyError, LibraryContext, NoiseTable, Writer, lib_number, noise_group,
@@ -175,5 +175,5 @@ def _setup_arc(w: Writer, ctx: LibraryContext, pin: str, setup: Mapping[str, flo
 
 
 def write_macro_liberty(path: Path, text: str) -> Path:
-    replace_atomically(path, lambda tmp: tmp.write_text(text))
+    write_text(path, text)
     return path

@@ -24,7 +24,7 @@ from typing import Iterable, Mapping, Sequence
 
 import pandas as pd
 
-from ..files import replace_atomically
+from ..files import write_text
 from ..kit.shipped import HEADER_ATTRIBUTES, LibertyHeader
 from ..kit.stimulus import input_pins, spec
 from ..sim.decks import Setup
@@ -479,5 +479,5 @@ def write_libraries(out_dir: Path, ctx: LibraryContext, cells: Sequence[str], ti
 
 
 def _write(path: Path, text: str) -> Path:
-    replace_atomically(path, lambda tmp: tmp.write_text(text))
+    write_text(path, text)
     return path

@@ -16,9 +16,11 @@ from functools import partial
 from pathlib import Path
 from typing import Callable, Iterable, Sequence, TypeVar
 
+from ..files import write_text
 from ..kit.pdk import Kit
 from .cache import Cache
 from .ngspice import Ngspice, Result, Sim, SimError, run_batch
+from .promise import entry_fault, promise_record
 from .workdirs import remove_stale
 
 
@@ -102,16 +104,13 @@ class Simulator:
         return res
 
     def _result(self, sim: Sim) -> Result:
-        cached = self.engine.cache.get(sim.key)
+        cached = self.engine.cached(sim)
         if cached is not None:
             self.engine.stats.add(0, 1, 0.0)
             self.hits += 1
-            return Result(cached["measures"], cached["analysis_s"], cached.get("tables", {}))
+            return cached
         res = self.engine.simulate(sim, self.ngspice)
-        entry = {"name": sim.name, "measures": res.measures, "analysis_s": res.analysis_s}
-        if res.tables:
-            entry["tables"] = res.tables
-        self.engine.cache.put(sim.key, entry)
+        self.engine.store(sim, res)
         self.engine.stats.add(1, 0, res.analysis_s)
         self.sims += 1
         self.analysis_s += res.analysis_s
@@ -202,6 +201,23 @@ class Engine:
                 raise SimError(exc.name, self._keep_failed(sim), exc.reason, exc.log) from None
         raise AssertionError("unreachable")
 
+    def cached(self, sim: Sim) -> Result | None:
+        """The deck's answer from the cache, if its entry is whole (else None: simulate it)."""
+        entry = self.cache.get(sim.key, lambda e: entry_fault(e, sim.measures, sim.promise))
+        return None if entry is None else Result(entry["measures"], entry["analysis_s"], entry.get("tables", {}))
+
+    def store(self, sim: Sim, res: Result) -> None:
+        """Cache a deck's answer with what its deck promised; an answer short of that promise is
+        an error naming the deck, never an entry."""
+        entry: dict[str, object] = {"name": sim.name, "measures": res.measures, "analysis_s": res.analysis_s,
+                                    "promise": promise_record(sim.measures, sim.promise)}
+        if res.tables:
+            entry["tables"] = res.tables
+        fault = entry_fault(entry, sim.measures, sim.promise)
+        if fault:
+            raise SimError(sim.name, None, f"its answer is not whole ({fault}): not cached")
+        self.cache.put(sim.key, entry)
+
     def _batch_dir(self) -> Path:
         d = self.workdir / "batch"
         d.mkdir(parents=True, exist_ok=True)
@@ -211,7 +227,7 @@ class Engine:
         d = self.workdir / "failed"
         d.mkdir(parents=True, exist_ok=True)
         path = d / f"{sim.name}-{sim.key[:10]}.sp"  # netlist variants of one job keep their own
-        path.write_text(sim.deck)
+        write_text(path, sim.deck)
         return path
 
     def simulator(self) -> Simulator:

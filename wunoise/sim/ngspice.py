@@ -17,11 +17,14 @@ import subprocess
 import threading
 import time
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 from typing import Sequence
 
 from ..kit.pdk import Kit
+from ..files import write_text
 from .cache import deck_key
+from .promise import TablePromise, promised_tables, read_table
 
 ALTER_MARK = "@ALTER@"
 STOP_MARK = "* stop when"  # a deck's comment naming its ngspice breakpoint, so the cache key holds it
@@ -81,10 +84,27 @@ class Sim:
         for cond in self.stops:
             if f"{STOP_MARK} {cond}\n" not in self.deck:
                 raise ValueError(f"deck {self.name}: its stop condition must be in the deck as '{STOP_MARK} {cond}'")
+        if self.tables and self.stops:
+            raise ValueError(f"deck {self.name}: a breakpoint would end its tables short")
+        _ = self.promise  # a deck whose tables' size cannot be told is refused when made
 
     @property
     def key(self) -> str:
         return deck_key(self.deck)
+
+    @cached_property
+    def promise(self) -> dict[str, TablePromise]:
+        """The tables read from the deck, each with what makes it whole (sim/promise.py)."""
+        if not self.tables:
+            return {}
+        try:
+            written = promised_tables(self.deck)
+        except ValueError as exc:
+            raise ValueError(f"deck {self.name}: {exc}") from None
+        missing = [t for t in self.tables if t not in written]
+        if missing:
+            raise ValueError(f"deck {self.name} writes no {', '.join(missing)}")
+        return {t: written[t] for t in self.tables}
 
 
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -129,7 +149,7 @@ def prepare_folder(kit: Kit, folder: Path) -> None:
     text = kit.spiceinit.read_text()
     extra = "\n* wunoise: one OpenMP thread per ngspice (NGSPICE_NOTES.md); no initial-solution dump\n" \
             "set num_threads=1\nset noinit\n"
-    (folder / ".spiceinit").write_text(text + extra)
+    write_text(folder / ".spiceinit", text + extra)
 
 
 @dataclass
@@ -139,17 +159,12 @@ class Result:
     tables: dict[str, list[list[float]]] = field(default_factory=dict)
 
 
-def read_table(path: Path) -> list[list[float]]:
-    """A wrdata file: rows of (x, y) pairs, one pair per vector written."""
-    return [[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()]
-
-
 def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float | None = None) -> Result:
     """One `ngspice -b` process for one deck: the reference path, the bench's baseline, and
     the only path for decks with their own .control block (device sweeps, waveforms)."""
     prepare_folder(kit, folder)
     deck_path = folder / "deck.sp"
-    deck_path.write_text(batch_text(sim))
+    write_text(deck_path, batch_text(sim))
     timeout_s = timeout_s or sim.timeout_s
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -161,10 +176,13 @@ def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float | None = None) 
         raise SimError(sim.name, deck_path, f"ngspice exited with {proc.returncode}", log)
     measures = parse_measures(sim.name, deck_path, log, sim.measures, sim.optional)
     tables = {}
-    for name in sim.tables:
+    for name, promise in sim.promise.items():
         if not (folder / name).is_file():
             raise SimError(sim.name, deck_path, f"the deck wrote no {name}", log)
-        tables[name] = read_table(folder / name)
+        try:
+            tables[name] = read_table(folder / name, promise)
+        except ValueError as exc:  # never taken, never cached: a full disk cuts wrdata short silently
+            raise SimError(sim.name, deck_path, f"table {exc} (a full disk?)", log) from None
     return Result(measures, analysis_time(sim.name, deck_path, log), tables)
 
 
@@ -327,7 +345,7 @@ class Ngspice:
             self.circuits.remove(victim)
             del self.recency[victim]
             self.analysis_seen.pop(victim, None)
-        deck_path.write_text(sim.deck)
+        write_text(deck_path, sim.deck)
         self.loads += 1
         self.loads_since_start += 1
         # A deck without a base is removed after its run, so only bases are ever numbered.

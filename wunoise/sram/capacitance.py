@@ -23,7 +23,7 @@ from collections import defaultdict
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from ..files import replace_atomically
+from ..files import write_json, write_text
 from ..kit.netlist import spice_number
 from ..kit.pdk import Kit, KitError
 from .cdl import SRAM_DIR, Nets
@@ -71,7 +71,7 @@ def _magic(kit: Kit, script: str, folder: Path, env: dict[str, str]) -> None:
                               timeout=MAGIC_TIMEOUT_S)
     except subprocess.TimeoutExpired as exc:
         raise ExtractionError(f"magic {script} ran past {MAGIC_TIMEOUT_S:g} s in {folder}") from exc
-    (folder / f"{script}.log").write_text(proc.stdout + proc.stderr)
+    write_text(folder / f"{script}.log", proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise ExtractionError(f"magic {script} failed (rc {proc.returncode}); log {folder / (script + '.log')}")
 
@@ -174,5 +174,5 @@ def wire_caps(kit: Kit, macro: str, rows: int, out_dir: Path) -> WireCaps:
         if kept.get("key") == key:
             return WireCaps(**{**kept["caps"], "c_bl_port_f": tuple(kept["caps"]["c_bl_port_f"])})
     caps = extract(kit, macro, rows, out_dir / "magic")
-    replace_atomically(path, lambda p: p.write_text(json.dumps({"key": key, "caps": asdict(caps)}, indent=1)))
+    write_json(path, {"key": key, "caps": asdict(caps)})
     return caps

@@ -131,14 +131,13 @@ def chain_sim(subs: dict[str, CdlSubckt], facts: MacroFacts, mos_lib: str, temp:
 def run_chain(engine: Engine, sim: Sim) -> Result:
     """The chain through the engine's cache; one `ngspice -b` with a timeout sized for it
     (the engine's per-deck timeout is for the small decks)."""
-    cached = engine.cache.get(sim.key)
+    cached = engine.cached(sim)
     if cached is not None:
-        return Result(cached["measures"], cached["analysis_s"], cached.get("tables", {}))
+        return cached
     folder = Path(tempfile.mkdtemp(prefix="chain-", dir=engine._batch_dir()))
     result = run_batch(engine.kit, sim, folder, timeout_s=CHAIN_TIMEOUT_S)
     shutil.rmtree(folder, ignore_errors=True)
-    engine.cache.put(sim.key, {"name": sim.name, "measures": {}, "analysis_s": result.analysis_s,
-                               "tables": result.tables})
+    engine.store(sim, result)
     return result
 
 

@@ -4,13 +4,13 @@ engine run, and the per-cell JSON our Liberty is written from.
 from __future__ import annotations
 
 import json
-import os
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
 import numpy as np
 
+from ..files import write_json
 from ..kit.stimulus import input_pins
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
@@ -66,10 +66,7 @@ def validate_timing(data: dict, source: str = "timing data") -> None:
 
 def write_timing(data: dict, path: Path) -> None:
     validate_timing(data, str(path))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".tmp{os.getpid()}")
-    tmp.write_text(json.dumps(data, indent=1))
-    os.replace(tmp, path)
+    write_json(path, data)
 
 
 def load_timing(path: Path) -> dict:

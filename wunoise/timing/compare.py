@@ -2,12 +2,12 @@
 from __future__ import annotations
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
+from ..files import write_figure
 from .characterise import OUTLIER_REL
 from .conventions import CONSTRAINT_TABLES, DELAY_TABLES, TimingError
 
@@ -108,11 +108,8 @@ def error_histograms(df: pd.DataFrame, path: Path, shipped_library: str) -> None
         ax.axis("off")
     fig.suptitle(f"{df.cell.iloc[0]}: our ngspice tables against {shipped_library}")
     fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.stem}.tmp{os.getpid()}.png")
-    fig.savefig(tmp, dpi=90)
+    write_figure(path, fig, dpi=90)
     plt.close(fig)
-    os.replace(tmp, path)
 
 
 def summarise(df: pd.DataFrame) -> pd.DataFrame:

@@ -10,6 +10,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..files import write_text
 from ..kit.netlist import Subckt
 from ..sim.decks import Setup, pwl, render
 from ..sim.ngspice import Sim
@@ -155,9 +156,8 @@ def sta_arrivals(netlist_path: Path, top: str, libs: list[Path], clock: str, thr
         "WUNOISE_NETLIST": str(Path(netlist_path).resolve()), "WUNOISE_TOP": top,
         "WUNOISE_CLOCK": clock, "WUNOISE_THROUGH": through, "WUNOISE_TO": to,
         "WUNOISE_SLEW": f"{slew_ns:g}", "WUNOISE_PERIOD": f"{period_ns:g}"})
-    workdir.mkdir(parents=True, exist_ok=True)
     log_path = workdir / f"{top}.path.log"
-    log_path.write_text(log)
+    write_text(log_path, log)
     found = {k: dict(re.findall(rf"wunoise: {k} (rise|fall) ([-0-9.eE+]+)", log)) for k in ("arrival", "launch")}
     return StaArrivals({e: float(v) for e, v in found["arrival"].items()},
                        {e: float(v) for e, v in found["launch"].items()}, problem_lines(log), log_path)

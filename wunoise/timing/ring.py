@@ -27,6 +27,7 @@ from typing import Mapping, Sequence
 
 import pandas as pd
 
+from ..files import write_text
 from ..kit.netlist import Subckt
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Engine, Simulator
@@ -201,8 +202,7 @@ def sta_period(netlist_path: Path, stages: Sequence[Stage], libs: Sequence[Path]
         "WUNOISE_STAGES": "\n".join(f"{s.inst} {s.in_pin} {s.out_pin}" for s in stages),
         "WUNOISE_SLEW": f"{START_SLEW_NS:g}", "WUNOISE_TOL": f"{SLEW_TOL_NS:g}", "WUNOISE_MAX_ITER": str(MAX_ITER)},
         log_path=log_path)
-    log_path.parent.mkdir(parents=True, exist_ok=True)
-    log_path.write_text(log)
+    write_text(log_path, log)
     period = re.findall(r"^wunoise: period (\S+)$", log, re.M)
     if len(period) != 1 or "Error" in log:
         raise CheckError(f"OpenSTA gave no ring period for {netlist.top} (log {log_path})")

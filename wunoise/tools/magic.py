@@ -9,6 +9,7 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Mapping
 
+from ..files import write_text
 from .opensta import TCL_DIR, CheckError, tool_env, tool_path
 
 
@@ -32,7 +33,7 @@ def run_magic(script: str, rcfile: Path, workdir: Path, env: Mapping[str, str], 
                           capture_output=True, text=True, cwd=workdir, env=tool_env(**env), timeout=timeout_s,
                           stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
-    (workdir / "magic.log").write_text(log)
+    write_text(workdir / "magic.log", log)
     if proc.returncode != 0:
         raise CheckError(f"magic {script} exited with {proc.returncode} (log {workdir / 'magic.log'})")
     return log

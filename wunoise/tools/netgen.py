@@ -6,6 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..files import write_text
 from .opensta import tool_env, tool_path
 
 MATCH = "Circuits match uniquely."
@@ -27,7 +28,7 @@ def run_lvs(layout: Path, layout_cell: str, reference: Path, reference_cell: str
                            f"{reference} {reference_cell}", str(setup_tcl), str(report)],
                           capture_output=True, text=True, cwd=workdir, env=tool_env(), timeout=timeout_s,
                           stdin=subprocess.DEVNULL)
-    (workdir / "netgen.log").write_text(proc.stdout + proc.stderr)
+    write_text(workdir / "netgen.log", proc.stdout + proc.stderr)
     text = report.read_text() if report.is_file() else ""
     finals = re.findall(r"Final result:\s*\n?\s*(.+)", text)
     result = finals[-1].strip() if finals else f"no result (netgen exited with {proc.returncode})"

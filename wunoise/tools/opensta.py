@@ -9,6 +9,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 from typing import Mapping
+from ..files import write_text
 
 TCL_DIR = Path(__file__).parent / "tcl"
 PROBLEM = re.compile(r"warning|error", re.I)  # Yosys writes ERROR:, OpenSTA Error:
@@ -74,6 +75,5 @@ def keep_log(path: Path | None, stem: str, text: str) -> Path:
         fd, name = tempfile.mkstemp(prefix=f"wunoise-{stem}-", suffix=".log")
         os.close(fd)
         path = Path(name)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    write_text(path, text)
     return path

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 from typing import Iterable
 
+from ..files import write_text
 from .opensta import CheckError, keep_log, output_of, signal_name, tool_env, tool_path
 
 
@@ -42,8 +43,7 @@ def library_without(lib_path: Path, cells: Iterable[str], out_path: Path) -> Pat
         if not m:
             raise ValueError(f"{lib_path} has no cell {cell}")
         text = text[:m.start()] + text[_group_end(text, m.end()):]
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
+    write_text(out_path, text)
     return out_path
 
 

@@ -19,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
-from ..files import replace_atomically
+from ..files import write_text
 from ..kit.stimulus import input_pins
 
 LENGTHS_UM = (50, 100, 200, 300, 500, 700, 1000, 1400, 2000)
@@ -116,9 +116,9 @@ def write_parametric(folder: Path, cells: Sequence[str], lengths: Sequence[int] 
     sdc = "\n".join(["current_design parametric", "create_clock -name vclk -period 5.0",
                      "set_input_transition 0.1 [all_inputs]", "set_load 0.005 [all_outputs]", ""])
     paths = (folder / "parametric.v", folder / "parametric.spef", folder / "parametric.sdc")
-    replace_atomically(paths[0], lambda p: p.write_text(verilog))
-    replace_atomically(paths[1], lambda p: p.write_text(_spef(ls, rc)))
-    replace_atomically(paths[2], lambda p: p.write_text(sdc))
+    write_text(paths[0], verilog)
+    write_text(paths[1], _spef(ls, rc))
+    write_text(paths[2], sdc)
     return paths
 
 

@@ -10,6 +10,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from ..files import write_text
 
 UNIT_SCALE = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6,
               "OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6, "S": 1.0, "NS": 1e-9, "PS": 1e-12, "HENRY": 1.0}
@@ -192,6 +193,5 @@ def scale_coupling(path: Path, net: str, factor: float, out: Path, aggressor: st
         lines.append(raw)
     if not changed:
         raise SpefError(f"{path}: net {net} has no coupling capacitance{' to ' + aggressor if aggressor else ''} to scale")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
+    write_text(out, "\n".join(lines) + "\n")
     return changed
