@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import re
 import signal
 import subprocess
 import sys
@@ -11,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import pytest
+from faults.full_disk import small_disk
 
 from wunoise.kit.stimulus import held_states
 from wunoise.noise.glitch import glitch_sim
@@ -54,13 +56,10 @@ def test_cache_hit_miss_and_key(tmp_path):
 def test_cache_write_error_leaves_no_entry(tmp_path, monkeypatch):
     c = Cache(tmp_path)
     k = deck_key("deck")
-
-    def boom(*a, **kw):
-        raise OSError("disk full")
-
-    monkeypatch.setattr(json, "dump", boom)
-    with pytest.raises(OSError, match="disk full"):
-        c.put(k, {"measures": {}})
+    small_disk(monkeypatch, tmp_path, 10)  # the disk is full after 10 bytes
+    with pytest.raises(OSError, match=rf"cannot write {re.escape(str(tmp_path / k[:2] / k))}.json: No space left"):
+        c.put(k, {"measures": {"x": 1.0}})
+    monkeypatch.undo()
     assert c.get(k) is None
     assert not [p for p in tmp_path.rglob("*") if p.is_file()]
 

@@ -9,6 +9,9 @@ from __future__ import annotations
 
 import errno
 import json
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -232,6 +235,60 @@ def test_a_broken_cache_of_the_shipped_liberty_is_moved_aside_and_read_again(kit
     shipped_liberty.cache_clear()
 
 
+# --- the other caches: extracted netlists, the SRAM wire capacitance --------------------------
+
+@pytest.mark.parametrize("kind", ["truncated meta", "netlist lost", "a file where the entry should be"])
+def test_a_broken_extraction_is_moved_aside_and_extracted_again(kit, tmp_path, capfd, monkeypatch, kind):
+    """magic and netgen planted out (they answer with the kit's netlist): only the cache is tested."""
+    from wunoise.kit import extract
+    from wunoise.kit.netlist import read_cells
+
+    ref = read_cells(kit, ["sg13g2_inv_1"])["sg13g2_inv_1"]
+    calls = []
+    monkeypatch.setattr(extract, "_extract", lambda kit, ref, work, kept: (calls.append(ref.name), (ref.text, "match"))[1])
+    first = extract.extraction(kit, ref, tmp_path)
+    entry = first.folder
+    if kind == "truncated meta":
+        (entry / "meta.json").write_text((entry / "meta.json").read_text()[:20])
+    elif kind == "netlist lost":
+        (entry / "sg13g2_inv_1.spice").unlink()
+    else:
+        shutil.rmtree(entry)
+        entry.write_text("x")
+    capfd.readouterr()
+    again = extract.extraction(kit, ref, tmp_path)
+    err = capfd.readouterr().err
+    assert len(calls) == 2 and again.subckt == first.subckt and again.folder == entry
+    assert f"wunoise: warning: unreadable cache entry {entry} (" in err and f"moved aside to {entry.name}.bad-1" in err, err
+    assert entry.with_name(f"{entry.name}.bad-1").exists()
+
+
+@pytest.mark.parametrize("kind", ["truncated", "{}", "folder"])
+def test_a_broken_wire_caps_cache_is_moved_aside_and_extracted_again(kit, tmp_path, capfd, monkeypatch, kind):
+    """magic planted out (it answers with fixed figures): only the cache is tested."""
+    from wunoise.flows.sram import SMALL_MACRO
+    from wunoise.sram import capacitance
+
+    made = capacitance.WireCaps(SMALL_MACRO, "column", 16, 16, 3e-14, 2e-15, 1.0, 4, 1e-16, "planted", (3e-14,),
+                                {"A_BLT": 3e-14, "A_BLC": 3e-14})
+    calls = []
+    monkeypatch.setattr(capacitance, "extract", lambda kit, macro, rows, folder: (calls.append(macro), made)[1])
+    first = capacitance.wire_caps(kit, SMALL_MACRO, 16, tmp_path)
+    entry = tmp_path / "wire_caps.json"
+    text = entry.read_text()
+    entry.unlink()
+    if kind == "folder":
+        entry.mkdir()
+    else:
+        entry.write_text(text[:len(text) // 2] if kind == "truncated" else kind)
+    capfd.readouterr()
+    again = capacitance.wire_caps(kit, SMALL_MACRO, 16, tmp_path)
+    err = capfd.readouterr().err
+    assert len(calls) == 2 and again == first == made
+    assert f"wunoise: warning: unreadable {entry} (" in err and f"moved aside to {entry.name}.bad-1" in err, err
+    assert json.loads(entry.read_text())["caps"]["method"] == "planted"
+
+
 # --- every file is replaced whole or not at all, its failed write naming it -------------------
 
 def _full(fs: Tmpfs | None, monkeypatch, folder: Path, room: int) -> None:
@@ -335,3 +392,61 @@ def test_a_failed_write_leaves_the_old_file_whole_and_names_it(setup, disk, monk
     assert exc.value.errno == errno.ENOSPC and str(path) in str(exc.value), exc.value
     assert path.read_bytes() == before
     assert _files(out) == listing  # no temporary file left
+
+
+# --- the promise is the deck's, counted as ngspice counts ------------------------------------
+
+# (start, stop, step): sweeps whose plain count (stop - start) / step + 1 is one row too many,
+# where ngspice's accumulated sum lands past the stop (measured), and sweeps where it is right
+SWEEPS = [("1.2", "2.4", "0.0001"), ("1.2", "2.1989", "0.0001"), ("1.32", "2.2357", "0.0001"), ("1.2", "6.2", "0.001"),
+          ("0", "1.2", "0.0001"), ("1.2", "0", "-0.001"), ("0", "-0.6123", "-0.0001"), ("0.9", "1.3", "0.01"),
+          ("0", "1.2", "1m"), ("1.2", "1.2", "0.001")]
+
+
+def test_dc_rows_are_those_ngspice_sweeps(tmp_path):
+    from wunoise.sim.promise import promised_tables
+
+    lines = ["* sweeps", "V1 a 0 0", "R1 a 0 1k", ".control"]
+    for k, (a, b, c) in enumerate(SWEEPS):
+        lines += [f"dc V1 {a} {b} {c}", f"wrdata t{k}.txt v(a)", "destroy all"]
+    deck = "\n".join([*lines, ".endc", ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, check=True)
+    promised = promised_tables(deck)
+    got = {name: len((tmp_path / name).read_text().splitlines()) for name in promised}
+    assert got == {name: p.rows for name, p in promised.items()}
+    assert promised["t0.txt"].rows == 12_000 and promised["t9.txt"].rows == 1
+    naive = [round((float(b) - float(a)) / float(c.replace("m", "e-3"))) + 1 for a, b, c in SWEEPS]
+    assert sum(n != got[f"t{k}.txt"] for k, n in enumerate(naive)) == 4  # the plain count would refuse them
+
+
+def test_each_analysis_promises_its_rows_and_ends():
+    from wunoise.sim.promise import TablePromise, promised_tables
+
+    deck = "\n".join([
+        "* t", ".dc VG 0 1.2 0.01", ".control", "run", "wrdata iv.txt i(vd) v(g)",
+        "destroy all", "op", "let gm = 1", "wrdata op.txt gm", "ac lin 1 1e9 1e9", "wrdata ac.txt real(v(x)) imag(v(x))",
+        "dc VJ 0 -0.5 -0.001", "wrdata clamp.txt i(vj)", ".endc", ".end"])
+    p = promised_tables(deck)
+    assert p["iv.txt"] == TablePromise(4, 121, 0.0, p["iv.txt"].last, 0.01) and abs(p["iv.txt"].last - 1.2) < 1e-12
+    assert (p["op.txt"].columns, p["op.txt"].rows) == (2, 1)
+    assert (p["ac.txt"].columns, p["ac.txt"].rows, p["ac.txt"].first) == (4, 1, 1e9)
+    assert (p["clamp.txt"].rows, p["clamp.txt"].first) == (501, 0.0)
+    tran = promised_tables(deck.replace(".dc VG 0 1.2 0.01", ".tran 1p 2n 0 1p uic"))["iv.txt"]
+    assert (tran.rows, tran.first, tran.last) == (None, 0.0, 2e-9)
+    whole = [[k * 1e-12, 0.6] for k in range(2001)]
+    assert TablePromise(2, None, 0.0, 2e-9, 1e-12).fault(whole) is None
+    assert "last x" in TablePromise(2, None, 0.0, 2e-9, 1e-12).fault(whole[:-1])
+
+
+@pytest.mark.parametrize("control, message", [
+    ("wrdata a.txt v(a)", "'wrdata a.txt v(a)' before any analysis"),
+    ("tran 1p 1n\nwrdata a.txt v(a)", "cannot tell the rows of 'tran 1p 1n'"),
+    ("ac dec 10 1 1e9\nwrdata a.txt v(a)", "cannot tell the rows of 'ac dec 10 1 1e9'"),
+    ("op\ndestroy all\nwrdata a.txt v(a)", "'wrdata a.txt v(a)' before any analysis"),
+    ("op\nwrdata b.txt v(a)", "writes no a.txt"),
+    ("run\nwrdata a.txt v(a)", "'run' needs one .dc or one .tran line"),
+])
+def test_a_deck_whose_tables_cannot_be_told_is_refused_when_made(control, message):
+    with pytest.raises(ValueError, match=f"deck swept.*{re.escape(message)}"):
+        Sim("swept", f"* t\nV1 a 0 0\n.control\n{control}\n.endc\n.end\n", (), tables=("a.txt",))

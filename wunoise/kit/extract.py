@@ -24,7 +24,8 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Sequence
 
-from ..files import write_json, write_text
+from ..files import move_aside, write_json, write_text
+from ..messages import warn
 from ..tools.magic import magic_version, run_magic
 from ..tools.netgen import run_lvs
 from .netlist import Subckt, parse_subckts, read_cells
@@ -105,11 +106,27 @@ def _extract(kit: Kit, ref: Subckt, work: Path, kept: Path) -> tuple[str, str]:
     return ngspice_names(raw), lvs.result
 
 
+def _kept(folder: Path, ref: Subckt) -> Extraction | None:
+    """The cached entry, if whole; one that is not (a file lost or cut by hand, not JSON, no
+    subckt) is a warning naming it, moved aside, and extracted again."""
+    if not os.path.lexists(folder):
+        return None
+    try:
+        meta = json.loads((folder / "meta.json").read_text())
+        sub = parse_subckts((folder / f"{ref.name}.spice").read_text())[ref.name]
+        return Extraction(ref.name, sub, meta["lvs"], float(meta["extract_s"]), folder)
+    except (OSError, ValueError, KeyError, TypeError, KitError) as exc:
+        why = f"{type(exc).__name__}: {exc}"
+    warn(f"unreadable cache entry {folder} ({why}): moved aside to {move_aside(folder).name}, extracted again")
+    return None
+
+
 def extraction(kit: Kit, ref: Subckt, cache_dir: Path) -> Extraction:
     """The cell's extracted view, from the cache or made now (and cached atomically: the entry's
     folder is renamed into place whole)."""
     folder = cache_dir / "extract" / f"{ref.name}-{entry_key(kit, ref)}"
-    if not (folder / "meta.json").is_file():
+    kept = _kept(folder, ref)
+    if kept is None:
         folder.parent.mkdir(parents=True, exist_ok=True)
         work = Path(tempfile.mkdtemp(prefix=f".{ref.name}-", dir=folder.parent)).resolve()
         failed = folder.with_name(folder.name + ".failed")
@@ -141,9 +158,10 @@ def extraction(kit: Kit, ref: Subckt, cache_dir: Path) -> Extraction:
             raise
         finally:
             shutil.rmtree(work, ignore_errors=True)
-    meta = json.loads((folder / "meta.json").read_text())
-    sub = parse_subckts((folder / f"{ref.name}.spice").read_text())[ref.name]
-    return Extraction(ref.name, sub, meta["lvs"], float(meta["extract_s"]), folder)
+        kept = _kept(folder, ref)
+    if kept is None:
+        raise KitError(f"{ref.name}: the extraction in {folder} cannot be read back")
+    return kept
 
 
 def view_cells(kit: Kit, names: Sequence[str], view: str, cache_dir: Path | None) -> dict[str, Subckt]:

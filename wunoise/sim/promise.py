@@ -106,10 +106,9 @@ def _analysis(line: str, tran: TablePromise | None, dot_dc: TablePromise | None)
         n, f1, f2 = int(spice_number(words[2])), spice_number(words[3]), spice_number(words[4])
         return True, TablePromise(0, rows=n, first=f1, last=f2, step=(f2 - f1) / max(n - 1, 1) or f1)
     if cmd == "run":
-        promise = tran or dot_dc
-        if promise is None:
-            raise ValueError("'run' without a .dc or .tran line")
-        return True, promise
+        if (tran is None) == (dot_dc is None):
+            raise ValueError("'run' needs one .dc or one .tran line to tell its rows")
+        return True, tran or dot_dc
     if cmd in ("tran", "noise", "tf", "sens", "pz", "disto"):
         raise ValueError(f"cannot tell the rows of '{line}' (write its tables after 'op', 'dc', 'ac lin' or 'run')")
     return cmd == "destroy", None

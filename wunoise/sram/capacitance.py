@@ -23,9 +23,10 @@ from collections import defaultdict
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from ..files import write_json, write_text
+from ..files import move_aside, write_json, write_text
 from ..kit.netlist import spice_number
 from ..kit.pdk import Kit, KitError
+from ..messages import warn
 from .cdl import SRAM_DIR, Nets
 
 TCL_DIR = Path(__file__).resolve().parent.parent / "tools" / "tcl"
@@ -169,10 +170,14 @@ def wire_caps(kit: Kit, macro: str, rows: int, out_dir: Path) -> WireCaps:
     h.update(Path(__file__).read_bytes())  # what the method takes from magic's netlist
     key = f"{h.hexdigest()[:16]}-{rows}"
     path = out_dir / "wire_caps.json"
-    if path.is_file():
-        kept = json.loads(path.read_text())
-        if kept.get("key") == key:
-            return WireCaps(**{**kept["caps"], "c_bl_port_f": tuple(kept["caps"]["c_bl_port_f"])})
+    if os.path.lexists(path):
+        try:
+            kept = json.loads(path.read_text())
+            if kept["key"] == key:
+                return WireCaps(**{**kept["caps"], "c_bl_port_f": tuple(kept["caps"]["c_bl_port_f"])})
+        except (OSError, ValueError, KeyError, TypeError) as exc:  # cut, garbage, a folder, a field lost
+            warn(f"unreadable {path} ({type(exc).__name__}: {exc}): moved aside to {move_aside(path).name}, "
+                 "extracted again")
     caps = extract(kit, macro, rows, out_dir / "magic")
     write_json(path, {"key": key, "caps": asdict(caps)})
     return caps
