@@ -10,7 +10,7 @@ what the analysis before its `wrdata` computes:
   INPevaluate parses them. The plain count is off by one where the accumulated sum lands past
   the stop (1.2 to 2.4 V in 0.1 mV points is 12 000 rows, not 12 001): measured exact on 1 004
   sweeps of ngspice-45, where the plain count missed 5;
-- `.tran` (through `run`) from 0 to its stop time (ngspice's step control sets the count);
+- `.tran` (through `run`) up to its stop time (ngspice's step control sets the count);
 and every row holds two numbers per vector written, the last line ends with its newline.
 """
 from __future__ import annotations
@@ -123,10 +123,11 @@ def _dc(args: list[str]) -> TablePromise:
 
 
 def _tran(args: list[str]) -> TablePromise:
+    # the first row is not checked: with `uic` it is ngspice's first step (0.1 ps), not 0, and a
+    # table cut short loses its end
     nums = [w for w in args if w.lower() != "uic"]
     step, stop = spice_number(nums[0]), spice_number(nums[1])
-    start = spice_number(nums[2]) if len(nums) > 2 else 0.0
-    return TablePromise(0, first=start, last=stop, step=step)
+    return TablePromise(0, last=stop, step=step)
 
 
 def promised_tables(deck: str) -> dict[str, TablePromise]:
