@@ -450,3 +450,16 @@ def test_each_analysis_promises_its_rows_and_ends():
 def test_a_deck_whose_tables_cannot_be_told_is_refused_when_made(control, message):
     with pytest.raises(ValueError, match=f"deck swept.*{re.escape(message)}"):
         Sim("swept", f"* t\nV1 a 0 0\n.control\n{control}\n.endc\n.end\n", (), tables=("a.txt",))
+
+
+def test_a_lock_that_cannot_be_written_is_named_and_not_left(disk, monkeypatch):
+    """An empty lock would hold the folder for the next run: none is left, the error names it."""
+    from wunoise.flows.lock import folder_lock
+
+    fs, out = disk
+    _full(fs, monkeypatch, out, 0)
+    with pytest.raises(OSError) as exc:
+        with folder_lock(out, "study", "wunoise study"):
+            pass
+    assert exc.value.errno == errno.ENOSPC and str(out / ".wunoise-study.lock") in str(exc.value), exc.value
+    assert _files(out) == ([] if fs is None else [fs.filler])
