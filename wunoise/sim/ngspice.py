@@ -21,8 +21,8 @@ from functools import cached_property
 from pathlib import Path
 from typing import Sequence
 
-from ..kit.pdk import Kit
 from ..files import write_text
+from ..kit.pdk import Kit
 from .cache import deck_key
 from .promise import TablePromise, promised_tables, read_table
 
