@@ -23,9 +23,10 @@ from collections import defaultdict
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from ..files import replace_atomically
+from ..files import move_aside, write_json, write_text
 from ..kit.netlist import spice_number
 from ..kit.pdk import Kit, KitError
+from ..messages import warn
 from .cdl import SRAM_DIR, Nets
 
 TCL_DIR = Path(__file__).resolve().parent.parent / "tools" / "tcl"
@@ -71,7 +72,7 @@ def _magic(kit: Kit, script: str, folder: Path, env: dict[str, str]) -> None:
                               timeout=MAGIC_TIMEOUT_S)
     except subprocess.TimeoutExpired as exc:
         raise ExtractionError(f"magic {script} ran past {MAGIC_TIMEOUT_S:g} s in {folder}") from exc
-    (folder / f"{script}.log").write_text(proc.stdout + proc.stderr)
+    write_text(folder / f"{script}.log", proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise ExtractionError(f"magic {script} failed (rc {proc.returncode}); log {folder / (script + '.log')}")
 
@@ -169,10 +170,14 @@ def wire_caps(kit: Kit, macro: str, rows: int, out_dir: Path) -> WireCaps:
     h.update(Path(__file__).read_bytes())  # what the method takes from magic's netlist
     key = f"{h.hexdigest()[:16]}-{rows}"
     path = out_dir / "wire_caps.json"
-    if path.is_file():
-        kept = json.loads(path.read_text())
-        if kept.get("key") == key:
-            return WireCaps(**{**kept["caps"], "c_bl_port_f": tuple(kept["caps"]["c_bl_port_f"])})
+    if os.path.lexists(path):
+        try:
+            kept = json.loads(path.read_text())
+            if kept["key"] == key:
+                return WireCaps(**{**kept["caps"], "c_bl_port_f": tuple(kept["caps"]["c_bl_port_f"])})
+        except (OSError, ValueError, KeyError, TypeError) as exc:  # cut, garbage, a folder, a field lost
+            warn(f"unreadable {path} ({type(exc).__name__}: {exc}): moved aside to {move_aside(path).name}, "
+                 "extracted again")
     caps = extract(kit, macro, rows, out_dir / "magic")
-    replace_atomically(path, lambda p: p.write_text(json.dumps({"key": key, "caps": asdict(caps)}, indent=1)))
+    write_json(path, {"key": key, "caps": asdict(caps)})
     return caps
