@@ -2,6 +2,8 @@
 limits, and the errors on a Liberty that cannot be read."""
 from __future__ import annotations
 
+import re
+
 import pandas as pd
 import pytest
 
@@ -245,7 +247,7 @@ def test_the_command_line_prints_a_timing_error_on_one_line(monkeypatch, capsys,
     monkeypatch.setattr(cli, "_study_corner", study)
     assert cli.main(["study", "--out", str(tmp_path / "out")]) == 2
     err = capsys.readouterr().err.strip()
-    assert err.startswith(f"wunoise: error: {bad}: not readable Liberty") and "\n" not in err
+    assert re.match(rf"wunoise: error: {re.escape(str(bad))}:\d+: not readable Liberty", err) and "\n" not in err
 
 
 # --- the worst over a constraint's variants ---------------------------------------------------

@@ -106,7 +106,7 @@ def _variant(kit, tmp_path: Path, kind: str) -> Path:
 
 
 @pytest.mark.parametrize("kind, message", [("empty", "no .subckt in the file"),
-                                           ("no_ends", "line 1: .subckt sg13g2_dlhq_1 has no matching .ends"),
+                                           ("no_ends", ":1: .subckt sg13g2_dlhq_1 has no matching .ends"),
                                            ("other", "subckt sg13g2_inv_1 is not one of the cells played back")])
 def test_playback_netlist_that_would_be_dropped_is_an_error(kit, tmp_path, capsys, kind, message):
     path = _variant(kit, tmp_path, kind)
@@ -124,7 +124,7 @@ def test_playback_malformed_lib_names_file_and_line(tmp_path, capsys):
     bad.write_text(SAMPLE.read_text().replace("  cell (", "  cell ", 1))
     rc, err = _cli(capsys, "playback", "--out", str(_out_dir(tmp_path)), "--lib", str(bad),
                    "--cells", "sg13g2_dlhq_1", "--quiet")
-    assert rc == 2 and re.fullmatch(rf"wunoise: error: {re.escape(str(bad))}: not readable Liberty: Error on line \d+.*\n",
+    assert rc == 2 and re.fullmatch(rf"wunoise: error: {re.escape(str(bad))}:\d+: not readable Liberty: Error on line \d+.*\n",
                                     err), err
 
 
@@ -139,11 +139,11 @@ def test_playback_lib_without_the_cell(tmp_path, capsys):
 def test_non_numeric_table_value_names_file_and_line(tmp_path, capsys):
     bad = _planted(tmp_path, "abc.lib", GATE_LOW_TAIL, '"0.613066", \\\n            "abc"')
     line = next(k for k, t in enumerate(bad.read_text().splitlines(), 1) if '"abc"' in t)
-    with pytest.raises(LibertyError, match=rf"abc\.lib line {line}: sg13g2_dlhq_1/Q noise_immunity_low"):
+    with pytest.raises(LibertyError, match=rf"abc\.lib:{line}: sg13g2_dlhq_1/Q noise_immunity_low"):
         checks.read_tables(bad)
     rc, err = _cli(capsys, "playback", "--out", str(_out_dir(tmp_path)), "--lib", str(bad),
                    "--cells", "sg13g2_dlhq_1", "--quiet")
-    assert rc == 2 and f"abc.lib line {line}:" in err and len(err.splitlines()) == 1, err
+    assert rc == 2 and f"abc.lib:{line}:" in err and len(err.splitlines()) == 1, err
 
 
 def test_sta_not_on_path(tmp_path, capsys, monkeypatch):

@@ -64,8 +64,7 @@ class CI:
         self.lib = self.libs[-1]
         self.engine = make_engine(self.cfg, self.setup)
         self.curves = pd.read_csv(self.cfg.corner_dir / "curves.csv")
-        hdr = self.setup.header
-        self.tables = noise_playback.read_noise(self.lib, hdr.unit("time_unit"), hdr.unit("voltage_unit"), self.setup.vdd)
+        self.tables = noise_playback.read_noise(self.lib, self.setup.vdd)
         # off each table's own axis, as `wunoise playback` does
         self.widths = {k: noise_playback.playback_widths(list(t.widths_s), PLAYBACK_RANDOM, hash_seed("/".join(k)))
                        for k, t in self.tables.items()}
@@ -297,7 +296,7 @@ def test_fault_noise_width_units_off_by_1000(ci, tmp_path):
 def test_fault_noise_high_low_swapped(ci, tmp_path):
     """On dfrbp_2 CLK, held low (CLK low phase) and held high (CLK high phase) both have tables."""
     cell, pin = "sg13g2_dfrbp_2", "CLK"
-    tables = noise_playback.read_noise(ci.lib, 1e-9, 1.0, ci.setup.vdd)
+    tables = noise_playback.read_noise(ci.lib, ci.setup.vdd)
     high, low = tables[(cell, pin, "high")], tables[(cell, pin, "low")]
     assert max(abs(h - l) / l for h, l in zip(high.heights_v, low.heights_v)) > 0.05  # they differ
     host = {k[1] for k in checks.read_tables(ci.lib)
@@ -491,8 +490,7 @@ def test_fault_table_raised_is_caught_by_playback_and_the_fourth_rule(ci, tmp_pa
     hit = _caught(df[df.governs], noise_playback.PLAYBACK_TOL_PCT)
     record(ci, "fault_table_raised_playback_pct", round(hit.err_pct.max(), 2))
     assert not hit.empty and set(zip(hit.cell, hit.pin, hit.polarity)) == {(cell, pin, "low")}
-    hdr = ci.setup.header
-    tables = noise_playback.read_noise(bad, hdr.unit("time_unit"), hdr.unit("voltage_unit"), ci.setup.vdd)
+    tables = noise_playback.read_noise(bad, ci.setup.vdd)
     devices, shapes = pd.read_csv(ci.cfg.out / "devices.csv"), pd.read_csv(ci.cfg.out / "shapes.csv")
     _, missed, _ = rules.evaluate(rules.pin_rules(devices, ci.setup.vdd), shapes,
                                   ci.curves[ci.curves.polarity.isin(IN_RAIL)], tables)

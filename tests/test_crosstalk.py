@@ -5,6 +5,8 @@ table verdict and its bad input. The check itself against SPICE runs in tests/te
 the CI's fresh Liberty."""
 from __future__ import annotations
 
+import re
+
 import numpy as np
 import pandas as pd
 import pytest
@@ -52,11 +54,11 @@ def test_spef_errors_name_the_line(tmp_path):
     bad = next(i for i, line in enumerate(text) if line.startswith("*RES")) + 1
     broken = tmp_path / "broken.spef"
     broken.write_text("\n".join(text[:bad] + ["1 *1:8 *1:12 twelve"] + text[bad + 1:]))
-    with pytest.raises(SpefError, match=rf"line {bad + 1}: resistance is not a number"):
+    with pytest.raises(SpefError, match=rf"broken\.spef:{bad + 1}: resistance is not a number"):
         read_spef(broken)
     unmapped = tmp_path / "unmapped.spef"
     unmapped.write_text(SPEF.read_text().replace("*D_NET *1 ", "*D_NET *99999 ", 1))
-    with pytest.raises(SpefError, match=r"\*99999 is not in the \*NAME_MAP"):
+    with pytest.raises(SpefError, match=r"unmapped\.spef:\d+: name \*99999 is not in the \*NAME_MAP"):
         read_spef(unmapped)
 
 
@@ -160,4 +162,4 @@ def test_bad_crosstalk_input_is_one_line(capsys, tmp_path):
     case = f"b={ROUTED / 'xtalk_lines.v'},{broken},{ROUTED / 'xtalk_lines.sdc'},xtalk_lines"
     rc = cli.main(["crosstalk", case, "--lib", str(sample), "--out", str(out)])
     err = capsys.readouterr().err
-    assert rc == 2 and err.startswith("wunoise: error:") and "b.spef line" in err
+    assert rc == 2 and err.startswith("wunoise: error:") and re.search(r"b\.spef:\d+: ", err)

@@ -66,6 +66,28 @@ def read_csv(path: Path, numbers: Sequence[str] = (), flags: Sequence[str] = (),
     return df
 
 
+def read_text(path: Path, what: str = "file") -> str:
+    """A text input (a Liberty, SPEF or SPICE file): missing is a FileNotFoundError, a byte that
+    is not UTF-8 text or a NUL (a binary file, or garbage in a text one) an InputError naming
+    the file and the line of the first such byte."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no such {what}: {path}")
+    data = path.read_bytes()
+    try:
+        text = data.decode()
+    except UnicodeDecodeError as exc:
+        bad = exc.start
+        if b"\0" in data[:bad]:
+            bad = data.index(b"\0")
+    else:
+        if "\0" not in text:
+            return text
+        bad = data.index(b"\0")  # valid UTF-8, but no text file holds a NUL
+    line, column = data.count(b"\n", 0, bad) + 1, bad - data.rfind(b"\n", 0, bad)
+    raise InputError(f"{path}:{line}: not a text {what}: byte 0x{data[bad]:02x} at column {column}")
+
+
 def read_json(path: Path) -> object:
     """A JSON file another stage wrote: missing is a FileNotFoundError, unreadable an
     InputError, both naming it."""

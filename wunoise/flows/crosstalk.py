@@ -50,9 +50,7 @@ class Case:
 
 def noise_tables(libs: list[Path], setup: Setup) -> dict:
     """(cell, pin, polarity) -> noise table, over our libraries (noise_playback.read_noise)."""
-    hdr = setup.header
-    return {k: v for lib in libs for k, v in read_noise(lib, hdr.unit("time_unit"), hdr.unit("voltage_unit"),
-                                                         setup.vdd).items()}
+    return {k: v for lib in libs for k, v in read_noise(lib, setup.vdd).items()}
 
 
 def builtin_case(name: str, out: Path, libs: list[Path], setup: Setup) -> Case:

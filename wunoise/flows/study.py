@@ -337,8 +337,7 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
 
     setup = setup or make_setup(cfg)
     states = all_states(cfg, beyond=True)
-    hdr = setup.header
-    tables = noise_playback.read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
+    tables = noise_playback.read_noise(lib_path, setup.vdd)
     # off each table's own axis (its index_1); a state without its table is an error in playback()
     widths = {k: noise_playback.playback_widths(list(tables[k].widths_s), n_random, seed_of(f"playback/{'/'.join(k)}"))
               for k in dict.fromkeys((st.cell, st.pin, st.polarity) for st in states) if k in tables}

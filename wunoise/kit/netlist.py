@@ -7,6 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Mapping
 
+from ..files import read_text
 from .pdk import Kit, KitError
 
 
@@ -138,8 +139,9 @@ def read_variant(path: Path, kit_cells: Mapping[str, Subckt] | None = None) -> d
     """The subckts of a netlist-variant file (`--netlist`), each replacing the kit's cell of its
     name. A file that defines none, has a .subckt without .ends, or (given kit_cells) defines a
     subckt that is not one of them or has other pins, is an error naming the file: a variant
-    silently dropped would play back the kit's netlist instead."""
-    text = path.read_text()
+    silently dropped would play back the kit's netlist instead. A byte that is not text is an
+    InputError naming the file and line."""
+    text = read_text(path, "netlist")
     try:
         subs = parse_subckts(text)
     except KitError as exc:
@@ -151,7 +153,7 @@ def read_variant(path: Path, kit_cells: Mapping[str, Subckt] | None = None) -> d
     if unclosed:
         line = next(k for k, t in enumerate(text.splitlines(), 1)
                     if re.match(rf"\.subckt\s+{re.escape(unclosed[0])}\b", t, re.I))
-        raise KitError(f"{path} line {line}: .subckt {unclosed[0]} has no matching .ends")
+        raise KitError(f"{path}:{line}: .subckt {unclosed[0]} has no matching .ends")
     if kit_cells is not None:
         other = [n for n in subs if n not in kit_cells]
         if other:

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from ..files import InputError
+from . import liberty_file
 from .netlist import SI_PREFIX
 from .pdk import Corner, Kit, KitError
 from .stimulus import CELLS
@@ -138,12 +140,10 @@ def _parse_liberty(path: Path, cache_dir: Path | None) -> dict[str, object]:
     cached = cache_dir / f"liberty_{path.stem}_{digest}.json" if cache_dir else None
     if cached and cached.is_file():
         return json.loads(cached.read_text())
-    from liberty.parser import parse_liberty  # ~1 s for the stdcell file, hence the cache
-
     try:
-        lib = parse_liberty(data.decode())
-    except Exception as exc:  # the parser raises lark errors of many kinds
-        raise KitError(f"malformed Liberty {path}: {exc}") from exc
+        lib = liberty_file.parse(path)  # ~1 s for the stdcell file, hence the cache
+    except InputError as exc:
+        raise KitError(f"malformed shipped Liberty: {exc}") from None
     try:
         attrs = {k: _plain(lib[k]) for k in HEADER_ATTRIBUTES if lib.get(k) is not None}
         cap = lib["capacitive_load_unit"]

@@ -12,6 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
+from ..files import InputError
+from ..kit import liberty_file
 from ..tools.opensta import problem_lines, run_sta
 from ..tools.yosys import library_without, netlist_cells, yosys_map
 from .noise_limits import noise_problems
@@ -35,6 +37,8 @@ def check_liberty(paths: Sequence[Path]) -> CheckResult:
     missing = [str(p) for p in paths if not Path(p).is_file()]
     if missing:
         raise FileNotFoundError(f"no such Liberty file: {', '.join(missing)}")
+    for p in paths:  # a file that is not text, cut short or defines a cell twice cannot be judged
+        liberty_file.read_checked(Path(p))
     log = run_sta("read_liberty.tcl", {"WUNOISE_LIBS": "\n".join(str(Path(p).resolve()) for p in paths)})
     problems = list(problem_lines(log))
     read = log.count("wunoise: read ")
@@ -88,21 +92,20 @@ def _floats(value: object) -> list[float]:
 
 
 def _line_of(text: str, token: str) -> str:
-    """' line N' of the first line holding token, or '' (liberty-parser keeps no positions)."""
+    """':N' of the first line holding token, or '' (liberty-parser keeps no positions)."""
     for k, line in enumerate(text.splitlines(), 1):
         if token and token in line:
-            return f" line {k}"
+            return f":{k}"
     return ""
 
 
 def parse_library(lib_path: Path):  # -> liberty.types.Group
-    from liberty.parser import parse_liberty
-
-    text = Path(lib_path).read_text()
+    """liberty-parser's reading of a Liberty file checked first (kit/liberty_file.py: text,
+    whole, no cell, pin or table twice); anything else is a LibertyError naming file and line."""
     try:
-        return parse_liberty(text)
-    except Exception as exc:  # liberty-parser raises its own and lark's exceptions
-        raise LibertyError(f"{lib_path}: not readable Liberty: {str(exc).splitlines()[0]}") from None
+        return liberty_file.parse(Path(lib_path))
+    except InputError as exc:
+        raise LibertyError(str(exc)) from None
 
 
 def _table_floats(lib_path: Path, value: object, what: str) -> list[float]:
@@ -110,7 +113,7 @@ def _table_floats(lib_path: Path, value: object, what: str) -> list[float]:
         return _floats(value)
     except ValueError as exc:
         token = str(exc).split(": ", 1)[-1].strip("'\" ")
-        line = _line_of(Path(lib_path).read_text(), token)
+        line = _line_of(liberty_file.read_checked(Path(lib_path))[0], token)
         raise LibertyError(f"{lib_path}{line}: {what}: {exc}") from None
 
 
@@ -124,10 +127,8 @@ def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
                 base = (unquote(cell.args[0]), unquote(pin.args[0]), unquote(t.get("related_pin")),
                         unquote(t.get("timing_type")) or "combinational", unquote(t.get("when")))
                 for kind in (*TABLE_KINDS, *NOISE_KINDS.values()):
-                    for g in t.get_groups(kind):
+                    for g in t.get_groups(kind):  # one of each: liberty_file.check_unique
                         key = (*base, kind)
-                        if key in out:
-                            raise ValueError(f"{lib_path}: two {kind} tables for {key}")
                         values = g.get("values")
                         rows = values if isinstance(values, list) else [values]
                         what = "/".join(key[:2]) + f" {kind}"
@@ -139,23 +140,46 @@ def read_tables(lib_path: Path) -> dict[TableKey, dict[str, list]]:
     return out
 
 
-def _library_unit(lib, key: str, base: str) -> float:
+_BASE = {"time_unit": "s", "voltage_unit": "V"}
+
+
+def _library_unit(path: Path, key: str, text: str, line: int) -> float:
     """SI value of a library unit attribute such as voltage_unit : "1V"."""
-    text = unquote(lib.get(key))
+    base = _BASE[key]
     for prefix, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12)):
         if text.endswith(prefix + base) and text[:len(text) - len(prefix + base)].replace(".", "", 1).isdigit():
             return float(text[:len(text) - len(prefix + base)]) * scale
-    raise LibertyError(f"cannot read {key} = {text!r}")
+    raise LibertyError(f"{path}:{line}: cannot read {key} = {text!r}")
+
+
+def table_units(lib_path: Path, vdd_v: float | None = None) -> tuple[float, float, float]:
+    """(time_unit s, voltage_unit V, nom_voltage V) from the file's own library header; with
+    vdd_v, nom_voltage must be that supply. A missing one is a LibertyError naming it: a table's
+    numbers are in its own file's units, and borrowing the kit header's would read a library
+    written in ps as ns without a word (our writer states all three in every file)."""
+    lib = liberty_file.library_group(Path(lib_path))
+    missing = [k for k in ("time_unit", "voltage_unit", "nom_voltage") if k not in lib.attributes]
+    if missing:
+        raise LibertyError(f"{lib_path}:{lib.line}: library ({lib.name}) has no {' or '.join(missing)}: "
+                           "its tables have no unit or supply of their own (the kit's header is another file's)")
+    time_s, volt_v = (_library_unit(lib_path, k, *lib.attributes[k]) for k in ("time_unit", "voltage_unit"))
+    nom, line = lib.attributes["nom_voltage"]
+    try:
+        vdd = float(nom) * volt_v
+    except ValueError:
+        raise LibertyError(f"{lib_path}:{line}: cannot read nom_voltage = {nom!r}") from None
+    if vdd_v is not None and not abs(vdd - vdd_v) <= 1e-6 * vdd_v:
+        raise LibertyError(f"{lib_path}:{line}: nom_voltage {vdd:g} V is not this corner's VDD {vdd_v:g} V: "
+                           "its tables are another supply's")
+    return time_s, volt_v, vdd
 
 
 def library_noise_problems(lib_path: Path) -> list[str]:
     """Every noise table of a Liberty file against noise_limits, VDD its nom_voltage."""
-    lib = parse_library(lib_path)
     try:
-        vdd = float(unquote(lib.get("nom_voltage"))) * _library_unit(lib, "voltage_unit", "V")
-        time_s = _library_unit(lib, "time_unit", "s")
-    except (LibertyError, ValueError) as exc:
-        raise LibertyError(f"{lib_path}: noise tables cannot be judged: {exc}") from None
+        time_s, _, vdd = table_units(lib_path)
+    except LibertyError as exc:
+        raise LibertyError(f"noise tables cannot be judged: {exc}") from None
     problems = []
     for key, tab in read_tables(lib_path).items():
         if key[5] not in NOISE_KINDS.values():

@@ -20,7 +20,7 @@ from ..noise.clamp import ceiling
 from ..noise.glitch import step_for
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
-from .checks import CheckResult, read_tables
+from .checks import CheckResult, read_tables, table_units
 from .noise_limits import noise_problems
 from .writer import NOISE_KINDS, LibertyError, NoiseTable
 
@@ -43,10 +43,12 @@ class NoiseCurve:
         return float(np.interp(math.log(width_s), np.log(self.widths_s), self.heights_v))
 
 
-def read_noise(lib_path: Path, time_unit_s: float, voltage_unit_v: float,
-               vdd_v: float) -> dict[tuple[str, str, str], NoiseCurve]:
-    """(cell, pin, polarity) -> its noise table, read back from the Liberty file; a table
-    outside noise_limits (NaN, above the rail, rising with width) is an error naming it."""
+def read_noise(lib_path: Path, vdd_v: float) -> dict[tuple[str, str, str], NoiseCurve]:
+    """(cell, pin, polarity) -> its noise table, read back from the Liberty file in the file's
+    own time_unit and voltage_unit, its nom_voltage the corner's vdd_v (checks.table_units: a
+    file without them is refused); a table outside noise_limits (NaN, above the rail, rising
+    with width) is an error naming it."""
+    time_unit_s, voltage_unit_v, _ = table_units(lib_path, vdd_v)
     polarity = {v: k for k, v in NOISE_KINDS.items()}
     out = {}
     for (cell, pin, related, ttype, when, kind), tab in read_tables(lib_path).items():
@@ -142,8 +144,7 @@ def compare_tables(lib_path: Path, direct: pd.DataFrame, setup: Setup) -> pd.Dat
     `table finite, immune` (the table is pessimistic); the mixed ones are judged by the error
     bound below, so one far from the rail fails the verdict.
     """
-    hdr = setup.header
-    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
+    tables = read_noise(lib_path, setup.vdd)
     df = direct.copy()
     missing = {k for k in zip(df.cell, df.pin, df.polarity)} - set(tables)
     if missing:
@@ -203,8 +204,7 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
              engine: Engine, check_step: bool = False) -> pd.DataFrame:
     """Bisect every state at the given widths (per table or per cell) and compare with lib_path's tables
     (compare_tables); the table values bracket the bisections (check_step: as direct_heights)."""
-    hdr = setup.header
-    tables = read_noise(lib_path, hdr.unit("time_unit"), hdr.unit("voltage_unit"), setup.vdd)
+    tables = read_noise(lib_path, setup.vdd)
     for st in states:
         if (st.cell, st.pin, st.polarity) not in tables:
             raise KeyError(f"{lib_path} has no {NOISE_KINDS[st.polarity]} table for {st.cell}/{st.pin}")

@@ -19,6 +19,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from ..files import InputError
+from ..kit import liberty_file
 from ..kit.stimulus import spec
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
@@ -120,14 +122,11 @@ def read_arcs(lib_path: Path, cells: tuple[str, ...] | None = None) -> list[LibA
     fall_constraint) of a Liberty file. A file liberty-parser cannot read (truncated, say), a
     table that is not a grid of finite numbers, or a cell asked for without a timing group is
     a one-line TimingError naming the file."""
-    from liberty.parser import parse_liberty
-
     lib_path = Path(lib_path)
-    text = lib_path.read_text()
     try:
-        lib = parse_liberty(text)
-    except Exception as exc:  # liberty-parser raises its own and lark's exceptions
-        raise TimingError(f"{lib_path}: not readable Liberty: {str(exc).strip().splitlines()[0]}") from None
+        lib = liberty_file.parse(lib_path)
+    except InputError as exc:  # not text, cut short, a cell or table twice, unparsed: file and line
+        raise TimingError(str(exc)) from None
     found = []
     for cell in lib.get_groups("cell"):
         name = _s(cell.args[0])

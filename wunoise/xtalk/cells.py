@@ -11,6 +11,9 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Sequence
 
+from ..files import InputError
+from ..kit import liberty_file
+
 
 class CellError(KeyError):
     """A cell or pin that the Liberty files do not describe, or a driver that cannot hold a level."""
@@ -25,11 +28,13 @@ class LibPin:
 
 @lru_cache(maxsize=8)
 def _read(path: Path) -> dict[str, dict[str, LibPin]]:
-    from liberty.parser import parse_liberty
-
-    lib = parse_liberty(Path(path).read_text())
+    lib = liberty_file.parse(path)
     cap_unit = lib.get("capacitive_load_unit")
-    scale = float(cap_unit[0]) * {"pf": 1e-12, "ff": 1e-15}[str(cap_unit[1]).strip('"').lower()]
+    scale = {"pf": 1e-12, "ff": 1e-15}.get(str(cap_unit[1]).strip('"').lower()) if cap_unit else None
+    if scale is None:  # the pin capacitances would have no unit
+        line = liberty_file.library_group(path).line
+        raise InputError(f"{path}:{line}: library has no capacitive_load_unit in pf or ff ({cap_unit})")
+    scale *= float(cap_unit[0])
     cells = {}
     for cell in lib.get_groups("cell"):
         pins = {}
