@@ -4,6 +4,7 @@ from __future__ import annotations
 import argparse
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 from typing import Callable, NoReturn
 
@@ -16,8 +17,8 @@ from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
 from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
-from .flows.study import (StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty, run_playback,
-                          run_rules, run_timing, run_truth)
+from .flows.study import (MAX_SHAPES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
+                          run_playback, run_rules, run_timing, run_truth)
 from .flows.verdicts import exit_status, from_dict, verdict_of
 from .kit.extract import VIEWS
 from .kit.netlist import read_variant
@@ -70,7 +71,8 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
     if cfg.pins:  # a table per input pin: a partial set of curves makes no library
         path = report.write_report(d, sections)
         print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {path}")
-        print("Liberty not written: it needs every input pin's curve (run without --pins)")
+        print(f"Liberty not written: it needs every input pin's curve (run without --pins); the pins' results "
+              f"are in {d}, the full run's files untouched")
         return 0
     timing = run_timing(cfg)
     print("\n".join(f"wrote {p}" for p in run_liberty(cfg)))
@@ -170,7 +172,8 @@ def _playback(args: argparse.Namespace) -> int:
     if args.netlist:  # a netlist variant (a planted fault) replaces the kit's subckts it defines
         for sub in read_variant(Path(args.netlist), setup.netlists).values():
             setup = setup.with_netlist(sub)
-    lib = Path(args.lib) if args.lib else merged_liberty(cfg)
+    # some pins (--pins) play back the full run's library; their results go to their own folder
+    lib = Path(args.lib) if args.lib else merged_liberty(replace(cfg, pins=None))
     df = run_playback(cfg, lib, setup, args.random)
     verdict = playback_verdict(df)
     (cfg.corner_dir / "playback.md").write_text(playback_summary(df, lib))
@@ -184,6 +187,9 @@ def _keeper_sweep(args: argparse.Namespace) -> int:
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=args.corner, jobs=args.jobs, shapes=args.shapes, progress=not args.quiet, view=args.view)
     points = [parse_point(p) for p in args.points] if args.points else list(DEFAULT_POINTS)
+    if args.shapes * len(points) > MAX_SHAPES:  # every point's outcomes of the same shapes are held at once
+        raise KeyError(f"--shapes {args.shapes} at {len(points)} keeper points is {args.shapes * len(points)} "
+                       f"shapes per held state: at most {MAX_SHAPES} ({SHAPES_WHY})")
     stats = run_keeper_sweep(cfg, points, all_held=args.all_states)
     print(json.dumps({k: v for k, v in stats.items() if k not in ("liberty", "checks")}))
     print(f"wrote {cfg.corner_dir / 'keeper_sweep.csv'}, {cfg.corner_dir / 'keeper_sweep.md'}, "
@@ -209,7 +215,7 @@ def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
     import os
     import time
 
-    from .flows.crosstalk import builtin_case, run_case, write_report
+    from .flows.crosstalk import builtin_case, noise_tables, run_case, write_report
     from .flows.study import make_engine
     from .xtalk.spef import SpefError
 
@@ -220,6 +226,7 @@ def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
     for lib in libs:
         if not lib.is_file():
             raise FileNotFoundError(f"no Liberty {lib}: run `wunoise study` first or give --lib")
+    noise_tables(libs, setup)  # refused before any stage: not text, cut short, a cell twice, no units
     summaries, load0 = [], os.getloadavg()[0]
     with make_engine(cfg, setup) as engine:
         for name in args.cases:
@@ -259,7 +266,7 @@ def _views(args: argparse.Namespace) -> int:
     return exit_status(results)
 
 
-def _count(low: int) -> Callable[[str], int]:
+def _count(low: int, high: int | None = None, why: str = "") -> Callable[[str], int]:
     def parse(text: str) -> int:
         try:
             value = int(text)
@@ -267,13 +274,24 @@ def _count(low: int) -> Callable[[str], int]:
             raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
         if value < low:
             raise argparse.ArgumentTypeError(f"must be at least {low}, got {value}")
+        if high is not None and value > high:
+            raise argparse.ArgumentTypeError(f"must be at most {high} ({why}), got {value}")
         return value
     return parse
 
 
 # Checked while parsing, before any stage runs: `--shapes 0` replaced shapes.csv with an
-# empty file and then crashed, `--jobs 0` silently meant every core.
+# empty file and then crashed, `--jobs 0` silently meant every core, `--shapes 100000000`
+# grew to 3 GB before its first run.
 at_least_1, at_least_0 = _count(1), _count(0)
+SHAPES_WHY = f"650 B each held at once, {MAX_SHAPES} on 74 held states is 0.96 GB: flows/study.MAX_SHAPES"
+shapes_count = _count(1, MAX_SHAPES, SHAPES_WHY)
+# Each playback width is a bisection (about 12 ngspice runs) of every held state sharing the
+# table, and all are listed before the first run: 1000 is 160x the default and ~50 000 runs a table.
+MAX_RANDOM_WIDTHS = 1000
+# An SRAM width is a bisection per source and alignment (per pin for sram-pins), all listed
+# before the first run: 200 puts neighbours of the log grid 2.7 % apart (25x the default).
+MAX_WIDTHS = 200
 
 
 def _sram(args: argparse.Namespace) -> int:
@@ -353,7 +371,8 @@ def main(argv: list[str] | None = None) -> int:
                         "then out/corners.md) or all_high (the three higher-supply variants)")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
-    s.add_argument("--shapes", type=at_least_1, default=400, help="evaluation shapes per cell/pin/state")
+    s.add_argument("--shapes", type=shapes_count, default=400,
+                   help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.add_argument("--executor", choices=("threads", "dask"), default="threads",
@@ -371,7 +390,7 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("bench", help="engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice processes (default: all cores)")
-    s.add_argument("--n", type=at_least_1, default=400, help="glitch shapes in the set")
+    s.add_argument("--n", type=shapes_count, default=400, help=f"glitch shapes in the set (at most {MAX_SHAPES})")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.set_defaults(fn=_locked("bench", _bench))
 
@@ -382,7 +401,8 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
-    s.add_argument("--shapes", type=at_least_1, default=400, help="evaluation shapes per cell/pin/state")
+    s.add_argument("--shapes", type=shapes_count, default=400,
+                   help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.set_defaults(fn=_locked("compare-paths", _compare_paths))
 
@@ -426,7 +446,8 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None)
-    s.add_argument("--random", type=at_least_0, default=6, help="random widths per cell besides the grid midpoints")
+    s.add_argument("--random", type=_count(0, MAX_RANDOM_WIDTHS, "each a bisection of every state sharing the table"),
+                   default=6, help=f"random widths per table besides the grid midpoints (at most {MAX_RANDOM_WIDTHS})")
     s.add_argument("--quiet", action="store_true")
     s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_locked("study", _playback))
@@ -440,7 +461,8 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--corner", default="typ")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None)
-    s.add_argument("--shapes", type=at_least_1, default=100, help="evaluation shapes per cell/pin/state and point")
+    s.add_argument("--shapes", type=shapes_count, default=100,
+                   help=f"evaluation shapes per cell/pin/state and point (times the points at most {MAX_SHAPES})")
     s.add_argument("--quiet", action="store_true")
     s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_locked("keeper", _keeper_sweep))
@@ -482,8 +504,9 @@ def main(argv: list[str] | None = None) -> int:
                         "port's wordline of the read row (2P); default: every source the macro has")
     s.add_argument("--alignments", nargs="+", type=float, default=[0.25, 0.5, 0.75],
                    help="glitch peak within the evaluation window (0 wordline rise, 1 SAE rise)")
-    s.add_argument("--shapes", type=at_least_1, default=200, help="evaluation shapes per source")
-    s.add_argument("--widths", type=at_least_1, default=8, help="widths of the log grid")
+    s.add_argument("--shapes", type=shapes_count, default=200, help=f"evaluation shapes per source (at most {MAX_SHAPES})")
+    s.add_argument("--widths", type=_count(1, MAX_WIDTHS, "each a bisection per source and alignment"), default=8,
+                   help=f"widths of the log grid (at most {MAX_WIDTHS})")
     s.add_argument("--facts-only", action="store_true",
                    help="the circuit facts, keepers and C_BL alone (no read chain, no truth)")
     s.add_argument("--report", default="reports/sram.md")
@@ -497,7 +520,8 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--macro", default="RM_IHPSG13_1P_64x64_c2_bm_bist")
     s.add_argument("--corner", default="typ", choices=("typ", "slow", "fast"))
     s.add_argument("--pins", nargs="+", default=["A_CLK", "A_MEN", "A_REN", "A_WEN"])
-    s.add_argument("--widths", type=_count(2), default=8, help="widths of the log grid, 20 ps to 4 ns")
+    s.add_argument("--widths", type=_count(2, MAX_WIDTHS, "each a bisection per pin"), default=8,
+                   help=f"widths of the log grid, 20 ps to 4 ns (at most {MAX_WIDTHS})")
     s.add_argument("--report", default="reports/sram_pins.md", help="'' for none")
     s.add_argument("--out", default="out")
     s.add_argument("--jobs", type=at_least_1, default=None)

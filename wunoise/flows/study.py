@@ -32,6 +32,13 @@ from ..timing import accuracy, arc_playback, characterise, compare
 from ..tools import opensta
 
 SHAPES_PER_STATE = 400
+# The most evaluation shapes per cell/pin/state (`--shapes`): each costs 650 B at the shapes
+# stage's peak, all held at once (its width and height, its chunk, its outcome, its row, the
+# frame; tracemalloc over run_shapes with the engine stubbed, 1e4 to 1e6 shapes of one held
+# state: 647 B each, RSS 664 B each at 1e6; tests/test_bad_readers.py measures it again), so
+# 20 000 on the six default cells' 74 held states is 0.96 GB before a result is written, and
+# 1.5 M ngspice runs (50x the default). `--shapes 100000000` grew to 3 GB before any run.
+MAX_SHAPES = 20_000
 SHAPE_CHUNK = 50
 CURVE_COLUMNS = ["cell", "pin", "state", "polarity", "width_ns", "height_v", "immune_within_rail"]
 SHAPE_COLUMNS = ["cell", "pin", "state", "polarity", "width_ns", "height_v", "true_flip"]
@@ -59,8 +66,14 @@ class StudyConfig:
         # 0 jobs would silently mean every core; 0 shapes leaves an empty shapes.csv behind
         if self.jobs is not None and self.jobs < 1:
             raise ValueError(f"jobs must be at least 1, got {self.jobs}")
-        if self.shapes < 1:
-            raise ValueError(f"shapes must be at least 1, got {self.shapes}")
+        if not 1 <= self.shapes <= MAX_SHAPES:
+            raise ValueError(f"shapes must be 1 to {MAX_SHAPES} (study.MAX_SHAPES: memory), got {self.shapes}")
+        if self.pins:  # a pin no cell has, ignored, would leave the run short of what was asked
+            known = {p for cell in self.cells for p in input_pins(cell)}
+            unknown = [p for p in self.pins if p not in known]
+            if unknown:
+                raise KeyError(f"pin {', '.join(unknown)} is no input pin of {', '.join(self.cells)} "
+                               f"(their input pins: {', '.join(sorted(known))})")
 
     @property
     def view_dir(self) -> Path:
@@ -69,8 +82,12 @@ class StudyConfig:
 
     @property
     def corner_dir(self) -> Path:
-        """typ writes straight into the view's folder; other corners into <view folder>/<corner>/."""
-        return self.view_dir if self.corner == "typ" else self.view_dir / self.corner
+        """typ writes straight into the view's folder; other corners into <view folder>/<corner>/.
+        A run of some pins only (`--pins`) writes into <that folder>/pins/<pin>+<pin>/: never over
+        the full run's curves, shapes and rules, from which its Liberty, checks.json and
+        playback.csv were made (out/ would no longer agree with itself)."""
+        folder = self.view_dir if self.corner == "typ" else self.view_dir / self.corner
+        return folder / "pins" / "+".join(sorted(set(self.pins))) if self.pins else folder
 
     @property
     def cache_dir(self) -> Path:

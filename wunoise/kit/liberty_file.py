@@ -78,9 +78,9 @@ def outline(path: Path, text: str) -> Group:
             statement.append(tok)
         line += tok.count("\n")
     if len(stack) > 1:
-        g = stack[-1]
-        raise InputError(f"{path}:{line}: not readable Liberty: the file ends inside {g.kind} ({g.name}) "
-                         f"of line {g.line} (cut short?)")
+        inside = " ".join(f"{g.kind} ({g.name})" for g in stack[2:] or stack[1:])
+        raise InputError(f"{path}:{line}: not readable Liberty: the file ends inside {inside} opened on line "
+                         f"{stack[-1].line} (cut short?)")
     return root
 
 

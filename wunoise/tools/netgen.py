@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .opensta import tool_env, tool_path
+from .opensta import CheckError, tool_env, tool_path
 
 MATCH = "Circuits match uniquely."
 
@@ -18,13 +18,27 @@ class LvsResult:
     report: Path  # netgen's comparison file
 
 
+def tcl_list(*words: object) -> str:
+    """Words as one Tcl list: netgen reads `lvs "file cell"` as a list, so a path with a space
+    must be braced (unbraced it split the path: `unable to find file '.../out dir/lvs.spice cell'`)."""
+    out = []
+    for word in map(str, words):
+        if re.fullmatch(r"[\w./+:@%,=-]+", word):
+            out.append(word)
+        elif "{" in word or "}" in word or word.endswith("\\"):
+            raise CheckError(f"{word}: a path with a brace or a final backslash cannot be given to netgen")
+        else:
+            out.append("{" + word + "}")
+    return " ".join(out)
+
+
 def run_lvs(layout: Path, layout_cell: str, reference: Path, reference_cell: str, setup_tcl: Path,
             workdir: Path, timeout_s: float = 300) -> LvsResult:
     """`netgen -batch lvs`: a match needs netgen's unique match and no property (W/L) error."""
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / "lvs.out"
-    proc = subprocess.run([tool_path("netgen"), "-batch", "lvs", f"{layout} {layout_cell}",
-                           f"{reference} {reference_cell}", str(setup_tcl), str(report)],
+    proc = subprocess.run([tool_path("netgen"), "-batch", "lvs", tcl_list(layout, layout_cell),
+                           tcl_list(reference, reference_cell), str(setup_tcl), str(report)],
                           capture_output=True, text=True, cwd=workdir, env=tool_env(), timeout=timeout_s,
                           stdin=subprocess.DEVNULL)
     (workdir / "netgen.log").write_text(proc.stdout + proc.stderr)

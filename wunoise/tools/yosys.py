@@ -47,22 +47,31 @@ def library_without(lib_path: Path, cells: Iterable[str], out_path: Path) -> Pat
     return out_path
 
 
+def quoted(path: Path) -> str:
+    """A path as one word of a Yosys command: in double quotes (Yosys split an unquoted path
+    with a space there: `File .../out' not found`). Yosys has no escape for a quote within."""
+    text = str(path)
+    if '"' in text:
+        raise CheckError(f"{text}: a path with a double quote cannot be given to Yosys")
+    return f'"{text}"'
+
+
 def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist: Path,
               kit_rest: Path | None = None) -> str:
     """dfflibmap with our library, abc with the kit's (combinational) cells; returns the log.
     kit_rest (the kit's library less our cells) declares instantiated cells ours lacks."""
     script = "; ".join([
-        *([f"read_liberty -lib {kit_rest}"] if kit_rest else []),
-        f"read_liberty -lib {our_lib}",  # our cells are known (instantiated scan flop, clock gate)
-        f"read_verilog -icells {design}",  # -icells: the design uses Yosys' $_DLATCH_N_ primitive
+        *([f"read_liberty -lib {quoted(kit_rest)}"] if kit_rest else []),
+        f"read_liberty -lib {quoted(our_lib)}",  # our cells are known (instantiated scan flop, clock gate)
+        f"read_verilog -icells {quoted(design)}",  # -icells: the design uses Yosys' $_DLATCH_N_ primitive
         f"synth -top {top} -flatten -noabc",  # one abc run below, with the kit's cells
-        f"dfflibmap -liberty {our_lib}",
+        f"dfflibmap -liberty {quoted(our_lib)}",
         # Yosys' default abc script less scorr and dretime: both act on latches, and abc gets
         # only combinational logic here, where scorr prints 'Warning: The network is combinational'.
-        f"abc -liberty {kit_lib} -script +strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put",
+        f"abc -liberty {quoted(kit_lib)} -script +strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put",
         "opt_clean -purge",
         "stat",
-        f"write_verilog -noattr -noexpr {out_netlist}",
+        f"write_verilog -noattr -noexpr {quoted(out_netlist)}",
     ])
     log_path = out_netlist.with_suffix(".yosys.log")
     what = f"yosys (-p: map {design} top {top} with {our_lib})"
