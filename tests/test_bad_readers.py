@@ -424,6 +424,13 @@ def test_magic_and_netgen_extract_in_a_spaced_folder(kit, spaced):
     assert got.subckt.pins == ref.pins and got.subckt.caps
 
 
+def test_magic_lists_an_sram_macros_cells_in_a_spaced_folder(kit, spaced):
+    """sram_cells.tcl (the bitline pass's magic run) writing its list to an absolute spaced path."""
+    from wunoise.sram.capacitance import column_cell
+
+    assert column_cell(kit, "RM_IHPSG13_1P_64x64_c2_bm_bist", spaced / "sram") == ("RM_IHPSG13_1P_COLUMN_16", 16)
+
+
 def test_ngspice_and_the_crosstalk_check_in_a_spaced_folder(setup, spaced, capsys):
     """ngspice's workers and its batch runs (wrdata) with the engine's folders and cache in the
     spaced folder, then the crosstalk check there (OpenSTA on the SPEF, table decks, SPICE verdicts)."""

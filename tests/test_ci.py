@@ -585,3 +585,24 @@ def test_timed_paths_fail_on_missing_or_garbled_input(ci, timed, tmp_path):
         assert all("\n" not in p and p.startswith(latch.name) for p in result.problems), result.summary()
         assert any(text in p for p in result.problems), result.summary()
     record(ci, "timed_paths_bad_input", seen)
+
+
+# --- 7. issue 26: a run of some pins on a warm out/ leaves the full run's files ---------------------
+
+def test_a_pins_run_on_the_warm_out_leaves_the_full_run(ci):
+    """The truth and rules of GATE alone on CI's out/ (24a7c59 rewrote curves.csv, shapes.csv and
+    rules.csv with GATE only, under the full run's Liberty): every run comes from the cache, the
+    full run's files stay byte for byte, and GATE's curves and shapes, under out/pins/GATE/, are
+    the full run's rows of GATE."""
+    d = ci.cfg.corner_dir
+    full = {p: p.read_bytes() for p in [*d.glob("*.csv"), *d.glob("*.json"), *(d / "liberty").glob("*")] if p.is_file()}
+    cfg = replace(ci.cfg, pins=("GATE",))
+    stats = run_truth(cfg)
+    run_rules(cfg)
+    record(ci, "pins_run", {"sims_run": stats["sims_run"], "cache_hits": stats["cache_hits"], "folder": str(cfg.corner_dir)})
+    assert cfg.corner_dir == d / "pins" / "GATE" and stats["sims_run"] == 0
+    assert {p: p.read_bytes() for p in full} == full
+    for name in ("curves.csv", "shapes.csv"):
+        mine, whole = pd.read_csv(cfg.corner_dir / name), pd.read_csv(d / name)
+        pd.testing.assert_frame_equal(mine, whole[whole.pin == "GATE"].reset_index(drop=True), check_dtype=False)
+    assert (cfg.corner_dir / "rules.csv").is_file()

@@ -17,7 +17,7 @@ from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
 from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
-from .flows.study import (MAX_SHAPES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
+from .flows.study import (MAX_RANDOM_WIDTHS, MAX_SHAPES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
                           run_playback, run_rules, run_timing, run_truth)
 from .flows.verdicts import exit_status, from_dict, verdict_of
 from .kit.extract import VIEWS
@@ -286,9 +286,6 @@ def _count(low: int, high: int | None = None, why: str = "") -> Callable[[str], 
 at_least_1, at_least_0 = _count(1), _count(0)
 SHAPES_WHY = f"650 B each held at once, {MAX_SHAPES} on 74 held states is 0.96 GB: flows/study.MAX_SHAPES"
 shapes_count = _count(1, MAX_SHAPES, SHAPES_WHY)
-# Each playback width is a bisection (about 12 ngspice runs) of every held state sharing the
-# table, and all are listed before the first run: 1000 is 160x the default and ~50 000 runs a table.
-MAX_RANDOM_WIDTHS = 1000
 # An SRAM width is a bisection per source and alignment (per pin for sram-pins), all listed
 # before the first run: 200 puts neighbours of the log grid 2.7 % apart (25x the default).
 MAX_WIDTHS = 200

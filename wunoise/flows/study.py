@@ -269,6 +269,9 @@ def run_truth(cfg: StudyConfig) -> dict:
 # --- Liberty and its playback (issue 4) ---------------------------------------------------
 
 PLAYBACK_RANDOM_WIDTHS = 3  # per noise table, besides the geometric midpoints of its axis
+# `playback --random` at most: each width is a bisection (about 12 ngspice runs) of every held
+# state sharing the table, all listed before the first run: 1000 is ~50 000 runs a table.
+MAX_RANDOM_WIDTHS = 1000
 
 
 def liberty_dir(cfg: StudyConfig) -> Path:

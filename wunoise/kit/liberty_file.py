@@ -118,21 +118,21 @@ def _arc(t: Group) -> str:
 
 
 @lru_cache(maxsize=16)
-def _checked(path: Path, mtime_ns: int, size: int) -> tuple[str, Group]:
-    text = read_text(path, "Liberty file")
+def _checked(path: Path, text: str) -> Group:
+    """The outline of one text of the file, checked: ~0.15 s for the kit's library, read by
+    several stages of one run; keyed by the text itself, so a file rewritten is checked again."""
     root = outline(path, text)
     check_unique(path, root)
-    return text, root
+    return root
 
 
 def read_checked(path: Path) -> tuple[str, Group]:
-    """The file's text and outline, checked (an InputError naming file and line otherwise);
-    read again whenever the file changes."""
+    """The file's text and outline, checked (an InputError naming file and line otherwise)."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no such Liberty file: {path}")
-    st = path.stat()
-    return _checked(path, st.st_mtime_ns, st.st_size)
+    text = read_text(path, "Liberty file")
+    return text, _checked(path, text)
 
 
 def library_group(path: Path) -> Group:
