@@ -64,8 +64,7 @@ class CI:
         self.lib = self.libs[-1]
         self.engine = make_engine(self.cfg, self.setup)
         self.curves = pd.read_csv(self.cfg.corner_dir / "curves.csv")
-        hdr = self.setup.header
-        self.tables = noise_playback.read_noise(self.lib, hdr.unit("time_unit"), hdr.unit("voltage_unit"), self.setup.vdd)
+        self.tables = noise_playback.read_noise(self.lib, self.setup.vdd)
         # off each table's own axis, as `wunoise playback` does
         self.widths = {k: noise_playback.playback_widths(list(t.widths_s), PLAYBACK_RANDOM, hash_seed("/".join(k)))
                        for k, t in self.tables.items()}
@@ -300,7 +299,7 @@ def test_fault_noise_width_units_off_by_1000(ci, tmp_path):
 def test_fault_noise_high_low_swapped(ci, tmp_path):
     """On dfrbp_2 CLK, held low (CLK low phase) and held high (CLK high phase) both have tables."""
     cell, pin = "sg13g2_dfrbp_2", "CLK"
-    tables = noise_playback.read_noise(ci.lib, 1e-9, 1.0, ci.setup.vdd)
+    tables = noise_playback.read_noise(ci.lib, ci.setup.vdd)
     high, low = tables[(cell, pin, "high")], tables[(cell, pin, "low")]
     assert max(abs(h - l) / l for h, l in zip(high.heights_v, low.heights_v)) > 0.05  # they differ
     host = {k[1] for k in checks.read_tables(ci.lib)
@@ -494,8 +493,7 @@ def test_fault_table_raised_is_caught_by_playback_and_the_fourth_rule(ci, tmp_pa
     hit = _caught(df[df.governs], noise_playback.PLAYBACK_TOL_PCT)
     record(ci, "fault_table_raised_playback_pct", round(hit.err_pct.max(), 2))
     assert not hit.empty and set(zip(hit.cell, hit.pin, hit.polarity)) == {(cell, pin, "low")}
-    hdr = ci.setup.header
-    tables = noise_playback.read_noise(bad, hdr.unit("time_unit"), hdr.unit("voltage_unit"), ci.setup.vdd)
+    tables = noise_playback.read_noise(bad, ci.setup.vdd)
     devices, shapes = pd.read_csv(ci.cfg.out / "devices.csv"), pd.read_csv(ci.cfg.out / "shapes.csv")
     _, missed, _ = rules.evaluate(rules.pin_rules(devices, ci.setup.vdd), shapes,
                                   ci.curves[ci.curves.polarity.isin(IN_RAIL)], tables)
@@ -590,3 +588,24 @@ def test_timed_paths_fail_on_missing_or_garbled_input(ci, timed, tmp_path):
         assert all("\n" not in p and p.startswith(latch.name) for p in result.problems), result.summary()
         assert any(text in p for p in result.problems), result.summary()
     record(ci, "timed_paths_bad_input", seen)
+
+
+# --- 7. issue 26: a run of some pins on a warm out/ leaves the full run's files ---------------------
+
+def test_a_pins_run_on_the_warm_out_leaves_the_full_run(ci):
+    """The truth and rules of GATE alone on CI's out/ (24a7c59 rewrote curves.csv, shapes.csv and
+    rules.csv with GATE only, under the full run's Liberty): every run comes from the cache, the
+    full run's files stay byte for byte, and GATE's curves and shapes, under out/pins/GATE/, are
+    the full run's rows of GATE."""
+    d = ci.cfg.corner_dir
+    full = {p: p.read_bytes() for p in [*d.glob("*.csv"), *d.glob("*.json"), *(d / "liberty").glob("*")] if p.is_file()}
+    cfg = replace(ci.cfg, pins=("GATE",))
+    stats = run_truth(cfg)
+    run_rules(cfg)
+    record(ci, "pins_run", {"sims_run": stats["sims_run"], "cache_hits": stats["cache_hits"], "folder": str(cfg.corner_dir)})
+    assert cfg.corner_dir == d / "pins" / "GATE" and stats["sims_run"] == 0
+    assert {p: p.read_bytes() for p in full} == full
+    for name in ("curves.csv", "shapes.csv"):
+        mine, whole = pd.read_csv(cfg.corner_dir / name), pd.read_csv(d / name)
+        pd.testing.assert_frame_equal(mine, whole[whole.pin == "GATE"].reset_index(drop=True), check_dtype=False)
+    assert (cfg.corner_dir / "rules.csv").is_file()

@@ -11,8 +11,9 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from ..files import move_aside, write_json
+from ..files import InputError, move_aside, write_json
 from ..messages import warn
+from . import liberty_file
 from .netlist import SI_PREFIX
 from .pdk import Corner, Kit, KitError
 from .stimulus import CELLS
@@ -181,12 +182,10 @@ def _parse_liberty(path: Path, cache_dir: Path | None) -> dict[str, object]:
     kept = _cached_summary(cached) if cached else None
     if kept is not None:
         return kept
-    from liberty.parser import parse_liberty  # ~1 s for the stdcell file, hence the cache
-
     try:
-        lib = parse_liberty(data.decode())
-    except Exception as exc:  # the parser raises lark errors of many kinds
-        raise KitError(f"malformed Liberty {path}: {exc}") from exc
+        lib = liberty_file.parse(path)  # ~1 s for the stdcell file, hence the cache
+    except InputError as exc:
+        raise KitError(f"malformed shipped Liberty: {exc}") from None
     try:
         attrs = {k: _plain(lib[k]) for k in HEADER_ATTRIBUTES if lib.get(k) is not None}
         cap = lib["capacitive_load_unit"]
