@@ -1,12 +1,10 @@
 """Noise-table playback: ngspice bisects heights at widths off the table grid and
-compares them with the tables (the only check of their values). NoiseCurve.at is THE reading
-of a noise table (linear in log width, the end values held outside): playback, the fourth
-screening rule (noise/rules.py) and any other check of our tables interpolate through it.
+compares them with the tables (the only check of their values), read as every check reads
+them (noise/table.NoiseCurve.at: linear in log width, the end values held outside).
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 from typing import Callable, Mapping, Sequence
@@ -18,6 +16,7 @@ from ..kit.stimulus import HeldState
 from ..noise.bisection import TOL_V, bisect_height
 from ..noise.clamp import ceiling
 from ..noise.glitch import step_for
+from ..noise.table import NoiseCurve
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator
 from .checks import CheckResult, read_tables, table_units
@@ -25,22 +24,6 @@ from .noise_limits import noise_problems
 from .writer import NOISE_KINDS, LibertyError, NoiseTable
 
 PLAYBACK_TOL_PCT = 2.0  # issue 17: each table's axis adds midpoints until interpolation is within 1 %
-
-
-@dataclass(frozen=True)
-class NoiseCurve:
-    """A noise table read back from a Liberty file, in SI units."""
-    widths_s: np.ndarray
-    heights_v: np.ndarray
-
-    def at(self, width_s: float) -> float:
-        """Linear in log(width): the curves are smooth on the log width grid they were bisected on.
-
-        Outside the table the end value holds (np.interp), as the curves flatten at both ends
-        (the rail at narrow widths, the DC threshold at wide ones): a table whose widths are in
-        the wrong unit is then read at its end points and fails by value, not by an exception.
-        """
-        return float(np.interp(math.log(width_s), np.log(self.widths_s), self.heights_v))
 
 
 def read_noise(lib_path: Path, vdd_v: float) -> dict[tuple[str, str, str], NoiseCurve]:

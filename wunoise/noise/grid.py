@@ -18,6 +18,7 @@ from .bisection import TOL_V, CurvePoint, bisect_height, curve, extrapolate, poi
 from .clamp import ceiling
 from .held import logic_nodes
 from .static import static_threshold, trip_threshold
+from .table import NoiseCurve
 
 
 def transitions_sim(setup: Setup, cell: str) -> Sim:
@@ -153,9 +154,8 @@ def _height(p: CurvePoint) -> float:
 
 
 def _interp(a: CurvePoint, b: CurvePoint, w: float) -> float:
-    """As the table is read: linear in log(width), an immune point at the ceiling."""
-    f = math.log(w / a.width_s) / math.log(b.width_s / a.width_s)
-    return _height(a) + f * (_height(b) - _height(a))
+    """As the table is read (table.NoiseCurve.at), between two neighbours, an immune point at the ceiling."""
+    return NoiseCurve(np.array([a.width_s, b.width_s]), np.array([_height(a), _height(b)])).at(w)
 
 
 def _flat(p: CurvePoint, static_v: float | None) -> bool:

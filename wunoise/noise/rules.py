@@ -19,7 +19,7 @@ Rules (each flags the shape when its left side exceeds its right side):
 
 A fourth rule, ours: table_nm flags a shape when its height exceeds our noise table (the lowest
 bisected height over the held states that share the table) at its width, read as every reader
-of the tables reads them (liberty/noise_playback.NoiseCurve.at: linear in log width). Near-zero
+of the tables reads them (noise/table.NoiseCurve.at: linear in log width). Near-zero
 conservatism is expected; a miss means the table is above the truth there (unsafe).
 
 A pin whose glitch attacks several nodes is flagged when any of them is. Predicted critical
