@@ -167,7 +167,7 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
              m: dict[str, float], t_glitch_s: float) -> tuple[Outcome, bool]:
     """Outcome of one run and whether its output settled; a bad write or glitch is an error."""
     want = st.out_level * vdd
-    if abs(m["out_pre"] - want) > 0.1 * vdd:
+    if abs(m["out_pre"] - want) > SETTLE_TOL_FRAC * vdd:
         raise SimError(sim.name, None, f"state not written before the glitch: {m['out_pre']:.3f} V, "
                        f"expected {want:.2f} V")
     moved = {k[3:]: abs(m[k] - m["sa_" + k[3:]]) for k in m if k.startswith("sb_")}
@@ -177,12 +177,12 @@ def classify(sim: Sim, st: HeldState, width_s: float, height_v: float, vdd: floa
                        f"{moved[worst] * 1e3:.0f} mV in the last 0.1 ns")
     peak = m["vin_max"] if st.rises else m["vin_min"]
     expect = glitch_levels(st, vdd, height_v)[1]
-    if abs(peak - expect) > 2e-3:
+    if abs(peak - expect) > PEAK_TOL_V:
         raise SimError(sim.name, None, f"glitch peak {peak:.4f} V, expected {expect:.4f} V")
     half = vdd / 2
     crossed = m["out_max"] > half if st.out_level == 0 else m["out_min"] < half
     end_high, late_high = m["out_end"] > half, m["out_late"] > half
-    near_rail = min(m["out_end"], vdd - m["out_end"]) < 0.1 * vdd
+    near_rail = min(m["out_end"], vdd - m["out_end"]) < SETTLE_TOL_FRAC * vdd
     settled = end_high == late_high and near_rail
     recovery = None
     if crossed and "t_cross" in m:
