@@ -37,6 +37,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from typing import Sequence, TypeVar
 
 import numpy as np
 
@@ -52,6 +53,7 @@ VTC_STEP_V = 1e-3
 IV_STEP_V = 5e-3
 AC_FREQ_HZ = 10e6
 I_CC_PER_SQUARE_A = 100e-9  # constant-current threshold criterion, per W/L
+R = TypeVar("R")
 
 
 def _net(name: str) -> str:
@@ -128,8 +130,11 @@ class VtcPoints:
 def unity_gain_points(vin: np.ndarray, vout: np.ndarray) -> VtcPoints:
     """The two points of an inverting VTC where dVout/dVin = -1, linearly interpolated.
 
-    V_IL is where the gain first falls through -1, V_IH where it last rises back through it.
+    V_IL is where the gain first falls through -1, V_IH where it last rises back through it,
+    along rising vin (a sweep given from the top down is read the same way).
     """
+    order = np.argsort(vin, kind="stable")
+    vin, vout = np.asarray(vin, float)[order], np.asarray(vout, float)[order]
     gain = np.gradient(vout, vin)
     below = gain < -1.0
     if not below.any() or below[0] or below[-1]:
@@ -193,19 +198,38 @@ def device_iv(setup: Setup, cell: str, d: Device, sim: Simulator) -> DeviceIV:
     res = sim.result(s)
     data = np.array(res.tables["iv.txt"])
     vg, i = data[:, 0], np.abs(data[:, 1])
-    vgs = vg if d.is_nmos else setup.vdd - vg
-    order = np.argsort(vgs)
-    vgs, i = vgs[order], i[order]
     i_cc = I_CC_PER_SQUARE_A * d.param("w") * float(dict(d.params).get("m", "1")) / d.param("l")
+    try:
+        return fit_iv(vg if d.is_nmos else setup.vdd - vg, i, i_cc, abs(_pairs(res.tables["op.txt"][0])[0]))
+    except ValueError as exc:
+        raise SimError(s.name, None, str(exc)) from None
+
+
+def fit_iv(vgs: np.ndarray, i: np.ndarray, i_cc: float, gm: float) -> DeviceIV:
+    """vth where |Id| (i, A, against |Vgs| in vgs, V, in any order) crosses i_cc, log-linear
+    between the sweep points around it; the bound ratio over the points above vth + one step.
+    A sweep whose current does not cross i_cc inside it, or a gm not above 0, is a ValueError."""
+    order = np.argsort(vgs, kind="stable")
+    vgs, i = np.asarray(vgs, float)[order], np.asarray(i, float)[order]
     if not (i[0] < i_cc < i[-1]):
-        raise SimError(s.name, None, f"current never crosses {i_cc:.3e} A inside the sweep")
+        raise ValueError(f"current never crosses {i_cc:.3e} A inside the sweep")
     vth = float(np.interp(np.log(i_cc), np.log(np.maximum(i, 1e-30)), vgs))
-    gm = abs(_pairs(res.tables["op.txt"][0])[0])
     if not gm > 0:
-        raise SimError(s.name, None, f"PSP gm {gm} at the on bias")
+        raise ValueError(f"PSP gm {gm} at the on bias")
     above = vgs > vth + IV_STEP_V
     ratio = float(np.max(i[above] / (gm * (vgs[above] - vth))))
     return DeviceIV(vth, gm, ratio)
+
+
+def parallel_inputs(ivs: Sequence[DeviceIV]) -> DeviceIV:
+    """The input devices a glitch drives into one node, as one: the lowest vth (the first to
+    conduct), their gm summed, the largest bound ratio (eq. 1 must bound each)."""
+    return DeviceIV(min(iv.vth for iv in ivs), sum(iv.gm for iv in ivs), max(iv.iv_bound_ratio for iv in ivs))
+
+
+def most_sensitive(points: Sequence[tuple[VtcPoints, R]], rising: bool) -> tuple[VtcPoints, R]:
+    """The stage whose DC rule trips first: lowest V_IL for a rising glitch, highest V_IH for a falling one."""
+    return min(points, key=lambda pr: pr[0].v_il) if rising else max(points, key=lambda pr: pr[0].v_ih)
 
 
 # --- keeper current ----------------------------------------------------------------------------
@@ -284,8 +308,7 @@ def sweep_state(setup: Setup, st: HeldState, sim: Simulator) -> StateSweep:
     pin_readers = topo.readers(st.pin)
     if not pin_readers:
         raise SimError(f"{st.key}-vtc", None, f"no static stage reads {st.pin}")
-    pts = [(reader_vtc(setup, st.cell, r, sim), r) for r in pin_readers]
-    dc_pts, dc_reader = min(pts, key=lambda pr: pr[0].v_il) if rising else max(pts, key=lambda pr: pr[0].v_ih)
+    dc_pts, dc_reader = most_sensitive([(reader_vtc(setup, st.cell, r, sim), r) for r in pin_readers], rising)
 
     targets = []
     for t in topo.targets(st.pin, rising, levels, vdd):
@@ -295,14 +318,13 @@ def sweep_state(setup: Setup, st: HeldState, sim: Simulator) -> StateSweep:
         held_v = levels[t.node]
         nms = [(nm_for(reader_vtc(setup, st.cell, r, sim), held_v, t.held_high), r) for r in readers]
         nm_inv, reader = min(nms, key=lambda nr: nr[0])
-        ivs = [device_iv(setup, st.cell, d, sim) for d in t.inputs]
+        iv = parallel_inputs([device_iv(setup, st.cell, d, sim) for d in t.inputs])
         c_d, g_node = node_capacitance(setup, st, t.node, levels, sim)
         i_k = keeper_current(setup, st, t, nm_inv, levels, sim)
         targets.append(TargetSweep(
             node=t.node, inputs="+".join(d.name for d in t.inputs), held_v=held_v, reader=reader.out,
-            keeper="|".join(p.names() for p in t.keeper), vth=min(iv.vth for iv in ivs),
-            gm=sum(iv.gm for iv in ivs), c_d=c_d, g_node=g_node, nm_inv=nm_inv, i_k_max=i_k,
-            iv_bound_ratio=max(iv.iv_bound_ratio for iv in ivs)))
+            keeper="|".join(p.names() for p in t.keeper), vth=iv.vth, gm=iv.gm, c_d=c_d, g_node=g_node,
+            nm_inv=nm_inv, i_k_max=i_k, iv_bound_ratio=iv.iv_bound_ratio))
     return StateSweep(st.cell, st.pin, st.state, st.polarity, chain[-1] if chain else "",
                       ">".join(chain) if chain else "", dc_reader.out, dc_pts.v_il, dc_pts.v_ih, tuple(targets))
 
