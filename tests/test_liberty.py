@@ -229,7 +229,7 @@ def test_run_liberty_writes_every_file_from_an_out_folder(setup, tmp_path):
     from wunoise.timing.characterise import write_timing
 
     cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1", "sg13g2_lgcp_1"), progress=False)
-    synthetic.curves(list(cfg.cells), setup.vdd).to_csv(tmp_path / "curves.csv", index=False)
+    synthetic.write_curves(tmp_path, synthetic.curves(list(cfg.cells), setup.vdd))
     for c in cfg.cells:
         write_timing(synthetic.timing(c, setup.header), tmp_path / "timing" / f"{c}.json")
     vs_kit = pd.DataFrame([{"cell": c, "arc": a, "table": "cell_rise", "i": 0, "j": 0, "ours": 0.11, "shipped": 0.1,
@@ -254,7 +254,7 @@ def test_run_liberty_leaves_out_a_cell_that_misses_the_kit_bound(setup, tmp_path
     from wunoise.timing.characterise import write_timing
 
     cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1", "sg13g2_lgcp_1"), progress=False)
-    synthetic.curves(list(cfg.cells), setup.vdd).to_csv(tmp_path / "curves.csv", index=False)
+    synthetic.write_curves(tmp_path, synthetic.curves(list(cfg.cells), setup.vdd))
     for c in cfg.cells:
         write_timing(synthetic.timing(c, setup.header), tmp_path / "timing" / f"{c}.json")
     vs_kit = pd.DataFrame([{"cell": c, "arc": a, "table": "cell_rise", "i": 0, "j": 0, "ours": v, "shipped": 0.1,
@@ -279,7 +279,7 @@ def test_run_liberty_leaves_out_a_cell_a_check_against_ngspice_named(setup, tmp_
     from wunoise.timing.characterise import write_timing
 
     cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1", "sg13g2_lgcp_1"), progress=False)
-    synthetic.curves(list(cfg.cells), setup.vdd).to_csv(tmp_path / "curves.csv", index=False)
+    synthetic.write_curves(tmp_path, synthetic.curves(list(cfg.cells), setup.vdd))
     for c in cfg.cells:
         write_timing(synthetic.timing(c, setup.header), tmp_path / "timing" / f"{c}.json")
     vs_kit = pd.DataFrame([{"cell": c, "arc": a, "table": "cell_rise", "i": 0, "j": 0, "ours": 0.11, "shipped": 0.1,
@@ -301,6 +301,6 @@ def test_run_liberty_names_a_pin_without_curves(setup, tmp_path):
 
     cfg = StudyConfig(out=tmp_path, cells=("sg13g2_dlhq_1",), progress=False)
     df = synthetic.curves(list(cfg.cells), setup.vdd)
-    df[df.pin != "D"].to_csv(tmp_path / "curves.csv", index=False)
+    synthetic.write_curves(tmp_path, df[df.pin != "D"])
     with pytest.raises(KeyError, match="no curve for sg13g2_dlhq_1/D"):
         run_liberty(cfg)

@@ -7,6 +7,8 @@ ever written to out/ or samples/.
 """
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 import pandas as pd
 
@@ -77,10 +79,13 @@ def timing(cell: str, header: LibertyHeader) -> dict:
             "arcs": arcs}
 
 
+WIDTHS_NS = [float(f"{w:.4g}") for w in np.geomspace(0.01, 1.0, 10)]
+
+
 def curves(cells: list[str], vdd: float) -> pd.DataFrame:
     """Made-up curves.csv rows: heights falling with width, D/SCD of flops immune within rail,
     and two states per table with different heights so the lowest-over-states rule shows."""
-    widths = [float(f"{w:.4g}") for w in np.geomspace(0.01, 1.0, 10)]
+    widths = WIDTHS_NS
     rows = []
     for cell in cells:
         for st in held_states(cell):
@@ -91,3 +96,12 @@ def curves(cells: list[str], vdd: float) -> pd.DataFrame:
                              "width_ns": w, "height_v": None if immune or h >= vdd else round(h, 6),
                              "immune_within_rail": immune or h >= vdd})
     return pd.DataFrame(rows)
+
+
+def write_curves(folder: Path, df: pd.DataFrame) -> Path:
+    """curves.csv and the widths.csv of its cells' grid (WIDTHS_NS), as run_truth lays them out."""
+    folder.mkdir(parents=True, exist_ok=True)
+    df.to_csv(folder / "curves.csv", index=False)
+    pd.DataFrame([{"cell": c, "widths_ns": " ".join(f"{w:g}" for w in WIDTHS_NS)} for c in dict.fromkeys(df.cell)]
+                 ).to_csv(folder / "widths.csv", index=False)
+    return folder / "curves.csv"

@@ -16,7 +16,7 @@ from typing import Mapping, Sequence
 import pandas as pd
 
 from .. import report
-from ..files import replace_atomically, write_json, write_text
+from ..files import read_csv, replace_atomically, write_json, write_text
 from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
 from ..kit.shipped import read_header, shipped_cell
@@ -29,6 +29,7 @@ from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator, usable_cores
 from ..timing import accuracy, arc_playback, characterise, compare
 from ..tools import opensta
+from .curves import read_curves
 
 SHAPES_PER_STATE = 400
 # The most evaluation shapes per cell/pin/state (`--shapes`): each costs 650 B at the shapes
@@ -297,7 +298,7 @@ def run_liberty(cfg: StudyConfig, missed: Mapping[str, Sequence[str]] | None = N
     setup = make_setup(cfg)
     out = cfg.corner_dir
     cells = tuple(dict.fromkeys(st.cell for st in all_states(cfg)))
-    curves = pd.read_csv(out / "curves.csv")
+    curves = read_curves(out)
     missing = [f"{c}/{p}" for c in cells for p in input_pins(c)
                if curves[(curves.cell == c) & (curves.pin == p)].empty]
     if missing:
@@ -310,7 +311,9 @@ def run_liberty(cfg: StudyConfig, missed: Mapping[str, Sequence[str]] | None = N
          for c, lines in (missed or {}).items() for line in lines], columns=kept.left_out.columns)])
     written = tuple(c for c in cells if c in timing)
     fits = out / "static_fits.csv"
-    tables = noise_tables(curves, setup.vdd, written, pd.read_csv(fits) if fits.is_file() else None)
+    tables = noise_tables(curves, setup.vdd, written, read_csv(fits, numbers=("static_v", "widest_v", "gap_mv"),
+                                                                flags=("flat",)) if fits.is_file() else None,
+                          str(out / "curves.csv"))
     ctx = library_context(setup)
     folder = liberty_dir(cfg)
     write_csv(left_out, folder / "left_out.csv")
@@ -480,13 +483,13 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     setup = make_setup(cfg)
     states = all_states(cfg)
     out = cfg.corner_dir
+    curves = read_curves(out)  # checked before the sweeps: a garbled file wastes no run
+    # the fourth rule: our noise tables, as the writer writes them and every reader reads them
+    tables = noise_playback.table_curves(noise_tables(curves, setup.vdd, source=str(out / "curves.csv")))
     with make_engine(cfg, setup) as engine:
         rows = engine.map(partial(task_sweep, setup), states, "device sweeps")
     devices = pd.DataFrame([r for rs in rows for r in rs])
     write_csv(devices, out / "devices.csv")
-    curves = pd.read_csv(out / "curves.csv")
-    # the fourth rule: our noise tables, as the writer writes them and every reader reads them
-    tables = noise_playback.table_curves(noise_tables(curves, setup.vdd))
     within = curves[curves.polarity.isin(IN_RAIL)]  # the paper's rules judge glitches within the rails
     scored, missed, errors = rules.evaluate(rules.pin_rules(devices, setup.vdd), pd.read_csv(out / "shapes.csv"),
                                             within, tables)

@@ -21,6 +21,7 @@ from ..report import md_table, save_figure
 from ..timing.conventions import DELAY_TABLES
 from .keeper import true_height_at
 from ..timing.accuracy import BOUND
+from .curves import read_curves
 from .study import StudyConfig, read_accuracy, write_csv
 from .verdicts import read_checks
 
@@ -126,42 +127,6 @@ def gate_lines(plain: Path, ext: Path) -> list[str]:
 
 
 # --- immunity curves -------------------------------------------------------------------------
-
-def read_curves(view_dir: Path) -> pd.DataFrame:
-    """A view's curves.csv, checked: every value readable, every non-immune point a positive
-    height, and every curve holding each width of its cell's grid in widths.csv (a lost row,
-    e.g. a truncated file, is an error naming the curve and the width)."""
-    path = view_dir / "curves.csv"
-    df = read_csv(path, numbers=("width_ns", "height_v"), flags=("immune_within_rail",),
-                  texts=("cell", "pin", "state", "polarity"))
-    for k, r in enumerate(df.itertuples(), 1):
-        if not (np.isfinite(r.width_ns) and r.width_ns > 0):
-            raise InputError(f"{path} row {k}: width_ns {r.width_ns} is not a positive width")
-        if not r.immune_within_rail and not (np.isfinite(r.height_v) and r.height_v > 0):
-            raise InputError(f"{path} row {k}: {r.cell} {r.pin} {r.state} at {r.width_ns} ns is neither immune "
-                             f"nor a positive height ({r.height_v})")
-    keys = ["cell", "pin", "state", "width_ns"]
-    twice = df[df.duplicated(keys)]
-    if len(twice):
-        r = twice.iloc[0]
-        raise InputError(f"{path}: {r.cell} {r.pin} {r.state} at {r.width_ns} ns appears twice")
-    widths = read_csv(view_dir / "widths.csv", texts=("cell", "widths_ns"))
-    for (cell, pin, state), g in df.groupby(["cell", "pin", "state"], sort=False):
-        sel = widths[widths.cell == cell]
-        if sel.empty:
-            raise InputError(f"{view_dir / 'widths.csv'} has no width grid for {cell} (curves in {path})")
-        try:
-            grid = [float(w) for w in str(sel.widths_ns.iloc[0]).split()]
-        except ValueError:
-            raise InputError(f"{view_dir / 'widths.csv'}: {cell}'s widths_ns {sel.widths_ns.iloc[0]!r} "
-                             "are not numbers") from None
-        have = g.width_ns.to_numpy(float)
-        lost = [w for w in grid if not np.isclose(have, w, rtol=1e-4).any()]
-        if lost:
-            raise InputError(f"{path}: the curve of {cell} {pin} {state} lacks the grid width {lost[0]:g} ns "
-                             f"(of {view_dir / 'widths.csv'})")
-    return df
-
 
 def curve_frame(plain: Path, extracted: Path) -> pd.DataFrame:
     """Each plain curve point against the extracted curve of the same pin/state at that width

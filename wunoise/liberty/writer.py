@@ -190,18 +190,26 @@ class NoiseTable:
 
 
 def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None = None,
-                 fits: pd.DataFrame | None = None) -> list[NoiseTable]:
+                 fits: pd.DataFrame | None = None, source: str = "curves") -> list[NoiseTable]:
     """Collapse curves.csv into one table per cell/pin/polarity, lowest height over states; a
     width where every state is immune holds the ceiling (curves.csv's ceiling_v, else VDD).
     The states of a table share its widths (noise/grid.py bisects them on one axis). fits:
-    static_fits.csv, for where each axis ends against its static thresholds."""
+    static_fits.csv, for where each axis ends against its static thresholds. source: what
+    every error names (the curves file)."""
     df = curves if cells is None else curves[curves.cell.isin(list(cells))]
+    for col in ("width_ns", "height_v"):
+        values = pd.to_numeric(df[col], errors="coerce")
+        bad = values.isna() & df[col].notna()
+        if bad.any():
+            r = df[bad].iloc[0]
+            raise LibertyError(f"{source}: {r.cell}/{r.pin}/{r.state}: {col} {r[col]!r} is not a number")
+        df = df.assign(**{col: values.astype(float)})
     out = []
     for (cell, pin, pol), g in df.groupby(["cell", "pin", "polarity"], sort=True):
         top = float(g.ceiling_v.iloc[0]) if "ceiling_v" in g and g.ceiling_v.notna().all() else vdd
         per_state = g.groupby("state").width_ns.apply(frozenset)
         if per_state.nunique() > 1:
-            raise LibertyError(f"curves: {cell}/{pin} {NOISE_KINDS[pol]}: its held states were bisected at "
+            raise LibertyError(f"{source}: {cell}/{pin} {NOISE_KINDS[pol]}: its held states were bisected at "
                                f"different widths")
         widths, heights, states, immune = [], [], [], []
         for w, gw in g.groupby("width_ns", sort=True):
@@ -210,13 +218,13 @@ def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None =
                 widths.append(float(w)), heights.append(top), states.append(""), immune.append(True)
                 continue
             if finite.height_v.isna().any():
-                raise LibertyError(f"curves: {cell}/{pin} at {w} ns has a flip without a height")
+                raise LibertyError(f"{source}: {cell}/{pin} at {w} ns has a flip without a height")
             best = finite.loc[finite.height_v.idxmin()]
             widths.append(float(w)), heights.append(float(best.height_v))
             states.append(str(best.state)), immune.append(False)
         problems = noise_problems([w * 1e-9 for w in widths], heights, vdd)
         if problems:
-            raise LibertyError(f"curves: {cell}/{pin} {NOISE_KINDS[pol]}: {'; '.join(problems)}")
+            raise LibertyError(f"{source}: {cell}/{pin} {NOISE_KINDS[pol]}: {'; '.join(problems)}")
         out.append(NoiseTable(cell, pin, pol, tuple(widths), tuple(heights), tuple(states), tuple(immune), top,
                               _end_gap(fits, cell, pin, pol)))
     return out
