@@ -1,0 +1,121 @@
+"""The gates of a noise table's width axis (noise/grid.py table_axis) on synthetic curves: every
+bisection answers a made-up curve, so each limit is met exactly, just inside and just past it
+(the table of every noise gate: tests/test_noise_gates.py).
+
+FLAT_V: the axis extends until every state's widest height is within it of its static
+threshold, on either side. MID_TOL_PCT and TOL_V: a midpoint goes into the axis where the
+interpolation between its neighbours misses one state's direct height by more than both, on
+either side; one state of two missing is enough. MIN_RATIO: a narrower interval is not split.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from wunoise.kit.stimulus import held_states
+from wunoise.noise import grid
+from wunoise.noise.bisection import TOL_V, point
+from wunoise.noise.table import NoiseCurve
+
+
+NS = 2.0 ** -30  # ~0.93 ns, exact in binary: width ratios below are exact
+GATE_STATES = [s for s in held_states("sg13g2_dlhq_1") if s.pin == "GATE"]  # q0, q1: one table
+GATE_Q0 = GATE_STATES[0]
+
+
+def axis_of(monkeypatch, heights: dict[str, NoiseCurve], grid_s: list[float],
+            statics: dict[str, float | None] | None = None, top: float = 1.2):
+    """noise/grid.table_axis on synthetic curves: every bisection answers the state's curve
+    (None where it reaches the top), the static thresholds as given (default: the widest height)."""
+    def h_at(st, w):
+        h = heights[st.state].at(w)
+        return None if h >= top else h
+
+    monkeypatch.setattr(grid, "curve", lambda st, setup, ws, sim: [point(st, w, h_at(st, w), None, 1, top) for w in ws])
+    monkeypatch.setattr(grid, "ceiling", lambda setup, st, sim: top)
+    monkeypatch.setattr(grid, "bisect_height", lambda sim, setup, st, w, guess, floor, check: (h_at(st, w), None, 1))
+    widest = {st.state: h_at(st, max(grid_s)) for st in GATE_STATES}
+    monkeypatch.setattr(grid, "static_threshold",
+                        lambda setup, st, sim, confirmed: (statics or widest).get(st.state, widest[st.state]))
+    return grid.table_axis(GATE_STATES, None, grid_s, None, to_dc=False)
+
+
+def _line(h0: float, h1: float, w0: float = NS, w1: float = 4 * NS) -> NoiseCurve:
+    return NoiseCurve(np.array([w0, w1]), np.array([h0, h1]))
+
+
+def test_flat_each_side_of_flat_v():
+    p = point(GATE_Q0, 4 * NS, 0.6, None, 1, 1.2)
+    for static_v, flat in ((0.6 - grid.FLAT_V, True), (0.6 + grid.FLAT_V, True),
+                           (0.6 - grid.FLAT_V - 2e-9, False), (0.6 + grid.FLAT_V + 2e-9, False)):
+        assert grid._flat(p, static_v) is flat, static_v
+    immune = point(GATE_Q0, 4 * NS, None, None, 1, 1.2)
+    assert grid._flat(immune, None) and not grid._flat(immune, 0.6) and not grid._flat(p, None)
+
+
+@pytest.mark.parametrize("gap, extends", [(grid.FLAT_V, False), (-grid.FLAT_V, False),
+                                          (grid.FLAT_V + 2e-9, True), (-grid.FLAT_V - 2e-9, True)])
+def test_axis_extends_until_flat(monkeypatch, gap, extends):
+    """One state of two off its static threshold by just past FLAT_V: the axis goes on wider."""
+    curves = {"q0": _line(0.9, 0.6), "q1": _line(0.95, 0.62)}
+    pts, _, fits = axis_of(monkeypatch, curves, [NS, 2 * NS, 4 * NS], {"q0": 0.6 - gap})
+    widest = max(p.width_s for p in pts)
+    far = 4 * NS
+    for _ in range(grid.MAX_EXTENSIONS):
+        far = grid._w(far * grid.EXTEND_FACTOR)
+    assert widest == (far if extends else 4 * NS)
+    assert [f.flat for f in fits] == [not extends, True]  # still not flat: the curve holds 0.6 beyond
+
+
+def _mid_case(direct: float, flat_v: float):
+    """Two states on [NS, 4 NS], flat (so the interpolation is exactly flat_v); q0's direct
+    height at the midpoint as given, q1 flat 50 mV higher."""
+    m = grid._w(math.sqrt(NS * 4 * NS))
+    curves = {"q0": NoiseCurve(np.array([NS, m, 4 * NS]), np.array([flat_v, direct, flat_v])),
+              "q1": _line(flat_v + 0.05, flat_v + 0.05)}
+    return curves, m
+
+
+def _err(want: float, direct: float) -> float:
+    return 100 * (want - direct) / direct
+
+
+# (interpolated, direct) with err = 100 (interp - direct) / direct exactly +-1 in binary arithmetic:
+# 101/128 against 25/32 is +1 %, 99/128 against 25/32 is -1 %
+AT_MID_TOL = {1: (101 / 128, 25 / 32), -1: (99 / 128, 25 / 32)}
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["interpolation above", "interpolation below"])
+def test_midpoint_added_past_mid_tol_each_side(monkeypatch, side):
+    want, at = AT_MID_TOL[side]
+    assert _err(want, at) == side * grid.MID_TOL_PCT
+    for direct, added in ((at, False), (want / (1 + side * (grid.MID_TOL_PCT - 1e-3) / 100), False),
+                          (want / (1 + side * (grid.MID_TOL_PCT + 1e-3) / 100), True)):
+        curves, m = _mid_case(direct, want)
+        pts, checks, _ = axis_of(monkeypatch, curves, [NS, 4 * NS])
+        first = [c for c in checks if c.lo_ns == NS * 1e9 and c.hi_ns == 4 * NS * 1e9]
+        assert len(first) == 2 and {c.added for c in first} == {added}, (direct, checks)
+        # one state of the two missed: the midpoint goes into the shared axis of both
+        assert all((m in {p.width_s for p in pts if p.state == s}) is added for s in ("q0", "q1"))
+        assert (len(checks) > 2) is added  # an added midpoint's halves are checked in turn
+
+
+def test_midpoint_needs_tol_v_too(monkeypatch):
+    """Past 1 % but within TOL_V (a 50 mV curve 1.5 % off): not added; TOL_V exactly (2 mV
+    interpolated against 1 mV direct, exact in binary): not added (exclusive); past it: added."""
+    for want, direct, added in ((0.05, 0.05 * 0.985, False), (2 * TOL_V, TOL_V, False),
+                                (2 * TOL_V, TOL_V * (1 - 1e-6), True)):
+        assert abs(_err(want, direct)) > grid.MID_TOL_PCT
+        curves, _ = _mid_case(direct, want)
+        _, checks, _ = axis_of(monkeypatch, curves, [NS, 4 * NS])
+        assert checks[0].added is added, (want, direct)
+    assert abs(2 * TOL_V - TOL_V) == TOL_V
+
+
+@pytest.mark.parametrize("ratio, checked", [(1.1, True), (1.0999, False)])
+def test_min_ratio_each_side(monkeypatch, ratio, checked):
+    curves = {"q0": _line(0.9, 0.6, NS, ratio * NS), "q1": _line(0.95, 0.65, NS, ratio * NS)}
+    _, checks, _ = axis_of(monkeypatch, curves, [NS, ratio * NS])
+    assert bool(checks) is checked
