@@ -12,9 +12,10 @@ from ..files import InputError, read_csv
 
 
 def read_curves(view_dir: Path) -> pd.DataFrame:
-    """A view's curves.csv, checked: every value readable, every non-immune point a positive
-    height, and every curve holding each width of its cell's grid in widths.csv (a lost row,
-    e.g. a truncated file, is an error naming the curve and the width)."""
+    """The curves.csv of a study's folder (a view's, a corner's, a --pins run's), checked: every
+    value readable, every non-immune point a positive height, and every curve holding each
+    width of its cell's grid in the folder's widths.csv (a lost row, e.g. a truncated file, is
+    an error naming the curve and the width)."""
     path = view_dir / "curves.csv"
     df = read_csv(path, numbers=("width_ns", "height_v"), flags=("immune_within_rail",),
                   texts=("cell", "pin", "state", "polarity"))
