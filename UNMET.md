@@ -18,6 +18,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | `sg13g2_dlhq_1`, `sg13g2_dllrq_1`, `sg13g2_dfrbp_2`, `sg13g2_sdfrbpq_1`, `sg13g2_sdfbbp_1`, `sg13g2_lgcp_1` left out of the extracted typ library (kit-table gate: the extracted library holds no cell) | every table's median error within 10 % of the kit's typ table (constraints: or 10 % of the cell's smallest kit clock-to-output delay, 6.1-20.5 ps) | tables missing per cell (worst): dlhq_1 8 (GATE->Q cell_fall 16.4 %; setup_falling rise 53.0 ps, 1.79 of its bound), dllrq_1 7 (GATE_N->Q cell_rise 12.3 %; removal 33.4 ps, 2.11), dfrbp_2 6 (CLK->Q cell_fall 11.4 %; D setup rise 81.4 ps, 3.58), sdfrbpq_1 17 (CLK->Q cell_fall 11.3 %; SCE setup fall 160.0 ps, 7.45), sdfbbp_1 22 (CLK->Q cell_fall 13.5 %; SCE setup fall 96.4 ps, 3.84), lgcp_1 4 (delays within 2.4 %; GATE setup fall 42.1 ps, 5.19) (`wunoise timing --view extracted` (six cells, 3 jobs) at 30db403, 2026-12-17 14:07-14:37 UTC) | the kit's tables are plain-netlist tables (the plain view is within 2.8 % median of them, reports/views.md); the layout capacitance of the extracted netlists makes clock-to-output 11-16 % slower and moves the constraints by 20-160 ps, beyond the 10 % bound, which is not widened | 25 |
 | arc playback and timed paths of the six cells at slow and fast with the off-grid constraint playback | every delay and transition within 5 %, every constraint within 14 ps, every timed path within 10 % | not measured: the six cells' slow and fast studies were not run with this code (their timing and the kit-table gate were: the rows above) | machine time: a study per corner, 60-90 min on 6 cores | 25 |
 | SRAM macro Liberty (`wunoise sram-pins`): its setup_rising arcs against the kit's tables | a macro's written delay and constraint values within the kit-table bound, or the macro left out | not gated: our A_WEN setup_rising is -0.178 ns (the control deck's capture criterion, one point, typ) against the kit's 0.20-0.69 ns; clock-to-A_DOUT 2.49 ns against the kit's 3.07 ns at the nearest point (-19 %), read from samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib and the kit's RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C.lib, 2026-12-17 | the macro's setup arcs host its pins' noise tables and carry a capture criterion, not a sign-off setup time (said in the file's comments, which tools do not read); a real setup time or another host is the SRAM pass's open work | 15 |
+| the CI sample's noise table axes (log grid to 64x, `axis_to_dc=False`): every finite curve within `FLAT_V` of its static threshold at the table's last width (tests/test_ci.py) | <= 1 mV | 7.57-26.68 mV, all at 64 ns: dlhq_1 GATE q0 +10.08, q1 +7.57; dfrbp_2 CLK q0_clk0 +13.23, q1_clk0 +8.30, q0_clk1 +11.54, q1_clk1 +26.68, RESET_B q1_clk0 +11.92, q1_clk1 +17.91 (`run_widths` + `run_curves` of the CI sample, one core, 2 093 runs, 427.5 s, 2026-12-17, branch i27-noise at 5d8cc38's truth code) | the curves close on their thresholds slowly: the full axis (every study's) reaches 1 mV only at 1 024-4 096x (tests/test_axis_dc.py); CI stops at 64x for cost, so the test keeps the weaker check (each curve ends above its threshold and less than half as far from it as at the grid's widest); about 9 mV of dfrbp_2 CLK q1_clk1's gap is the 0.32 ns step's missed flip at 64 ns, which only the full axis's half-step rerun corrects | 27 |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
 by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a
