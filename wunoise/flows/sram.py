@@ -184,7 +184,7 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
             replay["dv_other_port_on_v"] = m["blt_sae"] - m["blc_sae"]
         cdf = pd.DataFrame([asdict(p) for pts in curves for p in pts])
         cdf["width_ns"] = cdf.width_s * 1e9
-        worst = {s: _worst_alignment(cdf[cdf.source == s]) for s in sources}
+        worst = {s: _worst_alignment(cdf[cdf.source == s], vdd) for s in sources}
         shape_jobs = []
         for s in sources:
             pts = [p for pts in curves for p in pts if p.source == s and p.align == worst[s]]
@@ -209,10 +209,9 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
             scored, missed = score_rows(r, w, h, truth)
             rules_rows += scored
             missed_rows += missed
-            cw = cdf[(cdf.source == s)]
+            lowest = lowest_heights(cdf[cdf.source == s], grid)
             for name, crit in predicted(r, np.array(grid)).items():
-                for wi, ch in zip(grid, crit):
-                    true_h = cw[(cw.width_s == wi)].height_v.min()
+                for wi, ch, true_h in zip(grid, crit, lowest):
                     pred_rows.append(dict(source=s, rule=name, width_ns=wi * 1e9, true_height_v=true_h,
                                           predicted_v=ch, error_v=ch - true_h))
         stats = dict(sims=engine.stats.sims, hits=engine.stats.hits, analysis_s=round(engine.stats.analysis_s, 1))
@@ -230,11 +229,17 @@ def run_sram(cfg: SramConfig) -> dict[str, object]:
     return facts_out
 
 
-def _worst_alignment(g: pd.DataFrame) -> float:
-    """The alignment whose curve is lowest (immune widths count as the rail)."""
-    h = g.height_v.fillna(np.inf)
-    means = g.assign(h=h.clip(upper=1e3)).groupby("align").h.mean()
+def _worst_alignment(g: pd.DataFrame, vdd: float) -> float:
+    """The alignment whose curve is lowest: the least mean height over the widths, immune widths
+    counted as the rail (vdd)."""
+    means = g.assign(h=g.height_v.fillna(vdd)).groupby("align").h.mean()
     return float(means.idxmin())
+
+
+def lowest_heights(curve: pd.DataFrame, grid: list[float]) -> list[float]:
+    """One source's lowest bisected height over its alignments at each width of the grid (NaN:
+    immune at every alignment): the truth the rules' predictions are set against."""
+    return [float(curve[curve.width_s == w].height_v.min()) for w in grid]
 
 
 def replay_check(engine: Engine, cs: ColumnSetup) -> dict[str, float]:
