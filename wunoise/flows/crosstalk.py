@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from ..files import replace_atomically, write_json, write_text
+from ..files import InputError, read_csv, replace_atomically, write_json, write_text
 from ..liberty.noise_playback import read_noise
 from ..sim.decks import Setup
 from ..sim.engine import Engine
@@ -227,12 +227,30 @@ def first_failures(rows: pd.DataFrame) -> pd.DataFrame:
     return pd.DataFrame(out)
 
 
+ROW_NUMBERS = ("coupling_ff", "height_v", "width_ns", "run_s", "analysis_s", "table_v", "margin_v", "margin_pct")
+SPICE_NUMBERS = ("spice_height_v", "spice_width_ns", "spice_run_s", "spice_analysis_s")  # only with a SPICE verdict
+VERDICTS = ("pass", "fail", "beyond table", "no table")
+
+
 def read_rows(path: Path) -> pd.DataFrame:
-    """crosstalk.csv back, its text columns empty (not NaN) where a pin has none."""
-    rows = pd.read_csv(path)
+    """crosstalk.csv back, checked as files.read_csv checks (a value that is not a number, a flag
+    not True/False, a blank name: an error naming the file and the row), each verdict one the
+    check writes; its text columns empty (not NaN) where a pin has none."""
+    spice = tuple(c for c in SPICE_NUMBERS if c in read_csv(path).columns)
+    rows = read_csv(path, numbers=ROW_NUMBERS + spice, flags=("beyond_table",),
+                    texts=("net", "pin", "cell", "cell_pin", "polarity", "verdict"))
     for col in ("aggressors", "spice", "spice_states"):
         if col in rows:
             rows[col] = rows[col].fillna("").astype(str)
+    for col in ("quiet", "spice"):
+        if col not in rows:
+            raise InputError(f"{path}: no column {col}")
+    for col, known in (("quiet", (0, 1)), ("verdict", VERDICTS), ("spice", ("", "flip", "no flip"))):
+        bad = ~rows[col].isin(known)
+        if bad.any():
+            k = int(bad.to_numpy().argmax())
+            raise InputError(f"{path} row {k + 1}: {col} '{rows[col].iloc[k]}' is not one of "
+                             f"{', '.join(map(repr, known))}")
     return rows
 
 
