@@ -199,6 +199,18 @@ def test_corners_garbled_input_is_a_one_line_error_naming_it(out, capsys, name, 
     assert rc == 2 and str(out / "slow" / name) in err and says in err and err.count("\n") == 1, err
 
 
+def test_corners_with_a_timing_grid_of_its_own_is_a_one_line_error(out, capsys):
+    """A corner whose timing tables sit on other axes has no point to order against the others:
+    an error naming the cell and the corner (a ValueError trace before)."""
+    path = out / "fast" / "timing" / "sg13g2_dfrbp_2.json"
+    data = json.loads(path.read_text())
+    data["index_1"] = [round(x * 1.01, 6) for x in data["index_1"]]
+    path.write_text(json.dumps(data))
+    rc, _, err = _corners(out, capsys)
+    assert rc == 2 and err.count("\n") == 1, err
+    assert err == "wunoise: error: sg13g2_dfrbp_2: the fast table grid differs from the slow one\n"
+
+
 # --- the limit's measured reason: the kit's own tables ----------------------------------------------
 
 def _kit_timing(kit, corner: str, cache: Path) -> dict:

@@ -126,7 +126,7 @@ def clock_order_violations(timing: Mapping[str, Mapping[str, dict]], order: Sequ
         data = {k: timing[k][cell] for k in order}
         for k, d in data.items():
             if (d["index_1"], d["index_2"]) != (ref["index_1"], ref["index_2"]):
-                raise ValueError(f"{cell}: the {k} table grid differs from the {first} one")
+                raise InputError(f"{cell}: the {k} table grid differs from the {first} one")
         arcs = {k: {arc_label(a): a for a in d["arcs"] if arc_kind(a) == "clock-to-Q"} for k, d in data.items()}
         for label in dict.fromkeys(lb for a in arcs.values() for lb in a):
             for t in tables:
@@ -135,7 +135,7 @@ def clock_order_violations(timing: Mapping[str, Mapping[str, dict]], order: Sequ
                 try:
                     vals = np.array([np.asarray(arcs[k][label][t], float) for k in order])
                 except KeyError as exc:
-                    raise ValueError(f"{cell} {label} {t}: missing at a corner ({exc})") from None
+                    raise InputError(f"{cell} {label} {t}: missing at a corner ({exc})") from None
                 ok = np.all(vals[:-1] > vals[1:], axis=0)
                 for i, j in zip(*np.nonzero(~ok)):
                     rows.append({"cell": cell, "arc": label, "table": t, "i": int(i), "j": int(j),
