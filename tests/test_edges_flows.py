@@ -17,7 +17,8 @@ lowest height and height change (test_keeper_effects_in_both_orders); clock_arc'
 (test_clock_arc_prefers_the_arc_without_when_in_both_orders); views._med_worst (test_med_worst_in_both_orders,
 test_timing_tables_per_cell_in_both_orders); the corners' least gap: tests/test_exits_corners.py::
 test_least_gap_finds_the_smaller_gap_in_both_orders; the corner immunity order
-(test_corner_order_label_in_both_orders).
+(test_corner_order_label_in_both_orders); the views' worst governing playback error
+(test_views_checks_report_the_worst_governing_error_in_both_orders).
 
 Interpolation (linear in log width, 4 points all different, unequal fractions 0.3 and 0.7 in the
 first and last intervals, by hand): keeper.true_height_at (test_true_height_at_off_the_grid),
@@ -348,3 +349,26 @@ def test_a_corner_grid_mismatch_is_a_one_line_error_naming_cell_and_corner(odd):
     timing[odd]["c"]["index_1"] = [0.1, 0.4]
     with pytest.raises(corners.InputError, match=r"^c CLK->Q rising_edge cell_fall: missing at a corner"):
         corners.check_clock_order(timing, ["typ", "slow", "fast"])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_views_checks_report_the_worst_governing_error_in_both_orders(tmp_path, reverse):
+    """The noise playback's worst |error| over the points that govern a table only (a larger
+    error at a point that does not govern is not it); the arc playback's over every arc."""
+    import json
+
+    dirs = []
+    for view in ("plain", "extracted"):
+        d = tmp_path / view
+        d.mkdir()
+        (d / "checks.json").write_text(json.dumps({"playback": {"ok": True, "problems": []}}))
+        pb = [(True, -1.4), (False, 3.0), (True, 0.9), (True, 1.2)]
+        arcs = [1.1, -2.5, 0.3]
+        pd.DataFrame([{"cell": "c", "governs": g, "err_pct": e} for g, e in (pb[::-1] if reverse else pb)]).to_csv(
+            d / "playback.csv", index=False)
+        pd.DataFrame({"cell": "c", "err_pct": arcs[::-1] if reverse else arcs}).to_csv(d / "arc_playback.csv",
+                                                                                    index=False)
+        dirs.append(d)
+    table, results = views.checks_table(*dirs)
+    assert list(table["noise playback worst abs err % (governing)"]) == [1.4, 1.4]
+    assert list(table["arc playback worst abs err %"]) == [2.5, 2.5] and all(r.ok for r in results)

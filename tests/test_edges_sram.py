@@ -12,6 +12,9 @@ inputs garbled. Hand-made measures, traces and chain tables: no ngspice.
 | FIT_TOL_V | sram/timing._thin, read_timing | replayed waveforms within it of the chain's samples (a bump up, a bump down) | inclusive | test_thin_keeps_every_sample_within_its_tolerance, test_read_timing_replays_within_the_fit |
 | SETUP_TOL_S, SETUP_SPAN_S | sram/pin_truth.setup_time | bisected setup time; the change captured before the span's far end and not at its near end | inclusive | test_setup_time_within_its_tolerance, test_setup_span_each_end |
 | VDD/2 (trace) | sram/pins.trace, verdict | crossings and end levels, per probe kind (clk; dout, cell, wl) | exclusive | test_trace_reads_the_span_ends_between_samples, test_pin_verdict_terms_one_probe_among_many |
+| expected counts | sram/pins.check_reference | the glitch-free run: access clocks (control); wordline rises, cell flips, A_DOUT (chain); a probe moving after settled_s | exact counts | test_control_reference_each_clock_count, test_chain_reference_each_term |
+| t_edge_s + CLK_EDGE_S | sram/pins.within_phase | A_CLK held high: a glitch starts after the edge | inclusive | test_a_glitch_in_the_access_starts_after_the_clock_edge |
+| settled_s | sram/pin_truth.Runner.reference | the widest glitch starts after the uic start is checked settled | exclusive | test_the_widest_glitch_starts_after_the_settled_instant |
 | CHAIN_TOL_V | sram/pin_truth.agreement_problem | chain against control | inclusive | tests/test_exits_verdicts.py::test_chain_agreement_each_side, test_pins_checks_one_pin_over_among_several_and_a_check_not_run |
 | REPLAY_DV_TOL_V, REPLAY_DOUT_TOL_S | flows/sram.replay_problems | the replay against the chain | inclusive | tests/test_exits_verdicts.py::test_sram_replay_bound_each_side, test_sram_command_fails_on_one_corners_replay |
 
@@ -37,7 +40,8 @@ from wunoise.flows.sram_pins import PinsConfig
 from wunoise.sim.ngspice import SimError
 from wunoise.sram import pin_truth
 from wunoise.sram.pin_truth import SETUP_SPAN_S, SETUP_TOL_S, PinPoint
-from wunoise.sram.pins import Trace, Verdict, trace, verdict as pin_verdict
+from wunoise.sram.pins import CLK_EDGE_S, Trace, Verdict, check_reference, trace, within_phase
+from wunoise.sram.pins import verdict as pin_verdict
 from wunoise.sram.timing import FIT_TOL_V, LEAD_S, PRE_ON_FRAC, T_CLK_S, ChainDeck, _thin, read_timing
 from wunoise.sram.truth import CELL_OK_FRAC, verdict
 
@@ -382,3 +386,94 @@ def test_pins_config_refuses_its_inputs(tmp_path, kw, says):
     with pytest.raises(KeyError, match=says):
         PinsConfig(tmp_path, **kw)
 
+
+
+# --- pins: the glitch-free reference and the phase of a glitch -------------------------------------
+
+def _state(expect: str, edge: bool = True) -> SimpleNamespace:
+    return SimpleNamespace(expect=expect, edge=edge, pin="A_MEN", state=expect, sampled=True)
+
+
+REF_CONTROL = {"idle": (0, 0, 0), "read": (1, 1, 0), "write": (1, 0, 1)}
+
+
+@pytest.mark.parametrize("expect", ["idle", "read", "write"])
+def test_control_reference_each_clock_count(expect):
+    """The control deck's glitch-free run raises ECLK/RCLK/WCLK as its state says; one clock
+    rising once more or once less is an error naming the deck; a probe still moving after the
+    settled instant is one too."""
+    want = REF_CONTROL[expect]
+
+    def ref(counts):
+        return _trace(**{f"clk:{c}": (2 * n, n, False) for c, n in zip(("ECLK", "RCLK", "WCLK"), counts)})
+
+    check_reference("d", "control", _state(expect), ref(want), True, [], 1.9e-9)
+    for k in range(3):
+        for step in (+1, -1):
+            counts = tuple(n + step if i == k else n for i, n in enumerate(want))
+            if min(counts) < 0:
+                continue
+            with pytest.raises(SimError, match=rf"deck d .*glitch-free {expect}: ECLK/RCLK/WCLK rose"):
+                check_reference("d", "control", _state(expect), ref(counts), True, [], 1.9e-9)
+    with pytest.raises(SimError, match="not settled from the uic start by 1.9 ns: ctl:PULSE_O"):
+        check_reference("d", "control", _state(expect), ref(want), True, ["ctl:PULSE_O"], 1.9e-9)
+
+
+def _chain_ref(wl_rises: int, flips: int, dout_start: bool, dout_end: bool) -> Trace:
+    cells = {f"cell:c{k}": k < flips for k in range(4)}
+    return Trace({"wl:W0": 2 * wl_rises, "dout": int(dout_start != dout_end), **{c: int(f) for c, f in cells.items()}},
+                 {"wl:W0": wl_rises, "dout": int(dout_end and not dout_start), **{c: 0 for c in cells}},
+                 {"wl:W0": False, "dout": dout_start, **{c: False for c in cells}},
+                 {"wl:W0": False, "dout": dout_end, **cells})
+
+
+@pytest.mark.parametrize("expect, wl, flips", [("idle", 0, 0), ("read", 1, 0), ("write", 1, 1)])
+def test_chain_reference_each_term(expect, wl, flips):
+    """The chain's glitch-free run: its wordline rises and cell flips as the state says (one more
+    or one fewer of either is an error); A_DOUT must not start at the value a read returns; a
+    read must end at it."""
+    ok = _chain_ref(wl, flips, False, expect == "read")
+    check_reference("d", "chain", _state(expect), ok, True, [], 1.9e-9)
+    for bad in (_chain_ref(wl + 1, flips, False, True), _chain_ref(wl, flips + 1, False, True)):
+        with pytest.raises(SimError, match=rf"glitch-free {expect}: \d wordline rises, \d cells flipped"):
+            check_reference("d", "chain", _state(expect), bad, True, [], 1.9e-9)
+    with pytest.raises(SimError, match="A_DOUT already holds the value a read returns"):
+        check_reference("d", "chain", _state(expect), _chain_ref(wl, flips, True, True), True, [], 1.9e-9)
+    if expect == "read":
+        with pytest.raises(SimError, match="the glitch-free read returns the wrong value"):
+            check_reference("d", "chain", _state(expect), _chain_ref(wl, flips, False, False), True, [], 1.9e-9)
+
+
+def test_a_glitch_in_the_access_starts_after_the_clock_edge():
+    """A_CLK held high: the glitch must start at or after the edge's end (inclusive)."""
+    ps = SimpleNamespace(timing=SimpleNamespace(t_edge_s=4e-9), clk_to_dout_s=2.5e-9)
+    st = SimpleNamespace(sampled=False, edge=True)
+    peak = 4e-9 + CLK_EDGE_S / 2 + 0.25 * 2.5e-9  # alignment 0.25
+    room = peak - (4e-9 + CLK_EDGE_S)  # the widest glitch that fits: half its width is this
+    assert within_phase(ps, st, 0.25, 2 * room * (1 - 1e-9))
+    assert not within_phase(ps, st, 0.25, 2 * room * (1 + 1e-9))
+    assert within_phase(ps, SimpleNamespace(sampled=False, edge=False), 0.0, 1.0)  # held low: no phase
+
+
+@pytest.mark.parametrize("start, ok", [(1.9e-9 + 1e-12, True), (1.9e-9, False), (1.9e-9 - 1e-12, False)])
+def test_the_widest_glitch_starts_after_the_settled_instant(monkeypatch, start, ok):
+    """Runner.reference: the widest glitch (at any alignment) must start after the uic start is
+    checked settled (exclusive: at it is an error); the reference run is made only then."""
+    monkeypatch.setattr(pin_truth, "reference_sim", lambda *a: SimpleNamespace(name="M-control-ref", key="k"))
+    monkeypatch.setattr(pin_truth, "glitch_start", lambda ps, st, a, w: start + a)
+    ran = []
+    monkeypatch.setattr(pin_truth, "run_chain", lambda engine, sim: ran.append(sim) or SimpleNamespace(
+        tables={"pins.txt": [[0.0, 0.0]]}, analysis_s=0.1))
+    monkeypatch.setattr(pin_truth, "trace", lambda *a, **k: None)
+    monkeypatch.setattr(pin_truth, "unsettled", lambda *a: [])
+    monkeypatch.setattr(pin_truth, "check_reference", lambda *a: None)
+    monkeypatch.setattr(pin_truth, "dout_read_high", lambda facts, data: True)
+    ps = SimpleNamespace(timing=SimpleNamespace(t_edge_s=4e-9, settled_s=1.9e-9), vdd=VDD, facts=None, data=1)
+    run = pin_truth.Runner(None, ps, SimpleNamespace(alignments=(0.0, 5e-11)), "control",
+                           SimpleNamespace(probes=()))
+    if ok:
+        assert run.reference() == [[0.0, 0.0]] and len(ran) == 1 and run.sims == 1
+    else:
+        with pytest.raises(SimError, match="deck M-control-ref .*the widest glitch starts at 1.(900|899) ns, before"):
+            run.reference()
+        assert not ran

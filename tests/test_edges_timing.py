@@ -17,6 +17,7 @@ tests/test_edges_sram.py, test_edges_xtalk.py and test_edges_flows.py; each name
 | RAIL_FRAC | timing/arcs.measure_arc_once | each edge's output start and end rail, rising and falling | inclusive | test_arc_rails_each_side |
 | STOP_FRAC | timing/arcs.stop_band, edge_end | a run stopped at the band reads the band as its end: inside RAIL_FRAC | - | test_stop_band_lies_inside_the_rail_gate |
 | RAIL_FRAC | timing/ring.inverter_point | our inverter's output rails, both edges | inclusive | test_inverter_rails_each_side |
+| 1 mV | timing/capacitance.measure_capacitance, ring.inverter_capacitance | the pin ends at each rail (above and below) | inclusive | test_capacitance_pin_reaches_its_rails_each_side |
 | PERIOD_SPREAD | timing/ring.steady_period | spread of the steady-state periods (one long, one short) | inclusive | test_period_spread_each_side |
 | MIN_PERIODS | timing/ring.steady_period | enough periods after the start-up | inclusive | test_period_count_at_its_limit |
 | SLEW_TOL_NS | tools/tcl/ring_period.tcl | the loop's slews agree (else no period) | inclusive | test_ring_slew_tolerance_each_side |
@@ -397,3 +398,25 @@ def test_ring_slew_tolerance_each_side(setup, tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "MAX_ITER", 1)
     with pytest.raises(CheckError, match="OpenSTA gave no ring period for ring_dlhq"):
         ring.sta_period(RING, stages, [CASES / "ring_tables.lib"], tmp_path / "c.log")
+
+
+# --- input capacitance: the pin at its rails ---------------------------------------------------
+
+@pytest.mark.parametrize("who", ["cell pin", "inverter"])
+@pytest.mark.parametrize("key, value, ok", [
+    ("v_rise_end", VDD - 1e-3 + EPS, True), ("v_rise_end", VDD - 1e-3 - EPS, False),
+    ("v_rise_end", VDD + 1e-3 - EPS, True), ("v_rise_end", VDD + 1e-3 + EPS, False),
+    ("v_fall_end", 1e-3 - EPS, True), ("v_fall_end", 1e-3, True), ("v_fall_end", 1e-3 + EPS, False),
+    ("v_fall_end", -1e-3 - EPS, False)])
+def test_capacitance_pin_reaches_its_rails_each_side(setup, inv_setup, who, key, value, ok):
+    """The charge of a ramp is the capacitance only when the pin ends within 1 mV of each rail."""
+    from wunoise.timing.capacitance import measure_capacitance
+
+    m = {"q_rise": 3e-15 * VDD, "q_fall": -3.2e-15 * VDD, "v_rise_end": VDD, "v_fall_end": 0.0, key: value}
+    call = ((lambda: measure_capacitance(Runner(m), setup, "sg13g2_dlhq_1", "D")) if who == "cell pin" else
+            (lambda: ring.inverter_capacitance(inv_setup, Runner(m))))
+    if ok:
+        assert call()["capacitance"] == pytest.approx(3.1e-15 / Conventions.from_header(setup.header).cap_f)
+    else:
+        with pytest.raises(SimError, match="did not reach its rails"):
+            call()
