@@ -192,7 +192,8 @@ def test_keeper_effects_in_both_orders(tmp_path, reverse):
         label = KeeperPoint(w, l).label
         for state, heights in (("q0", (1.0, 0.8, 0.6)), ("q1", (1.1, 0.9, None))):
             for width, h in zip((0.1, 0.4, 1.6), heights):
-                scaled = None if h is None else h * (1 + 0.1 * (w - 1) - 0.05 * (l - 1) + (0.02 if state == "q1" else 0))
+                factor = 1 + 0.1 * (w - 1) - 0.05 * (l - 1) + (0.02 if state == "q1" else 0)
+                scaled = None if h is None else h * factor
                 curves.append({"cell": "c", "keeper": label, "pin": "D", "state": state, "width_ns": width,
                                "height_v": scaled, "immune_within_rail": h is None})
     pd.DataFrame(curves[::-1] if reverse else curves).to_csv(d / "keeper" / "curves.csv", index=False)
@@ -307,7 +308,8 @@ def test_curve_frame_off_the_grid(tmp_path):
                                                                                             index=False)
     got = views.curve_frame(plain, ext)
     assert list(got.extracted_v) == pytest.approx([H_FIRST, 0.93, H_LAST], abs=1e-12)
-    assert list(got.change_pct) == pytest.approx([100 * (H_FIRST - 1.0), 100 * (0.93 / 0.9 - 1), 100 * (H_LAST / 0.7 - 1)])
+    assert list(got.change_pct) == pytest.approx([100 * (H_FIRST - 1.0), 100 * (0.93 / 0.9 - 1),
+                                                  100 * (H_LAST / 0.7 - 1)])
     assert got.compared.all()
 
 

@@ -34,7 +34,6 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from wunoise.flows import sram
 from wunoise.flows.sram import SramConfig, _worst_alignment, lowest_heights
 from wunoise.flows.sram_pins import PinsConfig
 from wunoise.sim.ngspice import SimError
@@ -273,7 +272,8 @@ def test_trace_reads_the_span_ends_between_samples():
     cases = {(0.3e-9, 3.3e-9): (0.41, 0.45), (0.6e-9, 3.3e-9): (0.62, 0.45), (0.3e-9, 3.7e-9): (0.41, 0.65),
              (0.6e-9, 3.7e-9): (0.62, 0.65)}
     for (start, end), (v_start, v_end) in cases.items():
-        assert v_start == pytest.approx(0.2 + 0.7 * start / 1e-9) and v_end == pytest.approx(0.3 + 0.5 * (end / 1e-9 - 3))
+        assert v_start == pytest.approx(0.2 + 0.7 * start / 1e-9)
+        assert v_end == pytest.approx(0.3 + 0.5 * (end / 1e-9 - 3))
         hi = [v_start > 0.5, True, False, False, v_end > 0.5]  # the inner samples 1, 2, 3 ns
         tr = trace(table, probes, 1.0, start, end)
         crossings = sum(x != y for x, y in zip(hi, hi[1:]))
@@ -307,7 +307,8 @@ def test_pin_verdict_terms_one_probe_among_many():
         n, r, e = CONTROL[k]
         for got in (_trace(**CONTROL | {k: (n + 2, r + 1, e)}), _trace(**CONTROL | {k: (n, r, not e)})):
             v = pin_verdict("control", got, ref)
-            assert v.violation and v.wrong_out is None and v.access == (got.rises["clk:ECLK"] - r if k == "clk:ECLK" else 0)
+            extra = got.rises["clk:ECLK"] - r if k == "clk:ECLK" else 0
+            assert v.violation and v.wrong_out is None and v.access == extra
     assert not pin_verdict("control", _trace(**CONTROL | {"ctl:PULSE_O": (3, 2, False)}), ref).violation
     ref = _trace(**CHAIN)
     assert pin_verdict("chain", ref, ref) == Verdict(False, False, False, 0)

@@ -224,7 +224,8 @@ def _outcome(flip: bool, h: float, w: float) -> check.SpiceOutcome:
 def test_spice_verdict_over_states_in_both_orders(reverse):
     """A pin flips when any of its held states does; the glitch reported is the largest over them."""
     pairs = [(SimpleNamespace(state=SimpleNamespace(state=s)), _outcome(f, h, w))
-             for s, f, h, w in (("q0", False, 0.31, 0.52e-9), ("q1", True, 0.29, 0.55e-9), ("q1_clk1", False, 0.30, 0.5e-9))]
+             for s, f, h, w in (("q0", False, 0.31, 0.52e-9), ("q1", True, 0.29, 0.55e-9),
+                                ("q1_clk1", False, 0.30, 0.5e-9))]
     v = check._verdict(pairs[::-1] if reverse else pairs)
     assert v["spice"] == "flip" and v["spice_height_v"] == 0.31 and v["spice_width_ns"] == 0.55
     v = check._verdict([(it, _outcome(False, o.height_v, o.width_s)) for it, o in pairs])
