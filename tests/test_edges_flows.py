@@ -21,12 +21,13 @@ test_least_gap_finds_the_smaller_gap_in_both_orders; the corner immunity order
 (test_views_checks_report_the_worst_governing_error_in_both_orders).
 
 Interpolation (linear in log width, 4 points all different, unequal fractions 0.3 and 0.7 in the
-first and last intervals, by hand): keeper.true_height_at (test_true_height_at_off_the_grid),
-corners._curve_at (test_corner_curve_at_off_the_grid), views.curve_frame (test_curve_frame_off_the_grid).
-None of them is the noise table reader (NoiseCurve.at): they read bisected curves, where an immune
-point has no height (true_height_at: inf beside it; _curve_at: NaN between it and a finite one) and
-a width outside the curve is refused (an error; NaN), where the table reader holds its end values
-and reads an immune point at the ceiling the writer put there.
+first and last intervals, by hand): flows.curves.height_at, the one curve reader the keeper sweep,
+the corners' immunity order and the views use (test_height_at_off_the_grid), corners._curve_at
+(test_corner_curve_at_off_the_grid), views.curve_frame (test_curve_frame_off_the_grid). A curve is
+not a table: an immune point has no height (inf between two immune points, NaN between a finite and
+an immune one) and a width outside the curve is refused (an error; the corners' NaN), where the
+noise table reader (NoiseCurve.at) holds its end values and reads an immune point at the ceiling the
+writer put there.
 """
 from __future__ import annotations
 
@@ -36,6 +37,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 import pytest
+
+from wunoise.flows.curves import height_at
 
 from wunoise import cli
 from wunoise.flows import corners, keeper, ro, views
@@ -273,19 +276,21 @@ def _curve(heights: list[float | None], reverse: bool = False) -> pd.DataFrame:
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_true_height_at_off_the_grid(reverse):
+def test_height_at_off_the_grid(reverse):
     c = _curve(HEIGHTS, reverse)
     assert H_FIRST == pytest.approx(1.049) and H_LAST == pytest.approx(0.647)
-    assert keeper.true_height_at(c, W_FIRST) == pytest.approx(H_FIRST, abs=1e-12)
-    assert keeper.true_height_at(c, W_LAST) == pytest.approx(H_LAST, abs=1e-12)
-    assert keeper.true_height_at(c, W_MID) == pytest.approx(H_MID, abs=1e-12)
+    assert height_at(c, W_FIRST) == pytest.approx(H_FIRST, abs=1e-12)
+    assert height_at(c, W_LAST) == pytest.approx(H_LAST, abs=1e-12)
+    assert height_at(c, W_MID) == pytest.approx(H_MID, abs=1e-12)
     for w, h in zip(WIDTHS, HEIGHTS):
-        assert keeper.true_height_at(c, w) == pytest.approx(h, abs=1e-12)
+        assert height_at(c, w) == pytest.approx(h, abs=1e-12)
     imm = _curve([None, 0.93, 0.71, 0.62], reverse)
-    assert math.isinf(keeper.true_height_at(imm, W_FIRST)) and keeper.true_height_at(imm, 0.05) == 0.93
+    assert math.isnan(height_at(imm, W_FIRST)) and height_at(imm, 0.05) == 0.93 and math.isinf(height_at(imm, 0.01))
+    both = _curve([None, None, 0.71, 0.62], reverse)
+    assert math.isinf(height_at(both, W_FIRST)) and math.isnan(height_at(both, W_MID))
     for w in (0.01 * (1 - 1e-6), 2.0 * (1 + 1e-6)):
         with pytest.raises(ValueError, match="outside the curve's 0.01-2.0 ns"):
-            keeper.true_height_at(c, w)
+            height_at(c, w)
 
 
 @pytest.mark.parametrize("reverse", [False, True])

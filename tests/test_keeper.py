@@ -7,7 +7,8 @@ import math
 import pandas as pd
 import pytest
 
-from wunoise.flows.keeper import clock_to_q, table1, true_height_at
+from wunoise.flows.curves import height_at
+from wunoise.flows.keeper import clock_to_q, table1
 from wunoise.kit.netlist import parse_subckts, read_cells
 from wunoise.kit.stimulus import held_states
 from wunoise.kit.topology import Topology
@@ -96,11 +97,11 @@ def test_parse_point():
 def test_true_height_interpolates_in_log_width():
     curve = pd.DataFrame({"width_ns": [0.1, 0.4, 1.6], "height_v": [None, 1.0, 0.6],
                           "immune_within_rail": [True, False, False]})
-    assert true_height_at(curve, 0.8) == pytest.approx(0.8)  # halfway in log(width)
-    assert true_height_at(curve, 0.4) == pytest.approx(1.0)
-    assert math.isinf(true_height_at(curve, 0.2))  # next to an immune width
+    assert height_at(curve, 0.8) == pytest.approx(0.8)  # halfway in log(width)
+    assert height_at(curve, 0.4) == pytest.approx(1.0)
+    assert math.isnan(height_at(curve, 0.2))  # between an immune and a finite width: not known
     with pytest.raises(ValueError, match="width 2.0 ns outside the curve's 0.1-1.6 ns"):
-        true_height_at(curve, 2.0)
+        height_at(curve, 2.0)
 
 
 def test_clock_to_q_reads_the_middle_of_the_clock_arc():

@@ -24,6 +24,7 @@ from ..timing.compare import arc_kind, arc_label
 from ..timing.conventions import DELAY_TABLES
 from ..report import save_figure
 from ..tools.opensta import problem_lines, run_sta
+from .curves import height_at
 from .study import StudyConfig, liberty_dir, make_setup, merged_liberty
 from .verdicts import read_checks
 
@@ -196,26 +197,9 @@ def clock_points(timing: Mapping[str, dict], tables: Sequence[str] = CLOCK_TABLE
 # --- immunity heights across corners -------------------------------------------------------
 
 def _curve_at(d: pd.DataFrame, widths: np.ndarray) -> np.ndarray:
-    """Height at each width, linear in log(width) between the bisected points; inf where both
-    neighbours are immune within rail, NaN outside the grid or between a finite and an immune
-    point (no height is known there)."""
-    d = d.sort_values("width_ns")
-    w = np.log(d.width_ns.to_numpy())
-    h = np.where(d.immune_within_rail.to_numpy(bool), np.inf, d.height_v.to_numpy(float))
-    out = np.full(len(widths), np.nan)
-    for n, x in enumerate(np.log(widths)):
-        if x < w[0] - 1e-9 or x > w[-1] + 1e-9:
-            continue
-        k = int(np.clip(np.searchsorted(w, x), 1, len(w) - 1))
-        a, b = h[k - 1], h[k]
-        f = (x - w[k - 1]) / (w[k] - w[k - 1])
-        if np.isinf(a) and np.isinf(b):
-            out[n] = np.inf
-        elif np.isinf(a) or np.isinf(b):
-            out[n] = a if f <= 1e-9 else b if f >= 1 - 1e-9 else np.nan
-        else:
-            out[n] = a + f * (b - a)
-    return out
+    """curves.height_at at each width inside the curve's span, NaN outside it."""
+    lo, hi = d.width_ns.min(), d.width_ns.max()
+    return np.array([height_at(d, w) if lo * (1 - 1e-9) <= w <= hi * (1 + 1e-9) else np.nan for w in widths])
 
 
 def _order_label(values: Mapping[str, float], tol: float) -> str:

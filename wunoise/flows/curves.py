@@ -3,6 +3,7 @@ the rules' fourth rule, the views' comparison): a garbled or truncated file is a
 it, never a table made from what was left."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -46,3 +47,29 @@ def read_curves(view_dir: Path) -> pd.DataFrame:
             raise InputError(f"{path}: the curve of {cell} {pin} {state} lacks the grid width {lost[0]:g} ns "
                              f"(of {view_dir / 'widths.csv'})")
     return df
+
+
+def height_at(curve: pd.DataFrame, width_ns: float) -> float:
+    """A bisected curve's critical height at width_ns (one cell, pin and state of curves.csv),
+    read as every check reads a curve: at a bisected width its height (inf where immune within
+    the rail); between two bisected widths linear in log(width); inf between two immune points;
+    NaN between a finite and an immune one (the curve turns immune somewhere there: no height is
+    known). A width outside the curve is an error (callers ask inside its span)."""
+    c = curve.sort_values("width_ns")
+    h = np.where(c.immune_within_rail.to_numpy(bool), np.inf, c.height_v.to_numpy(float))
+    w = np.log(c.width_ns.to_numpy(float))
+    x = math.log(width_ns)
+    if not len(w) or x < w[0] - 1e-9 or x > w[-1] + 1e-9:
+        span = f"{c.width_ns.min()}-{c.width_ns.max()} ns" if len(w) else "no width"
+        raise ValueError(f"width {width_ns} ns outside the curve's {span}")
+    k = int(np.clip(np.searchsorted(w, x), 1, max(len(w) - 1, 1))) if len(w) > 1 else 0
+    if len(w) == 1 or abs(x - w[k - 1]) <= 1e-9:
+        return float(h[0] if len(w) == 1 else h[k - 1])
+    if abs(x - w[k]) <= 1e-9:
+        return float(h[k])
+    a, b = h[k - 1], h[k]
+    if np.isinf(a) and np.isinf(b):
+        return math.inf
+    if np.isinf(a) or np.isinf(b):
+        return math.nan
+    return float(a + (b - a) * (x - w[k - 1]) / (w[k] - w[k - 1]))

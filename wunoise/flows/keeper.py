@@ -37,6 +37,7 @@ from ..report import md_table, save_figure
 from ..sim.decks import Setup
 from ..sim.engine import Simulator
 from ..timing import characterise
+from .curves import height_at
 from .study import (StudyConfig, all_states, curves_frame, grid_of, make_engine, make_setup, merged_name, points_of,
                     run_widths, seed_of, write_csv)
 
@@ -70,22 +71,6 @@ def task_sweep(setups: Mapping[str, Setup], item: tuple[str, HeldState], sim: Si
     return sweep_rows(sweep_state(setups[label], st, sim))
 
 
-def true_height_at(curve: pd.DataFrame, width_ns: float) -> float:
-    """The bisected critical height at width_ns, linear in log(width); inf where immune."""
-    c = curve.sort_values("width_ns")
-    h = c.height_v.astype(float).where(~c.immune_within_rail.astype(bool), np.inf).to_numpy()
-    w = np.log(c.width_ns.to_numpy(float))
-    x = math.log(width_ns)
-    if len(w) and x == w[0]:  # the grid's first width (searchsorted would put it outside)
-        return float(h[0])
-    k = int(np.searchsorted(w, x))
-    if k == 0 or k == len(w):
-        raise ValueError(f"width {width_ns} ns outside the curve's {c.width_ns.min()}-{c.width_ns.max()} ns")
-    if not (np.isfinite(h[k - 1]) and np.isfinite(h[k])):
-        return float(h[k]) if x == w[k] else math.inf
-    return float(h[k - 1] + (h[k] - h[k - 1]) * (x - w[k - 1]) / (w[k] - w[k - 1]))
-
-
 def margin_rows(devices: pd.DataFrame, curves: pd.DataFrame, w_ref_ns: float, vdd: float) -> list[dict]:
     """Per attacked node: the dynamic margin NM_inv C_d / g_m and the keeper-aware (DOMINO)
     margin at w_ref, each in V ps, with T taken at the keeper rule's own critical glitch of
@@ -97,7 +82,7 @@ def margin_rows(devices: pd.DataFrame, curves: pd.DataFrame, w_ref_ns: float, vd
     for key, g in devices.groupby(rules.STATE_KEYS, sort=False):
         pr = pin_rules[key]  # type: ignore[index]
         cur = curves[(curves.cell == key[0]) & (curves.pin == key[1]) & (curves.state == key[2])]
-        base = dict(zip(rules.STATE_KEYS, key), true_height_v=true_height_at(cur, w_ref_ns),
+        base = dict(zip(rules.STATE_KEYS, key), true_height_v=height_at(cur, w_ref_ns),
                     **{f"{r}_height_v": float(rules.critical_height(r, pr, w)[0]) for r in rules.RULES})
         attacked = [r for r in g.itertuples() if isinstance(r.rule_node, str) and r.rule_node]
         if not attacked:

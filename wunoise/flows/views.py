@@ -19,9 +19,8 @@ from ..kit.variants import KeeperPoint, keeper_devices
 from ..liberty.checks import CheckResult
 from ..report import md_table, save_figure
 from ..timing.conventions import DELAY_TABLES
-from .keeper import true_height_at
 from ..timing.accuracy import BOUND
-from .curves import read_curves
+from .curves import height_at, read_curves
 from .study import StudyConfig, read_accuracy, write_csv
 from .verdicts import read_checks
 
@@ -145,7 +144,7 @@ def curve_frame(plain: Path, extracted: Path) -> pd.DataFrame:
         for r in g.itertuples():
             h_plain = np.inf if r.immune_within_rail else float(r.height_v)
             inside = lo * (1 - 1e-9) <= r.width_ns <= hi * (1 + 1e-9)
-            h_ext = true_height_at(ge, min(max(r.width_ns, lo), hi)) if inside else np.nan
+            h_ext = height_at(ge, min(max(r.width_ns, lo), hi)) if inside else np.nan
             change = 100 * (h_ext - h_plain) / h_plain if np.isfinite(h_ext) and np.isfinite(h_plain) else np.nan
             rows.append({"cell": cell, "pin": pin, "state": state, "polarity": r.polarity, "width_ns": r.width_ns,
                          "compared": bool(inside), "plain_v": h_plain, "extracted_v": h_ext, "change_pct": change})
