@@ -69,13 +69,15 @@ def test_axis_extends_until_flat(monkeypatch, gap, extends):
     assert [f.flat for f in fits] == [not extends, True]  # still not flat: the curve holds 0.6 beyond
 
 
-def _mid_case(direct: float, flat_v: float):
-    """Two states on [NS, 4 NS], flat (so the interpolation is exactly flat_v); q0's direct
-    height at the midpoint as given, q1 flat 50 mV higher."""
+def _mid_case(direct: float, flat_v: float, governing: bool = True):
+    """Two flat states on [NS, 4 NS] (so the interpolation is exactly flat_v): the one at flat_v
+    has the direct height given at the midpoint; governing: it is the lower (the table's; the
+    other 50 mV higher), else the higher (the other at half its height: its miss does not move
+    the table's reading)."""
     m = grid._w(math.sqrt(NS * 4 * NS))
-    curves = {"q0": NoiseCurve(np.array([NS, m, 4 * NS]), np.array([flat_v, direct, flat_v])),
-              "q1": _line(flat_v + 0.05, flat_v + 0.05)}
-    return curves, m
+    missing = NoiseCurve(np.array([NS, m, 4 * NS]), np.array([flat_v, direct, flat_v]))
+    other = _line(flat_v + 0.05, flat_v + 0.05) if governing else _line(flat_v / 2, flat_v / 2)
+    return {"q0": missing, "q1": other}, m
 
 
 def _err(want: float, direct: float) -> float:
@@ -93,7 +95,8 @@ def test_midpoint_added_past_mid_tol_each_side(monkeypatch, side):
     assert _err(want, at) == side * grid.MID_TOL_PCT
     for direct, added in ((at, False), (want / (1 + side * (grid.MID_TOL_PCT - 1e-3) / 100), False),
                           (want / (1 + side * (grid.MID_TOL_PCT + 1e-3) / 100), True)):
-        curves, m = _mid_case(direct, want)
+        # the state that misses is not the table's lowest: MID_TOL_PCT alone decides
+        curves, m = _mid_case(direct, want, governing=False)
         pts, checks, _ = axis_of(monkeypatch, curves, [NS, 4 * NS])
         first = [c for c in checks if c.lo_ns == NS * 1e9 and c.hi_ns == 4 * NS * 1e9]
         assert len(first) == 2 and {c.added for c in first} == {added}, (direct, checks)
@@ -102,13 +105,33 @@ def test_midpoint_added_past_mid_tol_each_side(monkeypatch, side):
         assert (len(checks) > 2) is added  # an added midpoint's halves are checked in turn
 
 
+def test_table_reading_over_the_truth_by_table_over_v_adds_the_midpoint(monkeypatch):
+    """The lowest state's direct height below the table's reading at the midpoint: by exactly
+    TABLE_OVER_V (1 mV: 0.75 against 0.749, within 1 % so MID_TOL_PCT is silent) not added
+    (exclusive); just past it, added. Above the reading (the table under the truth, the safe
+    side) only MID_TOL_PCT can add it."""
+    want = 0.75
+    for direct, added in ((want - grid.TABLE_OVER_V + 1e-9, False), (want - grid.TABLE_OVER_V - 1e-6, True),
+                          (want + 0.005, False)):
+        assert abs(_err(want, direct)) < grid.MID_TOL_PCT
+        curves, m = _mid_case(direct, want, governing=True)
+        pts, checks, _ = axis_of(monkeypatch, curves, [NS, 4 * NS])
+        first = [c for c in checks if c.lo_ns == NS * 1e9 and c.hi_ns == 4 * NS * 1e9]
+        assert {c.added for c in first} == {added}, direct
+        assert first[0].table_over_mv == pytest.approx(1e3 * (want - direct), abs=1e-3)
+    # the same miss on the higher state leaves the table's reading below the truth: not added
+    curves, _ = _mid_case(want - 3 * grid.TABLE_OVER_V, want, governing=False)
+    _, checks, _ = axis_of(monkeypatch, curves, [NS, 4 * NS])
+    assert not checks[0].added and checks[0].table_over_mv <= 0
+
+
 def test_midpoint_needs_tol_v_too(monkeypatch):
     """Past 1 % but within TOL_V (a 50 mV curve 1.5 % off): not added; TOL_V exactly (2 mV
     interpolated against 1 mV direct, exact in binary): not added (exclusive); past it: added."""
     for want, direct, added in ((0.05, 0.05 * 0.985, False), (2 * TOL_V, TOL_V, False),
                                 (2 * TOL_V, TOL_V * (1 - 1e-6), True)):
         assert abs(_err(want, direct)) > grid.MID_TOL_PCT
-        curves, _ = _mid_case(direct, want)
+        curves, _ = _mid_case(direct, want, governing=False)
         _, checks, _ = axis_of(monkeypatch, curves, [NS, 4 * NS])
         assert checks[0].added is added, (want, direct)
     assert abs(2 * TOL_V - TOL_V) == TOL_V

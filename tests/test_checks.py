@@ -13,7 +13,6 @@ from wunoise.kit.pdk import DEFAULT_CELLS
 from wunoise.kit.stimulus import held_states
 from wunoise.liberty import checks, noise_playback, timed_paths
 from wunoise.liberty.writer import LibraryContext, library_name, noise_tables, write_libraries
-from wunoise.noise.bisection import curve
 from wunoise.tools import yosys
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -111,14 +110,21 @@ GRID_S = [0.2154e-9, 0.3594e-9, 0.5995e-9, 1.0e-9]  # part of dlhq_1's study gri
 
 @pytest.fixture(scope="module")
 def dlhq_lib(setup, kit, tmp_path_factory):
-    """dlhq_1's noise tables bisected here on GRID_S (real ngspice runs), timing hand-written."""
+    """dlhq_1's noise tables bisected here on axes from GRID_S (real ngspice runs, the study's
+    table_axis: the log grid part given, its extension and the midpoints a bound needs), timing
+    hand-written."""
+    from wunoise.noise.grid import table_axis
     from wunoise.sim.engine import Engine
 
     cell = "sg13g2_dlhq_1"
     states = held_states(cell)
+    groups: dict[tuple[str, str], list] = {}
+    for st in states:
+        groups.setdefault((st.pin, st.polarity), []).append(st)
     d = tmp_path_factory.mktemp("playback")
     with Engine(kit, d / "work", d / "cache", jobs=2, progress=False) as eng:
-        points = eng.map(lambda st, sim: curve(st, setup, GRID_S, sim), states, "curves")
+        points = eng.map(lambda g, sim: table_axis(g, setup, GRID_S, sim, to_dc=False)[0], list(groups.values()),
+                         "tables")
     h = setup.header
     ctx = LibraryContext(h, setup.c_load_f, library_name(h, "typ"))
     tables = noise_tables(curves_frame([p for pts in points for p in pts]), h.vdd)

@@ -222,9 +222,11 @@ def test_governing_state_in_either_order(written, setup, low_state, reverse):
 @pytest.mark.parametrize("errs", [[-1.5, 1.0, 0.2], [0.2, 1.0, -1.5], [1.0, -1.5, 0.2]])
 def test_verdict_worst_in_either_order(errs):
     df = pd.DataFrame([{"cell": "c", "pin": "p", "state": "s", "width_ns": 0.1 * (k + 1), "table_v": 0.8,
-                        "direct_v": 0.8, "err_pct": e, "status": "flips", "governs": True} for k, e in enumerate(errs)])
+                        "direct_v": 0.8, "err_pct": e, "over_mv": o, "status": "flips", "governs": True}
+                       for k, (e, o) in enumerate(zip(errs, [0.5 * e for e in errs]))])
     v = noise_playback.playback_verdict(df)
-    assert v.ok and v.log == "worst |error| 1.500 % over 3 governing points"
+    assert v.ok and v.log == ("worst |error| 1.500 % over 3 governing points, the table at most +0.500 mV above "
+                              "the truth")
 
 
 # --- reductions of the rules and the device sweeps ------------------------------------------------------

@@ -132,11 +132,12 @@ def lib_of(setup, folder: Path, curves: pd.DataFrame) -> Path:
 
 def direct_frame(lib: Path, errs: dict[tuple[str, str, str, float], float | None] | None = None) -> pd.DataFrame:
     """Every state at three widths off each table's grid: the governing (first) state's direct
-    height makes the table err by a spread within +-1.9 %, the others 5 % higher; errs sets
+    height makes the table err by a spread within -1.9 % (below the truth) and +0.1 % (above it by
+    at most 0.6 mV, inside the 1 mV a bound allows), the others 5 % higher; errs sets
     (pin, state, polarity, width_ns) to err % (None: immune directly), the state's direct height
     the lowest at that point."""
     tables = noise_playback.read_noise(lib, VDD)
-    spread = [-1.9, -1.0, 0.0, 1.0, 1.9]
+    spread = [-1.9, -1.0, 0.0, 0.1, -0.5]
     rows, k = [], 0
     for (cell, pin, pol), t in sorted(tables.items()):
         states = [st for st in STATES if (st.cell, st.pin, st.polarity) == (cell, pin, pol)]
@@ -198,26 +199,19 @@ FINITE = ("GATE", "q0", "low", "sg13g2_dlhq_1")
 RAIL = ("D", "q1_clk1", "high", "sg13g2_dfrbp_2")
 
 
-@pytest.mark.parametrize("err, ok", [(2.0, True), (1.999, True), (2.001, False), (-2.0, True), (-1.999, True),
-                                     (-2.001, False)])
+@pytest.mark.parametrize("err, ok", [(-2.0, True), (-1.999, True), (-2.001, False)])
 def test_playback_tolerance_each_side_of_each_status(lib, setup, tmp_path, err, ok):
-    """flips: the table err % above or below the direct height; table at the rail, a state
-    flips below it: the same error against the rail (only the high side exists: the table holds
-    the rail); table finite, every state immune: the error against the ceiling (the low side)."""
+    """The table below the truth (the safe side), where PLAYBACK_TOL_PCT alone decides: flips,
+    the table err % below the direct height; table finite, every state immune: the error against
+    the ceiling. Above the truth the bound (TOL_V) decides first: test_table_above_the_truth_*;
+    PLAYBACK_TOL_PCT above it only on heights under 50 mV: test_two_percent_above_on_a_small_height."""
     pin, state, pol, cell = FINITE
     w = _w(lib, cell, pin, pol)
     df = compare_tables(lib, direct_frame(lib, {(pin, state, pol, w): err}), setup)
     row = df[(df.pin == pin) & (df.state == state) & (df.width_ns == w)].iloc[0]
     assert row.governs and row.status == "flips" and row.err_pct == pytest.approx(err, abs=1e-9)
     assert playback_verdict(df).ok is ok
-    if err > 0:  # table rail, flips: the direct height at VDD / (1 + err)
-        pin, state, pol, cell = RAIL
-        w = _w(lib, cell, pin, pol)
-        df = compare_tables(lib, direct_frame(lib, {(pin, state, pol, w): err}), setup)
-        row = df[(df.pin == pin) & (df.state == state) & (df.width_ns == w)].iloc[0]
-        assert row.governs and row.status == "table rail, flips" and row.err_pct == pytest.approx(err, abs=1e-9)
-        assert playback_verdict(df).ok is ok
-    else:  # table finite, every state immune: a table value err % below the ceiling
+    if err < 0:  # table finite, every state immune: a table value err % below the ceiling
         top = round(VDD * (1 + err / 100), 6)
         finite_top = lib_of(setup, tmp_path, curves_frame({("GATE", "q0"): top, ("GATE", "q1"): top + 0.002}))
         w0 = 0.01  # the narrowest width, where the table holds `top`
@@ -331,3 +325,35 @@ def test_garbled_curves_stop_the_rules_before_any_sweep(setup, tmp_path, monkeyp
     with pytest.raises(InputError, match=r"curves.csv row 1: width_ns 'abc' is not a number"):
         run_rules(cfg)
     assert not (folder / "devices.csv").exists()
+
+
+@pytest.mark.parametrize("over_mv, ok", [(1.0, True), (0.999, True), (1.001, False)])
+def test_table_above_the_truth_by_tol_v_each_status(lib, setup, over_mv, ok):
+    """A table is a bound: its reading may stand above the direct height by the bisection's
+    resolution (1 mV, inclusive) and no more, whether the table is finite (flips) or holds the
+    rail while a state flips below it."""
+    for pin, state, pol, cell, status in (FINITE + ("flips",), RAIL + ("table rail, flips",)):
+        w = _w(lib, cell, pin, pol)
+        tv = round(noise_playback.read_noise(lib, VDD)[(cell, pin, pol)].at(w * 1e-9), 6)
+        err = 100 * (tv / (tv - over_mv * 1e-3) - 1)  # the direct height over_mv below the reading
+        assert abs(err) < PLAYBACK_TOL_PCT  # within 2 %: only the bound can fail it
+        df = compare_tables(lib, direct_frame(lib, {(pin, state, pol, w): err}), setup)
+        row = df[(df.pin == pin) & (df.state == state) & (df.width_ns == w)].iloc[0]
+        assert row.governs and row.status == status and row.over_mv == pytest.approx(over_mv, abs=1e-3)
+        verdict = playback_verdict(df)
+        assert verdict.ok is ok, verdict.problems
+        if not ok:
+            (line,) = verdict.problems
+            assert line.startswith(f"{cell}/{pin}/{state} at {w} ns") and "mV above the truth" in line
+
+
+@pytest.mark.parametrize("err, ok", [(2.0, True), (2.001, False)])
+def test_two_percent_above_on_a_small_height(err, ok):
+    """Above the truth on a 40 mV height, 2 % is 0.8 mV: inside the bound, so PLAYBACK_TOL_PCT
+    decides (2.000 % passes, 2.001 % fails)."""
+    direct = 0.04
+    df = pd.DataFrame([{"cell": "c", "pin": "p", "state": "s", "width_ns": 0.1, "table_v": direct * (1 + err / 100),
+                        "direct_v": direct, "err_pct": err, "over_mv": round(10 * direct * err, 3), "status": "flips",
+                        "governs": True}])
+    assert df.over_mv.iloc[0] < 1.0
+    assert playback_verdict(df).ok is ok

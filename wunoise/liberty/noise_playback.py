@@ -112,6 +112,9 @@ def _judge(df: pd.DataFrame, vdd: float) -> pd.DataFrame:
     # 100 (table - ceiling) / ceiling; a ceiling table value counts as the ceiling.
     direct = df.direct_v.fillna(top)
     df["err_pct"] = (100 * (df.table_v - direct) / direct).where(~(rail & immune), 0.0).round(3)
+    # how far the table's reading stands above the truth (mV): a table is a bound, so above the
+    # bisection's resolution the table says safe where a glitch flips the cell
+    df["over_mv"] = (1e3 * (df.table_v - direct)).where(~(rail & immune), 0.0).round(3)
     return df
 
 
@@ -139,7 +142,7 @@ def compare_tables(lib_path: Path, direct: pd.DataFrame, setup: Setup) -> pd.Dat
     key = df.direct_v.fillna(math.inf)
     df["governs"] = df.index.isin(key.groupby([df.cell, df.pin, df.polarity, df.width_ns]).idxmin())
     df = _judge(df, setup.vdd)
-    return df[["cell", "pin", "polarity", "state", "width_ns", "table_v", "direct_v", "err_pct",
+    return df[["cell", "pin", "polarity", "state", "width_ns", "table_v", "direct_v", "err_pct", "over_mv",
                "status", "governs"] + (["ceiling_v"] if "ceiling_v" in df else [])]
 
 
@@ -210,19 +213,25 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
     return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess, floor, check_step), setup)
 
 
-def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT) -> CheckResult:
-    """Worst |error| of the governing rows within tol_pct, and no table-immune miss; a row
+def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT, over_v: float = TOL_V) -> CheckResult:
+    """Worst |error| of the governing rows within tol_pct, and the table no more than over_v (the
+    bisection's resolution) above the direct height anywhere: a table is read as a bound. A row
     without an error (no table value, no playback rows at all) cannot be judged and fails."""
     g = df[df.governs]
-    problems = [f"{r.cell}/{r.pin}/{r.state} at {r.width_ns} ns: table {r.table_v:.4f} V, direct "
-                f"{'immune' if pd.isna(r.direct_v) else f'{r.direct_v:.4f} V'} ({r.status}, {r.err_pct} %)"
-                for r in g.itertuples()
-                if not abs(r.err_pct) <= tol_pct]  # NaN fails too
+    problems = []
+    for r in g.itertuples():
+        too_high = not r.over_mv <= 1e3 * over_v  # NaN fails too
+        if abs(r.err_pct) <= tol_pct and not too_high:
+            continue
+        why = f"{r.status}, {r.err_pct} %" + (f", {r.over_mv:+.3f} mV above the truth" if too_high else "")
+        problems.append(f"{r.cell}/{r.pin}/{r.state} at {r.width_ns} ns: table {r.table_v:.4f} V, direct "
+                        f"{'immune' if pd.isna(r.direct_v) else f'{r.direct_v:.4f} V'} ({why})")
     if g.empty:
         problems.append("no governing row to judge")
     worst = g.err_pct.abs().max()
     return CheckResult("playback", not problems, tuple(problems),
-                       f"worst |error| {worst:.3f} % over {len(g)} governing points")
+                       f"worst |error| {worst:.3f} % over {len(g)} governing points, the table at most "
+                       f"{g.over_mv.max():+.3f} mV above the truth")
 
 
 ERR_BINS_PCT = (-np.inf, -5, -3, -2, -1, -0.5, 0.5, 1, 2, 3, 5, np.inf)

@@ -112,6 +112,12 @@ MAX_EXTENSIONS = 3
 DC_EXTENSIONS = 7
 MIN_DC_EXTENSIONS = 3
 MID_TOL_PCT = 1.0  # a midpoint whose direct height log-linear interpolation misses by more is added
+# A table is read as a bound: between its widths the reading (log-linear, table.NoiseCurve.at) may
+# stand above the truth (the lowest direct height over the table's states) by at most the
+# bisection's resolution. The curves are convex in log(width), so a chord overshoots between its
+# points (measured at typ before this rule: +3.3 to +5.2 mV at midpoints, 30 misses of the table
+# rule): a midpoint whose table reading overshoots by more is added, and its halves are checked.
+TABLE_OVER_V = TOL_V
 MIN_RATIO = 1.1  # an interval narrower than this (wider / narrower width) is not split again
 
 
@@ -132,7 +138,10 @@ class AxisCheck:
     interp_v: float  # log-linear between the neighbours (an immune neighbour counts as the ceiling)
     direct_v: float | None  # bisected at the midpoint; None: immune up to the ceiling
     err_pct: float  # 100 (interp - direct) / direct, immune direct as the ceiling
-    added: bool  # the midpoint went into the axis (some state of the table missed by > MID_TOL_PCT)
+    # the table's reading at the midpoint (its neighbours' lowest heights over the states) less the
+    # lowest direct height there, mV: above TABLE_OVER_V the table would not bound the truth
+    table_over_mv: float
+    added: bool  # the midpoint went into the axis (a state missed by > MID_TOL_PCT, or the table overshot)
 
 
 @dataclass(frozen=True)
@@ -156,6 +165,14 @@ def _height(p: CurvePoint) -> float:
 def _interp(a: CurvePoint, b: CurvePoint, w: float) -> float:
     """As the table is read (table.NoiseCurve.at), between two neighbours, an immune point at the ceiling."""
     return NoiseCurve(np.array([a.width_s, b.width_s]), np.array([_height(a), _height(b)])).at(w)
+
+
+def table_reading(pts: dict[str, dict[float, CurvePoint]], states: Sequence[HeldState], lo: float, hi: float,
+                  w: float) -> float:
+    """The table's reading at w between its widths lo and hi: each the lowest height over the
+    states (an immune state at its ceiling), as the writer writes it, read as table.NoiseCurve.at."""
+    ends = [min(_height(pts[st.state][x]) for st in states) for x in (lo, hi)]
+    return NoiseCurve(np.array([lo, hi]), np.array(ends)).at(w)
 
 
 def _flat(p: CurvePoint, static_v: float | None) -> bool:
@@ -219,9 +236,10 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
             new[st.state] = point(st, m, h, outcome, n, tops[st.state], "midpoint")
             direct = tops[st.state] if h is None else h
             rows.append((st, want, h, 100 * (want - direct) / direct, abs(want - direct) > TOL_V))
-        add = any(abs(err) > MID_TOL_PCT and beyond_tol for _, _, _, err, beyond_tol in rows)
+        over = table_reading(pts, states, lo, hi, m) - min(_height(p) for p in new.values())
+        add = over > TABLE_OVER_V or any(abs(err) > MID_TOL_PCT and beyond_tol for _, _, _, err, beyond_tol in rows)
         checks += [AxisCheck(st.cell, st.pin, st.polarity, st.state, lo * 1e9, hi * 1e9, m * 1e9, round(want, 6),
-                             None if h is None else round(h, 6), round(err, 3), add)
+                             None if h is None else round(h, 6), round(err, 3), round(over * 1e3, 3), add)
                    for st, want, h, err, _ in rows]
         if add:
             for st in states:
