@@ -69,11 +69,14 @@ def test_kept_circuits_give_the_batch_answer(kit, setup, tmp_path, monkeypatch):
         assert res.measures == ref.measures, sim.name
 
 
-def test_each_run_reports_its_own_analysis_time(kit, setup, tmp_path):
+def test_each_run_reports_its_own_analysis_time(kit, setup, tmp_path, monkeypatch):
     """ngspice's `rusage time` is a running total per circuit: three runs of one deck on one
-    loaded circuit must each report about one run's time, not 1x, 2x, 3x. Compared with each
-    other, back to back, because against an `ngspice -b` run at another moment CPU time varied
-    by up to 1.9x on a loaded machine (measured: 0.310 s against 0.165 s)."""
+    loaded circuit must each report their own share of it. Checked by the bookkeeping, not by
+    comparing times (which vary with the machine's load): the three shares add up to the
+    circuit's last running total exactly, where running totals would add up to about twice it."""
+    logs = []
+    real = ngspice.Ngspice.command
+    monkeypatch.setattr(ngspice.Ngspice, "command", lambda self, text: logs.append(real(self, text)) or logs[-1])
     (q1,) = held_states("sg13g2_dlhq_1", ("GATE",))[1:]
     sim = glitch_sim(setup, q1, 100e-12, 1.0)
     with Engine(kit, tmp_path / "work", None, jobs=1, progress=False) as eng:
@@ -81,9 +84,9 @@ def test_each_run_reports_its_own_analysis_time(kit, setup, tmp_path):
         assert eng.loads == 1
     t = [g.analysis_s for g in got]
     assert all(g.measures == got[0].measures for g in got)
-    # A running total gives 1x, 2x, 3x; own times agree within load noise (1.58x seen with 16
-    # ngspice processes on 8 cores), so 2.5x still fails a running total.
-    assert max(t) < 2.5 * min(t), t
+    totals = [ngspice.analysis_time(sim.name, None, log) for log in logs]
+    assert len(totals) == 3 and totals[0] < totals[1] < totals[2] and min(t) > 0
+    assert sum(t) == pytest.approx(totals[-1], rel=1e-12), (t, totals)
 
 
 def test_held_start_decks_give_their_batch_answer(kit, setup, tmp_path):

@@ -273,16 +273,19 @@ CONTROL_DECK = "* own control\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nwrdata op.txt 
 
 def test_batch_text_asks_a_control_deck_for_its_analysis_time():
     sim = Sim("own", CONTROL_DECK, (), tables=("op.txt",))
-    assert ngspice.batch_text(sim).endswith("wrdata op.txt v(a)\nrusage time\n.endc\n.end\n")
+    limit = f"stop after {sim.max_points + 1}\n"  # the run's count (sim/counts.py)
+    assert ngspice.batch_text(sim) == CONTROL_DECK.replace(".control\n", f".control\n{limit}").replace(
+        ".endc", "rusage time\nquit\n.endc")
     assert ngspice.batch_text(Sim("own", CONTROL_DECK, ())).count("rusage") == 1
     plain = "* no control\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
-    assert ngspice.batch_text(Sim("plain", plain, ())) == plain  # ngspice -b prints it at its end
+    assert ngspice.batch_text(Sim("plain", plain, ())) == plain.replace(
+        ".end\n", f".control\n{limit}run\nrusage time\nquit\n.endc\n.end\n")
     assert sim.key == Sim("own", CONTROL_DECK, (), tables=("op.txt",)).key  # the cache key is the deck's
 
 
 def test_a_control_deck_run_reports_its_analysis_time(kit, tmp_path):
     res = ngspice.run_batch(kit, Sim("own", CONTROL_DECK, (), tables=("op.txt",)), tmp_path / "run")
-    assert res.tables["op.txt"] and 0 < res.analysis_s < 60
+    assert res.tables["op.txt"] and res.analysis_s > 0
 
 
 # --- OpenSTA and Yosys that time out or crash ------------------------------------------------------

@@ -6,7 +6,6 @@ import json
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -18,7 +17,7 @@ from wunoise.flows.lock import LockError, folder_lock
 from wunoise.flows.study import StudyConfig
 from wunoise.kit.pdk import find_kit
 from wunoise.sim.engine import Engine
-from wunoise.sim.ngspice import Sim, SimError
+from wunoise.sim.ngspice import Ngspice, Sim, SimError
 
 DIVIDER = (CASES / "divider.sp").read_text()
 
@@ -52,17 +51,23 @@ def test_broken_cache_entry_is_resimulated_and_replaced(kit, tmp_path, capfd, br
     assert json.loads(entry.read_text())["measures"] == first  # replaced by a whole entry
 
 
-# --- 6. an undefined parameter fails at once with ngspice's message, not after 2 x 120 s ------
+# --- 6. an undefined parameter fails at once with ngspice's message, not by the hang guard ----
 
-def test_undefined_parameter_fails_at_once(kit, tmp_path):
+def test_undefined_parameter_fails_at_once(kit, tmp_path, monkeypatch):
+    """`ngspice -p` asks "Run Spice anyway? y/n" and would wait for ever: the worker reads the
+    question and drops the process at once. By count: one process for the bad deck (no rerun,
+    no hang guard), one fresh process for the next deck."""
+    starts = []
+    real = Ngspice.start
+    monkeypatch.setattr(Ngspice, "start", lambda self: (starts.append(1), real(self)))
     deck = DIVIDER.replace("R2 a 0 1k", "XN1 a a 0 0 sg13_lv_nmos w=abc l=0.13u")
-    t0 = time.monotonic()
     with Engine(kit, tmp_path / "work", None, jobs=1, progress=False) as eng:
         with pytest.raises(SimError, match=r"failed/undef-\w{10}\.sp\): ngspice: Undefined parameter \[abc\]"):
             _run(eng, [Sim("undef", deck, ("ok",))])
+        assert len(starts) == 1 and eng.stats.restarts == 0
         # the worker was replaced: the next deck runs
         assert _run(eng, [Sim("divider", DIVIDER, ("ok",))])[0]["ok"] == pytest.approx(0.6, abs=1e-6)
-    assert time.monotonic() - t0 < 30  # the run timeout is 120 s, twice
+    assert len(starts) == 2
 
 
 # --- 8. failed decks of two variants, stale worker folders, another PDK ----------------------

@@ -9,7 +9,6 @@ import sys
 import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 
 import pytest
 from faults.full_disk import small_disk
@@ -19,7 +18,7 @@ from wunoise.noise.glitch import glitch_sim
 from wunoise.sim.cache import Cache, deck_key
 from wunoise.sim.decks import pwl, render, template
 from wunoise.sim.engine import Engine
-from wunoise.sim.ngspice import Sim, SimError, run_batch
+from wunoise.sim.ngspice import Sim, SimError, batch_text, run_batch
 
 
 def test_render_fills_every_placeholder(setup):
@@ -106,7 +105,7 @@ def test_failed_measure_names_the_deck_batch(kit, tmp_path):
     sim = Sim("bad-deck-batch", BAD_DECK, ("ok", "late"))
     with pytest.raises(SimError, match="bad-deck-batch.*late"):
         run_batch(kit, sim, tmp_path / "d")
-    assert (tmp_path / "d" / "deck.sp").read_text() == BAD_DECK
+    assert (tmp_path / "d" / "deck.sp").read_text() == batch_text(sim)  # the deck in its count's .control block
 
 
 def test_failed_measure_names_the_deck_engine(engine):
@@ -126,29 +125,6 @@ def test_engine_matches_batch_and_caches(kit, engine, tmp_path):
     before = engine.stats.sims
     engine.map(lambda s, r: r.run(s), [sim], "again")
     assert engine.stats.sims == before and engine.stats.hits == 1
-
-
-def test_hung_worker_is_restarted_then_reported(engine, monkeypatch):
-    from wunoise.sim import ngspice
-    calls = []
-    real = ngspice.Ngspice.run
-
-    def hang(self, sim):
-        calls.append(sim.name)
-        return real(self, replace(sim, timeout_s=1e-4))  # no ngspice answers that fast: a timeout
-
-    monkeypatch.setattr(ngspice.Ngspice, "run", hang)
-    sim = Sim("slow", BAD_DECK.replace("AT=2n", "AT=0.9n"), ("ok",))
-    with pytest.raises(SimError, match="slow.*worker failed twice"):
-        engine.map(lambda s, r: r.run(s), [sim], "hang")
-    assert calls == ["slow", "slow"]
-
-
-def test_a_long_deck_gets_a_wall_limit_by_its_steps():
-    from wunoise.sim import ngspice
-    assert ngspice.timeout_for(3e-9, 10e-12) == ngspice.RUN_TIMEOUT_S  # the log grid's decks: 120 s
-    # sdfrbpq_1 RESET_B q0_clk0 at slow, 18 020 ns at a 160 ps step: 26 s quiet, over 120 s twice at load 15-19
-    assert ngspice.timeout_for(18.023e-6, 160e-12) == pytest.approx(676, rel=0.01)
 
 
 def test_two_engines_on_one_workdir_keep_their_own_decks(kit, tmp_path):

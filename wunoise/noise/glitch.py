@@ -25,7 +25,7 @@ from typing import Callable
 from ..kit.stimulus import EDGE_S, HeldState, input_pins, pin_waveform, spec
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
-from ..sim.ngspice import ALTER_MARK, STOP_MARK, Sim, SimError, timeout_for
+from ..sim.ngspice import ALTER_MARK, STOP_MARK, Sim, SimError
 from .held import SETTLED_V, HeldBias, held_bias, logic_nodes, probe
 
 GLITCH_SEGMENTS = 20  # PWL pieces per glitch edge; see glitch_corners
@@ -225,7 +225,7 @@ def held_glitch_sim(setup: Setup, st: HeldState, bias: HeldBias, width_s: float,
     optional = ("vin_ext", "vin_cross", "t_cross", "t_fall_last", "t_rise_last", "reached",
                 *(f"{side}_{n.lower()}" for n in bias.watched for side in ("hi", "lo")))
     return Sim(name, deck, ("out_pre",), optional=optional, base=base, alter_source=f"v{st.pin.lower()}",
-               alter_pwl=pwl(victim), stops=stops, timeout_s=timeout_for(tstop, step))
+               alter_pwl=pwl(victim), stops=stops)
 
 
 def decided_stops(setup: Setup, st: HeldState, bias: HeldBias, t_glitch_end: float, decide: str) -> tuple[str, ...]:

@@ -19,7 +19,7 @@ from typing import Callable, Iterable, Sequence, TypeVar
 from ..files import write_text
 from ..kit.pdk import Kit
 from .cache import Cache
-from .ngspice import Ngspice, Result, Sim, SimError, run_batch
+from .ngspice import Ngspice, PointLimitError, Result, Sim, SimError, run_batch
 from .promise import entry_fault, promise_record
 from .workdirs import remove_stale
 
@@ -184,13 +184,18 @@ class Engine:
         for attempt in range(self.retries + 1):
             try:
                 return ng.run(sim)
-            except (TimeoutError, EOFError) as exc:
-                # A crashed or hung ngspice is restarted and the job rerun; twice is an error.
+            except TimeoutError as exc:
+                # the hang guard, far beyond what the run's count allows: a wedged process
+                ng.stop()
+                raise SimError(sim.name, self._keep_failed(sim), f"ngspice hung: {exc}, the hang guard (its count "
+                               f"limit is {sim.max_points} time points; sim/counts.py)") from exc
+            except EOFError as exc:
+                # A crashed ngspice is restarted and the job rerun; twice is an error.
                 ng.stop()
                 if attempt == self.retries:
                     raise SimError(sim.name, self._keep_failed(sim), f"worker failed twice: {exc}") from exc
             except SimError as exc:
-                if sim.stops and attempt < self.retries:
+                if sim.stops and attempt < self.retries and not isinstance(exc, PointLimitError):
                     # Measured: after other circuits ran, `ngspice -p` may pause a run with
                     # breakpoints at its first step, with no breakpoint's "condition met"
                     # (so the log reads as a failure); a fresh process runs the same deck right.
@@ -198,7 +203,7 @@ class Engine:
                     ng.stop()
                     continue
                 # name the kept copy: the worker's folder goes when the engine closes
-                raise SimError(exc.name, self._keep_failed(sim), exc.reason, exc.log) from None
+                raise type(exc)(exc.name, self._keep_failed(sim), exc.reason, exc.log) from None
         raise AssertionError("unreachable")
 
     def cached(self, sim: Sim) -> Result | None:

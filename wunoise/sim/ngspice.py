@@ -24,6 +24,7 @@ from typing import Sequence
 from ..files import write_text
 from ..kit.pdk import Kit
 from .cache import deck_key
+from .counts import HANG_GUARD_S, NO_OPTRAN, point_limit, point_plan
 from .promise import TablePromise, promised_tables, read_table
 
 ALTER_MARK = "@ALTER@"
@@ -33,19 +34,6 @@ MAX_CIRCUITS = 8  # circuits each worker keeps loaded; see Ngspice._load
 # 1.8 s after 300, at a flat 0.11 s of analysis (dlhq_1 arc decks). Restarting the process
 # every 10/25/50 loads ran 300 of them in 109/113/118 s against 275 s.
 RESTART_AFTER_LOADS = 20
-RUN_TIMEOUT_S = 120.0  # the longest deck (2 ns glitch, 1 ps step) runs in under 10 s
-# Issue 17's widest glitches are far longer decks: sdfrbpq_1 RESET_B q0_clk0 at slow, 18 020 ns at
-# its 160 ps half-step check, is 112 600 steps, 26 s of analysis alone (2026-12-17, load 8 on 8
-# cores), and timed out at 120 s twice in a study at load 15-19. A deck of more steps than this gets
-# RUN_TIMEOUT_S per this many (that deck 676 s, 26x its quiet time, as 120 s is for 20 000 steps).
-TIMEOUT_STEPS = 20_000
-
-
-def timeout_for(tstop_s: float, step_s: float) -> float:
-    """The wall limit of a deck of tstop_s at a fixed step_s."""
-    return RUN_TIMEOUT_S * max(1.0, tstop_s / step_s / TIMEOUT_STEPS)
-
-
 class SimError(RuntimeError):
     """An ngspice run that failed, did not converge or whose .measure failed."""
 
@@ -56,7 +44,11 @@ class SimError(RuntimeError):
 
     def __reduce__(self) -> tuple:
         # Dask ships a worker's exception back to the client by pickling it.
-        return SimError, (self.name, self.deck_path, self.reason, self.log)
+        return type(self), (self.name, self.deck_path, self.reason, self.log)
+
+
+class PointLimitError(SimError):
+    """A run that went past its count of time points (sim/counts.py): run again, it would do the same."""
 
 
 @dataclass(frozen=True)
@@ -78,7 +70,6 @@ class Sim:
     # joined by " when " must all hold); each is named in the deck, so the cache key holds it
     stops: tuple[str, ...] = ()
     reuse: bool = False  # the engine keeps the answer in memory too (read again by every task of a state)
-    timeout_s: float = RUN_TIMEOUT_S  # the run's wall limit (timeout_for a long deck)
 
     def __post_init__(self) -> None:
         for cond in self.stops:
@@ -87,10 +78,24 @@ class Sim:
         if self.tables and self.stops:
             raise ValueError(f"deck {self.name}: a breakpoint would end its tables short")
         _ = self.promise  # a deck whose tables' size cannot be told is refused when made
+        _ = self.planned  # so is a deck with no analysis whose points can be counted
 
     @property
     def key(self) -> str:
         return deck_key(self.deck)
+
+    @cached_property
+    def planned(self) -> int:
+        """The time points the deck's analyses plan (sim/counts.py)."""
+        try:
+            return point_plan(self.deck)
+        except ValueError as exc:
+            raise ValueError(f"deck {self.name}: {exc}") from None
+
+    @property
+    def max_points(self) -> int:
+        """The time points one run of this deck may take (sim/counts.py)."""
+        return point_limit(self.planned)
 
     @cached_property
     def promise(self) -> dict[str, TablePromise]:
@@ -128,6 +133,18 @@ def _fatal_line(line: str) -> bool:
     return any(s in line for s in _STOPS)
 
 
+_PAST_LIMIT = re.compile(r"condition met: stop\s+after (\d+)")
+
+
+def check_points(sim: Sim, deck_path: Path | None, log: str) -> None:
+    """A run that reached the point after its limit (the `stop after` breakpoint every run
+    gets) is an error naming the deck, whatever it measured before it was paused."""
+    if _PAST_LIMIT.search(log):
+        raise PointLimitError(sim.name, deck_path, f"more than {sim.max_points} time points, its count limit "
+                              f"({sim.planned} planned; sim/counts.py): it does not converge, or its step "
+                              "collapsed", log)
+
+
 def parse_measures(name: str, deck_path: Path | None, log: str, wanted: Sequence[str],
                    optional: Sequence[str] = ()) -> dict[str, float]:
     checked = _PAUSED.sub("", log)
@@ -144,11 +161,12 @@ def parse_measures(name: str, deck_path: Path | None, log: str, wanted: Sequence
 
 
 def prepare_folder(kit: Kit, folder: Path) -> None:
-    """A deck folder: the kit's .spiceinit (it loads the OSDI models) with one thread."""
+    """A deck folder: the kit's .spiceinit (it loads the OSDI models) with one thread, and
+    without ngspice's transient operating point (counts.NO_OPTRAN)."""
     folder.mkdir(parents=True, exist_ok=True)
     text = kit.spiceinit.read_text()
-    extra = "\n* wunoise: one OpenMP thread per ngspice (NGSPICE_NOTES.md); no initial-solution dump\n" \
-            "set num_threads=1\nset noinit\n"
+    extra = "\n* wunoise: one OpenMP thread per ngspice (NGSPICE_NOTES.md); no initial-solution dump;\n" \
+            f"* no transient operating point (it has no count of its own)\nset num_threads=1\nset noinit\n{NO_OPTRAN}\n"
     write_text(folder / ".spiceinit", text + extra)
 
 
@@ -159,19 +177,20 @@ class Result:
     tables: dict[str, list[list[float]]] = field(default_factory=dict)
 
 
-def run_batch(kit: Kit, sim: Sim, folder: Path, timeout_s: float | None = None) -> Result:
+def run_batch(kit: Kit, sim: Sim, folder: Path) -> Result:
     """One `ngspice -b` process for one deck: the reference path, the bench's baseline, and
     the only path for decks with their own .control block (device sweeps, waveforms)."""
     prepare_folder(kit, folder)
     deck_path = folder / "deck.sp"
     write_text(deck_path, batch_text(sim))
-    timeout_s = timeout_s or sim.timeout_s
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_s, env=_env())
+                              timeout=HANG_GUARD_S, env=_env())
     except subprocess.TimeoutExpired as exc:
-        raise SimError(sim.name, deck_path, f"timed out after {timeout_s} s") from exc
+        raise SimError(sim.name, deck_path, f"ngspice hung: no end in {HANG_GUARD_S:g} s, the hang guard "
+                       f"(its count limit is {sim.max_points} time points; sim/counts.py)") from exc
     log = proc.stdout + proc.stderr
+    check_points(sim, deck_path, log)
     if proc.returncode != 0:
         raise SimError(sim.name, deck_path, f"ngspice exited with {proc.returncode}", log)
     measures = parse_measures(sim.name, deck_path, log, sim.measures, sim.optional)
@@ -202,18 +221,22 @@ def analysis_time(name: str, deck_path: Path | None, log: str) -> float:
         raise SimError(name, deck_path, f"analysis time {m.group(1)!r} is not a number", log) from None
 
 
+_CONTROL = re.compile(r"^\.control[ \t]*\n", re.M | re.I)
+
+
 def batch_text(sim: Sim) -> str:
-    """The deck as `ngspice -b` runs it: stop conditions become a .control block (the worker
-    gives the same commands on its prompt); a deck's own .control block gets `rusage time` at
-    its end, as `ngspice -b` prints no analysis time after one. Only the file run changes: the
-    cache key is the deck's."""
-    if not sim.stops:
-        if ".control" in sim.deck and "rusage" not in sim.deck:
-            head, end = sim.deck.rsplit(".endc", 1)
-            return f"{head}rusage time\n.endc{end}"
-        return sim.deck
+    """The deck as `ngspice -b` runs it, in a .control block that sets the run's count limit
+    and its stop conditions (the worker gives the same commands on its prompt); a deck's own
+    .control block gets the limit at its start and `rusage time` at its end, as `ngspice -b`
+    prints no analysis time after one. Only the file run changes: the cache key is the deck's.
+    Each block ends in quit: without it ngspice -b resumes a paused run after the block, and
+    runs it on with no limit."""
+    own = _CONTROL.search(sim.deck)
+    if own:
+        body, end = sim.deck[own.end():].rsplit(".endc", 1)
+        rusage = "" if "rusage" in body else "rusage time\n"
+        return f"{sim.deck[:own.end()]}{_breakpoints(sim)}{body}{rusage}quit\n.endc{end}"
     head, end = sim.deck.rsplit(".end", 1)
-    # quit: without it ngspice -b resumes the paused run after the block and measures again
     return f"{head}.control\n{_breakpoints(sim)}run\nrusage time\nquit\n.endc\n.end{end}"
 
 
@@ -272,8 +295,9 @@ class Ngspice:
         self.proc = None
         self._forget()
 
-    def command(self, text: str, timeout_s: float) -> str:
-        """Send commands, read until our echo marker; raise TimeoutError or EOFError."""
+    def command(self, text: str) -> str:
+        """Send commands, read until our echo marker; raise EOFError, or TimeoutError when no
+        answer came by the hang guard (a wedged process: every run is bounded by its count)."""
         if self.proc is None or self.proc.poll() is not None:
             self.start()
         assert self.proc is not None and self.proc.stdin is not None
@@ -282,12 +306,12 @@ class Ngspice:
         self.proc.stdin.write(f"{text}\necho {marker}\n")
         self.proc.stdin.flush()
         out: list[str] = []
-        deadline = time.monotonic() + timeout_s
+        deadline = time.monotonic() + HANG_GUARD_S
         while True:
             try:
                 line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
             except queue.Empty:
-                raise TimeoutError(f"no answer in {timeout_s} s") from None
+                raise TimeoutError(f"no answer in {HANG_GUARD_S:g} s") from None
             if line is None:
                 raise EOFError("ngspice exited:\n" + "".join(out[-20:]))
             if line.strip() == marker:
@@ -298,20 +322,24 @@ class Ngspice:
 
     def _fatal(self, line: str, log: str) -> SimError:
         """ngspice stopped reading our deck (an undefined parameter makes `ngspice -p` ask "Run
-        Spice anyway? y/n" and read our next commands as the answer, then wait for the 120 s
-        timeout twice): the process is dropped and the error names the deck it was sourcing."""
+        Spice anyway? y/n" and read our next commands as the answer, then wait for ever): the
+        process is dropped and the error names the deck it was sourcing."""
         self.stop()
         deck_path = self.folder / "deck.sp"
         title = deck_path.read_text().split("\n", 1)[0].lstrip("* ").strip() if deck_path.is_file() else "?"
         return SimError(title, deck_path, f"ngspice: {line}", log)
 
     def run(self, sim: Sim) -> Result:
-        deck_path, timeout_s = self.folder / "deck.sp", sim.timeout_s
+        deck_path = self.folder / "deck.sp"
         loaded = bool(sim.base) and sim.base in self.recency
-        log = self._alter(sim, timeout_s) if loaded else self._load(sim, deck_path, timeout_s)
+        log = self._alter(sim) if loaded else self._load(sim, deck_path)
         try:
+            check_points(sim, deck_path, log)
             measures = parse_measures(sim.name, deck_path, log, sim.measures, sim.optional)
             total = analysis_time(sim.name, deck_path, log)
+        except PointLimitError:
+            self.stop()  # a circuit paused mid-run is not left for the next job
+            raise
         except SimError:
             if not loaded:
                 self.stop()  # whether a failed deck left a circuit is unknown: setcirc numbers would slip
@@ -321,15 +349,15 @@ class Ngspice:
             self.analysis_seen[sim.base] = total
         return Result(measures, max(spent, 0.0))
 
-    def _alter(self, sim: Sim, timeout_s: float) -> str:
+    def _alter(self, sim: Sim) -> str:
         select = "" if sim.base == self.current else f"setcirc {self.circuits.index(sim.base) + 1}\n"
         self.current = sim.base
         self.recency[sim.base] = self.recency.pop(sim.base)
         # Arithmetic inside an alter list is misread silently: the PWL holds plain numbers.
         return self.command(f"{select}alter @{sim.alter_source}[pwl] = [ {sim.alter_pwl} ]\n{_run(sim)}\n"
-                            "rusage time\ndestroy all", timeout_s)
+                            "rusage time\ndestroy all")
 
-    def _load(self, sim: Sim, deck_path: Path, timeout_s: float) -> str:
+    def _load(self, sim: Sim, deck_path: Path) -> str:
         """Source the full deck and run it; keep it loaded if later jobs may alter it.
 
         A load costs about one run (model cards, subckt expansion), and the bases a worker
@@ -350,7 +378,7 @@ class Ngspice:
         self.loads_since_start += 1
         # A deck without a base is removed after its run, so only bases are ever numbered.
         log = self.command(f"{prefix}source deck.sp\n{_run(sim)}\nrusage time\ndestroy all"
-                           + ("" if sim.base else "\nremcirc"), timeout_s)
+                           + ("" if sim.base else "\nremcirc"))
         self.current = sim.base or None
         if sim.base:
             self.circuits.insert(0, sim.base)
@@ -360,9 +388,11 @@ class Ngspice:
 
 
 def _run(sim: Sim) -> str:
-    """`run`, under the deck's breakpoints if it has any; `delete all` drops them again."""
-    return f"{_breakpoints(sim)}run\ndelete all" if sim.stops else "run"
+    """`run` under the run's count limit and the deck's breakpoints; `delete all` drops them again."""
+    return f"{_breakpoints(sim)}run\ndelete all"
 
 
 def _breakpoints(sim: Sim) -> str:
-    return "".join(f"stop when {cond}\n" for cond in sim.stops)
+    """The count limit (a pause at the point after sim.max_points: a run of exactly that many
+    ends without it), then the deck's own stop conditions."""
+    return f"stop after {sim.max_points + 1}\n" + "".join(f"stop when {cond}\n" for cond in sim.stops)

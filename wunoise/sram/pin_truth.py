@@ -2,8 +2,9 @@
 control deck against the chain, and the control deck's setup times (the Liberty host arcs).
 
 Every run is one `ngspice -b` with a waveform table (sram/timing.run_chain: the engine's
-cache, no per-run timeout for the chain's ~2 min runs); each verdict compares the run with
-its state's glitch-free reference over the glitched run's own span (pins.trace).
+cache, and the count of time points that bounds every run, sim/counts.py); each verdict
+compares the run with its state's glitch-free reference over the glitched run's own span
+(pins.trace).
 """
 from __future__ import annotations
 

@@ -29,7 +29,6 @@ T_CLK_S = 1.0e-9  # the clock edge: the operating point has settled long before
 CLK_EDGE_S = 50e-12
 READ_SPAN_S = 7.0e-9  # after the edge: the slow corner's clock-to-DOUT is 5.2 ns (datasheet)
 CHAIN_STEP_S = 10e-12
-CHAIN_TIMEOUT_S = 3600.0
 LEAD_S = 0.2e-9  # the column deck starts this long before the earlier of the precharge's release and the wordline
 PRE_ON_FRAC = 0.1  # PRE_N at the deck's start at most this x VDD: the bitlines' operating point is the precharge's
 FIT_TOL_V = 1e-3  # replayed waveforms: straight pieces within this of the chain's samples
@@ -129,13 +128,13 @@ def chain_sim(subs: dict[str, CdlSubckt], facts: MacroFacts, mos_lib: str, temp:
 
 
 def run_chain(engine: Engine, sim: Sim) -> Result:
-    """The chain through the engine's cache; one `ngspice -b` with a timeout sized for it
-    (the engine's per-deck timeout is for the small decks)."""
+    """The chain through the engine's cache; one `ngspice -b`, bounded by its count of time
+    points as every run is (sim/counts.py): the chain's few points are slow, not many."""
     cached = engine.cached(sim)
     if cached is not None:
         return cached
     folder = Path(tempfile.mkdtemp(prefix="chain-", dir=engine._batch_dir()))
-    result = run_batch(engine.kit, sim, folder, timeout_s=CHAIN_TIMEOUT_S)
+    result = run_batch(engine.kit, sim, folder)
     shutil.rmtree(folder, ignore_errors=True)
     engine.store(sim, result)
     return result
