@@ -30,26 +30,34 @@ from __future__ import annotations
 import math
 import re
 
-from ..kit.netlist import spice_number
+from .promise import dc_points, spice_number
 
 NO_OPTRAN = "optran 1 1 1 0 10u 0"
 
 # A run may take POINT_FACTOR times the points its analyses plan (point_plan) plus
 # POINT_SLACK: ngspice lands extra points at every PWL corner and shortens its step while a
-# node switches. Measured on every deck of tests/ (8 300 runs) and the widest glitches of the
-# full axis at the slow corner (2026-12-17): dc sweeps, operating points and ac take exactly
-# their plan; timing arcs 0.74-0.93x theirs (their steps reach tmax between edges); held and
-# written glitch decks at most 233 points over theirs (dlhq_1 GATE q0 600 ps, 119 planned, 352
-# taken: the 40 PWL corners of the glitch), 3.6x at the smallest plans; the widest, sdfrbpq_1
-# RESET_B q0_clk0 at 18 020 ns on the 160 ps half-step check, 112 794 for 112 645 (+149), and
-# sdfbbp_1 CLK q1_clk1 at 16 380 ns, 102 514 for 102 395 (+119). The limit keeps 2x the plan and
-# ~8x the largest excess: a deck whose step collapses is stopped within a few thousand points
-# of its plan (tests/cases/collapsing_step.sp: 201 planned, stopped at 2 403).
+# node switches. Measured on 13 603 runs (2026-12-17, ngspice-45, `print length(time)` after
+# each worker run, the table rows of each batch run): every deck the tests run, the widest
+# glitches of the full axis at the slow corner and the large SRAM macro's chain and column
+# decks at slow. dc sweeps, operating points and ac take their plan exactly; timing arcs
+# 0.68-0.93x theirs (a breakpoint ends each once decided). The most over a plan: 560 points,
+# an SRAM column deck (64x64 wl, 176 planned, 736 taken: its replayed waveforms' corners),
+# then 504 (1024x32 wr at slow, 326 -> 830), 250 (dfrbp_2 CLK q1_clk0 held glitch, 119 -> 369);
+# the largest ratio on a plan of 1 000 or more 1.067 (dfrbp_2 CLK q1_clk1 at 64 ns, 1 622 ->
+# 1 731). The longest decks: sdfrbpq_1 RESET_B q0_clk0 at 18 020 ns on the 160 ps half-step
+# check, 112 794 for 112 645 planned; sdfbbp_1 CLK q1_clk1 at 16 380 ns, 102 514 for 102 395;
+# the 1024x32 read chain at slow, 824 for 801. So the limit holds 1.9x the largest ratio and
+# 8.9x the largest excess, and a deck whose step collapses stops a few thousand points past
+# its plan (tests/cases/collapsing_step.sp: 201 planned, stopped at 5 403).
 POINT_FACTOR = 2
-POINT_SLACK = 2_000
-# Not a limit on the run but a guard against a wedged process (no answer at all): far beyond
-# what any count allows.
-HANG_GUARD_S = 4 * 3600.0
+POINT_SLACK = 5_000
+# Not a limit on any answer but a guard against a wedged process (no answer at all), far
+# beyond what any count allows: the slowest run per point is the 1024x32 read chain at slow,
+# 338.7 s of analysis for its 824 points alone on one core of a machine at load 6.5 of 8 (0.41
+# s a point); its count allows 6 602 points, 45 min at that pace, and the guard is 32x that.
+# A run past it is an error naming its deck that says it hung, never a verdict, and is not
+# run again.
+HANG_GUARD_S = 24 * 3600.0
 
 _NUM = r"([-+0-9.][^\s()]*)"
 _TRAN = re.compile(rf"^[ \t]*\.?tran\s+{_NUM}\s+{_NUM}(?:\s+{_NUM})?(?:\s+{_NUM})?", re.M | re.I)
@@ -60,15 +68,15 @@ _OP = re.compile(r"^[ \t]*\.?op\s*$", re.M | re.I)
 
 def point_plan(deck: str) -> int:
     """The most output points one of the deck's analyses plans: a transient's span over its
-    largest step (ngspice's default largest step when none is given), a dc sweep's points,
-    an ac sweep's frequencies, one for an operating point. A deck with none is an error."""
+    largest step (ngspice's default largest step when none is given), a dc sweep's points as
+    ngspice's loop counts them (promise.dc_points; a nested sweep, the product), an ac sweep's
+    frequencies, one for an operating point. A deck with none is an error."""
     plans = [_tran_plan(*m.groups()) for m in _TRAN.finditer(deck)]
     for m in _DC.finditer(deck):
         words = m.group(1).split()
         n = 1
-        for k in range(0, len(words), 4):  # a nested sweep runs the inner one at each outer point
-            start, stop, step = (spice_number(w) for w in words[k + 1:k + 4])
-            n *= math.floor(abs(stop - start) / abs(step) + 1e-6) + 1
+        for k in range(0, len(words), 4):
+            n *= dc_points(*(spice_number(w) for w in words[k + 1:k + 4]))[0]
         plans.append(n)
     for m in _AC.finditer(deck):
         kind, n, f1, f2 = m.group(1).lower(), int(spice_number(m.group(2))), spice_number(m.group(3)), spice_number(m.group(4))
