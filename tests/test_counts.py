@@ -99,7 +99,10 @@ def test_a_worker_past_its_limit_is_replaced_and_the_next_deck_runs(kit, tmp_pat
 
 @pytest.mark.parametrize("mode", RUNNERS)
 def test_an_operating_point_that_does_not_converge_fails_by_ngspice_counts(kit, tmp_path, mode):
-    """Without counts.NO_OPTRAN this deck sits in ngspice's transient operating point for good."""
+    """Without counts.NO_OPTRAN this deck sits in ngspice's transient operating point for good
+    (so that is checked first: a deck folder without it fails here, not by hanging)."""
+    ngspice.prepare_folder(kit, tmp_path / "init")
+    assert (tmp_path / "init" / ".spiceinit").read_text().endswith(f"\n{counts.NO_OPTRAN}\n")
     sim = Sim("nonconverging-op", NONCONVERGING, ("vo",))
     with pytest.raises(SimError, match=r"deck nonconverging-op \(.*\): ngspice reported") as err:
         RUNNERS[mode](kit, tmp_path, [sim])
@@ -114,11 +117,6 @@ def test_a_step_that_collapses_is_stopped_by_its_count(kit, tmp_path, mode):
     with pytest.raises(PointLimitError, match=rf"deck collapsing-step \(.*\): more than {sim.max_points} time "
                                               r"points, its count limit \(201 planned"):
         RUNNERS[mode](kit, tmp_path, [sim])
-
-
-def test_every_deck_folder_turns_the_transient_operating_point_off(kit, tmp_path):
-    ngspice.prepare_folder(kit, tmp_path)
-    assert (tmp_path / ".spiceinit").read_text().endswith(f"\n{counts.NO_OPTRAN}\n")
 
 
 # --- the hang guard: an error naming the deck, never a verdict, not rerun ------------------------
