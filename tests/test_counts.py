@@ -136,3 +136,9 @@ def test_a_hung_batch_run_is_an_error_naming_the_deck(kit, tmp_path, monkeypatch
     monkeypatch.setattr(ngspice, "HANG_GUARD_S", 1e-4)
     with pytest.raises(SimError, match=r"deck rc-points \(.*deck.sp\): ngspice hung"):
         _batch(kit, tmp_path, [Sim("rc-points", RC, ("vb",))])
+
+
+def test_a_count_error_keeps_its_kind_when_a_dask_worker_ships_it_back():
+    import pickle
+    err = pickle.loads(pickle.dumps(PointLimitError("d", None, "more than 5 time points", "log")))
+    assert type(err) is PointLimitError and err.name == "d" and err.log == "log"
