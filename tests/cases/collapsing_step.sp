@@ -1,6 +1,6 @@
 * collapsing_step: a kit inverter clocked with a 2 fs period (a period typed in fs, not ns)
-* ngspice lands a time point on every edge of the clock, so the transient planned at 10 ps
-* steps (201 points) takes about 4 points per 2 fs: 4 million to 2 ns.
+* ngspice lands time points on every edge of the clock, so the transient planned at 10 ps
+* steps (201 points) took 20 000 points to reach 2.26 ps (measured): some 18 million to 2 ns.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 VVDD vdd 0 1.2

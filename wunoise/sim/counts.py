@@ -20,10 +20,11 @@ reruns loaded circuits):
 - One more loop has no count: when an operating point fails with gmin and source stepping,
   ngspice-45 tries a "transient op" (on by default: `optran 1 1 1 100n 10u 0`), an internal
   transient that writes no points and checks no breakpoint, so `stop after` cannot end it.
-  A deck whose operating point does not converge (tests/cases/nonconverging_op.sp) sat in it
-  for good. NO_OPTRAN, in every deck folder's .spiceinit, turns it off (a step of 0 deselects
-  it; the first three fields keep the initial iteration, gmin and source stepping as they
-  were): such a deck now fails after the stepping, by ngspice's own counts, naming the deck.
+  A deck whose operating point does not converge (tests/cases/nonconverging_op.sp) had not
+  left it after 120 s of `ngspice -b`, nor after twice 120 s in the worker. NO_OPTRAN, in
+  every deck folder's .spiceinit, turns it off (a step of 0 deselects it; the first three
+  fields keep the initial iteration, gmin and source stepping as they were): such a deck now
+  fails after the stepping, by ngspice's own counts, naming the deck (0.3 s).
 """
 from __future__ import annotations
 
