@@ -80,7 +80,8 @@ def point_plan(deck: str) -> int:
             n *= dc_points(*(spice_number(w) for w in words[k + 1:k + 4]))[0]
         plans.append(n)
     for m in _AC.finditer(deck):
-        kind, n, f1, f2 = m.group(1).lower(), int(spice_number(m.group(2))), spice_number(m.group(3)), spice_number(m.group(4))
+        kind, n = m.group(1).lower(), int(spice_number(m.group(2)))
+        f1, f2 = spice_number(m.group(3)), spice_number(m.group(4))
         plans.append(n if kind == "lin" else n * math.ceil(math.log(f2 / f1, 10 if kind == "dec" else 2)) + 1)
     plans += [1] * len(_OP.findall(deck))
     if not plans:
@@ -90,19 +91,11 @@ def point_plan(deck: str) -> int:
 
 def _tran_plan(tstep: str, tstop: str, tstart: str | None, tmax: str | None) -> int:
     step, stop = spice_number(tstep), spice_number(tstop)
-    start = spice_number(tstart) if tstart and _is_number(tstart) else 0.0
-    largest = spice_number(tmax) if tmax and _is_number(tmax) else 0.0
+    start = spice_number(tstart) if tstart else 0.0
+    largest = spice_number(tmax) if tmax else 0.0
     if largest <= 0:
-        largest = min(step, (stop - start) / 50)  # ngspice's default largest step
+        largest = min(step, (stop - start) / 50)  # ngspice's default largest step (TRANinit)
     return math.ceil(stop / largest - 1e-6) + 1
-
-
-def _is_number(word: str) -> bool:
-    try:
-        spice_number(word)
-    except ValueError:
-        return False
-    return True
 
 
 def point_limit(planned: int) -> int:
