@@ -46,6 +46,7 @@ RUNNERS = {"worker": _worker, "batch": _batch}
     (".tran 10p 1n 0 10p\n", 101),
     (".tran 1.000e-11 2.3500e-09 0 1.000e-11 uic\n", 236),
     (".tran 5p 1n\n", 201),  # no tmax: ngspice takes min(tstep, tstop/50)
+    (".tran 5p 1n\n.meas tran ok FIND v(a) AT=0.5n\n", 201),  # the next line is not its tstart
     (".tran 1n 10n\n", 51),
     (".dc VG 0 1.2 0.01\n", 121),
     (".dc VD 0 1.2 0.1 VG 0 1.2 0.6\n", 13 * 3),  # nested: the inner sweep at each outer point

@@ -60,11 +60,11 @@ POINT_SLACK = 5_000
 # run again.
 HANG_GUARD_S = 24 * 3600.0
 
-_NUM = r"([-+0-9.][^\s()]*)"
-_TRAN = re.compile(rf"^[ \t]*\.?tran\s+{_NUM}\s+{_NUM}(?:\s+{_NUM})?(?:\s+{_NUM})?", re.M | re.I)
-_DC = re.compile(rf"^[ \t]*\.?dc((?:\s+[a-z]\S*\s+{_NUM}\s+{_NUM}\s+{_NUM})+)", re.M | re.I)
-_AC = re.compile(rf"^[ \t]*\.?ac\s+(lin|dec|oct)\s+{_NUM}\s+{_NUM}\s+{_NUM}", re.M | re.I)
-_OP = re.compile(r"^[ \t]*\.?op\s*$", re.M | re.I)
+_NUM = r"([-+]?\.?\d[^\s()]*)"  # a number on the analysis's own line
+_TRAN = re.compile(rf"^[ \t]*\.?tran[ \t]+{_NUM}[ \t]+{_NUM}(?:[ \t]+{_NUM})?(?:[ \t]+{_NUM})?", re.M | re.I)
+_DC = re.compile(rf"^[ \t]*\.?dc((?:[ \t]+[a-z]\S*[ \t]+{_NUM}[ \t]+{_NUM}[ \t]+{_NUM})+)", re.M | re.I)
+_AC = re.compile(rf"^[ \t]*\.?ac[ \t]+(lin|dec|oct)[ \t]+{_NUM}[ \t]+{_NUM}[ \t]+{_NUM}", re.M | re.I)
+_OP = re.compile(r"^[ \t]*\.?op[ \t]*$", re.M | re.I)
 
 
 def point_plan(deck: str) -> int:
