@@ -609,3 +609,40 @@ def test_a_pins_run_on_the_warm_out_leaves_the_full_run(ci):
         mine, whole = pd.read_csv(cfg.corner_dir / name), pd.read_csv(d / name)
         pd.testing.assert_frame_equal(mine, whole[whole.pin == "GATE"].reset_index(drop=True), check_dtype=False)
     assert (cfg.corner_dir / "rules.csv").is_file()
+
+
+# --- 7. noise tables read as bounds ------------------------------------------------------------
+
+@pytest.mark.parametrize("shift_mv, caught", [(5.0, True), (-5.0, False)])
+def test_fault_one_noise_value_moved_5_mv(ci, tmp_path, shift_mv, caught):
+    """dlhq_1 GATE's noise_immunity_low with one interior value moved by 5 mV (a copy of our
+    Liberty): raised, the table stands ~5 mV above the direct height at that width and the
+    playback's bound fails it, naming the pin; lowered (the safe side, 0.8 % of the height,
+    inside the 2 %) it passes."""
+    cell, pin, pol = "sg13g2_dlhq_1", "GATE", "low"
+    t = ci.tables[(cell, pin, pol)]
+    finite = [k for k, h in enumerate(t.heights_v) if h < ci.setup.vdd - TOL_V]
+    k = finite[len(finite) // 2]  # an interior value of the finite part
+    assert 0 < k < len(t.heights_v) - 1
+    w = float(t.widths_s[k])
+
+    def move(rows: list[list[float]]) -> list[list[float]]:
+        return [[v + (shift_mv * 1e-3 if n == k else 0.0) for v in r] for n, r in enumerate(rows)]
+
+    bad = liberty_tables.edit_table(ci.lib, tmp_path / "moved.lib", cell, "Q", pin, "rising_edge",
+                                    "noise_immunity_low", move)
+    states = [s for s in held_states(cell, (pin,)) if s.polarity == pol]
+    at_w = noise_playback.direct_heights(ci.setup, states, {(cell, pin, pol): [w]}, ci.engine,
+                                         noise_playback.curve_guess(ci.curves, ci.setup.vdd))
+    good = noise_playback.playback_verdict(noise_playback.compare_tables(ci.lib, pd.concat([ci.direct, at_w]),
+                                                                         ci.setup))
+    df = noise_playback.compare_tables(bad, pd.concat([ci.direct, at_w]), ci.setup)
+    verdict = noise_playback.playback_verdict(df)
+    row = df[(df.pin == pin) & (df.polarity == pol) & df.governs & (abs(df.width_ns - w * 1e9) < 1e-9)].iloc[0]
+    record(ci, f"fault_noise_value_{shift_mv:+g}_mv", {"width_ns": w * 1e9, "over_mv": float(row.over_mv),
+                                                       "err_pct": float(row.err_pct), "ok": verdict.ok})
+    assert good.ok, good.problems
+    assert row.over_mv == pytest.approx(shift_mv, abs=1.0)
+    assert verdict.ok is not caught
+    if caught:
+        assert all(p.startswith(f"{cell}/{pin}/") and "mV above the truth" in p for p in verdict.problems)

@@ -162,7 +162,7 @@ def test_widest_first_floor_is_the_wider_answer_less_tol_v():
 
 # --- glitch: PEAK_TOL_V and SETTLE_TOL_FRAC (the held start) --------------------------------------
 
-SIM = Sim("synthetic-deck", "", ())
+SIM = Sim("synthetic-deck", "* a deck classify_held names in its errors\n.tran 10p 2n\n.end\n", ())
 
 
 def _bias(st, out_v: float, node_v: float = 0.4) -> HeldBias:
