@@ -55,9 +55,11 @@ def axes_section(curves: pd.DataFrame, fits: pd.DataFrame, checks: pd.DataFrame)
         worst_gap_mv=("gap_mv", lambda v: v.abs().max()))
     table = n.join(f).reset_index()
     c = checks.groupby(["cell", "pin", "polarity"]).agg(
-        checked=("mid_ns", "nunique"), worst_miss_pct=("err_pct", lambda e: e.abs().max())).round(3) \
-        if len(checks) else None
-    if c is not None:
+        checked=("mid_ns", "nunique"), worst_miss_pct=("err_pct", lambda e: e.abs().max()),
+        check_sims=("sims", "sum")).round(3) if len(checks) else None
+    if c is not None:  # the reading's overshoot at the midpoints kept out of the axis (its final intervals)
+        kept = checks[~checks.added].groupby(["cell", "pin", "polarity"]).table_over_mv.max().rename("final_over_mv")
+        c = c.join(kept)
         table = table.merge(c.reset_index(), on=["cell", "pin", "polarity"], how="left")
     flat_at = fits[fits.flat & fits.static_v.notna()].groupby("cell").widest_ns.max()
     lines = ["## Noise-table width axes", "",
@@ -68,9 +70,13 @@ def axes_section(curves: pd.DataFrame, fits: pd.DataFrame, checks: pd.DataFrame)
              "crosses; noise/static.py; `-` where it holds to the ceiling, and then the curve must be "
              "immune there too; at most 16 384x the grid's widest), then the geometric midpoint of each "
              "interval bisected and added "
-             "where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV); "
-             "an added midpoint's halves are checked in turn. `checked` = midpoints bisected, "
-             "`worst_miss_pct` = the largest interpolation miss found at one (before it was added). "
+             "where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV), "
+             "or where the table's log-linear reading (the lowest height over the states at each end) "
+             "stood more than 1 mV above the lowest direct height there; an added midpoint's halves are "
+             "checked in turn. `checked` = midpoints bisected, `worst_miss_pct` = the largest "
+             "interpolation miss found at one (before it was added), `check_sims` = their ngspice runs, "
+             "`final_over_mv` = the largest overshoot of the written table's reading at the midpoints of "
+             "its final intervals (negative: under the truth). "
              "`worst_gap_mv` = the widest height minus the static threshold.", "",
              md_table(table), "",
              "Where the curves are flat (the widest width any state of the cell needed to come within "

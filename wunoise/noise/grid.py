@@ -142,6 +142,7 @@ class AxisCheck:
     # lowest direct height there, mV: above TABLE_OVER_V the table would not bound the truth
     table_over_mv: float
     added: bool  # the midpoint went into the axis (a state missed by > MID_TOL_PCT, or the table overshot)
+    sims: int  # ngspice runs of this state's bisection at the midpoint (added or not: the check's cost)
 
 
 @dataclass(frozen=True)
@@ -235,12 +236,12 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
             h, outcome, n = bisect_height(sim, setup, st, m, guess, floor, to_dc)
             new[st.state] = point(st, m, h, outcome, n, tops[st.state], "midpoint")
             direct = tops[st.state] if h is None else h
-            rows.append((st, want, h, 100 * (want - direct) / direct, abs(want - direct) > TOL_V))
+            rows.append((st, want, h, 100 * (want - direct) / direct, abs(want - direct) > TOL_V, n))
         over = table_reading(pts, states, lo, hi, m) - min(_height(p) for p in new.values())
-        add = over > TABLE_OVER_V or any(abs(err) > MID_TOL_PCT and beyond_tol for _, _, _, err, beyond_tol in rows)
+        add = over > TABLE_OVER_V or any(abs(err) > MID_TOL_PCT and beyond_tol for _, _, _, err, beyond_tol, _ in rows)
         checks += [AxisCheck(st.cell, st.pin, st.polarity, st.state, lo * 1e9, hi * 1e9, m * 1e9, round(want, 6),
-                             None if h is None else round(h, 6), round(err, 3), round(over * 1e3, 3), add)
-                   for st, want, h, err, _ in rows]
+                             None if h is None else round(h, 6), round(err, 3), round(over * 1e3, 3), add, n)
+                   for st, want, h, err, _, n in rows]
         if add:
             for st in states:
                 pts[st.state][m] = new[st.state]
