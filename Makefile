@@ -13,7 +13,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: prereq install study test bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
+.PHONY: prereq install study library test bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
 
 prereq:
 	@$(PYTHON) wunoise/tools/prereq.py
@@ -27,6 +27,10 @@ install: prereq $(STAMP)
 
 study: install
 	$(PY) -m wunoise.cli study --out $(OUT) --corner $(CORNER) --view $(VIEW) $(JOBS_ARG)
+
+# The Liberty with every check, without the evaluation shapes and the screening rules.
+library: install
+	$(PY) -m wunoise.cli library --out $(OUT) --corner $(CORNER) --view $(VIEW) $(JOBS_ARG)
 
 # -rs lists every skip with its reason; tests/conftest.py fails the run on a skip that is not
 # a row of UNMET.md. --durations: the slowest tests, for the CI time budget.

@@ -17,7 +17,7 @@ from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
 from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
-from .flows.study import (MAX_RANDOM_WIDTHS, MAX_SHAPES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
+from .flows.study import (MAX_RANDOM_WIDTHS, MAX_SHAPES, RULES_FILES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
                           run_playback, run_rules, run_timing, run_truth)
 from .flows.verdicts import exit_status, from_dict, verdict_of
 from .kit.extract import VIEWS
@@ -37,7 +37,8 @@ from .tools.opensta import CheckError
 
 def _study(args: argparse.Namespace) -> int:
     names = corner_names(args.corner)
-    rc = max(_locked("study", _study_corner)(args, name) for name in names)
+    run = _study_corner if args.cmd == "study" else _library_corner
+    rc = max(_locked("study", run)(args, name) for name in names)
     if len(names) > 1 and not args.pins:
         rc = max(rc, _report_corners(StudyConfig(out=Path(args.out), view=args.view).view_dir, names, args.cells))
     return rc
@@ -53,24 +54,37 @@ def _corners(args: argparse.Namespace) -> int:
     return _report_corners(Path(args.out), tuple(n for a in args.corners for n in corner_names(a)), args.cells)
 
 
-def _study_corner(args: argparse.Namespace, corner: str) -> int:
+def _library_corner(args: argparse.Namespace, corner: str) -> int:
+    return _study_corner(args, corner, rules=False)
+
+
+def _study_corner(args: argparse.Namespace, corner: str, rules: bool = True) -> int:
+    """One corner of `study` (rules: the evaluation shapes and the screening rules too) or of
+    `library` (the noise tables, timing, Liberty and its checks only)."""
     import pandas as pd
 
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
-                      corner=corner, jobs=args.jobs, shapes=args.shapes, cache=not args.no_cache,
+                      corner=corner, jobs=args.jobs, **({"shapes": args.shapes} if rules else {}), cache=not args.no_cache,
                       progress=not args.quiet, executor=args.executor, scheduler=args.scheduler, view=args.view)
-    stats = run_truth(cfg)
+    stats = run_truth(cfg, shapes=rules)
     d = cfg.corner_dir
-    sections = [report.truth_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "shapes.csv"),
-                                     pd.read_csv(d / "widths.csv")),
-                report.axes_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "static_fits.csv"),
-                                    pd.read_csv(d / "width_checks.csv"))]
-    sections.append(report.rules_section(d, run_rules(cfg)))
+    axes = report.axes_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "static_fits.csv"),
+                               pd.read_csv(d / "width_checks.csv"))
+    if rules:
+        sections = [report.truth_section(pd.read_csv(d / "curves.csv"), pd.read_csv(d / "shapes.csv"),
+                                         pd.read_csv(d / "widths.csv")), axes,
+                    report.rules_section(d, run_rules(cfg))]
+    else:
+        sections = [axes]
+        for name in RULES_FILES:  # made from an earlier run's curves: they would not agree with these
+            if (d / name).is_file():
+                (d / name).unlink()
+                print(f"removed {d / name}: an earlier study's, not made from this run's curves")
     print(json.dumps(stats))
     if cfg.pins:  # a table per input pin: a partial set of curves makes no library
         path = report.write_report(d, sections)
-        print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {path}")
+        print(f"wrote {d / 'curves.csv'}, " + (f"{d / 'shapes.csv'}, " if rules else "") + f"{path}")
         print(f"Liberty not written: it needs every input pin's curve (run without --pins); the pins' results "
               f"are in {d}, the full run's files untouched")
         return 0
@@ -80,7 +94,7 @@ def _study_corner(args: argparse.Namespace, corner: str) -> int:
     verdicts = run_checks(cfg)
     sections.append(report.liberty_section(d))
     path = report.write_report(d, sections)
-    print(f"wrote {d / 'curves.csv'}, {d / 'shapes.csv'}, {d / 'checks.json'}, {path}")
+    print(f"wrote {d / 'curves.csv'}, " + (f"{d / 'shapes.csv'}, " if rules else "") + f"{d / 'checks.json'}, {path}")
     # checks.json repeats the kit-table gate (its verdict on the library written): judged once
     stage = {k: v for k, v in timing["verdicts"].items() if k not in verdicts}
     return exit_status(from_dict(stage, "wunoise timing") + from_dict(verdicts, str(d / "checks.json")))
@@ -370,6 +384,23 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
     s.add_argument("--shapes", type=shapes_count, default=400,
                    help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
+    s.add_argument("--no-cache", action="store_true")
+    s.add_argument("--quiet", action="store_true", help="no progress bar")
+    s.add_argument("--executor", choices=("threads", "dask"), default="threads",
+                   help="threads: the local pool (default); dask: an existing dask.distributed cluster")
+    s.add_argument("--scheduler", help="the Dask scheduler's address, e.g. tcp://host:8786")
+    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
+    s.set_defaults(fn=_study)
+
+    s = sub.add_parser("library", help="noise tables, timing and Liberty with every check, for the cells: "
+                                       "the study without the evaluation shapes and the screening rules")
+    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    s.add_argument("--pins", nargs="+", help="only these victim pins (no Liberty: it needs every pin)")
+    s.add_argument("--corner", default="typ",
+                   help="typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, "
+                        "then out/corners.md) or all_high (the three higher-supply variants)")
+    s.add_argument("--out", default="out")
+    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.add_argument("--executor", choices=("threads", "dask"), default="threads",

@@ -241,8 +241,13 @@ def write_csv(df: pd.DataFrame, path: Path) -> None:
     replace_atomically(path, lambda tmp: df.to_csv(tmp, index=False))
 
 
-def run_truth(cfg: StudyConfig) -> dict:
-    """Stages of issue 2: width grids, curves and shapes; returns run statistics."""
+# what the evaluation shapes and the screening rules write (run_truth with shapes, run_rules)
+RULES_FILES = ("shapes.csv", "devices.csv", "rules.csv", "missed.csv", "rule_errors.csv")
+
+
+def run_truth(cfg: StudyConfig, shapes: bool = True) -> dict:
+    """Width grids and the noise tables' curves, then (shapes) the evaluation shapes that score
+    the screening rules; returns run statistics."""
     t0 = time.monotonic()
     setup = make_setup(cfg)
     states = all_states(cfg)
@@ -255,8 +260,8 @@ def run_truth(cfg: StudyConfig) -> dict:
         write_csv(curves, out / "curves.csv")
         write_csv(checks, out / "width_checks.csv")
         write_csv(fits, out / "static_fits.csv")
-        shapes = run_shapes(engine, setup, states, curves, cfg.shapes)
-        write_csv(shapes, out / "shapes.csv")
+        if shapes:
+            write_csv(run_shapes(engine, setup, states, curves, cfg.shapes), out / "shapes.csv")
         stats = {"corner": cfg.corner, "cells": list(cells), "held_states": len(states),
                  "sims_run": engine.stats.sims, "cache_hits": engine.stats.hits,
                  "worker_restarts": engine.stats.restarts,
