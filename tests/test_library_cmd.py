@@ -46,6 +46,7 @@ def _stub(monkeypatch, tmp_path: Path, checks_ok: bool) -> list[str]:
     monkeypatch.setattr(cli, "_print_left_out", lambda cfg: None)
     monkeypatch.setattr(cli, "run_checks", checks)
     monkeypatch.setattr(cli.report, "liberty_section", lambda d: "## Liberty and its checks")
+    monkeypatch.setattr(cli.report, "profile_section", lambda d: "## Profile")
     return calls
 
 
@@ -64,4 +65,4 @@ def test_library_runs_no_shapes_and_exits_on_its_checks(tmp_path, capsys, monkey
         assert not (d / name).exists() and f"removed {d / name}" in out
     assert "shapes.csv" not in out.split("removed")[-1].splitlines()[-1]
     report = (d / "report.md").read_text()
-    assert "Noise-table width axes" in report and "screening" not in report.lower()
+    assert "Noise-table width axes" in report and "## Profile" in report and "screening" not in report.lower()

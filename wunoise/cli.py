@@ -92,7 +92,7 @@ def _study_corner(args: argparse.Namespace, corner: str, rules: bool = True) -> 
     print("\n".join(f"wrote {p}" for p in run_liberty(cfg)))
     _print_left_out(cfg)
     verdicts = run_checks(cfg)
-    sections.append(report.liberty_section(d))
+    sections += [report.liberty_section(d), report.profile_section(d)]
     path = report.write_report(d, sections)
     print(f"wrote {d / 'curves.csv'}, " + (f"{d / 'shapes.csv'}, " if rules else "") + f"{d / 'checks.json'}, {path}")
     # checks.json repeats the kit-table gate (its verdict on the library written): judged once

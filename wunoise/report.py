@@ -301,3 +301,28 @@ def kit_accuracy_section(out: Path) -> str:
         lines += [f"- {r.cell} ({'the cell' if r.what == 'cell' else f'{r.arc} {r.table}'}): {r.reason}"
                   for r in left.itertuples()] + [""]
     return "\n".join(lines)
+
+
+PROFILE_FILES = ("truth", "rules", "timing", "playback", "checks")  # in the order a study runs them
+
+
+def profile_section(out: Path) -> str:
+    """The run's profile (sim/profile.py): per stage its runs, analysis and wall time and their
+    ratio; per glitch-width decade the runs and analysis of the stages that bisect glitches."""
+    frames = [pd.read_csv(out / f"profile_{k}.csv") for k in PROFILE_FILES if (out / f"profile_{k}.csv").is_file()]
+    if not frames:
+        raise FileNotFoundError(f"no profile_*.csv in {out}: no stage of a study ran there")
+    df = pd.concat(frames, ignore_index=True)
+    stages = df[df.cell == "all"].drop(columns=["cell", "width_decade"])
+    decades = df[(df.cell != "all") & (df.width_decade != "-")].groupby(["stage", "width_decade"], sort=False)[
+        ["runs", "hits", "analysis_s"]].sum().reset_index()
+    total = stages.analysis_s.sum()
+    lines = ["## Profile", "",
+             "Per stage: ngspice runs (cache hits apart), their analysis time, the stage's wall time and "
+             "`ratio` = wall / (analysis / jobs) (1.0: every worker in ngspice all the stage long). "
+             f"Analysis in all: {total:.0f} s, {total / 60 / max(stages.jobs.max(), 1):.1f} min on "
+             f"{stages.jobs.max()} fully used workers.", "", md_table(stages), ""]
+    if len(decades):
+        lines += ["Glitch decks per width decade (the base width of the triangle):", "", md_table(decades), ""]
+    return "\n".join(lines)
+

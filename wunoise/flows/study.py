@@ -27,6 +27,7 @@ from ..noise import bisection, glitch, grid, rules, sampling
 from ..noise.devices import sweep_rows, sweep_state
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator, usable_cores
+from ..sim.profile import write_profile
 from ..timing import accuracy, arc_playback, characterise, compare
 from ..tools import opensta
 from .curves import read_curves
@@ -262,6 +263,7 @@ def run_truth(cfg: StudyConfig, shapes: bool = True) -> dict:
         write_csv(fits, out / "static_fits.csv")
         if shapes:
             write_csv(run_shapes(engine, setup, states, curves, cfg.shapes), out / "shapes.csv")
+        write_profile(engine, out / "profile_truth.csv")
         stats = {"corner": cfg.corner, "cells": list(cells), "held_states": len(states),
                  "sims_run": engine.stats.sims, "cache_hits": engine.stats.hits,
                  "worker_restarts": engine.stats.restarts,
@@ -370,6 +372,7 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
               for k in dict.fromkeys((st.cell, st.pin, st.polarity) for st in states) if k in tables}
     with make_engine(cfg, setup) as engine:
         df = noise_playback.playback(lib_path, setup, states, widths, engine, cfg.axis_to_dc)
+        write_profile(engine, cfg.corner_dir / "profile_playback.csv")
     write_csv(df, cfg.corner_dir / "playback.csv")
     return df
 
@@ -415,6 +418,7 @@ def run_checks(cfg: StudyConfig) -> dict:
     with make_engine(cfg, setup) as engine:
         arcs = arc_playback.arc_playback(lib, setup, cells, engine)
         timed, _ = run_timed_paths(written, setup, engine)
+        write_profile(engine, cfg.corner_dir / "profile_checks.csv")
     write_csv(arcs, cfg.corner_dir / "arc_playback.csv")
     bad = arc_playback.failures(arcs)
     results.append(checks.CheckResult("arc playback", bad.empty, arc_playback.problems(bad),
@@ -493,6 +497,7 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     tables = noise_playback.table_curves(noise_tables(curves, setup.vdd, source=str(out / "curves.csv")))
     with make_engine(cfg, setup) as engine:
         rows = engine.map(partial(task_sweep, setup), states, "device sweeps")
+        write_profile(engine, out / "profile_rules.csv")
     devices = pd.DataFrame([r for rs in rows for r in rs])
     write_csv(devices, out / "devices.csv")
     within = curves[curves.polarity.isin(IN_RAIL)]  # the paper's rules judge glitches within the rails
@@ -539,5 +544,6 @@ def run_timing(cfg: StudyConfig) -> dict:
                  "jobs": engine.jobs, "cores": usable_cores(), "wall_s": round(time.monotonic() - t0, 1),
                  "verdicts": {**compare.verdicts(df), "kit accuracy": {"ok": bool(acc.ok.all()),
                                                                         "problems": accuracy.misses(acc)}}}
+        write_profile(engine, out / "profile_timing.csv")
     write_json(out / "run_timing.json", stats)
     return stats

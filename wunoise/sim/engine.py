@@ -69,16 +69,32 @@ class Stats:
     analysis_s: float = 0.0
     restarts: int = 0  # workers restarted for a breakpoint that fired at a run's first step
     lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
+    # the profile (sim/profile.py): the map() label the runs belong to, each stage's wall time and
+    # items, and every run or cache hit as (stage, deck name, analysis s, hit)
+    stage: str = "outside a stage"
+    walls: dict[str, list[float]] = field(default_factory=dict)
+    totals: dict[str, list[float]] = field(default_factory=dict)  # stage -> [runs, hits, analysis s]
+    runs: list[tuple[str, str, float, bool]] = field(default_factory=list)
 
     def add_restart(self) -> None:
         with self.lock:
             self.restarts += 1
 
-    def add(self, sims: int, hits: int, analysis_s: float) -> None:
+    def add(self, sims: int, hits: int, analysis_s: float, name: str | None = None) -> None:
         with self.lock:
             self.sims += sims
             self.hits += hits
             self.analysis_s += analysis_s
+            t = self.totals.setdefault(self.stage, [0, 0, 0.0])
+            t[0], t[1], t[2] = t[0] + sims, t[1] + hits, t[2] + analysis_s
+            if name is not None:
+                self.runs.append((self.stage, name, analysis_s, hits > 0))
+
+    def add_stage(self, label: str, wall_s: float, items: int) -> None:
+        with self.lock:
+            w = self.walls.setdefault(label, [0.0, 0])
+            w[0] += wall_s
+            w[1] += items
 
 
 class Simulator:
@@ -95,7 +111,7 @@ class Simulator:
     def result(self, sim: Sim) -> Result:
         kept = self.engine.kept.get(sim.key) if sim.reuse else None
         if kept is not None:
-            self.engine.stats.add(0, 1, 0.0)
+            self.engine.stats.add(0, 1, 0.0, sim.name)
             self.hits += 1
             return kept
         res = self._result(sim)
@@ -106,12 +122,12 @@ class Simulator:
     def _result(self, sim: Sim) -> Result:
         cached = self.engine.cached(sim)
         if cached is not None:
-            self.engine.stats.add(0, 1, 0.0)
+            self.engine.stats.add(0, 1, 0.0, sim.name)
             self.hits += 1
             return cached
         res = self.engine.simulate(sim, self.ngspice)
         self.engine.store(sim, res)
-        self.engine.stats.add(1, 0, res.analysis_s)
+        self.engine.stats.add(1, 0, res.analysis_s, sim.name)
         self.sims += 1
         self.analysis_s += res.analysis_s
         return res
@@ -242,7 +258,14 @@ class Engine:
     def map(self, fn: Callable[[T, Simulator], R], items: Sequence[T], label: str) -> list[R]:
         """Run fn(item, simulator) for every item on the pool; results in item order."""
         progress = Progress(len(items), label, self.progress)
+        self.stats.stage, t0 = label, time.monotonic()
+        try:
+            return self._map(fn, items, progress)
+        finally:
+            self.stats.add_stage(label, time.monotonic() - t0, len(items))
+            self.stats.stage = "outside a stage"
 
+    def _map(self, fn: Callable[[T, Simulator], R], items: Sequence[T], progress: Progress) -> list[R]:
         def call(item: T) -> R:
             sim = self.simulator()
             result = fn(item, sim)
@@ -267,7 +290,7 @@ class Engine:
         try:
             for future in as_completed(futures):
                 _, sims, hits, analysis_s = future.result()  # re-raises a worker's SimError
-                self.stats.add(sims, hits, analysis_s)
+                self.stats.add(sims, hits, analysis_s)  # a task's totals: the profile has its stage only
                 progress.step(sims)
             return [f.result()[0] for f in futures]
         finally:
