@@ -82,11 +82,15 @@ def test_playback_refuses_a_nan_table(tmp_path, capsys):
 
 def test_playback_verdict_fails_on_a_row_it_cannot_judge():
     row = dict(cell="c", pin="p", state="s", width_ns=0.1, table_v=0.8, direct_v=0.8, err_pct=0.0,
-               status="flips", governs=True)
+               over_mv=0.0, status="flips", governs=True)
     assert noise_playback.playback_verdict(pd.DataFrame([row])).ok
     verdict = noise_playback.playback_verdict(pd.DataFrame([row, {**row, "width_ns": 0.2, "err_pct": None}]))
     assert not verdict.ok and "0.2 ns" in verdict.problems[0]
+    verdict = noise_playback.playback_verdict(pd.DataFrame([row, {**row, "width_ns": 0.3, "over_mv": None}]))
+    assert not verdict.ok and "0.3 ns" in verdict.problems[0]
     assert not noise_playback.playback_verdict(pd.DataFrame([{**row, "governs": False}])).ok
+    without = noise_playback.playback_verdict(pd.DataFrame([row]).drop(columns=["over_mv"]))
+    assert not without.ok and "without over_mv" in without.problems[0]
 
 
 # --- 2. playback --netlist: a variant that would be dropped is an error naming the file ------

@@ -213,10 +213,18 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
     return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess, floor, check_step), setup)
 
 
+VERDICT_COLUMNS = ("cell", "pin", "state", "width_ns", "table_v", "direct_v", "err_pct", "over_mv", "status",
+                   "governs")
+
+
 def playback_verdict(df: pd.DataFrame, tol_pct: float = PLAYBACK_TOL_PCT, over_v: float = TOL_V) -> CheckResult:
     """Worst |error| of the governing rows within tol_pct, and the table no more than over_v (the
     bisection's resolution) above the direct height anywhere: a table is read as a bound. A row
-    without an error (no table value, no playback rows at all) cannot be judged and fails."""
+    without an error (no table value, no playback rows at all) cannot be judged and fails, as
+    rows without the columns it judges."""
+    missing = [c for c in VERDICT_COLUMNS if c not in df.columns]
+    if missing:
+        return CheckResult("playback", False, (f"playback rows without {', '.join(missing)}: cannot be judged",), "")
     g = df[df.governs]
     problems = []
     for r in g.itertuples():
