@@ -1,11 +1,12 @@
 """The verdicts of timing, sram, sram-pins, keeper-sweep, ro and compare-paths reach the exit
 status, each limit just inside and just past on each side, one item failing among many; the
-analysis time is never a 0.0; a tool that times out or crashes is a one-line error naming the
-tool, the script and the log. Synthetic figures and monkeypatched stages: no study is run."""
+analysis time is never a 0.0; a tool stopped by the hang guard or crashed is a one-line error
+naming the tool, the script and the log. Synthetic figures and monkeypatched stages: no study is run."""
 from __future__ import annotations
 
 import json
 import math
+import re
 import subprocess
 from dataclasses import asdict
 from pathlib import Path
@@ -17,6 +18,7 @@ import pytest
 from wunoise import cli
 from wunoise.flows import compare_paths, ro, sram, sram_pins
 from wunoise.sim import ngspice
+from wunoise.sim.counts import HANG_GUARD_S
 from wunoise.sim.ngspice import Sim, SimError
 from wunoise.sram.pin_truth import CHAIN_TOL_V, Agreement, agreement_problem
 from wunoise.timing import compare
@@ -288,19 +290,24 @@ def test_a_control_deck_run_reports_its_analysis_time(kit, tmp_path):
     assert res.tables["op.txt"] and res.analysis_s > 0
 
 
-# --- OpenSTA and Yosys that time out or crash ------------------------------------------------------
+# --- OpenSTA and Yosys stopped by the hang guard or crashed ----------------------------------------
+
+GUARD = "hung, no end in 86400 s, the hang guard (not a verdict)"
+
 
 def _timed_out(cmd, **kw):
+    """subprocess.run as it ends when the hang guard (24 h, and no shorter limit) has passed."""
+    assert kw.get("timeout") == HANG_GUARD_S == 24 * 3600, kw.get("timeout")
     raise subprocess.TimeoutExpired(cmd, kw.get("timeout"), output=b"partial output\n", stderr=None)
 
 
-def test_sta_time_out_is_one_line_naming_the_script_and_the_log(tmp_path, capsys, monkeypatch):
+def test_sta_hang_guard_is_one_line_naming_the_script_and_the_log(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(subprocess, "run", _timed_out)
-    with pytest.raises(CheckError, match=r"sta .*ring_period\.tcl: timed out after 300 s \(log .*run\.log\)"):
+    with pytest.raises(CheckError, match=rf"sta .*ring_period\.tcl: {re.escape(GUARD)} \(log .*run\.log\)"):
         run_sta("ring_period.tcl", {}, log_path=tmp_path / "run.log")
     assert (tmp_path / "run.log").read_text() == "partial output\n"
     rc, _, err = _run(capsys, "check-liberty", str(SAMPLE))
-    assert rc == 2 and err.count("\n") == 1 and "read_liberty.tcl: timed out after 300 s (log " in err, err
+    assert rc == 2 and err.count("\n") == 1 and f"read_liberty.tcl: {GUARD} (log " in err, err
     kept = Path(err.rsplit("(log ", 1)[1].rstrip(")\n"))
     assert kept.read_text() == "partial output\n"
     kept.unlink()
@@ -321,9 +328,9 @@ def test_sta_crash_is_one_line_naming_the_signal(tmp_path, capsys, monkeypatch):
     Path(err.rsplit("(log ", 1)[1].rstrip(")\n")).unlink()
 
 
-@pytest.mark.parametrize("how, says", [("timeout", "timed out after 600 s"), ("crash", "crashed (SIGSEGV)")])
-def test_yosys_time_out_or_crash_is_one_line_naming_the_design_and_the_log(tmp_path, monkeypatch, how, says):
-    if how == "timeout":
+@pytest.mark.parametrize("how, says", [("hang", GUARD), ("crash", "crashed (SIGSEGV)")])
+def test_yosys_hang_guard_or_crash_is_one_line_naming_the_design_and_the_log(tmp_path, monkeypatch, how, says):
+    if how == "hang":
         monkeypatch.setattr(subprocess, "run", _timed_out)
     else:
         monkeypatch.setenv("PATH", _crashing(tmp_path / "bin", "yosys"))

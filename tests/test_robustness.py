@@ -109,7 +109,8 @@ def test_another_pdk_is_overridden_with_one_warning(monkeypatch, capfd):
 # --- 3. two runs on one folder, temporary names --------------------------------------------
 
 def test_second_run_on_a_folder_is_refused_naming_the_first(tmp_path):
-    holder = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(60)"])
+    # alive until killed below, however long the test takes
+    holder = subprocess.Popen([sys.executable, "-c", "import sys; sys.stdin.read()"], stdin=subprocess.PIPE)
     try:
         (tmp_path / ".wunoise-study.lock").write_text(f"pid={holder.pid}\nhost={os.uname().nodename}\n"
                                                       "command=wunoise study --out x\nstarted=now\n")

@@ -76,9 +76,11 @@ def test_killed_writer_leaves_no_corrupt_entry(tmp_path):
             i += 1
     """)
     proc = subprocess.Popen([sys.executable, "-c", script])
-    deadline = time.time() + 30
-    while time.time() < deadline and len(list(tmp_path.rglob("*.json"))) < 3:
+    # until three entries are written, however long that takes: no wall limit (a writer that
+    # dies first fails below)
+    while proc.poll() is None and len(list(tmp_path.rglob("*.json"))) < 3:
         time.sleep(0.05)
+    assert proc.poll() is None, f"the writer ended by itself (status {proc.returncode})"
     proc.send_signal(signal.SIGKILL)
     proc.wait()
     entries = list(tmp_path.rglob("*.json"))

@@ -17,7 +17,7 @@ UNMET_TOOL = ROOT / "wunoise" / "tools" / "unmet.py"
 
 
 def _prereq(env: dict[str, str]) -> subprocess.CompletedProcess[str]:
-    return subprocess.run([sys.executable, str(PREREQ)], capture_output=True, text=True, env=env, timeout=300)
+    return subprocess.run([sys.executable, str(PREREQ)], capture_output=True, text=True, env=env)
 
 
 # --- 9. prerequisites, one line each ---------------------------------------------------------
@@ -101,7 +101,7 @@ def test_not_met_is_said_only_in_unmet():
 def test_a_skip_without_a_row_fails_the_run(tmp_path):
     proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rs", "-p", "no:cacheprovider",
                            str(ROOT / "tests" / "cases" / "skip_case.py")], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
+                          text=True)
     assert proc.returncode == 1, proc.stdout
     assert "SKIPPED without a row in UNMET.md" in proc.stdout
     assert "tests/cases/skip_case.py::test_skips: Skipped: a reason that is not in UNMET.md" in proc.stdout

@@ -54,14 +54,15 @@ sram-pins (flows/sram_pins.pins_checks): OpenSTA reads the macro Liberty clean; 
 keeper-sweep (flows/keeper.py): OpenSTA reads each keeper point's Liberty clean (one verdict
     per point).
 ro (flows/ro.ring_problems): every ring at every keeper point, |OpenSTA - ngspice| / ngspice
-    <= RO_BOUND_PCT (10 %), a non-number failing, no ring failing; OpenSTA reads our
-    inverter's Liberty clean and gives one period per ring (else an error).
+    <= RO_BOUND_PCT (10 %), a non-number failing, no ring failing; OpenSTA reads wunoise's
+    inverter Liberty clean and gives one period per ring (else an error).
 compare-paths (flows/compare_paths.judge): every threshold finite in both paths within
     EQUAL_TOL_V (1 mV), none immune or missing in one path only, no shape's flips differing;
     no threshold finite in both paths, or no shape, is "nothing compared" and fails.
 Every ngspice run's "Total analysis time" is read (sim/ngspice.analysis_time) or the run is
-an error naming the deck; OpenSTA and Yosys time-outs and crashes are errors naming the tool,
-the script and the kept log (tools/opensta.run_sta, tools/yosys.yosys_map).
+an error naming the deck; an OpenSTA or Yosys run past the hang guard (a wedged process,
+sim/counts.HANG_GUARD_S) or a crash is an error naming the tool, the script and the kept log
+(tools/opensta.run_sta, tools/yosys.yosys_map), never a verdict.
 """
 from __future__ import annotations
 

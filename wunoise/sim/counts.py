@@ -57,7 +57,8 @@ POINT_SLACK = 5_000
 # 338.7 s of analysis for its 824 points alone on one core of a machine at load 6.5 of 8 (0.41
 # s a point); its count allows 6 602 points, 45 min at that pace, and the guard is 32x that.
 # A run past it is an error naming its deck that says it hung, never a verdict, and is not
-# run again.
+# run again. The same guard, and nothing else, bounds the runs of sta, yosys, magic and netgen
+# (tools/opensta.py), which take no limit by count.
 HANG_GUARD_S = 24 * 3600.0
 
 _NUM = r"([-+]?\.?\d[^\s()]*)"  # a number on the analysis's own line

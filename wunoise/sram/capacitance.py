@@ -27,10 +27,10 @@ from ..files import move_aside, write_json, write_text
 from ..kit.netlist import spice_number
 from ..kit.pdk import Kit, KitError
 from ..messages import warn
+from ..sim.counts import HANG_GUARD_S
 from .cdl import SRAM_DIR, Nets
 
 TCL_DIR = Path(__file__).resolve().parent.parent / "tools" / "tcl"
-MAGIC_TIMEOUT_S = 900.0
 _COLUMN = re.compile(r"_COLUMN_(\d+)$")
 
 
@@ -66,12 +66,13 @@ def _magic(kit: Kit, script: str, folder: Path, env: dict[str, str]) -> None:
     if not rc.is_file():
         raise KitError(f"kit file missing: {rc}")
     folder.mkdir(parents=True, exist_ok=True)
-    try:
+    try:  # magic takes no limit by count: the hang guard only, against a wedged process
         proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(TCL_DIR / script)],
                               cwd=folder, env={**os.environ, **env}, capture_output=True, text=True,
-                              timeout=MAGIC_TIMEOUT_S)
+                              timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired as exc:
-        raise ExtractionError(f"magic {script} ran past {MAGIC_TIMEOUT_S:g} s in {folder}") from exc
+        raise ExtractionError(f"magic {script} in {folder}: hung, no end in {HANG_GUARD_S:g} s, the hang guard "
+                              "(not a verdict)") from exc
     write_text(folder / f"{script}.log", proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise ExtractionError(f"magic {script} failed (rc {proc.returncode}); log {folder / (script + '.log')}")

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..files import write_text
-from .opensta import CheckError, tool_env, tool_path
+from ..sim.counts import HANG_GUARD_S
+from .opensta import CheckError, hang_error, keep_log, output_of, tool_env, tool_path
 
 MATCH = "Circuits match uniquely."
 
@@ -34,14 +35,19 @@ def tcl_list(*words: object) -> str:
 
 
 def run_lvs(layout: Path, layout_cell: str, reference: Path, reference_cell: str, setup_tcl: Path,
-            workdir: Path, timeout_s: float = 300) -> LvsResult:
-    """`netgen -batch lvs`: a match needs netgen's unique match and no property (W/L) error."""
+            workdir: Path) -> LvsResult:
+    """`netgen -batch lvs`: a match needs netgen's unique match and no property (W/L) error.
+    A run past the hang guard is a CheckError naming the layout and the log."""
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / "lvs.out"
-    proc = subprocess.run([tool_path("netgen"), "-batch", "lvs", tcl_list(layout, layout_cell),
-                           tcl_list(reference, reference_cell), str(setup_tcl), str(report)],
-                          capture_output=True, text=True, cwd=workdir, env=tool_env(), timeout=timeout_s,
-                          stdin=subprocess.DEVNULL)
+    try:
+        proc = subprocess.run([tool_path("netgen"), "-batch", "lvs", tcl_list(layout, layout_cell),
+                               tcl_list(reference, reference_cell), str(setup_tcl), str(report)],
+                              capture_output=True, text=True, cwd=workdir, env=tool_env(), timeout=HANG_GUARD_S,
+                              stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as exc:
+        raise hang_error(f"netgen lvs {layout} {layout_cell}",
+                         keep_log(workdir / "netgen.log", "netgen", output_of(exc))) from None
     write_text(workdir / "netgen.log", proc.stdout + proc.stderr)
     text = report.read_text() if report.is_file() else ""
     finals = re.findall(r"Final result:\s*\n?\s*(.+)", text)

@@ -9,10 +9,17 @@ import subprocess
 import tempfile
 from pathlib import Path
 from typing import Mapping
+
 from ..files import write_text
+from ..sim.counts import HANG_GUARD_S
 
 TCL_DIR = Path(__file__).parent / "tcl"
 PROBLEM = re.compile(r"warning|error", re.I)  # Yosys writes ERROR:, OpenSTA Error:
+# sta, yosys, magic and netgen take no limit by count on a whole run (no step or iteration
+# budget a script can set), so no run of them is bounded: each ends by itself. Each is given
+# only HANG_GUARD_S (sim/counts.py, 24 h) against a wedged process, far past any run they make
+# (the longest measured: magic extracting the 2048x64 SRAM macro's 512-row column, 55 s on one
+# core at load 10 of 8); a run past it is an error naming the command (hang_error), never a verdict.
 
 
 class CheckError(RuntimeError):
@@ -37,17 +44,22 @@ def problem_lines(log: str) -> tuple[str, ...]:
     return tuple(line for line in log.splitlines() if PROBLEM.search(line))
 
 
-def run_sta(script: str, env: Mapping[str, str], timeout_s: float = 300, log_path: Path | None = None) -> str:
-    """OpenSTA's log of tcl/<script>. A time-out or a crash (killed by a signal) is a CheckError
-    naming the script and the log kept (log_path, or a temporary file); any other exit status
-    is left in the log as an Error line for the check reading it."""
+def hang_error(what: str, kept: Path | None = None) -> CheckError:
+    """A tool run past the hang guard: a wedged process, an error naming the command."""
+    log = f" (log {kept})" if kept else ""
+    return CheckError(f"{what}: hung, no end in {HANG_GUARD_S:g} s, the hang guard (not a verdict){log}")
+
+
+def run_sta(script: str, env: Mapping[str, str], log_path: Path | None = None) -> str:
+    """OpenSTA's log of tcl/<script>. A run past the hang guard or a crash (killed by a signal)
+    is a CheckError naming the script and the log kept (log_path, or a temporary file); any
+    other exit status is left in the log as an Error line for the check reading it."""
     path = TCL_DIR / script
     try:
         proc = subprocess.run([tool_path("sta"), "-no_init", "-no_splash", "-exit", str(path)],
-                              capture_output=True, text=True, env=tool_env(**env), timeout=timeout_s)
+                              capture_output=True, text=True, env=tool_env(**env), timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired as exc:
-        kept = keep_log(log_path, f"sta-{path.stem}", output_of(exc))
-        raise CheckError(f"sta {path}: timed out after {timeout_s:g} s (log {kept})") from None
+        raise hang_error(f"sta {path}", keep_log(log_path, f"sta-{path.stem}", output_of(exc))) from None
     log = proc.stdout + proc.stderr
     if proc.returncode < 0:
         kept = keep_log(log_path, f"sta-{path.stem}", log)
@@ -58,7 +70,7 @@ def run_sta(script: str, env: Mapping[str, str], timeout_s: float = 300, log_pat
 
 
 def output_of(exc: subprocess.TimeoutExpired) -> str:
-    """What a timed-out tool printed (bytes, whatever run()'s text=)."""
+    """What a tool stopped by the hang guard printed (bytes, whatever run()'s text=)."""
     return "".join(x.decode(errors="replace") if isinstance(x, bytes) else x or "" for x in (exc.stdout, exc.stderr))
 
 

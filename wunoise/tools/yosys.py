@@ -1,4 +1,4 @@
-"""Yosys runs: mapping a design onto our Liberty (plus the kit's other cells)."""
+"""Yosys runs: mapping a design onto wunoise's Liberty (plus the kit's other cells)."""
 from __future__ import annotations
 
 import re
@@ -7,7 +7,8 @@ from pathlib import Path
 from typing import Iterable
 
 from ..files import write_text
-from .opensta import CheckError, keep_log, output_of, signal_name, tool_env, tool_path
+from ..sim.counts import HANG_GUARD_S
+from .opensta import CheckError, hang_error, keep_log, output_of, signal_name, tool_env, tool_path
 
 
 def _group_end(text: str, start: int) -> int:
@@ -77,10 +78,9 @@ def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist:
     what = f"yosys (-p: map {design} top {top} with {our_lib})"
     try:
         proc = subprocess.run([tool_path("yosys"), "-q", "-l", str(log_path), "-p", script],
-                              capture_output=True, text=True, env=tool_env(), timeout=600)
+                              capture_output=True, text=True, env=tool_env(), timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired as exc:
-        keep_log(log_path, "yosys", _logged(log_path) + output_of(exc))
-        raise CheckError(f"{what}: timed out after 600 s (log {log_path})") from None
+        raise hang_error(what, keep_log(log_path, "yosys", _logged(log_path) + output_of(exc))) from None
     log = _logged(log_path) + proc.stdout + proc.stderr
     if proc.returncode < 0:
         keep_log(log_path, "yosys", log)
