@@ -1,5 +1,5 @@
 library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
-  /* Written by wunoise from its own ngspice runs (issue 15). Units, thresholds, operating conditions, bus types and the pins' directions read from RM_IHPSG13_1P_64x64_c2_bm_bist_fast_1p32V_m55C; no table of it copied. */
+  /* Written by wunoise from its own ngspice runs. Units, thresholds, operating conditions, bus types and the pins' directions read from RM_IHPSG13_1P_64x64_c2_bm_bist_fast_1p32V_m55C; no table of it copied. */
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -292,7 +292,7 @@ MAX_WIDTHS = 200
 
 
 def _sram(args: argparse.Namespace) -> int:
-    """Issue 15: the bitline pass of each macro at each corner, then reports/sram.md."""
+    """The bitline pass of each macro at each corner, then reports/sram.md."""
     from .flows.sram import SramConfig, replay_problems, run_facts, run_sram
     from .flows.sram_report import finished_runs, write_report
 
@@ -318,7 +318,7 @@ def _sram(args: argparse.Namespace) -> int:
 
 
 def _sram_pins(args: argparse.Namespace) -> int:
-    """Issue 15 item 7: noise_immunity on a macro's own pins, its Liberty read by OpenSTA."""
+    """noise_immunity on a macro's own pins, its Liberty read by OpenSTA."""
     from .flows.sram_pins import PinsConfig, run_pins
     from .flows.sram_pins_report import write_pins_report
     from .sram.cdl import macro_cdl
@@ -464,7 +464,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
     s.set_defaults(fn=_locked("keeper", _keeper_sweep))
 
-    s = sub.add_parser("ro", help="ring-oscillator periods: OpenSTA on our Liberty against ngspice")
+    s = sub.add_parser("ro", help="ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice")
     s.add_argument("--rings", nargs="+", help="ring netlists (default tests/cases/ring_*.v oscillators)")
     s.add_argument("--lib", help="one Liberty instead of every keeper point under out/liberty/keeper/")
     s.add_argument("--netlist", help="with --lib: SPICE subckts the library was characterised from")
@@ -479,7 +479,7 @@ def main(argv: list[str] | None = None) -> int:
                                          "with SPICE verdicts")
     s.add_argument("cases", nargs="+", help="lines (tests/cases/xtalk), parametric, gcd (out/xtalk/gcd, make "
                                             "xtalk-gcd), or NAME=VERILOG,SPEF,SDC,TOP")
-    s.add_argument("--lib", nargs="+", help="our Liberty files (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
+    s.add_argument("--lib", nargs="+", help="wunoise's Liberty files (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS), help="cells whose netlists the study used")
     s.add_argument("--sample", type=at_least_0, default=20, help="SPICE verdicts on this many random pins besides "
                                                                  "those within 20 %% of their table")
@@ -492,7 +492,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--jobs", type=at_least_1, default=None)
     s.add_argument("--quiet", action="store_true")
     s.set_defaults(fn=lambda a: _crosstalk(a, (argv or sys.argv[1:])[1:]))
-    s = sub.add_parser("sram", help="issue 15: glitch immunity of sg13g2_sram precharged bitlines, truth and rules")
+    s = sub.add_parser("sram", help="glitch immunity of sg13g2_sram precharged bitlines, truth and rules")
     s.add_argument("--macro", nargs="+", default=["RM_IHPSG13_1P_64x64_c2_bm_bist"], help="kit SRAM macros")
     s.add_argument("--corner", nargs="+", default=["typ"], choices=("typ", "slow", "fast"))
     s.add_argument("--sources", nargs="+", default=[],
@@ -512,7 +512,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true")
     s.set_defaults(fn=_sram)
-    s = sub.add_parser("sram-pins", help="issue 15: noise_immunity on an sg13g2_sram macro's control pins, "
+    s = sub.add_parser("sram-pins", help="noise_immunity on an sg13g2_sram macro's control pins, "
                                          "its Liberty read by OpenSTA")
     s.add_argument("--macro", default="RM_IHPSG13_1P_64x64_c2_bm_bist")
     s.add_argument("--corner", default="typ", choices=("typ", "slow", "fast"))

@@ -114,7 +114,7 @@ def write_report(out: Path, sections: list[str]) -> Path:
     return path
 
 
-# --- screening rules (issue 3) ---------------------------------------------------------------
+# --- screening rules -------------------------------------------------------------------------
 
 PAPER_TABLE1 = Path(__file__).resolve().parents[1] / "tests" / "fixtures" / "domino_table1.txt"
 
@@ -193,7 +193,7 @@ def rules_section(out: Path, figures: dict[str, Path]) -> str:
     missed = pd.read_csv(out / "missed.csv")
     summary = cell_summary(scored)
     lines = ["## Screening rules against the true violations", "",
-             "Three rules of the DOMINO noise model paper, and our own noise tables as a fourth "
+             "Three rules of the DOMINO noise model paper, and wunoise's own noise tables as a fourth "
              f"(`{TABLE_RULE}`: a shape is flagged when its height exceeds the table at its width, read linearly "
              "in log width as playback reads it), on the same evaluation shapes "
              "(README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output "
@@ -221,7 +221,7 @@ def rules_section(out: Path, figures: dict[str, Path]) -> str:
         mt = m[m.rule == TABLE_RULE]
         if len(mt) and "critical_v" in mt:
             over = 100 * (mt.critical_v - mt.height_v) / mt.height_v
-            lines += [f"Our tables missed {len(mt)} flipping shapes: there the table was above the shape by at most "
+            lines += [f"wunoise's tables missed {len(mt)} flipping shapes: there the table was above the shape by at most "
                       f"{over.max():.2f} % ({1e3 * (mt.critical_v - mt.height_v).max():.1f} mV), within the "
                       f"axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.", ""]
         if len(m):

@@ -16,7 +16,7 @@ from ..noise.bisection import TOL_V
 from ..sim.engine import usable_cores
 from .study import StudyConfig, all_states, make_engine, make_setup, run_log_curves, run_shapes, run_widths, write_csv
 
-EQUAL_TOL_V = TOL_V  # the bound: one bisection step
+EQUAL_TOL_V = TOL_V  # the specification's bound: one bisection step
 
 
 def threshold_diffs(ref: pd.DataFrame, new: pd.DataFrame) -> pd.DataFrame:

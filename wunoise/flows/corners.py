@@ -1,4 +1,4 @@
-"""Across corners (issue 8): the corner libraries of a cell agree on their arcs, OpenSTA reads
+"""Across corners: the corner libraries of a cell agree on their arcs, OpenSTA reads
 them together with define_corners, clock-to-Q orders slow > typ > fast, how the immunity
 heights order across corners, and out/corners.md with a cross-corner plot per cell.
 

@@ -312,7 +312,7 @@ def parametric_markdown(rows: pd.DataFrame, folder: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-REPORT_HEAD = """# Crosstalk glitch check (issue 18)
+REPORT_HEAD = """# Crosstalk glitch check
 
 `make crosstalk` makes it on a study of the six cells and gcd's flop (`wunoise crosstalk lines
 parametric gcd --report reports/crosstalk.md`); the full per-pin tables are

@@ -352,7 +352,7 @@ def keeper_section(out: Path, sweep: pd.DataFrame, margins: pd.DataFrame, figure
              f"Keeper points {', '.join(stats['points'])} (W and L factors of every keeper device, "
              f"`wunoise/flows/keeper.py`); {stats['shapes_per_state']} shapes per held state, drawn once from the "
              "kit netlist's curve and judged at every point. States: "
-             + ", ".join(stats["states"]) + ". Clock-to-Q: our NLDM arc at the grid's middle slew and load. "
+             + ", ".join(stats["states"]) + ". Clock-to-Q: wunoise's NLDM arc at the grid's middle slew and load. "
              f"Run: {stats['sims_run']} simulations ({stats['cache_hits']} from the cache) in "
              f"{stats['wall_s']:.0f} s on {stats['jobs']} ngspice workers; stages {stats['stage_s']}.", ""]
     m = margins.copy()

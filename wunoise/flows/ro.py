@@ -50,9 +50,9 @@ def inverter_liberty(path: Path, setup: Setup, data: dict) -> Path:
 
 def ro_section(ro: pd.DataFrame, stages: pd.DataFrame, bound_pct: float) -> str:
     worst = ro.loc[ro.err_pct.abs().idxmax()]
-    lines = ["## Ring-oscillator periods: OpenSTA on our Liberty against ngspice", "",
+    lines = ["## Ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice", "",
              "Prediction: `wunoise/tools/tcl/ring_period.tcl`, the sum of report_dcalc arc delays around the loop at "
-             "loop-consistent slews (our Liberty of the keeper point plus our own sg13g2_inv_1). Truth: ngspice on "
+             "loop-consistent slews (wunoise's Liberty of the keeper point plus its own sg13g2_inv_1). Truth: ngspice on "
              f"the closed ring at transistor level, mean period after {START_PERIODS} start-up periods "
              f"({RING_STEP_NOTE}). err = (OpenSTA - ngspice) / ngspice.", "",
              f"Worst |err| {abs(worst.err_pct):.2f} % ({worst.ring}, {worst.keeper}); bound {bound_pct:g} %: "
@@ -77,7 +77,7 @@ def ring_problems(ro: pd.DataFrame, bound_pct: float) -> list[str]:
     return out if len(ro) else ["no ring timed"]
 
 
-RO_BOUND_PCT = 10.0  # the target for whole timed paths
+RO_BOUND_PCT = 10.0  # the specification's bound on whole timed paths
 
 
 def ro_points(corner_dir: Path, corner: str) -> list[RoPoint]:

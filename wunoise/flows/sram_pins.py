@@ -1,4 +1,4 @@
-"""`wunoise sram-pins`: noise_immunity on an sg13g2_sram macro's own control pins (issue 15 item 7).
+"""`wunoise sram-pins`: noise_immunity on an sg13g2_sram macro's own control pins.
 
 Stages (every run through the engine's deck-hash cache; a rerun resumes):
 1. per held state (sram/pins.py STATES), on the control deck: the worst alignment (each

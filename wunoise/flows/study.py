@@ -58,7 +58,7 @@ class StudyConfig:
     executor: str = "threads"  # or "dask": the tasks go to the cluster at `scheduler`
     scheduler: str | None = None
     view: str = "plain"  # or "extracted": kit/extract.py's layout netlists, results under out/extracted/
-    # issue 17 item 2: each noise table's axis out to its curves' static thresholds (noise/grid.py,
+    # each noise table's axis out to its curves' static thresholds (noise/grid.py,
     # up to 16 us); False keeps the axis of the log grid to at most 64x (the CI sample's cost)
     axis_to_dc: bool = True
 
@@ -242,7 +242,7 @@ def write_csv(df: pd.DataFrame, path: Path) -> None:
 
 
 def run_truth(cfg: StudyConfig) -> dict:
-    """Stages of issue 2: width grids, curves and shapes; returns run statistics."""
+    """The truth stages: width grids, curves and shapes; returns run statistics."""
     t0 = time.monotonic()
     setup = make_setup(cfg)
     states = all_states(cfg)
@@ -266,7 +266,7 @@ def run_truth(cfg: StudyConfig) -> dict:
     return stats
 
 
-# --- Liberty and its playback (issue 4) ---------------------------------------------------
+# --- Liberty and its playback ---------------------------------------------------------------
 
 PLAYBACK_RANDOM_WIDTHS = 3  # per noise table, besides the geometric midpoints of its axis
 # `playback --random` at most: each width is a bisection (about 12 ngspice runs) of every held
@@ -466,7 +466,7 @@ def run_timed_paths(cfg: StudyConfig, setup: Setup, engine: Engine) -> tuple[che
     return result, df
 
 
-# --- screening rules (issue 3) ------------------------------------------------------------
+# --- screening rules ----------------------------------------------------------------------
 
 def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict]:
     return sweep_rows(sweep_state(setup, st, sim))
@@ -508,7 +508,7 @@ def template_axes(setup: Setup) -> dict[str, list[float]]:
 
 
 def run_timing(cfg: StudyConfig) -> dict:
-    """Issue 4, timing: NLDM and constraint tables per cell (out/timing/<cell>.json) and their
+    """Timing: NLDM and constraint tables per cell (out/timing/<cell>.json) and their
     comparison with the kit's shipped tables (timing_vs_shipped.csv, per-cell histograms);
     returns the run's figures and, under "verdicts", timing.compare.verdicts' checks."""
     t0 = time.monotonic()

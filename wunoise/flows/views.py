@@ -344,7 +344,7 @@ def keeper_lines(out: Path, plain: Path, ext: Path, figs: Path, report: Path) ->
              "netlist each point ran (`out/extracted/keeper/<point>/netlist.spice`) against the extracted cell: the "
              "W and L factor of every keeper finger, and how many other devices changed W or L.", "",
              md_table(scaling), "",
-             "What the keeper does (each view's own sweep where it ran, same cells and points): clock-to-Q of our "
+             "What the keeper does (each view's own sweep where it ran, same cells and points): clock-to-Q of wunoise's "
              "NLDM arc at the middle slew and load; true violations among the fixed shapes (drawn once from the "
              "w1_l1 curve, judged at every point); the lowest bisected critical height at the widest grid width "
              "w_ref over the swept states; the change of every critical height against w1_l1 where both are finite.",
@@ -383,8 +383,8 @@ def views_report(out: Path, report: Path) -> tuple[dict, list[CheckResult]]:
     lines = ["# Extracted layout views against the plain netlists and the kit's tables", "",
              "Written by `wunoise views` from `out/` (plain view: the kit's schematic netlists) and "
              "`out/extracted/` (magic-extracted, netgen-LVS-checked layout netlists with every parasitic "
-             "capacitance), both at typ (mos_tt, the shipped typ header's 1.2 V, 25 C). Every number is our "
-             "own ngspice runs; the kit's tables are read for comparison only.", ""]
+             "capacitance), both at typ (mos_tt, the shipped typ header's 1.2 V, 25 C). Every number is from "
+             "wunoise's own ngspice runs; the kit's tables are read for comparison only.", ""]
     if extraction_csv.is_file():
         lines += ["## Extraction and LVS per cell (`wunoise extract`)", "",
                   "magic 8.3 (`wunoise/tools/tcl/extract_cell.tcl`, the kit's magicrc, C only), netgen LVS "
@@ -428,7 +428,7 @@ def views_report(out: Path, report: Path) -> tuple[dict, list[CheckResult]]:
               md_table(rules), "", "## Checks in both views", "", md_table(checks), ""]
     worst = float(max(rings.err_pct_plain.abs().max(), rings.err_pct_ext.abs().max())) if len(rings) else np.nan
     lines += ["## Ring periods: OpenSTA on each view's Liberty against ngspice of the ring in that view", "",
-              "`wunoise ro --lib` with each view's merged Liberty and our sg13g2_inv_1 characterised in the "
+              "`wunoise ro --lib` with each view's merged Liberty and wunoise's sg13g2_inv_1 characterised in the "
               "same view (extracted too); ngspice runs the ring with that view's subckts. "
               f"Worst |err| {worst:.2f} % (bound {RING_BOUND_PCT:g} % on every ring of each view's ro.csv: "
               f"{'met' if ring_check.ok else 'NOT met: ' + '; '.join(ring_check.problems)}).",

@@ -13,7 +13,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field, replace
 
 # Timeline of every glitch deck (seconds). The 0.3 ns write pulse is twice the cells'
-# clock-to-Q at our load; the inputs move to their held levels 0.65 ns before the glitch.
+# clock-to-Q at the truth runs' load; the inputs move to their held levels 0.65 ns before the glitch.
 # Measured: every logic node of all 74 held states moves < 10 mV in the 0.1 ns before the
 # glitch with 0.6 ns (the scan flops' muxed D path to the master is the slowest; 0.5 ns
 # left sdfrbpq_1 net6 moving 49 mV). The held run checks this (noise/held.py, SETTLED_V),
@@ -61,7 +61,7 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
     CellSpec("sg13g2_sdfrbpq_1", "flop", "Q", "CLK", 1, "D", ("RESET_B",), scan=True),
     CellSpec("sg13g2_sdfbbp_1", "flop", "Q", "CLK", 1, "D", ("RESET_B", "SET_B"), scan=True),
     CellSpec("sg13g2_lgcp_1", "icg", "GCLK", "CLK", 0, "GATE"),
-    # ORFS gcd's flop (issue 18): held states for the crosstalk check's SPICE verdicts.
+    # ORFS gcd's flop (the crosstalk check's design): held states for the crosstalk check's SPICE verdicts.
     CellSpec("sg13g2_dfrbpq_1", "flop", "Q", "CLK", 1, "D", ("RESET_B",)),
 )}
 

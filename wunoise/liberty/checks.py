@@ -1,5 +1,5 @@
 """Checks of the written Liberty: OpenSTA reads it clean, Yosys maps a design with it and
-OpenSTA times the result, liberty-parser reads back every table we wrote, and ngspice plays
+OpenSTA times the result, liberty-parser reads back every table written, and ngspice plays
 the noise tables back at widths off the table grid.
 
 Neither OpenSTA nor Yosys reads noise tables, so the playback is the only check of their
@@ -225,7 +225,7 @@ def expected_tables(lib_ctx: LibraryContext, cells: Sequence[str], timing: Mappi
 
 
 def check_roundtrip(lib_path: Path, expected: Mapping[TableKey, Mapping[str, list]]) -> CheckResult:
-    """liberty-parser reads back every table we meant to write, with equal values."""
+    """liberty-parser reads back every table meant to be written, with equal values."""
     got = read_tables(lib_path)
     problems = [f"missing {k}" for k in expected if k not in got]
     problems += [f"unexpected {k}" for k in got if k not in expected]

@@ -1,13 +1,13 @@
-"""Liberty for an sg13g2_sram macro's own pins: our noise_immunity groups and the arcs that host them.
+"""Liberty for an sg13g2_sram macro's own pins: wunoise's noise_immunity groups and the arcs that host them.
 
-From the kit's shipped macro Liberty we read (never copy a table): the units, thresholds,
+From the kit's shipped macro Liberty are read (no table copied): the units, thresholds,
 nominal PVT and operating conditions, the bus types, and every pin and bus with its direction
-and clock flag. The cell we write holds those pins and only our numbers:
+and clock flag. The cell written holds those pins and only wunoise's numbers:
 - on the A_DOUT bus, the A_CLK rising_edge arc with scalar cell_rise/cell_fall and
-  rise/fall_transition from our read chain runs (sram/pin_truth.py), hosting A_CLK's noise
+  rise/fall_transition from wunoise's read chain runs (sram/pin_truth.py), hosting A_CLK's noise
   tables (a clock pin's noise acts through its clock-to-output arc, as in the cells);
 - on each sampled enable (A_MEN, A_REN, A_WEN), a setup_rising arc to A_CLK with scalar
-  rise/fall_constraint, our control deck's setup times, hosting the pin's noise tables
+  rise/fall_constraint, the control deck's setup times, hosting the pin's noise tables
   (OpenSTA warns 1311 on a timing group with noise tables alone, measured).
 """
 from __future__ import annotations
@@ -34,7 +34,7 @@ class MacroPin:
 
 @dataclass(frozen=True)
 class MacroLiberty:
-    """What our macro Liberty reads from the shipped one."""
+    """What wunoise's macro Liberty reads from the shipped one."""
     cell: str
     header: LibertyHeader
     types: tuple[tuple[str, tuple[tuple[str, str], ...]], ...]  # bus type name, its attributes
@@ -75,7 +75,7 @@ def read_macro_liberty(path: Path) -> MacroLiberty:
 
 @dataclass(frozen=True)
 class MacroArcs:
-    """Our scalar numbers for the host arcs, in seconds."""
+    """wunoise's scalar numbers for the host arcs, in seconds."""
     clk_to_dout_rise_s: float
     clk_to_dout_fall_s: float
     dout_rise_transition_s: float
@@ -102,7 +102,7 @@ def macro_text(ml: MacroLiberty, name: str, arcs: MacroArcs, noise: Sequence[Noi
     w = Writer()
     w.open("library", name)
     h = ml.header
-    w.comment(f"Written by wunoise from its own ngspice runs (issue 15). Units, thresholds, operating "
+    w.comment(f"Written by wunoise from its own ngspice runs. Units, thresholds, operating "
               f"conditions, bus types and the pins' directions read from {h.library}; no table of it copied.")
     write_conditions(w, h)
     w.comment(f"Noise immunity: height of a triangular glitch (voltage_unit) on the pin that makes A_DOUT[0] "

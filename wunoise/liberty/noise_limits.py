@@ -1,6 +1,6 @@
-"""What a noise_immunity table may hold, checked on every table we write or read.
+"""What a noise_immunity table may hold, checked on every table written or read.
 
-Our tables are glitch heights within the rails against the triangle's base width: every
+wunoise's tables are glitch heights within the rails against the triangle's base width: every
 value finite, above zero and at most VDD (a width where a full-rail glitch does not switch
 the output is written as VDD), the widths finite, positive and increasing, and the heights
 non-increasing in width (a wider glitch carries more charge, so it never needs to be higher).

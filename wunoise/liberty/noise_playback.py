@@ -23,7 +23,7 @@ from .checks import CheckResult, read_tables, table_units
 from .noise_limits import noise_problems
 from .writer import NOISE_KINDS, LibertyError, NoiseTable
 
-PLAYBACK_TOL_PCT = 2.0  # issue 17: each table's axis adds midpoints until interpolation is within 1 %
+PLAYBACK_TOL_PCT = 2.0  # the specification's; each table's axis adds midpoints until interpolation is within 1 %
 
 
 def read_noise(lib_path: Path, vdd_v: float) -> dict[tuple[str, str, str], NoiseCurve]:

@@ -1,4 +1,4 @@
-"""Liberty text written by our own code: header, cell logic, NLDM timing and noise tables.
+"""Liberty text written by wunoise's own code: header, cell logic, NLDM timing and noise tables.
 
 liberty-parser 0.0.29 corrupts wire-load names such as 0_1k when it writes a library, so it
 is used only to read (the round-trip check, the playback); this module writes the text.
@@ -6,7 +6,7 @@ is used only to read (the round-trip check, the playback); this module writes th
 What goes in:
 - the header (units, thresholds, nominal PVT, operating conditions, templates) from the
   shipped Liberty header object (kit.read_header), never retyped;
-- each cell's logic from CELL_LOGIC below, our own description (tests/test_liberty.py
+- each cell's logic from CELL_LOGIC below, wunoise's own description (tests/test_liberty.py
   compares it with the shipped library so a mistake is caught);
 - timing (pin capacitance, NLDM and constraint arcs) from timing/characterise.py's per-cell JSON;
 - noise_immunity_high / noise_immunity_low (glitches toward the other rail) and
@@ -43,7 +43,7 @@ class LibertyError(ValueError):
     """Inputs the writer cannot turn into a consistent library (a missing arc, curve or pin)."""
 
 
-# --- our description of each cell's logic -------------------------------------------------
+# --- wunoise's description of each cell's logic -------------------------------------------------
 
 @dataclass(frozen=True)
 class Pin:
@@ -88,7 +88,7 @@ CELL_LOGIC: dict[str, CellLogic] = {c.name: c for c in (
               "latch", ("IQ", "IQN"), (("enable", '"!GATE_N"'), ("data_in", '"D"'), ("clear", '"!RESET_B"'))),
     CellLogic("sg13g2_dfrbp_2", (_in("D"), _in("CLK", CLOCK), _in("RESET_B"), _out("Q", "IQ"), _out("Q_N", "IQN")),
               "ff", ("IQ", "IQN"), (("clocked_on", '"CLK"'), ("next_state", '"D"'), ("clear", '"!RESET_B"'))),
-    # ORFS gcd's flop (issue 18): dfrbp_2 without Q_N.
+    # ORFS gcd's flop (the crosstalk check's design): dfrbp_2 without Q_N.
     CellLogic("sg13g2_dfrbpq_1", (_in("D"), _in("CLK", CLOCK), _in("RESET_B"), _out("Q", "IQ")),
               "ff", ("IQ", "IQN"), (("clocked_on", '"CLK"'), ("next_state", '"D"'), ("clear", '"!RESET_B"'))),
     # Scan flop: SCE selects SCD over D.

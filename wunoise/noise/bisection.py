@@ -51,7 +51,7 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
     check_step: a glitch wider than the fixed step's (glitch.step_for) has its final bracket
     (the flip and the highest height that did not flip; immune: the ceiling) run again with
     half the step; where either answer changes, the search is run again at that step, down to
-    the setup's. Measured (issue 17): dfrbp_2 CLK q1_clk1 at 64 ns, 0.6212 V did not flip with
+    the setup's. Measured: dfrbp_2 CLK q1_clk1 at 64 ns, 0.6212 V did not flip with
     the 0.32 ns step and flips with 160, 80, 40 and 10 ps (the clock pulse inside the flop lasts
     ~2 ns there), so the bisection ended at 0.6217 V against 0.6042 V checked."""
     n = 0

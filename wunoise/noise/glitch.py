@@ -76,7 +76,8 @@ def glitch_corners(level_v: float, peak_v: float, width_s: float, t0_s: float) -
     """The triangle as 2*GLITCH_SEGMENTS collinear PWL pieces.
 
     Every corner is a breakpoint where ngspice lands a step, so inside the glitch the step
-    is at most width/40 (a twentieth of the edge, NGSPICE_NOTES.md) while the rest of the run
+    is at most width/40 (a twentieth of the edge: the note "ngspice with the IHP SG13G2 kit:
+    measured facts", section "Step size and accuracy") while the rest of the run
     keeps the fixed Setup.step_s. Measured with this on 7 pins of 5 cells (dlhq_1 GATE q0/q1,
     lgcp_1 CLK, dfrbp_2 CLK and RESET_B, sdfbbp_1 SET_B, dllrq_1 GATE_N) at 0.22, 0.36 and
     1 ns: 5 ps gives the 1 ps thresholds exactly, 10 ps within 0.59 mV (one bisection step),

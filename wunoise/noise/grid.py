@@ -104,7 +104,7 @@ EXTEND_FACTOR = 4.0  # each width beyond the log grid is this times the last
 # The log grid's axis (StudyConfig.axis_to_dc False, as CI runs it) extends at most 4^3 = 64x
 # the grid's widest (64 ns from 1 ns) and stops where every state is flat.
 MAX_EXTENSIONS = 3
-# The full axis (issue 17 item 2) goes on until every state is flat, to at most 4^7 = 16 384x
+# The full axis goes on until every state is flat, to at most 4^7 = 16 384x
 # (16.4 us; 22.9 us for sdfbbp_1): the curves close on their static thresholds slowly (measured
 # at typ: 4-18 mV above them at 64x, up to 1.5 mV at 1 024x, every finite curve within 1 mV at
 # 4 096x). Every table goes at least to 64x, so a table immune at every width of its axis is so

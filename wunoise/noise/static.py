@@ -7,7 +7,7 @@ each solved from the previous one. The held branch ends at a fold, where the out
 across VDD/2: that pin voltage is the threshold. Immunity curves approach it from above as the
 glitch widens; the width grid (noise/grid.py) extends until they are within 1 mV of it.
 
-Two things the one-way sweep gets wrong, measured at typ (issue 17 item 2), so the full axis
+Two things the one-way sweep gets wrong, measured at typ, so the full axis
 checks them:
 - a 1 mV point whose Newton iteration fails (the pin crossing a steep inverter chain's own
   threshold) is solved afresh and may land on the other state: sdfrbpq_1 D q0_clk1 "flipped" at

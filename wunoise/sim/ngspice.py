@@ -1,8 +1,9 @@
 """The ngspice runner: persistent single-threaded ngspice workers and the deck-hash cache.
 
-Measured on this kit (../shared/NGSPICE_NOTES.md and `wunoise bench`): starting ngspice and
-loading the PSP models costs about as much as a short transient, and ngspice's default two
-OpenMP threads make parallel processes fight for the cores. So each worker keeps one
+Measured on this kit (the note "ngspice with the IHP SG13G2 kit: measured facts", sections
+"Setting up a deck", "Where the time goes" and "Throughput", and `wunoise bench`): starting
+ngspice and loading the PSP models costs about as much as a short transient, and ngspice's
+default two OpenMP threads make parallel processes fight for the cores. So each worker keeps one
 `ngspice -p` process with `set num_threads=1`, loads a circuit once and reruns it with
 `alter` on the glitch source's PWL. The cache key is still the full effective deck: the
 exact text that `ngspice -b` would run for that job, which is how the bench checks that the
@@ -165,8 +166,9 @@ def prepare_folder(kit: Kit, folder: Path) -> None:
     without ngspice's transient operating point (counts.NO_OPTRAN)."""
     folder.mkdir(parents=True, exist_ok=True)
     text = kit.spiceinit.read_text()
-    extra = "\n* wunoise: one OpenMP thread per ngspice (NGSPICE_NOTES.md); no initial-solution dump;\n" \
-            f"* no transient operating point (it has no count of its own)\nset num_threads=1\nset noinit\n{NO_OPTRAN}\n"
+    extra = ("\n* wunoise: one OpenMP thread per ngspice (two make parallel runs fight for the cores);\n"
+             "* no initial-solution dump; no transient operating point (it has no count of its own)\n"
+             f"set num_threads=1\nset noinit\n{NO_OPTRAN}\n")
     write_text(folder / ".spiceinit", text + extra)
 
 
@@ -210,7 +212,7 @@ _ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 def analysis_time(name: str, deck_path: Path | None, log: str) -> float:
     """ngspice's "Total analysis time" of a run (every run asks for it: `ngspice -b` prints it
-    at its end, our `rusage time` elsewhere): a log without it, or with a figure that is not a
+    at its end, the worker's `rusage time` elsewhere): a log without it, or with a figure that is not a
     number, is an error naming the deck, never a 0.0 (the runs' cost would be understated)."""
     m = _ANALYSIS.search(log)
     if m is None:
@@ -296,7 +298,7 @@ class Ngspice:
         self._forget()
 
     def command(self, text: str) -> str:
-        """Send commands, read until our echo marker; raise EOFError, or TimeoutError when no
+        """Send commands, read until the echo marker sent after them; raise EOFError, or TimeoutError when no
         answer came by the hang guard (a wedged process: every run is bounded by its count)."""
         if self.proc is None or self.proc.poll() is not None:
             self.start()
@@ -321,8 +323,8 @@ class Ngspice:
                 raise self._fatal(line.strip(), "".join(out))
 
     def _fatal(self, line: str, log: str) -> SimError:
-        """ngspice stopped reading our deck (an undefined parameter makes `ngspice -p` ask "Run
-        Spice anyway? y/n" and read our next commands as the answer, then wait for ever): the
+        """ngspice stopped reading the deck (an undefined parameter makes `ngspice -p` ask "Run
+        Spice anyway? y/n" and read the next commands as the answer, then wait for ever): the
         process is dropped and the error names the deck it was sourcing."""
         self.stop()
         deck_path = self.folder / "deck.sp"

@@ -1,4 +1,4 @@
-"""The kit-table accuracy gate: every table we characterise against the kit's table at the same
+"""The kit-table accuracy gate: every table wunoise characterises against the kit's table at the same
 corner, and what the written library may hold.
 
 A table's error is the median over its points of |ours - kit| / allowed, where allowed is the

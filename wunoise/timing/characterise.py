@@ -141,7 +141,7 @@ def assemble(cell: str, tasks: list[Task], results: list[dict]) -> dict:
             "pins": pins, "arcs": arcs}
 
 
-OUTLIER_REL = 0.25  # the bound on the median relative error per arc type
+OUTLIER_REL = 0.25  # the specification's bound on the median relative error per arc type
 
 
 def characterise(engine: Engine, setup: Setup, cells: tuple[str, ...], shipped: dict[str, dict]) -> dict[str, dict]:

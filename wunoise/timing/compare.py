@@ -106,7 +106,7 @@ def error_histograms(df: pd.DataFrame, path: Path, shipped_library: str) -> None
         ax.set_xlabel("ours - shipped, ps")
     for ax in list(axes.flat)[n:]:
         ax.axis("off")
-    fig.suptitle(f"{df.cell.iloc[0]}: our ngspice tables against {shipped_library}")
+    fig.suptitle(f"{df.cell.iloc[0]}: wunoise's ngspice tables against {shipped_library}")
     fig.tight_layout()
     write_figure(path, fig, dpi=90)
     plt.close(fig)
@@ -149,7 +149,7 @@ NETLISTS = {"plain": "plain netlist, no parasitics",
 
 
 def clock_to_q_summary(vs_shipped: pd.DataFrame, shipped_library: str, view: str = "plain") -> str:
-    """Markdown: our clock-to-output tables against the kit's shipped ones (timing_vs_shipped.csv),
+    """Markdown: wunoise's clock-to-output tables against the kit's shipped ones (timing_vs_shipped.csv),
     median and worst relative error per arc and table, and a per-cell histogram."""
     arc_type = vs_shipped.arc.str.split().str[-1]
     clk = vs_shipped[arc_type.isin(CLOCK_ARC_TYPES) | vs_shipped.arc.str.startswith("CLK->GCLK")].copy()

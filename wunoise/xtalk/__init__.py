@@ -1,1 +1,1 @@
-"""The crosstalk glitch check (issue 18): SPEF, victim nets in ngspice, table and SPICE verdicts."""
+"""The crosstalk glitch check: SPEF, victim nets in ngspice, table and SPICE verdicts."""

@@ -166,7 +166,7 @@ def read_spef(path: Path) -> Spef:
             elif section == "*RES" and len(f) == 4:
                 net.res.append((unmap(f[1]), unmap(f[2]), _value(f[3], units["*R_UNIT"], "resistance", bad)))
             elif key.startswith("*") and not section and net is None:
-                continue  # other header keywords (*SPEF, *DATE, *T_UNIT, ...) carry nothing we use
+                continue  # other header keywords (*SPEF, *DATE, *T_UNIT, ...) carry nothing the check uses
             else:
                 raise bad(f"not understood in {section or 'the header'}")
         except _Unmapped as exc:  # a node name the *NAME_MAP lacks

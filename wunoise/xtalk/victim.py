@@ -27,7 +27,9 @@ RERUNS = (1, 4, 16)  # the windows, in WINDOW_S: a weak driver on a heavily coup
 BACK_FRAC = 0.02  # back: within 2 % of its height (or BACK_MIN_V) of the quiet level at the end (the area)
 VERDICT_BACK_FRAC = 0.1  # a SPICE verdict needs the glitch only this far down its tail, the output at a rail
 BACK_MIN_V = 2e-3
-STEPS_PER_RAMP = 20  # the step is at most a twentieth of the fastest aggressor ramp (NGSPICE_NOTES.md)
+# The step is at most a twentieth of the fastest aggressor ramp (the note "ngspice with the IHP
+# SG13G2 kit: measured facts", section "Step size and accuracy").
+STEPS_PER_RAMP = 20
 OUT_SETTLE_FRAC = 0.1  # the receiving cell's output within 10 % VDD of a rail at the end
 
 

@@ -1,4 +1,4 @@
-# wunoise: wire capacitance of one bitcell column of an sg13g2_sram macro (issue 15).
+# wunoise: wire capacitance of one bitcell column of an sg13g2_sram macro.
 # Run as: magic -dnull -noconsole -rcfile <kit magicrc> sram_column_cap.tcl
 # with WUNOISE_GDS (the macro GDS), WUNOISE_CELL (the column cell) and WUNOISE_OUT (the
 # .spice to write) in the environment. Extracted hierarchically: a `flatten`ed copy of the
