@@ -37,7 +37,7 @@ CLOCK_TABLES = ("cell_rise", "cell_fall")
 # (tests/test_exits_corners.py): the least gap between neighbours is +35.7 % (lgcp_1 CLK->GCLK
 # cell_fall, slow over typ), +28.1 % in the higher-supply set (dllrq_1 GATE_N->Q cell_fall,
 # typ_1p50 over fast_1p65); ours track those tables within a few % (reports/corners.md), and the
-# report prints our own least gap. No tie or inversion is within any tolerance of that: one is a
+# report prints wunoise's own least gap. No tie or inversion is within any tolerance of that: one is a
 # corner's tables standing in for another's.
 CLOCK_ORDER = "slow > typ > fast, strictly, at every clock-to-Q cell_rise/cell_fall point"
 

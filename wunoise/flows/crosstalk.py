@@ -1,4 +1,4 @@
-"""`wunoise crosstalk`: the crosstalk glitch check of routed designs against our noise tables,
+"""`wunoise crosstalk`: the crosstalk glitch check of routed designs against wunoise's noise tables,
 with SPICE verdicts, and reports/crosstalk.md.
 
 Cases: `lines` (tests/cases/xtalk, routed by ORFS, extracted by OpenRCX: committed),
@@ -49,7 +49,7 @@ class Case:
 
 
 def noise_tables(libs: list[Path], setup: Setup) -> dict:
-    """(cell, pin, polarity) -> noise table, over our libraries (noise_playback.read_noise)."""
+    """(cell, pin, polarity) -> noise table, over wunoise's libraries (noise_playback.read_noise)."""
     return {k: v for lib in libs for k, v in read_noise(lib, setup.vdd).items()}
 
 
@@ -328,7 +328,7 @@ What the check does, for every net that drives an input pin of a sequential cell
 - the other pins of the net load it with their Liberty input capacitance; the glitch at each
   sequential pin is reduced to (height, base width) by equal peak and equal area above the quiet
   level (width = 2 area / height), the convention of the tables' `input_noise_width`, and
-  compared with our noise table of that pin and level (`noise_immunity_low` for a pin held low);
+  compared with wunoise's noise table of that pin and level (`noise_immunity_low` for a pin held low);
 - SPICE verdict: the same deck with the receiving cell at transistor level, started in each held
   state that shares the table (`wunoise states`, the study's held run), its other inputs at their
   held levels: a flip is its output crossing VDD/2, the tables' true violation. Pins within 20 %

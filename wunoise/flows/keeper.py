@@ -99,7 +99,7 @@ def margin_rows(devices: pd.DataFrame, curves: pd.DataFrame, w_ref_ns: float, vd
 
 
 def clock_arc(cell: str, data: dict) -> dict:
-    """The clock-to-output arc of our timing data (the functional one where `when` splits it)."""
+    """The clock-to-output arc of wunoise's timing data (the functional one where `when` splits it)."""
     s = spec(cell)
     types = ("combinational",) if s.kind == "icg" else ("rising_edge", "falling_edge")
     found = [a for a in data["arcs"] if a["pin"] == s.output and a["related_pin"] == s.clock

@@ -20,7 +20,7 @@ from .study import StudyConfig, make_engine, make_setup, merged_name, write_csv
 
 
 def inverter_liberty(path: Path, setup: Setup, data: dict) -> Path:
-    """Our sg13g2_inv_1 as a one-cell library (header from the shipped one, as for our cells)."""
+    """wunoise's sg13g2_inv_1 as a one-cell library (header from the shipped one, as for its other cells)."""
     ctx = library_context(setup, f"_{INVERTER}")
     w = Writer()
     w.open("library", ctx.name)
@@ -98,7 +98,7 @@ def ro_points(corner_dir: Path, corner: str) -> list[RoPoint]:
 
 
 def run_ro_study(cfg: StudyConfig, rings: Sequence[Path], points: Sequence[RoPoint]) -> dict:
-    """Our inverter's Liberty, then every ring at every point; out/ro.csv, ro_stages.csv, ro.md."""
+    """wunoise's inverter Liberty, then every ring at every point; out/ro.csv, ro_stages.csv, ro.md."""
     import json
     import time
 

@@ -452,7 +452,7 @@ def _write_verdicts(cfg: StudyConfig, results: list[checks.CheckResult],
     return verdicts
 
 
-# Cells the ring design's latch and flop map to when they are in our library.
+# Cells the ring design's latch and flop map to when they are in wunoise's library.
 MAPPED_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
 
 
@@ -476,7 +476,7 @@ IN_RAIL = ("low", "high")  # polarities of the glitches within the rails
 
 
 def run_rules(cfg: StudyConfig) -> dict[str, Path]:
-    """Device sweeps per cell/pin/state (devices.csv), the three rules and our tables (the
+    """Device sweeps per cell/pin/state (devices.csv), the three rules and wunoise's tables (the
     fourth) on shapes.csv (rules.csv, missed.csv, rule_errors.csv); returns each cell's error
     histogram."""
 
@@ -484,7 +484,7 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     states = all_states(cfg)
     out = cfg.corner_dir
     curves = read_curves(out)  # checked before the sweeps: a garbled file wastes no run
-    # the fourth rule: our noise tables, as the writer writes them and every reader reads them
+    # the fourth rule: wunoise's noise tables, as the writer writes them and every reader reads them
     tables = noise_playback.table_curves(noise_tables(curves, setup.vdd, source=str(out / "curves.csv")))
     with make_engine(cfg, setup) as engine:
         rows = engine.map(partial(task_sweep, setup), states, "device sweeps")

@@ -21,7 +21,7 @@ from .stimulus import CELLS
 
 @dataclass(frozen=True)
 class LibertyHeader:
-    """What our Liberty copies from the shipped header, read by liberty-parser."""
+    """What wunoise's Liberty copies from the shipped header, read by liberty-parser."""
     library: str
     attributes: dict[str, object]  # simple attributes: units, thresholds, nominal PVT
     capacitive_load_unit: tuple[float, str]

@@ -54,7 +54,7 @@ def check_liberty(paths: Sequence[Path]) -> CheckResult:
 
 def check_mapping(design: Path, top: str, clock: str, our_lib: Path, kit_lib: Path, workdir: Path,
                   expect_cells: Iterable[str]) -> CheckResult:
-    """Yosys maps the design; OpenSTA links it with our library and the kit's library less our
+    """Yosys maps the design; OpenSTA links it with wunoise's library and the kit's library less its
     cells (library_without), and report_checks runs clean."""
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = workdir / f"{top}.mapped.v"
@@ -156,7 +156,7 @@ def table_units(lib_path: Path, vdd_v: float | None = None) -> tuple[float, floa
     """(time_unit s, voltage_unit V, nom_voltage V) from the file's own library header; with
     vdd_v, nom_voltage must be that supply. A missing one is a LibertyError naming it: a table's
     numbers are in its own file's units, and borrowing the kit header's would read a library
-    written in ps as ns without a word (our writer states all three in every file)."""
+    written in ps as ns without a word (wunoise's writer states all three in every file)."""
     lib = liberty_file.library_group(Path(lib_path))
     missing = [k for k in ("time_unit", "voltage_unit", "nom_voltage") if k not in lib.attributes]
     if missing:

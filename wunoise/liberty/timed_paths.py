@@ -1,9 +1,9 @@
 """Whole timed paths as a check of the written Liberty: OpenSTA's arrival against ngspice.
 
-Each path is a small structural design in tests/cases/: one of our sequential cells launched
+Each path is a small structural design in tests/cases/: one of wunoise's sequential cells launched
 by its clock, four of the kit's inverters, and the same cell capturing at D. OpenSTA times it
-with our Liberty for the sequential cells and the kit's for the rest (the kit's library less
-our cells, as the mapping check reads them); ngspice runs the same netlist at transistor
+with wunoise's Liberty for the sequential cells and the kit's for the rest (the kit's library less
+wunoise's cells, as the mapping check reads them); ngspice runs the same netlist at transistor
 level, one transient per design giving both endpoint edges. A path is judged per endpoint
 edge, rise and fall; one that OpenSTA does not time, whose endpoint never switches in
 ngspice, or whose design is missing fails by name, never as a skip.
@@ -25,7 +25,7 @@ from ..tools.yosys import library_without
 from .checks import CheckResult
 
 # The specification's bound on a whole path's arrival against ngspice, per endpoint edge.
-# Measured worst with our models: 0.35 % typ, 0.72 % slow, 1.79 % fast (the kit's own models of
+# Measured worst with wunoise's models: 0.35 % typ, 0.72 % slow, 1.79 % fast (the kit's own models of
 # the same cells: 8.7, 8.4, 9.1 %); the extracted view's dlhq_1 at typ 4.3 %.
 PATH_TOL_PCT = 10.0
 EDGES = ("rise", "fall")
@@ -41,7 +41,7 @@ class TimedPath:
     name: str  # names the path in every verdict line
     design: Path
     top: str
-    cell: str  # our cell at both ends: the path runs when the library holds it
+    cell: str  # wunoise's cell at both ends: the path runs when the library holds it
     clock: str = "clk"
     data: str = "d"
     through: str = "launch/Q"
@@ -144,7 +144,7 @@ def path_lines(df: pd.DataFrame) -> list[str]:
 
 def check_timed_paths(setup: Setup, our_lib: Path, cells: Sequence[str], workdir: Path, engine: Engine,
                       paths: Sequence[TimedPath] = PATHS) -> tuple[CheckResult, pd.DataFrame]:
-    """The check of a study: the paths whose cell it has, our Liberty against ngspice."""
+    """The check of a study: the paths whose cell it has, wunoise's Liberty against ngspice."""
     chosen = paths_for(cells, paths)
     if not chosen:
         names = ", ".join(dict.fromkeys(p.cell for p in paths))

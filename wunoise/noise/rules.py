@@ -17,7 +17,7 @@ Rules (each flags the shape when its left side exceeds its right side):
     dynamic_nm:  I > NM_inv C_d / g_m                                (eq. 2, DNM)
     keeper_nm:   I > (NM_inv C_d + |0.5 T I_k_max|) / g_m            (eq. 5, DNM_DOMINO)
 
-A fourth rule, ours: table_nm flags a shape when its height exceeds our noise table (the lowest
+A fourth rule, wunoise's: table_nm flags a shape when its height exceeds its noise table (the lowest
 bisected height over the held states that share the table) at its width, read as every reader
 of the tables reads them (noise/table.NoiseCurve.at: linear in log width). Near-zero
 conservatism is expected; a miss means the table is above the truth there (unsafe).
@@ -38,9 +38,9 @@ import numpy as np
 import pandas as pd
 
 RULES = ("dc_nm", "dynamic_nm", "keeper_nm")  # the paper's three
-TABLE_RULE = "table_nm"  # the fourth: our own noise tables
+TABLE_RULE = "table_nm"  # the fourth: wunoise's own noise tables
 RULE_TITLES = {"dc_nm": "DC NM", "dynamic_nm": "Dynamic NM", "keeper_nm": "Keeper-aware (DOMINO) NM",
-               TABLE_RULE: "Our noise tables"}
+               TABLE_RULE: "wunoise's noise tables"}
 
 
 class TableCurve(Protocol):

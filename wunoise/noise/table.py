@@ -1,5 +1,5 @@
 """THE reading of a noise table: a height (V) at a base width, linear in log(width) between
-the table's widths, the end values held outside. Every check of our tables reads them through
+the table's widths, the end values held outside. Every check of wunoise's tables reads them through
 NoiseCurve.at: the width axis's midpoint checks (noise/grid.py), the fourth screening rule
 (noise/rules.py), playback and the crosstalk verdict (liberty/noise_playback.py, xtalk/).
 """

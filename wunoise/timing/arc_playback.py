@@ -1,7 +1,7 @@
 """Playback of a written Liberty's timing tables in ngspice: values off the table grid, and sense.
 
 OpenSTA reads cell_rise and friends but cannot tell whether they are right. This check reads
-our Liberty back (liberty-parser), re-simulates every delay arc at (slew, load) points
+wunoise's Liberty back (liberty-parser), re-simulates every delay arc at (slew, load) points
 between the grid points and bisects every constraint table at (constrained slew, related
 slew) points between them (constraint_playback), and compares with the table's bilinear
 interpolation (what an STA tool does). It also measures each delay arc's unateness from the

@@ -1,5 +1,5 @@
 """Whole-cell NLDM characterisation: grids and tasks from the shipped arc set, the
-engine run, and the per-cell JSON our Liberty is written from.
+engine run, and the per-cell JSON wunoise's Liberty is written from.
 """
 from __future__ import annotations
 
@@ -145,7 +145,7 @@ OUTLIER_REL = 0.25  # the specification's bound on the median relative error per
 
 
 def characterise(engine: Engine, setup: Setup, cells: tuple[str, ...], shipped: dict[str, dict]) -> dict[str, dict]:
-    """Every cell's timing data (the schema of load_timing) from our own runs."""
+    """Every cell's timing data (the schema of load_timing) from wunoise's own runs."""
     tasks = [t for c in cells for t in cell_tasks(setup, c, shipped[c])]
     # Constraint tables are the longest tasks: start them first so the pool stays busy.
     tasks.sort(key=lambda t: t.kind != "constraint")

@@ -1,4 +1,4 @@
-"""Our timing tables against the kit's shipped tables: per-point errors, histograms, summaries."""
+"""wunoise's timing tables against the kit's shipped tables: per-point errors, histograms, summaries."""
 from __future__ import annotations
 
 import math
@@ -25,7 +25,7 @@ def arc_kind(arc: dict) -> str:
 
 
 def arc_label(arc: dict) -> str:
-    """e.g. 'CLK->Q rising_edge when SCE': how every table of an arc is named in our reports."""
+    """e.g. 'CLK->Q rising_edge when SCE': how every table of an arc is named in wunoise's reports."""
     return f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}" + (f" when {arc['when']}" if arc.get("when") else "")
 
 
@@ -38,7 +38,7 @@ def _shipped_arc(shipped: dict, arc: dict) -> dict | None:
 
 
 def _positions(ours: list[float], kit: list[float], what: str) -> list[int]:
-    """Where each of the kit's axis points is on our axis (ours may hold more points)."""
+    """Where each of the kit's axis points is on wunoise's axis (ours may hold more points)."""
     found = []
     for x in kit:
         k = next((n for n, y in enumerate(ours) if math.isclose(x, y, rel_tol=1e-9)), None)

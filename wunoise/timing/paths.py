@@ -1,4 +1,4 @@
-"""Whole timed paths: OpenSTA's arrival from our Liberty against ngspice on the same netlist.
+"""Whole timed paths: OpenSTA's arrival from wunoise's Liberty against ngspice on the same netlist.
 
 The netlist is a flat gate-level Verilog of sg13g2 cells (as Yosys writes it, or a ring in
 tests/cases). For ngspice every instance becomes the kit's transistor-level subckt, with no
@@ -94,7 +94,7 @@ def spice_body(netlist: Netlist, subckts: dict[str, Subckt]) -> str:
 
 
 def netlist_subckts(setup: Setup, netlist: Netlist) -> dict[str, Subckt]:
-    """The subckts of every cell used: our (possibly variant) netlists first, then the kit's in
+    """The subckts of every cell used: wunoise's (possibly variant) netlists first, then the kit's in
     the setup's view."""
     cells = sorted({i.cell for i in netlist.instances})
     kit = setup.cells([c for c in cells if c not in setup.netlists])

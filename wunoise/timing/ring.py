@@ -1,4 +1,4 @@
-"""Ring-oscillator periods: OpenSTA on our Liberty against ngspice on the closed ring.
+"""Ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice on the closed ring.
 
 A ring is a flat Verilog netlist of sg13g2 cells (tests/cases/ring_*.v) whose every instance
 has one switching input (others tied to constants) and one output, closed into one loop with
@@ -6,8 +6,8 @@ an odd number of inversions. Its period is the sum over the stages of the delay 
 and for a falling input, each at the stage's own load and at the slew the previous stage
 produces.
 
-- Prediction (wunoise/tcl/ring_period.tcl): OpenSTA reads our Liberty (the keeper point's
-  merged library, and our own sg13g2_inv_1 characterised here the same way, so no number
+- Prediction (wunoise/tcl/ring_period.tcl): OpenSTA reads wunoise's Liberty (the keeper point's
+  merged library, and its own sg13g2_inv_1 characterised here the same way, so no number
   comes from a shipped table), and sums report_dcalc arc delays around the loop with each
   stage's input slew annotated and iterated until the loop's slews agree with themselves.
   A path report cannot do it: OpenSTA propagates neither delay nor slew through the D->Q arc

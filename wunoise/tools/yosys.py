@@ -35,7 +35,7 @@ def library_without(lib_path: Path, cells: Iterable[str], out_path: Path) -> Pat
     """A copy of a Liberty file without the named cell groups (a tool input, never an output).
 
     OpenSTA treats a cell defined in two libraries as the same cell and warns (1111) about
-    every timing group one has and the other lacks; the kit's library without our cells is
+    every timing group one has and the other lacks; the kit's library without wunoise's cells is
     the clean way to read both.
     """
     text = Path(lib_path).read_text()
@@ -59,11 +59,11 @@ def quoted(path: Path) -> str:
 
 def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist: Path,
               kit_rest: Path | None = None) -> str:
-    """dfflibmap with our library, abc with the kit's (combinational) cells; returns the log.
-    kit_rest (the kit's library less our cells) declares instantiated cells ours lacks."""
+    """dfflibmap with wunoise's library, abc with the kit's (combinational) cells; returns the log.
+    kit_rest (the kit's library less wunoise's cells) declares instantiated cells wunoise's lacks."""
     script = "; ".join([
         *([f"read_liberty -lib {quoted(kit_rest)}"] if kit_rest else []),
-        f"read_liberty -lib {quoted(our_lib)}",  # our cells are known (instantiated scan flop, clock gate)
+        f"read_liberty -lib {quoted(our_lib)}",  # wunoise's cells are known (instantiated scan flop, clock gate)
         f"read_verilog -icells {quoted(design)}",  # -icells: the design uses Yosys' $_DLATCH_N_ primitive
         f"synth -top {top} -flatten -noabc",  # one abc run below, with the kit's cells
         f"dfflibmap -liberty {quoted(our_lib)}",

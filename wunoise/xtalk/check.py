@@ -1,5 +1,5 @@
 """The crosstalk check of one routed design: every victim net at both quiet levels in ngspice
-(the glitch at each pin against our tables), then SPICE verdicts with the receiving cell.
+(the glitch at each pin against wunoise's tables), then SPICE verdicts with the receiving cell.
 
 Each engine task is one deck (and its longer rerun): a net's table check, or one receiving
 pin in one held state. No timing windows: every aggressor of a net switches at the same

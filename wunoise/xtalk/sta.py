@@ -19,7 +19,7 @@ class StaRun:
 
 
 def sta_libraries(our_libs: Sequence[Path], kit_lib: Path, workdir: Path) -> list[Path]:
-    """Our libraries and the kit's less our cells (a cell in two libraries makes OpenSTA warn)."""
+    """wunoise's libraries and the kit's less wunoise's cells (a cell in two libraries makes OpenSTA warn)."""
     ours = [str(unquote(c.args[0])) for lib in our_libs for c in parse_library(lib).get_groups("cell")]
     return [library_without(kit_lib, ours, workdir / f"{kit_lib.stem}_without_wunoise_cells.lib"), *our_libs]
 

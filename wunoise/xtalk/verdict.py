@@ -1,4 +1,4 @@
-"""The table verdict of every victim pin (its glitch against our noise table), which pins get
+"""The table verdict of every victim pin (its glitch against wunoise's noise table), which pins get
 a SPICE verdict, and the agreement of the two.
 
 margin_v = table height at the glitch's width - glitch height; the table fails a pin when the
