@@ -298,8 +298,9 @@ class Ngspice:
         self._forget()
 
     def command(self, text: str) -> str:
-        """Send commands, read until the echo marker sent after them; raise EOFError, or TimeoutError when no
-        answer came by the hang guard (a wedged process: every run is bounded by its count)."""
+        """Send commands, read until the echo marker sent after them; raise EOFError, or
+        TimeoutError when no answer came by the hang guard (a wedged process: every run is
+        bounded by its count)."""
         if self.proc is None or self.proc.poll() is not None:
             self.start()
         assert self.proc is not None and self.proc.stdin is not None
