@@ -59,7 +59,7 @@ class StudyConfig:
     executor: str = "threads"  # or "dask": the tasks go to the cluster at `scheduler`
     scheduler: str | None = None
     view: str = "plain"  # or "extracted": kit/extract.py's layout netlists, results under out/extracted/
-    # issue 17 item 2: each noise table's axis out to its curves' static thresholds (noise/grid.py,
+    # each noise table's axis out to its curves' static thresholds (noise/grid.py,
     # up to 16 us); False keeps the axis of the log grid to at most 64x (the CI sample's cost)
     axis_to_dc: bool = True
 
@@ -273,7 +273,7 @@ def run_truth(cfg: StudyConfig, shapes: bool = True) -> dict:
     return stats
 
 
-# --- Liberty and its playback (issue 4) ---------------------------------------------------
+# --- Liberty and its playback ---------------------------------------------------------------
 
 PLAYBACK_RANDOM_WIDTHS = 3  # per noise table, besides the geometric midpoints of its axis
 # `playback --random` at most: each width is a bisection (about 12 ngspice runs) of every held
@@ -461,7 +461,7 @@ def _write_verdicts(cfg: StudyConfig, results: list[checks.CheckResult],
     return verdicts
 
 
-# Cells the ring design's latch and flop map to when they are in our library.
+# Cells the ring design's latch and flop map to when they are in wunoise's library.
 MAPPED_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
 
 
@@ -475,7 +475,7 @@ def run_timed_paths(cfg: StudyConfig, setup: Setup, engine: Engine) -> tuple[che
     return result, df
 
 
-# --- screening rules (issue 3) ------------------------------------------------------------
+# --- screening rules ----------------------------------------------------------------------
 
 def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict]:
     return sweep_rows(sweep_state(setup, st, sim))
@@ -485,7 +485,7 @@ IN_RAIL = ("low", "high")  # polarities of the glitches within the rails
 
 
 def run_rules(cfg: StudyConfig) -> dict[str, Path]:
-    """Device sweeps per cell/pin/state (devices.csv), the three rules and our tables (the
+    """Device sweeps per cell/pin/state (devices.csv), the three rules and wunoise's tables (the
     fourth) on shapes.csv (rules.csv, missed.csv, rule_errors.csv); returns each cell's error
     histogram."""
 
@@ -493,7 +493,7 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     states = all_states(cfg)
     out = cfg.corner_dir
     curves = read_curves(out)  # checked before the sweeps: a garbled file wastes no run
-    # the fourth rule: our noise tables, as the writer writes them and every reader reads them
+    # the fourth rule: wunoise's noise tables, as the writer writes them and every reader reads them
     tables = noise_playback.table_curves(noise_tables(curves, setup.vdd, source=str(out / "curves.csv")))
     with make_engine(cfg, setup) as engine:
         rows = engine.map(partial(task_sweep, setup), states, "device sweeps")
@@ -518,7 +518,7 @@ def template_axes(setup: Setup) -> dict[str, list[float]]:
 
 
 def run_timing(cfg: StudyConfig) -> dict:
-    """Issue 4, timing: NLDM and constraint tables per cell (out/timing/<cell>.json) and their
+    """Timing: NLDM and constraint tables per cell (out/timing/<cell>.json) and their
     comparison with the kit's shipped tables (timing_vs_shipped.csv, per-cell histograms);
     returns the run's figures and, under "verdicts", timing.compare.verdicts' checks."""
     t0 = time.monotonic()

@@ -1,4 +1,4 @@
-"""Our timing tables against the kit's shipped tables: per-point errors, histograms, summaries."""
+"""wunoise's timing tables against the kit's shipped tables: per-point errors, histograms, summaries."""
 from __future__ import annotations
 
 import math
@@ -25,7 +25,7 @@ def arc_kind(arc: dict) -> str:
 
 
 def arc_label(arc: dict) -> str:
-    """e.g. 'CLK->Q rising_edge when SCE': how every table of an arc is named in our reports."""
+    """e.g. 'CLK->Q rising_edge when SCE': how every table of an arc is named in wunoise's reports."""
     return f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}" + (f" when {arc['when']}" if arc.get("when") else "")
 
 
@@ -38,7 +38,7 @@ def _shipped_arc(shipped: dict, arc: dict) -> dict | None:
 
 
 def _positions(ours: list[float], kit: list[float], what: str) -> list[int]:
-    """Where each of the kit's axis points is on our axis (ours may hold more points)."""
+    """Where each of the kit's axis points is on wunoise's axis (ours may hold more points)."""
     found = []
     for x in kit:
         k = next((n for n, y in enumerate(ours) if math.isclose(x, y, rel_tol=1e-9)), None)
@@ -106,7 +106,7 @@ def error_histograms(df: pd.DataFrame, path: Path, shipped_library: str) -> None
         ax.set_xlabel("ours - shipped, ps")
     for ax in list(axes.flat)[n:]:
         ax.axis("off")
-    fig.suptitle(f"{df.cell.iloc[0]}: our ngspice tables against {shipped_library}")
+    fig.suptitle(f"{df.cell.iloc[0]}: wunoise's ngspice tables against {shipped_library}")
     fig.tight_layout()
     write_figure(path, fig, dpi=90)
     plt.close(fig)
@@ -149,7 +149,7 @@ NETLISTS = {"plain": "plain netlist, no parasitics",
 
 
 def clock_to_q_summary(vs_shipped: pd.DataFrame, shipped_library: str, view: str = "plain") -> str:
-    """Markdown: our clock-to-output tables against the kit's shipped ones (timing_vs_shipped.csv),
+    """Markdown: wunoise's clock-to-output tables against the kit's shipped ones (timing_vs_shipped.csv),
     median and worst relative error per arc and table, and a per-cell histogram."""
     arc_type = vs_shipped.arc.str.split().str[-1]
     clk = vs_shipped[arc_type.isin(CLOCK_ARC_TYPES) | vs_shipped.arc.str.startswith("CLK->GCLK")].copy()

@@ -1,4 +1,4 @@
-"""Yosys runs: mapping a design onto our Liberty (plus the kit's other cells)."""
+"""Yosys runs: mapping a design onto wunoise's Liberty (plus the kit's other cells)."""
 from __future__ import annotations
 
 import re
@@ -7,7 +7,8 @@ from pathlib import Path
 from typing import Iterable
 
 from ..files import write_text
-from .opensta import CheckError, keep_log, output_of, signal_name, tool_env, tool_path
+from ..sim.counts import HANG_GUARD_S
+from .opensta import CheckError, hang_error, keep_log, output_of, signal_name, tool_env, tool_path
 
 
 def _group_end(text: str, start: int) -> int:
@@ -34,7 +35,7 @@ def library_without(lib_path: Path, cells: Iterable[str], out_path: Path) -> Pat
     """A copy of a Liberty file without the named cell groups (a tool input, never an output).
 
     OpenSTA treats a cell defined in two libraries as the same cell and warns (1111) about
-    every timing group one has and the other lacks; the kit's library without our cells is
+    every timing group one has and the other lacks; the kit's library without wunoise's cells is
     the clean way to read both.
     """
     text = Path(lib_path).read_text()
@@ -58,11 +59,11 @@ def quoted(path: Path) -> str:
 
 def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist: Path,
               kit_rest: Path | None = None) -> str:
-    """dfflibmap with our library, abc with the kit's (combinational) cells; returns the log.
-    kit_rest (the kit's library less our cells) declares instantiated cells ours lacks."""
+    """dfflibmap with wunoise's library, abc with the kit's (combinational) cells; returns the log.
+    kit_rest (the kit's library less wunoise's cells) declares instantiated cells wunoise's lacks."""
     script = "; ".join([
         *([f"read_liberty -lib {quoted(kit_rest)}"] if kit_rest else []),
-        f"read_liberty -lib {quoted(our_lib)}",  # our cells are known (instantiated scan flop, clock gate)
+        f"read_liberty -lib {quoted(our_lib)}",  # wunoise's cells are known (instantiated scan flop, clock gate)
         f"read_verilog -icells {quoted(design)}",  # -icells: the design uses Yosys' $_DLATCH_N_ primitive
         f"synth -top {top} -flatten -noabc",  # one abc run below, with the kit's cells
         f"dfflibmap -liberty {quoted(our_lib)}",
@@ -77,10 +78,9 @@ def yosys_map(design: Path, top: str, our_lib: Path, kit_lib: Path, out_netlist:
     what = f"yosys (-p: map {design} top {top} with {our_lib})"
     try:
         proc = subprocess.run([tool_path("yosys"), "-q", "-l", str(log_path), "-p", script],
-                              capture_output=True, text=True, env=tool_env(), timeout=600)
+                              capture_output=True, text=True, env=tool_env(), timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired as exc:
-        keep_log(log_path, "yosys", _logged(log_path) + output_of(exc))
-        raise CheckError(f"{what}: timed out after 600 s (log {log_path})") from None
+        raise hang_error(what, keep_log(log_path, "yosys", _logged(log_path) + output_of(exc))) from None
     log = _logged(log_path) + proc.stdout + proc.stderr
     if proc.returncode < 0:
         keep_log(log_path, "yosys", log)
