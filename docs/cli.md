@@ -1,0 +1,247 @@
+# The `wunoise` command
+
+Generated from the argument parser by `python -m wunoise.doc_cli`; do not edit by hand (tests/test_docs.py fails when this page and the parser differ).
+
+Command line: `wunoise study`, `wunoise states`, `wunoise bench`, and the checks.
+
+Every error is one line, `wunoise: error: ...`, with exit status 2; a check that fails ends its command with status 1 ([the engine and the exit status](engine.md#exit-status)).
+
+| command | what |
+|---|---|
+| [`study`](#wunoise-study) | glitch truth, rules and Liberty for the cells |
+| [`corners`](#wunoise-corners) | arc-set and define_corners checks of the corner libraries, out/corners.md |
+| [`bench`](#wunoise-bench) | engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set |
+| [`compare-paths`](#wunoise-compare-paths) | held-start glitch decks against decks that write the state: thresholds within 1 mV, the same flips |
+| [`timing`](#wunoise-timing) | NLDM and constraint tables in ngspice, compared with the kit's |
+| [`states`](#wunoise-states) | print the held-state table |
+| [`liberty`](#wunoise-liberty) | write out/liberty/\<cell>.lib and the merged library, read them back |
+| [`check-liberty`](#wunoise-check-liberty) | OpenSTA reads the files clean; optionally map a design with Yosys |
+| [`playback`](#wunoise-playback) | bisect in ngspice off the table grid and compare with the Liberty |
+| [`keeper-sweep`](#wunoise-keeper-sweep) | keeper strength against immunity, the rules and clock-to-Q |
+| [`ro`](#wunoise-ro) | ring-oscillator periods: OpenSTA on our Liberty against ngspice |
+| [`crosstalk`](#wunoise-crosstalk) | coupled glitches of a routed design (SPEF) against the noise tables, with SPICE verdicts |
+| [`sram`](#wunoise-sram) | issue 15: glitch immunity of sg13g2_sram precharged bitlines, truth and rules |
+| [`sram-pins`](#wunoise-sram-pins) | issue 15: noise_immunity on an sg13g2_sram macro's control pins, its Liberty read by OpenSTA |
+| [`extract`](#wunoise-extract) | magic extraction and netgen LVS of the cells (the extracted view's netlists) |
+| [`views`](#wunoise-views) | reports/views.md: the extracted view against the plain one and the kit |
+
+## wunoise study
+
+glitch truth, rules and Liberty for the cells
+
+| argument | default | what |
+|---|---|---|
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+| `--pins PINS [PINS ...]` |  | only these victim pins |
+| `--corner CORNER` | typ | typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, then out/corners.md) or all_high (the three higher-supply variants) |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--shapes SHAPES` | 400 | evaluation shapes per cell/pin/state (at most 20000) |
+| `--no-cache` |  |  |
+| `--quiet` |  | no progress bar |
+| `--executor {threads,dask}` | threads | threads: the local pool (default); dask: an existing dask.distributed cluster |
+| `--scheduler SCHEDULER` |  | the Dask scheduler's address, e.g. tcp://host:8786 |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+
+## wunoise corners
+
+arc-set and define_corners checks of the corner libraries, out/corners.md
+
+| argument | default | what |
+|---|---|---|
+| `corners [corners ...]` |  | corners already studied under --out (or all, all_high) |
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+| `--out OUT` | out |  |
+
+## wunoise bench
+
+engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set
+
+| argument | default | what |
+|---|---|---|
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice processes (default: all cores) |
+| `--n N` | 400 | glitch shapes in the set (at most 20000) |
+| `--quiet` |  | no progress bar |
+
+## wunoise compare-paths
+
+held-start glitch decks against decks that write the state: thresholds within 1 mV, the same flips
+
+| argument | default | what |
+|---|---|---|
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+| `--pins PINS [PINS ...]` |  | only these victim pins |
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--shapes SHAPES` | 400 | evaluation shapes per cell/pin/state (at most 20000) |
+| `--quiet` |  | no progress bar |
+
+## wunoise timing
+
+NLDM and constraint tables in ngspice, compared with the kit's
+
+| argument | default | what |
+|---|---|---|
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--no-cache` |  |  |
+| `--quiet` |  | no progress bar |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+
+## wunoise states
+
+print the held-state table
+
+| argument | default | what |
+|---|---|---|
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+
+## wunoise liberty
+
+write out/liberty/\<cell>.lib and the merged library, read them back
+
+| argument | default | what |
+|---|---|---|
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+
+## wunoise check-liberty
+
+OpenSTA reads the files clean; optionally map a design with Yosys
+
+| argument | default | what |
+|---|---|---|
+| `files [files ...]` |  |  |
+| `--design DESIGN` |  | Verilog to map with the first file (dfflibmap) and the kit (abc), then time |
+| `--top TOP` | ring |  |
+| `--clock CLOCK` | clk |  |
+| `--expect EXPECT [EXPECT ...]` |  | cells the mapped netlist must contain |
+| `--corner CORNER` | typ | corner of the kit library for abc |
+| `--workdir WORKDIR` | out/check |  |
+| `--verbose` |  | print the tools' logs |
+
+## wunoise playback
+
+bisect in ngspice off the table grid and compare with the Liberty
+
+| argument | default | what |
+|---|---|---|
+| `--lib LIB` |  | Liberty file (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
+| `--netlist NETLIST` |  | SPICE file whose subckts replace the kit's (a netlist variant) |
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+| `--pins PINS [PINS ...]` |  | only these victim pins |
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  |  |
+| `--random RANDOM` | 6 | random widths per table besides the grid midpoints (at most 1000) |
+| `--quiet` |  |  |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+
+## wunoise keeper-sweep
+
+keeper strength against immunity, the rules and clock-to-Q
+
+| argument | default | what |
+|---|---|---|
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+| `--pins PINS [PINS ...]` |  | only these victim pins |
+| `--points POINTS [POINTS ...]` |  | keeper W:L factors (default 0.5:1 1:1 2:1 3:1 1:1.5 1:2) |
+| `--all-states` |  | every held state, not only those whose attack path reaches a holding keeper |
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  |  |
+| `--shapes SHAPES` | 100 | evaluation shapes per cell/pin/state and point (times the points at most 20000) |
+| `--quiet` |  |  |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+
+## wunoise ro
+
+ring-oscillator periods: OpenSTA on our Liberty against ngspice
+
+| argument | default | what |
+|---|---|---|
+| `--rings RINGS [RINGS ...]` |  | ring netlists (default tests/cases/ring_*.v oscillators) |
+| `--lib LIB` |  | one Liberty instead of every keeper point under out/liberty/keeper/ |
+| `--netlist NETLIST` |  | with --lib: SPICE subckts the library was characterised from |
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  |  |
+| `--quiet` |  |  |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+
+## wunoise crosstalk
+
+coupled glitches of a routed design (SPEF) against the noise tables, with SPICE verdicts
+
+| argument | default | what |
+|---|---|---|
+| `cases [cases ...]` |  | lines (tests/cases/xtalk), parametric, gcd (out/xtalk/gcd, make xtalk-gcd), or NAME=VERILOG,SPEF,SDC,TOP |
+| `--lib LIB [LIB ...]` |  | our Liberty files (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 | cells whose netlists the study used |
+| `--sample SAMPLE` | 20 | SPICE verdicts on this many random pins besides those within 20 % of their table |
+| `--fault FAULT` |  | planted fault: NET:AGGRESSOR=FACTOR scales the coupling capacitance between the two nets (NET=FACTOR: all of NET's) |
+| `--report REPORT` |  | also write this Markdown report of the cases run (reports/crosstalk.md) |
+| `--no-cache` |  | run every deck (the runtime per victim of a cold run) |
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  |  |
+| `--quiet` |  |  |
+
+## wunoise sram
+
+issue 15: glitch immunity of sg13g2_sram precharged bitlines, truth and rules
+
+| argument | default | what |
+|---|---|---|
+| `--macro MACRO [MACRO ...]` | RM_IHPSG13_1P_64x64_c2_bm_bist | kit SRAM macros |
+| `--corner {typ,slow,fast} [{typ,slow,fast} ...]` | typ |  |
+| `--sources SOURCES [SOURCES ...]` | (none) | wl: an unselected wordline, wr: a write enable, pre_n: the precharge, sel: an unselected column's select, sae: the sense clock, wl_other: the other port's wordline of the read row (2P); default: every source the macro has |
+| `--alignments ALIGNMENTS [ALIGNMENTS ...]` | 0.25 0.5 0.75 | glitch peak within the evaluation window (0 wordline rise, 1 SAE rise) |
+| `--shapes SHAPES` | 200 | evaluation shapes per source (at most 20000) |
+| `--widths WIDTHS` | 8 | widths of the log grid (at most 200) |
+| `--facts-only` |  | the circuit facts, keepers and C_BL alone (no read chain, no truth) |
+| `--report REPORT` | reports/sram.md |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  |  |
+| `--no-cache` |  |  |
+| `--quiet` |  |  |
+
+## wunoise sram-pins
+
+issue 15: noise_immunity on an sg13g2_sram macro's control pins, its Liberty read by OpenSTA
+
+| argument | default | what |
+|---|---|---|
+| `--macro MACRO` | RM_IHPSG13_1P_64x64_c2_bm_bist |  |
+| `--corner {typ,slow,fast}` | typ |  |
+| `--pins PINS [PINS ...]` | A_CLK A_MEN A_REN A_WEN |  |
+| `--widths WIDTHS` | 8 | widths of the log grid, 20 ps to 4 ns (at most 200) |
+| `--report REPORT` | reports/sram_pins.md | '' for none |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  |  |
+| `--no-cache` |  |  |
+| `--quiet` |  |  |
+
+## wunoise extract
+
+magic extraction and netgen LVS of the cells (the extracted view's netlists)
+
+| argument | default | what |
+|---|---|---|
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 sg13g2_inv_1 |  |
+| `--out OUT` | out |  |
+
+## wunoise views
+
+reports/views.md: the extracted view against the plain one and the kit
+
+| argument | default | what |
+|---|---|---|
+| `--out OUT` | out | holding both views' typ study (out/ and out/extracted/) |
+| `--report REPORT` | reports/views.md |  |

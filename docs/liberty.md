@@ -1,0 +1,95 @@
+# Liberty and its checks
+
+`wunoise liberty` (and the Liberty stage of `wunoise study`) writes `out/liberty/<cell>.lib`
+(library `wunoise_sg13g2_typ_1p20V_25C_<cell>`) and the merged `out/liberty/wunoise_sg13g2_typ.lib`
+(`wunoise_sg13g2_typ_1p20V_25C`) from `curves.csv` and `timing/<cell>.json`, less what the gates
+leave out ([timing](timing.md#what-a-miss-leaves-out)); then every check below runs and its
+verdict goes to `checks.json`. Code: `wunoise/liberty/` (`writer.py`, `noise_limits.py`,
+`checks.py`, `noise_playback.py`, `timed_paths.py`, `faults.py`), `wunoise/kit/liberty_file.py`,
+`wunoise/timing/arc_playback.py`, `wunoise/tools/` (OpenSTA, Yosys).
+Figures: [Liberty of the six cells](../reports/liberty.md), [the typ study](../reports/study_typ.md#liberty-and-its-checks).
+
+## What the file holds
+
+The text is written by `liberty/writer.py`; liberty-parser only reads (version 0.0.29 corrupts
+wire-load names such as `0_1k` when it writes).
+- **Header**: units, thresholds, `slew_derate_from_library`, nominal PVT, `operating_conditions`
+  and the `lu_table_template`s are read from the corner's shipped header, not retyped.
+- **Logic**: `ff` / `latch` / `statetable` / `clock_gating_integrated_cell` from the writer's own
+  table (`CELL_LOGIC`); `tests/test_liberty.py` proves each cell's functions and sequential group
+  equivalent to the shipped library's.
+- **Timing**: pin capacitance, NLDM and constraint tables from [timing](timing.md).
+- **Noise**: `noise_immunity_low` (pin held low, rising glitch), `noise_immunity_high` (held high,
+  falling glitch), `noise_immunity_below_low` / `noise_immunity_above_high` (beyond the rail),
+  each on its own `index_1` axis ([the width axis](glitch-truth.md#each-tables-width-axis)), against
+  `input_noise_width` = the triangle's base width, height in `voltage_unit`, at one load
+  (`total_output_net_capacitance` = 5 fF). A table holds the lowest height over the held states
+  that share it; `noise_sources.csv` names the state of every entry. A width where every state was
+  immune is written as the rail (VDD; beyond the rails: the clamp limit) with a comment. A
+  polarity in which a pin is never held while the cell stores (latch GATE high, RESET_B low) has
+  no table. The header says how a table is a bound: read log-linearly in width it stands at most
+  1 mV above the truth at each interval's geometric midpoint (read linearly in width it is not).
+- **Where a table sits**: in the timing group of the arc the pin's noise acts through: latch D in
+  D->Q, flop D/SCD/SCE and the clock gate's GATE in `setup_rising`, clocks in the clock-to-output
+  arc, RESET_B/SET_B in the clear/preset arc.
+- **What a noise table may hold** (`liberty/noise_limits.py`, checked on every table written or
+  read): every value finite, above zero and at most VDD, widths finite, positive and increasing,
+  heights non-increasing in width.
+
+Every Liberty read is checked as text first (`kit/liberty_file.py`): a group the file ends inside,
+a `}` closing none, a cell, pin, bus or table defined twice, or a line liberty-parser cannot read
+is an error naming the file and line. The shipped libraries of every corner pass.
+
+## The checks
+
+Each check is also a test, and each is shown to fail on a planted fault (`liberty/faults.py`,
+`tests/faults/`).
+
+    wunoise check-liberty out/liberty/*.lib               # OpenSTA reads them; any Warning/Error fails
+    wunoise check-liberty out/liberty/wunoise_sg13g2_typ.lib --design tests/cases/ring_design.v \
+        --expect sg13g2_dlhq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_lgcp_1   # Yosys + OpenSTA
+    wunoise playback                                      # ngspice against the noise tables
+
+| check | what | limit and its reason |
+|---|---|---|
+| check-liberty | OpenSTA reads every file | any Warning or Error line fails |
+| yosys+sta | Yosys maps `tests/cases/ring_design.v` (latches only: `latch_design.v`) with the library, OpenSTA times it | the expected cells present, no Warning/Error |
+| playback | noise tables against direct bisection off each table's axis | 2 % two-sided on each governing point, and the table at most 1 mV (the bisection's resolution) above the direct height |
+| arc playback | every delay and transition table re-simulated off the grid; each constraint table bisected there | 5 % (bilinear interpolation measured within 2.5-3.5 %; a swapped or shifted table moves 10-20 %); constraints 14 ps (measured worst 13.0 ps, plus the 1 ps bisection); the arc's sense from the simulated edges |
+| timed paths | whole paths: OpenSTA's arrival against ngspice | 10 % per endpoint edge (measured worst 0.35 % typ, 0.72 % slow, 1.79 % fast; the kit's own models 8.4-9.1 %) |
+| kit accuracy | every table against the kit's | [timing](timing.md#the-kit-table-accuracy-gate) |
+
+**The Yosys flow**: `dfflibmap -liberty` ours, `abc -liberty` the kit's library (default script
+less `scorr`/`dretime`, which only warn on the purely combinational logic abc gets), then OpenSTA
+links the netlist with our library and **the kit's library less our cells**: a cell defined in two
+libraries makes OpenSTA warn (1111) about every arc one has and the other lacks. Do the same in a
+flow that reads both.
+
+**Noise playback** (`liberty/noise_playback.py`): OpenSTA and Yosys do not read noise tables
+(OpenSTA skips them even with an undefined template), so playback is the only check of their
+values. For every cell/pin/state it bisects at widths off the table's own axis (its geometric
+midpoints and seeded random widths, `--random`) and compares with the table read back by
+liberty-parser through `noise/table.NoiseCurve.at`, against the lowest direct height over the
+states sharing the table (the governing point). A rail value against an immune direct result
+agrees; an immune result counts as VDD in the error. A glitch wider than 2 ns is bisected from a
+floor, the table at the next wider axis width less 2 %, with the step check on its bracket.
+`--netlist FILE` plays a netlist variant back against a given `--lib` (how a planted fault is
+caught). Outputs `playback.csv` (`err_pct`, `over_mv`), `playback.md`.
+
+**Arc playback** (`timing/arc_playback.py`, `constraint_playback.py`): at (slew, load) points in
+the first, last and middle intervals of each axis at unequal fractions (0.3, 0.7), so a swapped
+or transposed table reads differently; compared with bilinear interpolation, as an STA tool
+reads it. Output `arc_playback.csv`.
+
+**Timed paths** (`liberty/timed_paths.py`): a GATE-launched dlhq_1 and a CLK-launched dfrbp_2,
+each through four kit inverters into the same cell's D (`tests/cases/path_*.v`); OpenSTA with our
+Liberty for the sequential cells and the kit's for the rest against one ngspice transient per
+design, rise and fall. A path not timed, an endpoint that never switches or a missing design
+fails by name. Output `timed_paths.csv`.
+
+## Known limits
+
+- One load point for the noise tables (5 fF); the tables do not vary with output load.
+- Neither OpenSTA nor Yosys uses the noise tables; they are checked by playback alone.
+- `min_pulse_width` arcs are not written ([timing](timing.md#known-limits)).
+- The macro Liberty of an SRAM's pins is its own writer: [SRAM macro pins](sram-pins.md).
