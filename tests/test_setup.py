@@ -91,8 +91,9 @@ def test_no_release_while_unmet_holds_a_row():
 
 
 def test_not_met_is_said_only_in_unmet():
-    """The README and reports point to UNMET.md rather than state an unmet figure themselves."""
-    for path in [ROOT / "README.md", ROOT / "DEVELOPERS.md", *sorted((ROOT / "reports").rglob("*.md"))]:
+    """The README, docs and reports point to UNMET.md rather than state an unmet figure themselves."""
+    for path in [ROOT / "README.md", ROOT / "DEVELOPERS.md", *sorted((ROOT / "docs").glob("*.md")),
+                 *sorted((ROOT / "reports").rglob("*.md"))]:
         for k, line in enumerate(path.read_text().splitlines(), 1):
             if re.search(r"not met|does not meet|not meet", line, re.I):
                 assert "UNMET.md" in line, f"{path}:{k}: {line}"

@@ -30,7 +30,8 @@ from wunoise.sram.truth import ColumnSetup, bisect_curve, glitch_sim
 DUAL_PORT_MACRO = "RM_IHPSG13_2P_64x32_c2"
 
 # A healthy threshold is reproduced to the bisection's 1 mV and the step's 0.6 mV
-# (README "Simulation settings"): the planted fault must move it further than this.
+# (docs/glitch-truth.md, "Simulation settings and their reasons"): the planted fault must move
+# it further than this.
 FAULT_TOL_V = 5e-3
 CI_ALIGN = 0.5
 CI_WIDTHS = 5

@@ -28,7 +28,8 @@ MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"
 CASE = Path(__file__).parent / "cases" / "sram_pins"
 # A_CLK held low (a spurious read), 4 ns glitch, control deck, typ: the height the flow bisected
 # (out/sram_pins/.../curves.csv, committed in the case). Reproduced to the bisection's 1 mV and
-# the fixed step's 0.6 mV (README "Simulation settings"): the planted fault must move it further.
+# the fixed step's 0.6 mV (docs/glitch-truth.md, "Simulation settings and their reasons"): the
+# planted fault must move it further.
 FAULT_WIDTH_S = 4e-9
 FAULT_TOL_V = 2e-3
 

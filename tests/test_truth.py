@@ -80,7 +80,7 @@ def test_held_start_stops_at_the_crossing_and_decides_the_state_otherwise(engine
 
 
 def test_held_start_equals_the_reference_on_a_sample(tmp_path):
-    """`wunoise compare-paths` on six held states (the whole run over all 74 is in the README):
+    """`wunoise compare-paths` on six held states (the whole run over all 74 is in reports/engine.md):
     every threshold within 1 mV, immune where the reference is, the same flips on every shape."""
     from wunoise.flows.compare_paths import compare_paths
     from wunoise.flows.study import StudyConfig

@@ -257,3 +257,20 @@ tables immune at every width of their 10-point axis, to 1-1.4 ns) are now judged
 reach 64 ns (89.6 ns for sdfbbp_1) by direct runs, immune there as in their static sweeps: all pass
 (table fails 0 and 17, as before), as the SPICE verdicts above found (no flip in any of the 55); this
 run has no miss. gcd was not rerun (0 beyond table before).
+
+## Summary of the three cases (2026-12-16 20:50 UTC)
+
+Recorded beside the run above (the typ Liberty of the six cells with per-table width axes and
+dfrbpq_1's, 2 workers, load 8): 0 misses on the three cases, OpenSTA read every SPEF clean.
+`lines`: 42 pin-levels, 27 judged by a table (all pass), 6 beyond the table, 9 without one; 26
+SPICE verdicts, no flip; the largest glitch 0.41 V (sdfrbpq_1 RESET_B held high, 0.39 V at 1.86 ns,
+margin 0.40 V). `parametric` (1 728 pin-levels over the seven cells): the glitch grows to
+0.71-0.76 V at 2 mm; 17 pin-levels fail by table, all at 2 mm and none shorter, and 16 of them flip
+in SPICE at 2 mm and not at 1.4 mm (dlhq_1 GATE held low, dllrq_1 GATE_N and RESET_B, CLK of the
+four flops at both levels, their RESET_B and SET_B); lgcp_1 CLK held low fails by table and does not
+flip (a false alarm); no D pin flips. `gcd`: 78 victim nets, 175 pin-levels, the largest glitch
+47 mV (a D net, 1.35 fF), all pass by table, 20 SPICE verdicts without a flip. The equal-area
+triangle against the real waveform on 7 pins: the real glitch flips at 0.995-1.012 times the
+triangle's height (within 0.5 % optimistic on RESET_B, 1.2 % pessimistic on GATE and CLK).
+sg13g2_dfrbpq_1 characterised (`wunoise study --cells sg13g2_dfrbpq_1`): playback worst 1.49 %,
+CLK->Q against the kit's median 2.1-3.2 %, worst -8.8 %.

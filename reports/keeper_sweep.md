@@ -323,3 +323,10 @@ Dynamic margin (V ps):
 | CLK | en1_clk1 | net3 | 7.18 | 7.18 | 7.18 | 7.18 | 7.18 | 7.18 |
 | GATE | en0_clk1 | net1 | 4.404 | 4.945 | 5.205 | 5.452 | 6.026 | 7.106 |
 | GATE | en1_clk1 | net1 | 5.487 | 6.174 | 6.477 | 6.778 | 7.547 | 8.921 |
+
+## Notes recorded with the run
+
+`make keeper` on the six cells, cold cache, 8 workers (its cost: [engine and costs](engine.md#costs-of-whole-runs)).
+lgcp_1's CLK->GCLK delay moves by 0.1 ps over the sweep: with GATE held, the latch's storage node
+is static and its keeper is off the clock path. Ring periods at every keeper point: [rings](ro.md)
+(worst error 2.5 %, ring_lgcp; the all-latch rings within 0.33 % at every point).

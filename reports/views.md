@@ -286,3 +286,19 @@ What the keeper does (each view's own sweep where it ran, same cells and points)
 ![sg13g2_dlhq_1 keeper sweep, extracted](figures/views_keeper_sg13g2_dlhq_1.png)
 
 ![sg13g2_dfrbp_2 keeper sweep, extracted](figures/views_keeper_sg13g2_dfrbp_2.png)
+
+## Notes recorded with the run
+
+Recorded beside this report (2026-12-16/17, typ, `taskset -c 2-4`, 3 jobs; costs in
+[engine and costs](engine.md#costs-of-whole-runs)): all seven cells matched uniquely in LVS; the
+extracted delays are 12.0 % slower than plain (median), so the bound of extracted within 10 % of
+the kit's tables (median per cell) holds on five cells (lgcp_1 2.2 % to sdfbbp_1 9.6 %) and not on
+dlhq_1 (12.2 %): [UNMET.md](../UNMET.md). Critical glitch heights rise in the extracted view by
+3.5 % median over 221 points finite in both views (one falls, 2.1 %, dfrbp_2 CLK at 64 ns; the
+worst rise 14.9 %); the three rules' %con moves by -25 to +41 points. Ring periods, OpenSTA
+against ngspice: worst -2.48 % (plain) and -2.89 % (extracted), both ring_lgcp (bound 10 %); the
+extracted rings are 13.5-29.6 % slower than the plain ones. Keeper 0.5x / 1x / 2x in the
+extracted view: dlhq_1 clock-to-Q rise 466.9 / 476.6 / 495.7 ps, true violations 65 / 61 / 56 of
+400 shapes, critical heights -1.2 % / +2.2 % median against 1x; dfrbp_2 555.3 / 562.5 / 575.6 ps,
+187 / 169 / 134 of 1 200, -1.5 % / +2.8 % (the plain view moves alike: dlhq_1 -1.3 % / +2.6 %,
+dfrbp_2 -2.1 % / +4.0 %); every keeper finger at the point's factor, no other device changed.
