@@ -4,8 +4,9 @@
     wunoise keeper-sweep [--cells ...] [--points 0.5:1 1:1 2:1 3:1 1:1.5 1:2] [--shapes 100]
     wunoise ro [--rings tests/cases/ring_*.v] [--lib FILE --netlist FILE]
 
-Keeper strength against noise immunity, the rules and clock-to-Q (the analogue of Table 1 and of
-the keeper figure of "DOMINO Noise Model", Section IV.C; "Domino Circuit Design", Sizing Keepers),
+Keeper strength against noise immunity, the rules and clock-to-Q (the analogues of Table 1 and of
+Figure 7 of "DOMINO Noise Model", Section IV.C, Noise immunity vs. performance; see also "Domino
+Circuit Design", Sizing Keepers),
 and ring-oscillator periods timed by OpenSTA from the Liberty of each keeper point against ngspice.
 Code: `wunoise/kit/variants.py`, `wunoise/flows/keeper.py`, `wunoise/timing/ring.py`,
 `wunoise/flows/ro.py`, `wunoise/tools/tcl/ring_period.tcl`.

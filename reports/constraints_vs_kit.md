@@ -116,7 +116,7 @@ Confirmed. Each pattern bisected alone at 8 points (ps, ours - kit):
 | median \|err\| | 8.2 | 67.0 | 7.5 | 123.0 |
 
 The kit's tables are the D=0/SCD=1 pattern's (within -19..+13 ps on both cells); D=1/SCD=0 needs
-up to 126 / 240 ps more hold, and the worse of the two, which we publish, differs from the kit
+up to 126 / 240 ps more hold, and the worse of the two, which the library holds, differs from the kit
 by a median of 67 / 123 ps at these points (59 / 107 over the whole tables). At the sharpest
 edges (00) D=0/SCD=1 is itself the worse pattern.
 

@@ -1,6 +1,6 @@
 # wunoise across corners
 
-Issue 17 (2026-12-17, ngspice-45): **the six cells at typ, slow and fast** with issue 17's tables (beyond-rail
+2026-12-17, ngspice-45: **the six cells at typ, slow and fast** with the complete noise tables (beyond-rail
 tables, the width axis to the DC asymptote, the fourth rule `table_nm`), all in one `out/` of a clean clone of
 2b59976 (typ: `make study`; slow and fast from main's code with the slow corner's later glitch instant and the
 per-deck wall limit by steps, which change no typ or fast deck), then `wunoise corners typ slow fast --out <that out>`.

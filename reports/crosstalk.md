@@ -240,11 +240,12 @@ Every victim pin, sorted by margin (the 30 lowest):
 | clknet_3_3__leaf_clk | dpath.a_reg.out[10]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 1 | dpath.a_lt_b$in1[9]:0.95 net142:0.91 _231_:0.65 dpath.a_lt_b$in0[11]:0.56 | 4.56 | 0.0087 | 0.3002 | 1.0852 | 1.0765 | 99.2 | pass |  |
 | clknet_3_3__leaf_clk | dpath.a_reg.out[7]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 1 | dpath.a_lt_b$in1[9]:0.95 net142:0.91 _231_:0.65 dpath.a_lt_b$in0[11]:0.56 | 4.56 | 0.0092 | 0.2995 | 1.0863 | 1.0771 | 99.2 | pass |  |
 
-## With issue 17 item 2's width axes (2026-12-17)
+## With the full width axes (2026-12-17)
 
 `wunoise crosstalk lines parametric --lib out/liberty/<the six cells>.lib out/xt/liberty/sg13g2_dfrbpq_1.lib --cells <the six> sg13g2_dfrbpq_1 --jobs 3 --report out/crosstalk_report.md`,
 on the libraries of the typ study with the full axes (every table to at least 64x the log grid's widest,
-a table with finite heights to where they are within 1 mV of its static thresholds, README) and of
+a table with finite heights to where they are within 1 mV of its static thresholds,
+[glitch truth](../docs/glitch-truth.md#each-tables-width-axis)) and of
 `wunoise study --cells sg13g2_dfrbpq_1 --out out/xt` on the same code; 3 workers on 3 of the 8 shared cores:
 
 | case | victim nets | pin-levels | judged by table | beyond table | no table | table fails | SPICE verdicts | SPICE flips | misses | OpenSTA on the SPEF | wall s (workers) |

@@ -57,7 +57,7 @@ t = 0 (64x64 typ: SEL_P at 1.105 V, moving 32 ps later; SAE falling from VDD 82 
 static levels against the deck's lead, 64x64 typ, `LEAD_S` 0.052 / 0.2 / 0.4 / 0.8 / 1.6 ns:
 (a) wordline 0.878 / 0.975 / 0.979 / 0.912 / 0.979 V, (b) write enable 0.616 / 0.616 / 0.621 /
 0.624 V (1.6 ns not run), (d) select 0.720 / 0.737 / 0.741 / 0.712 / 0.739 V, (e) SAE 0.567 V /
-none / none / none / 0.582 V. The glitch curves were not measured against the lead.
+none / none / none / 0.582 V. The glitch curves were not measured against `LEAD_S`.
 
 ### Findings
 

@@ -14,7 +14,7 @@ tables; the kit's tables are read for the arc set, the grid axes and this compar
   20-80 % time / derate (derate = 1).
 - Load: index_2 in `capacitive_load_unit` (pF) on the measured output only. The grid is each
   cell's own: sg13g2_dfrbp_2's shipped tables override the template's index_2 with
-  0.001 ... 0.6 pF (twice the template), and we characterise on that.
+  0.001 ... 0.6 pF (twice the template), and wunoise characterises on that.
 - Input capacitance: charge from the pin's ideal source over one full ramp (slew index_1[3] =
   0.3294 ns), rise and fall, / VDD; `capacitance` is their mean.
 - Constraints: bisection to 1 ps of the separation between the constrained and related
@@ -56,7 +56,7 @@ Six cells, 10 120 ngspice runs, 27.6 min at 3 jobs on a shared 8-core machine.
 | sdfbbp_1 | SET_B->Q_N clear |  | 2.3 / -8.4 |  | 1.7 / -11.0 |
 | lgcp_1 | CLK->GCLK combinational | 1.4 / +6.2 | 1.0 / +4.3 | 0.6 / -7.3 | 1.1 / -10.8 |
 
-Per arc type, median |error| over all cells (%); the issue's bound is 25 %, its ambition 10 %:
+Per arc type, median |error| over all cells (%); the specification's bound is 25 %, its ambition 10 %:
 
 | arc type | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|
@@ -131,14 +131,14 @@ Medians are 1-18 ps for D, SCD, RESET_B and SET_B on every cell; lgcp_1 GATE is 
 difference of criterion measured in reports/constraints_vs_kit.md: the kit's values are reproduced
 (medians 3.5-8.8 ps) by judging the clock gate's latch output int_GATE instead of GCLK where GCLK
 must stay, and a 20 % GCLK push-out; no GCLK stay limit (5-50 % VDD) or load moves its holds.
-The larger ones we measured:
+The larger ones measured:
 - Criterion: at a 20 % instead of our 10 % push-out our values move onto the kit's
   (dlhq_1 setup_falling rise, D 18.6 ps / GATE 2.5 ns: 0.273 ns at 10 %, 0.157 at 20 %, kit
   0.138; dfrbp_2 hold_rising rise, 2.5 ns / 18.6 ps: -0.263 at 10 %, -0.349 at 20 %, kit -0.336).
-  We keep the stated, more conservative 10 %.
+  The library keeps the stated, more conservative 10 %.
 - SCE hold_rising rise_constraint (sdfrbpq_1 median 59 ps, sdfbbp_1 107 ps): the kit's values
   are those of one data pattern. sdfbbp_1 at 2.5 ns / 2.5 ns: D=0/SCD=1 gives -0.385 ns (kit
-  -0.375), D=1/SCD=0 gives -0.135 ns; we publish the worse.
+  -0.375), D=1/SCD=0 gives -0.135 ns; the library holds the worse.
 
 ## Run time of the CI set (sg13g2_dlhq_1 + sg13g2_dfrbp_2, all arcs, empty cache)
 - 2 jobs pinned to 2 cores (`taskset -c 6,7`): 1886 runs, 419 s wall, 805 s CPU.
