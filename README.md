@@ -17,10 +17,10 @@ and the Python package index on first use. `make prereq` checks each, one line e
     make study      # the six cells at typ into out/ (JOBS=N workers, CORNER=, VIEW=)
     make test       # the test suite (.ci/run prints UNMET.md, then runs this)
 
-Both check the prerequisites, then create `.venv/` in the clone (again when `pyproject.toml`
-changes) and install wunoise there in editable mode with numpy, scipy, pandas, matplotlib,
-liberty-parser, pytest and dask; nothing goes into the system Python. `make study` ends with
-status 1 while a gate misses; every figure not met is a row of [UNMET.md](UNMET.md).
+Both check the prerequisites, then create `.venv/` (again when `pyproject.toml` changes) and
+install wunoise there, editable, with numpy, scipy, pandas, matplotlib, liberty-parser, pytest and
+dask; nothing goes into the system Python. `make study` ends with status 1 while a gate misses;
+each figure not met is a row of [UNMET.md](UNMET.md).
 
 ## Quick start: one cell, one corner
 
@@ -36,7 +36,7 @@ A rerun simulates nothing that is in `out/cache/`. What comes out in `out/`:
 | `rules.csv`, `missed.csv` | per rule: shapes flagged, %con = 100(x-y)/y, every true violation missed |
 | `liberty/sg13g2_dlhq_1.lib` | NLDM timing and `noise_immunity_*` tables (V against `input_noise_width`, the base width) |
 | `liberty/left_out.csv` | what a gate left out of the library, with its measured error |
-| `checks.json`, `playback.csv` | each check's verdict; the noise tables against ngspice off their grid |
+| `checks.json`, `playback.csv` | each check's verdict; noise tables against ngspice |
 | `timing_vs_shipped.csv` | every timing point against the kit's table |
 
 Exit status: 0 every check passed, 1 a check failed (`FAILED <check>: <item>` lines), 2 an input
@@ -84,7 +84,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `kit/pdk.py` kit paths, corners
   - `kit/netlist.py` subckts, scaled devices
   - `kit/shipped.py` the shipped Liberty header and cells
-  - `kit/liberty_file.py` a Liberty file read checked (whole, nothing twice)
+  - `kit/liberty_file.py` Liberty read checked
   - `kit/topology.py` storage pairs, keepers, attack paths
   - `kit/stimulus.py` held states, glitch instants
   - `kit/variants.py` keeper points
@@ -151,7 +151,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `sram/pins.py` pin states, decks, verdicts
   - `sram/pin_truth.py` pin curves, setup times
 - `tools/` external tools (Tcl in `tools/tcl/`)
-  - `tools/opensta.py`, `tools/yosys.py`, `tools/magic.py`, `tools/netgen.py` their runs
+  - `tools/opensta.py`, `tools/yosys.py`, `tools/magic.py`, `tools/netgen.py`
   - `tools/prereq.py` the prerequisite check
   - `tools/unmet.py` UNMET.md rows, release guard
 - `flows/` orchestration
@@ -180,4 +180,6 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   [keeper](reports/keeper_sweep.md), [rings](reports/ro.md), [SRAM](reports/sram.md),
   [SRAM pins](reports/sram_pins.md), [SRAM method](reports/sram_method.md),
   [engine and costs](reports/engine.md), [CI sample](reports/ci.md).
+- Liberty samples: [sg13g2_dlhq_1](samples/sg13g2_dlhq_1.lib), an SRAM macro's pins at
+  [typ](samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib).
 - Figures not met: [UNMET.md](UNMET.md). Developers: [DEVELOPERS.md](DEVELOPERS.md).

@@ -64,8 +64,8 @@ cuts ngspice's `wrdata` short without an error, which is why. An entry that is n
 
 A failed run, a failed `.measure`, a wrong written state or an undecided output is an error
 naming the deck, and the deck is kept under `out/work/failed/`. One study (study, timing,
-liberty, playback), one keeper run (keeper-sweep, ro) and one bench at a time write a corner
-folder (`flows/lock.py`): a second is refused naming the first (pid, command, start); a lock of a
+liberty, playback), one keeper run (keeper-sweep, ro), one compare-paths and one bench at a time
+write a corner folder (`flows/lock.py`): a second is refused naming the first (pid, command, start); a lock of a
 dead pid is taken over with a warning. Other kinds and corners share `out/` and its cache.
 
 ## Exit status

@@ -53,7 +53,7 @@ Each check is also a test, and each is shown to fail on a planted fault (`libert
 | check | what | limit and its reason |
 |---|---|---|
 | check-liberty | OpenSTA reads every file | any Warning or Error line fails |
-| yosys+sta | Yosys maps `tests/cases/ring_design.v` (latches only: `latch_design.v`) with the library, OpenSTA times it | the expected cells present, no Warning/Error |
+| yosys+sta | Yosys maps `tests/cases/ring_design.v` (a library without dfrbp_2: `latch_design.v`) with the library, OpenSTA times it | the expected cells present, no Warning/Error |
 | playback | noise tables against direct bisection off each table's axis | 2 % two-sided on each governing point, and the table at most 1 mV (the bisection's resolution) above the direct height |
 | arc playback | every delay and transition table re-simulated off the grid; each constraint table bisected there | 5 % (bilinear interpolation measured within 2.5-3.5 %; a swapped or shifted table moves 10-20 %); constraints 14 ps (measured worst 13.0 ps, plus the 1 ps bisection); the arc's sense from the simulated edges |
 | timed paths | whole paths: OpenSTA's arrival against ngspice | 10 % per endpoint edge (measured worst 0.35 % typ, 0.72 % slow, 1.79 % fast; the kit's own models 8.4-9.1 %) |
