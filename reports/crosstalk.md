@@ -240,11 +240,12 @@ Every victim pin, sorted by margin (the 30 lowest):
 | clknet_3_3__leaf_clk | dpath.a_reg.out[10]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 1 | dpath.a_lt_b$in1[9]:0.95 net142:0.91 _231_:0.65 dpath.a_lt_b$in0[11]:0.56 | 4.56 | 0.0087 | 0.3002 | 1.0852 | 1.0765 | 99.2 | pass |  |
 | clknet_3_3__leaf_clk | dpath.a_reg.out[7]$_DFFE_PP_/CLK | sg13g2_dfrbpq_1 | 1 | dpath.a_lt_b$in1[9]:0.95 net142:0.91 _231_:0.65 dpath.a_lt_b$in0[11]:0.56 | 4.56 | 0.0092 | 0.2995 | 1.0863 | 1.0771 | 99.2 | pass |  |
 
-## With issue 17 item 2's width axes (2026-12-17)
+## With the full width axes (2026-12-17)
 
 `wunoise crosstalk lines parametric --lib out/liberty/<the six cells>.lib out/xt/liberty/sg13g2_dfrbpq_1.lib --cells <the six> sg13g2_dfrbpq_1 --jobs 3 --report out/crosstalk_report.md`,
 on the libraries of the typ study with the full axes (every table to at least 64x the log grid's widest,
-a table with finite heights to where they are within 1 mV of its static thresholds, README) and of
+a table with finite heights to where they are within 1 mV of its static thresholds,
+[glitch truth](../docs/glitch-truth.md#each-tables-width-axis)) and of
 `wunoise study --cells sg13g2_dfrbpq_1 --out out/xt` on the same code; 3 workers on 3 of the 8 shared cores:
 
 | case | victim nets | pin-levels | judged by table | beyond table | no table | table fails | SPICE verdicts | SPICE flips | misses | OpenSTA on the SPEF | wall s (workers) |
@@ -257,3 +258,20 @@ tables immune at every width of their 10-point axis, to 1-1.4 ns) are now judged
 reach 64 ns (89.6 ns for sdfbbp_1) by direct runs, immune there as in their static sweeps: all pass
 (table fails 0 and 17, as before), as the SPICE verdicts above found (no flip in any of the 55); this
 run has no miss. gcd was not rerun (0 beyond table before).
+
+## Summary of the three cases (2026-12-16 20:50 UTC)
+
+Recorded beside the run above (the typ Liberty of the six cells with per-table width axes and
+dfrbpq_1's, 2 workers, load 8): 0 misses on the three cases, OpenSTA read every SPEF clean.
+`lines`: 42 pin-levels, 27 judged by a table (all pass), 6 beyond the table, 9 without one; 26
+SPICE verdicts, no flip; the largest glitch 0.41 V (sdfrbpq_1 RESET_B held high, 0.39 V at 1.86 ns,
+margin 0.40 V). `parametric` (1 728 pin-levels over the seven cells): the glitch grows to
+0.71-0.76 V at 2 mm; 17 pin-levels fail by table, all at 2 mm and none shorter, and 16 of them flip
+in SPICE at 2 mm and not at 1.4 mm (dlhq_1 GATE held low, dllrq_1 GATE_N and RESET_B, CLK of the
+four flops at both levels, their RESET_B and SET_B); lgcp_1 CLK held low fails by table and does not
+flip (a false alarm); no D pin flips. `gcd`: 78 victim nets, 175 pin-levels, the largest glitch
+47 mV (a D net, 1.35 fF), all pass by table, 20 SPICE verdicts without a flip. The equal-area
+triangle against the real waveform on 7 pins: the real glitch flips at 0.995-1.012 times the
+triangle's height (within 0.5 % optimistic on RESET_B, 1.2 % pessimistic on GATE and CLK).
+sg13g2_dfrbpq_1 characterised (`wunoise study --cells sg13g2_dfrbpq_1`): playback worst 1.49 %,
+CLK->Q against the kit's median 2.1-3.2 %, worst -8.8 %.
