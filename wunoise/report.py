@@ -202,7 +202,7 @@ def rules_section(out: Path, figures: dict[str, Path]) -> str:
              "Three rules of the DOMINO noise model paper, and wunoise's own noise tables as a fourth "
              f"(`{TABLE_RULE}`: a shape is flagged when its height exceeds the table at its width, read linearly "
              "in log width as playback reads it), on the same evaluation shapes "
-             "(README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output "
+             "(docs/screening-rules.md). #viol = shapes a rule flags (x), true viol = shapes whose output "
              "switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag (for the tables: "
              "a place where the table is above the truth, i.e. unsafe). Where y = 0 "
              "%con is undefined (empty) and every flag is a false alarm.", "",

@@ -6,7 +6,7 @@ Data-like pins that are not the victim sit at the opposite of the stored value, 
 case a real aggressor would expose (a clock glitch then writes the wrong value). The victim
 data pin sits at the stored value, so its glitch pushes toward the opposite one.
 
-`wunoise states` prints the table; the README shows it.
+`wunoise states` prints the table; docs/glitch-truth.md explains it.
 """
 from __future__ import annotations
 

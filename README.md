@@ -50,6 +50,7 @@ Every argument: [docs/cli.md](docs/cli.md).
 | command | what |
 |---|---|
 | [`wunoise study`](docs/glitch-truth.md) | widths, curves, shapes, rules, timing, Liberty, checks |
+| [`wunoise library`](docs/liberty.md) | the study without shapes and rules |
 | [`wunoise states`](docs/glitch-truth.md#held-states) | the held-state table |
 | [`wunoise timing`](docs/timing.md) | NLDM and constraint tables, the kit-table gate |
 | [`wunoise liberty`](docs/liberty.md) | the Liberty from curves and timing |
@@ -66,7 +67,7 @@ Every argument: [docs/cli.md](docs/cli.md).
 | [`wunoise bench`](docs/engine.md#two-paths-to-one-answer) | held start against the reference path |
 | [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths give the same answers |
 | `make prereq` / `make install` | prerequisites; the venv |
-| `make study` / `make test` | the study; the tests |
+| `make study` / `make library` / `make test` | the study; the library; the tests |
 | `make bench` / `make keeper` | the bench; keeper sweep then rings |
 | [`make crosstalk`](docs/crosstalk.md) | route gcd, study, the three cases |
 | `make xtalk-route` / `make xtalk-gcd` | route the test design; route gcd |
@@ -97,6 +98,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `sim/promise.py` what makes an entry whole
   - `sim/counts.py` `stop after` point limits
   - `sim/workdirs.py` folders of killed runs
+  - `sim/profile.py` runs and time per stage
 - `noise/` glitch truth and rules
   - `noise/held.py` the held run
   - `noise/glitch.py` one glitch deck, its verdict

@@ -9,6 +9,7 @@ Every error is one line, `wunoise: error: ...`, with exit status 2; a check that
 | command | what |
 |---|---|
 | [`study`](#wunoise-study) | glitch truth, rules and Liberty for the cells |
+| [`library`](#wunoise-library) | noise tables, timing and Liberty with every check, for the cells: the study without the evaluation shapes and the screening rules |
 | [`corners`](#wunoise-corners) | arc-set and define_corners checks of the corner libraries, out/corners.md |
 | [`bench`](#wunoise-bench) | engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set |
 | [`compare-paths`](#wunoise-compare-paths) | held-start glitch decks against decks that write the state: thresholds within 1 mV, the same flips |
@@ -18,10 +19,10 @@ Every error is one line, `wunoise: error: ...`, with exit status 2; a check that
 | [`check-liberty`](#wunoise-check-liberty) | OpenSTA reads the files clean; optionally map a design with Yosys |
 | [`playback`](#wunoise-playback) | bisect in ngspice off the table grid and compare with the Liberty |
 | [`keeper-sweep`](#wunoise-keeper-sweep) | keeper strength against immunity, the rules and clock-to-Q |
-| [`ro`](#wunoise-ro) | ring-oscillator periods: OpenSTA on our Liberty against ngspice |
+| [`ro`](#wunoise-ro) | ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice |
 | [`crosstalk`](#wunoise-crosstalk) | coupled glitches of a routed design (SPEF) against the noise tables, with SPICE verdicts |
-| [`sram`](#wunoise-sram) | issue 15: glitch immunity of sg13g2_sram precharged bitlines, truth and rules |
-| [`sram-pins`](#wunoise-sram-pins) | issue 15: noise_immunity on an sg13g2_sram macro's control pins, its Liberty read by OpenSTA |
+| [`sram`](#wunoise-sram) | glitch immunity of sg13g2_sram precharged bitlines, truth and rules |
+| [`sram-pins`](#wunoise-sram-pins) | noise_immunity on an sg13g2_sram macro's control pins, its Liberty read by OpenSTA |
 | [`extract`](#wunoise-extract) | magic extraction and netgen LVS of the cells (the extracted view's netlists) |
 | [`views`](#wunoise-views) | reports/views.md: the extracted view against the plain one and the kit |
 
@@ -37,6 +38,23 @@ glitch truth, rules and Liberty for the cells
 | `--out OUT` | out |  |
 | `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
 | `--shapes SHAPES` | 400 | evaluation shapes per cell/pin/state (at most 20000) |
+| `--no-cache` |  |  |
+| `--quiet` |  | no progress bar |
+| `--executor {threads,dask}` | threads | threads: the local pool (default); dask: an existing dask.distributed cluster |
+| `--scheduler SCHEDULER` |  | the Dask scheduler's address, e.g. tcp://host:8786 |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+
+## wunoise library
+
+noise tables, timing and Liberty with every check, for the cells: the study without the evaluation shapes and the screening rules
+
+| argument | default | what |
+|---|---|---|
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
+| `--pins PINS [PINS ...]` |  | only these victim pins (no Liberty: it needs every pin) |
+| `--corner CORNER` | typ | typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, then out/corners.md) or all_high (the three higher-supply variants) |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
 | `--no-cache` |  |  |
 | `--quiet` |  | no progress bar |
 | `--executor {threads,dask}` | threads | threads: the local pool (default); dask: an existing dask.distributed cluster |
@@ -162,7 +180,7 @@ keeper strength against immunity, the rules and clock-to-Q
 
 ## wunoise ro
 
-ring-oscillator periods: OpenSTA on our Liberty against ngspice
+ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice
 
 | argument | default | what |
 |---|---|---|
@@ -182,7 +200,7 @@ coupled glitches of a routed design (SPEF) against the noise tables, with SPICE 
 | argument | default | what |
 |---|---|---|
 | `cases [cases ...]` |  | lines (tests/cases/xtalk), parametric, gcd (out/xtalk/gcd, make xtalk-gcd), or NAME=VERILOG,SPEF,SDC,TOP |
-| `--lib LIB [LIB ...]` |  | our Liberty files (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
+| `--lib LIB [LIB ...]` |  | wunoise's Liberty files (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 | cells whose netlists the study used |
 | `--sample SAMPLE` | 20 | SPICE verdicts on this many random pins besides those within 20 % of their table |
 | `--fault FAULT` |  | planted fault: NET:AGGRESSOR=FACTOR scales the coupling capacitance between the two nets (NET=FACTOR: all of NET's) |
@@ -195,7 +213,7 @@ coupled glitches of a routed design (SPEF) against the noise tables, with SPICE 
 
 ## wunoise sram
 
-issue 15: glitch immunity of sg13g2_sram precharged bitlines, truth and rules
+glitch immunity of sg13g2_sram precharged bitlines, truth and rules
 
 | argument | default | what |
 |---|---|---|
@@ -214,7 +232,7 @@ issue 15: glitch immunity of sg13g2_sram precharged bitlines, truth and rules
 
 ## wunoise sram-pins
 
-issue 15: noise_immunity on an sg13g2_sram macro's control pins, its Liberty read by OpenSTA
+noise_immunity on an sg13g2_sram macro's control pins, its Liberty read by OpenSTA
 
 | argument | default | what |
 |---|---|---|

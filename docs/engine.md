@@ -90,6 +90,16 @@ deck and runs its full window.
   over its limit (analysis / jobs), written to `out/bench.json` with the load average; it fails
   unless both give the same flips and heights within 1 mV.
 
+## Profile
+
+Every study writes `profile_<stage>.csv` (truth, rules, timing, playback, checks) and a Profile
+section in its report (sim/profile.py): per stage (each label the progress bar shows) the ngspice
+runs, the cache hits, the runs' analysis time, the stage's wall time and `ratio` = wall /
+(analysis / jobs). A ratio of 1.0 means every worker was inside ngspice the whole stage; above
+it, the time went to start-up, Python, or workers idle at the stage's tail. Glitch decks are
+also summed per cell and per decade of the glitch's base width, which shows what the wide widths
+of the tables cost.
+
 ## Dask
 
     wunoise study --executor dask --scheduler tcp://HOST:8786 ...

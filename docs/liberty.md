@@ -9,6 +9,12 @@ verdict goes to `checks.json`. Code: `wunoise/liberty/` (`writer.py`, `noise_lim
 `wunoise/timing/arc_playback.py`, `wunoise/tools/` (OpenSTA, Yosys).
 Figures: [Liberty of the six cells](../reports/liberty.md), [the typ study](../reports/study_typ.md#liberty-and-its-checks).
 
+`wunoise library` (`make library`) runs what the Liberty needs and every check: the noise tables,
+timing, the Liberty, then noise playback, arc playback, timed paths, OpenSTA and Yosys. It skips
+the evaluation shapes and the screening rules, which exist to score the rules, not to make the
+models. It removes an earlier study's shapes and rules files from the folder, naming each,
+because they were not made from this run's curves.
+
 ## What the file holds
 
 The text is written by `liberty/writer.py`; liberty-parser only reads (version 0.0.29 corrupts
