@@ -78,10 +78,10 @@ def test_ci_prints_unmet_and_calls_make_test():
 def test_unmet_malformed_row_names_its_line(tmp_path):
     unmet = unmet_tool()
     path = tmp_path / "UNMET.md"
-    path.write_text("| figure | target | measured | why | issue |\n|---|---|---|---|---|\n| a | b | | d | 1 |\n")
+    path.write_text("| figure | target | measured | why | work |\n|---|---|---|---|---|\n| a | b | | d | 1 |\n")
     with pytest.raises(ValueError, match=r"UNMET.md line 3: a row needs all of"):
         unmet.rows(path)
-    path.write_text("| figure | target | measured | why | issue |\n|---|---|---|---|---|\n")
+    path.write_text("| figure | target | measured | why | work |\n|---|---|---|---|---|\n")
     assert unmet.rows(path) == []
 
 
@@ -110,6 +110,6 @@ def test_a_skip_without_a_row_fails_the_run(tmp_path):
 
 def test_a_skip_named_in_a_row_is_allowed():
     rows = [{"figure": "dask executor", "why": "tests/test_dask.py needs a cluster", "target": "",
-             "measured": "", "issue": "1"}]
+             "measured": "", "work": "1"}]
     skips = [("tests/test_dask.py", "no distributed"), ("tests/test_x.py::test_y", "other")]
     assert unlisted_skips(skips, rows) == ["tests/test_x.py::test_y: other"]

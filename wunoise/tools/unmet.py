@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 UNMET = Path(__file__).resolve().parents[2] / "UNMET.md"
-COLUMNS = ("figure", "target", "measured", "why", "issue")
+COLUMNS = ("figure", "target", "measured", "why", "work")  # work: the part of the project that carries it
 
 
 def rows(path: Path = UNMET) -> list[dict[str, str]]:
@@ -34,13 +34,13 @@ def rows(path: Path = UNMET) -> list[dict[str, str]]:
 def main(argv: list[str]) -> int:
     found = rows()
     if argv == ["rows"]:
-        print("\n".join(f"{r['figure']}: target {r['target']}, measured {r['measured']} (issue {r['issue']})"
+        print("\n".join(f"{r['figure']}: target {r['target']}, measured {r['measured']} ({r['work']})"
                         for r in found))
         return 0
     if argv == ["release"]:
         if found:
             print(f"unmet: no release while {UNMET.name} holds {len(found)} row(s):", file=sys.stderr)
-            print("\n".join(f"  {r['figure']} (issue {r['issue']})" for r in found), file=sys.stderr)
+            print("\n".join(f"  {r['figure']} ({r['work']})" for r in found), file=sys.stderr)
             return 1
         return 0
     print(__doc__, file=sys.stderr)
