@@ -28,6 +28,7 @@ class LibertyHeader:
     operating_conditions: dict[str, object]  # name, process, voltage, temperature
     delay_template: dict[str, object]  # name, variable_1/2, index_1/2 of the shipped NLDM grid
     constraint_template: dict[str, object]
+    dont_use: tuple[str, ...] = ()  # the held-state cells the shipped library marks dont_use
 
     @property
     def vdd(self) -> float:
@@ -61,7 +62,7 @@ HEADER_ATTRIBUTES = (
     "output_threshold_pct_rise", "output_threshold_pct_fall",
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library", "default_max_transition",
+    "slew_derate_from_library", "default_max_transition", "default_max_capacitance",
 )
 
 
@@ -128,7 +129,8 @@ def _cell_summary(cell) -> dict[str, object]:
                          **{a.name: str(_plain(a.value)) for a in g.attributes}}
     cgic = cell.get("clock_gating_integrated_cell")
     return {"pins": pins, "sequential": seq,
-            "clock_gating_integrated_cell": str(_plain(cgic)) if cgic is not None else None}
+            "clock_gating_integrated_cell": str(_plain(cgic)) if cgic is not None else None,
+            "dont_use": str(_plain(cell.get("dont_use"))) == "true"}
 
 
 # what every summary holds, by type
@@ -176,8 +178,8 @@ def _parse_liberty(path: Path, cache_dir: Path | None) -> dict[str, object]:
     data = path.read_bytes()
     digest = hashlib.sha256(data).hexdigest()[:20]
     # the cells summarised are part of the key: a summary made before a cell was added lacks it;
-    # so is the summary's form (2: it records its promise)
-    digest += "_" + hashlib.sha256(("2 " + " ".join(CELLS)).encode()).hexdigest()[:6]
+    # so is the summary's form (3: it records its promise, each cell's dont_use, default_max_capacitance)
+    digest += "_" + hashlib.sha256(("3 " + " ".join(CELLS)).encode()).hexdigest()[:6]
     cached = cache_dir / f"liberty_{path.stem}_{digest}.json" if cache_dir else None
     kept = _cached_summary(cached) if cached else None
     if kept is not None:
@@ -199,7 +201,8 @@ def _parse_liberty(path: Path, cache_dir: Path | None) -> dict[str, object]:
             "attributes": attrs,
             "capacitive_load_unit": [float(cap[0]), str(cap[1])],
             "operating_conditions": {"name": str(oc.args[0]).strip('"'),
-                                     **{k: float(oc[k]) for k in ("process", "voltage", "temperature")}},
+                                     **{k: float(oc[k]) for k in ("process", "voltage", "temperature")},
+                                     **({"tree_type": str(_plain(oc["tree_type"]))} if oc.get("tree_type") else {})},
             "delay_template": delay,
             "constraint_template": constraint,
             "cells": {n: _cell_summary(lib.get_group("cell", n)) for n in CELLS
@@ -230,6 +233,7 @@ def read_header(kit: Kit, corner: Corner, cache_dir: Path | None = None) -> Libe
         operating_conditions=d["operating_conditions"],  # type: ignore[arg-type]
         delay_template=d["delay_template"],  # type: ignore[arg-type]
         constraint_template=d["constraint_template"],  # type: ignore[arg-type]
+        dont_use=tuple(sorted(c for c, s in d["cells"].items() if s.get("dont_use"))),  # type: ignore[union-attr]
     )
 
 

@@ -23,6 +23,11 @@ from .writer import (NOISE_TEMPLATE, LibertyError, LibraryContext, NoiseTable, W
                      write_conditions)
 
 
+# A pin's or bus's design rules, read from the shipped group and written as they are: they bound
+# the macro's use whatever our numbers are (our arcs are single points, with no range of their own).
+LIMITS = ("max_transition", "min_capacitance", "max_capacitance")
+
+
 @dataclass(frozen=True)
 class MacroPin:
     name: str
@@ -30,6 +35,7 @@ class MacroPin:
     direction: str
     bus_type: str
     clock: bool
+    limits: tuple[tuple[str, str], ...] = ()  # the shipped pin's design rules (LIMITS), as written there
 
 
 @dataclass(frozen=True)
@@ -59,7 +65,8 @@ def read_macro_liberty(path: Path) -> MacroLiberty:
         oc = lib.get_groups("operating_conditions")[0]
         header = LibertyHeader(str(unquote(lib.args[0])), attrs, (float(cap[0]), str(cap[1])),
                                {"name": unquote(oc.args[0]), **{k: float(unquote(oc[k])) for k in
-                                                                ("process", "voltage", "temperature")}}, {}, {})
+                                                                ("process", "voltage", "temperature")},
+                                **({"tree_type": unquote(oc["tree_type"])} if oc.get("tree_type") else {})}, {}, {})
     except (KeyError, IndexError, TypeError, ValueError) as exc:
         raise LibertyError(f"{path}: the header lacks an item wunoise needs: {exc!r}") from None
     types = tuple((unquote(t.args[0]), tuple((a.name, unquote(a.value)) for a in t.attributes))
@@ -69,13 +76,15 @@ def read_macro_liberty(path: Path) -> MacroLiberty:
         if g.group_name not in ("pin", "bus"):
             continue
         pins.append(MacroPin(unquote(g.args[0]), g.group_name == "bus", unquote(g.get("direction")),
-                             unquote(g.get("bus_type")), unquote(g.get("clock")) == "true"))
+                             unquote(g.get("bus_type")), unquote(g.get("clock")) == "true",
+                             tuple((k, unquote(g.get(k))) for k in LIMITS if g.get(k) is not None)))
     return MacroLiberty(unquote(cell.args[0]), header, types, tuple(pins))
 
 
 @dataclass(frozen=True)
 class MacroArcs:
-    """Our scalar numbers for the host arcs, in seconds."""
+    """Our scalar numbers for the host arcs, in seconds; the transitions as measured between the
+    header's slew thresholds (written divided by its slew_derate_from_library)."""
     clk_to_dout_rise_s: float
     clk_to_dout_fall_s: float
     dout_rise_transition_s: float
@@ -128,6 +137,8 @@ def macro_text(ml: MacroLiberty, name: str, arcs: MacroArcs, noise: Sequence[Noi
         w.attr("direction", p.direction)
         if p.clock:
             w.attr("clock", "true")
+        for k, v in p.limits:
+            w.attr(k, lib_number(float(v)))
         if p.name in arcs.setup_s:
             _setup_arc(w, ctx, p.name, arcs.setup_s[p.name], by_pin.get(p.name, []), notes.get(p.name, ""))
         if p.name == "A_DOUT":
@@ -139,8 +150,10 @@ def macro_text(ml: MacroLiberty, name: str, arcs: MacroArcs, noise: Sequence[Noi
 
 
 def _dout_arc(w: Writer, ctx: LibraryContext, arcs: MacroArcs, noise: list[NoiseTable], note: str) -> None:
-    w.comment("clock to A_DOUT: the read chain's A_DOUT[0] (50 % to 50 %, transitions between the header's "
-              "slew thresholds) with its 5 fF load, a read of 1 and a read of 0; one point, no slew axis")
+    derate = float(ctx.header.attributes.get("slew_derate_from_library", 1.0))  # type: ignore[arg-type]
+    w.comment(f"clock to A_DOUT: the read chain's A_DOUT[0] (50 % to 50 %; transitions: the time between the "
+              f"header's slew thresholds divided by its slew_derate_from_library {derate:g}) with its 5 fF load, "
+              f"a read of 1 and a read of 0; one point, no slew axis")
     w.open("timing")
     w.attr("related_pin", '"A_CLK"')
     w.attr("timing_type", "rising_edge")
@@ -148,8 +161,8 @@ def _dout_arc(w: Writer, ctx: LibraryContext, arcs: MacroArcs, noise: list[Noise
     t = ctx.to_time
     _scalar(w, "cell_rise", t(arcs.clk_to_dout_rise_s * 1e9))
     _scalar(w, "cell_fall", t(arcs.clk_to_dout_fall_s * 1e9))
-    _scalar(w, "rise_transition", t(arcs.dout_rise_transition_s * 1e9))
-    _scalar(w, "fall_transition", t(arcs.dout_fall_transition_s * 1e9))
+    _scalar(w, "rise_transition", t(arcs.dout_rise_transition_s * 1e9 / derate))
+    _scalar(w, "fall_transition", t(arcs.dout_fall_transition_s * 1e9 / derate))
     if note:
         w.comment(note)
     for n in sorted(noise, key=lambda n: n.kind):

@@ -348,6 +348,8 @@ def write_conditions(w: Writer, h: LibertyHeader) -> None:
     w.open("operating_conditions", str(oc["name"]))
     for key in ("process", "temperature", "voltage"):
         w.attr(key, f"{float(oc[key]):g}")  # type: ignore[arg-type]
+    if oc.get("tree_type"):
+        w.attr("tree_type", f'"{oc["tree_type"]}"')
     w.close()
     w.attr("default_operating_conditions", oc["name"])
 
@@ -438,6 +440,8 @@ def _cell(w: Writer, ctx: LibraryContext, cell: str, timing: Mapping, noise: Seq
         hosted.setdefault(id(find_host_arc(cell, timing, t.pin)), []).append(t)
     pins_timing = timing["pins"]
     w.open("cell", cell)
+    if cell in ctx.header.dont_use:
+        w.attr("dont_use", "true")  # as the shipped library marks it: a flow reading ours keeps the kit's rule
     for key, value in lg.cell_attrs:
         w.attr(key, value)
     w.open(lg.group, *(f'"{a}"' for a in lg.group_args))
@@ -454,11 +458,25 @@ def _cell(w: Writer, ctx: LibraryContext, cell: str, timing: Mapping, noise: Seq
                 raise LibertyError(f"{cell}: timing data has no capacitance for input {p.name}")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 w.attr(key, lib_number(float(pins_timing[p.name][key])))
+        for key, value in pin_limits(timing, p.direction):
+            w.attr(key, lib_number(value))
         for arc in timing["arcs"]:
             if arc["pin"] == p.name:
                 _arc(w, ctx, timing, arc, sorted(hosted.get(id(arc), []), key=lambda t: t.kind))
         w.close()
     w.close()
+
+
+def pin_limits(timing: Mapping, direction: str) -> list[tuple[str, float]]:
+    """Where the cell's tables end, as the pin's limits: an input's max_transition (the least
+    last slew of the delay and constraint axes its slew is read on), an output's min and
+    max_capacitance (the load axis). Beyond them OpenSTA would extrapolate our tables."""
+    if direction == "input":
+        return [("max_transition", min(float(timing[k][-1]) for k in
+                                       ("index_1", "constraint_index_1", "constraint_index_2")))]
+    if direction == "output":
+        return [("min_capacitance", float(timing["index_2"][0])), ("max_capacitance", float(timing["index_2"][-1]))]
+    return []
 
 
 def library_text(ctx: LibraryContext, cells: Sequence[str], timing: Mapping[str, Mapping],
