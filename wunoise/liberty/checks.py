@@ -56,6 +56,9 @@ def check_mapping(design: Path, top: str, clock: str, our_lib: Path, kit_lib: Pa
                   expect_cells: Iterable[str]) -> CheckResult:
     """Yosys maps the design; OpenSTA links it with our library and the kit's library less our
     cells (library_without), and report_checks runs clean."""
+    for what, path in (("design", design), ("Liberty", our_lib), ("Liberty", kit_lib)):
+        if not Path(path).is_file():
+            raise FileNotFoundError(f"no such {what} file: {path}")
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = workdir / f"{top}.mapped.v"
     ours = [str(unquote(c.args[0])) for c in parse_library(our_lib).get_groups("cell")]
