@@ -165,6 +165,18 @@ def test_a_constraint_exactly_at_the_limit_passes():
     assert failures(pd.DataFrame([row])).empty
 
 
+@pytest.mark.parametrize("gap_v, fails", [(0.24 - 1e-3, False), (0.24, False), (0.24 + 1e-3, True)],
+                         ids=["just inside", "at the limit", "just past"])
+def test_sense_gap_each_side_of_sense_tol_frac(gap_v, fails):
+    """The output's move against the one timing_sense promises: at most SENSE_TOL_FRAC x VDD
+    (0.24 V at 1.2 V) away, inclusive; one-sided (a gap is a distance)."""
+    assert arc_playback.SENSE_TOL_FRAC * 1.2 == pytest.approx(0.24)
+    df = _frame(GOOD_DELAYS, GOOD_CONSTRAINTS)
+    hit = (df.table == "timing_sense") & (df.arc == "B->Q clear")
+    df.loc[hit, "sense_gap_v"] = gap_v
+    assert list(failures(df).arc) == (["B->Q clear"] if fails else [])
+
+
 @pytest.mark.parametrize("kind", ["delay", "constraint", "sense"])
 def test_one_arc_failing_among_many_fails_and_is_named(kind):
     delays = dict(GOOD_DELAYS) | {f"X{k}->Q rising_edge": 0.5 * k for k in range(5)}
