@@ -24,6 +24,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
     process : 1;
     temperature : -55;
     voltage : 1.32;
+    tree_type : "balanced_tree";
   }
   default_operating_conditions : fast_1p32V_m55C;
   /* Noise immunity: height of a triangular glitch (voltage_unit) on the pin that makes A_DOUT[0] differ from the glitch-free run or a stored bit flip, against its BASE width (time_unit); one load point, the 5 fF on A_DOUT[0] of the runs. */
@@ -50,13 +51,16 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
   cell (RM_IHPSG13_1P_64x64_c2_bm_bist) {
     pin (A_DLY) {
       direction : input;
+      max_transition : 1;
     }
     bus (A_ADDR) {
       bus_type : A_5_0;
       direction : input;
+      max_transition : 0.38;
     }
     pin (A_WEN) {
       direction : input;
+      max_transition : 0.38;
       /* setup of A_WEN to A_CLK rising: the control deck's, the least time before the edge (50 % to 50 %, 50 ps ramps) at which the control still issues the new value's access; one point. It hosts the noise tables: a capture criterion of the control block, not a sign-off setup time */
       timing () {
         related_pin : "A_CLK";
@@ -104,6 +108,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
     }
     pin (A_REN) {
       direction : input;
+      max_transition : 0.38;
       /* setup of A_REN to A_CLK rising: the control deck's, the least time before the edge (50 % to 50 %, 50 ps ramps) at which the control still issues the new value's access; one point. It hosts the noise tables: a capture criterion of the control block, not a sign-off setup time */
       timing () {
         related_pin : "A_CLK";
@@ -151,6 +156,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
     }
     pin (A_MEN) {
       direction : input;
+      max_transition : 0.38;
       /* setup of A_MEN to A_CLK rising: the control deck's, the least time before the edge (50 % to 50 %, 50 ps ramps) at which the control still issues the new value's access; one point. It hosts the noise tables: a capture criterion of the control block, not a sign-off setup time */
       timing () {
         related_pin : "A_CLK";
@@ -199,47 +205,59 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
     bus (A_BM) {
       bus_type : D_63_0;
       direction : input;
+      max_transition : 0.38;
     }
     pin (A_CLK) {
       direction : input;
       clock : true;
+      max_transition : 0.38;
     }
     bus (A_DIN) {
       bus_type : D_63_0;
       direction : input;
+      max_transition : 0.38;
     }
     pin (A_BIST_EN) {
       direction : input;
+      max_transition : 1;
     }
     bus (A_BIST_ADDR) {
       bus_type : A_5_0;
       direction : input;
+      max_transition : 0.38;
     }
     pin (A_BIST_WEN) {
       direction : input;
+      max_transition : 0.38;
     }
     pin (A_BIST_REN) {
       direction : input;
+      max_transition : 0.38;
     }
     pin (A_BIST_MEN) {
       direction : input;
+      max_transition : 0.38;
     }
     bus (A_BIST_BM) {
       bus_type : D_63_0;
       direction : input;
+      max_transition : 0.38;
     }
     pin (A_BIST_CLK) {
       direction : input;
       clock : true;
+      max_transition : 0.38;
     }
     bus (A_BIST_DIN) {
       bus_type : D_63_0;
       direction : input;
+      max_transition : 0.38;
     }
     bus (A_DOUT) {
       bus_type : D_63_0;
       direction : output;
-      /* clock to A_DOUT: the read chain's A_DOUT[0] (50 % to 50 %, transitions between the header's slew thresholds) with its 5 fF load, a read of 1 and a read of 0; one point, no slew axis */
+      max_capacitance : 0.064;
+      /* clock to A_DOUT: the read chain's A_DOUT[0] (50 % to 50 %; transitions: the time between the header's slew thresholds divided by its slew_derate_from_library 0.5) with its 5 fF load, a read of 1 and a read of 0; one point, no slew axis */
       timing () {
         related_pin : "A_CLK";
         timing_type : rising_edge;
@@ -251,10 +269,10 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
           values ("1.61847");
         }
         rise_transition (scalar) {
-          values ("0.0127226");
+          values ("0.0254452");
         }
         fall_transition (scalar) {
-          values ("0.0104815");
+          values ("0.020963");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0.5); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle_read a=0); read: at 0.88 ns the chain's truth is immune within the rail at this height (wordline rises +1): its heights bound the access change, not a violation of these held data */
         /* noise_immunity_high of A_CLK: lowest height over the held states, per width: immune immune immune immune read a=0.5 read a=0.5 */

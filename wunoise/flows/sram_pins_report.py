@@ -97,7 +97,8 @@ def write_pins_report(run_dir: Path, path: Path) -> Path:
               "A_CLK -> A_DOUT rising_edge (the chain's glitch-free reads of 1 and 0: "
               + ", ".join(f"data {k}: {'rise' if v['rising'] else 'fall'} {v['delay_s'] * 1e9:.3f} ns, "
                           f"transition {v['transition_s'] * 1e12:.1f} ps" for k, v in facts["reads"].items())
-              + ") and setup_rising for the enables (the control deck's setup times, ns):", "",
+              + "; transitions as measured between the header's slew thresholds, written divided by its "
+              "slew_derate_from_library) and setup_rising for the enables (the control deck's setup times, ns):", "",
               md_table(setup.assign(setup_ns=setup.setup_ns.round(4))), "",
               f"OpenSTA: `{facts['opensta'].splitlines()[0]}`", "",
               "## Cost", "",

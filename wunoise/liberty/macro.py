@@ -24,7 +24,7 @@ from .writer import (NOISE_TEMPLATE, LibertyError, LibraryContext, NoiseTable, W
 
 
 # A pin's or bus's design rules, read from the shipped group and written as they are: they bound
-# the macro's use whatever our numbers are (our arcs are single points, with no range of their own).
+# the macro's use whatever wunoise's numbers are (its arcs are single points, with no range of their own).
 LIMITS = ("max_transition", "min_capacitance", "max_capacitance")
 
 

@@ -474,7 +474,7 @@ def _cell(w: Writer, ctx: LibraryContext, cell: str, timing: Mapping, noise: Seq
 def pin_limits(timing: Mapping, direction: str) -> list[tuple[str, float]]:
     """Where the cell's tables end, as the pin's limits: an input's max_transition (the least
     last slew of the delay and constraint axes its slew is read on), an output's min and
-    max_capacitance (the load axis). Beyond them OpenSTA would extrapolate our tables."""
+    max_capacitance (the load axis). Beyond them OpenSTA would extrapolate the tables."""
     if direction == "input":
         return [("max_transition", min(float(timing[k][-1]) for k in
                                        ("index_1", "constraint_index_1", "constraint_index_2")))]

@@ -86,7 +86,7 @@ The chain (the read chain's netlist, the selected column's cells whole) run at t
 
 ## Liberty
 
-`RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib`: the shipped header's units and the pins' directions, our noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: A_CLK -> A_DOUT rising_edge (the chain's glitch-free reads of 1 and 0: data 1: rise 2.493 ns, transition 17.7 ps, data 0: fall 2.430 ns, transition 13.9 ps) and setup_rising for the enables (the control deck's setup times, ns):
+`RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib`: the shipped header's units and the pins' directions, our noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: A_CLK -> A_DOUT rising_edge (the chain's glitch-free reads of 1 and 0: data 1: rise 2.493 ns, transition 17.7 ps, data 0: fall 2.430 ns, transition 13.9 ps; transitions as measured between the header's slew thresholds, written divided by its slew_derate_from_library) and setup_rising for the enables (the control deck's setup times, ns):
 
 | pin | change | setup_ns |
 |---|---|---|

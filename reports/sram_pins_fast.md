@@ -80,7 +80,7 @@ The chain (the read chain's netlist, the selected column's cells whole) run at t
 
 ## Liberty
 
-`RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_fast.lib`: the shipped header's units and the pins' directions, our noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: A_CLK -> A_DOUT rising_edge (the chain's glitch-free reads of 1 and 0: data 1: rise 1.662 ns, transition 12.7 ps, data 0: fall 1.618 ns, transition 10.5 ps) and setup_rising for the enables (the control deck's setup times, ns):
+`RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_fast.lib`: the shipped header's units and the pins' directions, our noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: A_CLK -> A_DOUT rising_edge (the chain's glitch-free reads of 1 and 0: data 1: rise 1.662 ns, transition 12.7 ps, data 0: fall 1.618 ns, transition 10.5 ps; transitions as measured between the header's slew thresholds, written divided by its slew_derate_from_library) and setup_rising for the enables (the control deck's setup times, ns):
 
 | pin | change | setup_ns |
 |---|---|---|

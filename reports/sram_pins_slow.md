@@ -104,7 +104,7 @@ The chain (the read chain's netlist, the selected column's cells whole) run at t
 
 ## Liberty
 
-`RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_slow.lib`: the shipped header's units and the pins' directions, our noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: A_CLK -> A_DOUT rising_edge (the chain's glitch-free reads of 1 and 0: data 1: rise 3.968 ns, transition 26.8 ps, data 0: fall 3.866 ns, transition 21.3 ps) and setup_rising for the enables (the control deck's setup times, ns):
+`RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_slow.lib`: the shipped header's units and the pins' directions, our noise_immunity tables (lowest over a pin's held states per width), hosted by our own scalar arcs: A_CLK -> A_DOUT rising_edge (the chain's glitch-free reads of 1 and 0: data 1: rise 3.968 ns, transition 26.8 ps, data 0: fall 3.866 ns, transition 21.3 ps; transitions as measured between the header's slew thresholds, written divided by its slew_derate_from_library) and setup_rising for the enables (the control deck's setup times, ns):
 
 | pin | change | setup_ns |
 |---|---|---|
