@@ -8,18 +8,18 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 
 | figure | target | measured | why | work |
 |---|---|---|---|---|
-| full cold `make study` (six cells, 400 shapes per pin-state, issue 17's axes to the DC asymptote, timing, Liberty, checks) | <= 20 min on 8 cores | 65.7 min on the 8-core VM, 2026-12-17 03:33-04:39 UTC, a clean clone of 2b59976 (`/usr/bin/time make study`, its venv set-up included, cold cache), the machine not quiet (load 15-19: the SRAM pass on 2 pinned cores, the slow and fast studies beside it, two helper sessions); all four checks ok, reports/study_typ.md reproduced byte for byte. Stages: the truth 31.6 min (noise tables on the axes to the DC asymptote 18.3, evaluation shapes 13.3; 40 112 runs, 11 050 s of ngspice analysis), timing 17.9 min (10 126 runs, 6 905 s), noise playback 14.6 min (2 474 bisections on the longer axes). Before issue 17's axes, quiet: 25.6 min (truth 31 574 runs, 4 170 s) | issue 17's axes to the DC asymptote more than doubled the truth's analysis (11 050 s: 23 min on 8 fully used cores for the truth alone) and lengthened the playback; the timing stage's 8 620 constraint bisection runs still run their full windows (issue 14 item 4); not measured on a quiet machine this session | 14 (target from 6) |
-| SRAM bitline pass (issue 15): Liberty noise_immunity on the macro's own pins | glitches on the macro's control pins (A_CLK, A_MEN, A_REN, A_WEN) written as noise_immunity groups, the truth an A_DOUT switch or a stored bit flip, read clean by OpenSTA, both macros at typ, slow and fast | met for RM_IHPSG13_1P_64x64 at typ (2026-12-17, ngspice-45, one pinned core, `wunoise sram-pins`, reports/sram_pins.md, README "SRAM macro pins"): 9 held states, 8 widths (20 ps-4 ns), worst alignment, bisected to 1 mV on the control deck (the control block and its delay loop whole, 334 devices: 829 decks, 3 358 s of analysis, 51 min), checked in the read chain on 5 points (25 decks, 1 665 s, ~35 min): A_CLK held low 0.0 mV at 0.88 and 4 ns (A_DOUT switches: a spurious read), A_WEN held low in a read 0.0 mV (the cell flips; its data and mask registers loaded as a previous write left them), A_MEN held high -0.9 mV at 0.88 ns (a missed read); the Liberty (our scalar clock-to-A_DOUT and setup arcs hosting the tables) reads clean in OpenSTA; and at slow (2026-12-17 06:01-07:02 UTC, two pinned cores, reports/sram_pins_slow.md): every pin immune up to 0.41 ns, 0.893-0.965 V at 0.88 ns, 0.674-0.706 V at 4 ns (768 control decks, 4 071 s; 15 chain decks, 1 475 s), the chain 0.0 mV on the four checks where its truth follows the access, OpenSTA clean (the deck's instants per corner: slow's `uic` pulse ends at 2.669 ns, typ's 1.696 ns); and at fast (2026-12-17, main, 3 jobs, reports/sram_pins_fast.md, 49 min): every pin immune up to 0.19 ns (A_WEN held low in a read 1.318 V there), 0.849-0.887 V at 0.88 ns, 0.730-0.767 V at 4 ns, the chain 0.0 mV on the four checks where its truth follows the access, OpenSTA clean | the 1024x32 macro not run (its chain is ~7 min a run: the five chain checks alone ~25 decks, ~3 h on one core); one state's table is the control deck's access change, not the truth of its held data: A_CLK held high in a read (a second access re-reads the same word: no A_DOUT change up to the rail at 0.88 ns; an address change after hold would make it a wrong read, not simulated: every read-column cell stores one value); A_DLY, address, data and mask pins not studied | 15 |
-| SRAM bitline pass (issue 15): 2P macros, the large one | the bitline pass on a large-rows dual-port macro (RM_IHPSG13_2P_1024x32_c2_bm_bist, 256 rows per bitline), as on the small one | facts only (2026-12-17, `wunoise sram --facts-only`): 256 rows, 4:1 mux, 128 bitline pairs per port, C_BL 141.6 fF (port A) and 148.3 fF (port B), no keeper; its chain and truth not run. The small 2P macro (RM_IHPSG13_2P_64x32_c2, 16 rows) is run with every source including (f) the other port's wordline: typ, slow and fast with 200 shapes per source (reports/sram.md) | machine time: the small macro took 63 min at typ on the one core the session had (1 573 runs), slow 65.8 min, fast (100 shapes) 38.9 min; the 1P large macro's chain alone took 7.9 min and its five sources ~32 min on two cores, the 2P chain carries port B's half as well | 15 |
-| SRAM bitline pass (issue 15): source (e) with the sense flip-flop's previous decision opposite | the truth of SAE glitches when the sense amplifier's previous read returned the other value (its worst case) | not modelled: the column deck's operating point leaves the sense flip-flop (RSC_IHPSG13_DFPQD_MSAFFX2, whose output holds its last decision through its reset) at the value being read (data out 1.2 V at t = 0 on the 1P 64x64 and 2P 64x32 typ decks, 2026-12-17), so a glitch that only stops SAE's reset returns the right value; 2P 64x32 typ: (e) immune within the rail at every width and statically | the fix (the flip-flop's latch set to the opposite value by .ic and checked before the glitch) changes every 1P column deck's key, so every 1P run would repeat (~3 h on two cores); not made in the 2P session | 15 |
-| `sg13g2_lgcp_1` left out of the plain typ, slow and fast libraries (kit-table gate) | every table's median error within 25 % of the kit's table at its corner (constraints: or 25 % of the cell's smallest kit clock-to-output delay, 15.3 / 22.6 / 10.7 ps at typ / slow / fast) | CLK->GATE hold_rising rise_constraint median 45.5 / 61.8 / 30.6 ps (1.21 / 1.15 / 1.14 of its bound), fall_constraint 27.2 / 42.1 / 21.4 ps (1.53 / 1.26 / 1.63); both hold tables missing leave GATE's hold_rising group without a table, so the cell goes (`make study` (typ, six cells, 5 jobs) on main at 4d9f824, 2026-12-17 14:05-14:23 UTC; `wunoise timing --corner slow` and `--corner fast` (six cells, 3 jobs) at 30db403, 2026-12-17 12:58-14:07 UTC) | a difference of criterion, measured (reports/constraints_vs_kit.md): our must-stay runs judge GCLK, which either stays or pulses fully, so the bisected hold sits on the enable latch's metastable point, 16-74 ps less conservative than the kit's; judging the latch output int_GATE within 10 % VDD reproduces the kit's tables (medians 3.5-8.8 ps): that criterion is not in the product yet | 25 |
-| `sg13g2_sdfrbpq_1`: its CLK->SCE setup_rising fall_constraint left out of the plain typ, slow and fast libraries (kit-table gate); at typ the whole cell left out by arc playback | kit-table gate as above (floor 43.1 / 68.0 / 29.5 ps); arc playback: every constraint table within 14 ps of a direct bisection at off-grid points | SCE setup fall median 61.7 / 96.4 / 55.6 ps (1.21 / 1.21 / 1.67 of its bound); arc playback at typ: CLK->RESET_B recovery_rising rise_constraint +67.0 ps at (RESET_B 1.636 ns, CLK 0.367 ns) and +33.0 ps at (2.134, 1.636), CLK->SCE hold_rising rise_constraint +16.0 ps at (0.168, 0.367) (`make study` (typ, six cells, 5 jobs) on main at 4d9f824, 2026-12-17 14:05-14:23 UTC; `wunoise timing --corner slow` and `--corner fast` (six cells, 3 jobs) at 30db403, 2026-12-17 12:58-14:07 UTC) | SCE setup fall: not measured why (the SCE hold tables differ from the kit's because the kit's are one data pattern's, measured in reports/constraints_vs_kit.md; this table was not examined). Recovery: the table grows steeply with RESET_B's slew (0.595 ns at 1.263 ns, 1.289 ns at 2.507 ns, CLK 18.6 ps) and bilinear interpolation on the kit's 4-point slew axis overshoots a direct bisection by up to 67 ps (the safe side for a recovery time, but beyond the limit); a finer constrained-slew axis is not made yet | 25 |
-| `sg13g2_sdfbbp_1`: its CLK->SCE hold_rising rise_constraint left out of the plain typ, slow and fast libraries (kit-table gate); at typ the whole cell left out by arc playback | as above (floor 51.2 / 80.1 / 35.0 ps; arc playback 5 % for delays and transitions, 14 ps for constraints) | SCE hold rise median 106.9 / 144.6 / 91.1 ps (1.48 / 1.35 / 1.72 of its bound); arc playback at typ: SET_B->Q_N clear fall_transition -6.67 % at (slew 1.45 ns, load 0.0165 pF: the first load interval), CLK->SET_B recovery_rising rise_constraint +31.0 ps and +18.0 ps (`make study` (typ, six cells, 5 jobs) on main at 4d9f824, 2026-12-17 14:05-14:23 UTC; `wunoise timing --corner slow` and `--corner fast` (six cells, 3 jobs) at 30db403, 2026-12-17 12:58-14:07 UTC) | SCE hold: the kit's table is the D=0/SCD=1 pattern's (within -14..+11 ps), ours the worse of the two patterns (D=1/SCD=0 needs up to 240 ps more; reports/constraints_vs_kit.md). Playback: the kit's grid is too coarse there for bilinear interpolation (first load interval 0.001-0.0234 pF; SET_B slew 1.263-2.507 ns); a finer axis is not made yet | 25 |
-| `sg13g2_dlhq_1`, `sg13g2_dllrq_1`, `sg13g2_dfrbp_2`, `sg13g2_sdfrbpq_1`, `sg13g2_sdfbbp_1`, `sg13g2_lgcp_1` left out of the extracted typ library (kit-table gate: the extracted library holds no cell) | every table's median error within 10 % of the kit's typ table (constraints: or 10 % of the cell's smallest kit clock-to-output delay, 6.1-20.5 ps) | tables missing per cell (worst): dlhq_1 8 (GATE->Q cell_fall 16.4 %; setup_falling rise 53.0 ps, 1.79 of its bound), dllrq_1 7 (GATE_N->Q cell_rise 12.3 %; removal 33.4 ps, 2.11), dfrbp_2 6 (CLK->Q cell_fall 11.4 %; D setup rise 81.4 ps, 3.58), sdfrbpq_1 17 (CLK->Q cell_fall 11.3 %; SCE setup fall 160.0 ps, 7.45), sdfbbp_1 22 (CLK->Q cell_fall 13.5 %; SCE setup fall 96.4 ps, 3.84), lgcp_1 4 (delays within 2.4 %; GATE setup fall 42.1 ps, 5.19) (`wunoise timing --view extracted` (six cells, 3 jobs) at 30db403, 2026-12-17 14:07-14:37 UTC) | the kit's tables are plain-netlist tables (the plain view is within 2.8 % median of them, reports/views.md); the layout capacitance of the extracted netlists makes clock-to-output 11-16 % slower and moves the constraints by 20-160 ps, beyond the 10 % bound, which is not widened | 25 |
-| arc playback and timed paths of the six cells at slow and fast with the off-grid constraint playback | every delay and transition within 5 %, every constraint within 14 ps, every timed path within 10 % | not measured: the six cells' slow and fast studies were not run with this code (their timing and the kit-table gate were: the rows above) | machine time: a study per corner, 60-90 min on 6 cores | 25 |
-| SRAM macro Liberty (`wunoise sram-pins`): its setup_rising arcs against the kit's tables | a macro's written delay and constraint values within the kit-table bound, or the macro left out | not gated: our A_WEN setup_rising is -0.178 ns (the control deck's capture criterion, one point, typ) against the kit's 0.20-0.69 ns; clock-to-A_DOUT 2.49 ns against the kit's 3.07 ns at the nearest point (-19 %), read from samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib and the kit's RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C.lib, 2026-12-17 | the macro's setup arcs host its pins' noise tables and carry a capture criterion, not a sign-off setup time (said in the file's comments, which tools do not read); a real setup time or another host is the SRAM pass's open work | 15 |
-| the CI sample's noise table axes (log grid to 64x, `axis_to_dc=False`): every finite curve within `FLAT_V` of its static threshold at the table's last width (tests/test_ci.py) | <= 1 mV | 7.57-26.68 mV, all at 64 ns: dlhq_1 GATE q0 +10.08, q1 +7.57; dfrbp_2 CLK q0_clk0 +13.23, q1_clk0 +8.30, q0_clk1 +11.54, q1_clk1 +26.68, RESET_B q1_clk0 +11.92, q1_clk1 +17.91 (`run_widths` + `run_curves` of the CI sample, one core, 2 093 runs, 427.5 s, 2026-12-17, branch i27-noise at 5d8cc38's truth code) | the curves close on their thresholds slowly: the full axis (every study's) reaches 1 mV only at 1 024-4 096x (tests/test_axis_dc.py); CI stops at 64x for cost, so the test keeps the weaker check (each curve ends above its threshold and less than half as far from it as at the grid's widest); about 9 mV of dfrbp_2 CLK q1_clk1's gap is the 0.32 ns step's missed flip at 64 ns, which only the full axis's half-step rerun corrects | 27 |
+| full cold `make study` (six cells, 400 shapes per pin-state, the tables' axes to the DC asymptote, timing, Liberty, checks) | <= 20 min on 8 cores | 65.7 min on the 8-core VM, 2026-12-17 03:33-04:39 UTC, a clean clone of 2b59976 (`/usr/bin/time make study`, its venv set-up included, cold cache), the machine not quiet (load 15-19: the SRAM pass on 2 pinned cores, the slow and fast studies beside it, two other workers' runs); all four checks ok, reports/study_typ.md reproduced byte for byte. Stages: the truth 31.6 min (noise tables on the axes to the DC asymptote 18.3, evaluation shapes 13.3; 40 112 runs, 11 050 s of ngspice analysis), timing 17.9 min (10 126 runs, 6 905 s), noise playback 14.6 min (2 474 bisections on the longer axes). Before the axes to the DC asymptote, quiet: 25.6 min (truth 31 574 runs, 4 170 s) | the axes to the DC asymptote more than doubled the truth's analysis (11 050 s: 23 min on 8 fully used cores for the truth alone) and lengthened the playback; the timing stage's 8 620 constraint bisection runs still run their full windows; not measured on a quiet machine | speed |
+| SRAM bitline pass: Liberty noise_immunity on the macro's own pins | glitches on the macro's control pins (A_CLK, A_MEN, A_REN, A_WEN) written as noise_immunity groups, the truth an A_DOUT switch or a stored bit flip, read clean by OpenSTA, both macros at typ, slow and fast | met for RM_IHPSG13_1P_64x64 at typ (2026-12-17, ngspice-45, one pinned core, `wunoise sram-pins`, reports/sram_pins.md, docs/sram-pins.md): 9 held states, 8 widths (20 ps-4 ns), worst alignment, bisected to 1 mV on the control deck (the control block and its delay loop whole, 334 devices: 829 decks, 3 358 s of analysis, 51 min), checked in the read chain on 5 points (25 decks, 1 665 s, ~35 min): A_CLK held low 0.0 mV at 0.88 and 4 ns (A_DOUT switches: a spurious read), A_WEN held low in a read 0.0 mV (the cell flips; its data and mask registers loaded as a previous write left them), A_MEN held high -0.9 mV at 0.88 ns (a missed read); the Liberty (wunoise's scalar clock-to-A_DOUT and setup arcs hosting the tables) reads clean in OpenSTA; and at slow (2026-12-17 06:01-07:02 UTC, two pinned cores, reports/sram_pins_slow.md): every pin immune up to 0.41 ns, 0.893-0.965 V at 0.88 ns, 0.674-0.706 V at 4 ns (768 control decks, 4 071 s; 15 chain decks, 1 475 s), the chain 0.0 mV on the four checks where its truth follows the access, OpenSTA clean (the deck's instants per corner: slow's `uic` pulse ends at 2.669 ns, typ's 1.696 ns); and at fast (2026-12-17, main, 3 jobs, reports/sram_pins_fast.md, 49 min): every pin immune up to 0.19 ns (A_WEN held low in a read 1.318 V there), 0.849-0.887 V at 0.88 ns, 0.730-0.767 V at 4 ns, the chain 0.0 mV on the four checks where its truth follows the access, OpenSTA clean | the 1024x32 macro not run (its chain is ~7 min a run: the five chain checks alone ~25 decks, ~3 h on one core); one state's table is the control deck's access change, not the truth of its held data: A_CLK held high in a read (a second access re-reads the same word: no A_DOUT change up to the rail at 0.88 ns; an address change after hold would make it a wrong read, not simulated: every read-column cell stores one value); A_DLY, address, data and mask pins not studied | SRAM bitlines |
+| SRAM bitline pass: 2P macros, the large one | the bitline pass on a large-rows dual-port macro (RM_IHPSG13_2P_1024x32_c2_bm_bist, 256 rows per bitline), as on the small one | facts only (2026-12-17, `wunoise sram --facts-only`): 256 rows, 4:1 mux, 128 bitline pairs per port, C_BL 141.6 fF (port A) and 148.3 fF (port B), no keeper; its chain and truth not run. The small 2P macro (RM_IHPSG13_2P_64x32_c2, 16 rows) is run with every source including (f) the other port's wordline: typ, slow and fast with 200 shapes per source (reports/sram.md) | machine time: the small macro took 63 min at typ on one core (1 573 runs), slow 65.8 min, fast (100 shapes) 38.9 min; the 1P large macro's chain alone took 7.9 min and its five sources ~32 min on two cores, the 2P chain carries port B's half as well | SRAM bitlines |
+| SRAM bitline pass: source (e) with the sense flip-flop's previous decision opposite | the truth of SAE glitches when the sense amplifier's previous read returned the other value (its worst case) | not modelled: the column deck's operating point leaves the sense flip-flop (RSC_IHPSG13_DFPQD_MSAFFX2, whose output holds its last decision through its reset) at the value being read (data out 1.2 V at t = 0 on the 1P 64x64 and 2P 64x32 typ decks, 2026-12-17), so a glitch that only stops SAE's reset returns the right value; 2P 64x32 typ: (e) immune within the rail at every width and statically | the fix (the flip-flop's latch set to the opposite value by .ic and checked before the glitch) changes every 1P column deck's key, so every 1P run would repeat (~3 h on two cores); not made yet | SRAM bitlines |
+| `sg13g2_lgcp_1` left out of the plain typ, slow and fast libraries (kit-table gate) | every table's median error within 25 % of the kit's table at its corner (constraints: or 25 % of the cell's smallest kit clock-to-output delay, 15.3 / 22.6 / 10.7 ps at typ / slow / fast) | CLK->GATE hold_rising rise_constraint median 45.5 / 61.8 / 30.6 ps (1.21 / 1.15 / 1.14 of its bound), fall_constraint 27.2 / 42.1 / 21.4 ps (1.53 / 1.26 / 1.63); both hold tables missing leave GATE's hold_rising group without a table, so the cell goes (`make study` (typ, six cells, 5 jobs) on main at 4d9f824, 2026-12-17 14:05-14:23 UTC; `wunoise timing --corner slow` and `--corner fast` (six cells, 3 jobs) at 30db403, 2026-12-17 12:58-14:07 UTC) | a difference of criterion, measured (reports/constraints_vs_kit.md): wunoise's must-stay runs judge GCLK, which either stays or pulses fully, so the bisected hold sits on the enable latch's metastable point, 16-74 ps less conservative than the kit's; judging the latch output int_GATE within 10 % VDD reproduces the kit's tables (medians 3.5-8.8 ps): that criterion is not in the product yet | timing gates |
+| `sg13g2_sdfrbpq_1`: its CLK->SCE setup_rising fall_constraint left out of the plain typ, slow and fast libraries (kit-table gate); at typ the whole cell left out by arc playback | kit-table gate as above (floor 43.1 / 68.0 / 29.5 ps); arc playback: every constraint table within 14 ps of a direct bisection at off-grid points | SCE setup fall median 61.7 / 96.4 / 55.6 ps (1.21 / 1.21 / 1.67 of its bound); arc playback at typ: CLK->RESET_B recovery_rising rise_constraint +67.0 ps at (RESET_B 1.636 ns, CLK 0.367 ns) and +33.0 ps at (2.134, 1.636), CLK->SCE hold_rising rise_constraint +16.0 ps at (0.168, 0.367) (`make study` (typ, six cells, 5 jobs) on main at 4d9f824, 2026-12-17 14:05-14:23 UTC; `wunoise timing --corner slow` and `--corner fast` (six cells, 3 jobs) at 30db403, 2026-12-17 12:58-14:07 UTC) | SCE setup fall: not measured why (the SCE hold tables differ from the kit's because the kit's are one data pattern's, measured in reports/constraints_vs_kit.md; this table was not examined). Recovery: the table grows steeply with RESET_B's slew (0.595 ns at 1.263 ns, 1.289 ns at 2.507 ns, CLK 18.6 ps) and bilinear interpolation on the kit's 4-point slew axis overshoots a direct bisection by up to 67 ps (the safe side for a recovery time, but beyond the limit); a finer constrained-slew axis is not made yet | timing gates |
+| `sg13g2_sdfbbp_1`: its CLK->SCE hold_rising rise_constraint left out of the plain typ, slow and fast libraries (kit-table gate); at typ the whole cell left out by arc playback | as above (floor 51.2 / 80.1 / 35.0 ps; arc playback 5 % for delays and transitions, 14 ps for constraints) | SCE hold rise median 106.9 / 144.6 / 91.1 ps (1.48 / 1.35 / 1.72 of its bound); arc playback at typ: SET_B->Q_N clear fall_transition -6.67 % at (slew 1.45 ns, load 0.0165 pF: the first load interval), CLK->SET_B recovery_rising rise_constraint +31.0 ps and +18.0 ps (`make study` (typ, six cells, 5 jobs) on main at 4d9f824, 2026-12-17 14:05-14:23 UTC; `wunoise timing --corner slow` and `--corner fast` (six cells, 3 jobs) at 30db403, 2026-12-17 12:58-14:07 UTC) | SCE hold: the kit's table is the D=0/SCD=1 pattern's (within -14..+11 ps), wunoise's the worse of the two patterns (D=1/SCD=0 needs up to 240 ps more; reports/constraints_vs_kit.md). Playback: the kit's grid is too coarse there for bilinear interpolation (first load interval 0.001-0.0234 pF; SET_B slew 1.263-2.507 ns); a finer axis is not made yet | timing gates |
+| `sg13g2_dlhq_1`, `sg13g2_dllrq_1`, `sg13g2_dfrbp_2`, `sg13g2_sdfrbpq_1`, `sg13g2_sdfbbp_1`, `sg13g2_lgcp_1` left out of the extracted typ library (kit-table gate: the extracted library holds no cell) | every table's median error within 10 % of the kit's typ table (constraints: or 10 % of the cell's smallest kit clock-to-output delay, 6.1-20.5 ps) | tables missing per cell (worst): dlhq_1 8 (GATE->Q cell_fall 16.4 %; setup_falling rise 53.0 ps, 1.79 of its bound), dllrq_1 7 (GATE_N->Q cell_rise 12.3 %; removal 33.4 ps, 2.11), dfrbp_2 6 (CLK->Q cell_fall 11.4 %; D setup rise 81.4 ps, 3.58), sdfrbpq_1 17 (CLK->Q cell_fall 11.3 %; SCE setup fall 160.0 ps, 7.45), sdfbbp_1 22 (CLK->Q cell_fall 13.5 %; SCE setup fall 96.4 ps, 3.84), lgcp_1 4 (delays within 2.4 %; GATE setup fall 42.1 ps, 5.19) (`wunoise timing --view extracted` (six cells, 3 jobs) at 30db403, 2026-12-17 14:07-14:37 UTC) | the kit's tables are plain-netlist tables (the plain view is within 2.8 % median of them, reports/views.md); the layout capacitance of the extracted netlists makes clock-to-output 11-16 % slower and moves the constraints by 20-160 ps, beyond the 10 % bound, which is not widened | timing gates |
+| arc playback and timed paths of the six cells at slow and fast with the off-grid constraint playback | every delay and transition within 5 %, every constraint within 14 ps, every timed path within 10 % | not measured: the six cells' slow and fast studies were not run with this code (their timing and the kit-table gate were: the rows above) | machine time: a study per corner, 60-90 min on 6 cores | timing gates |
+| SRAM macro Liberty (`wunoise sram-pins`): its setup_rising arcs against the kit's tables | a macro's written delay and constraint values within the kit-table bound, or the macro left out | not gated: wunoise's A_WEN setup_rising is -0.178 ns (the control deck's capture criterion, one point, typ) against the kit's 0.20-0.69 ns; clock-to-A_DOUT 2.49 ns against the kit's 3.07 ns at the nearest point (-19 %), read from samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib and the kit's RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C.lib, 2026-12-17 | the macro's setup arcs host its pins' noise tables and carry a capture criterion, not a sign-off setup time (said in the file's comments, which tools do not read); a real setup time or another host is the SRAM pass's open work | SRAM bitlines |
+| the CI sample's noise table axes (log grid to 64x, `axis_to_dc=False`): every finite curve within `FLAT_V` of its static threshold at the table's last width (tests/test_ci.py) | <= 1 mV | 7.57-26.68 mV, all at 64 ns: dlhq_1 GATE q0 +10.08, q1 +7.57; dfrbp_2 CLK q0_clk0 +13.23, q1_clk0 +8.30, q0_clk1 +11.54, q1_clk1 +26.68, RESET_B q1_clk0 +11.92, q1_clk1 +17.91 (`run_widths` + `run_curves` of the CI sample, one core, 2 093 runs, 427.5 s, 2026-12-17, branch i27-noise at 5d8cc38's truth code) | the curves close on their thresholds slowly: the full axis (every study's) reaches 1 mV only at 1 024-4 096x (tests/test_axis_dc.py); CI stops at 64x for cost, so the test keeps the weaker check (each curve ends above its threshold and less than half as far from it as at the grid's widest); about 9 mV of dfrbp_2 CLK q1_clk1's gap is the 0.32 ns step's missed flip at 64 ns, which only the full axis's half-step rerun corrects | CI sample |
 
-Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck (issue 6) was withdrawn
-by issue 14: its ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a
-run's analysis at the 10 ps step is as long as the start-up the engine saves (README, "Throughput").
+Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck was withdrawn: its
+ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a run's analysis at
+the 10 ps step is as long as the start-up the engine saves.
