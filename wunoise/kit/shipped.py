@@ -238,7 +238,12 @@ def read_header(kit: Kit, corner: Corner, cache_dir: Path | None = None) -> Libe
 
 
 def shipped_cell(kit: Kit, corner: Corner, cell: str, cache_dir: Path | None = None) -> dict:
-    cells = shipped_liberty(kit.liberty(corner), cache_dir)["cells"]
+    path = kit.liberty(corner)
+    if cell not in CELLS:  # the summary holds wunoise's cells only: say which of the two is missing
+        where = "is in" if re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', path.read_text()) else "is not in"
+        raise KitError(f"{cell} has no entry in wunoise's cell table (kit/stimulus.py CELLS: {', '.join(CELLS)}); "
+                       f"it {where} the kit's {path.name}")
+    cells = shipped_liberty(path, cache_dir)["cells"]
     if cell not in cells:  # type: ignore[operator]
-        raise KitError(f"{cell} not in shipped {kit.liberty(corner).name}")
+        raise KitError(f"{cell} not in shipped {path.name}")
     return cells[cell]  # type: ignore[index]

@@ -19,6 +19,21 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | arc playback and timed paths of the six cells at slow and fast with the off-grid constraint playback | every delay and transition within 5 %, every constraint within 14 ps, every timed path within 10 % | not measured: the six cells' slow and fast studies were not run with this code (their timing and the kit-table gate were: the rows above) | machine time: a study per corner, 60-90 min on 6 cores | timing gates |
 | SRAM macro Liberty (`wunoise sram-pins`): its setup_rising arcs against the kit's tables | a macro's written delay and constraint values within the kit-table bound, or the macro left out | not gated: wunoise's A_WEN setup_rising is -0.178 ns (the control deck's capture criterion, one point, typ) against the kit's 0.20-0.69 ns; clock-to-A_DOUT 2.49 ns against the kit's 3.07 ns at the nearest point (-19 %), read from samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib and the kit's RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C.lib, 2026-12-17 | the macro's setup arcs host its pins' noise tables and carry a capture criterion, not a sign-off setup time (said in the file's comments, which tools do not read); a real setup time or another host is the SRAM pass's open work | SRAM bitlines |
 | the CI sample's noise table axes (log grid to 64x, `axis_to_dc=False`): every finite curve within `FLAT_V` of its static threshold at the table's last width (tests/test_ci.py) | <= 1 mV | 7.57-26.68 mV, all at 64 ns: dlhq_1 GATE q0 +10.08, q1 +7.57; dfrbp_2 CLK q0_clk0 +13.23, q1_clk0 +8.30, q0_clk1 +11.54, q1_clk1 +26.68, RESET_B q1_clk0 +11.92, q1_clk1 +17.91 (`run_widths` + `run_curves` of the CI sample, one core, 2 093 runs, 427.5 s, 2026-12-17, branch i27-noise at 5d8cc38's truth code) | the curves close on their thresholds slowly: the full axis (every study's) reaches 1 mV only at 1 024-4 096x (tests/test_axis_dc.py); CI stops at 64x for cost, so the test keeps the weaker check (each curve ends above its threshold and less than half as far from it as at the grid's widest); about 9 mV of dfrbp_2 CLK q1_clk1's gap is the 0.32 ns step's missed flip at 64 ns, which only the full axis's half-step rerun corrects | CI sample |
+| constraint bisection runs stop when decided | a constraint run ends once the output has made or refused its move within the criterion's window (as the NLDM arcs do); every table value within 1 ps of today's on the six cells | not built: constraint decks still run their full windows (4 168 s of the 6 905 s of timing analysis in the 8-core typ study of 2b59976) | every constraint deck's text (and cache key) changes, so the proof needs the six cells' timing run twice, old and new (about 18 min on 8 cores each) | speed |
+| noise playback bracketed by the table | each played-back bisection starts from the table's value: runs at table x (1 - tol) and x (1 + tol) decide the verdict, then it bisects inside to 1 mV; verdicts and errors within 1 mV of today's on the six cells | not built: playback bisects from the truth curves' guess (2 474 bisections, 5 137 runs, 992 s in a 4-core typ study) | the proof needs the six cells' playback run both ways | speed |
+| tables to the DC asymptote at their price | each extension step's cost measured (the per-decade profile of a cold study) and the cheapest way that keeps every finite curve within 1 mV of its static threshold at the table's last width | not built: the per-decade profile (sim/profile.py, the report's Profile section) exists; a cold study with it has not run | machine time | speed |
+| proof of equality for the speed changes | on the six cells at typ every table value within 1 mV (noise) or 1 ps (timing) of today's, every shape's true_flip and state_flip the same, every verdict the same; CI on a fixed sample of states and arcs | not built (none of the three changes above is made) | as above | speed |
+| one settings file per library | `configs/ihp-sg13g2.toml` holding the cells (pins, held states, storage hints), the corners (model section, supply, temperature, Liberty file, glitch instant with its measurement), the table axes and the SRAM macros, checked against a schema with a one-line error naming the key, overridden by the CLI | not built: cells and corners are code constants (kit/pdk.py CORNERS, kit/stimulus.py CELLS and CellSpec, sram/pins.py TIMING, flows/sram_pins.PinsConfig) | not reached | layout |
+| flows/ only orchestrates; one parent parser | reports in one package, task generators beside their measurement, the lock in sim/ or files.py, sram/pins.py split by concern, the shared CLI flags on one parent parser; a warm `make study` on a cold study's out/ runs no simulation and every result file is byte-identical | not built | not reached | layout |
+| a run a user can follow | one closing block after every command (each check's verdict, runs, analysis, wall, where the results are); an overall ETA; progress as whole lines at a bounded rate when stdout is not a terminal; every deck kept in out/work/failed/ named with what became of it | not built: a log holds one line per stage joined by carriage returns | not reached | layout |
+| a fast test tier | a pytest marker for tests that run ngspice, `pytest -m "not ngspice"` under a minute; golden-text tests of rendered decks and Liberty fragments | not built | not reached | layout |
+| the whole sequential family modelled | sg13g2_dfrbp_1, dfrbpq_2, dlhr_1, dlhrq_1, dllr_1, sdfrbp_1, sdfrbp_2, sdfrbpq_2, slgcp_1 (and dfrbpq_1 beyond the crosstalk check) with storage nodes and keepers found by the netlist graph, held states, noise tables to the DC asymptote, NLDM and constraint tables, pin capacitance, at typ, slow, fast and the three higher-supply corners, every check ok or left out by name | not built: six cells modelled; `wunoise timing --cells sg13g2_dfrbp_1` says the cell is not in the kit's Liberty, which is false (it has no entry in wunoise's own cell table) | not reached | sequential family |
+| min_pulse_width | on every clock, gate and asynchronous pin the kit gives one (high and low), by bisection with a stated criterion, against the kit's values and played back | not built | not reached | sequential family |
+| sg13g2_sighold (bus holder) | the glitch on its held net that flips it, over width at both held values; its keeper current and the three rules; Liberty if a valid representation exists | not built | not reached | sequential family |
+| rules and CI on the new sequential cells | the three rules and the table rule with 200 shapes per pin-state at typ beside the six; two new cells in the CI sample with a planted fault caught by value | not built | not reached | sequential family |
+| driver steady-state models | steady_state_resistance_high/low/above_high/below_low and steady_state_current tables (iv_lut_template) for every output of the sequential cells and of the crosstalk cases' drivers, weakest holding input combination, typ, slow and fast | not built | not reached | driver noise models |
+| a validator of noise groups | template exists with legal variables, dimensions match, values finite, resistance positive, current sign right; check-liberty fails on each breach | not built (OpenSTA and Yosys read malformed noise groups without a word) | not reached | driver noise models |
+| steady-state playback and Liberty-level crosstalk | each steady-state entry against ngspice at three off-grid voltages; the crosstalk check from the driver models against the transistor-level verdicts: 0 misses, the glitch heights' error, the speed ratio on gcd | not built | not reached | driver noise models |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck was withdrawn: its
 ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a run's analysis at
