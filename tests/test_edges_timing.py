@@ -121,6 +121,36 @@ def test_judge_times_from_the_edge_its_check_names():
     assert judge(_run(0, 1, ref_related=False, t_related=4.0, t_constrained=3.0), m, VDD, 1.05) == (False, 2.0)
 
 
+@pytest.mark.parametrize("q_prev, q_expect", [(0, 1), (1, 0), (0, 0), (1, 1)])
+def test_decided_level_each_kind(q_prev, q_expect):
+    """Where a constraint run may stop: a move once within STOP_FRAC of its new rail (inside the
+    judge's RAIL_FRAC) after both test edges; a hold once past STAY_FRAC toward the other rail
+    after the window opens (the judge's own excursion limit, so the stop is already a fail)."""
+    level, rising, after = constraints.decided_level(Check(q_prev, q_expect, True), VDD, 1.0, 2.0)
+    if q_prev != q_expect:
+        assert (rising, after) == (q_expect == 1, 2.0)
+        assert abs(level - q_expect * VDD) == pytest.approx(STOP_FRAC * VDD) and STOP_FRAC < RAIL_FRAC
+    else:
+        assert (rising, after) == (q_prev == 0, 1.0)
+        assert abs(level - q_prev * VDD) == pytest.approx(STAY_FRAC * VDD)
+
+
+@pytest.mark.parametrize("q", [0, 1])
+def test_judge_a_run_that_stopped_when_decided(q):
+    """A run the breakpoint ended has no window's end (out_end, out_max, out_min): a move that
+    reached its rail band is settled and judged on its delay (each side of the push-out); a
+    hold that stopped past its stay limit fails; a run with neither the window's end nor the
+    deciding crossing is an error naming the run, never a verdict."""
+    stopped = {"out_pre": (1 - q) * VDD, "decided": 1.5}
+    assert judge(_run(1 - q, q), stopped | {"t_cross": 1.1}, VDD, 1.0) == (True, pytest.approx(1.1))
+    assert judge(_run(1 - q, q), stopped | {"t_cross": 1.1 + 1e-9}, VDD, 1.0) == (False, pytest.approx(1.1 + 1e-9))
+    assert judge(_run(1 - q, q), stopped, VDD, 1.0) == (False, None)  # no threshold crossing: not a pass
+    assert judge(_run(q, q), {"out_pre": q * VDD, "decided": 1.5}, VDD, None) == (False, None)
+    for m in ({"out_pre": (1 - q) * VDD, "t_cross": 1.0}, {"out_pre": q * VDD}):
+        with pytest.raises(SimError, match="deck con-run .*neither the window's end nor the crossing"):
+            judge(_run(1 - q, q) if "t_cross" in m else _run(q, q), m, VDD, None)
+
+
 # --- constraints.bisect_constraint: the tolerance ----------------------------------------------
 
 PLAN = ArcPlan("D", "CLK", "setup_rising", None, None, ("rise_constraint",))

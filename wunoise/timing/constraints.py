@@ -7,10 +7,10 @@ from dataclasses import dataclass
 from ..kit.stimulus import CellSpec, input_pins, spec
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
-from ..sim.ngspice import Sim, SimError
+from ..sim.ngspice import STOP_MARK, Sim, SimError
 from .arcs import capture_pulse, data_levels, run_retrying
 from .conventions import (BISECT_TOL_S, BRACKET_STEP_S, CONSTRAINT_STEP_S, FAST_EDGE_S, PREP_S, PUSHOUT, RAIL_FRAC,
-                          SETUP_LIKE, STAY_FRAC, T0_S, X_MARGIN_S, X_QUANTUM_S, ArcPlan, Conventions, Grid,
+                          SETUP_LIKE, STAY_FRAC, STOP_FRAC, T0_S, X_MARGIN_S, X_QUANTUM_S, ArcPlan, Conventions, Grid,
                           TimingError, Wave, pwl_sources, settle_s)
 
 
@@ -128,8 +128,12 @@ def constraint_run(setup: Setup, cell: str, plan: ArcPlan, variant: dict[str, in
     check = Check(q_prev, q_expect, ref_related=cs.kind != "latch")
     out = cs.output.lower()
     tmax = CONSTRAINT_STEP_S * step_scale
+    v_decided, rising, t_after = decided_level(check, conv.vdd, t_win, t_end - settle_s(load_f))
+    stop_when = f"time gt {t_after:.6e} when v({out}) {'gt' if rising else 'lt'} {v_decided:.6g}"
     values = dict(setup.common(cell), out=out, c_load=f"{load_f:.6e}", tstep=f"{tmax:.3e}", tmax=f"{tmax:.3e}",
                   tstop=f"{t_end + 10e-12:.6e}", t_win=f"{t_win:.6e}", t_end=f"{t_end:.6e}",
+                  stop=f"{STOP_MARK} {stop_when}", v_decided=f"{v_decided:.6g}",
+                  decided_dir="RISE" if rising else "FALL",
                   v_out=f"{conv.v_output(q_expect == 1):.6g}", out_dir="RISE" if q_expect == 1 else "FALL",
                   title=(f"{cell} {plan.timing_type} {p} vs {rel} {table} {variant} slew_con={slew_con:g} "
                          f"slew_rel={slew_rel:g} bucket={bucket}"))
@@ -137,20 +141,38 @@ def constraint_run(setup: Setup, cell: str, plan: ArcPlan, variant: dict[str, in
     base = render("timing_constraint", **values, sources=pwl_sources(waves, altered=p))
     name = (f"{cell}-{plan.timing_type}-{p}-{table}-" + "".join(f"{k}{v}" for k, v in sorted(variant.items()))
             + f"-s{slew_con:g}-r{slew_rel:g}-x{x_s * 1e12:.1f}ps")
-    sim = Sim(name, deck, ("out_pre", "out_max", "out_min", "out_end"), optional=("t_cross",), base=base,
-              alter_source=f"v{p.lower()}", alter_pwl=pwl(waves[p].points))
+    sim = Sim(name, deck, ("out_pre",), optional=("t_cross", "out_max", "out_min", "out_end", "decided"), base=base,
+              alter_source=f"v{p.lower()}", alter_pwl=pwl(waves[p].points), stops=(stop_when,))
     return ConstraintRun(sim, check, t_c, t_p)
 
 
+def decided_level(c: Check, vdd: float, t_win: float, t_edges_end: float) -> tuple[float, bool, float]:
+    """Where a run's outcome is decided, so it may stop: (level, rising, after). An output that
+    must hold has failed once it passes STAY_FRAC * VDD from its rail after the window opens
+    (the judge's excursion); a move is done once the output is within STOP_FRAC of
+    its new rail after both test edges (inside RAIL_FRAC, the judge's settled band)."""
+    if c.q_expect == c.q_prev:
+        rising = c.q_prev == 0
+        return (STAY_FRAC * vdd if rising else (1 - STAY_FRAC) * vdd), rising, t_win
+    rising = c.q_expect == 1
+    return ((1 - STOP_FRAC) * vdd if rising else STOP_FRAC * vdd), rising, t_edges_end
+
+
 def judge(run: ConstraintRun, m: dict[str, float], vdd: float, ref_delay: float | None) -> tuple[bool, float | None]:
-    """(pass, delay) of one constraint run; a wrong starting state is an error."""
+    """(pass, delay) of one constraint run; a wrong starting state is an error. A run that
+    stopped when decided (`decided` measured, the window's end not reached) is judged by that."""
     c = run.check
     if abs(m["out_pre"] - c.q_prev * vdd) > RAIL_FRAC * vdd:
         raise SimError(run.sim.name, None, f"output {m['out_pre']:.3f} V before the test, expected {c.q_prev * vdd:.2f} V")
+    full = all(k in m for k in ("out_max", "out_min", "out_end"))
+    if not full and "decided" not in m:
+        raise SimError(run.sim.name, None, "neither the window's end nor the crossing that decides the run")
     if c.q_expect == c.q_prev:
+        if not full:  # stopped past the stay limit
+            return False, None
         excursion = m["out_max"] if c.q_prev == 0 else vdd - m["out_min"]
         return excursion < STAY_FRAC * vdd, None
-    settled = abs(m["out_end"] - c.q_expect * vdd) <= RAIL_FRAC * vdd
+    settled = abs(m["out_end"] - c.q_expect * vdd) <= RAIL_FRAC * vdd if full else True
     if "t_cross" not in m or not settled:
         return False, None
     delay = m["t_cross"] - (run.t_related if c.ref_related else run.t_constrained)

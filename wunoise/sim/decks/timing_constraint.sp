@@ -1,6 +1,9 @@
 * wunoise constraint deck: $title
 * One related edge and one constrained edge at a given separation; Python judges the
-* outcome (clock-to-Q push-out, or the output staying put) from these measures.
+* outcome (clock-to-Q push-out, or the output staying put) from these measures. The run ends
+* once that outcome is decided: the output at its rail band after the test edges (a move), or
+* past the stay limit (an output that must hold).
+$stop
 .lib cornerMOSlv.lib $mos_lib
 .temp $temp
 $options
@@ -18,4 +21,6 @@ $sources
 .meas tran out_max MAX v($out) FROM=$t_win TO=$t_end
 .meas tran out_min MIN v($out) FROM=$t_win TO=$t_end
 .meas tran out_end FIND v($out) AT=$t_end
+* the crossing that ends the run (absent if the run went to its stop time)
+.meas tran decided WHEN v($out)=$v_decided $decided_dir=1 TD=$t_win
 .end
