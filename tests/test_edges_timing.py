@@ -16,6 +16,7 @@ tests/test_edges_sram.py, test_edges_xtalk.py and test_edges_flows.py; each name
 | BISECT_TOL_S | timing/constraints.bisect_constraint | the bracket a separation is bisected to | inclusive | test_bisection_ends_within_its_tolerance_above_the_threshold |
 | RAIL_FRAC | timing/arcs.measure_arc_once | each edge's output start and end rail, rising and falling | inclusive | test_arc_rails_each_side |
 | STOP_FRAC | timing/arcs.stop_band, edge_end | a run stopped at the band reads the band as its end: inside RAIL_FRAC | - | test_stop_band_lies_inside_the_rail_gate |
+| STOP_FRAC, STAY_FRAC | timing/constraints.decided_level, judge | where a constraint run stops and how a stopped run is read | - | test_decided_level_each_kind, test_judge_a_run_that_stopped_when_decided |
 | RAIL_FRAC | timing/ring.inverter_point | our inverter's output rails, both edges | inclusive | test_inverter_rails_each_side |
 | 1 mV | timing/capacitance.measure_capacitance, ring.inverter_capacitance | the pin ends at each rail (above and below) | inclusive | test_capacitance_pin_reaches_its_rails_each_side |
 | PERIOD_SPREAD | timing/ring.steady_period | spread of the steady-state periods (one long, one short) | inclusive | test_period_spread_each_side |

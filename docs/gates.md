@@ -46,6 +46,7 @@ read from the kit and the platform rather than set here: `tests/test_spec_values
 | PUSHOUT | 10 % | timing/constraints.py | delay against (1 + PUSHOUT) x the reference (one-sided) | inclusive | test_edges_timing::test_judge_pushout_each_side |
 | BISECT_TOL_S | 1 ps | timing/constraints.py | the bracket a separation is bisected to | inclusive | test_edges_timing::test_bisection_ends_within_its_tolerance_above_the_threshold |
 | STOP_FRAC | 0.05 VDD | timing/arcs.py | a run stopped at the band lies inside RAIL_FRAC | - | test_edges_timing::test_stop_band_lies_inside_the_rail_gate |
+| STOP_FRAC, STAY_FRAC | 0.05 / 0.1 VDD | timing/constraints.decided_level | where a constraint run stops: a move inside RAIL_FRAC of its new rail, a hold past its stay limit (a fail) | - | test_edges_timing::test_decided_level_each_kind, test_judge_a_run_that_stopped_when_decided |
 | 1 mV | - | timing/capacitance.py, ring.py | the pin at each rail | inclusive | test_edges_timing::test_capacitance_pin_reaches_its_rails_each_side |
 | PERIOD_SPREAD, MIN_PERIODS | 0.5 %, 6 | timing/ring.py | steady-state periods agree; enough of them | inclusive | test_edges_timing::test_period_spread_each_side, test_edges_timing::test_period_count_at_its_limit |
 | SLEW_TOL_NS | 0.01 ps | tools/tcl/ring_period.tcl | the loop's slews agree | inclusive | test_edges_timing::test_ring_slew_tolerance_each_side |
