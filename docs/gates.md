@@ -69,7 +69,7 @@ read from the kit and the platform rather than set here: `tests/test_spec_values
 | ring bound over rings and keeper points | flows/ro.py, flows/views.py | test_edges_flows::test_ro_bound_one_ring_and_point_among_many, test_edges_flows::test_views_ring_bound_one_ring_and_point_among_many |
 | crosstalk verdict over victims | xtalk/verdict.py | test_edges_xtalk::test_one_victim_missed_among_many_is_named, test_edges_xtalk::test_table_verdict_each_side |
 | the study's checks (checks.json) | flows/verdicts.py | test_edges_checks::test_study_checks_one_failing_among_several, test_accuracy::test_checks_record_the_gate_and_fail_the_study |
-| OpenSTA and Yosys time-out or crash | tools/opensta.py, tools/yosys.py | test_exits_verdicts::test_sta_crash_is_one_line_naming_the_signal, test_exits_verdicts::test_sta_time_out_is_one_line_naming_the_script_and_the_log, test_exits_verdicts::test_yosys_time_out_or_crash_is_one_line_naming_the_design_and_the_log |
+| OpenSTA and Yosys hang guard or crash | tools/opensta.py, tools/yosys.py | test_exits_verdicts::test_sta_crash_is_one_line_naming_the_signal, test_exits_verdicts::test_sta_hang_guard_is_one_line_naming_the_script_and_the_log, test_exits_verdicts::test_yosys_hang_guard_or_crash_is_one_line_naming_the_design_and_the_log |
 | a corner grid mismatch | flows/corners.py | test_exits_corners::test_corners_with_a_timing_grid_of_its_own_is_a_one_line_error |
 | ro with no keeper point | flows/ro.py | test_edges_flows::test_ro_without_keeper_points_is_a_one_line_error |
 
