@@ -27,6 +27,7 @@ import pandas as pd
 from ..files import write_text
 from ..kit.shipped import HEADER_ATTRIBUTES, LibertyHeader
 from ..kit.stimulus import input_pins, spec
+from ..noise.bisection import TOL_V
 from ..sim.decks import Setup
 from .noise_limits import noise_problems
 
@@ -191,7 +192,9 @@ class NoiseTable:
 
 def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None = None,
                  fits: pd.DataFrame | None = None, source: str = "curves") -> list[NoiseTable]:
-    """Collapse curves.csv into one table per cell/pin/polarity, lowest height over states; a
+    """Collapse curves.csv into one table per cell/pin/polarity: at each width the lowest
+    flipping height over the states less TOL_V, the bisection's lower bracket, which its run
+    showed not to flip (a bound needs the height known safe, not the one known to flip); a
     width where every state is immune holds the ceiling (curves.csv's ceiling_v, else VDD).
     The states of a table share its widths (noise/grid.py bisects them on one axis). fits:
     static_fits.csv, for where each axis ends against its static thresholds. source: what
@@ -220,7 +223,8 @@ def noise_tables(curves: pd.DataFrame, vdd: float, cells: Iterable[str] | None =
             if finite.height_v.isna().any():
                 raise LibertyError(f"{source}: {cell}/{pin} at {w} ns has a flip without a height")
             best = finite.loc[finite.height_v.idxmin()]
-            widths.append(float(w)), heights.append(float(best.height_v))
+            # the bisection's lower bracket: simulated not to flip (the height it reports flips)
+            widths.append(float(w)), heights.append(float(best.height_v) - TOL_V)
             states.append(str(best.state)), immune.append(False)
         problems = noise_problems([w * 1e-9 for w in widths], heights, vdd)
         if problems:
@@ -366,8 +370,9 @@ def write_header(w: Writer, ctx: LibraryContext) -> None:
         w.line(f"index_1 ({_row(tmpl['index_1'])});")  # type: ignore[arg-type]
         w.line(f"index_2 ({_row(tmpl['index_2'])});")  # type: ignore[arg-type]
         w.close()
-    w.comment(f"Noise immunity: height of a triangular glitch (voltage_unit) that makes the output "
-              f"switch, against input_noise_width = the triangle's BASE width (time_unit). One load "
+    w.comment(f"Noise immunity: height of a triangular glitch (voltage_unit) simulated not to switch "
+              f"the output, {TOL_V * 1e3:g} mV under the lowest that switched it (the bisection's resolution), "
+              f"against input_noise_width = the triangle's BASE width (time_unit). One load "
               f"point: the {ctx.c_load_f * 1e15:g} fF output load the ngspice truth runs used. Between "
               f"widths, read linearly in log(input_noise_width): so read, each table is a lower bound "
               f"of the direct bisected height to 1 mV at each interval's geometric midpoint. Read "
@@ -381,7 +386,7 @@ def write_header(w: Writer, ctx: LibraryContext) -> None:
 
 def noise_group(w: Writer, ctx: LibraryContext, t: NoiseTable) -> None:
     imm = [lib_number(ctx.to_time(x)) for x, i in zip(t.widths_ns, t.immune) if i]
-    w.comment(f"{t.kind} of {t.pin}: lowest height over the held states, per width: "
+    w.comment(f"{t.kind} of {t.pin}: lowest flipping height over the held states less {TOL_V * 1e3:g} mV, per width: "
               f"{' '.join(s or 'immune' for s in t.states)}")
     if imm and t.polarity in BEYOND_RAIL:
         edge = "above VDD" if t.polarity == "above_high" else "below VSS"
