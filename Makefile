@@ -8,6 +8,8 @@ JOBS ?=
 OUT ?= out
 CORNER ?= typ
 VIEW ?= plain
+# OpenROAD-flow-scripts' flow/ folder: the tests read its ihp-sg13g2 platform's per-layer RC.
+FLOW_HOME ?= /opt/orfs/flow
 
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
@@ -16,7 +18,7 @@ JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 .PHONY: prereq install study library test bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
 
 prereq:
-	@$(PYTHON) wunoise/tools/prereq.py
+	@FLOW_HOME=$(FLOW_HOME) $(PYTHON) wunoise/tools/prereq.py
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -48,7 +50,6 @@ keeper: install
 # Issue 18: the crosstalk check of the routed test design, the parametric lines and ORFS gcd
 # (routed first, ~5 min), on a study of the six cells and gcd's flop, then reports/crosstalk.md.
 # xtalk-route routes and extracts the committed test design again (tests/cases/xtalk/routed).
-FLOW_HOME ?= /opt/orfs/flow
 XTALK_CELLS := sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 sg13g2_dfrbpq_1
 xtalk-route:
 	ORFS_FLOW=$(FLOW_HOME) tests/cases/xtalk/route.sh tests/cases/xtalk/config.mk tests/cases/xtalk/routed $(OUT)/orfs

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -20,14 +21,34 @@ def _prereq(env: dict[str, str]) -> subprocess.CompletedProcess[str]:
     return subprocess.run([sys.executable, str(PREREQ)], capture_output=True, text=True, env=env)
 
 
+def _said(stdout: str) -> dict[str, str]:
+    """Each `prerequisite NAME  ok|MISSING: ...` line as NAME: what it said; any other line fails."""
+    said = {}
+    for line in stdout.splitlines():
+        if line.startswith("prerequisite note"):
+            continue
+        m = re.fullmatch(r"prerequisite (\S+(?: \S+)?) +(ok|MISSING: .+)", line)
+        assert m, f"unparsed prerequisite line: {line!r}"
+        said[m.group(1)] = m.group(2)
+    return said
+
+
+CHECKS = ["python", "PDK_ROOT", "ngspice", "kit models", "sta", "yosys", "magic", "netgen",
+          "kit magic", "kit netgen", "kit sram", "FLOW_HOME"]
+
+
+def _machine_env() -> dict[str, str]:
+    return {**os.environ, "FLOW_HOME": os.environ.get("FLOW_HOME", "/opt/orfs/flow")}
+
+
 # --- 9. prerequisites, one line each ---------------------------------------------------------
 
 def test_prerequisites_of_this_machine_are_met(kit):
-    proc = _prereq(dict(os.environ))
-    lines = [line for line in proc.stdout.splitlines() if not line.startswith("prerequisite note")]
+    proc = _prereq(_machine_env())
+    said = _said(proc.stdout)
     assert proc.returncode == 0, proc.stdout
-    assert [line.split()[1] for line in lines] == ["python", "PDK_ROOT", "ngspice", "kit", "sta", "yosys", "magic", "netgen"]
-    assert all(line.endswith(" ok") for line in lines), proc.stdout
+    assert list(said) == CHECKS
+    assert set(said.values()) == {"ok"}, proc.stdout
 
 
 def test_kit_whose_osdi_models_do_not_load_is_named(kit, tmp_path):
@@ -38,7 +59,7 @@ def test_kit_whose_osdi_models_do_not_load_is_named(kit, tmp_path):
     (fake / "libs.ref" / "sg13g2_stdcell").symlink_to(kit.root / "libs.ref" / "sg13g2_stdcell")
     (fake / "libs.tech" / "ngspice" / "models").symlink_to(kit.root / "libs.tech" / "ngspice" / "models")
     shutil.copy(kit.spiceinit, fake / "libs.tech" / "ngspice" / ".spiceinit")
-    proc = _prereq({**os.environ, "PDK_ROOT": str(tmp_path)})
+    proc = _prereq({**_machine_env(), "PDK_ROOT": str(tmp_path)})
     assert proc.returncode == 1
     line = next(x for x in proc.stdout.splitlines() if x.startswith("prerequisite kit models"))
     assert re.search(r"MISSING: ngspice could not simulate one kit NMOS .*osdi.*psp103\.osdi", line), line
@@ -47,10 +68,57 @@ def test_kit_whose_osdi_models_do_not_load_is_named(kit, tmp_path):
 def test_missing_tools_and_kit_one_line_each(tmp_path):
     proc = _prereq({"PATH": str(tmp_path), "PDK_ROOT": str(tmp_path / "none")})
     assert proc.returncode == 1
-    said = dict(line.split(None, 2)[1:] for line in proc.stdout.splitlines())
+    said = _said(proc.stdout)
+    assert list(said) == CHECKS
     assert said["PDK_ROOT"].startswith("MISSING: ") and "ihp-sg13g2" in said["PDK_ROOT"]
     for tool in ("ngspice", "sta", "yosys", "magic", "netgen"):
         assert said[tool].startswith(f"MISSING: {tool} not on PATH"), proc.stdout
+    for name in ("kit models", "kit magic", "kit netgen", "kit sram"):
+        assert said[name] == "MISSING: not checked: no kit", proc.stdout
+    assert said["FLOW_HOME"].startswith("MISSING: FLOW_HOME is not set"), proc.stdout
+
+
+def _mirror(src: Path, dst: Path, hollow: tuple[str, ...], drop: str) -> None:
+    """dst as links to src's entries, except along the path `hollow`, whose folders are made
+    here and whose last folder lacks the entries matching the glob `drop`."""
+    dst.mkdir(parents=True, exist_ok=True)
+    for entry in src.iterdir():
+        if hollow and entry.name == hollow[0]:
+            _mirror(entry, dst / entry.name, hollow[1:], drop)
+        elif hollow or not entry.match(drop):
+            (dst / entry.name).symlink_to(entry)
+
+
+# One kit or flow file (or every file of a kind) gone, the rest in place: that line alone fails.
+GONE = [("kit magic", "pdk", "libs.tech/magic", "ihp-sg13g2-extract.tech"),
+        ("kit magic", "pdk", "libs.ref/sg13g2_stdcell/gds", "sg13g2_stdcell.gds"),
+        ("kit netgen", "pdk", "libs.tech/netgen", "ihp-sg13g2_setup.tcl"),
+        ("kit sram", "pdk", "libs.ref/sg13g2_sram/gds", "*.gds"),
+        ("FLOW_HOME", "flow", "platforms/ihp-sg13g2", "rcx_patterns.rules")]
+
+
+@pytest.mark.parametrize("name,where,folder,drop", GONE)
+def test_one_kit_or_flow_path_missing_is_named_alone(kit, tmp_path, name, where, folder, drop):
+    env = _machine_env()
+    if where == "pdk":
+        _mirror(kit.root, tmp_path / "pdk" / "ihp-sg13g2", tuple(folder.split("/")), drop)
+        env["PDK_ROOT"] = str(tmp_path / "pdk")
+    else:
+        _mirror(Path(env["FLOW_HOME"]), tmp_path / "flow", tuple(folder.split("/")), drop)
+        env["FLOW_HOME"] = str(tmp_path / "flow")
+    proc = _prereq(env)
+    said = _said(proc.stdout)
+    assert proc.returncode == 1
+    assert [n for n, status in said.items() if status != "ok"] == [name], proc.stdout
+    base = tmp_path / "pdk" / "ihp-sg13g2" if where == "pdk" else tmp_path / "flow"
+    assert said[name].startswith(f"MISSING: {base / folder / drop} missing ("), said[name]
+
+
+def test_flow_home_that_does_not_exist_is_named(tmp_path):
+    proc = _prereq({**_machine_env(), "FLOW_HOME": str(tmp_path / "none")})
+    said = _said(proc.stdout)
+    assert proc.returncode == 1 and [n for n, s in said.items() if s != "ok"] == ["FLOW_HOME"]
+    assert str(tmp_path / "none" / "platforms/ihp-sg13g2/setRC.tcl") in said["FLOW_HOME"]
 
 
 def test_make_uses_the_project_venv_and_passes_jobs():

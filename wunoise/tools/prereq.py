@@ -28,6 +28,12 @@ XN1 d g 0 0 sg13_lv_nmos w=1u l=0.13u
 .end
 """
 MIN_ID_A = 1e-5
+# Kit and flow files the tests read, beyond the models and standard cells checked with the kit.
+KIT_MAGIC = ("libs.tech/magic/ihp-sg13g2.magicrc", "libs.tech/magic/ihp-sg13g2.tech",
+             "libs.tech/magic/ihp-sg13g2-extract.tech", "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+KIT_NETGEN = ("libs.tech/netgen/ihp-sg13g2_setup.tcl",)
+KIT_SRAM = ("libs.ref/sg13g2_sram/cdl/*.cdl", "libs.ref/sg13g2_sram/gds/*.gds", "libs.ref/sg13g2_sram/lib/*.lib")
+ORFS_PLATFORM = ("platforms/ihp-sg13g2/setRC.tcl", "platforms/ihp-sg13g2/rcx_patterns.rules")
 
 
 def check_python() -> str:
@@ -62,14 +68,13 @@ def check_models(root: Path | None) -> str:
         return "not checked: no kit"
     if not shutil.which("ngspice"):
         return "not checked: no ngspice"
+    # No time limit: the sweep is 13 points. HOME is the temporary folder, as ngspice writes
+    # its command history (.ngspice_history) to $HOME at exit, even with -b.
     with tempfile.TemporaryDirectory(prefix="wunoise-prereq-") as d:
         shutil.copy(root / "libs.tech/ngspice/.spiceinit", Path(d) / ".spiceinit")
         (Path(d) / "deck.sp").write_text(DECK)
-        try:
-            proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
-                                  timeout=120, env={**os.environ, "PDK": PDK})
-        except subprocess.TimeoutExpired:
-            return "ngspice -b on one kit NMOS did not finish in 120 s"
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, env={**os.environ, "PDK": PDK, "HOME": d})
     log = proc.stdout + proc.stderr
     m = re.search(r"^id\s*=\s*([-+0-9.eE]+)", log, re.M)
     if m and abs(float(m.group(1))) > MIN_ID_A:
@@ -79,18 +84,39 @@ def check_models(root: Path | None) -> str:
             + ("; ".join(said[:3]) or f"no drain current in its output (exit {proc.returncode})"))
 
 
+def check_files(base: Path | None, needs: tuple[str, ...], what: str) -> str:
+    """The files (or folders holding at least one file matching a glob, `dir/*.ext`) under base."""
+    if base is None:
+        return "not checked: no kit"
+    missing = [need for need in needs
+               if not (any((base / need).parent.glob((base / need).name)) if "*" in need else (base / need).exists())]
+    return f"{', '.join(str(base / m) for m in missing)} missing ({what})" if missing else ""
+
+
+def flow_home() -> tuple[Path | None, str]:
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        return None, "FLOW_HOME is not set: export FLOW_HOME=<OpenROAD-flow-scripts' flow/ folder>"
+    return Path(flow), ""
+
+
 def main() -> int:
     root, kit_problem = kit_root()
+    flow, flow_problem = flow_home()
     checks = [
         ("python", check_python()),
         ("PDK_ROOT", kit_problem),
         ("ngspice", check_tool("ngspice", "every simulation")),
         ("kit models", check_models(root)),
-        ("sta", check_tool("sta", "OpenSTA reads and times the Liberty we write")),
-        ("yosys", check_tool("yosys", "maps the ring design with our Liberty")),
-        ("magic", check_tool("magic", "extracts the SRAM bitline capacitance from the macro GDS (issue 15) and the "
+        ("sta", check_tool("sta", "OpenSTA reads and times the Liberty written")),
+        ("yosys", check_tool("yosys", "maps the ring design with the Liberty written")),
+        ("magic", check_tool("magic", "extracts the SRAM bitline capacitance from the macro GDS and the "
                                       "cells' layout for the extracted view")),
         ("netgen", check_tool("netgen", "LVS of each extracted cell against the kit netlist")),
+        ("kit magic", check_files(root, KIT_MAGIC, "magic's technology files and the cells' GDS")),
+        ("kit netgen", check_files(root, KIT_NETGEN, "netgen's set-up for the kit")),
+        ("kit sram", check_files(root, KIT_SRAM, "the sg13g2_sram macros' CDL, GDS and Liberty")),
+        ("FLOW_HOME", flow_problem or check_files(flow, ORFS_PLATFORM, "the ORFS platform's per-layer RC")),
     ]
     for name, problem in checks:
         print(f"prerequisite {name:<10} {'ok' if not problem else 'MISSING: ' + problem}")
