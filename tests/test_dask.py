@@ -32,12 +32,13 @@ def run_sim(sim: Sim, simulator: Simulator) -> dict[str, float]:
 
 
 @pytest.fixture(scope="module")
-def cluster():
+def cluster(tmp_path_factory):
     import cloudpickle
     # Worker processes cannot import this test module: ship its functions by value.
     cloudpickle.register_pickle_by_value(sys.modules[__name__])
+    # local_directory: the workers' scratch goes with the test's files, not the system temp folder
     with distributed.LocalCluster(n_workers=2, threads_per_worker=1, processes=True, host="127.0.0.1",
-                                  dashboard_address=None) as c:
+                                  dashboard_address=None, local_directory=tmp_path_factory.mktemp("dask")) as c:
         yield c
 
 

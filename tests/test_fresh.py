@@ -104,3 +104,80 @@ def test_a_check_that_cannot_list_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
     with pytest.raises(RuntimeError, match="git not on PATH"):
         untracked_files(ROOT, READ_BY_TESTS)
+
+
+# --- the product's tool runs leave HOME and the temporary folder as they found them ------------
+
+DIVIDER = """* divider
+VDD vdd 0 1.2
+R1 vdd a 1k
+R2 a 0 1k
+.tran 5p 1n
+.meas tran va FIND v(a) AT=0.5n
+.end
+"""
+COMBINATIONAL = "module t(input a, b, c, output y); assign y = (a & b) ^ c; endmodule\n"
+
+
+@pytest.fixture()
+def empty_home(tmp_path, monkeypatch):
+    """An empty HOME and an empty TMPDIR (Python's own temporary folder re-read from it)."""
+    import tempfile
+    home, tmp = tmp_path / "home", tmp_path / "tmp"
+    home.mkdir()
+    tmp.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    monkeypatch.setenv("TMPDIR", str(tmp))
+    monkeypatch.setattr(tempfile, "tempdir", None)
+    return home, tmp
+
+
+def test_ngspice_runs_keep_their_history_out_of_home(kit, tmp_path, empty_home):
+    """`ngspice -p` writes .ngspice_history to $HOME when it exits on its own (the end of its
+    input: the engine's process gone without stopping it); the product runs it with the run's
+    folder as HOME."""
+    from wunoise.sim.engine import Engine
+    from wunoise.sim.ngspice import Ngspice, Sim, run_batch
+    home, tmp = empty_home
+    sim = Sim("divider", DIVIDER, ("va",))
+    with Engine(kit, tmp_path / "work", None, jobs=1, progress=False) as eng:
+        (got,) = eng.map(lambda s, simulator: simulator.run(s), [sim], "divider")
+    batch = run_batch(kit, sim, tmp_path / "batch")  # ngspice -b
+    assert got["va"] == pytest.approx(0.6, abs=1e-6) and batch.measures["va"] == pytest.approx(0.6, abs=1e-6)
+    worker = Ngspice(kit, tmp_path / "worker")
+    worker.start()
+    assert "wunoise" in worker.command("echo wunoise")
+    assert worker.proc is not None and worker.proc.stdin is not None
+    worker.proc.stdin.close()  # the end of its input: ngspice quits by itself
+    assert worker.proc.wait() == 0
+    assert (tmp_path / "worker" / ".ngspice_history").is_file()  # where it went
+    assert sorted(home.iterdir()) == [] and sorted(tmp.iterdir()) == []
+
+
+def test_yosys_runs_leave_home_and_tmpdir_empty_and_their_scratch_goes_at_exit(kit, tmp_path, empty_home):
+    """yosys_map in a process of its own: its HOME and TMPDIR stay empty while it runs, and
+    the scratch folder the tools got is gone once the process has exited."""
+    import subprocess
+    import sys
+    home, tmp = empty_home
+    lib = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    (tmp_path / "t.v").write_text(COMBINATIONAL)
+    script = (
+        "import os, sys\n"
+        "from pathlib import Path\n"
+        "from wunoise.tools.opensta import tool_scratch\n"
+        "from wunoise.tools.yosys import netlist_cells, yosys_map\n"
+        f"d = Path({str(tmp_path)!r})\n"
+        f"log = yosys_map(d / 't.v', 't', Path({str(lib)!r}), Path({str(lib)!r}), d / 't.mapped.v')\n"
+        "assert 'ERROR' not in log, log\n"
+        "print(tool_scratch())\n"
+        "print(sum(netlist_cells(d / 't.mapped.v').values()))\n"
+        "print(len(os.listdir(os.environ['HOME'])), len(os.listdir(os.environ['TMPDIR'])))\n")
+    proc = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    scratch, cells, left = proc.stdout.splitlines()
+    assert int(cells) > 0  # yosys mapped the design
+    assert left == "0 0"  # nothing in HOME or TMPDIR while the process ran
+    assert scratch.startswith("/tmp/wunoise-") and len(scratch) < 36  # short: Yosys' abc hangs on a longer TMPDIR
+    assert not Path(scratch).exists()  # removed at exit
+    assert sorted(home.iterdir()) == [] and sorted(tmp.iterdir()) == []

@@ -96,13 +96,13 @@ def test_stale_worker_folders_are_removed_live_ones_kept(kit, tmp_path):
 
 
 def test_another_pdk_is_overridden_with_one_warning(monkeypatch, capfd):
-    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK", "nokit")
     monkeypatch.setattr("wunoise.messages._SAID", set())
     capfd.readouterr()
     find_kit()
     find_kit()
     err = capfd.readouterr().err
-    assert err.count("wunoise: warning: PDK=sky130A names another kit; this study uses ihp-sg13g2") == 1, err
+    assert err.count("wunoise: warning: PDK=nokit names another kit; this study uses ihp-sg13g2") == 1, err
     assert os.environ["PDK"] == "ihp-sg13g2"
 
 

@@ -187,7 +187,7 @@ def run_batch(kit: Kit, sim: Sim, folder: Path) -> Result:
     write_text(deck_path, batch_text(sim))
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=HANG_GUARD_S, env=_env())
+                              timeout=HANG_GUARD_S, env=_env(folder))
     except subprocess.TimeoutExpired as exc:
         raise SimError(sim.name, deck_path, f"ngspice hung: no end in {HANG_GUARD_S:g} s, the hang guard "
                        f"(its count limit is {sim.max_points} time points; sim/counts.py)") from exc
@@ -242,8 +242,11 @@ def batch_text(sim: Sim) -> str:
     return f"{head}.control\n{_breakpoints(sim)}run\nrusage time\nquit\n.endc\n.end{end}"
 
 
-def _env() -> dict[str, str]:
+def _env(folder: Path) -> dict[str, str]:
+    """ngspice's environment. HOME is the run's folder: `ngspice -p` writes its command history
+    (.ngspice_history) to $HOME at exit (ngspice-45, measured; -b writes none)."""
     env = dict(os.environ)
+    env["HOME"] = str(folder)
     env["PDK"] = "ihp-sg13g2"
     env["OMP_NUM_THREADS"] = "1"
     return env
@@ -274,7 +277,7 @@ class Ngspice:
     def start(self) -> None:
         self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                     bufsize=1, env=_env())
+                                     bufsize=1, env=_env(self.folder))
         self.lines = queue.Queue()
         threading.Thread(target=self._pump, args=(self.proc, self.lines), daemon=True).start()
         self._forget()

@@ -1,12 +1,14 @@
 """OpenSTA runs: the `sta` binary on a Tcl script from tcl/, its log checked for problems."""
 from __future__ import annotations
 
+import atexit
 import os
 import re
 import shutil
 import signal
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 from typing import Mapping
 
@@ -33,10 +35,35 @@ def tool_path(name: str) -> str:
     return path
 
 
+_SCRATCH: dict[int, str] = {}  # this process's scratch folder for the tools, by process id
+_SCRATCH_LOCK = threading.Lock()
+
+
+def tool_scratch() -> str:
+    """A folder of this process, made on first use and removed when it exits, that the tools
+    get as HOME and TMPDIR. Yosys writes its command history under $HOME (.local/state/yosys)
+    and a Liberty cache in $TMPDIR, both at every run; its abc hangs with a TMPDIR of 36
+    characters or more (Yosys 0.69, measured: 35 ran), so the folder is a short one in /tmp
+    rather than the caller's TMPDIR."""
+    with _SCRATCH_LOCK:
+        pid = os.getpid()
+        if pid not in _SCRATCH:
+            _SCRATCH[pid] = tempfile.mkdtemp(prefix="wunoise-", dir="/tmp")
+            atexit.register(_remove_scratch, pid)
+        return _SCRATCH[pid]
+
+
+def _remove_scratch(pid: int) -> None:
+    if os.getpid() == pid:  # a forked child leaves its parent's folder alone
+        shutil.rmtree(_SCRATCH.pop(pid), ignore_errors=True)
+
+
 def tool_env(**extra: str) -> dict[str, str]:
+    """The environment of a tool run: HOME and TMPDIR in this process's scratch folder, and a
+    TERM (Yosys' abc hangs without one; seen on these machines)."""
     env = dict(os.environ)
-    # Yosys' abc hangs with a long TMPDIR or no TERM (seen on these machines).
-    env.update(TMPDIR="/tmp", TERM=env.get("TERM") or "dumb", **extra)
+    scratch = tool_scratch()
+    env.update(HOME=scratch, TMPDIR=scratch, TERM=env.get("TERM") or "dumb", **extra)
     return env
 
 

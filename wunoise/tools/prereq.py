@@ -68,13 +68,12 @@ def check_models(root: Path | None) -> str:
         return "not checked: no kit"
     if not shutil.which("ngspice"):
         return "not checked: no ngspice"
-    # No time limit: the sweep is 13 points. HOME is the temporary folder, as ngspice writes
-    # its command history (.ngspice_history) to $HOME at exit, even with -b.
+    # No time limit: the sweep is 13 points.
     with tempfile.TemporaryDirectory(prefix="wunoise-prereq-") as d:
         shutil.copy(root / "libs.tech/ngspice/.spiceinit", Path(d) / ".spiceinit")
         (Path(d) / "deck.sp").write_text(DECK)
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, env={**os.environ, "PDK": PDK, "HOME": d})
+                              stdin=subprocess.DEVNULL, env={**os.environ, "PDK": PDK})
     log = proc.stdout + proc.stderr
     m = re.search(r"^id\s*=\s*([-+0-9.eE]+)", log, re.M)
     if m and abs(float(m.group(1))) > MIN_ID_A:
