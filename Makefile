@@ -35,9 +35,12 @@ library: install
 	$(PY) -m wunoise.cli library --out $(OUT) --corner $(CORNER) --view $(VIEW) $(JOBS_ARG)
 
 # -rs lists every skip with its reason; tests/conftest.py fails the run on a skip that is not
-# a row of UNMET.md. --durations: the slowest tests, for the CI time budget.
+# a row of UNMET.md. --durations: the slowest tests, for the CI time budget. The tests' own
+# folders go to BASETEMP (emptied by pytest at its start), not the system temporary folder;
+# the tests read the ORFS platform in FLOW_HOME.
+BASETEMP ?= $(OUT)/pytest
 test: install
-	$(PY) -m pytest -q -rs --durations=15
+	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=15 --basetemp=$(BASETEMP)
 
 bench: install
 	$(PY) -m wunoise.cli bench --out $(OUT) $(JOBS_ARG)

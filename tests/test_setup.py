@@ -128,7 +128,10 @@ def test_make_uses_the_project_venv_and_passes_jobs():
 
     test = dry("test")
     assert "python3 -m venv .venv" in test and ".venv/bin/python -m pip install" in test
-    assert ".venv/bin/python -m pytest -q -rs --durations=15" in test
+    assert "ORFS_FLOW=/opt/orfs/flow .venv/bin/python -m pytest -q -rs --durations=15 --basetemp=out/pytest" in test
+    assert "ORFS_FLOW=/x .venv/bin/python -m pytest -q -rs --durations=15 --basetemp=/y/p" in \
+        dry("test", "FLOW_HOME=/x", "BASETEMP=/y/p")
+    assert "FLOW_HOME=/x python3 wunoise/tools/prereq.py" in dry("prereq", "FLOW_HOME=/x")
     assert "wunoise/tools/prereq.py" in test.splitlines()[0]  # checked before anything is installed
     assert ".venv/bin/python -m wunoise.cli bench --out out --jobs 3" in dry("bench", "JOBS=3")
     assert ".venv/bin/python -m wunoise.cli study --out out --corner typ --view plain --jobs 2" in dry("study", "JOBS=2")
@@ -136,9 +139,78 @@ def test_make_uses_the_project_venv_and_passes_jobs():
     assert ".venv/" in (ROOT / ".gitignore").read_text().split()
 
 
-def test_ci_prints_unmet_and_calls_make_test():
+def test_ci_installs_its_packages_then_prints_unmet_and_calls_make_test():
     ci = (ROOT / ".ci" / "run").read_text()
-    assert "cat UNMET.md" in ci and ci.strip().endswith("make test")
+    steps = [ci.index(".ci/debian-packages"), ci.index("cat UNMET.md"), ci.index('make test BASETEMP="$scratch/pytest"')]
+    assert steps == sorted(steps)
+    assert 'scratch="$PWD/out/ci"' in ci and 'export TMPDIR="$scratch/tmp" MPLCONFIGDIR="$scratch/matplotlib"' in ci
+    assert ci.strip().endswith('rm -rf "$scratch"')
+
+
+# --- the Debian packages of .ci/run, on a machine faked by a dpkg and an apt-get on PATH -------
+
+FAKE_DPKG = """#!/bin/sh
+# a dpkg -s that knows the packages in $FAKE_STATUS (name=status lines); any other is unknown
+line=$(grep "^$2=" "$FAKE_STATUS") || { echo "dpkg-query: package '$2' is not installed" >&2; exit 1; }
+printf 'Package: %s\nStatus: %s\n' "$2" "${line#*=}"
+"""
+FAKE_APT = """#!/bin/sh
+echo "apt-get $*" >> "$FAKE_LOG"
+exit ${FAKE_APT_RC:-0}
+"""
+INSTALLED = "install ok installed"
+
+
+def _debian(tmp_path: Path, status: dict[str, str], apt_rc: int = 0) -> tuple[subprocess.CompletedProcess[str], list[str]]:
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    for name, text in (("dpkg", FAKE_DPKG), ("apt-get", FAKE_APT)):
+        (bin_ / name).write_text(text)
+        (bin_ / name).chmod(0o755)
+    (tmp_path / "status").write_text("".join(f"{k}={v}\n" for k, v in status.items()))
+    env = {"PATH": f"{bin_}:/usr/bin:/bin", "FAKE_STATUS": str(tmp_path / "status"), "FAKE_LOG": str(tmp_path / "log"),
+           "FAKE_APT_RC": str(apt_rc)}
+    proc = subprocess.run(["bash", str(ROOT / ".ci" / "debian-packages")], capture_output=True, text=True, env=env)
+    log = (tmp_path / "log").read_text().splitlines() if (tmp_path / "log").exists() else []
+    return proc, log
+
+
+ALL = {"make": INSTALLED, "git": INSTALLED, "python3": INSTALLED, "python3-venv": INSTALLED}
+
+
+def test_a_machine_with_every_package_runs_no_apt_get(tmp_path):
+    proc, log = _debian(tmp_path, ALL)
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stdout.splitlines() == [f"debian package {p} ok" for p in ALL]
+    assert log == []
+
+
+@pytest.mark.parametrize("status", [None, "deinstall ok config-files", "install ok half-configured"])
+def test_one_missing_package_alone_is_installed(tmp_path, status):
+    packages = dict(ALL)
+    if status is None:
+        del packages["python3-venv"]  # unknown to dpkg
+    else:
+        packages["python3-venv"] = status  # known, not installed
+    proc, log = _debian(tmp_path, packages)
+    assert proc.returncode == 0, proc.stderr
+    assert "debian package python3-venv missing: installing" in proc.stdout.splitlines()
+    assert sum(line.endswith(" ok") for line in proc.stdout.splitlines()) == 3
+    assert log == ["apt-get update", "apt-get install -y python3-venv"]
+
+
+def test_a_failed_install_fails_the_run(tmp_path):
+    proc, log = _debian(tmp_path, {k: v for k, v in ALL.items() if k != "git"}, apt_rc=100)
+    assert proc.returncode != 0 and log == ["apt-get update"]
+
+
+def test_no_dpkg_fails_with_one_line(tmp_path):
+    env = {"PATH": str(tmp_path)}  # bash by its path; no dpkg
+    proc = subprocess.run([shutil.which("bash") or "/bin/bash", str(ROOT / ".ci" / "debian-packages")],
+                          capture_output=True, text=True, env=env)
+    assert proc.returncode == 1
+    assert proc.stderr.splitlines() == ["debian packages: dpkg not found (not a Debian system): install make git "
+                                        "python3 python3-venv by hand"]
 
 
 # --- 11. UNMET.md, the one list of unmet figures ------------------------------------------------
