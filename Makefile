@@ -37,10 +37,11 @@ library: install
 # -rs lists every skip with its reason; tests/conftest.py fails the run on a skip that is not
 # a row of UNMET.md. --durations: the slowest tests, for the CI time budget. The tests' own
 # folders go to BASETEMP (emptied by pytest at its start), not the system temporary folder;
-# the tests read the ORFS platform in FLOW_HOME.
+# the tests read the ORFS platform in FLOW_HOME. PYTEST_ARGS: a selection (e.g. one module).
 BASETEMP ?= $(OUT)/pytest
+PYTEST_ARGS ?=
 test: install
-	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=15 --basetemp=$(BASETEMP)
+	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=15 --basetemp=$(BASETEMP) $(PYTEST_ARGS)
 
 bench: install
 	$(PY) -m wunoise.cli bench --out $(OUT) $(JOBS_ARG)

@@ -131,6 +131,7 @@ def test_make_uses_the_project_venv_and_passes_jobs():
     assert "ORFS_FLOW=/opt/orfs/flow .venv/bin/python -m pytest -q -rs --durations=15 --basetemp=out/pytest" in test
     assert "ORFS_FLOW=/x .venv/bin/python -m pytest -q -rs --durations=15 --basetemp=/y/p" in \
         dry("test", "FLOW_HOME=/x", "BASETEMP=/y/p")
+    assert "--basetemp=out/pytest tests/test_fresh.py" in dry("test", "PYTEST_ARGS=tests/test_fresh.py")
     assert "FLOW_HOME=/x python3 wunoise/tools/prereq.py" in dry("prereq", "FLOW_HOME=/x")
     assert "wunoise/tools/prereq.py" in test.splitlines()[0]  # checked before anything is installed
     assert ".venv/bin/python -m wunoise.cli bench --out out --jobs 3" in dry("bench", "JOBS=3")
