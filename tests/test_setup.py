@@ -121,9 +121,18 @@ def test_flow_home_that_does_not_exist_is_named(tmp_path):
     assert str(tmp_path / "none" / "platforms/ihp-sg13g2/setRC.tcl") in said["FLOW_HOME"]
 
 
+MAKE_VARIABLES = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "PYTHON", "VENV", "JOBS", "OUT", "CORNER", "VIEW", "FLOW_HOME",
+                  "BASETEMP", "PYTEST_ARGS"}
+
+
 def test_make_uses_the_project_venv_and_passes_jobs():
+    # The Makefile's defaults: no variable of it from the environment or from a make this runs
+    # under (make test passes its command-line variables down in MAKEFLAGS).
+    env = {k: v for k, v in os.environ.items() if k not in MAKE_VARIABLES}
+
     def dry(*args: str) -> str:
-        out = subprocess.run(["make", "-n", "-B", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        out = subprocess.run(["make", "-n", "-B", *args], cwd=ROOT, capture_output=True, text=True, check=True,
+                             env=env).stdout
         return "\n".join(line for line in out.splitlines() if not line.startswith("make["))  # under make test
 
     test = dry("test")
