@@ -8,7 +8,7 @@ JOBS ?=
 OUT ?= out
 CORNER ?= typ
 VIEW ?= plain
-# OpenROAD-flow-scripts' flow/ folder: the tests read its ihp-sg13g2 platform's per-layer RC.
+# OpenROAD-flow-scripts' flow/ folder: the tests read its ihp-sg13g2 platform's files.
 FLOW_HOME ?= /opt/orfs/flow
 
 PY := $(VENV)/bin/python

@@ -94,7 +94,8 @@ GONE = [("kit magic", "pdk", "libs.tech/magic", "ihp-sg13g2-extract.tech"),
         ("kit magic", "pdk", "libs.ref/sg13g2_stdcell/gds", "sg13g2_stdcell.gds"),
         ("kit netgen", "pdk", "libs.tech/netgen", "ihp-sg13g2_setup.tcl"),
         ("kit sram", "pdk", "libs.ref/sg13g2_sram/gds", "*.gds"),
-        ("FLOW_HOME", "flow", "platforms/ihp-sg13g2", "rcx_patterns.rules")]
+        ("FLOW_HOME", "flow", "platforms/ihp-sg13g2", "rcx_patterns.rules"),
+        ("FLOW_HOME", "flow", "platforms/ihp-sg13g2/lib", "*.lib")]
 
 
 @pytest.mark.parametrize("name,where,folder,drop", GONE)

@@ -33,7 +33,8 @@ KIT_MAGIC = ("libs.tech/magic/ihp-sg13g2.magicrc", "libs.tech/magic/ihp-sg13g2.t
              "libs.tech/magic/ihp-sg13g2-extract.tech", "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 KIT_NETGEN = ("libs.tech/netgen/ihp-sg13g2_setup.tcl",)
 KIT_SRAM = ("libs.ref/sg13g2_sram/cdl/*.cdl", "libs.ref/sg13g2_sram/gds/*.gds", "libs.ref/sg13g2_sram/lib/*.lib")
-ORFS_PLATFORM = ("platforms/ihp-sg13g2/setRC.tcl", "platforms/ihp-sg13g2/rcx_patterns.rules")
+ORFS_PLATFORM = ("platforms/ihp-sg13g2/setRC.tcl", "platforms/ihp-sg13g2/rcx_patterns.rules",
+                 "platforms/ihp-sg13g2/config.mk", "platforms/ihp-sg13g2/lib/*.lib")
 
 
 def check_python() -> str:
@@ -115,7 +116,7 @@ def main() -> int:
         ("kit magic", check_files(root, KIT_MAGIC, "magic's technology files and the cells' GDS")),
         ("kit netgen", check_files(root, KIT_NETGEN, "netgen's set-up for the kit")),
         ("kit sram", check_files(root, KIT_SRAM, "the sg13g2_sram macros' CDL, GDS and Liberty")),
-        ("FLOW_HOME", flow_problem or check_files(flow, ORFS_PLATFORM, "the ORFS platform's per-layer RC")),
+        ("FLOW_HOME", flow_problem or check_files(flow, ORFS_PLATFORM, "the ORFS platform's RC, set-up and Liberty")),
     ]
     for name, problem in checks:
         print(f"prerequisite {name:<10} {'ok' if not problem else 'MISSING: ' + problem}")
