@@ -54,6 +54,10 @@ know which input glitches flip a stored state, and how pessimistic each screenin
   simulation); the cache is written atomically and a rerun resumes; progress on long runs.
 - `make study` and `make test` work on a fresh machine; `.ci/run` calls `make test`; CI runs on
   a clean clone with maybe 2 cores within 60 minutes.
+- `.ci/run` installs the Debian packages it uses (.ci/debian-packages) and passes with an empty
+  HOME; it writes nothing to HOME or the system temporary folder (its scratch is out/ci/). The
+  tools get their run folder or a scratch folder removed at exit as HOME. Every file the tests
+  read is tracked: `git add -f` a fixture that .gitignore hides (*.spef, *.def, *.log).
 - Speed and memory targets are shown by benchmarks that print figures, not by timed tests.
 - A figure not met goes into UNMET.md (target, measured, why, issue), nowhere else; a test is
   skipped only if a row there names its file; no release is tagged while it holds a row.
