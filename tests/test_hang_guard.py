@@ -69,16 +69,12 @@ _TIMEOUT = re.compile(r"\btimeout=(.*)")
 # The only limits allowed: the hang guard, and the worker's wait for ngspice's next line, which
 # runs out at the same guard (sim/ngspice.Ngspice.command's deadline).
 ALLOWED = {"HANG_GUARD_S", "max(0.0, deadline - time.monotonic())"}
-# tools/prereq.py, the machine's prerequisite check, is changed on its own (tests/test_setup.py).
-OTHERS = {"tools/prereq.py"}
 
 
 def limits(package: Path) -> list[str]:
     """Every `timeout=` given in the package's sources that is not the hang guard, as path:line."""
     found = []
     for path in sorted(package.rglob("*.py")):
-        if path.relative_to(package).as_posix() in OTHERS:
-            continue
         for k, line in enumerate(path.read_text().splitlines(), 1):
             found += [f"{path.relative_to(package)}:{k}: {re.match(r'[^,)]*', m.group(1)).group(0)}"
                       for m in _TIMEOUT.finditer(line) if not m.group(1).startswith(tuple(ALLOWED))]
