@@ -8,6 +8,9 @@ checked by the newer one too (it adds a superset), so width_checks.csv holds the
 well: it is replayed here from the log grid and its extensions. "before" is the older axis's
 table, "after" the written one, both judged on the same evaluation shapes.
 
+"axis" is the written axis with the flipping heights themselves, "after" the written table: each
+value the bisection's lower bracket (TOL_V under the lowest flipping height), as the writer writes it.
+
 Overshoot: the table's reading at a final interval's geometric midpoint less the lowest direct
 height there (mV; negative: under the truth), read log-linearly in width (as wunoise's checks and
 the Liberty comment read it) and linearly in width (as a plain Liberty reader may).
@@ -17,6 +20,7 @@ the Liberty comment read it) and linearly in width (as a plain Liberty reader ma
 from __future__ import annotations
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -82,9 +86,10 @@ def replay(g: pd.DataFrame, checks: pd.DataFrame) -> dict:
     new_mids = {_key(w) for w in one[one.grid == "midpoint"].width_ns}
     before = [_overshoot(g, r, ceil) for r in old_final]
     after = [_overshoot(g, r, ceil) for r in new_final]
+    sims = checks.sims if "sims" in checks else pd.Series(np.nan, index=checks.index)
     only_new = checks[[(_key(a), _key(b)) not in old_seen for a, b in zip(checks.lo_ns, checks.hi_ns)]]
     return {"widths_before": len(axis) + len(old_added), "widths_after": len(one),
-            "added": len(new_mids - old_added), "added_sims": int(only_new.sims.sum()),
+            "added": len(new_mids - old_added), "added_sims": float(sims[only_new.index].sum(min_count=1)),
             "over_log_before": max((b[0] for b in before), default=np.nan),
             "over_lin_before": max((b[1] for b in before), default=np.nan),
             "over_log_after": max((a[0] for a in after), default=np.nan),
@@ -100,39 +105,52 @@ def corner_figures(corner: str, out: Path) -> pd.DataFrame:
     per_table, keep = [], []
     for key, g in curves.groupby(TABLE, sort=True):
         r = replay(g, checks[(checks.cell == key[0]) & (checks.pin == key[1]) & (checks.polarity == key[2])])
-        keep.append(g[[any(np.isclose(w, x, rtol=1e-6) for x in r.pop("old_widths")) for w in g.width_ns]])
+        old = r.pop("old_widths")
+        keep.append(g[[any(np.isclose(w, x, rtol=1e-6) for x in old) for w in g.width_ns]])
         per_table.append(dict(zip(TABLE, key)) | r)
     older = pd.concat(keep)
     shapes, devices = pd.read_csv(d / "shapes.csv"), pd.read_csv(d / "devices.csv")
     within = curves[curves.polarity.isin(("low", "high"))]
     misses = {}
-    for name, c in (("before", older), ("after", curves)):
-        scored, _, _ = rules.evaluate(rules.pin_rules(devices, vdd), shapes, within,
-                                      table_curves(noise_tables(c, vdd, source=str(d / "curves.csv"))))
+    for name, c, guard in (("before", older, False), ("axis", curves, False), ("after", curves, True)):
+        tables = noise_tables(c, vdd, source=str(d / "curves.csv"))
+        if not guard:  # the flipping heights themselves, as written before the lower bracket
+            tables = [replace(t, heights_v=tuple(h if i else h + TOL_V for h, i in zip(t.heights_v, t.immune)))
+                      for t in tables]
+        scored, missed, _ = rules.evaluate(rules.pin_rules(devices, vdd), shapes, within, table_curves(tables))
         summary = rules.cell_summary(scored).set_index("cell")
+        if name == "after":
+            left = missed[missed.rule == rules.TABLE_RULE].assign(corner=corner)
         misses[name] = summary[[f"{rules.TABLE_RULE} missed", f"{rules.TABLE_RULE} %con"]]
     t = pd.DataFrame(per_table).groupby("cell").agg(
         tables=("pin", "size"), widths_before=("widths_before", "sum"), widths_after=("widths_after", "sum"),
         added=("added", "sum"), added_sims=("added_sims", "sum"),
         over_log_before=("over_log_before", "max"), over_log_after=("over_log_after", "max"),
         over_lin_before=("over_lin_before", "max"), over_lin_after=("over_lin_after", "max"))
-    t["misses_before"] = misses["before"].iloc[:, 0]
-    t["misses_after"] = misses["after"].iloc[:, 0]
-    t["con_before"] = misses["before"].iloc[:, 1]
-    t["con_after"] = misses["after"].iloc[:, 1]
-    return t.round(2).reset_index().assign(corner=corner)
+    t["over_log_written"] = t.over_log_after - 1e3 * TOL_V  # the written values: the lower bracket
+    for name in misses:
+        t[f"misses_{name}"] = misses[name].iloc[:, 0]
+        t[f"con_{name}"] = misses[name].iloc[:, 1]
+    return t.round(2).reset_index().assign(corner=corner), left
 
 
 def main(dirs: list[str]) -> None:
-    frames = [corner_figures(*x.split('=', 1)[:1], Path(x.split('=', 1)[1])) for x in dirs]
-    df = pd.concat(frames)
+    got = [corner_figures(*x.split('=', 1)[:1], Path(x.split('=', 1)[1])) for x in dirs]
+    df = pd.concat([f for f, _ in got])
+    left = pd.concat([m for _, m in got])
     cols = ["corner", "cell", "tables", "widths_before", "widths_after", "added", "added_sims",
-            "over_log_before", "over_log_after", "over_lin_before", "over_lin_after",
-            "misses_before", "misses_after", "con_before", "con_after"]
+            "over_log_before", "over_log_after", "over_log_written", "over_lin_before", "over_lin_after",
+            "misses_before", "misses_axis", "misses_after", "con_before", "con_axis", "con_after"]
     print("| " + " | ".join(cols) + " |")
     print("|" + "---|" * len(cols))
     for r in df[cols].itertuples(index=False):
         print("| " + " | ".join("-" if isinstance(v, float) and np.isnan(v) else str(v) for v in r) + " |")
+    print("\nShapes that flip the cell under the written table (its table rule's misses):\n")
+    print("| corner | cell | pin | state | width_ns | height_v | table_v |\n|---|---|---|---|---|---|---|")
+    for r in left.itertuples():
+        print(f"| {r.corner} | {r.cell} | {r.pin} | {r.state} | {r.width_ns:g} | {r.height_v:.4f} | {r.critical_v:.4f} |")
+    if left.empty:
+        print("| - | none | | | | | |")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pandas as pd
 import pytest
+
+from wunoise.noise.bisection import TOL_V
 from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
 
@@ -151,7 +153,10 @@ def test_noise_table_holds_the_lowest_height_and_names_its_state(setup):
                         "height_v": h, "immune_within_rail": i} for s, w, h, i in rows])
     t, = noise_tables(df, vdd)
     assert t.kind == "noise_immunity_low"
-    assert t.heights_v == (vdd, 0.8, 0.7) and t.states == ("", "q1", "q1") and t.immune == (True, False, False)
+    # each finite value the lowest flipping height less TOL_V (the bisection's lower bracket); the
+    # ceiling where every state is immune
+    assert t.heights_v == pytest.approx((vdd, 0.8 - TOL_V, 0.7 - TOL_V), abs=1e-12)
+    assert t.states == ("", "q1", "q1") and t.immune == (True, False, False)
     src = noise_sources([t])
     assert list(src.state) == ["all immune within rail", "q1", "q1"]
     # a table that would rise with width (immune at a wider glitch than one that flips) is not written

@@ -174,7 +174,9 @@ def _curve_rows(order: list[str]) -> pd.DataFrame:
 def test_noise_table_lowest_state_in_either_order(order):
     t, = noise_tables(_curve_rows(order), 1.2)
     assert t.widths_ns == (0.05, 0.1, 0.2, 0.4)
-    assert t.heights_v == (1.2, 0.80, 0.70, 0.65) and t.states == ("", "q0", "q1", "q1")
+    # the lowest flipping height less TOL_V (the bisection's lower bracket); the ceiling where immune
+    assert t.heights_v == pytest.approx((1.2, 0.80 - TOL_V, 0.70 - TOL_V, 0.65 - TOL_V), abs=1e-12)
+    assert t.states == ("", "q0", "q1", "q1")
     assert t.immune == (True, False, False, False)
 
 
@@ -182,7 +184,7 @@ def test_noise_table_lowest_state_tie_keeps_one_height():
     df = _curve_rows(["q0", "q1"])
     df.loc[(df.state == "q1") & (df.width_ns == 0.1), "height_v"] = 0.80
     t, = noise_tables(df, 1.2)
-    assert t.heights_v[1] == 0.80 and t.states[1] in ("q0", "q1")
+    assert t.heights_v[1] == pytest.approx(0.80 - TOL_V, abs=1e-12) and t.states[1] in ("q0", "q1")
     df.loc[(df.state == "q1") & (df.width_ns == 0.1), "height_v"] = None  # a flip without a height
     with pytest.raises(LibertyError, match="curves: sg13g2_dlhq_1/GATE at 0.1 ns has a flip without a height"):
         noise_tables(df, 1.2)

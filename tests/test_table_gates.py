@@ -212,8 +212,8 @@ def test_playback_tolerance_each_side_of_each_status(lib, setup, tmp_path, err, 
     assert row.governs and row.status == "flips" and row.err_pct == pytest.approx(err, abs=1e-9)
     assert playback_verdict(df).ok is ok
     if err < 0:  # table finite, every state immune: a table value err % below the ceiling
-        top = round(VDD * (1 + err / 100), 6)
-        finite_top = lib_of(setup, tmp_path, curves_frame({("GATE", "q0"): top, ("GATE", "q1"): top + 0.002}))
+        top = round(VDD * (1 + err / 100), 6)  # the written value: the flipping height less TOL_V
+        finite_top = lib_of(setup, tmp_path, curves_frame({("GATE", "q0"): top + TOL_V, ("GATE", "q1"): top + 0.002}))
         w0 = 0.01  # the narrowest width, where the table holds `top`
         d = direct_frame(finite_top)
         d = pd.concat([d, pd.DataFrame([{"cell": "sg13g2_dlhq_1", "pin": "GATE", "polarity": "low", "state": s,
