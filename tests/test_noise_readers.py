@@ -45,6 +45,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
+from wunoise.noise.bisection import TOL_V
 from wunoise.kit.stimulus import held_states
 from wunoise.liberty import noise_playback
 from wunoise.liberty.writer import (LibertyError, LibraryContext, _end_gap, library_name, noise_tables,
