@@ -45,13 +45,12 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from wunoise.noise.bisection import TOL_V
 from wunoise.kit.stimulus import held_states
 from wunoise.liberty import noise_playback
 from wunoise.liberty.writer import (LibertyError, LibraryContext, _end_gap, library_name, noise_tables,
                                     write_libraries)
 from wunoise.noise import bisection, devices, grid, rules
-from wunoise.noise.bisection import point
+from wunoise.noise.bisection import TOL_V, point
 from wunoise.noise.devices import DeviceIV, VtcPoints
 from wunoise.noise.glitch import Outcome
 from wunoise.noise.rules import NodeParams, PinRule
