@@ -615,8 +615,8 @@ def test_a_pins_run_on_the_warm_out_leaves_the_full_run(ci):
 
 @pytest.mark.parametrize("shift_mv, caught", [(5.0, True), (-5.0, False)])
 def test_fault_one_noise_value_moved_5_mv(ci, tmp_path, shift_mv, caught):
-    """dlhq_1 GATE's noise_immunity_low with one interior value moved by 5 mV (a copy of our
-    Liberty): raised, the table stands ~5 mV above the direct height at that width and the
+    """dlhq_1 GATE's noise_immunity_low with one interior value moved by 5 mV (a copy of wunoise's
+    Liberty): raised, the table stands ~4 mV above the direct height at that width and the
     playback's bound fails it, naming the pin; lowered (the safe side, 0.8 % of the height,
     inside the 2 %) it passes."""
     cell, pin, pol = "sg13g2_dlhq_1", "GATE", "low"
@@ -642,7 +642,9 @@ def test_fault_one_noise_value_moved_5_mv(ci, tmp_path, shift_mv, caught):
     record(ci, f"fault_noise_value_{shift_mv:+g}_mv", {"width_ns": w * 1e9, "over_mv": float(row.over_mv),
                                                        "err_pct": float(row.err_pct), "ok": verdict.ok})
     assert good.ok, good.problems
-    assert row.over_mv == pytest.approx(shift_mv, abs=1.0)
+    # the written value is the lower bracket, TOL_V under the flipping height: moved, it stands
+    # shift - TOL_V above the direct height there (within the bisections' 1 mV)
+    assert row.over_mv == pytest.approx(shift_mv - 1e3 * TOL_V, abs=1.0)
     assert verdict.ok is not caught
     if caught:
         assert all(p.startswith(f"{cell}/{pin}/") and "mV above the truth" in p for p in verdict.problems)
