@@ -193,6 +193,20 @@ def test_one_pin_too_high_and_one_too_low_among_many(lib, setup):
     assert verdict.problems[1].startswith(f"sg13g2_dlhq_1/GATE/q1 at {gate_w} ns") and "2.1 %" in verdict.problems[1]
 
 
+def test_governing_state_of_frames_joined_with_repeated_labels(lib, setup):
+    """Direct heights joined from two runs (their row labels repeat): the governing row at each
+    point is the lowest state of that point, as with one frame, never a row of another point
+    that shares its label."""
+    d = direct_frame(lib)
+    one = compare_tables(lib, d, setup)
+    halves = pd.concat([d.iloc[: len(d) // 2], d.iloc[len(d) // 2:].reset_index(drop=True)])
+    assert halves.index.duplicated().any()
+    joined = compare_tables(lib, halves, setup)
+    assert joined.governs.sum() == one.governs.sum()
+    assert joined.governs.tolist() == one.governs.tolist()
+    assert playback_verdict(joined).ok and playback_verdict(one).ok
+
+
 # (pin, state, polarity) of each status: a finite table (dlhq_1 GATE low) and one at the rail
 # (dfrbp_2 D: every state immune in the curves)
 FINITE = ("GATE", "q0", "low", "sg13g2_dlhq_1")

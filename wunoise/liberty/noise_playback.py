@@ -131,7 +131,7 @@ def compare_tables(lib_path: Path, direct: pd.DataFrame, setup: Setup) -> pd.Dat
     bound below, so one far from the rail fails the verdict.
     """
     tables = read_noise(lib_path, setup.vdd)
-    df = direct.copy()
+    df = direct.reset_index(drop=True)  # `governs` marks rows by label: frames joined keep theirs
     missing = {k for k in zip(df.cell, df.pin, df.polarity)} - set(tables)
     if missing:
         raise KeyError(f"{lib_path} has no noise table for {sorted(missing)}")
