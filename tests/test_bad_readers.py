@@ -139,7 +139,7 @@ def test_two_timing_groups_of_one_arc_with_one_table_are_refused(tmp_path):
     when (read_tables raised a ValueError on it): the second's table is named, at its line."""
     from wunoise.files import InputError
     from wunoise.kit.liberty_file import read_checked
-    from wunoise.liberty.faults import timing_group
+    from faults.liberty_text import timing_group
 
     text = SAMPLE.read_text()
     g0, g1 = timing_group(text, CELL, "Q", "GATE", "rising_edge")
@@ -211,9 +211,9 @@ def test_noise_tables_are_read_in_their_own_files_units(setup, tmp_path):
                                                                                  "nom_voltage : 1200;", 1)
     ps = tmp_path / "ps.lib"
     ps.write_text(text)
-    from wunoise.liberty import faults
+    from faults.liberty_text import scale_noise_widths
     scaled = tmp_path / "ps_mv.lib"
-    faults.scale_noise_widths(ps, scaled, 1000.0)
+    scale_noise_widths(ps, scaled, 1000.0)
     t = scaled.read_text()
     for kind in ("noise_immunity_high", "noise_immunity_low", "noise_immunity_above_high", "noise_immunity_below_low"):
         t = re.sub(rf"({kind}\s*\([^)]*\)\s*\{{[^}}]*?values\s*\()([^)]*)\)",

@@ -21,14 +21,15 @@ import pandas as pd
 import pytest
 
 from conftest import CASES, left_out_listed
-from faults import clock_levels, liberty_tables
+from faults import clock_levels, liberty_tables, liberty_text, netlists
+from faults.spef_coupling import scale_coupling
 
 from wunoise.flows.study import (IN_RAIL, StudyConfig, all_states, liberty_dir, make_engine, make_setup,
                                   merged_liberty, read_accuracy, run_liberty, run_rules, run_timed_paths, run_timing,
                                   run_truth)
 from wunoise.kit.pdk import CORNERS
 from wunoise.kit.stimulus import beyond_states, held_states
-from wunoise.liberty import checks, faults, noise_playback, timed_paths
+from wunoise.liberty import checks, noise_playback, timed_paths
 from wunoise.liberty.writer import library_context, noise_tables, write_libraries
 from wunoise.noise import rules
 from wunoise.noise.bisection import TOL_V
@@ -256,7 +257,7 @@ def _caught(df: pd.DataFrame, tol: float) -> pd.DataFrame:
     return df[df.err_pct.abs() > tol]
 
 
-def test_fault_keeper_length_doubled(ci):
+def test_fault_keeper_length_doubled(ci, tmp_path):
     """The keeper of the storage node RESET_B attacks with CLK high (master, net6), found by the
     topology: its I_k_max must fall, and the played-back curve of that pin must move >5 %."""
     cell, pin = "sg13g2_dfrbp_2", "RESET_B"
@@ -264,7 +265,8 @@ def test_fault_keeper_length_doubled(ci):
     (good,) = ci.engine.map(lambda s, sim: sweep_state(ci.setup, s, sim), [st], "sweep")
     target = next(t for t in good.targets if t.i_k_max > 0)
     keeper = {name for path in target.keeper.split("|") for name in path.split("+")}
-    faulty = ci.setup.with_netlist(faults.longer_devices(ci.setup.netlists[cell], keeper, 2.0))
+    faulty = netlists.played_with(ci.setup, netlists.longer_devices(ci.setup.netlists[cell], keeper, 2.0,
+                                                                   tmp_path / "keeper.spice"))
     (bad,) = ci.engine.map(lambda s, sim: sweep_state(faulty, s, sim), [st], "sweep")
     bad_t = next(t for t in bad.targets if t.node == target.node)
     record(ci, "fault_keeper", {"node": target.node, "keeper": target.keeper,
@@ -288,7 +290,7 @@ def test_fault_keeper_length_doubled(ci):
 
 
 def test_fault_noise_width_units_off_by_1000(ci, tmp_path):
-    bad = faults.scale_noise_widths(ci.lib, tmp_path / "widths.lib", 1000.0)
+    bad = liberty_text.scale_noise_widths(ci.lib, tmp_path / "widths.lib", 1000.0)
     df = noise_playback.compare_tables(bad, ci.direct, ci.setup)
     verdict = noise_playback.playback_verdict(df)
     hit = _caught(df[df.governs], noise_playback.PLAYBACK_TOL_PCT)
@@ -305,7 +307,7 @@ def test_fault_noise_high_low_swapped(ci, tmp_path):
     host = {k[1] for k in checks.read_tables(ci.lib)
             if k[0] == cell and k[2] == pin and k[3] == "rising_edge" and "noise" in k[5]}
     assert len(host) == 1  # the clock-to-output arc that carries the pin's noise tables
-    bad = faults.swap_noise_high_low(ci.lib, tmp_path / "swap.lib", cell, host.pop(), pin, "rising_edge")
+    bad = liberty_text.swap_noise_high_low(ci.lib, tmp_path / "swap.lib", cell, host.pop(), pin, "rising_edge")
     df = noise_playback.compare_tables(bad, ci.direct, ci.setup)
     hit = _caught(df[df.governs], noise_playback.PLAYBACK_TOL_PCT)
     record(ci, "fault_noise_swap_worst_pct", round(hit.err_pct.abs().max(), 2))
@@ -317,7 +319,7 @@ def test_fault_cell_rise_fall_swapped(ci, tmp_path):
     good = ci.arcs[(ci.arcs.cell == cell) & (ci.arcs.arc == arc)]
     rise, fall = good[good.table == "cell_rise"].lib.to_numpy(), good[good.table == "cell_fall"].lib.to_numpy()
     assert (abs(rise - fall) / fall).min() > arc_playback.ARC_TOL_PCT / 100  # they differ
-    bad = faults.swap_rise_fall(ci.lib, tmp_path / "rf.lib", cell, "Q", "CLK", "rising_edge")
+    bad = liberty_text.swap_rise_fall(ci.lib, tmp_path / "rf.lib", cell, "Q", "CLK", "rising_edge")
     _, hit = _caught_on(ci, bad, cell)
     record(ci, "fault_rise_fall_swap", hit[["arc", "table", "err_pct"]].values.tolist())
     assert not hit.empty and set(hit.arc) == {arc} and set(hit.table) == {"cell_rise", "cell_fall"}
@@ -384,19 +386,19 @@ def test_fault_clear_preset_better_clock_level(ci, tmp_path, arc):
 
 def test_fault_wrong_timing_sense(ci, tmp_path):
     cell = "sg13g2_dlhq_1"
-    bad = faults.set_timing_sense(ci.lib, tmp_path / "sense.lib", cell, "Q", "D", "negative_unate")
+    bad = liberty_text.set_timing_sense(ci.lib, tmp_path / "sense.lib", cell, "Q", "D", "negative_unate")
     _, hit = _caught_on(ci, bad, cell)
     record(ci, "fault_timing_sense", hit[["arc", "table", "sense_gap_v", "sense_tol_v"]].values.tolist())
     assert not hit.empty and set(hit.arc) == {"D->Q combinational"} and set(hit.table) == {"timing_sense"}
 
 
-def test_fault_transistor_length_in_clock_to_q_path(ci):
+def test_fault_transistor_length_in_clock_to_q_path(ci, tmp_path):
     """The pull-up of dfrbp_2's Q driver (the last stage of CLK->Q) twice as long: the file is
     right, the netlist played back against it is not."""
     cell = "sg13g2_dfrbp_2"
     sub = ci.setup.netlists[cell]
     device = next(d for d in sub.devices if d.d == "Q" and not d.is_nmos)
-    faulty = ci.setup.with_netlist(faults.longer_devices(sub, {device.name}, 2.0))
+    faulty = netlists.played_with(ci.setup, netlists.longer_devices(sub, {device.name}, 2.0, tmp_path / "q.spice"))
     _, hit = _caught_on(ci, ci.lib, cell, faulty)
     record(ci, "fault_clk_to_q_device", [device.name] + hit[["arc", "table", "err_pct", "err_ps"]].values.tolist())
     assert "CLK->Q rising_edge" in set(hit.arc)
@@ -407,19 +409,25 @@ def test_fault_transistor_length_in_clock_to_q_path(ci):
 
 # --- 5. issue 18: the crosstalk check on the committed routed design ------------------------
 
-XTALK_FAULT = "v0:a0=10"  # dlhq_1's GATE line: its coupling to the aggressor routed beside it, x10
+XTALK_FAULT = ("v0", "a0", 10.0)  # dlhq_1's GATE line: its coupling to the aggressor routed beside it, x10
 
 
-def test_crosstalk_check_on_the_routed_case_and_a_planted_coupling_fault(ci):
+def test_crosstalk_check_on_the_routed_case_and_a_planted_coupling_fault(ci, tmp_path):
     """The check on tests/cases/xtalk/routed with the CI's Liberty (dlhq_1 and dfrbp_2 have
     tables, the other four cells' pins are reported without one): OpenSTA reads the SPEF clean,
     every judged pin gets a SPICE verdict, no miss. Then one coupling capacitance x10: the GATE
-    pin held low that passed fails by its margin, and SPICE flips it."""
+    pin held low that passed fails by its margin, and SPICE flips it: the wrong SPEF
+    (tests/faults/spef_coupling.py) is handed to the check as a design of its own, as
+    `wunoise crosstalk lines-fault=VERILOG,SPEF,SDC,TOP` takes one."""
     from wunoise.flows.crosstalk import builtin_case, read_rows, run_case
 
     case = builtin_case("lines", ci.cfg.out, [ci.lib], ci.setup)
     clean = run_case(case, ci.setup, ci.engine, [ci.lib], ci.cfg.out, sample=100)
-    faulted = run_case(case, ci.setup, ci.engine, [ci.lib], ci.cfg.out, sample=100, fault=XTALK_FAULT)
+    net, aggressor, factor = XTALK_FAULT
+    spef = tmp_path / "lines-fault" / case.spef.name
+    assert scale_coupling(case.spef, net, factor, spef, aggressor) >= 2  # in both nets' *D_NET
+    wrong = builtin_case(f"lines-fault={case.verilog},{spef},{case.sdc},{case.top}", ci.cfg.out, [ci.lib], ci.setup)
+    faulted = run_case(wrong, ci.setup, ci.engine, [ci.lib], ci.cfg.out, sample=100)
     a = read_rows(ci.cfg.out / "xtalk" / "lines" / "crosstalk.csv")
     b = read_rows(ci.cfg.out / "xtalk" / "lines-fault" / "crosstalk.csv")
     assert clean["ok"] and clean["sta_problems"] == [] and clean["misses"] == 0
@@ -487,8 +495,8 @@ def test_fault_table_raised_is_caught_by_playback_and_the_fourth_rule(ci, tmp_pa
     """dlhq_1 GATE's noise_immunity_low 3 % high (below the rail): playback's error and the
     fourth rule's misses both exceed the 2 % tolerance there, and only there."""
     cell, pin = "sg13g2_dlhq_1", "GATE"
-    bad = faults.raise_noise_heights(ci.lib, tmp_path / "raised.lib", cell, "Q", pin, "noise_immunity_low", 1.03,
-                                     ci.setup.vdd)
+    bad = liberty_text.raise_noise_heights(ci.lib, tmp_path / "raised.lib", cell, "Q", pin, "noise_immunity_low",
+                                           1.03, ci.setup.vdd)
     df = noise_playback.compare_tables(bad, ci.direct, ci.setup)
     hit = _caught(df[df.governs], noise_playback.PLAYBACK_TOL_PCT)
     record(ci, "fault_table_raised_playback_pct", round(hit.err_pct.max(), 2))

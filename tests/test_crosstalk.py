@@ -1,8 +1,8 @@
 """Issue 18, the parts of the crosstalk check that need no characterised Liberty: the SPEF reader
 on the committed routed case, OpenSTA reading every SPEF we use or write with no warning, the
-parametric lines' per-length RC, the driver's holding levels, the planted coupling fault, the
-table verdict and its bad input. The check itself against SPICE runs in tests/test_ci.py on
-the CI's fresh Liberty."""
+parametric lines' per-length RC, the driver's holding levels, the planted coupling fault
+(tests/faults/spef_coupling.py), the table verdict and its bad input. The check itself against
+SPICE runs in tests/test_ci.py on the CI's fresh Liberty."""
 from __future__ import annotations
 
 import re
@@ -12,6 +12,8 @@ import pandas as pd
 import pytest
 
 from conftest import CASES
+from faults.liberty_text import FaultError
+from faults.spef_coupling import scale_coupling
 
 from wunoise import cli
 from wunoise.kit.pdk import CORNERS
@@ -20,7 +22,7 @@ from wunoise.xtalk import verdict
 from wunoise.xtalk.cells import CellError, evaluate, holding_inputs, library_pins
 from wunoise.xtalk.design import Design
 from wunoise.xtalk.parametric import line_rc, write_parametric
-from wunoise.xtalk.spef import SpefError, read_spef, scale_coupling
+from wunoise.xtalk.spef import SpefError, read_spef
 from wunoise.xtalk.sta import sta_slews
 
 ROUTED = CASES / "xtalk" / "routed"
@@ -120,7 +122,7 @@ def test_planted_coupling_fault_scales_one_pair(tmp_path):
     assert pair(after, "v6", "v5") == pytest.approx(10 * pair(before, "v6", "v5"), rel=1e-5)
     assert pair(after, "v5", "v6") == pytest.approx(10 * pair(before, "v5", "v6"), rel=1e-5)
     assert pair(after, "v6", "v7") == pytest.approx(pair(before, "v6", "v7"))  # the other pair untouched
-    with pytest.raises(SpefError, match="no coupling capacitance to a0"):
+    with pytest.raises(FaultError, match="no coupling capacitance to a0"):
         scale_coupling(SPEF, "v6", 10.0, out, "a0")
 
 

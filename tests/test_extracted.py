@@ -14,6 +14,7 @@ import pandas as pd
 import pytest
 
 from conftest import CASES, left_out_listed
+from faults import netlists
 from test_ci import CI
 
 from wunoise.flows.study import StudyConfig, read_accuracy
@@ -23,7 +24,7 @@ from wunoise.kit.pdk import CORNERS, DEFAULT_CELLS, Kit, KitError
 from wunoise.kit.stimulus import beyond_states, held_states
 from wunoise.kit.topology import Topology
 from wunoise.kit.variants import KeeperPoint, keeper_devices, keeper_variant
-from wunoise.liberty import checks, faults, noise_playback
+from wunoise.liberty import checks, noise_playback
 from wunoise.noise.devices import node_capacitance
 from wunoise.noise.held import held_levels
 from wunoise.timing import accuracy, arc_playback
@@ -222,12 +223,13 @@ def test_c_d_by_ac_includes_the_layout_capacitance(run, setup):
     assert c_ext - c_kit > 0.5 * parasitic > 0
 
 
-def test_fault_storage_net_capacitance_x10_fails_playback(run):
+def test_fault_storage_net_capacitance_x10_fails_playback(run, tmp_path):
     """A doctored extracted netlist, the storage node's parasitics x10: the played-back GATE
     curve against the extracted Liberty must move beyond the playback tolerance (2 %)."""
     sub = run.setup.netlists[CELL]
     (pair,) = Topology(sub).pairs()
-    faulty = run.setup.with_netlist(faults.scale_net_capacitance(sub, pair.storage, 10.0))
+    faulty = netlists.played_with(run.setup, netlists.scale_net_capacitance(sub, pair.storage, 10.0,
+                                                                            tmp_path / "storage_x10.spice"))
     states = held_states(CELL, ("GATE",))
     direct = noise_playback.direct_heights(faulty, states, run.widths, run.engine,
                                            noise_playback.curve_guess(run.curves, run.setup.vdd))

@@ -169,7 +169,7 @@ def _playback(args: argparse.Namespace) -> int:
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), pins=tuple(args.pins) if args.pins else None,
                       corner=args.corner, jobs=args.jobs, progress=not args.quiet, view=args.view)
     setup = make_setup(cfg)
-    if args.netlist:  # a netlist variant (a planted fault) replaces the kit's subckts it defines
+    if args.netlist:  # a what-if netlist (e.g. another keeper) replaces the kit's subckts it defines
         for sub in read_variant(Path(args.netlist), setup.netlists).values():
             setup = setup.with_netlist(sub)
     # some pins (--pins) play back the full run's library; their results go to their own folder
@@ -232,7 +232,7 @@ def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
         for name in args.cases:
             try:
                 summaries.append(run_case(builtin_case(name, cfg.out, libs, setup), setup, engine, libs, cfg.out,
-                                          args.sample, args.fault))
+                                          args.sample))
             except SpefError as exc:  # a ValueError: not among main()'s one-line errors
                 print(f"wunoise: error: {exc}", file=sys.stderr)
                 return 2
@@ -437,7 +437,9 @@ def main(argv: list[str] | None = None) -> int:
 
     s = sub.add_parser("playback", help="bisect in ngspice off the table grid and compare with the Liberty")
     s.add_argument("--lib", help="Liberty file (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
-    s.add_argument("--netlist", help="SPICE file whose subckts replace the kit's (a netlist variant)")
+    s.add_argument("--netlist", help="a what-if netlist: SPICE subckts that replace the kit's cells of the same "
+                                     "name and pins (e.g. a keeper at another width or length) while --lib is "
+                                     "played back against them")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     s.add_argument("--pins", nargs="+", help="only these victim pins")
     s.add_argument("--corner", default="typ")
@@ -483,8 +485,6 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS), help="cells whose netlists the study used")
     s.add_argument("--sample", type=at_least_0, default=20, help="SPICE verdicts on this many random pins besides "
                                                                  "those within 20 %% of their table")
-    s.add_argument("--fault", help="planted fault: NET:AGGRESSOR=FACTOR scales the coupling capacitance between "
-                                   "the two nets (NET=FACTOR: all of NET's)")
     s.add_argument("--report", help="also write this Markdown report of the cases run (reports/crosstalk.md)")
     s.add_argument("--no-cache", action="store_true", help="run every deck (the runtime per victim of a cold run)")
     s.add_argument("--corner", default="typ")

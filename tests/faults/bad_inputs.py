@@ -10,7 +10,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from wunoise.liberty.faults import FaultError, timing_group
+from faults.liberty_text import FaultError, timing_group
 
 
 def _lines_of(text: str, start: int) -> int:

@@ -11,8 +11,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from faults.liberty_tables import replace_table
+from faults.liberty_text import FaultError
 
-from wunoise.liberty.faults import FaultError
 from wunoise.sim.decks import Setup
 from wunoise.sim.engine import Engine
 from wunoise.timing import arc_playback, arcs

@@ -8,7 +8,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from wunoise.liberty.faults import FaultError, timing_group
+from faults.liberty_text import FaultError, timing_group
 
 
 def scale_delay_table(lib: Path, out: Path, cell: str, pin: str, related_pin: str, timing_type: str, kind: str,

@@ -11,7 +11,8 @@ import re
 from pathlib import Path
 from typing import Callable
 
-from wunoise.liberty.faults import FaultError, timing_group
+from faults.liberty_text import FaultError, timing_group
+
 from wunoise.liberty.writer import lib_number
 
 Rows = list[list[float]]

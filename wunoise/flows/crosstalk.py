@@ -30,7 +30,7 @@ from ..xtalk.check import (NetCase, SpiceItem, quiet_levels, ramps_for, spice_se
                            table_rows)
 from ..xtalk.design import Design
 from ..xtalk.parametric import LENGTHS_UM, length_of, line_rc, write_parametric
-from ..xtalk.spef import read_spef, scale_coupling
+from ..xtalk.spef import read_spef
 from ..xtalk.shape import shape_comparison
 from ..xtalk.sta import sta_libraries, sta_slews
 
@@ -76,21 +76,9 @@ def builtin_case(name: str, out: Path, libs: list[Path], setup: Setup) -> Case:
 
 
 def run_case(case: Case, setup: Setup, engine: Engine, our_libs: list[Path], out: Path, sample: int = verdict.SAMPLE,
-             fault: str | None = None, seed: int = 18) -> dict:
-    """The check of one design; writes out/xtalk/<case>/crosstalk.csv, .md, summary.json.
-    fault "NET[:AGGRESSOR]=FACTOR": a planted fault, the coupling capacitance between the two
-    nets (all of NET's) scaled in a copy of the SPEF (the case is then <case>-fault)."""
+             seed: int = 18) -> dict:
+    """The check of one design; writes out/xtalk/<case>/crosstalk.csv, .md, summary.json."""
     t0, sims0, hits0 = time.monotonic(), engine.stats.sims, engine.stats.hits
-    if fault:
-        nets, _, factor = fault.partition("=")
-        net, _, aggressor = nets.partition(":")
-        try:
-            scale = float(factor)
-        except ValueError:
-            raise KeyError(f"--fault {fault!r}: NET[:AGGRESSOR]=FACTOR") from None
-        faulted = out / "xtalk" / f"{case.name}-fault" / case.spef.name
-        scale_coupling(case.spef, net, scale, faulted, aggressor or None)
-        case = replace(case, name=f"{case.name}-fault", spef=faulted)
     folder = out / "xtalk" / case.name
     kit_lib = setup.kit.liberty(setup.corner)
     pins = library_pins([*our_libs, kit_lib])
@@ -124,7 +112,7 @@ def run_case(case: Case, setup: Setup, engine: Engine, our_libs: list[Path], out
         table = shape_comparison(setup, design, shapes, engine)
         replace_atomically(folder / "shapes.csv", lambda p: table.to_csv(p, index=False))
     missed = verdict.misses(rows)
-    summary = {"case": case.name, "fault": fault, "inputs": {k: str(getattr(case, k)) for k in ("verilog", "spef", "sdc", "top")},
+    summary = {"case": case.name, "inputs": {k: str(getattr(case, k)) for k in ("verilog", "spef", "sdc", "top")},
                "liberty": [str(p) for p in our_libs], "victim_nets": len(victims), "pins": len(rows),
                "judged": int(rows.verdict.isin(["pass", "fail"]).sum()),
                "beyond_table": int((rows.verdict == "beyond table").sum()),

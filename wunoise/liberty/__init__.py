@@ -1,1 +1,1 @@
-"""Liberty: the writer, the checks of what it wrote, and planted faults for those checks."""
+"""Liberty: the writer and the checks of what it wrote."""

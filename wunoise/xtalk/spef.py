@@ -13,7 +13,6 @@ import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
-from ..files import write_text
 
 from ..files import read_text
 
@@ -189,32 +188,3 @@ def _unmap(token: str, names: dict[str, str], delimiter: str) -> str:
             raise _Unmapped(f"name {head} is not in the *NAME_MAP")
         head = names[head]
     return _plain(head) + (sep + tail if sep else "") if token.startswith("*") else _plain(token)
-
-
-def scale_coupling(path: Path, net: str, factor: float, out: Path, aggressor: str | None = None) -> int:
-    """A planted fault: a copy of the SPEF with the coupling capacitance between `net` and
-    `aggressor` (all of `net`'s if None) times `factor`, in both nets' *D_NET; returns how
-    many lines changed."""
-    spef = read_spef(path)
-    if net not in spef.nets:
-        raise SpefError(f"{path}: no net {net} to plant a fault on")
-    names = {}
-    lines, changed, section = [], 0, ""
-    for raw in Path(path).read_text().splitlines():
-        f = raw.split()
-        if f and f[0] == "*NAME_MAP":
-            section = "map"
-        elif f and f[0].startswith("*") and not re.fullmatch(r"\*\d+", f[0]):
-            section = f[0]
-        elif section == "map" and len(f) >= 2:
-            names[f[0]] = _plain(" ".join(f[1:]))
-        if section == "*CAP" and len(f) == 4:
-            nodes = [spef.net_of(_unmap(t, names, spef.delimiter)) for t in f[1:3]]
-            if net in nodes and (aggressor is None or aggressor in nodes):
-                raw = f"{f[0]} {f[1]} {f[2]} {float(f[3]) * factor:.6g}"
-                changed += 1
-        lines.append(raw)
-    if not changed:
-        raise SpefError(f"{path}: net {net} has no coupling capacitance{' to ' + aggressor if aggressor else ''} to scale")
-    write_text(out, "\n".join(lines) + "\n")
-    return changed

@@ -1,23 +1,29 @@
-"""Planted faults for CI: each makes a copy of a model or netlist wrong in one known way.
+"""DELIBERATE TEST FAULTS: a copy of our Liberty with one group made wrong by a text edit.
 
-The checks (noise playback, arc playback, the device sweeps) must then report a value
-beyond their tolerance on the arc or pin the fault touches; tests/test_ci.py asserts which
-check caught which fault. Liberty faults are text edits of a copy of our own file.
+Each function reads a Liberty file, edits one timing group (or every noise table), writes the
+copy to `out` and returns it; the good file is never changed. The checks (noise playback, arc
+playback, the fourth rule) must then report a value beyond their tolerance on the arc or pin
+the edit touches; tests/test_ci.py asserts which check caught which copy. The span finders
+here (timing_group) also serve the other modules of tests/faults.
 """
 from __future__ import annotations
 
 import re
 from pathlib import Path
-
-from ..files import write_text
-from ..kit.netlist import Subckt, parse_subckts, scale_devices
+from typing import Callable
 
 
 class FaultError(RuntimeError):
     """The fault could not be planted where it was asked (the group is not in the file)."""
 
 
-def _group_span(text: str, start: int) -> tuple[int, int]:
+def _write(out: Path, text: str) -> Path:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def group_span(text: str, start: int) -> tuple[int, int]:
     """(index of '{', index just past the matching '}') of the group whose header starts at start."""
     open_at = text.index("{", start)
     depth = 0
@@ -36,7 +42,7 @@ def _find_group(text: str, kind: str, name: str, lo: int = 0, hi: int | None = N
     m = re.compile(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{").search(text, lo, hi)
     if not m:
         raise FaultError(f"no {kind} ({name}) in the file")
-    return m.start(), _group_span(text, m.start())[1]
+    return m.start(), group_span(text, m.start())[1]
 
 
 def timing_group(text: str, cell: str, pin: str, related_pin: str, timing_type: str | None = None) -> tuple[int, int]:
@@ -45,7 +51,7 @@ def timing_group(text: str, cell: str, pin: str, related_pin: str, timing_type: 
     p0, p1 = _find_group(text, "pin", pin, c0, c1)
     for m in re.finditer(r"\btiming\s*\(\s*\)\s*\{", text[p0:p1]):
         g0 = p0 + m.start()
-        g1 = _group_span(text, g0)[1]
+        g1 = group_span(text, g0)[1]
         body = text[g0:g1]
         if re.search(rf'related_pin\s*:\s*"{re.escape(related_pin)}"', body) and (
                 timing_type is None or re.search(rf"timing_type\s*:\s*{timing_type}\s*;", body)):
@@ -53,15 +59,14 @@ def timing_group(text: str, cell: str, pin: str, related_pin: str, timing_type: 
     raise FaultError(f"no timing group {related_pin}->{cell}/{pin} {timing_type or ''}")
 
 
-def _edit_group(lib: Path, out: Path, cell: str, pin: str, related_pin: str, edit,
+def _edit_group(lib: Path, out: Path, cell: str, pin: str, related_pin: str, edit: Callable[[str], str],
                 timing_type: str | None = None) -> Path:
     text = Path(lib).read_text()
     g0, g1 = timing_group(text, cell, pin, related_pin, timing_type)
     new = edit(text[g0:g1])
     if new == text[g0:g1]:
         raise FaultError(f"the fault changed nothing in {related_pin}->{cell}/{pin}")
-    write_text(out, text[:g0] + new + text[g1:])
-    return out
+    return _write(out, text[:g0] + new + text[g1:])
 
 
 def _swap_words(body: str, a: str, b: str) -> str:
@@ -95,7 +100,7 @@ def scale_noise_widths(lib: Path, out: Path, factor: float) -> Path:
 
     def scale(m: re.Match[str]) -> str:
         head = m.group(0)
-        g1 = _group_span(text, m.start())[1]
+        g1 = group_span(text, m.start())[1]
         body = text[m.end():g1]
         body = re.sub(r'index_1\s*\(\s*"([^"]*)"\s*\)',
                       lambda n: 'index_1 ("' + ", ".join(f"{float(x) * factor:g}" for x in n.group(1).split(","))
@@ -104,13 +109,12 @@ def scale_noise_widths(lib: Path, out: Path, factor: float) -> Path:
 
     pieces, last = [], 0
     for m in re.finditer(r"\bnoise_immunity_(?:high|low|above_high|below_low)\s*\([^)]*\)\s*\{", text):
-        g1 = _group_span(text, m.start())[1]
+        g1 = group_span(text, m.start())[1]
         pieces += [text[last:m.start()], scale(m)]
         last = g1
     if not pieces:
         raise FaultError(f"no noise table in {lib}")
-    write_text(out, "".join(pieces) + text[last:])
-    return out
+    return _write(out, "".join(pieces) + text[last:])
 
 
 def raise_noise_heights(lib: Path, out: Path, cell: str, pin: str, related_pin: str, kind: str, factor: float,
@@ -121,31 +125,10 @@ def raise_noise_heights(lib: Path, out: Path, cell: str, pin: str, related_pin: 
         m = re.search(rf"\b{kind}\s*\([^)]*\)\s*\{{", body)
         if not m:
             raise FaultError(f"no {kind} in {related_pin}->{cell}/{pin}")
-        g1 = _group_span(body, m.start())[1]
+        g1 = group_span(body, m.start())[1]
         table = body[m.start():g1]
         v0 = table.index("values")
         values = re.sub(r'"([0-9.eE+-]+)"', lambda n: f'"{min(float(n.group(1)) * factor, rail_v):.6g}"'
                         if float(n.group(1)) < rail_v else n.group(0), table[v0:])
         return body[:m.start()] + table[:v0] + values + body[g1:]
     return _edit_group(lib, out, cell, pin, related_pin, edit, timing_type)
-
-
-def longer_devices(sub: Subckt, names: set[str], factor: float = 2.0) -> Subckt:
-    """The named transistors' length multiplied (a weaker keeper, a slower path)."""
-    return scale_devices(sub, names, l=factor)
-
-
-def scale_net_capacitance(sub: Subckt, net: str, factor: float) -> Subckt:
-    """Every parasitic capacitor on one net of an extracted view multiplied (its coupling and
-    ground capacitance), every other character of the subckt unchanged."""
-    hit = [c for c in sub.caps if net in (c.a, c.b)]
-    if not hit:
-        raise FaultError(f"{sub.name} has no parasitic capacitor on {net}")
-    names = {c.name: c for c in hit}
-    lines = []
-    for line in sub.text.splitlines():
-        f = line.split()
-        if f and f[0] in names:
-            line = f"{f[0]} {f[1]} {f[2]} {names[f[0]].farads * factor:.6g}"
-        lines.append(line)
-    return parse_subckts("\n".join(lines) + "\n")[sub.name]
