@@ -3,8 +3,8 @@ OpenSTA times the result, liberty-parser reads back every table we wrote, and ng
 the noise tables back at widths off the table grid.
 
 Neither OpenSTA nor Yosys reads noise tables, so the playback is the only check of their
-values; it also takes any Setup (a netlist variant), so a planted fault in a cell must move
-the bisected heights away from the table by more than the tolerance.
+values; it also takes any Setup (a netlist variant), so a cell whose netlist no longer
+matches the file must move the bisected heights away from the table by more than the tolerance.
 """
 from __future__ import annotations
 

@@ -1,7 +1,7 @@
 """Deck templates: SPICE files in wunoise/decks/ with $named placeholders, and their setup.
 
 Every deck inlines the cell's subckt, so the deck text alone (plus the kit's model
-fingerprint) identifies a run: a netlist variant (a weaker keeper, a planted fault) is a
+fingerprint) identifies a run: a netlist variant (a weaker keeper, a what-if netlist) is a
 different deck and a different cache entry.
 """
 from __future__ import annotations

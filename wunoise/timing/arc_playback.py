@@ -6,7 +6,7 @@ between the grid points and bisects every constraint table at (constrained slew,
 slew) points between them (constraint_playback), and compares with the table's bilinear
 interpolation (what an STA tool does). It also measures each delay arc's unateness from the
 simulated input and output edges and compares it with the file's timing_sense. The netlist
-comes from the Setup, so a netlist variant (a planted fault) is played back against the
+comes from the Setup, so a netlist variant (e.g. a what-if netlist) is played back against the
 unchanged file.
 """
 from __future__ import annotations

@@ -18,7 +18,7 @@ from .conventions import ArcPlan, Conventions
 # sample (dlhq_1 and dfrbp_2, 10 tables at the 5 PLAYBACK_AT points, tests/test_ci.py): the
 # worst |error| is 13.0 ps, the bilinear interpolation's, largest in a first slew interval
 # (0.019-0.52 ns) where the separation bends most; the table and the playback are each
-# bisected to 1 ps (BISECT_TOL_S), so 1 ps more. Fixed before any planted fault was played back.
+# bisected to 1 ps (BISECT_TOL_S), so 1 ps more. Fixed before any wrong copy of a table was played back.
 CONSTRAINT_TOL_PS = 14.0
 
 

@@ -66,9 +66,14 @@ know which input glitches flip a stored state, and how pessimistic each screenin
   README's "Code map"): kit/ (kit, netlists, topology, held states), sim/ (decks/*.sp templates
   with $named placeholders, ngspice workers, engine, cache), noise/ (held state, glitch, grid, bisection,
   sampling, device sweeps, rules), timing/ (conventions, arcs, constraints, capacitance,
-  characterise, compare, playback, paths, rings), liberty/ (writer, checks, noise playback,
-  faults), tools/ (OpenSTA, Yosys, Tcl), flows/ (study, keeper, ro, corners, bench); cli.py and
+  characterise, compare, playback, paths, rings), liberty/ (writer, checks, noise playback),
+  tools/ (OpenSTA, Yosys, Tcl), flows/ (study, keeper, ro, corners, bench); cli.py and
   report.py on top. No module much over 500 lines; imports only point down that order.
+- Planted faults live in tests/faults/, never in wunoise/: a fault in data writes a wrong copy
+  of a Liberty, netlist or SPEF file that the test hands to the unchanged product through its
+  ordinary inputs; a bug in our code is a tests/faults/*.patch (its first lines say it is a
+  deliberate test bug and what it breaks) applied to a temporary copy of wunoise/ and run
+  there (tests/faults/patched.py). No product function, field or flag exists for a fault.
 - Names from the field: vth, gm, c_d, nm_inv, i_k_max, noise_immunity_high, cell_rise. Units in
   names where they are not SI (`width_ns`).
 - Short comments that say why. Type hints. No dead code.
