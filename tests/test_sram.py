@@ -1,7 +1,8 @@
 """Issue 15: the sg13g2_sram bitline pass. Kit facts by code, C_BL by magic, and the CI sample:
 the small macro's read chain and replay check, source (a) (an unselected wordline) at one
 alignment, 200 shapes, the curve and the rules, and a planted fault caught by value
-(C_BL / 10 in the column deck moves the wide-glitch threshold beyond the tolerance)."""
+(C_BL / 10 in the column deck, tests/faults/c_bl_over_10.patch applied to a copy of wunoise/,
+moves the wide-glitch threshold beyond the tolerance)."""
 from __future__ import annotations
 
 import math
@@ -12,9 +13,11 @@ import numpy as np
 import pandas as pd
 import pytest
 
+from faults.patched import run_copy, run_patched
+
 from wunoise.cli import main
 from wunoise.flows.sram import (LARGE_MACRO, REPLAY_DOUT_TOL_S, REPLAY_DV_TOL_V, SMALL_MACRO, SramConfig, macro_sources,
-                                make_engine, prepare, run_sram)
+                                run_sram)
 from wunoise.noise.bisection import TOL_V
 from wunoise.sim.engine import usable_cores
 from wunoise.sram import cdl
@@ -25,7 +28,7 @@ from wunoise.sram.column import Column
 from wunoise.sram.keepers import bitline_devices, keepers
 from wunoise.sram.macro import macro_facts
 from wunoise.sram.timing import ReadTiming
-from wunoise.sram.truth import ColumnSetup, bisect_curve, glitch_sim
+from wunoise.sram.truth import ColumnSetup, glitch_sim
 
 DUAL_PORT_MACRO = "RM_IHPSG13_2P_64x32_c2"
 
@@ -213,18 +216,30 @@ def test_wordline_curve_and_rules(sample):
     assert rules.loc["keeper_nm", "viol"] == rules.loc["dynamic_nm", "viol"]
 
 
-def test_planted_fault_c_bl_over_10(sample):
-    """C_BL / 10 in the column deck: the widest glitch's threshold moves beyond the tolerance."""
+# The widest glitch's threshold from the column deck alone, as run_sram bisects it; run by
+# tests/faults/patched.py on the repository's package and on a patched copy of it.
+WIDE_THRESHOLD = """
+from pathlib import Path
+from wunoise.flows.sram import SramConfig, make_engine, prepare
+from wunoise.sram.truth import bisect_curve
+c = SramConfig(Path(ARGS["out"]), ARGS["macro"], "typ", ("wl",), (ARGS["align"],), n_widths=ARGS["n_widths"],
+               jobs=1, progress=False)
+with make_engine(c) as engine:
+    pre = prepare(c, engine)
+    sim = engine.map(lambda _, s: bisect_curve(s, pre.cs, "wl", ARGS["align"], [ARGS["w"]]), [0], "fault")[0]
+RESULT = sim[0].height_v
+"""
+C_BL_OVER_10 = Path(__file__).parent / "faults" / "c_bl_over_10.patch"
+
+
+def test_planted_fault_c_bl_over_10(sample, tmp_path):
+    """C_BL / 10 in the column deck (a patch to a copy of wunoise/): the widest glitch's
+    threshold moves beyond the tolerance, while the same run on the repository's package
+    reproduces the sample's."""
     cfg, facts = sample
     w = facts["widths_ns"][-1] * 1e-9
-    heights = {}
-    for scale in (1.0, 0.1):
-        c = SramConfig(cfg.out, cfg.macro, "typ", ("wl",), (CI_ALIGN,), n_widths=CI_WIDTHS, jobs=1,
-                       progress=False, c_bl_scale=scale)
-        with make_engine(c) as engine:
-            pre = prepare(c, engine)
-            sim = engine.map(lambda _, s: bisect_curve(s, pre.cs, "wl", CI_ALIGN, [w]), [0], "fault")[0]
-        heights[scale] = sim[0].height_v
+    args = {"out": str(cfg.out), "macro": cfg.macro, "align": CI_ALIGN, "n_widths": CI_WIDTHS, "w": w}
+    heights = {1.0: run_copy(WIDE_THRESHOLD, args), 0.1: run_patched(C_BL_OVER_10, tmp_path, WIDE_THRESHOLD, args)}
     print(f"wl threshold at {w * 1e9:.3g} ns: {heights[1.0]} V, with C_BL/10: {heights[0.1]} V")
     truth = pd.read_csv(cfg.dir / "curves.csv")
     assert math.isclose(heights[1.0], truth.height_v.iloc[truth.width_ns.idxmax()], abs_tol=1e-6)

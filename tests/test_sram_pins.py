@@ -11,6 +11,8 @@ import numpy as np
 import pandas as pd
 import pytest
 
+from faults.clock_mux import clock_gate_ref, scaled_clock_mux
+
 from wunoise.cli import main
 from wunoise.flows.sram_pins import PinsConfig, liberty_from, shipped_path
 from wunoise.kit.pdk import CORNERS
@@ -20,8 +22,8 @@ from wunoise.liberty.writer import LibertyError
 from wunoise.sram import cdl
 from wunoise.sram.macro import macro_facts, operating_conditions
 from wunoise.sram.pin_truth import Runner, bisect_width
-from wunoise.sram.pins import (CLK_EDGE_S, TIMING, W_MAX_S, PinSetup, clock_gate_ref, control_instance, control_netlist,
-                               delay_loop, find_state, reference_sim)
+from wunoise.sram.pins import (CLK_EDGE_S, TIMING, W_MAX_S, PinSetup, control_instance, control_netlist, delay_loop,
+                               find_state, reference_sim)
 from wunoise.sram.timing import run_chain
 
 MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"
@@ -93,8 +95,9 @@ def test_bad_input_is_one_line(tmp_path, capsys, argv, message):
 
 
 def test_planted_fault_in_the_clock_mux_is_caught_by_value(kit, engine):
-    """The control block's clock-input mux with its NMOS at half width: A_CLK's 4 ns threshold
-    moves beyond the tolerance, while the healthy deck reproduces the committed one."""
+    """The control block's clock-input mux with its NMOS at half width (tests/faults/clock_mux.py
+    edits the control netlist the product wrote): A_CLK's 4 ns threshold moves beyond the
+    tolerance, while the healthy deck reproduces the committed one."""
     cdf, _, _ = _case()
     want = cdf[(cdf.pin == "A_CLK") & (cdf.state == "idle_read") & (cdf.width_ns == FAULT_WIDTH_S * 1e9)]
     assert len(want) == 1
@@ -106,8 +109,9 @@ def test_planted_fault_in_the_clock_mux_is_caught_by_value(kit, engine):
     ps = PinSetup(facts, subs, CORNERS["typ"].mos_lib, temp, vdd, (0.0,), 0.0, 1, 0.0, 5e-15, TIMING["typ"])
     st = find_state("A_CLK", "idle_read")
     got = {}
-    for name, scale in (("healthy", 1.0), ("fault", 0.5)):
-        run = Runner(engine, ps, st, "control", control_netlist(subs, facts, clock_mux_nmos=scale))
+    healthy = control_netlist(subs, facts)
+    for name, net in (("healthy", healthy), ("fault", scaled_clock_mux(healthy, subs, MACRO, 0.5))):
+        run = Runner(engine, ps, st, "control", net)
         got[name] = bisect_width(run, 0.0, FAULT_WIDTH_S, expected, expected - 8e-3).height_v
     assert got["healthy"] is not None and abs(got["healthy"] - expected) <= FAULT_TOL_V, got
     assert got["fault"] is None or abs(got["fault"] - expected) > FAULT_TOL_V, got

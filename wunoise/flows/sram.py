@@ -66,7 +66,6 @@ class SramConfig:
     jobs: int | None = None
     cache: bool = True
     progress: bool = True
-    c_bl_scale: float = 1.0  # a planted fault in the column deck: C_BL times this (the chain keeps the layout's)
 
     def __post_init__(self) -> None:
         unknown = [s for s in self.sources if s not in SOURCES]
@@ -125,7 +124,7 @@ def prepare(cfg: SramConfig, engine: Engine) -> Prepared:
     chain = chain_sim(subs, facts, corner.mos_lib, temp, vdd, caps.c_bl_port_f, caps.c_wl_cell_f)
     result = run_chain(engine, chain.sim)
     timing = read_timing(chain, result, vdd)
-    column = Column(facts, caps.c_bl_f * cfg.c_bl_scale, 1, c_bl_other_f=caps.c_bl_port_f[1:])
+    column = Column(facts, caps.c_bl_f, 1, c_bl_other_f=caps.c_bl_port_f[1:])
     cs = ColumnSetup(column, subs, timing, corner.mos_lib, temp, vdd)
     cost = dict(devices=chain.devices, whole_cells=chain.whole_cells, analysis_s=round(result.analysis_s, 1))
     return Prepared(facts, subs, caps, cs, setup, lib, cost)

@@ -23,7 +23,6 @@ Two decks, both `uic` from the supplies on, as the read chain (sram/chain.py):
 from __future__ import annotations
 
 import math
-import re
 from collections import defaultdict
 from dataclasses import dataclass
 
@@ -184,10 +183,9 @@ def delay_loop(subs: dict[str, CdlSubckt], macro: str) -> set[str]:
     return seen
 
 
-def control_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts, clock_mux_nmos: float = 1.0) -> Netlist:
+def control_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts) -> Netlist:
     """The control block and its delay loop whole; every other instance the gate load it puts
-    on the top-level nets (merged_loads). clock_mux_nmos: a planted fault, the NMOS widths of
-    the gate that takes the clock pin in the control block (its input mux) times this."""
+    on the top-level nets (merged_loads)."""
     top = subs[facts.macro]
     ctrl, conn = control_instance(subs, facts.macro)
     whole = {ctrl} | delay_loop(subs, facts.macro)
@@ -199,33 +197,9 @@ def control_netlist(subs: dict[str, CdlSubckt], facts: MacroFacts, clock_mux_nmo
     driven = {n for i in kept for n in i.nets} - set(top.pins)
     lines += merged_loads(subs, facts, rest, driven)
     subckts, instances = ngspice_text(subs, sorted({i.ref for i in kept})), "\n".join(lines)
-    if clock_mux_nmos != 1.0:
-        subckts = _scaled_nmos(subckts, clock_gate_ref(subs, facts.macro), clock_mux_nmos)
     probes = tuple((f"clk:{c}", f"v({net_name(conn[c])})") for c in CTRL_CLOCKS)
     probes += tuple((f"ctl:{c}", f"v({net_name(conn[c])})") for c in CTRL_WATCHED)
     return Netlist(subckts, instances, probes, device_count(subckts, instances))
-
-
-def clock_gate_ref(subs: dict[str, CdlSubckt], macro: str) -> str:
-    """The subckt of the control block's gate on its clock pin (the net A_CLK reaches)."""
-    ctrl, conn = control_instance(subs, macro)
-    ref = next(i.ref for i in subs[macro].instances if i.name == ctrl)
-    pin = next(p for p, n in conn.items() if n == "A_CLK")
-    found = [i.ref for i in subs[ref].instances if pin in i.nets]
-    if len(found) != 1:
-        raise CdlError(f"{macro}: the control block's {pin} reaches {len(found)} gates")
-    return found[0]
-
-
-def _scaled_nmos(text: str, subckt: str, factor: float) -> str:
-    out, inside = [], False
-    for line in text.splitlines():
-        if line.startswith(".subckt"):
-            inside = line.split()[1] == net_name(subckt)
-        if inside and "sg13_lv_nmos" in line:
-            line = re.sub(r"\bw=([0-9.]+)(\w*)", lambda m: f"w={float(m.group(1)) * factor:g}{m.group(2)}", line)
-        out.append(line)
-    return "\n".join(out)
 
 
 def merged_loads(subs: dict[str, CdlSubckt], facts: MacroFacts, insts: list, nets: set[str]) -> list[str]:
