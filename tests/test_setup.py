@@ -186,7 +186,7 @@ def _debian(tmp_path: Path, status: dict[str, str], apt_rc: int = 0) -> tuple[su
     return proc, log
 
 
-ALL = {"make": INSTALLED, "git": INSTALLED, "python3": INSTALLED, "python3-venv": INSTALLED}
+ALL = {"make": INSTALLED, "git": INSTALLED, "patch": INSTALLED, "python3": INSTALLED, "python3-venv": INSTALLED}
 
 
 def test_a_machine_with_every_package_runs_no_apt_get(tmp_path):
@@ -206,7 +206,7 @@ def test_one_missing_package_alone_is_installed(tmp_path, status):
     proc, log = _debian(tmp_path, packages)
     assert proc.returncode == 0, proc.stderr
     assert "debian package python3-venv missing: installing" in proc.stdout.splitlines()
-    assert sum(line.endswith(" ok") for line in proc.stdout.splitlines()) == 3
+    assert sum(line.endswith(" ok") for line in proc.stdout.splitlines()) == len(ALL) - 1
     assert log == ["apt-get update", "apt-get install -y python3-venv"]
 
 
@@ -221,7 +221,7 @@ def test_no_dpkg_fails_with_one_line(tmp_path):
                           capture_output=True, text=True, env=env)
     assert proc.returncode == 1
     assert proc.stderr.splitlines() == ["debian packages: dpkg not found (not a Debian system): install make git "
-                                        "python3 python3-venv by hand"]
+                                        "patch python3 python3-venv by hand"]
 
 
 # --- 11. UNMET.md, the one list of unmet figures ------------------------------------------------

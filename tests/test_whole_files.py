@@ -435,8 +435,8 @@ def test_each_analysis_promises_its_rows_and_ends():
     tran = promised_tables(deck.replace(".dc VG 0 1.2 0.01", ".tran 1p 2n 0 1p uic"))["iv.txt"]
     assert (tran.rows, tran.first, tran.last) == (None, None, 2e-9)
     whole = [[1e-13, 0.0] * 2, *([k * 1e-12, 0.6] * 2 for k in range(1, 2001))]  # `uic`: the first row at its first step
-    assert tran.fault(whole) is None
-    assert tran.fault(whole[:-1]) == "its last x is 1.999e-09, the deck's sweep last is 2e-09"
+    assert tran.flaw(whole) is None
+    assert tran.flaw(whole[:-1]) == "its last x is 1.999e-09, the deck's sweep last is 2e-09"
 
 
 @pytest.mark.parametrize("control, message", [

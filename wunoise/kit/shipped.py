@@ -138,7 +138,7 @@ _SUMMARY = {"library": str, "attributes": dict, "capacitive_load_unit": list, "o
             "delay_template": dict, "constraint_template": dict, "cells": dict, "promise": dict}
 
 
-def _summary_fault(d: object) -> str | None:
+def _summary_gap(d: object) -> str | None:
     """Why a cached summary is not whole: an item missing, or cells other than it promised
     (the held-state cells the Liberty has, recorded when it was read)."""
     if not isinstance(d, dict):
@@ -158,7 +158,7 @@ def _cached_summary(cached: Path) -> dict[str, object] | None:
     """A whole cached summary, or None (a warning moves an unreadable one aside)."""
     try:
         d = json.loads(cached.read_text())
-        why = _summary_fault(d)
+        why = _summary_gap(d)
     except FileNotFoundError:
         return None
     except IsADirectoryError:

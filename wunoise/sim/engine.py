@@ -20,7 +20,7 @@ from ..files import write_text
 from ..kit.pdk import Kit
 from .cache import Cache
 from .ngspice import Ngspice, PointLimitError, Result, Sim, SimError, run_batch
-from .promise import entry_fault, promise_record
+from .promise import entry_flaw, promise_record
 from .workdirs import remove_stale
 
 
@@ -224,7 +224,7 @@ class Engine:
 
     def cached(self, sim: Sim) -> Result | None:
         """The deck's answer from the cache, if its entry is whole (else None: simulate it)."""
-        entry = self.cache.get(sim.key, lambda e: entry_fault(e, sim.measures, sim.promise))
+        entry = self.cache.get(sim.key, lambda e: entry_flaw(e, sim.measures, sim.promise))
         return None if entry is None else Result(entry["measures"], entry["analysis_s"], entry.get("tables", {}))
 
     def store(self, sim: Sim, res: Result) -> None:
@@ -234,9 +234,9 @@ class Engine:
                                     "promise": promise_record(sim.measures, sim.promise)}
         if res.tables:
             entry["tables"] = res.tables
-        fault = entry_fault(entry, sim.measures, sim.promise)
-        if fault:
-            raise SimError(sim.name, None, f"its answer is not whole ({fault}): not cached")
+        flaw = entry_flaw(entry, sim.measures, sim.promise)
+        if flaw:
+            raise SimError(sim.name, None, f"its answer is not whole ({flaw}): not cached")
         self.cache.put(sim.key, entry)
 
     def _batch_dir(self) -> Path:

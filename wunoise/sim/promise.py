@@ -71,7 +71,7 @@ class TablePromise:
     def record(self) -> dict[str, object]:
         return {"columns": self.columns, "rows": self.rows, "first": self.first, "last": self.last}
 
-    def fault(self, rows: object) -> str | None:
+    def flaw(self, rows: object) -> str | None:
         """Why rows (a table read back, or out of a cache entry) are not this whole table."""
         if not isinstance(rows, list) or not all(isinstance(r, list) for r in rows):
             return "not a list of rows"
@@ -172,9 +172,9 @@ def read_table(path: Path, promise: TablePromise) -> list[list[float]]:
         rows = [[float(x) for x in line.split()] for line in text.splitlines() if line.strip()]
     except ValueError as exc:
         raise ValueError(f"{path.name}: {exc}") from None
-    fault = promise.fault(rows)
-    if fault:
-        raise ValueError(f"{path.name}: {fault}")
+    flaw = promise.flaw(rows)
+    if flaw:
+        raise ValueError(f"{path.name}: {flaw}")
     return rows
 
 
@@ -187,7 +187,7 @@ def promise_record(measures: Sequence[str], tables: Mapping[str, TablePromise]) 
     return {"measures": list(measures), "tables": {n: t.record() for n, t in tables.items()}}
 
 
-def entry_fault(entry: object, measures: Sequence[str], tables: Mapping[str, TablePromise]) -> str | None:
+def entry_flaw(entry: object, measures: Sequence[str], tables: Mapping[str, TablePromise]) -> str | None:
     """Why a cache entry is not the whole answer of a deck promising these measures and
     tables (None: it is). An entry that records a promise must record this one; an entry of an
     older wunoise records none and is checked against the deck's all the same."""
@@ -212,7 +212,7 @@ def entry_fault(entry: object, measures: Sequence[str], tables: Mapping[str, Tab
     for name, promise in tables.items():
         if name not in held:
             return f"no table {name}"
-        fault = promise.fault(held[name])
-        if fault:
-            return f"{name}: {fault}"
+        flaw = promise.flaw(held[name])
+        if flaw:
+            return f"{name}: {flaw}"
     return None

@@ -128,7 +128,6 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `liberty/checks.py` OpenSTA, Yosys, read-back
   - `liberty/noise_playback.py` noise tables against ngspice
   - `liberty/timed_paths.py` whole paths as a check
-  - `liberty/faults.py` planted faults
   - `liberty/macro.py` an SRAM macro's Liberty
 - `xtalk/` crosstalk of routed designs
   - `xtalk/spef.py` SPEF reader

@@ -151,7 +151,7 @@ bisect in ngspice off the table grid and compare with the Liberty
 | argument | default | what |
 |---|---|---|
 | `--lib LIB` |  | Liberty file (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
-| `--netlist NETLIST` |  | SPICE file whose subckts replace the kit's (a netlist variant) |
+| `--netlist NETLIST` |  | a what-if netlist: SPICE subckts that replace the kit's cells of the same name and pins (e.g. a keeper at another width or length) while --lib is played back against them |
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
 | `--pins PINS [PINS ...]` |  | only these victim pins |
 | `--corner CORNER` | typ |  |
@@ -203,7 +203,6 @@ coupled glitches of a routed design (SPEF) against the noise tables, with SPICE 
 | `--lib LIB [LIB ...]` |  | wunoise's Liberty files (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 | cells whose netlists the study used |
 | `--sample SAMPLE` | 20 | SPICE verdicts on this many random pins besides those within 20 % of their table |
-| `--fault FAULT` |  | planted fault: NET:AGGRESSOR=FACTOR scales the coupling capacitance between the two nets (NET=FACTOR: all of NET's) |
 | `--report REPORT` |  | also write this Markdown report of the cases run (reports/crosstalk.md) |
 | `--no-cache` |  | run every deck (the runtime per victim of a cold run) |
 | `--corner CORNER` | typ |  |

@@ -2,7 +2,6 @@
 
     wunoise crosstalk lines parametric gcd [--lib OUR.lib ...] [--sample 20] [--report reports/crosstalk.md]
     wunoise crosstalk NAME=NETLIST.v,DESIGN.spef,DESIGN.sdc,TOP        # any flat routed design
-    wunoise crosstalk lines --fault v0:a0=10                          # a planted fault: one coupling x10
     make crosstalk          # gcd routed, the six cells and gcd's flop studied, the three cases, the report
 
 The question for a routed die: which coupled glitches on the data, clock and reset inputs of the

@@ -5,7 +5,7 @@
 (`wunoise_sg13g2_typ_1p20V_25C`) from `curves.csv` and `timing/<cell>.json`, less what the gates
 leave out ([timing](timing.md#what-a-miss-leaves-out)); then every check below runs and its
 verdict goes to `checks.json`. Code: `wunoise/liberty/` (`writer.py`, `noise_limits.py`,
-`checks.py`, `noise_playback.py`, `timed_paths.py`, `faults.py`), `wunoise/kit/liberty_file.py`,
+`checks.py`, `noise_playback.py`, `timed_paths.py`), `wunoise/kit/liberty_file.py`,
 `wunoise/timing/arc_playback.py`, `wunoise/tools/` (OpenSTA, Yosys).
 Figures: [Liberty of the six cells](../reports/liberty.md), [the typ study](../reports/study_typ.md#liberty-and-its-checks).
 
@@ -48,8 +48,8 @@ is an error naming the file and line. The shipped libraries of every corner pass
 
 ## The checks
 
-Each check is also a test, and each is shown to fail on a planted fault (`liberty/faults.py`,
-`tests/faults/`).
+Each check is also a test, and each is shown to fail on a planted fault: a wrong copy of a
+Liberty, netlist or SPEF, or a patch applied to a copy of the package (`tests/faults/`).
 
     wunoise check-liberty out/liberty/*.lib               # OpenSTA reads them; any Warning/Error fails
     wunoise check-liberty out/liberty/wunoise_sg13g2_typ.lib --design tests/cases/ring_design.v \
