@@ -27,7 +27,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : fast_1p32V_m55C;
-  /* Noise immunity: height of a triangular glitch (voltage_unit) on the pin that makes A_DOUT[0] differ from the glitch-free run or a stored bit flip, against its BASE width (time_unit); one load point, the 5 fF on A_DOUT[0] of the runs. */
+  /* Noise immunity: height of a triangular glitch (voltage_unit) on the pin simulated not to make A_DOUT[0] differ from the glitch-free run nor a stored bit flip, 1 mV under the lowest that did (the bisection's resolution), against its BASE width (time_unit); one load point, the 5 fF on A_DOUT[0] of the runs. */
   noise_lut_template (wunoise_noise_template) {
     variable_1 : input_noise_width;
     variable_2 : total_output_net_capacitance;
@@ -72,7 +72,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
           values ("-0.121875");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (write a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0) */
-        /* noise_immunity_high of A_WEN: lowest height over the held states, per width: immune immune immune immune write a=0 write a=0 write a=0 write a=0 */
+        /* noise_immunity_high of A_WEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune write a=0 write a=0 write a=0 write a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -82,13 +82,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
             "1.32", \
             "1.32", \
             "1.32", \
-            "0.997543", \
-            "0.852543", \
-            "0.778543", \
-            "0.731543"\
+            "0.996543", \
+            "0.851543", \
+            "0.777543", \
+            "0.730543"\
           );
         }
-        /* noise_immunity_low of A_WEN: lowest height over the held states, per width: immune immune immune read a=0 read a=0 read a=0 read a=0 read a=0 */
+        /* noise_immunity_low of A_WEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune read a=0 read a=0 read a=0 read a=0 read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -97,11 +97,11 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
             "1.32", \
             "1.32", \
             "1.32", \
-            "1.31812", \
-            "1.00399", \
-            "0.880992", \
-            "0.811492", \
-            "0.766992"\
+            "1.31712", \
+            "1.00299", \
+            "0.879992", \
+            "0.810492", \
+            "0.765992"\
           );
         }
       }
@@ -120,7 +120,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
           values ("-0.125391");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle a=-5e-11) */
-        /* noise_immunity_high of A_REN: lowest height over the held states, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
+        /* noise_immunity_high of A_REN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -130,13 +130,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
             "1.32", \
             "1.32", \
             "1.32", \
-            "0.987254", \
-            "0.848754", \
-            "0.776254", \
-            "0.730254"\
+            "0.986254", \
+            "0.847754", \
+            "0.775254", \
+            "0.729254"\
           );
         }
-        /* noise_immunity_low of A_REN: lowest height over the held states, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
+        /* noise_immunity_low of A_REN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -146,10 +146,10 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
             "1.32", \
             "1.32", \
             "1.32", \
-            "1.00568", \
-            "0.86568", \
-            "0.79668", \
-            "0.75668"\
+            "1.00468", \
+            "0.86468", \
+            "0.79568", \
+            "0.75568"\
           );
         }
       }
@@ -168,7 +168,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
           values ("0.0210938");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle a=-5e-11) */
-        /* noise_immunity_high of A_MEN: lowest height over the held states, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
+        /* noise_immunity_high of A_MEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -178,13 +178,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
             "1.32", \
             "1.32", \
             "1.32", \
-            "1.00783", \
-            "0.853832", \
-            "0.779332", \
-            "0.732832"\
+            "1.00683", \
+            "0.852832", \
+            "0.778332", \
+            "0.731832"\
           );
         }
-        /* noise_immunity_low of A_MEN: lowest height over the held states, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
+        /* noise_immunity_low of A_MEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -194,10 +194,10 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
             "1.32", \
             "1.32", \
             "1.32", \
-            "1.00732", \
-            "0.866324", \
-            "0.796824", \
-            "0.757324"\
+            "1.00632", \
+            "0.865324", \
+            "0.795824", \
+            "0.756324"\
           );
         }
       }
@@ -269,13 +269,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
           values ("1.61847");
         }
         rise_transition (scalar) {
-          values ("0.0254452");
+          values ("0.0508904");
         }
         fall_transition (scalar) {
-          values ("0.020963");
+          values ("0.041926");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0.5); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle_read a=0); read: at 0.88 ns the chain's truth is immune within the rail at this height (wordline rises +1): its heights bound the access change, not a violation of these held data */
-        /* noise_immunity_high of A_CLK: lowest height over the held states, per width: immune immune immune immune read a=0.5 read a=0.5 */
+        /* noise_immunity_high of A_CLK: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune read a=0.5 read a=0.5 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803");
@@ -285,11 +285,11 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
             "1.32", \
             "1.32", \
             "1.32", \
-            "1.054", \
-            "0.854004"\
+            "1.053", \
+            "0.853004"\
           );
         }
-        /* noise_immunity_low of A_CLK: lowest height over the held states, per width: immune immune immune immune idle_read a=0 idle_read a=0 idle_read a=0 idle_read a=0 */
+        /* noise_immunity_low of A_CLK: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune idle_read a=0 idle_read a=0 idle_read a=0 idle_read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.32 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -299,10 +299,10 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_fast) {
             "1.32", \
             "1.32", \
             "1.32", \
-            "1.06617", \
-            "0.886168", \
-            "0.800168", \
-            "0.752168"\
+            "1.06517", \
+            "0.885168", \
+            "0.799168", \
+            "0.751168"\
           );
         }
       }

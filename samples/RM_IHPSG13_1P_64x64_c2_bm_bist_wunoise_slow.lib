@@ -27,7 +27,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : slow_1p08V_125C;
-  /* Noise immunity: height of a triangular glitch (voltage_unit) on the pin that makes A_DOUT[0] differ from the glitch-free run or a stored bit flip, against its BASE width (time_unit); one load point, the 5 fF on A_DOUT[0] of the runs. */
+  /* Noise immunity: height of a triangular glitch (voltage_unit) on the pin simulated not to make A_DOUT[0] differ from the glitch-free run nor a stored bit flip, 1 mV under the lowest that did (the bisection's resolution), against its BASE width (time_unit); one load point, the 5 fF on A_DOUT[0] of the runs. */
   noise_lut_template (wunoise_noise_template) {
     variable_1 : input_noise_width;
     variable_2 : total_output_net_capacitance;
@@ -72,7 +72,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
           values ("-0.295313");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (write a=-5e-11); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=-5e-11) */
-        /* noise_immunity_high of A_WEN: lowest height over the held states, per width: immune immune immune immune immune write a=-5e-11 write a=-5e-11 write a=-5e-11 */
+        /* noise_immunity_high of A_WEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune write a=-5e-11 write a=-5e-11 write a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.08 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -83,12 +83,12 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
             "1.08", \
             "1.08", \
             "1.08", \
-            "0.903082", \
-            "0.755582", \
-            "0.676582"\
+            "0.902082", \
+            "0.754582", \
+            "0.675582"\
           );
         }
-        /* noise_immunity_low of A_WEN: lowest height over the held states, per width: immune immune immune immune immune read a=-5e-11 read a=-5e-11 read a=-5e-11 */
+        /* noise_immunity_low of A_WEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune read a=-5e-11 read a=-5e-11 read a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.08 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -99,9 +99,9 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
             "1.08", \
             "1.08", \
             "1.08", \
-            "0.898559", \
-            "0.777559", \
-            "0.705059"\
+            "0.897559", \
+            "0.776559", \
+            "0.704059"\
           );
         }
       }
@@ -120,7 +120,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
           values ("-0.304688");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=-5e-11); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle a=-5e-11) */
-        /* noise_immunity_high of A_REN: lowest height over the held states, per width: immune immune immune immune immune read a=-5e-11 read a=-5e-11 read a=-5e-11 */
+        /* noise_immunity_high of A_REN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune read a=-5e-11 read a=-5e-11 read a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.08 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -131,12 +131,12 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
             "1.08", \
             "1.08", \
             "1.08", \
-            "0.893473", \
-            "0.751973", \
-            "0.674473"\
+            "0.892473", \
+            "0.750973", \
+            "0.673473"\
           );
         }
-        /* noise_immunity_low of A_REN: lowest height over the held states, per width: immune immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
+        /* noise_immunity_low of A_REN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.08 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -147,9 +147,9 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
             "1.08", \
             "1.08", \
             "1.08", \
-            "0.901586", \
-            "0.778086", \
-            "0.705586"\
+            "0.900586", \
+            "0.777086", \
+            "0.704586"\
           );
         }
       }
@@ -168,7 +168,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
           values ("0.05625");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle a=-5e-11) */
-        /* noise_immunity_high of A_MEN: lowest height over the held states, per width: immune immune immune immune immune read a=0 read a=0 read a=0 */
+        /* noise_immunity_high of A_MEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune read a=0 read a=0 read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.08 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -179,12 +179,12 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
             "1.08", \
             "1.08", \
             "1.08", \
-            "0.913129", \
-            "0.769629", \
-            "0.687129"\
+            "0.912129", \
+            "0.768629", \
+            "0.686129"\
           );
         }
-        /* noise_immunity_low of A_MEN: lowest height over the held states, per width: immune immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
+        /* noise_immunity_low of A_MEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.08 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -195,9 +195,9 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
             "1.08", \
             "1.08", \
             "1.08", \
-            "0.904613", \
-            "0.779113", \
-            "0.706113"\
+            "0.903613", \
+            "0.778113", \
+            "0.705113"\
           );
         }
       }
@@ -269,13 +269,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
           values ("3.8657");
         }
         rise_transition (scalar) {
-          values ("0.0535972");
+          values ("0.107194");
         }
         fall_transition (scalar) {
-          values ("0.0425666");
+          values ("0.0851332");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0.5); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle_read a=0); read: at 0.88 ns the chain's truth is immune within the rail at this height (wordline rises +1): its heights bound the access change, not a violation of these held data */
-        /* noise_immunity_high of A_CLK: lowest height over the held states, per width: immune immune immune immune immune read a=0.5 read a=0.5 */
+        /* noise_immunity_high of A_CLK: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune read a=0.5 read a=0.5 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.08 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876");
@@ -286,11 +286,11 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
             "1.08", \
             "1.08", \
             "1.08", \
-            "0.942574", \
-            "0.753574"\
+            "0.941574", \
+            "0.752574"\
           );
         }
-        /* noise_immunity_low of A_CLK: lowest height over the held states, per width: immune immune immune immune immune idle_read a=0 idle_read a=0 idle_read a=0 */
+        /* noise_immunity_low of A_CLK: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune idle_read a=0 idle_read a=0 idle_read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.08 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -301,9 +301,9 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_slow) {
             "1.08", \
             "1.08", \
             "1.08", \
-            "0.961348", \
-            "0.782348", \
-            "0.691348"\
+            "0.960348", \
+            "0.781348", \
+            "0.690348"\
           );
         }
       }

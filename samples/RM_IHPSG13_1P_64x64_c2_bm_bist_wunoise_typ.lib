@@ -27,7 +27,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
     tree_type : "balanced_tree";
   }
   default_operating_conditions : typ_1p20V_25C;
-  /* Noise immunity: height of a triangular glitch (voltage_unit) on the pin that makes A_DOUT[0] differ from the glitch-free run or a stored bit flip, against its BASE width (time_unit); one load point, the 5 fF on A_DOUT[0] of the runs. */
+  /* Noise immunity: height of a triangular glitch (voltage_unit) on the pin simulated not to make A_DOUT[0] differ from the glitch-free run nor a stored bit flip, 1 mV under the lowest that did (the bisection's resolution), against its BASE width (time_unit); one load point, the 5 fF on A_DOUT[0] of the runs. */
   noise_lut_template (wunoise_noise_template) {
     variable_1 : input_noise_width;
     variable_2 : total_output_net_capacitance;
@@ -72,7 +72,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
           values ("-0.175781");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (write a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0) */
-        /* noise_immunity_high of A_WEN: lowest height over the held states, per width: immune immune immune immune write a=0 write a=0 write a=0 write a=0 */
+        /* noise_immunity_high of A_WEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune write a=0 write a=0 write a=0 write a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -82,13 +82,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.10214", \
-            "0.872141", \
-            "0.769641", \
-            "0.706641"\
+            "1.10114", \
+            "0.871141", \
+            "0.768641", \
+            "0.705641"\
           );
         }
-        /* noise_immunity_low of A_WEN: lowest height over the held states, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
+        /* noise_immunity_low of A_WEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -98,10 +98,10 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.05227", \
-            "0.886266", \
-            "0.794266", \
-            "0.734766"\
+            "1.05127", \
+            "0.885266", \
+            "0.793266", \
+            "0.733766"\
           );
         }
       }
@@ -120,7 +120,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
           values ("-0.181641");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle a=-5e-11) */
-        /* noise_immunity_high of A_REN: lowest height over the held states, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
+        /* noise_immunity_high of A_REN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune read a=0 read a=0 read a=0 read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -130,13 +130,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.08438", \
-            "0.867383", \
-            "0.766883", \
-            "0.704883"\
+            "1.08338", \
+            "0.866383", \
+            "0.765883", \
+            "0.703883"\
           );
         }
-        /* noise_immunity_low of A_REN: lowest height over the held states, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
+        /* noise_immunity_low of A_REN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -146,10 +146,10 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.05672", \
-            "0.869719", \
-            "0.778219", \
-            "0.724219"\
+            "1.05572", \
+            "0.868719", \
+            "0.777219", \
+            "0.723219"\
           );
         }
       }
@@ -168,7 +168,7 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
           values ("0.0433594");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=5e-11); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle a=-5e-11) */
-        /* noise_immunity_high of A_MEN: lowest height over the held states, per width: immune immune immune immune read a=5e-11 read a=5e-11 read a=5e-11 read a=5e-11 */
+        /* noise_immunity_high of A_MEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune read a=5e-11 read a=5e-11 read a=5e-11 read a=5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -178,13 +178,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.13929", \
-            "0.917789", \
-            "0.796789", \
-            "0.721289"\
+            "1.13829", \
+            "0.916789", \
+            "0.795789", \
+            "0.720289"\
           );
         }
-        /* noise_immunity_low of A_MEN: lowest height over the held states, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
+        /* noise_immunity_low of A_MEN: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 idle a=-5e-11 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -194,10 +194,10 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.06122", \
-            "0.870719", \
-            "0.778719", \
-            "0.724219"\
+            "1.06022", \
+            "0.869719", \
+            "0.777719", \
+            "0.723219"\
           );
         }
       }
@@ -269,13 +269,13 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
           values ("2.42961");
         }
         rise_transition (scalar) {
-          values ("0.0353886");
+          values ("0.0707772");
         }
         fall_transition (scalar) {
-          values ("0.0277788");
+          values ("0.0555576");
         }
         /* noise_immunity_high: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (read a=0.5); noise_immunity_low: the control deck's bisected heights (1 mV), lowest over the held states at their worst alignment (idle_read a=0); read: at 0.88 ns the chain's truth is immune within the rail at this height (wordline rises +1): its heights bound the access change, not a violation of these held data */
-        /* noise_immunity_high of A_CLK: lowest height over the held states, per width: immune immune immune immune immune read a=0.5 read a=0.5 */
+        /* noise_immunity_high of A_CLK: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune read a=0.5 read a=0.5 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937 0.413: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_high (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876");
@@ -286,11 +286,11 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "0.88293", \
-            "0.75293"\
+            "0.88193", \
+            "0.75193"\
           );
         }
-        /* noise_immunity_low of A_CLK: lowest height over the held states, per width: immune immune immune immune idle_read a=0 idle_read a=0 idle_read a=0 idle_read a=0 */
+        /* noise_immunity_low of A_CLK: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune idle_read a=0 idle_read a=0 idle_read a=0 idle_read a=0 */
         /* immune within rail at widths 0.02 0.04263 0.09088 0.1937: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         noise_immunity_low (wunoise_noise_template) {
           index_1 ("0.02, 0.04263, 0.09088, 0.1937, 0.413, 0.8803, 1.876, 4");
@@ -300,10 +300,10 @@ library (wunoise_RM_IHPSG13_1P_64x64_c2_bm_bist_typ) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.18024", \
-            "0.897172", \
-            "0.778672", \
-            "0.713672"\
+            "1.17924", \
+            "0.896172", \
+            "0.777672", \
+            "0.712672"\
           );
         }
       }

@@ -18,6 +18,7 @@ from typing import Mapping, Sequence
 
 from ..files import write_text
 from ..kit.shipped import HEADER_ATTRIBUTES, LibertyHeader
+from ..noise.bisection import TOL_V
 from .checks import parse_library, unquote
 from .writer import (NOISE_TEMPLATE, LibertyError, LibraryContext, NoiseTable, Writer, lib_number, noise_group,
                      write_conditions)
@@ -114,8 +115,9 @@ def macro_text(ml: MacroLiberty, name: str, arcs: MacroArcs, noise: Sequence[Noi
     w.comment(f"Written by wunoise from its own ngspice runs. Units, thresholds, operating "
               f"conditions, bus types and the pins' directions read from {h.library}; no table of it copied.")
     write_conditions(w, h)
-    w.comment(f"Noise immunity: height of a triangular glitch (voltage_unit) on the pin that makes A_DOUT[0] "
-              f"differ from the glitch-free run or a stored bit flip, against its BASE width (time_unit); "
+    w.comment(f"Noise immunity: height of a triangular glitch (voltage_unit) on the pin simulated not to make "
+              f"A_DOUT[0] differ from the glitch-free run nor a stored bit flip, {TOL_V * 1e3:g} mV under the lowest "
+              f"that did (the bisection's resolution), against its BASE width (time_unit); "
               f"one load point, the {c_load_f * 1e15:g} fF on A_DOUT[0] of the runs.")
     w.open("noise_lut_template", NOISE_TEMPLATE)
     w.attr("variable_1", "input_noise_width")
