@@ -1,4 +1,4 @@
-# Crosstalk glitch check (issue 18)
+# Crosstalk glitch check
 
 `make crosstalk` makes it on a study of the six cells and gcd's flop (`wunoise crosstalk lines
 parametric gcd --report reports/crosstalk.md`); the full per-pin tables are
@@ -25,7 +25,7 @@ What the check does, for every net that drives an input pin of a sequential cell
 A miss is a pin the table passes and SPICE flips: the check fails on any, and on any OpenSTA
 warning while reading the SPEF.
 
-This file: `wunoise crosstalk lines parametric gcd --lib <the typ study's sg13g2_dlhq_1.lib sg13g2_dllrq_1.lib sg13g2_dfrbp_2.lib sg13g2_sdfrbpq_1.lib sg13g2_sdfbbp_1.lib sg13g2_lgcp_1.lib> <sg13g2_dfrbpq_1.lib of `wunoise study --cells sg13g2_dfrbpq_1`> --cells <the six cells> sg13g2_dfrbpq_1 --jobs 2 --report reports/crosstalk.md` on main after issue 17's merge (per-table width axes to 64x the log grid, beyond-rail tables), the six cells' Liberty from issue 17's typ study (`wunoise study`, all four checks ok), gcd routed by `make xtalk-gcd`; load average 8.4 before and 8.1 after on 8 cores, 2026-12-16 20:50 UTC.
+This file: `wunoise crosstalk lines parametric gcd --lib <the typ study's sg13g2_dlhq_1.lib sg13g2_dllrq_1.lib sg13g2_dfrbp_2.lib sg13g2_sdfrbpq_1.lib sg13g2_sdfbbp_1.lib sg13g2_lgcp_1.lib> <sg13g2_dfrbpq_1.lib of `wunoise study --cells sg13g2_dfrbpq_1`> --cells <the six cells> sg13g2_dfrbpq_1 --jobs 2 --report reports/crosstalk.md` on main once each table had its own width axis (to 64x the log grid, beyond-rail tables), the six cells' Liberty from the typ study of that code (`wunoise study`, all four checks ok), gcd routed by `make xtalk-gcd`; load average 8.4 before and 8.1 after on 8 cores, 2026-12-16 20:50 UTC.
 
 | case | victim nets | pin-levels | judged by table | beyond table | no table | table fails | SPICE verdicts | SPICE flips | misses | OpenSTA on the SPEF | wall s (workers) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
