@@ -16,13 +16,12 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | `sg13g2_sdfrbpq_1`: its CLK->SCE setup_rising fall_constraint left out of the plain typ, slow and fast libraries (kit-table gate); at typ the whole cell left out by arc playback | kit-table gate as above (floor 43.1 / 68.0 / 29.5 ps); arc playback: every constraint table within 14 ps of a direct bisection at off-grid points | SCE setup fall median 61.7 / 96.4 / 55.6 ps (1.21 / 1.21 / 1.67 of its bound); arc playback at typ: CLK->RESET_B recovery_rising rise_constraint +67.0 ps at (RESET_B 1.636 ns, CLK 0.367 ns) and +33.0 ps at (2.134, 1.636), CLK->SCE hold_rising rise_constraint +16.0 ps at (0.168, 0.367) (`make study` (typ, six cells, 5 jobs) on main at 4d9f824, 2026-12-17 14:05-14:23 UTC; `wunoise timing --corner slow` and `--corner fast` (six cells, 3 jobs) at 30db403, 2026-12-17 12:58-14:07 UTC) | SCE setup fall: not measured why (the SCE hold tables differ from the kit's because the kit's are one data pattern's, measured in reports/constraints_vs_kit.md; this table was not examined). Recovery: the table grows steeply with RESET_B's slew (0.595 ns at 1.263 ns, 1.289 ns at 2.507 ns, CLK 18.6 ps) and bilinear interpolation on the kit's 4-point slew axis overshoots a direct bisection by up to 67 ps (the safe side for a recovery time, but beyond the limit); a finer constrained-slew axis is not made yet | timing gates |
 | `sg13g2_sdfbbp_1`: its CLK->SCE hold_rising rise_constraint left out of the plain typ, slow and fast libraries (kit-table gate); at typ the whole cell left out by arc playback | as above (floor 51.2 / 80.1 / 35.0 ps; arc playback 5 % for delays and transitions, 14 ps for constraints) | SCE hold rise median 106.9 / 144.6 / 91.1 ps (1.48 / 1.35 / 1.72 of its bound); arc playback at typ: SET_B->Q_N clear fall_transition -6.67 % at (slew 1.45 ns, load 0.0165 pF: the first load interval), CLK->SET_B recovery_rising rise_constraint +31.0 ps and +18.0 ps (`make study` (typ, six cells, 5 jobs) on main at 4d9f824, 2026-12-17 14:05-14:23 UTC; `wunoise timing --corner slow` and `--corner fast` (six cells, 3 jobs) at 30db403, 2026-12-17 12:58-14:07 UTC) | SCE hold: the kit's table is the D=0/SCD=1 pattern's (within -14..+11 ps), wunoise's the worse of the two patterns (D=1/SCD=0 needs up to 240 ps more; reports/constraints_vs_kit.md). Playback: the kit's grid is too coarse there for bilinear interpolation (first load interval 0.001-0.0234 pF; SET_B slew 1.263-2.507 ns); a finer axis is not made yet | timing gates |
 | `sg13g2_dlhq_1`, `sg13g2_dllrq_1`, `sg13g2_dfrbp_2`, `sg13g2_sdfrbpq_1`, `sg13g2_sdfbbp_1`, `sg13g2_lgcp_1` left out of the extracted typ library (kit-table gate: the extracted library holds no cell) | every table's median error within 10 % of the kit's typ table (constraints: or 10 % of the cell's smallest kit clock-to-output delay, 6.1-20.5 ps) | tables missing per cell (worst): dlhq_1 8 (GATE->Q cell_fall 16.4 %; setup_falling rise 53.0 ps, 1.79 of its bound), dllrq_1 7 (GATE_N->Q cell_rise 12.3 %; removal 33.4 ps, 2.11), dfrbp_2 6 (CLK->Q cell_fall 11.4 %; D setup rise 81.4 ps, 3.58), sdfrbpq_1 17 (CLK->Q cell_fall 11.3 %; SCE setup fall 160.0 ps, 7.45), sdfbbp_1 22 (CLK->Q cell_fall 13.5 %; SCE setup fall 96.4 ps, 3.84), lgcp_1 4 (delays within 2.4 %; GATE setup fall 42.1 ps, 5.19) (`wunoise timing --view extracted` (six cells, 3 jobs) at 30db403, 2026-12-17 14:07-14:37 UTC) | the kit's tables are plain-netlist tables (the plain view is within 2.8 % median of them, reports/views.md); the layout capacitance of the extracted netlists makes clock-to-output 11-16 % slower and moves the constraints by 20-160 ps, beyond the 10 % bound, which is not widened | timing gates |
-| arc playback and timed paths of the six cells at slow and fast with the off-grid constraint playback | every delay and transition within 5 %, every constraint within 14 ps, every timed path within 10 % | not measured: the six cells' slow and fast studies were not run with this code (their timing and the kit-table gate were: the rows above) | machine time: a study per corner, 60-90 min on 6 cores | timing gates |
+| arc playback and timed paths of the six cells at fast with the off-grid constraint playback | every delay and transition within 5 %, every constraint within 14 ps, every timed path within 10 % | slow measured (`wunoise study --corner slow`, six cells, 5 jobs, main at 4d9f824, 58.6 min, 2026-12-17): the same cells and tables left out as at typ; arc playback fails only sg13g2_sdfrbpq_1's and sg13g2_sdfbbp_1's recovery and SCE constraint tables (+15 to +60 ps), noise playback and timed paths ok; fast not measured (its run did not complete) | machine time: a study per corner, 60-90 min on 6 cores | timing gates |
 | SRAM macro Liberty (`wunoise sram-pins`): its setup_rising arcs against the kit's tables | a macro's written delay and constraint values within the kit-table bound, or the macro left out | not gated: wunoise's A_WEN setup_rising is -0.178 ns (the control deck's capture criterion, one point, typ) against the kit's 0.20-0.69 ns; clock-to-A_DOUT 2.49 ns against the kit's 3.07 ns at the nearest point (-19 %), read from samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib and the kit's RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C.lib, 2026-12-17 | the macro's setup arcs host its pins' noise tables and carry a capture criterion, not a sign-off setup time (said in the file's comments, which tools do not read); a real setup time or another host is the SRAM pass's open work | SRAM bitlines |
 | the CI sample's noise table axes (log grid to 64x, `axis_to_dc=False`): every finite curve within `FLAT_V` of its static threshold at the table's last width (tests/test_ci.py) | <= 1 mV | 7.57-26.68 mV, all at 64 ns: dlhq_1 GATE q0 +10.08, q1 +7.57; dfrbp_2 CLK q0_clk0 +13.23, q1_clk0 +8.30, q0_clk1 +11.54, q1_clk1 +26.68, RESET_B q1_clk0 +11.92, q1_clk1 +17.91 (`run_widths` + `run_curves` of the CI sample, one core, 2 093 runs, 427.5 s, 2026-12-17, branch i27-noise at 5d8cc38's truth code) | the curves close on their thresholds slowly: the full axis (every study's) reaches 1 mV only at 1 024-4 096x (tests/test_axis_dc.py); CI stops at 64x for cost, so the test keeps the weaker check (each curve ends above its threshold and less than half as far from it as at the grid's widest); about 9 mV of dfrbp_2 CLK q1_clk1's gap is the 0.32 ns step's missed flip at 64 ns, which only the full axis's half-step rerun corrects | CI sample |
-| constraint bisection runs stop when decided | a constraint run ends once the output has made or refused its move within the criterion's window (as the NLDM arcs do); every table value within 1 ps of today's on the six cells | not built: constraint decks still run their full windows (4 168 s of the 6 905 s of timing analysis in the 8-core typ study of 2b59976) | every constraint deck's text (and cache key) changes, so the proof needs the six cells' timing run twice, old and new (about 18 min on 8 cores each) | speed |
 | noise playback bracketed by the table | each played-back bisection starts from the table's value: runs at table x (1 - tol) and x (1 + tol) decide the verdict, then it bisects inside to 1 mV; verdicts and errors within 1 mV of today's on the six cells | not built: playback bisects from the truth curves' guess (2 474 bisections, 5 137 runs, 992 s in a 4-core typ study) | the proof needs the six cells' playback run both ways | speed |
 | tables to the DC asymptote at their price | each extension step's cost measured (the per-decade profile of a cold study) and the cheapest way that keeps every finite curve within 1 mV of its static threshold at the table's last width | not built: the per-decade profile (sim/profile.py, the report's Profile section) exists; a cold study with it has not run | machine time | speed |
-| proof of equality for the speed changes | on the six cells at typ every table value within 1 mV (noise) or 1 ps (timing) of today's, every shape's true_flip and state_flip the same, every verdict the same; CI on a fixed sample of states and arcs | not built (none of the three changes above is made) | as above | speed |
+| proof of equality for the speed changes | on the six cells at typ every table value within 1 mV (noise) or 1 ps (timing) of today's, every shape's true_flip and state_flip the same, every verdict the same; CI on a fixed sample of states and arcs | made for the constraint runs that stop when decided: all 50 constraint tables of the six cells at typ within 0.75 ps of the full-window runs (one point of sg13g2_lgcp_1 CLK->GATE setup fall; every other within 0.001 ps), 8 617 runs (`wunoise timing`'s constraint tasks of main at 15ecd16 against the typ study of ec24cae, 2026-12-17); sg13g2_dlhq_1's four tables identical with 572 runs each way, ngspice analysis 1 226 s -> 361 s side by side on one core each. Not made for the playback and the axes (not built); no CI sample of it | the two other changes are not built | speed |
 | one settings file per library | `configs/ihp-sg13g2.toml` holding the cells (pins, held states, storage hints), the corners (model section, supply, temperature, Liberty file, glitch instant with its measurement), the table axes and the SRAM macros, checked against a schema with a one-line error naming the key, overridden by the CLI | not built: cells and corners are code constants (kit/pdk.py CORNERS, kit/stimulus.py CELLS and CellSpec, sram/pins.py TIMING, flows/sram_pins.PinsConfig) | not reached | layout |
 | flows/ only orchestrates; one parent parser | reports in one package, task generators beside their measurement, the lock in sim/ or files.py, sram/pins.py split by concern, the shared CLI flags on one parent parser; a warm `make study` on a cold study's out/ runs no simulation and every result file is byte-identical | not built | not reached | layout |
 | a run a user can follow | one closing block after every command (each check's verdict, runs, analysis, wall, where the results are); an overall ETA; progress as whole lines at a bounded rate when stdout is not a terminal; every deck kept in out/work/failed/ named with what became of it | not built: a log holds one line per stage joined by carriage returns | not reached | layout |
