@@ -109,8 +109,10 @@ The held states of one noise table (cell, pin, polarity) share one axis (`noise/
    over the table's states, or when interpolation misses a state's direct height by more than 1 %
    and 1 mV; an added midpoint's halves are checked in turn, down to a 1.1 width ratio. Every check
    is a row of `width_checks.csv` with its runs. The curves are convex in log width, so a chord
-   overshoots between its points: this rule is what makes the table a bound (measured before it:
-   +3.3 to +5.2 mV at midpoints).
+   overshoots between its points: this rule, with each value written 1 mV under its flipping
+   height ([Liberty](liberty.md#what-the-file-holds)), is what makes the table a bound (measured
+   before it: up to +7.9 mV at the midpoints of the older axis at typ;
+   [reports/table_bound.md](../reports/table_bound.md)).
 
 **Static threshold** (`noise/static.py`): where the held branch of the bistable ends. A DC sweep
 of the pin (`decks/static.sp`, `.nodeset` at the held voltages, 1 mV points each solved from the

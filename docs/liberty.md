@@ -29,12 +29,17 @@ wire-load names such as `0_1k` when it writes).
   falling glitch), `noise_immunity_below_low` / `noise_immunity_above_high` (beyond the rail),
   each on its own `index_1` axis ([the width axis](glitch-truth.md#each-tables-width-axis)), against
   `input_noise_width` = the triangle's base width, height in `voltage_unit`, at one load
-  (`total_output_net_capacitance` = 5 fF). A table holds the lowest height over the held states
-  that share it; `noise_sources.csv` names the state of every entry. A width where every state was
+  (`total_output_net_capacitance` = 5 fF). A table holds, at each width, the lowest flipping
+  height over the held states that share it less 1 mV: the bisection's lower bracket, which its
+  run showed not to flip. A value at the flipping height itself stood up to 1.1 mV above a
+  direct bisection between the widths (the two bisections' resolutions add), failing the
+  playback's one-sided limit on every cell at typ. `noise_sources.csv` names the state of every entry. A width where every state was
   immune is written as the rail (VDD; beyond the rails: the clamp limit) with a comment. A
   polarity in which a pin is never held while the cell stores (latch GATE high, RESET_B low) has
-  no table. The header says how a table is a bound: read log-linearly in width it stands at most
-  1 mV above the truth at each interval's geometric midpoint (read linearly in width it is not).
+  no table. The header says how a table is a bound: read log-linearly in width, at each
+  interval's geometric midpoint it stands no higher than the truth (read linearly in width it
+  stands higher between its widths and is not a bound); [reports/table_bound.md](../reports/table_bound.md)
+  measures both readings per cell and corner.
 - **Where a table sits**: in the timing group of the arc the pin's noise acts through: latch D in
   D->Q, flop D/SCD/SCE and the clock gate's GATE in `setup_rising`, clocks in the clock-to-output
   arc, RESET_B/SET_B in the clear/preset arc.
@@ -76,11 +81,12 @@ flow that reads both.
 values. For every cell/pin/state it bisects at widths off the table's own axis (its geometric
 midpoints and seeded random widths, `--random`) and compares with the table read back by
 liberty-parser through `noise/table.NoiseCurve.at`, against the lowest direct height over the
-states sharing the table (the governing point). A rail value against an immune direct result
+states sharing the table (the governing point). Two limits: the error within 2 % either way,
+and the table no more than 1 mV (the bisection's resolution) above the direct height. A rail value against an immune direct result
 agrees; an immune result counts as VDD in the error. A glitch wider than 2 ns is bisected from a
 floor, the table at the next wider axis width less 2 %, with the step check on its bracket.
-`--netlist FILE` plays a netlist variant back against a given `--lib` (how a planted fault is
-caught). Outputs `playback.csv` (`err_pct`, `over_mv`), `playback.md`.
+`--netlist FILE` plays a netlist variant back against a given `--lib` (a keeper of another size,
+say). Outputs `playback.csv` (`err_pct`, `over_mv`), `playback.md`.
 
 **Arc playback** (`timing/arc_playback.py`, `constraint_playback.py`): at (slew, load) points in
 the first, last and middle intervals of each axis at unequal fractions (0.3, 0.7), so a swapped
