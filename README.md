@@ -12,7 +12,8 @@ extracted views, crosstalk on routed designs, keeper strength, the kit's SRAM ma
 
 Needs Python 3.11 with `venv`, `ngspice` (ngspice-45) able to load the kit's PSP models, the
 ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, `sta` (OpenSTA), `yosys`, `magic` and `netgen` on PATH,
-and the Python package index on first use. `make prereq` checks each, one line each.
+the kit's magic, netgen and sram files, ORFS under `$FLOW_HOME`, and the package index on first
+use; `make prereq` checks each in one line. `.ci/run` installs the Debian packages it lacks.
 
     make study      # the six cells at typ into out/ (JOBS=N workers, CORNER=, VIEW=)
     make test       # the test suite (.ci/run prints UNMET.md, then runs this)
@@ -34,7 +35,7 @@ A rerun simulates nothing that is in `out/cache/`. What comes out in `out/`:
 | `report.md`, `figures/` | per pin and state the immunity curve (least height that flips the output, per base width), the shapes that flipped, the rules |
 | `curves.csv`, `shapes.csv` | the truth: bisected heights (`immune_within_rail`: none flips), each shape's verdict |
 | `rules.csv`, `missed.csv` | per rule: shapes flagged, %con = 100(x-y)/y, every true violation missed |
-| `liberty/sg13g2_dlhq_1.lib` | NLDM timing and `noise_immunity_*` tables (V against `input_noise_width`, the base width) |
+| `liberty/sg13g2_dlhq_1.lib` | NLDM timing and `noise_immunity_*` tables (V against the base width, 1 mV under the least that flipped) |
 | `liberty/left_out.csv` | what a gate left out of the library, with its measured error |
 | `checks.json`, `playback.csv` | each check's verdict; noise tables against ngspice |
 | `timing_vs_shipped.csv` | every timing point against the kit's table |
