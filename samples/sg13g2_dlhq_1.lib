@@ -19,6 +19,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 2.5074;
+  default_max_capacitance : 0.3;
   capacitive_load_unit (1,pf);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
@@ -38,7 +39,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
     index_1 ("0.0186, 0.51636, 1.263, 2.5074");
     index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
-  /* Noise immunity: height of a triangular glitch (voltage_unit) that makes the output switch, against input_noise_width = the triangle's BASE width (time_unit). One load point: the 5 fF output load the ngspice truth runs used. */
+  /* Noise immunity: height of a triangular glitch (voltage_unit) simulated not to switch the output, 1 mV under the lowest that switched it (the bisection's resolution), against input_noise_width = the triangle's BASE width (time_unit). One load point: the 5 fF output load the ngspice truth runs used. Between widths, read linearly in log(input_noise_width): so read, at each interval's geometric midpoint each table stands no higher than a direct bisection there (to the bisections' 1 mV). Read linearly in input_noise_width, a table stands higher between its widths and is not a bound. */
   noise_lut_template (wunoise_noise_template) {
     variable_1 : input_noise_width;
     variable_2 : total_output_net_capacitance;
@@ -53,6 +54,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
       capacitance : 0.0027905;
       rise_capacitance : 0.0027908;
       fall_capacitance : 0.0027903;
+      max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
@@ -108,10 +110,13 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
       capacitance : 0.0032176;
       rise_capacitance : 0.0032159;
       fall_capacitance : 0.0032192;
+      max_transition : 2.5074;
     }
     pin (Q) {
       direction : output;
       function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
@@ -167,7 +172,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.015001, 0.078075, 0.123736, 0.200043, 0.328199, 0.541806, 0.897931"\
           );
         }
-        /* noise_immunity_above_high of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* noise_immunity_above_high of D: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
         /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as that limit, 0.946433 above VDD (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
         /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_above_high (wunoise_noise_template) {
@@ -189,7 +194,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.946433"\
           );
         }
-        /* noise_immunity_below_low of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* noise_immunity_below_low of D: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
         /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as that limit, 0.940784 below VSS (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
         /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_below_low (wunoise_noise_template) {
@@ -211,7 +216,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.940784"\
           );
         }
-        /* noise_immunity_high of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* noise_immunity_high of D: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
         /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_high (wunoise_noise_template) {
@@ -233,7 +238,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "1.2"\
           );
         }
-        /* noise_immunity_low of D: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* noise_immunity_low of D: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
         /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_low (wunoise_noise_template) {
@@ -312,7 +317,7 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.01496, 0.078122, 0.123769, 0.200046, 0.328194, 0.541794, 0.897945"\
           );
         }
-        /* noise_immunity_below_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
+        /* noise_immunity_below_low of GATE: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune immune immune immune immune immune immune immune immune */
         /* immune up to the clamp limit at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1292 0.2154 0.3594 0.5995 1 4 16 64: written as that limit, 0.940784 below VSS (where the driving cell's drain junction carries its on-current, noise/clamp.py; no glitch up to it switches the output) */
         /* wider than 64: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_below_low (wunoise_noise_template) {
@@ -334,11 +339,11 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "0.940784"\
           );
         }
-        /* noise_immunity_low of GATE: lowest height over the held states, per width: immune immune immune immune immune immune immune q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q0 q0 q0 */
+        /* noise_immunity_low of GATE: lowest flipping height over the held states less 1 mV, per width: immune immune immune immune immune immune immune q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q1 q0 q0 q0 */
         /* immune within rail at widths 0.01 0.01668 0.02783 0.04642 0.07743 0.1 0.1137: written as the rail value 1.2 (a full-rail glitch does not switch the output) */
         /* wider than 4096: the last value holds (within 1 mV): at it every held state is within 1 mV of its static threshold (a DC sweep from the held branch), or immune in both */
         noise_immunity_low (wunoise_noise_template) {
-          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1, 0.1137, 0.1212, 0.1292, 0.1668, 0.2154, 0.3594, 0.5995, 1, 2, 4, 16, 64, 256, 1024, 4096");
+          index_1 ("0.01, 0.01668, 0.02783, 0.04642, 0.07743, 0.1, 0.1137, 0.1212, 0.1292, 0.1377, 0.1468, 0.1668, 0.1895, 0.2154, 0.2448, 0.2782, 0.3162, 0.3594, 0.4085, 0.4642, 0.5275, 0.5995, 0.7743, 1, 1.189, 1.414, 2, 2.828, 4, 5.657, 8, 16, 32, 64, 256, 1024, 4096");
           index_2 ("0.005");
           values ( \
             "1.2", \
@@ -348,20 +353,36 @@ library (wunoise_sg13g2_typ_1p20V_25C_sg13g2_dlhq_1) {
             "1.2", \
             "1.2", \
             "1.2", \
-            "1.19803", \
-            "1.16821", \
-            "1.06709", \
-            "0.988586", \
-            "0.872914", \
-            "0.792352", \
-            "0.735352", \
-            "0.682542", \
-            "0.649049", \
-            "0.613066", \
-            "0.598566", \
-            "0.592583", \
-            "0.590292", \
-            "0.589146"\
+            "1.19703", \
+            "1.16721", \
+            "1.13938", \
+            "1.11343", \
+            "1.06609", \
+            "1.02503", \
+            "0.987586", \
+            "0.954387", \
+            "0.92426", \
+            "0.89659", \
+            "0.871914", \
+            "0.849138", \
+            "0.828401", \
+            "0.808884", \
+            "0.791352", \
+            "0.760348", \
+            "0.734352", \
+            "0.718663", \
+            "0.704958", \
+            "0.681542", \
+            "0.662803", \
+            "0.648049", \
+            "0.636052", \
+            "0.626058", \
+            "0.612066", \
+            "0.603316", \
+            "0.597566", \
+            "0.591583", \
+            "0.589292", \
+            "0.588146"\
           );
         }
       }

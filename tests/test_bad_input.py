@@ -18,7 +18,7 @@ from wunoise.liberty.writer import LibertyError
 
 SAMPLE = ROOT / "samples" / "sg13g2_dlhq_1.lib"
 # The sample's noise_immunity_low of GATE ends with these two rows (heights falling with width).
-GATE_LOW_TAIL = '"0.613066", \\\n            "0.598566"'
+GATE_LOW_TAIL = '"0.589292", \\\n            "0.588146"'
 
 
 def _planted(tmp_path: Path, name: str, old: str, new: str) -> Path:
@@ -64,7 +64,7 @@ def test_check_liberty_passes_the_sample():
 @pytest.mark.parametrize("value, why", [("nan", "not finite"), ("1.5", "above the rail"),
                                          ("0.9", "rises with width"), ("-0.7", "not positive")])
 def test_check_liberty_fails_on_a_bad_noise_value(tmp_path, value, why):
-    bad = _planted(tmp_path, "bad.lib", GATE_LOW_TAIL, f'"0.613066", \\\n            "{value}"')
+    bad = _planted(tmp_path, "bad.lib", GATE_LOW_TAIL, f'"0.589292", \\\n            "{value}"')
     result = checks.check_liberty([bad])
     assert not result.ok
     assert any(why in p and "sg13g2_dlhq_1/Q noise_immunity_low (GATE" in p for p in result.problems), \
@@ -72,7 +72,7 @@ def test_check_liberty_fails_on_a_bad_noise_value(tmp_path, value, why):
 
 
 def test_playback_refuses_a_nan_table(tmp_path, capsys):
-    bad = _planted(tmp_path, "nan.lib", GATE_LOW_TAIL, '"0.613066", \\\n            "nan"')
+    bad = _planted(tmp_path, "nan.lib", GATE_LOW_TAIL, '"0.589292", \\\n            "nan"')
     rc, err = _cli(capsys, "playback", "--out", str(_out_dir(tmp_path)), "--lib", str(bad),
                    "--cells", "sg13g2_dlhq_1", "--quiet")
     assert rc == 2
@@ -141,7 +141,7 @@ def test_playback_lib_without_the_cell(tmp_path, capsys):
 
 
 def test_non_numeric_table_value_names_file_and_line(tmp_path, capsys):
-    bad = _planted(tmp_path, "abc.lib", GATE_LOW_TAIL, '"0.613066", \\\n            "abc"')
+    bad = _planted(tmp_path, "abc.lib", GATE_LOW_TAIL, '"0.589292", \\\n            "abc"')
     line = next(k for k, t in enumerate(bad.read_text().splitlines(), 1) if '"abc"' in t)
     with pytest.raises(LibertyError, match=rf"abc\.lib:{line}: sg13g2_dlhq_1/Q noise_immunity_low"):
         checks.read_tables(bad)

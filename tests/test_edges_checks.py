@@ -28,7 +28,7 @@ from wunoise.tools.opensta import CheckError
 
 SAMPLE = ROOT / "samples" / "sg13g2_dlhq_1.lib"
 # The sample's noise_immunity_low of GATE ends with these two rows (heights falling with width).
-GATE_LOW_TAIL = '"0.613066", \\\n            "0.598566"'
+GATE_LOW_TAIL = '"0.589292", \\\n            "0.588146"'
 
 
 def _copies(tmp_path: Path, n: int, bad: int | None = None) -> list[Path]:
@@ -39,7 +39,7 @@ def _copies(tmp_path: Path, n: int, bad: int | None = None) -> list[Path]:
     out = []
     for k in range(n):
         p = tmp_path / f"lib{k}.lib"
-        p.write_text(text.replace(GATE_LOW_TAIL, '"0.613066", \\\n            "0.614067"') if k == bad else text)
+        p.write_text(text.replace(GATE_LOW_TAIL, '"0.589292", \\\n            "0.590293"') if k == bad else text)
         out.append(p)
     return out
 

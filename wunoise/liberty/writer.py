@@ -374,10 +374,10 @@ def write_header(w: Writer, ctx: LibraryContext) -> None:
               f"the output, {TOL_V * 1e3:g} mV under the lowest that switched it (the bisection's resolution), "
               f"against input_noise_width = the triangle's BASE width (time_unit). One load "
               f"point: the {ctx.c_load_f * 1e15:g} fF output load the ngspice truth runs used. Between "
-              f"widths, read linearly in log(input_noise_width): so read, each table is a lower bound "
-              f"of the direct bisected height to 1 mV at each interval's geometric midpoint. Read "
-              f"linearly in input_noise_width, a table stands higher between its widths and is not "
-              f"a bound.")
+              f"widths, read linearly in log(input_noise_width): so read, at each interval's geometric "
+              f"midpoint each table stands no higher than a direct bisection there (to the bisections' "
+              f"1 mV). Read linearly in input_noise_width, a table stands higher between its widths and "
+              f"is not a bound.")
     w.open("noise_lut_template", NOISE_TEMPLATE)
     w.attr("variable_1", "input_noise_width")
     w.attr("variable_2", "total_output_net_capacitance")

@@ -201,99 +201,99 @@ All curves are monotone within 1 mV.
 
 ### Settle window
 
-At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.00 ns (median), 0.38 ns (90 %) and at most 0.84 ns after the glitch ended (sg13g2_dfrbp_2 CLK q1_clk0 at 0.278 ns), over 339 thresholds. A run from the held state ends at a breakpoint once decided, else 0.4 ns after the glitch, and an undecided one is rerun with 1.6 ns (the reference path's window: 1.0 ns).
+At each bisected threshold (1 mV above it) the output's last VDD/2 crossing came 0.00 ns (median), 0.39 ns (90 %) and at most 0.88 ns after the glitch ended (sg13g2_dfrbp_2 CLK q1_clk0 at 0.245 ns), over 804 thresholds. A run from the held state ends at a breakpoint once decided, else 0.4 ns after the glitch, and an undecided one is rerun with 1.6 ns (the reference path's window: 1.0 ns).
 
 
 ## Noise-table width axes
 
-Each table's held states share one axis: the cell's 10-point log grid, then wider by 4x (every table to at least 64x, by direct runs) until every state's widest height is within 1 mV of its static threshold (a DC sweep of the pin from the held branch, its crossing confirmed in 0.1 mV points; where glitches flip but the sweep holds, the lowest round trip out and back that crosses; noise/static.py; `-` where it holds to the ceiling, and then the curve must be immune there too; at most 16 384x the grid's widest), then the geometric midpoint of each interval bisected and added where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV); an added midpoint's halves are checked in turn. `checked` = midpoints bisected, `worst_miss_pct` = the largest interpolation miss found at one (before it was added). `worst_gap_mv` = the widest height minus the static threshold.
+Each table's held states share one axis: the cell's 10-point log grid, then wider by 4x (every table to at least 64x, by direct runs) until every state's widest height is within 1 mV of its static threshold (a DC sweep of the pin from the held branch, its crossing confirmed in 0.1 mV points; where glitches flip but the sweep holds, the lowest round trip out and back that crosses; noise/static.py; `-` where it holds to the ceiling, and then the curve must be immune there too; at most 16 384x the grid's widest), then the geometric midpoint of each interval bisected and added where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV), or where the table's log-linear reading (the lowest height over the states at each end) stood more than 1 mV above the lowest direct height there; an added midpoint's halves are checked in turn. `checked` = midpoints bisected, `worst_miss_pct` = the largest interpolation miss found at one (before it was added), `check_sims` = their ngspice runs, `final_over_mv` = the largest overshoot of the written table's reading at the midpoints of its final intervals (negative: under the truth). `worst_gap_mv` = the widest height minus the static threshold.
 
-| cell | pin | polarity | base | extension | midpoint | widths | widest_ns | flat | static_v | worst_gap_mv | checked | worst_miss_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dfrbp_2 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dfrbp_2 | CLK | high | 10 | 6 | 5 | 21 | 4096.0 | True | 0.593 0.595 | 0.89 | 23 | 4.195 |
-| sg13g2_dfrbp_2 | CLK | low | 10 | 6 | 4 | 20 | 4096.0 | True | 0.604 0.606 | 0.56 | 23 | 6.118 |
-| sg13g2_dfrbp_2 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dfrbp_2 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dfrbp_2 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dfrbp_2 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dfrbp_2 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 |
-| sg13g2_dfrbp_2 | RESET_B | high | 10 | 6 | 5 | 21 | 4096.0 | True | - 0.610 - 0.609 | 0.98 | 25 | 2.493 |
-| sg13g2_dlhq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
-| sg13g2_dlhq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
-| sg13g2_dlhq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
-| sg13g2_dlhq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
-| sg13g2_dlhq_1 | GATE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dlhq_1 | GATE | low | 10 | 6 | 5 | 21 | 4096.0 | True | 0.589 0.591 | 0.15 | 23 | 4.91 |
-| sg13g2_dllrq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
-| sg13g2_dllrq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
-| sg13g2_dllrq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
-| sg13g2_dllrq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 |
-| sg13g2_dllrq_1 | GATE_N | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dllrq_1 | GATE_N | high | 10 | 6 | 4 | 20 | 4096.0 | True | 0.609 0.607 | 0.88 | 23 | 2.576 |
-| sg13g2_dllrq_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_dllrq_1 | RESET_B | high | 10 | 6 | 2 | 18 | 4096.0 | True | - 0.593 | 0.98 | 19 | 3.852 |
-| sg13g2_lgcp_1 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_lgcp_1 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_lgcp_1 | CLK | high | 10 | 6 | 4 | 20 | 4096.0 | True | 0.607 0.598 | 0.94 | 23 | 2.794 |
-| sg13g2_lgcp_1 | CLK | low | 10 | 6 | 3 | 19 | 4096.0 | True | - 0.603 | 0.12 | 21 | 4.875 |
-| sg13g2_lgcp_1 | GATE | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_lgcp_1 | GATE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_lgcp_1 | GATE | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_lgcp_1 | GATE | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | CLK | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | CLK | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | CLK | high | 10 | 6 | 6 | 22 | 5736.0 | True | 0.593 0.595 | 0.62 | 25 | 3.519 |
-| sg13g2_sdfbbp_1 | CLK | low | 10 | 6 | 5 | 21 | 5736.0 | True | 0.606 0.605 | 0.3 | 23 | 4.797 |
-| sg13g2_sdfbbp_1 | D | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | D | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | D | high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | D | low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | RESET_B | high | 10 | 6 | 1 | 17 | 5736.0 | True | - 0.593 - 0.593 | 0.36 | 17 | 1.918 |
-| sg13g2_sdfbbp_1 | SCD | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | SCD | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | SCD | high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | SCD | low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | SCE | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | SCE | low | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | SET_B | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 |
-| sg13g2_sdfbbp_1 | SET_B | high | 10 | 6 | 4 | 20 | 5736.0 | True | 0.593 - 0.585 - | 0.94 | 21 | 3.217 |
-| sg13g2_sdfrbpq_1 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | CLK | high | 10 | 6 | 4 | 20 | 4096.0 | True | 0.593 0.595 | 0.87 | 23 | 3.304 |
-| sg13g2_sdfrbpq_1 | CLK | low | 10 | 6 | 2 | 18 | 4096.0 | True | 0.604 0.606 | 0.88 | 19 | 3.982 |
-| sg13g2_sdfrbpq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | RESET_B | high | 10 | 6 | 3 | 19 | 4096.0 | True | - 0.610 - 0.609 | 0.85 | 21 | 3.305 |
-| sg13g2_sdfrbpq_1 | SCD | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCD | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCD | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCD | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 |
-| sg13g2_sdfrbpq_1 | SCE | low | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 |
+| cell | pin | polarity | base | extension | midpoint | widths | widest_ns | flat | static_v | worst_gap_mv | checked | worst_miss_pct | check_sims | final_over_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dfrbp_2 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dfrbp_2 | CLK | high | 10 | 6 | 23 | 39 | 4096.0 | True | 0.593 0.595 | 0.89 | 53 | 4.195 | 698 | 0.78 |
+| sg13g2_dfrbp_2 | CLK | low | 10 | 6 | 20 | 36 | 4096.0 | True | 0.604 0.606 | 0.56 | 53 | 6.118 | 665 | 0.75 |
+| sg13g2_dfrbp_2 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dfrbp_2 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dfrbp_2 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dfrbp_2 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dfrbp_2 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 | 60 | 0.0 |
+| sg13g2_dfrbp_2 | RESET_B | high | 10 | 6 | 19 | 35 | 4096.0 | True | - 0.610 - 0.609 | 0.98 | 51 | 2.493 | 805 | 1.0 |
+| sg13g2_dlhq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 | 15 | 0.0 |
+| sg13g2_dlhq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 | 15 | 0.0 |
+| sg13g2_dlhq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 | 15 | 0.0 |
+| sg13g2_dlhq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 | 15 | 0.0 |
+| sg13g2_dlhq_1 | GATE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dlhq_1 | GATE | low | 10 | 6 | 21 | 37 | 4096.0 | True | 0.589 0.591 | 0.15 | 53 | 4.91 | 652 | 1.0 |
+| sg13g2_dllrq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 | 15 | 0.0 |
+| sg13g2_dllrq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 | 15 | 0.0 |
+| sg13g2_dllrq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 | 15 | 0.0 |
+| sg13g2_dllrq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - |  | 12 | 0.0 | 15 | 0.0 |
+| sg13g2_dllrq_1 | GATE_N | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dllrq_1 | GATE_N | high | 10 | 6 | 23 | 39 | 4096.0 | True | 0.609 0.607 | 0.88 | 57 | 2.576 | 716 | 1.0 |
+| sg13g2_dllrq_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_dllrq_1 | RESET_B | high | 10 | 6 | 19 | 35 | 4096.0 | True | - 0.593 | 0.98 | 53 | 3.852 | 415 | 0.904 |
+| sg13g2_lgcp_1 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_lgcp_1 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_lgcp_1 | CLK | high | 10 | 6 | 20 | 36 | 4096.0 | True | 0.607 0.598 | 0.94 | 55 | 2.794 | 700 | 1.0 |
+| sg13g2_lgcp_1 | CLK | low | 10 | 6 | 19 | 35 | 4096.0 | True | - 0.603 | 0.12 | 51 | 4.875 | 401 | 1.0 |
+| sg13g2_lgcp_1 | GATE | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_lgcp_1 | GATE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_lgcp_1 | GATE | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_lgcp_1 | GATE | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | CLK | high | 10 | 6 | 23 | 39 | 5736.0 | True | 0.593 0.595 | 0.62 | 49 | 3.519 | 624 | 0.868 |
+| sg13g2_sdfbbp_1 | CLK | low | 10 | 6 | 21 | 37 | 5736.0 | True | 0.606 0.605 | 0.3 | 49 | 4.797 | 618 | 0.877 |
+| sg13g2_sdfbbp_1 | D | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | D | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | D | high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | D | low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 | 60 | 0.0 |
+| sg13g2_sdfbbp_1 | RESET_B | high | 10 | 6 | 22 | 38 | 5736.0 | True | - 0.593 - 0.593 | 0.36 | 51 | 1.918 | 841 | 1.0 |
+| sg13g2_sdfbbp_1 | SCD | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | high | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | SCD | low | 10 | 3 | 0 | 13 | 89.6 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfbbp_1 | SCE | below_low | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 | 60 | 0.0 |
+| sg13g2_sdfbbp_1 | SCE | low | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 | 60 | 0.0 |
+| sg13g2_sdfbbp_1 | SET_B | above_high | 10 | 3 | 0 | 13 | 89.6 | True | - - - - |  | 12 | 0.0 | 60 | 0.0 |
+| sg13g2_sdfbbp_1 | SET_B | high | 10 | 6 | 21 | 37 | 5736.0 | True | 0.593 - 0.585 - | 0.94 | 53 | 3.217 | 824 | 1.0 |
+| sg13g2_sdfrbpq_1 | CLK | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | CLK | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | CLK | high | 10 | 6 | 23 | 39 | 4096.0 | True | 0.593 0.595 | 0.87 | 53 | 3.304 | 691 | 0.925 |
+| sg13g2_sdfrbpq_1 | CLK | low | 10 | 6 | 17 | 33 | 4096.0 | True | 0.604 0.606 | 0.88 | 49 | 3.982 | 650 | 0.734 |
+| sg13g2_sdfrbpq_1 | D | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | D | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | RESET_B | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 | 60 | 0.0 |
+| sg13g2_sdfrbpq_1 | RESET_B | high | 10 | 6 | 19 | 35 | 4096.0 | True | - 0.610 - 0.609 | 0.85 | 53 | 3.305 | 863 | 0.72 |
+| sg13g2_sdfrbpq_1 | SCD | above_high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | high | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCD | low | 10 | 3 | 0 | 13 | 64.0 | True | - - |  | 12 | 0.0 | 30 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCE | below_low | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 | 60 | 0.0 |
+| sg13g2_sdfrbpq_1 | SCE | low | 10 | 3 | 0 | 13 | 64.0 | True | - - - - |  | 12 | 0.0 | 60 | 0.0 |
 
 Where the curves are flat (the widest width any state of the cell needed to come within 1 mV of its static threshold): sg13g2_dfrbp_2 4096 ns, sg13g2_dlhq_1 4096 ns, sg13g2_dllrq_1 4096 ns, sg13g2_lgcp_1 4096 ns, sg13g2_sdfbbp_1 5736 ns, sg13g2_sdfrbpq_1 4096 ns.
 
 
 ## Screening rules against the true violations
 
-Three rules of the DOMINO noise model paper, and our own noise tables as a fourth (`table_nm`: a shape is flagged when its height exceeds the table at its width, read linearly in log width as playback reads it), on the same evaluation shapes (README: *Screening rules*). #viol = shapes a rule flags (x), true viol = shapes whose output switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag (for the tables: a place where the table is above the truth, i.e. unsafe). Where y = 0 %con is undefined (empty) and every flag is a false alarm.
+Three rules of the DOMINO noise model paper, and wunoise's own noise tables as a fourth (`table_nm`: a shape is flagged when its height exceeds the table at its width, read linearly in log width as playback reads it), on the same evaluation shapes (docs/screening-rules.md). #viol = shapes a rule flags (x), true viol = shapes whose output switched (y), %con = 100(x-y)/y, missed = true violations the rule did not flag (for the tables: a place where the table is above the truth, i.e. unsafe). Where y = 0 %con is undefined (empty) and every flag is a false alarm.
 
 ### Per cell (Table 1 shape)
 
 | cell | n_shapes | dc_nm #viol | dc_nm %con | dc_nm missed | dc_nm x where y=0 | dynamic_nm #viol | dynamic_nm %con | dynamic_nm missed | dynamic_nm x where y=0 | keeper_nm #viol | keeper_nm %con | keeper_nm missed | keeper_nm x where y=0 | table_nm #viol | table_nm %con | table_nm missed | table_nm x where y=0 | true viol |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 1600 | 1103 | 342.97 | 0 | 474 | 906 | 263.86 | 0 | 328 | 906 | 263.86 | 0 | 328 | 274 | 10.04 | 6 | 0 | 249 |
-| sg13g2_dllrq_1 | 2400 | 1639 | 372.33 | 0 | 715 | 1163 | 235.16 | 0 | 348 | 1163 | 235.16 | 0 | 348 | 404 | 16.43 | 5 | 31 | 347 |
-| sg13g2_dfrbp_2 | 4800 | 3255 | 377.97 | 0 | 1378 | 2222 | 226.28 | 0 | 603 | 2161 | 217.33 | 0 | 543 | 821 | 20.56 | 4 | 44 | 681 |
-| sg13g2_sdfrbpq_1 | 8000 | 5072 | 604.44 | 0 | 3173 | 3609 | 401.25 | 0 | 1977 | 3598 | 399.72 | 0 | 1977 | 777 | 7.92 | 5 | 32 | 720 |
-| sg13g2_sdfbbp_1 | 9600 | 6164 | 536.12 | 0 | 3656 | 4424 | 356.55 | 0 | 2260 | 4276 | 341.28 | 0 | 2112 | 1174 | 21.16 | 6 | 124 | 969 |
-| sg13g2_lgcp_1 | 3200 | 2081 | 484.55 | 0 | 1154 | 1590 | 346.63 | 0 | 784 | 1544 | 333.71 | 0 | 738 | 411 | 15.45 | 4 | 37 | 356 |
+| sg13g2_dlhq_1 | 1600 | 1103 | 342.97 | 0 | 474 | 906 | 263.86 | 0 | 328 | 906 | 263.86 | 0 | 328 | 282 | 13.25 | 0 | 0 | 249 |
+| sg13g2_dllrq_1 | 2400 | 1639 | 372.33 | 0 | 715 | 1163 | 235.16 | 0 | 348 | 1163 | 235.16 | 0 | 348 | 411 | 18.44 | 1 | 32 | 347 |
+| sg13g2_dfrbp_2 | 4800 | 3255 | 377.97 | 0 | 1378 | 2222 | 226.28 | 0 | 603 | 2161 | 217.33 | 0 | 543 | 829 | 21.73 | 0 | 44 | 681 |
+| sg13g2_sdfrbpq_1 | 8000 | 5072 | 604.44 | 0 | 3173 | 3609 | 401.25 | 0 | 1977 | 3598 | 399.72 | 0 | 1977 | 787 | 9.31 | 0 | 32 | 720 |
+| sg13g2_sdfbbp_1 | 9600 | 6164 | 536.12 | 0 | 3656 | 4424 | 356.55 | 0 | 2260 | 4276 | 341.28 | 0 | 2112 | 1188 | 22.6 | 0 | 126 | 969 |
+| sg13g2_lgcp_1 | 3200 | 2081 | 484.55 | 0 | 1154 | 1590 | 346.63 | 0 | 784 | 1544 | 333.71 | 0 | 738 | 418 | 17.42 | 0 | 37 | 356 |
 
 The paper's Table 1 (DOMINO inverter, 180 nm, 4500 shapes per keeper size), for orientation only:
 
@@ -315,8 +315,8 @@ The paper's Table 1 (DOMINO inverter, 180 nm, 4500 shapes per keeper size), for 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | D | q0 |  |  |  |  | 0 | 0 | 0 | 0 | 228 | 162 | 162 | 0 | 0 |
 | D | q1 |  |  |  |  | 0 | 0 | 0 | 0 | 246 | 166 | 166 | 0 | 0 |
-| GATE | q0 | 190.7 | 163.0 | 163.0 | 28.7 | 0 | 0 | 0 | 0 | 314 | 284 | 284 | 139 | 108 |
-| GATE | q1 | 123.4 | 108.5 | 108.5 | -4.3 | 0 | 0 | 0 | 6 | 315 | 294 | 294 | 135 | 141 |
+| GATE | q0 | 190.7 | 163.0 | 163.0 | 30.6 | 0 | 0 | 0 | 0 | 314 | 284 | 284 | 141 | 108 |
+| GATE | q1 | 123.4 | 108.5 | 108.5 | 0.0 | 0 | 0 | 0 | 0 | 315 | 294 | 294 | 141 | 141 |
 
 Device sweeps (devices.csv):
 
@@ -327,13 +327,7 @@ Device sweeps (devices.csv):
 | GATE | q0 | GATE>GATE_B>qint | GATE_B | qint |  | 0.384 | 0.000634 | 5.72e-15 | 0.495 | 0.0 | 0.513 | 0.661 |
 | GATE | q1 | GATE>GATE_B>qint | GATE_B | qint |  | 0.384 | 0.000634 | 5.29e-15 | 0.495 | 0.0 | 0.513 | 0.661 |
 
-Our tables missed 6 flipping shapes: there the table was above the shape by at most 0.34 % (2.9 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
-
-Missed true violations (6, all listed in missed.csv):
-
-| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
-|---|---|---|---|---|---|---|---|
-| GATE | q1 | table_nm | 6 | 0.1924 | 0.7961 | 0.7595 | 1.0226 |
+No rule missed a true violation of this cell.
 
 ### sg13g2_dllrq_1
 
@@ -343,10 +337,10 @@ Missed true violations (6, all listed in missed.csv):
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | D | q0 |  |  |  |  | 0 | 0 | 0 | 0 | 240 | 173 | 173 | 0 | 0 |
 | D | q1 |  |  |  |  | 0 | 0 | 0 | 0 | 251 | 175 | 175 | 0 | 0 |
-| GATE_N | q0 | 144.4 | 125.0 | 125.0 | -1.6 | 0 | 0 | 0 | 2 | 303 | 279 | 279 | 122 | 124 |
-| GATE_N | q1 | 202.9 | 158.1 | 158.1 | 29.5 | 0 | 0 | 0 | 0 | 318 | 271 | 271 | 136 | 105 |
-| RESET_B | q0 |  |  |  |  | 0 | 0 | 0 | 0 | 224 | 0 | 0 | 31 | 0 |
-| RESET_B | q1 | 156.8 | 124.6 | 124.6 | -2.5 | 0 | 0 | 0 | 3 | 303 | 265 | 265 | 115 | 118 |
+| GATE_N | q0 | 144.4 | 125.0 | 125.0 | 0.0 | 0 | 0 | 0 | 1 | 303 | 279 | 279 | 124 | 124 |
+| GATE_N | q1 | 202.9 | 158.1 | 158.1 | 30.5 | 0 | 0 | 0 | 0 | 318 | 271 | 271 | 137 | 105 |
+| RESET_B | q0 |  |  |  |  | 0 | 0 | 0 | 0 | 224 | 0 | 0 | 32 | 0 |
+| RESET_B | q1 | 156.8 | 124.6 | 124.6 | 0.0 | 0 | 0 | 0 | 0 | 303 | 265 | 265 | 118 | 118 |
 
 Device sweeps (devices.csv):
 
@@ -359,14 +353,13 @@ Device sweeps (devices.csv):
 | RESET_B | q0 | RESET_B>qint_b>qint |  |  |  |  |  |  |  |  | 0.539 | 0.675 |
 | RESET_B | q1 | RESET_B>qint_b>qint | qint_b | qint |  | 0.383 | 0.000455 | 6.78e-15 | 0.518 | 0.0 | 0.539 | 0.675 |
 
-Our tables missed 5 flipping shapes: there the table was above the shape by at most 0.31 % (3.3 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
+wunoise's tables missed 1 flipping shapes: there the table was above the shape by at most 0.02 % (0.2 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
 
-Missed true violations (5, all listed in missed.csv):
+Missed true violations (1, all listed in missed.csv):
 
 | pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
 |---|---|---|---|---|---|---|---|
-| GATE_N | q0 | table_nm | 2 | 0.267 | 0.5172 | 0.8639 | 1.0375 |
-| RESET_B | q1 | table_nm | 3 | 0.4331 | 0.7884 | 0.814 | 0.9216 |
+| GATE_N | q0 | table_nm | 1 | 0.267 | 0.267 | 1.0375 | 1.0375 |
 
 ### sg13g2_dfrbp_2
 
@@ -374,18 +367,18 @@ Missed true violations (5, all listed in missed.csv):
 
 | pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | q0_clk0 | 178.9 | 142.1 | 142.1 | 39.5 | 0 | 0 | 0 | 0 | 318 | 276 | 276 | 159 | 114 |
+| CLK | q0_clk0 | 178.9 | 142.1 | 142.1 | 41.2 | 0 | 0 | 0 | 0 | 318 | 276 | 276 | 161 | 114 |
 | CLK | q0_clk1 | 192.2 | 155.3 | 155.3 | 4.9 | 0 | 0 | 0 | 0 | 301 | 263 | 263 | 108 | 103 |
-| CLK | q1_clk0 | 182.7 | 149.1 | 149.1 | -0.9 | 0 | 0 | 0 | 1 | 311 | 274 | 274 | 109 | 110 |
-| CLK | q1_clk1 | 153.6 | 116.0 | 116.0 | -1.6 | 0 | 0 | 0 | 2 | 317 | 270 | 270 | 123 | 125 |
+| CLK | q1_clk0 | 182.7 | 149.1 | 149.1 | 0.9 | 0 | 0 | 0 | 0 | 311 | 274 | 274 | 111 | 110 |
+| CLK | q1_clk1 | 153.6 | 116.0 | 116.0 | 0.0 | 0 | 0 | 0 | 0 | 317 | 270 | 270 | 125 | 125 |
 | D | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 129 | 129 | 0 | 0 |
 | D | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 225 | 131 | 112 | 0 | 0 |
 | D | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 232 | 104 | 104 | 0 | 0 |
 | D | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 113 | 72 | 0 | 0 |
 | RESET_B | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 242 | 126 | 126 | 25 | 0 |
 | RESET_B | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 209 | 0 | 0 | 19 | 0 |
-| RESET_B | q1_clk0 | 190.7 | 145.8 | 145.8 | -0.9 | 0 | 0 | 0 | 1 | 311 | 263 | 263 | 106 | 107 |
-| RESET_B | q1_clk1 | 161.5 | 123.8 | 123.0 | 41.0 | 0 | 0 | 0 | 0 | 319 | 273 | 272 | 172 | 122 |
+| RESET_B | q1_clk0 | 190.7 | 145.8 | 145.8 | 0.0 | 0 | 0 | 0 | 0 | 311 | 263 | 263 | 107 | 107 |
+| RESET_B | q1_clk1 | 161.5 | 123.8 | 123.0 | 41.8 | 0 | 0 | 0 | 0 | 319 | 273 | 272 | 173 | 122 |
 
 Device sweeps (devices.csv):
 
@@ -405,15 +398,7 @@ Device sweeps (devices.csv):
 | RESET_B | q1_clk1 | RESET_B>net6 | net2 | net5 |  | 0.393 | 0.000201 | 2.64e-15 | 0.518 | 0.0 | 0.527 | 0.658 |
 | RESET_B | q1_clk1 | RESET_B>net6 | net6 | net4 | XN5+XN6+XN7 | 0.393 | 0.000402 | 5.19e-15 | 0.523 | 5.31e-05 | 0.527 | 0.658 |
 
-Our tables missed 4 flipping shapes: there the table was above the shape by at most 0.34 % (3.1 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
-
-Missed true violations (4, all listed in missed.csv):
-
-| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
-|---|---|---|---|---|---|---|---|
-| CLK | q1_clk0 | table_nm | 1 | 0.8322 | 0.8322 | 0.7903 | 0.7903 |
-| CLK | q1_clk1 | table_nm | 2 | 0.4721 | 0.6557 | 0.8464 | 0.9218 |
-| RESET_B | q1_clk0 | table_nm | 1 | 0.5556 | 0.5556 | 0.9288 | 0.9288 |
+No rule missed a true violation of this cell.
 
 ### sg13g2_sdfrbpq_1
 
@@ -421,18 +406,18 @@ Missed true violations (4, all listed in missed.csv):
 
 | pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLK | q0_clk0 | 167.2 | 133.6 | 133.6 | 15.6 | 0 | 0 | 0 | 0 | 326 | 285 | 285 | 141 | 122 |
-| CLK | q0_clk1 | 146.9 | 107.0 | 107.0 | 7.0 | 0 | 0 | 0 | 0 | 316 | 265 | 265 | 137 | 128 |
-| CLK | q1_clk0 | 138.3 | 109.0 | 109.0 | -0.8 | 0 | 0 | 0 | 1 | 317 | 278 | 278 | 132 | 133 |
-| CLK | q1_clk1 | 173.5 | 135.0 | 135.0 | -1.7 | 0 | 0 | 0 | 2 | 320 | 275 | 275 | 115 | 117 |
+| CLK | q0_clk0 | 167.2 | 133.6 | 133.6 | 16.4 | 0 | 0 | 0 | 0 | 326 | 285 | 285 | 142 | 122 |
+| CLK | q0_clk1 | 146.9 | 107.0 | 107.0 | 7.8 | 0 | 0 | 0 | 0 | 316 | 265 | 265 | 138 | 128 |
+| CLK | q1_clk0 | 138.3 | 109.0 | 109.0 | 0.8 | 0 | 0 | 0 | 0 | 317 | 278 | 278 | 134 | 133 |
+| CLK | q1_clk1 | 173.5 | 135.0 | 135.0 | 0.0 | 0 | 0 | 0 | 0 | 320 | 275 | 275 | 117 | 117 |
 | D | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 232 | 149 | 149 | 0 | 0 |
 | D | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 225 | 155 | 155 | 0 | 0 |
 | D | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 220 | 131 | 131 | 0 | 0 |
 | D | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 229 | 141 | 141 | 0 | 0 |
 | RESET_B | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 225 | 143 | 143 | 14 | 0 |
 | RESET_B | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 223 | 0 | 0 | 18 | 0 |
-| RESET_B | q1_clk0 | 195.3 | 145.3 | 145.3 | 1.9 | 0 | 0 | 0 | 0 | 313 | 260 | 260 | 108 | 106 |
-| RESET_B | q1_clk1 | 169.3 | 136.0 | 126.3 | -1.8 | 0 | 0 | 0 | 2 | 307 | 269 | 258 | 112 | 114 |
+| RESET_B | q1_clk0 | 195.3 | 145.3 | 145.3 | 3.8 | 0 | 0 | 0 | 0 | 313 | 260 | 260 | 110 | 106 |
+| RESET_B | q1_clk1 | 169.3 | 136.0 | 126.3 | 0.0 | 0 | 0 | 0 | 0 | 307 | 269 | 258 | 114 | 114 |
 | SCD | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 170 | 170 | 0 | 0 |
 | SCD | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 234 | 170 | 170 | 0 | 0 |
 | SCD | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 224 | 139 | 139 | 0 | 0 |
@@ -470,15 +455,7 @@ Device sweeps (devices.csv):
 | SCE | q0_clk1 | SCE>Db>Dbb>net6 | SCEb | Db |  | 0.388 | 0.000464 | 3.85e-15 | 0.542 | 0.0 | 0.532 | 0.658 |
 | SCE | q1_clk1 | SCE>Db>Dbb>net6 | SCEb | Db |  | 0.388 | 0.000464 | 3.79e-15 | 0.542 | 0.0 | 0.532 | 0.658 |
 
-Our tables missed 5 flipping shapes: there the table was above the shape by at most 0.10 % (0.9 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
-
-Missed true violations (5, all listed in missed.csv):
-
-| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
-|---|---|---|---|---|---|---|---|
-| CLK | q1_clk0 | table_nm | 1 | 0.6198 | 0.6198 | 0.8173 | 0.8173 |
-| CLK | q1_clk1 | table_nm | 2 | 0.5863 | 0.9159 | 0.7885 | 0.8625 |
-| RESET_B | q1_clk1 | table_nm | 2 | 0.416 | 0.9593 | 0.8816 | 1.0794 |
+No rule missed a true violation of this cell.
 
 ### sg13g2_sdfbbp_1
 
@@ -487,17 +464,17 @@ Missed true violations (5, all listed in missed.csv):
 | pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | CLK | q0_clk0 | 177.3 | 147.1 | 147.1 | 0.0 | 0 | 0 | 0 | 0 | 330 | 294 | 294 | 119 | 119 |
-| CLK | q0_clk1 | 135.1 | 100.8 | 100.8 | 7.6 | 0 | 0 | 0 | 0 | 308 | 263 | 263 | 141 | 131 |
+| CLK | q0_clk1 | 135.1 | 100.8 | 100.8 | 9.2 | 0 | 0 | 0 | 0 | 308 | 263 | 263 | 143 | 131 |
 | CLK | q1_clk0 | 148.8 | 131.5 | 131.5 | 24.4 | 0 | 0 | 0 | 0 | 316 | 294 | 294 | 158 | 127 |
-| CLK | q1_clk1 | 151.6 | 118.3 | 118.3 | 0.8 | 0 | 0 | 0 | 1 | 317 | 275 | 275 | 127 | 126 |
+| CLK | q1_clk1 | 151.6 | 118.3 | 118.3 | 2.4 | 0 | 0 | 0 | 0 | 317 | 275 | 275 | 129 | 126 |
 | D | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 236 | 141 | 141 | 0 | 0 |
 | D | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 237 | 152 | 130 | 0 | 0 |
 | D | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 221 | 143 | 143 | 0 | 0 |
 | D | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 230 | 143 | 94 | 0 | 0 |
 | RESET_B | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 227 | 118 | 118 | 24 | 0 |
-| RESET_B | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 133 | 133 | 23 | 0 |
-| RESET_B | q1_clk0 | 140.2 | 109.4 | 109.4 | -2.4 | 0 | 0 | 0 | 3 | 305 | 266 | 266 | 124 | 127 |
-| RESET_B | q1_clk1 | 176.6 | 133.3 | 133.3 | 0.9 | 0 | 0 | 0 | 1 | 307 | 259 | 259 | 112 | 111 |
+| RESET_B | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 235 | 133 | 133 | 24 | 0 |
+| RESET_B | q1_clk0 | 140.2 | 109.4 | 109.4 | 0.0 | 0 | 0 | 0 | 0 | 305 | 266 | 266 | 127 | 127 |
+| RESET_B | q1_clk1 | 176.6 | 133.3 | 133.3 | 3.6 | 0 | 0 | 0 | 0 | 307 | 259 | 259 | 115 | 111 |
 | SCD | q0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 232 | 137 | 137 | 0 | 0 |
 | SCD | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 217 | 142 | 120 | 0 | 0 |
 | SCD | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 225 | 138 | 138 | 0 | 0 |
@@ -506,9 +483,9 @@ Missed true violations (5, all listed in missed.csv):
 | SCE | q0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 222 | 177 | 177 | 0 | 0 |
 | SCE | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 224 | 172 | 172 | 0 | 0 |
 | SCE | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 236 | 190 | 190 | 0 | 0 |
-| SET_B | q0_clk0 | 211.0 | 148.0 | 148.0 | 42.0 | 0 | 0 | 0 | 0 | 311 | 248 | 248 | 142 | 100 |
-| SET_B | q0_clk1 | 145.3 | 107.0 | 107.0 | -0.8 | 0 | 0 | 0 | 1 | 314 | 265 | 265 | 127 | 128 |
-| SET_B | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 246 | 148 | 148 | 39 | 0 |
+| SET_B | q0_clk0 | 211.0 | 148.0 | 148.0 | 43.0 | 0 | 0 | 0 | 0 | 311 | 248 | 248 | 143 | 100 |
+| SET_B | q0_clk1 | 145.3 | 107.0 | 107.0 | 0.0 | 0 | 0 | 0 | 0 | 314 | 265 | 265 | 128 | 128 |
+| SET_B | q1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 246 | 148 | 148 | 40 | 0 |
 | SET_B | q1_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 219 | 0 | 0 | 38 | 0 |
 
 Device sweeps (devices.csv):
@@ -543,16 +520,7 @@ Device sweeps (devices.csv):
 | SET_B | q0_clk1 | SET_B>DbLatchM>DbbTG | pre_q | DbbLatch2 |  | 0.383 | 0.000455 | 9.81e-15 | 0.518 | 0.0 | 0.548 | 0.683 |
 | SET_B | q1_clk1 | SET_B>DbLatchM>DbbTG |  |  |  |  |  |  |  |  | 0.548 | 0.683 |
 
-Our tables missed 6 flipping shapes: there the table was above the shape by at most 0.49 % (4.5 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
-
-Missed true violations (6, all listed in missed.csv):
-
-| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
-|---|---|---|---|---|---|---|---|
-| CLK | q1_clk1 | table_nm | 1 | 0.4051 | 0.4051 | 0.9505 | 0.9505 |
-| RESET_B | q1_clk0 | table_nm | 3 | 0.6016 | 1.152 | 0.8067 | 0.9334 |
-| RESET_B | q1_clk1 | table_nm | 1 | 0.6751 | 0.6751 | 0.9093 | 0.9093 |
-| SET_B | q0_clk1 | table_nm | 1 | 0.5324 | 0.5324 | 0.8978 | 0.8978 |
+No rule missed a true violation of this cell.
 
 ### sg13g2_lgcp_1
 
@@ -561,9 +529,9 @@ Missed true violations (6, all listed in missed.csv):
 | pin | state | dc_nm con_pct | dynamic_nm con_pct | keeper_nm con_pct | table_nm con_pct | dc_nm missed | dynamic_nm missed | keeper_nm missed | table_nm missed | dc_nm viol | dynamic_nm viol | keeper_nm viol | table_nm viol | true_viol |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | CLK | en0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 228 | 156 | 156 | 37 | 0 |
-| CLK | en0_clk1 | 157.5 | 124.2 | 124.2 | 18.3 | 0 | 0 | 0 | 0 | 309 | 269 | 269 | 142 | 120 |
-| CLK | en1_clk0 | 166.1 | 131.3 | 131.3 | -1.7 | 0 | 0 | 0 | 2 | 306 | 266 | 266 | 113 | 115 |
-| CLK | en1_clk1 | 157.9 | 124.0 | 124.0 | -1.7 | 0 | 0 | 0 | 2 | 312 | 271 | 271 | 119 | 121 |
+| CLK | en0_clk1 | 157.5 | 124.2 | 124.2 | 20.0 | 0 | 0 | 0 | 0 | 309 | 269 | 269 | 144 | 120 |
+| CLK | en1_clk0 | 166.1 | 131.3 | 131.3 | 0.0 | 0 | 0 | 0 | 0 | 306 | 266 | 266 | 115 | 115 |
+| CLK | en1_clk1 | 157.9 | 124.0 | 124.0 | 0.8 | 0 | 0 | 0 | 0 | 312 | 271 | 271 | 122 | 121 |
 | GATE | en0_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 231 | 158 | 158 | 0 | 0 |
 | GATE | en0_clk1 |  |  |  |  | 0 | 0 | 0 | 0 | 238 | 175 | 163 | 0 | 0 |
 | GATE | en1_clk0 |  |  |  |  | 0 | 0 | 0 | 0 | 227 | 139 | 139 | 0 | 0 |
@@ -585,19 +553,12 @@ Device sweeps (devices.csv):
 | GATE | en0_clk1 | GATE>net1 | net1 | int_GATE | XP6+XP5 | 0.386 | 0.000544 | 5.15e-15 | 0.522 | 3.84e-05 | 0.543 | 0.668 |
 | GATE | en1_clk1 | GATE>net1 | net1 | int_GATE | XN5+XN6 | 0.383 | 0.000455 | 5.31e-15 | 0.529 | 7.72e-05 | 0.543 | 0.668 |
 
-Our tables missed 4 flipping shapes: there the table was above the shape by at most 0.48 % (4.2 mV), within the axis's 1 % interpolation bound and the 1 mV bisection step where it is <= 1 %.
-
-Missed true violations (4, all listed in missed.csv):
-
-| pin | state | rule | n | width_ns_min | width_ns_max | height_v_min | height_v_max |
-|---|---|---|---|---|---|---|---|
-| CLK | en1_clk0 | table_nm | 2 | 0.2409 | 0.3783 | 0.9176 | 1.0431 |
-| CLK | en1_clk1 | table_nm | 2 | 0.4697 | 0.8143 | 0.79 | 0.8784 |
+No rule missed a true violation of this cell.
 
 
 ## Liberty and its checks
 
-Libraries in `out/liberty`. Each check below ran on them in this study.
+Libraries in `/work/runs28/typ/liberty`. Each check below ran on them in this study.
 
 | check | verdict | problems |
 |---|---|---|
@@ -712,28 +673,30 @@ Each held state bisected directly (1 mV) at widths off the table grid (geometric
 
 | cell | points (governing) | both immune | flips | table rail, flips | table finite, immune | worst abs err % | median abs err % (flips) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 422 (173) | 126 | 47 | 0 | 0 | 0.76 | 0.17 |
-| sg13g2_dlhq_1 | 136 (98) | 82 | 16 | 0 | 0 | 0.64 | 0.27 |
-| sg13g2_dllrq_1 | 204 (132) | 104 | 28 | 0 | 0 | 0.74 | 0.35 |
-| sg13g2_sdfbbp_1 | 798 (298) | 236 | 61 | 0 | 1 | 0.99 | 0.25 |
-| sg13g2_sdfrbpq_1 | 648 (258) | 216 | 41 | 0 | 1 | 0.94 | 0.30 |
+| sg13g2_dfrbp_2 | 546 (221) | 126 | 95 | 0 | 0 | 0.18 | 0.10 |
+| sg13g2_dlhq_1 | 168 (114) | 81 | 32 | 0 | 1 | 0.17 | 0.09 |
+| sg13g2_dllrq_1 | 276 (168) | 104 | 64 | 0 | 0 | 0.83 | 0.10 |
+| sg13g2_sdfbbp_1 | 1016 (369) | 236 | 131 | 0 | 2 | 0.71 | 0.09 |
+| sg13g2_sdfrbpq_1 | 780 (308) | 216 | 91 | 0 | 1 | 0.99 | 0.10 |
 
 Histogram of err % over the governing points (counts):
 
 | cell | -inf..-5 | -5..-3 | -3..-2 | -2..-1 | -1..-0.5 | -0.5..0.5 | 0.5..1 | 1..2 | 2..3 | 3..5 | 5..inf |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 0 | 0 | 0 | 0 | 0 | 167 | 6 | 0 | 0 | 0 | 0 |
-| sg13g2_dlhq_1 | 0 | 0 | 0 | 0 | 0 | 96 | 2 | 0 | 0 | 0 | 0 |
-| sg13g2_dllrq_1 | 0 | 0 | 0 | 0 | 1 | 126 | 5 | 0 | 0 | 0 | 0 |
-| sg13g2_sdfbbp_1 | 0 | 0 | 0 | 0 | 1 | 286 | 11 | 0 | 0 | 0 | 0 |
-| sg13g2_sdfrbpq_1 | 0 | 0 | 0 | 0 | 2 | 248 | 8 | 0 | 0 | 0 | 0 |
+| sg13g2_dfrbp_2 | 0 | 0 | 0 | 0 | 0 | 221 | 0 | 0 | 0 | 0 | 0 |
+| sg13g2_dlhq_1 | 0 | 0 | 0 | 0 | 0 | 114 | 0 | 0 | 0 | 0 | 0 |
+| sg13g2_dllrq_1 | 0 | 0 | 0 | 0 | 1 | 167 | 0 | 0 | 0 | 0 | 0 |
+| sg13g2_sdfbbp_1 | 0 | 0 | 0 | 0 | 1 | 368 | 0 | 0 | 0 | 0 | 0 |
+| sg13g2_sdfrbpq_1 | 0 | 0 | 0 | 0 | 2 | 306 | 0 | 0 | 0 | 0 | 0 |
 
 Points where the table and the direct result disagree on immunity:
 
 | cell | pin | state | width_ns | table_v | direct_v | err % |
 |---|---|---|---|---|---|---|
-| sg13g2_sdfrbpq_1 | CLK | q0_clk1 | 0.2296 | 1.1887 | immune | -0.94 |
-| sg13g2_sdfbbp_1 | CLK | q0_clk1 | 0.2194 | 1.1920 | immune | -0.67 |
+| sg13g2_dlhq_1 | GATE | q0 | 0.1174 | 1.1985 | immune | -0.12 |
+| sg13g2_sdfrbpq_1 | CLK | q0_clk1 | 0.2296 | 1.1882 | immune | -0.99 |
+| sg13g2_sdfbbp_1 | CLK | q0_clk1 | 0.2194 | 1.1915 | immune | -0.71 |
+| sg13g2_sdfbbp_1 | RESET_B | q0_clk0 | 0.279 | 1.1969 | immune | -0.26 |
 
 
 ### Clock-to-output tables against the kit's shipped tables (sg13g2_stdcell_typ_1p20V_25C)
@@ -786,4 +749,40 @@ Histogram of rel err % over all clock-to-output points (counts):
 | sg13g2_sdfbbp_1 | 0 | 0 | 61 | 156 | 175 | 0 | 0 | 0 | 0 |
 | sg13g2_sdfrbpq_1 | 0 | 0 | 23 | 65 | 108 | 0 | 0 | 0 | 0 |
 
+
+
+## Profile
+
+Per stage: ngspice runs (cache hits apart), their analysis time, the stage's wall time and `ratio` = wall / (analysis / jobs) (1.0: every worker in ngspice all the stage long). Analysis in all: 4459 s, 37.2 min on 2 fully used workers.
+
+| stage | runs | hits | analysis_s | wall_s | jobs | ratio |
+|---|---|---|---|---|---|---|
+| width grids | 0 | 6 | 0.0 | 0.3 | 2 |  |
+| noise tables | 0 | 24846 | 0.0 | 60.9 | 2 |  |
+| evaluation shapes | 0 | 30196 | 0.0 | 56.2 | 2 |  |
+| device sweeps | 0 | 464 | 0.0 | 2.5 | 2 |  |
+| timing | 0 | 10199 | 0.0 | 14.2 | 2 |  |
+| playback | 7068 | 9620 | 3515.1 | 2014.9 | 2 | 1.15 |
+| arc playback | 1772 | 260 | 943.6 | 572.9 | 2 | 1.21 |
+| timed paths | 0 | 2 | 0.0 | 0.3 | 2 |  |
+
+Glitch decks per width decade (the base width of the triangle):
+
+| stage | width_decade | runs | hits | analysis_s |
+|---|---|---|---|---|
+| noise tables | 1-10 ns | 0 | 5391 | 0.0 |
+| noise tables | 0.1-1 ns | 0 | 6355 | 0.0 |
+| noise tables | 0.01-0.1 ns | 0 | 1334 | 0.0 |
+| noise tables | 10-100 ns | 0 | 2736 | 0.0 |
+| noise tables | 100-1000 ns | 0 | 679 | 0.0 |
+| noise tables | 1000-10000 ns | 0 | 557 | 0.0 |
+| evaluation shapes | 0.01-0.1 ns | 0 | 11652 | 0.0 |
+| evaluation shapes | 0.1-1 ns | 0 | 17063 | 0.0 |
+| evaluation shapes | 1-10 ns | 0 | 889 | 0.0 |
+| playback | 0.01-0.1 ns | 0 | 613 | 0.0 |
+| playback | 0.1-1 ns | 3756 | 929 | 931.7 |
+| playback | 1-10 ns | 2005 | 1537 | 620.0 |
+| playback | 10-100 ns | 654 | 1141 | 239.89999999999998 |
+| playback | 100-1000 ns | 415 | 412 | 496.0 |
+| playback | 1000-10000 ns | 238 | 222 | 1227.6 |
 
