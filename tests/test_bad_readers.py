@@ -123,10 +123,22 @@ def _lib_command(command: str, lib: Path, out: Path) -> list[object]:
 COMMANDS = ("check-liberty", "playback", "crosstalk")
 
 
+def _line_of(text: str, start: int = 1) -> int:
+    """The sample's line (1-based) that starts with `text` (stripped), from line `start` on."""
+    lines = SAMPLE.read_text().splitlines()
+    return next(k for k, line in enumerate(lines, 1) if k >= start and line.strip().startswith(text))
+
+
+# where the sample first defines what each case defines again: the cell, its pin D, and the GATE
+# table noise_immunity_low (the first one after GATE's comment)
+FIRST = {"cell": _line_of("cell (sg13g2_dlhq_1)"), "pin": _line_of("pin (D)"),
+         "table": _line_of("noise_immunity_low (", _line_of("/* noise_immunity_low of GATE"))}
+
+
 @pytest.mark.parametrize("command", COMMANDS)
-@pytest.mark.parametrize("what, words", [("cell", ("cell (sg13g2_dlhq_1) again (first on line 46)",)),
-                                         ("pin", ("sg13g2_dlhq_1: pin (D) again (first on line 51)",)),
-                                         ("table", ("noise_immunity_low again (first on line 340)",))])
+@pytest.mark.parametrize("what, words", [("cell", (f"cell (sg13g2_dlhq_1) again (first on line {FIRST['cell']})",)),
+                                         ("pin", (f"sg13g2_dlhq_1: pin (D) again (first on line {FIRST['pin']})",)),
+                                         ("table", (f"noise_immunity_low again (first on line {FIRST['table']})",))])
 def test_a_liberty_defining_something_twice_is_refused(tmp_path, capsys, no_stage, command, what, words):
     """24a7c59: a ValueError traceback in all three; crosstalk's named the kit's file."""
     bad, line = _duplicated(tmp_path, what)
