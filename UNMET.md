@@ -33,7 +33,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | driver steady-state models | steady_state_resistance_high/low/above_high/below_low and steady_state_current tables (iv_lut_template) for every output of the sequential cells and of the crosstalk cases' drivers, weakest holding input combination, typ, slow and fast | not built | not reached | driver noise models |
 | a validator of noise groups | template exists with legal variables, dimensions match, values finite, resistance positive, current sign right; check-liberty fails on each breach | not built (OpenSTA and Yosys read malformed noise groups without a word) | not reached | driver noise models |
 | steady-state playback and Liberty-level crosstalk | each steady-state entry against ngspice at three off-grid voltages; the crosstalk check from the driver models against the transistor-level verdicts: 0 misses, the glitch heights' error, the speed ratio on gcd | not built | not reached | driver noise models |
-| the table rule (the written noise tables) with 0 misses at typ, slow and fast | no evaluation shape that flips the cell below its noise table's reading | typ: 1 of 30 before (reports/table_bound.md): sg13g2_dllrq_1 GATE_N q0, a 1.0375 V glitch of 0.267 ns flips it where the table reads 1.0377 V (0.2 mV above the shape); slow 0 (32 before); fast FAST_CELL (`wunoise study --corner typ` at ec24cae then warm at 6f34e35; run_truth + run_rules at 81ef3e3 for slow and fast; 2026-12-17) | the axis rule bounds the reading at each interval's geometric midpoint; between a midpoint and a grid width a convex curve can stand higher than at the midpoint (up to twice as high), so a shape there can flip 0.2 mV under the reading; checking the quarter points as well is not made yet | noise tables |
+| the table rule (the written noise tables) with 0 misses at typ, slow and fast | no evaluation shape that flips the cell below its noise table's reading | typ: 1 of 30 before (reports/table_bound.md): sg13g2_dllrq_1 GATE_N q0, a 1.0375 V glitch of 0.267 ns flips it where the table reads 1.0377 V (0.2 mV above the shape); slow 0 (32 before); fast 0 (32 before) (`wunoise study --corner typ` at ec24cae then warm at 6f34e35; run_truth + run_rules at 81ef3e3 for slow and fast; 2026-12-17) | the axis rule bounds the reading at each interval's geometric midpoint; between a midpoint and a grid width a convex curve can stand higher than at the midpoint (up to twice as high), so a shape there can flip 0.2 mV under the reading; checking the quarter points as well is not made yet | noise tables |
 
 Withdrawn, not rows: the engine at >= 3x one `ngspice -b` process per deck was withdrawn: its
 ceiling, batch wall over batch analysis per core, measured 1.86-2.37x, because a run's analysis at

@@ -16,7 +16,7 @@ shared with other runs (load 9-15):
   the code at 6f34e35 (0 runs), which records each midpoint check's runs;
 - slow: `run_truth` and `run_rules` (the study's truth and rules stages) at 81ef3e3, 6 jobs:
   4 004 s wall (47 675 runs, 16 704 s);
-- fast: not run yet.
+- fast: as slow: 3 801 s wall (46 381 runs, 17 146 s).
 
 Columns: `tables` per cell; `widths_before` / `widths_after` the table points summed over the
 cell's tables, the older axis and the written one; `added` the widths only the newer rule added;
@@ -42,6 +42,12 @@ older axis, the newer axis alone, the written table; `con_*` its %con (Table 1's
 | slow | sg13g2_lgcp_1 | 8 | 117 | 147 | 30 | 678.0 | 8.63 | 0.94 | -0.06 | 17.28 | 2.3 | 5 | 0 | 0 | 11.11 | 12.61 | 12.91 |
 | slow | sg13g2_sdfbbp_1 | 18 | 263 | 326 | 63 | 1904.0 | 7.92 | 0.95 | -0.05 | 16.4 | 12.62 | 4 | 1 | 0 | 15.12 | 15.8 | 16.37 |
 | slow | sg13g2_sdfrbpq_1 | 16 | 228 | 276 | 48 | 1444.0 | 6.94 | 0.97 | -0.03 | 14.82 | 2.12 | 7 | 0 | 0 | 4.99 | 7.2 | 7.34 |
+| fast | sg13g2_dfrbp_2 | 10 | 156 | 210 | 54 | 1278.0 | 10.29 | 1.0 | 0.0 | 20.64 | 2.79 | 7 | 0 | 0 | 21.89 | 23.26 | 23.39 |
+| fast | sg13g2_dlhq_1 | 6 | 85 | 97 | 12 | 341.0 | 4.43 | 1.0 | 0.0 | 10.32 | 2.81 | 4 | 1 | 0 | 9.36 | 10.86 | 11.99 |
+| fast | sg13g2_dllrq_1 | 8 | 115 | 153 | 38 | 710.0 | 9.64 | 0.96 | -0.04 | 19.79 | 2.1 | 6 | 1 | 0 | 19.09 | 21.24 | 22.04 |
+| fast | sg13g2_lgcp_1 | 8 | 116 | 146 | 30 | 579.0 | 6.28 | 1.0 | 0.0 | 13.45 | 2.99 | 5 | 1 | 0 | 19.85 | 21.12 | 21.63 |
+| fast | sg13g2_sdfbbp_1 | 18 | 266 | 336 | 70 | 1892.0 | 7.42 | 1.0 | 0.0 | 15.14 | 2.65 | 6 | 1 | 0 | 23.9 | 25.1 | 25.3 |
+| fast | sg13g2_sdfrbpq_1 | 16 | 229 | 279 | 50 | 1397.0 | 7.99 | 1.0 | 0.0 | 18.7 | 2.29 | 4 | 0 | 0 | 11.59 | 13.15 | 13.67 |
 
 Shapes that flip the cell under the written table (its table rule's misses):
 
