@@ -1,6 +1,6 @@
 # Crosstalk glitch check on a routed design
 
-    wunoise crosstalk lines parametric gcd [--lib OUR.lib ...] [--sample 20] [--report reports/crosstalk.md]
+    wunoise crosstalk lines parametric gcd [--lib WUNOISE.lib ...] [--sample 20] [--report reports/crosstalk.md]
     wunoise crosstalk NAME=NETLIST.v,DESIGN.spef,DESIGN.sdc,TOP        # any flat routed design
     make crosstalk          # gcd routed, the six cells and gcd's flop studied, the three cases, the report
 

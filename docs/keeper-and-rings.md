@@ -29,14 +29,14 @@ the kit curve, as the paper's Table 1 judges every keeper on one set), the devic
 three rules, and the full NLDM characterisation; a Liberty per point under
 `out/liberty/keeper/<point>/`, kept only when OpenSTA reads it clean. Outputs:
 `out/keeper_sweep.csv`, `out/keeper/` (margins, curves, shapes, missed,
-`figures/keeper_<cell>.png`) and `out/keeper_sweep.md`. Clock-to-Q is our arc at the middle slew
+`figures/keeper_<cell>.png`) and `out/keeper_sweep.md`. Clock-to-Q is wunoise's arc at the middle slew
 and load of the shipped grid.
 
 ## Ring oscillators
 
 The rings in `tests/cases/ring_dlhq.v` and `ring_dllrq.v` (transparent latches closed by an
 inverter), `ring_lgcp.v` (through an enabled clock gate) and `ring_mixed.v`. **Prediction**:
-OpenSTA reads our Liberty of each keeper point plus our own characterised `sg13g2_inv_1` (so no
+OpenSTA reads wunoise's Liberty of each keeper point plus its own characterised `sg13g2_inv_1` (so no
 shipped number is used) and sums `report_dcalc` arc delays around the loop, each stage's input
 slew iterated until the loop agrees with itself (OpenSTA propagates neither delay nor slew through
 the D->Q arc of a latch whose enable is tied, so a path report cannot do it). **Truth**: ngspice

@@ -72,7 +72,7 @@ Liberty, netlist or SPEF, or a patch applied to a copy of the package (`tests/fa
 
 **The Yosys flow**: `dfflibmap -liberty` ours, `abc -liberty` the kit's library (default script
 less `scorr`/`dretime`, which only warn on the purely combinational logic abc gets), then OpenSTA
-links the netlist with our library and **the kit's library less our cells**: a cell defined in two
+links the netlist with wunoise's library and **the kit's library less wunoise's cells**: a cell defined in two
 libraries makes OpenSTA warn (1111) about every arc one has and the other lacks. Do the same in a
 flow that reads both.
 
@@ -94,7 +94,7 @@ or transposed table reads differently; compared with bilinear interpolation, as 
 reads it. Output `arc_playback.csv`.
 
 **Timed paths** (`liberty/timed_paths.py`): a GATE-launched dlhq_1 and a CLK-launched dfrbp_2,
-each through four kit inverters into the same cell's D (`tests/cases/path_*.v`); OpenSTA with our
+each through four kit inverters into the same cell's D (`tests/cases/path_*.v`); OpenSTA with wunoise's
 Liberty for the sequential cells and the kit's for the rest against one ngspice transient per
 design, rise and fall. A path not timed, an endpoint that never switches or a missing design
 fails by name. Output `timed_paths.csv`.

@@ -64,7 +64,7 @@ not the truth, and the Liberty's comment says so.
 
 `liberty/macro.py` reads the shipped macro Liberty's units, thresholds, PVT, operating conditions,
 bus types and each pin's direction and clock flag; no table. The noise tables are the lowest
-height over a pin's held states per width, at one load (5 fF on A_DOUT[0]). They sit in our own
+height over a pin's held states per width, at one load (5 fF on A_DOUT[0]). They sit in wunoise's own
 scalar arcs: A_CLK's in the A_DOUT bus's `rising_edge` arc (delays and 30-70 % transitions from the
 chain's glitch-free reads of 1 and 0), the enables' in a `setup_rising` arc to A_CLK whose
 constraints are the control deck's setup times (the least time before the edge at which the
