@@ -6,9 +6,11 @@ import json
 import sys
 from dataclasses import replace
 from pathlib import Path
-from typing import Callable, NoReturn
+from typing import Callable
 
 from . import report
+from .cli_args import (MAX_WIDTHS, SHAPES_WHY, VIEW_HELP, Parser, at_least_0, at_least_1, count, flags,
+                       shapes_count)
 from .files import InputError, write_text
 from .flows.bench import run_bench, summary
 from .flows.compare_paths import compare_paths
@@ -280,31 +282,6 @@ def _views(args: argparse.Namespace) -> int:
     return exit_status(results)
 
 
-def _count(low: int, high: int | None = None, why: str = "") -> Callable[[str], int]:
-    def parse(text: str) -> int:
-        try:
-            value = int(text)
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-        if value < low:
-            raise argparse.ArgumentTypeError(f"must be at least {low}, got {value}")
-        if high is not None and value > high:
-            raise argparse.ArgumentTypeError(f"must be at most {high} ({why}), got {value}")
-        return value
-    return parse
-
-
-# Checked while parsing, before any stage runs: `--shapes 0` replaced shapes.csv with an
-# empty file and then crashed, `--jobs 0` silently meant every core, `--shapes 100000000`
-# grew to 3 GB before its first run.
-at_least_1, at_least_0 = _count(1), _count(0)
-SHAPES_WHY = f"650 B each held at once, {MAX_SHAPES} on 74 held states is 0.96 GB: flows/study.MAX_SHAPES"
-shapes_count = _count(1, MAX_SHAPES, SHAPES_WHY)
-# An SRAM width is a bisection per source and alignment (per pin for sram-pins), all listed
-# before the first run: 200 puts neighbours of the log grid 2.7 % apart (25x the default).
-MAX_WIDTHS = 200
-
-
 def _sram(args: argparse.Namespace) -> int:
     """The bitline pass of each macro at each corner, then reports/sram.md."""
     from .flows.sram import SramConfig, replay_problems, run_facts, run_sram
@@ -348,13 +325,6 @@ def _sram_pins(args: argparse.Namespace) -> int:
     return exit_status(from_dict(facts["checks"], str(cfg.dir / "facts.json")))
 
 
-class Parser(argparse.ArgumentParser):
-    """Bad arguments are one line, `wunoise: error: ...`, like every other error."""
-
-    def error(self, message: str) -> NoReturn:
-        self.exit(2, f"wunoise: error: {self.prog}: {message} (see {self.prog} --help)\n")
-
-
 def _locked(kind: str, fn: Callable[..., int]) -> Callable[..., int]:
     """fn(args, *more) holding the corner folder's lock of this kind (flows/lock.py); the
     corner is the first of `more` where given (a study of several corners), else args.corner."""
@@ -366,53 +336,39 @@ def _locked(kind: str, fn: Callable[..., int]) -> Callable[..., int]:
     return run
 
 
-VIEW_HELP = ("plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout "
-             "netlists with parasitic capacitance, results under <out>/extracted/")
-
-
 def main(argv: list[str] | None = None) -> int:
     p = Parser(prog="wunoise", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
 
-    s = sub.add_parser("study", help="glitch truth, rules and Liberty for the cells")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    s.add_argument("--pins", nargs="+", help="only these victim pins")
-    s.add_argument("--corner", default="typ",
-                   help="typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, "
-                        "then out/corners.md) or all_high (the three higher-supply variants)")
-    s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
-    s.add_argument("--shapes", type=shapes_count, default=400,
-                   help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
-    s.add_argument("--no-cache", action="store_true")
-    s.add_argument("--quiet", action="store_true", help="no progress bar")
-    s.add_argument("--executor", choices=("threads", "dask"), default="threads",
-                   help="threads: the local pool (default); dask: an existing dask.distributed cluster")
-    s.add_argument("--scheduler", help="the Dask scheduler's address, e.g. tcp://host:8786")
-    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
-    s.set_defaults(fn=_study)
-
-    s = sub.add_parser("library", help="noise tables, timing and Liberty with every check, for the cells: "
-                                       "the study without the evaluation shapes and the screening rules")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    s.add_argument("--pins", nargs="+", help="only these victim pins (no Liberty: it needs every pin)")
-    s.add_argument("--corner", default="typ",
-                   help="typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, "
-                        "then out/corners.md) or all_high (the three higher-supply variants)")
-    s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
-    s.add_argument("--no-cache", action="store_true")
-    s.add_argument("--quiet", action="store_true", help="no progress bar")
-    s.add_argument("--executor", choices=("threads", "dask"), default="threads",
-                   help="threads: the local pool (default); dask: an existing dask.distributed cluster")
-    s.add_argument("--scheduler", help="the Dask scheduler's address, e.g. tcp://host:8786")
-    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
-    s.set_defaults(fn=_study)
+    # `library` is the study without the evaluation shapes and the screening rules: the same flags
+    # but --shapes, each run by _study (which reads args.cmd)
+    for cmd, help_, pins_help in (
+            ("study", "glitch truth, rules and Liberty for the cells", "only these victim pins"),
+            ("library", "noise tables, timing and Liberty with every check, for the cells: the study without "
+                        "the evaluation shapes and the screening rules",
+             "only these victim pins (no Liberty: it needs every pin)")):
+        s = sub.add_parser(cmd, help=help_)
+        s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+        s.add_argument("--pins", nargs="+", help=pins_help)
+        s.add_argument("--corner", default="typ",
+                       help="typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, "
+                            "then out/corners.md) or all_high (the three higher-supply variants)")
+        s.add_argument("--out", default="out")
+        s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
+        if cmd == "study":
+            s.add_argument("--shapes", type=shapes_count, default=400,
+                           help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
+        s.add_argument("--no-cache", action="store_true")
+        s.add_argument("--quiet", action="store_true", help="no progress bar")
+        s.add_argument("--executor", choices=("threads", "dask"), default="threads",
+                       help="threads: the local pool (default); dask: an existing dask.distributed cluster")
+        s.add_argument("--scheduler", help="the Dask scheduler's address, e.g. tcp://host:8786")
+        s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
+        s.set_defaults(fn=_study)
 
     s = sub.add_parser("corners", help="arc-set and define_corners checks of the corner libraries, out/corners.md")
     s.add_argument("corners", nargs="+", help="corners already studied under --out (or all, all_high)")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    s.add_argument("--out", default="out")
+    flags(s, "cells", "out")
     s.set_defaults(fn=_corners)
 
     s = sub.add_parser("bench", help="engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set")
@@ -426,8 +382,7 @@ def main(argv: list[str] | None = None) -> int:
                                              "thresholds within 1 mV, the same flips")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     s.add_argument("--pins", nargs="+", help="only these victim pins")
-    s.add_argument("--corner", default="typ")
-    s.add_argument("--out", default="out")
+    flags(s, "corner", "out")
     s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
     s.add_argument("--shapes", type=shapes_count, default=400,
                    help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
@@ -435,9 +390,7 @@ def main(argv: list[str] | None = None) -> int:
     s.set_defaults(fn=_locked("compare-paths", _compare_paths))
 
     s = sub.add_parser("timing", help="NLDM and constraint tables in ngspice, compared with the kit's")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    s.add_argument("--corner", default="typ")
-    s.add_argument("--out", default="out")
+    flags(s, "cells", "corner", "out")
     s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
     s.add_argument("--no-cache", action="store_true")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
@@ -449,10 +402,7 @@ def main(argv: list[str] | None = None) -> int:
     s.set_defaults(fn=_states)
 
     s = sub.add_parser("liberty", help="write out/liberty/<cell>.lib and the merged library, read them back")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    s.add_argument("--corner", default="typ")
-    s.add_argument("--out", default="out")
-    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
+    flags(s, "cells", "corner", "out", "view")
     s.set_defaults(fn=_locked("study", _liberty))
 
     s = sub.add_parser("check-liberty", help="OpenSTA reads the files clean; optionally map a design with Yosys")
@@ -473,13 +423,10 @@ def main(argv: list[str] | None = None) -> int:
                                      "played back against them")
     s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     s.add_argument("--pins", nargs="+", help="only these victim pins")
-    s.add_argument("--corner", default="typ")
-    s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=at_least_1, default=None)
-    s.add_argument("--random", type=_count(0, MAX_RANDOM_WIDTHS, "each a bisection of every state sharing the table"),
+    flags(s, "corner", "out", "jobs")
+    s.add_argument("--random", type=count(0, MAX_RANDOM_WIDTHS, "each a bisection of every state sharing the table"),
                    default=6, help=f"random widths per table besides the grid midpoints (at most {MAX_RANDOM_WIDTHS})")
-    s.add_argument("--quiet", action="store_true")
-    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
+    flags(s, "quiet", "view")
     s.set_defaults(fn=_locked("study", _playback))
 
     s = sub.add_parser("keeper-sweep", help="keeper strength against immunity, the rules and clock-to-Q")
@@ -488,24 +435,17 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--points", nargs="+", help="keeper W:L factors (default 0.5:1 1:1 2:1 3:1 1:1.5 1:2)")
     s.add_argument("--all-states", action="store_true",
                    help="every held state, not only those whose attack path reaches a holding keeper")
-    s.add_argument("--corner", default="typ")
-    s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=at_least_1, default=None)
+    flags(s, "corner", "out", "jobs")
     s.add_argument("--shapes", type=shapes_count, default=100,
                    help=f"evaluation shapes per cell/pin/state and point (times the points at most {MAX_SHAPES})")
-    s.add_argument("--quiet", action="store_true")
-    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
+    flags(s, "quiet", "view")
     s.set_defaults(fn=_locked("keeper", _keeper_sweep))
 
     s = sub.add_parser("ro", help="ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice")
     s.add_argument("--rings", nargs="+", help="ring netlists (default tests/cases/ring_*.v oscillators)")
     s.add_argument("--lib", help="one Liberty instead of every keeper point under out/liberty/keeper/")
     s.add_argument("--netlist", help="with --lib: SPICE subckts the library was characterised from")
-    s.add_argument("--corner", default="typ")
-    s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=at_least_1, default=None)
-    s.add_argument("--quiet", action="store_true")
-    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
+    flags(s, "corner", "out", "jobs", "quiet", "view")
     s.set_defaults(fn=_locked("keeper", _ro))
 
     s = sub.add_parser("crosstalk", help="coupled glitches of a routed design (SPEF) against the noise tables, "
@@ -518,10 +458,7 @@ def main(argv: list[str] | None = None) -> int:
                                                                  "those within 20 %% of their table")
     s.add_argument("--report", help="also write this Markdown report of the cases run (reports/crosstalk.md)")
     s.add_argument("--no-cache", action="store_true", help="run every deck (the runtime per victim of a cold run)")
-    s.add_argument("--corner", default="typ")
-    s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=at_least_1, default=None)
-    s.add_argument("--quiet", action="store_true")
+    flags(s, "corner", "out", "jobs", "quiet")
     s.set_defaults(fn=lambda a: _crosstalk(a, (argv or sys.argv[1:])[1:]))
     s = sub.add_parser("sram", help="glitch immunity of sg13g2_sram precharged bitlines, truth and rules")
     s.add_argument("--macro", nargs="+", default=["RM_IHPSG13_1P_64x64_c2_bm_bist"], help="kit SRAM macros")
@@ -533,28 +470,22 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--alignments", nargs="+", type=float, default=[0.25, 0.5, 0.75],
                    help="glitch peak within the evaluation window (0 wordline rise, 1 SAE rise)")
     s.add_argument("--shapes", type=shapes_count, default=200, help=f"evaluation shapes per source (at most {MAX_SHAPES})")
-    s.add_argument("--widths", type=_count(1, MAX_WIDTHS, "each a bisection per source and alignment"), default=8,
+    s.add_argument("--widths", type=count(1, MAX_WIDTHS, "each a bisection per source and alignment"), default=8,
                    help=f"widths of the log grid (at most {MAX_WIDTHS})")
     s.add_argument("--facts-only", action="store_true",
                    help="the circuit facts, keepers and C_BL alone (no read chain, no truth)")
     s.add_argument("--report", default="reports/sram.md")
-    s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=at_least_1, default=None)
-    s.add_argument("--no-cache", action="store_true")
-    s.add_argument("--quiet", action="store_true")
+    flags(s, "out", "jobs", "no_cache", "quiet")
     s.set_defaults(fn=_sram)
     s = sub.add_parser("sram-pins", help="noise_immunity on an sg13g2_sram macro's control pins, "
                                          "its Liberty read by OpenSTA")
     s.add_argument("--macro", default="RM_IHPSG13_1P_64x64_c2_bm_bist")
     s.add_argument("--corner", default="typ", choices=("typ", "slow", "fast"))
     s.add_argument("--pins", nargs="+", default=["A_CLK", "A_MEN", "A_REN", "A_WEN"])
-    s.add_argument("--widths", type=_count(2, MAX_WIDTHS, "each a bisection per pin"), default=8,
+    s.add_argument("--widths", type=count(2, MAX_WIDTHS, "each a bisection per pin"), default=8,
                    help=f"widths of the log grid, 20 ps to 4 ns (at most {MAX_WIDTHS})")
     s.add_argument("--report", default="reports/sram_pins.md", help="'' for none")
-    s.add_argument("--out", default="out")
-    s.add_argument("--jobs", type=at_least_1, default=None)
-    s.add_argument("--no-cache", action="store_true")
-    s.add_argument("--quiet", action="store_true")
+    flags(s, "out", "jobs", "no_cache", "quiet")
     s.set_defaults(fn=_sram_pins)
 
     s = sub.add_parser("extract", help="magic extraction and netgen LVS of the cells (the extracted view's netlists)")

@@ -80,7 +80,7 @@ Every argument: [docs/cli.md](docs/cli.md).
 `wunoise/`, one folder per concern, one file per stage; imports point one way:
 kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing of ours).
 
-- `cli.py` the command; `doc_cli.py` docs/cli.md; `report.py` out/report.md; `files.py`
+- `cli.py` the command; `cli_args.py` its flags; `doc_cli.py` docs/cli.md; `report.py` out/report.md; `files.py`
   files written whole, read checked; `messages.py` warnings
 - `kit/` the kit and its netlists
   - `kit/pdk.py` kit paths, corners
