@@ -10,18 +10,12 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from faults.liberty_text import FaultError, timing_group
+from faults.liberty_text import FaultError, timing_group, write_copy
 
 
 def _lines_of(text: str, start: int) -> int:
     """1-based line of the character at start."""
     return text.count("\n", 0, start) + 1
-
-
-def _write(out: Path, text: str) -> Path:
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
 
 
 # --- SPEF -----------------------------------------------------------------------------------
@@ -34,7 +28,7 @@ def spef_value(spef: Path, out: Path, line_start: str, value: str) -> tuple[Path
     if k is None:
         raise FaultError(f"no line {line_start!r} in {spef}")
     lines[k] = " ".join(lines[k].split()[:-1] + [value])
-    return _write(out, "\n".join(lines) + "\n"), k + 1
+    return write_copy(out, "\n".join(lines) + "\n"), k + 1
 
 
 # --- bytes that are not text ----------------------------------------------------------------
@@ -61,7 +55,7 @@ def truncated(lib: Path, out: Path, fraction: float) -> tuple[Path, int]:
     the line returned is the last line, where the file now ends."""
     text = Path(lib).read_text()
     cut = text[:int(len(text) * fraction)]
-    return _write(out, cut), _lines_of(cut, len(cut))
+    return write_copy(out, cut), _lines_of(cut, len(cut))
 
 
 def _group(text: str, kind: str, name: str, lo: int = 0, hi: int | None = None) -> tuple[int, int]:
@@ -83,7 +77,7 @@ def duplicate_cell(lib: Path, out: Path, cell: str) -> tuple[Path, int]:
     """The cell group written twice, the copy right after the first; returns the copy's line."""
     text = Path(lib).read_text()
     a, b = _group(text, "cell", cell)
-    return _write(out, text[:b] + text[a:b] + text[b:]), _lines_of(text, b)
+    return write_copy(out, text[:b] + text[a:b] + text[b:]), _lines_of(text, b)
 
 
 def duplicate_pin(lib: Path, out: Path, cell: str, pin: str) -> tuple[Path, int]:
@@ -91,7 +85,7 @@ def duplicate_pin(lib: Path, out: Path, cell: str, pin: str) -> tuple[Path, int]
     text = Path(lib).read_text()
     c0, c1 = _group(text, "cell", cell)
     a, b = _group(text, "pin", pin, c0, c1)
-    return _write(out, text[:b] + text[a:b] + text[b:]), _lines_of(text, b)
+    return write_copy(out, text[:b] + text[a:b] + text[b:]), _lines_of(text, b)
 
 
 def duplicate_table(lib: Path, out: Path, cell: str, pin: str, related_pin: str, kind: str,
@@ -104,7 +98,7 @@ def duplicate_table(lib: Path, out: Path, cell: str, pin: str, related_pin: str,
         raise FaultError(f"no {kind} in {related_pin}->{cell}/{pin}")
     name = re.match(rf"\s*{kind}\s*\(\s*([^)]*?)\s*\)", text[m.start():]).group(1)
     a, b = _group(text, kind, name, m.start(), g1)
-    return _write(out, text[:b] + text[a:b] + text[b:]), _lines_of(text, b)
+    return write_copy(out, text[:b] + text[a:b] + text[b:]), _lines_of(text, b)
 
 
 def without_attribute(lib: Path, out: Path, name: str) -> Path:
@@ -113,4 +107,4 @@ def without_attribute(lib: Path, out: Path, name: str) -> Path:
     new, n = re.subn(rf"^[ \t]*{name}\s*:[^;]*;[ \t]*\n", "", text, count=1, flags=re.M)
     if not n:
         raise FaultError(f"no attribute {name} in {lib}")
-    return _write(out, new)
+    return write_copy(out, new)

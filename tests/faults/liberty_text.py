@@ -17,7 +17,8 @@ class FaultError(RuntimeError):
     """The fault could not be planted where it was asked (the group is not in the file)."""
 
 
-def _write(out: Path, text: str) -> Path:
+def write_copy(out: Path, text: str) -> Path:
+    """The wrong copy written to out (its folder made); every fault module writes through this."""
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
@@ -66,7 +67,7 @@ def _edit_group(lib: Path, out: Path, cell: str, pin: str, related_pin: str, edi
     new = edit(text[g0:g1])
     if new == text[g0:g1]:
         raise FaultError(f"the fault changed nothing in {related_pin}->{cell}/{pin}")
-    return _write(out, text[:g0] + new + text[g1:])
+    return write_copy(out, text[:g0] + new + text[g1:])
 
 
 def _swap_words(body: str, a: str, b: str) -> str:
@@ -114,7 +115,7 @@ def scale_noise_widths(lib: Path, out: Path, factor: float) -> Path:
         last = g1
     if not pieces:
         raise FaultError(f"no noise table in {lib}")
-    return _write(out, "".join(pieces) + text[last:])
+    return write_copy(out, "".join(pieces) + text[last:])
 
 
 def raise_noise_heights(lib: Path, out: Path, cell: str, pin: str, related_pin: str, kind: str, factor: float,

@@ -9,21 +9,15 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from faults.liberty_text import FaultError
+from faults.liberty_text import FaultError, write_copy
 
 from wunoise.kit.netlist import Subckt, read_variant, scale_devices
 from wunoise.sim.decks import Setup
 
 
-def _write(out: Path, text: str) -> Path:
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
-
-
 def longer_devices(sub: Subckt, names: set[str], factor: float, out: Path) -> Path:
     """The named transistors' length multiplied (a weaker keeper, a slower path)."""
-    return _write(out, scale_devices(sub, names, l=factor).text)
+    return write_copy(out, scale_devices(sub, names, l=factor).text)
 
 
 def scale_net_capacitance(sub: Subckt, net: str, factor: float, out: Path) -> Path:
@@ -38,7 +32,7 @@ def scale_net_capacitance(sub: Subckt, net: str, factor: float, out: Path) -> Pa
         if f and f[0] in hit:
             line = f"{f[0]} {f[1]} {f[2]} {hit[f[0]].farads * factor:.6g}"
         lines.append(line)
-    return _write(out, "\n".join(lines) + "\n")
+    return write_copy(out, "\n".join(lines) + "\n")
 
 
 def played_with(setup: Setup, netlist: Path) -> Setup:

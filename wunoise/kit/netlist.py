@@ -109,7 +109,7 @@ def scale_devices(sub: Subckt, names: set[str] | frozenset[str], w: float = 1.0,
     """A netlist variant: the named devices' w (with ad/as/pd/ps, which the kit derives from w)
     and l scaled, every other character of the subckt unchanged; `suffix` renames the subckt.
 
-    Written by our code for keeper sweeps; never edited by hand.
+    Written by wunoise's code for keeper sweeps; never edited by hand.
     """
     unknown = set(names) - {d.name for d in sub.devices}
     if unknown:
