@@ -86,10 +86,9 @@ def replay(g: pd.DataFrame, checks: pd.DataFrame) -> dict:
     new_mids = {_key(w) for w in one[one.grid == "midpoint"].width_ns}
     before = [_overshoot(g, r, ceil) for r in old_final]
     after = [_overshoot(g, r, ceil) for r in new_final]
-    sims = checks.sims if "sims" in checks else pd.Series(np.nan, index=checks.index)
     only_new = checks[[(_key(a), _key(b)) not in old_seen for a, b in zip(checks.lo_ns, checks.hi_ns)]]
     return {"widths_before": len(axis) + len(old_added), "widths_after": len(one),
-            "added": len(new_mids - old_added), "added_sims": float(sims[only_new.index].sum(min_count=1)),
+            "added": len(new_mids - old_added), "added_sims": int(only_new.sims.sum()),
             "over_log_before": max((b[0] for b in before), default=np.nan),
             "over_lin_before": max((b[1] for b in before), default=np.nan),
             "over_log_after": max((a[0] for a in after), default=np.nan),
