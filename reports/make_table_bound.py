@@ -48,6 +48,14 @@ def _ends(g: pd.DataFrame, w_ns: float) -> float:
     return float(h.min())
 
 
+def _bounded(g: pd.DataFrame, lo_ns: float, hi_ns: float) -> bool:
+    """An interval noise/grid.py decides by its neighbours (every state's two heights within
+    TOL_V, immune at the ceiling): no check of it is written, under either rule."""
+    h = g.height_v.where(~g.immune_within_rail.astype(bool), g.ceiling_v)
+    at = {w: h[np.isclose(g.width_ns, w, rtol=1e-6)].groupby(g.state).first() for w in (lo_ns, hi_ns)}
+    return bool(((at[lo_ns] - at[hi_ns]).abs() <= TOL_V + 1e-9).all())
+
+
 def _overshoot(g: pd.DataFrame, rows: pd.DataFrame, ceil: dict[str, float]) -> tuple[float, float]:
     """(log-linear, linear) reading minus the lowest direct height at one midpoint, mV."""
     r = rows.iloc[0]
@@ -65,13 +73,13 @@ def replay(g: pd.DataFrame, checks: pd.DataFrame) -> dict:
     ceil = g.groupby("state").ceiling_v.first().to_dict()
     by_iv = {(_key(lo), _key(hi)): rows for (lo, hi), rows in checks.groupby(["lo_ns", "hi_ns"])}
     one = g[g.state == g.state.iloc[0]]
-    axis = sorted(one[one.grid.isin(["base", "extension"])].width_ns)
+    axis = sorted(one[one.grid.isin(["base", "extension", "static"])].width_ns)
     todo, old_final, old_added, old_seen = list(zip(axis, axis[1:])), [], set(), set()
     while todo:
         lo, hi = todo.pop()
         rows = by_iv.get((_key(lo), _key(hi)))
         if rows is None:
-            if hi / lo < grid.MIN_RATIO:
+            if hi / lo < grid.MIN_RATIO or _bounded(g, lo, hi):
                 continue
             raise ValueError(f"{'/'.join(g.iloc[0][TABLE])}: no check of {lo:g}-{hi:g} ns in width_checks.csv")
         old_seen.add((_key(lo), _key(hi)))

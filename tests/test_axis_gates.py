@@ -6,6 +6,9 @@ FLAT_V: the axis extends until every state's widest height is within it of its s
 threshold, on either side. MID_TOL_PCT and TOL_V: a midpoint goes into the axis where the
 interpolation between its neighbours misses one state's direct height by more than both, on
 either side; one state of two missing is enough. MIN_RATIO: a narrower interval is not split.
+TOL_V: an interval where every state's two heights are within it is not split either, one state
+past it is enough to split it, a fall or a rise; a flat state takes its static bound at the
+wider widths, the lower of its widest height and its static threshold, without a run.
 """
 from __future__ import annotations
 
@@ -29,6 +32,12 @@ def axis_of(monkeypatch, heights: dict[str, NoiseCurve], grid_s: list[float],
             statics: dict[str, float | None] | None = None, top: float = 1.2):
     """noise/grid.table_axis on synthetic curves: every bisection answers the state's curve
     (None where it reaches the top), the static thresholds as given (default: the widest height)."""
+    _synthetic(monkeypatch, heights, grid_s, statics, top)
+    return grid.table_axis(GATE_STATES, None, grid_s, None, to_dc=False)
+
+
+def _synthetic(monkeypatch, heights: dict[str, NoiseCurve], grid_s: list[float],
+               statics: dict[str, float | None] | None, top: float = 1.2) -> None:
     def h_at(st, w):
         h = heights[st.state].at(w)
         return None if h >= top else h
@@ -39,7 +48,6 @@ def axis_of(monkeypatch, heights: dict[str, NoiseCurve], grid_s: list[float],
     widest = {st.state: h_at(st, max(grid_s)) for st in GATE_STATES}
     monkeypatch.setattr(grid, "static_threshold",
                         lambda setup, st, sim, confirmed: (statics or widest).get(st.state, widest[st.state]))
-    return grid.table_axis(GATE_STATES, None, grid_s, None, to_dc=False)
 
 
 def _line(h0: float, h1: float, w0: float = NS, w1: float = 4 * NS) -> NoiseCurve:
@@ -70,13 +78,15 @@ def test_axis_extends_until_flat(monkeypatch, gap, extends):
 
 
 def _mid_case(direct: float, flat_v: float, governing: bool = True):
-    """Two flat states on [NS, 4 NS] (so the interpolation is exactly flat_v): the one at flat_v
-    has the direct height given at the midpoint; governing: it is the lower (the table's; the
-    other 50 mV higher), else the higher (the other at half its height: its miss does not move
-    the table's reading)."""
+    """A flat state on [NS, 4 NS] (so its interpolation is exactly flat_v) with the direct height
+    given at the midpoint; governing: it is the lower (the table's; the other 50 mV higher), else
+    the higher (the other at half its height: its miss does not move the table's reading). The
+    other state falls by 2 TOL_V over the interval, a straight line in log width (its own
+    interpolation exact), so the interval is bisected, not decided by its neighbours."""
     m = grid._w(math.sqrt(NS * 4 * NS))
     missing = NoiseCurve(np.array([NS, m, 4 * NS]), np.array([flat_v, direct, flat_v]))
-    other = _line(flat_v + 0.05, flat_v + 0.05) if governing else _line(flat_v / 2, flat_v / 2)
+    other = (_line(flat_v + 0.05 + 2 * TOL_V, flat_v + 0.05) if governing
+             else _line(flat_v / 2 + 2 * TOL_V, flat_v / 2))
     return {"q0": missing, "q1": other}, m
 
 
@@ -142,3 +152,63 @@ def test_min_ratio_each_side(monkeypatch, ratio, checked):
     curves = {"q0": _line(0.9, 0.6, NS, ratio * NS), "q1": _line(0.95, 0.65, NS, ratio * NS)}
     _, checks, _ = axis_of(monkeypatch, curves, [NS, ratio * NS])
     assert bool(checks) is checked
+
+
+def _counted(monkeypatch, heights: dict[str, NoiseCurve], grid_s: list[float],
+             statics: dict[str, float | None] | None = None):
+    """axis_of, counting the bisections per state and width."""
+    calls: list[tuple[str, float]] = []
+    _synthetic(monkeypatch, heights, grid_s, statics)
+    inner = grid.bisect_height
+
+    def counting(sim, setup, st, w, guess, floor, check):
+        calls.append((st.state, w))
+        return inner(sim, setup, st, w, guess, floor, check)
+    monkeypatch.setattr(grid, "bisect_height", counting)
+    return grid.table_axis(GATE_STATES, None, grid_s, None, to_dc=False), calls
+
+
+@pytest.mark.parametrize("spread, split", [(TOL_V, False), (-TOL_V, False), (TOL_V + 1e-6, True),
+                                           (-TOL_V - 1e-6, True)])
+def test_interval_within_tol_v_is_not_split(monkeypatch, spread, split):
+    """Every state's two heights within TOL_V (falling or rising with width): the interval is
+    decided by its neighbours, no midpoint run and no row; one state just past it (the other
+    flat) splits it."""
+    curves = {"q0": _line(0.7 + spread, 0.7), "q1": _line(0.8, 0.8)}
+    (pts, checks, _), calls = _counted(monkeypatch, curves, [NS, 4 * NS], {"q0": 0.7, "q1": 0.8})
+    mid = grid._w(math.sqrt(NS * 4 * NS))
+    assert bool(checks) is split and ((("q0", mid) in calls) is split), checks
+    assert {p.width_s for p in pts} == {NS, 4 * NS}  # a line: never added, only checked
+
+
+@pytest.mark.parametrize("static_gap", [grid.FLAT_V, -grid.FLAT_V], ids=["static below", "static above"])
+def test_flat_state_takes_its_static_bound(monkeypatch, static_gap):
+    """q1 flat at the grid's widest, q0 not (its static threshold 10 mV below): the axis extends
+    for q0, and q1 at every wider width is the lower of its widest height and its static
+    threshold (grid static, no run); its StaticFit names its widest bisected width."""
+    curves = {"q0": _line(0.9, 0.6), "q1": _line(0.95, 0.62)}
+    (pts, _, fits), calls = _counted(monkeypatch, curves, [NS, 2 * NS, 4 * NS],
+                                     {"q0": 0.59, "q1": 0.62 - static_gap})
+    wider = sorted(p.width_s for p in pts if p.state == "q0" and p.width_s > 4 * NS)
+    assert len(wider) == grid.MAX_EXTENSIONS
+    held = [p for p in pts if p.state == "q1" and p.width_s > 4 * NS]
+    assert sorted(p.width_s for p in held) == wider and all(p.grid == "static" and p.sims == 0 for p in held)
+    assert {p.height_v for p in held} == {min(0.62, 0.62 - static_gap)}
+    assert not [w for s, w in calls if s == "q1" and w > 4 * NS]  # no run for the flat state
+    q1_fit = next(f for f in fits if f.state == "q1")
+    assert q1_fit.widest_ns == 4 * NS * 1e9 and q1_fit.widest_v == 0.62 and q1_fit.flat
+
+
+def test_full_axis_runs_every_state_to_64x_before_its_static_bound(monkeypatch):
+    """On the full axis (to_dc) every state is bisected up to 64x the grid's widest, flat or
+    not (a table immune everywhere is so by direct runs there); only beyond it does a flat state
+    take its static bound."""
+    curves = {"q0": _line(0.9, 0.6), "q1": _line(0.95, 0.62)}
+    _synthetic(monkeypatch, curves, [NS, 4 * NS], {"q0": 0.59, "q1": 0.62})
+    monkeypatch.setattr(grid, "trip_threshold", lambda setup, st, sim: None)
+    pts, _, _ = grid.table_axis(GATE_STATES, None, [NS, 4 * NS], None, to_dc=True)
+    q1 = sorted((p.width_s, p.grid) for p in pts if p.state == "q1" and p.width_s > 4 * NS)
+    assert len(q1) == grid.DC_EXTENSIONS
+    assert [g for _, g in q1] == ["extension"] * grid.MIN_DC_EXTENSIONS + ["static"] * (
+        grid.DC_EXTENSIONS - grid.MIN_DC_EXTENSIONS)
+    assert q1[grid.MIN_DC_EXTENSIONS - 1][0] == grid._w(4 * NS * grid.EXTEND_FACTOR ** grid.MIN_DC_EXTENSIONS)

@@ -10,6 +10,7 @@ tables' own: noise_limits and playback):
 | TOL_V (1 mV) | noise/bisection.py | the bracket's width where bisection stops; the answer's distance above the threshold | inclusive: a bracket exactly TOL_V wide is not halved | test_bracket_stops_at_tol_v, test_search_height_within_tol_v_of_the_threshold |
 | TOL_V | noise/bisection.py monotone_violations | a curve rising with width | exclusive: a rise of exactly TOL_V is no violation | test_monotone_violation_each_side_of_tol_v |
 | TOL_V | noise/bisection.py widest_first | the floor of the next narrower width (wider answer less TOL_V) | n/a (a floor only brackets; it is run) | test_widest_first_floor_is_the_wider_answer_less_tol_v |
+| (rule) edges a bracket | noise/bisection.py search_bracketed | the lower edge above zero and below the upper | equal edges fail | test_search_bracketed_refuses_edges_that_are_no_bracket; the answer: test_search_bracketed_within_tol_v_and_two_runs_decide |
 | STEP_FRAC, MIN_STEP_V | noise/bisection.py search_height | the first bracket step only: the answer is the same within TOL_V | at 32 mV above the floor both give 8 mV | test_first_step_is_the_larger_of_min_step_and_step_frac |
 | PEAK_TOL_V (2 mV) | noise/glitch.py classify_held, classify | the pin's glitch against the one drawn (vin_ext, vin_cross; the reference's peak) | inclusive | test_held_glitch_drawn_within_peak_tol, test_reference_peak_within_peak_tol |
 | SETTLE_TOL_FRAC (0.1 VDD) | noise/glitch.py classify_held | the output at the glitch start against its held level (else an error) | inclusive | test_held_output_at_the_glitch_start |
@@ -123,6 +124,42 @@ def test_search_height_runs_a_floor_it_skipped_and_goes_below_it():
     flips, calls = _counting(0.3)
     h = bisection.search_height(flips, lambda x: x in calls, 1.2, 0.62, 0.6)
     assert 0.3 <= h < 0.3 + TOL_V
+
+
+@pytest.mark.parametrize("threshold", [0.05, 0.4, 0.4995, 0.5, 0.5005, 0.509, 0.51, 0.5101, 0.9, 1.2])
+def test_search_bracketed_within_tol_v_and_two_runs_decide(threshold):
+    """From a bracket (0.5, 0.51): the same answer as search_height within TOL_V, wherever the
+    threshold lies (inside, at either edge, below, above, at the rail); the first runs are the
+    edges, upper first (the lower only where the upper flips), and they alone say whether the
+    threshold is inside."""
+    flips, calls = _counting(threshold)
+    h = bisection.search_bracketed(flips, lambda x: x in calls, 1.2, (0.5, 0.51), 0.0)
+    assert threshold <= h < threshold + TOL_V, (h, threshold)
+    inside = 0.5 < threshold <= 0.51
+    assert calls[0] == 0.51 and (calls[1] == 0.5) is (threshold <= 0.51)  # no lower edge above a miss
+    assert (calls[0] >= threshold and calls[1] < threshold) is inside
+    if inside:
+        assert len(calls) == 2 + 4 and min(calls) == 0.5 and max(calls) == 0.51  # 10 mV halved to 1 mV
+    plain, plain_calls = _counting(threshold)
+    ref = bisection.search_height(plain, lambda x: x in plain_calls, 1.2, 0.5, 0.0)
+    assert abs(h - ref) <= TOL_V
+
+
+def test_search_bracketed_at_and_beyond_the_rail():
+    """An upper edge above the top is run at the top; not flipping there is immune (None), and a
+    lower edge at or above the top searches down from it."""
+    assert bisection.search_bracketed(_counting(1.2 + 1e-6)[0], lambda x: False, 1.2, (1.1, 1.3), 0.0) is None
+    flips, calls = _counting(1.2)
+    assert bisection.search_bracketed(flips, lambda x: x in calls, 1.2, (1.1, 1.3), 0.0) == 1.2 and calls[0] == 1.2
+    flips, calls = _counting(0.7)
+    h = bisection.search_bracketed(flips, lambda x: x in calls, 1.2, (1.25, 1.3), 0.0)
+    assert 0.7 <= h < 0.7 + TOL_V
+
+
+@pytest.mark.parametrize("edges", [(0.5, 0.5), (0.51, 0.5), (0.0, 0.5), (-0.1, 0.5)])
+def test_search_bracketed_refuses_edges_that_are_no_bracket(edges):
+    with pytest.raises(ValueError, match="not a bracket"):
+        bisection.search_bracketed(_counting(0.5)[0], lambda x: False, 1.2, edges, 0.0)
 
 
 def test_first_step_is_the_larger_of_min_step_and_step_frac():

@@ -45,10 +45,11 @@ def truth_section(curves: pd.DataFrame, shapes: pd.DataFrame, widths: pd.DataFra
 
 def axes_section(curves: pd.DataFrame, fits: pd.DataFrame, checks: pd.DataFrame) -> str:
     """Per noise table: its width axis (log grid, extension, added midpoints), where its curves
-    end against their static thresholds, and the midpoint checks."""
+    end against their static thresholds, and the midpoint checks. `static` counts the widths
+    (the most of any state) where a flat state took its static bound without a run."""
     n = curves.groupby(["cell", "pin", "polarity", "grid"]).width_ns.nunique().unstack(fill_value=0)
-    n = n.reindex(columns=["base", "extension", "midpoint"], fill_value=0)
-    n["widths"] = n.sum(axis=1)
+    n = n.reindex(columns=["base", "extension", "static", "midpoint"], fill_value=0)
+    n["widths"] = curves.groupby(["cell", "pin", "polarity"]).width_ns.nunique()  # a width may be both
     n["widest_ns"] = curves.groupby(["cell", "pin", "polarity"]).width_ns.max()
     f = fits.groupby(["cell", "pin", "polarity"]).agg(
         flat=("flat", "all"), static_v=("static_v", lambda v: " ".join("-" if pd.isna(x) else f"{x:.3f}" for x in v)),
@@ -68,8 +69,10 @@ def axes_section(curves: pd.DataFrame, fits: pd.DataFrame, checks: pd.DataFrame)
              "static threshold (a DC sweep of the pin from the held branch, its crossing confirmed in 0.1 mV "
              "points; where glitches flip but the sweep holds, the lowest round trip out and back that "
              "crosses; noise/static.py; `-` where it holds to the ceiling, and then the curve must be "
-             "immune there too; at most 16 384x the grid's widest), then the geometric midpoint of each "
-             "interval bisected and added "
+             "immune there too; at most 16 384x the grid's widest; beyond 64x a state already flat is not run "
+             "again: it takes the lower of its widest height and its static threshold, counted in `static`), "
+             "then the geometric midpoint of each interval bisected (an interval where every state's two "
+             "heights lie within 1 mV is decided by them: a curve does not rise with width) and added "
              "where log-linear interpolation missed a state's direct height by more than 1 % (and 1 mV), "
              "or where the table's log-linear reading (the lowest height over the states at each end) "
              "stood more than 1 mV above the lowest direct height there; an added midpoint's halves are "

@@ -66,10 +66,13 @@ def playback_widths(grid_s: Sequence[float], n_random: int, seed: int) -> list[f
     return sorted({float(f"{w:.4g}") for w in mids + rand})
 
 
-def _bisect(setup: Setup, check_step: bool, item: tuple[HeldState, float, float | None, float | None],
-            sim: Simulator) -> tuple[float | None, float]:
-    st, w, guess, floor = item
-    h, _, _ = bisect_height(sim, setup, st, w, guess, floor, check_step)
+Edges = tuple[float, float]
+_Item = tuple[HeldState, float, float | None, float | None, Edges | None]
+
+
+def _bisect(setup: Setup, check_step: bool, item: _Item, sim: Simulator) -> tuple[float | None, float]:
+    st, w, guess, floor, edges = item
+    h, _, _ = bisect_height(sim, setup, st, w, guess, floor, check_step, edges, decide_state=False)
     return h, ceiling(setup, st, sim)
 
 
@@ -77,7 +80,8 @@ def direct_heights(setup: Setup, states: Sequence[HeldState],
                    widths_s: Mapping[str, Sequence[float]] | Mapping[tuple[str, str, str], Sequence[float]],
                    engine: Engine, guess: Callable[[HeldState, float], float | None] | None = None,
                    floor: Callable[[HeldState, float], float | None] | None = None,
-                   check_step: bool = False) -> pd.DataFrame:
+                   check_step: bool = False,
+                   edges: Callable[[HeldState, float], Edges | None] | None = None) -> pd.DataFrame:
     """Every state bisected in ngspice at the given widths, per table ((cell, pin, polarity)
     keys) or per cell; direct_v None = immune up to ceiling_v (VDD, or the clamp limit).
 
@@ -85,19 +89,20 @@ def direct_heights(setup: Setup, states: Sequence[HeldState],
     the truth curves, not from a Liberty file, lets several files be judged on the same runs.
     `floor`, where given, is a height the bisection need not search below; it is run all the
     same, and where it flips the search goes on down; check_step: a wide glitch's bracket is
-    run again at half its step (both bisection.bisect_height).
+    run again at half its step (both bisection.bisect_height). `edges`, where given, is the
+    bracket the bisection starts from instead of the guess (bisection.search_bracketed).
     """
     def widths(st: HeldState) -> Sequence[float]:
         per_table = widths_s.get((st.cell, st.pin, st.polarity))  # type: ignore[call-overload]
         return per_table if per_table is not None else widths_s[st.cell]  # type: ignore[index]
 
-    items = [(st, w, guess(st, w) if guess else None, floor(st, w) if floor else None)
-             for st in states for w in widths(st)]
+    items: list[_Item] = [(st, w, guess(st, w) if guess else None, floor(st, w) if floor else None,
+                           edges(st, w) if edges else None) for st in states for w in widths(st)]
     direct = engine.map(partial(_bisect, setup, check_step), items, "playback")
     return pd.DataFrame([{"cell": st.cell, "pin": st.pin, "polarity": st.polarity, "state": st.state,
                           "width_ns": round(w * 1e9, 6), "direct_v": None if d is None else round(d, 6),
                           "ceiling_v": round(top, 6)}
-                         for (st, w, _, _), (d, top) in zip(items, direct)])
+                         for (st, w, *_), (d, top) in zip(items, direct)])
 
 
 def _judge(df: pd.DataFrame, vdd: float) -> pd.DataFrame:
@@ -189,7 +194,9 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
              widths_s: Mapping[str, Sequence[float]] | Mapping[tuple[str, str, str], Sequence[float]],
              engine: Engine, check_step: bool = False) -> pd.DataFrame:
     """Bisect every state at the given widths (per table or per cell) and compare with lib_path's tables
-    (compare_tables); the table values bracket the bisections (check_step: as direct_heights)."""
+    (compare_tables). Each bisection starts from the verdict's own edges around the table's value
+    (verdict_edges): two runs decide whether that state lies within them, then it is bisected
+    inside to TOL_V for the reported error (check_step: as direct_heights)."""
     tables = read_noise(lib_path, setup.vdd)
     for st in states:
         if (st.cell, st.pin, st.polarity) not in tables:
@@ -210,7 +217,20 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
             return None
         return round(float(t.at(wider[0])) * (1 - PLAYBACK_TOL_PCT / 100) - TOL_V, 6)
 
-    return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess, floor, check_step), setup)
+    def edges(st: HeldState, w: float) -> Edges | None:
+        t = tables[(st.cell, st.pin, st.polarity)].at(w)
+        return verdict_edges(t) if TOL_V < t < setup.vdd - TOL_V else None
+
+    return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess, floor, check_step,
+                                                   edges), setup)
+
+
+def verdict_edges(table_v: float, tol_pct: float = PLAYBACK_TOL_PCT, over_v: float = TOL_V) -> Edges:
+    """The direct heights playback_verdict passes for a table value: from the higher of
+    table - over_v (a table at most the resolution above the truth) and table / (1 + tol) up to
+    table / (1 - tol) (|err| within tol), rounded to 1 uV as the bisection runs them."""
+    return (round(max(table_v - over_v, table_v / (1 + tol_pct / 100)), 6),
+            round(table_v / (1 - tol_pct / 100), 6))
 
 
 VERDICT_COLUMNS = ("cell", "pin", "state", "width_ns", "table_v", "direct_v", "err_pct", "over_mv", "status",

@@ -40,13 +40,16 @@ class CurvePoint:
 
 def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: float,
                   guess_v: float | None, floor_v: float | None = None,
-                  check_step: bool = False) -> tuple[float | None, Outcome | None, int]:
+                  check_step: bool = False, edges_v: tuple[float, float] | None = None,
+                  decide_state: bool = True) -> tuple[float | None, Outcome | None, int]:
     """Smallest flipping height at one width, to TOL_V: the reported height flips and TOL_V
     below it does not, both simulated. guess_v: a neighbour's answer or an extrapolation of
     the curve; floor_v: a height a wider glitch did not flip at (curves do not rise as the
     width falls, so the search needs no run below it, but the final bracket is always run).
     The outcome at the answer has the stored state decided (one more run where the search
-    stopped at crossings). The search tops out at VDD, or beyond the rail at the clamp limit.
+    stopped at crossings; decide_state False: not, for a caller that reads only the height).
+    The search tops out at VDD, or beyond the rail at the clamp limit. edges_v: a bracket to
+    start from instead of the guess (search_bracketed; the held path only).
 
     check_step: a glitch wider than the fixed step's (glitch.step_for) has its final bracket
     (the flip and the highest height that did not flip; immune: the ceiling) run again with
@@ -72,6 +75,8 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
 
         if setup.glitch_start == "write":
             hi = _reference_search(flips, top, guess_v)
+        elif edges_v is not None:
+            hi = search_bracketed(flips, lambda h: round(h, 6) in cache, top, edges_v, floor_v or 0.0)
         else:
             hi = search_height(flips, lambda h: round(h, 6) in cache, top, guess_v, floor_v or 0.0)
         if not check_step or step is None or step <= setup.step_s:
@@ -87,7 +92,7 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
     if hi is None:
         return None, None, n
     outcome = cache[round(hi, 6)]
-    if outcome.state_flip is None:
+    if outcome.state_flip is None and decide_state:
         outcome = run_glitch(sim_runner, setup, st, width_s, round(hi, 6), "state", bias, step)
         n += 1
     return hi, outcome, n
@@ -143,6 +148,30 @@ def search_height(flips: Callable[[float], bool], ran: Callable[[float], bool], 
         lo, step = hi, step * 2
         hi = min(g + step, vdd)
     return _verified(flips, ran, lo, hi)
+
+
+def search_bracketed(flips: Callable[[float], bool], ran: Callable[[float], bool], vdd: float,
+                     edges_v: tuple[float, float], floor_v: float) -> float | None:
+    """search_height started from two edges (a check's limits around a model's value): both are
+    run first; where the upper flips and the lower does not, the answer is bisected between
+    them; otherwise the search goes on beyond the edge that missed (up by doubling steps from
+    MIN_STEP_V; down as search_height from the lower edge). The same answer as search_height
+    within TOL_V: both end on a bracket TOL_V wide that was run at both ends."""
+    lo, hi = edges_v
+    if not 0.0 < lo < hi:
+        raise ValueError(f"edges {edges_v} are not a bracket above zero")
+    hi = min(hi, vdd)
+    if not flips(hi):
+        step = MIN_STEP_V
+        while hi < vdd:
+            lo, hi = hi, min(hi + step, vdd)
+            step *= 2
+            if flips(hi):
+                return bracket(flips, lo, hi)[1]
+        return None  # immune within the rail (or the clamp limit)
+    if lo >= hi or flips(lo):
+        return search_height(flips, ran, vdd, min(lo, hi), floor_v)
+    return bracket(flips, lo, hi)[1]
 
 
 def bracket(flips: Callable[[float], bool], lo: float, hi: float, tol: float = TOL_V) -> tuple[float, float]:

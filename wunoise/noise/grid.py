@@ -176,6 +176,17 @@ def table_reading(pts: dict[str, dict[float, CurvePoint]], states: Sequence[Held
     return NoiseCurve(np.array([lo, hi]), np.array(ends)).at(w)
 
 
+def static_bound(widest: CurvePoint, static_v: float | None, width_s: float) -> CurvePoint:
+    """A flat state (_flat) at a wider width of its table's axis, without a run: its curve does
+    not rise with width and does not fall below its static threshold, so there it lies between
+    the static threshold and its widest bisected height, within FLAT_V of each other. It takes
+    the lower of the two (the table, less TOL_V, stays below the truth); immune in both stays
+    immune. grid "static"; no state flip or recovery is claimed."""
+    h = None if widest.height_v is None else min(widest.height_v, static_v if static_v is not None else widest.height_v)
+    return CurvePoint(widest.cell, widest.pin, widest.state, widest.polarity, width_s, h, None, None, 0,
+                      widest.ceiling_v, "static")
+
+
 def _flat(p: CurvePoint, static_v: float | None) -> bool:
     if static_v is None or p.height_v is None:
         return static_v is None and p.height_v is None
@@ -189,6 +200,11 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
     state's widest height is within FLAT_V of its static threshold, then the geometric midpoint
     of each interval bisected, and added (its halves checked in turn) where log-linear
     interpolation misses a state's direct height by more than MID_TOL_PCT and TOL_V.
+    Two things are decided without runs, because a curve neither rises with width nor falls
+    below its static threshold: a state already flat takes its static bound at the wider widths
+    (static_bound; on the full axis only beyond the 64x every table runs), and an interval where every state's two heights are within TOL_V is not
+    split (no state can lie farther than that from the chord between them; such an interval is
+    no row of the checks).
     to_dc: the full axis (confirmed static thresholds, every table to 64x, flat up to
     DC_EXTENSIONS, each wide bisection's bracket checked at half its step); False: the log
     grid's axis to at most 64x (the CI sample's)."""
@@ -208,6 +224,10 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
             break
         w = _w(max(pts[states[0].state]) * EXTEND_FACTOR)
         for st in states:
+            # bounded on both sides: no run (static_bound), past the widths every full axis runs
+            if (k >= MIN_DC_EXTENSIONS or not to_dc) and _flat(widest(st), statics[st.state]):
+                pts[st.state][w] = static_bound(widest(st), statics[st.state], w)
+                continue
             ws = sorted(pts[st.state])
             last, prev = pts[st.state][ws[-1]], pts[st.state][ws[-2]]
             guess, floor = None, None
@@ -226,6 +246,8 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
         lo, hi = todo.pop()
         if hi / lo < MIN_RATIO:
             continue
+        if all(abs(_height(pts[st.state][lo]) - _height(pts[st.state][hi])) <= TOL_V + 1e-9 for st in states):
+            continue  # decided by the neighbours (bounded_interval): no state can move between them
         m = _w(math.sqrt(lo * hi))
         new, rows = {}, []
         for st in states:
@@ -246,6 +268,9 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
             for st in states:
                 pts[st.state][m] = new[st.state]
             todo += [(lo, m), (m, hi)]
-    fits = [StaticFit(st.cell, st.pin, st.polarity, st.state, statics[st.state], widest(st).width_s * 1e9,
-                      widest(st).height_v, _flat(widest(st), statics[st.state])) for st in states]
+    def widest_run(st: HeldState) -> CurvePoint:
+        return max((p for p in pts[st.state].values() if p.grid != "static"), key=lambda p: p.width_s)
+
+    fits = [StaticFit(st.cell, st.pin, st.polarity, st.state, statics[st.state], widest_run(st).width_s * 1e9,
+                      widest_run(st).height_v, _flat(widest_run(st), statics[st.state])) for st in states]
     return [p for st in states for p in sorted(pts[st.state].values(), key=lambda p: p.width_s)], checks, fits
