@@ -120,6 +120,25 @@ def _compare_paths(args: argparse.Namespace) -> int:
     return exit_status([verdict_of("compare-paths", stats["problems"])])
 
 
+def _compare_runs(args: argparse.Namespace) -> int:
+    from .flows.compare_runs import compare_runs
+    from .flows.compare_runs import summary as runs_summary
+    from .flows.study import write_csv
+    from .kit.pdk import CORNERS, find_kit
+    from .kit.shipped import read_header
+
+    if args.corner not in CORNERS:
+        raise KeyError(f"unknown corner {args.corner!r}: one of {', '.join(CORNERS)}")
+    ref, new = Path(args.ref), Path(args.new)
+    vdd = read_header(find_kit(), CORNERS[args.corner]).vdd
+    stats, frames = compare_runs(ref, new, vdd)
+    print(runs_summary(stats, ref, new))
+    for name, frame in frames.items():
+        write_csv(frame, new / "compare_runs" / name)
+    print(f"wrote {new / 'compare_runs'}/{', '.join(frames)}")
+    return exit_status([verdict_of("compare-runs", stats["problems"])])
+
+
 def _bench(args: argparse.Namespace) -> int:
     figures = run_bench(Path(args.out), jobs=args.jobs, n=args.n, progress=not args.quiet)
     print(summary(figures))
@@ -388,6 +407,13 @@ def main(argv: list[str] | None = None) -> int:
                    help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
     s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.set_defaults(fn=_locked("compare-paths", _compare_paths))
+
+    s = sub.add_parser("compare-runs", help="two study folders of one corner: noise tables and playback within "
+                                            "1 mV, timing tables within 1 ps, the same flips and verdicts")
+    s.add_argument("ref", help="the reference run's folder (out/ of a typ study, or out/<corner>/)")
+    s.add_argument("new", help="the run compared with it; its compare_runs/ folder gets the differences")
+    s.add_argument("--corner", default="typ", help="the corner both ran (its supply reads the tables back)")
+    s.set_defaults(fn=_compare_runs)
 
     s = sub.add_parser("timing", help="NLDM and constraint tables in ngspice, compared with the kit's")
     flags(s, "cells", "corner", "out")

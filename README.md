@@ -19,8 +19,7 @@ use; `make prereq` checks each in one line. `.ci/run` installs the Debian packag
     make test       # the test suite (.ci/run prints UNMET.md, then runs this)
 
 Both check the prerequisites, then create `.venv/` (again when `pyproject.toml` changes) and
-install wunoise there, editable, with numpy, scipy, pandas, matplotlib, liberty-parser, pytest and
-dask; nothing goes into the system Python. `make study` ends with status 1 while a gate misses;
+install wunoise there, editable, with its Python packages; nothing goes into the system Python. `make study` ends with status 1 while a gate misses;
 each figure not met is a row of [UNMET.md](UNMET.md).
 
 ## Quick start: one cell, one corner
@@ -28,7 +27,7 @@ each figure not met is a row of [UNMET.md](UNMET.md).
     make install
     .venv/bin/wunoise study --cells sg13g2_dlhq_1 --corner typ --jobs 4
 
-A rerun simulates nothing that is in `out/cache/`. What comes out in `out/`:
+A rerun simulates nothing in `out/cache/`. What comes out in `out/`:
 
 | file | how to read it |
 |---|---|
@@ -37,7 +36,7 @@ A rerun simulates nothing that is in `out/cache/`. What comes out in `out/`:
 | `rules.csv`, `missed.csv` | per rule: shapes flagged, %con = 100(x-y)/y, every true violation missed |
 | `liberty/sg13g2_dlhq_1.lib` | NLDM timing and `noise_immunity_*` tables (V against the base width, 1 mV under the least that flipped) |
 | `liberty/left_out.csv` | what a gate left out of the library, with its measured error |
-| `checks.json`, `playback.csv` | each check's verdict; noise tables against ngspice |
+| `checks.json`, `playback.csv` | each check's verdict; tables against ngspice |
 | `timing_vs_shipped.csv` | every timing point against the kit's table |
 
 Exit status: 0 every check passed, 1 a check failed (`FAILED <check>: <item>` lines), 2 an input
@@ -67,13 +66,14 @@ Every argument: [docs/cli.md](docs/cli.md).
 | [`wunoise sram-pins`](docs/sram-pins.md) | SRAM control-pin noise tables |
 | [`wunoise bench`](docs/engine.md#two-paths-to-one-answer) | held start against the reference path |
 | [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths give the same answers |
+| [`wunoise compare-runs`](docs/engine.md#two-runs-compared) | two runs: same figures |
 | `make prereq` / `make install` | prerequisites; the venv |
 | `make study` / `make library` / `make test` | the study; the library; the tests |
-| `make bench` / `make keeper` | the bench; keeper sweep then rings |
+| `make bench` / `make keeper` | the bench; keeper sweep, rings |
 | [`make crosstalk`](docs/crosstalk.md) | route gcd, study, the three cases |
 | `make xtalk-route` / `make xtalk-gcd` | route the test design; route gcd |
 | `make sram` / `make sram-pins` | the SRAM passes at three corners |
-| `make release TAG=` | tag, refused while UNMET.md has a row |
+| `make release TAG=` | tag; refused while UNMET.md has rows |
 
 ## Code map
 
@@ -96,7 +96,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `sim/ngspice.py` persistent workers
   - `sim/engine.py` the pool, progress, Dask
   - `sim/cache.py` the deck-hash cache
-  - `sim/promise.py` what makes an entry whole
+  - `sim/promise.py` when an entry is whole
   - `sim/counts.py` `stop after` point limits
   - `sim/workdirs.py` folders of killed runs
   - `sim/profile.py` runs and time per stage
@@ -166,7 +166,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `flows/crosstalk.py` crosstalk cases
   - `flows/sram.py`, `flows/sram_report.py` bitlines
   - `flows/sram_pins.py`, `flows/sram_pins_report.py` macro pins
-  - `flows/bench.py`, `flows/compare_paths.py` the two paths
+  - `flows/bench.py`, `flows/compare_paths.py`, `flows/compare_runs.py` paths, runs compared
 
 ## Documentation
 

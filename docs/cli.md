@@ -13,6 +13,7 @@ Every error is one line, `wunoise: error: ...`, with exit status 2; a check that
 | [`corners`](#wunoise-corners) | arc-set and define_corners checks of the corner libraries, out/corners.md |
 | [`bench`](#wunoise-bench) | engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set |
 | [`compare-paths`](#wunoise-compare-paths) | held-start glitch decks against decks that write the state: thresholds within 1 mV, the same flips |
+| [`compare-runs`](#wunoise-compare-runs) | two study folders of one corner: noise tables and playback within 1 mV, timing tables within 1 ps, the same flips and verdicts |
 | [`timing`](#wunoise-timing) | NLDM and constraint tables in ngspice, compared with the kit's |
 | [`states`](#wunoise-states) | print the held-state table |
 | [`liberty`](#wunoise-liberty) | write out/liberty/\<cell>.lib and the merged library, read them back |
@@ -95,6 +96,16 @@ held-start glitch decks against decks that write the state: thresholds within 1 
 | `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
 | `--shapes SHAPES` | 400 | evaluation shapes per cell/pin/state (at most 20000) |
 | `--quiet` |  | no progress bar |
+
+## wunoise compare-runs
+
+two study folders of one corner: noise tables and playback within 1 mV, timing tables within 1 ps, the same flips and verdicts
+
+| argument | default | what |
+|---|---|---|
+| `ref` |  | the reference run's folder (out/ of a typ study, or out/\<corner>/) |
+| `new` |  | the run compared with it; its compare_runs/ folder gets the differences |
+| `--corner CORNER` | typ | the corner both ran (its supply reads the tables back) |
 
 ## wunoise timing
 

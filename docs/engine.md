@@ -90,6 +90,18 @@ deck and runs its full window.
   over its limit (analysis / jobs), written to `out/bench.json` with the load average; it fails
   unless both give the same flips and heights within 1 mV.
 
+## Two runs compared
+
+A change meant to make the same models with fewer runs (a bracket that starts elsewhere, a run
+that stops when decided, an axis width decided without a run) is proved on two study folders of
+one corner, the old code's and the new: `wunoise compare-runs REF NEW` reads both and exits 1
+unless every noise table (as the writer makes it from `curves.csv`) has the same widths and each
+value within 1 mV, every timing table value (`timing/<cell>.json`) is within 1 ps (the
+constraint bisection's resolution), every playback row's direct height is within 1 mV with the
+same status, every evaluation shape's `true_flip` and `state_flip` agree and every check of
+`checks.json` has the same verdict. The differences go to `NEW/compare_runs/*.csv`. A file
+missing or unreadable is an error, and a part with nothing compared is a failure.
+
 ## Profile
 
 Every study writes `profile_<stage>.csv` (truth, rules, timing, playback, checks) and a Profile
