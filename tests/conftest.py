@@ -29,6 +29,21 @@ def setup(kit, tmp_path_factory):
     return Setup(kit, corner, read_header(kit, corner, cache), read_cells(kit, DEFAULT_CELLS))
 
 
+@pytest.fixture(scope="session")
+def ci(tmp_path_factory):
+    """The CI sample's fresh characterisation (tests/test_ci.py CI), once for every module that
+    reads it (test_ci, test_speed_equality)."""
+    import os
+
+    from test_ci import CI
+
+    out = Path(os.environ.get("WUNOISE_CI_OUT") or tmp_path_factory.mktemp("ci"))
+    run = CI(out)
+    yield run
+    run.save()
+    run.engine.close()
+
+
 @pytest.fixture()
 def engine(kit, tmp_path):
     with Engine(kit, tmp_path / "work", tmp_path / "cache", jobs=2, progress=False) as eng:

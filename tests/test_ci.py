@@ -12,7 +12,6 @@ in ci_figures.json in the output folder.
 from __future__ import annotations
 
 import json
-import os
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -97,15 +96,6 @@ def model_library(cfg: StudyConfig, setup) -> list[Path]:
 def hash_seed(text: str) -> int:
     import zlib
     return zlib.crc32(f"playback/{text}".encode())
-
-
-@pytest.fixture(scope="module")
-def ci(tmp_path_factory):
-    out = Path(os.environ.get("WUNOISE_CI_OUT") or tmp_path_factory.mktemp("ci"))
-    run = CI(out)
-    yield run
-    run.save()
-    run.engine.close()
 
 
 def record(ci: CI, key: str, value: object) -> None:

@@ -23,12 +23,16 @@ read from the kit and the platform rather than set here: `tests/test_spec_values
 | MID_TOL_PCT and TOL_V | 1 %, 1 mV | noise/grid.py table_axis | a midpoint added where interpolation misses the direct height by both | exclusive | test_axis_gates::test_midpoint_added_past_mid_tol_each_side, test_axis_gates::test_midpoint_needs_tol_v_too |
 | TABLE_OVER_V | 1 mV | noise/grid.py table_axis | the table's reading above the lowest direct height | exclusive | test_axis_gates::test_table_reading_over_the_truth_by_table_over_v_adds_the_midpoint |
 | MIN_RATIO | 1.1 | noise/grid.py | an interval narrower is not split | inclusive (1.1 is checked) | test_axis_gates::test_min_ratio_each_side |
+| TOL_V | 1 mV | noise/grid.py table_axis | an interval whose every state's two heights lie within it is not split | inclusive, falling or rising | test_axis_gates::test_interval_within_tol_v_is_not_split |
+| FLAT_V | 1 mV | noise/grid.py static_bound | a flat state's bound at wider widths (the lower of its widest height and static threshold; past 64x on the full axis) | as FLAT_V | test_axis_gates::test_flat_state_takes_its_static_bound, test_axis_gates::test_full_axis_runs_every_state_to_64x_before_its_static_bound |
 | STEP_V, FINE_STEP_V | 1 mV, 0.1 mV | noise/static.py | the fine sweep confirms the coarse crossing; the round trip's ends | inclusive | test_noise_gates::test_fine_sweep_confirms_within_step_v, test_noise_gates::test_trip_threshold_to_step_v_and_confirmed |
 | clamp limits | sweep ends | noise/clamp.py | the junction current crosses the on-current inside the sweep | exclusive at both ends | test_noise_gates::test_clamp_crossing_inside_the_sweep_each_end |
 | RISE_SLACK_V | 1 mV | liberty/noise_limits.py | a height rising with width (first and last interval) | exclusive | test_table_gates::test_rise_slack_each_interval, test_edges_checks::test_check_liberty_one_file_failing_among_three_each_term |
 | RAIL_SLACK_V | 1 uV | liberty/noise_limits.py | a height above VDD | inclusive | test_table_gates::test_rail_slack (one-sided: just inside, at, just past), test_bad_input::test_check_liberty_fails_on_a_bad_noise_value (a Liberty read back) |
 | height > 0, finite; widths > 0, increasing | - | liberty/noise_limits.py | each value | 0 fails; equal widths fail | test_table_gates::test_heights_positive_and_finite, test_table_gates::test_widths_finite_positive_increasing, test_table_gates::test_lengths_must_match |
 | PLAYBACK_TOL_PCT | 2 % | liberty/noise_playback.py | each governing row, table too high and too low, each status | inclusive (err_pct to 0.001 %) | test_table_gates::test_playback_tolerance_each_side_of_each_status, test_table_gates::test_one_pin_too_high_and_one_too_low_among_many |
+| PLAYBACK_TOL_PCT, TOL_V | 2 %, 1 mV | liberty/noise_playback.py verdict_edges | the two heights each playback bisection runs first: the verdict's own edges | inclusive, as the verdict | test_table_gates::test_verdict_edges_are_the_verdicts_own, test_noise_gates::test_search_bracketed_within_tol_v_and_two_runs_decide |
+| EQUAL_TOL_V, EQUAL_TOL_NS | 1 mV, 1 ps | flows/compare_runs.py | two runs: each noise and playback value; each timing value; flips, verdicts, widths the same | inclusive | test_compare_runs::test_noise_value_each_side, test_compare_runs::test_timing_value_each_side, test_compare_runs::test_playback_height_each_side, test_compare_runs::test_one_flip_differs, test_compare_runs::test_one_verdict_differs_either_way |
 | TOL_V (playback) | 1 mV | liberty/noise_playback.py | a table value at the ceiling less 1 mV reads as the rail; the table above the direct height (over_mv) | inclusive | test_table_gates::test_table_at_the_rail_within_tol_v, test_table_gates::test_table_above_the_truth_by_tol_v_each_status |
 
 ## Timing, arcs, paths, rings

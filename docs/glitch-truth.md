@@ -103,12 +103,17 @@ The held states of one noise table (cell, pin, polarity) share one axis (`noise/
 1. the cell's 10-point log grid;
 2. wider by 4x until every state's widest height is within 1 mV of its **static threshold**: at
    least 3 times (64x the grid's widest) and at most 7 (16 384x: 16.4 us; 22.9 us for sdfbbp_1). A
-   state not flat by then is a gap in `static_fits.csv` and [UNMET.md](../UNMET.md);
+   state not flat by then is a gap in `static_fits.csv` and [UNMET.md](../UNMET.md). Beyond 64x
+   a state already flat is not run again: a curve neither rises with width nor falls below its
+   static threshold, so there it lies between the two, within 1 mV, and takes the lower (grid
+   `static` in `curves.csv`, no runs; `static_fits.csv` names its widest bisected width);
 3. the geometric midpoint of every interval bisected, and added when the table's log-linear
    reading there stands more than 1 mV (the bisection's resolution) above the lowest direct height
    over the table's states, or when interpolation misses a state's direct height by more than 1 %
-   and 1 mV; an added midpoint's halves are checked in turn, down to a 1.1 width ratio. Every check
-   is a row of `width_checks.csv` with its runs. The curves are convex in log width, so a chord
+   and 1 mV; an added midpoint's halves are checked in turn, down to a 1.1 width ratio. An interval
+   where every state's two heights lie within 1 mV is decided by them (no state can stand farther
+   from the chord between its neighbours) and not bisected. Every bisected check is a row of
+   `width_checks.csv` with its runs. The curves are convex in log width, so a chord
    overshoots between its points: this rule, with each value written 1 mV under its flipping
    height ([Liberty](liberty.md#what-the-file-holds)), is what makes the table a bound (measured
    before it: up to +7.9 mV at the midpoints of the older axis at typ;
