@@ -126,40 +126,51 @@ def test_search_height_runs_a_floor_it_skipped_and_goes_below_it():
     assert 0.3 <= h < 0.3 + TOL_V
 
 
-@pytest.mark.parametrize("threshold", [0.05, 0.4, 0.4995, 0.5, 0.5005, 0.509, 0.51, 0.5101, 0.9, 1.2])
+@pytest.mark.parametrize("threshold", [0.05, 0.4, 0.4985, 0.499, 0.4995, 0.5, 0.5005, 0.509, 0.9, 1.2])
 def test_search_bracketed_within_tol_v_and_two_runs_decide(threshold):
-    """From a bracket (0.5, 0.51): the same answer as search_height within TOL_V, wherever the
-    threshold lies (inside, at either edge, below, above, at the rail); the first runs are the
-    edges, upper first (the lower only where the upper flips), and they alone say whether the
-    threshold is inside."""
+    """From the bracket (0.499, 0.5) around a likeliest answer: the same answer as search_height
+    within TOL_V wherever the threshold lies (inside, at either edge, below, above, at the rail);
+    the upper edge is run first, then the lower (only where the upper flips), and inside the
+    bracket those two runs are all."""
     flips, calls = _counting(threshold)
-    h = bisection.search_bracketed(flips, lambda x: x in calls, 1.2, (0.5, 0.51), 0.0)
+    h = bisection.search_bracketed(flips, 1.2, (0.499, 0.5))
     assert threshold <= h < threshold + TOL_V, (h, threshold)
-    inside = 0.5 < threshold <= 0.51
-    assert calls[0] == 0.51 and (calls[1] == 0.5) is (threshold <= 0.51)  # no lower edge above a miss
-    assert (calls[0] >= threshold and calls[1] < threshold) is inside
-    if inside:
-        assert len(calls) == 2 + 4 and min(calls) == 0.5 and max(calls) == 0.51  # 10 mV halved to 1 mV
+    assert calls[0] == 0.5 and (calls[1] == 0.499) is (threshold <= 0.5)
+    inside = 0.499 < threshold <= 0.5
+    assert (len(calls) == 2) is inside, calls
     plain, plain_calls = _counting(threshold)
     ref = bisection.search_height(plain, lambda x: x in plain_calls, 1.2, 0.5, 0.0)
     assert abs(h - ref) <= TOL_V
 
 
+@pytest.mark.parametrize("threshold, runs", [(0.499 - 0.0005, 7), (0.499 - 0.0085, 9), (0.5 + 0.0075, 6)])
+def test_search_bracketed_steps_from_min_step_v(threshold, runs):
+    """A miss beyond either edge steps by MIN_STEP_V first (then doubles) and bisects the last
+    step: a threshold a few mV away costs a few runs, not a bisection of a quarter of the height."""
+    flips, calls = _counting(threshold)
+    h = bisection.search_bracketed(flips, 1.2, (0.499, 0.5))
+    assert threshold <= h < threshold + TOL_V and len(calls) <= runs, (calls, h)
+    if threshold < 0.499:  # both edges flipped: down from the lower
+        assert calls[:3] == [0.5, 0.499, pytest.approx(0.499 - bisection.MIN_STEP_V)]
+    else:  # the upper did not: up from it, the lower never run
+        assert calls[:2] == [0.5, pytest.approx(0.5 + bisection.MIN_STEP_V)]
+
+
 def test_search_bracketed_at_and_beyond_the_rail():
     """An upper edge above the top is run at the top; not flipping there is immune (None), and a
     lower edge at or above the top searches down from it."""
-    assert bisection.search_bracketed(_counting(1.2 + 1e-6)[0], lambda x: False, 1.2, (1.1, 1.3), 0.0) is None
+    assert bisection.search_bracketed(_counting(1.2 + 1e-6)[0], 1.2, (1.1, 1.3)) is None
     flips, calls = _counting(1.2)
-    assert bisection.search_bracketed(flips, lambda x: x in calls, 1.2, (1.1, 1.3), 0.0) == 1.2 and calls[0] == 1.2
+    assert bisection.search_bracketed(flips, 1.2, (1.1, 1.3)) == 1.2 and calls[0] == 1.2
     flips, calls = _counting(0.7)
-    h = bisection.search_bracketed(flips, lambda x: x in calls, 1.2, (1.25, 1.3), 0.0)
+    h = bisection.search_bracketed(flips, 1.2, (1.25, 1.3))
     assert 0.7 <= h < 0.7 + TOL_V
 
 
 @pytest.mark.parametrize("edges", [(0.5, 0.5), (0.51, 0.5), (0.0, 0.5), (-0.1, 0.5)])
 def test_search_bracketed_refuses_edges_that_are_no_bracket(edges):
     with pytest.raises(ValueError, match="not a bracket"):
-        bisection.search_bracketed(_counting(0.5)[0], lambda x: False, 1.2, edges, 0.0)
+        bisection.search_bracketed(_counting(0.5)[0], 1.2, edges)
 
 
 def test_first_step_is_the_larger_of_min_step_and_step_frac():

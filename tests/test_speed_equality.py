@@ -1,8 +1,8 @@
 """The speed changes give the same answers, on a fixed sample run in ngspice (the whole-study
 proof is `wunoise compare-runs` on two typ studies, reports/speed.md):
 
-- a playback bisection started from the verdict's edges around a table value ends within TOL_V
-  of the search from the rail, whether the truth lies inside the edges, below or above them;
+- a playback bisection started from a TOL_V bracket at its likeliest answer ends within TOL_V of
+  the search from a guess, whether the truth lies inside the bracket, below or above it;
 - a noise table's axis decides two things without a run, because a curve neither rises with
   width nor falls below its static threshold: a flat state's static bound at a wider width, and
   an interval whose states' two heights lie within TOL_V. Here each of them in the sample is
@@ -23,7 +23,7 @@ import pandas as pd
 import pytest
 
 from wunoise.kit.shipped import shipped_cell
-from wunoise.liberty.noise_playback import verdict_edges
+from wunoise.liberty.noise_playback import state_curve
 from wunoise.noise import grid
 from wunoise.noise.bisection import TOL_V, bisect_height
 from wunoise.noise.clamp import ceiling
@@ -51,19 +51,22 @@ def _state(ci, cell: str, pin: str, polarity: str, state: str):
 
 
 def test_bracketed_playback_ends_where_the_ci_search_did(ci):
-    """The CI's playback bisections (from its curves' guess) against ones started from the
-    verdict's edges around the CI Liberty's value there, and (on each table's first row) around
-    values 5 % off either way: every answer within TOL_V."""
+    """The CI's playback bisections (searched from its curves' guess) against ones started from a
+    TOL_V bracket at the likeliest answer as playback() takes it (the state's own curve; the
+    table's value plus TOL_V) and, on each table's first row, at values 5 % off either way:
+    every answer within TOL_V."""
     todo = []
     for cell, pin in PLAYBACK_SAMPLE:
         rows = ci.direct[(ci.direct.cell == cell) & (ci.direct.pin == pin) & ci.direct.direct_v.notna()]
         rows = rows.sort_values(["width_ns", "state"]).head(ROWS_PER_TABLE)
         assert len(rows) == ROWS_PER_TABLE, f"{cell} {pin}: {len(rows)} finite playback rows in the CI sample"
         for k, r in enumerate(rows.itertuples()):
-            t = ci.tables[(cell, pin, r.polarity)].at(r.width_ns * 1e-9)
-            values = (t, 1.05 * r.direct_v, 0.95 * r.direct_v) if k == 0 else (t,)
-            todo += [(_state(ci, cell, pin, r.polarity, r.state), r.width_ns * 1e-9, r.direct_v, v) for v in values]
-    found = ci.engine.map(lambda item, sim: _height(sim, ci.setup, item[0], item[1], verdict_edges(item[3])),
+            w = r.width_ns * 1e-9
+            own = state_curve(ci.curves, cell, pin, r.state, ci.setup.vdd).at(w)
+            values = [own, ci.tables[(cell, pin, r.polarity)].at(w) + TOL_V]
+            values += [1.05 * r.direct_v, 0.95 * r.direct_v] if k == 0 else []
+            todo += [(_state(ci, cell, pin, r.polarity, r.state), w, r.direct_v, round(v, 6)) for v in values]
+    found = ci.engine.map(lambda item, sim: _height(sim, ci.setup, item[0], item[1], (item[3] - TOL_V, item[3])),
                           todo, "bracketed playback")
     for (st, w, direct, v), h in zip(todo, found):
         assert h is not None and abs(h - direct) <= TOL_V + 1e-9, (st.state, w, v, direct, h)

@@ -12,7 +12,6 @@ what a table may hold (liberty/noise_limits.py) and the playback verdict
 | (rule) one height per width | liberty/noise_limits.py | the lengths | n/a | test_lengths_must_match |
 | PLAYBACK_TOL_PCT (2 %) | liberty/noise_playback.py playback_verdict | each governing row's err_pct: table too high and too low, for each status (flips; table at the rail, direct flips; table finite, direct immune; both immune) | inclusive; err_pct is rounded to 0.001 % (the table's 6 digits and the direct 1 uV give ~2e-4 %), so just past is 2.001 % | test_playback_tolerance_each_side_of_each_status, test_one_pin_too_high_and_one_too_low_among_many |
 | TOL_V (1 mV) | liberty/noise_playback.py _judge | a table value at the ceiling less TOL_V counts as the rail | inclusive | test_table_at_the_rail_within_tol_v |
-| PLAYBACK_TOL_PCT, TOL_V | liberty/noise_playback.py verdict_edges | the two heights each playback bisection runs first: the verdict's own edges | inclusive, as the verdict | test_verdict_edges_are_the_verdicts_own |
 
 Garbled inputs: a curves.csv with a non-number, a lost row (on the grid and off it) or a
 garbled static_fits.csv, given to the Liberty and rules stages or to noise_tables: a one-line
@@ -373,17 +372,3 @@ def test_two_percent_above_on_a_small_height(err, ok):
     assert df.over_mv.iloc[0] < 1.0
     assert playback_verdict(df).ok is ok
 
-
-@pytest.mark.parametrize("table_v", [0.04, 0.5, 1.1])
-def test_verdict_edges_are_the_verdicts_own(table_v):
-    """A direct height at either edge passes playback_verdict and one just past it fails: the
-    playback's first two runs decide the verdict (below 51 mV the 2 % bound is the lower edge,
-    above it the table's TOL_V above the truth)."""
-    lo, hi = noise_playback.verdict_edges(table_v)
-    assert lo == round(max(table_v - TOL_V, table_v / 1.02), 6) and hi == round(table_v / 0.98, 6)
-    assert (lo == round(table_v / 1.02, 6)) is (table_v < 0.051)
-    base = {"cell": "c", "pin": "p", "polarity": "low", "state": "s", "width_ns": 0.1, "table_v": table_v,
-            "ceiling_v": VDD}
-    for direct, ok in ((lo, True), (round(lo - 2e-6, 6), False), (hi, True), (round(hi + 2e-5, 6), False)):
-        df = noise_playback._judge(pd.DataFrame([base | {"direct_v": direct}]), VDD).assign(governs=True)
-        assert playback_verdict(df).ok is ok, (direct, df.err_pct.iloc[0], df.over_mv.iloc[0])

@@ -370,8 +370,10 @@ def run_playback(cfg: StudyConfig, lib_path: Path, setup: Setup | None = None,
     # off each table's own axis (its index_1); a state without its table is an error in playback()
     widths = {k: noise_playback.playback_widths(list(tables[k].widths_s), n_random, seed_of(f"playback/{'/'.join(k)}"))
               for k in dict.fromkeys((st.cell, st.pin, st.polarity) for st in states) if k in tables}
+    # each state's own truth curve, where this folder has one, is the bisections' starting point
+    curves = read_curves(cfg.corner_dir) if (cfg.corner_dir / "curves.csv").exists() else None
     with make_engine(cfg, setup) as engine:
-        df = noise_playback.playback(lib_path, setup, states, widths, engine, cfg.axis_to_dc)
+        df = noise_playback.playback(lib_path, setup, states, widths, engine, cfg.axis_to_dc, curves)
         write_profile(engine, cfg.corner_dir / "profile_playback.csv")
     write_csv(df, cfg.corner_dir / "playback.csv")
     return df

@@ -192,25 +192,37 @@ def compare_curves(curves: pd.DataFrame, direct: pd.DataFrame, vdd: float) -> pd
 
 def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
              widths_s: Mapping[str, Sequence[float]] | Mapping[tuple[str, str, str], Sequence[float]],
-             engine: Engine, check_step: bool = False) -> pd.DataFrame:
+             engine: Engine, check_step: bool = False, curves: pd.DataFrame | None = None) -> pd.DataFrame:
     """Bisect every state at the given widths (per table or per cell) and compare with lib_path's tables
-    (compare_tables). Each bisection starts from the verdict's own edges around the table's value
-    (verdict_edges): two runs decide whether that state lies within them, then it is bisected
-    inside to TOL_V for the reported error (check_step: as direct_heights)."""
+    (compare_tables; check_step: as direct_heights). Each bisection starts from a TOL_V bracket
+    at the state's likeliest answer (bisection.search_bracketed), two runs where it lies there:
+    its own truth curve's reading at the width where `curves` (curves.csv) is given, else the
+    table's value plus TOL_V (the table is written TOL_V under the flipping heights). A state
+    whose reading is at its ceiling, or a table at the rail, searches from the top."""
     tables = read_noise(lib_path, setup.vdd)
     for st in states:
         if (st.cell, st.pin, st.polarity) not in tables:
             raise KeyError(f"{lib_path} has no {NOISE_KINDS[st.polarity]} table for {st.cell}/{st.pin}")
 
+    def likely(st: HeldState, w: float) -> tuple[float, float]:
+        """(the likeliest answer, the ceiling it is judged against)"""
+        if curves is not None:
+            return (state_curve(curves, st.cell, st.pin, st.state, setup.vdd).at(w),
+                    _ceiling_of(curves, st.cell, st.pin, st.state, setup.vdd))
+        return tables[(st.cell, st.pin, st.polarity)].at(w) + TOL_V, setup.vdd
+
     def guess(st: HeldState, w: float) -> float | None:
+        """Where edges() gives none: the top first where the state's own reading is there."""
+        h, top = likely(st, w)
         t = tables[(st.cell, st.pin, st.polarity)].at(w)
-        return t if t < setup.vdd - TOL_V else None
+        return t if t < setup.vdd - TOL_V and h < top - TOL_V else None
 
     def floor(st: HeldState, w: float) -> float | None:
         """A glitch wider than the log grid's 10 ps step reaches (its runs are up to 50 000 steps
-        on a us axis): the table at the next wider width of its axis, less the tolerance (the
-        curves do not rise with width), so the bracket starts 8 mV wide instead of a quarter of
-        the height; the floor is run and, where it flips, the search goes on down."""
+        on a us axis), searched from the top: the table at the next wider width of its axis, less
+        the tolerance (the curves do not rise with width), so the bracket starts 8 mV wide
+        instead of a quarter of the height; the floor is run and, where it flips, the search
+        goes on down."""
         t = tables[(st.cell, st.pin, st.polarity)]
         wider = t.widths_s[t.widths_s > w * (1 + 1e-9)]
         if step_for(setup, w) <= setup.step_s or not len(wider):
@@ -218,19 +230,12 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
         return round(float(t.at(wider[0])) * (1 - PLAYBACK_TOL_PCT / 100) - TOL_V, 6)
 
     def edges(st: HeldState, w: float) -> Edges | None:
-        t = tables[(st.cell, st.pin, st.polarity)].at(w)
-        return verdict_edges(t) if TOL_V < t < setup.vdd - TOL_V else None
+        h, top = likely(st, w)
+        h = round(h, 6)
+        return (round(h - TOL_V, 6), h) if 2 * TOL_V < h < top - TOL_V else None
 
     return compare_tables(lib_path, direct_heights(setup, states, widths_s, engine, guess, floor, check_step,
                                                    edges), setup)
-
-
-def verdict_edges(table_v: float, tol_pct: float = PLAYBACK_TOL_PCT, over_v: float = TOL_V) -> Edges:
-    """The direct heights playback_verdict passes for a table value: from the higher of
-    table - over_v (a table at most the resolution above the truth) and table / (1 + tol) up to
-    table / (1 - tol) (|err| within tol), rounded to 1 uV as the bisection runs them."""
-    return (round(max(table_v - over_v, table_v / (1 + tol_pct / 100)), 6),
-            round(table_v / (1 - tol_pct / 100), 6))
 
 
 VERDICT_COLUMNS = ("cell", "pin", "state", "width_ns", "table_v", "direct_v", "err_pct", "over_mv", "status",

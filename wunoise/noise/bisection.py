@@ -48,8 +48,9 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
     width falls, so the search needs no run below it, but the final bracket is always run).
     The outcome at the answer has the stored state decided (one more run where the search
     stopped at crossings; decide_state False: not, for a caller that reads only the height).
-    The search tops out at VDD, or beyond the rail at the clamp limit. edges_v: a bracket to
-    start from instead of the guess (search_bracketed; the held path only).
+    The search tops out at VDD, or beyond the rail at the clamp limit. edges_v: a bracket around
+    the likeliest answer to start from instead of the guess and the floor (search_bracketed; the
+    held path only).
 
     check_step: a glitch wider than the fixed step's (glitch.step_for) has its final bracket
     (the flip and the highest height that did not flip; immune: the ceiling) run again with
@@ -76,7 +77,7 @@ def bisect_height(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: f
         if setup.glitch_start == "write":
             hi = _reference_search(flips, top, guess_v)
         elif edges_v is not None:
-            hi = search_bracketed(flips, lambda h: round(h, 6) in cache, top, edges_v, floor_v or 0.0)
+            hi = search_bracketed(flips, top, edges_v)
         else:
             hi = search_height(flips, lambda h: round(h, 6) in cache, top, guess_v, floor_v or 0.0)
         if not check_step or step is None or step <= setup.step_s:
@@ -150,28 +151,34 @@ def search_height(flips: Callable[[float], bool], ran: Callable[[float], bool], 
     return _verified(flips, ran, lo, hi)
 
 
-def search_bracketed(flips: Callable[[float], bool], ran: Callable[[float], bool], vdd: float,
-                     edges_v: tuple[float, float], floor_v: float) -> float | None:
-    """search_height started from two edges (a check's limits around a model's value): both are
-    run first; where the upper flips and the lower does not, the answer is bisected between
-    them; otherwise the search goes on beyond the edge that missed (up by doubling steps from
-    MIN_STEP_V; down as search_height from the lower edge). The same answer as search_height
-    within TOL_V: both end on a bracket TOL_V wide that was run at both ends."""
+def search_bracketed(flips: Callable[[float], bool], vdd: float, edges_v: tuple[float, float]) -> float | None:
+    """The smallest flipping height to TOL_V, from a bracket around the likeliest answer (e.g.
+    the heights just under and at a model's value): the upper edge is run first, then the lower;
+    where the upper flips and the lower does not, the answer is bisected between them (nothing
+    left to run when they are TOL_V apart); otherwise the search steps beyond the edge that missed,
+    by doubling steps from MIN_STEP_V (up to the top, down to zero), and bisects the last step.
+    The same answer as search_height within TOL_V: both end on a bracket TOL_V wide that was run
+    at both ends."""
     lo, hi = edges_v
     if not 0.0 < lo < hi:
         raise ValueError(f"edges {edges_v} are not a bracket above zero")
     hi = min(hi, vdd)
+    step = MIN_STEP_V
     if not flips(hi):
-        step = MIN_STEP_V
         while hi < vdd:
             lo, hi = hi, min(hi + step, vdd)
             step *= 2
             if flips(hi):
                 return bracket(flips, lo, hi)[1]
         return None  # immune within the rail (or the clamp limit)
-    if lo >= hi or flips(lo):
-        return search_height(flips, ran, vdd, min(lo, hi), floor_v)
-    return bracket(flips, lo, hi)[1]
+    lo = min(lo, hi - TOL_V)
+    if not flips(lo):  # edges written in decimal lie TOL_V apart to a rounding: no run between them
+        return bracket(flips, lo, hi, TOL_V + 1e-9)[1]
+    while True:  # lo flips: step down (zero counts as not flipping, as in search_height)
+        hi, lo = lo, max(lo - step, 0.0)
+        step *= 2
+        if lo <= 0.0 or not flips(lo):
+            return bracket(flips, lo, hi)[1]
 
 
 def bracket(flips: Callable[[float], bool], lo: float, hi: float, tol: float = TOL_V) -> tuple[float, float]:

@@ -31,7 +31,6 @@ read from the kit and the platform rather than set here: `tests/test_spec_values
 | RAIL_SLACK_V | 1 uV | liberty/noise_limits.py | a height above VDD | inclusive | test_table_gates::test_rail_slack (one-sided: just inside, at, just past), test_bad_input::test_check_liberty_fails_on_a_bad_noise_value (a Liberty read back) |
 | height > 0, finite; widths > 0, increasing | - | liberty/noise_limits.py | each value | 0 fails; equal widths fail | test_table_gates::test_heights_positive_and_finite, test_table_gates::test_widths_finite_positive_increasing, test_table_gates::test_lengths_must_match |
 | PLAYBACK_TOL_PCT | 2 % | liberty/noise_playback.py | each governing row, table too high and too low, each status | inclusive (err_pct to 0.001 %) | test_table_gates::test_playback_tolerance_each_side_of_each_status, test_table_gates::test_one_pin_too_high_and_one_too_low_among_many |
-| PLAYBACK_TOL_PCT, TOL_V | 2 %, 1 mV | liberty/noise_playback.py verdict_edges | the two heights each playback bisection runs first: the verdict's own edges | inclusive, as the verdict | test_table_gates::test_verdict_edges_are_the_verdicts_own, test_noise_gates::test_search_bracketed_within_tol_v_and_two_runs_decide |
 | EQUAL_TOL_V, EQUAL_TOL_NS | 1 mV, 1 ps | flows/compare_runs.py | two runs: each noise and playback value; each timing value; flips, verdicts, widths the same | inclusive | test_compare_runs::test_noise_value_each_side, test_compare_runs::test_timing_value_each_side, test_compare_runs::test_playback_height_each_side, test_compare_runs::test_one_flip_differs, test_compare_runs::test_one_verdict_differs_either_way |
 | TOL_V (playback) | 1 mV | liberty/noise_playback.py | a table value at the ceiling less 1 mV reads as the rail; the table above the direct height (over_mv) | inclusive | test_table_gates::test_table_at_the_rail_within_tol_v, test_table_gates::test_table_above_the_truth_by_tol_v_each_status |
 

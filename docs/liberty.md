@@ -83,12 +83,13 @@ midpoints and seeded random widths, `--random`) and compares with the table read
 liberty-parser through `noise/table.NoiseCurve.at`, against the lowest direct height over the
 states sharing the table (the governing point). Two limits: the error within 2 % either way,
 and the table no more than 1 mV (the bisection's resolution) above the direct height. A rail value against an immune direct result
-agrees; an immune result counts as VDD in the error. Each bisection starts from the verdict's
-own edges around the table's value (`verdict_edges`: the higher of the table less 1 mV and less
-2 %, and the table plus 2 %): where the upper flips and the lower does not, those two runs have
-passed the point and it is bisected between them to 1 mV for its error; otherwise the search goes
-on beyond the edge that missed. A glitch wider than 2 ns has a floor for a search downwards, the
-table at the next wider axis width less 2 %, and the step check on its bracket.
+agrees; an immune result counts as VDD in the error. Each bisection starts from a 1 mV bracket at
+the state's likeliest answer, its own truth curve's reading at the width (`curves.csv`; without
+it, the table's value plus 1 mV, the table being written 1 mV under the flipping heights): where
+the upper run flips and the lower does not, two runs have found the height; otherwise the search
+steps beyond the edge that missed from 8 mV, doubling. A state whose reading is at its ceiling
+starts at the top; a glitch wider than 2 ns searched from the top has a floor, the table at the
+next wider axis width less 2 %, and the step check on its bracket.
 `--netlist FILE` plays a netlist variant back against a given `--lib` (a keeper of another size,
 say). Outputs `playback.csv` (`err_pct`, `over_mv`), `playback.md`.
 
