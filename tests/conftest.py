@@ -12,6 +12,8 @@ from wunoise.kit.shipped import read_header
 from wunoise.sim.decks import Setup
 from wunoise.sim.engine import Engine
 
+from golden import OPTION as WRITE_GOLDEN
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -33,6 +35,11 @@ def setup(kit, tmp_path_factory):
 def engine(kit, tmp_path):
     with Engine(kit, tmp_path / "work", tmp_path / "cache", jobs=2, progress=False) as eng:
         yield eng
+
+
+def pytest_addoption(parser: pytest.Parser) -> None:
+    parser.addoption(WRITE_GOLDEN, action="store_true",
+                     help="write tests/cases/golden/ from the rendered texts instead of comparing (docs/testing.md)")
 
 
 # --- nothing is skipped unless UNMET.md says why -------------------------------------------------

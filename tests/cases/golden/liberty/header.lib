@@ -1,0 +1,45 @@
+/* Written by wunoise from its own ngspice runs. Units, thresholds and operating conditions read from the header of sg13g2_stdcell_typ_1p20V_25C. */
+delay_model : table_lookup;
+time_unit : "1ns";
+voltage_unit : "1V";
+current_unit : "1uA";
+pulling_resistance_unit : "1kohm";
+leakage_power_unit : "1pW";
+nom_process : 1;
+nom_temperature : 25;
+nom_voltage : 1.2;
+input_threshold_pct_rise : 50;
+input_threshold_pct_fall : 50;
+output_threshold_pct_rise : 50;
+output_threshold_pct_fall : 50;
+slew_lower_threshold_pct_rise : 20;
+slew_lower_threshold_pct_fall : 20;
+slew_upper_threshold_pct_rise : 80;
+slew_upper_threshold_pct_fall : 80;
+slew_derate_from_library : 1;
+default_max_transition : 2.5074;
+default_max_capacitance : 0.3;
+capacitive_load_unit (1,pf);
+operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
+  process : 1;
+  temperature : 25;
+  voltage : 1.2;
+}
+default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
+lu_table_template (TIMING_DELAY_7x7ds1) {
+  variable_1 : input_net_transition;
+  variable_2 : total_output_net_capacitance;
+  index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+}
+lu_table_template (CONSTRAINT_4x4) {
+  variable_1 : constrained_pin_transition;
+  variable_2 : related_pin_transition;
+  index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+}
+/* Noise immunity: height of a triangular glitch (voltage_unit) simulated not to switch the output, 1 mV under the lowest that switched it (the bisection's resolution), against input_noise_width = the triangle's BASE width (time_unit). One load point: the 5 fF output load the ngspice truth runs used. Between widths, read linearly in log(input_noise_width): so read, at each interval's geometric midpoint each table stands no higher than a direct bisection there (to the bisections' 1 mV). Read linearly in input_noise_width, a table stands higher between its widths and is not a bound. */
+noise_lut_template (wunoise_noise_template) {
+  variable_1 : input_noise_width;
+  variable_2 : total_output_net_capacitance;
+}
