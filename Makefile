@@ -15,7 +15,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: prereq install study library test bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
+.PHONY: prereq install study library test test-fast bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
 
 prereq:
 	@FLOW_HOME=$(FLOW_HOME) $(PYTHON) wunoise/tools/prereq.py
@@ -42,6 +42,11 @@ BASETEMP ?= $(OUT)/pytest
 PYTEST_ARGS ?=
 test: install
 	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=15 --basetemp=$(BASETEMP) $(PYTEST_ARGS)
+
+# The fast tier: every test that starts no ngspice (docs/testing.md). A test that starts it
+# without the `ngspice` mark fails here and in `make test` (tests/tier.py).
+test-fast: install
+	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=5 --basetemp=$(BASETEMP) -m "not ngspice" $(PYTEST_ARGS)
 
 bench: install
 	$(PY) -m wunoise.cli bench --out $(OUT) $(JOBS_ARG)

@@ -13,6 +13,7 @@ from wunoise.sim.decks import Setup
 from wunoise.sim.engine import Engine
 
 from golden import OPTION as WRITE_GOLDEN
+from tier import Guard
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -40,6 +41,10 @@ def engine(kit, tmp_path):
 def pytest_addoption(parser: pytest.Parser) -> None:
     parser.addoption(WRITE_GOLDEN, action="store_true",
                      help="write tests/cases/golden/ from the rendered texts instead of comparing (docs/testing.md)")
+
+
+def pytest_configure(config: pytest.Config) -> None:
+    config.pluginmanager.register(Guard(config), "ngspice-guard")  # the fast tier's marks kept true
 
 
 # --- nothing is skipped unless UNMET.md says why -------------------------------------------------

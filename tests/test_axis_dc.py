@@ -8,6 +8,8 @@ from wunoise.kit.stimulus import held_states
 from wunoise.noise import bisection, static
 from wunoise.noise.bisection import TOL_V, bisect_height
 
+pytestmark = pytest.mark.ngspice  # every test here starts ngspice (tests/tier.py)
+
 
 def _state(cell, pin, name):
     return next(s for s in held_states(cell, (pin,)) if s.state == name)

@@ -443,6 +443,7 @@ def test_magic_lists_an_sram_macros_cells_in_a_spaced_folder(kit, spaced):
     assert column_cell(kit, "RM_IHPSG13_1P_64x64_c2_bm_bist", spaced / "sram") == ("RM_IHPSG13_1P_COLUMN_16", 16)
 
 
+@pytest.mark.ngspice
 def test_ngspice_and_the_crosstalk_check_in_a_spaced_folder(setup, spaced, capsys):
     """ngspice's workers and its batch runs (wrdata) with the engine's folders and cache in the
     spaced folder, then the crosstalk check there (OpenSTA on the SPEF, table decks, SPICE verdicts)."""

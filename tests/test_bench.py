@@ -17,6 +17,7 @@ from wunoise.sim.engine import Engine
 from wunoise.sim.ngspice import run_batch
 
 
+@pytest.mark.ngspice
 def test_bench_small_set_agrees_and_writes_figures(tmp_path, capsys):
     out = tmp_path / "out"
     assert main(["bench", "--out", str(out), "--jobs", "2", "--n", "12", "--quiet"]) == 0
@@ -51,6 +52,7 @@ def test_compare_flags_a_planted_flip_and_a_height_beyond_1mv():
     assert "w=5e-10" in differ[0]
 
 
+@pytest.mark.ngspice
 def test_kept_circuits_give_the_batch_answer(kit, setup, tmp_path, monkeypatch):
     """Alternating bases with room for two: reselect, evict the least recently used, reload;
     every run must equal its own `ngspice -b` run exactly."""
@@ -69,6 +71,7 @@ def test_kept_circuits_give_the_batch_answer(kit, setup, tmp_path, monkeypatch):
         assert res.measures == ref.measures, sim.name
 
 
+@pytest.mark.ngspice
 def test_each_run_reports_its_own_analysis_time(kit, setup, tmp_path, monkeypatch):
     """ngspice's `rusage time` is a running total per circuit: three runs of one deck on one
     loaded circuit must each report their own share of it. Checked by the bookkeeping, not by
@@ -89,6 +92,7 @@ def test_each_run_reports_its_own_analysis_time(kit, setup, tmp_path, monkeypatc
     assert sum(t) == pytest.approx(totals[-1], rel=1e-12), (t, totals)
 
 
+@pytest.mark.ngspice
 def test_held_start_decks_give_their_batch_answer(kit, setup, tmp_path):
     """A held-start deck that stops at the crossing, one that runs its window without a flip
     and one that decides the state: the engine's answers equal `ngspice -b` on the same deck."""

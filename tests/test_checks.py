@@ -132,6 +132,7 @@ def dlhq_lib(setup, kit, tmp_path_factory):
     return path, states
 
 
+@pytest.mark.ngspice
 def test_playback_agrees_with_the_table_off_the_grid(setup, engine, dlhq_lib):
     path, states = dlhq_lib
     widths = {"sg13g2_dlhq_1": noise_playback.playback_widths(GRID_S, 1, 7)}
@@ -150,6 +151,7 @@ def test_playback_agrees_with_the_table_off_the_grid(setup, engine, dlhq_lib):
     assert sum(int(x) for x in hist_row.strip("| ").split(" | ")[1:]) == n_gov
 
 
+@pytest.mark.ngspice
 def test_playback_fails_on_a_table_8_percent_high(setup, engine, dlhq_lib, tmp_path):
     path, states = dlhq_lib
     text = path.read_text()

@@ -38,6 +38,8 @@ from wunoise.timing import accuracy, arc_playback, characterise, conventions, pa
 
 from faults import clock_to_q as cq_faults  # tests/faults: deliberately wrong copies
 
+pytestmark = pytest.mark.ngspice  # every test here starts ngspice (tests/tier.py)
+
 CI_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
 CI_SHAPES = 200
 PLAYBACK_RANDOM = 2  # seeded random widths per cell besides the grid's geometric midpoints

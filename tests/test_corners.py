@@ -195,6 +195,7 @@ def test_define_corners_fails_on_a_planted_arc_difference(corner_libs, tmp_path)
 
 # --- the held state settles before the glitch at every corner ------------------------------------
 
+@pytest.mark.ngspice
 def test_slow_corner_glitch_instant_lets_the_scan_flop_settle(engine, tmp_path):
     """sdfrbpq_1's master (net6) is the slowest node to settle, worst at slow (1.08 V, 125 C). At the
     typ instant (1.1 ns) it still moves 73.9 mV in the last 0.1 ns there, at slow's own (1.4 ns)

@@ -73,6 +73,7 @@ def test_the_limit_is_given_outside_the_deck_text_so_no_cache_key_changes():
 
 # --- the limit just inside and just past --------------------------------------------------------
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("mode", RUNNERS)
 def test_a_run_of_exactly_its_limit_passes_and_one_point_more_fails(kit, tmp_path, limit, mode):
     sim = Sim("rc-points", RC, ("vb",))
@@ -83,6 +84,7 @@ def test_a_run_of_exactly_its_limit_passes_and_one_point_more_fails(kit, tmp_pat
         RUNNERS[mode](kit, tmp_path / "past", [sim])
 
 
+@pytest.mark.ngspice
 def test_a_worker_past_its_limit_is_replaced_and_the_next_deck_runs(kit, tmp_path, limit):
     limit(RC_POINTS - 1)
     past = Sim("rc-points", RC, ("vb",))
@@ -98,6 +100,7 @@ def test_a_worker_past_its_limit_is_replaced_and_the_next_deck_runs(kit, tmp_pat
 
 # --- decks that never end without the counts ------------------------------------------------------
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("mode", RUNNERS)
 def test_an_operating_point_that_does_not_converge_fails_by_ngspice_counts(kit, tmp_path, mode):
     """Without counts.NO_OPTRAN this deck sits in ngspice's transient operating point for good
@@ -111,6 +114,7 @@ def test_an_operating_point_that_does_not_converge_fails_by_ngspice_counts(kit, 
     assert "source stepping failed" in log and "Transient op started" not in log, log
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("mode", RUNNERS)
 def test_a_step_that_collapses_is_stopped_by_its_count(kit, tmp_path, mode):
     sim = Sim("collapsing-step", COLLAPSING, ("vo",))
@@ -122,6 +126,7 @@ def test_a_step_that_collapses_is_stopped_by_its_count(kit, tmp_path, mode):
 
 # --- the hang guard: an error naming the deck, never a verdict, not rerun ------------------------
 
+@pytest.mark.ngspice
 def test_a_hung_worker_is_an_error_naming_the_deck(kit, tmp_path, monkeypatch):
     starts = []
     real = ngspice.Ngspice.start
@@ -133,6 +138,7 @@ def test_a_hung_worker_is_an_error_naming_the_deck(kit, tmp_path, monkeypatch):
     assert len(starts) == 1
 
 
+@pytest.mark.ngspice
 def test_a_hung_batch_run_is_an_error_naming_the_deck(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "HANG_GUARD_S", 1e-4)
     with pytest.raises(SimError, match=r"deck rc-points \(.*deck.sp\): ngspice hung"):

@@ -58,6 +58,7 @@ def _run(engine, setup):
     return outcomes, heights
 
 
+@pytest.mark.ngspice
 def test_dask_matches_local_pool_and_shares_the_cache(kit, setup, tmp_path, cluster):
     with Engine(kit, tmp_path / "local", tmp_path / "cache-local", jobs=2, progress=False) as local:
         want = _run(local, setup)
@@ -79,6 +80,7 @@ def test_dask_matches_local_pool_and_shares_the_cache(kit, setup, tmp_path, clus
         assert eng.stats.sims == 0 and eng.stats.hits == local.stats.sims + local.stats.hits
 
 
+@pytest.mark.ngspice
 def test_dask_failure_names_the_deck(kit, tmp_path, cluster):
     with Engine(kit, tmp_path / "dask", None, progress=False, executor="dask",
                 scheduler=cluster.scheduler_address) as eng:

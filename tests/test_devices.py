@@ -46,6 +46,7 @@ def _once(engine, fn):
     return out
 
 
+@pytest.mark.ngspice
 def test_receiving_stage_vtc_matches_the_inverter_of_the_notes(engine, setup):
     """dfrbp_2's CLK stage is XP2 1.12u / XN2 0.74u, the sizes of sg13g2_inv_1, whose unity-gain
     points NGSPICE_NOTES.md gives as 0.529 / 0.678 V (printed to 1 mV, measured with
@@ -58,6 +59,7 @@ def test_receiving_stage_vtc_matches_the_inverter_of_the_notes(engine, setup):
     assert p.gain_min < -10
 
 
+@pytest.mark.ngspice
 def test_input_device_threshold_and_gm(engine, setup):
     """vth is where |Id| = 100 nA W/L at Vds = VDD: an independent operating point at Vgs = vth
     must carry that current; gm at Vgs = VDD must equal the sweep's own slope there."""
@@ -85,6 +87,7 @@ def test_input_device_threshold_and_gm(engine, setup):
         assert iv.gm == pytest.approx(slope, rel=0.01)  # measured: 0.08 % for XN2
 
 
+@pytest.mark.ngspice
 def test_node_capacitance_sees_a_planted_capacitor(engine, setup):
     """C_d of dlhq_1's GATE_B (GATE held low) rises by exactly a 10 fF capacitor planted on it."""
     cell = "sg13g2_dlhq_1"
@@ -105,6 +108,7 @@ def test_node_capacitance_sees_a_planted_capacitor(engine, setup):
     assert g1 == pytest.approx(g0, rel=1e-6)  # a capacitor adds no conductance
 
 
+@pytest.mark.ngspice
 def test_held_state_sweep_of_dlhq_gate(engine, setup):
     st = next(s for s in held_states("sg13g2_dlhq_1", ("GATE",)) if s.state == "q0")
     sw = _once(engine, lambda sim: devices.sweep_state(setup, st, sim))
@@ -115,6 +119,7 @@ def test_held_state_sweep_of_dlhq_gate(engine, setup):
     assert sw.v_il < sw.v_ih
 
 
+@pytest.mark.ngspice
 def test_keeper_current_of_the_master_latch(engine, setup):
     """dfrbp_2 D glitch with CLK high: net6 is held by the master keeper XN5+XN6+XN7; its
     current at the paper's bias grows with the drain bias and is far below the input device's."""

@@ -285,6 +285,7 @@ def test_batch_text_asks_a_control_deck_for_its_analysis_time():
     assert sim.key == Sim("own", CONTROL_DECK, (), tables=("op.txt",)).key  # the cache key is the deck's
 
 
+@pytest.mark.ngspice
 def test_a_control_deck_run_reports_its_analysis_time(kit, tmp_path):
     res = ngspice.run_batch(kit, Sim("own", CONTROL_DECK, (), tables=("op.txt",)), tmp_path / "run")
     assert res.tables["op.txt"] and res.analysis_s > 0

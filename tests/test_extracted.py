@@ -155,6 +155,7 @@ def record(r: CI, key: str, value: object) -> None:
     print(f"\n{key}: {value}")
 
 
+@pytest.mark.ngspice
 def test_view_folder_and_library_name(run):
     assert run.cfg.corner_dir == run.cfg.out / "extracted" and run.lib.is_file()
     assert re.search(r"^library \(wunoise_sg13g2_typ_1p20V_25C_extracted\)", run.lib.read_text(), re.M)
@@ -165,6 +166,7 @@ def test_view_folder_and_library_name(run):
     record(run, "truth_sims", run.figures["truth"]["sims_run"])
 
 
+@pytest.mark.ngspice
 def test_kit_table_gate_in_the_extracted_view(run):
     """The extracted bound (10 %): every table judged; a cell that misses is left out of the
     study's library, its first missed table named, and UNMET.md lists it (a listed miss)."""
@@ -180,17 +182,20 @@ def test_kit_table_gate_in_the_extracted_view(run):
     assert left_out_listed(CELL, "extracted", "typ"), f"{CELL} left out of the extracted typ library, not in UNMET.md"
 
 
+@pytest.mark.ngspice
 def test_opensta_reads_the_extracted_liberty_clean(run):
     result = checks.check_liberty(run.libs)
     assert result.ok, result.summary()
 
 
+@pytest.mark.ngspice
 def test_yosys_maps_with_the_extracted_liberty(run):
     result = checks.check_mapping(CASES / "latch_design.v", "latch_ring", "clk", run.lib,
                                   run.setup.kit.liberty(CORNERS["typ"]), run.cfg.out / "mapping", [CELL])
     assert result.ok, result.summary()
 
 
+@pytest.mark.ngspice
 def test_noise_and_arc_playback_on_the_extracted_netlist(run):
     df = noise_playback.compare_tables(run.lib, run.direct, run.setup)
     verdict = noise_playback.playback_verdict(df)
@@ -205,6 +210,7 @@ def test_noise_and_arc_playback_on_the_extracted_netlist(run):
     assert bad.empty, bad.to_string()
 
 
+@pytest.mark.ngspice
 def test_c_d_by_ac_includes_the_layout_capacitance(run, setup):
     """The storage node's C_d at the held bias: the extracted netlist's node (magic's name) holds
     the kit's C_d plus its parasitics. Bound from the measurement: the AC C_d grows by at least
@@ -223,6 +229,7 @@ def test_c_d_by_ac_includes_the_layout_capacitance(run, setup):
     assert c_ext - c_kit > 0.5 * parasitic > 0
 
 
+@pytest.mark.ngspice
 def test_fault_storage_net_capacitance_x10_fails_playback(run, tmp_path):
     """A doctored extracted netlist, the storage node's parasitics x10: the played-back GATE
     curve against the extracted Liberty must move beyond the playback tolerance (2 %)."""

@@ -132,6 +132,7 @@ def empty_home(tmp_path, monkeypatch):
     return home, tmp
 
 
+@pytest.mark.ngspice
 def test_ngspice_runs_keep_their_history_out_of_home(kit, tmp_path, empty_home):
     """`ngspice -p` writes .ngspice_history to $HOME when it exits on its own (the end of its
     input: the engine's process gone without stopping it); the product runs it with the run's

@@ -130,6 +130,7 @@ def test_table1_layout():
     assert row.loc["true violations"].tolist() == ["10", "6"]
 
 
+@pytest.mark.ngspice
 def test_stronger_keeper_raises_the_gate_threshold(setup, engine):
     """dlhq_1 GATE glitch (the latch opens briefly and D, held opposite, fights the keeper):
     at 0.36 ns q1 flips at 0.861 / 0.873 / 0.918 V with a 0.5x / 1x / 3x keeper width

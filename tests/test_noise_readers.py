@@ -300,6 +300,7 @@ def test_fit_iv_by_hand_in_either_sweep_order():
         devices.fit_iv(vgs, i, 1e-7, 0.0)
 
 
+@pytest.mark.ngspice
 def test_sweep_state_reductions_in_either_order(engine, setup, monkeypatch):
     """sweep_state on dlhq_1 GATE q0 (GATE_B read by two stages: nm_inv the least) and dfrbp_2
     RESET_B q0_clk0 (RESET_B read by two stages: the falling glitch's highest V_IH; net6 driven

@@ -69,6 +69,7 @@ def _square(t0, periods, ramp=30e-12):
     return pts
 
 
+@pytest.mark.ngspice
 def test_period_extraction_on_a_synthetic_waveform(engine, tmp_path):
     # start-up: three irregular periods, then 1.2345 ns exactly; the start-up must be skipped
     periods = [0.7e-9, 1.6e-9, 1.1e-9] + [1.2345e-9] * 11
@@ -82,6 +83,7 @@ def test_period_extraction_on_a_synthetic_waveform(engine, tmp_path):
     assert len(steady) == CROSSINGS - 1 - START_PERIODS
 
 
+@pytest.mark.ngspice
 def test_period_extraction_rejects_drift_and_too_few_cycles(engine, tmp_path):
     drifting = [0.7e-9, 1.6e-9, 1.1e-9] + [1.2e-9 * (1 + 0.002 * k) for k in range(11)]
     m = _synthetic(engine, tmp_path, _square(0.2e-9, drifting), "drifting")
@@ -92,6 +94,7 @@ def test_period_extraction_rejects_drift_and_too_few_cycles(engine, tmp_path):
         steady_period(crossings(m, "n0", "r"), "short")
 
 
+@pytest.mark.ngspice
 def test_ring_in_ngspice_period_is_the_sum_of_its_stage_delays(setup, engine):
     """ring_lgcp at transistor level: the steady-state period equals the sum of the measured
     rise and fall stage delays (each input edge is answered by the stage's next output edge)."""

@@ -34,6 +34,7 @@ def _dead_pid() -> int:
 
 # --- 5. a truncated or empty cache entry is a miss, re-simulated and replaced ------------------
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("broken", ['{"name": "divider", "meas', ""])
 def test_broken_cache_entry_is_resimulated_and_replaced(kit, tmp_path, capfd, broken):
     sim = Sim("divider", DIVIDER, ("ok",))
@@ -53,6 +54,7 @@ def test_broken_cache_entry_is_resimulated_and_replaced(kit, tmp_path, capfd, br
 
 # --- 6. an undefined parameter fails at once with ngspice's message, not by the hang guard ----
 
+@pytest.mark.ngspice
 def test_undefined_parameter_fails_at_once(kit, tmp_path, monkeypatch):
     """`ngspice -p` asks "Run Spice anyway? y/n" and would wait for ever: the worker reads the
     question and drops the process at once. By count: one process for the bad deck (no rerun,
@@ -72,6 +74,7 @@ def test_undefined_parameter_fails_at_once(kit, tmp_path, monkeypatch):
 
 # --- 8. failed decks of two variants, stale worker folders, another PDK ----------------------
 
+@pytest.mark.ngspice
 def test_failed_decks_of_two_variants_are_both_kept(kit, tmp_path):
     bad = DIVIDER + ".meas tran late FIND v(a) AT=2n\n"
     variants = [Sim("same-job", bad.replace("R2 a 0 1k", f"R2 a 0 {r}"), ("ok", "late")) for r in ("1k", "3k")]

@@ -103,6 +103,7 @@ R2 a 0 1k
 """
 
 
+@pytest.mark.ngspice
 def test_failed_measure_names_the_deck_batch(kit, tmp_path):
     sim = Sim("bad-deck-batch", BAD_DECK, ("ok", "late"))
     with pytest.raises(SimError, match="bad-deck-batch.*late"):
@@ -110,6 +111,7 @@ def test_failed_measure_names_the_deck_batch(kit, tmp_path):
     assert (tmp_path / "d" / "deck.sp").read_text() == batch_text(sim)  # the deck in its count's .control block
 
 
+@pytest.mark.ngspice
 def test_failed_measure_names_the_deck_engine(engine):
     sim = Sim("bad-deck-engine", BAD_DECK, ("ok", "late"))
     with pytest.raises(SimError, match="bad-deck-engine.*late"):
@@ -118,6 +120,7 @@ def test_failed_measure_names_the_deck_engine(engine):
     assert engine.cache.get(sim.key) is None  # nothing cached for a failure
 
 
+@pytest.mark.ngspice
 def test_engine_matches_batch_and_caches(kit, engine, tmp_path):
     good = BAD_DECK.replace("AT=2n", "AT=0.9n")
     sim = Sim("good", good, ("ok", "late"))
@@ -129,6 +132,7 @@ def test_engine_matches_batch_and_caches(kit, engine, tmp_path):
     assert engine.stats.sims == before and engine.stats.hits == 1
 
 
+@pytest.mark.ngspice
 def test_two_engines_on_one_workdir_keep_their_own_decks(kit, tmp_path):
     """Two runs sharing out/ (e.g. a corner study beside a keeper sweep) each get their own
     ngspice folders: every result is its own deck's, and the folders go when an engine closes."""

@@ -43,6 +43,7 @@ def _machine_env() -> dict[str, str]:
 
 # --- 9. prerequisites, one line each ---------------------------------------------------------
 
+@pytest.mark.ngspice
 def test_prerequisites_of_this_machine_are_met(kit):
     proc = _prereq(_machine_env())
     said = _said(proc.stdout)
@@ -51,6 +52,7 @@ def test_prerequisites_of_this_machine_are_met(kit):
     assert set(said.values()) == {"ok"}, proc.stdout
 
 
+@pytest.mark.ngspice
 def test_kit_whose_osdi_models_do_not_load_is_named(kit, tmp_path):
     """A kit folder whose osdi/ is empty: ngspice starts, the PSP model does not load."""
     fake = tmp_path / "ihp-sg13g2"
@@ -98,6 +100,7 @@ GONE = [("kit magic", "pdk", "libs.tech/magic", "ihp-sg13g2-extract.tech"),
         ("FLOW_HOME", "flow", "platforms/ihp-sg13g2/lib", "*.lib")]
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("name,where,folder,drop", GONE)
 def test_one_kit_or_flow_path_missing_is_named_alone(kit, tmp_path, name, where, folder, drop):
     env = _machine_env()
@@ -115,6 +118,7 @@ def test_one_kit_or_flow_path_missing_is_named_alone(kit, tmp_path, name, where,
     assert said[name].startswith(f"MISSING: {base / folder / drop} missing ("), said[name]
 
 
+@pytest.mark.ngspice
 def test_flow_home_that_does_not_exist_is_named(tmp_path):
     proc = _prereq({**_machine_env(), "FLOW_HOME": str(tmp_path / "none")})
     said = _said(proc.stdout)

@@ -182,6 +182,7 @@ def sample(tmp_path_factory):
     return cfg, run_sram(cfg)
 
 
+@pytest.mark.ngspice
 def test_replay_matches_the_chain(sample):
     _, facts = sample
     r = facts["replay"]
@@ -191,6 +192,7 @@ def test_replay_matches_the_chain(sample):
     assert facts["timing"]["t_sae_s"] > facts["timing"]["t_wl_s"]
 
 
+@pytest.mark.ngspice
 def test_wordline_curve_and_rules(sample):
     cfg, facts = sample
     curves = pd.read_csv(cfg.dir / "curves.csv").sort_values("width_ns")
@@ -233,6 +235,7 @@ RESULT = sim[0].height_v
 C_BL_OVER_10 = Path(__file__).parent / "faults" / "c_bl_over_10.patch"
 
 
+@pytest.mark.ngspice
 def test_planted_fault_c_bl_over_10(sample, tmp_path):
     """C_BL / 10 in the column deck (a patch to a copy of wunoise/): the widest glitch's
     threshold moves beyond the tolerance, while the same run on the repository's package
@@ -247,6 +250,7 @@ def test_planted_fault_c_bl_over_10(sample, tmp_path):
     assert heights[0.1] is None or abs(heights[0.1] - heights[1.0]) > FAULT_TOL_V
 
 
+@pytest.mark.ngspice
 def test_report_is_written(sample, tmp_path):
     from wunoise.flows.sram_report import write_report
     cfg, _ = sample

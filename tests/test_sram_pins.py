@@ -95,6 +95,7 @@ def test_bad_input_is_one_line(tmp_path, capsys, argv, message):
     assert rc == 2 and len(err.splitlines()) == 1 and err.startswith("wunoise: error:") and message in err, err
 
 
+@pytest.mark.ngspice
 def test_planted_fault_in_the_clock_mux_is_caught_by_value(kit, engine):
     """The control block's clock-input mux with its NMOS at half width (tests/faults/clock_mux.py
     edits the control netlist the product wrote): A_CLK's 4 ns threshold moves beyond the
@@ -118,6 +119,7 @@ def test_planted_fault_in_the_clock_mux_is_caught_by_value(kit, engine):
     assert got["fault"] is None or abs(got["fault"] - expected) > FAULT_TOL_V, got
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 def test_uic_pulse_and_access_fit_the_corners_instants(kit, engine, corner):
     """The `uic` start's delay-loop pulse (ECLK low) ends before the corner's settled instant,

@@ -12,6 +12,8 @@ import pytest
 from wunoise.kit.stimulus import held_states
 from wunoise.noise.bisection import TOL_V, bisect_height
 
+pytestmark = pytest.mark.ngspice  # every test here starts ngspice (tests/tier.py)
+
 CASES = [("sg13g2_dlhq_1", "GATE", "q1", 0.36e-9), ("sg13g2_lgcp_1", "CLK", "en1_clk0", 0.25e-9)]
 
 

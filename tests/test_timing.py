@@ -45,6 +45,7 @@ def test_slew_convention_on_a_synthetic_ramp(setup):
     assert other.lib_transition(0.05e-9) == pytest.approx(0.1)
 
 
+@pytest.mark.ngspice
 def test_dlhq_gate_to_q_point_against_the_shipped_table(setup, engine, kit, tmp_path):
     """One real ngspice point of GATE->Q (slew index 2, load index 2) against the kit.
 
@@ -66,6 +67,7 @@ def test_dlhq_gate_to_q_point_against_the_shipped_table(setup, engine, kit, tmp_
     assert ours["rise_transition"] > 0.1 and ours["fall_transition"] > 0.08
 
 
+@pytest.mark.ngspice
 def test_dlhq_setup_point_against_the_shipped_table(setup, engine, kit, tmp_path):
     """setup_falling fall_constraint of D at the fastest slews, bisected to 1 ps.
 

@@ -15,6 +15,7 @@ def _state(cell, pin, name):
     return next(s for s in held_states(cell, (pin,)) if s.state == name)
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("name", ["q0", "q1"])
 def test_dlhq_holds_without_glitch_and_flips_on_full_rail_gate(engine, setup, name):
     st = _state("sg13g2_dlhq_1", "GATE", name)
@@ -27,6 +28,7 @@ def test_dlhq_holds_without_glitch_and_flips_on_full_rail_gate(engine, setup, na
     assert full.crossed and full.state_flip
 
 
+@pytest.mark.ngspice
 def test_bisection_brackets_to_tolerance(engine, setup):
     st = _state("sg13g2_dlhq_1", "GATE", "q1")
     w = 0.5e-9
@@ -57,6 +59,7 @@ def test_unknown_cell_or_pin_is_a_clear_error():
         held_states("sg13g2_dlhq_1", ("CLK",))
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("start", ["held", "write"])
 def test_glitch_before_the_cell_settles_is_an_error(engine, setup, start):
     """0.5 ns after the held levels the scan flop's master is still moving: the held run (or,
@@ -69,6 +72,7 @@ def test_glitch_before_the_cell_settles_is_an_error(engine, setup, start):
         engine.map(lambda _, sim: run_glitch(sim, s, st, 0.3e-9, 0.0), [0], "early")
 
 
+@pytest.mark.ngspice
 def test_held_start_stops_at_the_crossing_and_decides_the_state_otherwise(engine, setup):
     """Deciding a crossing, a flipping run ends at it (state unknown); deciding the state, the
     same glitch runs on until the flipped state is back at the rails."""
@@ -79,6 +83,7 @@ def test_held_start_stops_at_the_crossing_and_decides_the_state_otherwise(engine
     assert state.crossed and state.state_flip and state.recovery_s is not None
 
 
+@pytest.mark.ngspice
 def test_held_start_equals_the_reference_on_a_sample(tmp_path):
     """`wunoise compare-paths` on six held states (the whole run over all 74 is in reports/engine.md):
     every threshold within 1 mV, immune where the reference is, the same flips on every shape."""

@@ -112,6 +112,7 @@ def disk(request, tmp_path):
 
 # --- a full disk cuts ngspice's tables: never cached, and the next run on room is right ---------
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("deck", DECKS)
 def test_a_full_disk_never_poisons_the_cache(kit, setup, disk, monkeypatch, deck):
     run, make_sim, rows, extra, table, right = DECKS[deck]
@@ -137,6 +138,7 @@ def test_a_full_disk_never_poisons_the_cache(kit, setup, disk, monkeypatch, deck
     assert [len(kept["tables"][t]) for t in s.tables] == [p.rows for p in s.promise.values()]
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("deck", DECKS)
 def test_a_short_table_in_the_cache_is_moved_aside_and_simulated_again(kit, setup, tmp_path, capfd, deck):
     """An entry of 24a7c59 (no promise recorded) holding what the full disk left."""
@@ -189,6 +191,7 @@ def _plant(entry: Path, kind: str) -> None:
                                 "a measure not a number", "no analysis time")],
     *[("table", k) for k in ("{}", "folder", "no table", "a short row", "another promise")],
 ])
+@pytest.mark.ngspice
 def test_an_unreadable_entry_is_moved_aside_and_simulated_again(kit, tmp_path, capfd, deck, kind):
     sim = Sim("divider", DIVIDER, ("ok",)) if deck == "measures" else Sim("swept", SWEPT, (), tables=("a.txt",))
     out = tmp_path / "out"
@@ -403,6 +406,7 @@ SWEEPS = [("1.2", "2.4", "0.0001"), ("1.2", "2.1989", "0.0001"), ("1.32", "2.235
           ("0", "1.2", "1m"), ("1.2", "1.2", "0.001")]
 
 
+@pytest.mark.ngspice
 def test_dc_rows_are_those_ngspice_sweeps(tmp_path):
     from wunoise.sim.promise import promised_tables
 

@@ -16,9 +16,9 @@ the kit's magic, netgen and sram files, ORFS under `$FLOW_HOME`, and the package
 use; `make prereq` checks each in one line. `.ci/run` installs the Debian packages it lacks.
 
     make study      # the six cells at typ into out/ (JOBS=N workers, CORNER=, VIEW=)
-    make test       # the test suite (.ci/run prints UNMET.md, then runs this)
+    make test       # all tests (.ci/run prints UNMET.md, then runs this)
 
-Both check the prerequisites, then create `.venv/` (again when `pyproject.toml` changes) and
+Both check the prerequisites, then create `.venv/` (again if `pyproject.toml` changes) and
 install wunoise there, editable, with numpy, scipy, pandas, matplotlib, liberty-parser, pytest and
 dask; nothing goes into the system Python. `make study` ends with status 1 while a gate misses;
 each figure not met is a row of [UNMET.md](UNMET.md).
@@ -68,7 +68,8 @@ Every argument: [docs/cli.md](docs/cli.md).
 | [`wunoise bench`](docs/engine.md#two-paths-to-one-answer) | held start against the reference path |
 | [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths give the same answers |
 | `make prereq` / `make install` | prerequisites; the venv |
-| `make study` / `make library` / `make test` | the study; the library; the tests |
+| `make study` / `make library` | the study; the library |
+| `make test` / [`make test-fast`](docs/testing.md) | all tests; those without ngspice |
 | `make bench` / `make keeper` | the bench; keeper sweep then rings |
 | [`make crosstalk`](docs/crosstalk.md) | route gcd, study, the three cases |
 | `make xtalk-route` / `make xtalk-gcd` | route the test design; route gcd |

@@ -22,6 +22,14 @@ The same clone pinned to 2 cores (`taskset -c 0,1`, at the same time): 28.5 min 
 in 1 656 s (target 60 min; test_ci's fixture 763 s, the SRAM sample 234 s, the extracted dlhq_1
 147 s, the macro-pin fault 108 s). Earlier: 38.9 min on 2 cores, 254 passed.
 
+## The fast tier
+
+`pytest -m "not ngspice"` pinned to one core (`taskset -c 0`, the 8-core machine with other runs on
+cores 1-7), 2026-12-17 23:27 UTC, on the code of the tier's first commit: 1 164 tests selected,
+133 deselected (the `ngspice` ones), 414 s (6.9 min) wall, collection 8 s. The time is not
+ngspice's: by the run's JUnit durations, 99 tests over 1 s each take 344 s, the other 1 065
+take 59 s.
+
 ## Crosstalk
 
 `tests/test_ci.py` runs `lines` on the CI's fresh dlhq_1/dfrbp_2 Liberty (the other cells' pins
