@@ -43,10 +43,11 @@ PYTEST_ARGS ?=
 test: install
 	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=15 --basetemp=$(BASETEMP) $(PYTEST_ARGS)
 
-# The fast tier: every test that starts no ngspice (docs/testing.md). A test that starts it
-# without the `ngspice` mark fails here and in `make test` (tests/tier.py).
+# The fast tier (docs/testing.md): the tests that start no ngspice, sta, yosys, magic or netgen
+# and were not measured slow. A test that starts one of those tools without its mark fails here
+# and in `make test` (tests/tier.py).
 test-fast: install
-	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=5 --basetemp=$(BASETEMP) -m "not ngspice" $(PYTEST_ARGS)
+	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=5 --basetemp=$(BASETEMP) -m "not ngspice and not slow" $(PYTEST_ARGS)
 
 bench: install
 	$(PY) -m wunoise.cli bench --out $(OUT) $(JOBS_ARG)

@@ -44,7 +44,7 @@ def pytest_addoption(parser: pytest.Parser) -> None:
 
 
 def pytest_configure(config: pytest.Config) -> None:
-    config.pluginmanager.register(Guard(config), "ngspice-guard")  # the fast tier's marks kept true
+    config.pluginmanager.register(Guard(config), "tool-guard")  # the fast tier's marks kept true
 
 
 # --- nothing is skipped unless UNMET.md says why -------------------------------------------------

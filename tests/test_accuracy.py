@@ -171,6 +171,7 @@ def test_read_accuracy_refuses_a_missing_or_garbled_file(tmp_path):
         read_accuracy(tmp_path)
 
 
+@pytest.mark.slow
 def test_checks_record_the_gate_and_fail_the_study(tmp_path, monkeypatch):
     """run_checks with every cell left out: the gate fails naming the miss, and every other check
     fails for want of a library (none is skipped)."""

@@ -234,6 +234,7 @@ def _garbled(tmp_path, how: str):
     return bad
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("how, why", [("truncated", "not readable Liberty"), ("word", "could not convert"),
                                       ("nan", "not finite"), ("short_row", "not a 7x7 table"),
                                       ("no_cell", "no timing group of sg13g2_dlhq_1")])

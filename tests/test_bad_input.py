@@ -56,11 +56,13 @@ def test_noise_limits_name_each_problem():
     assert noise_problems(w, [1.0, 0.9, 0.9005], 1.2) == []
 
 
+@pytest.mark.slow
 def test_check_liberty_passes_the_sample():
     result = checks.check_liberty([SAMPLE])
     assert result.ok, result.summary()
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("value, why", [("nan", "not finite"), ("1.5", "above the rail"),
                                          ("0.9", "rises with width"), ("-0.7", "not positive")])
 def test_check_liberty_fails_on_a_bad_noise_value(tmp_path, value, why):
@@ -71,6 +73,7 @@ def test_check_liberty_fails_on_a_bad_noise_value(tmp_path, value, why):
         result.summary()
 
 
+@pytest.mark.slow
 def test_playback_refuses_a_nan_table(tmp_path, capsys):
     bad = _planted(tmp_path, "nan.lib", GATE_LOW_TAIL, '"0.589292", \\\n            "nan"')
     rc, err = _cli(capsys, "playback", "--out", str(_out_dir(tmp_path)), "--lib", str(bad),
@@ -109,6 +112,7 @@ def _variant(kit, tmp_path: Path, kind: str) -> Path:
     return path
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("kind, message", [("empty", "no .subckt in the file"),
                                            ("no_ends", ":1: .subckt sg13g2_dlhq_1 has no matching .ends"),
                                            ("other", "subckt sg13g2_inv_1 is not one of the cells played back")])
@@ -123,6 +127,7 @@ def test_playback_netlist_that_would_be_dropped_is_an_error(kit, tmp_path, capsy
 
 # --- 7. tracebacks become one line naming the file (and line) --------------------------------
 
+@pytest.mark.slow
 def test_playback_malformed_lib_names_file_and_line(tmp_path, capsys):
     bad = tmp_path / "broken.lib"
     bad.write_text(SAMPLE.read_text().replace("  cell (", "  cell ", 1))
@@ -132,6 +137,7 @@ def test_playback_malformed_lib_names_file_and_line(tmp_path, capsys):
                                     err), err
 
 
+@pytest.mark.slow
 def test_playback_lib_without_the_cell(tmp_path, capsys):
     out = _out_dir(tmp_path)  # playback reads its widths off the library's own tables
     rc, err = _cli(capsys, "playback", "--out", str(out), "--lib", str(SAMPLE), "--cells", "sg13g2_dfrbp_2",
@@ -140,6 +146,7 @@ def test_playback_lib_without_the_cell(tmp_path, capsys):
                                     r"for sg13g2_dfrbp_2/\w+\n", err), err
 
 
+@pytest.mark.slow
 def test_non_numeric_table_value_names_file_and_line(tmp_path, capsys):
     bad = _planted(tmp_path, "abc.lib", GATE_LOW_TAIL, '"0.589292", \\\n            "abc"')
     line = next(k for k, t in enumerate(bad.read_text().splitlines(), 1) if '"abc"' in t)

@@ -85,6 +85,7 @@ def test_spef_value_that_cannot_be_a_capacitance_or_resistance(tmp_path, line_st
     assert str(exc.value).startswith(f"{bad}:{line}: {why}"), exc.value
 
 
+@pytest.mark.slow
 def test_crosstalk_refuses_a_negative_coupling(tmp_path, capsys, no_stage):
     """24a7c59 took it: exit 0, "0 misses", v0's coupling 39.3 -> 21.5 fF, aggressor v1 gone."""
     bad, line = bad_inputs.spef_value(SPEF, tmp_path / "neg.spef", V0_TO_V1, "-0.0177926")
@@ -93,6 +94,7 @@ def test_crosstalk_refuses_a_negative_coupling(tmp_path, capsys, no_stage):
     _refused(rc, err, bad, line, "negative")
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("at_line", [1, 1335])
 def test_crosstalk_refuses_a_spef_that_is_not_text(tmp_path, capsys, no_stage, at_line):
     bad, line = bad_inputs.not_text(SPEF, tmp_path / "bin.spef", at_line)
@@ -135,6 +137,7 @@ FIRST = {"cell": _line_of("cell (sg13g2_dlhq_1)"), "pin": _line_of("pin (D)"),
          "table": _line_of("noise_immunity_low (", _line_of("/* noise_immunity_low of GATE"))}
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("command", COMMANDS)
 @pytest.mark.parametrize("what, words", [("cell", (f"cell (sg13g2_dlhq_1) again (first on line {FIRST['cell']})",)),
                                          ("pin", (f"sg13g2_dlhq_1: pin (D) again (first on line {FIRST['pin']})",)),
@@ -167,6 +170,7 @@ def test_two_timing_groups_of_one_arc_with_one_table_are_refused(tmp_path):
     assert "cell_rise" in lines[second - 1] and "cell_rise" in lines[first - 1] and second > g1 // 80
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("command", COMMANDS)
 @pytest.mark.parametrize("at_line", [1, 200])
 def test_a_liberty_that_is_not_text_is_refused(tmp_path, capsys, no_stage, command, at_line):
@@ -176,6 +180,7 @@ def test_a_liberty_that_is_not_text_is_refused(tmp_path, capsys, no_stage, comma
     _refused(rc, err, bad, line, "not a text Liberty file")
 
 
+@pytest.mark.slow
 def test_a_netlist_that_is_not_text_is_refused(kit, tmp_path, capsys, no_stage):
     from wunoise.kit.netlist import read_cells
 
@@ -187,6 +192,7 @@ def test_a_netlist_that_is_not_text_is_refused(kit, tmp_path, capsys, no_stage):
     _refused(rc, err, bad, line, "not a text netlist")
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("command", COMMANDS)
 @pytest.mark.parametrize("fraction", [0.5, 0.98])
 def test_a_liberty_cut_short_is_refused(tmp_path, capsys, no_stage, command, fraction):
@@ -196,6 +202,7 @@ def test_a_liberty_cut_short_is_refused(tmp_path, capsys, no_stage, command, fra
     _refused(rc, err, bad, line, "not readable Liberty", "cut short")
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("command", ("playback", "crosstalk"))
 @pytest.mark.parametrize("attribute", ("nom_voltage", "time_unit", "voltage_unit"))
 def test_a_liberty_without_its_units_or_supply_is_refused(tmp_path, capsys, no_stage, command, attribute):
@@ -205,6 +212,7 @@ def test_a_liberty_without_its_units_or_supply_is_refused(tmp_path, capsys, no_s
     _refused(rc, err, bad, 1, f"has no {attribute}")
 
 
+@pytest.mark.slow
 def test_a_liberty_of_another_supply_is_refused(tmp_path, capsys, no_stage):
     bad = tmp_path / "other_supply.lib"
     bad.write_text(SAMPLE.read_text().replace("nom_voltage : 1.2;", "nom_voltage : 1.5;", 1))
@@ -239,6 +247,7 @@ def test_noise_tables_are_read_in_their_own_files_units(setup, tmp_path):
         assert b[k].heights_v == pytest.approx(a[k].heights_v, rel=1e-5)
 
 
+@pytest.mark.slow
 def test_every_shipped_liberty_passes_the_reader(kit):
     """No false refusal: the kit's libraries of every corner are text, whole, nothing twice."""
     from wunoise.kit.liberty_file import library_group
@@ -270,6 +279,7 @@ def _full_run(out: Path) -> dict[str, bytes]:
     return {str(p.relative_to(out)): p.read_bytes() for p in out.rglob("*") if p.is_file()}
 
 
+@pytest.mark.slow
 def test_a_pins_run_writes_its_own_folder_and_leaves_the_full_run(tmp_path, monkeypatch):
     """run_truth of `--pins D` on an out/ holding a full run (its stages stubbed: the folder is
     what is tested): the full run's curves, shapes, Liberty and checks stay byte for byte, the
@@ -292,6 +302,7 @@ def test_a_pins_run_writes_its_own_folder_and_leaves_the_full_run(tmp_path, monk
     assert {"pins/D/curves.csv", "pins/D/shapes.csv", "pins/D/widths.csv"} <= set(after)
 
 
+@pytest.mark.slow
 def test_playback_of_some_pins_plays_the_full_runs_library(tmp_path, capsys, monkeypatch):
     out = _out(tmp_path)
     _full_run(out)
@@ -329,6 +340,7 @@ def test_a_count_past_its_maximum_is_refused(tmp_path, capsys, monkeypatch, no_s
     assert rc == 2 and why in err and len(err.splitlines()) == 1, err
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("argv", [["study", "--shapes", "20000"], ["keeper-sweep", "--shapes", "3333"]])
 def test_a_count_at_its_maximum_is_taken(tmp_path, capsys, no_stage, argv):
     """Just inside the limit the run starts (its first stage is reached)."""
@@ -336,6 +348,7 @@ def test_a_count_at_its_maximum_is_taken(tmp_path, capsys, no_stage, argv):
         cli.main([*argv, "--cells", CELL, "--out", str(_out(tmp_path)), "--jobs", "1", "--quiet"])
 
 
+@pytest.mark.slow
 def test_memory_per_shape_sets_the_maximum():
     """The reason for study.MAX_SHAPES, measured again: the shapes stage of one held state with its
     engine stubbed holds under 700 B per shape at its peak, so MAX_SHAPES on the default cells'
@@ -378,6 +391,7 @@ def spaced(tmp_path) -> Path:
     return d
 
 
+@pytest.mark.slow
 def test_yosys_and_opensta_map_and_time_in_a_spaced_folder(kit, spaced):
     """24a7c59: Yosys read the path up to its first space (`File .../out' not found`)."""
     from wunoise.liberty import checks
@@ -390,6 +404,7 @@ def test_yosys_and_opensta_map_and_time_in_a_spaced_folder(kit, spaced):
     assert (spaced / "mapping" / "latch_ring.mapped.v").is_file()
 
 
+@pytest.mark.slow
 def test_opensta_scripts_in_a_spaced_folder(setup, spaced):
     """read_liberty, read_corners and ring_period with every path in the folder."""
     from wunoise.flows.corners import check_define_corners
@@ -412,6 +427,7 @@ def test_opensta_scripts_in_a_spaced_folder(setup, spaced):
                       spaced / "sta ü.log").period_ns == pytest.approx(1.29, abs=1e-6)
 
 
+@pytest.mark.slow
 def test_opensta_path_arrival_in_a_spaced_folder(setup, spaced):
     """path_arrival (the timed paths' OpenSTA side) with every path in the folder."""
     from wunoise.liberty import timed_paths
@@ -426,6 +442,7 @@ def test_opensta_path_arrival_in_a_spaced_folder(setup, spaced):
     assert set(sta.arrival_ns) == {"rise", "fall"} and not sta.problems, sta.log_path.read_text()
 
 
+@pytest.mark.slow
 def test_magic_and_netgen_extract_in_a_spaced_folder(kit, spaced):
     """24a7c59: netgen read `lvs ".../out dir ü/lvs.spice cell"` as one file name: LVS had no result."""
     from wunoise.kit.extract import extraction
@@ -436,6 +453,7 @@ def test_magic_and_netgen_extract_in_a_spaced_folder(kit, spaced):
     assert got.subckt.pins == ref.pins and got.subckt.caps
 
 
+@pytest.mark.slow
 def test_magic_lists_an_sram_macros_cells_in_a_spaced_folder(kit, spaced):
     """sram_cells.tcl (the bitline pass's magic run) writing its list to an absolute spaced path."""
     from wunoise.sram.capacitance import column_cell

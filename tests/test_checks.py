@@ -38,12 +38,14 @@ def _plant(path: Path, out: Path, after: str, text: str) -> Path:
     return out
 
 
+@pytest.mark.slow
 def test_opensta_reads_every_written_library_clean(libs):
     result = checks.check_liberty(libs)
     assert result.ok, result.summary()
     assert result.log.count("wunoise: read ") == len(libs)
 
 
+@pytest.mark.slow
 def test_check_liberty_fails_on_a_timing_group_with_only_noise_tables(libs, tmp_path):
     bad = _plant(libs[0], tmp_path / "noise_only.lib", "pin (GATE) {",
                  '      timing () {\n        related_pin : "D";\n'
@@ -53,6 +55,7 @@ def test_check_liberty_fails_on_a_timing_group_with_only_noise_tables(libs, tmp_
     assert not result.ok and any("1311" in p for p in result.problems), result.summary()
 
 
+@pytest.mark.slow
 def test_check_liberty_fails_on_an_undefined_template(libs, tmp_path):
     # (OpenSTA skips noise tables whole, even one naming an undefined template: a delay table here)
     text = libs[0].read_text().replace("cell_rise (TIMING_DELAY_7x7ds1)", "cell_rise (nope)", 1)
@@ -67,6 +70,7 @@ def test_check_liberty_names_a_missing_file(tmp_path):
         checks.check_liberty([tmp_path / "nope.lib"])
 
 
+@pytest.mark.slow
 def test_yosys_maps_the_ring_and_opensta_times_it_clean(libs, kit, tmp_path):
     kit_lib = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     result = checks.check_mapping(RING, "ring", "clk", libs[-1], kit_lib, tmp_path, RING_CELLS)
@@ -77,6 +81,7 @@ def test_yosys_maps_the_ring_and_opensta_times_it_clean(libs, kit, tmp_path):
     assert "library setup time" in result.log and "clock gating" in result.log
 
 
+@pytest.mark.slow
 def test_mapping_check_fails_when_our_flop_has_no_ff_group(libs, kit, tmp_path):
     text = libs[-1].read_text()
     m = re.search(r"  cell \(sg13g2_dfrbp_2\) \{\n    ff \([^)]*\) \{.*?\n    \}\n", text, re.S)
@@ -87,6 +92,7 @@ def test_mapping_check_fails_when_our_flop_has_no_ff_group(libs, kit, tmp_path):
     assert not result.ok and any("cannot be legalized" in p for p in result.problems), result.summary()
 
 
+@pytest.mark.slow
 def test_library_without_drops_only_the_named_cells(kit, tmp_path):
     kit_lib = kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     out = yosys.library_without(kit_lib, ["sg13g2_dlhq_1", "sg13g2_lgcp_1"], tmp_path / "k.lib")

@@ -29,6 +29,7 @@ MAIN = ("typ", "slow", "fast")
 
 # --- corners and their headers -------------------------------------------------------------
 
+@pytest.mark.slow
 @pytest.mark.parametrize("name, mos_lib, vdd, temp, shipped", [
     ("typ", "mos_tt", 1.2, 25.0, "sg13g2_stdcell_typ_1p20V_25C"),
     ("slow", "mos_ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C"),
@@ -52,6 +53,7 @@ def test_corner_reads_supply_and_temperature_from_its_header(kit, tmp_path, name
     assert lib == f"wunoise_sg13g2_{corner.family}_{shipped.split('_', 3)[3]}"
 
 
+@pytest.mark.slow
 def test_study_config_of_each_corner(tmp_path):
     assert corner_names("all") == ("typ", "slow", "fast")
     assert corner_names("all_high") == ("typ_1p50", "slow_1p35", "fast_1p65")
@@ -83,6 +85,7 @@ def headers(kit, tmp_path_factory):
     return {k: read_header(kit, CORNERS[k], cache) for k in MAIN}
 
 
+@pytest.mark.slow
 def test_clock_order_holds_and_names_a_planted_inversion(headers):
     typ = {c: synthetic.timing(c, headers["typ"]) for c in CELLS}
     timing = {"typ": typ, "slow": {c: _scaled(d, 1.6) for c, d in typ.items()},
@@ -107,6 +110,7 @@ def test_clock_order_holds_and_names_a_planted_inversion(headers):
     assert len(corners.clock_order_violations(timing)) == 3 * 2 * 49  # slow == typ: every point, one row each
 
 
+@pytest.mark.slow
 def test_clock_order_refuses_a_missing_arc(headers):
     typ = {c: synthetic.timing(c, headers["typ"]) for c in CELLS}
     slow = {c: _scaled(d, 1.5) for c, d in typ.items()}
@@ -161,6 +165,7 @@ def _without_hold(path: Path, out: Path) -> Path:
     return out
 
 
+@pytest.mark.slow
 def test_arc_sets_equal_across_corners(corner_libs):
     result = corners.check_arc_sets(corner_libs)
     assert result.ok, result.summary()
@@ -169,6 +174,7 @@ def test_arc_sets_equal_across_corners(corner_libs):
     assert ("timing", "D", "GATE", "hold_falling", "", "", "fall_constraint rise_constraint") in sets["sg13g2_dlhq_1"]
 
 
+@pytest.mark.slow
 def test_arc_sets_fail_on_a_planted_difference(corner_libs, tmp_path):
     bad = {**corner_libs, "slow": [_without_hold(corner_libs["slow"][-1], tmp_path / "slow.lib")]}
     result = corners.check_arc_sets({k: [v[-1]] for k, v in bad.items()})
@@ -179,12 +185,14 @@ def test_arc_sets_fail_on_a_planted_difference(corner_libs, tmp_path):
     assert result.problems == ("sg13g2_dfrbp_2: not in the fast libraries",)
 
 
+@pytest.mark.slow
 def test_opensta_reads_the_corners_together_clean(corner_libs):
     result = corners.check_define_corners({k: [v[-1]] for k, v in corner_libs.items()})
     assert result.ok, result.summary() + result.log
     assert result.log.count("wunoise: read ") == 3
 
 
+@pytest.mark.slow
 def test_define_corners_fails_on_a_planted_arc_difference(corner_libs, tmp_path):
     bad = _without_hold(corner_libs["fast"][-1], tmp_path / "fast.lib")
     result = corners.check_define_corners({"typ": [corner_libs["typ"][-1]], "slow": [corner_libs["slow"][-1]],

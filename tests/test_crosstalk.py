@@ -64,6 +64,7 @@ def test_spef_errors_name_the_line(tmp_path):
         read_spef(unmapped)
 
 
+@pytest.mark.slow
 def test_victims_of_the_routed_case(kit_pins):
     d = Design.read(ROUTED / "xtalk_lines.v", read_spef(SPEF), kit_pins)
     victims = {n.name: n for n in d.victims()}
@@ -74,6 +75,7 @@ def test_victims_of_the_routed_case(kit_pins):
     assert "a0" not in victims  # an aggressor line into a buffer only is not a victim
 
 
+@pytest.mark.slow
 def test_opensta_reads_the_spefs_clean(kit, tmp_path):
     """Issue 18: OpenSTA reads every SPEF the project writes (and the committed one) with no warning."""
     lib = kit.liberty(CORNERS["typ"])
@@ -98,6 +100,7 @@ def test_parametric_lines_carry_the_platform_rc(tmp_path):
     assert sum(r for _, _, r in net.res) == pytest.approx(300 * rc.r_ohm_per_um, rel=1e-3)
 
 
+@pytest.mark.slow
 def test_driver_holds_its_level_most_weakly(kit_pins):
     assert evaluate("!(A*B)", {"A": 1, "B": 0}) == 1 and evaluate("(!S*A0)+(S*A1)", {"S": 1, "A0": 0, "A1": 1}) == 1
     # NAND2 high: one input low (one PMOS on), not both
@@ -149,6 +152,7 @@ def test_table_verdict_and_selection():
     assert verdict.agreement(df).loc["pass", "flip"] == 1
 
 
+@pytest.mark.slow
 def test_bad_crosstalk_input_is_one_line(capsys, tmp_path):
     out = tmp_path / "out"
     lib = tmp_path / "none.lib"

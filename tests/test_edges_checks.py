@@ -112,6 +112,7 @@ def test_mapping_one_term_failing_alone(tmp_path, monkeypatch, term, kw, want):
     assert result.problems == want and result.ok == (term == "clean"), result.summary()
 
 
+@pytest.mark.slow
 def test_mapping_with_no_design_is_one_line_naming_it(tmp_path, capsys):
     design = tmp_path / "nope.v"
     with pytest.raises(FileNotFoundError, match=f"^no such design file: {design}$"):

@@ -159,6 +159,7 @@ def _sweep() -> pd.DataFrame:
                          for w, l in PTS for r in keeper.rules.RULES])
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("reverse", [False, True])
 def test_keeper_figure_takes_the_lowest_over_states_in_both_orders(monkeypatch, tmp_path, reverse):
     import matplotlib.pyplot as plt

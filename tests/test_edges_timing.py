@@ -411,6 +411,7 @@ def _sta(setup, tmp_path, tol: str, max_iter: int) -> str:
         log_path=tmp_path / "sta.log")
 
 
+@pytest.mark.slow
 def test_ring_slew_tolerance_each_side(setup, tmp_path, monkeypatch):
     """The loop's slews converge when they change by at most the tolerance (inclusive: a change
     of exactly it ends the loop); within MAX_ITER passes, else OpenSTA gives no period."""

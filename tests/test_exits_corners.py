@@ -150,6 +150,7 @@ def _failed(text: str) -> list[str]:
     return [line for line in text.splitlines() if line.startswith("FAILED")]
 
 
+@pytest.mark.slow
 def test_corners_pass_then_fail_on_one_corners_verdict_and_one_clock_point(out, capsys):
     rc, text, err = _corners(out, capsys)
     assert rc == 0 and not _failed(text) and err == "", text + err
@@ -179,6 +180,7 @@ def test_corners_pass_then_fail_on_one_corners_verdict_and_one_clock_point(out, 
     assert failed[0].startswith("FAILED clock-to-Q order: sg13g2_dfrbp_2 CLK->Q_N rising_edge cell_rise [3,4]: ")
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("name", ["checks.json", "playback.csv", "run_truth.json", "run_timing.json",
                                   "timing_summary.csv", "rules.csv", "curves.csv"])
 def test_corners_missing_input_is_a_one_line_error_naming_it(out, capsys, name):
@@ -188,6 +190,7 @@ def test_corners_missing_input_is_a_one_line_error_naming_it(out, capsys, name):
     assert rc == 2 and str(path) in err and err.count("\n") == 1, err
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("name, text, says", [
     ("checks.json", '{"playback": {"ok": 1}}', "verdict 'playback' is not"),
     ("run_truth.json", '{"sims_run": 10}', "not a run's figures"),
@@ -199,6 +202,7 @@ def test_corners_garbled_input_is_a_one_line_error_naming_it(out, capsys, name, 
     assert rc == 2 and str(out / "slow" / name) in err and says in err and err.count("\n") == 1, err
 
 
+@pytest.mark.slow
 def test_corners_with_a_timing_grid_of_its_own_is_a_one_line_error(out, capsys):
     """A corner whose timing tables sit on other axes has no point to order against the others:
     an error naming the cell and the corner (a ValueError trace before)."""
@@ -230,6 +234,7 @@ def _kit_timing(kit, corner: str, cache: Path) -> dict:
     return out
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("names, gap, where", [
     (("slow", "typ", "fast"), 35.71, ("sg13g2_lgcp_1", "CLK->GCLK combinational", "cell_fall", "slow/typ")),
     (("slow_1p35", "typ_1p50", "fast_1p65"), 28.09, ("sg13g2_dllrq_1", "GATE_N->Q falling_edge", "cell_fall",

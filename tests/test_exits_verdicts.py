@@ -227,6 +227,7 @@ def test_pins_checks_one_pin_over_among_several_and_a_check_not_run():
     assert "chain against control" not in sram_pins.pins_checks((), [], [])  # no pin with a chain check asked
 
 
+@pytest.mark.slow
 def test_sram_pins_report_states_the_chain_limit_and_verdict(tmp_path):
     from wunoise.flows.sram_pins_report import write_pins_report
 
@@ -322,6 +323,7 @@ def _crashing(folder: Path, name: str) -> str:
     return str(folder)
 
 
+@pytest.mark.slow
 def test_sta_crash_is_one_line_naming_the_signal(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PATH", _crashing(tmp_path / "bin", "sta"))
     rc, _, err = _run(capsys, "check-liberty", str(SAMPLE))
@@ -329,6 +331,7 @@ def test_sta_crash_is_one_line_naming_the_signal(tmp_path, capsys, monkeypatch):
     Path(err.rsplit("(log ", 1)[1].rstrip(")\n")).unlink()
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("how, says", [("hang", GUARD), ("crash", "crashed (SIGSEGV)")])
 def test_yosys_hang_guard_or_crash_is_one_line_naming_the_design_and_the_log(tmp_path, monkeypatch, how, says):
     if how == "hang":

@@ -76,6 +76,7 @@ def _views(out: Path, capsys) -> tuple[int, str, str]:
     return rc, got.out, got.err
 
 
+@pytest.mark.slow
 def test_views_pass_when_every_check_passes(out, capsys):
     rc, text, err = _views(out, capsys)
     assert rc == 0 and "FAILED" not in text and err == "", text + err
@@ -84,6 +85,7 @@ def test_views_pass_when_every_check_passes(out, capsys):
     assert "4 plain points lie outside the extracted curve's width span" in report  # 4 curves, each at 4 ns
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("view, other", [("plain", "extracted"), ("extracted", "plain")])
 def test_views_fail_on_one_failed_verdict_of_one_view(out, capsys, view, other):
     verdicts = {**GOOD, "arc playback": {"ok": False, "problems": [f"{CELL} GATE->Q rising_edge cell_rise"]}}
@@ -95,6 +97,7 @@ def test_views_fail_on_one_failed_verdict_of_one_view(out, capsys, view, other):
     assert (out.parent / "reports" / "views.md").is_file()  # the report is still written
 
 
+@pytest.mark.slow
 def test_views_fail_on_one_ring_past_the_bound(out, capsys):
     ro = _dir(out, "extracted") / "ro.csv"
     pd.read_csv(ro).assign(err_pct=[0.04, -10.01, -0.59]).to_csv(ro, index=False)
@@ -215,6 +218,7 @@ def test_read_checks_names_every_verdict_and_its_items(tmp_path):
         read_checks(tmp_path / "none.json")
 
 
+@pytest.mark.slow
 def test_views_without_a_keeper_sweep_or_extraction_say_so(out, capsys):
     rc, _, _ = _views(out, capsys)
     report = (out.parent / "reports" / "views.md").read_text()

@@ -45,6 +45,7 @@ def extracted(kit, tmp_path_factory):
 
 # --- extraction and LVS ---------------------------------------------------------------------
 
+@pytest.mark.slow
 def test_every_cell_extracts_lvs_clean_with_the_kit_pins(kit, extracted):
     for cell in CELLS:
         ex = extraction(kit, extracted["kit"][cell], extracted["cache"])
@@ -55,6 +56,7 @@ def test_every_cell_extracts_lvs_clean_with_the_kit_pins(kit, extracted):
         assert 0.5e-15 < ex.total_c_f < 30e-15, (cell, ex.total_c_f)
 
 
+@pytest.mark.slow
 def test_extraction_is_cached_by_its_inputs(kit, extracted):
     ref = extracted["kit"][CELL]
     first = extraction(kit, ref, extracted["cache"])
@@ -75,6 +77,7 @@ def _kit_with_netlist(kit: Kit, root: Path, text: str) -> Kit:
     return other
 
 
+@pytest.mark.slow
 def test_lvs_mismatch_is_an_error_naming_the_cell(kit, tmp_path):
     """One device 9 % wider in the reference netlist: netgen reports a property error."""
     sub = read_cells(kit, [CELL])[CELL]
@@ -94,6 +97,7 @@ def test_lvs_mismatch_is_an_error_naming_the_cell(kit, tmp_path):
 
 # --- the extracted netlists in the graph analysis --------------------------------------------
 
+@pytest.mark.slow
 def test_topology_of_the_extracted_view_is_the_kits(extracted):
     """Parallel fingers merged and capacitors no edges: the same logic nodes, inputs, outputs,
     storage pairs and keeper/forward drives (in squares) as the kit's netlist."""
@@ -123,6 +127,7 @@ def _split_finger(sub, name: str):
     return parse_subckts("\n".join(lines) + "\n")[sub.name]
 
 
+@pytest.mark.slow
 def test_keeper_variant_scales_every_finger(extracted):
     sub = extracted["subs"][CELL]
     (node, names), = keeper_devices(sub).items()
@@ -283,6 +288,7 @@ def test_views_arithmetic(tmp_path):
     assert r["plain con_pct"].iloc[0] == 50.0 and r["extracted con_pct"].iloc[0] == 125.0
 
 
+@pytest.mark.slow
 def test_extract_and_views_commands(tmp_path, capsys):
     from wunoise.cli import main
 
@@ -296,6 +302,7 @@ def test_extract_and_views_commands(tmp_path, capsys):
     assert err.startswith("wunoise: error:") and "timing_vs_shipped.csv" in err and "\n" not in err
 
 
+@pytest.mark.slow
 def test_views_keeper_scaling_reads_each_fingers_factor(extracted, tmp_path):
     """The report's keeper table measures the netlists a sweep ran: every keeper finger at the
     point's factor, no other device changed; a variant that also scaled a forward device is

@@ -46,6 +46,7 @@ def test_each_patch_says_it_is_a_deliberate_bug_and_applies(tmp_path, patch):
     assert (tree / "wunoise").is_dir() and (tree / "tests").is_symlink()
 
 
+@pytest.mark.slow
 def test_the_patched_copy_runs_alone_and_the_real_package_stays(tmp_path):
     file, source = run_patched(C_BL, tmp_path, SOURCE_OF_PREPARE)
     assert Path(file).is_relative_to(tmp_path) and PATCHED_LINE in source

@@ -155,6 +155,7 @@ def test_ngspice_runs_keep_their_history_out_of_home(kit, tmp_path, empty_home):
     assert sorted(home.iterdir()) == [] and sorted(tmp.iterdir()) == []
 
 
+@pytest.mark.slow
 def test_yosys_runs_leave_home_and_tmpdir_empty_and_their_scratch_goes_at_exit(kit, tmp_path, empty_home):
     """yosys_map in a process of its own: its HOME and TMPDIR stay empty while it runs, and
     the scratch folder the tools got is gone once the process has exited."""

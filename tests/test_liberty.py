@@ -47,6 +47,7 @@ def _q(x) -> str:
     return "" if x is None else str(x).strip().strip('"')
 
 
+@pytest.mark.slow
 def test_header_is_read_from_the_shipped_header(setup, written):
     lib, h = written["lib"], setup.header
     assert _q(lib.args[0]) == "wunoise_sg13g2_typ_1p20V_25C" != h.library
@@ -97,6 +98,7 @@ PIN_ATTRS = ("direction", "function", "clock", "state_function", "internal_node"
              "clock_gate_enable_pin", "clock_gate_clock_pin", "clock_gate_out_pin")
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_logic_matches_the_shipped_library(kit, written, cell, tmp_path):
     ours = written["lib"].get_group("cell", cell)
@@ -228,6 +230,7 @@ def test_roundtrip_catches_a_changed_value(written, tmp_path):
     assert not result.ok and "differs" in result.problems[0]
 
 
+@pytest.mark.slow
 def test_run_liberty_writes_every_file_from_an_out_folder(setup, tmp_path):
     """The study stage on hand-written inputs laid out as the earlier stages write them."""
     from wunoise.flows.study import StudyConfig, merged_liberty, run_liberty
@@ -252,6 +255,7 @@ def test_run_liberty_writes_every_file_from_an_out_folder(setup, tmp_path):
         (tmp_path / "liberty" / "clock_to_q.md").read_text()
 
 
+@pytest.mark.slow
 def test_run_liberty_leaves_out_a_cell_that_misses_the_kit_bound(setup, tmp_path):
     """A cell whose delay table misses the bound is not in the merged library, and the file an
     earlier run wrote for it is gone; the other cell is written whole."""
@@ -279,6 +283,7 @@ def test_run_liberty_leaves_out_a_cell_that_misses_the_kit_bound(setup, tmp_path
     assert "median |error| 25.1 % (bound 25 %)" in left.reason.iloc[0]
 
 
+@pytest.mark.slow
 def test_run_liberty_leaves_out_a_cell_a_check_against_ngspice_named(setup, tmp_path):
     from wunoise.flows.study import StudyConfig, merged_liberty, run_liberty
     from wunoise.timing.characterise import write_timing
@@ -301,6 +306,7 @@ def test_run_liberty_leaves_out_a_cell_a_check_against_ngspice_named(setup, tmp_
                                      "arc playback: sg13g2_lgcp_1 CLK->GCLK combinational cell_rise"]]
 
 
+@pytest.mark.slow
 def test_run_liberty_names_a_pin_without_curves(setup, tmp_path):
     from wunoise.flows.study import StudyConfig, run_liberty
 

@@ -32,6 +32,7 @@ def test_open_chain_is_not_a_ring(setup, tmp_path):
         loop_stages(nl, netlist_subckts(setup, nl))
 
 
+@pytest.mark.slow
 def test_sta_period_on_hand_made_tables(setup, tmp_path):
     """ring_tables.lib: latch D->Q 0.2/0.18 ns + 0.5 x input slew (rise/fall), Q slews 0.03/0.02;
     inverter fall/rise 0.02/0.03 ns + 0.1 x slew, Y slews 0.04/0.05. Loop-consistent slews at

@@ -63,6 +63,7 @@ def test_cache_write_error_leaves_no_entry(tmp_path, monkeypatch):
     assert not [p for p in tmp_path.rglob("*") if p.is_file()]
 
 
+@pytest.mark.slow
 def test_killed_writer_leaves_no_corrupt_entry(tmp_path):
     """Kill a process that is writing large entries; every entry left must parse whole."""
     script = textwrap.dedent(f"""

@@ -254,6 +254,7 @@ def test_not_met_is_said_only_in_unmet():
                 assert "UNMET.md" in line, f"{path}:{k}: {line}"
 
 
+@pytest.mark.slow
 def test_a_skip_without_a_row_fails_the_run(tmp_path):
     proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rs", "-p", "no:cacheprovider",
                            str(ROOT / "tests" / "cases" / "skip_case.py")], cwd=ROOT, capture_output=True,

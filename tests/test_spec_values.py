@@ -201,11 +201,13 @@ def written(kit, tmp_path_factory):
     return out
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_header_as_the_kit_sets_it(kit, written, corner):
     assert_header(written[corner][1], kit_liberty(kit, corner), HEADER_KEYS)
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_dont_use_as_the_kit_marks_it(kit, written, corner):
     marked = {c for c in DEFAULT_CELLS if own_attrs(cell_of(kit_liberty(kit, corner), c)).get("dont_use") == "true"}
@@ -214,6 +216,7 @@ def test_dont_use_as_the_kit_marks_it(kit, written, corner):
     assert ours == marked
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_pin_limits_as_the_kit_sets_them(kit, written, corner):
     """Each pin's max_transition, min_capacitance, max_capacitance: ours (where our tables end)
@@ -238,6 +241,7 @@ GARBLED = [
 ]
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("what, pattern, repl", GARBLED, ids=[g[0] for g in GARBLED])
 def test_a_value_off_or_removed_is_caught(kit, written, tmp_path, what, pattern, repl):
     text = written["typ"][1].read_text()
@@ -295,6 +299,7 @@ def _file_pvt(name: str) -> tuple[float, float]:
     return float(f"{m.group(1)}.{m.group(2)}"), (-1 if m.group(3) else 1) * float(m.group(4))
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_corner_pairs_its_liberty_models_supply_and_temperature(kit, written, corner):
     c, path = CORNERS[corner], kit_liberty(kit, corner)
@@ -382,6 +387,7 @@ def test_routed_sdc_keeps_the_written_constraints(tmp_path):
         assert len({min(s[key]) for s in sdcs}) == 1, key
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_input_transitions_within_the_kit_tables(kit, written, tmp_path, corner):
     """Every input transition we set is inside the kit's slew axis (no table read past its end)
@@ -405,6 +411,7 @@ def test_input_transitions_within_the_kit_tables(kit, written, tmp_path, corner)
     assert "slew_s / 0.6" in inspect.getsource(paths._ramp)
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_loads_within_the_kit_limits(kit, written, tmp_path, corner):
     """Loads we set (the SDCs' set_load, the truth runs' output load, the macro's A_DOUT load)
@@ -427,6 +434,7 @@ def test_loads_within_the_kit_limits(kit, written, tmp_path, corner):
     assert abc and float(abc.group(1)) * 1e-15 != Setup.c_load_f == 5e-15
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_slew_derate_and_thresholds_are_the_kits(kit, written, corner):
     """The measurements' conventions: thresholds and slew derate as the kit header states."""

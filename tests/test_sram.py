@@ -40,6 +40,7 @@ CI_ALIGN = 0.5
 CI_WIDTHS = 5
 
 
+@pytest.mark.slow
 def test_cdl_is_converted_by_code(kit):
     subs = cdl.read_macro(kit, SMALL_MACRO)
     facts = macro_facts(kit, SMALL_MACRO)
@@ -52,6 +53,7 @@ def test_cdl_is_converted_by_code(kit):
     assert sum(line.startswith("Vr") and line.endswith(" 0") for line in cell.splitlines()) == 3
 
 
+@pytest.mark.slow
 def test_macro_facts_from_the_netlist(kit):
     small, large = macro_facts(kit, SMALL_MACRO), macro_facts(kit, LARGE_MACRO)
     assert (small.rows, small.colctrl.mux, small.bitlines) == (16, 4, 256)
@@ -64,6 +66,7 @@ def test_macro_facts_from_the_netlist(kit):
     assert keepers(devices) == []  # the kit's bitlines have none: the report says so
 
 
+@pytest.mark.slow
 def test_dual_port_facts_from_the_netlist(kit):
     """The 2P bitcell is an 8T cell: one storage pair, two ports (an access pair each, own
     wordline and bitlines); its BLDRV holds both ports' four columns; the column control's
@@ -82,6 +85,7 @@ def test_dual_port_facts_from_the_netlist(kit):
     assert keepers(bitline_devices(cdl.read_macro(kit, DUAL_PORT_MACRO), f)) == []
 
 
+@pytest.mark.slow
 def test_dual_port_partner_check_catches_a_wrong_pairing(kit, monkeypatch):
     """Planted: port B's slices paired with the wrong column; the check through the array
     refuses it (port A's BLT<k> and port B's BLT<k> reach the same cells)."""
@@ -91,6 +95,7 @@ def test_dual_port_partner_check_catches_a_wrong_pairing(kit, monkeypatch):
         macro_facts(kit, DUAL_PORT_MACRO)
 
 
+@pytest.mark.slow
 def test_dual_port_column_deck_and_sources(kit):
     """The column deck of a 2P macro: one whole BLDRV (both ports' columns), port B's
     bitlines with their C_BL and its precharge held on, source (f) on port B's wordline of
@@ -112,6 +117,7 @@ def test_dual_port_column_deck_and_sources(kit):
         macro_sources(SramConfig(Path("out"), SMALL_MACRO, sources=("wl_other",)), macro_facts(kit, SMALL_MACRO))
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("macro", [SMALL_MACRO, LARGE_MACRO, DUAL_PORT_MACRO])
 def test_chain_keeps_the_selected_column_whole(kit, macro):
     """The read chain's array: the selected column's cells whole (every row), the other read
@@ -151,6 +157,7 @@ def test_unknown_macro_is_one_line(capsys):
     assert err.startswith("wunoise: error: unknown SRAM macro 'RM_NOPE'") and err.count("\n") == 1
 
 
+@pytest.mark.slow
 def test_wire_caps_per_row_agree_between_macros(kit, tmp_path):
     """The two macros share the bitcell layout: per row within 5 % (measured 3.5 %), and
     each macro's bitline nets within 10 % of each other (measured 0.9 % and 4.7 %)."""
@@ -161,6 +168,7 @@ def test_wire_caps_per_row_agree_between_macros(kit, tmp_path):
     assert math.isclose(a.c_bl_f, 16 * a.c_bl_row_f) and math.isclose(b.c_bl_f, 256 * b.c_bl_row_f)
 
 
+@pytest.mark.slow
 def test_dual_port_wire_caps_per_port(kit, tmp_path):
     """Both ports' bitlines extracted from the 2P column (measured: A 9.10 fF, B 9.52 fF at
     16 rows, 4.6 % apart), and each port's BLT/BLC asymmetry (A: BLT 10.32, BLC 7.88 fF)."""

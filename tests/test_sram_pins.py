@@ -43,6 +43,7 @@ def _case() -> tuple[pd.DataFrame, dict, dict]:
     return pd.read_csv(CASE / "curves.csv"), setups, reads
 
 
+@pytest.mark.slow
 def test_control_block_and_delay_loop_found_by_code(kit):
     subs = cdl.read_macro(kit, MACRO)
     name, conn = control_instance(subs, MACRO)
@@ -55,6 +56,7 @@ def test_control_block_and_delay_loop_found_by_code(kit):
     assert "MX2" in clock_gate_ref(subs, MACRO)
 
 
+@pytest.mark.slow
 def test_liberty_from_case_is_read_clean_and_holds_only_our_numbers(kit, tmp_path):
     cdf, setups, reads = _case()
     cfg = PinsConfig(tmp_path, MACRO)

@@ -265,6 +265,7 @@ def _study_folder(tmp_path: Path, setup, curves: pd.DataFrame) -> Path:
     return tmp_path
 
 
+@pytest.mark.slow
 def test_the_study_folder_makes_a_library(setup, tmp_path, capsys):
     """The folder the garbled cases below start from is whole: its Liberty is written."""
     rc, err = _liberty_cli(capsys, _study_folder(tmp_path, setup, _dlhq_curves()))
@@ -280,6 +281,7 @@ def _dlhq_curves() -> pd.DataFrame:
     return synthetic.curves(["sg13g2_dlhq_1"], VDD).astype({"height_v": object})
 
 
+@pytest.mark.slow
 def test_garbled_curves_non_number(setup, tmp_path, capsys):
     df = _dlhq_curves()
     k = int(np.flatnonzero((df.pin == "GATE").to_numpy())[3])
@@ -292,6 +294,7 @@ def test_garbled_curves_non_number(setup, tmp_path, capsys):
         noise_tables(pd.read_csv(folder / "curves.csv"), VDD, source="my.csv")
 
 
+@pytest.mark.slow
 def test_garbled_curves_lost_row_on_the_grid(setup, tmp_path, capsys):
     df = _dlhq_curves()
     lost = df[(df.pin == "GATE") & (df.state == "q1")].index[4]
@@ -302,6 +305,7 @@ def test_garbled_curves_lost_row_on_the_grid(setup, tmp_path, capsys):
                                f"grid width {w:g} ns (of {folder / 'widths.csv'})\n"), err
 
 
+@pytest.mark.slow
 def test_garbled_curves_lost_row_off_the_grid(setup, tmp_path, capsys):
     """A width beyond the log grid (an extension) that one state of the table lost."""
     df = _dlhq_curves()
@@ -314,6 +318,7 @@ def test_garbled_curves_lost_row_off_the_grid(setup, tmp_path, capsys):
                                "held states were bisected at different widths\n"), err
 
 
+@pytest.mark.slow
 def test_garbled_static_fits(setup, tmp_path, capsys):
     folder = _study_folder(tmp_path, setup, _dlhq_curves())
     pd.DataFrame([{"cell": "sg13g2_dlhq_1", "pin": "GATE", "polarity": "low", "state": "q0", "static_v": 0.589,
@@ -323,6 +328,7 @@ def test_garbled_static_fits(setup, tmp_path, capsys):
     assert rc == 2 and err == f"wunoise: error: {folder / 'static_fits.csv'} row 1: widest_v '0.6?' is not a number\n"
 
 
+@pytest.mark.slow
 def test_garbled_curves_stop_the_rules_before_any_sweep(setup, tmp_path, monkeypatch):
     from wunoise.flows import study
     from wunoise.flows.study import StudyConfig, run_rules

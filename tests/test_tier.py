@@ -1,6 +1,7 @@
 """The fast tier's guard (tests/tier.py), proved on deliberately unmarked test bodies that start
-ngspice, run by a pytest of their own in a subprocess (never in this suite): each must fail,
-named, whatever route it took to ngspice, and a marked one must not be touched."""
+ngspice or sta, run by a pytest of their own in a subprocess (never in this suite): each must
+fail, named, whatever route it took to the tool, and a test whose mark allows it must not be
+touched."""
 from __future__ import annotations
 
 import os
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from tier import MARK, Guard
+from tier import NGSPICE, SLOW, Guard
 
 from conftest import ROOT
 
@@ -20,7 +21,7 @@ INNER_CONFTEST = """from tier import Guard
 
 
 def pytest_configure(config):
-    config.pluginmanager.register(Guard(config), "ngspice-guard")
+    config.pluginmanager.register(Guard(config), "tool-guard")
 """
 # Deliberately unmarked test bodies that start ngspice, one route each, and one that does not.
 UNMARKED = '''import os
@@ -66,6 +67,15 @@ def test_module_fixture(started):
     pass
 
 
+def test_sta():
+    subprocess.run(["sta", "-version"], capture_output=True)
+
+
+@pytest.mark.slow
+def test_slow_mark_does_not_allow_ngspice():
+    subprocess.run(["ngspice", "-v"], capture_output=True)
+
+
 def test_without_ngspice():
     assert subprocess.run(["true"]).returncode == 0
 '''
@@ -78,9 +88,16 @@ import pytest
 def test_marked():
     proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     assert proc.returncode == 0 and "ngspice" in proc.stdout.lower(), proc.stdout + proc.stderr
+
+
+@pytest.mark.slow
+def test_marked_slow():
+    proc = subprocess.run(["sta", "-version"], capture_output=True, text=True)
+    assert proc.returncode == 0 and proc.stdout.strip(), proc.stdout + proc.stderr
 '''
-REFUSED = ("test_body", "test_caught_by_the_code_under_test", "test_by_its_path", "test_wunoise_worker",
-           "test_child_process", "test_module_fixture")
+REFUSED = {"test_body": "ngspice", "test_caught_by_the_code_under_test": "ngspice", "test_by_its_path": "ngspice",
+           "test_wunoise_worker": "ngspice", "test_child_process": "ngspice", "test_module_fixture": "ngspice",
+           "test_sta": "sta", "test_slow_mark_does_not_allow_ngspice": "ngspice"}
 
 
 def _inner(tmp_path: Path, request, files: dict[str, str], *args: str) -> subprocess.CompletedProcess[str]:
@@ -90,8 +107,8 @@ def _inner(tmp_path: Path, request, files: dict[str, str], *args: str) -> subpro
     (folder / "conftest.py").write_text(INNER_CONFTEST)
     for name, text in files.items():
         (folder / name).write_text(text)
-    guard = request.config.pluginmanager.get_plugin("ngspice-guard")
-    env = {**os.environ, "PYTHONPATH": str(TESTS), "REAL_NGSPICE": guard.real or "",
+    guard = request.config.pluginmanager.get_plugin("tool-guard")
+    env = {**os.environ, "PYTHONPATH": str(TESTS), "REAL_NGSPICE": guard.real["ngspice"] or "",
            "PYTEST_ADDOPTS": "", "PYTEST_CURRENT_TEST": ""}
     return subprocess.run([sys.executable, "-m", "pytest", "-c", str(ROOT / "pyproject.toml"), "--rootdir", str(folder),
                            "-p", "no:cacheprovider", "--basetemp", str(tmp_path / "base"), "-rfE", "-q", *args,
@@ -99,29 +116,34 @@ def _inner(tmp_path: Path, request, files: dict[str, str], *args: str) -> subpro
 
 
 def test_the_suite_registers_the_guard_and_the_mark(request):
-    assert isinstance(request.config.pluginmanager.get_plugin("ngspice-guard"), Guard)
-    assert any(line.startswith(f"{MARK}:") for line in request.config.getini("markers"))
+    assert isinstance(request.config.pluginmanager.get_plugin("tool-guard"), Guard)
+    for mark in (NGSPICE, SLOW):
+        assert any(line.startswith(f"{mark}:") for line in request.config.getini("markers")), mark
     assert request.config.getoption("strict_markers")
 
 
-def test_every_unmarked_route_to_ngspice_fails_the_fast_tier_by_name(tmp_path, request):
-    proc = _inner(tmp_path, request, {"test_inner.py": UNMARKED}, "-m", f"not {MARK}")
+@pytest.mark.slow
+def test_every_unmarked_route_to_a_tool_fails_by_name(tmp_path, request):
+    proc = _inner(tmp_path, request, {"test_inner.py": UNMARKED})
     out = proc.stdout + proc.stderr
     assert proc.returncode == 1, out
-    for name in REFUSED:
+    for name, tool in REFUSED.items():
+        mark = NGSPICE if tool == "ngspice" else SLOW
         assert re.search(rf"^(FAILED|ERROR) test_inner\.py::{name}\b", out, re.M), f"{name} not failed:\n{out}"
-        assert f"test_inner.py::{name} started ngspice without @pytest.mark.{MARK}" in out, out
+        assert f"test_inner.py::{name} started {tool} without @pytest.mark.{mark}" in out, out
     assert re.search(r"^(FAILED|ERROR) test_inner\.py::test_without_ngspice", out, re.M) is None, out
     assert "test_without_ngspice" not in out.split("short test summary")[-1], out
     # each refused start once, the module fixture's at its setup (an error), the rest in their call
-    assert re.search(r"5 failed, 1 passed, 1 error", out), out
+    assert re.search(r"7 failed, 1 passed, 1 error", out), out
 
 
-def test_the_fast_tier_deselects_a_marked_test(tmp_path, request):
-    proc = _inner(tmp_path, request, {"test_marked.py": MARKED}, "-m", f"not {MARK}")
-    assert proc.returncode == 5 and "1 deselected" in proc.stdout, proc.stdout + proc.stderr
+@pytest.mark.slow
+def test_the_fast_tier_deselects_the_marked_tests(tmp_path, request):
+    proc = _inner(tmp_path, request, {"test_marked.py": MARKED}, "-m", f"not {NGSPICE} and not {SLOW}")
+    assert proc.returncode == 5 and "2 deselected" in proc.stdout, proc.stdout + proc.stderr
 
 
+@pytest.mark.slow
 def test_a_misspelled_mark_is_an_error(tmp_path, request):
     proc = _inner(tmp_path, request, {"test_typo.py": MARKED.replace("mark.ngspice", "mark.ngspcie")})
     out = proc.stdout + proc.stderr
@@ -129,6 +151,11 @@ def test_a_misspelled_mark_is_an_error(tmp_path, request):
 
 
 @pytest.mark.ngspice
-def test_a_marked_test_runs_ngspice_untouched(tmp_path, request):
+def test_marked_tests_run_their_tools_untouched(tmp_path, request):
     proc = _inner(tmp_path, request, {"test_marked.py": MARKED})
-    assert proc.returncode == 0 and "1 passed" in proc.stdout, proc.stdout + proc.stderr
+    assert proc.returncode == 0 and "2 passed" in proc.stdout, proc.stdout + proc.stderr
+
+
+def test_make_test_fast_runs_the_fast_tier():
+    recipe = re.search(r"^test-fast:.*\n((?:\t.*\n)+)", (ROOT / "Makefile").read_text(), re.M)
+    assert recipe and f'-m "not {NGSPICE} and not {SLOW}"' in recipe.group(1), recipe

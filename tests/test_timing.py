@@ -130,6 +130,7 @@ def test_timing_json_rejects_malformed(tmp_path, fault):
     assert not (tmp_path / "never.json").exists()
 
 
+@pytest.mark.slow
 def test_shipped_grid_override_is_followed(setup, kit, tmp_path):
     """dfrbp_2's shipped tables carry their own index_2 (up to 0.6 pF): we characterise on it."""
     grid = conventions.cell_grid(setup.header, shipped_cell(kit, setup.corner, "sg13g2_dfrbp_2", tmp_path), "sg13g2_dfrbp_2")

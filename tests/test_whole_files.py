@@ -215,6 +215,7 @@ def test_an_unreadable_entry_is_moved_aside_and_simulated_again(kit, tmp_path, c
 
 # --- the shipped Liberty's cache ------------------------------------------------------------
 
+@pytest.mark.slow
 @pytest.mark.parametrize("kind", ["truncated", "{}", "folder"])
 def test_a_broken_cache_of_the_shipped_liberty_is_moved_aside_and_read_again(kit, tmp_path, capfd, kind):
     corner = CORNERS["typ"]
@@ -240,6 +241,7 @@ def test_a_broken_cache_of_the_shipped_liberty_is_moved_aside_and_read_again(kit
 
 # --- the other caches: extracted netlists, the SRAM wire capacitance --------------------------
 
+@pytest.mark.slow
 @pytest.mark.parametrize("kind", ["truncated meta", "netlist lost", "a file where the entry should be"])
 def test_a_broken_extraction_is_moved_aside_and_extracted_again(kit, tmp_path, capfd, monkeypatch, kind):
     """magic and netgen planted out (they answer with the kit's netlist): only the cache is tested."""
@@ -381,6 +383,7 @@ WRITERS = {"shapes.csv": _shapes, "Liberty": _liberty, "checks.json": _checks, "
            "figure": _figure_file, "timing JSON": _timing, "cache entry": _cache_entry}
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("writer", WRITERS)
 def test_a_failed_write_leaves_the_old_file_whole_and_names_it(setup, disk, monkeypatch, writer):
     fs, out = disk

@@ -69,7 +69,7 @@ Every argument: [docs/cli.md](docs/cli.md).
 | [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths give the same answers |
 | `make prereq` / `make install` | prerequisites; the venv |
 | `make study` / `make library` | the study; the library |
-| `make test` / [`make test-fast`](docs/testing.md) | all tests; those without ngspice |
+| `make test` / [`make test-fast`](docs/testing.md) | all tests; the fast tier |
 | `make bench` / `make keeper` | the bench; keeper sweep then rings |
 | [`make crosstalk`](docs/crosstalk.md) | route gcd, study, the three cases |
 | `make xtalk-route` / `make xtalk-gcd` | route the test design; route gcd |

@@ -1,37 +1,48 @@
-# Testing: the two tiers and the golden texts
+# Testing: the tiers and the golden texts
 
-`make test` runs every test (`.ci/run` calls it); `make test-fast` runs those that start no
-ngspice, `pytest -m "not ngspice"`, for a check in about a minute on one core between edits. Code:
-`tests/conftest.py`, `tests/tier.py`, `tests/golden.py`, `tests/test_tier.py`,
-`tests/test_golden.py`. Figures: [the fast tier's counts and wall time](../reports/ci.md#the-fast-tier).
+`make test` runs every test (`.ci/run` calls it). `make test-fast` runs the fast tier,
+`pytest -m "not ngspice and not slow"`, for a check between edits: the tests that start no
+ngspice, no sta, yosys, magic or netgen, and were not measured slow. Code: `tests/conftest.py`,
+`tests/tier.py`, `tests/golden.py`, `tests/test_tier.py`, `tests/test_golden.py`.
+Figures: [the tiers' counts and wall times](../reports/ci.md#the-fast-tier).
 
-## The `ngspice` mark
+## The marks
 
-A test that starts ngspice carries `@pytest.mark.ngspice` (a module of such tests carries
-`pytestmark = pytest.mark.ngspice`): ngspice started in the test's body, by a fixture it uses
-(whatever the fixture's scope), or by a process the test starts (a `wunoise` command, a Dask
-worker, a patched copy of the package). The mark is registered in `pyproject.toml` and the suite
-runs with `--strict-markers`, so a misspelled mark is an error.
+- `ngspice`: the test starts ngspice, in its body, through a fixture it uses (whatever the
+  fixture's scope), or through a process it starts (a `wunoise` command, a Dask worker, a patched
+  copy of the package). A module of such tests carries `pytestmark = pytest.mark.ngspice`.
+- `slow`: the test starts no ngspice, but sta, yosys, magic or netgen; or it took more than half
+  a second on one core for another reason. Most of those parse the kit's Liberty (1.7 MB, 2.3 s
+  the median with liberty-parser) through a fresh output folder; others read the SRAM macros' netlists or
+  set up a module fixture that does.
 
-The marks are kept true by a guard, not by a list (`tests/tier.py`). While a test without the mark
-is set up, run and torn down:
-- in the test's own process, an audit hook refuses to start the kit's ngspice, found on PATH or
-  named by its path;
-- in a process it starts, the first `ngspice` on PATH is a script that refuses to run.
+sta, yosys, magic and netgen are out of the fast tier by time: a test that runs OpenSTA or Yosys
+took 0.5-0.6 s (the median) on one core, one that runs magic or netgen 1.5-1.7 s, and the fast tier
+is about a thousand tests. The marks are registered in `pyproject.toml` and the suite runs with
+`--strict-markers`, so a misspelled mark is an error.
+
+## The guard
+
+The tool marks are kept true by a guard, not by a list (`tests/tier.py`). While a test is set
+up, run and torn down, the tools its marks do not allow are refused: ngspice without `ngspice`;
+sta, yosys, magic and netgen without `slow` or `ngspice`.
+- In the test's own process, an audit hook refuses to start the tool, found on PATH or named by
+  its path.
+- In a process the test starts, the tool's name on PATH is first a script that refuses to run.
 
 Either way the start is written down, and the test's report becomes a failure that names the
 test and the start, even when the code under test caught the refusal. The guard holds in every
-run, the whole suite included, so CI fails on an unmarked ngspice test as the fast tier does.
+run, the whole suite included, so CI fails on an unmarked test as the fast tier does.
 `tests/test_tier.py` proves it on deliberately unmarked test bodies, run by a pytest of their
 own in a subprocess: ngspice started in the body, inside a `try`, by its full path, through a
-wunoise worker, from a child process and from a module-scoped fixture each fail, named; a test
-that starts none passes; a marked one is deselected by `-m "not ngspice"` and runs ngspice
-untouched without it.
+wunoise worker, from a child process and from a module-scoped fixture, sta started unmarked, and
+ngspice started by a test marked only `slow`, each fail, named; a test that starts none passes;
+marked tests are deselected by the fast tier's expression and run their tools untouched without
+it.
 
-sta (OpenSTA), yosys, magic and netgen are not marked: their tests take seconds each (a Liberty
-read, a small mapping, one cell's extraction), and the fast tier keeps them, so a broken tool
-or Tcl script shows there too. The fast tier's wall time is measured, not asserted: no verdict
-depends on machine load.
+The time rule of `slow` is not guarded: a test that becomes slow without starting a tool only
+slows the fast tier, and `make test-fast` prints its five slowest tests. No verdict depends on the
+time: the tier's wall time is measured, not asserted.
 
 ## Golden texts
 
@@ -42,11 +53,11 @@ committed files in `tests/cases/golden/`:
   or a placeholder without a value, fails);
 - `liberty/header.lib`, `timing_arc.lib`, `constraint.lib`, `noise_groups.lib`: the Liberty
   writer's header (from the kit's typ header), a clock-to-Q arc group hosting a noise table, a
-  setup group, and two noise table groups, from hand-made inputs.
+  setup group, and two noise table groups, from hand-made inputs, no two tables alike.
 
 A changed template or writer fails these tests without a simulator. Each case also fails when
 one byte of its golden file is garbled, and when its golden file is missing; a missing file is
-never written by the comparison.
+never written by the comparison. They are in the fast tier.
 
 The golden files are written only on request, after a change that is meant:
 
