@@ -1,5 +1,6 @@
 """Golden texts, as PySpice tests its netlists: every deck template rendered with fixed inputs
-(tests/cases/golden/deck_inputs.json) and four Liberty fragments written from hand-made inputs
+(tests/cases/golden/deck_inputs.json), two decks as the study builds them (a glitch deck and a
+held-state deck of sg13g2_dlhq_1, the kit's netlist inlined), and four Liberty fragments written from hand-made inputs
 (the header, a timing arc group, a constraint group, noise table groups) are compared byte for
 byte with the committed files in tests/cases/golden/. A changed template or writer fails here
 without a simulator. The files are written again only with --write-golden (docs/testing.md).
@@ -15,6 +16,9 @@ from typing import Callable
 import pytest
 
 from wunoise.kit.pdk import CORNERS
+from wunoise.kit.stimulus import held_states
+from wunoise.noise.glitch import glitch_sim
+from wunoise.noise.held import held_sim
 from wunoise.liberty.writer import (TABLE_KINDS, LibraryContext, NoiseTable, Writer, _arc, library_name,
                                     noise_group, write_header)
 from wunoise.sim import decks
@@ -68,12 +72,25 @@ LIBERTY: dict[str, Callable[[object], str]] = {
     "constraint.lib": lambda setup: _arc_of(setup, "GATE", "setup_falling"),
     "noise_groups.lib": lambda setup: _writer(lambda w: [noise_group(w, _context(setup), t) for t in NOISE]),
 }
-CASES = [f"decks/{t}.sp" for t in TEMPLATES] + [f"liberty/{n}" for n in LIBERTY]
+
+
+def _dlhq_gate_q1():
+    return next(s for s in held_states(CELL, ("GATE",)) if s.state == "q1")
+
+
+# decks as the study's code builds them, at typ (the study's own setup: the kit's netlists)
+BUILT: dict[str, Callable[[object], str]] = {
+    "glitch_dlhq_1_GATE_q1.sp": lambda setup: glitch_sim(setup, _dlhq_gate_q1(), 0.36e-9, 0.55).deck,
+    "held_dlhq_1_GATE_q1.sp": lambda setup: held_sim(setup, _dlhq_gate_q1()).deck,
+}
+CASES = ([f"decks/{t}.sp" for t in TEMPLATES] + [f"built/{n}" for n in BUILT] + [f"liberty/{n}" for n in LIBERTY])
 
 
 def rendered(case: str, setup) -> str:
     kind, name = case.split("/")
-    return deck_text(Path(name).stem) if kind == "decks" else LIBERTY[name](setup)
+    if kind == "decks":
+        return deck_text(Path(name).stem)
+    return (BUILT if kind == "built" else LIBERTY)[name](setup)
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -86,6 +103,7 @@ def test_every_template_has_inputs_and_a_golden_file():
     assert TEMPLATES and sorted(INPUTS["templates"]) == TEMPLATES
     assert sorted(p.name for p in (GOLDEN / "decks").glob("*.sp")) == [f"{t}.sp" for t in TEMPLATES]
     assert sorted(p.name for p in (GOLDEN / "liberty").glob("*.lib")) == sorted(LIBERTY)
+    assert sorted(p.name for p in (GOLDEN / "built").glob("*.sp")) == sorted(BUILT)
 
 
 @pytest.mark.parametrize("case", CASES)

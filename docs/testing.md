@@ -51,6 +51,9 @@ committed files in `tests/cases/golden/`:
 - `decks/<template>.sp`: every template in `wunoise/sim/decks/` rendered by `sim/decks.py` with
   the fixed inputs of `tests/cases/golden/deck_inputs.json` (a template without an entry there,
   or a placeholder without a value, fails);
+- `built/`: a glitch deck and a held-state deck of sg13g2_dlhq_1 (GATE, q1) at typ, as the
+  study's code builds them (`noise/glitch.py`, `noise/held.py`, the kit's netlist inlined), so a
+  change in how a deck is put together shows too;
 - `liberty/header.lib`, `timing_arc.lib`, `constraint.lib`, `noise_groups.lib`: the Liberty
   writer's header (from the kit's typ header), a clock-to-Q arc group hosting a noise table, a
   setup group, and two noise table groups, from hand-made inputs, no two tables alike.
