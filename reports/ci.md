@@ -24,11 +24,17 @@ in 1 656 s (target 60 min; test_ci's fixture 763 s, the SRAM sample 234 s, the e
 
 ## The fast tier
 
-`pytest -m "not ngspice"` pinned to one core (`taskset -c 0`, the 8-core machine with other runs on
-cores 1-7), 2026-12-17 23:27 UTC, on the code of the tier's first commit: 1 164 tests selected,
-133 deselected (the `ngspice` ones), 414 s (6.9 min) wall, collection 8 s. The time is not
-ngspice's: by the run's JUnit durations, 99 tests over 1 s each take 344 s, the other 1 065
-take 59 s.
+Method: [testing](../docs/testing.md). 1 304 tests at 592e9b4: 133 marked `ngspice`, 225 marked
+`slow` (and not `ngspice`), 946 in the fast tier. Pinned to one core of the 8-core machine
+(`taskset -c 0`, other runs on the other cores), 2026-12-18:
+- `make test-fast` (`-m "not ngspice and not slow"`), twice at 00:11 UTC: 946 passed in 34.1 s and
+  32.4 s, 36.9 s and 34.7 s wall with the prerequisite check;
+- `pytest -m "not ngspice"` (the fast tier and the `slow` tests), at 5e4aa88 on 2026-12-17 23:49 UTC:
+  1 164 passed in 354 s; its time is not ngspice's: by that tier's JUnit durations at e8f3505, 99
+  tests over 1 s each took 344 s of 403 s, 72 tests parsed the kit's 1.7 MB Liberty (89 parses,
+  2.3 s the median), 36 ran OpenSTA (0.49 s the median test), 8 magic (1.65 s), 4 netgen (1.55 s).
+
+The whole suite (`make test`) was not run for these figures.
 
 ## Crosstalk
 
