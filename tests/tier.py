@@ -128,8 +128,8 @@ class Guard:
     def pytest_runtest_setup(self, item: pytest.Item) -> None:
         self.refused = refused_tools(item)
         if self.refused:
-            self.saved_path = os.environ.get("PATH", "")
-            os.environ["PATH"] = f"{self._shim_dir(self.refused)}{os.pathsep}{self.saved_path}"
+            self.saved_path = os.environ.get("PATH")
+            os.environ["PATH"] = os.pathsep.join([str(self._shim_dir(self.refused)), *filter(None, [self.saved_path])])
             self.item = item
 
     @pytest.hookimpl(wrapper=True)
@@ -138,7 +138,10 @@ class Guard:
             return (yield)
         finally:
             if self.item is not None:
-                os.environ["PATH"] = self.saved_path or ""
+                if self.saved_path is None:
+                    os.environ.pop("PATH", None)
+                else:
+                    os.environ["PATH"] = self.saved_path
                 self.item, self.refused = None, ()
 
     @pytest.hookimpl(wrapper=True)
