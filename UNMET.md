@@ -25,7 +25,7 @@ holds a row (`make release TAG=...` refuses). A row goes when a measurement meet
 | one settings file per library | `configs/ihp-sg13g2.toml` holding the cells (pins, held states, storage hints), the corners (model section, supply, temperature, Liberty file, glitch instant with its measurement), the table axes and the SRAM macros, checked against a schema with a one-line error naming the key, overridden by the CLI | not built: cells and corners are code constants (kit/pdk.py CORNERS, kit/stimulus.py CELLS and CellSpec, sram/pins.py TIMING, flows/sram_pins.PinsConfig) | not reached | layout |
 | flows/ only orchestrates; one parent parser | reports in one package, task generators beside their measurement, the lock in sim/ or files.py, sram/pins.py split by concern, the shared CLI flags on one parent parser; a warm `make study` on a cold study's out/ runs no simulation and every result file is byte-identical | not built | not reached | layout |
 | a run a user can follow | one closing block after every command (each check's verdict, runs, analysis, wall, where the results are); an overall ETA; progress as whole lines at a bounded rate when stdout is not a terminal; every deck kept in out/work/failed/ named with what became of it | not built: a log holds one line per stage joined by carriage returns | not reached | layout |
-| a fast test tier | a pytest marker for tests that run ngspice, `pytest -m "not ngspice"` under a minute; golden-text tests of rendered decks and Liberty fragments | built (docs/testing.md, reports/ci.md): one core, 2026-12-18, `make test-fast` (`-m "not ngspice and not slow"`) 946 tests in 32-34 s; `-m "not ngspice"` alone 1 164 tests in 354 s; 25 deck golden texts (23 templates, 2 decks as built) and 4 Liberty ones | `-m "not ngspice"` is not under a minute: 72 tests parse the kit's 1.7 MB Liberty (2.3 s a parse), others run OpenSTA, magic or netgen; a second mark, `slow`, takes them out of the fast tier | layout |
+| a fast test tier | a pytest marker for tests that run ngspice, `pytest -m "not ngspice"` under a minute; golden-text tests of rendered decks and Liberty fragments | built (docs/testing.md, reports/ci.md): one core, 2026-12-18, `make test-fast` (`-m "not ngspice and not slow"`) 946 tests in 32-39 s; `-m "not ngspice"` alone 1 164 tests in 354 s; 25 deck golden texts (23 templates, 2 decks as built) and 4 Liberty ones | `-m "not ngspice"` is not under a minute: 72 tests parse the kit's 1.7 MB Liberty (2.3 s a parse), others run OpenSTA, magic or netgen; a second mark, `slow`, takes them out of the fast tier | layout |
 | the whole sequential family modelled | sg13g2_dfrbp_1, dfrbpq_2, dlhr_1, dlhrq_1, dllr_1, sdfrbp_1, sdfrbp_2, sdfrbpq_2, slgcp_1 (and dfrbpq_1 beyond the crosstalk check) with storage nodes and keepers found by the netlist graph, held states, noise tables to the DC asymptote, NLDM and constraint tables, pin capacitance, at typ, slow, fast and the three higher-supply corners, every check ok or left out by name | not built: six cells modelled; `wunoise timing --cells sg13g2_dfrbp_1` says the cell is not in the kit's Liberty, which is false (it has no entry in wunoise's own cell table) | not reached | sequential family |
 | min_pulse_width | on every clock, gate and asynchronous pin the kit gives one (high and low), by bisection with a stated criterion, against the kit's values and played back | not built | not reached | sequential family |
 | sg13g2_sighold (bus holder) | the glitch on its held net that flips it, over width at both held values; its keeper current and the three rules; Liberty if a valid representation exists | not built | not reached | sequential family |

@@ -27,8 +27,8 @@ in 1 656 s (target 60 min; test_ci's fixture 763 s, the SRAM sample 234 s, the e
 Method: [testing](../docs/testing.md). 1 304 tests at 592e9b4: 133 marked `ngspice`, 225 marked
 `slow` (and not `ngspice`), 946 in the fast tier. Pinned to one core of the 8-core machine
 (`taskset -c 0`, other runs on the other cores), 2026-12-18:
-- `make test-fast` (`-m "not ngspice and not slow"`), twice at 00:11 UTC: 946 passed in 34.1 s and
-  32.4 s, 36.9 s and 34.7 s wall with the prerequisite check;
+- `make test-fast` (`-m "not ngspice and not slow"`), three times at 00:11-00:14 UTC (the last at
+  0715c3e): 946 passed in 32.4-39.0 s, 34.7-41.3 s wall with the prerequisite check;
 - `pytest -m "not ngspice"` (the fast tier and the `slow` tests), at 5e4aa88 on 2026-12-17 23:49 UTC:
   1 164 passed in 354 s; its time is not ngspice's: by that tier's JUnit durations at e8f3505, 99
   tests over 1 s each took 344 s of 403 s, 72 tests parsed the kit's 1.7 MB Liberty (89 parses,
