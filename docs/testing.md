@@ -31,7 +31,10 @@ sta, yosys, magic and netgen without `slow` or `ngspice`.
 - In a process the test starts, the tool's name on PATH is first a script that refuses to run.
 
 Either way the start is written down, and the test's report becomes a failure that names the
-test and the start, even when the code under test caught the refusal. The guard holds in every
+test and the start, even when the code under test caught the refusal. A process that outlives
+the test that started it keeps that test's PATH: a fixture that leaves one running for later
+tests (the Dask cluster of `tests/test_dask.py`) is first set up by a test whose marks allow
+the tools it will start. The guard holds in every
 run, the whole suite included, so CI fails on an unmarked test as the fast tier does.
 `tests/test_tier.py` proves it on deliberately unmarked test bodies, run by a pytest of their
 own in a subprocess: ngspice started in the body, inside a `try`, by its full path, through a
