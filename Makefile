@@ -15,7 +15,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.wunoise-installed
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: prereq install study library test bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
+.PHONY: prereq install study library test test-fast bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
 
 prereq:
 	@FLOW_HOME=$(FLOW_HOME) $(PYTHON) wunoise/tools/prereq.py
@@ -42,6 +42,12 @@ BASETEMP ?= $(OUT)/pytest
 PYTEST_ARGS ?=
 test: install
 	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=15 --basetemp=$(BASETEMP) $(PYTEST_ARGS)
+
+# The fast tier (docs/testing.md): the tests that start no ngspice, sta, yosys, magic or netgen
+# and were not measured slow. A test that starts one of those tools without its mark fails here
+# and in `make test` (tests/tier.py).
+test-fast: install
+	ORFS_FLOW=$(FLOW_HOME) $(PY) -m pytest -q -rs --durations=5 --basetemp=$(BASETEMP) -m "not ngspice and not slow" $(PYTEST_ARGS)
 
 bench: install
 	$(PY) -m wunoise.cli bench --out $(OUT) $(JOBS_ARG)

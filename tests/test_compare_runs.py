@@ -216,6 +216,7 @@ def test_checks_json_without_a_verdict(runs):
         compare_runs(ref, new, VDD)
 
 
+@pytest.mark.slow  # reads the kit's Liberty header for the corner's supply
 def test_cli_exit_status_and_files(runs, capsys):
     ref, new = runs
     assert cli.main(["compare-runs", str(ref), str(new)]) == 0

@@ -45,6 +45,7 @@ def extracted(kit, tmp_path_factory):
 
 # --- extraction and LVS ---------------------------------------------------------------------
 
+@pytest.mark.slow
 def test_every_cell_extracts_lvs_clean_with_the_kit_pins(kit, extracted):
     for cell in CELLS:
         ex = extraction(kit, extracted["kit"][cell], extracted["cache"])
@@ -55,6 +56,7 @@ def test_every_cell_extracts_lvs_clean_with_the_kit_pins(kit, extracted):
         assert 0.5e-15 < ex.total_c_f < 30e-15, (cell, ex.total_c_f)
 
 
+@pytest.mark.slow
 def test_extraction_is_cached_by_its_inputs(kit, extracted):
     ref = extracted["kit"][CELL]
     first = extraction(kit, ref, extracted["cache"])
@@ -75,6 +77,7 @@ def _kit_with_netlist(kit: Kit, root: Path, text: str) -> Kit:
     return other
 
 
+@pytest.mark.slow
 def test_lvs_mismatch_is_an_error_naming_the_cell(kit, tmp_path):
     """One device 9 % wider in the reference netlist: netgen reports a property error."""
     sub = read_cells(kit, [CELL])[CELL]
@@ -94,6 +97,7 @@ def test_lvs_mismatch_is_an_error_naming_the_cell(kit, tmp_path):
 
 # --- the extracted netlists in the graph analysis --------------------------------------------
 
+@pytest.mark.slow
 def test_topology_of_the_extracted_view_is_the_kits(extracted):
     """Parallel fingers merged and capacitors no edges: the same logic nodes, inputs, outputs,
     storage pairs and keeper/forward drives (in squares) as the kit's netlist."""
@@ -123,6 +127,7 @@ def _split_finger(sub, name: str):
     return parse_subckts("\n".join(lines) + "\n")[sub.name]
 
 
+@pytest.mark.slow
 def test_keeper_variant_scales_every_finger(extracted):
     sub = extracted["subs"][CELL]
     (node, names), = keeper_devices(sub).items()
@@ -155,6 +160,7 @@ def record(r: CI, key: str, value: object) -> None:
     print(f"\n{key}: {value}")
 
 
+@pytest.mark.ngspice
 def test_view_folder_and_library_name(run):
     assert run.cfg.corner_dir == run.cfg.out / "extracted" and run.lib.is_file()
     assert re.search(r"^library \(wunoise_sg13g2_typ_1p20V_25C_extracted\)", run.lib.read_text(), re.M)
@@ -165,6 +171,7 @@ def test_view_folder_and_library_name(run):
     record(run, "truth_sims", run.figures["truth"]["sims_run"])
 
 
+@pytest.mark.ngspice
 def test_kit_table_gate_in_the_extracted_view(run):
     """The extracted bound (10 %): every table judged; a cell that misses is left out of the
     study's library, its first missed table named, and UNMET.md lists it (a listed miss)."""
@@ -180,17 +187,20 @@ def test_kit_table_gate_in_the_extracted_view(run):
     assert left_out_listed(CELL, "extracted", "typ"), f"{CELL} left out of the extracted typ library, not in UNMET.md"
 
 
+@pytest.mark.ngspice
 def test_opensta_reads_the_extracted_liberty_clean(run):
     result = checks.check_liberty(run.libs)
     assert result.ok, result.summary()
 
 
+@pytest.mark.ngspice
 def test_yosys_maps_with_the_extracted_liberty(run):
     result = checks.check_mapping(CASES / "latch_design.v", "latch_ring", "clk", run.lib,
                                   run.setup.kit.liberty(CORNERS["typ"]), run.cfg.out / "mapping", [CELL])
     assert result.ok, result.summary()
 
 
+@pytest.mark.ngspice
 def test_noise_and_arc_playback_on_the_extracted_netlist(run):
     df = noise_playback.compare_tables(run.lib, run.direct, run.setup)
     verdict = noise_playback.playback_verdict(df)
@@ -205,6 +215,7 @@ def test_noise_and_arc_playback_on_the_extracted_netlist(run):
     assert bad.empty, bad.to_string()
 
 
+@pytest.mark.ngspice
 def test_c_d_by_ac_includes_the_layout_capacitance(run, setup):
     """The storage node's C_d at the held bias: the extracted netlist's node (magic's name) holds
     the kit's C_d plus its parasitics. Bound from the measurement: the AC C_d grows by at least
@@ -223,6 +234,7 @@ def test_c_d_by_ac_includes_the_layout_capacitance(run, setup):
     assert c_ext - c_kit > 0.5 * parasitic > 0
 
 
+@pytest.mark.ngspice
 def test_fault_storage_net_capacitance_x10_fails_playback(run, tmp_path):
     """A doctored extracted netlist, the storage node's parasitics x10: the played-back GATE
     curve against the extracted Liberty must move beyond the playback tolerance (2 %)."""
@@ -276,6 +288,7 @@ def test_views_arithmetic(tmp_path):
     assert r["plain con_pct"].iloc[0] == 50.0 and r["extracted con_pct"].iloc[0] == 125.0
 
 
+@pytest.mark.slow
 def test_extract_and_views_commands(tmp_path, capsys):
     from wunoise.cli import main
 
@@ -289,6 +302,7 @@ def test_extract_and_views_commands(tmp_path, capsys):
     assert err.startswith("wunoise: error:") and "timing_vs_shipped.csv" in err and "\n" not in err
 
 
+@pytest.mark.slow
 def test_views_keeper_scaling_reads_each_fingers_factor(extracted, tmp_path):
     """The report's keeper table measures the netlists a sweep ran: every keeper finger at the
     point's factor, no other device changed; a variant that also scaled a forward device is

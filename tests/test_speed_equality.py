@@ -30,6 +30,8 @@ from wunoise.noise.clamp import ceiling
 from wunoise.sim.engine import Engine
 from wunoise.timing import constraints, conventions
 
+pytestmark = pytest.mark.ngspice  # every test here starts ngspice (tests/tier.py)
+
 PLAYBACK_SAMPLE = (("sg13g2_dlhq_1", "GATE"), ("sg13g2_dfrbp_2", "RESET_B"))  # tables of the CI sample
 ROWS_PER_TABLE = 4  # the narrowest playback widths where a state flips
 BOUND_INTERVALS_PER_TABLE = 2  # the narrowest intervals decided by their neighbours, each re-run

@@ -112,6 +112,7 @@ def disk(request, tmp_path):
 
 # --- a full disk cuts ngspice's tables: never cached, and the next run on room is right ---------
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("deck", DECKS)
 def test_a_full_disk_never_poisons_the_cache(kit, setup, disk, monkeypatch, deck):
     run, make_sim, rows, extra, table, right = DECKS[deck]
@@ -137,6 +138,7 @@ def test_a_full_disk_never_poisons_the_cache(kit, setup, disk, monkeypatch, deck
     assert [len(kept["tables"][t]) for t in s.tables] == [p.rows for p in s.promise.values()]
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("deck", DECKS)
 def test_a_short_table_in_the_cache_is_moved_aside_and_simulated_again(kit, setup, tmp_path, capfd, deck):
     """An entry of 24a7c59 (no promise recorded) holding what the full disk left."""
@@ -189,6 +191,7 @@ def _plant(entry: Path, kind: str) -> None:
                                 "a measure not a number", "no analysis time")],
     *[("table", k) for k in ("{}", "folder", "no table", "a short row", "another promise")],
 ])
+@pytest.mark.ngspice
 def test_an_unreadable_entry_is_moved_aside_and_simulated_again(kit, tmp_path, capfd, deck, kind):
     sim = Sim("divider", DIVIDER, ("ok",)) if deck == "measures" else Sim("swept", SWEPT, (), tables=("a.txt",))
     out = tmp_path / "out"
@@ -212,6 +215,7 @@ def test_an_unreadable_entry_is_moved_aside_and_simulated_again(kit, tmp_path, c
 
 # --- the shipped Liberty's cache ------------------------------------------------------------
 
+@pytest.mark.slow
 @pytest.mark.parametrize("kind", ["truncated", "{}", "folder"])
 def test_a_broken_cache_of_the_shipped_liberty_is_moved_aside_and_read_again(kit, tmp_path, capfd, kind):
     corner = CORNERS["typ"]
@@ -237,6 +241,7 @@ def test_a_broken_cache_of_the_shipped_liberty_is_moved_aside_and_read_again(kit
 
 # --- the other caches: extracted netlists, the SRAM wire capacitance --------------------------
 
+@pytest.mark.slow
 @pytest.mark.parametrize("kind", ["truncated meta", "netlist lost", "a file where the entry should be"])
 def test_a_broken_extraction_is_moved_aside_and_extracted_again(kit, tmp_path, capfd, monkeypatch, kind):
     """magic and netgen planted out (they answer with the kit's netlist): only the cache is tested."""
@@ -378,6 +383,7 @@ WRITERS = {"shapes.csv": _shapes, "Liberty": _liberty, "checks.json": _checks, "
            "figure": _figure_file, "timing JSON": _timing, "cache entry": _cache_entry}
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("writer", WRITERS)
 def test_a_failed_write_leaves_the_old_file_whole_and_names_it(setup, disk, monkeypatch, writer):
     fs, out = disk
@@ -403,6 +409,7 @@ SWEEPS = [("1.2", "2.4", "0.0001"), ("1.2", "2.1989", "0.0001"), ("1.32", "2.235
           ("0", "1.2", "1m"), ("1.2", "1.2", "0.001")]
 
 
+@pytest.mark.ngspice
 def test_dc_rows_are_those_ngspice_sweeps(tmp_path):
     from wunoise.sim.promise import promised_tables
 

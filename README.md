@@ -16,10 +16,11 @@ the kit's magic, netgen and sram files, ORFS under `$FLOW_HOME`, and the package
 use; `make prereq` checks each in one line. `.ci/run` installs the Debian packages it lacks.
 
     make study      # the six cells at typ into out/ (JOBS=N workers, CORNER=, VIEW=)
-    make test       # the test suite (.ci/run prints UNMET.md, then runs this)
+    make test       # all tests (.ci/run prints UNMET.md, then runs this)
 
-Both check the prerequisites, then create `.venv/` (again when `pyproject.toml` changes) and
-install wunoise there, editable, with its Python packages; nothing goes into the system Python. `make study` ends with status 1 while a gate misses;
+Both check the prerequisites, then create `.venv/` (again if `pyproject.toml` changes) and
+install wunoise there, editable, with its Python packages; nothing goes into the system Python.
+`make study` ends with status 1 while a gate misses;
 each figure not met is a row of [UNMET.md](UNMET.md).
 
 ## Quick start: one cell, one corner
@@ -35,9 +36,9 @@ A rerun simulates nothing in `out/cache/`. What comes out in `out/`:
 | `curves.csv`, `shapes.csv` | the truth: bisected heights (`immune_within_rail`: none flips), each shape's verdict |
 | `rules.csv`, `missed.csv` | per rule: shapes flagged, %con = 100(x-y)/y, every true violation missed |
 | `liberty/sg13g2_dlhq_1.lib` | NLDM timing and `noise_immunity_*` tables (V against the base width, 1 mV under the least that flipped) |
-| `liberty/left_out.csv` | what a gate left out of the library, with its measured error |
+| `liberty/left_out.csv` | what a gate left out, with its measured error |
 | `checks.json`, `playback.csv` | each check's verdict; tables against ngspice |
-| `timing_vs_shipped.csv` | every timing point against the kit's table |
+| `timing_vs_shipped.csv` | each timing point against the kit |
 
 Exit status: 0 every check passed, 1 a check failed (`FAILED <check>: <item>` lines), 2 an input
 or a run could not be used (one line `wunoise: error: ...`). Corners other than typ go to
@@ -64,15 +65,16 @@ Every argument: [docs/cli.md](docs/cli.md).
 | [`wunoise crosstalk`](docs/crosstalk.md) | coupled glitches of a routed design |
 | [`wunoise sram`](docs/sram-bitlines.md) | SRAM bitline glitches, truth and rules |
 | [`wunoise sram-pins`](docs/sram-pins.md) | SRAM control-pin noise tables |
-| [`wunoise bench`](docs/engine.md#two-paths-to-one-answer) | held start against the reference path |
-| [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths give the same answers |
+| [`wunoise bench`](docs/engine.md#two-paths-to-one-answer) | held start against the reference |
+| [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths agree |
 | [`wunoise compare-runs`](docs/engine.md#two-runs-compared) | two runs: same figures |
 | `make prereq` / `make install` | prerequisites; the venv |
-| `make study` / `make library` / `make test` | the study; the library; the tests |
+| `make study` / `make library` | the study; the library |
+| `make test` / [`make test-fast`](docs/testing.md) | all tests; the fast tier |
 | `make bench` / `make keeper` | the bench; keeper sweep, rings |
 | [`make crosstalk`](docs/crosstalk.md) | route gcd, study, the three cases |
 | `make xtalk-route` / `make xtalk-gcd` | route the test design; route gcd |
-| `make sram` / `make sram-pins` | the SRAM passes at three corners |
+| `make sram` / `make sram-pins` | SRAM passes, three corners |
 | `make release TAG=` | tag; refused while UNMET.md has rows |
 
 ## Code map
@@ -85,7 +87,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
 - `kit/` the kit and its netlists
   - `kit/pdk.py` kit paths, corners
   - `kit/netlist.py` subckts, scaled devices
-  - `kit/shipped.py` the shipped Liberty header and cells
+  - `kit/shipped.py` the kit's Liberty header and cells
   - `kit/liberty_file.py` Liberty read checked
   - `kit/topology.py` storage pairs, keepers, attack paths
   - `kit/stimulus.py` held states, glitch instants
