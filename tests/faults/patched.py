@@ -59,7 +59,9 @@ def patched_tree(patch: Path, folder: Path) -> Path:
     if not _changed(PACKAGE, tree / "wunoise"):
         raise PatchError(f"{patch.name} changes nothing in wunoise/")
     for entry in ROOT.iterdir():
-        if entry.name not in ("wunoise", ".git"):
+        # a folder holding the copy itself (out/, where pytest's folders are) is not linked: the
+        # link would make a loop that tools walking the repository (setuptools' pip install -e) follow
+        if entry.name not in ("wunoise", ".git") and not tree.resolve().is_relative_to(entry.resolve()):
             (tree / entry.name).symlink_to(entry)
     return tree
 
