@@ -1,0 +1,308 @@
+"""The library's settings file, configs/ihp-sg13g2.toml: the cells of the study with their pins,
+the corners with their glitch instants, and the noise tables' width axis.
+
+The file holds what a user changes for a library; the code keeps the method. It is read once,
+checked against SCHEMA: a missing key, a wrong type, a key the schema does not know or a cell the
+kit lacks stops the run with one line naming the file and the key path. `wunoise --config PATH`
+reads another file; docs/settings.md explains every key.
+"""
+from __future__ import annotations
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+from typing import Iterator, Mapping, Sequence, TypeVar
+
+from ..files import InputError
+
+# configs/ beside the package: an editable install (`make install`) finds it from any folder.
+DEFAULT_PATH = Path(__file__).resolve().parents[2] / "configs" / "ihp-sg13g2.toml"
+# The file in use, for every process of a run (a local Dask cluster's workers read it too).
+ENV = "WUNOISE_CONFIG"
+KITS = ("ihp-sg13g2",)  # the decks, the .spiceinit and the extraction are written for this kit
+VIEWS = ("plain", "extracted")  # kit/extract.VIEWS; the layout netlists need the glitch later
+KINDS = ("latch", "flop", "icg")
+
+
+class SettingsError(InputError):
+    """The settings file is missing, not TOML, or does not match the schema: one line."""
+
+
+@dataclass(frozen=True)
+class Key:
+    """One value of the file: its TOML type, what it means (docs/settings.md lists it), and
+    whether it may be left out (then `default`)."""
+    kind: type
+    what: str
+    default: object = None
+    optional: bool = False
+    choices: tuple = ()
+    item: type | None = None  # the type of a list's items
+
+
+@dataclass(frozen=True)
+class Named:
+    """A table of sections the user names (cells, corners): each checked against `entry`."""
+    entry: dict | Key
+    what: str
+
+
+SCHEMA: dict = {
+    "kit": Key(str, "the kit's folder under $PDK_ROOT", choices=KITS),
+    "glitch": {
+        "t_glitch_s": Key(float, "glitch instant of the plain view at a corner that settles by then (s)"),
+        "measured": Key(str, "the measurement that chose it"),
+    },
+    "views": {view: {
+        "later_s": Key(float, "added to the glitch instant in this view (s)"),
+        "measured": Key(str, "the measurement that chose it"),
+    } for view in VIEWS},
+    "tables": {"noise": {
+        "widths": Key(int, "widths of each cell's log grid (the study's default)"),
+        "shortest_width_s": Key(float, "first width of the log grid (s)"),
+        "extend_factor": Key(float, "each width beyond the log grid is this times the last"),
+        "log_extensions": Key(int, "widths added beyond the log grid at most, when the axis stops at the grid"),
+        "dc_extensions": Key(int, "widths added beyond the log grid at most, when the axis goes on to the static threshold"),
+    }},
+    "corners": Named({
+        "model_section": Key(str, "section of the kit's cornerMOSlv.lib"),
+        "liberty": Key(str, "the kit's sg13g2_stdcell Liberty of this corner: header, units, NLDM axes"),
+        "supply_v": Key(float, "supply; must equal the Liberty's operating_conditions voltage"),
+        "temperature_c": Key(float, "temperature; must equal the Liberty's operating_conditions temperature"),
+        "glitch_later_s": Key(float, "added to the glitch instant at this corner (s)"),
+        "measured": Key(str, "the measurement that chose glitch_later_s"),
+    }, "a corner: the kit's models and Liberty at one supply and temperature"),
+    "corner_sets": Named(Key(list, "corners run in this order by `--corner <set>`", item=str),
+                         "a name for several corners"),
+    "cells": Named({
+        "kind": Key(str, "latch, flop or icg (clock gate)", choices=KINDS),
+        "output": Key(str, "the observed output pin: Q, or GCLK of a clock gate"),
+        "clock": Key(str, "the clock pin: GATE, GATE_N or CLK"),
+        "clock_on": Key(int, "the clock level at which a latch is open, or a flop's edge level", choices=(0, 1)),
+        "data": Key(str, "the data pin: D, or GATE of a clock gate"),
+        "asyncs": Key(list, "active-low asynchronous pins, held inactive (1)", default=[], optional=True, item=str),
+        "scan": Key(bool, "the cell has the scan pins SCD and SCE", default=False, optional=True),
+        "study": Key(bool, "among the study's cells when --cells is not given", default=True, optional=True),
+        "note": Key(str, "why the cell is listed", default="", optional=True),
+    }, "a cell of the kit's sg13g2_stdcell"),
+}
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    kind: str  # latch | flop | icg
+    output: str  # observed output: Q or GCLK
+    clock: str  # GATE, GATE_N or CLK
+    clock_on: int  # level at which the latch is open (latch, icg) or the edge level (flop)
+    data: str  # D, or GATE for the clock gate
+    asyncs: tuple[str, ...] = ()  # active-low RESET_B / SET_B, held inactive (1)
+    scan: bool = False  # SCD/SCE present
+
+    @property
+    def pins(self) -> tuple[str, ...]:
+        """Every pin the settings name: the output and the inputs."""
+        return (self.output, self.data, self.clock, *self.asyncs, *(("SCD", "SCE") if self.scan else ()))
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos_lib: str  # section of cornerMOSlv.lib
+    liberty: str  # shipped sg13g2_stdcell Liberty whose header gives V and T
+    supply_v: float  # the settings' value, checked against the header (kit/shipped.read_header)
+    temperature_c: float
+    glitch_later_s: float  # added to the view's glitch instant at this corner
+
+    @property
+    def family(self) -> str:
+        """typ, slow or fast: the process part of the name (slow_1p35 -> slow)."""
+        return self.name.split("_")[0]
+
+
+@dataclass(frozen=True)
+class NoiseAxis:
+    widths: int
+    shortest_width_s: float
+    extend_factor: float
+    log_extensions: int
+    dc_extensions: int
+
+
+@dataclass(frozen=True)
+class Library:
+    path: Path
+    kit: str
+    cells: Mapping[str, CellSpec]
+    study_cells: tuple[str, ...]
+    corners: Mapping[str, Corner]
+    corner_sets: Mapping[str, tuple[str, ...]]
+    t_glitch_s: float
+    view_later_s: Mapping[str, float]
+    noise: NoiseAxis
+
+    def t_glitch_for(self, view: str, corner: str) -> float:
+        """The glitch instant of a view at a corner: the held state has settled by then."""
+        return self.t_glitch_s + self.view_later_s[view] + self.corners[corner].glitch_later_s
+
+
+def _check(value: object, schema: dict | Key | Named, where: str, path: Path) -> object:
+    """`value` checked against `schema`, with the optional keys' defaults filled in."""
+    def fail(what: str) -> SettingsError:
+        return SettingsError(f"{path}: {where or 'top level'}: {what}")
+
+    if isinstance(schema, Key):
+        ok = isinstance(value, schema.kind) and not (schema.kind is int and isinstance(value, bool))
+        if schema.kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value, ok = float(value), True
+        if not ok:
+            raise fail(f"expected {schema.kind.__name__} ({schema.what}), got {type(value).__name__} {value!r}")
+        if schema.choices and value not in schema.choices:
+            raise fail(f"expected one of {', '.join(map(str, schema.choices))}, got {value!r}")
+        if schema.item is not None:
+            for k, v in enumerate(value):  # type: ignore[arg-type]
+                if not isinstance(v, schema.item):
+                    raise fail(f"item {k}: expected {schema.item.__name__}, got {type(v).__name__} {v!r}")
+        return value
+    if not isinstance(value, dict):
+        raise fail(f"expected a table, got {type(value).__name__} {value!r}")
+    dot = f"{where}." if where else ""
+    if isinstance(schema, Named):
+        if not value:
+            raise fail(f"expected at least one entry ({schema.what})")
+        return {name: _check(v, schema.entry, f"{dot}{name}", path) for name, v in value.items()}
+    unknown = [k for k in value if k not in schema]
+    if unknown:
+        raise fail(f"unknown key {unknown[0]!r}; expected {', '.join(schema)}")
+    out = {}
+    for key, sub in schema.items():
+        if key in value:
+            out[key] = _check(value[key], sub, f"{dot}{key}", path)
+        elif isinstance(sub, Key) and sub.optional:
+            out[key] = sub.default
+        else:
+            raise SettingsError(f"{path}: {dot}{key}: missing ({_what(sub)})")
+    return out
+
+
+def _what(schema: dict | Key | Named) -> str:
+    return schema.what if isinstance(schema, (Key, Named)) else f"a table of {', '.join(schema)}"
+
+
+def load(path: Path) -> Library:
+    """Read and check one settings file."""
+    path = Path(path)
+    try:
+        raw = tomllib.loads(path.read_text())
+    except OSError as exc:
+        raise SettingsError(f"{path}: cannot be read: {exc.strerror or exc}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+        raise SettingsError(f"{path}: not TOML: {exc}") from None
+    d = _check(raw, SCHEMA, "", path)
+    assert isinstance(d, dict)
+    corners = {name: Corner(name, c["model_section"], c["liberty"], c["supply_v"], c["temperature_c"],
+                            c["glitch_later_s"]) for name, c in d["corners"].items()}
+    sets = {name: tuple(members) for name, members in d["corner_sets"].items()}
+    for name, members in sets.items():
+        if name in corners:
+            raise SettingsError(f"{path}: corner_sets.{name}: the name of a corner too; expected another name")
+        for k, member in enumerate(members):
+            if member not in corners:
+                raise SettingsError(f"{path}: corner_sets.{name}: item {k}: expected a corner of [corners] "
+                                    f"({', '.join(corners)}), got {member!r}")
+    cells = {name: CellSpec(name, c["kind"], c["output"], c["clock"], c["clock_on"], c["data"],
+                            tuple(c["asyncs"]), c["scan"]) for name, c in d["cells"].items()}
+    for cell in cells.values():
+        pins = cell.pins
+        if len(set(pins)) != len(pins):
+            raise SettingsError(f"{path}: cells.{cell.name}: a pin named twice among {', '.join(pins)}")
+    study = tuple(name for name, c in d["cells"].items() if c["study"])
+    if not study:
+        raise SettingsError(f"{path}: cells: expected at least one cell with study = true")
+    n = d["tables"]["noise"]
+    return Library(path, d["kit"], cells, study, corners, sets, d["glitch"]["t_glitch_s"],
+                   {v: d["views"][v]["later_s"] for v in VIEWS}, NoiseAxis(**n))
+
+
+def check_kit_cells(lib: Library, netlist: Path) -> None:
+    """Every cell of the settings is a subckt of the kit's netlist with every pin it names."""
+    found = _subckt_pins(netlist)
+    for cell in lib.cells.values():
+        if cell.name not in found:
+            raise SettingsError(f"{lib.path}: cells.{cell.name}: not a cell of the kit ({netlist.name} has no "
+                                f"subckt {cell.name})")
+        missing = [p for p in cell.pins if p not in found[cell.name]]
+        if missing:
+            raise SettingsError(f"{lib.path}: cells.{cell.name}: pin {', '.join(missing)} not among the kit "
+                                f"cell's pins {' '.join(found[cell.name])}")
+
+
+@lru_cache(maxsize=4)
+def _subckt_pins(netlist: Path) -> dict[str, tuple[str, ...]]:
+    text = re.sub(r"\n\+", " ", netlist.read_text())  # continuation lines
+    return {m[1]: tuple(m[2].split()) for m in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)", text, re.M | re.I)}
+
+
+@lru_cache(maxsize=8)
+def _load_cached(path: str) -> Library:
+    return load(Path(path))
+
+
+def settings_path() -> Path:
+    return Path(os.environ.get(ENV) or DEFAULT_PATH)
+
+
+def library() -> Library:
+    """The settings in use: `--config`'s file, else configs/ihp-sg13g2.toml."""
+    return _load_cached(str(settings_path().resolve()))
+
+
+def use(path: Path) -> Library:
+    """Read `path` now (its errors before any stage) and use it from here on, in this process
+    and the processes it starts."""
+    lib = _load_cached(str(Path(path).resolve()))
+    os.environ[ENV] = str(Path(path).resolve())
+    return lib
+
+
+class LiveCells(Sequence[str]):
+    """The study's cells of the settings in use (kit/pdk.DEFAULT_CELLS), looked up on each access."""
+
+    def __getitem__(self, k):  # type: ignore[override]
+        return library().study_cells[k]
+
+    def __len__(self) -> int:
+        return len(library().study_cells)
+
+    def __repr__(self) -> str:
+        return f"LiveCells({library().study_cells!r})"
+
+
+K = TypeVar("K")
+V = TypeVar("V")
+
+
+class Live(Mapping[K, V]):
+    """A table of the settings in use, looked up on each access: kit/stimulus.CELLS and
+    kit/pdk.CORNERS follow `--config` wherever they were imported."""
+
+    def __init__(self, field: str) -> None:
+        self._field = field
+
+    def _table(self) -> Mapping[K, V]:
+        return getattr(library(), self._field)
+
+    def __getitem__(self, key: K) -> V:
+        return self._table()[key]
+
+    def __iter__(self) -> Iterator[K]:
+        return iter(self._table())
+
+    def __len__(self) -> int:
+        return len(self._table())
+
+    def __repr__(self) -> str:
+        return f"Live({self._field}: {dict(self._table())!r})"
