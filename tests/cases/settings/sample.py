@@ -2,7 +2,8 @@
 code before the settings file existed (commit 8b65f9e) it wrote before.json beside it; the
 test (tests/test_settings.py) renders the same sample with the code of today and compares.
 
-    git archive 8b65f9e wunoise | tar -x -C out/old
+    mkdir -p out/old && git archive 8b65f9e wunoise | tar -x -C out/old
+    touch out/old/wunoise/__init__.py  # a regular package: found before the editable install's
     PDK=ihp-sg13g2 PYTHONPATH=out/old .venv/bin/python tests/cases/settings/sample.py out/old/cache > tests/cases/settings/before.json
 
 Only functions both versions have are called; the values read the old module constants (the
