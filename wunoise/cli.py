@@ -25,6 +25,7 @@ from .flows.verdicts import exit_status, from_dict, verdict_of
 from .kit.extract import VIEWS
 from .kit.netlist import read_variant
 from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
+from .kit.settings import DEFAULT_PATH, SettingsError, use
 from .kit.stimulus import held_states
 from .kit.topology import TopologyError
 from .kit.variants import DEFAULT_POINTS, KeeperError, parse_point
@@ -337,7 +338,18 @@ def _locked(kind: str, fn: Callable[..., int]) -> Callable[..., int]:
 
 
 def main(argv: list[str] | None = None) -> int:
+    # The settings file is read before the parser is built: its cells are the --cells default.
+    pre = argparse.ArgumentParser(add_help=False)
+    pre.add_argument("--config", type=Path, default=DEFAULT_PATH)
+    try:
+        use(pre.parse_known_args(sys.argv[1:] if argv is None else argv)[0].config)
+    except SettingsError as exc:
+        print(f"wunoise: error: {exc}", file=sys.stderr)
+        return 2
     p = Parser(prog="wunoise", description=__doc__)
+    p.add_argument("--config", type=Path, default=DEFAULT_PATH.relative_to(DEFAULT_PATH.parents[1]),
+                   help="the library's settings file: cells, corners, glitch instants, noise table axis "
+                        "(docs/settings.md); the subcommands' flags win over it")
     sub = p.add_subparsers(dest="cmd", required=True)
 
     # `library` is the study without the evaluation shapes and the screening rules: the same flags

@@ -8,7 +8,7 @@ from __future__ import annotations
 import re
 import time
 import zlib
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass, field, replace
 from functools import partial
 from pathlib import Path
 from typing import Mapping, Sequence
@@ -19,6 +19,7 @@ from .. import report
 from ..files import read_csv, replace_atomically, write_json, write_text
 from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
+from ..kit.settings import library
 from ..kit.shipped import read_header, shipped_cell
 from ..kit.stimulus import HeldState, beyond_states, held_states, input_pins, t_glitch_for
 from ..liberty import checks, noise_playback, timed_paths
@@ -48,12 +49,12 @@ SHAPE_COLUMNS = ["cell", "pin", "state", "polarity", "width_ns", "height_v", "tr
 @dataclass(frozen=True)
 class StudyConfig:
     out: Path
-    cells: tuple[str, ...] = DEFAULT_CELLS
+    cells: tuple[str, ...] = field(default_factory=lambda: tuple(DEFAULT_CELLS))  # the settings' study cells
     pins: tuple[str, ...] | None = None  # None: every input pin
     corner: str = "typ"
     jobs: int | None = None
     shapes: int = SHAPES_PER_STATE
-    n_widths: int = 10
+    n_widths: int = field(default_factory=lambda: library().noise.widths)  # the settings' [tables.noise]
     cache: bool = True
     progress: bool = True
     executor: str = "threads"  # or "dask": the tasks go to the cluster at `scheduler`

@@ -9,52 +9,26 @@ import hashlib
 import os
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Mapping, Sequence
 
 from ..messages import warn
+from .settings import Corner, Live, LiveCells, check_kit_cells, library
 
 PDK = "ihp-sg13g2"
 
-DEFAULT_CELLS = (
-    "sg13g2_dlhq_1",
-    "sg13g2_dllrq_1",
-    "sg13g2_dfrbp_2",
-    "sg13g2_sdfrbpq_1",
-    "sg13g2_sdfbbp_1",
-    "sg13g2_lgcp_1",
-)
+# The study's cells when --cells is not given, the corners and the sets of corners are the settings
+# file's ([cells] with study = true, [corners], [corner_sets]). Supply and temperature are read from
+# each corner's Liberty header; the file's values are checked against it (kit/shipped.read_header).
+DEFAULT_CELLS: Sequence[str] = LiveCells()
 
 
 class KitError(RuntimeError):
     """The kit, a cell or a shipped file is missing or malformed."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    mos_lib: str  # section of cornerMOSlv.lib
-    liberty: str  # shipped sg13g2_stdcell Liberty whose header gives V and T
-
-    @property
-    def family(self) -> str:
-        """typ, slow or fast: the process part of the name (slow_1p35 -> slow)."""
-        return self.name.split("_")[0]
-
-
-# Supply and temperature are never set here: they are read from each Liberty's header.
-CORNERS: dict[str, Corner] = {
-    "typ": Corner("typ", "mos_tt", "sg13g2_stdcell_typ_1p20V_25C.lib"),
-    "slow": Corner("slow", "mos_ss", "sg13g2_stdcell_slow_1p08V_125C.lib"),
-    "fast": Corner("fast", "mos_ff", "sg13g2_stdcell_fast_1p32V_m40C.lib"),
-    # the kit's higher-supply variants of the same process corners
-    "typ_1p50": Corner("typ_1p50", "mos_tt", "sg13g2_stdcell_typ_1p50V_25C.lib"),
-    "slow_1p35": Corner("slow_1p35", "mos_ss", "sg13g2_stdcell_slow_1p35V_125C.lib"),
-    "fast_1p65": Corner("fast_1p65", "mos_ff", "sg13g2_stdcell_fast_1p65V_m40C.lib"),
-}
+CORNERS: Mapping[str, Corner] = Live("corners")
 # `--corner all`: the three operating points the kit's default flow signs off, typ first.
-CORNER_SETS: dict[str, tuple[str, ...]] = {
-    "all": ("typ", "slow", "fast"),
-    "all_high": ("typ_1p50", "slow_1p35", "fast_1p65"),
-}
+CORNER_SETS: Mapping[str, tuple[str, ...]] = Live("corner_sets")
 
 
 def corner_names(arg: str) -> tuple[str, ...]:
@@ -107,4 +81,6 @@ def find_kit() -> Kit:
     if os.environ.get("PDK", PDK) != PDK:
         warn(f"PDK={os.environ['PDK']} names another kit; this study uses {PDK} from {root}")
     os.environ["PDK"] = PDK
-    return Kit(root)
+    kit = Kit(root)
+    check_kit_cells(library(), kit.stdcell_spice)  # a cell of the settings the kit lacks: named here
+    return kit

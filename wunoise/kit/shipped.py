@@ -16,6 +16,7 @@ from ..messages import warn
 from . import liberty_file
 from .netlist import SI_PREFIX
 from .pdk import Corner, Kit, KitError
+from .settings import SettingsError, library
 from .stimulus import CELLS
 
 
@@ -226,6 +227,12 @@ def read_header(kit: Kit, corner: Corner, cache_dir: Path | None = None) -> Libe
     if not path.is_file():
         raise KitError(f"shipped Liberty missing: {path}")
     d = shipped_liberty(path, cache_dir)
+    oc = d["operating_conditions"]
+    for key, ours, theirs in (("supply_v", corner.supply_v, oc["voltage"]),  # type: ignore[index]
+                              ("temperature_c", corner.temperature_c, oc["temperature"])):  # type: ignore[index]
+        if ours != theirs:
+            raise SettingsError(f"{library().path}: corners.{corner.name}.{key}: {ours:g}, but the kit's "
+                                f"{path.name} has operating_conditions at {theirs:g}")
     return LibertyHeader(
         library=d["library"],  # type: ignore[arg-type]
         attributes=d["attributes"],  # type: ignore[arg-type]

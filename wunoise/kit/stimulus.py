@@ -11,59 +11,28 @@ data pin sits at the stored value, so its glitch pushes toward the opposite one.
 from __future__ import annotations
 
 from dataclasses import dataclass, field, replace
+from typing import Mapping
+
+from .settings import CellSpec, Live, library
 
 # Timeline of every glitch deck (seconds). The 0.3 ns write pulse is twice the cells'
-# clock-to-Q at the truth runs' load; the inputs move to their held levels 0.65 ns before the glitch.
-# Measured: every logic node of all 74 held states moves < 10 mV in the 0.1 ns before the
-# glitch with 0.6 ns (the scan flops' muxed D path to the master is the slowest; 0.5 ns
-# left sdfrbpq_1 net6 moving 49 mV). The held run checks this (noise/held.py, SETTLED_V),
-# and so does each reference deck.
+# clock-to-Q at the truth runs' load; the inputs move to their held levels at T_HOLD. The glitch
+# instant (sim/decks.Setup.t_glitch_s) of each view and corner, with the measurement that chose it,
+# is in the settings file (configs/ihp-sg13g2.toml [glitch], [views], [corners]). The held run
+# checks that the state has settled by then (noise/held.py, SETTLED_V), and so does each reference deck.
 EDGE_S = 30e-12
 T_WRITE_ON = 0.05e-9
 T_WRITE_OFF = 0.35e-9
 T_HOLD = 0.45e-9
-T_GLITCH = 1.10e-9
-# The extracted view's glitch instant (sim/decks.Setup.t_glitch_s): its layout capacitance slows
-# the scan flops' master, which at T_GLITCH still moved 28 mV (sdfrbpq_1) and 18 mV (sdfbbp_1) in
-# 0.1 ns, against 1.7 mV at worst in the plain view. 0.2 ns more: 1.1 mV at worst over all 74 held
-# states (0.1 ns more: 4.6 mV). Measured 2026-12-16, typ.
-T_GLITCH_BY_VIEW = {"plain": T_GLITCH, "extracted": T_GLITCH + 0.2e-9}
-# The slow corners settle later (measured 2026-12-17, the held decks of all 74 states, worst logic
-# node's move in the 0.1 ns before t_save): slow at 1.1 / 1.2 / 1.3 / 1.4 ns 73.9 / 17.1 / 3.7 /
-# 0.8 mV (sdfrbpq_1 net6, q1_clk0; 7 states over the 10 mV check at 1.1 ns); slow_1p35 3.1 / 0.4 mV
-# at 1.1 / 1.2 ns; typ_1p50, fast, fast_1p65 at most 0.1 mV at 1.1 ns. Each corner's instant is the
-# first 0.1 ns step below 2 mV, as the views' are (plain typ 1.7 mV; extracted typ 1.1 mV at 1.3 ns);
-# the extracted view at slow by the sum, 1.6 ns: 1.7 mV (1.5 ns: 4.9 mV).
-T_GLITCH_LATER_BY_CORNER = {"slow": 0.3e-9, "slow_1p35": 0.1e-9}
 
 
 def t_glitch_for(view: str, corner: str) -> float:
     """The glitch instant of a view at a corner: the held state has settled by then."""
-    return T_GLITCH_BY_VIEW[view] + T_GLITCH_LATER_BY_CORNER.get(corner, 0.0)
+    return library().t_glitch_for(view, corner)
 
 
-@dataclass(frozen=True)
-class CellSpec:
-    name: str
-    kind: str  # latch | flop | icg
-    output: str  # observed output: Q or GCLK
-    clock: str  # GATE, GATE_N or CLK
-    clock_on: int  # level at which the latch is open (latch, icg) or the edge level (flop)
-    data: str  # D, or GATE for the clock gate
-    asyncs: tuple[str, ...] = ()  # active-low RESET_B / SET_B, held inactive (1)
-    scan: bool = False  # SCD/SCE present
-
-
-CELLS: dict[str, CellSpec] = {s.name: s for s in (
-    CellSpec("sg13g2_dlhq_1", "latch", "Q", "GATE", 1, "D"),
-    CellSpec("sg13g2_dllrq_1", "latch", "Q", "GATE_N", 0, "D", ("RESET_B",)),
-    CellSpec("sg13g2_dfrbp_2", "flop", "Q", "CLK", 1, "D", ("RESET_B",)),
-    CellSpec("sg13g2_sdfrbpq_1", "flop", "Q", "CLK", 1, "D", ("RESET_B",), scan=True),
-    CellSpec("sg13g2_sdfbbp_1", "flop", "Q", "CLK", 1, "D", ("RESET_B", "SET_B"), scan=True),
-    CellSpec("sg13g2_lgcp_1", "icg", "GCLK", "CLK", 0, "GATE"),
-    # ORFS gcd's flop (the crosstalk check's design): held states for the crosstalk check's SPICE verdicts.
-    CellSpec("sg13g2_dfrbpq_1", "flop", "Q", "CLK", 1, "D", ("RESET_B",)),
-)}
+# The cells and their pins are the settings file's [cells]; a cell of the kit is added there.
+CELLS: Mapping[str, CellSpec] = Live("cells")
 
 
 @dataclass(frozen=True)

@@ -10,6 +10,7 @@ from typing import Sequence
 
 import numpy as np
 
+from ..kit.settings import library
 from ..kit.stimulus import EDGE_S, HeldState, input_pins, spec
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
@@ -90,8 +91,12 @@ def slowest_transition(cell: str, setup: Setup, sim_runner: Simulator) -> tuple[
     return best
 
 
-def width_grid(slowest_s: float, n: int = 10, w_min_s: float = 10e-12) -> list[float]:
-    """Log grid from 10 ps to at least 5x the slowest internal transition (and >= 1 ns)."""
+def width_grid(slowest_s: float, n: int | None = None, w_min_s: float | None = None) -> list[float]:
+    """Log grid from the shortest width (the settings' [tables.noise], 10 ps) to at least 5x the
+    slowest internal transition (and >= 1 ns), in n widths (the settings' 10 unless given)."""
+    axis = library().noise
+    n = axis.widths if n is None else n
+    w_min_s = axis.shortest_width_s if w_min_s is None else w_min_s
     w_max = max(5 * slowest_s, 1e-9)
     w_max = math.ceil(w_max / 0.1e-9) * 0.1e-9
     return [float(f"{w:.4g}") for w in np.geomspace(w_min_s, w_max, n)]
@@ -100,16 +105,11 @@ def width_grid(slowest_s: float, n: int = 10, w_min_s: float = 10e-12) -> list[f
 # --- the width axis of one noise table ------------------------------------------------------
 
 FLAT_V = 1e-3  # a curve is flat where its height is within this of the static threshold
-EXTEND_FACTOR = 4.0  # each width beyond the log grid is this times the last
-# The log grid's axis (StudyConfig.axis_to_dc False, as CI runs it) extends at most 4^3 = 64x
-# the grid's widest (64 ns from 1 ns) and stops where every state is flat.
-MAX_EXTENSIONS = 3
-# The full axis goes on until every state is flat, to at most 4^7 = 16 384x
-# (16.4 us; 22.9 us for sdfbbp_1): the curves close on their static thresholds slowly (measured
-# at typ: 4-18 mV above them at 64x, up to 1.5 mV at 1 024x, every finite curve within 1 mV at
-# 4 096x). Every table goes at least to 64x, so a table immune at every width of its axis is so
-# by direct runs to 64x too, beside its static sweep.
-DC_EXTENSIONS = 7
+# Beyond the log grid each width is the settings' extend_factor (4) times the last. The log grid's
+# axis (StudyConfig.axis_to_dc False, as CI runs it) stops after log_extensions (3: 64x the grid's
+# widest) or where every state is flat; the full axis goes on until every state is flat, to at
+# most dc_extensions (7: 16 384x). Every table of the full axis goes at least to 4^3 = 64x, so a
+# table immune at every width of its axis is so by direct runs to 64x too, beside its static sweep.
 MIN_DC_EXTENSIONS = 3
 MID_TOL_PCT = 1.0  # a midpoint whose direct height log-linear interpolation misses by more is added
 # A table is read as a bound: between its widths the reading (log-linear, table.NoiseCurve.at) may
@@ -185,12 +185,12 @@ def _flat(p: CurvePoint, static_v: float | None) -> bool:
 def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float], sim: Simulator,
                to_dc: bool = True) -> tuple[list[CurvePoint], list[AxisCheck], list[StaticFit]]:
     """Every held state of one noise table (one cell, pin and polarity) bisected on one width
-    axis: the log grid first (as curve() always did), then wider by EXTEND_FACTOR until every
+    axis: the log grid first (as curve() always did), then wider by the settings' extend_factor until every
     state's widest height is within FLAT_V of its static threshold, then the geometric midpoint
     of each interval bisected, and added (its halves checked in turn) where log-linear
     interpolation misses a state's direct height by more than MID_TOL_PCT and TOL_V.
     to_dc: the full axis (confirmed static thresholds, every table to 64x, flat up to
-    DC_EXTENSIONS, each wide bisection's bracket checked at half its step); False: the log
+    dc_extensions, each wide bisection's bracket checked at half its step); False: the log
     grid's axis to at most 64x (the CI sample's)."""
     pts = {st.state: {p.width_s: p for p in curve(st, setup, grid_s, sim)} for st in states}
     tops = {st.state: ceiling(setup, st, sim) for st in states}
@@ -203,10 +203,11 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
         statics |= {st.state: trip_threshold(setup, st, sim) for st in states
                     if statics[st.state] is None and widest(st).height_v is not None}
 
-    for k in range(DC_EXTENSIONS if to_dc else MAX_EXTENSIONS):
+    axis = library().noise
+    for k in range(axis.dc_extensions if to_dc else axis.log_extensions):
         if (k >= MIN_DC_EXTENSIONS or not to_dc) and all(_flat(widest(st), statics[st.state]) for st in states):
             break
-        w = _w(max(pts[states[0].state]) * EXTEND_FACTOR)
+        w = _w(max(pts[states[0].state]) * axis.extend_factor)
         for st in states:
             ws = sorted(pts[st.state])
             last, prev = pts[st.state][ws[-1]], pts[st.state][ws[-2]]

@@ -16,7 +16,7 @@ from ..kit.extract import view_cells
 from ..kit.netlist import Subckt
 from ..kit.pdk import Corner, Kit
 from ..kit.shipped import LibertyHeader
-from ..kit.stimulus import T_GLITCH
+from ..kit.settings import library
 
 DECK_DIR = Path(__file__).parent / "decks"
 WINDOW_S = 1.0e-9  # settle window after the glitch; the report shows the recoveries that justify it
@@ -62,7 +62,8 @@ class Setup:
     held_window_s: float = HELD_WINDOW_S
     step_s: float = 10e-12  # fixed step; with the glitch's own breakpoints within 0.6 mV of 1 ps
     view: str = "plain"  # plain: the kit's netlists; extracted: kit/extract.py's (in extract_cache)
-    t_glitch_s: float = T_GLITCH  # the glitch instant; the held inputs settle from T_HOLD until then
+    # the glitch instant (the settings file's [glitch]); the held inputs settle from T_HOLD until then
+    t_glitch_s: float = field(default_factory=lambda: library().t_glitch_s)
     extract_cache: Path | None = None
 
     def __post_init__(self) -> None:

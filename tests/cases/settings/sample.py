@@ -94,6 +94,7 @@ def old_values() -> dict:
         "cells": {n: [s.kind, s.output, s.clock, s.clock_on, s.data, list(s.asyncs), s.scan]
                   for n, s in stimulus.CELLS.items()},
         "study_cells": list(pdk.DEFAULT_CELLS),
+        "order": [list(stimulus.CELLS), list(pdk.CORNERS)],  # the JSON is written with its keys sorted
         "corners": {n: [c.name, c.mos_lib, c.liberty, c.family] for n, c in pdk.CORNERS.items()},
         "corner_sets": {n: list(v) for n, v in pdk.CORNER_SETS.items()},
         "t_glitch": {f"{v}/{c}": repr(stimulus.t_glitch_for(v, c)) for v in VIEWS for c in pdk.CORNERS},

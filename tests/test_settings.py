@@ -1,0 +1,235 @@
+"""The settings file (configs/ihp-sg13g2.toml, kit/settings.py): the values it holds are the old
+code's, the decks rendered from it are the old code's byte for byte, each way of getting it
+wrong stops with one line naming the file and the key, the CLI reads it and overrides it, and a
+cell of the kit is added by a section alone. No simulation runs here."""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from wunoise import cli
+from wunoise.kit import pdk, settings, stimulus
+from wunoise.kit.settings import DEFAULT_PATH, ENV, SettingsError, load
+from wunoise.kit.shipped import read_header
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "settings"
+BEFORE = json.loads((CASES / "before.json").read_text())
+TEXT = DEFAULT_PATH.read_text()
+sys.path.insert(0, str(CASES))
+import sample  # noqa: E402  (tests/cases/settings/sample.py: the sample before.json was made of)
+
+
+@pytest.fixture(autouse=True)
+def shipped_settings(monkeypatch):
+    """Every test starts on the shipped file; a --config a test passes is undone after it."""
+    monkeypatch.setenv(ENV, str(DEFAULT_PATH))
+
+
+def garbled(tmp_path: Path, old: str, new: str, count: int = 1) -> Path:
+    """A copy of the shipped file with `old` replaced by `new` (which must be there)."""
+    assert TEXT.count(old) >= count, f"{old!r} is not in the shipped file"
+    path = tmp_path / "garbled.toml"
+    path.write_text(TEXT.replace(old, new, count))
+    return path
+
+
+# --- no behaviour change ---------------------------------------------------------------------------
+
+def new_values() -> dict:
+    """sample.old_values() rebuilt from the settings file."""
+    lib = settings.library()
+    from wunoise.noise import grid
+    values = {
+        "cells": {n: [s.kind, s.output, s.clock, s.clock_on, s.data, list(s.asyncs), s.scan]
+                  for n, s in stimulus.CELLS.items()},
+        "study_cells": list(pdk.DEFAULT_CELLS),
+        "order": [list(stimulus.CELLS), list(pdk.CORNERS)],
+        "corners": {n: [c.name, c.mos_lib, c.liberty, c.family] for n, c in pdk.CORNERS.items()},
+        "corner_sets": {n: list(v) for n, v in pdk.CORNER_SETS.items()},
+        "t_glitch": {f"{v}/{c}": repr(stimulus.t_glitch_for(v, c)) for v in sample.VIEWS for c in pdk.CORNERS},
+        "noise": {"widths": lib.noise.widths, "shortest_width_s": repr(lib.noise.shortest_width_s),
+                  "extend_factor": repr(lib.noise.extend_factor), "log_extensions": lib.noise.log_extensions,
+                  "dc_extensions": lib.noise.dc_extensions,
+                  "grid_0.3ns": [repr(w) for w in grid.width_grid(0.3e-9)],
+                  "grid_2.17ns": [repr(w) for w in grid.width_grid(2.17e-9)]},
+        "held_states": {n: [[st.key, st.stored, st.out_level, st.hold, st.write, st.clock_phase]
+                            for st in stimulus.held_states(n) + stimulus.beyond_states(n)] for n in stimulus.CELLS},
+    }
+    return json.loads(json.dumps(values))
+
+
+def test_values_are_the_old_codes():
+    """Cells (in order: the Liberty cache key holds it), study cells, corners, sets, glitch instants (repr: to the last bit), the noise axis
+    and every held state equal what commit 8b65f9e's constants gave (before.json)."""
+    now = new_values()
+    assert now.keys() == BEFORE["values"].keys()
+    for key in now:
+        assert now[key] == BEFORE["values"][key], key
+
+
+def test_values_check_sees_a_change(tmp_path, monkeypatch):
+    """The comparison above fails on one changed value of the file (a glitch instant one step later)."""
+    path = garbled(tmp_path, "glitch_later_s = 0.1e-9", "glitch_later_s = 0.2e-9")
+    monkeypatch.setenv(ENV, str(path))
+    assert new_values()["t_glitch"] != BEFORE["values"]["t_glitch"]
+
+
+def test_rendered_decks_are_the_old_codes(kit, tmp_path):
+    """7 536 decks (each kind of a cell's study, every cell, corner, view's glitch instant and held
+    state) hash as commit 8b65f9e rendered them."""
+    now = sample.decks(list(stimulus.CELLS), stimulus.t_glitch_for, tmp_path)
+    assert len(now) == len(BEFORE["decks"]) == 7536
+    differ = [k for k in now if now[k] != BEFORE["decks"].get(k)]
+    assert not differ, f"{len(differ)} decks differ, e.g. {differ[:3]}"
+
+
+def test_deck_check_sees_a_change(kit, tmp_path, monkeypatch):
+    """A cell's clock level changed in the file changes its decks' hashes."""
+    path = garbled(tmp_path, 'clock = "GATE"\nclock_on = 1', 'clock = "GATE"\nclock_on = 0')
+    monkeypatch.setenv(ENV, str(path))
+    now = sample.decks(["sg13g2_dlhq_1"], stimulus.t_glitch_for, tmp_path)
+    assert any(now[k] != BEFORE["decks"][k] for k in now)
+
+
+# --- one line naming the key -----------------------------------------------------------------------
+
+BAD = {
+    "missing key": (('model_section = "mos_ss"\nliberty = "sg13g2_stdcell_slow_1p08V_125C.lib"\n',
+                     'liberty = "sg13g2_stdcell_slow_1p08V_125C.lib"\n'),
+                    r"corners\.slow\.model_section: missing \(section of the kit's cornerMOSlv\.lib\)"),
+    "missing section": (("[tables.noise]\n", "[tables.noisy]\n"), r"tables: unknown key 'noisy'; expected noise"),
+    "wrong type": (("widths = 10", 'widths = "10"'), r"tables\.noise\.widths: expected int .*got str '10'"),
+    "bool for int": (("clock_on = 0\ndata = \"D\"", "clock_on = false\ndata = \"D\""),
+                     r"cells\.sg13g2_dllrq_1\.clock_on: expected int .*got bool False"),
+    "wrong item": (('asyncs = ["RESET_B", "SET_B"]', 'asyncs = ["RESET_B", 1]'),
+                   r"cells\.sg13g2_sdfbbp_1\.asyncs: item 1: expected str, got int 1"),
+    "unknown key": (("scan = true\n", "scan = true\nscna = true\n"),
+                    r"cells\.sg13g2_sdfrbpq_1: unknown key 'scna'; expected kind, output"),
+    "unknown top key": (('kit = "ihp-sg13g2"\n', 'kit = "ihp-sg13g2"\ncells_extra = 1\n'),
+                        r"top level: unknown key 'cells_extra'"),
+    "wrong kit": (('kit = "ihp-sg13g2"', 'kit = "nokit"'), r"kit: expected one of ihp-sg13g2, got 'nokit'"),
+    "wrong choice": (('kind = "icg"', 'kind = "gate"'), r"cells\.sg13g2_lgcp_1\.kind: expected one of latch, flop, icg"),
+    "unknown view": (("[views.extracted]", "[views.layout]"), r"views: unknown key 'layout'; expected plain, extracted"),
+    "set of no corner": (('all = ["typ", "slow", "fast"]', 'all = ["typ", "slow", "ff"]'),
+                         r"corner_sets\.all: item 2: expected a corner of \[corners\] .*got 'ff'"),
+    "pin twice": (('clock = "GATE"\nclock_on = 1\ndata = "D"', 'clock = "D"\nclock_on = 1\ndata = "D"'),
+                  r"cells\.sg13g2_dlhq_1: a pin named twice"),
+    "not toml": (("[glitch]", "[glitch"), r": not TOML: "),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD))
+def test_a_garbled_file_fails_with_one_line(tmp_path, case):
+    (old, new), pattern = BAD[case]
+    path = garbled(tmp_path, old, new)
+    with pytest.raises(SettingsError) as err:
+        load(path)
+    line = str(err.value)
+    assert "\n" not in line and line.startswith(f"{path}: "), line
+    assert re.search(pattern, line), line
+
+
+def test_a_missing_file_fails_with_one_line(tmp_path):
+    with pytest.raises(SettingsError, match=rf"^{re.escape(str(tmp_path / 'none.toml'))}: cannot be read: "):
+        load(tmp_path / "none.toml")
+
+
+def test_the_shipped_file_reads(kit):
+    lib = load(DEFAULT_PATH)
+    settings.check_kit_cells(lib, kit.stdcell_spice)
+    assert lib.study_cells == ("sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_dfrbp_2", "sg13g2_sdfrbpq_1",
+                               "sg13g2_sdfbbp_1", "sg13g2_lgcp_1")
+
+
+@pytest.mark.parametrize("old, new, pattern", [
+    ("[cells.sg13g2_lgcp_1]", "[cells.sg13g2_lgcp_9]",
+     r"cells\.sg13g2_lgcp_9: not a cell of the kit \(sg13g2_stdcell\.spice has no subckt sg13g2_lgcp_9\)"),
+    ('asyncs = ["RESET_B", "SET_B"]', 'asyncs = ["RESET_B", "SET"]',
+     r"cells\.sg13g2_sdfbbp_1: pin SET not among the kit cell's pins Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS"),
+])
+def test_a_cell_or_pin_the_kit_lacks_fails_at_the_kit(kit, tmp_path, monkeypatch, old, new, pattern):
+    """find_kit checks every cell of the settings against the kit's netlist."""
+    path = garbled(tmp_path, old, new)
+    monkeypatch.setenv(ENV, str(path))
+    with pytest.raises(SettingsError) as err:
+        pdk.find_kit()
+    assert "\n" not in str(err.value) and re.search(pattern, str(err.value)), err.value
+
+
+@pytest.mark.parametrize("key, value", [("supply_v", 1.21), ("supply_v", 1.19),
+                                        ("temperature_c", 26.0), ("temperature_c", 24.0)])
+def test_supply_and_temperature_must_be_the_kit_liberty(kit, tmp_path, key, value):
+    """typ's file values just past the kit's 1.2 V and 25 C, either side, stop the header read;
+    every corner of the shipped file agrees with its Liberty."""
+    for corner in pdk.CORNERS.values():
+        read_header(kit, corner, tmp_path)
+    wrong = replace(pdk.CORNERS["typ"], **{key: value})
+    with pytest.raises(SettingsError, match=rf"corners\.typ\.{key}: {value:g}, but the kit's "
+                                            r"sg13g2_stdcell_typ_1p20V_25C\.lib has operating_conditions at"):
+        read_header(kit, wrong, tmp_path)
+
+
+# --- the CLI ---------------------------------------------------------------------------------------
+
+NEW_CELL = """
+[cells.sg13g2_dlhrq_1]
+kind = "latch"
+output = "Q"
+clock = "GATE"
+clock_on = 1
+data = "D"
+asyncs = ["RESET_B"]
+"""
+
+
+def test_a_kit_cell_is_added_by_a_section(kit, tmp_path, monkeypatch):
+    """A latch of the kit not in the shipped list, added by its section alone, is a cell of the
+    study: its CellSpec, input pins and held states come out, and find_kit accepts it."""
+    path = tmp_path / "more.toml"
+    path.write_text(TEXT + NEW_CELL)
+    monkeypatch.setenv(ENV, str(path))
+    assert pdk.find_kit()
+    assert "sg13g2_dlhrq_1" in pdk.DEFAULT_CELLS and pdk.DEFAULT_CELLS[-1] == "sg13g2_dlhrq_1"
+    assert stimulus.spec("sg13g2_dlhrq_1") == settings.CellSpec("sg13g2_dlhrq_1", "latch", "Q", "GATE", 1, "D",
+                                                                ("RESET_B",), False)
+    assert stimulus.input_pins("sg13g2_dlhrq_1") == ("D", "GATE", "RESET_B")
+    states = {st.key: st for st in stimulus.held_states("sg13g2_dlhrq_1")}
+    assert sorted(states) == [f"sg13g2_dlhrq_1/{p}/q{v}" for p in ("D", "GATE", "RESET_B") for v in (0, 1)]
+    assert states["sg13g2_dlhrq_1/D/q1"].hold == {"GATE": 0, "RESET_B": 1, "D": 1}
+    assert states["sg13g2_dlhrq_1/GATE/q1"].hold == {"GATE": 0, "RESET_B": 1, "D": 0}
+
+
+def wunoise(*args: str, cwd: Path) -> subprocess.CompletedProcess:
+    env = {k: v for k, v in __import__("os").environ.items() if k != ENV}
+    return subprocess.run([sys.executable, "-m", "wunoise.cli", *args], cwd=cwd, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_cli_reads_the_shipped_file_from_any_folder_and_config_overrides(tmp_path):
+    """`wunoise states` from a folder outside the repository lists the shipped study cells; with
+    --config a file with one more cell it lists that cell too; --cells wins over both."""
+    plain = wunoise("states", cwd=tmp_path)
+    assert plain.returncode == 0, plain.stderr
+    cells = {line.split(" | ")[0].lstrip("| ") for line in plain.stdout.splitlines() if line.startswith("| sg13g2")}
+    assert cells == set(pdk.DEFAULT_CELLS)
+    more = tmp_path / "more.toml"
+    more.write_text(TEXT + NEW_CELL)
+    added = wunoise("--config", str(more), "states", cwd=tmp_path)
+    assert added.returncode == 0, added.stderr
+    assert "| sg13g2_dlhrq_1 | RESET_B | q1 |" in added.stdout
+    chosen = wunoise("--config", str(more), "states", "--cells", "sg13g2_lgcp_1", cwd=tmp_path)
+    assert chosen.returncode == 0 and "sg13g2_dlhrq_1" not in chosen.stdout and "sg13g2_lgcp_1" in chosen.stdout
+
+
+def test_cli_garbled_config_is_one_line_and_exit_2(tmp_path, capsys):
+    path = garbled(tmp_path, "widths = 10", "widths = 10.5")
+    assert cli.main(["--config", str(path), "states"]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith(f"wunoise: error: {path}: tables.noise.widths: expected int"), err
