@@ -14,6 +14,7 @@ import math
 import numpy as np
 import pytest
 
+from wunoise.kit.settings import library
 from wunoise.kit.stimulus import held_states
 from wunoise.noise import grid
 from wunoise.noise.bisection import TOL_V, point
@@ -63,8 +64,9 @@ def test_axis_extends_until_flat(monkeypatch, gap, extends):
     pts, _, fits = axis_of(monkeypatch, curves, [NS, 2 * NS, 4 * NS], {"q0": 0.6 - gap})
     widest = max(p.width_s for p in pts)
     far = 4 * NS
-    for _ in range(grid.MAX_EXTENSIONS):
-        far = grid._w(far * grid.EXTEND_FACTOR)
+    axis = library().noise
+    for _ in range(axis.log_extensions):
+        far = grid._w(far * axis.extend_factor)
     assert widest == (far if extends else 4 * NS)
     assert [f.flat for f in fits] == [not extends, True]  # still not flat: the curve holds 0.6 beyond
 

@@ -201,12 +201,13 @@ def test_slow_corner_glitch_instant_lets_the_scan_flop_settle(engine, tmp_path):
     0.8 mV: held_bias refuses the first and takes the second (its check is SETTLED_V, 10 mV)."""
     from dataclasses import replace
 
-    from wunoise.kit.stimulus import T_GLITCH, held_states, t_glitch_for
+    from wunoise.kit.settings import library
+    from wunoise.kit.stimulus import held_states, t_glitch_for
     from wunoise.noise.held import SETTLED_V, held_bias, held_sim, logic_nodes
     from wunoise.sim.ngspice import SimError
 
     setup = make_setup(StudyConfig(out=tmp_path, cells=("sg13g2_sdfrbpq_1",), corner="slow"))
-    assert setup.t_glitch_s == pytest.approx(1.4e-9) and t_glitch_for("plain", "typ") == T_GLITCH
+    assert setup.t_glitch_s == pytest.approx(1.4e-9) and t_glitch_for("plain", "typ") == library().t_glitch_s == 1.1e-9
     st = next(s for s in held_states("sg13g2_sdfrbpq_1", ("CLK",)) if s.state == "q1_clk0")
     sim = engine.simulator()
     nodes = logic_nodes(setup.netlists["sg13g2_sdfrbpq_1"])
@@ -215,7 +216,7 @@ def test_slow_corner_glitch_instant_lets_the_scan_flop_settle(engine, tmp_path):
         m = sim.run(held_sim(s, st))
         return max(abs(m[f"lv_{n.lower()}"] - m[f"sa_{n.lower()}"]) for n in nodes)
 
-    early = replace(setup, t_glitch_s=T_GLITCH)
+    early = replace(setup, t_glitch_s=library().t_glitch_s)
     assert worst_move(early) > 2 * SETTLED_V  # 73.9 mV measured
     with pytest.raises(SimError, match="not settled before the glitch"):
         held_bias(early, st, sim)

@@ -136,6 +136,28 @@ def test_a_garbled_file_fails_with_one_line(tmp_path, case):
     assert re.search(pattern, line), line
 
 
+@pytest.mark.parametrize("old, bad, good, pattern", [
+    ("widths = 10", "widths = 1", "widths = 2", r"tables\.noise\.widths: expected at least 2 "),
+    ("shortest_width_s = 10e-12", "shortest_width_s = 0.0", "shortest_width_s = 1e-30",
+     r"tables\.noise\.shortest_width_s: expected more than 0 "),
+    ("extend_factor = 4.0", "extend_factor = 1.0", "extend_factor = 1.0000001",
+     r"tables\.noise\.extend_factor: expected more than 1 "),
+    ("log_extensions = 3", "log_extensions = -1", "log_extensions = 0", r"tables\.noise\.log_extensions: expected at least 0 "),
+    ("dc_extensions = 7", "dc_extensions = -1", "dc_extensions = 0", r"tables\.noise\.dc_extensions: expected at least 0 "),
+    ("t_glitch_s = 1.10e-9", "t_glitch_s = 0.0", "t_glitch_s = 1e-30", r"glitch\.t_glitch_s: expected more than 0 "),
+    ("later_s = 0.2e-9", "later_s = -1e-30", "later_s = 0.0", r"views\.extracted\.later_s: expected at least 0 "),
+    ("glitch_later_s = 0.3e-9", "glitch_later_s = -1e-30", "glitch_later_s = 0.0",
+     r"corners\.slow\.glitch_later_s: expected at least 0 "),
+    ("supply_v = 1.2\n", "supply_v = 0.0\n", "supply_v = 1e-30\n", r"corners\.typ\.supply_v: expected more than 0 "),
+])
+def test_each_bound_just_past_and_at_it(tmp_path, old, bad, good, pattern):
+    """Each value's bound: just past it fails with its one line, at (or just inside) it reads."""
+    with pytest.raises(SettingsError) as err:
+        load(garbled(tmp_path, old, bad))
+    assert re.search(pattern, str(err.value)), err.value
+    load(garbled(tmp_path, old, good))
+
+
 def test_a_missing_file_fails_with_one_line(tmp_path):
     with pytest.raises(SettingsError, match=rf"^{re.escape(str(tmp_path / 'none.toml'))}: cannot be read: "):
         load(tmp_path / "none.toml")

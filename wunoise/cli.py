@@ -347,7 +347,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"wunoise: error: {exc}", file=sys.stderr)
         return 2
     p = Parser(prog="wunoise", description=__doc__)
-    p.add_argument("--config", type=Path, default=DEFAULT_PATH.relative_to(DEFAULT_PATH.parents[1]),
+    p.add_argument("--config", type=Path, metavar="PATH", default=DEFAULT_PATH.relative_to(DEFAULT_PATH.parents[1]),
                    help="the library's settings file: cells, corners, glitch instants, noise table axis "
                         "(docs/settings.md); the subcommands' flags win over it")
     sub = p.add_subparsers(dest="cmd", required=True)

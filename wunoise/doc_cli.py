@@ -92,7 +92,7 @@ def _cell(text: str) -> str:
 def _arguments(sub: argparse.ArgumentParser, prog: str) -> list[str]:
     rows = ["| argument | default | what |", "|---|---|---|"]
     for action in sub._actions:
-        if isinstance(action, argparse._HelpAction):
+        if isinstance(action, (argparse._HelpAction, argparse._SubParsersAction)):
             continue
         name = ", ".join(action.option_strings) or action.dest
         metavar = _metavar(action)
@@ -113,6 +113,7 @@ def markdown(p: argparse.ArgumentParser | None = None) -> str:
              "ends its command with status 1 ([the engine and the exit status](engine.md#exit-status)).", "",
              "| command | what |", "|---|---|"]
     lines += [f"| [`{name}`](#wunoise-{name}) | {_cell(helps.get(name, ''))} |" for name in subs]
+    lines += ["", "Before the command, `wunoise [--config PATH] <command> ...`:", ""] + _arguments(p, "wunoise")
     for name, sub in subs.items():
         prog = f"wunoise {name}"
         lines += ["", f"## wunoise {name}", "", _cell(helps.get(name, "")), ""]

@@ -41,6 +41,8 @@ class Key:
     optional: bool = False
     choices: tuple = ()
     item: type | None = None  # the type of a list's items
+    low: float | None = None  # the least value allowed
+    above: float | None = None  # a value must be greater than this
 
 
 @dataclass(frozen=True)
@@ -53,26 +55,28 @@ class Named:
 SCHEMA: dict = {
     "kit": Key(str, "the kit's folder under $PDK_ROOT", choices=KITS),
     "glitch": {
-        "t_glitch_s": Key(float, "glitch instant of the plain view at a corner that settles by then (s)"),
+        "t_glitch_s": Key(float, "glitch instant of the plain view at a corner that settles by then (s)", above=0.0),
         "measured": Key(str, "the measurement that chose it"),
     },
     "views": {view: {
-        "later_s": Key(float, "added to the glitch instant in this view (s)"),
+        "later_s": Key(float, "added to the glitch instant in this view (s)", low=0.0),
         "measured": Key(str, "the measurement that chose it"),
     } for view in VIEWS},
     "tables": {"noise": {
-        "widths": Key(int, "widths of each cell's log grid (the study's default)"),
-        "shortest_width_s": Key(float, "first width of the log grid (s)"),
-        "extend_factor": Key(float, "each width beyond the log grid is this times the last"),
-        "log_extensions": Key(int, "widths added beyond the log grid at most, when the axis stops at the grid"),
-        "dc_extensions": Key(int, "widths added beyond the log grid at most, when the axis goes on to the static threshold"),
+        "widths": Key(int, "widths of each cell's log grid (the study's default)", low=2),
+        "shortest_width_s": Key(float, "first width of the log grid (s)", above=0.0),
+        "extend_factor": Key(float, "each width beyond the log grid is this times the last", above=1.0),
+        "log_extensions": Key(int, "widths added beyond the log grid at most, when the axis stops at the grid",
+                              low=0),
+        "dc_extensions": Key(int, "widths added beyond the log grid at most, when the axis goes on to the "
+                                  "static threshold", low=0),
     }},
     "corners": Named({
         "model_section": Key(str, "section of the kit's cornerMOSlv.lib"),
         "liberty": Key(str, "the kit's sg13g2_stdcell Liberty of this corner: header, units, NLDM axes"),
-        "supply_v": Key(float, "supply; must equal the Liberty's operating_conditions voltage"),
+        "supply_v": Key(float, "supply; must equal the Liberty's operating_conditions voltage", above=0.0),
         "temperature_c": Key(float, "temperature; must equal the Liberty's operating_conditions temperature"),
-        "glitch_later_s": Key(float, "added to the glitch instant at this corner (s)"),
+        "glitch_later_s": Key(float, "added to the glitch instant at this corner (s)", low=0.0),
         "measured": Key(str, "the measurement that chose glitch_later_s"),
     }, "a corner: the kit's models and Liberty at one supply and temperature"),
     "corner_sets": Named(Key(list, "corners run in this order by `--corner <set>`", item=str),
@@ -162,6 +166,10 @@ def _check(value: object, schema: dict | Key | Named, where: str, path: Path) ->
             raise fail(f"expected {schema.kind.__name__} ({schema.what}), got {type(value).__name__} {value!r}")
         if schema.choices and value not in schema.choices:
             raise fail(f"expected one of {', '.join(map(str, schema.choices))}, got {value!r}")
+        if schema.low is not None and value < schema.low:  # type: ignore[operator]
+            raise fail(f"expected at least {schema.low:g} ({schema.what}), got {value!r}")
+        if schema.above is not None and value <= schema.above:  # type: ignore[operator]
+            raise fail(f"expected more than {schema.above:g} ({schema.what}), got {value!r}")
         if schema.item is not None:
             for k, v in enumerate(value):  # type: ignore[arg-type]
                 if not isinstance(v, schema.item):

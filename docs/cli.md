@@ -26,6 +26,12 @@ Every error is one line, `wunoise: error: ...`, with exit status 2; a check that
 | [`extract`](#wunoise-extract) | magic extraction and netgen LVS of the cells (the extracted view's netlists) |
 | [`views`](#wunoise-views) | reports/views.md: the extracted view against the plain one and the kit |
 
+Before the command, `wunoise [--config PATH] <command> ...`:
+
+| argument | default | what |
+|---|---|---|
+| `--config PATH` | configs/ihp-sg13g2.toml | the library's settings file: cells, corners, glitch instants, noise table axis (docs/settings.md); the subcommands' flags win over it |
+
 ## wunoise study
 
 glitch truth, rules and Liberty for the cells

@@ -4,7 +4,8 @@
     wunoise playback --corner slow                # per corner, as at typ
     wunoise corners typ slow fast                 # the checks across corners and out/corners.md
 
-Code: `wunoise/kit/pdk.py` (`CORNERS`), `wunoise/kit/stimulus.py` (glitch instant per corner),
+Settings: the settings file's `[corners]` and `[corner_sets]` ([settings](settings.md)): models, Liberty,
+supply, temperature and glitch instant of each corner. Code: `wunoise/kit/pdk.py` (`CORNERS`),
 `wunoise/flows/corners.py`, `wunoise/tools/tcl/read_corners.tcl`.
 Figures: [across corners](../reports/corners.md).
 

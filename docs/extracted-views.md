@@ -34,7 +34,7 @@ C_d includes the layout capacitance. Results go to `out/extracted/` (library
 `wunoise_sg13g2_typ_1p20V_25C_extracted`); other corners to `out/extracted/<corner>/`. The
 kit-table gate's bound is 10 % in this view ([timing](timing.md#the-kit-table-accuracy-gate)).
 
-**Glitch instant**: 0.2 ns later than the plain view's (`kit.stimulus.T_GLITCH_BY_VIEW`): with
+**Glitch instant**: 0.2 ns later than the plain view's (the settings file's `views.extracted.later_s`, [settings](settings.md)): with
 the layout capacitance the scan flops' master node still moved 28 mV (sdfrbpq_1) and 18 mV
 (sdfbbp_1) in the last 0.1 ns before 1.10 ns, beyond the 10 mV settle check; 0.2 ns more brings
 every held state to 1.1 mV at worst.
