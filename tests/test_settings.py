@@ -255,3 +255,26 @@ def test_cli_garbled_config_is_one_line_and_exit_2(tmp_path, capsys):
     assert cli.main(["--config", str(path), "states"]) == 2
     err = capsys.readouterr().err
     assert err.count("\n") == 1 and err.startswith(f"wunoise: error: {path}: tables.noise.widths: expected int"), err
+
+
+# --- docs/settings.md names every key ---------------------------------------------------------------
+
+def undocumented(schema: dict, page: str) -> list[str]:
+    """Keys of the schema the page does not name in code (`key`), sections by their TOML header."""
+    missing = []
+    for key, sub in schema.items():
+        if isinstance(sub, settings.Named):
+            sub = sub.entry
+        if isinstance(sub, dict):
+            missing += undocumented(sub, page)
+        elif f"`{key}`" not in page and f"`[{key}]`" not in page:
+            missing.append(key)
+    return missing
+
+
+def test_docs_page_names_every_key():
+    page = (ROOT / "docs" / "settings.md").read_text()
+    assert undocumented(settings.SCHEMA, page) == []
+    planted = {**settings.SCHEMA, "tables": {"noise": {**settings.SCHEMA["tables"]["noise"],
+                                                        "widest_s": settings.Key(float, "a key the page lacks")}}}
+    assert undocumented(planted, page) == ["widest_s"]

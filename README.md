@@ -84,6 +84,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   files written whole, read checked; `messages.py` warnings
 - `kit/` the kit and its netlists
   - `kit/pdk.py` kit paths, corners
+  - `kit/settings.py` [settings file](docs/settings.md)
   - `kit/netlist.py` subckts, scaled devices
   - `kit/shipped.py` the shipped Liberty header and cells
   - `kit/liberty_file.py` Liberty read checked
