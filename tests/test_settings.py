@@ -82,20 +82,22 @@ def test_values_check_sees_a_change(tmp_path, monkeypatch):
 
 
 def test_rendered_decks_are_the_old_codes(kit, tmp_path):
-    """7 536 decks (each kind of a cell's study, every cell, corner, view's glitch instant and held
-    state) hash as commit 8b65f9e rendered them."""
+    """10 188 decks of 15 kinds (each kind of a cell's study; every cell, corner, view's glitch
+    instant, held state and timing arc) hash as commit 8b65f9e rendered them."""
     now = sample.decks(list(stimulus.CELLS), stimulus.t_glitch_for, tmp_path)
-    assert len(now) == len(BEFORE["decks"]) == 7536
+    assert len(now) == len(BEFORE["decks"]) == 10188
     differ = [k for k in now if now[k] != BEFORE["decks"].get(k)]
     assert not differ, f"{len(differ)} decks differ, e.g. {differ[:3]}"
 
 
 def test_deck_check_sees_a_change(kit, tmp_path, monkeypatch):
-    """A cell's clock level changed in the file changes its decks' hashes."""
-    path = garbled(tmp_path, 'clock = "GATE"\nclock_on = 1', 'clock = "GATE"\nclock_on = 0')
+    """The glitch instant 0.1 ns later in the file changes the held and the write-start glitch
+    decks' hashes, and only theirs."""
+    path = garbled(tmp_path, "t_glitch_s = 1.10e-9", "t_glitch_s = 1.20e-9")
     monkeypatch.setenv(ENV, str(path))
     now = sample.decks(["sg13g2_dlhq_1"], stimulus.t_glitch_for, tmp_path)
-    assert any(now[k] != BEFORE["decks"][k] for k in now)
+    differ = {k.rsplit("/", 1)[1] for k in now if now[k] != BEFORE["decks"][k]}
+    assert differ == {"held", "glitch"}, differ  # a held-start deck starts at the held state, not the instant
 
 
 # --- one line naming the key -----------------------------------------------------------------------
