@@ -280,3 +280,13 @@ def test_docs_page_names_every_key():
     planted = {**settings.SCHEMA, "tables": {"noise": {**settings.SCHEMA["tables"]["noise"],
                                                         "widest_s": settings.Key(float, "a key the page lacks")}}}
     assert undocumented(planted, page) == ["widest_s"]
+
+
+def test_an_unknown_cell_names_the_file_and_how_to_add_it(tmp_path, monkeypatch):
+    path = tmp_path / "more.toml"
+    path.write_text(TEXT + NEW_CELL)
+    with pytest.raises(KeyError, match=rf"unknown cell 'sg13g2_dlhrq_1'; the settings file {re.escape(str(DEFAULT_PATH))} "
+                                       r"lists sg13g2_dlhq_1, .* \(a cell of the kit is added by a \[cells\.sg13g2_dlhrq_1\] section"):
+        stimulus.spec("sg13g2_dlhrq_1")
+    monkeypatch.setenv(ENV, str(path))
+    assert stimulus.spec("sg13g2_dlhrq_1").kind == "latch"

@@ -248,7 +248,7 @@ def shipped_cell(kit: Kit, corner: Corner, cell: str, cache_dir: Path | None = N
     path = kit.liberty(corner)
     if cell not in CELLS:  # the summary holds wunoise's cells only: say which of the two is missing
         where = "is in" if re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', path.read_text()) else "is not in"
-        raise KitError(f"{cell} has no entry in wunoise's cell table (kit/stimulus.py CELLS: {', '.join(CELLS)}); "
+        raise KitError(f"{cell} has no entry in wunoise's cell table ([cells] of {library().path.name}: {', '.join(CELLS)}); "
                        f"it {where} the kit's {path.name}")
     cells = shipped_liberty(path, cache_dir)["cells"]
     if cell not in cells:  # type: ignore[operator]

@@ -79,7 +79,8 @@ class HeldState:
 
 def spec(cell: str) -> CellSpec:
     if cell not in CELLS:
-        raise KeyError(f"unknown cell {cell!r}; wunoise knows {', '.join(CELLS)}")
+        raise KeyError(f"unknown cell {cell!r}; the settings file {library().path} lists {', '.join(CELLS)} "
+                       f"(a cell of the kit is added by a [cells.{cell}] section: docs/settings.md)")
     return CELLS[cell]
 
 
