@@ -30,6 +30,7 @@ import sample  # noqa: E402  (tests/cases/settings/sample.py: the sample before.
 def shipped_settings(monkeypatch):
     """Every test starts on the shipped file; a --config a test passes is undone after it."""
     monkeypatch.setenv(ENV, str(DEFAULT_PATH))
+    monkeypatch.setattr(settings, "_adopted", None)
 
 
 def garbled(tmp_path: Path, old: str, new: str, count: int = 1) -> Path:
@@ -290,3 +291,26 @@ def test_an_unknown_cell_names_the_file_and_how_to_add_it(tmp_path, monkeypatch)
         stimulus.spec("sg13g2_dlhrq_1")
     monkeypatch.setenv(ENV, str(path))
     assert stimulus.spec("sg13g2_dlhrq_1").kind == "latch"
+
+
+def test_a_dask_task_runs_with_the_clients_settings(kit, tmp_path, monkeypatch):
+    """The engine ships the settings it read with each Dask task; the worker uses them, not its
+    own file (here the shipped one, which lacks the added cell)."""
+    from wunoise.sim import engine
+
+    class Stub:
+        def simulator(self):
+            return type("S", (), {"sims": 0, "hits": 0, "analysis_s": 0.0})()
+
+    monkeypatch.setattr(engine, "worker_engine", lambda *a: Stub())
+    path = tmp_path / "more.toml"
+    path.write_text(TEXT + NEW_CELL)
+    ours = load(path)
+
+    def kind(cell, sim):
+        return stimulus.spec(cell).kind
+
+    assert engine._dask_task(kit, tmp_path, None, "alter", 0, ours, kind, "sg13g2_dlhrq_1")[0] == "latch"
+    monkeypatch.setattr(settings, "_adopted", None)
+    with pytest.raises(KeyError, match="unknown cell 'sg13g2_dlhrq_1'"):  # the worker's own file lacks it
+        engine._dask_task(kit, tmp_path, None, "alter", 0, load(DEFAULT_PATH), kind, "sg13g2_dlhrq_1")

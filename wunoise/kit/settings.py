@@ -20,7 +20,7 @@ from ..files import InputError
 
 # configs/ beside the package: an editable install (`make install`) finds it from any folder.
 DEFAULT_PATH = Path(__file__).resolve().parents[2] / "configs" / "ihp-sg13g2.toml"
-# The file in use, for every process of a run (a local Dask cluster's workers read it too).
+# The file in use, for the processes a run starts (Dask workers get the settings with each task).
 ENV = "WUNOISE_CONFIG"
 KITS = ("ihp-sg13g2",)  # the decks, the .spiceinit and the extraction are written for this kit
 VIEWS = ("plain", "extracted")  # kit/extract.VIEWS; the layout netlists need the glitch later
@@ -263,17 +263,28 @@ def settings_path() -> Path:
     return Path(os.environ.get(ENV) or DEFAULT_PATH)
 
 
+_adopted: Library | None = None  # a Dask worker's: the client's settings as read there
+
+
 def library() -> Library:
     """The settings in use: `--config`'s file, else configs/ihp-sg13g2.toml."""
-    return _load_cached(str(settings_path().resolve()))
+    return _adopted or _load_cached(str(settings_path().resolve()))
 
 
 def use(path: Path) -> Library:
     """Read `path` now (its errors before any stage) and use it from here on, in this process
     and the processes it starts."""
+    global _adopted
     lib = _load_cached(str(Path(path).resolve()))
     os.environ[ENV] = str(Path(path).resolve())
+    _adopted = None
     return lib
+
+
+def adopt(lib: Library) -> None:
+    """A Dask worker takes the client's settings whole: its host may hold no file or another one."""
+    global _adopted
+    _adopted = lib
 
 
 class LiveCells(Sequence[str]):

@@ -18,6 +18,7 @@ from typing import Callable, Iterable, Sequence, TypeVar
 
 from ..files import write_text
 from ..kit.pdk import Kit
+from ..kit.settings import Library, adopt, library
 from .cache import Cache
 from .ngspice import Ngspice, PointLimitError, Result, Sim, SimError, run_batch
 from .promise import entry_flaw, promise_record
@@ -284,7 +285,8 @@ class Engine:
     def _map_dask(self, fn: Callable[[T, Simulator], R], items: Sequence[T], progress: Progress) -> list[R]:
         from distributed import as_completed
 
-        task = partial(_dask_task, self.kit, self.workdir, self.cache.root, self.mode, self.retries, fn)
+        # the settings as this process read them: a worker's host may lack the file or hold another
+        task = partial(_dask_task, self.kit, self.workdir, self.cache.root, self.mode, self.retries, library(), fn)
         # pure=False: equal items are still separate tasks (and no hashing of the shipped setup)
         futures = self._client.map(task, list(items), pure=False)
         try:
@@ -342,9 +344,10 @@ def worker_engine(kit: Kit, workdir: Path, cache_dir: Path | None, mode: str, re
         return _WORKER_ENGINES[key]
 
 
-def _dask_task(kit: Kit, workdir: Path, cache_dir: Path | None, mode: str, retries: int,
+def _dask_task(kit: Kit, workdir: Path, cache_dir: Path | None, mode: str, retries: int, settings: Library,
                fn: Callable[[T, Simulator], R], item: T) -> tuple[R, int, int, float]:
     """One task on a Dask worker thread: the result and what it cost, for the client's stats."""
+    adopt(settings)
     engine = worker_engine(kit, workdir, cache_dir, mode, retries)
     sim = engine.simulator()
     return fn(item, sim), sim.sims, sim.hits, sim.analysis_s

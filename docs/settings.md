@@ -11,8 +11,9 @@ code keeps the method. Code: `wunoise/kit/settings.py` (the schema, `SCHEMA`, an
 `wunoise` without `--config` reads the file beside the package from any folder. Flags given on
 the command line win over the file: `--cells` over its study cells, `--corner` picks one of its
 corners or sets. The file is read once, before the command's arguments
-are parsed, and its path is passed on to the processes a run starts (a local Dask cluster's
-workers), so every process of one run reads the same file.
+are parsed; the settings as read go with each task sent to a Dask cluster
+([engine](engine.md)), so a worker on a host without the file, or with another one, runs the
+same cells, corners and instants.
 
 The form follows the per-library settings of CharLib (its configuration syntax: library
 settings, then one entry per cell, each key with a type and a description), written as TOML,
