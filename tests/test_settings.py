@@ -125,6 +125,10 @@ BAD = {
     "pin twice": (('clock = "GATE"\nclock_on = 1\ndata = "D"', 'clock = "D"\nclock_on = 1\ndata = "D"'),
                   r"cells\.sg13g2_dlhq_1: a pin named twice"),
     "not toml": (("[glitch]", "[glitch"), r": not TOML: "),
+    "set named as a corner": (('all = ["typ", "slow", "fast"]', 'typ = ["typ", "slow", "fast"]'),
+                              r"corner_sets\.typ: the name of a corner too"),
+    "no set": (('all = ["typ", "slow", "fast"]\nall_high = ["typ_1p50", "slow_1p35", "fast_1p65"]\n', ""),
+               r"corner_sets: expected at least one entry"),
 }
 
 
@@ -159,6 +163,21 @@ def test_each_bound_just_past_and_at_it(tmp_path, old, bad, good, pattern):
         load(garbled(tmp_path, old, bad))
     assert re.search(pattern, str(err.value)), err.value
     load(garbled(tmp_path, old, good))
+
+
+def test_not_a_table_and_no_study_cell_fail_with_one_line(tmp_path):
+    sets = '[corner_sets]\nall = ["typ", "slow", "fast"]\nall_high = ["typ_1p50", "slow_1p35", "fast_1p65"]\n'
+    path = tmp_path / "flat.toml"
+    path.write_text('corner_sets = 3\n' + TEXT.replace(sets, ""))
+    with pytest.raises(SettingsError, match=rf"^{re.escape(str(path))}: corner_sets: expected a table, got int 3$"):
+        load(path)
+    none = re.sub(r"(\[cells\.(?!sg13g2_dfrbpq_1)[^\]]+\]\n)", r"\1study = false\n", TEXT)
+    assert none.count("study = false") == 7
+    path.write_text(none)
+    with pytest.raises(SettingsError, match=rf"^{re.escape(str(path))}: cells: expected at least one cell with study = true$"):
+        load(path)
+    path.write_text(none.replace("study = false", "study = true", 1))
+    assert load(path).study_cells == ("sg13g2_dlhq_1",)
 
 
 def test_a_missing_file_fails_with_one_line(tmp_path):
