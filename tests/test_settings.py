@@ -333,3 +333,12 @@ def test_a_dask_task_runs_with_the_clients_settings(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(settings, "_adopted", None)
     with pytest.raises(KeyError, match="unknown cell 'sg13g2_dlhrq_1'"):  # the worker's own file lacks it
         engine._dask_task(kit, tmp_path, None, "alter", 0, load(DEFAULT_PATH), kind, "sg13g2_dlhrq_1")
+
+
+def test_config_is_an_option_before_the_command(tmp_path, capsys):
+    """After the subcommand --config is no option of it: the parse error, not a file read."""
+    path = garbled(tmp_path, "widths = 10", "widths = 10.5")
+    assert cli._before_command(["--config", "a.toml", "states", "--config", "b.toml"]) == ["--config", "a.toml"]
+    with pytest.raises(SystemExit) as exit_:
+        cli.main(["states", "--config", str(path)])
+    assert exit_.value.code == 2 and "unrecognized arguments: --config" in capsys.readouterr().err

@@ -337,12 +337,21 @@ def _locked(kind: str, fn: Callable[..., int]) -> Callable[..., int]:
     return run
 
 
+def _before_command(argv: list[str]) -> list[str]:
+    """The options before the subcommand: --config is one of wunoise's, not of a subcommand."""
+    k = 0
+    while k < len(argv) and argv[k].startswith("-"):
+        k += 2 if argv[k] == "--config" else 1
+    return argv[:k]
+
+
 def main(argv: list[str] | None = None) -> int:
     # The settings file is read before the parser is built: its cells are the --cells default.
+    args_in = sys.argv[1:] if argv is None else argv
     pre = argparse.ArgumentParser(add_help=False)
     pre.add_argument("--config", type=Path, default=DEFAULT_PATH)
     try:
-        use(pre.parse_known_args(sys.argv[1:] if argv is None else argv)[0].config)
+        use(pre.parse_known_args(_before_command(args_in))[0].config)
     except SettingsError as exc:
         print(f"wunoise: error: {exc}", file=sys.stderr)
         return 2
