@@ -16,6 +16,7 @@ from ..messages import warn
 from . import liberty_file
 from .netlist import SI_PREFIX
 from .pdk import Corner, Kit, KitError
+from .settings import SettingsError, library
 from .stimulus import CELLS
 
 
@@ -226,6 +227,12 @@ def read_header(kit: Kit, corner: Corner, cache_dir: Path | None = None) -> Libe
     if not path.is_file():
         raise KitError(f"shipped Liberty missing: {path}")
     d = shipped_liberty(path, cache_dir)
+    oc = d["operating_conditions"]
+    for key, ours, theirs in (("supply_v", corner.supply_v, oc["voltage"]),  # type: ignore[index]
+                              ("temperature_c", corner.temperature_c, oc["temperature"])):  # type: ignore[index]
+        if ours != theirs:
+            raise SettingsError(f"{library().path}: corners.{corner.name}.{key}: {ours:g}, but the kit's "
+                                f"{path.name} has operating_conditions at {theirs:g}")
     return LibertyHeader(
         library=d["library"],  # type: ignore[arg-type]
         attributes=d["attributes"],  # type: ignore[arg-type]
@@ -241,7 +248,7 @@ def shipped_cell(kit: Kit, corner: Corner, cell: str, cache_dir: Path | None = N
     path = kit.liberty(corner)
     if cell not in CELLS:  # the summary holds wunoise's cells only: say which of the two is missing
         where = "is in" if re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', path.read_text()) else "is not in"
-        raise KitError(f"{cell} has no entry in wunoise's cell table (kit/stimulus.py CELLS: {', '.join(CELLS)}); "
+        raise KitError(f"{cell} has no entry in wunoise's cell table ([cells] of {library().path.name}: {', '.join(CELLS)}); "
                        f"it {where} the kit's {path.name}")
     cells = shipped_liberty(path, cache_dir)["cells"]
     if cell not in cells:  # type: ignore[operator]
