@@ -110,7 +110,8 @@ runs, the cache hits, the runs' analysis time, the stage's wall time and `ratio`
 (analysis / jobs). A ratio of 1.0 means every worker was inside ngspice the whole stage; above
 it, the time went to start-up, Python, or workers idle at the stage's tail. Glitch decks are
 also summed per cell and per decade of the glitch's base width, which shows what the wide widths
-of the tables cost.
+of the tables cost. [reports/speed.md](../reports/speed.md) holds a cold study's profile, the
+cost of each step of the tables' axes (`reports/make_axis_cost.py`) and what the cuts saved.
 
 ## Dask
 
