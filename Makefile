@@ -1,7 +1,7 @@
 # The two set-up commands of the README, `make study` and `make test`. Each first checks the
-# prerequisites (one line each), then creates the project's own virtual environment in .venv/
-# (once, again when pyproject.toml changes) and runs from it: nothing is installed into the
-# system Python (Debian refuses that, PEP 668) and two clones never share an install.
+# prerequisites it uses (one line each), then creates the project's own virtual environment in
+# .venv/ (once, again when pyproject.toml changes) and runs from it: nothing is installed into
+# the system Python (Debian refuses that, PEP 668) and two clones never share an install.
 PYTHON ?= python3
 VENV ?= .venv
 JOBS ?=
@@ -17,8 +17,19 @@ JOBS_ARG := $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: prereq install study library test bench keeper release crosstalk xtalk-route xtalk-gcd sram sram-pins
 
+# Each target checks only what it uses (wunoise/tools/prereq.py NEEDS: a plain study needs
+# neither magic nor netgen); `make prereq` and `make test` check everything.
+PREREQ_FOR ?= all
+study: PREREQ_FOR = study
+library: PREREQ_FOR = library
+bench: PREREQ_FOR = bench
+keeper: PREREQ_FOR = keeper
+crosstalk: PREREQ_FOR = crosstalk
+sram: PREREQ_FOR = sram
+sram-pins: PREREQ_FOR = sram-pins
+
 prereq:
-	@FLOW_HOME=$(FLOW_HOME) $(PYTHON) wunoise/tools/prereq.py
+	@FLOW_HOME=$(FLOW_HOME) $(PYTHON) wunoise/tools/prereq.py $(PREREQ_FOR) $(VIEW)
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -12,6 +12,7 @@ from . import report
 from .cli_args import (MAX_WIDTHS, SHAPES_WHY, VIEW_HELP, Parser, at_least_0, at_least_1, count, flags,
                        shapes_count)
 from .files import InputError, write_text
+from .flows import closing
 from .flows.bench import run_bench, summary
 from .flows.compare_paths import compare_paths
 from .flows.compare_paths import summary as paths_summary
@@ -20,7 +21,7 @@ from .flows.keeper import run_keeper_sweep
 from .flows.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
 from .flows.study import (MAX_RANDOM_WIDTHS, MAX_SHAPES, RULES_FILES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
-                          run_playback, run_rules, run_timing, run_truth)
+                          run_playback, run_rules, run_timing, run_truth, study_stages)
 from .flows.verdicts import exit_status, from_dict, verdict_of
 from .kit.extract import VIEWS
 from .kit.netlist import read_variant
@@ -40,6 +41,7 @@ from .tools.opensta import CheckError
 def _study(args: argparse.Namespace) -> int:
     names = corner_names(args.corner)
     run = _study_corner if args.cmd == "study" else _library_corner
+    closing.plan(study_stages(args.cmd == "study", not args.pins) * len(names))
     rc = max(_locked("study", run)(args, name) for name in names)
     if len(names) > 1 and not args.pins:
         rc = max(rc, _report_corners(StudyConfig(out=Path(args.out), view=args.view).view_dir, names, args.cells))
@@ -49,6 +51,7 @@ def _study(args: argparse.Namespace) -> int:
 def _report_corners(out: Path, names: tuple[str, ...], cells: list[str]) -> int:
     path, results = report_corners(out, names, cells)
     print(f"wrote {path}")
+    closing.results(path)
     return exit_status(results)
 
 
@@ -87,6 +90,7 @@ def _study_corner(args: argparse.Namespace, corner: str, rules: bool = True) -> 
     if cfg.pins:  # a table per input pin: a partial set of curves makes no library
         path = report.write_report(d, sections)
         print(f"wrote {d / 'curves.csv'}, " + (f"{d / 'shapes.csv'}, " if rules else "") + f"{path}")
+        closing.results(path, d)
         print(f"Liberty not written: it needs every input pin's curve (run without --pins); the pins' results "
               f"are in {d}, the full run's files untouched")
         return 0
@@ -97,6 +101,7 @@ def _study_corner(args: argparse.Namespace, corner: str, rules: bool = True) -> 
     sections += [report.liberty_section(d), report.profile_section(d)]
     path = report.write_report(d, sections)
     print(f"wrote {d / 'curves.csv'}, " + (f"{d / 'shapes.csv'}, " if rules else "") + f"{d / 'checks.json'}, {path}")
+    closing.results(path, f"{liberty_dir(cfg)}/", d / "checks.json")
     # checks.json repeats the kit-table gate (its verdict on the library written): judged once
     stage = {k: v for k, v in timing["verdicts"].items() if k not in verdicts}
     return exit_status(from_dict(stage, "wunoise timing") + from_dict(verdicts, str(d / "checks.json")))
@@ -117,6 +122,7 @@ def _compare_paths(args: argparse.Namespace) -> int:
     stats = compare_paths(cfg)
     print(paths_summary(stats))
     print(f"wrote {cfg.corner_dir / 'compare_paths'}/thresholds.csv, shapes.csv")
+    closing.results(f"{cfg.corner_dir / 'compare_paths'}/")
     return exit_status([verdict_of("compare-paths", stats["problems"])])
 
 
@@ -124,6 +130,7 @@ def _bench(args: argparse.Namespace) -> int:
     figures = run_bench(Path(args.out), jobs=args.jobs, n=args.n, progress=not args.quiet)
     print(summary(figures))
     print(f"wrote {Path(args.out) / 'bench.json'}")
+    closing.results(Path(args.out) / "bench.json")
     return 0
 
 
@@ -141,6 +148,8 @@ def _timing(args: argparse.Namespace) -> int:
     print(json.dumps({k: v for k, v in stats.items() if k != "verdicts"}))
     print(f"wrote {cfg.corner_dir / 'timing'}/<cell>.json, {cfg.corner_dir / 'timing_vs_shipped.csv'}, "
           f"{cfg.corner_dir / 'kit_accuracy.csv'}")
+    closing.results(f"{cfg.corner_dir / 'timing'}/", cfg.corner_dir / "timing_vs_shipped.csv",
+                    cfg.corner_dir / "kit_accuracy.csv")
     return exit_status(from_dict(stats["verdicts"], "wunoise timing"))
 
 
@@ -157,13 +166,11 @@ def _states(args: argparse.Namespace) -> int:
 
 def _liberty(args: argparse.Namespace) -> int:
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, progress=False, view=args.view)
-    try:
-        paths = run_liberty(cfg)
-    except (LibertyError, CheckError) as exc:
-        print(f"wunoise: error: {exc}", file=sys.stderr)
-        return 2
+    paths = run_liberty(cfg)  # a LibertyError or CheckError is main()'s one-line error
     result = check_liberty(paths)
     print("\n".join(f"wrote {p}" for p in paths))
+    closing.judged([result])
+    closing.results(*paths)
     print(result.summary())
     return 0 if result.ok else 1
 
@@ -174,6 +181,7 @@ def _check_liberty(args: argparse.Namespace) -> int:
         kit_lib = find_kit().liberty(CORNERS[args.corner])
         results.append(check_mapping(Path(args.design), args.top, args.clock, Path(args.files[0]), kit_lib,
                                      Path(args.workdir), args.expect or ()))
+    closing.judged(results)
     for r in results:
         print(r.summary())
         if args.verbose:
@@ -196,6 +204,8 @@ def _playback(args: argparse.Namespace) -> int:
     print(verdict.summary())
     print(verdict.log)
     print(f"wrote {cfg.corner_dir / 'playback.csv'}, {cfg.corner_dir / 'playback.md'}")
+    closing.judged([verdict])
+    closing.results(cfg.corner_dir / "playback.csv", cfg.corner_dir / "playback.md")
     return 0 if verdict.ok else 1
 
 
@@ -210,6 +220,7 @@ def _keeper_sweep(args: argparse.Namespace) -> int:
     print(json.dumps({k: v for k, v in stats.items() if k not in ("liberty", "checks")}))
     print(f"wrote {cfg.corner_dir / 'keeper_sweep.csv'}, {cfg.corner_dir / 'keeper_sweep.md'}, "
           f"{cfg.corner_dir / 'liberty' / 'keeper'}/<point>/")
+    closing.results(cfg.corner_dir / "keeper_sweep.md", f"{cfg.corner_dir / 'liberty' / 'keeper'}/")
     return exit_status(from_dict(stats["checks"], "wunoise keeper-sweep"))
 
 
@@ -224,6 +235,7 @@ def _ro(args: argparse.Namespace) -> int:
     stats = run_ro_study(cfg, rings, points)
     print(json.dumps({k: v for k, v in stats.items() if k != "checks"}))
     print(f"wrote {cfg.corner_dir / 'ro.csv'}, {cfg.corner_dir / 'ro.md'}")
+    closing.results(cfg.corner_dir / "ro.csv", cfg.corner_dir / "ro.md")
     return exit_status(from_dict(stats["checks"], "wunoise ro"))
 
 
@@ -249,17 +261,19 @@ def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
             try:
                 summaries.append(run_case(builtin_case(name, cfg.out, libs, setup), setup, engine, libs, cfg.out,
                                           args.sample))
-            except SpefError as exc:  # a ValueError: not among main()'s one-line errors
-                print(f"wunoise: error: {exc}", file=sys.stderr)
-                return 2
+            except SpefError as exc:  # a ValueError: made one of main()'s one-line errors
+                raise InputError(str(exc)) from None
             s = summaries[-1]
             print(f"{s['case']}: {s['pins']} pin-levels, {s['table_fail']} fail by table, {s['spice_runs']} SPICE "
                   f"verdicts, {s['misses']} misses, OpenSTA {'clean' if not s['sta_problems'] else 'WARNED'} "
                   f"({s['wall_s']} s) -> {cfg.out / 'xtalk' / s['case']}/crosstalk.md")
+            closing.judged([verdict_of(f"crosstalk {s['case']}", [] if s["ok"] else ["see its crosstalk.md"])])
+            closing.results(cfg.out / "xtalk" / s["case"] / "crosstalk.md")
     if args.report:
         made_by = (f"`wunoise crosstalk {' '.join(argv)}`, load average {load0:.1f} before and "
                    f"{os.getloadavg()[0]:.1f} after on {os.cpu_count()} cores, {time.strftime('%Y-%m-%d %H:%M %Z')}.")
         print(f"wrote {write_report(Path(args.report), cfg.out, [s['case'] for s in summaries], made_by)}")
+        closing.results(args.report)
     return 0 if all(s["ok"] for s in summaries) else 1
 
 
@@ -269,7 +283,10 @@ def _extract(args: argparse.Namespace) -> int:
     df = run_extract(StudyConfig(out=Path(args.out), cells=tuple(args.cells)))
     print(df.to_string(index=False))
     bad = df[df.lvs != "Circuits match uniquely."]
-    print(f"wrote {StudyConfig(out=Path(args.out), view='extracted').view_dir}/extraction.csv, netlists/<cell>.spice")
+    where = StudyConfig(out=Path(args.out), view='extracted').view_dir
+    print(f"wrote {where}/extraction.csv, netlists/<cell>.spice")
+    closing.judged([verdict_of("LVS", [f"{r.cell}: {r.lvs}" for r in bad.itertuples()])])
+    closing.results(where / "extraction.csv", f"{where / 'netlists'}/")
     return 1 if len(bad) else 0
 
 
@@ -279,6 +296,7 @@ def _views(args: argparse.Namespace) -> int:
     figures, results = views_report(Path(args.out), Path(args.report))
     print(json.dumps(figures))
     print(f"wrote {args.report}")
+    closing.results(args.report)
     return exit_status(results)
 
 
@@ -300,11 +318,13 @@ def _sram(args: argparse.Namespace) -> int:
             with folder_lock(cfg.dir, "sram"):
                 facts = run_facts(cfg) if args.facts_only else run_sram(cfg)
             print(json.dumps({"macro": macro, "corner": corner, **facts.get("stats", {"truth": False})}))
+            closing.results(f"{cfg.dir}/")
             if not args.facts_only:  # --facts-only runs no chain: no replay to check
                 results.append(verdict_of(f"{macro} {corner} replay", replay_problems(facts["replay"])))
     # the report holds every macro and corner run under --out so far (make sram runs several)
     path = write_report(finished_runs(Path(args.out)), Path(args.report))
     print(f"wrote {path} and out/sram/<macro>/<corner>/*.csv")
+    closing.results(path)
     return exit_status(results)
 
 
@@ -320,8 +340,10 @@ def _sram_pins(args: argparse.Namespace) -> int:
     with folder_lock(cfg.dir, "sram-pins"):
         facts = run_pins(cfg)
     print(facts["opensta"])
+    closing.results(f"{cfg.dir}/")
     if args.report:
         print(f"wrote {write_pins_report(cfg.dir, Path(args.report))}")
+        closing.results(args.report)
     return exit_status(from_dict(facts["checks"], str(cfg.dir / "facts.json")))
 
 
@@ -499,14 +521,19 @@ def main(argv: list[str] | None = None) -> int:
     s.set_defaults(fn=_views)
 
     args = p.parse_args(argv)
+    closing.begin(args.cmd)
+    error = None
     try:
-        return args.fn(args)
+        rc = args.fn(args)
     except (KitError, SimError, LibertyError, CheckError, LockError, KeyError, FileNotFoundError, ImportError,
             OSError, InputError, TimingError, KeeperError, TopologyError) as exc:
         # a KeyError's str() is the repr of its message
-        text = exc.args[0] if isinstance(exc, KeyError) and exc.args else exc
-        print(f"wunoise: error: {text}", file=sys.stderr)
-        return 2
+        error = str(exc.args[0] if isinstance(exc, KeyError) and exc.args else exc)
+        print(f"wunoise: error: {error}", file=sys.stderr)
+        rc = 2
+    if args.cmd != "states":  # a table printer: nothing run, nothing judged
+        print(closing.close(rc, error), flush=True)
+    return rc
 
 
 if __name__ == "__main__":

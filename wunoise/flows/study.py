@@ -111,6 +111,14 @@ def make_engine(cfg: StudyConfig, setup: Setup) -> Engine:
                   jobs=cfg.jobs, progress=cfg.progress, executor=cfg.executor, scheduler=cfg.scheduler)
 
 
+def study_stages(shapes: bool, whole: bool) -> tuple[str, ...]:
+    """The stage labels one corner of a study maps, in order (the overall ETA of its progress):
+    the truth; with shapes the evaluation shapes and the device sweeps; for every pin (whole)
+    timing and the checks against ngspice."""
+    truth = ("width grids", "noise tables") + (("evaluation shapes", "device sweeps") if shapes else ())
+    return truth + (("timing", "playback", "arc playback", "timed paths") if whole else ())
+
+
 def all_states(cfg: StudyConfig, beyond: bool = False) -> list[HeldState]:
     """The held states of the study's cells and pins; with beyond=True each also with its glitch
     beyond the rail (the above_high / below_low tables)."""

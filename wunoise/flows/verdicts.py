@@ -71,6 +71,7 @@ from typing import Callable, Iterable, Sequence
 
 from ..files import InputError, read_json
 from ..liberty.checks import CheckResult
+from .closing import judged
 
 
 def from_dict(verdicts: object, source: str, label: str = "") -> list[CheckResult]:
@@ -110,7 +111,8 @@ def verdict_of(name: str, problems: Iterable[str], log: str = "") -> CheckResult
 
 def exit_status(results: Sequence[CheckResult], print_fn: Callable[[str], object] = print) -> int:
     """A command's end: each check's name and verdict, then failure_lines; 1 if any check
-    failed, else 0."""
+    failed, else 0. The command's closing block lists them again (closing.judged)."""
+    judged(results)
     for r in results:
         print_fn(f"{r.name}: {'ok' if r.ok else 'FAILED'}")
     lines = failure_lines(results)

@@ -26,6 +26,7 @@ from ..kit.stimulus import EDGE_S, HeldState, input_pins, pin_waveform, spec
 from ..sim.decks import Setup, pwl, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import ALTER_MARK, STOP_MARK, Sim, SimError
+from ..sim.tally import RETRIED
 from .held import SETTLED_V, HeldBias, held_bias, logic_nodes, probe
 
 GLITCH_SEGMENTS = 20  # PWL pieces per glitch edge; see glitch_corners
@@ -311,7 +312,9 @@ def run_glitch(sim_runner: Simulator, setup: Setup, st: HeldState, width_s: floa
     except SimError as exc:
         if step <= setup.step_s or "Timestep too small" not in exc.reason:
             raise
-    return _run_held(sim_runner, setup, st, bias, width_s, height_v, decide, max(setup.step_s, step / STEP_RETRY_DIV))
+    outcome = _run_held(sim_runner, setup, st, bias, width_s, height_v, decide, max(setup.step_s, step / STEP_RETRY_DIV))
+    sim_runner.settle_failed(RETRIED)  # the deck kept in failed/ ran at the finer step
+    return outcome
 
 
 def _run_held(sim_runner: Simulator, setup: Setup, st: HeldState, bias: HeldBias, width_s: float, height_v: float,

@@ -14,13 +14,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
-from typing import Callable, Iterable, Sequence, TypeVar
+from typing import Callable, Iterable, Sequence, TextIO, TypeVar
 
 from ..files import write_text
 from ..kit.pdk import Kit
+from . import tally
 from .cache import Cache
 from .ngspice import Ngspice, PointLimitError, Result, Sim, SimError, run_batch
 from .promise import entry_flaw, promise_record
+from .tally import FailedDeck
 from .workdirs import remove_stale
 
 
@@ -36,15 +38,45 @@ T = TypeVar("T")
 R = TypeVar("R")
 
 
-class Progress:
-    """A one-line progress bar on stderr for long runs."""
+# Progress that is not on a terminal (a log) is whole lines, one each time the stage's finished
+# items cross another twentieth of its count (and at its end): at most 21 lines a stage, by
+# count alone, so the lines a log holds never depend on the machine's load.
+LOG_LINES = 20
 
-    def __init__(self, total: int, label: str, enabled: bool = True):
+
+class Progress:
+    """A stage's progress on stderr: a bar redrawn in place on a terminal, else whole lines at
+    most LOG_LINES + 1 a stage; each with the stage's ETA and the command's overall one."""
+
+    def __init__(self, total: int, label: str, enabled: bool = True, stream: TextIO | None = None,
+                 place: tuple[int, tuple[str, ...]] | None = None):
         self.total, self.label, self.done = total, label, 0
         self.t0 = time.monotonic()
         self.enabled = enabled and total > 0
         self.lock = threading.Lock()
         self.sims = 0
+        self.stream = stream or sys.stderr
+        self.tty = self.stream.isatty()
+        self.place = place
+        self.every = max(1, -(-total // LOG_LINES))  # items between two lines of a log
+
+    def overall(self, eta_s: float) -> str:
+        """The command's ETA where this stage is its last, else what keeps it unknown."""
+        elapsed = time.monotonic() - tally.current().t0
+        if self.place is None:
+            return f"overall: {elapsed:.0f} s so far, eta unknown: the stages after this one are not known in advance"
+        k, later = self.place
+        n = k + 1 + len(later)
+        if not later:
+            return f"overall: stage {n}/{n}, {elapsed:.0f} s so far, eta {eta_s:.0f} s"
+        return (f"overall: stage {k + 1}/{n}, {elapsed:.0f} s so far, eta unknown: {len(later)} later "
+                f"stage{'s' * (len(later) > 1)} not counted until {'they start' if len(later) > 1 else 'it starts'}")
+
+    def line(self) -> str:
+        dt = time.monotonic() - self.t0
+        eta = dt / self.done * (self.total - self.done)
+        return (f"{self.label}: {self.done}/{self.total} tasks, {self.sims} runs, {dt:.0f} s, eta {eta:.0f} s; "
+                f"{self.overall(eta)}")
 
     def step(self, sims: int = 0) -> None:
         with self.lock:
@@ -52,14 +84,14 @@ class Progress:
             self.sims += sims
             if not self.enabled:
                 return
-            dt = time.monotonic() - self.t0
-            eta = dt / self.done * (self.total - self.done)
-            bar = "#" * int(30 * self.done / self.total)
-            sys.stderr.write(f"\r{self.label:<18} [{bar:<30}] {self.done}/{self.total}  "
-                             f"{self.sims} sims  {dt:6.0f} s  eta {eta:5.0f} s ")
-            if self.done == self.total:
-                sys.stderr.write("\n")
-            sys.stderr.flush()
+            if self.tty:
+                bar = "#" * int(30 * self.done / self.total)
+                self.stream.write(f"\r\x1b[K[{bar:<30}] {self.line()}")
+                if self.done == self.total:
+                    self.stream.write("\n")
+            elif self.done % self.every == 0 or self.done == self.total:
+                self.stream.write(self.line() + "\n")
+            self.stream.flush()
 
 
 @dataclass
@@ -79,6 +111,7 @@ class Stats:
     def add_restart(self) -> None:
         with self.lock:
             self.restarts += 1
+        tally.current().add_restart()
 
     def add(self, sims: int, hits: int, analysis_s: float, name: str | None = None) -> None:
         with self.lock:
@@ -89,6 +122,7 @@ class Stats:
             t[0], t[1], t[2] = t[0] + sims, t[1] + hits, t[2] + analysis_s
             if name is not None:
                 self.runs.append((self.stage, name, analysis_s, hits > 0))
+        tally.current().add(sims, hits, analysis_s)
 
     def add_stage(self, label: str, wall_s: float, items: int) -> None:
         with self.lock:
@@ -104,6 +138,11 @@ class Simulator:
         self.engine, self.ngspice = engine, ngspice
         self.sims = self.hits = 0
         self.analysis_s = 0.0
+        self.failed: list[FailedDeck] = []  # decks this task kept in failed/
+
+    def settle_failed(self, outcome: str) -> None:
+        """What became of the decks this task kept in failed/ and left unsettled so far (tally.RETRIED, ...)."""
+        tally.settle(self.failed, outcome)
 
     def run(self, sim: Sim) -> dict[str, float]:
         return self.result(sim).measures
@@ -125,8 +164,8 @@ class Simulator:
             self.engine.stats.add(0, 1, 0.0, sim.name)
             self.hits += 1
             return cached
-        res = self.engine.simulate(sim, self.ngspice)
-        self.engine.store(sim, res)
+        res = self.engine.simulate(sim, self.ngspice, self.failed)
+        self.engine.store(sim, res, self.failed)
         self.engine.stats.add(1, 0, res.analysis_s, sim.name)
         self.sims += 1
         self.analysis_s += res.analysis_s
@@ -162,6 +201,7 @@ class Engine:
         self.retries = retries
         self.stats = Stats()
         self.kept: dict[str, Result] = {}  # answers of Sim.reuse decks (held states), with or without the cache
+        self._failed: list[FailedDeck] = []  # decks kept in failed/: their task settles them, or close()
         self._local = threading.local()
         self._workers: list[Ngspice] = []
         self._lock = threading.Lock()
@@ -191,25 +231,26 @@ class Engine:
             self._local.ng = ng
         return ng
 
-    def simulate(self, sim: Sim, ng: Ngspice | None) -> Result:
+    def simulate(self, sim: Sim, ng: Ngspice | None, kept: list[FailedDeck] | None = None) -> Result:
+        """One deck's answer from ngspice; a deck that fails is kept in failed/ (its task's
+        `kept` list and the engine's until settled) and the error names the kept copy."""
         if ng is None or sim.tables:
-            folder = Path(tempfile.mkdtemp(prefix="deck-", dir=self._batch_dir()))
-            result = run_batch(self.kit, sim, folder)  # a failure keeps the folder and its deck
-            shutil.rmtree(folder, ignore_errors=True)
-            return result
+            return self.batch(sim, kept)
         for attempt in range(self.retries + 1):
             try:
                 return ng.run(sim)
             except TimeoutError as exc:
                 # the hang guard, far beyond what the run's count allows: a wedged process
                 ng.stop()
-                raise SimError(sim.name, self._keep_failed(sim), f"ngspice hung: {exc}, the hang guard (its count "
-                               f"limit is {sim.max_points} time points; sim/counts.py)") from exc
+                reason = (f"ngspice hung: {exc}, the hang guard (its count limit is {sim.max_points} time points; "
+                          "sim/counts.py)")
+                raise SimError(sim.name, self._keep_failed(sim, reason, kept), reason) from exc
             except EOFError as exc:
                 # A crashed ngspice is restarted and the job rerun; twice is an error.
                 ng.stop()
                 if attempt == self.retries:
-                    raise SimError(sim.name, self._keep_failed(sim), f"worker failed twice: {exc}") from exc
+                    reason = f"worker failed twice: {exc}"
+                    raise SimError(sim.name, self._keep_failed(sim, reason, kept), reason) from exc
             except SimError as exc:
                 if sim.stops and attempt < self.retries and not isinstance(exc, PointLimitError):
                     # Measured: after other circuits ran, `ngspice -p` may pause a run with
@@ -219,15 +260,26 @@ class Engine:
                     ng.stop()
                     continue
                 # name the kept copy: the worker's folder goes when the engine closes
-                raise type(exc)(exc.name, self._keep_failed(sim), exc.reason, exc.log) from None
+                raise type(exc)(exc.name, self._keep_failed(sim, exc.reason, kept), exc.reason, exc.log) from None
         raise AssertionError("unreachable")
+
+    def batch(self, sim: Sim, kept: list[FailedDeck] | None = None) -> Result:
+        """One `ngspice -b` in a folder of its own, removed after; a failure keeps the deck in
+        failed/ like every other and the error names it there."""
+        folder = Path(tempfile.mkdtemp(prefix="deck-", dir=self._batch_dir()))
+        try:
+            return run_batch(self.kit, sim, folder)
+        except SimError as exc:
+            raise type(exc)(exc.name, self._keep_failed(sim, exc.reason, kept), exc.reason, exc.log) from None
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
 
     def cached(self, sim: Sim) -> Result | None:
         """The deck's answer from the cache, if its entry is whole (else None: simulate it)."""
         entry = self.cache.get(sim.key, lambda e: entry_flaw(e, sim.measures, sim.promise))
         return None if entry is None else Result(entry["measures"], entry["analysis_s"], entry.get("tables", {}))
 
-    def store(self, sim: Sim, res: Result) -> None:
+    def store(self, sim: Sim, res: Result, kept: list[FailedDeck] | None = None) -> None:
         """Cache a deck's answer with what its deck promised; an answer short of that promise is
         an error naming the deck, never an entry."""
         entry: dict[str, object] = {"name": sim.name, "measures": res.measures, "analysis_s": res.analysis_s,
@@ -236,7 +288,8 @@ class Engine:
             entry["tables"] = res.tables
         flaw = entry_flaw(entry, sim.measures, sim.promise)
         if flaw:
-            raise SimError(sim.name, None, f"its answer is not whole ({flaw}): not cached")
+            reason = f"its answer is not whole ({flaw}): not cached"
+            raise SimError(sim.name, self._keep_failed(sim, reason, kept), reason)
         self.cache.put(sim.key, entry)
 
     def _batch_dir(self) -> Path:
@@ -244,11 +297,16 @@ class Engine:
         d.mkdir(parents=True, exist_ok=True)
         return d
 
-    def _keep_failed(self, sim: Sim) -> Path:
+    def _keep_failed(self, sim: Sim, reason: str, kept: list[FailedDeck] | None) -> Path:
         d = self.workdir / "failed"
         d.mkdir(parents=True, exist_ok=True)
         path = d / f"{sim.name}-{sim.key[:10]}.sp"  # netlist variants of one job keep their own
         write_text(path, sim.deck)
+        deck = tally.current().keep(path, reason)
+        with self._lock:
+            self._failed.append(deck)
+        if kept is not None:
+            kept.append(deck)
         return path
 
     def simulator(self) -> Simulator:
@@ -257,7 +315,7 @@ class Engine:
 
     def map(self, fn: Callable[[T, Simulator], R], items: Sequence[T], label: str) -> list[R]:
         """Run fn(item, simulator) for every item on the pool; results in item order."""
-        progress = Progress(len(items), label, self.progress)
+        progress = Progress(len(items), label, self.progress, place=tally.current().begin_stage(label))
         self.stats.stage, t0 = label, time.monotonic()
         try:
             return self._map(fn, items, progress)
@@ -268,7 +326,7 @@ class Engine:
     def _map(self, fn: Callable[[T, Simulator], R], items: Sequence[T], progress: Progress) -> list[R]:
         def call(item: T) -> R:
             sim = self.simulator()
-            result = fn(item, sim)
+            result = _settled(fn, item, sim)
             progress.step(sim.sims)
             return result
 
@@ -289,14 +347,18 @@ class Engine:
         futures = self._client.map(task, list(items), pure=False)
         try:
             for future in as_completed(futures):
-                _, sims, hits, analysis_s = future.result()  # re-raises a worker's SimError
+                _, sims, hits, analysis_s, failed = future.result()  # re-raises a worker's SimError
                 self.stats.add(sims, hits, analysis_s)  # a task's totals: the profile has its stage only
+                tally.current().failed.extend(failed)  # kept on the worker's host, already settled
                 progress.step(sims)
             return [f.result()[0] for f in futures]
         finally:
             self._client.cancel(futures)  # after a failure, stop what is still queued
 
-    def close(self) -> None:
+    def close(self, raised: bool = False) -> None:
+        """Stop the workers; a failed deck no task settled gets its outcome here (raised: the
+        engine is left by an error)."""
+        tally.settle(self._failed, tally.RAISED if raised else tally.WENT_ON)
         if self._client is not None:
             self._client.close()
             self._client = None
@@ -312,8 +374,21 @@ class Engine:
     def __enter__(self) -> "Engine":
         return self
 
-    def __exit__(self, *exc: object) -> None:
-        self.close()
+    def __exit__(self, exc_type: type | None, *exc: object) -> None:
+        self.close(raised=exc_type is not None)
+
+
+def _settled(fn: Callable[[T, Simulator], R], item: T, sim: Simulator) -> R:
+    """fn(item, sim), then what became of the decks the task kept in failed/: an error out of
+    the task raised it; a task that returned went on without them (a retry that passed says so
+    itself, Simulator.settle_failed)."""
+    try:
+        result = fn(item, sim)
+    except BaseException:
+        sim.settle_failed(tally.RAISED)
+        raise
+    sim.settle_failed(tally.WENT_ON)
+    return result
 
 
 def _dask_client(scheduler: str | None):
@@ -343,8 +418,10 @@ def worker_engine(kit: Kit, workdir: Path, cache_dir: Path | None, mode: str, re
 
 
 def _dask_task(kit: Kit, workdir: Path, cache_dir: Path | None, mode: str, retries: int,
-               fn: Callable[[T, Simulator], R], item: T) -> tuple[R, int, int, float]:
-    """One task on a Dask worker thread: the result and what it cost, for the client's stats."""
+               fn: Callable[[T, Simulator], R], item: T) -> tuple[R, int, int, float, list[FailedDeck]]:
+    """One task on a Dask worker thread: the result and what it cost, for the client's stats,
+    and the decks it kept in failed/ (a task that raised reports them in its worker's folder)."""
     engine = worker_engine(kit, workdir, cache_dir, mode, retries)
     sim = engine.simulator()
-    return fn(item, sim), sim.sims, sim.hits, sim.analysis_s
+    result = _settled(fn, item, sim)
+    return result, sim.sims, sim.hits, sim.analysis_s, sim.failed

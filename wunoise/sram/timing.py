@@ -11,16 +11,14 @@ the read bitlines' difference when SAE rises and the data output's crossing.
 """
 from __future__ import annotations
 
-import shutil
-import tempfile
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from ..sim.decks import render
 from ..sim.engine import Engine
-from ..sim.ngspice import Result, Sim, SimError, run_batch
+from ..sim import tally
+from ..sim.ngspice import Result, Sim, SimError
 from .cdl import CdlSubckt, net_name
 from .chain import chain_netlist, device_count, plan
 from .macro import MacroFacts
@@ -132,11 +130,11 @@ def run_chain(engine: Engine, sim: Sim) -> Result:
     points as every run is (sim/counts.py): the chain's few points are slow, not many."""
     cached = engine.cached(sim)
     if cached is not None:
+        tally.current().add(0, 1, 0.0)  # the command's totals; the engine's own stats leave the chain out
         return cached
-    folder = Path(tempfile.mkdtemp(prefix="chain-", dir=engine._batch_dir()))
-    result = run_batch(engine.kit, sim, folder)
-    shutil.rmtree(folder, ignore_errors=True)
+    result = engine.batch(sim)
     engine.store(sim, result)
+    tally.current().add(1, 0, result.analysis_s)
     return result
 
 

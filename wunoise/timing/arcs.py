@@ -9,6 +9,7 @@ from ..kit.stimulus import CellSpec, input_pins, spec
 from ..sim.decks import Setup, render
 from ..sim.engine import Simulator
 from ..sim.ngspice import STOP_MARK, Sim, SimError
+from ..sim.tally import RETRIED
 from .conventions import (ABORTS, DELAY_TABLES, FAST_EDGE_S, INVERTED_OUTPUTS, PREP_S, RAIL_FRAC, STEP_RETRY_SCALE,
                           STOP_FRAC, T0_S, ArcPlan, Conventions, TimingError, Wave, out_edge_s, pwl_sources, settle_s,
                           step_s)
@@ -272,4 +273,6 @@ def run_retrying(sim_runner: Simulator, make: Callable[[float], Sim]) -> tuple[S
         if not any(msg in exc.reason for msg in ABORTS):
             raise
     sim = make(STEP_RETRY_SCALE)
-    return sim, sim_runner.run(sim)
+    measures = sim_runner.run(sim)
+    sim_runner.settle_failed(RETRIED)  # the deck kept in failed/ ran at the finer step
+    return sim, measures

@@ -1,5 +1,6 @@
-"""Prerequisites of `make study` and `make test`, checked before anything is installed or run:
-one line each, `ok` or what is missing and what to do.
+"""Prerequisites of a make target (`make study`, `make test`, ...), checked before anything is
+installed or run: one line each, `ok`, what is missing and what to do, or that the target does
+not use it (the plain view's study needs neither magic nor netgen; NEEDS below).
 
 Run as a script by the Makefile with the system Python (standard library only, before the
 project's virtual environment exists): python3 wunoise/tools/prereq.py
@@ -100,29 +101,65 @@ def flow_home() -> tuple[Path | None, str]:
     return Path(flow), ""
 
 
-def main() -> int:
+# What each make target uses beyond BASE (the study's: the kit, ngspice, OpenSTA, Yosys); the
+# extracted view adds EXTRACTED wherever a study runs. `all` (make prereq) and `test` check everything.
+BASE = ("python", "PDK_ROOT", "ngspice", "kit models", "sta", "yosys")
+EXTRACTED = ("magic", "netgen", "kit magic", "kit netgen")
+SRAM = ("magic", "kit magic", "kit sram")
+NEEDS = {"study": (), "library": (), "bench": (), "keeper": (), "sram": SRAM, "sram-pins": SRAM,
+         "crosstalk": ("FLOW_HOME",)}
+TARGETS = ("all", "test", *NEEDS)
+VIEWS = ("plain", "extracted")
+VIEWED = ("study", "library")  # the targets that take VIEW=
+
+
+def needed(target: str, view: str) -> set[str]:
+    """The checks a make target needs; every check for `all` and `test`."""
+    if target not in TARGETS:
+        raise SystemExit(f"prereq.py: unknown target {target!r}; known: {', '.join(TARGETS)}")
+    if view not in VIEWS:
+        raise SystemExit(f"prereq.py: unknown view {view!r}; known: {', '.join(VIEWS)}")
+    if target in ("all", "test"):
+        return set(BASE + EXTRACTED + SRAM + ("FLOW_HOME",))
+    return set(BASE + NEEDS[target] + (EXTRACTED if view == "extracted" and target in VIEWED else ()))
+
+
+def main(argv: list[str] | None = None) -> int:
+    """prereq.py [TARGET [VIEW]]: the checks TARGET needs (default all), a line each; a check
+    it does not need says so and is not run."""
+    args = sys.argv[1:] if argv is None else argv
+    target, view = (list(args) + ["all", "plain"][len(args):])[:2]
+    need = needed(target, view)
     root, kit_problem = kit_root()
     flow, flow_problem = flow_home()
     checks = [
-        ("python", check_python()),
-        ("PDK_ROOT", kit_problem),
-        ("ngspice", check_tool("ngspice", "every simulation")),
-        ("kit models", check_models(root)),
-        ("sta", check_tool("sta", "OpenSTA reads and times the Liberty written")),
-        ("yosys", check_tool("yosys", "maps the ring design with the Liberty written")),
-        ("magic", check_tool("magic", "extracts the SRAM bitline capacitance from the macro GDS and the "
-                                      "cells' layout for the extracted view")),
-        ("netgen", check_tool("netgen", "LVS of each extracted cell against the kit netlist")),
-        ("kit magic", check_files(root, KIT_MAGIC, "magic's technology files and the cells' GDS")),
-        ("kit netgen", check_files(root, KIT_NETGEN, "netgen's set-up for the kit")),
-        ("kit sram", check_files(root, KIT_SRAM, "the sg13g2_sram macros' CDL, GDS and Liberty")),
-        ("FLOW_HOME", flow_problem or check_files(flow, ORFS_PLATFORM, "the ORFS platform's RC, set-up and Liberty")),
+        ("python", check_python),
+        ("PDK_ROOT", lambda: kit_problem),
+        ("ngspice", lambda: check_tool("ngspice", "every simulation")),
+        ("kit models", lambda: check_models(root)),
+        ("sta", lambda: check_tool("sta", "OpenSTA reads and times the Liberty written")),
+        ("yosys", lambda: check_tool("yosys", "maps the ring design with the Liberty written")),
+        ("magic", lambda: check_tool("magic", "extracts the SRAM bitline capacitance from the macro GDS and the "
+                                              "cells' layout for the extracted view")),
+        ("netgen", lambda: check_tool("netgen", "LVS of each extracted cell against the kit netlist")),
+        ("kit magic", lambda: check_files(root, KIT_MAGIC, "magic's technology files and the cells' GDS")),
+        ("kit netgen", lambda: check_files(root, KIT_NETGEN, "netgen's set-up for the kit")),
+        ("kit sram", lambda: check_files(root, KIT_SRAM, "the sg13g2_sram macros' CDL, GDS and Liberty")),
+        ("FLOW_HOME", lambda: flow_problem or check_files(flow, ORFS_PLATFORM,
+                                                          "the ORFS platform's RC, set-up and Liberty")),
     ]
-    for name, problem in checks:
+    problems = []
+    for name, check in checks:
+        if name not in need:
+            what = f"make {target}" + (f" with VIEW={view}" if target in VIEWED else "")
+            print(f"prerequisite {name:<10} not needed: {what} does not use it")
+            continue
+        problem = check()
+        problems.append(problem)
         print(f"prerequisite {name:<10} {'ok' if not problem else 'MISSING: ' + problem}")
     if os.environ.get("PDK", PDK) != PDK:
         print(f"prerequisite note: PDK={os.environ['PDK']} is overridden with {PDK} for every run")
-    return 1 if any(problem for _, problem in checks) else 0
+    return 1 if any(problems) else 0
 
 
 if __name__ == "__main__":

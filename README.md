@@ -11,16 +11,16 @@ extracted views, crosstalk on routed designs, keeper strength, the kit's SRAM ma
 ## Set-up
 
 Needs Python 3.11 with `venv`, `ngspice` (ngspice-45) able to load the kit's PSP models, the
-ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, `sta` (OpenSTA), `yosys`, `magic` and `netgen` on PATH,
-the kit's magic, netgen and sram files, ORFS under `$FLOW_HOME`, and the package index on first
-use; `make prereq` checks each in one line. `.ci/run` installs the Debian packages it lacks.
+ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, `sta` (OpenSTA), `yosys`, and the package index on
+first use; the extracted view, SRAM and crosstalk also, as each uses them, magic, netgen, their
+kit files and ORFS in `$FLOW_HOME`. Each make target checks what it uses (`make prereq`: all).
+`.ci/run` installs the Debian packages it lacks.
 
     make study      # the six cells at typ into out/ (JOBS=N workers, CORNER=, VIEW=)
-    make test       # the test suite (.ci/run prints UNMET.md, then runs this)
+    make test       # the test suite (.ci/run runs it)
 
-Both check the prerequisites, then create `.venv/` (again when `pyproject.toml` changes) and
-install wunoise there, editable, with numpy, scipy, pandas, matplotlib, liberty-parser, pytest and
-dask; nothing goes into the system Python. `make study` ends with status 1 while a gate misses;
+Both then create `.venv/` (again when `pyproject.toml` changes) and install wunoise there,
+editable; nothing goes into the system Python. `make study` ends with status 1 while a gate misses;
 each figure not met is a row of [UNMET.md](UNMET.md).
 
 ## Quick start: one cell, one corner
@@ -28,11 +28,12 @@ each figure not met is a row of [UNMET.md](UNMET.md).
     make install
     .venv/bin/wunoise study --cells sg13g2_dlhq_1 --corner typ --jobs 4
 
-A rerun simulates nothing that is in `out/cache/`. What comes out in `out/`:
+A rerun simulates nothing that is in `out/cache/`; each command ends with [a summary](docs/engine.md#following-a-run).
+What comes out in `out/`:
 
 | file | how to read it |
 |---|---|
-| `report.md`, `figures/` | per pin and state the immunity curve (least height that flips the output, per base width), the shapes that flipped, the rules |
+| `report.md`, `figures/` | per pin and state the immunity curve (least height that flips, per base width), flipping shapes, rules |
 | `curves.csv`, `shapes.csv` | the truth: bisected heights (`immune_within_rail`: none flips), each shape's verdict |
 | `rules.csv`, `missed.csv` | per rule: shapes flagged, %con = 100(x-y)/y, every true violation missed |
 | `liberty/sg13g2_dlhq_1.lib` | NLDM timing and `noise_immunity_*` tables (V against the base width, 1 mV under the least that flipped) |
@@ -66,7 +67,7 @@ Every argument: [docs/cli.md](docs/cli.md).
 | [`wunoise sram`](docs/sram-bitlines.md) | SRAM bitline glitches, truth and rules |
 | [`wunoise sram-pins`](docs/sram-pins.md) | SRAM control-pin noise tables |
 | [`wunoise bench`](docs/engine.md#two-paths-to-one-answer) | held start against the reference path |
-| [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths give the same answers |
+| [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths agree |
 | `make prereq` / `make install` | prerequisites; the venv |
 | `make study` / `make library` / `make test` | the study; the library; the tests |
 | `make bench` / `make keeper` | the bench; keeper sweep then rings |
@@ -99,6 +100,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `sim/promise.py` what makes an entry whole
   - `sim/counts.py` `stop after` point limits
   - `sim/workdirs.py` folders of killed runs
+  - `sim/tally.py` totals, failed decks
   - `sim/profile.py` runs and time per stage
 - `noise/` glitch truth and rules
   - `noise/held.py` the held run
@@ -160,6 +162,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `flows/study.py` the study
   - `flows/curves.py` curves.csv read checked
   - `flows/verdicts.py` checks and exit status
+  - `flows/closing.py` the summary
   - `flows/lock.py` one run per folder
   - `flows/keeper.py`, `flows/ro.py` keeper sweep, rings
   - `flows/corners.py`, `flows/views.py` across corners, views

@@ -63,7 +63,7 @@ cuts ngspice's `wrdata` short without an error, which is why. An entry that is n
 ## Failures and locks
 
 A failed run, a failed `.measure`, a wrong written state or an undecided output is an error
-naming the deck, and the deck is kept under `out/work/failed/`. One study (study, timing,
+naming the deck, and the deck is kept under `out/work/failed/` (below). One study (study, timing,
 liberty, playback), one keeper run (keeper-sweep, ro), one compare-paths and one bench at a time
 write a corner folder (`flows/lock.py`): a second is refused naming the first (pid, command, start); a lock of a
 dead pid is taken over with a warning. Other kinds and corners share `out/` and its cache.
@@ -75,6 +75,24 @@ command ends with status 1 when a check it runs fails, printing one line per fai
 `FAILED <check>: <item>`. A check that cannot run (a missing or garbled input, a tool that times
 out or crashes, an unparsed ngspice line) is a one-line `wunoise: error: ...` naming the file,
 deck, tool or script, with status 2. Nothing missing is a skipped row, a 0.0 or a pass.
+
+## Following a run
+
+Progress goes to stderr, one line per stage (`--quiet`: none): its tasks done of its count, its
+runs, its time and its ETA, then the command's: the stage's place among those the command will
+run (a study knows them from its arguments, `flows/study.study_stages`), and an overall ETA only
+in the last stage; before it the later stages' runs are not known (each bisection decides its
+own), and the line says so rather than guess. On a terminal the line is redrawn in place; in a
+log it is written whole each time the stage's finished tasks cross another twentieth of its
+count, at most 21 lines a stage, whatever the machine's load.
+
+Each command but `states` ends with a block on stdout, `--quiet` or not (`flows/closing.py`):
+each check's verdict, the totals (ngspice runs, cache hits, worker restarts, analysis and wall
+time), the decks kept in failed/ and where the results are. A failed deck is kept as
+`out/work/failed/<deck>-<key>.sp`, the deck that ran, beside `<deck>-<key>.outcome`: what became
+of it (`retried and passed`, `error raised: the run stopped`, `caught by its task, which went on
+without it`, or `outcome not yet known` when the run was killed first) and the failure. Dask
+workers keep theirs in `out/work/dask-PID/failed/`; a task that raised there is not counted.
 
 ## Two paths to one answer
 
