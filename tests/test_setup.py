@@ -17,17 +17,18 @@ PREREQ = ROOT / "wunoise" / "tools" / "prereq.py"
 UNMET_TOOL = ROOT / "wunoise" / "tools" / "unmet.py"
 
 
-def _prereq(env: dict[str, str]) -> subprocess.CompletedProcess[str]:
-    return subprocess.run([sys.executable, str(PREREQ)], capture_output=True, text=True, env=env)
+def _prereq(env: dict[str, str], *target: str) -> subprocess.CompletedProcess[str]:
+    return subprocess.run([sys.executable, str(PREREQ), *target], capture_output=True, text=True, env=env)
 
 
 def _said(stdout: str) -> dict[str, str]:
-    """Each `prerequisite NAME  ok|MISSING: ...` line as NAME: what it said; any other line fails."""
+    """Each `prerequisite NAME  ok|MISSING: ...|not needed: ...` line as NAME: what it said; any
+    other line fails."""
     said = {}
     for line in stdout.splitlines():
         if line.startswith("prerequisite note"):
             continue
-        m = re.fullmatch(r"prerequisite (\S+(?: \S+)?) +(ok|MISSING: .+)", line)
+        m = re.fullmatch(r"prerequisite (\S+(?: \S+)?) +(ok|MISSING: .+|not needed: .+)", line)
         assert m, f"unparsed prerequisite line: {line!r}"
         said[m.group(1)] = m.group(2)
     return said
@@ -49,6 +50,53 @@ def test_prerequisites_of_this_machine_are_met(kit):
     assert proc.returncode == 0, proc.stdout
     assert list(said) == CHECKS
     assert set(said.values()) == {"ok"}, proc.stdout
+
+
+def _without_magic_and_netgen(tmp_path: Path) -> dict[str, str]:
+    """The machine's environment with a PATH holding ngspice, sta and yosys only."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    for tool in ("ngspice", "sta", "yosys"):
+        found = shutil.which(tool)
+        assert found, f"{tool} is not on this machine's PATH"
+        (bin_dir / tool).symlink_to(found)
+    return {**_machine_env(), "PATH": str(bin_dir)}
+
+
+# (target, view): the checks it must make on a machine without magic and netgen, and its exit status
+NEEDED = [(("study", "plain"), [], 0), (("library", "plain"), [], 0), (("keeper",), [], 0),
+          (("study", "extracted"), ["magic", "netgen"], 1), (("library", "extracted"), ["magic", "netgen"], 1),
+          (("sram",), ["magic"], 1), (("all",), ["magic", "netgen"], 1), ((), ["magic", "netgen"], 1),
+          (("test",), ["magic", "netgen"], 1)]
+
+
+@pytest.mark.parametrize("target, missing, rc", NEEDED, ids=[" ".join(t) or "none" for t, _, _ in NEEDED])
+def test_each_target_checks_what_it_uses(kit, tmp_path, target, missing, rc):
+    """A plain study needs neither magic nor netgen; the extracted view, sram and all do."""
+    proc = _prereq(_without_magic_and_netgen(tmp_path), *target)
+    said = _said(proc.stdout)
+    assert list(said) == CHECKS and proc.returncode == rc, proc.stdout
+    assert [n for n, s in said.items() if s.startswith("MISSING")] == missing, proc.stdout
+    base = ["python", "PDK_ROOT", "ngspice", "kit models", "sta", "yosys"]
+    assert all(said[n] == "ok" for n in base), proc.stdout  # checked for every target
+    skipped = [n for n, s in said.items() if s.startswith("not needed")]
+    if target in (("study", "plain"), ("keeper",)):
+        assert skipped == CHECKS[6:], proc.stdout
+    if target[:1] in (("all",), ("test",), ()):
+        assert skipped == [], proc.stdout
+
+
+def test_a_plain_study_still_needs_ngspice(tmp_path):
+    env = _without_magic_and_netgen(tmp_path)
+    (tmp_path / "bin" / "ngspice").unlink()
+    said = _said(_prereq(env, "study", "plain").stdout)
+    assert said["ngspice"].startswith("MISSING: ngspice not on PATH") and said["magic"].startswith("not needed")
+
+
+@pytest.mark.parametrize("args", [("nosuch",), ("study", "nokit")])
+def test_an_unknown_target_or_view_is_refused(args):
+    proc = _prereq(_machine_env(), *args)
+    assert proc.returncode != 0 and proc.stdout == "" and f"unknown {'target' if len(args) == 1 else 'view'}" in proc.stderr
 
 
 def test_kit_whose_osdi_models_do_not_load_is_named(kit, tmp_path):
@@ -143,6 +191,10 @@ def test_make_uses_the_project_venv_and_passes_jobs():
         dry("test", "FLOW_HOME=/x", "BASETEMP=/y/p")
     assert "--basetemp=out/pytest tests/test_fresh.py" in dry("test", "PYTEST_ARGS=tests/test_fresh.py")
     assert "FLOW_HOME=/x python3 wunoise/tools/prereq.py" in dry("prereq", "FLOW_HOME=/x")
+    assert "wunoise/tools/prereq.py all plain" in dry("prereq") and "prereq.py all plain" in test.splitlines()[0]
+    assert "wunoise/tools/prereq.py study plain" in dry("study").splitlines()[0]
+    assert "wunoise/tools/prereq.py study extracted" in dry("study", "VIEW=extracted").splitlines()[0]
+    assert "wunoise/tools/prereq.py sram plain" in dry("sram").splitlines()[0]
     assert "wunoise/tools/prereq.py" in test.splitlines()[0]  # checked before anything is installed
     assert ".venv/bin/python -m wunoise.cli bench --out out --jobs 3" in dry("bench", "JOBS=3")
     assert ".venv/bin/python -m wunoise.cli study --out out --corner typ --view plain --jobs 2" in dry("study", "JOBS=2")

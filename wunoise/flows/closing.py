@@ -56,11 +56,14 @@ def results(*where: Path | str) -> None:
             RECORD.results.append(w)
 
 
+def _n(count: int, word: str) -> str:
+    return f"{count} {word}{'s' * (count != 1)}"
+
+
 def _check_line(r: CheckResult) -> str:
     if r.ok:
         return f"  {r.name}: ok"
-    n = len(r.problems)
-    return f"  {r.name}: FAILED" + (f", {n} problem{'s' * (n != 1)} (the FAILED lines above)" if n else "")
+    return f"  {r.name}: FAILED" + (f", {_n(len(r.problems), 'problem')} (the FAILED lines above)" if r.problems else "")
 
 
 def _failed_lines(decks: Sequence[FailedDeck]) -> list[str]:
@@ -90,8 +93,8 @@ def closing_block(command: str, verdicts: Sequence[CheckResult], totals: Tally, 
         lines.append("checks: none judged" + (" (the run stopped before any)" if error else ""))
     if error:
         lines.append(f"error: {error.splitlines()[0]}")
-    lines.append(f"totals: {totals.runs} ngspice runs, {totals.hits} cache hits, {totals.restarts} worker "
-                 f"restarts, analysis {totals.analysis_s:.1f} s, wall {wall_s:.1f} s")
+    lines.append(f"totals: {_n(totals.runs, 'ngspice run')}, {_n(totals.hits, 'cache hit')}, "
+                 f"{_n(totals.restarts, 'worker restart')}, analysis {totals.analysis_s:.1f} s, wall {wall_s:.1f} s")
     lines += _failed_lines(totals.failed)
     if where:
         lines.append("results: " + ", ".join(where))
