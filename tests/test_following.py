@@ -42,7 +42,7 @@ RESULT = [closing_block("study", verdicts, t, 7.3, ["out/report.md", "out/libert
 """
 
 EXPECTED = ["""--- wunoise study: exit status 1 ---
-checks: 3 judged, 1 ok, 2 FAILED
+checks: 3 judged, 1 ok, 2 failed
   check-liberty: ok
   playback: FAILED, 2 problems (the FAILED lines above)
   timed paths: FAILED
@@ -82,7 +82,7 @@ def test_each_verdict_is_told_as_judged(i):
     lines = [ln for ln in text.splitlines() if re.match(r"  [abc]: ", ln)]
     assert lines == [f"  {n}: {'FAILED, 1 problem (the FAILED lines above)' if k == i else 'ok'}"
                      for k, n in enumerate("abc")]
-    assert "checks: 3 judged, 2 ok, 1 FAILED" in text
+    assert "checks: 3 judged, 2 ok, 1 failed" in text
 
 
 def test_closing_block_caught_when_it_calls_a_failed_check_ok(tmp_path):
@@ -94,7 +94,7 @@ def test_every_command_prints_it_even_quiet(tmp_path, capsys):
     """A check that runs (check-liberty on the sample) and a quiet command stopped by an error."""
     assert cli.main(["check-liberty", str(ROOT / "samples" / "sg13g2_dlhq_1.lib")]) == 0
     out = capsys.readouterr().out
-    assert "--- wunoise check-liberty: exit status 0 ---\nchecks: 1 judged, 1 ok, 0 FAILED\n  check-liberty: ok\n" in out
+    assert "--- wunoise check-liberty: exit status 0 ---\nchecks: 1 judged, 1 ok, 0 failed\n  check-liberty: ok\n" in out
     assert cli.main(["playback", "--out", str(tmp_path), "--quiet", "--cells", "sg13g2_dlhq_1"]) == 2
     got = capsys.readouterr()
     assert "--- wunoise playback: stopped by an error (exit status 2) ---" in got.out

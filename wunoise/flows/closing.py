@@ -87,7 +87,8 @@ def closing_block(command: str, verdicts: Sequence[CheckResult], totals: Tally, 
     lines = [f"--- wunoise {command}: {end} ---"]
     failed = sum(not r.ok for r in verdicts)
     if verdicts:
-        lines.append(f"checks: {len(verdicts)} judged, {len(verdicts) - failed} ok, {failed} FAILED")
+        # FAILED in capitals only where a check failed: a clean run's output holds no such word
+        lines.append(f"checks: {len(verdicts)} judged, {len(verdicts) - failed} ok, {failed} failed")
         lines += [_check_line(r) for r in verdicts]
     else:
         lines.append("checks: none judged" + (" (the run stopped before any)" if error else ""))

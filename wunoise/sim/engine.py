@@ -18,6 +18,7 @@ from typing import Callable, Iterable, Sequence, TextIO, TypeVar
 
 from ..files import write_text
 from ..kit.pdk import Kit
+from ..messages import warn
 from . import tally
 from .cache import Cache
 from .ngspice import Ngspice, PointLimitError, Result, Sim, SimError, run_batch
@@ -265,14 +266,18 @@ class Engine:
 
     def batch(self, sim: Sim, kept: list[FailedDeck] | None = None) -> Result:
         """One `ngspice -b` in a folder of its own, removed after; a failure keeps the deck in
-        failed/ like every other and the error names it there."""
+        failed/ like every other and the error names it there (where failed/ cannot be written,
+        a full disk, the folder stays and the error names it)."""
         folder = Path(tempfile.mkdtemp(prefix="deck-", dir=self._batch_dir()))
+        where = None
         try:
             return run_batch(self.kit, sim, folder)
         except SimError as exc:
-            raise type(exc)(exc.name, self._keep_failed(sim, exc.reason, kept), exc.reason, exc.log) from None
+            where = self._keep_failed(sim, exc.reason, kept, exc.deck_path)
+            raise type(exc)(exc.name, where, exc.reason, exc.log) from None
         finally:
-            shutil.rmtree(folder, ignore_errors=True)
+            if where is None or where.parent != folder:
+                shutil.rmtree(folder, ignore_errors=True)
 
     def cached(self, sim: Sim) -> Result | None:
         """The deck's answer from the cache, if its entry is whole (else None: simulate it)."""
@@ -297,12 +302,19 @@ class Engine:
         d.mkdir(parents=True, exist_ok=True)
         return d
 
-    def _keep_failed(self, sim: Sim, reason: str, kept: list[FailedDeck] | None) -> Path:
+    def _keep_failed(self, sim: Sim, reason: str, kept: list[FailedDeck] | None,
+                     there: Path | None = None) -> Path | None:
+        """The deck in failed/ beside its outcome; where that cannot be written (a full disk),
+        a warning, and the error names `there` (the deck where it ran, if it stays) instead."""
         d = self.workdir / "failed"
-        d.mkdir(parents=True, exist_ok=True)
         path = d / f"{sim.name}-{sim.key[:10]}.sp"  # netlist variants of one job keep their own
-        write_text(path, sim.deck)
-        deck = tally.current().keep(path, reason)
+        try:
+            d.mkdir(parents=True, exist_ok=True)
+            write_text(path, sim.deck)
+            deck = tally.current().keep(path, reason)
+        except OSError as exc:
+            warn(f"deck {sim.name} not kept in {d}: {exc}")
+            return there
         with self._lock:
             self._failed.append(deck)
         if kept is not None:
