@@ -44,7 +44,7 @@ RESULT = [closing_block("study", verdicts, t, 7.3, ["out/report.md", "out/libert
 EXPECTED = ["""--- wunoise study: exit status 1 ---
 checks: 3 judged, 1 ok, 2 failed
   check-liberty: ok
-  playback: FAILED, 2 problems (the FAILED lines above)
+  playback: FAILED, 2 problems
   timed paths: FAILED
 totals: 12 ngspice runs, 3 cache hits, 1 worker restart, analysis 4.6 s, wall 7.3 s
 failed decks: 2 kept in out/work/failed/, each beside its .outcome: 1 retried and passed; 1 error raised: the run stopped
@@ -80,7 +80,7 @@ def test_each_verdict_is_told_as_judged(i):
     verdicts[i] = CheckResult(verdicts[i].name, False, ("p",), "")
     text = closing.closing_block("x", verdicts, Tally(), 0.0, [], 1)
     lines = [ln for ln in text.splitlines() if re.match(r"  [abc]: ", ln)]
-    assert lines == [f"  {n}: {'FAILED, 1 problem (the FAILED lines above)' if k == i else 'ok'}"
+    assert lines == [f"  {n}: {'FAILED, 1 problem' if k == i else 'ok'}"
                      for k, n in enumerate("abc")]
     assert "checks: 3 judged, 2 ok, 1 failed" in text
 

@@ -29,7 +29,7 @@ from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
 from .kit.stimulus import held_states
 from .kit.topology import TopologyError
 from .kit.variants import DEFAULT_POINTS, KeeperError, parse_point
-from .liberty.checks import check_liberty, check_mapping
+from .liberty.checks import CheckResult, check_liberty, check_mapping
 from .liberty.noise_playback import playback_summary, playback_verdict
 from .liberty.writer import LibertyError
 from .sim.ngspice import SimError
@@ -267,7 +267,7 @@ def _crosstalk(args: argparse.Namespace, argv: list[str]) -> int:
             print(f"{s['case']}: {s['pins']} pin-levels, {s['table_fail']} fail by table, {s['spice_runs']} SPICE "
                   f"verdicts, {s['misses']} misses, OpenSTA {'clean' if not s['sta_problems'] else 'WARNED'} "
                   f"({s['wall_s']} s) -> {cfg.out / 'xtalk' / s['case']}/crosstalk.md")
-            closing.judged([verdict_of(f"crosstalk {s['case']}", [] if s["ok"] else ["see its crosstalk.md"])])
+            closing.judged([CheckResult(f"crosstalk {s['case']}", s["ok"], (), "")])  # its figures: crosstalk.md
             closing.results(cfg.out / "xtalk" / s["case"] / "crosstalk.md")
     if args.report:
         made_by = (f"`wunoise crosstalk {' '.join(argv)}`, load average {load0:.1f} before and "

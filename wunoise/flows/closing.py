@@ -63,7 +63,7 @@ def _n(count: int, word: str) -> str:
 def _check_line(r: CheckResult) -> str:
     if r.ok:
         return f"  {r.name}: ok"
-    return f"  {r.name}: FAILED" + (f", {_n(len(r.problems), 'problem')} (the FAILED lines above)" if r.problems else "")
+    return f"  {r.name}: FAILED" + (f", {_n(len(r.problems), 'problem')}" if r.problems else "")
 
 
 def _failed_lines(decks: Sequence[FailedDeck]) -> list[str]:
