@@ -140,6 +140,7 @@ def _timing(args: argparse.Namespace) -> int:
 
     cfg = StudyConfig(out=Path(args.out), cells=tuple(args.cells), corner=args.corner, jobs=args.jobs,
                       cache=not args.no_cache, progress=not args.quiet, view=args.view)
+    closing.plan(("timing",))
     stats = run_timing(cfg)
     summary = pd.read_csv(cfg.corner_dir / "timing_summary.csv")
     delay = summary[summary.table.str.endswith(("rise", "fall", "transition"))]
@@ -198,6 +199,7 @@ def _playback(args: argparse.Namespace) -> int:
             setup = setup.with_netlist(sub)
     # some pins (--pins) play back the full run's library; their results go to their own folder
     lib = Path(args.lib) if args.lib else merged_liberty(replace(cfg, pins=None))
+    closing.plan(("playback",))
     df = run_playback(cfg, lib, setup, args.random)
     verdict = playback_verdict(df)
     write_text(cfg.corner_dir / "playback.md", playback_summary(df, lib))

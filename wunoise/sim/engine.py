@@ -361,7 +361,7 @@ class Engine:
             for future in as_completed(futures):
                 _, sims, hits, analysis_s, failed = future.result()  # re-raises a worker's SimError
                 self.stats.add(sims, hits, analysis_s)  # a task's totals: the profile has its stage only
-                tally.current().failed.extend(failed)  # kept on the worker's host, already settled
+                tally.current().merge(failed)  # kept on the worker's host, already settled
                 progress.step(sims)
             return [f.result()[0] for f in futures]
         finally:

@@ -66,6 +66,13 @@ class Tally:
             self.failed.append(kept)
         return kept
 
+    def merge(self, decks: list[FailedDeck]) -> None:
+        """Decks a Dask worker kept and settled; one in this process's list already (a worker
+        thread of this process) is not counted twice."""
+        with self.lock:
+            known = {d.deck for d in self.failed}
+            self.failed += [d for d in decks if d.deck not in known]
+
     def begin_stage(self, label: str) -> tuple[int, tuple[str, ...]] | None:
         """The stage's place in the plan and the stages after it, or None when the plan does
         not hold it (no plan, or the run took a path the plan did not foresee)."""
