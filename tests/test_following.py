@@ -322,3 +322,30 @@ def test_a_glitch_rerun_at_a_finer_step_says_it_passed(setup, monkeypatch, fails
     st = held_states("sg13g2_dlhq_1", ("GATE",))[0]
     assert glitch.run_glitch(runner, setup, st, 2e-10, 0.6, bias=object(), step_s=4 * setup.step_s) == "outcome"
     assert runner.settled == settled and len(calls) == fails + 1
+
+
+# --- the totals: every engine's runs and hits, the SRAM chain's too, and Dask's decks once ---------
+
+def test_totals_add_every_engine_and_the_sram_chain():
+    from types import SimpleNamespace
+
+    from wunoise.sim.engine import Stats
+    from wunoise.sim.ngspice import Result
+    from wunoise.sram.timing import run_chain
+
+    t = tally.begin()
+    Stats().add(2, 0, 3.5, "a")
+    Stats().add(0, 1, 0.0, "b")  # another engine of the same command
+    Stats().add_restart()
+    deck = Sim("chain", (CASES / "divider.sp").read_text(), ("ok",))
+    run_chain(SimpleNamespace(cached=lambda s: Result({"ok": 1.0}, 2.0)), deck)  # a hit
+    run_chain(SimpleNamespace(cached=lambda s: None, batch=lambda s: Result({"ok": 1.0}, 4.0),
+                              store=lambda s, r: None), deck)  # a run
+    assert (t.runs, t.hits, t.analysis_s, t.restarts) == (3, 2, 7.5, 1)
+
+
+def test_dask_decks_are_merged_once(tmp_path):
+    t = tally.begin()
+    mine = t.keep(tmp_path / "a-1.sp", "why")
+    t.merge([FailedDeck(tmp_path / "a-1.sp", "why", RAISED), FailedDeck(tmp_path / "b-2.sp", "why", RAISED)])
+    assert [d.deck.name for d in t.failed] == ["a-1.sp", "b-2.sp"] and t.failed[0] is mine
