@@ -2,9 +2,9 @@
 the stages it expects, and each deck kept in <work>/failed/ with what became of it.
 
 The command's closing block (flows/closing.py) prints it. A failed deck is kept as
-<name>-<key>.sp, byte for byte the deck that ran, beside <name>-<key>.outcome: one line saying
-what became of it, then the failure. The outcome is written when the deck is kept ("outcome
-not yet known": a run killed then leaves it so) and again once its task has settled it.
+<name>-<key>.sp, the job's whole deck, beside <name>-<key>.outcome: one line saying what became
+of it, then the failure. The outcome is written when the deck is kept (PENDING, which a killed
+run leaves) and again once its task has settled it.
 """
 from __future__ import annotations
 
@@ -15,7 +15,7 @@ from pathlib import Path
 
 from ..files import write_text
 
-PENDING = "outcome not yet known (the run stopped before its task settled it)"
+PENDING = "no outcome recorded yet (a run killed before its task settled it leaves this)"
 RETRIED = "retried and passed"
 RAISED = "error raised: the run stopped"
 WENT_ON = "caught by its task, which went on without it"

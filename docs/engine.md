@@ -89,10 +89,12 @@ count, at most 21 lines a stage, whatever the machine's load.
 Each command but `states` ends with a block on stdout, `--quiet` or not (`flows/closing.py`):
 each check's verdict, the totals (ngspice runs, cache hits, worker restarts, analysis and wall
 time), the decks kept in failed/ and where the results are. A failed deck is kept as
-`out/work/failed/<deck>-<key>.sp`, the deck that ran, beside `<deck>-<key>.outcome`: what became
-of it (`retried and passed`, `error raised: the run stopped`, `caught by its task, which went on
-without it`, or `outcome not yet known` when the run was killed first) and the failure. Dask
-workers keep theirs in `out/work/dask-PID/failed/`; a task that raised there is not counted.
+`out/work/failed/<deck>-<key>.sp`, the job's whole deck, beside `<deck>-<key>.outcome`: what
+became of it (`retried and passed`, `error raised: the run stopped`, `caught by its task, which
+went on without it`, or `no outcome recorded yet` when the run was killed first) and the
+failure. Dask workers keep theirs in `out/work/dask-PID/failed/`; a task that raised there is not
+counted. `make study` and the other targets check only the prerequisites they use
+(`wunoise/tools/prereq.py`): the plain view needs neither magic nor netgen.
 
 ## Two paths to one answer
 
