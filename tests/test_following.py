@@ -90,6 +90,7 @@ def test_closing_block_caught_when_it_calls_a_failed_check_ok(tmp_path):
     assert any("playback: ok" in p for p in problems), problems
 
 
+@pytest.mark.slow
 def test_every_command_prints_it_even_quiet(tmp_path, capsys):
     """A check that runs (check-liberty on the sample) and a quiet command stopped by an error."""
     assert cli.main(["check-liberty", str(ROOT / "samples" / "sg13g2_dlhq_1.lib")]) == 0
@@ -237,11 +238,13 @@ def failed_problems(got: dict, work: Path) -> list[str]:
     return out
 
 
+@pytest.mark.ngspice
 def test_failed_decks_are_kept_with_what_became_of_them(tmp_path):
     args = {"case": str(CASES / "divider.sp"), "work": str(tmp_path / "work")}
     assert failed_problems(run_copy(FAILED, args), tmp_path / "work") == []
 
 
+@pytest.mark.ngspice
 def test_failed_deck_outcome_caught_when_an_error_is_not_settled(tmp_path):
     args = {"case": str(CASES / "divider.sp"), "work": str(tmp_path / "work")}
     problems = failed_problems(run_patched(FAULTS / "failed_not_settled.patch", tmp_path / "copy", FAILED, args),
@@ -250,6 +253,7 @@ def test_failed_deck_outcome_caught_when_an_error_is_not_settled(tmp_path):
     assert [p[:15] for p in problems[1:]] == ["the block says "], problems  # its counts, told the same wrong way
 
 
+@pytest.mark.ngspice
 def test_a_batch_deck_that_fails_is_kept_in_failed_and_its_folder_goes(kit, tmp_path):
     from wunoise.sim.engine import Engine
 

@@ -319,7 +319,8 @@ def test_a_dask_task_runs_with_the_clients_settings(kit, tmp_path, monkeypatch):
 
     class Stub:
         def simulator(self):
-            return type("S", (), {"sims": 0, "hits": 0, "analysis_s": 0.0})()
+            return type("S", (), {"sims": 0, "hits": 0, "analysis_s": 0.0, "failed": [],
+                                  "settle_failed": lambda self, outcome: None})()
 
     monkeypatch.setattr(engine, "worker_engine", lambda *a: Stub())
     path = tmp_path / "more.toml"
