@@ -13,7 +13,7 @@ import pytest
 from conftest import CASES
 
 from wunoise import cli
-from wunoise.flows.lock import LockError, folder_lock
+from wunoise.sim.lock import LockError, folder_lock
 from wunoise.flows.study import StudyConfig
 from wunoise.kit.pdk import find_kit
 from wunoise.sim.engine import Engine

@@ -454,7 +454,7 @@ def test_a_deck_whose_tables_cannot_be_told_is_refused_when_made(control, messag
 
 def test_a_lock_that_cannot_be_written_is_named_and_not_left(disk, monkeypatch):
     """An empty lock would hold the folder for the next run: none is left, the error names it."""
-    from wunoise.flows.lock import folder_lock
+    from wunoise.sim.lock import folder_lock
 
     fs, out = disk
     _full(fs, monkeypatch, out, 0)

@@ -17,7 +17,7 @@ from .flows.compare_paths import compare_paths
 from .flows.compare_paths import summary as paths_summary
 from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
-from .flows.lock import LockError, folder_lock
+from .sim.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
 from .flows.study import (MAX_RANDOM_WIDTHS, MAX_SHAPES, RULES_FILES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
                           run_playback, run_rules, run_timing, run_truth)
@@ -326,7 +326,7 @@ def _sram_pins(args: argparse.Namespace) -> int:
 
 
 def _locked(kind: str, fn: Callable[..., int]) -> Callable[..., int]:
-    """fn(args, *more) holding the corner folder's lock of this kind (flows/lock.py); the
+    """fn(args, *more) holding the corner folder's lock of this kind (sim/lock.py); the
     corner is the first of `more` where given (a study of several corners), else args.corner."""
     def run(args: argparse.Namespace, *more: str) -> int:
         corner = more[0] if more else getattr(args, "corner", "typ")

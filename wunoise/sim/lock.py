@@ -18,7 +18,7 @@ from pathlib import Path
 from typing import Iterator
 
 from ..messages import warn
-from ..sim.workdirs import pid_alive
+from .workdirs import pid_alive
 
 
 class LockError(RuntimeError):

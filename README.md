@@ -99,6 +99,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `sim/promise.py` what makes an entry whole
   - `sim/counts.py` `stop after` point limits
   - `sim/workdirs.py` folders of killed runs
+  - `sim/lock.py` one run per folder
   - `sim/profile.py` runs and time per stage
 - `noise/` glitch truth and rules
   - `noise/held.py` the held run
@@ -160,7 +161,6 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   - `flows/study.py` the study
   - `flows/curves.py` curves.csv read checked
   - `flows/verdicts.py` checks and exit status
-  - `flows/lock.py` one run per folder
   - `flows/keeper.py`, `flows/ro.py` keeper sweep, rings
   - `flows/corners.py`, `flows/views.py` across corners, views
   - `flows/crosstalk.py` crosstalk cases

@@ -2,7 +2,7 @@
 
 Every simulation of every command goes through one engine and one deck-hash cache. Code:
 `wunoise/sim/` (`decks.py`, `ngspice.py`, `engine.py`, `cache.py`, `promise.py`, `counts.py`,
-`workdirs.py`), `wunoise/flows/lock.py`, `wunoise/files.py`, `wunoise/flows/verdicts.py`,
+`workdirs.py`, `lock.py`), `wunoise/files.py`, `wunoise/flows/verdicts.py`,
 `wunoise/flows/bench.py`, `wunoise/flows/compare_paths.py`.
 Figures: [engine, bench, compare-paths and the costs of whole runs](../reports/engine.md).
 
@@ -65,7 +65,7 @@ cuts ngspice's `wrdata` short without an error, which is why. An entry that is n
 A failed run, a failed `.measure`, a wrong written state or an undecided output is an error
 naming the deck, and the deck is kept under `out/work/failed/`. One study (study, timing,
 liberty, playback), one keeper run (keeper-sweep, ro), one compare-paths and one bench at a time
-write a corner folder (`flows/lock.py`): a second is refused naming the first (pid, command, start); a lock of a
+write a corner folder (`sim/lock.py`): a second is refused naming the first (pid, command, start); a lock of a
 dead pid is taken over with a warning. Other kinds and corners share `out/` and its cache.
 
 ## Exit status
