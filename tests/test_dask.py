@@ -11,7 +11,7 @@ distributed = pytest.importorskip(
     "distributed", reason="the dask executor is an optional extra: pip install -e '.[dask]' (make test does)")
 
 from wunoise.flows.bench import task_bisect  # noqa: E402
-from wunoise.flows.study import task_shapes  # noqa: E402
+from wunoise.noise.sampling import task_shapes  # noqa: E402
 from wunoise.kit.stimulus import held_states  # noqa: E402
 from wunoise.sim.engine import Engine, Simulator  # noqa: E402
 from wunoise.sim.ngspice import Sim, SimError  # noqa: E402

@@ -22,10 +22,11 @@ from pathlib import Path
 from ..files import write_json
 from ..kit.stimulus import HeldState, held_states
 from ..noise import bisection, glitch, grid, sampling
+from ..noise.sampling import task_shapes
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator, usable_cores
 from ..sim.ngspice import SimError
-from .study import StudyConfig, make_setup, seed_of, task_shapes, task_widths
+from .study import StudyConfig, make_setup, seed_of, task_widths
 
 CELL, PIN = "sg13g2_dlhq_1", "GATE"
 BISECT_WIDTHS = (2, 5, 8)  # indices into the width grid: a narrow, a middle and a wide glitch

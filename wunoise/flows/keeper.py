@@ -15,24 +15,25 @@ the immunity curves (bisection), the shapes' truth, the device sweeps and the th
 """
 from __future__ import annotations
 
-import math
 import os
 import time
 from functools import partial
 from pathlib import Path
-from typing import Mapping, Sequence
+from typing import Callable, Mapping, Sequence, TypeVar
 
 import numpy as np
 import pandas as pd
 
 from ..files import write_json, write_text
 from ..kit.shipped import shipped_cell
-from ..kit.stimulus import HeldState, spec
+from ..kit.stimulus import spec
 from ..kit.variants import DEFAULT_POINTS, KeeperError, KeeperPoint, keeper_variant
 from ..liberty.checks import check_liberty
 from ..liberty.writer import library_context, noise_tables, write_libraries
-from ..noise import bisection, glitch, rules, sampling
-from ..noise.devices import sweep_rows, sweep_state
+from ..noise import rules, sampling
+from ..noise.bisection import task_curve
+from ..noise.devices import task_sweep
+from ..noise.sampling import task_shapes
 from ..report import md_table, save_figure
 from ..sim.decks import Setup
 from ..sim.engine import Simulator
@@ -40,6 +41,9 @@ from ..timing import characterise
 from .curves import height_at
 from .study import (StudyConfig, all_states, curves_frame, grid_of, make_engine, make_setup, merged_name, points_of,
                     run_widths, seed_of, write_csv)
+
+T = TypeVar("T")
+R = TypeVar("R")
 
 SHAPES_PER_STATE = 100  # a quarter of the study's 400: six points of every cell stay within ~1 h on 8 cores
 SWEEP_COLUMNS = ["cell", "keeper_scale_w", "keeper_scale_l", "keeper_strength", "rule", "viol", "true_viol",
@@ -54,21 +58,11 @@ def point_setup(base: Setup, point: KeeperPoint, cells: Sequence[str]) -> Setup:
     return setup
 
 
-def task_curve(setups: Mapping[str, Setup], grids: Mapping[str, list[float]],
-               item: tuple[str, HeldState], sim: Simulator) -> list[bisection.CurvePoint]:
-    label, st = item
-    return bisection.curve(st, setups[label], grids[st.cell], sim)
-
-
-def task_shapes(setups: Mapping[str, Setup], item: tuple[str, HeldState, list[tuple[float, float]]],
-                sim: Simulator) -> list[glitch.Outcome]:
-    label, st, shapes = item
-    return sampling.shape_outcomes(st, setups[label], shapes, sim)
-
-
-def task_sweep(setups: Mapping[str, Setup], item: tuple[str, HeldState], sim: Simulator) -> list[dict]:
-    label, st = item
-    return sweep_rows(sweep_state(setups[label], st, sim))
+def at_point(task: Callable[[Setup, T, Simulator], R], setups: Mapping[str, Setup], item: tuple[str, T],
+             sim: Simulator) -> R:
+    """A study task run on a keeper point's setup: item is (the point's label, the task's item)."""
+    label, rest = item
+    return task(setups[label], rest, sim)
 
 
 def margin_rows(devices: pd.DataFrame, curves: pd.DataFrame, w_ref_ns: float, vdd: float) -> list[dict]:
@@ -162,7 +156,8 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
         t = time.monotonic()
         widths = run_widths(engine, base, cells, cfg.n_widths)
         grids = {c: grid_of(widths, c) for c in cells}
-        rows = engine.map(partial(task_sweep, setups), [(kit_label, st) for st in states], "device sweeps (kit)")
+        rows = engine.map(partial(at_point, task_sweep, setups), [(kit_label, st) for st in states],
+                          "device sweeps (kit)")
         kit_devices = pd.DataFrame([r for rs in rows for r in rs])
         if not all_held:
             keep = {(r.cell, r.pin, r.state) for r in kit_devices.itertuples()
@@ -172,8 +167,8 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
                 raise KeeperError(f"no held state of {', '.join(cells)} reaches a holding keeper")
         t = lap("widths_and_kit_sweeps", t)
 
-        items = [(p.label, st) for p in points for st in states]
-        curve_lists = engine.map(partial(task_curve, setups, grids), items, "keeper curves")
+        items = [(p.label, (st, grids[st.cell])) for p in points for st in states]
+        curve_lists = engine.map(partial(at_point, task_curve, setups), items, "keeper curves")
         curves = {p.label: curves_frame([c for (lab, _), cs in zip(items, curve_lists) if lab == p.label for c in cs])
                   for p in points}
         t = lap("curves", t)
@@ -181,17 +176,17 @@ def run_keeper_sweep(cfg: StudyConfig, points: Sequence[KeeperPoint] = DEFAULT_P
         shape_items = []
         for st in states:
             shapes = sampling.shape_set(st, points_of(curves[kit_label], st), base.vdd, cfg.shapes, seed_of(st.key))
-            shape_items += [(p.label, st, shapes) for p in points]
-        outcomes = engine.map(partial(task_shapes, setups), shape_items, "keeper shapes")
+            shape_items += [(p.label, (st, shapes)) for p in points]
+        outcomes = engine.map(partial(at_point, task_shapes, setups), shape_items, "keeper shapes")
         shapes_df = {p.label: [] for p in points}
-        for (label, st, shapes), res in zip(shape_items, outcomes):
+        for (label, (st, shapes)), res in zip(shape_items, outcomes):
             shapes_df[label] += [{"cell": st.cell, "pin": st.pin, "state": st.state, "polarity": st.polarity,
                                   "width_ns": round(w * 1e9, 6), "height_v": h, "true_flip": o.crossed,
                                   "state_flip": o.state_flip} for (w, h), o in zip(shapes, res)]
         t = lap("shapes", t)
 
         sweep_items = [(p.label, st) for p in points if not p.is_kit for st in states]
-        sweep_rows = engine.map(partial(task_sweep, setups), sweep_items, "keeper device sweeps")
+        sweep_rows = engine.map(partial(at_point, task_sweep, setups), sweep_items, "keeper device sweeps")
         devices = {p.label: [] for p in points}
         for (label, _), rs in zip(sweep_items, sweep_rows):
             devices[label] += rs

@@ -23,8 +23,10 @@ from ..kit.shipped import read_header, shipped_cell
 from ..kit.stimulus import HeldState, beyond_states, held_states, input_pins, t_glitch_for
 from ..liberty import checks, noise_playback, timed_paths
 from ..liberty.writer import library_context, noise_sources, noise_tables, write_libraries
-from ..noise import bisection, glitch, grid, rules, sampling
-from ..noise.devices import sweep_rows, sweep_state
+from ..noise import bisection, grid, rules, sampling
+from ..noise.bisection import task_curve
+from ..noise.devices import task_sweep
+from ..noise.sampling import task_shapes
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator, usable_cores
 from ..sim.profile import write_profile
@@ -136,21 +138,10 @@ def task_widths(setup: Setup, cell: str, sim: Simulator) -> dict:
     return {"cell": cell, "slowest_transition_ns": slowest * 1e9, "node": node}
 
 
-def task_curve(setup: Setup, item: tuple[HeldState, list[float]], sim: Simulator) -> list[bisection.CurvePoint]:
-    st, widths = item
-    return bisection.curve(st, setup, widths, sim)
-
-
 def task_table(setup: Setup, item: tuple[list[HeldState], list[float], bool], sim: Simulator) -> tuple[
         list[bisection.CurvePoint], list[grid.AxisCheck], list[grid.StaticFit]]:
     states, widths, to_dc = item
     return grid.table_axis(states, setup, widths, sim, to_dc)
-
-
-def task_shapes(setup: Setup, item: tuple[HeldState, list[tuple[float, float]]],
-                sim: Simulator) -> list[glitch.Outcome]:
-    st, shapes = item
-    return sampling.shape_outcomes(st, setup, shapes, sim)
 
 
 # --- stages ---------------------------------------------------------------------------
@@ -476,10 +467,6 @@ def run_timed_paths(cfg: StudyConfig, setup: Setup, engine: Engine) -> tuple[che
 
 
 # --- screening rules ----------------------------------------------------------------------
-
-def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict]:
-    return sweep_rows(sweep_state(setup, st, sim))
-
 
 IN_RAIL = ("low", "high")  # polarities of the glitches within the rails
 

@@ -232,3 +232,9 @@ def monotone_violations(points: list[CurvePoint]) -> list[tuple[float, float]]:
         if h1 > h0 + TOL_V:
             bad.append((w0, w1))
     return bad
+
+
+def task_curve(setup: Setup, item: tuple[HeldState, list[float]], sim: Simulator) -> list[CurvePoint]:
+    """The engine's task (top-level, so a Dask executor can ship it): one state's curve."""
+    st, widths = item
+    return curve(st, setup, widths, sim)

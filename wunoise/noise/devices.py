@@ -341,3 +341,8 @@ def sweep_rows(sw: StateSweep) -> list[dict[str, object]]:
                     "c_d_f": t.c_d, "g_node_s": t.g_node, "nm_inv_v": t.nm_inv,
                     "i_k_max_a": t.i_k_max, "iv_bound_ratio": t.iv_bound_ratio}
             for t in sw.targets]
+
+
+def task_sweep(setup: Setup, st: HeldState, sim: Simulator) -> list[dict[str, object]]:
+    """The engine's task (top-level, so a Dask executor can ship it): one state's device sweep rows."""
+    return sweep_rows(sweep_state(setup, st, sim))

@@ -37,3 +37,9 @@ def shape_outcomes(st: HeldState, setup: Setup, shapes: list[tuple[float, float]
                    sim_runner: Simulator) -> list[Outcome]:
     bias = held_bias(setup, st, sim_runner) if setup.glitch_start == "held" else None
     return [run_glitch(sim_runner, setup, st, w, h, "state", bias) for w, h in shapes]
+
+
+def task_shapes(setup: Setup, item: tuple[HeldState, list[tuple[float, float]]], sim: Simulator) -> list[Outcome]:
+    """The engine's task (top-level, so a Dask executor can ship it): one state's shapes."""
+    st, shapes = item
+    return shape_outcomes(st, setup, shapes, sim)
