@@ -77,96 +77,48 @@ Every argument: [docs/cli.md](docs/cli.md).
 
 ## Code map
 
-`wunoise/`, one folder per concern, one file per stage; imports point one way:
-kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing of ours).
+`wunoise/`, one folder per concern, one file per stage; imports point one way: kit <- sim <- noise,
+timing, sram <- liberty <- flows <- cli (tools/ imports nothing of ours).
 
-- `cli.py` the command; `cli_args.py` its flags; `doc_cli.py` docs/cli.md; `report.py` out/report.md; `files.py`
-  files written whole, read checked; `messages.py` warnings
-- `kit/` the kit and its netlists
-  - `kit/pdk.py` kit paths, corners
-  - `kit/netlist.py` subckts, scaled devices
-  - `kit/shipped.py` the shipped Liberty header and cells
-  - `kit/liberty_file.py` Liberty read checked
-  - `kit/topology.py` storage pairs, keepers, attack paths
-  - `kit/stimulus.py` held states, glitch instants
-  - `kit/variants.py` keeper points
-  - `kit/extract.py` the extracted view (magic, netgen)
-- `sim/` decks and ngspice
-  - `sim/decks.py` renders `sim/decks/*.sp`
-  - `sim/ngspice.py` persistent workers
-  - `sim/engine.py` the pool, progress, Dask
-  - `sim/cache.py` the deck-hash cache
-  - `sim/promise.py` what makes an entry whole
-  - `sim/counts.py` `stop after` point limits
-  - `sim/workdirs.py` folders of killed runs
-  - `sim/lock.py` one run per folder
-  - `sim/profile.py` runs and time per stage
-- `noise/` glitch truth and rules
-  - `noise/held.py` the held run
-  - `noise/glitch.py` one glitch deck, its verdict
-  - `noise/grid.py` width grid, table axes
-  - `noise/static.py` static thresholds
-  - `noise/clamp.py` beyond-rail limit
-  - `noise/bisection.py` immunity curves
-  - `noise/sampling.py` evaluation shapes
-  - `noise/table.py` the one reading of a table
-  - `noise/devices.py` device sweeps
-  - `noise/rules.py` the rules and scores
-- `timing/` NLDM, constraints, rings
-  - `timing/conventions.py` header conventions, arc plans
-  - `timing/arcs.py` delay arcs
-  - `timing/constraints.py` bisected constraints
-  - `timing/capacitance.py` pin capacitance
-  - `timing/characterise.py` whole cells
-  - `timing/compare.py` against the kit
-  - `timing/accuracy.py` the kit-table gate
-  - `timing/arc_playback.py` tables off the grid
-  - `timing/constraint_playback.py` one constraint point
-  - `timing/paths.py` timed paths in ngspice
-  - `timing/ring.py` ring periods
-- `liberty/` writing and checking Liberty
-  - `liberty/writer.py` the text
-  - `liberty/noise_limits.py` what a noise table may hold
-  - `liberty/checks.py` OpenSTA, Yosys, read-back
-  - `liberty/noise_playback.py` noise tables against ngspice
-  - `liberty/timed_paths.py` whole paths as a check
-  - `liberty/macro.py` an SRAM macro's Liberty
-- `xtalk/` crosstalk of routed designs
-  - `xtalk/spef.py` SPEF reader
-  - `xtalk/cells.py` Liberty pins
-  - `xtalk/design.py` victim nets
-  - `xtalk/victim.py` the net deck
-  - `xtalk/check.py` the runs
-  - `xtalk/verdict.py` table and SPICE verdicts
-  - `xtalk/sta.py` aggressor slews
-  - `xtalk/parametric.py` parametric lines
-  - `xtalk/shape.py` waveform against triangle
-- `sram/` sg13g2_sram macros
-  - `sram/cdl.py` CDL to ngspice
-  - `sram/macro.py` circuit facts
-  - `sram/keepers.py` bitline keepers
-  - `sram/capacitance.py` C_BL by magic
-  - `sram/chain.py` the reduced read chain
-  - `sram/timing.py` its waveforms
-  - `sram/column.py` the column deck
-  - `sram/truth.py` bitline glitch truth
-  - `sram/rules.py` bitline rules
-  - `sram/pins.py` pin states, decks, verdicts
-  - `sram/pin_truth.py` pin curves, setup times
-- `tools/` external tools (Tcl in `tools/tcl/`)
-  - `tools/opensta.py`, `tools/yosys.py`, `tools/magic.py`, `tools/netgen.py`
-  - `tools/prereq.py` the prerequisite check
-  - `tools/unmet.py` UNMET.md rows, release guard
-- `flows/` orchestration
-  - `flows/study.py` the study
-  - `flows/curves.py` curves.csv read checked
-  - `flows/verdicts.py` checks and exit status
-  - `flows/keeper.py`, `flows/ro.py` keeper sweep, rings
-  - `flows/corners.py`, `flows/views.py` across corners, views
-  - `flows/crosstalk.py` crosstalk cases
-  - `flows/sram.py`, `flows/sram_report.py` bitlines
-  - `flows/sram_pins.py`, `flows/sram_pins_report.py` macro pins
-  - `flows/bench.py`, `flows/compare_paths.py` the two paths
+- `cli.py` the command; `cli_args.py` its flags; `doc_cli.py` docs/cli.md; `report.py` out/report.md;
+  `files.py` files written whole, read checked; `messages.py` warnings
+- `kit/` the kit: `kit/pdk.py` paths, corners; `kit/netlist.py` subckts, scaled devices;
+  `kit/shipped.py` the shipped Liberty; `kit/liberty_file.py` Liberty read checked; `kit/topology.py`
+  storage pairs, keepers, attack paths; `kit/stimulus.py` held states, glitch instants;
+  `kit/variants.py` keeper points; `kit/extract.py` the extracted view (magic, netgen)
+- `sim/` decks and ngspice: `sim/decks.py` renders `sim/decks/*.sp`; `sim/ngspice.py` workers;
+  `sim/engine.py` the pool, progress, Dask; `sim/cache.py` the deck-hash cache; `sim/promise.py` what
+  makes an entry whole; `sim/counts.py` point limits; `sim/workdirs.py` folders of killed runs;
+  `sim/lock.py` one run per folder; `sim/profile.py` runs and time per stage
+- `noise/` glitch truth and rules, each with its engine task: `noise/held.py` the held run;
+  `noise/glitch.py` one glitch; `noise/grid.py` width grid, table axes; `noise/static.py` static
+  thresholds; `noise/clamp.py` beyond-rail limit; `noise/bisection.py` curves; `noise/sampling.py`
+  evaluation shapes; `noise/table.py` reading a table; `noise/devices.py` device sweeps;
+  `noise/rules.py` the rules
+- `timing/` NLDM, constraints, rings: `timing/conventions.py` header conventions, arc plans;
+  `timing/arcs.py` delay arcs; `timing/constraints.py` constraints; `timing/capacitance.py` pin
+  capacitance; `timing/characterise.py` whole cells; `timing/compare.py` against the kit;
+  `timing/accuracy.py` the kit-table gate; `timing/arc_playback.py` tables off the grid;
+  `timing/constraint_playback.py` one constraint point; `timing/paths.py` timed paths;
+  `timing/ring.py` ring periods
+- `liberty/`: `liberty/writer.py` the text; `liberty/noise_limits.py` what a noise table may hold;
+  `liberty/checks.py` OpenSTA, Yosys, read-back; `liberty/noise_playback.py` noise tables against
+  ngspice; `liberty/timed_paths.py` whole paths; `liberty/macro.py` an SRAM macro's Liberty
+- `xtalk/` crosstalk: `xtalk/spef.py` SPEF; `xtalk/cells.py` Liberty pins; `xtalk/design.py` victim
+  nets; `xtalk/victim.py` the net deck; `xtalk/check.py` the runs; `xtalk/verdict.py` verdicts;
+  `xtalk/sta.py` aggressor slews; `xtalk/parametric.py` parametric lines; `xtalk/shape.py` waveforms
+- `sram/` sg13g2_sram macros: `sram/cdl.py` CDL to ngspice; `sram/macro.py` circuit facts;
+  `sram/keepers.py` bitline keepers; `sram/capacitance.py` C_BL by magic; `sram/chain.py` the read
+  chain; `sram/timing.py` its waveforms; `sram/column.py` the column deck; `sram/truth.py` bitline
+  truth; `sram/rules.py` bitline rules; `sram/pins.py` pin states, decks, verdicts; `sram/pin_truth.py`
+  pin curves, setup times
+- `tools/` (Tcl in `tools/tcl/`): `tools/opensta.py`, `tools/yosys.py`, `tools/magic.py`,
+  `tools/netgen.py`; `tools/prereq.py` prerequisites; `tools/unmet.py` UNMET.md, release guard
+- `flows/` orchestration: `flows/study.py` the study; `flows/curves.py` curves.csv read checked;
+  `flows/verdicts.py` checks, exit status; `flows/keeper.py`, `flows/ro.py` keeper sweep, rings;
+  `flows/corners.py`, `flows/views.py` across corners, views; `flows/crosstalk.py`;
+  `flows/sram.py`, `flows/sram_report.py` bitlines; `flows/sram_pins.py`, `flows/sram_pins_report.py`
+  macro pins; `flows/bench.py`, `flows/compare_paths.py` the two paths
 
 ## Documentation
 
