@@ -11,8 +11,8 @@ inputs garbled. Hand-made measures, traces and chain tables: no ngspice.
 | PRE_ON_FRAC | sram/timing.read_timing | PRE_N at the column deck's start; the idle port's PRE_N in the read; one-sided (low is on) | inclusive | test_precharge_on_at_the_deck_start_each_term |
 | FIT_TOL_V | sram/timing._thin, read_timing | replayed waveforms within it of the chain's samples (a bump up, a bump down) | inclusive | test_thin_keeps_every_sample_within_its_tolerance, test_read_timing_replays_within_the_fit |
 | SETUP_TOL_S, SETUP_SPAN_S | sram/pin_truth.setup_time | bisected setup time; the change captured before the span's far end and not at its near end | inclusive | test_setup_time_within_its_tolerance, test_setup_span_each_end |
-| VDD/2 (trace) | sram/pins.trace, verdict | crossings and end levels, per probe kind (clk; dout, cell, wl) | exclusive | test_trace_reads_the_span_ends_between_samples, test_pin_verdict_terms_one_probe_among_many |
-| expected counts | sram/pins.check_reference | the glitch-free run: access clocks (control); wordline rises, cell flips, A_DOUT (chain); a probe moving after settled_s | exact counts | test_control_reference_each_clock_count, test_chain_reference_each_term |
+| VDD/2 (trace) | sram/pin_traces.trace, pin_verdicts.verdict | crossings and end levels, per probe kind (clk; dout, cell, wl) | exclusive | test_trace_reads_the_span_ends_between_samples, test_pin_verdict_terms_one_probe_among_many |
+| expected counts | sram/pin_verdicts.check_reference | the glitch-free run: access clocks (control); wordline rises, cell flips, A_DOUT (chain); a probe moving after settled_s | exact counts | test_control_reference_each_clock_count, test_chain_reference_each_term |
 | t_edge_s + CLK_EDGE_S | sram/pins.within_phase | A_CLK held high: a glitch starts after the edge | inclusive | test_a_glitch_in_the_access_starts_after_the_clock_edge |
 | settled_s | sram/pin_truth.Runner.reference | the widest glitch starts after the uic start is checked settled | exclusive | test_the_widest_glitch_starts_after_the_settled_instant |
 | CHAIN_TOL_V | sram/pin_truth.agreement_problem | chain against control | inclusive | tests/test_exits_verdicts.py::test_chain_agreement_each_side, test_pins_checks_one_pin_over_among_several_and_a_check_not_run |
@@ -22,7 +22,7 @@ Reductions: pin_truth.worst_alignment (the lowest threshold, immune as the rail;
 where one alignment is finite): test_pins_worst_alignment_in_both_orders; flows/sram._worst_alignment
 (least mean, immune as the rail): test_column_worst_alignment_in_both_orders; flows/sram.lowest_heights
 (lowest over alignments per width): test_lowest_heights_over_alignments_in_both_orders.
-Interpolation: pins.trace reads each probe at the span's ends linearly between samples
+Interpolation: pin_traces.trace reads each probe at the span's ends linearly between samples
 (np.interp; not a noise table): test_trace_reads_the_span_ends_between_samples.
 """
 from __future__ import annotations
@@ -39,8 +39,11 @@ from wunoise.flows.sram_pins import PinsConfig
 from wunoise.sim.ngspice import SimError
 from wunoise.sram import pin_truth
 from wunoise.sram.pin_truth import SETUP_SPAN_S, SETUP_TOL_S, PinPoint
-from wunoise.sram.pins import CLK_EDGE_S, Trace, Verdict, check_reference, trace, within_phase
-from wunoise.sram.pins import verdict as pin_verdict
+from wunoise.sram.pin_timing import CLK_EDGE_S
+from wunoise.sram.pin_traces import Trace, trace
+from wunoise.sram.pin_verdicts import Verdict, check_reference
+from wunoise.sram.pin_verdicts import verdict as pin_verdict
+from wunoise.sram.pins import within_phase
 from wunoise.sram.timing import FIT_TOL_V, LEAD_S, PRE_ON_FRAC, T_CLK_S, ChainDeck, _thin, read_timing
 from wunoise.sram.truth import CELL_OK_FRAC, verdict
 
@@ -258,7 +261,7 @@ def test_setup_span_each_end(monkeypatch, threshold_s, ok):
             pin_truth.setup_time(run)
 
 
-# --- pins.trace and the pins' verdicts --------------------------------------------------------
+# --- pin_traces.trace and the pins' verdicts --------------------------------------------------------
 
 def test_trace_reads_the_span_ends_between_samples():
     """Samples at 0..4 ns; each probe read at the span's ends by linear interpolation: 0.3 and

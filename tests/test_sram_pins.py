@@ -22,8 +22,10 @@ from wunoise.liberty.writer import LibertyError
 from wunoise.sram import cdl
 from wunoise.sram.macro import macro_facts, operating_conditions
 from wunoise.sram.pin_truth import Runner, bisect_width
-from wunoise.sram.pins import (CLK_EDGE_S, TIMING, W_MAX_S, PinSetup, control_instance, control_netlist, delay_loop,
-                               find_state, reference_sim)
+from wunoise.sram.pin_netlist import PinSetup, control_instance, control_netlist, delay_loop
+from wunoise.sram.pin_states import find_state
+from wunoise.sram.pin_timing import CLK_EDGE_S, TIMING, W_MAX_S
+from wunoise.sram.pins import reference_sim
 from wunoise.sram.timing import run_chain
 
 MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"

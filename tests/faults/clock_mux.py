@@ -1,6 +1,6 @@
 """DELIBERATE TEST FAULT: the SRAM control deck's clock-input mux with its NMOS narrower.
 
-The product writes the control block's netlist (sram.pins.control_netlist); this edits that
+The product writes the control block's netlist (sram.pin_netlist.control_netlist); this edits that
 generated text, every NMOS width of the gate A_CLK reaches inside the control block times a
 factor, and the test hands the edited Netlist to the product's own runner. A_CLK's bisected
 threshold must then move beyond its tolerance.
@@ -13,7 +13,7 @@ from dataclasses import replace
 from faults.liberty_text import FaultError
 
 from wunoise.sram.cdl import CdlSubckt, net_name
-from wunoise.sram.pins import Netlist, control_instance
+from wunoise.sram.pin_netlist import Netlist, control_instance
 
 
 def clock_gate_ref(subs: dict[str, CdlSubckt], macro: str) -> str:

@@ -1,7 +1,7 @@
 """`wunoise sram-pins`: noise_immunity on an sg13g2_sram macro's own control pins.
 
 Stages (every run through the engine's deck-hash cache; a rerun resumes):
-1. per held state (sram/pins.py STATES), on the control deck: the worst alignment (each
+1. per held state (sram/pin_states.py STATES), on the control deck: the worst alignment (each
    alignment bisected at ALIGN_WIDTH_S), then the curve there on the width grid;
 2. the control deck's setup time of each sampled state's change (the Liberty host arcs);
 3. the chain at the control deck's answers on CHECKS (pin_truth.agree): the measured
@@ -33,8 +33,10 @@ from ..sram.capacitance import wire_caps
 from ..sram.macro import macro_facts, operating_conditions
 from ..sram.pin_truth import (Agreement, Runner, agree, agreement_problem, curve, dout_arc, setup_time,
                               worst_alignment)
-from ..sram.pins import (STATES, TIMING, W_MAX_S, PinSetup, PinState, control_netlist, find_state, full_netlist,
-                         within_phase)
+from ..sram.pin_netlist import PinSetup, control_netlist, full_netlist
+from ..sram.pin_states import STATES, PinState, find_state
+from ..sram.pin_timing import TIMING, W_MAX_S
+from ..sram.pins import within_phase
 from ..sram.timing import chain_sim, read_timing, run_chain
 
 W_MIN_S = 20e-12

@@ -4,7 +4,7 @@ control deck against the chain, and the control deck's setup times (the Liberty 
 Every run is one `ngspice -b` with a waveform table (sram/timing.run_chain: the engine's
 cache, and the count of time points that bounds every run, sim/counts.py); each verdict
 compares the run with its state's glitch-free reference over the glitched run's own span
-(pins.trace).
+(pin_traces.trace).
 """
 from __future__ import annotations
 
@@ -16,9 +16,12 @@ import numpy as np
 from ..noise.bisection import TOL_V, bracket, search_height, widest_first
 from ..sim.engine import Engine
 from ..sim.ngspice import Result, Sim, SimError
-from .pins import (CLK_EDGE_S, DECKS, W_MAX_S, Netlist, PinSetup, PinState, Verdict, check_reference,
-                   dout_read_high, glitch_start, pin_sim, reference_sim, step_sim, step_stop_time, stop_time, trace,
-                   unsettled, verdict)
+from .pin_netlist import Netlist, PinSetup, dout_read_high
+from .pin_states import PinState
+from .pin_timing import CLK_EDGE_S, W_MAX_S
+from .pin_traces import trace, unsettled
+from .pin_verdicts import Verdict, check_reference, verdict
+from .pins import DECKS, glitch_start, pin_sim, reference_sim, step_sim, step_stop_time, stop_time
 from .timing import run_chain
 
 

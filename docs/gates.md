@@ -124,4 +124,4 @@ read from the kit and the platform rather than set here: `tests/test_spec_values
 | bilinear NLDM | timing/arc_playback.bilinear | test_arc_playback::test_bilinear_off_the_grid_in_the_first_interval, test_arc_playback::test_bilinear_off_the_grid_in_the_last_interval, test_arc_playback::test_bilinear_first_interval_of_one_axis_last_of_the_other, test_arc_playback::test_points_off_the_grid_in_both_axes_first_and_last_intervals |
 | the noise table reader, linear in log width | noise/table.NoiseCurve.at | test_noise_readers::test_noise_curve_by_hand, test_noise_readers::test_immune_neighbours_read_as_their_ceiling, test_noise_readers::test_grid_midpoints_read_through_the_reader, test_noise_readers::test_read_noise_off_the_grid_by_hand |
 | the curve reader of the keeper sweep, the corners' order and the views | flows/curves.height_at | test_edges_flows::test_height_at_off_the_grid, test_edges_flows::test_corner_curve_at_off_the_grid, test_edges_flows::test_curve_frame_off_the_grid |
-| the SRAM pins' span ends | sram/pins.trace | test_edges_sram::test_trace_reads_the_span_ends_between_samples |
+| the SRAM pins' span ends | sram/pin_traces.trace | test_edges_sram::test_trace_reads_the_span_ends_between_samples |

@@ -5,7 +5,9 @@
     make sram-pins                   # the small macro at typ, slow and fast
 
 Glitches on a macro's own control pins, written as Liberty `noise_immunity` groups on those pins.
-Code: `wunoise/sram/pins.py`, `wunoise/sram/pin_truth.py`, `wunoise/liberty/macro.py`,
+Code: `wunoise/sram/` (`pin_states.py` the held states, `pin_timing.py` the measured instants,
+`pin_netlist.py` the two netlists, `pins.py` the decks, `pin_traces.py`, `pin_verdicts.py`,
+`pin_truth.py`), `wunoise/liberty/macro.py`,
 `wunoise/flows/sram_pins.py`, `wunoise/flows/sram_pins_report.py`. Outputs in
 `out/sram_pins/<macro>/<corner>/` (`curves.csv`, `alignments.csv`, `agreement.csv`, `setup.csv`,
 `facts.json`, `<macro>_wunoise_<corner>.lib`). Figures: [typ](../reports/sram_pins.md),
