@@ -14,7 +14,7 @@ Hand-made frames and files: no ngspice, no OpenSTA.
 Reductions (both orders, unequal inputs): keeper fig7's lowest height per point and lowest margin
 per point (test_keeper_figure_takes_the_lowest_over_states_in_both_orders); keeper_effects'
 lowest height and height change (test_keeper_effects_in_both_orders); clock_arc's functional arc
-(test_clock_arc_prefers_the_arc_without_when_in_both_orders); views._med_worst (test_med_worst_in_both_orders,
+(test_clock_arc_prefers_the_arc_without_when_in_both_orders); report.views._med_worst (test_med_worst_in_both_orders,
 test_timing_tables_per_cell_in_both_orders); the corners' least gap: tests/test_exits_corners.py::
 test_least_gap_finds_the_smaller_gap_in_both_orders; the corner immunity order
 (test_corner_order_label_in_both_orders); the views' worst governing playback error
@@ -43,6 +43,7 @@ from wunoise.flows.curves import height_at
 from wunoise import cli
 from wunoise.flows import corners, keeper, ro, views
 from wunoise.kit.variants import KeeperPoint
+from wunoise.report import views as views_page
 
 EPS = 1e-6
 
@@ -232,7 +233,7 @@ def test_med_worst_in_both_orders(values, med, worst):
     """Median of |x| and the signed value of the largest |x|: not the largest x, not the last or
     first, in either order."""
     for s in (values, values[::-1]):
-        assert views._med_worst(pd.Series(s)) == (med, worst)
+        assert views_page._med_worst(pd.Series(s)) == (med, worst)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -243,7 +244,7 @@ def test_timing_tables_per_cell_in_both_orders(reverse):
             rows.append({"cell": cell, "arc": "CLK->Q rising_edge", "table": "cell_rise", "plain_vs_kit_pct": e,
                          "ext_vs_kit_pct": 2 * e, "ext_vs_plain_pct": -e})
     df = pd.DataFrame(rows[::-1] if reverse else rows)
-    _, per_cell = views.timing_tables(df)
+    _, per_cell = views_page.timing_tables(df)
     got = per_cell.set_index("cell")
     assert got.loc["a", "plain_vs_kit worst %"] == -6.0 and got.loc["b", "plain_vs_kit worst %"] == 8.0
     assert got.loc["a", "ext_vs_kit median abs %"] == 4.0 and got.loc["b", "ext_vs_plain worst %"] == -8.0

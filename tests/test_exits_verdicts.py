@@ -161,7 +161,7 @@ def test_sram_replay_without_a_crossing_judges_the_difference_alone():
 
 
 def test_sram_command_fails_on_one_corners_replay(tmp_path, capsys, monkeypatch):
-    from wunoise.flows import sram_report
+    from wunoise.report import sram as sram_report
 
     runs = {"typ": _replay(1.7, 11.8), "slow": _replay(-8.2, 18.0), "fast": _replay(6.7, 0.0, crossed=False)}
     monkeypatch.setattr(sram, "run_sram", lambda cfg: {"stats": {}, "replay": runs[cfg.corner]})
@@ -173,7 +173,7 @@ def test_sram_command_fails_on_one_corners_replay(tmp_path, capsys, monkeypatch)
 
 
 def test_sram_report_states_the_replay_limits_and_verdict():
-    from wunoise.flows.sram_report import replay_line
+    from wunoise.report.sram import replay_line
 
     assert replay_line(_replay(1.7, 11.8)).endswith("(**+1.7 mV**); data output crossing +11.8 ps from the chain's. "
                                                     "Limits 8 mV and 30 ps (`flows/sram.py`): met.")
@@ -228,7 +228,7 @@ def test_pins_checks_one_pin_over_among_several_and_a_check_not_run():
 
 
 def test_sram_pins_report_states_the_chain_limit_and_verdict(tmp_path):
-    from wunoise.flows.sram_pins_report import write_pins_report
+    from wunoise.report.sram_pins import write_pins_report
 
     run = tmp_path / "run"
     run.mkdir()

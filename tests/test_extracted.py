@@ -244,7 +244,8 @@ def test_fault_storage_net_capacitance_x10_fails_playback(run, tmp_path):
 # --- the comparison report's arithmetic on hand-made inputs -----------------------------------
 
 def test_views_arithmetic(tmp_path):
-    from wunoise.flows.views import curve_frame, rules_table, timing_frame, timing_tables
+    from wunoise.flows.views import curve_frame, timing_frame
+    from wunoise.report.views import rules_table, timing_tables
 
     plain, ext = tmp_path / "p", tmp_path / "e"
     for d, ours in ((plain, (1.0, 2.0)), (ext, (1.3, 2.2))):

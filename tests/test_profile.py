@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from wunoise import report
+from wunoise.report import study as report
 from wunoise.sim.engine import Stats
 from wunoise.sim.profile import profile_frame, width_decade, write_profile
 

@@ -248,7 +248,7 @@ def test_planted_fault_c_bl_over_10(sample, tmp_path):
 
 
 def test_report_is_written(sample, tmp_path):
-    from wunoise.flows.sram_report import write_report
+    from wunoise.report.sram import write_report
     cfg, _ = sample
     path = write_report([cfg.dir], tmp_path / "sram.md")
     text = path.read_text()

@@ -30,7 +30,8 @@ from wunoise.liberty.checks import CheckResult
 from wunoise.liberty.macro import write_macro_liberty
 from wunoise.noise import static
 from wunoise.noise.held import held_bias
-from wunoise.report import save_figure, write_report
+from wunoise.report.markdown import save_figure
+from wunoise.report.study import write_report
 from wunoise.sim.cache import Cache
 from wunoise.sim.engine import Engine
 from wunoise.sim.ngspice import Sim, SimError, batch_text

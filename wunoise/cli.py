@@ -8,16 +8,13 @@ from dataclasses import replace
 from pathlib import Path
 from typing import Callable
 
-from . import report
 from .cli_args import (MAX_WIDTHS, SHAPES_WHY, VIEW_HELP, Parser, at_least_0, at_least_1, count, flags,
                        shapes_count)
 from .files import InputError, write_text
 from .flows.bench import run_bench, summary
 from .flows.compare_paths import compare_paths
 from .flows.compare_paths import summary as paths_summary
-from .flows.corners import report_corners
 from .flows.keeper import run_keeper_sweep
-from .sim.lock import LockError, folder_lock
 from .flows.ro import ro_points, run_ro_study
 from .flows.study import (MAX_RANDOM_WIDTHS, MAX_SHAPES, RULES_FILES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
                           run_playback, run_rules, run_timing, run_truth)
@@ -31,6 +28,9 @@ from .kit.variants import DEFAULT_POINTS, KeeperError, parse_point
 from .liberty.checks import check_liberty, check_mapping
 from .liberty.noise_playback import playback_summary, playback_verdict
 from .liberty.writer import LibertyError
+from .report import study as report
+from .report.corners import report_corners
+from .sim.lock import LockError, folder_lock
 from .sim.ngspice import SimError
 from .timing.conventions import TimingError
 from .timing.ring import RING_CASES, RoPoint
@@ -274,7 +274,7 @@ def _extract(args: argparse.Namespace) -> int:
 
 
 def _views(args: argparse.Namespace) -> int:
-    from .flows.views import views_report
+    from .report.views import views_report
 
     figures, results = views_report(Path(args.out), Path(args.report))
     print(json.dumps(figures))
@@ -285,7 +285,7 @@ def _views(args: argparse.Namespace) -> int:
 def _sram(args: argparse.Namespace) -> int:
     """The bitline pass of each macro at each corner, then reports/sram.md."""
     from .flows.sram import SramConfig, replay_problems, run_facts, run_sram
-    from .flows.sram_report import finished_runs, write_report
+    from .report.sram import finished_runs, write_report
 
     from .sram.cdl import macro_cdl
 
@@ -311,7 +311,7 @@ def _sram(args: argparse.Namespace) -> int:
 def _sram_pins(args: argparse.Namespace) -> int:
     """noise_immunity on a macro's own pins, its Liberty read by OpenSTA."""
     from .flows.sram_pins import PinsConfig, run_pins
-    from .flows.sram_pins_report import write_pins_report
+    from .report.sram_pins import write_pins_report
     from .sram.cdl import macro_cdl
 
     macro_cdl(find_kit(), args.macro)  # an unknown macro is refused before any folder is made

@@ -34,7 +34,7 @@ from ..noise import rules, sampling
 from ..noise.bisection import task_curve
 from ..noise.devices import task_sweep
 from ..noise.sampling import task_shapes
-from ..report import md_table, save_figure
+from ..report.markdown import md_table, save_figure
 from ..sim.decks import Setup
 from ..sim.engine import Simulator
 from ..timing import characterise

@@ -11,7 +11,7 @@ from ..kit.netlist import parse_subckts
 from ..kit.variants import KeeperPoint
 from ..liberty.checks import check_liberty
 from ..liberty.writer import Writer, library_context, write_header
-from ..report import md_table
+from ..report.markdown import md_table
 from ..sim.decks import Setup
 from ..timing.characterise import write_timing
 from ..timing.ring import INVERTER, RING_STEP_NOTE, START_PERIODS, RoPoint, inverter_timing, run_ro

@@ -10,7 +10,7 @@ Stages (every simulation through the engine and its deck-hash cache; a rerun res
    static failing level, and the evaluation shapes at the worst alignment;
 4. rules from device sweeps, scored against the shapes (sram/rules.py).
 Outputs in out/sram/<macro>/<corner>/: facts.json, curves.csv, shapes.csv, rules.csv,
-missed.csv, predicted.csv; report.py's sram section writes reports/sram.md.
+missed.csv, predicted.csv; report/sram.py writes reports/sram.md.
 """
 from __future__ import annotations
 

@@ -15,7 +15,6 @@ from typing import Mapping, Sequence
 
 import pandas as pd
 
-from .. import report
 from ..files import read_csv, replace_atomically, write_json, write_text
 from ..kit.extract import view_cells
 from ..kit.pdk import CORNERS, DEFAULT_CELLS, corner_names, find_kit
@@ -27,6 +26,7 @@ from ..noise import bisection, grid, rules, sampling
 from ..noise.bisection import task_curve
 from ..noise.devices import task_sweep
 from ..noise.sampling import task_shapes
+from ..report.study import rule_error_figure
 from ..sim.decks import Setup
 from ..sim.engine import Engine, Simulator, usable_cores
 from ..sim.profile import write_profile
@@ -493,7 +493,7 @@ def run_rules(cfg: StudyConfig) -> dict[str, Path]:
     write_csv(scored, out / "rules.csv")
     write_csv(missed, out / "missed.csv")
     write_csv(errors, out / "rule_errors.csv")
-    return {cell: report.rule_error_figure(errors, cell, out / "figures" / f"rule_errors_{cell}.png")
+    return {cell: rule_error_figure(errors, cell, out / "figures" / f"rule_errors_{cell}.png")
             for cell in dict.fromkeys(st.cell for st in states)}
 
 

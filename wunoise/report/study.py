@@ -5,18 +5,11 @@ from pathlib import Path
 
 import pandas as pd
 
-from .files import write_figure, write_text
-from .noise.glitch import UNDECIDED_RERUN
-from .noise.rules import RULES, RULE_TITLES, TABLE_RULE, cell_summary
-from .sim.decks import HELD_WINDOW_S, WINDOW_S
-
-
-def md_table(df: pd.DataFrame) -> str:
-    cols = list(df.columns)
-    lines = ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
-    for row in df.itertuples(index=False):
-        lines.append("| " + " | ".join("" if pd.isna(v) else str(v) for v in row) + " |")
-    return "\n".join(lines)
+from ..files import write_text
+from ..noise.glitch import UNDECIDED_RERUN
+from ..noise.rules import RULES, RULE_TITLES, TABLE_RULE, cell_summary
+from ..sim.decks import HELD_WINDOW_S, WINDOW_S
+from .markdown import md_table, save_figure
 
 
 def truth_section(curves: pd.DataFrame, shapes: pd.DataFrame, widths: pd.DataFrame) -> str:
@@ -122,7 +115,7 @@ def write_report(out: Path, sections: list[str]) -> Path:
 
 # --- screening rules -------------------------------------------------------------------------
 
-PAPER_TABLE1 = Path(__file__).resolve().parents[1] / "tests" / "fixtures" / "domino_table1.txt"
+PAPER_TABLE1 = Path(__file__).resolve().parents[2] / "tests" / "fixtures" / "domino_table1.txt"
 
 
 def paper_table1(path: Path = PAPER_TABLE1) -> pd.DataFrame:
@@ -147,17 +140,6 @@ def paper_table1(path: Path = PAPER_TABLE1) -> pd.DataFrame:
     if not header or "true violations" not in rows:
         raise ValueError(f"{path} does not hold the paper's Table 1")
     return pd.DataFrame([[k, *v] for k, v in rows.items()], columns=["keeper size", *header])
-
-
-def save_figure(fig, path: Path, title: str, dpi: int) -> Path:  # fig: matplotlib.figure.Figure
-    """Title, lay out, write (its folder made) and close a figure."""
-    import matplotlib.pyplot as plt
-
-    fig.suptitle(title)
-    fig.tight_layout()
-    write_figure(path, fig, dpi=dpi)
-    plt.close(fig)
-    return path
 
 
 def rule_error_figure(errors: pd.DataFrame, cell: str, path: Path) -> Path:

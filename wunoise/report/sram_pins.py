@@ -7,9 +7,9 @@ import numpy as np
 import pandas as pd
 
 from ..files import read_json, write_text
-from ..report import md_table, save_figure
 from ..sram.pin_truth import CHAIN_TOL_V
 from ..sram.pin_states import STATES
+from .markdown import md_table, save_figure
 
 
 def _h(x: float) -> str:

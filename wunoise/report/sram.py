@@ -8,10 +8,10 @@ import pandas as pd
 
 from ..files import InputError, read_json, write_text
 from ..noise.rules import RULE_TITLES
-from ..report import md_table, save_figure
 from ..sram.rules import RULES
 from ..sram.truth import SOURCES
-from .sram import REPLAY_DOUT_TOL_S, REPLAY_DV_TOL_V, replay_problems
+from .markdown import md_table, save_figure
+from ..flows.sram import REPLAY_DOUT_TOL_S, REPLAY_DV_TOL_V, replay_problems
 
 TITLES = {**RULE_TITLES, "keeper_nm_precharge": "Keeper-aware, precharge as keeper"}
 

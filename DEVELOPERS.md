@@ -71,8 +71,10 @@ know which input glitches flip a stored state, and how pessimistic each screenin
   with $named placeholders, ngspice workers, engine, cache), noise/ (held state, glitch, grid, bisection,
   sampling, device sweeps, rules), timing/ (conventions, arcs, constraints, capacitance,
   characterise, compare, playback, paths, rings), liberty/ (writer, checks, noise playback),
-  tools/ (OpenSTA, Yosys, Tcl), flows/ (study, keeper, ro, corners, bench); cli.py and
-  report.py on top. No module much over 500 lines; imports only point down that order.
+  tools/ (OpenSTA, Yosys, Tcl), flows/ (study, keeper, ro, corners, bench), report/ (the pages:
+  its markdown.py and study.py below flows/, which draw with them; the pages of corners, views
+  and the SRAM read what flows/ wrote, above it); cli.py on top. No module much over 500 lines;
+  imports only point down that order.
 - Planted faults live in tests/faults/, never in wunoise/: a fault in data writes a wrong copy
   of a Liberty, netlist or SPEF file that the test hands to the unchanged product through its
   ordinary inputs; a bug in our code is a tests/faults/*.patch (its first lines say it is a

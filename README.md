@@ -78,10 +78,11 @@ Every argument: [docs/cli.md](docs/cli.md).
 ## Code map
 
 `wunoise/`, one folder per concern, one file per stage; imports point one way: kit <- sim <- noise,
-timing, sram <- liberty <- flows <- cli (tools/ imports nothing of ours).
+timing, sram <- liberty <- flows <- cli (tools/ imports nothing of ours); report/ writes the pages
+(`report/markdown.py`, `report/study.py` below flows/, the others above it).
 
-- `cli.py` the command; `cli_args.py` its flags; `doc_cli.py` docs/cli.md; `report.py` out/report.md;
-  `files.py` files written whole, read checked; `messages.py` warnings
+- `cli.py` the command; `cli_args.py` its flags; `doc_cli.py` docs/cli.md; `files.py` files written
+  whole, read checked; `messages.py` warnings
 - `kit/` the kit: `kit/pdk.py` paths, corners; `kit/netlist.py` subckts, scaled devices;
   `kit/shipped.py` the shipped Liberty; `kit/liberty_file.py` Liberty read checked; `kit/topology.py`
   storage pairs, keepers, attack paths; `kit/stimulus.py` held states, glitch instants;
@@ -117,9 +118,12 @@ timing, sram <- liberty <- flows <- cli (tools/ imports nothing of ours).
   `tools/netgen.py`; `tools/prereq.py` prerequisites; `tools/unmet.py` UNMET.md, release guard
 - `flows/` orchestration: `flows/study.py` the study; `flows/curves.py` curves.csv read checked;
   `flows/verdicts.py` checks, exit status; `flows/keeper.py`, `flows/ro.py` keeper sweep, rings;
-  `flows/corners.py`, `flows/views.py` across corners, views; `flows/crosstalk.py`;
-  `flows/sram.py`, `flows/sram_report.py` bitlines; `flows/sram_pins.py`, `flows/sram_pins_report.py`
-  macro pins; `flows/bench.py`, `flows/compare_paths.py` the two paths
+  `flows/corners.py`, `flows/views.py` checks across corners, views; `flows/crosstalk.py`;
+  `flows/sram.py` bitlines; `flows/sram_pins.py` macro pins; `flows/bench.py`,
+  `flows/compare_paths.py` the two paths
+- `report/` the pages: `report/markdown.py` tables, figures; `report/study.py` out/report.md;
+  `report/corners.py` out/corners.md; `report/views.py`, `report/sram.py`, `report/sram_pins.py`
+  reports/views.md, sram.md, sram_pins.md
 
 ## Documentation
 

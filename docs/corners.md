@@ -5,7 +5,7 @@
     wunoise corners typ slow fast                 # the checks across corners and out/corners.md
 
 Code: `wunoise/kit/pdk.py` (`CORNERS`), `wunoise/kit/stimulus.py` (glitch instant per corner),
-`wunoise/flows/corners.py`, `wunoise/tools/tcl/read_corners.tcl`.
+`wunoise/flows/corners.py`, `wunoise/report/corners.py`, `wunoise/tools/tcl/read_corners.tcl`.
 Figures: [across corners](../reports/corners.md).
 
 | corner | models | shipped Liberty (its header gives VDD and temperature) |

@@ -6,7 +6,7 @@
     wunoise views                               # reports/views.md from out/ and out/extracted/
 
 Code: `wunoise/kit/extract.py`, `wunoise/tools/magic.py`, `wunoise/tools/netgen.py`,
-`wunoise/tools/tcl/extract_cell.tcl`, `wunoise/flows/views.py`.
+`wunoise/tools/tcl/extract_cell.tcl`, `wunoise/flows/views.py`, `wunoise/report/views.py`.
 Figures: [views](../reports/views.md), [costs](../reports/engine.md#costs-of-whole-runs).
 
 ## Extraction

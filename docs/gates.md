@@ -114,7 +114,7 @@ read from the kit and the platform rather than set here: `tests/test_spec_values
 | SRAM worst alignment and lowest threshold | sram/pin_truth.py, flows/sram.py | test_edges_sram::test_pins_worst_alignment_in_both_orders, test_edges_sram::test_column_worst_alignment_in_both_orders, test_edges_sram::test_lowest_heights_over_alignments_in_both_orders |
 | the keeper table's lowest height and margin per point | flows/keeper.py | test_edges_flows::test_keeper_figure_takes_the_lowest_over_states_in_both_orders, test_edges_flows::test_keeper_effects_in_both_orders |
 | the corners' least gap and order | flows/corners.py | test_exits_corners::test_least_gap_finds_the_smaller_gap_in_both_orders, test_edges_flows::test_corner_order_label_in_both_orders |
-| the views' medians and worsts | flows/views.py | test_edges_flows::test_med_worst_in_both_orders, test_edges_flows::test_timing_tables_per_cell_in_both_orders, test_edges_flows::test_views_checks_report_the_worst_governing_error_in_both_orders |
+| the views' medians and worsts | report/views.py, flows/views.py | test_edges_flows::test_med_worst_in_both_orders, test_edges_flows::test_timing_tables_per_cell_in_both_orders, test_edges_flows::test_views_checks_report_the_worst_governing_error_in_both_orders |
 | the crosstalk SPICE verdict over held states | xtalk/check.py | test_edges_xtalk::test_spice_verdict_over_states_in_both_orders |
 
 ## Interpolations tested off the grid (both axes, first and last interval, corners all different)

@@ -10,7 +10,7 @@ precharged high, discharged through a bitcell's access and pull-down devices, re
 amplifier. `wunoise sram` builds the truth and the three rules for it from the kit's own files,
 per macro and corner, into `out/sram/<macro>/<corner>/` (`facts.json`, `curves.csv`, `shapes.csv`,
 `rules.csv`, `missed.csv`, `predicted.csv`) and `reports/sram.md`. Code: `wunoise/sram/`,
-`wunoise/flows/sram.py`, `wunoise/flows/sram_report.py`.
+`wunoise/flows/sram.py`, `wunoise/report/sram.py`.
 Figures: [the bitline pass](../reports/sram.md), [measurements behind the method](../reports/sram_method.md#bitlines).
 
 ## Netlists and circuit facts, by code

@@ -8,7 +8,7 @@ Glitches on a macro's own control pins, written as Liberty `noise_immunity` grou
 Code: `wunoise/sram/` (`pin_states.py` the held states, `pin_timing.py` the measured instants,
 `pin_netlist.py` the two netlists, `pins.py` the decks, `pin_traces.py`, `pin_verdicts.py`,
 `pin_truth.py`), `wunoise/liberty/macro.py`,
-`wunoise/flows/sram_pins.py`, `wunoise/flows/sram_pins_report.py`. Outputs in
+`wunoise/flows/sram_pins.py`, `wunoise/report/sram_pins.py`. Outputs in
 `out/sram_pins/<macro>/<corner>/` (`curves.csv`, `alignments.csv`, `agreement.csv`, `setup.csv`,
 `facts.json`, `<macro>_wunoise_<corner>.lib`). Figures: [typ](../reports/sram_pins.md),
 [slow](../reports/sram_pins_slow.md), [fast](../reports/sram_pins_fast.md),
