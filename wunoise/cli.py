@@ -8,8 +8,7 @@ from dataclasses import replace
 from pathlib import Path
 from typing import Callable
 
-from .cli_args import (MAX_WIDTHS, SHAPES_WHY, VIEW_HELP, Parser, at_least_0, at_least_1, count, flags,
-                       shapes_count)
+from .cli_args import MAX_WIDTHS, SHAPES_WHY, Parser, at_least_0, at_least_1, count, shapes_count, shared
 from .files import InputError, write_text
 from .flows.bench import run_bench, summary
 from .flows.compare_paths import compare_paths
@@ -19,7 +18,6 @@ from .flows.ro import ro_points, run_ro_study
 from .flows.study import (MAX_RANDOM_WIDTHS, MAX_SHAPES, RULES_FILES, StudyConfig, liberty_dir, make_setup, merged_liberty, run_checks, run_liberty,
                           run_playback, run_rules, run_timing, run_truth)
 from .flows.verdicts import exit_status, from_dict, verdict_of
-from .kit.extract import VIEWS
 from .kit.netlist import read_variant
 from .kit.pdk import CORNERS, DEFAULT_CELLS, KitError, corner_names, find_kit
 from .kit.stimulus import held_states
@@ -341,68 +339,47 @@ def main(argv: list[str] | None = None) -> int:
     sub = p.add_subparsers(dest="cmd", required=True)
 
     # `library` is the study without the evaluation shapes and the screening rules: the same flags
-    # but --shapes, each run by _study (which reads args.cmd)
-    for cmd, help_, pins_help in (
-            ("study", "glitch truth, rules and Liberty for the cells", "only these victim pins"),
+    # but --shapes (and its --pins says why it writes no Liberty), each run by _study (which reads args.cmd)
+    for cmd, help_, names in (
+            ("study", "glitch truth, rules and Liberty for the cells", ("pins", "out", "jobs", "shapes")),
             ("library", "noise tables, timing and Liberty with every check, for the cells: the study without "
-                        "the evaluation shapes and the screening rules",
-             "only these victim pins (no Liberty: it needs every pin)")):
-        s = sub.add_parser(cmd, help=help_)
-        s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-        s.add_argument("--pins", nargs="+", help=pins_help)
+                        "the evaluation shapes and the screening rules", ("out", "jobs"))):
+        s = sub.add_parser(cmd, help=help_, parents=shared("cells", *names, "no_cache", "quiet", "view"))
+        if cmd == "library":
+            s.add_argument("--pins", nargs="+", help="only these victim pins (no Liberty: it needs every pin)")
         s.add_argument("--corner", default="typ",
                        help="typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, "
                             "then out/corners.md) or all_high (the three higher-supply variants)")
-        s.add_argument("--out", default="out")
-        s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
-        if cmd == "study":
-            s.add_argument("--shapes", type=shapes_count, default=400,
-                           help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
-        s.add_argument("--no-cache", action="store_true")
-        s.add_argument("--quiet", action="store_true", help="no progress bar")
         s.add_argument("--executor", choices=("threads", "dask"), default="threads",
                        help="threads: the local pool (default); dask: an existing dask.distributed cluster")
         s.add_argument("--scheduler", help="the Dask scheduler's address, e.g. tcp://host:8786")
-        s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
         s.set_defaults(fn=_study)
 
-    s = sub.add_parser("corners", help="arc-set and define_corners checks of the corner libraries, out/corners.md")
+    s = sub.add_parser("corners", help="arc-set and define_corners checks of the corner libraries, out/corners.md",
+                       parents=shared("cells", "out"))
     s.add_argument("corners", nargs="+", help="corners already studied under --out (or all, all_high)")
-    flags(s, "cells", "out")
     s.set_defaults(fn=_corners)
 
-    s = sub.add_parser("bench", help="engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set")
-    s.add_argument("--out", default="out")
+    s = sub.add_parser("bench", help="engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set",
+                       parents=shared("out", "quiet"))
     s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice processes (default: all cores)")
     s.add_argument("--n", type=shapes_count, default=400, help=f"glitch shapes in the set (at most {MAX_SHAPES})")
-    s.add_argument("--quiet", action="store_true", help="no progress bar")
     s.set_defaults(fn=_locked("bench", _bench))
 
     s = sub.add_parser("compare-paths", help="held-start glitch decks against decks that write the state: "
-                                             "thresholds within 1 mV, the same flips")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    s.add_argument("--pins", nargs="+", help="only these victim pins")
-    flags(s, "corner", "out")
-    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
-    s.add_argument("--shapes", type=shapes_count, default=400,
-                   help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})")
-    s.add_argument("--quiet", action="store_true", help="no progress bar")
+                                             "thresholds within 1 mV, the same flips",
+                       parents=shared("cells", "pins", "corner", "out", "jobs", "shapes", "quiet"))
     s.set_defaults(fn=_locked("compare-paths", _compare_paths))
 
-    s = sub.add_parser("timing", help="NLDM and constraint tables in ngspice, compared with the kit's")
-    flags(s, "cells", "corner", "out")
-    s.add_argument("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)")
-    s.add_argument("--no-cache", action="store_true")
-    s.add_argument("--quiet", action="store_true", help="no progress bar")
-    s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP)
+    s = sub.add_parser("timing", help="NLDM and constraint tables in ngspice, compared with the kit's",
+                       parents=shared("cells", "corner", "out", "jobs", "no_cache", "quiet", "view"))
     s.set_defaults(fn=_locked("study", _timing))
 
-    s = sub.add_parser("states", help="print the held-state table")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    s = sub.add_parser("states", help="print the held-state table", parents=shared("cells"))
     s.set_defaults(fn=_states)
 
-    s = sub.add_parser("liberty", help="write out/liberty/<cell>.lib and the merged library, read them back")
-    flags(s, "cells", "corner", "out", "view")
+    s = sub.add_parser("liberty", help="write out/liberty/<cell>.lib and the merged library, read them back",
+                       parents=shared("cells", "corner", "out", "view"))
     s.set_defaults(fn=_locked("study", _liberty))
 
     s = sub.add_parser("check-liberty", help="OpenSTA reads the files clean; optionally map a design with Yosys")
@@ -416,40 +393,34 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--verbose", action="store_true", help="print the tools' logs")
     s.set_defaults(fn=_check_liberty)
 
-    s = sub.add_parser("playback", help="bisect in ngspice off the table grid and compare with the Liberty")
+    s = sub.add_parser("playback", help="bisect in ngspice off the table grid and compare with the Liberty",
+                       parents=shared("cells", "pins", "corner", "out", "jobs", "quiet", "view"))
     s.add_argument("--lib", help="Liberty file (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
     s.add_argument("--netlist", help="a what-if netlist: SPICE subckts that replace the kit's cells of the same "
                                      "name and pins (e.g. a keeper at another width or length) while --lib is "
                                      "played back against them")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    s.add_argument("--pins", nargs="+", help="only these victim pins")
-    flags(s, "corner", "out", "jobs")
     s.add_argument("--random", type=count(0, MAX_RANDOM_WIDTHS, "each a bisection of every state sharing the table"),
                    default=6, help=f"random widths per table besides the grid midpoints (at most {MAX_RANDOM_WIDTHS})")
-    flags(s, "quiet", "view")
     s.set_defaults(fn=_locked("study", _playback))
 
-    s = sub.add_parser("keeper-sweep", help="keeper strength against immunity, the rules and clock-to-Q")
-    s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    s.add_argument("--pins", nargs="+", help="only these victim pins")
+    s = sub.add_parser("keeper-sweep", help="keeper strength against immunity, the rules and clock-to-Q",
+                       parents=shared("cells", "pins", "corner", "out", "jobs", "quiet", "view"))
     s.add_argument("--points", nargs="+", help="keeper W:L factors (default 0.5:1 1:1 2:1 3:1 1:1.5 1:2)")
     s.add_argument("--all-states", action="store_true",
                    help="every held state, not only those whose attack path reaches a holding keeper")
-    flags(s, "corner", "out", "jobs")
     s.add_argument("--shapes", type=shapes_count, default=100,
                    help=f"evaluation shapes per cell/pin/state and point (times the points at most {MAX_SHAPES})")
-    flags(s, "quiet", "view")
     s.set_defaults(fn=_locked("keeper", _keeper_sweep))
 
-    s = sub.add_parser("ro", help="ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice")
+    s = sub.add_parser("ro", help="ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice",
+                       parents=shared("corner", "out", "jobs", "quiet", "view"))
     s.add_argument("--rings", nargs="+", help="ring netlists (default tests/cases/ring_*.v oscillators)")
     s.add_argument("--lib", help="one Liberty instead of every keeper point under out/liberty/keeper/")
     s.add_argument("--netlist", help="with --lib: SPICE subckts the library was characterised from")
-    flags(s, "corner", "out", "jobs", "quiet", "view")
     s.set_defaults(fn=_locked("keeper", _ro))
 
     s = sub.add_parser("crosstalk", help="coupled glitches of a routed design (SPEF) against the noise tables, "
-                                         "with SPICE verdicts")
+                                         "with SPICE verdicts", parents=shared("corner", "out", "jobs", "quiet"))
     s.add_argument("cases", nargs="+", help="lines (tests/cases/xtalk), parametric, gcd (out/xtalk/gcd, make "
                                             "xtalk-gcd), or NAME=VERILOG,SPEF,SDC,TOP")
     s.add_argument("--lib", nargs="+", help="wunoise's Liberty files (default: out/liberty/wunoise_sg13g2_<corner>.lib)")
@@ -458,9 +429,9 @@ def main(argv: list[str] | None = None) -> int:
                                                                  "those within 20 %% of their table")
     s.add_argument("--report", help="also write this Markdown report of the cases run (reports/crosstalk.md)")
     s.add_argument("--no-cache", action="store_true", help="run every deck (the runtime per victim of a cold run)")
-    flags(s, "corner", "out", "jobs", "quiet")
     s.set_defaults(fn=lambda a: _crosstalk(a, (argv or sys.argv[1:])[1:]))
-    s = sub.add_parser("sram", help="glitch immunity of sg13g2_sram precharged bitlines, truth and rules")
+    s = sub.add_parser("sram", help="glitch immunity of sg13g2_sram precharged bitlines, truth and rules",
+                       parents=shared("out", "jobs", "no_cache", "quiet"))
     s.add_argument("--macro", nargs="+", default=["RM_IHPSG13_1P_64x64_c2_bm_bist"], help="kit SRAM macros")
     s.add_argument("--corner", nargs="+", default=["typ"], choices=("typ", "slow", "fast"))
     s.add_argument("--sources", nargs="+", default=[],
@@ -475,22 +446,20 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--facts-only", action="store_true",
                    help="the circuit facts, keepers and C_BL alone (no read chain, no truth)")
     s.add_argument("--report", default="reports/sram.md")
-    flags(s, "out", "jobs", "no_cache", "quiet")
     s.set_defaults(fn=_sram)
     s = sub.add_parser("sram-pins", help="noise_immunity on an sg13g2_sram macro's control pins, "
-                                         "its Liberty read by OpenSTA")
+                                         "its Liberty read by OpenSTA", parents=shared("out", "jobs", "no_cache", "quiet"))
     s.add_argument("--macro", default="RM_IHPSG13_1P_64x64_c2_bm_bist")
     s.add_argument("--corner", default="typ", choices=("typ", "slow", "fast"))
     s.add_argument("--pins", nargs="+", default=["A_CLK", "A_MEN", "A_REN", "A_WEN"])
     s.add_argument("--widths", type=count(2, MAX_WIDTHS, "each a bisection per pin"), default=8,
                    help=f"widths of the log grid, 20 ps to 4 ns (at most {MAX_WIDTHS})")
     s.add_argument("--report", default="reports/sram_pins.md", help="'' for none")
-    flags(s, "out", "jobs", "no_cache", "quiet")
     s.set_defaults(fn=_sram_pins)
 
-    s = sub.add_parser("extract", help="magic extraction and netgen LVS of the cells (the extracted view's netlists)")
+    s = sub.add_parser("extract", help="magic extraction and netgen LVS of the cells (the extracted view's netlists)",
+                       parents=shared("out"))
     s.add_argument("--cells", nargs="+", default=[*DEFAULT_CELLS, "sg13g2_inv_1"])
-    s.add_argument("--out", default="out")
     s.set_defaults(fn=_extract)
 
     s = sub.add_parser("views", help="reports/views.md: the extracted view against the plain one and the kit")

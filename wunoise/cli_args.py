@@ -1,5 +1,6 @@
 """The command line's argument types, its one-line parse errors and the flags several
-subcommands declare alike (wunoise/cli.py builds the parser from them)."""
+subcommands share, each declared once on a parent parser (wunoise/cli.py builds the parser
+from them with argparse's parents=)."""
 from __future__ import annotations
 
 import argparse
@@ -46,18 +47,28 @@ VIEW_HELP = ("plain: the kit's schematic netlists (default); extracted: magic-ex
              "netlists with parasitic capacitance, results under <out>/extracted/")
 
 
-# Flags several subcommands declare alike, added in the order named (the help lists them so).
-FLAGS: dict[str, Callable[[argparse.ArgumentParser], object]] = {
-    "cells": lambda s: s.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS)),
-    "corner": lambda s: s.add_argument("--corner", default="typ"),
-    "out": lambda s: s.add_argument("--out", default="out"),
-    "jobs": lambda s: s.add_argument("--jobs", type=at_least_1, default=None),
-    "quiet": lambda s: s.add_argument("--quiet", action="store_true"),
-    "view": lambda s: s.add_argument("--view", choices=VIEWS, default="plain", help=VIEW_HELP),
-    "no_cache": lambda s: s.add_argument("--no-cache", action="store_true"),
+def _parent(name: str, **kwargs: object) -> argparse.ArgumentParser:
+    parent = argparse.ArgumentParser(add_help=False)
+    parent.add_argument(name, **kwargs)  # type: ignore[arg-type]
+    return parent
+
+
+# The flags several subcommands share, one parent parser each. argparse lists a parent's flags
+# before the subcommand's own, in the order the parents are given.
+SHARED: dict[str, argparse.ArgumentParser] = {
+    "cells": _parent("--cells", nargs="+", default=list(DEFAULT_CELLS)),
+    "pins": _parent("--pins", nargs="+", help="only these victim pins"),
+    "corner": _parent("--corner", default="typ"),
+    "out": _parent("--out", default="out"),
+    "jobs": _parent("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)"),
+    "shapes": _parent("--shapes", type=shapes_count, default=400,
+                      help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})"),
+    "no_cache": _parent("--no-cache", action="store_true"),
+    "quiet": _parent("--quiet", action="store_true", help="no progress bar"),
+    "view": _parent("--view", choices=VIEWS, default="plain", help=VIEW_HELP),
 }
 
 
-def flags(s: argparse.ArgumentParser, *names: str) -> None:
-    for name in names:
-        FLAGS[name](s)
+def shared(*names: str) -> list[argparse.ArgumentParser]:
+    """The parent parsers of the shared flags named, for add_parser(parents=...)."""
+    return [SHARED[n] for n in names]

@@ -34,15 +34,15 @@ glitch truth, rules and Liberty for the cells
 |---|---|---|
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
 | `--pins PINS [PINS ...]` |  | only these victim pins |
-| `--corner CORNER` | typ | typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, then out/corners.md) or all_high (the three higher-supply variants) |
 | `--out OUT` | out |  |
 | `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
 | `--shapes SHAPES` | 400 | evaluation shapes per cell/pin/state (at most 20000) |
 | `--no-cache` |  |  |
 | `--quiet` |  | no progress bar |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+| `--corner CORNER` | typ | typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, then out/corners.md) or all_high (the three higher-supply variants) |
 | `--executor {threads,dask}` | threads | threads: the local pool (default); dask: an existing dask.distributed cluster |
 | `--scheduler SCHEDULER` |  | the Dask scheduler's address, e.g. tcp://host:8786 |
-| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
 
 ## wunoise library
 
@@ -51,15 +51,15 @@ noise tables, timing and Liberty with every check, for the cells: the study with
 | argument | default | what |
 |---|---|---|
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
-| `--pins PINS [PINS ...]` |  | only these victim pins (no Liberty: it needs every pin) |
-| `--corner CORNER` | typ | typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, then out/corners.md) or all_high (the three higher-supply variants) |
 | `--out OUT` | out |  |
 | `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
 | `--no-cache` |  |  |
 | `--quiet` |  | no progress bar |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+| `--pins PINS [PINS ...]` |  | only these victim pins (no Liberty: it needs every pin) |
+| `--corner CORNER` | typ | typ, slow, fast, typ_1p50, slow_1p35, fast_1p65, or all (typ slow fast in turn, then out/corners.md) or all_high (the three higher-supply variants) |
 | `--executor {threads,dask}` | threads | threads: the local pool (default); dask: an existing dask.distributed cluster |
 | `--scheduler SCHEDULER` |  | the Dask scheduler's address, e.g. tcp://host:8786 |
-| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
 
 ## wunoise corners
 
@@ -67,9 +67,9 @@ arc-set and define_corners checks of the corner libraries, out/corners.md
 
 | argument | default | what |
 |---|---|---|
-| `corners [corners ...]` |  | corners already studied under --out (or all, all_high) |
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
 | `--out OUT` | out |  |
+| `corners [corners ...]` |  | corners already studied under --out (or all, all_high) |
 
 ## wunoise bench
 
@@ -78,9 +78,9 @@ engine vs one ngspice -b per deck on a fixed dlhq_1 GATE glitch set
 | argument | default | what |
 |---|---|---|
 | `--out OUT` | out |  |
+| `--quiet` |  | no progress bar |
 | `--jobs JOBS` |  | parallel ngspice processes (default: all cores) |
 | `--n N` | 400 | glitch shapes in the set (at most 20000) |
-| `--quiet` |  | no progress bar |
 
 ## wunoise compare-paths
 
@@ -150,16 +150,16 @@ bisect in ngspice off the table grid and compare with the Liberty
 
 | argument | default | what |
 |---|---|---|
-| `--lib LIB` |  | Liberty file (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
-| `--netlist NETLIST` |  | a what-if netlist: SPICE subckts that replace the kit's cells of the same name and pins (e.g. a keeper at another width or length) while --lib is played back against them |
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
 | `--pins PINS [PINS ...]` |  | only these victim pins |
 | `--corner CORNER` | typ |  |
 | `--out OUT` | out |  |
-| `--jobs JOBS` |  |  |
-| `--random RANDOM` | 6 | random widths per table besides the grid midpoints (at most 1000) |
-| `--quiet` |  |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--quiet` |  | no progress bar |
 | `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+| `--lib LIB` |  | Liberty file (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
+| `--netlist NETLIST` |  | a what-if netlist: SPICE subckts that replace the kit's cells of the same name and pins (e.g. a keeper at another width or length) while --lib is played back against them |
+| `--random RANDOM` | 6 | random widths per table besides the grid midpoints (at most 1000) |
 
 ## wunoise keeper-sweep
 
@@ -169,14 +169,14 @@ keeper strength against immunity, the rules and clock-to-Q
 |---|---|---|
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 |  |
 | `--pins PINS [PINS ...]` |  | only these victim pins |
-| `--points POINTS [POINTS ...]` |  | keeper W:L factors (default 0.5:1 1:1 2:1 3:1 1:1.5 1:2) |
-| `--all-states` |  | every held state, not only those whose attack path reaches a holding keeper |
 | `--corner CORNER` | typ |  |
 | `--out OUT` | out |  |
-| `--jobs JOBS` |  |  |
-| `--shapes SHAPES` | 100 | evaluation shapes per cell/pin/state and point (times the points at most 20000) |
-| `--quiet` |  |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--quiet` |  | no progress bar |
 | `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
+| `--points POINTS [POINTS ...]` |  | keeper W:L factors (default 0.5:1 1:1 2:1 3:1 1:1.5 1:2) |
+| `--all-states` |  | every held state, not only those whose attack path reaches a holding keeper |
+| `--shapes SHAPES` | 100 | evaluation shapes per cell/pin/state and point (times the points at most 20000) |
 
 ## wunoise ro
 
@@ -184,14 +184,14 @@ ring-oscillator periods: OpenSTA on wunoise's Liberty against ngspice
 
 | argument | default | what |
 |---|---|---|
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--quiet` |  | no progress bar |
+| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
 | `--rings RINGS [RINGS ...]` |  | ring netlists (default tests/cases/ring_*.v oscillators) |
 | `--lib LIB` |  | one Liberty instead of every keeper point under out/liberty/keeper/ |
 | `--netlist NETLIST` |  | with --lib: SPICE subckts the library was characterised from |
-| `--corner CORNER` | typ |  |
-| `--out OUT` | out |  |
-| `--jobs JOBS` |  |  |
-| `--quiet` |  |  |
-| `--view {plain,extracted}` | plain | plain: the kit's schematic netlists (default); extracted: magic-extracted, LVS-checked layout netlists with parasitic capacitance, results under \<out>/extracted/ |
 
 ## wunoise crosstalk
 
@@ -199,16 +199,16 @@ coupled glitches of a routed design (SPEF) against the noise tables, with SPICE 
 
 | argument | default | what |
 |---|---|---|
+| `--corner CORNER` | typ |  |
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--quiet` |  | no progress bar |
 | `cases [cases ...]` |  | lines (tests/cases/xtalk), parametric, gcd (out/xtalk/gcd, make xtalk-gcd), or NAME=VERILOG,SPEF,SDC,TOP |
 | `--lib LIB [LIB ...]` |  | wunoise's Liberty files (default: out/liberty/wunoise_sg13g2_\<corner>.lib) |
 | `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 | cells whose netlists the study used |
 | `--sample SAMPLE` | 20 | SPICE verdicts on this many random pins besides those within 20 % of their table |
 | `--report REPORT` |  | also write this Markdown report of the cases run (reports/crosstalk.md) |
 | `--no-cache` |  | run every deck (the runtime per victim of a cold run) |
-| `--corner CORNER` | typ |  |
-| `--out OUT` | out |  |
-| `--jobs JOBS` |  |  |
-| `--quiet` |  |  |
 
 ## wunoise sram
 
@@ -216,6 +216,10 @@ glitch immunity of sg13g2_sram precharged bitlines, truth and rules
 
 | argument | default | what |
 |---|---|---|
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--no-cache` |  |  |
+| `--quiet` |  | no progress bar |
 | `--macro MACRO [MACRO ...]` | RM_IHPSG13_1P_64x64_c2_bm_bist | kit SRAM macros |
 | `--corner {typ,slow,fast} [{typ,slow,fast} ...]` | typ |  |
 | `--sources SOURCES [SOURCES ...]` | (none) | wl: an unselected wordline, wr: a write enable, pre_n: the precharge, sel: an unselected column's select, sae: the sense clock, wl_other: the other port's wordline of the read row (2P); default: every source the macro has |
@@ -224,10 +228,6 @@ glitch immunity of sg13g2_sram precharged bitlines, truth and rules
 | `--widths WIDTHS` | 8 | widths of the log grid (at most 200) |
 | `--facts-only` |  | the circuit facts, keepers and C_BL alone (no read chain, no truth) |
 | `--report REPORT` | reports/sram.md |  |
-| `--out OUT` | out |  |
-| `--jobs JOBS` |  |  |
-| `--no-cache` |  |  |
-| `--quiet` |  |  |
 
 ## wunoise sram-pins
 
@@ -235,15 +235,15 @@ noise_immunity on an sg13g2_sram macro's control pins, its Liberty read by OpenS
 
 | argument | default | what |
 |---|---|---|
+| `--out OUT` | out |  |
+| `--jobs JOBS` |  | parallel ngspice workers (default: all cores) |
+| `--no-cache` |  |  |
+| `--quiet` |  | no progress bar |
 | `--macro MACRO` | RM_IHPSG13_1P_64x64_c2_bm_bist |  |
 | `--corner {typ,slow,fast}` | typ |  |
 | `--pins PINS [PINS ...]` | A_CLK A_MEN A_REN A_WEN |  |
 | `--widths WIDTHS` | 8 | widths of the log grid, 20 ps to 4 ns (at most 200) |
 | `--report REPORT` | reports/sram_pins.md | '' for none |
-| `--out OUT` | out |  |
-| `--jobs JOBS` |  |  |
-| `--no-cache` |  |  |
-| `--quiet` |  |  |
 
 ## wunoise extract
 
@@ -251,8 +251,8 @@ magic extraction and netgen LVS of the cells (the extracted view's netlists)
 
 | argument | default | what |
 |---|---|---|
-| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 sg13g2_inv_1 |  |
 | `--out OUT` | out |  |
+| `--cells CELLS [CELLS ...]` | sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 sg13g2_inv_1 |  |
 
 ## wunoise views
 
