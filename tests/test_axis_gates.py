@@ -192,7 +192,7 @@ def test_flat_state_takes_its_static_bound(monkeypatch, static_gap):
     (pts, _, fits), calls = _counted(monkeypatch, curves, [NS, 2 * NS, 4 * NS],
                                      {"q0": 0.59, "q1": 0.62 - static_gap})
     wider = sorted(p.width_s for p in pts if p.state == "q0" and p.width_s > 4 * NS)
-    assert len(wider) == grid.MAX_EXTENSIONS
+    assert len(wider) == library().noise.log_extensions
     held = [p for p in pts if p.state == "q1" and p.width_s > 4 * NS]
     assert sorted(p.width_s for p in held) == wider and all(p.grid == "static" and p.sims == 0 for p in held)
     assert {p.height_v for p in held} == {min(0.62, 0.62 - static_gap)}
@@ -210,7 +210,8 @@ def test_full_axis_runs_every_state_to_64x_before_its_static_bound(monkeypatch):
     monkeypatch.setattr(grid, "trip_threshold", lambda setup, st, sim: None)
     pts, _, _ = grid.table_axis(GATE_STATES, None, [NS, 4 * NS], None, to_dc=True)
     q1 = sorted((p.width_s, p.grid) for p in pts if p.state == "q1" and p.width_s > 4 * NS)
-    assert len(q1) == grid.DC_EXTENSIONS
+    axis = library().noise
+    assert len(q1) == axis.dc_extensions
     assert [g for _, g in q1] == ["extension"] * grid.MIN_DC_EXTENSIONS + ["static"] * (
-        grid.DC_EXTENSIONS - grid.MIN_DC_EXTENSIONS)
-    assert q1[grid.MIN_DC_EXTENSIONS - 1][0] == grid._w(4 * NS * grid.EXTEND_FACTOR ** grid.MIN_DC_EXTENSIONS)
+        axis.dc_extensions - grid.MIN_DC_EXTENSIONS)
+    assert q1[grid.MIN_DC_EXTENSIONS - 1][0] == grid._w(4 * NS * axis.extend_factor ** grid.MIN_DC_EXTENSIONS)

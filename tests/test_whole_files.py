@@ -30,7 +30,8 @@ from wunoise.liberty.checks import CheckResult
 from wunoise.liberty.macro import write_macro_liberty
 from wunoise.noise import static
 from wunoise.noise.held import held_bias
-from wunoise.report import save_figure, write_report
+from wunoise.report.markdown import save_figure
+from wunoise.report.study import write_report
 from wunoise.sim.cache import Cache
 from wunoise.sim.engine import Engine
 from wunoise.sim.ngspice import Sim, SimError, batch_text
@@ -461,7 +462,7 @@ def test_a_deck_whose_tables_cannot_be_told_is_refused_when_made(control, messag
 
 def test_a_lock_that_cannot_be_written_is_named_and_not_left(disk, monkeypatch):
     """An empty lock would hold the folder for the next run: none is left, the error names it."""
-    from wunoise.flows.lock import folder_lock
+    from wunoise.sim.lock import folder_lock
 
     fs, out = disk
     _full(fs, monkeypatch, out, 0)

@@ -196,15 +196,15 @@ def _flat(p: CurvePoint, static_v: float | None) -> bool:
 def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float], sim: Simulator,
                to_dc: bool = True) -> tuple[list[CurvePoint], list[AxisCheck], list[StaticFit]]:
     """Every held state of one noise table (one cell, pin and polarity) bisected on one width
-    axis: the log grid first (as curve() always did), then wider by the settings' extend_factor until every
-    state's widest height is within FLAT_V of its static threshold, then the geometric midpoint
-    of each interval bisected, and added (its halves checked in turn) where log-linear
-    interpolation misses a state's direct height by more than MID_TOL_PCT and TOL_V.
+    axis: the log grid first (as curve() always did), then wider by the settings' extend_factor
+    until every state's widest height is within FLAT_V of its static threshold, then the
+    geometric midpoint of each interval bisected, and added (its halves checked in turn) where
+    log-linear interpolation misses a state's direct height by more than MID_TOL_PCT and TOL_V.
     Two things are decided without runs, because a curve neither rises with width nor falls
     below its static threshold: a state already flat takes its static bound at the wider widths
-    (static_bound; on the full axis only beyond the 64x every table runs), and an interval where every state's two heights are within TOL_V is not
-    split (no state can lie farther than that from the chord between them; such an interval is
-    no row of the checks).
+    (static_bound; on the full axis only beyond the 64x every table runs), and an interval
+    where every state's two heights are within TOL_V is not split (no state can lie farther
+    than that from the chord between them; such an interval is no row of the checks).
     to_dc: the full axis (confirmed static thresholds, every table to 64x, flat up to
     dc_extensions, each wide bisection's bracket checked at half its step); False: the log
     grid's axis to at most 64x (the CI sample's)."""

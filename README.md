@@ -4,9 +4,9 @@ Glitch noise immunity of the IHP SG13G2 latches, flip-flops and clock gate, meas
 written as Liberty `noise_immunity` tables beside NLDM timing, and read by OpenSTA and Yosys.
 
 For library and timing engineers with sg13g2 sequential cells beside aggressor lines: which
-triangular glitch on a data, clock or reset input flips a stored state, how pessimistic each
-screening rule is, and a Liberty whose tables were played back against ngspice. Also: corners,
-extracted views, crosstalk on routed designs, keeper strength, the kit's SRAM macros.
+glitch on a data, clock or reset input flips a stored state, how pessimistic each screening rule
+is, and tables played back against ngspice. Also: corners, extracted views, crosstalk, keepers,
+the kit's SRAM macros.
 
 ## Set-up
 
@@ -33,17 +33,17 @@ What comes out in `out/`:
 
 | file | how to read it |
 |---|---|
-| `report.md`, `figures/` | per pin and state the immunity curve (least height that flips, per base width), flipping shapes, rules |
+| `report.md`, `figures/` | per pin and state the immunity curve, flipping shapes, rules |
 | `curves.csv`, `shapes.csv` | the truth: bisected heights (`immune_within_rail`: none flips), each shape's verdict |
-| `rules.csv`, `missed.csv` | per rule: shapes flagged, %con = 100(x-y)/y, every true violation missed |
-| `liberty/sg13g2_dlhq_1.lib` | NLDM timing and `noise_immunity_*` tables (V against the base width, 1 mV under the least that flipped) |
+| `rules.csv`, `missed.csv` | per rule: shapes flagged, %con, every true violation missed |
+| `liberty/sg13g2_dlhq_1.lib` | NLDM timing, `noise_immunity_*` tables (V against base width, 1 mV under the least that flips) |
 | `liberty/left_out.csv` | what a gate left out, with its measured error |
 | `checks.json`, `playback.csv` | each check's verdict; tables against ngspice |
 | `timing_vs_shipped.csv` | each timing point against the kit |
 
-Exit status: 0 every check passed, 1 a check failed (`FAILED <check>: <item>` lines), 2 an input
-or a run could not be used (one line `wunoise: error: ...`). Corners other than typ go to
-`out/<corner>/`, the extracted view to `out/extracted/`.
+Exit status: 0 all passed, 1 a check failed (`FAILED <check>: <item>`), 2 an input or run was
+unusable (`wunoise: error: ...`). Other corners go to `out/<corner>/`, the extracted view to
+`out/extracted/`.
 
 ## Commands
 
@@ -80,99 +80,54 @@ Every argument: [docs/cli.md](docs/cli.md).
 
 ## Code map
 
-`wunoise/`, one folder per concern, one file per stage; imports point one way:
-kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing of ours).
+`wunoise/`, one folder per concern, one file per stage; imports point one way: kit <- sim <- noise,
+timing, sram <- liberty <- flows <- cli (tools/ imports nothing of ours); report/ writes the pages
+(`report/markdown.py`, `report/study.py` below flows/, the others above it).
 
-- `cli.py` the command; `cli_args.py` its flags; `doc_cli.py` docs/cli.md; `report.py` out/report.md; `files.py`
-  files written whole, read checked; `messages.py` warnings
-- `kit/` the kit and its netlists
-  - `kit/pdk.py` kit paths, corners
-  - `kit/settings.py` [settings file](docs/settings.md)
-  - `kit/netlist.py` subckts, scaled devices
-  - `kit/shipped.py` the kit's Liberty header and cells
-  - `kit/liberty_file.py` Liberty read checked
-  - `kit/topology.py` storage pairs, keepers, attack paths
-  - `kit/stimulus.py` held states, glitch instants
-  - `kit/variants.py` keeper points
-  - `kit/extract.py` the extracted view (magic, netgen)
-- `sim/` decks and ngspice
-  - `sim/decks.py` renders `sim/decks/*.sp`
-  - `sim/ngspice.py` persistent workers
-  - `sim/engine.py` the pool, progress, Dask
-  - `sim/cache.py` the deck-hash cache
-  - `sim/promise.py` when an entry is whole
-  - `sim/counts.py` `stop after` point limits
-  - `sim/workdirs.py` folders of killed runs
-  - `sim/tally.py` totals, failed decks
-  - `sim/profile.py` runs and time per stage
-- `noise/` glitch truth and rules
-  - `noise/held.py` the held run
-  - `noise/glitch.py` one glitch deck, its verdict
-  - `noise/grid.py` width grid, table axes
-  - `noise/static.py` static thresholds
-  - `noise/clamp.py` beyond-rail limit
-  - `noise/bisection.py` immunity curves
-  - `noise/sampling.py` evaluation shapes
-  - `noise/table.py` the one reading of a table
-  - `noise/devices.py` device sweeps
-  - `noise/rules.py` the rules and scores
-- `timing/` NLDM, constraints, rings
-  - `timing/conventions.py` header conventions, arc plans
-  - `timing/arcs.py` delay arcs
-  - `timing/constraints.py` bisected constraints
-  - `timing/capacitance.py` pin capacitance
-  - `timing/characterise.py` whole cells
-  - `timing/compare.py` against the kit
-  - `timing/accuracy.py` the kit-table gate
-  - `timing/arc_playback.py` tables off the grid
-  - `timing/constraint_playback.py` one constraint point
-  - `timing/paths.py` timed paths in ngspice
-  - `timing/ring.py` ring periods
-- `liberty/` writing and checking Liberty
-  - `liberty/writer.py` the text
-  - `liberty/noise_limits.py` what a noise table may hold
-  - `liberty/checks.py` OpenSTA, Yosys, read-back
-  - `liberty/noise_playback.py` noise tables against ngspice
-  - `liberty/timed_paths.py` whole paths as a check
-  - `liberty/macro.py` an SRAM macro's Liberty
-- `xtalk/` crosstalk of routed designs
-  - `xtalk/spef.py` SPEF reader
-  - `xtalk/cells.py` Liberty pins
-  - `xtalk/design.py` victim nets
-  - `xtalk/victim.py` the net deck
-  - `xtalk/check.py` the runs
-  - `xtalk/verdict.py` table and SPICE verdicts
-  - `xtalk/sta.py` aggressor slews
-  - `xtalk/parametric.py` parametric lines
-  - `xtalk/shape.py` waveform against triangle
-- `sram/` sg13g2_sram macros
-  - `sram/cdl.py` CDL to ngspice
-  - `sram/macro.py` circuit facts
-  - `sram/keepers.py` bitline keepers
-  - `sram/capacitance.py` C_BL by magic
-  - `sram/chain.py` the reduced read chain
-  - `sram/timing.py` its waveforms
-  - `sram/column.py` the column deck
-  - `sram/truth.py` bitline glitch truth
-  - `sram/rules.py` bitline rules
-  - `sram/pins.py` pin states, decks, verdicts
-  - `sram/pin_truth.py` pin curves, setup times
-- `tools/` external tools (Tcl in `tools/tcl/`)
-  - `tools/opensta.py`, `tools/yosys.py`, `tools/magic.py`, `tools/netgen.py`
-  - `tools/prereq.py` the prerequisite check
-  - `tools/unmet.py` UNMET.md rows, release guard
-- `flows/` orchestration
-  - `flows/study.py` the study
-  - `flows/curves.py` curves.csv read checked
-  - `flows/verdicts.py` checks and exit status
-  - `flows/closing.py` the summary
-  - `flows/lock.py` one run per folder
-  - `flows/keeper.py`, `flows/ro.py` keeper sweep, rings
-  - `flows/corners.py`, `flows/views.py` across corners, views
-  - `flows/crosstalk.py` crosstalk cases
-  - `flows/sram.py`, `flows/sram_report.py` bitlines
-  - `flows/sram_pins.py`, `flows/sram_pins_report.py` macro pins
-  - `flows/bench.py`, `flows/compare_paths.py`, `flows/compare_runs.py` paths, runs compared
+- `cli.py` the command; `cli_args.py` its flags; `doc_cli.py` docs/cli.md; `files.py` files written
+  whole, read checked; `messages.py` warnings
+- `kit/` the kit: `kit/pdk.py` paths, corners; `kit/settings.py` [settings](docs/settings.md); `kit/netlist.py` subckts, scaled devices;
+  `kit/shipped.py` the shipped Liberty; `kit/liberty_file.py` Liberty read checked; `kit/topology.py`
+  storage pairs, keepers, attack paths; `kit/stimulus.py` held states, glitch instants;
+  `kit/variants.py` keeper points; `kit/extract.py` the extracted view (magic, netgen)
+- `sim/` decks and ngspice: `sim/decks.py` renders `sim/decks/*.sp`; `sim/ngspice.py` workers;
+  `sim/engine.py` the pool, progress, Dask; `sim/cache.py` the deck-hash cache; `sim/promise.py` what
+  makes an entry whole; `sim/counts.py` point limits; `sim/workdirs.py` folders of killed runs;
+  `sim/lock.py` one run per folder; `sim/tally.py` totals, failed decks; `sim/profile.py` runs, time
+  per stage
+- `noise/` glitch truth and rules, each with its engine task: `noise/held.py` the held run;
+  `noise/glitch.py` one glitch; `noise/grid.py` width grid, table axes; `noise/static.py` static
+  thresholds; `noise/clamp.py` beyond-rail limit; `noise/bisection.py` curves; `noise/sampling.py`
+  evaluation shapes; `noise/table.py` reading a table; `noise/devices.py` device sweeps;
+  `noise/rules.py` the rules
+- `timing/` NLDM, constraints, rings: `timing/conventions.py` header conventions, arc plans;
+  `timing/arcs.py` delay arcs; `timing/constraints.py` constraints; `timing/capacitance.py` pin
+  capacitance; `timing/characterise.py` whole cells; `timing/compare.py` against the kit;
+  `timing/accuracy.py` the kit-table gate; `timing/arc_playback.py` tables off the grid;
+  `timing/constraint_playback.py` one constraint point; `timing/paths.py` timed paths;
+  `timing/ring.py` ring periods
+- `liberty/`: `liberty/writer.py` the text; `liberty/noise_limits.py` what a noise table may hold;
+  `liberty/checks.py` OpenSTA, Yosys, read-back; `liberty/noise_playback.py` noise tables against
+  ngspice; `liberty/timed_paths.py` whole paths; `liberty/macro.py` an SRAM macro's Liberty
+- `xtalk/` crosstalk: `xtalk/spef.py` SPEF; `xtalk/cells.py` Liberty pins; `xtalk/design.py` victim
+  nets; `xtalk/victim.py` the net deck; `xtalk/check.py` the runs; `xtalk/verdict.py` verdicts;
+  `xtalk/sta.py` aggressor slews; `xtalk/parametric.py` parametric lines; `xtalk/shape.py` waveforms
+- `sram/` sg13g2_sram macros: `sram/cdl.py` CDL to ngspice; `sram/macro.py` circuit facts;
+  `sram/keepers.py` bitline keepers; `sram/capacitance.py` C_BL by magic; `sram/chain.py` the read
+  chain; `sram/timing.py` its waveforms; `sram/column.py` the column deck; `sram/truth.py` bitline
+  truth; `sram/rules.py` bitline rules; macro pins: `sram/pin_states.py` held states,
+  `sram/pin_timing.py` instants, `sram/pin_netlist.py` netlists, `sram/pins.py` decks,
+  `sram/pin_traces.py` traces, `sram/pin_verdicts.py` verdicts, `sram/pin_truth.py` curves, setup
+- `tools/` (Tcl in `tools/tcl/`): `tools/opensta.py`, `tools/yosys.py`, `tools/magic.py`,
+  `tools/netgen.py`; `tools/prereq.py` prerequisites; `tools/unmet.py` UNMET.md, release guard
+- `flows/` orchestration: `flows/study.py` the study; `flows/curves.py` curves.csv read checked;
+  `flows/verdicts.py` checks, exit status; `flows/closing.py` the summary; `flows/keeper.py`, `flows/ro.py` keeper sweep, rings;
+  `flows/corners.py`, `flows/views.py` checks across corners, views; `flows/crosstalk.py`;
+  `flows/sram.py` bitlines; `flows/sram_pins.py` macro pins; `flows/bench.py`,
+  `flows/compare_paths.py` the two paths; `flows/compare_runs.py` two runs
+- `report/` the pages: `report/markdown.py` tables, figures; `report/study.py` out/report.md;
+  `report/corners.py` out/corners.md; `report/views.py`, `report/sram.py`, `report/sram_pins.py`
+  reports/views.md, sram.md, sram_pins.md
 
 ## Documentation
 
@@ -187,7 +142,7 @@ kit <- sim <- noise, timing <- liberty <- flows <- cli (tools/ imports nothing o
   [corners](reports/corners.md), [views](reports/views.md), [crosstalk](reports/crosstalk.md),
   [keeper](reports/keeper_sweep.md), [rings](reports/ro.md), [SRAM](reports/sram.md),
   [SRAM pins](reports/sram_pins.md), [SRAM method](reports/sram_method.md),
-  [engine and costs](reports/engine.md), [CI sample](reports/ci.md).
+  [engine and costs](reports/engine.md), [speed](reports/speed.md), [CI sample](reports/ci.md).
 - Liberty samples: [sg13g2_dlhq_1](samples/sg13g2_dlhq_1.lib), an SRAM macro's pins at
   [typ](samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib).
 - Figures not met: [UNMET.md](UNMET.md). Developers: [DEVELOPERS.md](DEVELOPERS.md).

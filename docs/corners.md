@@ -6,7 +6,7 @@
 
 Settings: the settings file's `[corners]` and `[corner_sets]` ([settings](settings.md)): models, Liberty,
 supply, temperature and glitch instant of each corner. Code: `wunoise/kit/pdk.py` (`CORNERS`),
-`wunoise/flows/corners.py`, `wunoise/tools/tcl/read_corners.tcl`.
+`wunoise/flows/corners.py`, `wunoise/report/corners.py`, `wunoise/tools/tcl/read_corners.tcl`.
 Figures: [across corners](../reports/corners.md).
 
 | corner | models | shipped Liberty (its header gives VDD and temperature) |
