@@ -53,22 +53,24 @@ def _parent(name: str, **kwargs: object) -> argparse.ArgumentParser:
     return parent
 
 
-# The flags several subcommands share, one parent parser each. argparse lists a parent's flags
+# The flags several subcommands share, one parent parser each, made when the parser is built:
+# the settings file, read before it, gives the --cells default. argparse lists a parent's flags
 # before the subcommand's own, in the order the parents are given.
-SHARED: dict[str, argparse.ArgumentParser] = {
-    "cells": _parent("--cells", nargs="+", default=list(DEFAULT_CELLS)),
-    "pins": _parent("--pins", nargs="+", help="only these victim pins"),
-    "corner": _parent("--corner", default="typ"),
-    "out": _parent("--out", default="out"),
-    "jobs": _parent("--jobs", type=at_least_1, default=None, help="parallel ngspice workers (default: all cores)"),
-    "shapes": _parent("--shapes", type=shapes_count, default=400,
-                      help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})"),
-    "no_cache": _parent("--no-cache", action="store_true"),
-    "quiet": _parent("--quiet", action="store_true", help="no progress bar"),
-    "view": _parent("--view", choices=VIEWS, default="plain", help=VIEW_HELP),
+SHARED: dict[str, Callable[[], argparse.ArgumentParser]] = {
+    "cells": lambda: _parent("--cells", nargs="+", default=list(DEFAULT_CELLS)),
+    "pins": lambda: _parent("--pins", nargs="+", help="only these victim pins"),
+    "corner": lambda: _parent("--corner", default="typ"),
+    "out": lambda: _parent("--out", default="out"),
+    "jobs": lambda: _parent("--jobs", type=at_least_1, default=None,
+                            help="parallel ngspice workers (default: all cores)"),
+    "shapes": lambda: _parent("--shapes", type=shapes_count, default=400,
+                              help=f"evaluation shapes per cell/pin/state (at most {MAX_SHAPES})"),
+    "no_cache": lambda: _parent("--no-cache", action="store_true"),
+    "quiet": lambda: _parent("--quiet", action="store_true", help="no progress bar"),
+    "view": lambda: _parent("--view", choices=VIEWS, default="plain", help=VIEW_HELP),
 }
 
 
 def shared(*names: str) -> list[argparse.ArgumentParser]:
     """The parent parsers of the shared flags named, for add_parser(parents=...)."""
-    return [SHARED[n] for n in names]
+    return [SHARED[n]() for n in names]
