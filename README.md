@@ -51,20 +51,20 @@ Every argument: [docs/cli.md](docs/cli.md).
 
 | command | what |
 |---|---|
-| [`wunoise study`](docs/glitch-truth.md) | widths, curves, shapes, rules, timing, Liberty, checks |
+| [`wunoise study`](docs/glitch-truth.md) | curves, shapes, rules, timing, Liberty, checks |
 | [`wunoise library`](docs/liberty.md) | the study without shapes and rules |
 | [`wunoise states`](docs/glitch-truth.md#held-states) | the held-state table |
-| [`wunoise timing`](docs/timing.md) | NLDM and constraint tables, the kit-table gate |
+| [`wunoise timing`](docs/timing.md) | NLDM, constraints, the kit-table gate |
 | [`wunoise liberty`](docs/liberty.md) | the Liberty from curves and timing |
 | [`wunoise check-liberty`](docs/liberty.md#the-checks) | OpenSTA reads it; Yosys maps a design |
-| [`wunoise playback`](docs/liberty.md#the-checks) | noise tables against ngspice off the grid |
-| [`wunoise corners`](docs/corners.md) | checks across corners, `out/corners.md` |
-| [`wunoise extract`](docs/extracted-views.md) | magic extraction and netgen LVS |
+| [`wunoise playback`](docs/liberty.md#the-checks) | noise tables against ngspice |
+| [`wunoise corners`](docs/corners.md) | checks across corners |
+| [`wunoise extract`](docs/extracted-views.md) | magic extraction, netgen LVS |
 | [`wunoise views`](docs/extracted-views.md) | extracted against plain and the kit |
-| [`wunoise keeper-sweep`](docs/keeper-and-rings.md) | keeper strength against immunity and delay |
-| [`wunoise ro`](docs/keeper-and-rings.md#ring-oscillators) | ring periods: OpenSTA against ngspice |
+| [`wunoise keeper-sweep`](docs/keeper-and-rings.md) | keeper strength: immunity, delay |
+| [`wunoise ro`](docs/keeper-and-rings.md#ring-oscillators) | ring periods, OpenSTA and ngspice |
 | [`wunoise crosstalk`](docs/crosstalk.md) | coupled glitches of a routed design |
-| [`wunoise sram`](docs/sram-bitlines.md) | SRAM bitline glitches, truth and rules |
+| [`wunoise sram`](docs/sram-bitlines.md) | SRAM bitlines, truth and rules |
 | [`wunoise sram-pins`](docs/sram-pins.md) | SRAM control-pin noise tables |
 | [`wunoise bench`](docs/engine.md#two-paths-to-one-answer) | held start against the reference |
 | [`wunoise compare-paths`](docs/engine.md#two-paths-to-one-answer) | both glitch paths agree |
@@ -73,21 +73,20 @@ Every argument: [docs/cli.md](docs/cli.md).
 | `make study` / `make library` | the study; the library |
 | `make test` / [`make test-fast`](docs/testing.md) | all tests; the fast tier |
 | `make bench` / `make keeper` | the bench; keeper sweep, rings |
-| [`make crosstalk`](docs/crosstalk.md) | route gcd, study, the three cases |
-| `make xtalk-route` / `make xtalk-gcd` | route the test design; route gcd |
+| [`make crosstalk`](docs/crosstalk.md) | route gcd, the three cases |
+| `make xtalk-route` / `make xtalk-gcd` | route the test design, gcd |
 | `make sram` / `make sram-pins` | SRAM passes, three corners |
 | `make release TAG=` | tag; refused while UNMET.md has rows |
 
 ## Code map
 
 `wunoise/`, one folder per concern, one file per stage; imports point one way: kit <- sim <- noise,
-timing, sram <- liberty <- flows <- cli (tools/ imports nothing of ours); report/ writes the pages
-(`report/markdown.py`, `report/study.py` below flows/, the others above it).
+timing, sram <- liberty <- flows <- cli; report/ writes the pages.
 
 - `cli.py` the command; `cli_args.py` its flags; `doc_cli.py` docs/cli.md; `files.py` files written
   whole, read checked; `messages.py` warnings
-- `kit/` the kit: `kit/pdk.py` paths, corners; `kit/settings.py` [settings](docs/settings.md); `kit/netlist.py` subckts, scaled devices;
-  `kit/shipped.py` the shipped Liberty; `kit/liberty_file.py` Liberty read checked; `kit/topology.py`
+- `kit/` the kit: `kit/pdk.py` paths, corners; `kit/settings.py` the settings file; `kit/netlist.py`
+  subckts, scaled devices; `kit/shipped.py` the shipped Liberty; `kit/liberty_file.py` Liberty read checked; `kit/topology.py`
   storage pairs, keepers, attack paths; `kit/stimulus.py` held states, glitch instants;
   `kit/variants.py` keeper points; `kit/extract.py` the extracted view (magic, netgen)
 - `sim/` decks and ngspice: `sim/decks.py` renders `sim/decks/*.sp`; `sim/ngspice.py` workers;
@@ -129,20 +128,23 @@ timing, sram <- liberty <- flows <- cli (tools/ imports nothing of ours); report
   `report/corners.py` out/corners.md; `report/views.py`, `report/sram.py`, `report/sram_pins.py`
   reports/views.md, sram.md, sram_pins.md
 
+## Throughput
+
+Cold typ study, six cells: 147 min on 4 of 8 loaded cores (af7e215, 2026-12-18), 27 351 s of
+analysis; per stage: [reports/speed.md](reports/speed.md#cold-study).
+
 ## Documentation
 
-- Method, one page each: [glitch truth and held states](docs/glitch-truth.md),
-  [screening rules](docs/screening-rules.md), [timing](docs/timing.md),
-  [Liberty and its checks](docs/liberty.md), [corners](docs/corners.md),
-  [extracted views](docs/extracted-views.md), [crosstalk](docs/crosstalk.md),
-  [SRAM bitlines](docs/sram-bitlines.md), [SRAM macro pins](docs/sram-pins.md),
-  [keeper sweep and rings](docs/keeper-and-rings.md), [engine and cache](docs/engine.md).
+- Method, one page each: [glitch truth](docs/glitch-truth.md), [rules](docs/screening-rules.md),
+  [timing](docs/timing.md), [Liberty](docs/liberty.md), [corners](docs/corners.md),
+  [views](docs/extracted-views.md), [crosstalk](docs/crosstalk.md), [SRAM bitlines](docs/sram-bitlines.md),
+  [SRAM pins](docs/sram-pins.md), [keeper, rings](docs/keeper-and-rings.md), [engine](docs/engine.md),
+  [settings](docs/settings.md), [tests](docs/testing.md).
 - Figures, each naming its run: [typ study](reports/study_typ.md), [noise tables](reports/noise_tables.md),
   [timing](reports/timing.md), [constraints](reports/constraints_vs_kit.md), [Liberty](reports/liberty.md),
   [corners](reports/corners.md), [views](reports/views.md), [crosstalk](reports/crosstalk.md),
   [keeper](reports/keeper_sweep.md), [rings](reports/ro.md), [SRAM](reports/sram.md),
   [SRAM pins](reports/sram_pins.md), [SRAM method](reports/sram_method.md),
-  [engine and costs](reports/engine.md), [speed](reports/speed.md), [CI sample](reports/ci.md).
-- Liberty samples: [sg13g2_dlhq_1](samples/sg13g2_dlhq_1.lib), an SRAM macro's pins at
-  [typ](samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib).
+  [engine](reports/engine.md), [speed](reports/speed.md), [CI sample](reports/ci.md).
+- Liberty samples: [sg13g2_dlhq_1](samples/sg13g2_dlhq_1.lib), [SRAM macro pins, typ](samples/RM_IHPSG13_1P_64x64_c2_bm_bist_wunoise_typ.lib).
 - Figures not met: [UNMET.md](UNMET.md). Developers: [DEVELOPERS.md](DEVELOPERS.md).

@@ -81,4 +81,42 @@ curve within 1 mV of its static threshold at the table's last width, by direct r
 
 ## Cold study
 
-Not yet recorded here: see UNMET.md's speed row.
+`wunoise study --corner typ --jobs 4` at af7e215 (the cuts above), empty out/, pinned to 4 of the
+8 cores while the other 4 ran CI and tests (load 7-10), 2026-12-18 00:05-02:32 UTC: **147 min**
+wall, 30 698 s of CPU. Exit 1 with the same verdicts as the runs above (kit accuracy and arc
+playback failed on the cells reports/study_typ.md names; every other check ok). Its profile
+(`profile_*.csv`; ratio = wall / (analysis / 4)):
+
+| stage | runs | cache hits | ngspice analysis (s) | wall (s) | ratio |
+|---|---|---|---|---|---|
+| width grids | 6 | 0 | 7 | 3 | 1.81 |
+| noise tables | 15 225 | 5 078 | 7 632 | 2 673 | 1.40 |
+| evaluation shapes | 29 603 | 593 | 8 557 | 2 415 | 1.13 |
+| device sweeps | 310 | 154 | 22 | 35 | 6.47 |
+| timing | 10 160 | 39 | 6 750 | 2 094 | 1.24 |
+| playback | 3 816 | 6 277 | 3 025 | 1 029 | 1.36 |
+| arc playback | 1 959 | 73 | 1 351 | 428 | 1.27 |
+| timed paths | 2 | 0 | 7 | 6 | 3.27 |
+
+Per decade of the glitch's base width (runs, analysis s):
+
+| decade | noise tables | evaluation shapes | playback |
+|---|---|---|---|
+| 0.01-0.1 ns | 740, 158 | 11 652, 3 080 | 613, 164 |
+| 0.1-1 ns | 5 759, 1 410 | 17 062, 5 083 | 1 177, 361 |
+| 1-10 ns | 4 941, 1 606 | 889, 395 | 787, 377 |
+| 10-100 ns | 2 444, 874 | - | 790, 411 |
+| 100-1000 ns | 659, 652 | - | 298, 455 |
+| 1-10 us | 415, 2 528 | - | 151, 1 259 |
+| other decks (static sweeps, held runs) | 267, 405 | - | - |
+
+Against the targets (UNMET.md, speed): the study's analysis is 27 351 s, 57 min on 8 fully used
+cores, so the 20-minute target is not reachable by spreading it: it needs the work cut to a
+third. `wunoise library` (the stages without the shapes and device sweeps) is 18 772 s of
+analysis here, 39 min on 8 cores against its 10 (it was not run on its own). The glitches of
+1-10 us are a third of the noise tables' analysis and two fifths of playback's, 415 and 151 runs;
+the shapes (a third of the study) are the paper's rules' score, not the models'. The ratio
+exceeds 1.3 in the noise tables (1.40: a stage's tail of microsecond bisections on fewer
+workers than cores) and playback (1.36), and in the three small stages (ngspice start-up over a
+few runs). The machine was not quiet: analysis times of ngspice runs on a loaded machine are
+longer, so each figure is an upper bound of a quiet machine's.
