@@ -63,12 +63,12 @@ test-fast: install
 bench: install
 	$(PY) -m wunoise.cli bench --out $(OUT) $(JOBS_ARG)
 
-# Issue 7: the keeper sweep of the six cells, then the ring oscillators at every keeper point.
+# The keeper sweep of the six cells, then the ring oscillators at every keeper point.
 keeper: install
 	$(PY) -m wunoise.cli keeper-sweep --out $(OUT) --corner $(CORNER) $(JOBS_ARG)
 	$(PY) -m wunoise.cli ro --out $(OUT) --corner $(CORNER) $(JOBS_ARG)
 
-# Issue 18: the crosstalk check of the routed test design, the parametric lines and ORFS gcd
+# The crosstalk check of the routed test design, the parametric lines and ORFS gcd
 # (routed first, ~5 min), on a study of the six cells and gcd's flop, then reports/crosstalk.md.
 # xtalk-route routes and extracts the committed test design again (tests/cases/xtalk/routed).
 XTALK_CELLS := sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_lgcp_1 sg13g2_dfrbpq_1
@@ -90,7 +90,7 @@ release:
 	@$(PYTHON) wunoise/tools/unmet.py release
 	git tag -a $(TAG) -m "wunoise $(TAG)"
 
-# Issue 15: the sg13g2_sram bitline pass, then reports/sram.md (every run under $(OUT)/sram/):
+# The sg13g2_sram bitline pass, then reports/sram.md (every run under $(OUT)/sram/):
 # the small and the large 1P macro and the small 2P macro, every source the macro has at three
 # alignments, at typ, slow and fast; the large 2P macro's circuit facts alone.
 SRAM_SMALL ?= RM_IHPSG13_1P_64x64_c2_bm_bist
@@ -101,7 +101,7 @@ sram: install
 	$(PY) -m wunoise.cli sram --macro $(SRAM_2P_LARGE) --facts-only --out $(OUT)
 	$(PY) -m wunoise.cli sram --macro $(SRAM_SMALL) $(SRAM_LARGE) $(SRAM_2P) --corner typ slow fast --widths 6 --out $(OUT) $(JOBS_ARG)
 
-# Issue 15 item 7: noise_immunity on the small macro's own control pins (A_CLK, A_MEN, A_REN,
+# noise_immunity on the small macro's own control pins (A_CLK, A_MEN, A_REN,
 # A_WEN) at typ, slow and fast, each Liberty read by OpenSTA, then reports/sram_pins.md,
 # sram_pins_slow.md and sram_pins_fast.md (runs under $(OUT)/sram_pins/).
 sram-pins: install
