@@ -20,10 +20,12 @@ from wunoise.kit.shipped import read_header
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "settings"
-BEFORE = json.loads((CASES / "before.json").read_text())
 TEXT = DEFAULT_PATH.read_text()
 sys.path.insert(0, str(CASES))
 import sample  # noqa: E402  (tests/cases/settings/sample.py: the sample before.json was made of)
+
+BEFORE = json.loads((CASES / "before.json").read_text())
+BEFORE["decks"] = sample.flattened(BEFORE["decks"])  # written nested (sample.nested)
 
 
 @pytest.fixture(autouse=True)

@@ -125,10 +125,31 @@ def old_values() -> dict:
                             for st in held_states(n) + beyond_states(n)] for n in stimulus.CELLS},
     }
 
+def nested(flat: dict[str, str]) -> dict:
+    """The decks' 'corner/view/cell/.../kind' keys as nested objects: each prefix written once."""
+    tree: dict = {}
+    for key, value in flat.items():
+        *path, last = key.split("/")
+        node = tree
+        for part in path:
+            node = node.setdefault(part, {})
+        node[last] = value
+    return tree
+
+
+def flattened(tree: dict, prefix: str = "") -> dict[str, str]:
+    """nested() undone: the 'corner/view/cell/.../kind' key of every digest."""
+    out: dict[str, str] = {}
+    for part, value in tree.items():
+        key = f"{prefix}{part}"
+        out |= flattened(value, key + "/") if isinstance(value, dict) else {key: value}
+    return out
+
+
 if __name__ == "__main__":
     from wunoise.kit import pdk, stimulus
     cache = Path(sys.argv[1])
     values = old_values()
-    out = {"values": values, "decks": decks(list(stimulus.CELLS), stimulus.t_glitch_for, cache)}
-    json.dump(out, sys.stdout, indent=1, sort_keys=True)
+    out = {"values": values, "decks": nested(decks(list(stimulus.CELLS), stimulus.t_glitch_for, cache))}
+    json.dump(out, sys.stdout, indent=0, sort_keys=True)
     print()
