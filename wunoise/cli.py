@@ -126,21 +126,9 @@ def _compare_paths(args: argparse.Namespace) -> int:
 
 
 def _compare_runs(args: argparse.Namespace) -> int:
-    from .flows.compare_runs import compare_runs
-    from .flows.compare_runs import summary as runs_summary
-    from .flows.study import write_csv
-    from .kit.pdk import CORNERS, find_kit
-    from .kit.shipped import read_header
+    from .flows.compare_runs import run
 
-    if args.corner not in CORNERS:
-        raise KeyError(f"unknown corner {args.corner!r}: one of {', '.join(CORNERS)}")
-    ref, new = Path(args.ref), Path(args.new)
-    vdd = read_header(find_kit(), CORNERS[args.corner]).vdd
-    stats, frames = compare_runs(ref, new, vdd)
-    print(runs_summary(stats, ref, new))
-    for name, frame in frames.items():
-        write_csv(frame, new / "compare_runs" / name)
-    print(f"wrote {new / 'compare_runs'}/{', '.join(frames)}")
+    stats = run(Path(args.ref), Path(args.new), args.corner)
     return exit_status([verdict_of("compare-runs", stats["problems"])])
 
 

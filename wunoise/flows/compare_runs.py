@@ -16,9 +16,12 @@ from pathlib import Path
 import pandas as pd
 
 from ..files import InputError, read_csv
+from ..kit.pdk import CORNERS, find_kit
+from ..kit.shipped import read_header
 from ..liberty.writer import noise_tables
 from .compare_paths import EQUAL_TOL_V, flip_diffs
 from .curves import read_curves
+from .study import write_csv
 
 EQUAL_TOL_NS = 1e-3  # the constraint bisection's resolution, 1 ps
 _SLACK = 1e-9  # values are written to 1 uV and 1 fs: a difference of exactly the bound is equal
@@ -157,3 +160,16 @@ def summary(stats: dict, ref: Path, new: Path) -> str:
         f"{stats['max_playback_diff_mv']} mV (bound {EQUAL_TOL_V * 1e3:g} mV)",
         f"  evaluation shapes: {stats['shapes']}, flips differ on {stats['flips_differ']}",
         "runs equal" if stats["equal"] else "RUNS DIFFER"])
+
+
+def run(ref: Path, new: Path, corner: str) -> dict:
+    """compare_runs at the corner's supply (its kit Liberty's), the summary printed and the
+    differences written to NEW/compare_runs/; the figures and problems."""
+    if corner not in CORNERS:
+        raise KeyError(f"unknown corner {corner!r}: one of {', '.join(CORNERS)}")
+    stats, frames = compare_runs(ref, new, read_header(find_kit(), CORNERS[corner]).vdd)
+    print(summary(stats, ref, new))
+    for name, frame in frames.items():
+        write_csv(frame, new / "compare_runs" / name)
+    print(f"wrote {new / 'compare_runs'}/{', '.join(frames)}")
+    return stats
