@@ -5,7 +5,7 @@ them (noise/table.NoiseCurve.at: linear in log width, the end values held outsid
 from __future__ import annotations
 
 import math
-from functools import partial
+from functools import cache, partial
 from pathlib import Path
 from typing import Callable, Mapping, Sequence
 
@@ -204,11 +204,17 @@ def playback(lib_path: Path, setup: Setup, states: Sequence[HeldState],
         if (st.cell, st.pin, st.polarity) not in tables:
             raise KeyError(f"{lib_path} has no {NOISE_KINDS[st.polarity]} table for {st.cell}/{st.pin}")
 
+    @cache
+    def own(cell: str, pin: str, state: str) -> tuple[NoiseCurve, float]:
+        """A state's truth curve and ceiling, read from curves once for all its widths."""
+        assert curves is not None
+        return state_curve(curves, cell, pin, state, setup.vdd), _ceiling_of(curves, cell, pin, state, setup.vdd)
+
     def likely(st: HeldState, w: float) -> tuple[float, float]:
         """(the likeliest answer, the ceiling it is judged against)"""
         if curves is not None:
-            return (state_curve(curves, st.cell, st.pin, st.state, setup.vdd).at(w),
-                    _ceiling_of(curves, st.cell, st.pin, st.state, setup.vdd))
+            curve, top = own(st.cell, st.pin, st.state)
+            return curve.at(w), top
         return tables[(st.cell, st.pin, st.polarity)].at(w) + TOL_V, setup.vdd
 
     def guess(st: HeldState, w: float) -> float | None:
