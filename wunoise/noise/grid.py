@@ -248,7 +248,7 @@ def table_axis(states: Sequence[HeldState], setup: Setup, grid_s: Sequence[float
         if hi / lo < MIN_RATIO:
             continue
         if all(abs(_height(pts[st.state][lo]) - _height(pts[st.state][hi])) <= TOL_V + 1e-9 for st in states):
-            continue  # decided by the neighbours (bounded_interval): no state can move between them
+            continue  # decided by the neighbours: no state can stand farther than TOL_V from their chord
         m = _w(math.sqrt(lo * hi))
         new, rows = {}, []
         for st in states:
