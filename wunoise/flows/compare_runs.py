@@ -10,12 +10,11 @@ in either folder, or a part with nothing compared, is a problem, never a pass.
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import pandas as pd
 
-from ..files import InputError, read_csv
+from ..files import InputError, read_csv, read_json
 from ..kit.pdk import CORNERS, find_kit
 from ..kit.shipped import read_header
 from ..liberty.writer import noise_tables
@@ -50,10 +49,7 @@ def noise_diffs(ref: Path, new: Path, vdd: float) -> tuple[pd.DataFrame, list[st
 
 
 def _json(path: Path) -> dict:
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-        raise InputError(f"{path}: not JSON ({exc})") from None
+    data = read_json(path)
     if not isinstance(data, dict):
         raise InputError(f"{path}: not a JSON object")
     return data
